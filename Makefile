@@ -1,0 +1,50 @@
+# Hydrel: build, benches and tests
+
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias osc div2 sampler pump comparator dzac pfd fll_pump div16 loop_filter outbuf
+SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
+CONFIG := signoff/hydrel.toml
+
+.PHONY: all netlist test signoff loop loop-region2 benches clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs its user folder before the first batch run
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build -N $*.spice $<
+
+# what CI runs
+test: netlist
+	python3 -m pytest -q
+	$(MAKE) signoff
+
+signoff: netlist
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# the locked transistor loop at tt, with its lock-transient plot
+loop: netlist
+	signoff sim $(CONFIG) loop --corner tt
+	@mkdir -p doc/plots
+	cp build/signoff/hydrel.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# one region-II run, outside CI
+loop-region2: netlist
+	signoff sim $(CONFIG) loop_region2 --corner tt
+	@mkdir -p doc/plots
+	cp build/signoff/hydrel.sim.loop_region2/spec/loop_region2/tt/region2.png doc/plots/region2.png
+
+# every block bench at tt, outside CI
+BENCHES := bias osc div2 sampler pump comparator dzac pfd fll_pump div16 loop_filter outbuf
+benches: netlist
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,191 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+
+F_I = 1.6e9
+T_REF = 10e-9
+VDD = 1.8
+AMPLITUDE = 0.5
+
+
+def loop_waves(errors, step=2e-12, first_edge=2e-9):
+    """A reference and an I clock whose falling crossings come errors[k] before reference edge k.
+
+    The held I is the I clock sampled at each reference edge and held for the cycle.
+    """
+    cycles = len(errors)
+    time = np.arange(0, first_edge + (cycles - 1) * T_REF + 3e-9, step)
+    edges = first_edge + T_REF * np.arange(cycles)
+    # 50 ps reference edges centred on each edge time
+    centred = (time - first_edge + T_REF / 2) % T_REF - T_REF / 2
+    ref = VDD * np.clip(0.5 + centred / 50e-12, 0, 1)
+    ref[time < first_edge - T_REF / 2] = 0.0
+
+    # each cycle's offset holds from half a cycle before its edge to half a cycle after
+    cycle = np.clip(np.floor((time - first_edge) / T_REF + 0.5).astype(int), 0, cycles - 1)
+    offsets = np.asarray(errors)[cycle]
+    phase = 2 * math.pi * F_I * (time + offsets - first_edge) + math.pi / 2
+    i_diff = AMPLITUDE * np.cos(phase)
+
+    held = np.zeros_like(time)
+    for edge, error in zip(edges, errors):
+        value = AMPLITUDE * math.cos(2 * math.pi * F_I * (edge - first_edge + error) + math.pi / 2)
+        held[time >= edge] = value
+    return time, ref, i_diff, held
+
+
+def test_crossings_known_times():
+    time = np.linspace(0.5e-9, 3.5e-9, 3001)
+    value = np.sin(2 * math.pi * 0.5e9 * time)
+    rises = measure.crossings(time, value, 0.0, "rise")
+    falls = measure.crossings(time, value, 0.0, "fall")
+    assert rises == pytest.approx([2e-9], abs=1e-13)
+    assert falls == pytest.approx([1e-9, 3e-9], abs=1e-13)
+
+
+def test_crossings_rejects_unknown_edge():
+    with pytest.raises(ValueError):
+        measure.crossings(np.arange(3.0), np.arange(3.0), 1.0, "both")
+
+
+def test_sampler_error_known_step():
+    errors = np.full(5, 20e-12)
+    time, ref, i_diff, held = loop_waves(errors)
+    edges, sampled = measure.sampler_errors(time, ref, i_diff, held, VDD, 0.9e-9)
+    assert len(edges) == 5
+    # a factor of 2 or a wrong sign is far outside this
+    assert sampled == pytest.approx(errors, abs=0.3e-12)
+
+
+def test_sampler_error_sign_follows_the_crossing():
+    errors = np.array([-30e-12, 15e-12])
+    time, ref, i_diff, held = loop_waves(errors)
+    _, sampled = measure.sampler_errors(time, ref, i_diff, held, VDD, 0.9e-9)
+    assert sampled[0] < 0 < sampled[1]
+    assert sampled == pytest.approx(errors, abs=0.5e-12)
+
+
+def test_timing_error_known_step():
+    errors = np.array([20e-12, 10e-12, -5e-12])
+    time, ref, i_diff, _ = loop_waves(errors)
+    edges = measure.crossings(time, ref, VDD / 2, "rise")
+    falls = measure.crossings(time, i_diff, 0.0, "fall")
+    assert measure.timing_errors(edges, falls) == pytest.approx(errors, abs=0.2e-12)
+
+
+def test_timing_error_unwraps_past_half_cycle():
+    errors = np.linspace(250e-12, 420e-12, 6)
+    time, ref, i_diff, _ = loop_waves(errors)
+    edges = measure.crossings(time, ref, VDD / 2, "rise")
+    falls = measure.crossings(time, i_diff, 0.0, "fall")
+    unwrapped = measure.timing_errors(edges, falls)
+    # the last cycles lie beyond 312 ps; wrapped they would read about -205 ps
+    assert unwrapped == pytest.approx(errors, abs=0.2e-12)
+
+
+def test_timing_error_fails_on_missing_crossings():
+    edges = T_REF * np.arange(1, 4)
+    falls = np.array([edges[0] - 10e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.timing_errors(edges, falls)
+
+
+def test_lock_error_reads_a_slow_tail():
+    cycles = np.arange(1, 41)
+    tail = 20e-12 * np.exp(-cycles / 30.0)
+    figure, valid = measure.lock_error(tail, tail, np.zeros(40, bool), 0)
+    assert valid
+    assert figure == pytest.approx(tail[30], rel=1e-9)
+
+
+def test_lock_error_takes_the_larger_reading_in_both_orders():
+    flat = np.zeros(40)
+    spread = np.zeros(40)
+    spread[35] = 8e-12
+    big = np.zeros(40)
+    big[32] = -6e-12
+    figure, _ = measure.lock_error(big, spread, np.zeros(40, bool), 0)
+    assert figure == pytest.approx(8e-12)
+    big[32] = -9e-12
+    figure, _ = measure.lock_error(big, spread, np.zeros(40, bool), 0)
+    assert figure == pytest.approx(9e-12)
+    figure, _ = measure.lock_error(flat, flat, np.zeros(40, bool), 0)
+    assert figure == 0
+
+
+def test_lock_error_is_void_with_com_q_or_a_passed_pulse():
+    errors = np.zeros(40)
+    com_q = np.zeros(40, bool)
+    com_q[33] = True
+    assert measure.lock_error(errors, errors, com_q, 0)[1] is False
+    assert measure.lock_error(errors, errors, np.zeros(40, bool), 1)[1] is False
+    # com_q high before the window does not void it
+    early = np.zeros(40, bool)
+    early[5] = True
+    assert measure.lock_error(errors, errors, early, 0)[1] is True
+
+
+def test_lock_error_needs_forty_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_error(np.zeros(39), np.zeros(39), np.zeros(39, bool), 0)
+
+
+def test_high_in_cycles_and_pulses():
+    time = np.linspace(0, 30e-9, 3001)
+    signal = np.where((time > 12e-9) & (time < 13e-9), VDD, 0.0)
+    edges = np.array([0.0, 10e-9, 20e-9])
+    assert list(measure.high_in_cycles(time, signal, edges, VDD)) == [False, True, False]
+    assert measure.pulses(time, signal, VDD, 0, 30e-9) == 1
+    assert measure.pulses(time, signal, VDD, 13e-9, 30e-9) == 0
+
+
+def test_average_power_known_current():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert measure.average_power(time, current, VDD, 0, 4e-9) == pytest.approx(1.8e-3, rel=1e-6)
+    assert measure.average_power(time, current, VDD, 6e-9, 10e-9) == pytest.approx(5.4e-3, rel=1e-6)
+    # a source that takes power reads negative
+    assert measure.average_power(time, -current, VDD, 0, 10e-9) < 0
+
+
+def test_average_power_window_outside_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, np.zeros(11), VDD, 5e-9, 20e-9)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(ref) v(vctrl)\n 0.0 0.0 0.9\n 1e-12 0.1 0.9\n 2e-12 0.2 0.91\n")
+    waves = measure.read_wrdata(path)
+    assert list(waves) == ["time", "v(ref)", "v(vctrl)"]
+    assert waves["v(vctrl)"][2] == pytest.approx(0.91)
+
+
+@pytest.mark.parametrize("text", [
+    " time v(ref)\n 0 0\n 1e-12 oops\n 2e-12 0\n",
+    " time v(ref)\n 0 0\n 1e-12\n 2e-12 0\n",
+    " time v(ref)\n 0 0\n 2e-12 0\n 1e-12 0\n",
+    " time v(ref)\n 0 nan\n 1e-12 0\n 2e-12 0\n",
+    " time v(ref)\n",
+])
+def test_read_wrdata_rejects_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_sampler_errors_fail_without_i_clock():
+    time = np.linspace(0, 20e-9, 2001)
+    ref = np.where((time % T_REF) < T_REF / 2, VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.sampler_errors(time, ref, np.full_like(time, 0.3), np.zeros_like(time), VDD, 0.9e-9)

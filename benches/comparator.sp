@@ -32,7 +32,7 @@ xdut clk inp inn out vdd vss comparator
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1 m=1
 
 .option method=trap
-.tran 2p 95n
+.tran 5p 95n
 
 .control
 set num_threads=1

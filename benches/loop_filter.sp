@@ -28,8 +28,8 @@ set num_threads=1
 * R, C1 and C2 from the node voltages at 1 MHz, preset off
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
-let vv = v(vctrl)
-let vc = v(xlf.c1)
+let vv = -v(vctrl)
+let vc = -v(xlf.c1)
 let ratio = vv/vc
 let tau = imag(ratio)/w
 let det = real(vv)*imag(vc) - real(vc)*imag(vv)
@@ -43,23 +43,29 @@ print r_kohm c1_pf c2_pf
 
 * preset voltages, 25 uA steps, supply current
 tran 10n 66u
-meas tran vpreset_06_v find v(vctrl) at=10.9u
-meas tran vpreset_09_v find v(vctrl) at=30.9u
-meas tran vpreset_12_v find v(vctrl) at=50.9u
+meas tran v06 find v(vctrl) at=10.9u
+meas tran v09 find v(vctrl) at=30.9u
+meas tran v12 find v(vctrl) at=50.9u
 meas tran vload_06_v find v(vctrl) at=15.9u
 meas tran vload_09_v find v(vctrl) at=35.9u
 meas tran vload_12_v find v(vctrl) at=55.9u
-meas tran t09_cross when v(vctrl)=0.895 rise=1
+let vnear = v09-0.005
+meas tran t09_cross when v(vctrl)=$&vnear rise=1 from=21u
 meas tran idd_on avg i(vdd) from=22u to=30u
 meas tran idd_off avg i(vdd) from=63u to=66u
-if (vpreset_06_v < 0 or t09_cross < 0)
+if (v06 < 0 or v12 < 0 or t09_cross < 0)
   echo "error: preset measurement failed"
 end
-let droop_09_mv = (vpreset_09_v - vload_09_v)*1e3
+let vpreset_06_v = v06
+let vpreset_09_v = v09
+let vpreset_12_v = v12
+let droop_06_mv = (v06 - vload_06_v)*1e3
+let droop_09_mv = (v09 - vload_09_v)*1e3
+let droop_12_mv = (v12 - vload_12_v)*1e3
 let settle_09_us = (t09_cross - 21e-6)*1e6
-let power_uw = -idd_on*1.8e6
+let power_uw = -idd_on*@vdd[dc]*1e6
 let ioff_na = -idd_off*1e9
 print vpreset_06_v vpreset_09_v vpreset_12_v
-print droop_09_mv settle_09_us power_uw ioff_na
+print droop_06_mv droop_09_mv droop_12_mv settle_09_us power_uw ioff_na
 .endc
 .end

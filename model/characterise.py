@@ -22,16 +22,18 @@ CORE = ROOT / "spice/hydrel_core.spice"
 F_TARGET = 3.2e9
 T_REF = 10e-9
 READ_DELAY = 0.9e-9
-FIRST_EDGE = 3e-9
+FIRST_EDGE = 8e-9
+SAMPLER_DELAY = 20e-12
 CYCLES = 40
 
 # preset band of each corner, from the osc bench's tuning curves
-PRESET_BAND = {"tt": 7, "slow": 7, "fast": 7}
-CURVE_POINTS = (0.7, 0.9, 1.1)
+PRESET_BAND = {"tt": 6, "slow": 2, "fast": 12}
+CURVE_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 
-# codes at CLOSE: tpul = 3 (n = 8 quarter periods), n0 = 4, no preset
-CODES = {"tpul0": 1, "tpul1": 1, "tpul2": 0, "n0_0": 0, "n0_1": 0, "n0_2": 1,
-         "preset": 0, "psel0": 1, "psel1": 0, "pd": 0, "pump_en": 1}
+# codes at CLOSE: n0 = 4, no preset; tpul follows the measured Kvco
+CODES = {"n0_0": 0, "n0_1": 0, "n0_2": 1, "preset": 0, "psel0": 1, "psel1": 0, "pd": 0}
+KVCO_NOMINAL = 40e6
+PULSE_NOMINAL = 8
 
 PROBES = ["v(ref)", "i_diff", "si_diff", "v(com_q)", "v(xcore.passed)", "v(xcore.en)", "v(fb)", "v(vctrl)",
           "i(vcore)"]
@@ -79,8 +81,15 @@ def tie(name, value):
     return "vdd_core" if value else "0"
 
 
-def core_instance(band, close_codes):
+def pulse_code(kvco):
+    """The tpul code that brings K_pd Kvco nearest nominal, as the sequencer's GAIN step picks it."""
+    quarters = min(12, max(5, round(PULSE_NOMINAL * KVCO_NOMINAL / kvco)))
+    return quarters - 5
+
+
+def core_instance(band, tpul, close_codes):
     codes = dict(CODES, **close_codes)
+    codes.update({f"tpul{k}": tpul >> k & 1 for k in range(3)})
     bits = [tie(f"band{k}", band >> k & 1) for k in range(4)]
     ports = ["ref", *bits, tie("tpul0", codes["tpul0"]), tie("tpul1", codes["tpul1"]), tie("tpul2", codes["tpul2"]),
              codes["pump_en_net"], codes["fll_on_net"], codes["dzac_en_net"],
@@ -109,7 +118,14 @@ def run_ngspice(deck, log):
     command = ["ngspice", "-b", "-o", str(log), str(deck)]
     done = subprocess.run(command, cwd=deck.parent, capture_output=True, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", text):
+    # The varactor model's cosh overflows on some gmin or source steps of the operating point. Those steps are
+    # rejected and stepping goes on, so such a line only counts when the operating point never completed.
+    operating_point, _, transient = text.partition("Initial Transient Solution")
+    stepping = re.sub(r"(?m)^Error: \S+ out of range for cosh\n\s+in line b\.\S+\n", "", operating_point)
+    if not transient or not re.search(r"(?m)^Note: .*stepping completed|^Initial Transient", text):
+        stepping += "\nerror: no operating point"
+    bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", stepping + transient)
+    if done.returncode != 0 or bad:
         tail = "\n".join(text.splitlines()[-20:])
         raise SystemExit(f"characterise: ngspice failed on {deck.name} (exit {done.returncode})\n{tail}")
     return text
@@ -125,50 +141,64 @@ def printed(text, name):
     return value
 
 
+def tank_instances(band):
+    """The blocks that load the tank and the I/Q clock, wired as in the core, with the loop left open."""
+    bits = " ".join("vdd_core" if band >> k & 1 else "0" for k in range(4))
+    return [
+        "xbias 0 ib_osc ib_div ib_pump ib_pbuf ib_fll ib_buf vvar vdd_core 0 bias",
+        f"xosc osc_p osc_n ct vctrl vvar {bits} ib_osc vdd_core 0 osc",
+        "xcoil osc_p osc_n ct coil",
+        "xbuf osc_p osc_n out_p out_n ib_buf vdd_core 0 outbuf",
+        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_core 0 div2",
+        "xsampler ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd_core 0 sampler",
+        "xdiv16 i_p i_n ref vdd_core fb vdd_core 0 div16",
+    ]
+
+
 def tuning_curve(env, band, lines):
-    """Frequency of the preset band at a few vctrl points, in one ngspice run of the whole core, loop open."""
-    deck = env.folder / "curve.sp"
-    close = {"pump_en_net": "0", "fll_on_net": "0", "dzac_en_net": "0", "div_rst_net": "vdd_core"}
+    """Frequency of one band at a few vctrl points, with the blocks that load the tank, in one ngspice run."""
+    deck = env.folder / f"curve{band}.sp"
     measures = []
     for index, volts in enumerate(CURVE_POINTS):
-        measures += [f"alter vctl dc={volts}" if index else "", "run",
-                     "let d = v(xcore.osc_p) - v(xcore.osc_n)",
-                     "meas tran tcyc trig d val=0 rise=20 targ d val=0 rise=80",
+        measures += [f"alter vctl dc={volts}", "run",
+                     "let d = v(osc_p) - v(osc_n)",
+                     "meas tran tcyc trig d val=0 rise=20 targ d val=0 rise=55",
                      f"echo f_{index} = $&tcyc"]
     body = [
-        "* Hydrel tuning curve of the preset band",
+        f"* Hydrel tuning curve of band {band}",
         *lines,
         "vcore vdd_core 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
-        f"vctl vctrl 0 dc={CURVE_POINTS[0]}",
+        "vctl vctrl 0 dc=0.9",
         *reference_source(FIRST_EDGE),
-        core_instance(band, close),
-        ".ic v(xcore.osc_p)=1.3 v(xcore.osc_n)=0.3",
-        ".tran 5p 30n",
+        *tank_instances(band),
+        ".ic v(osc_p)=0.9 v(osc_n)=0.7",
+        ".tran 5p 20n",
         ".option method=trap",
         ".control",
         "set num_threads=1",
-        *[line for line in measures if line],
+        *measures,
         ".endc",
         ".end",
     ]
     deck.write_text("\n".join(body) + "\n")
-    text = run_ngspice(deck, env.folder / "curve.log")
+    text = run_ngspice(deck, deck.with_suffix(".log"))
     periods = [printed(text, f"f_{index}") for index in range(len(CURVE_POINTS))]
-    freqs = [60 / period for period in periods]
-    return list(CURVE_POINTS), freqs
+    return list(CURVE_POINTS), [35 / period for period in periods]
 
 
-def lock_voltage(volts, freqs):
-    """vctrl for 3.2 GHz, by interpolating the curve; None when the band misses it."""
+def lock_point(volts, freqs):
+    """vctrl for 3.2 GHz and the local Kvco, from the curve; None when the band misses it."""
     order = np.argsort(freqs)
     f, v = np.array(freqs)[order], np.array(volts)[order]
     if not f[0] <= F_TARGET <= f[-1]:
         return None
-    return float(np.interp(F_TARGET, f, v))
+    segment = min(max(np.searchsorted(f, F_TARGET), 1), len(f) - 1)
+    kvco = (f[segment] - f[segment - 1]) / (v[segment] - v[segment - 1])
+    return float(np.interp(F_TARGET, f, v)), float(kvco)
 
 
-def loop_deck(env, lines, band, vstart, first_edge, stop, name):
+def loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name):
     close = {"pump_en_net": "vdd_core", "fll_on_net": "fll_on", "dzac_en_net": "dzac_en", "div_rst_net": "div_rst"}
     body = [
         f"* Hydrel closed loop from a phase step, band {band}",
@@ -180,8 +210,8 @@ def loop_deck(env, lines, band, vstart, first_edge, stop, name):
         *logic_source("div_rst", 1, first_edge - 2e-9),
         *logic_source("dzac_en", 0, first_edge - 1e-9),
         *logic_source("fll_on", 0, first_edge + 5e-9),
-        core_instance(band, close),
-        f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} v(xcore.osc_p)=1.3 v(xcore.osc_n)=0.3",
+        core_instance(band, tpul, close),
+        f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} v(xcore.osc_p)=0.85 v(xcore.osc_n)=0.75",
         f".tran 5p {stop:.4e}",
         ".option method=trap",
         ".control",
@@ -206,18 +236,32 @@ def first_sample_error(waves, vdd):
     return edges[0], errors[0]
 
 
-def place_reference(env, lines, band, vstart, step):
-    """Move the first reference edge until the first sample shows the wanted step."""
-    first_edge = FIRST_EDGE
-    for attempt in range(3):
-        deck = loop_deck(env, lines, band, vstart, first_edge, first_edge + 1.5e-9, f"place{attempt}")
+def place_reference(env, lines, band, tpul, vstart, step):
+    """Move the first reference edge until the first sample shows the wanted step.
+
+    The oscillator runs the same way up to the first edge whatever its time, so the first run finds the falling
+    I crossing and the later ones trim the sampler's own reading by secant steps.
+    """
+    first_edge, tried = FIRST_EDGE, []
+    for attempt in range(6):
+        deck = loop_deck(env, lines, band, tpul, vstart, first_edge, first_edge + 1.5e-9, f"place{attempt}")
         run_ngspice(deck, deck.with_suffix(".log"))
         waves = measure.read_wrdata(deck.with_name(f"place{attempt}.txt"))
+        if attempt == 0:
+            edge = measure.crossings(waves["time"], waves["v(ref)"], env.vdd / 2, "rise")[0]
+            falls = measure.crossings(waves["time"], waves["i_diff"], 0.0, "fall")
+            cross = falls[np.abs(falls - edge - SAMPLER_DELAY).argmin()]
+            first_edge += cross - step - SAMPLER_DELAY - edge
+            continue
         _, error = first_sample_error(waves, env.vdd)
+        tried.append((first_edge, error))
         if abs(error - step) < 2e-12:
-            return first_edge, error
-        # a later edge samples later on the falling crossing, which reads as a larger error
-        first_edge += step - error
+            break
+        # a later edge samples further down the falling crossing, which reads as a smaller error
+        slope = -1.0
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+            slope = min(-0.1, (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0]))
+        first_edge += float(np.clip((step - error) / slope, -30e-12, 30e-12))
     return first_edge, error
 
 
@@ -228,13 +272,17 @@ def loop(env, step, cycles, name):
     for number, (v, f) in enumerate(zip(volts, freqs)):
         print(f"curve_v{number} = {v}")
         print(f"curve_f{number}_ghz = {f / 1e9:.5f}")
-    vstart = lock_voltage(volts, freqs)
-    if vstart is None:
+    found = lock_point(volts, freqs)
+    if found is None:
         raise SystemExit(f"characterise: band {band} does not reach 3.2 GHz at {env.corner} "
                          f"({min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz)")
-    first_edge, placed = place_reference(env, lines, band, vstart, step)
+    vstart, kvco = found
+    tpul = pulse_code(kvco)
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"tpul = {tpul}")
+    first_edge, placed = place_reference(env, lines, band, tpul, vstart, step)
     stop = first_edge + cycles * T_REF + 1e-9
-    deck = loop_deck(env, lines, band, vstart, first_edge, stop, name)
+    deck = loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name)
     run_ngspice(deck, deck.with_suffix(".log"))
     waves = measure.read_wrdata(env.folder / f"{name}.txt")
     return band, vstart, waves

@@ -62,7 +62,8 @@ def slope_at(time, value, at):
 def sampler_errors(time, ref, i_diff, held_diff, vdd, read_delay):
     """Sampler error of each cycle in seconds: the held I sample over the slope of the falling I crossing.
 
-    A positive error means that the I crossing came before the reference edge (oscillator ahead).
+    A positive error means that the I crossing came after the reference edge (oscillator behind), which the pump
+    answers with current into vctrl.
     """
     edges = crossings(time, ref, vdd / 2, "rise")
     edges = edges[edges + read_delay < time[-1]]
@@ -76,18 +77,18 @@ def sampler_errors(time, ref, i_diff, held_diff, vdd, read_delay):
     if np.any(slopes >= 0):
         raise MeasureError("a falling I crossing has no falling slope")
     held = np.interp(edges + read_delay, time, held_diff)
-    return edges, held / slopes
+    return edges, held / -slopes
 
 
 def timing_errors(edges, falls):
-    """Reference edge minus the falling I crossing, unwrapped to within half a cycle of the previous cycle."""
+    """Falling I crossing minus the reference edge, unwrapped to within half a cycle of the previous cycle."""
     if len(falls) == 0:
         raise MeasureError("the I clock never crosses zero")
     errors, previous = [], 0.0
     for edge in edges:
-        target = edge - previous
+        target = edge + previous
         cross = falls[np.abs(falls - target).argmin()]
-        error = edge - cross
+        error = cross - edge
         if abs(error - previous) > HALF_CYCLE * 1.0001:
             raise MeasureError(f"no I crossing within half a cycle of the last error at {edge * 1e9:.3f} ns")
         errors.append(error)

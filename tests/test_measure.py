@@ -12,7 +12,7 @@ AMPLITUDE = 0.5
 
 
 def loop_waves(errors, step=2e-12, first_edge=2e-9):
-    """A reference and an I clock whose falling crossings come errors[k] before reference edge k.
+    """A reference and an I clock whose falling crossings come errors[k] after reference edge k.
 
     The held I is the I clock sampled at each reference edge and held for the cycle.
     """
@@ -27,12 +27,12 @@ def loop_waves(errors, step=2e-12, first_edge=2e-9):
     # each cycle's offset holds from half a cycle before its edge to half a cycle after
     cycle = np.clip(np.floor((time - first_edge) / T_REF + 0.5).astype(int), 0, cycles - 1)
     offsets = np.asarray(errors)[cycle]
-    phase = 2 * math.pi * F_I * (time + offsets - first_edge) + math.pi / 2
+    phase = 2 * math.pi * F_I * (time - offsets - first_edge) + math.pi / 2
     i_diff = AMPLITUDE * np.cos(phase)
 
     held = np.zeros_like(time)
     for edge, error in zip(edges, errors):
-        value = AMPLITUDE * math.cos(2 * math.pi * F_I * (edge - first_edge + error) + math.pi / 2)
+        value = AMPLITUDE * math.cos(2 * math.pi * F_I * (edge - first_edge - error) + math.pi / 2)
         held[time >= edge] = value
     return time, ref, i_diff, held
 

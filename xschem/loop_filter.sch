@@ -14,15 +14,15 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=22.64 model=res_high_po
 C {lab_pin.sym} 0 -30 0 1 {name=l7 lab=vctrl}
 C {lab_pin.sym} 0 30 0 1 {name=l8 lab=c1}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=vss}
-T {R = 5.5k, 1.41 wide for low 1/f and matching to bias} 60 -40 0 0 0.15 0.15 {}
+T {R = 5.5k, 1.41 wide like the bias Rs so gm R tracks} 60 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=30.2 L=30.2 MF=25 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l10 lab=c1}
 C {lab_pin.sym} 200 30 0 1 {name=l11 lab=vss}
 T {C1 = 46 pF (25 x 1.84 pF)} 260 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=37.6 L=37.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=37.38 L=37.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l12 lab=vctrl}
 C {lab_pin.sym} 400 30 0 1 {name=l13 lab=vss}
-T {C2 = 2.85 pF, 2.9 pF with wire load} 460 -40 0 0 0.15 0.15 {}
+T {C2 = 2.82 pF, 2.9 pF with wire load and switches} 460 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l14 lab=vctrl}
 C {lab_pin.sym} 600 30 0 1 {name=l15 lab=vss}
@@ -97,8 +97,8 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l61 lab=tap06}
 C {lab_pin.sym} 1820 30 0 1 {name=l62 lab=vctrl}
 C {lab_pin.sym} 1780 0 0 0 {name=l63 lab=sel06}
 C {lab_pin.sym} 1820 0 0 1 {name=l64 lab=vss}
-T {TG, under 0.5k against 9k ladder} 1860 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 150 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {TG, PMOS wide for the 1.2 V tap, under 1k} 1860 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 150 0 0 {name=M3 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 120 0 1 {name=l65 lab=vctrl}
 C {lab_pin.sym} 1820 180 0 1 {name=l66 lab=tap06}
 C {lab_pin.sym} 1780 150 0 0 {name=l67 lab=sel06n}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l69 lab=tap09}
 C {lab_pin.sym} 2120 30 0 1 {name=l70 lab=vctrl}
 C {lab_pin.sym} 2080 0 0 0 {name=l71 lab=sel09}
 C {lab_pin.sym} 2120 0 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=M5 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=M5 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 120 0 1 {name=l73 lab=vctrl}
 C {lab_pin.sym} 2120 180 0 1 {name=l74 lab=tap09}
 C {lab_pin.sym} 2080 150 0 0 {name=l75 lab=sel09n}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l77 lab=tap12}
 C {lab_pin.sym} 2420 30 0 1 {name=l78 lab=vctrl}
 C {lab_pin.sym} 2380 0 0 0 {name=l79 lab=sel12}
 C {lab_pin.sym} 2420 0 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 150 0 0 {name=M7 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 150 0 0 {name=M7 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 120 0 1 {name=l81 lab=vctrl}
 C {lab_pin.sym} 2420 180 0 1 {name=l82 lab=tap12}
 C {lab_pin.sym} 2380 150 0 0 {name=l83 lab=sel12n}

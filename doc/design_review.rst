@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each
+finding below came with a failing case worked by hand or in a small cycle model. The table keeps what was found, how
+the plan changed, and which test or run covers the fix now. "Pending" means that the part which will cover it is not
+built yet and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Varactor across ``vdd - vctrl`` sits on the flat part of the kit's C-V curve. Kvco is twelve times higher at
+       1.4 V than at 0.9 V and spreads 4.4 times over supply.
+     - blocker
+     - Varactors AC-coupled through MIM capacitors, gates biased from the vss-referred ``vvar`` in offset sections.
+     - ``osc`` bench, every band at five ``vctrl`` points at all three corners (rows range_low, range_high,
+       band_overlap, with Kvco printed per band). The bandwidth row at every corner is pending with the model.
+   * - R2
+     - Keep-if-at-least search leaves up to a whole step upward and ``cal_fail`` misses a 20 MHz residual.
+     - blocker
+     - Count c and c + 1, always count the final band, ``cal_fail`` at 15 MHz, ``vctrl`` back to 0.9 V before CLOSE,
+       SEARCH again after 50 us without lock.
+     - Pending: logic bench cases at a band edge and with no reachable band.
+   * - R3
+     - Pulse width from kit delay cells and a constant-gm CML swing move the loop gain outside calibration; the slow
+       corner reaches 6.9 MHz crossover with 47.8 degrees of margin.
+     - blocker
+     - Pulse timed in quarter periods of the 1.6 GHz I/Q clock, replica-biased divider swing, 4,096-cycle gain counts.
+     - ``pump`` bench (pulse width per code), ``div2`` bench (swing at 2.9 and 3.5 GHz). Pending: ``blocks`` bench
+       and the bandwidth and phase_margin rows at every corner.
+   * - R4
+     - A gate that passes only the excess of a long pulse lets the sampler balance the helper 2.5 to 4.1 ns out;
+       6 of 64 starting phases stuck and read as locked.
+     - blocker
+     - Whole pulses longer than t_DZ pass and raise ``passed``, which sets ``en`` and restarts the N0 count; t_DZ
+       exceeds I_sspd,max T_ref / I_fll by 20%.
+     - ``pfd`` bench (whole-pulse gate, t_DZ), ``dzac`` bench (restart on ``passed``), ``make loop-region2``.
+       Pending: lock_time row with the model's 64 starting phases.
+   * - R5
+     - The 4.2 MHz figure was the crossover; the closed-loop bandwidth was 6.2 to 6.9 MHz.
+     - major
+     - Crossover 2.6 MHz with C1/C2 = 16 (5.5 kOhm, 46 pF, 2.9 pF); bandwidth now means the closed-loop -3 dB.
+     - ``loop_filter`` bench (component values). Pending: bandwidth and phase_margin rows.
+   * - R6
+     - The mean of the last five cycles hid a 5.4 ps tail, the stuck state read 0 ps, and rising-edge timing jumped
+       by 625 ps.
+     - major
+     - Error read from the held I sample and from unwrapped falling-crossing timing, void if ``com_q`` rose or a
+       helper pulse passed.
+     - Unit tests of the lock measurement (known step, sign, slow tail, wrapped crossing, garbled waveform) and the
+       lock_typical row.
+   * - R7
+     - The divider flip-flops could start the helper outside its dead zone; a ladder tap left 13 to 20 ps.
+     - major
+     - ``div16`` reset released on a reference edge; the deck starts within 20 mV of the band's 3.2 GHz ``vctrl``.
+     - ``div16`` bench (reset release), ``loop`` bench, which prints the starting ``fb`` offset and ``vctrl``.
+   * - R8
+     - A pump left on during calibration phase-locks trial bands and skews the gain counts.
+     - major
+     - ``pump_en`` and ``fll_on`` low until CLOSE.
+     - ``pump`` bench (no current with ``pump_en`` low). Pending: the logic bench case.
+   * - R9
+     - Coherent supply paths with peaking summed to 9.2 to 11.8 ps; junctions followed ``vdd`` with the tap there.
+     - major
+     - Tail source on top, filter and ``vvar`` referred to ``vss``, pushing held to 5 MHz/V, sampling clock within
+       60 ps at slow.
+     - ``sampler`` bench (clock delay). Pending: ``blocks`` bench pushing figures and the supply_jitter row.
+   * - R10
+     - ``loop`` repeated ``blocks`` and the run reached the tool's 30-minute limit.
+     - major
+     - ``loop`` runs only the tuning curve of its band and the deck; CPU time recorded.
+     - The ``loop`` bench's ``minutes`` and the CPU time in the README.
+   * - R11
+     - The reference floor gives about 0.2 ps, not 0.1 ps.
+     - minor
+     - Budget carries 0.2 ps.
+     - Pending: the noise budget's per-source table.

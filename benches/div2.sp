@@ -17,37 +17,48 @@ iib ib 0 20u
 
 xdut osc_p osc_n ib i_p i_n q_p q_n vdd vss div2
 
-* sampler hold cap and pump comparator, 120 fF a side, plus 10 fF of div16 input on I
-xcip i_p vss sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1 m=1
-xcin i_n vss sky130_fd_pr__cap_mim_m3_1 W=7.9 L=7.9 MF=1 m=1
-xcqp q_p vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1 m=1
-xcqn q_n vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1 m=1
+* next stages: sampler, pump at tpul = 0, and div16 on the I pair
+* The loads run from their own source, so power_mw is the divider alone.
+vload vload 0 {vdd}
+vrefin refin 0 pulse({vdd} 0 1.23n 50p 50p 4.95n 10n)
+xrefdrv refin vss vss vload vload ref sky130_fd_sc_hd__inv_2
+xsmp ref i_p i_n q_p q_n si_p si_n sq_p sq_n vload vss sampler
+xpmp ref i_p i_n q_p q_n si_p si_n vss vss vss vload vctrl ibp ibd vload vss pump
+xfb i_p i_n ref vss fb vload vss div16
+vctl vctrl 0 0.9
+iibp ibp 0 20u
+iibd ibd 0 20u
 
 .control
 set num_threads=1
 
-* runs: 2.9 and 3.5 GHz, then 3.2 GHz at the supply -50 mV and +50 mV
-let fins = vector(4)
+* runs: 2.9, 3.5 and 3.2 GHz, then 3.2 GHz at the supply -50 mV and +50 mV
+let fins = vector(5)
 let fins[0] = 2.9e9
 let fins[1] = 3.5e9
 let fins[2] = 3.2e9
 let fins[3] = 3.2e9
-let ad = vector(4)
-let quad = vector(4)
-let cm = vector(4)
-let pw = vector(4)
-let ok = vector(4)
-let delay = vector(4)
-let supply = vector(4)
+let fins[4] = 3.2e9
+let dvdd = vector(5) * 0
+let dvdd[3] = -0.05
+let dvdd[4] = 0.05
+let ad = vector(5) * 0
+let quad = vector(5) * 0
+let cm = vector(5) * 0
+let pw = vector(5) * 0
+let ok = vector(5) * 0
+let delay = vector(5) * 0
+let supply = vector(5) * 0
+let slope = vector(5) * 0
+let slopehold = vector(5) * 0
+let vnom = 0
 let k = 0
-while k lt 4
+while k lt 5
   if k gt 0
     let fnext = fins[k]
     alterparam fin = $&fnext
-    if k gt 1
-      let vnext = supply[0] + 0.1 * k - 0.25
-      alterparam vdd = $&vnext
-    end
+    let vnext = vnom + dvdd[k]
+    alterparam vdd = $&vnext
     reset
   end
   let fin = fins[k]
@@ -57,6 +68,9 @@ while k lt 4
   let tstep = 1 / (fin * 60)
   tran $&tstep $&tstop 0 $&tstep
   let supply[k] = v(vdd)[0]
+  if k eq 0
+    let vnom = supply[0]
+  end
 
   let vi = v(i_p) - v(i_n)
   let vq = v(q_p) - v(q_n)
@@ -93,27 +107,67 @@ while k lt 4
       let ok[k] = 1
     end
   end
+
+  * falling zero crossing of I, +-50 mV span, four cycles each
+  * The sampler tracks until the ref edge near 11.2 ns and holds after it, and the
+  * tracking load slows the edge, so both phases are measured.
+  if ok[k] eq 1
+    let sum = 0
+    let sumhold = 0
+    let thold = 11.5e-9
+    let n = 1
+    while n le 4
+      let tup = -1
+      let tdn = -2
+      meas tran tup when vi=0.05 fall=$&n from=$&ti1
+      meas tran tdn when vi=-0.05 fall=$&n from=$&ti1
+      if tdn gt tup
+        let sum = sum + 0.1 / (tdn - tup)
+      end
+      let tup = -1
+      let tdn = -2
+      meas tran tup when vi=0.05 fall=$&n from=$&thold
+      meas tran tdn when vi=-0.05 fall=$&n from=$&thold
+      if tdn gt tup
+        let sumhold = sumhold + 0.1 / (tdn - tup)
+      end
+      let n = n + 1
+    end
+    let slope[k] = sum / 4
+    let slopehold[k] = sumhold / 4
+  end
   let k = k + 1
 end
 
 let ad29 = ad[0] * 1000
 let ad35 = ad[1] * 1000
+let ad32 = ad[2] * 1000
 let qe = quad[0]
 if abs(quad[1]) gt abs(quad[0])
   let qe = quad[1]
 end
-let cmmv = cm[0] * 1000
-let pmw = pw[0] * 1000
+if abs(quad[2]) gt abs(qe)
+  let qe = quad[2]
+end
+let cmmv = cm[2] * 1000
+let pmw = pw[2] * 1000
 let d29 = ok[0]
 let d35 = ok[1]
-let dps = (delay[2] + delay[3]) / 2 * 1e12
-let push = (delay[3] - delay[2]) / (supply[3] - supply[2]) * 1e12
-if ok[2] * ok[3] eq 0
+let dps = (delay[3] + delay[4]) / 2 * 1e12
+let push = (delay[4] - delay[3]) / (supply[4] - supply[3]) * 1e12
+if ok[3] * ok[4] eq 0
   let dps = -1
   let push = 9999
 end
+let smvps = slope[2] * 1e-9
+let shmvps = slopehold[2] * 1e-9
+let shape = -1
+if ok[2] eq 1
+  let shape = slope[2] / (2 * pi * fins[2] / 2 * ad[2])
+end
 echo "ad_2g9_mv = $&ad29"
 echo "ad_3g5_mv = $&ad35"
+echo "ad_3g2_mv = $&ad32"
 echo "quad_err_deg = $&qe"
 echo "cm_mv = $&cmmv"
 echo "power_mw = $&pmw"
@@ -121,5 +175,8 @@ echo "divides_2g9 = $&d29"
 echo "divides_3g5 = $&d35"
 echo "delay_ps = $&dps"
 echo "pushing_ps_per_v = $&push"
+echo "slope_mv_ps = $&smvps"
+echo "slope_hold_mv_ps = $&shmvps"
+echo "shape_ratio = $&shape"
 .endc
 .end

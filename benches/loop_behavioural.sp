@@ -5,7 +5,7 @@ Hydrel behavioural loop, phase step and region-II recovery
 .param vdd=1.8
 .param f_vco=3.2g vctrl_lock=0.9 kvco=40meg
 .param gm=0.4m tpul=3 n0=4
-.param t_dz=2.5n i_fll=160u
+.param t_dz=2.5n i_unit=20u
 .param r_lf=5.5k c1_lf=46p c2_lf=2.9p
 .param t_ref=10n t_first=2.5n two_pi=6.283185307179586
 .param f_iq={f_vco/2} quarter={1/(4*f_iq)}
@@ -172,8 +172,8 @@ a_out [up_d dn_d passed_d] [up dn passed] logic_out
 .ends
 
 **** helper pump
-.subckt fll_pump up dn vctrl ib vdd vss
-b_pump vss vctrl i = {i_fll}*(v(up)-v(dn))/{vdd}
+.subckt fll_pump up dn vctrl tpul0 tpul1 tpul2 ib vdd vss
+b_pump vss vctrl i = {i_unit}*(5 + (v(tpul0)>0.9) + 2*(v(tpul1)>0.9) + 4*(v(tpul2)>0.9))*(v(up)-v(dn))/{vdd}
 .ends
 
 **** feedback divider
@@ -259,7 +259,7 @@ x_cmp_q clk_cmp sq_n sq_p com_q vdd vss comparator
 x_cmp_i clk_cmp si_n si_p com_i vdd vss comparator
 x_dzac clk_dz com_q passed n0_0 n0_1 n0_2 dzac_en en vdd vss dzac
 x_pfd ref fb en fll_on up dn passed vdd vss pfd
-x_fll up dn vctrl vdd vdd vss fll_pump
+x_fll up dn vctrl tpul0 tpul1 tpul2 vdd vdd vss fll_pump
 x_div16 i_p i_n ref div_rst fb vdd vss div16
 x_lf vctrl preset vss vss vdd vss loop_filter
 

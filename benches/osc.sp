@@ -22,9 +22,20 @@ vb3 band3 0 {bit3*vdd}
 xosc osc_p osc_n ct vctrl vvar band0 band1 band2 band3 ib vdd 0 osc
 xcoil osc_p osc_n ct coil
 
-* div2 and outbuf inputs, estimated 40 fF a side until those cells exist
-xloadp osc_p 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
-xloadn osc_n 0 sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3
+* next stages, on their own supply so that power_mw stays the oscillator's
+vload vdd_load 0 {vdd}
+iibdiv ib_div 0 20u
+iibbuf ib_buf 0 20u
+xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_load 0 div2
+xbuf osc_p osc_n out_p out_n ib_buf vdd_load 0 outbuf
+
+* the divider's loads (sampler hold side, pump squarers, div16), and the forwarding driver's 50 fF
+xlip i_p 0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+xlin i_n 0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+xlqp q_p 0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+xlqn q_n 0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+xlop out_p 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xlon out_n 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * start-up kick, about 40 mV across the tank
 ikick osc_n osc_p pulse(0 1m 50p 10p 10p 40p)

@@ -24,11 +24,11 @@ xon onin vss vss vdrv vdrv fll_on sky130_fd_sc_hd__inv_2
 xdut ref fb en fll_on up dn passed vdd vss pfd
 xcps passed vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1 m=1
 
-* next stage: the helper pump on its own supply, vctrl held at 0.9 V, 20 uA bias stand-in
+* next stage: the helper pump on its own supply, vctrl held at 0.9 V, 20 uA bias stand-in, tpul = 3
 vpump vpump 0 {vdd}
 iib ib 0 20u
 vctrl_hold vctrl 0 0.9
-xpump up dn vctrl ib vpump vss fll_pump
+xpump up dn vctrl vpump vpump vss ib vpump vss fll_pump
 
 .option method=trap
 .tran 20p 40n

@@ -85,3 +85,46 @@ First review
      - minor
      - Budget carries 0.2 ps.
      - Pending: the noise budget's per-source table.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases, again without simulation. Each was
+checked here with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A band picked at -40 C loses lock as the die warms to 125 C, because the band is chosen once and TRACK only
+       flags a later loss. Checked on the ``osc`` bench at tt with ``--at temp=-40,125``: band 7 drops 7.9 MHz at
+       ``vctrl`` = 0.9 V, and its 3.2 GHz point moves from 1.11 V at -40 C to 1.30 V at 125 C, the very end of the
+       range. The case holds.
+     - major
+     - Not fixed yet. The drift has to be budgeted and taken up by a temperature-following ``vvar`` or by more span
+       at the top of the varactor range, which also flattens Kvco.
+     - Still open, listed in ``signoff/pending`` as ``temperature_drift``.
+   * - S2
+     - No transistor run wakes the helper, so UP and DN crossed between ``pfd`` and ``fll_pump`` in the core, or
+       ``ref`` and ``fb`` swapped at the PFD, pass every row, and the part never locks from a real band-search
+       residual.
+     - major
+     - The ``helper`` bench runs the core's own helper wiring (``hydrel_helper``) with ``fb`` about 4 ns early and
+       then late, at every corner, and requires ``passed`` and ``en`` to rise and ``vctrl`` to move the correcting
+       way.
+     - Row ``helper_direction`` of ``signoff/hydrel.toml``, with a planted fault that crosses UP and DN.
+   * - S3
+     - The helper's two rules hold at n = 8 only. At n = 12, I_sspd,max is 37.5 uA and the sampler can hold 2.34 ns
+       from the PFD's zero, beyond t_DZ = 2.5 ns less its 20% margin. At n = 5 the helper gives 5 uA at 312 ps
+       against a limit of 3.9 uA.
+     - major
+     - ``fll_pump`` takes ``tpul`` and carries 20 uA times n (100 to 240 uA, 160 uA at n = 8), so I_fll keeps a
+       fixed ratio to I_sspd,max at every code.
+     - ``fll_pump`` bench (current at tpul = 0, 3 and 7). The model's check of both rules for n = 5 to 12 at every
+       corner is pending with the model.

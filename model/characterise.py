@@ -114,18 +114,19 @@ def reference_source(first_edge):
             "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4"]
 
 
+COSH_ON_OP = re.compile(r"(?m)^Error: \S+ out of range for cosh\n\s+in line b\.\S+\n")
+
+
 def run_ngspice(deck, log):
     command = ["ngspice", "-b", "-o", str(log), str(deck)]
     done = subprocess.run(command, cwd=deck.parent, capture_output=True, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    # The varactor model's cosh overflows on some gmin or source steps of the operating point. Those steps are
-    # rejected and stepping goes on, so such a line only counts when the operating point never completed.
-    operating_point, _, transient = text.partition("Initial Transient Solution")
-    stepping = re.sub(r"(?m)^Error: \S+ out of range for cosh\n\s+in line b\.\S+\n", "", operating_point)
-    if not transient or not re.search(r"(?m)^Note: .*stepping completed|^Initial Transient", text):
-        stepping += "\nerror: no operating point"
-    bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", stepping + transient)
-    if done.returncode != 0 or bad:
+    # The varactor model's cosh overflows on some gmin or source steps of an operating point. Those steps are
+    # rejected and stepping goes on, so the line is dropped where the operating point then completed.
+    checked = re.sub(r"(?s)Direct Linear Solver.*?Initial Transient Solution",
+                     lambda part: COSH_ON_OP.sub("", part[0]), text)
+    bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", checked)
+    if done.returncode != 0 or bad or "Initial Transient Solution" not in text:
         tail = "\n".join(text.splitlines()[-20:])
         raise SystemExit(f"characterise: ngspice failed on {deck.name} (exit {done.returncode})\n{tail}")
     return text
@@ -243,7 +244,7 @@ def place_reference(env, lines, band, tpul, vstart, step):
     I crossing and the later ones trim the sampler's own reading by secant steps.
     """
     first_edge, tried = FIRST_EDGE, []
-    for attempt in range(6):
+    for attempt in range(5):
         deck = loop_deck(env, lines, band, tpul, vstart, first_edge, first_edge + 1.5e-9, f"place{attempt}")
         run_ngspice(deck, deck.with_suffix(".log"))
         waves = measure.read_wrdata(deck.with_name(f"place{attempt}.txt"))
@@ -255,7 +256,7 @@ def place_reference(env, lines, band, tpul, vstart, step):
             continue
         _, error = first_sample_error(waves, env.vdd)
         tried.append((first_edge, error))
-        if abs(error - step) < 2e-12:
+        if abs(error - step) < 4e-12:
             break
         # a later edge samples further down the falling crossing, which reads as a smaller error
         slope = -1.0

@@ -40,16 +40,16 @@ C {lab_pin.sym} 1380 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1380 100 0 1 {name=l16 lab=vss}
 T {OTA tail, 20 uA} 1300 150 0 0 0.18 0.18 {}
 T {swing reference and clock bias} 200 290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 360 0 0 {name=RL1 L=48.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 360 0 0 {name=RL1 L=55.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 330 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 400 390 0 1 {name=l18 lab=vref}
 C {lab_pin.sym} 380 360 0 0 {name=l19 lab=vss}
-T {ladder top, vdd - vref = 0.57 V sets the swing} 340 410 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 360 0 0 {name=RL2 L=12.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {ladder top, vdd - vref = 0.65 V sets the swing, raised to win back the swing the shaping caps take} 340 410 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 360 0 0 {name=RL2 L=5.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 330 0 1 {name=l20 lab=vref}
 C {lab_pin.sym} 720 390 0 1 {name=l21 lab=vcb}
 C {lab_pin.sym} 700 360 0 0 {name=l22 lab=vss}
-T {ladder middle, 180 k total for 10 uA} 660 410 0 0 0.18 0.18 {}
+T {ladder middle, shortened with the top to hold vcb and 180 k total} 660 410 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 360 0 0 {name=RL3 L=93.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 330 0 1 {name=l23 lab=vcb}
 C {lab_pin.sym} 1040 390 0 1 {name=l24 lab=vss}
@@ -210,7 +210,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 720 1920 0 0 {name=RLAP L=5.2 model=res_hi
 C {lab_pin.sym} 720 1890 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 720 1950 0 1 {name=l127 lab=la_p}
 C {lab_pin.sym} 700 1920 0 0 {name=l128 lab=vss}
-T {load, 0.85 k, 0.6 V at 0.7 mA} 660 1970 0 0 0.18 0.18 {}
+T {load, 0.85 k, 0.65 V at 0.76 mA} 660 1970 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1040 1920 0 0 {name=RLAN L=5.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1890 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1040 1950 0 1 {name=l130 lab=la_n}
@@ -267,7 +267,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 720 2440 0 0 {name=RLBP L=5.2 model=res_hi
 C {lab_pin.sym} 720 2410 0 1 {name=l164 lab=vdd}
 C {lab_pin.sym} 720 2470 0 1 {name=l165 lab=lb_p}
 C {lab_pin.sym} 700 2440 0 0 {name=l166 lab=vss}
-T {load, 0.85 k, 0.6 V at 0.7 mA} 660 2490 0 0 0.18 0.18 {}
+T {load, 0.85 k, 0.65 V at 0.76 mA} 660 2490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1040 2440 0 0 {name=RLBN L=5.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 2410 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 1040 2470 0 1 {name=l168 lab=lb_n}
@@ -281,19 +281,19 @@ C {lab_pin.sym} 1680 2410 0 1 {name=l172 lab=lb_n}
 C {lab_pin.sym} 1680 2470 0 1 {name=l173 lab=vss}
 T {wire load, est. 3 fF} 1620 2490 0 0 0.18 0.18 {}
 T {output followers} 200 2630 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2700 0 0 {name=MF_i_p L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2700 0 0 {name=MF_i_p L=0.15 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2670 0 1 {name=l174 lab=vdd}
 C {lab_pin.sym} 380 2700 0 0 {name=l175 lab=la_p}
 C {lab_pin.sym} 420 2730 0 1 {name=l176 lab=i_p}
 C {lab_pin.sym} 420 2700 0 1 {name=l177 lab=vss}
-T {follower, lvt puts the output near 0.73 V} 340 2750 0 0 0.18 0.18 {}
+T {follower, lvt and W=25 for low Vgs keep the output near 0.72 V with the wider swing} 340 2750 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2700 0 0 {name=MK_i_p L=0.5 W=2 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2670 0 1 {name=l178 lab=i_p}
 C {lab_pin.sym} 700 2700 0 0 {name=l179 lab=nbias}
 C {lab_pin.sym} 740 2730 0 1 {name=l180 lab=vss}
 C {lab_pin.sym} 740 2700 0 1 {name=l181 lab=vss}
 T {sink, 25 x 20 uA, slews 130 fF at 1.6 GHz} 660 2750 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2700 0 0 {name=MF_i_n L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2700 0 0 {name=MF_i_n L=0.15 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2670 0 1 {name=l182 lab=vdd}
 C {lab_pin.sym} 1020 2700 0 0 {name=l183 lab=la_n}
 C {lab_pin.sym} 1060 2730 0 1 {name=l184 lab=i_n}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 1380 2670 0 1 {name=l186 lab=i_n}
 C {lab_pin.sym} 1340 2700 0 0 {name=l187 lab=nbias}
 C {lab_pin.sym} 1380 2730 0 1 {name=l188 lab=vss}
 C {lab_pin.sym} 1380 2700 0 1 {name=l189 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 2700 0 0 {name=MF_q_p L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 2700 0 0 {name=MF_q_p L=0.15 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 2670 0 1 {name=l190 lab=vdd}
 C {lab_pin.sym} 1660 2700 0 0 {name=l191 lab=lb_p}
 C {lab_pin.sym} 1700 2730 0 1 {name=l192 lab=q_p}
@@ -313,7 +313,7 @@ C {lab_pin.sym} 2020 2670 0 1 {name=l194 lab=q_p}
 C {lab_pin.sym} 1980 2700 0 0 {name=l195 lab=nbias}
 C {lab_pin.sym} 2020 2730 0 1 {name=l196 lab=vss}
 C {lab_pin.sym} 2020 2700 0 1 {name=l197 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2960 0 0 {name=MF_q_n L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2960 0 0 {name=MF_q_n L=0.15 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2930 0 1 {name=l198 lab=vdd}
 C {lab_pin.sym} 380 2960 0 0 {name=l199 lab=lb_n}
 C {lab_pin.sym} 420 2990 0 1 {name=l200 lab=q_n}
@@ -323,3 +323,17 @@ C {lab_pin.sym} 740 2930 0 1 {name=l202 lab=q_n}
 C {lab_pin.sym} 700 2960 0 0 {name=l203 lab=nbias}
 C {lab_pin.sym} 740 2990 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 740 2960 0 1 {name=l205 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1920 0 0 {name=CLAP model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1890 0 1 {name=l206 lab=la_p}
+C {lab_pin.sym} 2000 1950 0 1 {name=l207 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 1920 0 0 {name=CLAN model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2320 1890 0 1 {name=l208 lab=la_n}
+C {lab_pin.sym} 2320 1950 0 1 {name=l209 lab=vss}
+T {shaping load, 0.12 pF, latch RC about 0.13 ns with the 0.85 k load gives near-sine I/Q} 1940 1970 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2440 0 0 {name=CLBP model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2410 0 1 {name=l210 lab=lb_p}
+C {lab_pin.sym} 2000 2470 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 2440 0 0 {name=CLBN model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2320 2410 0 1 {name=l212 lab=lb_n}
+C {lab_pin.sym} 2320 2470 0 1 {name=l213 lab=vss}
+T {shaping load, 0.12 pF, latch RC about 0.13 ns with the 0.85 k load gives near-sine I/Q} 1940 2490 0 0 0.18 0.18 {}

@@ -77,7 +77,7 @@ def common_lines(env):
             f".include {CORE}"]
 
 
-def tie(name, value):
+def tie(value):
     return "vdd_core" if value else "0"
 
 
@@ -90,12 +90,12 @@ def pulse_code(kvco):
 def core_instance(band, tpul, close_codes):
     codes = dict(CODES, **close_codes)
     codes.update({f"tpul{k}": tpul >> k & 1 for k in range(3)})
-    bits = [tie(f"band{k}", band >> k & 1) for k in range(4)]
-    ports = ["ref", *bits, tie("tpul0", codes["tpul0"]), tie("tpul1", codes["tpul1"]), tie("tpul2", codes["tpul2"]),
+    bits = [tie(band >> k & 1) for k in range(4)]
+    ports = ["ref", *bits, tie(codes["tpul0"]), tie(codes["tpul1"]), tie(codes["tpul2"]),
              codes["pump_en_net"], codes["fll_on_net"], codes["dzac_en_net"],
-             tie("n0_0", codes["n0_0"]), tie("n0_1", codes["n0_1"]), tie("n0_2", codes["n0_2"]),
-             tie("preset", codes["preset"]), tie("psel0", codes["psel0"]), tie("psel1", codes["psel1"]),
-             codes["div_rst_net"], tie("pd", codes["pd"]), "out_p", "out_n", "com_q", "com_i", "fb", "clk25",
+             tie(codes["n0_0"]), tie(codes["n0_1"]), tie(codes["n0_2"]),
+             tie(codes["preset"]), tie(codes["psel0"]), tie(codes["psel1"]),
+             codes["div_rst_net"], tie(codes["pd"]), "out_p", "out_n", "com_q", "com_i", "fb", "clk25",
              "vctrl", "vdd_core", "0"]
     return "xcore " + " ".join(ports) + " hydrel_core"
 
@@ -207,14 +207,17 @@ def loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name):
         "vcore vdd_core 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
         *reference_source(first_edge),
-        # the ÷16 reset is released on the first reference edge, the helper half a cycle later
+        # The ÷16 reset is released on the first reference edge. The controller waits for the comparators' first
+        # decision, since their latches start from an undecided operating point, and the helper comes on half a
+        # cycle after the first edge.
         *logic_source("div_rst", 1, first_edge - 2e-9),
-        *logic_source("dzac_en", 0, first_edge - 1e-9),
+        *logic_source("dzac_en", 0, first_edge + 2e-9),
         *logic_source("fll_on", 0, first_edge + 5e-9),
         core_instance(band, tpul, close),
         f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} v(xcore.osc_p)=0.85 v(xcore.osc_n)=0.75",
         f".tran 5p {stop:.4e}",
-        ".option method=trap",
+        # ten times the default gmin lets the operating point of the whole core converge at every corner
+        ".option method=trap gmin=1e-11",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -237,14 +240,15 @@ def first_sample_error(waves, vdd):
     return edges[0], errors[0]
 
 
-def place_reference(env, lines, band, tpul, vstart, step):
+def place_reference(env, lines, band, tpul, vstart, step, trim=True):
     """Move the first reference edge until the first sample shows the wanted step.
 
     The oscillator runs the same way up to the first edge whatever its time, so the first run finds the falling
-    I crossing and the later ones trim the sampler's own reading by secant steps.
+    I crossing and the later ones trim the sampler's own reading by secant steps. A step beyond the sampler's
+    linear range is placed by the crossing alone.
     """
-    first_edge, tried = FIRST_EDGE, []
-    for attempt in range(5):
+    first_edge, tried, error = FIRST_EDGE, [], None
+    for attempt in range(5 if trim else 1):
         deck = loop_deck(env, lines, band, tpul, vstart, first_edge, first_edge + 1.5e-9, f"place{attempt}")
         run_ngspice(deck, deck.with_suffix(".log"))
         waves = measure.read_wrdata(deck.with_name(f"place{attempt}.txt"))
@@ -266,22 +270,27 @@ def place_reference(env, lines, band, tpul, vstart, step):
     return first_edge, error
 
 
-def loop(env, step, cycles, name):
+def loop(env, step, cycles, name, trim=True):
     lines = common_lines(env)
     band = PRESET_BAND[env.corner]
-    volts, freqs = tuning_curve(env, band, lines)
+    for _ in range(3):
+        volts, freqs = tuning_curve(env, band, lines)
+        found = lock_point(volts, freqs)
+        if found is not None:
+            break
+        # a higher code switches more capacitance in and tunes lower
+        print(f"band {band} spans {min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz", file=sys.stderr)
+        band += 1 if min(freqs) > F_TARGET else -1
+    else:
+        raise SystemExit(f"characterise: no band near the preset reaches 3.2 GHz at {env.corner}")
     for number, (v, f) in enumerate(zip(volts, freqs)):
         print(f"curve_v{number} = {v}")
         print(f"curve_f{number}_ghz = {f / 1e9:.5f}")
-    found = lock_point(volts, freqs)
-    if found is None:
-        raise SystemExit(f"characterise: band {band} does not reach 3.2 GHz at {env.corner} "
-                         f"({min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz)")
     vstart, kvco = found
     tpul = pulse_code(kvco)
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"tpul = {tpul}")
-    first_edge, placed = place_reference(env, lines, band, tpul, vstart, step)
+    first_edge, _ = place_reference(env, lines, band, tpul, vstart, step, trim)
     stop = first_edge + cycles * T_REF + 1e-9
     deck = loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name)
     run_ngspice(deck, deck.with_suffix(".log"))
@@ -374,7 +383,7 @@ def main_loop(env):
 
 
 def main_region2(env):
-    band, vstart, waves = loop(env, 250e-12, 80, "region2")
+    band, vstart, waves = loop(env, 250e-12, CYCLES, "region2", trim=False)
     found = loop_figures(env, waves)
     write_cycles(env.folder / "cycles.csv", found)
     plot_lock(env.folder / "region2.png", waves, found,

@@ -70,11 +70,15 @@ C {lab_pin.sym} 700 620 0 0 {name=l37 lab=x3}
 C {lab_pin.sym} 740 650 0 1 {name=l38 lab=x4}
 C {lab_pin.sym} 740 620 0 1 {name=l39 lab=vdd}
 T {reset sync and clock gate} 200 810 0 0 0.3 0.3 {}
-C {sky130_stdcells/dfxtp_1.sym} 400 880 0 0 {name=XSYNC VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 310 870 0 0 {name=l40 lab=ref}
-C {lab_pin.sym} 310 890 0 0 {name=l41 lab=div_rst}
-C {lab_pin.sym} 490 870 0 1 {name=l42 lab=rst}
-T {releases the reset on a ref edge} 340 930 0 0 0.18 0.18 {}
+C {sky130_stdcells/dfstp_1.sym} 400 880 0 0 {name=XSYNC VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 310 860 0 0 {name=l40 lab=ref}
+C {lab_pin.sym} 310 880 0 0 {name=l41 lab=div_rst}
+C {lab_pin.sym} 310 900 0 0 {name=l48 lab=div_rst_b}
+C {lab_pin.sym} 490 860 0 1 {name=l42 lab=rst}
+T {sets the reset at once, releases it on a ref edge} 340 930 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 200 1000 0 0 {name=XRSTIN VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 160 1000 0 0 {name=l49 lab=div_rst}
+C {lab_pin.sym} 240 1000 0 1 {name=l50 lab=div_rst_b}
 C {sky130_stdcells/inv_1.sym} 720 880 0 0 {name=XRSTB VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 680 880 0 0 {name=l43 lab=rst}
 C {lab_pin.sym} 760 880 0 1 {name=l44 lab=rstb}

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from model import characterise
+
+
+def test_lock_point_known_curve():
+    volts = [0.5, 0.7, 0.9, 1.1, 1.3]
+    freqs = [3.18e9 + 66e6 * (v - 0.5) for v in volts]
+    vlock, kvco = characterise.lock_point(volts, freqs)
+    assert vlock == pytest.approx(0.5 + 20 / 66, abs=1e-6)
+    assert kvco == pytest.approx(66e6, rel=1e-9)
+
+
+def test_lock_point_takes_the_local_slope():
+    volts = [0.5, 0.7, 0.9, 1.1, 1.3]
+    freqs = [3.150e9, 3.170e9, 3.190e9, 3.210e9, 3.215e9]
+    vlock, kvco = characterise.lock_point(volts, freqs)
+    assert vlock == pytest.approx(1.0, abs=1e-6)
+    assert kvco == pytest.approx(100e6, rel=1e-9)
+    # the same curve given from the top down
+    vlock, kvco = characterise.lock_point(volts[::-1], freqs[::-1])
+    assert vlock == pytest.approx(1.0, abs=1e-6)
+    assert kvco == pytest.approx(100e6, rel=1e-9)
+
+
+def test_lock_point_misses_a_band_that_does_not_reach():
+    assert characterise.lock_point([0.5, 1.3], [3.21e9, 3.25e9]) is None
+    assert characterise.lock_point([0.5, 1.3], [3.15e9, 3.19e9]) is None
+
+
+@pytest.mark.parametrize("kvco, code", [(40e6, 3), (53e6, 1), (66e6, 0), (100e6, 0), (26.7e6, 7), (20e6, 7)])
+def test_pulse_code_brings_the_gain_to_nominal(kvco, code):
+    assert characterise.pulse_code(kvco) == code
+
+
+def test_printed_reads_a_figure():
+    assert characterise.printed("x\nf_1 = 3.2E-10\n", "f_1") == pytest.approx(3.2e-10)
+
+
+@pytest.mark.parametrize("text", ["f_2 = 1\n", "f_1 = nan\n", ""])
+def test_printed_fails_on_missing_or_garbled(text):
+    with pytest.raises(SystemExit):
+        characterise.printed(text, "f_1")
+
+
+def test_kit_cells_adds_only_what_is_missing():
+    text = characterise.kit_cells_for(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n",
+                                      ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_4"])
+    assert ".subckt sky130_fd_sc_hd__buf_4" in text
+    assert "sky130_fd_sc_hd__inv_2 " not in text
+
+
+def test_kit_cells_fails_on_an_unknown_cell():
+    with pytest.raises(SystemExit):
+        characterise.kit_cells_for("", ["sky130_fd_sc_hd__nokit_1"])
+
+
+def fake_ngspice(tmp_path, monkeypatch, log_text, code=0):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n")
+    log = tmp_path / "deck.log"
+
+    class Done:
+        returncode = code
+
+    def run(*args, **kwargs):
+        log.write_text(log_text)
+        return Done()
+
+    monkeypatch.setattr(characterise.subprocess, "run", run)
+    return deck, log
+
+
+OP_NOISE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gmin stepping\n"
+            "Error: 788.961 out of range for cosh\n    in line b.xosc.xc43.bcg\n\n"
+            "Note: True gmin stepping completed\n\nInitial Transient Solution\n")
+
+
+def test_run_ngspice_passes_cosh_steps_of_a_completed_operating_point(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE + "f_0 = 1e-9\n")
+    assert "f_0" in characterise.run_ngspice(deck, log)
+
+
+@pytest.mark.parametrize("tail", [
+    "Error: 788.961 out of range for cosh\n    in line b.xosc.xc43.bcg\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 4e-11\n",
+    "Error: measure  tcyc  trig(TRIG) : out of interval\n",
+])
+def test_run_ngspice_fails_on_errors_after_the_operating_point(tmp_path, monkeypatch, tail):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE + tail)
+    with pytest.raises(SystemExit):
+        characterise.run_ngspice(deck, log)
+
+
+def test_run_ngspice_fails_without_an_operating_point(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, "Using SPARSE 1.3 as Direct Linear Solver\n")
+    with pytest.raises(SystemExit):
+        characterise.run_ngspice(deck, log)
+
+
+def test_run_ngspice_fails_on_exit_code(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE, code=1)
+    with pytest.raises(SystemExit):
+        characterise.run_ngspice(deck, log)
+
+
+def test_cycles_window_figures_from_a_known_run():
+    found = {"edges": np.arange(3) * 10e-9, "sampler": np.array([20e-12, 5e-12, -1e-12]),
+             "timing": np.array([21e-12, 6e-12, 0.0]), "com_q": np.array([False, True, False]),
+             "en_high": np.array([True, True, False])}
+    rows = []
+
+    class Sink:
+        def write_text(self, text):
+            rows.extend(text.splitlines())
+
+    characterise.write_cycles(Sink(), found)
+    assert rows[0] == "cycle,edge_ns,sampler_ps,timing_ps,com_q,en"
+    assert rows[1] == "1,0.0000,20.000,21.000,0,1"
+    assert rows[2].endswith(",1,1")

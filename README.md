@@ -35,9 +35,9 @@ repository's root.
 |---|---|---|---|
 | Lock error, cycles 31 to 40 after a +20 ps step, tt | LOCKFIG | at most 5 ps | `make loop` (bench `loop`, tt) |
 | Supply power of the locked loop, tt | POWERFIG | at most 36 mW | `make loop` (bench `loop`, tt) |
-| Lowest band frequency, tt / slow / fast | 2.952 / 2.813 / 3.100 GHz | at most 3.12 GHz | `signoff sim signoff/hydrel.toml osc --corner C` |
-| Highest band frequency, tt / slow / fast | 3.440 / 3.298 / 3.587 GHz | at least 3.28 GHz | same |
-| Smallest band overlap, tt / slow / fast | 15.1 / 3.5 / 23.1 MHz | at least 1 MHz | same |
+| Lowest band frequency, tt / slow / fast | 2.950 / 2.811 / 3.097 GHz | at most 3.12 GHz | `signoff sim signoff/hydrel.toml osc --corner C` |
+| Highest band frequency, tt / slow / fast | 3.437 / 3.297 / 3.581 GHz | at least 3.28 GHz | same |
+| Smallest band overlap, tt / slow / fast | 15.3 / 3.7 / 23.2 MHz | at least 1 MHz | same |
 | Helper wakes and corrects, fb 4 ns early and late | 1 at tt | 1 at every corner | `signoff sim signoff/hydrel.toml helper --corner tt` |
 
 Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`:
@@ -45,8 +45,8 @@ Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner t
 | Block | Figures |
 |---|---|
 | bias | 19.9 uA at each of six outputs, `vvar` 1.21 V, 0.33 mW with the six sinks, start-up 0.92 us |
-| osc | band 6 holds 3.2 GHz, Kvco about 65 MHz/V at 0.9 V, 1.18 V differential swing, start-up 1.6 ns, 8.8 mW |
-| div2 | DIVFIG |
+| osc | band 6 holds 3.2 GHz near 0.65 V with Kvco about 67 MHz/V, 1.17 V differential swing, start-up 1.7 ns, 8.8 mW |
+| div2 | 473 mV differential peak at 3.2 GHz input (508 at 2.9, 438 at 3.5 GHz), crossing slope 4.96 mV/ps, quadrature error -1.9 degrees, 7.3 mW |
 | sampler | ref to switch gate 37.6 ps, slope 4.47 mV/ps, kick-back 13.6 mV, 0.03 mW |
 | pump | g_m 0.414 mS, pulse 1.269 ns at tpul = 3 (0.785 to 1.872 ns over the codes), K_pd 13.1 uA/rad, 0.99 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |

@@ -15,3 +15,9 @@ other error.
 
 Trying `.option klu` on the whole core gave an operating point with `ref` at 0.88 V while its driver's input was at
 0 V and 0.5 A drawn from the supply, so the loop decks stay on ngspice's default solver.
+
+At the fast corner the operating point of the whole loop deck did not converge at all: gmin stepping, true gmin
+stepping and source stepping each failed, and the transient operating point stopped with "timestep too small" in
+the reference driver. Raising `gmin` from its default 1e-12 S to 1e-11 S made the operating point converge at tt,
+slow and fast, so the loop decks set `.option gmin=1e-11`. Other attempts (`itl1=500 gminsteps=20`, an `rshunt` of
+1e10 or 1e12 ohm, and `.nodeset` of every node from a converged run) converged at one corner and failed at another.

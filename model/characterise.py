@@ -114,17 +114,17 @@ def reference_source(first_edge):
             "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4"]
 
 
-COSH_ON_OP = re.compile(r"(?m)^Error: \S+ out of range for cosh\n\s+in line b\.\S+\n")
+OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n")
 
 
 def run_ngspice(deck, log):
     command = ["ngspice", "-b", "-o", str(log), str(deck)]
     done = subprocess.run(command, cwd=deck.parent, capture_output=True, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    # The varactor model's cosh overflows on some gmin or source steps of an operating point. Those steps are
-    # rejected and stepping goes on, so the line is dropped where the operating point then completed.
+    # The varactor model's cosh and products overflow on some gmin or source steps of an operating point. Those
+    # steps are rejected and stepping goes on, so such a line is dropped where the operating point then completed.
     checked = re.sub(r"(?s)Direct Linear Solver.*?Initial Transient Solution",
-                     lambda part: COSH_ON_OP.sub("", part[0]), text)
+                     lambda part: OVERFLOW_ON_OP.sub("", part[0]), text)
     bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", checked)
     if done.returncode != 0 or bad or "Initial Transient Solution" not in text:
         tail = "\n".join(text.splitlines()[-20:])
@@ -175,7 +175,7 @@ def tuning_curve(env, band, lines):
         *tank_instances(band),
         ".ic v(osc_p)=0.9 v(osc_n)=0.7",
         ".tran 5p 20n",
-        ".option method=trap",
+        ".option method=trap gmin=1e-11",
         ".control",
         "set num_threads=1",
         *measures,

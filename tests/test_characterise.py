@@ -74,6 +74,7 @@ def fake_ngspice(tmp_path, monkeypatch, log_text, code=0):
 
 OP_NOISE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gmin stepping\n"
             "Error: 788.961 out of range for cosh\n    in line b.xosc.xc43.bcg\n\n"
+            "Error: 3.89186e+307, 8 out of range for *\n    in line b.xosc.xc43.bcg\n\n"
             "Note: True gmin stepping completed\n\nInitial Transient Solution\n")
 
 

@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all netlist test signoff loop loop-region2 benches clean
+.PHONY: all netlist test signoff loop loop-region2 benches plots clean
 
 all: netlist
 
@@ -45,6 +45,13 @@ loop-region2: netlist
 BENCHES := bias osc div2 sampler pump comparator dzac pfd fll_pump div16 loop_filter outbuf
 benches: netlist
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# tuning curves from the last signoff run's osc bench
+OSC_RUNS := build/signoff/hydrel/spec/osc
+plots:
+	@mkdir -p doc/plots
+	python3 model/plot_tuning.py doc/plots/tuning_curves.png \
+	  tt=$(OSC_RUNS)/tt/run.log slow=$(OSC_RUNS)/slow/run.log fast=$(OSC_RUNS)/fast/run.log
 
 clean:
 	rm -rf build

@@ -63,7 +63,9 @@ First review
      - The divider flip-flops could start the helper outside its dead zone; a ladder tap left 13 to 20 ps.
      - major
      - ``div16`` reset released on a reference edge; the deck starts within 20 mV of the band's 3.2 GHz ``vctrl``.
-     - ``div16`` bench (reset release), ``loop`` bench, which prints the starting ``fb`` offset and ``vctrl``.
+     - ``div16`` bench (reset release), ``loop`` bench, which prints the starting ``fb`` offset and ``vctrl``. The
+       offset came out at 1.09 ns (tt), 1.53 ns (slow) and 0.89 ns (fast), inside the dead zone but not within
+       0.5 ns.
    * - R8
      - A pump left on during calibration phase-locks trial bands and skews the gain counts.
      - major
@@ -79,7 +81,8 @@ First review
      - ``loop`` repeated ``blocks`` and the run reached the tool's 30-minute limit.
      - major
      - ``loop`` runs only the tuning curve of its band and the deck; CPU time recorded.
-     - The ``loop`` bench's ``minutes`` and the CPU time in the README.
+     - The ``loop`` bench's ``minutes`` and the CPU time in the README. The 40-cycle deck alone takes about 45
+       CPU-minutes a corner, over the 30 minutes, so the two-run form is pending.
    * - R11
      - The reference floor gives about 0.2 ps, not 0.1 ps.
      - minor

@@ -293,7 +293,9 @@ def loop(env, step, cycles, name, trim=True):
     first_edge, _ = place_reference(env, lines, band, tpul, vstart, step, trim)
     stop = first_edge + cycles * T_REF + 1e-9
     deck = loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name)
+    before = cpu_minutes()
     run_ngspice(deck, deck.with_suffix(".log"))
+    print(f"deck_cpu_min = {cpu_minutes() - before:.2f}")
     waves = measure.read_wrdata(env.folder / f"{name}.txt")
     return band, vstart, waves
 
@@ -379,7 +381,7 @@ def main_loop(env):
         print(f"lock_error_ps = {found['lock_error'] * 1e12:.3f}")
     else:
         print("lock error void: com_q rose or a helper pulse passed in cycles 31 to 40", file=sys.stderr)
-    print(f"deck_cpu_min = {cpu_minutes():.2f}")
+    print(f"bench_cpu_min = {cpu_minutes():.2f}")
 
 
 def main_region2(env):
@@ -396,7 +398,7 @@ def main_region2(env):
     print(f"helper_pulses = {found['passed_total']}")
     print(f"en_cleared = {int(cleared)}")
     print(f"final_error_ps = {found['sampler'][-1] * 1e12:.2f}")
-    print(f"deck_cpu_min = {cpu_minutes():.2f}")
+    print(f"bench_cpu_min = {cpu_minutes():.2f}")
 
 
 def main():

@@ -32,12 +32,14 @@ C {lab_pin.sym} -280 -230 0 0 {name=l17 lab=passed}
 C {lab_pin.sym} -280 -190 0 0 {name=l18 lab=passed_late}
 C {lab_pin.sym} -280 -150 0 0 {name=l19 lab=dzac_en}
 C {lab_pin.sym} -120 -190 0 1 {name=l20 lab=catch_set_n}
-C {sky130_stdcells/dfstp_1.sym} 50 -190 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 -210 0 0 {name=l21 lab=clki}
-C {lab_pin.sym} -40 -190 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} -40 -170 0 0 {name=l23 lab=catch_set_n}
-C {lab_pin.sym} 140 -210 0 1 {name=l24 lab=caught}
-T {cleared by the first clock edge after the set is released} -30 -120 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfbbp_1.sym} 50 -190 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 -220 0 0 {name=l21 lab=clki}
+C {lab_pin.sym} -40 -200 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} -40 -180 0 0 {name=l80 lab=dzac_en}
+C {lab_pin.sym} -40 -160 0 0 {name=l23 lab=catch_set_n}
+C {lab_pin.sym} 140 -220 0 1 {name=l24 lab=caught}
+C {lab_pin.sym} 140 -200 0 1 {name=l81 lab=caught_n}
+T {cleared by the first clock edge after the set is released, and held clear while dzac_en is low, so a power-up state never reaches en} -30 -120 0 0 0.2 0.2 {}
 T {hit history} 250 -450 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 300 -380 0 0 {name=x24 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 240 -400 0 0 {name=l25 lab=com_q}

@@ -85,6 +85,30 @@ Per-cycle errors land in `cycles.csv` in the run folder.
 
 CPU time of the 40-cycle deck at tt: CPUFIG.
 
+## Where the first cut differs from the plan
+
+These are schematic results at tt unless a corner is named, from the block benches above.
+
+- Kvco is about 67 MHz/V in the band that holds 3.2 GHz, not 40 MHz/V, and it falls by a third above 1.1 V. The
+  MIM bank moves by about 11% over the corners, so the bands had to span 2.95 to 3.44 GHz at tt, and the varactor
+  span was raised with them to keep adjacent bands overlapping at slow (`doc/failure_osc_corner_range.md`,
+  `doc/failure_osc_kvco_window.md`). The loop bench therefore picks n = 5 quarter periods (tpul = 0), as the gain
+  step would.
+- The pump's pulse starts 1.97 ns after the reference edge rather than 1.25 ns, because the eight quarter periods
+  are counted after the reference is resynchronised to the I clock. Its width follows the codes as planned.
+- `fb` rises 1.14 ns after the releasing reference edge rather than within one 1.6 GHz period. That is well inside
+  the 2.5 ns dead zone, so the helper still starts silent.
+- The helper's current follows the pulse code, 20 uA times n, so both of the helper's rules hold at every code
+  (second review, S3).
+- `div2` shapes its latch outputs so that the I/Q clock is near-sinusoidal at the sampler
+  (`doc/failure_div2_square_output.md`); its swing at slow is 0.36 V rather than 0.5 V.
+
+## Plots
+
+`doc/plots/tuning_curves.png` is written by `make plots` (`model/plot_tuning.py`) from the `osc` bench logs of the
+last `signoff run`. `doc/plots/lock_transient.png` and `doc/plots/region2.png` are written by `make loop` and
+`make loop-region2` (`model/characterise.py`). All three are schematic results.
+
 ## Repository
 
 | Folder | Contents |

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. Each
-finding below came with a failing case worked by hand or in a small cycle model. The table keeps what was found, how
-the plan changed, and which test or run covers the fix now. "Pending" means that the part which will cover it is not
-built yet and stands in ``signoff/pending``.
+This table keeps the findings raised against the plan before any circuit was drawn, each with the failing case that
+showed it, how the plan changed, and the test or run that covers the fix now. "Pending" means that the part which
+will cover it is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -92,8 +91,8 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification raised three more cases, again without simulation. Each was
-checked here with the shortest run that could show it.
+Three more cases were raised later from the plan and the specification, without simulation. Each was checked here
+with the shortest run that could show it.
 
 .. list-table::
    :header-rows: 1

@@ -33,8 +33,8 @@ repository's root.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, cycles 31 to 40 after a +20 ps step, tt | LOCKFIG | at most 5 ps | `make loop` (bench `loop`, tt) |
-| Supply power of the locked loop, tt | POWERFIG | at most 36 mW | `make loop` (bench `loop`, tt) |
+| Lock error, cycles 31 to 40 after a +20 ps step, tt | 9.76 ps, missed (crossing timing 1.1 to 1.5 ps) | at most 5 ps | `make loop` (bench `loop`, tt) |
+| Supply power of the locked loop, tt | 23.4 mW | at most 36 mW | `make loop` (bench `loop`, tt) |
 | Lowest band frequency, tt / slow / fast | 2.950 / 2.811 / 3.097 GHz | at most 3.12 GHz | `signoff sim signoff/hydrel.toml osc --corner C` |
 | Highest band frequency, tt / slow / fast | 3.437 / 3.297 / 3.581 GHz | at least 3.28 GHz | same |
 | Smallest band overlap, tt / slow / fast | 15.3 / 3.7 / 23.2 MHz | at least 1 MHz | same |
@@ -83,7 +83,12 @@ maximum step. The lock error is read two ways per cycle (held I sample over the 
 falling-crossing time), and it is void unless `com_q` stayed low and no helper pulse passed in cycles 31 to 40.
 Per-cycle errors land in `cycles.csv` in the run folder.
 
-CPU time of the 40-cycle deck at tt: CPUFIG.
+CPU time of the 40-cycle deck at tt: 51.4 minutes, and 56.9 minutes for the whole bench with its tuning curve and
+reference placement (third attempt, while three other loop runs shared the machine). That is over the 30 minutes a
+corner that the specification allows before the two-run form must replace the deck, so the two-run form is pending.
+A whole `.ci/run` took about 62 minutes of wall time on 8 cores.
+
+The lock row is not met yet. The attempts and what each showed are in `doc/lock_attempts.md`.
 
 ## Where the first cut differs from the plan
 

@@ -105,7 +105,8 @@ with the shortest run that could show it.
      - Covered by
    * - S1
      - A band picked at -40 C loses lock as the die warms to 125 C, because the band is chosen once and TRACK only
-       flags a later loss. Checked on the ``osc`` bench at tt with ``--at temp=-40,125``: band 7 drops 7.9 MHz at
+       flags a later loss. Checked on the ``osc`` bench at tt with ``--at temp=-40,125``, with 40 fF estimated tank loads and
+       ``vvar`` held at 1.2 V: band 7 drops 7.9 MHz at
        ``vctrl`` = 0.9 V, and its 3.2 GHz point moves from 1.11 V at -40 C to 1.30 V at 125 C, the very end of the
        range. The case holds.
      - major

@@ -144,7 +144,7 @@ def printed(text, name):
 
 def tank_instances(band):
     """The blocks that load the tank and the I/Q clock, wired as in the core, with the loop left open."""
-    bits = " ".join("vdd_core" if band >> k & 1 else "0" for k in range(4))
+    bits = " ".join(tie(band >> k & 1) for k in range(4))
     return [
         "xbias 0 ib_osc ib_div ib_pump ib_pbuf ib_fll ib_buf vvar vdd_core 0 bias",
         f"xosc osc_p osc_n ct vctrl vvar {bits} ib_osc vdd_core 0 osc",

@@ -6,9 +6,15 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all netlist test signoff loop loop-region2 benches plots clean
+.PHONY: all deps netlist test signoff loop loop-region2 benches plots clean
 
 all: netlist
+
+# Python packages, then every import, so a missing one stops a run before its first simulation
+PYTHON_IMPORTS := $(shell sed -e 's/\#.*//' requirements.txt)
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -c 'import importlib, sys; [importlib.import_module(name) for name in sys.argv[1:]]' $(PYTHON_IMPORTS)
 
 netlist: $(NETLISTS)
 
@@ -19,7 +25,7 @@ build/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build -N $*.spice $<
 
 # what CI runs
-test: netlist
+test: deps netlist
 	python3 -m pytest -q
 	$(MAKE) signoff
 
@@ -30,13 +36,13 @@ signoff: netlist
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # the locked transistor loop at tt, with its lock-transient plot
-loop: netlist
+loop: deps netlist
 	signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
 	cp build/signoff/hydrel.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 
 # one region-II run, outside CI
-loop-region2: netlist
+loop-region2: deps netlist
 	signoff sim $(CONFIG) loop_region2 --corner tt
 	@mkdir -p doc/plots
 	cp build/signoff/hydrel.sim.loop_region2/spec/loop_region2/tt/region2.png doc/plots/region2.png
@@ -48,7 +54,7 @@ benches: netlist
 
 # tuning curves from the last signoff run's osc bench
 OSC_RUNS := build/signoff/hydrel/spec/osc
-plots:
+plots: deps
 	@mkdir -p doc/plots
 	python3 model/plot_tuning.py doc/plots/tuning_curves.png \
 	  tt=$(OSC_RUNS)/tt/run.log slow=$(OSC_RUNS)/slow/run.log fast=$(OSC_RUNS)/fast/run.log

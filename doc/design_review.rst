@@ -131,3 +131,63 @@ with the shortest run that could show it.
        fixed ratio to I_sspd,max at every code.
      - ``fll_pump`` bench (current at tpul = 0, 3 and 7). The model's check of both rules for n = 5 to 12 at every
        corner is pending with the model.
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed after it landed. Only L7 is fixed so far; the others are open and their parts
+are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The held I sample rests at +41 mV (about 8 ps) over cycles 25 to 40 at tt, so about 1.3 uA reaches
+       ``vctrl`` every cycle and lock_typical reads 9.76 ps.
+     - blocker
+     - Not fixed yet. A ``balance`` bench is to find the source of the current.
+     - Open, with lock_typical in ``signoff/pending``.
+   * - L2
+     - The 40-cycle transistor deck takes 51 CPU-minutes at tt, over the 30 minutes a corner.
+     - major
+     - Not fixed yet. The settling run with a behavioural oscillator and dividers and ten transistor cycles in
+       lock are to replace it in CI.
+     - Open, listed as ``two_run_form``, lock_transistor_count and lock_transistor_sign.
+   * - L3
+     - The tuning-curve deck rebuilds the tank's loads by hand, without the pump and comparators, and starts
+       ``vctrl`` 25 mV low where 20 mV is allowed.
+     - major
+     - Not fixed yet. Every deck is to instantiate ``hydrel_core`` with the loop opened by its own controls.
+     - Open, with the two-run form.
+   * - L4
+     - Kvco is about 67 MHz/V, so the gain step sits at its smallest code, n = 5.
+     - major
+     - Not fixed yet. The model's bandwidth and phase-margin rows at every corner decide the circuit change.
+     - Open, with the model rows.
+   * - L5
+     - The second review's case S1 (temperature drift of band 7).
+     - major
+     - Not fixed yet.
+     - Open, listed as ``temperature_drift``.
+   * - L6
+     - At slow the loop reads 57.7 ps with the phase still moving at cycle 40.
+     - major
+     - Not fixed yet.
+     - Open, with lock_corners.
+   * - L7
+     - With only the machine image's tools, ``make loop`` simulated for 43 CPU-minutes and then stopped on
+       ``import matplotlib`` with no figure printed, since only ``.ci/run`` installed the Python packages.
+     - major
+     - ``requirements.txt`` lists the packages that ``model/`` and ``tests/`` import. ``make deps`` installs them
+       and imports each one, and ``make loop``, ``make loop-region2``, ``make plots`` and ``make test`` depend on
+       it. ``model/characterise.py`` imports matplotlib at the top, so a bench started directly with ``signoff
+       sim`` also stops before its first simulation.
+     - Run here: in a new Python environment with no packages, ``model/characterise.py loop`` stopped at once on
+       the missing import, and ``make deps`` installed the three packages and passed its import check. CI installs
+       them only through ``make test``.

@@ -10,7 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import matplotlib
 import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
@@ -333,10 +337,6 @@ def write_cycles(path, found):
 
 
 def plot_lock(path, waves, found, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     cycles = np.arange(1, len(found["sampler"]) + 1)
     top.plot(cycles, found["sampler"] * 1e12, "o-", ms=3, label="sampler error")

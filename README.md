@@ -61,9 +61,12 @@ The rows that are not met yet, and the parts not built yet, are listed in `signo
 
 ## Running it
 
-The project needs the `signoff` sign-off command, xschem, ngspice and the SKY130 kit under `$PDK_ROOT`, with Python 3
-and numpy, matplotlib and pytest. `signoff` judges every row; only its last line SIGNOFF PASS means signed off.
-Today the run ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+The project needs the `signoff` sign-off command, xschem, ngspice, GNU make and the SKY130 kit under `$PDK_ROOT`,
+with Python 3. The Python packages that the project imports (numpy, matplotlib and pytest) are listed in
+`requirements.txt`, and `make deps` installs them and checks every import; `make loop`, `make loop-region2`,
+`make plots` and `make test` run it first, so a missing package stops a run before its first simulation.
+`signoff` judges every row; only its last line SIGNOFF PASS means signed off. Today the run ends SIGNOFF OPEN,
+because the rows in `signoff/pending` are still open.
 
 ```
 make loop    # the locked transistor loop at tt: lock error, power and doc/plots/lock_transient.png
@@ -86,7 +89,7 @@ Per-cycle errors land in `cycles.csv` in the run folder.
 CPU time of the 40-cycle deck at tt: 51.4 minutes, and 56.9 minutes for the whole bench with its tuning curve and
 reference placement (third attempt, while three other loop runs shared the machine). That is over the 30 minutes a
 corner that the specification allows before the two-run form must replace the deck, so the two-run form is pending.
-A whole `.ci/run` took about 62 minutes of wall time on 8 cores.
+The last landed `.ci/run` took 4,243 s (71 minutes) of wall time on 8 cores.
 
 The lock row is not met yet. The attempts and what each showed are in `doc/lock_attempts.md`.
 
@@ -122,6 +125,6 @@ last `signoff run`. `doc/plots/lock_transient.png` and `doc/plots/region2.png` a
 | `spice/` | core netlist, helper wiring and the coil model |
 | `benches/` | ngspice decks, one per block, and the behavioural loop |
 | `model/` | loop characterisation and the lock measurement |
-| `signoff/` | configuration, the locked limits and the pending list |
+| `signoff/` | configuration, the locked limits (the sampler's and pump's wait for their layouts) and the pending list |
 | `tests/` | unit tests, planted faults |
 | `doc/` | design review, design failure notes, plots |

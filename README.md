@@ -34,6 +34,7 @@ repository's root.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Lock error, cycles 31 to 40 after a +20 ps step, tt | 9.76 ps, missed (crossing timing 1.1 to 1.5 ps) | at most 5 ps | `make loop` (bench `loop`, tt) |
+| Lock error, cycles 31 to 40 after a +20 ps step, slow / fast | 57.7 / 9.25 ps, missed (slow still drifting at cycle 40) | at most 5 ps | `signoff run signoff/hydrel.toml` (bench `loop`, every corner) |
 | Supply power of the locked loop, tt | 23.4 mW | at most 36 mW | `make loop` (bench `loop`, tt) |
 | Lowest band frequency, tt / slow / fast | 2.950 / 2.811 / 3.097 GHz | at most 3.12 GHz | `signoff sim signoff/hydrel.toml osc --corner C` |
 | Highest band frequency, tt / slow / fast | 3.437 / 3.297 / 3.581 GHz | at least 3.28 GHz | same |
@@ -86,10 +87,18 @@ maximum step. The lock error is read two ways per cycle (held I sample over the 
 falling-crossing time), and it is void unless `com_q` stayed low and no helper pulse passed in cycles 31 to 40.
 Per-cycle errors land in `cycles.csv` in the run folder.
 
-CPU time of the 40-cycle deck at tt: 51.4 minutes, and 56.9 minutes for the whole bench with its tuning curve and
-reference placement (third attempt, while three other loop runs shared the machine). That is over the 30 minutes a
-corner that the specification allows before the two-run form must replace the deck, so the two-run form is pending.
-The last landed `.ci/run` took 4,243 s (71 minutes) of wall time on 8 cores.
+CPU minutes of the `loop` bench a corner, from the `.ci/run` rehearsal on a clean clone of this tree, where the
+three corners ran side by side:
+
+| Corner | 40-cycle deck | Whole bench |
+|---|---|---|
+| tt | 41.3 | 45.5 |
+| slow | 39.9 | 44.4 |
+| fast | 42.4 | 47.8 |
+
+That is over the 30 minutes a corner that the specification allows before the two-run form must replace the deck,
+so the two-run form is pending. The same rehearsal took 51 minutes of wall time on 8 cores (`spec` 2,876 s, the
+planted fault 175 s).
 
 The lock row is not met yet. The attempts and what each showed are in `doc/lock_attempts.md`.
 

@@ -164,7 +164,7 @@ are listed in ``signoff/pending``.
        ``vctrl`` 25 mV low where 20 mV is allowed.
      - major
      - Not fixed yet. Every deck is to instantiate ``hydrel_core`` with the loop opened by its own controls.
-     - Open, with the two-run form.
+     - Open. The rebuilt decks come with ``two_run_form`` in ``signoff/pending``.
    * - L4
      - Kvco is about 67 MHz/V, so the gain step sits at its smallest code, n = 5.
      - major
@@ -189,5 +189,5 @@ are listed in ``signoff/pending``.
        it. ``model/characterise.py`` imports matplotlib at the top, so a bench started directly with ``signoff
        sim`` also stops before its first simulation.
      - Run here: in a new Python environment with no packages, ``model/characterise.py loop`` stopped at once on
-       the missing import, and ``make deps`` installed the three packages and passed its import check. CI installs
-       them only through ``make test``.
+       the missing import, and ``make deps`` installed the three packages and passed its import check. ``.ci/run``
+       installs them only through ``make test``, and its clean-clone run passed.

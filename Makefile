@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-region2 benches plots clean
+.PHONY: all deps netlist test signoff loop loop-region2 benches crossings plots clean
 
 all: netlist
 
@@ -51,6 +51,10 @@ loop-region2: deps netlist
 BENCHES := bias osc div2 sampler pump comparator dzac pfd fll_pump div16 loop_filter outbuf
 benches: netlist
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# each block's bench at the range's crossings, outside CI, recorded in doc/crossings.md
+crossings: deps netlist
+	python3 model/crossings.py
 
 # tuning curves from the last signoff run's osc bench
 OSC_RUNS := build/signoff/hydrel/spec/osc

@@ -1,0 +1,557 @@
+#!/usr/bin/env python3
+"""Loop figures of the Hydrel phase-domain model: phase_model.py PARAMS [WORKDIR]"""
+
+import hashlib
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+MODEL_DIR = Path(__file__).resolve().parent
+SOURCES = [MODEL_DIR / "hydrel_model.sv", MODEL_DIR / "plant_bench.sv"]
+
+T_REF = 10.0e-9
+F_I = 16.0 / T_REF
+F_OSC = 32.0 / T_REF
+NOMINAL_KPD = 12.5e-6
+NOMINAL_KVCO = 40.0e6
+GAIN_WINDOW = (0.75, 1.35)
+
+SCALAR_KEYS = [
+    "vdd", "temp", "preset_band", "band_count", "vctrl_count", "kvco", "push_osc", "push_div", "push_buf",
+    "push_clk", "div_swing", "div_delay", "div16_delay", "sampler_slope", "kick_offset", "pump_gm",
+    "pump_offset", "tpul_quarter", "tpul_code", "cmp_offset", "tdz", "ifll_per_n", "lf_r", "lf_c1", "lf_c2",
+    "loop_delay",
+]
+
+# lock-time sweep
+LOCK_ERROR = 5e-12
+LOCK_FREQUENCY_ERROR = 16e6
+LOCK_PHASES = 64
+LOCK_OFFSETS = 8
+LOCK_CYCLES = 1200
+LOCK_HOLD = 200
+
+# supply ripple sweep, 20 mV peak to peak
+RIPPLE_VPP = 0.02
+RIPPLE_FREQUENCIES = [1e5, 2e5, 4e5, 7e5, 1e6, 1.3e6, 1.7e6, 2.2e6, 3e6, 4e6, 5e6, 7e6, 1e7, 1.5e7, 2e7, 3e7]
+RIPPLE_PATHS = {"osc": 0, "div": 1, "buf": 2, "clk": 3}
+RIPPLE_SETTLE = 2e-6
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# parameter file
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter file")
+    values = {}
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"{path}:{number}: garbled line '{raw}'")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: garbled value '{raw}'") from None
+    missing = [key for key in SCALAR_KEYS if key not in values]
+    missing += [f"vctrl_{k}" for k in range(5) if f"vctrl_{k}" not in values]
+    missing += [f"band_{b}_f_{k}" for b in range(16) for k in range(5) if f"band_{b}_f_{k}" not in values]
+    if missing:
+        raise ModelError(f"{path}: missing keys {', '.join(missing[:6])}")
+    if values["band_count"] != 16 or values["vctrl_count"] != 5:
+        raise ModelError(f"{path}: expected 16 bands at 5 vctrl points")
+    for key in ("lf_r", "lf_c1", "lf_c2", "div_swing", "tpul_quarter", "sampler_slope", "pump_gm", "ifll_per_n"):
+        if not values[key] > 0:
+            raise ModelError(f"{path}: {key} must be positive")
+    params = dict(values)
+    params["path"] = path
+    params["vctrl_points"] = np.array([values[f"vctrl_{k}"] for k in range(5)])
+    if np.any(np.diff(params["vctrl_points"]) <= 0):
+        raise ModelError(f"{path}: vctrl points not rising")
+    params["curves"] = np.array([[values[f"band_{b}_f_{k}"] for k in range(5)] for b in range(16)])
+    for key in ("preset_band", "tpul_code"):
+        params[key] = int(values[key])
+    if not 0 <= params["tpul_code"] <= 7 or not 0 <= params["preset_band"] <= 15:
+        raise ModelError(f"{path}: tpul_code or preset_band out of range")
+    return params
+
+
+# band curves, as hydrel_plant evaluates them
+
+def curve_value(params, band, v):
+    points, freqs = params["vctrl_points"], params["curves"][band]
+    total = 0.0
+    for i in range(5):
+        weight = 1.0
+        for j in range(5):
+            if j != i:
+                weight *= (v - points[j]) / (points[i] - points[j])
+        total += weight * freqs[i]
+    return total
+
+
+def curve_slope(params, band, v):
+    points, freqs = params["vctrl_points"], params["curves"][band]
+    total = 0.0
+    for i in range(5):
+        for m in range(5):
+            if m == i:
+                continue
+            term = 1.0 / (points[i] - points[m])
+            for j in range(5):
+                if j not in (i, m):
+                    term *= (v - points[j]) / (points[i] - points[j])
+            total += term * freqs[i]
+    return total
+
+
+def band_frequency(params, band, v):
+    low, high = params["vctrl_points"][0], params["vctrl_points"][4]
+    v = min(max(v, 0.0), params["vdd"])
+    if v < low:
+        return curve_value(params, band, low) + curve_slope(params, band, low) * (v - low)
+    if v > high:
+        return curve_value(params, band, high) + curve_slope(params, band, high) * (v - high)
+    return curve_value(params, band, v)
+
+
+def band_kvco(params, band, v):
+    low, high = params["vctrl_points"][0], params["vctrl_points"][4]
+    return curve_slope(params, band, min(max(v, low), high))
+
+
+def vctrl_for(params, band, frequency):
+    """vctrl at which the band reaches frequency, by bisection over 0..vdd"""
+    low, high = 0.0, params["vdd"]
+    f_low, f_high = band_frequency(params, band, low), band_frequency(params, band, high)
+    if not min(f_low, f_high) <= frequency <= max(f_low, f_high):
+        raise ModelError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+    rising = f_high > f_low
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if (band_frequency(params, band, middle) < frequency) == rising:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def pulse_width(params, tpul):
+    return (tpul + 5) * params["tpul_quarter"]
+
+
+def static_error(params, tpul):
+    """Timing error (s) at which the pump's average current is zero"""
+    held = params["pump_offset"] * T_REF / (params["pump_gm"] * pulse_width(params, tpul))
+    ratio = (held - params["kick_offset"]) / params["div_swing"]
+    if abs(ratio) >= 1:
+        raise ModelError("pump offset beyond the sampler's reach, no lock point")
+    return math.asin(ratio) / (2 * math.pi * F_I)
+
+
+def gain_ratio(params, kvco, tpul):
+    kpd = params["pump_gm"] * params["div_swing"] / 2 * pulse_width(params, tpul) / T_REF
+    return kpd * kvco / (NOMINAL_KPD * NOMINAL_KVCO)
+
+
+# sampled loop, from the plant's equations
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of a Taylor series"""
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2.0 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for k in range(1, 30):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def loop_matrices(params, kvco, tpul):
+    """One reference cycle of the linearised plant: x(k+1) = phi x(k) + gamma i(k), x = (v1, vctrl, I phase).
+
+    i(k) is the pump pulse current, held from loop_delay for the pulse width. The sample reads the
+    I phase one divider delay back, so its row carries the vctrl term of that delay."""
+    r, c1, c2 = params["lf_r"], params["lf_c1"], params["lf_c2"]
+    a = np.array([
+        [-1 / (r * c1), 1 / (r * c1), 0.0],
+        [1 / (r * c2), -1 / (r * c2), 0.0],
+        [0.0, kvco / 2, 0.0],
+    ])
+    b = np.array([0.0, 1 / c2, 0.0])
+    delay, width = params["loop_delay"], pulse_width(params, tpul)
+    if delay + width > T_REF:
+        raise ModelError("pump pulse runs past the next reference edge")
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = a
+    augmented[:3, 3] = b
+    during = expm(augmented * width)
+    phi = expm(a * T_REF)
+    gamma = expm(a * (T_REF - delay - width)) @ during[:3, 3]
+    sample = np.array([0.0, -kvco / 2 * params["div_delay"], 1.0])
+    output = np.array([0.0, 0.0, 1.0])
+    gain = params["pump_gm"] * 2 * math.pi * params["div_swing"]
+    return phi, gamma, sample, output, gain
+
+
+def loop_response(params, kvco, tpul, freqs):
+    """Open-loop gain L and reference-to-output transfer H on the unit circle"""
+    phi, gamma, sample, output, gain = loop_matrices(params, kvco, tpul)
+    closed = phi - gain * np.outer(gamma, sample)
+    identity = np.eye(3)
+    open_loop, transfer = [], []
+    for f in freqs:
+        z = np.exp(2j * math.pi * f * T_REF)
+        open_loop.append(gain * sample @ np.linalg.solve(z * identity - phi, gamma))
+        transfer.append(output @ np.linalg.solve(z * identity - closed, gamma * gain))
+    return np.array(open_loop), np.array(transfer)
+
+
+def _log_crossing(freqs, values, level):
+    """First frequency where values fall through level, interpolated on log frequency"""
+    below = np.nonzero(values < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        return None
+    k = below[0]
+    x0, x1 = math.log(freqs[k - 1]), math.log(freqs[k])
+    y0, y1 = values[k - 1], values[k]
+    return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def loop_figures(freqs, open_loop, transfer):
+    """Crossover, phase margin, -3 dB bandwidth and peaking from sampled responses.
+
+    The open loop must start above unity gain and the closed loop must start near 0 dB."""
+    freqs = np.asarray(freqs, dtype=float)
+    if len(freqs) < 10 or np.any(np.diff(freqs) <= 0):
+        raise ModelError("frequency grid must rise")
+    magnitude = np.abs(open_loop)
+    if not magnitude[0] > 1:
+        raise ModelError("open-loop gain below unity at the lowest frequency")
+    crossover = _log_crossing(freqs, np.log(magnitude), 0.0)
+    if crossover is None:
+        raise ModelError("no open-loop crossover in the frequency grid")
+    phase = np.unwrap(np.angle(open_loop))
+    phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
+    k = np.searchsorted(freqs, crossover)
+    weight = (math.log(crossover) - math.log(freqs[k - 1])) / (math.log(freqs[k]) - math.log(freqs[k - 1]))
+    phase_at = phase[k - 1] + weight * (phase[k] - phase[k - 1])
+    closed_db = 20 * np.log10(np.abs(transfer))
+    if abs(closed_db[0]) > 0.5:
+        raise ModelError("closed loop not near 0 dB at the lowest frequency")
+    bandwidth = _log_crossing(freqs, closed_db, -3.0103)
+    if bandwidth is None:
+        raise ModelError("no -3 dB point in the frequency grid")
+    return {
+        "crossover_hz": crossover,
+        "phase_margin_deg": 180.0 + math.degrees(phase_at),
+        "bandwidth_hz": bandwidth,
+        "peaking_db": max(0.0, float(np.max(closed_db))),
+    }
+
+
+def frequency_grid():
+    return np.logspace(math.log10(2e4), math.log10(0.499 / T_REF), 1500)
+
+
+def sampled_loop(params, kvco, tpul):
+    freqs = frequency_grid()
+    open_loop, transfer = loop_response(params, kvco, tpul, freqs)
+    return loop_figures(freqs, open_loop, transfer)
+
+
+def linear_step(params, kvco, tpul, error_s, cycles):
+    """Timing error of each cycle after a phase step, from the sampled loop equations"""
+    phi, gamma, sample, output, gain = loop_matrices(params, kvco, tpul)
+    state = np.array([0.0, 0.0, error_s * F_I])
+    errors = []
+    for _ in range(cycles):
+        y = sample @ state
+        errors.append(y / F_I)
+        state = phi @ state - gamma * gain * y
+    return errors
+
+
+# lock-time measurement
+
+def lock_cycle(errors, passed=None, limit=LOCK_ERROR, hold=LOCK_HOLD):
+    """First cycle from which |error| stays within limit (and no helper pulse passes) to the end,
+    or None when the run ends unlocked or holds for fewer than `hold` cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("error sequence empty or not finite")
+    good = np.abs(errors) <= limit
+    if passed is not None:
+        passed = np.asarray(passed, dtype=bool)
+        if passed.shape != errors.shape:
+            raise ModelError("passed flags and errors differ in length")
+        good &= ~passed
+    bad = np.nonzero(~good)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(errors) - first < hold:
+        return None
+    return int(first)
+
+
+def worst_lock_time(cycles_to_lock, period=T_REF):
+    """Worst lock time (s) over runs; infinite when any run did not lock"""
+    if len(cycles_to_lock) == 0:
+        raise ModelError("no lock runs")
+    if any(cycle is None for cycle in cycles_to_lock):
+        return math.inf
+    return max(cycles_to_lock) * period
+
+
+# simulation
+
+def _source_digest():
+    digest = hashlib.sha256()
+    for source in SOURCES:
+        digest.update(source.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def build(workdir):
+    """Verilator build of plant_bench in workdir, reused while the sources are unchanged"""
+    verilator = shutil.which("verilator")
+    if verilator is None:
+        raise ModelError("verilator not found")
+    workdir = Path(workdir)
+    target = workdir / f"plant_{_source_digest()}"
+    binary = target / "plant_bench"
+    if binary.is_file():
+        return binary
+    target.mkdir(parents=True, exist_ok=True)
+    command = [verilator, "--binary", "--timing", "--assert", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", "plant_bench", "-Mdir", str(target), "-o", "plant_bench"] + [str(s) for s in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not binary.is_file():
+        raise ModelError(f"verilator build failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return binary
+
+
+def run_plant(binary, params, trace=None, **plusargs):
+    command = [str(binary), f"+params={Path(params['path']).resolve()}"]
+    command += [f"+{key}={value}" for key, value in plusargs.items()]
+    if trace is not None:
+        command.append(f"+trace={trace}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    report = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(?:plant|bench): (\w+) = (\S+)$", line)
+        if match:
+            report[match[1]] = float(match[2])
+    if result.returncode != 0 or "cycles" not in report:
+        raise ModelError(f"plant run failed ({' '.join(command)}):\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    return report
+
+
+def read_trace(path, cycles):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 5 or len(fields[4]) != 4 or not set(fields[4]) <= {"0", "1"}:
+            raise ModelError(f"{path}:{number}: garbled trace line '{line}'")
+        rows.append((int(fields[0]), float(fields[1]), float(fields[2]), float(fields[3]), fields[4]))
+    if len(rows) != cycles or [row[0] for row in rows] != list(range(cycles)):
+        raise ModelError(f"{path}: expected {cycles} cycles, found {len(rows)}")
+    return {
+        "timing_error": np.array([row[1] for row in rows]),
+        "sampler_error": np.array([row[2] for row in rows]),
+        "vctrl": np.array([row[3] for row in rows]),
+        "com_q": np.array([row[4][0] == "1" for row in rows]),
+        "com_i": np.array([row[4][1] == "1" for row in rows]),
+        "en": np.array([row[4][2] == "1" for row in rows]),
+        "passed": np.array([row[4][3] == "1" for row in rows]),
+    }
+
+
+def run_scenario(binary, params, workdir, cycles, **plusargs):
+    handle, trace = tempfile.mkstemp(prefix="trace_", suffix=".txt", dir=workdir)
+    os.close(handle)
+    try:
+        report = run_plant(binary, params, trace=trace, cycles=cycles, **plusargs)
+        data = read_trace(trace, cycles)
+    finally:
+        os.unlink(trace)
+    data["report"] = report
+    return data
+
+
+def step_response(params, workdir, error_s, vctrl, band, tpul, cycles):
+    """Sampler error (s) of each reference cycle after a phase step, loop locked otherwise"""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    loaded = read_params(params)
+    binary = build(workdir)
+    data = run_scenario(binary, loaded, workdir, cycles, band=band, tpul=tpul, vctrl_start=vctrl,
+                        start_error=error_s)
+    return [float(value) for value in data["sampler_error"]]
+
+
+def lock_runs(binary, params, workdir, dzac_en):
+    band, tpul = params["preset_band"], params["tpul_code"]
+    starts = [vctrl_for(params, band, F_OSC + sign * LOCK_FREQUENCY_ERROR) for sign in (1, -1)]
+    cycles = []
+    period_i = 1 / F_I
+    for vctrl in starts:
+        for offset in range(LOCK_OFFSETS):
+            for phase in range(LOCK_PHASES):
+                data = run_scenario(binary, params, workdir, LOCK_CYCLES, band=band, tpul=tpul, dzac_en=dzac_en,
+                                    vctrl_start=f"{vctrl:.9f}",
+                                    start_error=f"{(phase / LOCK_PHASES - 0.5) * period_i:.6e}",
+                                    fb_offset=f"{offset / LOCK_OFFSETS * period_i:.6e}")
+                cycles.append(lock_cycle(data["timing_error"], data["passed"]))
+    return cycles
+
+
+def ripple_run(binary, params, frequency, mask, v_lock, error_lock):
+    periods = max(1, math.ceil(1e-6 * frequency))
+    cycles = int(math.ceil((RIPPLE_SETTLE + periods / frequency) / T_REF)) + 2
+    report = run_plant(binary, params, cycles=cycles, band=params["preset_band"], tpul=params["tpul_code"],
+                       vctrl_start=f"{v_lock:.9f}", start_error=f"{error_lock:.6e}", ripple_vpp=RIPPLE_VPP,
+                       ripple_hz=f"{frequency:.6e}", ripple_mask=mask, lockin_from=RIPPLE_SETTLE,
+                       lockin_periods=periods)
+    if "ripple_amplitude_s" not in report:
+        raise ModelError(f"ripple run at {frequency:.3g} Hz printed no amplitude")
+    return 2 * report["ripple_amplitude_s"]
+
+
+def supply_jitter(binary, params):
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = vctrl_for(params, band, F_OSC)
+    error_lock = static_error(params, tpul)
+    sums, paths = [], {}
+    for frequency in RIPPLE_FREQUENCIES:
+        each = {name: ripple_run(binary, params, frequency, 1 << bit, v_lock, error_lock)
+                for name, bit in RIPPLE_PATHS.items()}
+        paths[frequency] = each
+        sums.append(sum(each.values()))
+    worst = int(np.argmax(sums))
+    frequency = RIPPLE_FREQUENCIES[worst]
+    together = ripple_run(binary, params, frequency, 15, v_lock, error_lock)
+    return sums[worst], frequency, paths[frequency], together
+
+
+def helper_rules(params):
+    """Worst margins of the helper's two rules over n = 5..12 (positive when met)"""
+    weak, dead = math.inf, math.inf
+    half_cycle = 0.5 / F_I
+    for n in range(5, 13):
+        sspd_max = params["pump_gm"] * params["div_swing"] * n * params["tpul_quarter"] / T_REF
+        fll = params["ifll_per_n"] * n
+        weak = min(weak, (sspd_max / 4) / (fll * half_cycle / T_REF) - 1)
+        dead = min(dead, params["tdz"] / (1.2 * sspd_max * T_REF / fll) - 1)
+    return weak, dead
+
+
+def figures(params_path, workdir):
+    start_self = time.process_time()
+    start_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    params = read_params(params_path)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    result = {}
+
+    # loop dynamics over the band's vctrl range at the calibrated code
+    v_lock = vctrl_for(params, band, F_OSC)
+    at_lock = sampled_loop(params, band_kvco(params, band, v_lock), tpul)
+    sweep = []
+    for v in np.linspace(params["vctrl_points"][0], params["vctrl_points"][4], 33):
+        kvco = band_kvco(params, band, v)
+        sweep.append((v, gain_ratio(params, kvco, tpul), sampled_loop(params, kvco, tpul)))
+    bandwidths = [entry[2]["bandwidth_hz"] for entry in sweep]
+    low, high = min(bandwidths), max(bandwidths)
+    worst = low if low / 3e6 - 1 < 1 - high / 6e6 else high
+    worst_entry = sweep[bandwidths.index(worst)]
+    margins = [entry[2]["phase_margin_deg"] for entry in sweep]
+    ratios = [entry[1] for entry in sweep]
+    result["bandwidth_mhz"] = worst / 1e6
+    result["crossover_mhz"] = worst_entry[2]["crossover_hz"] / 1e6
+    result["peaking_db"] = worst_entry[2]["peaking_db"]
+    result["bandwidth_vctrl"] = worst_entry[0]
+    result["phase_margin_deg"] = min(margins)
+    result["phase_margin_vctrl"] = sweep[margins.index(min(margins))][0]
+    result["bandwidth_min_mhz"] = low / 1e6
+    result["bandwidth_max_mhz"] = high / 1e6
+    result["peaking_max_db"] = max(entry[2]["peaking_db"] for entry in sweep)
+    result["lock_vctrl"] = v_lock
+    result["bandwidth_lock_mhz"] = at_lock["bandwidth_hz"] / 1e6
+    result["crossover_lock_mhz"] = at_lock["crossover_hz"] / 1e6
+    result["peaking_lock_db"] = at_lock["peaking_db"]
+    result["phase_margin_lock_deg"] = at_lock["phase_margin_deg"]
+    result["gain_ratio_min"] = min(ratios)
+    result["gain_ratio_max"] = max(ratios)
+    result["gain_ratio_lock"] = gain_ratio(params, band_kvco(params, band, v_lock), tpul)
+    result["gain_ratio_ok"] = int(GAIN_WINDOW[0] <= min(ratios) and max(ratios) <= GAIN_WINDOW[1])
+    result["tpul_code"] = tpul
+    result["preset_band"] = band
+
+    # time domain
+    binary = build(workdir)
+    on = lock_runs(binary, params, workdir, dzac_en=1)
+    off = lock_runs(binary, params, workdir, dzac_en=0)
+    result["lock_time_us"] = worst_lock_time(on) * 1e6
+    result["lock_time_off_us"] = worst_lock_time(off) * 1e6
+    result["lock_runs"] = len(on)
+    result["lock_unlocked"] = sum(cycle is None for cycle in on)
+    result["lock_off_unlocked"] = sum(cycle is None for cycle in off)
+    result["static_error_ps"] = static_error(params, tpul) * 1e12
+
+    total, frequency, paths, together = supply_jitter(binary, params)
+    result["supply_jitter_ps"] = total * 1e12
+    result["supply_jitter_worst_mhz"] = frequency / 1e6
+    for name, value in paths.items():
+        result[f"supply_jitter_{name}_ps"] = value * 1e12
+    result["supply_jitter_signed_ps"] = together * 1e12
+
+    weak, dead = helper_rules(params)
+    result["helper_weak_margin"] = weak
+    result["helper_deadzone_margin"] = dead
+    result["helper_rules_ok"] = int(weak >= 0 and dead >= 0)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = (time.process_time() - start_self + children.ru_utime - start_children.ru_utime
+                       + children.ru_stime - start_children.ru_stime)
+    return result
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit(__doc__)
+    workdir = Path(sys.argv[2]) if len(sys.argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", tempfile.gettempdir())) / "hydrel_model"
+    try:
+        result = figures(Path(sys.argv[1]), workdir)
+    except ModelError as error:
+        print(f"phase_model: {error}", file=sys.stderr)
+        raise SystemExit(1)
+    for name, value in result.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.4g}")
+        else:
+            print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -31,6 +31,9 @@ module hydrel_plant (
   localparam real NEVER = 1.0e30;
   localparam real SEGMENT_MAX = 1.0e-9;
 
+  // Model time 0 is simulation time 1 ps, so that inputs set at time 0 are seen at the first edge.
+  localparam real ORIGIN_PS = 1.0;
+
   // The comparators decide about 1 ns after the sample and en follows 225 ps later.
   localparam real DECISION_DELAY = 1.25e-9;
 
@@ -60,6 +63,7 @@ module hydrel_plant (
   logic en;
   logic passed_cycle;
   logic decision;
+  logic decision_passed;
   int  clean_count;
   logic divider_held;
   real next_target;
@@ -97,7 +101,10 @@ module hydrel_plant (
 
   function automatic string strip_comment(string line);
     for (int i = 0; i < line.len(); i++)
-      if (line[i] == "#") return (i == 0) ? "" : line.substr(0, i - 1);
+      if (line[i] == "#") begin
+        if (i == 0) return "";
+        return line.substr(0, i - 1);
+      end
     return line;
   endfunction
 
@@ -110,11 +117,45 @@ module hydrel_plant (
     return result;
   endfunction
 
+  localparam int KEY_COUNT = 26;
+
+  function automatic string key_name(int index);
+    case (index)
+      0: return "vdd";
+      1: return "temp";
+      2: return "preset_band";
+      3: return "band_count";
+      4: return "vctrl_count";
+      5: return "kvco";
+      6: return "push_osc";
+      7: return "push_div";
+      8: return "push_buf";
+      9: return "push_clk";
+      10: return "div_swing";
+      11: return "div_delay";
+      12: return "div16_delay";
+      13: return "sampler_slope";
+      14: return "kick_offset";
+      15: return "pump_gm";
+      16: return "pump_offset";
+      17: return "tpul_quarter";
+      18: return "tpul_code";
+      19: return "cmp_offset";
+      20: return "tdz";
+      21: return "ifll_per_n";
+      22: return "lf_r";
+      23: return "lf_c1";
+      24: return "lf_c2";
+      default: return "loop_delay";
+    endcase
+  endfunction
+
   task automatic load_parameters(string path);
     int fd, fields, b, k, found;
     string line, name, word1, word2;
     real value;
-    bit [31:0] seen;
+    real scalar[KEY_COUNT];
+    bit [KEY_COUNT-1:0] seen;
     bit [79:0] curve_seen;
     int vctrl_seen;
 
@@ -130,36 +171,13 @@ module hydrel_plant (
       if (is_blank(line)) continue;
       fields = $sscanf(line, "%s %f", name, value);
       if (fields != 2) $fatal(1, "hydrel_plant: %s: garbled line '%s'", path, line);
-      found = 1;
-      case (name)
-        "vdd":           begin vdd = value;           seen[0] = 1; end
-        "temp":          begin temp_c = value;        seen[1] = 1; end
-        "preset_band":   begin preset_band = int'(value); seen[2] = 1; end
-        "band_count":    begin band_count = int'(value);  seen[3] = 1; end
-        "vctrl_count":   begin vctrl_count = int'(value); seen[4] = 1; end
-        "kvco":          begin kvco = value;          seen[5] = 1; end
-        "push_osc":      begin push_osc = value;      seen[6] = 1; end
-        "push_div":      begin push_div = value;      seen[7] = 1; end
-        "push_buf":      begin push_buf = value;      seen[8] = 1; end
-        "push_clk":      begin push_clk = value;      seen[9] = 1; end
-        "div_swing":     begin div_swing = value;     seen[10] = 1; end
-        "div_delay":     begin div_delay = value;     seen[11] = 1; end
-        "div16_delay":   begin div16_delay = value;   seen[12] = 1; end
-        "sampler_slope": begin sampler_slope = value; seen[13] = 1; end
-        "kick_offset":   begin kick_offset = value;   seen[14] = 1; end
-        "pump_gm":       begin pump_gm = value;       seen[15] = 1; end
-        "pump_offset":   begin pump_offset = value;   seen[16] = 1; end
-        "tpul_quarter":  begin tpul_quarter = value;  seen[17] = 1; end
-        "tpul_code":     begin tpul_code = int'(value); seen[18] = 1; end
-        "cmp_offset":    begin cmp_offset = value;    seen[19] = 1; end
-        "tdz":           begin tdz = value;           seen[20] = 1; end
-        "ifll_per_n":    begin ifll_per_n = value;    seen[21] = 1; end
-        "lf_r":          begin lf_r = value;          seen[22] = 1; end
-        "lf_c1":         begin lf_c1 = value;         seen[23] = 1; end
-        "lf_c2":         begin lf_c2 = value;         seen[24] = 1; end
-        "loop_delay":    begin loop_delay = value;    seen[25] = 1; end
-        default: found = 0;
-      endcase
+      found = 0;
+      for (int i = 0; i < KEY_COUNT; i++)
+        if (name == key_name(i)) begin
+          scalar[i] = value;
+          seen[i] = 1'b1;
+          found = 1;
+        end
       if (found == 0) begin
         if ($sscanf(spaced(name), "%s %d %s %d", word1, b, word2, k) == 4 && word1 == "band" && word2 == "f") begin
           if (b < 0 || b > 15 || k < 0 || k > 4)
@@ -175,7 +193,34 @@ module hydrel_plant (
     end
     $fclose(fd);
 
-    if (seen != 32'h03ff_ffff) $fatal(1, "hydrel_plant: %s: missing keys (mask %h)", path, seen);
+    for (int i = 0; i < KEY_COUNT; i++)
+      if (!seen[i]) $fatal(1, "hydrel_plant: %s: missing key %s", path, key_name(i));
+    vdd = scalar[0];
+    temp_c = scalar[1];
+    preset_band = int'(scalar[2]);
+    band_count = int'(scalar[3]);
+    vctrl_count = int'(scalar[4]);
+    kvco = scalar[5];
+    push_osc = scalar[6];
+    push_div = scalar[7];
+    push_buf = scalar[8];
+    push_clk = scalar[9];
+    div_swing = scalar[10];
+    div_delay = scalar[11];
+    div16_delay = scalar[12];
+    sampler_slope = scalar[13];
+    kick_offset = scalar[14];
+    pump_gm = scalar[15];
+    pump_offset = scalar[16];
+    tpul_quarter = scalar[17];
+    tpul_code = int'(scalar[18]);
+    cmp_offset = scalar[19];
+    tdz = scalar[20];
+    ifll_per_n = scalar[21];
+    lf_r = scalar[22];
+    lf_c1 = scalar[23];
+    lf_c2 = scalar[24];
+    loop_delay = scalar[25];
     if (curve_seen != '1) $fatal(1, "hydrel_plant: %s: band curves incomplete", path);
     if (vctrl_seen != 31) $fatal(1, "hydrel_plant: %s: vctrl points incomplete", path);
     if (band_count != 16 || vctrl_count != 5) $fatal(1, "hydrel_plant: %s: expected 16 bands at 5 points", path);
@@ -240,8 +285,8 @@ module hydrel_plant (
   endfunction
 
   // loop filter over dt with constant current; exact, with or without the preset pull
-  function automatic void filter_step(input real x1, input real x2, input real current, input real dt,
-                                      output real y1, output real y2);
+  task automatic filter_step(input real x1, input real x2, input real current, input real dt,
+                             output real y1, output real y2);
     if (!preset_now) begin
       real charge, diff, tau, decay;
       tau = lf_r * lf_c1 * lf_c2 / (lf_c1 + lf_c2);
@@ -273,7 +318,7 @@ module hydrel_plant (
       y1 = p1 + (e1 * ((a11 - l2) * d1 + a12 * d2) - e2 * ((a11 - l1) * d1 + a12 * d2)) / (l1 - l2);
       y2 = p2 + (e1 * (a21 * d1 + (a22 - l2) * d2) - e2 * (a21 * d1 + (a22 - l1) * d2)) / (l1 - l2);
     end
-  endfunction
+  endtask
 
   function automatic real total_current(real at);
     real current = 0.0;
@@ -287,7 +332,7 @@ module hydrel_plant (
   endfunction
 
   // phase advance over dt from (v1, v2, phase) at t, currents held
-  function automatic void segment(input real dt, output real y1, output real y2, output real phase_end);
+  task automatic segment(input real dt, output real y1, output real y2, output real phase_end);
     real m1, m2, current, f0, fm, f1;
     current = total_current(t);
     filter_step(v1, v2, current, dt / 2.0, m1, m2);
@@ -296,7 +341,7 @@ module hydrel_plant (
     fm = i_frequency(m2, t + dt / 2.0);
     f1 = i_frequency(y2, t + dt);
     phase_end = phase + dt / 6.0 * (f0 + 4.0 * fm + f1);
-  endfunction
+  endtask
 
   // output edge error against the ideal 3.2 GHz clock, s
   function automatic real output_error(real at, real phase_at);
@@ -327,9 +372,12 @@ module hydrel_plant (
   endtask
 
   // time to the divider's next count within dt, or NEVER
-  function automatic real crossing_within(real dt, real phase_end);
-    real tau, y1, y2, p_at;
-    if (divider_held || pd_now || phase_end < next_target) return NEVER;
+  task automatic crossing_within(input real dt, input real phase_end, output real tau);
+    real y1, y2, p_at;
+    if (divider_held || pd_now || phase_end < next_target) begin
+      tau = NEVER;
+      return;
+    end
     tau = (next_target - phase) / ((phase_end - phase) / dt);
     for (int iteration = 0; iteration < 4; iteration++) begin
       segment(tau, y1, y2, p_at);
@@ -337,8 +385,7 @@ module hydrel_plant (
       if (tau < 0.0) tau = 0.0;
       if (tau > dt) tau = dt;
     end
-    return tau;
-  endfunction
+  endtask
 
   // helper: three-state PFD, dead-zone gate, pump
   localparam int IDLE = 0, DIRECT = 1, WAITING = 2, PASSING = 3;
@@ -434,6 +481,10 @@ module hydrel_plant (
 
     // sample of the I/Q clock, referred to the reference edge
     f_now = i_frequency(v2, t);
+    if (cycle == 0) begin
+      phase = start_error * F_I_NOMINAL + f_now * divider_delay(t);
+      out_error = output_error(t, phase);
+    end
     sample_at = t + path_push(3, push_clk) * ripple(t);
     phase_at = phase + f_now * (sample_at - t) - f_now * divider_delay(t);
     timing_error = (phase_at - $floor(phase_at + 0.5)) / F_I_NOMINAL;
@@ -501,6 +552,7 @@ module hydrel_plant (
       direct_current = pfd_state * ifll_per_n * n_now;
       helper_update();
     end
+    decision_passed = passed_cycle;
     decision = ~decision;
     passed_cycle = 1'b0;
     decide_at = NEVER;
@@ -511,7 +563,7 @@ module hydrel_plant (
   endfunction
 
   task automatic wait_until(real at);
-    real delay_ps = at * 1.0e12 - $realtime;
+    real delay_ps = at * 1.0e12 + ORIGIN_PS - $realtime;
     if (delay_ps > 0.0) #(delay_ps);
   endtask
 
@@ -559,12 +611,11 @@ module hydrel_plant (
     t = 0.0;
     v1 = vctrl_start;
     v2 = vctrl_start;
-    band_now = int'(band);
-    pd_now = 1'b0;
-    phase = start_error * F_I_NOMINAL + i_frequency(v2, 0.0) * div_delay;
-    out_error = output_error(0.0, phase);
+    phase = 0.0;
+    out_error = 0.0;
     en = 1'b0;
     passed_cycle = 1'b0;
+    decision_passed = 1'b0;
     decision = 1'b0;
     clean_count = 0;
     passed_count = 0;
@@ -603,7 +654,7 @@ module hydrel_plant (
 
         // stop at the divider's next count and put its fb edge on the calendar
         segment(dt, y1, y2, phase_end);
-        crossing = crossing_within(dt, phase_end);
+        crossing_within(dt, phase_end, crossing);
         if (crossing != NEVER) dt = crossing;
         advance(dt);
         if (crossing != NEVER) begin
@@ -664,4 +715,69 @@ module hydrel_plant (
     $display("plant: vctrl_end = %.6f", v2);
   end
 
+endmodule
+
+
+// Closed loop: the plant around the controller, with the dead-zone rules as assertions
+module hydrel_model (
+  input  logic       rst_n,
+  input  logic [2:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       we,
+  output logic [7:0] rdata,
+  output logic       clk25
+);
+  logic [3:0] band;
+  logic [2:0] tpul, n0;
+  logic [1:0] psel;
+  logic pump_en, fll_on, dzac_en, preset, div_rst, pd;
+  logic fb, com_q, com_i;
+
+  hydrel_plant plant (.*);
+
+  hydrel_ctrl ctrl (
+    .clk25, .rst_n, .fb, .com_q, .com_i,
+    .addr, .wdata, .we, .rdata,
+    .band, .tpul, .pump_en, .fll_on, .dzac_en, .n0, .preset, .psel, .div_rst, .pd
+  );
+
+  // The loop counts as locked after 64 decisions in a row with com_q low.
+  localparam int LOCK_DECISIONS = 64;
+
+  int clean_run, quiet_run, failures;
+  logic en_before;
+
+  initial begin
+    clean_run = 0;
+    quiet_run = 0;
+    failures = 0;
+    en_before = 1'b0;
+  end
+
+  always @(plant.decision) begin
+    logic clean;
+    clean = !plant.com_q && !plant.decision_passed;
+
+    if (quiet_run >= LOCK_DECISIONS) begin
+      assert (!plant.decision_passed)
+      else begin
+        failures++;
+        $error("hydrel_model: helper pulse passed after lock at %t", $realtime);
+      end
+    end
+    quiet_run = plant.com_q ? 0 : quiet_run + 1;
+
+    clean_run = clean ? clean_run + 1 : 0;
+    if (en_before && !plant.en && plant.dzac_now && plant.fll_now) begin
+      assert (clean_run >= plant.n0_now)
+      else begin
+        failures++;
+        $error("hydrel_model: en cleared after %0d clean cycles, N0 = %0d, at %t", clean_run, plant.n0_now,
+               $realtime);
+      end
+    end
+    en_before = plant.en;
+  end
+
+  final $display("model: assertion_failures = %0d", failures);
 endmodule

@@ -34,8 +34,8 @@ module plant_bench;
     if ($value$plusargs("preset=%d", value)) preset = value[0];
     void'($value$plusargs("cycles=%d", cycles));
 
-    // stop just before the reference edge that would start cycle `cycles`
-    #(cycles * 10000.0 - 1.0);
+    // stop just before the reference edge of cycle `cycles`, which falls 1 ps later
+    #(cycles * 10000.0);
     $display("bench: cycles = %0d", cycles);
     $display("bench: fb_edges = %0d", fb_edges);
     $display("bench: clk25_edges = %0d", clk25_edges);

@@ -95,7 +95,7 @@ module hydrel_plant (
   // parameter file reader
   function automatic logic is_blank(string line);
     for (int i = 0; i < line.len(); i++)
-      if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") return 1'b0;
+      if (!(line[i] == 8'd32 || line[i] == 8'd9 || line[i] == 8'd10 || line[i] == 8'd13)) return 1'b0;
     return 1'b1;
   endfunction
 
@@ -106,6 +106,34 @@ module hydrel_plant (
         return line.substr(0, i - 1);
       end
     return line;
+  endfunction
+
+  function automatic logic is_space(byte c);
+    return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
+  endfunction
+
+  function automatic int token_count(string line);
+    int count;
+    logic in_token;
+    count = 0;
+    in_token = 1'b0;
+    for (int i = 0; i < line.len(); i++) begin
+      if (is_space(line[i])) in_token = 1'b0;
+      else if (!in_token) begin
+        in_token = 1'b1;
+        count = count + 1;
+      end
+    end
+    return count;
+  endfunction
+
+  function automatic logic is_number(string word);
+    logic digit = 1'b0;
+    for (int i = 0; i < word.len(); i++) begin
+      if (word[i] >= "0" && word[i] <= "9") digit = 1'b1;
+      else if (word[i] != "." && word[i] != "e" && word[i] != "E" && word[i] != "+" && word[i] != "-") return 1'b0;
+    end
+    return digit;
   endfunction
 
   // $sscanf does not match literal text after a conversion, so split names at underscores
@@ -169,8 +197,10 @@ module hydrel_plant (
       if ($fgets(line, fd) == 0) break;
       line = strip_comment(line);
       if (is_blank(line)) continue;
-      fields = $sscanf(line, "%s %f", name, value);
-      if (fields != 2) $fatal(1, "hydrel_plant: %s: garbled line '%s'", path, line);
+      fields = $sscanf(line, "%s %s", name, word2);
+      if (fields != 2 || token_count(line) != 2 || !is_number(word2))
+        $fatal(1, "hydrel_plant: %s: garbled line '%s'", path, line);
+      fields = $sscanf(word2, "%f", value);
       found = 0;
       for (int i = 0; i < KEY_COUNT; i++)
         if (name == key_name(i)) begin

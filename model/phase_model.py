@@ -514,6 +514,8 @@ def figures(params_path, workdir):
     off = lock_runs(binary, params, workdir, dzac_en=0)
     result["lock_time_us"] = worst_lock_time(on) * 1e6
     result["lock_time_off_us"] = worst_lock_time(off) * 1e6
+    locked = [cycle for cycle in on if cycle is not None]
+    result["lock_time_locked_us"] = max(locked) * T_REF * 1e6 if locked else math.inf
     result["lock_runs"] = len(on)
     result["lock_unlocked"] = sum(cycle is None for cycle in on)
     result["lock_off_unlocked"] = sum(cycle is None for cycle in off)

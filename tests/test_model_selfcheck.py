@@ -1,0 +1,96 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import phase_model as pm
+
+CASES = Path(__file__).resolve().parent / "cases"
+TT = Path(__file__).resolve().parents[1] / "model" / "params" / "tt.txt"
+IDEAL = CASES / "model_params_ideal.txt"
+
+
+@pytest.fixture(scope="module")
+def workdir(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model")
+    pm.build(path)
+    return path
+
+
+def test_step_settles_on_the_static_point(workdir):
+    params = pm.read_params(TT)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    errors = pm.step_response(TT, workdir, 20e-12, v_lock, band, tpul, 300)
+
+    first = (params["div_swing"] * math.sin(2 * math.pi * pm.F_I * 20e-12) + params["kick_offset"])
+    assert errors[0] == pytest.approx(first / params["sampler_slope"], rel=1e-4)
+    held = params["pump_offset"] * pm.T_REF / (params["pump_gm"] * pm.pulse_width(params, tpul))
+    assert errors[-1] == pytest.approx(held / params["sampler_slope"], rel=0.005)
+    assert abs(errors[40]) < abs(errors[0]) / 4
+
+
+def test_plant_follows_the_sampled_loop_equations(workdir):
+    params = pm.read_params(IDEAL)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    binary = pm.build(workdir)
+    data = pm.run_scenario(binary, params, workdir, 80, band=band, tpul=tpul, vctrl_start=f"{v_lock:.9f}",
+                           start_error=2e-12)
+    linear = pm.linear_step(params, pm.band_kvco(params, band, v_lock), tpul, 2e-12, 80)
+    assert np.max(np.abs(data["timing_error"] - linear)) < 0.01 * 2e-12
+    assert min(linear) < -0.1e-12
+
+
+def test_acquisition_ends_on_the_known_lock_point(workdir):
+    params = pm.read_params(TT)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    start = pm.vctrl_for(params, band, pm.F_OSC + 16e6)
+    binary = pm.build(workdir)
+    data = pm.run_scenario(binary, params, workdir, 800, band=band, tpul=tpul, vctrl_start=f"{start:.9f}",
+                           start_error=100e-12)
+    assert data["report"]["fb_edges"] == pytest.approx(800, abs=40)
+    assert data["timing_error"][-1] == pytest.approx(pm.static_error(params, tpul), abs=0.01e-12)
+    assert data["vctrl"][-1] == pytest.approx(v_lock, abs=2e-3)
+    assert data["com_q"][:50].any() and not data["com_q"][-200:].any()
+    assert pm.lock_cycle(data["timing_error"], data["passed"]) is not None
+
+
+def test_fb_and_clk25_edges_in_lock(workdir):
+    params = pm.read_params(TT)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    report = pm.run_plant(pm.build(workdir), params, cycles=200, band=band, tpul=tpul,
+                          vctrl_start=f"{v_lock:.9f}", start_error=f"{pm.static_error(params, tpul):.6e}")
+    assert report["fb_edges"] == 200
+    assert report["clk25_edges"] == 50
+
+
+def test_plant_refuses_bad_parameter_files(workdir, tmp_path):
+    binary = pm.build(workdir)
+    for name in ("model_params_garbled.txt", "model_params_missing.txt"):
+        params = {"path": CASES / name}
+        with pytest.raises(pm.ModelError):
+            pm.run_plant(binary, params, cycles=3)
+    with pytest.raises(pm.ModelError):
+        pm.run_plant(binary, {"path": tmp_path / "absent.txt"}, cycles=3)
+
+
+def test_icarus_gives_the_same_cycles(workdir, tmp_path):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog not found"
+    compiled = tmp_path / "plant.vvp"
+    subprocess.run([iverilog, "-g2012", "-s", "plant_bench", "-o", str(compiled)] + [str(s) for s in pm.SOURCES],
+                   check=True)
+    params = pm.read_params(TT)
+    args = [f"+params={TT}", f"+band={params['preset_band']}", f"+tpul={params['tpul_code']}",
+            "+vctrl_start=0.8", "+start_error=50e-12", "+cycles=60", f"+trace={tmp_path / 'icarus.txt'}"]
+    subprocess.run([vvp, "-n", str(compiled)] + args, check=True, capture_output=True)
+    icarus = pm.read_trace(tmp_path / "icarus.txt", 60)
+    verilator = pm.run_scenario(pm.build(workdir), params, workdir, 60, band=params["preset_band"],
+                                tpul=params["tpul_code"], vctrl_start=0.8, start_error=50e-12)
+    assert np.max(np.abs(icarus["timing_error"] - verilator["timing_error"])) < 1e-15

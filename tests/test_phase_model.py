@@ -1,0 +1,139 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import phase_model as pm
+
+CASES = Path(__file__).resolve().parent / "cases"
+TT = Path(__file__).resolve().parents[1] / "model" / "params" / "tt.txt"
+
+
+def second_order(fn, zeta, freqs):
+    """Type-II loop L(s) = wn^2 (1 + 2 zeta s / wn) / s^2 and its closed loop"""
+    wn = 2 * math.pi * fn
+    s = 2j * math.pi * np.asarray(freqs)
+    open_loop = wn**2 * (1 + 2 * zeta * s / wn) / s**2
+    return open_loop, open_loop / (1 + open_loop)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707, 1.0])
+def test_textbook_second_order(zeta):
+    fn = 1e6
+    freqs = np.logspace(3, 8, 4000)
+    figures = pm.loop_figures(freqs, *second_order(fn, zeta, freqs))
+
+    x = 2 * zeta**2 + math.sqrt(4 * zeta**4 + 1)
+    crossover = fn * math.sqrt(x)
+    margin = math.degrees(math.atan(2 * zeta * math.sqrt(x)))
+    bandwidth = fn * math.sqrt(1 + 2 * zeta**2 + math.sqrt((1 + 2 * zeta**2) ** 2 + 1))
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.005)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["bandwidth_hz"] == pytest.approx(bandwidth, rel=0.005)
+    assert figures["peaking_db"] > 0
+
+
+def test_sampled_loop_reproduces_the_planned_design():
+    # 12.5 uA/rad and 40 MHz/V with the planned filter and 3 ns delay: 2.6 MHz, 60 degrees, 4.2 MHz, 1.6 dB
+    params = dict(lf_r=5.5e3, lf_c1=46e-12, lf_c2=2.9e-12, loop_delay=3e-9, tpul_quarter=156.25e-12,
+                  pump_gm=0.4e-3, div_swing=0.5, div_delay=0.0)
+    figures = pm.sampled_loop(params, 40e6, 3)
+    assert figures["crossover_hz"] == pytest.approx(2.6e6, rel=0.03)
+    assert figures["phase_margin_deg"] == pytest.approx(60, abs=1.5)
+    assert figures["bandwidth_hz"] == pytest.approx(4.2e6, rel=0.03)
+    assert figures["peaking_db"] == pytest.approx(1.6, abs=0.2)
+    assert pm.gain_ratio(params, 40e6, 3) == pytest.approx(1.0)
+
+    # more gain, wider loop; a longer delay costs margin
+    assert pm.sampled_loop(params, 54e6, 3)["bandwidth_hz"] > figures["bandwidth_hz"] * 1.25
+    params["loop_delay"] = 6e-9
+    assert pm.sampled_loop(params, 40e6, 3)["phase_margin_deg"] < figures["phase_margin_deg"] - 2
+
+
+def test_loop_figures_refuse_bad_input():
+    freqs = np.logspace(3, 8, 400)
+    open_loop, transfer = second_order(1e6, 0.7, freqs)
+    with pytest.raises(pm.ModelError):
+        pm.loop_figures(freqs[::-1], open_loop[::-1], transfer[::-1])
+    with pytest.raises(pm.ModelError):
+        pm.loop_figures(freqs, open_loop * 1e-9, transfer)
+    with pytest.raises(pm.ModelError):
+        pm.loop_figures(freqs[:300], open_loop[:300], transfer[:300] * 0 + 1)
+
+
+def test_lock_cycle_decay_and_relapse():
+    decay = 100e-12 * 0.9 ** np.arange(300)
+    assert pm.lock_cycle(decay) == 29
+    assert pm.lock_cycle(-decay) == 29
+
+    # within 5 ps at cycle 10, out again at 20, back for good at 25
+    errors = np.full(300, 1e-12)
+    errors[:10] = 50e-12
+    errors[20:25] = -6e-12
+    assert pm.lock_cycle(errors) == 25
+
+    passed = np.zeros(300, dtype=bool)
+    passed[40] = True
+    assert pm.lock_cycle(errors, passed) == 41
+
+
+def test_lock_cycle_unlocked():
+    errors = np.full(300, 1e-12)
+    errors[-1] = 5.1e-12
+    assert pm.lock_cycle(errors) is None
+    errors = np.full(300, 1e-12)
+    errors[:150] = 20e-12
+    assert pm.lock_cycle(errors, hold=200) is None
+    assert pm.lock_cycle(errors, hold=100) == 150
+
+
+def test_worst_lock_time_both_orders():
+    runs = [10, 250, 30]
+    assert pm.worst_lock_time(runs) == pytest.approx(2.5e-6)
+    assert pm.worst_lock_time(runs[::-1]) == pytest.approx(2.5e-6)
+    assert pm.worst_lock_time([10, None, 30]) == math.inf
+    assert pm.worst_lock_time([None, 10, 30]) == math.inf
+
+
+def test_lock_cycle_refuses_garbage():
+    with pytest.raises(pm.ModelError):
+        pm.lock_cycle([])
+    with pytest.raises(pm.ModelError):
+        pm.lock_cycle([1e-12, float("nan"), 1e-12])
+    with pytest.raises(pm.ModelError):
+        pm.lock_cycle([1e-12, 1e-12], passed=[False])
+
+
+def test_parameter_file_faults(tmp_path):
+    with pytest.raises(pm.ModelError, match="no parameter file"):
+        pm.read_params(tmp_path / "absent.txt")
+    with pytest.raises(pm.ModelError, match="garbled"):
+        pm.read_params(CASES / "model_params_garbled.txt")
+    with pytest.raises(pm.ModelError, match="band_9_f_3"):
+        pm.read_params(CASES / "model_params_missing.txt")
+    with pytest.raises(pm.ModelError):
+        pm.figures(CASES / "model_params_missing.txt", tmp_path)
+
+
+def test_band_curve_through_its_points():
+    params = pm.read_params(TT)
+    for band in (0, 6, 15):
+        for k, v in enumerate(params["vctrl_points"]):
+            assert pm.band_frequency(params, band, v) == pytest.approx(params["curves"][band][k], rel=1e-12)
+    v = pm.vctrl_for(params, params["preset_band"], 3.2e9)
+    assert pm.band_frequency(params, params["preset_band"], v) == pytest.approx(3.2e9, rel=1e-9)
+    # slope by difference against the analytic one
+    h = 1e-5
+    slope = (pm.curve_value(params, 6, 0.8 + h) - pm.curve_value(params, 6, 0.8 - h)) / (2 * h)
+    assert pm.curve_slope(params, 6, 0.8) == pytest.approx(slope, rel=1e-6)
+
+
+def test_helper_rules_planned_values():
+    params = dict(pump_gm=0.4e-3, div_swing=0.5, tpul_quarter=156.25e-12, ifll_per_n=20e-6, tdz=2.5e-9)
+    weak, dead = pm.helper_rules(params)
+    assert weak == pytest.approx(0.25)
+    assert dead == pytest.approx(2.5 / 1.875 - 1)
+    params["ifll_per_n"] = 30e-6
+    weak, dead = pm.helper_rules(params)
+    assert weak < 0 < dead

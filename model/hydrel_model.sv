@@ -1,12 +1,11 @@
 // Hydrel phase-domain real-number model: plant and closed loop around the controller
 `timescale 1ps / 1fs
 
-// Phase-domain plant of the Hydrel core, with the core's digital ports.
-// Each reference edge samples the 1.6 GHz I/Q phase, and the rest of the cycle is integrated
-// segment by segment between events (pump pulse, comparator decision, fb edges, helper gate),
-// with the loop filter solved exactly and the oscillator phase by Simpson's rule on each segment.
-// fb edges are placed where the oscillator phase crosses the divider's next count, so a counter
-// on fb sees the real count. Parameters come from the file named by +params=PATH.
+// Phase-domain plant of the Hydrel core, with the core's digital ports, reading its parameters from +params=PATH.
+// Each reference edge samples the 1.6 GHz I/Q phase, and the cycle is then integrated between events (pump
+// pulse, comparator decision, fb edges, helper gate), with the loop filter solved exactly and the oscillator
+// phase by Simpson's rule. An fb edge is placed where the phase reaches the divider's next count, so a counter
+// on fb sees the true count.
 module hydrel_plant (
   input  logic [3:0] band,
   input  logic [2:0] tpul,
@@ -49,7 +48,7 @@ module hydrel_plant (
   real vctrl_point[5];
   real band_f[16][5];
 
-  // scenario plusargs
+  // scenario plusargs; supply ripple is a sine of +ripple_vpp (V peak to peak) at +ripple_hz
   real ripple_vpp, ripple_hz, fb_offset, start_error, vctrl_start;
   int  ripple_mask;
   real lockin_from, lockin_periods;
@@ -93,9 +92,14 @@ module hydrel_plant (
   int  passed_count;
 
   // parameter file reader
+  // Icarus mishandles escaped string literals in byte compares, hence the numeric codes.
+  function automatic logic is_space(byte c);
+    return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
+  endfunction
+
   function automatic logic is_blank(string line);
     for (int i = 0; i < line.len(); i++)
-      if (!(line[i] == 8'd32 || line[i] == 8'd9 || line[i] == 8'd10 || line[i] == 8'd13)) return 1'b0;
+      if (!is_space(line[i])) return 1'b0;
     return 1'b1;
   endfunction
 
@@ -106,10 +110,6 @@ module hydrel_plant (
         return line.substr(0, i - 1);
       end
     return line;
-  endfunction
-
-  function automatic logic is_space(byte c);
-    return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
   endfunction
 
   function automatic int token_count(string line);
@@ -350,7 +350,7 @@ module hydrel_plant (
     end
   endtask
 
-  function automatic real total_current(real at);
+  function automatic real total_current();
     real current = 0.0;
     if (pd_now) return 0.0;
     if (pump_on) begin
@@ -364,7 +364,7 @@ module hydrel_plant (
   // phase advance over dt from (v1, v2, phase) at t, currents held
   task automatic segment(input real dt, output real y1, output real y2, output real phase_end);
     real m1, m2, current, f0, fm, f1;
-    current = total_current(t);
+    current = total_current();
     filter_step(v1, v2, current, dt / 2.0, m1, m2);
     filter_step(v1, v2, current, dt, y1, y2);
     f0 = i_frequency(v2, t);
@@ -379,7 +379,7 @@ module hydrel_plant (
   endfunction
 
   task automatic advance(real dt);
-    real y1, y2, phase_end, e0, e1, w0, w1;
+    real y1, y2, phase_end, e0, e1, w0;
     segment(dt, y1, y2, phase_end);
     e0 = out_error;
     e1 = output_error(t + dt, phase_end);

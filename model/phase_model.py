@@ -37,7 +37,7 @@ LOCK_ERROR = 5e-12
 LOCK_FREQUENCY_ERROR = 16e6
 LOCK_PHASES = 64
 LOCK_OFFSETS = 8
-LOCK_CYCLES = 1200
+LOCK_CYCLES = 900
 LOCK_HOLD = 200
 
 # supply ripple sweep, 20 mV peak to peak
@@ -409,7 +409,7 @@ def step_response(params, workdir, error_s, vctrl, band, tpul, cycles):
     return [float(value) for value in data["sampler_error"]]
 
 
-def lock_runs(binary, params, workdir, dzac_en):
+def lock_runs(binary, params, workdir, dzac_en, n0=4):
     band, tpul = params["preset_band"], params["tpul_code"]
     starts = [vctrl_for(params, band, F_OSC + sign * LOCK_FREQUENCY_ERROR) for sign in (1, -1)]
     cycles = []
@@ -417,7 +417,7 @@ def lock_runs(binary, params, workdir, dzac_en):
     for vctrl in starts:
         for offset in range(LOCK_OFFSETS):
             for phase in range(LOCK_PHASES):
-                data = run_scenario(binary, params, workdir, LOCK_CYCLES, band=band, tpul=tpul, dzac_en=dzac_en,
+                data = run_scenario(binary, params, workdir, LOCK_CYCLES, band=band, tpul=tpul, dzac_en=dzac_en, n0=n0,
                                     vctrl_start=f"{vctrl:.9f}",
                                     start_error=f"{(phase / LOCK_PHASES - 0.5) * period_i:.6e}",
                                     fb_offset=f"{offset / LOCK_OFFSETS * period_i:.6e}")
@@ -519,6 +519,11 @@ def figures(params_path, workdir):
     result["lock_runs"] = len(on)
     result["lock_unlocked"] = sum(cycle is None for cycle in on)
     result["lock_off_unlocked"] = sum(cycle is None for cycle in off)
+
+    # the longest hand-over the controller allows, for comparison
+    longest = lock_runs(binary, params, workdir, dzac_en=1, n0=7)
+    result["lock_time_n0_7_us"] = worst_lock_time(longest) * 1e6
+    result["lock_unlocked_n0_7"] = sum(cycle is None for cycle in longest)
     result["static_error_ps"] = static_error(params, tpul) * 1e12
 
     total, frequency, paths, together = supply_jitter(binary, params)

@@ -444,6 +444,7 @@ module hydrel_ctrl #(
 
         // calibration failed: the loop stays open on the 0.9 V preset
         ST_FAIL: begin
+          band    <= band_work;
           pump_en <= 1'b0;
           fll_on  <= 1'b0;
           dzac_en <= 1'b0;

@@ -1,0 +1,510 @@
+// Self-checking bench of hydrel_ctrl in a closed loop with the phase-domain plant
+`timescale 1ns/1ps
+
+module logic_bench;
+
+  localparam real F_TARGET  = 3.2e9;
+  localparam real MAX_TIME  = 4.0e6;    // ns, one case
+  localparam int  ST_POWER  = 1;
+  localparam int  ST_TRIAL  = 2;
+  localparam int  ST_FINE   = 3;
+  localparam int  ST_GAIN   = 4;
+  localparam int  ST_CLOSE  = 5;
+  localparam int  ST_TRACK  = 6;
+  localparam int  ST_FAIL   = 7;
+
+  // core ports
+  logic [3:0] band;
+  logic [2:0] tpul, n0;
+  logic       pump_en, fll_on, dzac_en, preset, div_rst, pd;
+  logic [1:0] psel;
+  logic       clk25_plant, fb_plant, com_q, com_i;
+  logic       rst_n, we;
+  logic [2:0] addr;
+  logic [7:0] wdata, rdata;
+
+  // Disturbances: a held reference stops clk25, a held fb stops fb, an open loop keeps the
+  // pump and helper off at the plant. Each hold changes only while its clock is low.
+  logic ref_hold = 1'b0, fb_hold = 1'b0, loop_open = 1'b0;
+  logic clk25, fb;
+
+  assign clk25 = clk25_plant & ~ref_hold;
+  assign fb    = fb_plant & ~fb_hold;
+
+  hydrel_plant plant (
+    .band    (band),
+    .tpul    (tpul),
+    .pump_en (pump_en & ~loop_open),
+    .fll_on  (fll_on & ~loop_open),
+    .dzac_en (dzac_en),
+    .n0      (n0),
+    .preset  (preset),
+    .psel    (psel),
+    .div_rst (div_rst),
+    .pd      (pd),
+    .clk25   (clk25_plant),
+    .fb      (fb_plant),
+    .com_q   (com_q),
+    .com_i   (com_i)
+  );
+
+  hydrel_ctrl dut (
+    .clk25   (clk25),
+    .rst_n   (rst_n),
+    .fb      (fb),
+    .com_q   (com_q),
+    .com_i   (com_i),
+    .addr    (addr),
+    .wdata   (wdata),
+    .we      (we),
+    .rdata   (rdata),
+    .band    (band),
+    .tpul    (tpul),
+    .pump_en (pump_en),
+    .fll_on  (fll_on),
+    .dzac_en (dzac_en),
+    .n0      (n0),
+    .preset  (preset),
+    .psel    (psel),
+    .div_rst (div_rst),
+    .pd      (pd)
+  );
+
+  // tuning table of this case
+  real   table_f [16][5];
+  real   table_v [5];
+  string case_name, corner, params_path;
+  int    failures = 0;
+
+  function automatic real freq_at(int b, real v);
+    int i;
+    i = 0;
+    while (i < 3 && v > table_v[i + 1]) i++;
+    return table_f[b][i] + (table_f[b][i + 1] - table_f[b][i]) * (v - table_v[i]) / (table_v[i + 1] - table_v[i]);
+  endfunction
+
+  function automatic real tap_volts(logic [1:0] code);
+    return code == 2'd0 ? 0.6 : (code == 2'd2 ? 1.2 : 0.9);
+  endfunction
+
+  // pulse code that brings n * slope nearest 8 * 122.88, n = 5 to 12
+  function automatic int gain_rule(real slope);
+    int  best;
+    real best_error, error;
+    best       = 5;
+    best_error = 1.0e30;
+    for (int n = 5; n <= 12; n++) begin
+      error = n * slope - 8.0 * 122.88;
+      if (error < 0) error = -error;
+      if (error < best_error) begin
+        best       = n;
+        best_error = error;
+      end
+    end
+    return best - 5;
+  endfunction
+
+  // band_B_f_K; scanned by hand because %d takes the underscore as a digit separator
+  function automatic bit band_key(string key, output int b, output int k);
+    int split;
+    split = -1;
+    if (key.len() < 10 || key.substr(0, 4) != "band_") return 1'b0;
+    for (int i = 5; i + 2 < key.len(); i++)
+      if (key.substr(i, i + 2) == "_f_") split = i;
+    if (split < 6 || split + 3 >= key.len()) return 1'b0;
+    b = key.substr(5, split - 1).atoi();
+    k = key.substr(split + 3, key.len() - 1).atoi();
+    return 1'b1;
+  endfunction
+
+  task automatic read_table;
+    int    fd, b, k, found;
+    string line, key;
+    real   value;
+    found = 0;
+    fd    = $fopen(params_path, "r");
+    if (fd == 0) $fatal(1, "logic_bench: cannot open %s", params_path);
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      if ($sscanf(line, "%s %f", key, value) != 2) continue;
+      if (band_key(key, b, k)) begin
+        if (b < 0 || b > 15 || k < 0 || k > 4) $fatal(1, "logic_bench: bad key %s", key);
+        table_f[b][k] = value;
+        found++;
+      end else if ($sscanf(key, "vctrl_%d", k) == 1) begin
+        if (k < 0 || k > 4) $fatal(1, "logic_bench: bad key %s", key);
+        table_v[k] = value;
+        found++;
+      end
+    end
+    $fclose(fd);
+    if (found != 85) $fatal(1, "logic_bench: %s holds %0d of the 85 tuning values", params_path, found);
+  endtask
+
+  // results
+  task automatic check(string name, bit ok, string detail);
+    $display("%s %s/%s %s: %s", ok ? "PASS" : "FAIL", corner, case_name, name, detail);
+    if (!ok) failures++;
+  endtask
+
+  // register bus
+  task automatic bus_write(logic [2:0] address, logic [7:0] data);
+    @(negedge clk25);
+    addr  = address;
+    wdata = data;
+    we    = 1'b1;
+    @(negedge clk25);
+    we = 1'b0;
+  endtask
+
+  task automatic bus_read(logic [2:0] address, output logic [7:0] data);
+    @(negedge clk25);
+    addr = address;
+    we   = 1'b0;
+    @(negedge clk25);
+    data = rdata;
+  endtask
+
+  // Count monitor: every count of the search and gain step against fb edges seen here over the
+  // same clk25 window, and against the table at the preset tap, where the oscillator must sit
+  // while the pump and helper are off.
+  int   window_edges, counts_checked = 0, counts_bad = 0, worst_own = 0;
+  real  window_open, worst_table = 0.0;
+  int   open_state, gain_low = -1, gain_high = -1, track_entries = 0;
+  logic [3:0] open_band;
+  logic [1:0] open_tap;
+  bit   disturbed = 1'b0, window_disturbed;
+
+  int fb_total = 0, window_id = 0;
+
+  always @(posedge fb) begin
+    fb_total++;
+    if (dut.counter.window) window_edges++;
+  end
+
+  always @(posedge dut.counter.window) begin
+    window_id++;
+    window_open      = $realtime;
+    window_edges     = 0;
+    open_state       = int'(dut.state);
+    open_band        = band;
+    open_tap         = psel;
+    window_disturbed = disturbed;
+  end
+
+  always @(negedge dut.counter.window) begin
+    real duration, expected, table_error;
+    int  own_error, cycles, id;
+    duration = ($realtime - window_open) * 1e-9;
+    cycles   = int'(dut.count_cycles);
+    id       = window_id;
+    @(posedge dut.counter.done);
+    #1;
+    if (window_disturbed || disturbed || id != window_id || dut.counter.stopped) begin
+      // a stop or a restart overlaps this window
+    end else if (open_state == ST_TRIAL || open_state == ST_FINE || open_state == ST_GAIN) begin
+      expected    = freq_at(open_band, tap_volts(open_tap)) / 32.0 * duration;
+      table_error = window_edges - expected;
+      own_error   = int'(dut.counter.value) - window_edges;
+      counts_checked++;
+      if (own_error < 0) own_error = -own_error;
+      if (table_error < 0) table_error = -table_error;
+      if (own_error > worst_own) worst_own = own_error;
+      if (table_error > worst_table) worst_table = table_error;
+      if (own_error > 1 || table_error > (cycles > 1024 ? 3.0 : 2.0)) begin
+        counts_bad++;
+        $display("  count in state %0d, band %0d, tap %0d: logic %0d, fb edges %0d, table %.1f",
+                 open_state, open_band, open_tap, dut.counter.value, window_edges, expected);
+      end
+      if (open_state == ST_GAIN) begin
+        if (open_tap == 2'd0) gain_low = int'(dut.counter.value);
+        else gain_high = int'(dut.counter.value);
+      end
+    end
+  end
+
+  // the pump and helper must stay off until CLOSE
+  int calibration_pump = 0;
+  always @(posedge clk25)
+    if (int'(dut.state) <= ST_GAIN && (pump_en || fll_on)) calibration_pump++;
+
+  // the gain step's code against its own counts
+  int gain_checked = 0, gain_bad = 0;
+  always @(posedge clk25)
+    if (int'(dut.state) == ST_CLOSE && !dut.second && dut.timer == 16'd0 && gain_low >= 0 && gain_high >= 0) begin
+      gain_checked++;
+      if (int'(dut.tpul_cal) != gain_rule(real'(gain_high - gain_low))) begin
+        gain_bad++;
+        $display("  gain code %0d from counts %0d and %0d, expected %0d", dut.tpul_cal, gain_low,
+                 gain_high, gain_rule(real'(gain_high - gain_low)));
+      end
+    end
+
+  always @(posedge clk25)
+    if (int'(dut.state) == ST_CLOSE && dut.second) track_entries++;
+
+  // expected outcome of the search, from the table at 0.9 V over 1,024 cycles
+  real miss_best;
+  int  band_best;
+
+  task automatic expect_search;
+    real miss;
+    miss_best = 1.0e30;
+    band_best = 0;
+    for (int b = 0; b < 16; b++) begin
+      miss = table_f[b][2] * 1.28e-6 - 4096.0;
+      if (miss < 0) miss = -miss;
+      if (miss < miss_best) begin
+        miss_best = miss;
+        band_best = b;
+      end
+    end
+  endtask
+
+  function automatic bit band_acceptable(int chosen);
+    real miss;
+    miss = table_f[chosen][2] * 1.28e-6 - 4096.0;
+    if (miss < 0) miss = -miss;
+    return miss <= miss_best + 2.0;
+  endfunction
+
+  // wait for lock or cal_fail, polling STATUS
+  task automatic wait_outcome(real limit_ns, output logic [7:0] status);
+    real start;
+    start = $realtime;
+    do begin
+      #1000;
+      bus_read(3'd2, status);
+    end while (!status[0] && !status[3] && $realtime - start < limit_ns);
+  endtask
+
+  task automatic check_search(logic [7:0] status);
+    logic [7:0] band_reg;
+    string      text, expectation;
+    bit         must_fail, must_pass;
+    bus_read(3'd3, band_reg);
+    must_fail = miss_best > 19.0 + 1.5;
+    must_pass = miss_best < 19.0 - 1.5;
+    $sformat(text, "band %0d, nearest %0d (miss %.1f counts)", band_reg[3:0], band_best, miss_best);
+    check("band", band_acceptable(int'(band_reg[3:0])), text);
+    if (must_fail) expectation = "expected 1";
+    else if (must_pass) expectation = "expected 0";
+    else expectation = "either, the miss is within 1.5 counts of 19";
+    $sformat(text, "cal_fail %0d, %s", status[3], expectation);
+    check("cal_fail", must_fail ? status[3] : (must_pass ? !status[3] : 1'b1), text);
+  endtask
+
+  // lock is reported and true: fb runs at 512 counts a 128-cycle window with com_q quiet
+  task automatic check_lock(logic [7:0] status);
+    logic [7:0] state_reg;
+    int         edges, q_ones;
+    string      text;
+    bus_read(3'd6, state_reg);
+    $sformat(text, "STATUS 0x%02h, state %0d at %.1f us", status, state_reg[3:0], $realtime / 1000.0);
+    check("lock_reported", status[0] && status[2] && state_reg[3:0] == 4'(ST_TRACK), text);
+    q_ones = 0;
+    @(posedge clk25);
+    edges = fb_total;
+    repeat (128) @(posedge clk25) if (com_q) q_ones++;
+    edges = fb_total - edges;
+    bus_read(3'd2, status);
+    $sformat(text, "%0d fb edges in 128 cycles, com_q high %0d times, lock still %0d", edges, q_ones, status[0]);
+    check("lock_true", edges >= 511 && edges <= 513 && q_ones == 0 && status[0], text);
+  endtask
+
+  task automatic check_preset_hold;
+    int    bad;
+    string text;
+    bad = 0;
+    repeat (500) begin
+      @(posedge clk25);
+      if (!preset || psel != 2'd1 || pump_en || fll_on || int'(dut.state) != ST_FAIL) bad++;
+    end
+    $sformat(text, "%0d of 500 cycles left the 0.9 V preset or turned the loop on", bad);
+    check("stays_preset", bad == 0, text);
+  endtask
+
+  task automatic check_counts;
+    string text;
+    $sformat(text, "%0d counts, %0d off, worst %0d against fb edges and %.2f against the table",
+             counts_checked, counts_bad, worst_own, worst_table);
+    check("counts", counts_checked > 0 && counts_bad == 0, text);
+    $sformat(text, "pump or helper on in %0d calibration cycles", calibration_pump);
+    check("pump_off_in_calibration", calibration_pump == 0, text);
+  endtask
+
+  task automatic check_gain;
+    string text;
+    int    expected;
+    expected = gain_rule((freq_at(int'(band), 1.2) - freq_at(int'(band), 0.6)) * 5.12e-6);
+    $sformat(text, "code %0d, table gives %0d; %0d codes checked, %0d off their counts", dut.tpul_cal,
+             expected, gain_checked, gain_bad);
+    check("gain", gain_checked > 0 && gain_bad == 0 && (int'(dut.tpul_cal) - expected) <= 1
+          && (expected - int'(dut.tpul_cal)) <= 1, text);
+  endtask
+
+  // whole calibration and lock of an undisturbed loop
+  task automatic calibrate_and_lock(real limit_ns);
+    logic [7:0] status;
+    wait_outcome(limit_ns, status);
+    check_search(status);
+    if (status[3]) check_preset_hold();
+    else begin
+      check_lock(status);
+      check_gain();
+    end
+  endtask
+
+  task automatic restart;
+    logic [7:0] status;
+    bus_write(3'd0, 8'h0d);
+    repeat (4) @(posedge clk25);
+    bus_write(3'd2, 8'hc2);
+    bus_write(3'd0, 8'h0c);
+  endtask
+
+  task automatic stop_fb(real length_ns);
+    disturbed = 1'b1;
+    @(negedge fb_plant);
+    fb_hold = 1'b1;
+    #(length_ns);
+    @(negedge fb_plant);
+    fb_hold = 1'b0;
+  endtask
+
+  task automatic stop_ref(real length_ns);
+    disturbed = 1'b1;
+    @(negedge clk25_plant);
+    ref_hold = 1'b1;
+    #(length_ns);
+    @(negedge clk25_plant);
+    ref_hold = 1'b0;
+  endtask
+
+  // a stop: its flag, no stuck state, then a clean run after a restart
+  task automatic check_stop(int flag_bit, string flag_name, bit in_track);
+    logic [7:0] status;
+    string      text;
+    // a window that spans the stop must have closed before the flags are read
+    if (in_track) begin
+      #20000;
+      bus_read(3'd2, status);
+    end else wait_outcome(600000.0, status);
+    $sformat(text, "STATUS 0x%02h", status);
+    check(flag_name, status[flag_bit], text);
+    if (in_track) check("loss_of_lock", status[1], text);
+    wait_outcome(600000.0, status);
+    $sformat(text, "STATUS 0x%02h, state %0d at %.1f us", status, dut.state, $realtime / 1000.0);
+    check("no_stuck_state", status[0] || (status[3] && int'(dut.state) == ST_FAIL), text);
+    disturbed = 1'b0;
+    restart();
+    calibrate_and_lock(2.5e6);
+  endtask
+
+  initial begin
+    logic [7:0] status, state_reg;
+    string      text;
+
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "logic_bench: no +params");
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_bench: no +case");
+    if (!$value$plusargs("corner=%s", corner)) corner = "-";
+    read_table();
+    expect_search();
+
+    rst_n = 1'b0;
+    addr  = '0;
+    wdata = '0;
+    we    = 1'b0;
+    if (case_name == "sign_fast" || case_name == "sign_slow") loop_open = 1'b1;
+    #200;
+    @(negedge clk25_plant);
+    rst_n = 1'b1;
+
+    case (case_name)
+      "edge_0", "edge_half", "edge_1", "none_low", "none_high": begin
+        calibrate_and_lock(2.5e6);
+        check_counts();
+      end
+
+      // reset in the middle of the search
+      "reset_search": begin
+        wait (int'(dut.state) == ST_TRIAL && dut.bit_index == 2'd1);
+        #2000;
+        rst_n = 1'b0;
+        #200;
+        $sformat(text, "band %0d preset %0d psel %0d pump %0d fll %0d dzac %0d div_rst %0d pd %0d state %0d",
+                 band, preset, psel, pump_en, fll_on, dzac_en, div_rst, pd, dut.state);
+        check("outputs_in_reset", band == 0 && preset && psel == 2'd1 && !pump_en && !fll_on && !dzac_en
+              && div_rst && !pd && int'(dut.state) == 0, text);
+        @(negedge clk25_plant);
+        rst_n = 1'b1;
+        calibrate_and_lock(2.5e6);
+        check_counts();
+      end
+
+      // fb stopped for 30 us during a trial count, and for 3 us in lock
+      "fb_stop_search": begin
+        wait (int'(dut.state) == ST_TRIAL && dut.bit_index == 2'd2 && dut.counter.window);
+        #1000;
+        stop_fb(30000.0);
+        check_stop(6, "fb_stopped", 1'b0);
+        check_counts();
+      end
+
+      "fb_stop_track": begin
+        wait_outcome(2.5e6, status);
+        check("lock_before_stop", status[0], "");
+        stop_fb(3000.0);
+        check_stop(6, "fb_stopped", 1'b1);
+        check_counts();
+      end
+
+      // clk25 stopped for 3 us during a trial count, and in lock
+      "ref_stop_search": begin
+        wait (int'(dut.state) == ST_TRIAL && dut.bit_index == 2'd2 && dut.counter.window);
+        #1000;
+        stop_ref(3000.0);
+        check_stop(7, "ref_stopped", 1'b0);
+        check_counts();
+      end
+
+      "ref_stop_track": begin
+        wait_outcome(2.5e6, status);
+        check("lock_before_stop", status[0], "");
+        stop_ref(3000.0);
+        check_stop(7, "ref_stopped", 1'b1);
+        check_counts();
+      end
+
+      // open loop off frequency: the slip direction in STATUS, then two returns and cal_fail
+      "sign_fast", "sign_slow": begin
+        wait (int'(dut.state) == ST_TRACK);
+        #20000;
+        bus_read(3'd2, status);
+        $sformat(text, "STATUS 0x%02h, band %0d at %.4f GHz", status, band, freq_at(int'(band), 0.9) / 1e9);
+        check("frequency_sign", status[5] && status[4] == (freq_at(int'(band), 0.9) > F_TARGET), text);
+        wait_outcome(2.5e6, status);
+        bus_read(3'd6, state_reg);
+        $sformat(text, "STATUS 0x%02h, %0d returns, %0d TRACK entries", status, state_reg[5:4], track_entries);
+        check("returns_then_cal_fail", status[3] && state_reg[5:4] == 2'd2 && track_entries == 3, text);
+        check_preset_hold();
+        check_counts();
+      end
+
+      default: $fatal(1, "logic_bench: unknown case %s", case_name);
+    endcase
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // watchdog
+  initial begin
+    #(MAX_TIME);
+    check("finished", 1'b0, "the case did not end in time");
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Logic bench: the Icarus reset test and the Verilator bench around the plant at every corner."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+TARGET_HZ = 3.2e9
+TOOLS = ("iverilog", "vvp", "verilator", "make", "c++")
+
+# case name and how its tuning table is shifted (see case_scales)
+CASES = (
+    "edge_0", "edge_half", "edge_1", "none_low", "none_high", "reset_search",
+    "fb_stop_search", "fb_stop_track", "ref_stop_search", "ref_stop_track", "sign_fast", "sign_slow",
+)
+
+BAND_KEY = re.compile(r"band_(\d+)_f_(\d+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_params(path):
+    """Parameter file as a dict; every line is 'name value' or a comment, and the tuning table is whole."""
+    params = {}
+    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path}:{number}: expected 'name value', got {raw!r}")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+    table(params, path)
+    return params
+
+
+def table(params, source="parameters"):
+    """Tuning table as (volts, freq[band][point]), checked for 16 bands at five vctrl points."""
+    try:
+        volts = [params[f"vctrl_{k}"] for k in range(5)]
+        freq = [[params[f"band_{b}_f_{k}"] for k in range(5)] for b in range(16)]
+    except KeyError as missing:
+        raise BenchError(f"{source}: no {missing.args[0]}") from None
+    if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
+        raise BenchError(f"{source}: vctrl points do not rise")
+    if any(value <= 0 for row in freq for value in row):
+        raise BenchError(f"{source}: a band frequency is not positive")
+    return volts, freq
+
+
+def at_volts(volts, row, v):
+    """Linear interpolation of one band's curve."""
+    for k in range(4):
+        if v <= volts[k + 1] or k == 3:
+            return row[k] + (row[k + 1] - row[k]) * (v - volts[k]) / (volts[k + 1] - volts[k])
+    raise AssertionError
+
+
+def case_scales(params):
+    """Factor on every band frequency for each case, which moves the target against the bands."""
+    volts, freq = table(params)
+    f09 = [at_volts(volts, row, 0.9) for row in freq]
+    band = int(params.get("preset_band", min(range(16), key=lambda b: abs(f09[b] - TARGET_HZ))))
+    band = min(max(band, 1), 14)
+    step = f09[band - 1] - f09[band]
+    if step <= 0:
+        raise BenchError("band frequencies do not fall with the band code")
+    on_band = TARGET_HZ / f09[band]
+    scales = {
+        "edge_0": on_band,
+        "edge_half": TARGET_HZ / (f09[band] + 0.5 * step),
+        "edge_1": TARGET_HZ / (f09[band] + step),
+        "none_low": 0.99 * TARGET_HZ / max(max(row) for row in freq),
+        "none_high": 1.01 * TARGET_HZ / min(min(row) for row in freq),
+        "sign_fast": TARGET_HZ / (f09[band] - 0.3 * step),
+        "sign_slow": TARGET_HZ / (f09[band] + 0.3 * step),
+    }
+    for name in CASES:
+        scales.setdefault(name, on_band)
+    return scales
+
+
+def write_scaled(source, destination, scale):
+    """Copy of a parameter file with the band frequencies and kvco scaled, other lines as they are."""
+    lines = [f"# {Path(source).name} with every band frequency times {scale:.9f} for the logic bench"]
+    for raw in Path(source).read_text().splitlines():
+        fields = raw.split("#", 1)[0].split()
+        if len(fields) == 2 and (BAND_KEY.match(fields[0]) or fields[0] == "kvco"):
+            lines.append(f"{fields[0]} {float(fields[1]) * scale:.9e}")
+        else:
+            lines.append(raw)
+    Path(destination).write_text("\n".join(lines) + "\n")
+
+
+def parse_reset(text):
+    """Unknown output bits from the reset test's log; it must have checked something and finished."""
+    counts = re.findall(r"(?m)^unknown_outputs = (\d+)$", text)
+    checks = re.findall(r"(?m)^checks = (\d+)$", text)
+    if len(counts) != 1 or len(checks) != 1:
+        raise BenchError("reset test: expected one unknown_outputs and one checks line")
+    if int(checks[0]) == 0:
+        raise BenchError("reset test: no checks made")
+    return int(counts[0])
+
+
+def parse_case(text):
+    """(failures, result lines) of one bench case; the count must agree with its FAIL lines."""
+    if re.search(r"(?m)^(%Error|%Fatal|\[\d+\] %Fatal)", text):
+        raise BenchError("bench case stopped on an error")
+    totals = re.findall(r"(?m)^failures = (\d+)$", text)
+    results = re.findall(r"(?m)^(?:PASS|FAIL) \S+ .*$", text)
+    if len(totals) != 1:
+        raise BenchError(f"bench case: expected one failures line, found {len(totals)}")
+    if not results:
+        raise BenchError("bench case: no check results")
+    failed = sum(line.startswith("FAIL") for line in results)
+    if failed != int(totals[0]):
+        raise BenchError(f"bench case: {totals[0]} failures reported, {failed} FAIL lines")
+    return failed, results
+
+
+def run(command, cwd, log):
+    """Run a tool; a non-zero exit is a failed run."""
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+        raise BenchError(f"{command[0]} exited with {result.returncode}:\n{tail}")
+    return result.stdout
+
+
+def reset_test(work):
+    run(["iverilog", "-g2012", "-o", str(work / "reset.vvp"), str(ROOT / "rtl/hydrel_ctrl.sv"),
+         str(ROOT / "tb/reset_test.sv")], work, work / "reset_build.log")
+    return parse_reset(run(["vvp", "-n", str(work / "reset.vvp")], work, work / "reset_test.log"))
+
+
+def build_bench(work, plant):
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--timescale", "1ns/1ps",
+         "--top-module", "logic_bench", "-Mdir", str(work / "obj"), "-o", "logic_bench",
+         str(ROOT / "rtl/hydrel_ctrl.sv"), str(plant), str(ROOT / "tb/logic_bench.sv")],
+        work, work / "bench_build.log")
+    return work / "obj" / "logic_bench"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plant", default=str(ROOT / "model/hydrel_model.sv"), help="SystemVerilog of hydrel_plant")
+    parser.add_argument("--params", default=str(ROOT / "model/params"), help="folder of tt.txt, slow.txt, fast.txt")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: a temporary one)")
+    parser.add_argument("--cases", default=",".join(CASES), help="comma-separated subset of the cases")
+    args = parser.parse_args(argv)
+
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        print(f"run_logic: not installed: {', '.join(missing)}", file=sys.stderr)
+        return 2
+    cases = args.cases.split(",")
+    unknown_cases = sorted(set(cases) - set(CASES))
+    if unknown_cases:
+        print(f"run_logic: unknown cases {unknown_cases}", file=sys.stderr)
+        return 2
+
+    work = Path(args.work or tempfile.mkdtemp(prefix="hydrel_logic_")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        plant = Path(args.plant)
+        if not plant.is_file():
+            raise BenchError(f"no plant model at {plant}")
+        corner_params = {corner: Path(args.params) / f"{corner}.txt" for corner in CORNERS}
+        parsed = {corner: read_params(path) for corner, path in corner_params.items()}
+
+        unknown = reset_test(work)
+        print(f"reset test: {unknown} unknown output bits")
+
+        binary = build_bench(work, plant)
+        failures = 0
+        for corner in CORNERS:
+            scales = case_scales(parsed[corner])
+            for case in cases:
+                case_file = work / f"{corner}_{case}.txt"
+                write_scaled(corner_params[corner], case_file, scales[case])
+                text = run([str(binary), f"+params={case_file}", f"+case={case}", f"+corner={corner}"], work,
+                           work / f"{corner}_{case}.log")
+                failed, results = parse_case(text)
+                failures += failed
+                for line in results:
+                    print(line)
+    except (BenchError, OSError) as error:
+        print(f"run_logic: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"tools used {usage.ru_utime + usage.ru_stime:.1f} CPU seconds in {work}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

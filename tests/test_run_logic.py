@@ -1,0 +1,138 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("run_logic", Path(__file__).resolve().parent.parent / "tb/run_logic.py")
+run_logic = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run_logic)
+
+VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
+
+
+def band_freq(band, volts):
+    # 30 MHz a band, falling with the code, 60 MHz/V
+    return 3.4e9 - 30e6 * band + 60e6 * (volts - 0.9)
+
+
+def write_table(path, extra="", preset_band=7):
+    lines = ["# generated for the test", f"preset_band {preset_band}", "kvco 6e7", "vdd 1.8"]
+    lines += [f"vctrl_{k} {v}" for k, v in enumerate(VOLTS)]
+    lines += [f"band_{b}_f_{k} {band_freq(b, v):.6e}" for b in range(16) for k, v in enumerate(VOLTS)]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_read_params_known_values(tmp_path):
+    params = run_logic.read_params(write_table(tmp_path / "tt.txt"))
+    assert params["band_3_f_2"] == pytest.approx(3.31e9)
+    assert params["band_15_f_4"] == pytest.approx(2.974e9)
+    assert params["vctrl_1"] == 0.7
+    assert params["preset_band"] == 7
+
+
+@pytest.mark.parametrize("extra", ["band_2_f_1\n", "kvco 6e7 MHz\n", "vdd one\n"])
+def test_read_params_garbled_line_fails(tmp_path, extra):
+    with pytest.raises(run_logic.BenchError):
+        run_logic.read_params(write_table(tmp_path / "tt.txt", extra))
+
+
+def test_read_params_missing_band_fails(tmp_path):
+    path = write_table(tmp_path / "tt.txt")
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("band_9_f_3")))
+    with pytest.raises(run_logic.BenchError, match="band_9_f_3"):
+        run_logic.read_params(path)
+
+
+def scaled_f09(params, scale, band):
+    return band_freq(band, 0.9) * scale
+
+
+def test_case_scales_place_the_target(tmp_path):
+    params = run_logic.read_params(write_table(tmp_path / "tt.txt"))
+    scales = run_logic.case_scales(params)
+    target = run_logic.TARGET_HZ
+
+    # band 7 sits at 3.19 GHz and band 6 one 30 MHz step above it
+    assert scaled_f09(params, scales["edge_0"], 7) == pytest.approx(target, rel=1e-12)
+    half = scales["edge_half"]
+    assert 0.5 * (scaled_f09(params, half, 7) + scaled_f09(params, half, 6)) == pytest.approx(target, rel=1e-12)
+    assert scaled_f09(params, scales["edge_1"], 6) == pytest.approx(target, rel=1e-12)
+
+    # the sign cases leave band 7 nearest, a third of a step fast and slow
+    fast, slow = scales["sign_fast"], scales["sign_slow"]
+    assert scaled_f09(params, fast, 7) - target == pytest.approx(0.3 * 30e6 * fast, rel=1e-9)
+    assert target - scaled_f09(params, slow, 7) == pytest.approx(0.3 * 30e6 * slow, rel=1e-9)
+
+    # no band reaches the target anywhere on its curve
+    every = [band_freq(b, v) for b in range(16) for v in VOLTS]
+    assert max(every) * scales["none_low"] < target
+    assert min(every) * scales["none_high"] > target
+    assert set(scales) == set(run_logic.CASES)
+
+
+def test_case_scales_reject_rising_bands(tmp_path):
+    params = run_logic.read_params(write_table(tmp_path / "tt.txt"))
+    for b in range(16):
+        for k in range(5):
+            params[f"band_{b}_f_{k}"] = 3.0e9 + 30e6 * b
+    with pytest.raises(run_logic.BenchError):
+        run_logic.case_scales(params)
+
+
+def test_write_scaled_round_trip(tmp_path):
+    source = write_table(tmp_path / "tt.txt")
+    run_logic.write_scaled(source, tmp_path / "case.txt", 1.5)
+    original = run_logic.read_params(source)
+    scaled = run_logic.read_params(tmp_path / "case.txt")
+    assert scaled["band_4_f_1"] == pytest.approx(1.5 * original["band_4_f_1"], rel=1e-8)
+    assert scaled["kvco"] == pytest.approx(9e7, rel=1e-8)
+    assert scaled["vctrl_3"] == original["vctrl_3"]
+    assert scaled["vdd"] == original["vdd"]
+
+
+def test_parse_reset_known_and_garbled():
+    assert run_logic.parse_reset("checks = 74\nunknown_outputs = 3\n") == 3
+    for text in ("checks = 74\n", "checks = 0\nunknown_outputs = 0\n",
+                 "checks = 74\nunknown_outputs = 0\nunknown_outputs = 0\n", "checks = 74\nunknown_outputs = x\n"):
+        with pytest.raises(run_logic.BenchError):
+            run_logic.parse_reset(text)
+
+
+CASE_LOG = """\
+PASS tt/edge_0 band: band 6, nearest 6
+FAIL tt/edge_0 lock_reported: STATUS 0x00
+PASS tt/edge_0 counts: 8 counts
+failures = 1
+"""
+
+
+def test_parse_case_known_answer():
+    failed, results = run_logic.parse_case(CASE_LOG)
+    assert failed == 1
+    assert len(results) == 3
+    assert results[1].startswith("FAIL tt/edge_0 lock_reported")
+
+
+@pytest.mark.parametrize("text", [
+    CASE_LOG.replace("failures = 1", "failures = 0"),
+    CASE_LOG.replace("failures = 1\n", ""),
+    CASE_LOG + "failures = 1\n",
+    "failures = 0\n",
+    "%Error: logic_bench.sv:12: Verilog $stop\n" + CASE_LOG,
+])
+def test_parse_case_garbled_fails(text):
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_case(text)
+
+
+def test_missing_tool_fails(monkeypatch, capsys):
+    monkeypatch.setattr(run_logic.shutil, "which", lambda tool: None if tool == "verilator" else "/usr/bin/" + tool)
+    assert run_logic.main(["--cases", "edge_0"]) == 2
+    assert "verilator" in capsys.readouterr().err
+
+
+def test_missing_plant_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_logic.shutil, "which", lambda tool: "/usr/bin/" + tool)
+    code = run_logic.main(["--plant", str(tmp_path / "none.sv"), "--params", str(tmp_path), "--work", str(tmp_path)])
+    assert code == 1

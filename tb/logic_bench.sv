@@ -87,6 +87,21 @@ module logic_bench;
     return code == 2'd0 ? 0.6 : (code == 2'd2 ? 1.2 : 0.9);
   endfunction
 
+  // Counts allowed between fb and the table: two for quantisation and settling, plus the band's
+  // largest bend between table points and 5 mV of tap error at the local slope, over the window.
+  function automatic real table_tolerance(int b, real v, real duration);
+    real bend, second, slope;
+    bend = 0.0;
+    for (int k = 1; k < 4; k++) begin
+      second = table_f[b][k - 1] - 2.0 * table_f[b][k] + table_f[b][k + 1];
+      if (second < 0) second = -second;
+      if (second / 8.0 > bend) bend = second / 8.0;
+    end
+    slope = (freq_at(b, v + 0.05) - freq_at(b, v - 0.05)) / 0.1;
+    if (slope < 0) slope = -slope;
+    return 2.0 + (bend + 0.005 * slope) / 32.0 * duration;
+  endfunction
+
   // pulse code that brings n * slope nearest 8 * 122.88, n = 5 to 12
   function automatic int gain_rule(real slope);
     int  best;
@@ -212,7 +227,7 @@ module logic_bench;
       if (table_error < 0) table_error = -table_error;
       if (own_error > worst_own) worst_own = own_error;
       if (table_error > worst_table) worst_table = table_error;
-      if (own_error > 1 || table_error > (cycles > 1024 ? 3.0 : 2.0)) begin
+      if (own_error > 1 || table_error > table_tolerance(int'(open_band), tap_volts(open_tap), duration)) begin
         counts_bad++;
         $display("  count in state %0d, band %0d, tap %0d: logic %0d, fb edges %0d, table %.1f",
                  open_state, open_band, open_tap, dut.counter.value, window_edges, expected);
@@ -223,6 +238,9 @@ module logic_bench;
       end
     end
   end
+
+  int trial_counts = 0;
+  always @(posedge clk25) if (int'(dut.state) == ST_TRIAL && dut.count_start) trial_counts++;
 
   // the pump and helper must stay off until CLOSE
   int calibration_pump = 0;
@@ -241,8 +259,15 @@ module logic_bench;
       end
     end
 
+  real track_start = 0.0, lock_rise = 0.0;
+
   always @(posedge clk25)
-    if (int'(dut.state) == ST_CLOSE && dut.second) track_entries++;
+    if (int'(dut.state) == ST_CLOSE && dut.second) begin
+      track_entries++;
+      track_start = $realtime;
+    end
+
+  always @(posedge dut.lock) lock_rise = $realtime;
 
   // expected outcome of the search, from the table at 0.9 V over 1,024 cycles
   real miss_best;
@@ -301,7 +326,8 @@ module logic_bench;
     int         edges, q_ones;
     string      text;
     bus_read(3'd6, state_reg);
-    $sformat(text, "STATUS 0x%02h, state %0d at %.1f us", status, state_reg[3:0], $realtime / 1000.0);
+    $sformat(text, "STATUS 0x%02h, state %0d, lock %.2f us after the loop closed", status, state_reg[3:0],
+             (lock_rise - track_start) / 1000.0);
     check("lock_reported", status[0] && status[2] && state_reg[3:0] == 4'(ST_TRACK), text);
     q_ones = 0;
     @(posedge clk25);
@@ -421,6 +447,9 @@ module logic_bench;
     @(negedge clk25_plant);
     rst_n = 1'b1;
 
+    // the reset synchroniser holds the registers for two more cycles
+    repeat (3) @(posedge clk25);
+
     case (case_name)
       "edge_0", "edge_half", "edge_1", "none_low", "none_high": begin
         calibrate_and_lock(2.5e6);
@@ -489,6 +518,29 @@ module logic_bench;
         $sformat(text, "STATUS 0x%02h, %0d returns, %0d TRACK entries", status, state_reg[5:4], track_entries);
         check("returns_then_cal_fail", status[3] && state_reg[5:4] == 2'd2 && track_entries == 3, text);
         check_preset_hold();
+        check_counts();
+      end
+
+      // register reset values, overrides, and a manual band that skips the search
+      "registers": begin
+        logic [7:0] ctrl_reg, tune_reg;
+        bus_read(3'd0, ctrl_reg);
+        bus_read(3'd1, tune_reg);
+        $sformat(text, "CTRL 0x%02h, TUNE 0x%02h", ctrl_reg, tune_reg);
+        check("reset_values", ctrl_reg == 8'h0c && tune_reg == 8'h04, text);
+        bus_write(3'd1, 8'hde);
+        bus_read(3'd1, tune_reg);
+        @(posedge clk25);
+        $sformat(text, "TUNE 0x%02h, tpul %0d, n0 %0d", tune_reg, tpul, n0);
+        check("tune_override", tune_reg == 8'h5e && tpul == 3'd5 && n0 == 3'd6, text);
+        bus_write(3'd1, 8'h04);
+        bus_write(3'd0, 8'h0f | 8'(band_best << 4));
+        repeat (4) @(posedge clk25);
+        bus_write(3'd0, 8'h0e | 8'(band_best << 4));
+        calibrate_and_lock(2.5e6);
+        bus_read(3'd6, state_reg);
+        $sformat(text, "band %0d with manual band %0d, %0d trial counts", band, band_best, trial_counts);
+        check("manual_band", band == 4'(band_best) && trial_counts == 0, text);
         check_counts();
       end
 

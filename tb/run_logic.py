@@ -19,7 +19,7 @@ TOOLS = ("iverilog", "vvp", "verilator", "make", "c++")
 # case name and how its tuning table is shifted (see case_scales)
 CASES = (
     "edge_0", "edge_half", "edge_1", "none_low", "none_high", "reset_search",
-    "fb_stop_search", "fb_stop_track", "ref_stop_search", "ref_stop_track", "sign_fast", "sign_slow",
+    "fb_stop_search", "fb_stop_track", "ref_stop_search", "ref_stop_track", "sign_fast", "sign_slow", "registers",
 )
 
 BAND_KEY = re.compile(r"band_(\d+)_f_(\d+)$")

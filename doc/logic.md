@@ -1,0 +1,177 @@
+# Control logic
+
+`rtl/hydrel_ctrl.sv` is the slow logic of Hydrel. It runs on `clk25`, the reference divided by four, so every
+`clk25` edge is also a reference edge. After reset it powers the core up with `vctrl` preset, picks the oscillator
+band by counting `fb` against `clk25`, measures the oscillator gain to choose the pump pulse code, closes the loop
+and then watches lock. A small register block gives software the enables, overrides and status.
+
+The pump and the helper stay off (`pump_en`, `fll_on` low) until the loop is closed, so every count during
+calibration is the oscillator's own frequency at a preset tap. At 3.2 GHz `fb` runs at 100 MHz, which is four
+edges a `clk25` cycle, so the targets are 512 counts over 128 cycles and 4,096 counts over 1,024 cycles.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `clk25`, `rst_n` | in | clock and asynchronous active-low reset, released inside on `clk25` |
+| `fb` | in | helper divider output, counted in its own clock domain |
+| `com_q`, `com_i` | in | comparator decisions, synchronised with two flip-flops each |
+| `addr[2:0]`, `wdata[7:0]`, `we`, `rdata[7:0]` | in, out | register bus, written on the `clk25` edge, `rdata` registered |
+| `band[3:0]` | out | oscillator band; a higher code is a lower frequency |
+| `tpul[2:0]` | out | pump pulse code, n = `tpul` + 5 quarter periods |
+| `pump_en`, `fll_on`, `dzac_en` | out | pump, helper and dead-zone controller enables |
+| `n0[2:0]` | out | clean cycles before the controller clears `en` (1 to 7) |
+| `preset`, `psel[1:0]` | out | `vctrl` preset switch and tap (0 = 0.6 V, 1 = 0.9 V, 2 = 1.2 V) |
+| `div_rst` | out | helper divider reset, high holds `fb` |
+| `pd` | out | bias power-down |
+
+## Sequencer
+
+| State | Code | Action | Time |
+|---|---|---|---|
+| RESET | 0 | outputs at their reset values; left on the first clock edge | 1 cycle |
+| POWER | 1 | bias and oscillator on, `preset` at 0.9 V, divider held (released at the first trial) | 2 us |
+| TRIAL | 2 | four trials, MSB first: set the bit, wait 1 us, count 128 cycles, keep the bit if the count is 512 or more | 4 x 6.3 us |
+| FINE | 3 | count the result c and c + 1 over 1,024 cycles each and keep the one nearer 4,096 | 84 us |
+| GAIN | 4 | count 4,096 cycles at the 0.6 V tap and at the 1.2 V tap, 5 us after each tap change, and set `tpul` | 338 us |
+| CLOSE | 5 | 0.9 V tap with the divider held for 1 us, then `preset` and `div_rst` low on one edge, then the enables on at the next | 1 us |
+| TRACK | 6 | lock watch; back to POWER after 50 us without lock, twice at most | |
+| FAIL | 7 | `cal_fail`; the loop stays open on the 0.9 V preset until reset or a `pd` pulse | |
+
+A whole calibration takes about 450 us. Because a higher band code gives a lower frequency, a trial bit stays while
+`fb` is still at or above 3.2 GHz, and the MSB-first pass ends on the largest code that is not slow. That band and
+the next one up are then compared over 1,024 cycles (0.78 MHz a count), and the nearer is kept. For example, with
+band 6 at 3.2119 GHz and band 7 at 3.1821 GHz at 0.9 V, the pass ends on 6, the fine counts are about 4,111 and
+4,073, and band 6 is kept with a miss of 15 counts. Band 15 has no neighbour above it and is counted alone, so the
+final band is always counted. `cal_fail` is set when that count misses 4,096 by more than 19 counts (15 MHz).
+
+The gain step uses the difference d of the two 4,096-cycle counts. One count is 195 kHz of oscillator frequency,
+so d is Kvco times 0.6 V times 5.12 us, and 40 MHz/V gives d = 122.88. We want n times d nearest 8 times 122.88.
+Code n + 1 beats n when (2n + 1) d <= 1,966, which turns the choice into compares against constants:
+
+| d | n | `tpul` |
+|---|---|---|
+| above 178 | 5 | 0 |
+| 152 to 178 | 6 | 1 |
+| 132 to 151 | 7 | 2 |
+| 116 to 131 | 8 | 3 |
+| 104 to 115 | 9 | 4 |
+| 94 to 103 | 10 | 5 |
+| 86 to 93 | 11 | 6 |
+| 85 or less | 12 | 7 |
+
+The as-built oscillator has about 67 MHz/V (d near 206), so the code sits at n = 5.
+
+At CLOSE the divider reset is released on a `clk25` edge. The divider's own synchroniser then lets it run from the
+next reference edge, so `fb` starts within one 1.6 GHz period of the reference and the helper starts inside its dead
+zone. The enables follow one cycle later, when `fb` is already running.
+
+## Lock watch
+
+TRACK counts `fb` over back-to-back 128-cycle windows and looks at the synchronised `com_q` on every `clk25` edge.
+Note that this is one comparator decision in four, because `clk25` is a quarter of the reference.
+
+| Event | Rule |
+|---|---|
+| lock | 64 consecutive cycles of `com_q` = 0 and the last count within 511 to 513 |
+| loss of lock | 2 of the last 8 cycles with `com_q` = 1, or a count outside 510 to 514 |
+| no lock | 50 us in TRACK without lock (counted again from a loss): back to POWER, then search again |
+| `cal_fail` | a third 50 us without lock, after two returns |
+
+The sign of the frequency error comes from the direction in which the phase slips through pi. The quadrants of
+(`com_i`, `com_q`) in the order of a rising phase error (oscillator fast) are (0,0), (1,0), (1,1), (0,1). A step from
+(1,1) to (0,1) sets the sign bit, the reverse step clears it, and either step sets "sign seen". Steps inside region
+I are ignored, because the locked loop dithers there. The sign is only reliable while the phase moves less than half
+a turn a `clk25` cycle, that is for errors under about 25 MHz at the oscillator.
+
+## fb counter and stopped clocks
+
+`fb` is counted in its own clock domain. `clk25` raises a window level, which reaches the `fb` domain through two
+flip-flops. The `fb` side counts its edges while its copy of the window is high and returns that copy to `clk25`
+through two more flip-flops. When the window has closed and the returned copy has fallen, the count can no longer
+change and `clk25` takes it directly. This multi-bit path is held stable by the handshake and is a timing exception
+for the flow. The window delay is the same at both ends, so the count is exact to one edge.
+
+A stopped `fb` cannot hold the logic. Every wait for the handshake ends after 31 cycles, and a window that `fb` never
+acknowledged gives a count of zero. A `clk25` watchdog on `fb` divided by 16 also flags a silent `fb` within 1.3 us
+whenever the divider is not held. Either sets STATUS bit 6. In the search a zero count drops every bit and ends in
+`cal_fail`. In TRACK it is a count out of range, so lock is lost.
+
+If the reference stops, `clk25` stops with it and the logic simply waits. The `fb` domain watches a `clk25`
+heartbeat and notes the stop after 64 `fb` cycles. STATUS bit 7 shows it as soon as `clk25` runs again. The window
+that spanned the stop reads high, so lock is lost in TRACK, and a trial in the search may keep a wrong bit, which the
+fine step or `cal_fail` then shows. A `pd` pulse in CTRL restarts the calibration.
+
+## Registers
+
+Writes take effect on the `clk25` edge with `we` high. `rdata` shows the register at `addr` one cycle later. The
+reset synchroniser keeps the registers at their reset values for two cycles after `rst_n` rises.
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | CTRL | read, write | 0x0C | see below |
+| 1 | TUNE | read, write | 0x04 | see below |
+| 2 | STATUS | read, write 1 to clear bits 1, 6, 7 | 0x00 | see below |
+| 3 | BAND | read | 0x30 | [3:0] band, [6:4] `tpul` in use |
+| 4 | COUNT_LO | read | 0x00 | last `fb` count, bits 7 to 0 |
+| 5 | COUNT_HI | read | 0x00 | last `fb` count, bits 15 to 8 |
+| 6 | STATE | read | 0x00 | [3:0] sequencer state code, [5:4] returns from TRACK |
+| 7 | | read | 0x00 | reads zero |
+
+| Bit | CTRL | TUNE | STATUS |
+|---|---|---|---|
+| 0 | `pd`: power down and hold the sequencer in RESET | `n0` bit 0 | lock |
+| 1 | manual band: skip the search and use bits 7 to 4 | `n0` bit 1 | loss of lock (sticky) |
+| 2 | allow `dzac_en` in TRACK | `n0` bit 2 | `cal_done` (loop closed after calibration) |
+| 3 | allow `fll_on` in TRACK | `tpul` override | `cal_fail` |
+| 4 | manual band bit 0 | override code bit 0 | frequency sign, 1 = oscillator fast |
+| 5 | manual band bit 1 | override code bit 1 | sign seen in this TRACK |
+| 6 | manual band bit 2 | override code bit 2 | `fb` stopped (sticky) |
+| 7 | manual band bit 3 | reads 0 | reference stopped (sticky) |
+
+A manual band is still counted over 1,024 cycles, and `cal_fail` is not set on its miss. COUNT is updated once a
+window and its two bytes are not captured together, so software reads COUNT_HI, COUNT_LO and COUNT_HI again and
+repeats if the high byte moved. To restart, write CTRL with bit 0 set and then cleared.
+
+## Synthesis
+
+`yosys -p "read_slang rtl/hydrel_ctrl.sv; synth -top hydrel_ctrl"` (Yosys 0.69) gives 1,549 generic cells, of which
+248 are flip-flops, and no latch. read_slang reports no warning or error. The count is before technology mapping and
+is not the flow's figure.
+
+## Verification
+
+`python3 tb/run_logic.py` is the `logic` bench. It runs the Icarus reset test (`tb/reset_test.sv`) and then the
+Verilator bench (`tb/logic_bench.sv`), which closes the loop around `hydrel_plant` from `model/hydrel_model.sv` with
+each corner's tuning table from `model/params`. It prints `failures` and `unknown_outputs` and exits non-zero when a
+tool, a file or a run is missing or fails. Each case gets its own copy of the corner's parameter file with every band
+frequency scaled, which is the same as moving the reference.
+
+| Case | Shift of the table | Checks |
+|---|---|---|
+| `edge_0`, `edge_half`, `edge_1` | 3.2 GHz at the preset band's 0.9 V point, half a step above it, and one step above (the next band) | band nearest 3.2 GHz, `cal_fail` against the 19-count rule, lock reported and true, gain code |
+| `none_low`, `none_high` | every band below or above 3.2 GHz over the whole `vctrl` range | `cal_fail`, loop held on the 0.9 V preset |
+| `reset_search` | as `edge_0` | reset values during a reset in the second trial, then a normal calibration |
+| `fb_stop_search`, `fb_stop_track` | as `edge_0` | `fb` held 30 us in a trial count or 3 us in lock: flag, loss of lock, no stuck state, clean run after a restart |
+| `ref_stop_search`, `ref_stop_track` | as `edge_0` | `clk25` held 3 us in a trial count or in lock: the same checks |
+| `sign_fast`, `sign_slow` | the preset band 0.3 step fast or slow, pump and helper held off at the plant | frequency sign, two returns, then `cal_fail` |
+| `registers` | as `edge_0` | reset values, `tpul` and `n0` override, manual band with no trial |
+
+Every case also checks each count of the search and the gain step twice. It must lie within one of the `fb` edges
+that the bench itself sees in the same `clk25` window, and those edges must match the table at the band and tap.
+The allowance there is two counts plus the curve's bend between table points and 5 mV of tap error. Every case also
+fails if `pump_en` or `fll_on` is high before CLOSE. The reset test holds `rst_n` low with every input unknown and
+then random, and counts each output bit and each `rdata` bit at the eight addresses that is ever unknown after it.
+
+The phase-domain plant is not in the project yet, so the logic bench has run only against a stand-in plant with
+linear tuning curves, a sine sampler and an ideal helper, using the tuning tables of the `osc` bench logs (schematic)
+of the last `signoff run`. That run had no failure in 13 cases at three corners, and the reset test found 0 unknown
+output bits. The planted fault `tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the same
+run caught it with 63 failures. None of these are figures of the project's model yet.
+
+## Known limits
+
+The 19-count `cal_fail` limit assumes band steps of about 26 MHz. The `osc` bench (schematic) shows steps of 24 to
+37 MHz at 0.9 V, the widest at the low codes, so a 3.2 GHz point near the middle of a wide step is rejected although
+the varactor can reach it. At slow, 16% of the positions of 3.2 GHz within 3.12 to 3.28 GHz would end in `cal_fail`,
+and 2% at tt. The `edge_half` case shows it at slow, where the target misses band 1 by 22.9 counts (17.9 MHz).

@@ -1,5 +1,3 @@
-// Hydrel control logic on clk25
-//
 // The sequencer powers the core up with vctrl preset to 0.9 V, finds the oscillator band by counting fb
 // against clk25 MSB first and then between the two nearest bands, measures the oscillator gain at the
 // 0.6 V and 1.2 V presets to pick the pump pulse code, and closes the loop. In TRACK it watches com_q

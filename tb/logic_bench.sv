@@ -383,7 +383,6 @@ module logic_bench;
   endtask
 
   task automatic restart;
-    logic [7:0] status;
     bus_write(3'd0, 8'h0d);
     repeat (4) @(posedge clk25);
     bus_write(3'd2, 8'hc2);
@@ -453,6 +452,16 @@ module logic_bench;
     case (case_name)
       "edge_0", "edge_half", "edge_1", "none_low", "none_high": begin
         calibrate_and_lock(2.5e6);
+        check_counts();
+      end
+
+      // oscillator gain set for n = 6, 8 and 12 in the middle of each code's range
+      "gain_6", "gain_8", "gain_12": begin
+        int n;
+        n = case_name.substr(5, case_name.len() - 1).atoi();
+        calibrate_and_lock(2.5e6);
+        $sformat(text, "tpul %0d for n = %0d", dut.tpul_cal, n);
+        check("gain_code", int'(dut.tpul_cal) == n - 5, text);
         check_counts();
       end
 

@@ -16,11 +16,18 @@ CORNERS = ("tt", "slow", "fast")
 TARGET_HZ = 3.2e9
 TOOLS = ("iverilog", "vvp", "verilator", "make", "c++")
 
-# case name and how its tuning table is shifted (see case_scales)
+# case names; case_shapes gives each one's change of the tuning table
 CASES = (
     "edge_0", "edge_half", "edge_1", "none_low", "none_high", "reset_search",
     "fb_stop_search", "fb_stop_track", "ref_stop_search", "ref_stop_track", "sign_fast", "sign_slow", "registers",
+    "gain_6", "gain_8", "gain_12",
 )
+
+# 0.6 V to 1.2 V difference of two 4,096-cycle counts a Hz/V of oscillator gain
+COUNTS_PER_HZ_PER_V = 0.6 * 4096 * 40e-9 / 32
+
+# n of each gain case and its count difference, mid-way in the range that picks n (152 to 178, 116 to 131, 85 or less)
+GAIN_CASES = {6: 165.0, 8: 123.5, 12: 75.0}
 
 BAND_KEY = re.compile(r"band_(\d+)_f_(\d+)$")
 
@@ -69,8 +76,9 @@ def at_volts(volts, row, v):
     raise AssertionError
 
 
-def case_scales(params):
-    """Factor on every band frequency for each case, which moves the target against the bands."""
+def case_shapes(params):
+    """(scale, slope) of each case: every band frequency is scaled, and its distance from the band's
+    0.9 V point is multiplied by slope first, which moves the target against the bands and sets the gain."""
     volts, freq = table(params)
     f09 = [at_volts(volts, row, 0.9) for row in freq]
     band = int(params.get("preset_band", min(range(16), key=lambda b: abs(f09[b] - TARGET_HZ))))
@@ -78,28 +86,42 @@ def case_scales(params):
     step = f09[band - 1] - f09[band]
     if step <= 0:
         raise BenchError("band frequencies do not fall with the band code")
+    chord = (at_volts(volts, freq[band], 1.2) - at_volts(volts, freq[band], 0.6)) / 0.6
+    if chord <= 0:
+        raise BenchError("the preset band's frequency does not rise with vctrl")
     on_band = TARGET_HZ / f09[band]
-    scales = {
-        "edge_0": on_band,
-        "edge_half": TARGET_HZ / (f09[band] + 0.5 * step),
-        "edge_1": TARGET_HZ / (f09[band] + step),
-        "none_low": 0.99 * TARGET_HZ / max(max(row) for row in freq),
-        "none_high": 1.01 * TARGET_HZ / min(min(row) for row in freq),
-        "sign_fast": TARGET_HZ / (f09[band] - 0.3 * step),
-        "sign_slow": TARGET_HZ / (f09[band] + 0.3 * step),
+    shapes = {
+        "edge_0": (on_band, 1.0),
+        "edge_half": (TARGET_HZ / (f09[band] + 0.5 * step), 1.0),
+        "edge_1": (TARGET_HZ / (f09[band] + step), 1.0),
+        "none_low": (0.99 * TARGET_HZ / max(max(row) for row in freq), 1.0),
+        "none_high": (1.01 * TARGET_HZ / min(min(row) for row in freq), 1.0),
+        "sign_fast": (TARGET_HZ / (f09[band] - 0.3 * step), 1.0),
+        "sign_slow": (TARGET_HZ / (f09[band] + 0.3 * step), 1.0),
     }
+    # gain cases: the count difference in the middle of the pulse code's range
+    for n, difference in GAIN_CASES.items():
+        gain = difference / COUNTS_PER_HZ_PER_V / on_band
+        shapes[f"gain_{n}"] = (on_band, gain / chord)
     for name in CASES:
-        scales.setdefault(name, on_band)
-    return scales
+        shapes.setdefault(name, (on_band, 1.0))
+    return shapes
 
 
-def write_scaled(source, destination, scale):
-    """Copy of a parameter file with the band frequencies and kvco scaled, other lines as they are."""
-    lines = [f"# {Path(source).name} with every band frequency times {scale:.9f} for the logic bench"]
+def write_case(source, destination, scale, slope=1.0):
+    """Copy of a parameter file with the tuning table reshaped as case_shapes says, other lines as they are."""
+    volts, freq = table(read_params(source), source)
+    f09 = [at_volts(volts, row, 0.9) for row in freq]
+    lines = [f"# {Path(source).name} with each band's distance from its 0.9 V point times {slope:.9f} "
+             f"and every band frequency times {scale:.9f}, for the logic bench"]
     for raw in Path(source).read_text().splitlines():
         fields = raw.split("#", 1)[0].split()
-        if len(fields) == 2 and (BAND_KEY.match(fields[0]) or fields[0] == "kvco"):
-            lines.append(f"{fields[0]} {float(fields[1]) * scale:.9e}")
+        match = BAND_KEY.match(fields[0]) if len(fields) == 2 else None
+        if match:
+            center = f09[int(match.group(1))]
+            lines.append(f"{fields[0]} {scale * (center + slope * (float(fields[1]) - center)):.9e}")
+        elif len(fields) == 2 and fields[0] == "kvco":
+            lines.append(f"kvco {float(fields[1]) * scale * slope:.9e}")
         else:
             lines.append(raw)
     Path(destination).write_text("\n".join(lines) + "\n")
@@ -189,10 +211,10 @@ def main(argv=None):
         binary = build_bench(work, plant)
         failures = 0
         for corner in CORNERS:
-            scales = case_scales(parsed[corner])
+            shapes = case_shapes(parsed[corner])
             for case in cases:
                 case_file = work / f"{corner}_{case}.txt"
-                write_scaled(corner_params[corner], case_file, scales[case])
+                write_case(corner_params[corner], case_file, *shapes[case])
                 text = run([str(binary), f"+params={case_file}", f"+case={case}", f"+corner={corner}"], work,
                            work / f"{corner}_{case}.log")
                 failed, results = parse_case(text)

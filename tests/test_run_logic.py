@@ -48,47 +48,67 @@ def scaled_f09(params, scale, band):
     return band_freq(band, 0.9) * scale
 
 
-def test_case_scales_place_the_target(tmp_path):
+def test_case_shapes_place_the_target(tmp_path):
     params = run_logic.read_params(write_table(tmp_path / "tt.txt"))
-    scales = run_logic.case_scales(params)
+    shapes = run_logic.case_shapes(params)
+    scale = {name: shape[0] for name, shape in shapes.items()}
     target = run_logic.TARGET_HZ
 
     # band 7 sits at 3.19 GHz and band 6 one 30 MHz step above it
-    assert scaled_f09(params, scales["edge_0"], 7) == pytest.approx(target, rel=1e-12)
-    half = scales["edge_half"]
+    assert scaled_f09(params, scale["edge_0"], 7) == pytest.approx(target, rel=1e-12)
+    half = scale["edge_half"]
     assert 0.5 * (scaled_f09(params, half, 7) + scaled_f09(params, half, 6)) == pytest.approx(target, rel=1e-12)
-    assert scaled_f09(params, scales["edge_1"], 6) == pytest.approx(target, rel=1e-12)
+    assert scaled_f09(params, scale["edge_1"], 6) == pytest.approx(target, rel=1e-12)
 
     # the sign cases leave band 7 nearest, a third of a step fast and slow
-    fast, slow = scales["sign_fast"], scales["sign_slow"]
+    fast, slow = scale["sign_fast"], scale["sign_slow"]
     assert scaled_f09(params, fast, 7) - target == pytest.approx(0.3 * 30e6 * fast, rel=1e-9)
     assert target - scaled_f09(params, slow, 7) == pytest.approx(0.3 * 30e6 * slow, rel=1e-9)
 
     # no band reaches the target anywhere on its curve
     every = [band_freq(b, v) for b in range(16) for v in VOLTS]
-    assert max(every) * scales["none_low"] < target
-    assert min(every) * scales["none_high"] > target
-    assert set(scales) == set(run_logic.CASES)
+    assert max(every) * scale["none_low"] < target
+    assert min(every) * scale["none_high"] > target
+    assert set(shapes) == set(run_logic.CASES)
+    assert all(shapes[name][1] == 1.0 for name in run_logic.CASES if not name.startswith("gain_"))
 
 
-def test_case_scales_reject_rising_bands(tmp_path):
+@pytest.mark.parametrize("n, low, high", [(6, 151, 178), (8, 115, 131), (12, 0, 85)])
+def test_gain_cases_land_inside_the_code(tmp_path, n, low, high):
+    source = write_table(tmp_path / "tt.txt")
+    scale, slope = run_logic.case_shapes(run_logic.read_params(source))[f"gain_{n}"]
+    run_logic.write_case(source, tmp_path / "case.txt", scale, slope)
+    shaped = run_logic.read_params(tmp_path / "case.txt")
+    # 4,096-cycle counts at the 0.6 V and 1.2 V taps of band 7
+    f06 = 0.5 * (shaped["band_7_f_0"] + shaped["band_7_f_1"])
+    f12 = 0.5 * (shaped["band_7_f_3"] + shaped["band_7_f_4"])
+    difference = (f12 - f06) * 4096 * 40e-9 / 32
+    assert difference == pytest.approx(run_logic.GAIN_CASES[n], rel=1e-6)
+    assert low + 5 < difference <= high - 5
+    assert shaped["band_7_f_2"] == pytest.approx(run_logic.TARGET_HZ, rel=1e-12)
+
+
+def test_case_shapes_reject_rising_bands(tmp_path):
     params = run_logic.read_params(write_table(tmp_path / "tt.txt"))
     for b in range(16):
         for k in range(5):
             params[f"band_{b}_f_{k}"] = 3.0e9 + 30e6 * b
     with pytest.raises(run_logic.BenchError):
-        run_logic.case_scales(params)
+        run_logic.case_shapes(params)
 
 
-def test_write_scaled_round_trip(tmp_path):
+def test_write_case_known_values(tmp_path):
     source = write_table(tmp_path / "tt.txt")
-    run_logic.write_scaled(source, tmp_path / "case.txt", 1.5)
+    run_logic.write_case(source, tmp_path / "case.txt", 1.5, 0.5)
     original = run_logic.read_params(source)
-    scaled = run_logic.read_params(tmp_path / "case.txt")
-    assert scaled["band_4_f_1"] == pytest.approx(1.5 * original["band_4_f_1"], rel=1e-8)
-    assert scaled["kvco"] == pytest.approx(9e7, rel=1e-8)
-    assert scaled["vctrl_3"] == original["vctrl_3"]
-    assert scaled["vdd"] == original["vdd"]
+    shaped = run_logic.read_params(tmp_path / "case.txt")
+    # band 4 at 0.7 V: 3.28 GHz at 0.9 V, 12 MHz below it on the curve
+    assert original["band_4_f_1"] == pytest.approx(3.268e9)
+    assert shaped["band_4_f_1"] == pytest.approx(1.5 * (3.28e9 - 0.5 * 12e6), rel=1e-9)
+    assert shaped["band_4_f_2"] == pytest.approx(1.5 * 3.28e9, rel=1e-9)
+    assert shaped["kvco"] == pytest.approx(4.5e7, rel=1e-8)
+    assert shaped["vctrl_3"] == original["vctrl_3"]
+    assert shaped["vdd"] == original["vdd"]
 
 
 def test_parse_reset_known_and_garbled():

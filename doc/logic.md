@@ -156,6 +156,7 @@ frequency scaled, which is the same as moving the reference.
 | `ref_stop_search`, `ref_stop_track` | as `edge_0` | `clk25` held 3 us in a trial count or in lock: the same checks |
 | `sign_fast`, `sign_slow` | the preset band 0.3 step fast or slow, pump and helper held off at the plant | frequency sign, two returns, then `cal_fail` |
 | `registers` | as `edge_0` | reset values, `tpul` and `n0` override, manual band with no trial |
+| `gain_6`, `gain_8`, `gain_12` | as `edge_0`, with each curve steepened or flattened about its 0.9 V point to d = 165, 123.5 and 75 | the pulse code for n = 6, 8 and 12 |
 
 Every case also checks each count of the search and the gain step twice. It must lie within one of the `fb` edges
 that the bench itself sees in the same `clk25` window, and those edges must match the table at the band and tap.
@@ -165,12 +166,12 @@ then random, and counts each output bit and each `rdata` bit at the eight addres
 
 The phase-domain plant is not in the project yet. The bench has been run against the first version of
 `hydrel_plant` and its hand-estimated parameter files (model, not fitted from block benches), from outside this
-tree with `--plant` and `--params`. That run had no failure in 13 cases at three corners (295 checks), the reset
-test found 0 unknown output bits, and the whole command took 80 CPU seconds, 28 of them for the Verilator build.
-The largest count difference from the table was 3.5 counts, in a 4,096-cycle window, and every count was within
-one of the bench's own `fb` edges. The loop locked 5.4 us after CLOSE in every case that closed it. The planted
-fault `tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the same run caught it with 63
-failures. These figures must be made again once the plant and its fitted parameters are in the project.
+tree with `--plant` and `--params`. That run had no failure in 16 cases at three corners (367 checks), the reset
+test found 0 unknown output bits, and the whole command took about 65 CPU seconds, 28 of them for the Verilator
+build. The largest count difference from the table was 3.8 counts, in a 4,096-cycle window, and every count was
+within one of the bench's own `fb` edges. The loop locked 5.4 us after CLOSE in every case that closed it. The
+planted fault `tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the same run caught it
+with 63 failures. These figures must be made again once the plant and its fitted parameters are in the project.
 
 ## Known limits
 

@@ -171,7 +171,7 @@ test found 0 unknown output bits, and the whole command took about 65 CPU second
 build. The largest count difference from the table was 3.8 counts, in a 4,096-cycle window, and every count was
 within one of the bench's own `fb` edges. The loop locked 5.4 us after CLOSE in every case that closed it. The
 planted fault `tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the same run caught it
-with 63 failures. These figures must be made again once the plant and its fitted parameters are in the project.
+with 87 failures. These figures must be made again once the plant and its fitted parameters are in the project.
 
 ## Known limits
 

@@ -175,7 +175,9 @@ with 87 failures. These figures must be made again once the plant and its fitted
 
 ## Known limits
 
-The 19-count `cal_fail` limit assumes band steps of about 26 MHz. The `osc` bench (schematic) shows steps of 24 to
-37 MHz at 0.9 V, the widest at the low codes, so a 3.2 GHz point near the middle of a wide step is rejected although
-the varactor can reach it. At slow, 16% of the positions of 3.2 GHz within 3.12 to 3.28 GHz would end in `cal_fail`,
-and 2% at tt. The `edge_half` case shows it at slow, where the target misses band 1 by 22.9 counts (17.9 MHz).
+The 19-count `cal_fail` limit assumes band steps of about 26 MHz. The tuning tables of the `osc` bench in the last
+`signoff run` (schematic) have steps of 24 to 37 MHz at 0.9 V, the widest at the low codes, so a 3.2 GHz point near
+the middle of a wide step is rejected although the varactor can reach it. From those tables, 16% of the positions
+of 3.2 GHz within 3.12 to 3.28 GHz would end in `cal_fail` at slow, 2% at tt and none at fast. The `edge_half` case
+shows it at slow, where the target misses the nearer band by 22.9 counts (17.9 MHz) with the `osc` bench's table
+and by 21.4 counts with the first hand-estimated parameter file. The limit stays as the plan sets it.

@@ -178,6 +178,43 @@ def build_bench(work, plant):
     return work / "obj" / "logic_bench"
 
 
+def cold_start(work, plant, corner_params):
+    """Reset, calibration and lock of hydrel_model at each corner, with the model's own assertions.
+
+    A run that does not lock, or ends in cal_fail, or trips an assertion, counts as one failure each.
+    """
+    run(["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", "cold_start", "-Mdir", str(work / "cold_obj"), "-o", "cold_start",
+         str(ROOT / "rtl/hydrel_ctrl.sv"), str(plant), str(ROOT / "tb/cold_start.sv")],
+        work, work / "cold_build.log")
+    failures, lines = 0, []
+    for corner, path in corner_params.items():
+        text = run([str(work / "cold_obj" / "cold_start"), f"+params={path}"], work, work / f"{corner}_cold.log")
+        found = parse_cold_start(text)
+        failed = (not found["locked"]) + found["cal_fail"] + (found["assertion_failures"] > 0)
+        failures += failed
+        lines.append(f"{'FAIL' if failed else 'PASS'} {corner} cold_start: locked {found['locked']} at "
+                     f"{found['lock_us']:.1f} us, band {found['band']}, tpul {found['tpul']}, "
+                     f"{found['assertion_failures']} assertion failures")
+    return failures, lines
+
+
+def parse_cold_start(text):
+    found = {}
+    for key in ("locked", "cal_fail", "band", "tpul"):
+        match = re.search(rf"(?m)^cold_start: {key} = (\d+)$", text)
+        if not match:
+            raise BenchError(f"cold start: {key} was not printed")
+        found[key] = int(match[1])
+    match = re.search(r"(?m)^cold_start: lock_us = ([0-9.]+)$", text)
+    asserted = re.search(r"(?m)^model: assertion_failures = (\d+)$", text)
+    if not match or not asserted:
+        raise BenchError("cold start: lock time or assertion count was not printed")
+    found["lock_us"] = float(match[1])
+    found["assertion_failures"] = int(asserted[1])
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plant", default=str(ROOT / "model/hydrel_model.sv"), help="SystemVerilog of hydrel_plant")
@@ -221,6 +258,11 @@ def main(argv=None):
                 failures += failed
                 for line in results:
                     print(line)
+
+        failed, results = cold_start(work, plant, corner_params)
+        failures += failed
+        for line in results:
+            print(line)
     except (BenchError, OSError) as error:
         print(f"run_logic: {error}", file=sys.stderr)
         return 1

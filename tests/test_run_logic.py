@@ -156,3 +156,25 @@ def test_missing_plant_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run_logic.shutil, "which", lambda tool: "/usr/bin/" + tool)
     code = run_logic.main(["--plant", str(tmp_path / "none.sv"), "--params", str(tmp_path), "--work", str(tmp_path)])
     assert code == 1
+
+
+COLD_START = """cold_start: locked = 1
+cold_start: cal_fail = 0
+cold_start: lock_us = 456.490
+cold_start: band = 11
+cold_start: tpul = 2
+model: assertion_failures = 3
+"""
+
+
+def test_cold_start_reads_each_figure():
+    found = run_logic.parse_cold_start(COLD_START)
+    assert found == {"locked": 1, "cal_fail": 0, "band": 11, "tpul": 2, "lock_us": 456.49,
+                     "assertion_failures": 3}
+
+
+def test_cold_start_without_assertion_count_fails():
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_cold_start(COLD_START.replace("model: assertion_failures = 3\n", ""))
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_cold_start(COLD_START.replace("locked = 1", "locked = yes"))

@@ -1,0 +1,983 @@
+#!/usr/bin/env python3
+"""Hydrel noise budget: a jitter estimate from .noise and the oscillator's impulse sensitivity, and the reference spur."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
+from model.characterise import common_lines, printed, run_ngspice  # noqa: E402
+
+F_OUT = 3.2e9
+F_REF = 100e6
+T_REF = 1 / F_REF
+DIVISION = round(F_OUT / F_REF)
+BAND = (10e3, 10e6)
+BOLTZMANN = 1.380649e-23
+
+# assumed input figure, not simulated: the reference's far-out floor at 100 MHz
+REFERENCE_FLOOR_DBC = -150.0
+
+# oscillator bias points and charge kicks
+BIAS_POINTS = 16
+KICKS_TANK = 24
+KICKS_TAP = 12
+KICK_CHARGE_TANK = 40e-15
+KICK_CHARGE_TAP = 120e-15
+KICK_WIDTH = 8e-12
+KICK_SPACING = 6
+RECOVERY = 3
+# the varactor gate bias settles with a time constant of about 8 ns, and the period with it
+SETTLE = 30e-9
+
+# .noise grids; a held or switching node needs the wide one to gather its whole kT/C
+NOISE_SWEEP = "dec 5 1e3 1e10"
+WIDE_SWEEP = "dec 5 1e3 1e12"
+WHITE_FROM = 100e6
+
+PARAMETER_KEYS = ("vdd", "temp", "preset_band", "kvco", "div_swing", "sampler_slope", "pump_gm", "tpul_quarter",
+                  "tpul_code", "lf_r", "lf_c1", "lf_c2", "loop_delay")
+
+# budget groups, in the order of the architecture's jitter row
+SOURCES = {
+    "osc_pair": "oscillator pair",
+    "osc_tail": "oscillator tail",
+    "osc_tank": "tank and its loads",
+    "sampler": "sampler kT/C and switches",
+    "pump": "pump transconductor",
+    "divider": "divider",
+    "sampling_clock": "sampling-clock path",
+    "bias": "bias block",
+    "loop_filter": "loop-filter resistor",
+    "varactor_bias": "varactor bias resistors",
+    "reference": "reference floor (assumed)",
+}
+
+
+class NoiseError(Exception):
+    pass
+
+
+# parameter file
+
+def read_params(path):
+    """A model parameter file: `name value` a line, `#` comments, numbers only."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        words = text.split()
+        if len(words) != 2:
+            raise NoiseError(f"{path}:{number}: expected `name value`, got {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: {words[1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise NoiseError(f"{path}:{number}: {words[0]} is not finite")
+        if words[0] in values:
+            raise NoiseError(f"{path}:{number}: {words[0]} given twice")
+        values[words[0]] = value
+    missing = [key for key in PARAMETER_KEYS if key not in values]
+    if missing:
+        raise NoiseError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def params_path(argument, corner):
+    """A parameter file, or a folder of tt.txt, slow.txt and fast.txt."""
+    path = Path(argument)
+    return path / f"{corner}.txt" if path.is_dir() else path
+
+
+def lock_voltage(params):
+    """vctrl for 3.2 GHz on the preset band's curve, or None when the file holds no curve for it."""
+    band = int(params["preset_band"])
+    points = []
+    for k in range(int(params.get("vctrl_count", 0))):
+        key_v, key_f = f"vctrl_{k}", f"band_{band}_f_{k}"
+        if key_v in params and key_f in params:
+            points.append((params[key_v], params[key_f]))
+    if len(points) < 2:
+        return None
+    volts, freqs = (np.array(column) for column in zip(*sorted(points, key=lambda point: point[1])))
+    if not freqs[0] <= F_OUT <= freqs[-1]:
+        return None
+    return float(np.interp(F_OUT, freqs, volts))
+
+
+def pulse_width(params):
+    return (params["tpul_code"] + 5) * params["tpul_quarter"]
+
+
+def detector_gain(params):
+    """K_pd in A per radian of the oscillator: g_m (A_d / 2) t_pul / T_ref."""
+    return params["pump_gm"] * params["div_swing"] / 2 * pulse_width(params) / T_REF
+
+
+# loop shaping
+
+class Loop:
+    """Phase-domain loop at the oscillator: detector, filter, oscillator and the sampling-plus-pulse delay."""
+
+    def __init__(self, kpd, kvco, r, c1, c2, delay):
+        self.kpd, self.kvco, self.r, self.c1, self.c2, self.delay = kpd, kvco, r, c1, c2, delay
+
+    @classmethod
+    def from_params(cls, params):
+        return cls(detector_gain(params), params["kvco"], params["lf_r"], params["lf_c1"], params["lf_c2"],
+                   params["loop_delay"])
+
+    def filter_impedance(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        branch = self.r + 1 / (s * self.c1) if self.c1 > 0 else np.full_like(s, self.r)
+        return branch if self.c2 <= 0 else 1 / (1 / branch + s * self.c2)
+
+    def open_loop(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.kpd * self.filter_impedance(f) * 2 * np.pi * self.kvco / s * np.exp(-s * self.delay)
+
+    def low_pass(self, f):
+        gain = self.open_loop(f)
+        return gain / (1 + gain)
+
+    def high_pass(self, f):
+        return 1 / (1 + self.open_loop(f))
+
+    def bandwidth(self):
+        """Closed-loop -3 dB frequency of the reference-to-output transfer."""
+        f = np.logspace(4, 9, 4001)
+        magnitude = np.abs(self.low_pass(f))
+        below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+        if len(below) == 0:
+            raise NoiseError("the loop's low-pass never falls 3 dB below 1 GHz")
+        k = below[0]
+        if k == 0:
+            raise NoiseError("the loop's low-pass is already 3 dB down at 10 kHz")
+        return float(np.interp(1 / math.sqrt(2), magnitude[[k, k - 1]], f[[k, k - 1]]))
+
+
+# phase noise and jitter
+
+def integration_grid(band=BAND, per_decade=200):
+    decades = math.log10(band[1] / band[0])
+    return np.logspace(math.log10(band[0]), math.log10(band[1]), int(round(decades * per_decade)) + 1)
+
+
+def log_interp(f, freq, psd):
+    """PSD at f, interpolated in log-log and held flat beyond the ends."""
+    freq, psd = np.asarray(freq, dtype=float), np.asarray(psd, dtype=float)
+    if np.any(psd < 0) or not np.all(np.isfinite(psd)):
+        raise NoiseError("a noise density is negative or not finite")
+    floor = np.maximum(psd, 1e-300)
+    return np.exp(np.interp(np.log(f), np.log(freq), np.log(floor)))
+
+
+def phase_variance(f, s_phi):
+    """Integral of a one-sided phase PSD (rad^2/Hz) over its grid, trapezoidal in log-log segments."""
+    f, s_phi = np.asarray(f, dtype=float), np.asarray(s_phi, dtype=float)
+    if len(f) < 2 or np.any(np.diff(f) <= 0):
+        raise NoiseError("the frequency grid must rise")
+    if np.any(s_phi < 0) or not np.all(np.isfinite(s_phi)):
+        raise NoiseError("a phase noise density is negative or not finite")
+    total = 0.0
+    for f0, f1, s0, s1 in zip(f[:-1], f[1:], s_phi[:-1], s_phi[1:]):
+        if s0 <= 0 or s1 <= 0:
+            total += (s0 + s1) / 2 * (f1 - f0)
+            continue
+        slope = math.log(s1 / s0) / math.log(f1 / f0)
+        if abs(slope + 1) < 1e-9:
+            total += s0 * f0 * math.log(f1 / f0)
+        else:
+            total += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return total
+
+
+def rms_jitter(f, s_phi, carrier=F_OUT):
+    """rms jitter (s) of a carrier from its one-sided phase PSD (rad^2/Hz)."""
+    return math.sqrt(phase_variance(f, s_phi)) / (2 * math.pi * carrier)
+
+
+def ssb_dbc(s_phi):
+    """L(f) in dBc/Hz from a one-sided phase PSD, L = S_phi / 2 for small angles."""
+    return 10 * np.log10(np.maximum(np.asarray(s_phi, dtype=float), 1e-300) / 2)
+
+
+def phase_psd_from_dbc(dbc):
+    return 2 * 10 ** (np.asarray(dbc, dtype=float) / 10)
+
+
+def total_jitter(contributions):
+    """rss of independent contributions (s)."""
+    values = list(contributions.values())
+    if not values or any(not math.isfinite(value) or value < 0 for value in values):
+        raise NoiseError("a jitter contribution is missing, negative or not finite")
+    return math.sqrt(sum(value ** 2 for value in values))
+
+
+def largest_source(contributions):
+    if not contributions:
+        raise NoiseError("no contributions")
+    return max(sorted(contributions), key=lambda name: contributions[name])
+
+
+def sampled_white(variance_rad2):
+    """One-sided PSD (rad^2/Hz) of a once-a-reference-cycle white error of the given variance, held for T_ref."""
+    return 2 * variance_rad2 / F_REF
+
+
+def reference_input():
+    """Reference floor at the oscillator, in rad^2/Hz at the loop's input."""
+    return phase_psd_from_dbc(REFERENCE_FLOOR_DBC) * DIVISION ** 2
+
+
+# .noise output
+
+def read_noise(path):
+    """Frequency and the per-device noise densities (unit^2/Hz) of a wrdata file of ngspice's noise1 plot."""
+    waves = measure.read_wrdata(path)
+    if "frequency" not in waves or "onoise_spectrum" not in waves:
+        raise NoiseError(f"{path}: not a .noise spectrum (no frequency or onoise_spectrum column)")
+    freq = waves["frequency"]
+    if np.any(freq <= 0):
+        raise NoiseError(f"{path}: a frequency is not positive")
+    names = [name for name in waves if name.startswith("onoise") and name != "onoise_spectrum"]
+    totals = [name for name in names
+              if not any(other != name and name.startswith(other) and name[len(other)] in "._" for other in names)]
+    devices = {}
+    for name in totals:
+        device = device_path(name)
+        devices[device] = devices.get(device, 0) + waves[name] ** 2
+    total = waves["onoise_spectrum"] ** 2
+    summed = sum(devices.values()) if devices else np.zeros_like(total)
+    if not np.allclose(summed, total, rtol=1e-3, atol=1e-40):
+        raise NoiseError(f"{path}: the device contributions do not add up to onoise_spectrum")
+    return freq, devices
+
+
+def device_path(name):
+    """xosc.xm1 from onoise.m.xosc.xm1.msky130_fd_pr__nfet_01v8 or onoise_r.xosc.xr30.x0.rbody."""
+    body = re.sub(r"^onoise[._]", "", name)
+    kind, _, rest = body.partition(".")
+    parts = rest.split(".") if rest else [kind]
+    keep = [part for part in parts if part.startswith("x")]
+    # kit resistors and varactors are subcircuits of their own, so drop their inner instance
+    while len(keep) > 1 and re.fullmatch(r"x\d+", keep[-1]):
+        keep.pop()
+    return ".".join(keep) if keep else parts[0]
+
+
+def grouped(devices, rules, default):
+    """Sum device densities by the first rule (regex on the device path) that matches."""
+    groups = {}
+    for device, psd in devices.items():
+        name = next((group for pattern, group in rules if re.match(pattern, device)), default)
+        groups[name] = groups.get(name, 0) + psd
+    return groups
+
+
+def integrated(freq, psd, start=1e3, stop=None):
+    """Integral of a density over the .noise grid, trapezoidal in log-log segments."""
+    keep = (freq >= start) & (freq <= (stop or freq[-1]))
+    return phase_variance(freq[keep], psd[keep])
+
+
+def white_level(freq, psd):
+    return float(np.interp(math.log(WHITE_FROM), np.log(freq), psd))
+
+
+def flicker_part(freq, psd):
+    return np.maximum(psd - white_level(freq, psd), 0)
+
+
+# impulse sensitivity
+
+def kick_schedule(start, period):
+    """Kick times, node and charge: tank kicks at KICKS_TANK phases, then tap kicks at KICKS_TAP phases.
+
+    The sign alternates from kick to kick. A slow drift of the period then shows as a smooth trend in the crossing
+    times, while the kicks, and the mean of the sensitivity with them, show as a zigzag that the fit can separate.
+    """
+    kicks = []
+    moment = start
+    for count, node, charge in ((KICKS_TANK, "osc_p", KICK_CHARGE_TANK), (KICKS_TAP, "ct", KICK_CHARGE_TAP)):
+        for k in range(count):
+            kicks.append((moment, node, charge * (-1) ** len(kicks)))
+            moment += KICK_SPACING * period + period / count
+    return kicks
+
+
+def kick_source(name, node, kicks, width=KICK_WIDTH):
+    """Trapezoid current pulses into node, each carrying its kick's charge."""
+    edge = width / 4
+    points = ["0 0"]
+    for moment, _, charge in kicks:
+        peak = charge / (width - edge)
+        points += [f"{moment:.6e} 0", f"{moment + edge:.6e} {peak:.6e}", f"{moment + width - edge:.6e} {peak:.6e}",
+                   f"{moment + width:.6e} 0"]
+    return f"{name} 0 {node} pwl({' '.join(points)})"
+
+
+def phase_steps(rises, kicks, period_guess, recovery=RECOVERY):
+    """Phase step (rad) of each kick, the kick's phase in the cycle, and the period.
+
+    The rising crossings are fitted by a cubic in n plus one step per kick; crossings within `recovery` periods
+    after a kick are left out, because the amplitude (and with it the phase) is still moving there.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if len(rises) < 10:
+        raise NoiseError("too few oscillator crossings for the kick fit")
+    n = np.round((rises - rises[0]) / period_guess)
+    if np.any(np.diff(n) != 1):
+        raise NoiseError("oscillator crossings are missing or doubled")
+    times = np.array([kick[0] + KICK_WIDTH / 2 for kick in kicks])
+    keep = np.ones(len(rises), dtype=bool)
+    for moment in times:
+        keep &= ~((rises > moment - period_guess / 2) & (rises < moment + recovery * period_guess))
+    scale = n[-1] or 1
+    columns = [np.ones_like(n), n, (n / scale) ** 2, (n / scale) ** 3] + [(rises > moment).astype(float)
+                                                                        for moment in times]
+    design = np.column_stack(columns)[keep]
+    if design.shape[0] <= design.shape[1] + 2:
+        raise NoiseError("too few settled crossings between kicks")
+    coefficients, *_ = np.linalg.lstsq(design, rises[keep], rcond=None)
+    period = coefficients[1]
+    steps = coefficients[4:]
+    # crossings as the fit has them, with the steps of the kicks before, and the local period
+    predicted = np.column_stack(columns) @ coefficients
+    local = np.gradient(predicted)
+    phases = []
+    for moment in times:
+        index = np.searchsorted(rises, moment) - 1
+        if index < 0:
+            raise NoiseError("a kick comes before the first crossing")
+        phases.append(2 * math.pi * ((moment - predicted[index]) / local[index] % 1.0))
+    return -2 * math.pi * steps / period, np.array(phases), period
+
+
+def periodic_interp(x, xp, fp):
+    order = np.argsort(xp)
+    xp, fp = np.asarray(xp)[order], np.asarray(fp)[order]
+    xp = np.concatenate([xp - 2 * math.pi, xp, xp + 2 * math.pi])
+    fp = np.concatenate([fp, fp, fp])
+    return np.interp(np.asarray(x) % (2 * math.pi), xp, fp)
+
+
+def oscillator_psd(isf, node_psd, f, freq):
+    """Free-running phase PSD (rad^2/Hz) from one cyclostationary source.
+
+    isf maps node to the impulse sensitivity (rad/C) at the bias phases, node_psd maps node to an array
+    [bias point, .noise frequency] of the source's short-circuit current density (A^2/Hz) there. Noise near DC
+    goes through the sensitivity's mean, and white noise near the harmonics through its variance over the cycle.
+    """
+    near_carrier = np.zeros_like(f)
+    harmonics = 0.0
+    for node, psd in node_psd.items():
+        gamma = isf[node]
+        amplitude = np.sqrt(np.maximum(psd, 0))
+        baseband = np.array([log_interp(f, freq, amplitude[j] ** 2) for j in range(len(gamma))]) ** 0.5
+        near_carrier = near_carrier + np.mean(gamma[:, None] * baseband, axis=0) ** 2
+        at_carrier = np.array([log_interp(F_OUT, freq, amplitude[j] ** 2) for j in range(len(gamma))]) ** 0.5
+        weighted = gamma * at_carrier
+        harmonics += float(np.mean(weighted ** 2) - np.mean(weighted) ** 2)
+    return (near_carrier + harmonics) / (2 * np.pi * f) ** 2
+
+
+def harmonic_psd(isf, node_psd, f, freq):
+    """As oscillator_psd, but for a source whose noise near DC circulates outside the tank (the coil)."""
+    harmonics = 0.0
+    for node, psd in node_psd.items():
+        gamma = isf[node]
+        at_carrier = np.array([log_interp(F_OUT, freq, np.maximum(psd[j], 0)) for j in range(len(gamma))]) ** 0.5
+        weighted = gamma * at_carrier
+        harmonics += float(np.mean(weighted ** 2) - np.mean(weighted) ** 2)
+    return harmonics / (2 * np.pi * f) ** 2
+
+
+# benches
+
+class Environment:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                     "SIGNOFF_CORNER") if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"noise_budget: not run by signoff, {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+def tie(bit):
+    return "vdd" if bit else "0"
+
+
+def band_bits(band):
+    return " ".join(tie(int(band) >> k & 1) for k in range(4))
+
+
+def tpul_bits(code):
+    return [tie(int(code) >> k & 1) for k in range(3)]
+
+
+def oscillator_bench(params, vctrl):
+    """The oscillator with the loads and bias stand-ins of the oscillator testbench."""
+    return [
+        "vdd vdd 0 {vdd}",
+        "vvar vvar 0 1.2",
+        "iib ib 0 20u",
+        f"vset vset 0 {vctrl:.4f}",
+        "xrctrl vset vctrl 0 sky130_fd_pr__res_high_po_0p35 L=5 mult=1",
+        f"xosc osc_p osc_n ct vctrl vvar {band_bits(params['preset_band'])} ib vdd 0 osc",
+        "xcoil osc_p osc_n ct coil",
+        "vload vdd_load 0 {vdd}",
+        "iibdiv ib_div 0 20u",
+        "iibbuf ib_buf 0 20u",
+        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_load 0 div2",
+        "xbuf osc_p osc_n out_p out_n ib_buf vdd_load 0 outbuf",
+        *tank_loads(""),
+    ]
+
+
+def tank_loads(suffix):
+    return [f"xl{name}{suffix} {name}{suffix} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side}"
+            for name, side in (("i_p", 6), ("i_n", 6), ("q_p", 6), ("q_n", 6), ("out_p", 5), ("out_n", 5))]
+
+
+def transient_deck(env, lines, title, body, stop, start, step, probes, name, before=()):
+    deck = env.folder / f"{name}.sp"
+    text = [
+        f"* {title}",
+        *lines,
+        *body,
+        ".option method=trap gmin=1e-11",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *before,
+        f"tran {step:.3e} {stop:.4e} {start:.4e} {step:.3e}",
+        *probes[1:],
+        f"wrdata {name}.txt {probes[0]}",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(text) + "\n")
+    log = run_ngspice(deck, deck.with_suffix(".log"))
+    waves = measure.read_wrdata(env.folder / f"{name}.txt")
+    return (waves, log) if before else waves
+
+
+def run_noise_deck(deck):
+    """One ngspice run of .noise analyses; fails on any error, a missing output or a KLU solve."""
+    log = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=deck.parent, capture_output=True,
+                          text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    # The varactor model's cosh overflows on some gmin steps of an operating point. Such a step is rejected and
+    # stepping goes on, so the line is dropped when a gmin stepping then completed.
+    checked = re.sub(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n(?=(?:.*\n){0,4}?Note: True gmin stepping completed)",
+                     "", text)
+    bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|no such plot|singular matrix", checked)
+    # KLU gives wrong .noise results in this ngspice, so every noise deck must have solved with SPARSE
+    if done.returncode != 0 or bad or "Using SPARSE" not in text or "Using KLU" in text:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise SystemExit(f"noise_budget: ngspice failed on {deck.name} (exit {done.returncode})\n{tail}")
+    return text
+
+
+def noise_commands(runs, sweep=NOISE_SWEEP):
+    """Control lines for a list of (output, input source, file, alters) .noise runs; each writes its spectrum."""
+    commands = []
+    for number, (output, source, name, alters) in enumerate(runs):
+        commands += [f"alter {device} dc={value:.5f}" for device, value in alters]
+        commands += [f"noise {output} {source} {sweep} 1",
+                     f"setplot noise{2 * number + 1}",
+                     f"wrdata {name} all"]
+    return commands
+
+
+def noise_deck(env, lines, title, body, runs, name, before=(), sweep=NOISE_SWEEP):
+    deck = env.folder / f"{name}.sp"
+    text = [
+        f"* {title}",
+        *lines,
+        *body,
+        ".option gmin=1e-11",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *before,
+        *noise_commands(runs, sweep),
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(text) + "\n")
+    return run_noise_deck(deck)
+
+
+# oscillator: the cycle, its charge kicks and its noise
+
+def oscillator_cycle(env, lines, params, vctrl):
+    """Period and node voltages at the bias phases, from a run that settles the tank."""
+    start_ic = ".ic v(osc_p)=1.1 v(osc_n)=0.5"
+    stop = SETTLE + 2e-9
+    waves = transient_deck(env, lines, "Hydrel oscillator settling for the noise budget",
+                           [*oscillator_bench(params, vctrl), start_ic], stop, SETTLE - 1.5e-9, 1.5e-12,
+                           ["v(osc_p) v(osc_n) v(ct)"], "cycle")
+    time = waves["time"]
+    rises = measure.crossings(time, waves["v(osc_p)"] - waves["v(osc_n)"], 0.0, "rise")
+    if len(rises) < 6:
+        raise SystemExit("noise_budget: the oscillator did not settle into oscillation")
+    period = float(np.mean(np.diff(rises[-5:])))
+    first = rises[-3]
+    at = first + period * np.arange(BIAS_POINTS) / BIAS_POINTS
+    voltages = {node: np.interp(at, time, waves[f"v({node})"]) for node in ("osc_p", "osc_n", "ct")}
+    return period, rises[-1], voltages
+
+
+def impulse_sensitivity(env, lines, params, vctrl, period, last_rise):
+    """Impulse sensitivity (rad/C) at the bias phases, of the tank node and the centre tap, from one run."""
+    # The run repeats the settling run exactly up to the first kick, so the kicks land at known phases.
+    first = last_rise + period * math.ceil((SETTLE - last_rise) / period)
+    kicks = kick_schedule(first, period)
+    stop = kicks[-1][0] + (KICK_SPACING + 1) * period
+    body = [*oscillator_bench(params, vctrl), ".ic v(osc_p)=1.1 v(osc_n)=0.5",
+            kick_source("ikp", "osc_p", [k for k in kicks if k[1] == "osc_p"]),
+            kick_source("ikc", "ct", [k for k in kicks if k[1] == "ct"])]
+    waves = transient_deck(env, lines, "Hydrel oscillator charge kicks for the impulse sensitivity", body, stop,
+                           first - 2 * period, 1.5e-12, ["v(osc_p) v(osc_n)"], "kicks")
+    rises = measure.crossings(waves["time"], waves["v(osc_p)"] - waves["v(osc_n)"], 0.0, "rise")
+    steps, phases, fitted = phase_steps(rises, kicks, period)
+    per_charge = steps / np.array([kick[2] for kick in kicks])
+    phases = (phases - 2 * math.pi * ((first - last_rise) / period % 1.0)) % (2 * math.pi)
+    grid = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    tank = np.array([kick[1] == "osc_p" for kick in kicks])
+    isf = {
+        "osc_p": periodic_interp(grid, phases[tank], per_charge[tank]),
+        # the pair is symmetric, so osc_n sees the same sensitivity half a cycle later
+        "osc_n": periodic_interp(grid + math.pi, phases[tank], per_charge[tank]),
+        "ct": periodic_interp(grid, phases[~tank], per_charge[~tank]),
+    }
+    return isf, {"period": fitted, "kicks": len(kicks), "phases": phases, "per_charge": per_charge, "tank": tank}
+
+
+OSCILLATOR_RULES = [(r"xosc\.xm[12]$", "osc_pair"), (r"xosc\.xm[34]$", "osc_tail"), (r"xcoil", "osc_coil"),
+                    (r"xbias", "bias")]
+
+
+def oscillator_noise(env, lines, params, vctrl, voltages):
+    """Short-circuit noise currents into osc_p, osc_n and ct at each bias point, and the varactor gate noise."""
+    body = [
+        "vdd vdd 0 {vdd}",
+        "xbias 0 ib_osc ib_div vdd vdd vdd ib_buf vvar vdd 0 bias",
+        f"vctl vctrl 0 {vctrl:.4f}",
+        f"xosc osc_p osc_n ct vctrl vvar {band_bits(params['preset_band'])} ib_osc vdd 0 osc",
+        "xcoil osc_p osc_n ct coil",
+        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd 0 div2",
+        "xbuf osc_p osc_n out_p out_n ib_buf vdd 0 outbuf",
+        *tank_loads(""),
+        # the tank is held at each bias point, and the held sources take the noise currents
+        f"vfp osc_p 0 dc {voltages['osc_p'][0]:.5f} ac 1",
+        f"vfn osc_n 0 dc {voltages['osc_n'][0]:.5f}",
+        f"vfc ct 0 dc {voltages['ct'][0]:.5f}",
+        "hsp sense_p 0 vfp 1",
+        "hsn sense_n 0 vfn 1",
+        "hsc sense_c 0 vfc 1",
+    ]
+    runs = []
+    for j in range(BIAS_POINTS):
+        alters = [("vfp", voltages["osc_p"][j]), ("vfn", voltages["osc_n"][j]), ("vfc", voltages["ct"][j])]
+        for node, sense in (("osc_p", "sense_p"), ("osc_n", "sense_n"), ("ct", "sense_c")):
+            runs.append((f"v({sense})", "vfp", f"osc_{node}_{j}.txt", alters if node == "osc_p" else []))
+    runs.append(("v(xosc.gateap)", "vfp", "osc_gate.txt", []))
+    noise_deck(env, lines, "Hydrel oscillator noise at the cycle's bias points", body, runs, "osc_noise")
+
+    psd = {}
+    freq = None
+    for node in ("osc_p", "osc_n", "ct"):
+        for j in range(BIAS_POINTS):
+            freq, devices = read_noise(env.folder / f"osc_{node}_{j}.txt")
+            for group, density in grouped(devices, OSCILLATOR_RULES, "osc_tank").items():
+                psd.setdefault(group, {}).setdefault(node, np.zeros((BIAS_POINTS, len(freq))))[j] = density
+    gate_freq, gate = read_noise(env.folder / "osc_gate.txt")
+    gate = grouped(gate, [(r"xbias", "bias")], "varactor_bias")
+    return freq, psd, gate_freq, gate
+
+
+# detector side: pump at its pulse, sampler tracking, sampling clock at its trip point, loop filter
+
+DETECTOR_RULES = {
+    "pump": [(r"xbias", "bias")],
+    "held": [(r"xbias", "bias"), (r"xdiv", "divider")],
+}
+
+
+def detector_noise(env, lines, params, vctrl, tank_cm):
+    vdd = env.vdd
+    t0, t1, t2 = tpul_bits(params["tpul_code"])
+    pump = [
+        "vdd vdd 0 {vdd}",
+        "xbias 0 vdd vdd ib_pump ib_pbuf vdd vdd vvar vdd 0 bias",
+        "vsip si_p 0 dc 0.75",
+        "vsin si_n 0 dc 0.75",
+        "vref ref 0 dc 0",
+        "viq iq 0 dc 0.75",
+        f"vfv vctrl 0 dc {vctrl:.4f} ac 1",
+        "hsv sense_v 0 vfv 1",
+        f"xp ref iq iq iq iq si_p si_n {t0} {t1} {t2} vdd vctrl ib_pump ib_pbuf vdd 0 pump",
+        # held in its pulse: vctrl side steered on, dump side off
+        f"vpulsen xp.pulse_n 0 dc {vdd}",
+        "vpulseb xp.pulse_b 0 dc 0",
+    ]
+    held = [
+        "vdd vdd 0 {vdd}",
+        "xbias 0 vdd ib_div ib_pump ib_pbuf vdd vdd vvar vdd 0 bias",
+        f"vtank osc 0 dc {tank_cm:.4f}",
+        "xdiv osc osc ib_div i_p i_n q_p q_n vdd 0 div2",
+        "vref ref 0 dc 0 ac 1",
+        "xs ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd 0 sampler",
+        f"vctl vctrl 0 dc {vctrl:.4f}",
+        f"xp ref i_p i_n q_p q_n si_p si_n {t0} {t1} {t2} 0 vctrl ib_pump ib_pbuf vdd 0 pump",
+        "xci 0 si_p si_n com_i vdd 0 comparator",
+        "xcq 0 sq_n sq_p com_q vdd 0 comparator",
+    ]
+    loop_filter = [
+        "vdd vdd 0 dc {vdd} ac 1",
+        "xlf vctrl 0 0 0 vdd 0 loop_filter",
+    ]
+    clock = [
+        "vdd vdd 0 {vdd}",
+        f"vref ref 0 dc {vdd / 2:.4f} ac 1",
+        "viq iq 0 dc 0.75",
+        "xs ref iq iq iq iq si_p si_n sq_p sq_n vdd 0 sampler",
+    ]
+    trip = [f"dc vref {0.3 * vdd:.3f} {0.7 * vdd:.3f} 0.002",
+            f"meas dc trip when v(xs.track)={vdd / 2:.4f}",
+            "let tripvolts = trip",
+            "echo trip_v = $&tripvolts",
+            "alter vref dc=$&tripvolts"]
+
+    noise_deck(env, lines, "Hydrel pump noise in its pulse", pump, [("v(sense_v)", "vfv", "pump.txt", [])],
+               "pump_noise")
+    noise_deck(env, lines, "Hydrel sampler noise while tracking the divider", held,
+               [("v(si_p,si_n)", "vref", "held.txt", [])], "held_noise", sweep=WIDE_SWEEP)
+    noise_deck(env, lines, "Hydrel loop-filter noise, preset open", loop_filter,
+               [("v(vctrl)", "vdd", "filter.txt", [])], "filter_noise")
+    text = noise_deck(env, lines, "Hydrel sampling-clock inverter noise at its trip point", clock,
+                      [("v(xs.track)", "vref", "clock.txt", [])], "clock_noise", before=trip, sweep=WIDE_SWEEP)
+    trip_v = printed(text, "trip_v")
+
+    found = {}
+    for key, default in (("pump", "pump"), ("held", "sampler"), ("clock", "sampling_clock"),
+                         ("filter", "loop_filter")):
+        freq, devices = read_noise(env.folder / f"{key}.txt")
+        found[key] = (freq, grouped(devices, DETECTOR_RULES.get(key, []), default))
+    return found, trip_v
+
+
+# reference spur
+
+def spur_run(env, lines, params, vctrl):
+    """vctrl at lock from the sampler, pump and loop filter, driven as in the pump testbench."""
+    t0, t1, t2 = tpul_bits(params["tpul_code"])
+    codes = {"tpul0": t0 != "0", "tpul1": t1 != "0", "tpul2": t2 != "0", "pump_en": True}
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vdrv drv 0 {vdd}",
+        # divider outputs at 1.6 GHz through the follower's 200 ohm
+        "vip sip 0 sin(0.75 0.25 1.6g 0 0 180)",
+        "vin sin 0 sin(0.75 0.25 1.6g 0 0 0)",
+        "vqp sqp 0 sin(0.75 0.25 1.6g 0 0 90)",
+        "vqn sqn 0 sin(0.75 0.25 1.6g 0 0 270)",
+        *[f"xr{name} s{name} {name} 0 sky130_fd_pr__res_high_po w=5.73 l=2.3" for name in ("ip", "in", "qp", "qn")],
+        # reference edge near the I falling zero crossing, moved below so that the held I sample is zero
+        f"vrefin refin 0 pulse({env.vdd} 0 {SPUR_EDGE:.4e} 50p 50p 4.95n 10n)",
+        "xrefdrv refin 0 0 drv drv ref sky130_fd_sc_hd__inv_2",
+        "xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__buf_4",
+        "xcmpdly ref_buf 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__dlygate4sd3_1",
+        "xsmp ref ip in qp qn si_p si_n sq_p sq_n vdd 0 sampler",
+        "xcmpq cmp_clk sq_n sq_p com_q vdd 0 comparator",
+        "xcmpi cmp_clk si_p si_n com_i vdd 0 comparator",
+        *[line for name, high in codes.items() for line in (
+            f"v{name} {name}_in 0 {{vdd * {0 if high else 1}}}",
+            f"x{name} {name}_in 0 0 drv drv {name} sky130_fd_sc_hd__inv_1")],
+        "iib ib 0 20u",
+        "iibd ibd 0 20u",
+        "xp ref_buf ip in qp qn si_p si_n tpul0 tpul1 tpul2 pump_en vctrl ib ibd vdd 0 pump",
+        "xlf vctrl 0 0 0 vdd 0 loop_filter",
+        f".ic v(vctrl)={vctrl:.4f} v(xlf.c1)={vctrl:.4f}",
+    ]
+    slope = abs(params["sampler_slope"])
+    align = [
+        f"tran 3e-12 {SPUR_HELD:.4e} 0 3e-12",
+        f"meas tran heldp find v(si_p) at={SPUR_HELD:.4e}",
+        f"meas tran heldn find v(si_n) at={SPUR_HELD:.4e}",
+        f"let shift = (heldp - heldn) / {slope:.5e}",
+        f"let edge = {SPUR_EDGE:.4e} + shift",
+        f"alter @vrefin[pulse] = [ {env.vdd} 0 $&edge 50p 50p 4.95n 10n ]",
+        "echo spur_shift_ps = $&shift",
+    ]
+    waves, text = transient_deck(env, lines, "Hydrel reference spur: sampler, pump and loop filter at lock", body,
+                                 SPUR_STOP, 0.0, 3e-12, ["v(vctrl) v(ref) v(xsmp.track) v(si_p) v(si_n)"], "spur",
+                                 before=align)
+    return waves, printed(text, "spur_shift_ps")
+
+
+# the first reference edge at 7.5 ns, after the pulser's flip-flops have flushed their start-up state
+SPUR_EDGE = 7.376e-9
+SPUR_HELD = 7.75e-9
+SPUR_WINDOW = (8.5e-9, 18.5e-9)
+SPUR_STOP = 19e-9
+
+
+def ripple_peak(time, value, window=SPUR_WINDOW, frequency=F_REF):
+    """Peak of the fundamental at `frequency` over whole periods, with the net change per period taken out."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time[0] > window[0] or time[-1] < window[1]:
+        raise NoiseError("the waveform does not cover the ripple window")
+    cycles = (window[1] - window[0]) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise NoiseError("the ripple window is not a whole number of periods")
+    grid = np.linspace(window[0], window[1], int(round(cycles)) * 2000, endpoint=False)
+    samples = np.interp(grid, time, value)
+    # The net change over the window is spread evenly, as if a steady current took the net charge away. In lock
+    # the phase settles where the pulse itself nets to zero, so this errs on the high side.
+    slope = (np.interp(window[1], time, value) - np.interp(window[0], time, value)) / (window[1] - window[0])
+    rest = samples - slope * (grid - grid[0])
+    phasor = np.mean(rest * np.exp(-2j * np.pi * frequency * grid))
+    return 2 * abs(phasor), slope
+
+
+def spur_dbc(kvco, ripple, reference=F_REF):
+    """Narrowband FM sideband of a vctrl ripple of the given peak: 20 log10(Kvco V / (2 f_ref))."""
+    if ripple <= 0 or kvco <= 0:
+        raise NoiseError("ripple and Kvco must be positive for a spur")
+    return 20 * math.log10(kvco * ripple / (2 * reference))
+
+
+def falling_slew(time, value, level):
+    falls = measure.crossings(time, value, level, "fall")
+    if len(falls) == 0:
+        raise NoiseError("the sampling clock never falls through its mid level")
+    return float(np.median(np.abs(measure.slope_at(time, value, falls))))
+
+
+# assembly
+
+def sampled_input(freq, psd, gain, f):
+    """Loop-input phase PSD (oscillator rad^2/Hz) of a voltage noise read once a reference cycle.
+
+    gain is volts per second of timing error. The white part is taken as independent from sample to sample, and
+    the flicker part below half the reference rate passes as it is.
+    """
+    variance = integrated(freq, psd)
+    to_phase = (2 * math.pi * F_OUT / gain) ** 2
+    slow = log_interp(f, freq, flicker_part(freq, psd) + 1e-300) * (np.asarray(f) < F_REF / 2)
+    return to_phase * (sampled_white(variance) + slow)
+
+
+def pump_input(freq, psd, duty, kpd, f):
+    """Loop-input phase PSD of a pump current noise present only during the pulse (duty = t_pul / T_ref)."""
+    white = white_level(freq, psd)
+    slow = log_interp(f, freq, flicker_part(freq, psd) + 1e-300)
+    return (duty * white + duty ** 2 * slow) / kpd ** 2
+
+
+def shaped(loop, f, oscillator_side, input_side):
+    """Output phase PSD of each source: the high-pass on the oscillator side, the low-pass on the input side."""
+    high = np.abs(loop.high_pass(f)) ** 2
+    low = np.abs(loop.low_pass(f)) ** 2
+    out = {}
+    for name, psd in oscillator_side.items():
+        out[name] = out.get(name, 0) + np.asarray(psd) * high
+    for name, psd in input_side.items():
+        out[name] = out.get(name, 0) + np.asarray(psd) * low
+    return out
+
+
+def contributions(f, output):
+    """rms jitter (s) of each source over the band."""
+    keep = (f >= BAND[0] * (1 - 1e-9)) & (f <= BAND[1] * (1 + 1e-9))
+    return {name: rms_jitter(f[keep], psd[keep]) for name, psd in output.items()}
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def report_cpu(stage):
+    print(f"noise_budget: {stage} done, {cpu_minutes():.2f} CPU-minutes so far", file=sys.stderr)
+
+
+def estimate(env, params, plot_path):
+    """Jitter and spur estimate at the bench's corner. Figures in SI units except where the key says."""
+    lines = common_lines(env)
+    vctrl = lock_voltage(params)
+    on_curve = vctrl is not None
+    if not on_curve:
+        print("noise_budget: no curve for the preset band, oscillator run at vctrl = 0.9 V", file=sys.stderr)
+        vctrl = 0.9
+    loop = Loop.from_params(params)
+    kvco = params["kvco"]
+
+    # oscillator
+    period, last_rise, voltages = oscillator_cycle(env, lines, params, vctrl)
+    report_cpu("cycle")
+    isf, kicks = impulse_sensitivity(env, lines, params, vctrl, period, last_rise)
+    report_cpu("kicks")
+    freq, osc_psd, gate_freq, gate = oscillator_noise(env, lines, params, vctrl, voltages)
+    report_cpu("oscillator .noise")
+    tank_cm = float(np.mean((voltages["osc_p"] + voltages["osc_n"]) / 2))
+
+    # detector side and spur
+    detector, trip_v = detector_noise(env, lines, params, vctrl, tank_cm)
+    report_cpu("detector .noise")
+    waves, spur_shift = spur_run(env, lines, params, vctrl)
+    report_cpu("spur")
+    ripple, drift = ripple_peak(waves["time"], waves["v(vctrl)"])
+    slew = falling_slew(waves["time"], waves["v(xsmp.track)"], env.vdd / 2)
+
+    def sources(f):
+        empty = np.zeros_like(f)
+        oscillator_side = {name: oscillator_psd(isf, osc_psd[name], f, freq) if name in osc_psd else empty
+                           for name in ("osc_pair", "osc_tail", "osc_tank", "bias")}
+        if "osc_coil" in osc_psd:
+            oscillator_side["osc_tank"] = oscillator_side["osc_tank"] + harmonic_psd(isf, osc_psd["osc_coil"], f, freq)
+        gate_bias = log_interp(f, gate_freq, gate.get("bias", np.zeros_like(gate_freq)) + 1e-300)
+        gate_resistors = log_interp(f, gate_freq, gate.get("varactor_bias", np.zeros_like(gate_freq)) + 1e-300)
+        # one gate's resistor moves half of the differential varactor, the shared bias moves all of it
+        oscillator_side["bias"] = oscillator_side["bias"] + kvco ** 2 * gate_bias / f ** 2
+        oscillator_side["varactor_bias"] = kvco ** 2 * 2 * (gate_resistors / 4) / f ** 2
+        filter_freq, filter_groups = detector["filter"]
+        oscillator_side["loop_filter"] = kvco ** 2 * log_interp(f, filter_freq, filter_groups["loop_filter"]) / f ** 2
+
+        duty = pulse_width(params) / T_REF
+        kpd = detector_gain(params)
+        pump_freq, pump_groups = detector["pump"]
+        held_freq, held_groups = detector["held"]
+        clock_freq, clock_groups = detector["clock"]
+        slope = params["sampler_slope"]
+        input_side = {
+            "pump": pump_input(pump_freq, pump_groups["pump"], duty, kpd, f),
+            "sampler": sampled_input(held_freq, held_groups["sampler"], slope, f),
+            "divider": sampled_input(held_freq, held_groups["divider"], slope, f),
+            "sampling_clock": sampled_input(clock_freq, clock_groups["sampling_clock"], slew, f),
+            "reference": np.full_like(f, reference_input()),
+            "bias": (pump_input(pump_freq, pump_groups["bias"], duty, kpd, f) if "bias" in pump_groups else empty)
+            + (sampled_input(held_freq, held_groups["bias"], slope, f) if "bias" in held_groups else empty),
+        }
+        return oscillator_side, input_side
+
+    band = integration_grid()
+    oscillator_side, input_side = sources(band)
+    output = shaped(loop, band, oscillator_side, input_side)
+    jitter = contributions(band, output)
+    total = total_jitter(jitter)
+
+    wide = integration_grid((1e3, 1e8), 50)
+    wide_osc, wide_input = sources(wide)
+    wide_output = shaped(loop, wide, wide_osc, wide_input)
+    free_running = sum(wide_osc[name] for name in ("osc_pair", "osc_tail", "osc_tank"))
+    plot_phase_noise(plot_path, wide, wide_output, free_running, env.corner, total)
+
+    return {
+        "jitter_ps": total * 1e12,
+        "contributions_ps": {name: value * 1e12 for name, value in jitter.items()},
+        "spur_dbc": spur_dbc(kvco, ripple),
+        "ripple_mv": ripple * 1e3,
+        "spur_shift_ps": spur_shift * 1e12,
+        "drift_mv_cycle": drift * T_REF * 1e3,
+        "vctrl": vctrl,
+        "on_curve": on_curve,
+        "osc_ghz": 1e-9 / kicks["period"],
+        "kicks": kicks["kicks"],
+        "isf_tank_rms": float(np.sqrt(np.mean(isf["osc_p"] ** 2))),
+        "isf_tank_mean": float(np.mean(isf["osc_p"])),
+        "isf_tap_rms": float(np.sqrt(np.mean(isf["ct"] ** 2))),
+        "trip_v": trip_v,
+        "clock_slew": slew,
+        "bandwidth": loop.bandwidth(),
+        "kpd": detector_gain(params),
+        "l_1mhz": float(ssb_dbc(np.interp(1e6, wide, sum(wide_output.values())))),
+        "free_1mhz": float(ssb_dbc(np.interp(1e6, wide, free_running))),
+    }
+
+
+def plot_phase_noise(path, f, output, free_running, corner, total):
+    fig, axis = plt.subplots(figsize=(7, 4.5))
+    for name, psd in sorted(output.items(), key=lambda item: -float(np.max(item[1]))):
+        axis.semilogx(f, ssb_dbc(psd), lw=0.9, label=SOURCES.get(name, name))
+    axis.semilogx(f, ssb_dbc(sum(output.values())), "k", lw=2, label="total")
+    axis.semilogx(f, ssb_dbc(free_running), "k:", lw=1, label="pair, tail and tank, free-running")
+    axis.axvspan(*BAND, color="0.93", zorder=0)
+    axis.set_ylim(-170, -70)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise at 3.2 GHz by source, {corner}, schematic estimate "
+                   f"({total * 1e12:.2f} ps rms, 10 kHz to 10 MHz)", fontsize=8)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=6.5, ncol=2, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="parameter file, or a folder holding tt.txt, slow.txt and fast.txt")
+    args = parser.parse_args()
+    env = Environment()
+    try:
+        params = read_params(params_path(args.params, env.corner))
+        found = estimate(env, params, env.folder / "phase_noise.png")
+    except NoiseError as error:
+        raise SystemExit(f"noise_budget: {error}") from None
+
+    print("Jitter and spur below are schematic estimates: ngspice devices are silent in transient, so the jitter")
+    print("comes from .noise at bias points and the oscillator's charge-kick sensitivity, not from a noisy run.")
+    print(f"jitter_ps = {found['jitter_ps']:.4f}")
+    for name, value in found["contributions_ps"].items():
+        print(f"jitter_{name}_ps = {value:.4f}")
+    print(f"spur_dbc = {found['spur_dbc']:.2f}")
+    print(f"spur_ripple_mv = {found['ripple_mv']:.4f}")
+    print(f"spur_step_mv_cycle = {found['drift_mv_cycle']:.4f}")
+    print(f"spur_edge_shift_ps = {found['spur_shift_ps']:.2f}")
+    print(f"noise_vctrl_v = {found['vctrl']:.4f}")
+    print(f"noise_osc_ghz = {found['osc_ghz']:.5f}")
+    print(f"noise_kicks = {found['kicks']}")
+    print(f"noise_isf_tank_rms = {found['isf_tank_rms']:.4e}")
+    print(f"noise_isf_tank_mean = {found['isf_tank_mean']:.4e}")
+    print(f"noise_isf_tap_rms = {found['isf_tap_rms']:.4e}")
+    print(f"noise_kpd_ua_rad = {found['kpd'] * 1e6:.3f}")
+    print(f"noise_loop_bw_mhz = {found['bandwidth'] / 1e6:.3f}")
+    print(f"noise_clock_slew_v_ns = {found['clock_slew'] * 1e-9:.3f}")
+    print(f"noise_l1mhz_dbc = {found['l_1mhz']:.2f}")
+    print(f"noise_free_l1mhz_dbc = {found['free_1mhz']:.2f}")
+    print(f"noise_cpu_min = {cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,260 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+from model import noise_budget as nb
+
+
+# integration
+
+def test_flat_density_over_a_decade_range_gives_the_hand_figure():
+    # L = -100 dBc/Hz from 10 kHz to 10 MHz: 2 x 1e-10 x 9.99e6 rad^2, over 2 pi 3.2 GHz
+    f = nb.integration_grid()
+    s_phi = nb.phase_psd_from_dbc(np.full_like(f, -100.0))
+    expected = math.sqrt(2e-10 * (10e6 - 10e3)) / (2 * math.pi * 3.2e9)
+    assert expected == pytest.approx(2.2234e-12, rel=1e-4)
+    assert nb.rms_jitter(f, s_phi) == pytest.approx(expected, rel=1e-9)
+
+
+def test_falling_density_integrates_exactly():
+    f = np.logspace(4, 7, 31)
+    s_phi = 1e-2 / f ** 2
+    assert nb.phase_variance(f, s_phi) == pytest.approx(1e-2 * (1 / 1e4 - 1 / 1e7), rel=1e-9)
+    s_phi = 1e-6 / f
+    assert nb.phase_variance(f, s_phi) == pytest.approx(1e-6 * math.log(1e3), rel=1e-9)
+
+
+def test_ssb_is_half_the_phase_density():
+    assert nb.ssb_dbc(2e-12) == pytest.approx(-120.0)
+    assert nb.phase_psd_from_dbc(-120.0) == pytest.approx(2e-12)
+
+
+def test_reference_floor_is_carried_to_the_oscillator():
+    # -150 dBc/Hz at 100 MHz is 30.1 dB higher at 3.2 GHz
+    assert nb.ssb_dbc(nb.reference_input()) == pytest.approx(-150 + 20 * math.log10(32), abs=1e-9)
+
+
+def test_sampled_white_error():
+    assert nb.sampled_white(1e-4) == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("psd", [np.array([1e-12, -1e-13, 1e-12]), np.array([1e-12, np.nan, 1e-12])])
+def test_bad_density_fails(psd):
+    with pytest.raises(nb.NoiseError):
+        nb.phase_variance(np.array([1e4, 1e5, 1e6]), psd)
+
+
+# loop shaping
+
+def first_order():
+    return nb.Loop(kpd=10e-6, kvco=50e6, r=8e3, c1=0, c2=0, delay=0)
+
+
+def test_first_order_loop_corner():
+    loop = first_order()
+    corner = 10e-6 * 8e3 * 50e6
+    assert corner == pytest.approx(4e6)
+    assert loop.bandwidth() == pytest.approx(corner, rel=2e-3)
+    assert abs(loop.high_pass(corner)) ** 2 == pytest.approx(0.5, rel=1e-9)
+    assert abs(loop.low_pass(corner)) ** 2 == pytest.approx(0.5, rel=1e-9)
+
+
+def test_first_order_low_pass_of_a_flat_input():
+    loop = first_order()
+    f = nb.integration_grid()
+    out = nb.shaped(loop, f, {}, {"flat": np.full_like(f, 1e-12)})["flat"]
+    corner = 4e6
+    expected = 1e-12 * corner * (math.atan(10e6 / corner) - math.atan(10e3 / corner))
+    assert nb.phase_variance(f, out) == pytest.approx(expected, rel=1e-4)
+
+
+def test_planned_loop_bandwidth():
+    # plan: 12.5 uA/rad, 40 MHz/V, 5.5 kohm, 46 pF, 2.9 pF, 3 ns gives 4.2 MHz
+    loop = nb.Loop(12.5e-6, 40e6, 5.5e3, 46e-12, 2.9e-12, 3e-9)
+    assert loop.bandwidth() == pytest.approx(4.2e6, rel=0.02)
+
+
+def test_shaping_sends_each_side_through_its_own_transfer():
+    loop = first_order()
+    f = np.array([1e5, 4e6, 1e8])
+    for first, second in (("a", "b"), ("b", "a")):
+        out = nb.shaped(loop, f, {first: np.ones(3)}, {second: 2 * np.ones(3)})
+        assert out[first] == pytest.approx(np.abs(loop.high_pass(f)) ** 2)
+        assert out[second] == pytest.approx(2 * np.abs(loop.low_pass(f)) ** 2)
+    assert out["b"][0] < 0.01 and out["a"][0] > 1.9
+
+
+def test_detector_gain_from_the_plan():
+    params = {"pump_gm": 0.4e-3, "div_swing": 0.5, "tpul_code": 3, "tpul_quarter": 156.25e-12}
+    assert nb.detector_gain(params) == pytest.approx(12.5e-6)
+
+
+# sums and picks
+
+def test_total_is_the_same_sum_in_both_orders():
+    forward = {"osc": 0.3e-12, "pump": 0.4e-12}
+    backward = {"pump": 0.4e-12, "osc": 0.3e-12}
+    assert nb.total_jitter(forward) == pytest.approx(0.5e-12)
+    assert nb.total_jitter(backward) == pytest.approx(0.5e-12)
+    assert nb.largest_source(forward) == "pump"
+    assert nb.largest_source(backward) == "pump"
+
+
+def test_missing_contribution_fails():
+    with pytest.raises(nb.NoiseError):
+        nb.total_jitter({})
+    with pytest.raises(nb.NoiseError):
+        nb.total_jitter({"osc": float("nan")})
+
+
+# oscillator sensitivity
+
+def test_constant_sensitivity_passes_near_dc_noise():
+    f = np.array([1e5, 1e6])
+    freq = np.array([1e3, 1e6, 1e10])
+    gamma = np.full(8, 2e11)
+    psd = np.full((8, 3), 1e-22)
+    s_phi = nb.oscillator_psd({"n": gamma}, {"n": psd}, f, freq)
+    assert s_phi == pytest.approx((2e11) ** 2 * 1e-22 / (2 * np.pi * f) ** 2, rel=1e-9)
+
+
+def test_sinusoidal_sensitivity_passes_half_its_square_of_white_noise():
+    f = np.array([1e5, 1e6])
+    freq = np.array([1e3, 1e6, 1e10])
+    x = 2 * np.pi * np.arange(16) / 16
+    gamma = 3e11 * np.cos(x)
+    psd = np.full((16, 3), 1e-22)
+    s_phi = nb.oscillator_psd({"n": gamma}, {"n": psd}, f, freq)
+    assert s_phi == pytest.approx((3e11) ** 2 / 2 * 1e-22 / (2 * np.pi * f) ** 2, rel=1e-9)
+    assert nb.harmonic_psd({"n": gamma}, {"n": psd}, f, freq) == pytest.approx(s_phi, rel=1e-9)
+
+
+def test_kick_fit_recovers_steps_and_their_sign():
+    period = 312.5e-12
+    kicks = nb.kick_schedule(2e-9, period)
+    truth = np.array([(0.3 if k % 2 else -0.5) * 1e-12 * (1 + k / 40) for k in range(len(kicks))])
+    n = np.arange(int((kicks[-1][0] - 0.5e-9) / period) + 12)
+    rises = 0.5e-9 + n * period * (1 + 2e-5 * (n / n[-1]) ** 2)
+    for (moment, _, _), step in zip(kicks, truth):
+        rises = rises + step * (rises > moment + nb.KICK_WIDTH / 2)
+    steps, phases, fitted = nb.phase_steps(rises, kicks, period)
+    # a later crossing is a phase lag
+    assert steps == pytest.approx(-2 * math.pi * truth / period, rel=1e-3, abs=1e-6)
+    assert fitted == pytest.approx(period, rel=1e-4)
+    # one kick to the next moves 1/24 of a cycle, give or take the first kick's own step
+    assert phases[1] - phases[0] == pytest.approx(2 * math.pi / nb.KICKS_TANK, abs=0.02)
+
+
+def test_kick_fit_needs_crossings():
+    with pytest.raises(nb.NoiseError):
+        nb.phase_steps(np.arange(5) * 312.5e-12, nb.kick_schedule(1e-9, 312.5e-12), 312.5e-12)
+
+
+def test_kick_source_carries_the_charge():
+    line = nb.kick_source("ik", "osc_p", [(1e-9, "osc_p", 40e-15), (2e-9, "osc_p", -40e-15)])
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = np.array(words, dtype=float).reshape(-1, 2)
+    charge = np.trapezoid(points[:, 1], points[:, 0])
+    assert charge == pytest.approx(0.0, abs=1e-20)
+    first = points[points[:, 0] < 1.5e-9]
+    assert np.trapezoid(first[:, 1], first[:, 0]) == pytest.approx(40e-15, rel=1e-6)
+
+
+# spur
+
+def test_spur_of_the_planned_ripple():
+    # 5 mV peak at 40 MHz/V is -60 dBc
+    assert nb.spur_dbc(40e6, 5e-3) == pytest.approx(-60.0, abs=1e-9)
+
+
+def test_ripple_peak_of_a_known_wave_with_a_staircase():
+    time = np.linspace(0, 30e-9, 30001)
+    wave = 0.9 + 2e-3 * np.sin(2 * np.pi * 100e6 * time + 0.4) + 1e-3 * time / 10e-9
+    peak, slope = nb.ripple_peak(time, wave, (5e-9, 25e-9))
+    assert peak == pytest.approx(2e-3, rel=1e-3)
+    assert slope * 10e-9 == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_ripple_window_must_be_whole_periods_and_covered():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(nb.NoiseError):
+        nb.ripple_peak(time, np.zeros_like(time), (5e-9, 20e-9 + 3e-9))
+    with pytest.raises(nb.NoiseError):
+        nb.ripple_peak(time, np.zeros_like(time), (25e-9, 45e-9))
+
+
+# .noise output and parameter files
+
+NOISE_HEADER = ("frequency onoise.m.xosc.xm1.msky130_fd_pr__nfet_01v8 onoise.m.xosc.xm1.msky130_fd_pr__nfet_01v8.id "
+                "onoise_r.xbias.xr1.x0.rbody onoise_r.xbias.xr1.x0.rbody_thermal onoise_spectrum")
+
+
+def write_noise(path, rows):
+    path.write_text(NOISE_HEADER + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_noise_output_is_read_by_device(tmp_path):
+    path = tmp_path / "ok.txt"
+    write_noise(path, [[1e3, 3e-9, 3e-9, 4e-9, 4e-9, 5e-9], [1e4, 3e-10, 3e-10, 4e-10, 4e-10, 5e-10]])
+    freq, devices = nb.read_noise(path)
+    assert list(freq) == [1e3, 1e4]
+    assert devices["xosc.xm1"] == pytest.approx([9e-18, 9e-20])
+    assert devices["xbias.xr1"] == pytest.approx([16e-18, 16e-20])
+    groups = nb.grouped(devices, nb.OSCILLATOR_RULES, "osc_tank")
+    assert set(groups) == {"osc_pair", "bias"}
+
+
+def test_noise_output_that_does_not_add_up_fails(tmp_path):
+    path = tmp_path / "sum.txt"
+    write_noise(path, [[1e3, 3e-9, 3e-9, 4e-9, 4e-9, 9e-9], [1e4, 3e-10, 3e-10, 4e-10, 4e-10, 5e-10]])
+    with pytest.raises(nb.NoiseError):
+        nb.read_noise(path)
+
+
+def test_garbled_noise_output_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text(NOISE_HEADER + "\n1e3 3e-9 3e-9 4e-9 4e-9 5e-9\n1e4 3e-10 oops 4e-10 4e-10 5e-10\n")
+    with pytest.raises(measure.MeasureError):
+        nb.read_noise(path)
+
+
+def test_missing_noise_output_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        nb.read_noise(tmp_path / "absent.txt")
+
+
+def test_transient_output_is_not_noise(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text("time v(vctrl)\n0 0.9\n1e-12 0.9\n2e-12 0.9\n")
+    with pytest.raises(nb.NoiseError):
+        nb.read_noise(path)
+
+
+def test_device_paths():
+    assert nb.device_path("onoise.m.xosc.xm1.msky130_fd_pr__nfet_01v8") == "xosc.xm1"
+    assert nb.device_path("onoise_r.xosc.xr30.x0.rbody") == "xosc.xr30"
+    assert nb.device_path("onoise_r.xcoil.r1") == "xcoil"
+
+
+def test_parameter_file(tmp_path):
+    text = "\n".join(f"{key} 1.0" for key in nb.PARAMETER_KEYS)
+    good = tmp_path / "tt.txt"
+    good.write_text("# comment\n" + text + "  # trailing\n")
+    assert nb.read_params(good)["kvco"] == 1.0
+    assert nb.params_path(tmp_path, "tt") == good
+    (tmp_path / "garbled.txt").write_text(text + "\nkvco sixty\n")
+    with pytest.raises(nb.NoiseError):
+        nb.read_params(tmp_path / "garbled.txt")
+    (tmp_path / "short.txt").write_text("vdd 1.8\n")
+    with pytest.raises(nb.NoiseError):
+        nb.read_params(tmp_path / "short.txt")
+    with pytest.raises(nb.NoiseError):
+        nb.read_params(tmp_path / "absent.txt")
+
+
+def test_hand_estimates_read_and_lock_point():
+    params = nb.read_params("tests/cases/noise_params/tt.txt")
+    assert nb.lock_voltage(params) == pytest.approx(0.5 + 0.2 * 10 / 13.4, abs=1e-3)
+    assert nb.lock_voltage(nb.read_params("tests/cases/noise_params/slow.txt")) is None

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Hydrel noise budget: a jitter estimate from .noise and the oscillator's impulse sensitivity, and the reference spur."""
+"""Hydrel noise budget: jitter estimate from .noise and the oscillator's impulse sensitivity, and the reference spur."""
 
 import argparse
 import math
@@ -8,7 +8,6 @@ import re
 import resource
 import subprocess
 import sys
-import time as clock
 from pathlib import Path
 
 import matplotlib
@@ -26,7 +25,6 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 DIVISION = round(F_OUT / F_REF)
 BAND = (10e3, 10e6)
-BOLTZMANN = 1.380649e-23
 
 # assumed input figure, not simulated: the reference's far-out floor at 100 MHz
 REFERENCE_FLOOR_DBC = -150.0
@@ -51,7 +49,7 @@ WHITE_FROM = 100e6
 PARAMETER_KEYS = ("vdd", "temp", "preset_band", "kvco", "div_swing", "sampler_slope", "pump_gm", "tpul_quarter",
                   "tpul_code", "lf_r", "lf_c1", "lf_c2", "loop_delay")
 
-# budget groups, in the order of the architecture's jitter row
+# sources and their labels
 SOURCES = {
     "osc_pair": "oscillator pair",
     "osc_tail": "oscillator tail",
@@ -60,7 +58,9 @@ SOURCES = {
     "pump": "pump transconductor",
     "divider": "divider",
     "sampling_clock": "sampling-clock path",
-    "bias": "bias block",
+    "bias_tail": "bias reference, through the tail mirror",
+    "bias_vvar": "bias reference, through vvar",
+    "bias_detector": "bias reference, pump and sampler side",
     "loop_filter": "loop-filter resistor",
     "varactor_bias": "varactor bias resistors",
     "reference": "reference floor (assumed)",
@@ -424,7 +424,6 @@ class Environment:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ["SIGNOFF_CORNER"]
-        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
 def tie(bit):
@@ -487,6 +486,10 @@ def transient_deck(env, lines, title, body, stop, start, step, probes, name, bef
     return (waves, log) if before else waves
 
 
+OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n"
+                            r"(?=(?:.*\n){0,4}?Note: True gmin stepping completed)")
+
+
 def run_noise_deck(deck):
     """One ngspice run of .noise analyses; fails on any error, a missing output or a KLU solve."""
     log = deck.with_suffix(".log")
@@ -495,8 +498,7 @@ def run_noise_deck(deck):
     text = log.read_text(errors="replace") if log.exists() else ""
     # The varactor model's cosh overflows on some gmin steps of an operating point. Such a step is rejected and
     # stepping goes on, so the line is dropped when a gmin stepping then completed.
-    checked = re.sub(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n(?=(?:.*\n){0,4}?Note: True gmin stepping completed)",
-                     "", text)
+    checked = re.sub(OVERFLOW_ON_OP, "", text)
     bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|no such plot|singular matrix", checked)
     # KLU gives wrong .noise results in this ngspice, so every noise deck must have solved with SPARSE
     if done.returncode != 0 or bad or "Using SPARSE" not in text or "Using KLU" in text:
@@ -583,7 +585,7 @@ def impulse_sensitivity(env, lines, params, vctrl, period, last_rise):
 
 
 OSCILLATOR_RULES = [(r"xosc\.xm[12]$", "osc_pair"), (r"xosc\.xm[34]$", "osc_tail"), (r"xcoil", "osc_coil"),
-                    (r"xbias", "bias")]
+                    (r"xbias", "bias_tail")]
 
 
 def oscillator_noise(env, lines, params, vctrl, voltages):
@@ -621,15 +623,15 @@ def oscillator_noise(env, lines, params, vctrl, voltages):
             for group, density in grouped(devices, OSCILLATOR_RULES, "osc_tank").items():
                 psd.setdefault(group, {}).setdefault(node, np.zeros((BIAS_POINTS, len(freq))))[j] = density
     gate_freq, gate = read_noise(env.folder / "osc_gate.txt")
-    gate = grouped(gate, [(r"xbias", "bias")], "varactor_bias")
+    gate = grouped(gate, [(r"xbias", "bias_vvar")], "varactor_bias")
     return freq, psd, gate_freq, gate
 
 
 # detector side: pump at its pulse, sampler tracking, sampling clock at its trip point, loop filter
 
 DETECTOR_RULES = {
-    "pump": [(r"xbias", "bias")],
-    "held": [(r"xbias", "bias"), (r"xdiv", "divider")],
+    "pump": [(r"xbias", "bias_detector")],
+    "held": [(r"xbias", "bias_detector"), (r"xdiv", "divider")],
 }
 
 
@@ -834,6 +836,8 @@ def report_cpu(stage):
 
 def estimate(env, params, plot_path):
     """Jitter and spur estimate at the bench's corner. Figures in SI units except where the key says."""
+    if abs(params["vdd"] - env.vdd) > 5e-3:
+        raise NoiseError(f"the parameter file is for {params['vdd']} V, the bench runs at {env.vdd} V")
     lines = common_lines(env)
     vctrl = lock_voltage(params)
     on_curve = vctrl is not None
@@ -863,13 +867,13 @@ def estimate(env, params, plot_path):
     def sources(f):
         empty = np.zeros_like(f)
         oscillator_side = {name: oscillator_psd(isf, osc_psd[name], f, freq) if name in osc_psd else empty
-                           for name in ("osc_pair", "osc_tail", "osc_tank", "bias")}
+                           for name in ("osc_pair", "osc_tail", "osc_tank", "bias_tail")}
         if "osc_coil" in osc_psd:
             oscillator_side["osc_tank"] = oscillator_side["osc_tank"] + harmonic_psd(isf, osc_psd["osc_coil"], f, freq)
-        gate_bias = log_interp(f, gate_freq, gate.get("bias", np.zeros_like(gate_freq)) + 1e-300)
+        gate_bias = log_interp(f, gate_freq, gate.get("bias_vvar", np.zeros_like(gate_freq)) + 1e-300)
         gate_resistors = log_interp(f, gate_freq, gate.get("varactor_bias", np.zeros_like(gate_freq)) + 1e-300)
         # one gate's resistor moves half of the differential varactor, the shared bias moves all of it
-        oscillator_side["bias"] = oscillator_side["bias"] + kvco ** 2 * gate_bias / f ** 2
+        oscillator_side["bias_vvar"] = kvco ** 2 * gate_bias / f ** 2
         oscillator_side["varactor_bias"] = kvco ** 2 * 2 * (gate_resistors / 4) / f ** 2
         filter_freq, filter_groups = detector["filter"]
         oscillator_side["loop_filter"] = kvco ** 2 * log_interp(f, filter_freq, filter_groups["loop_filter"]) / f ** 2
@@ -886,8 +890,10 @@ def estimate(env, params, plot_path):
             "divider": sampled_input(held_freq, held_groups["divider"], slope, f),
             "sampling_clock": sampled_input(clock_freq, clock_groups["sampling_clock"], slew, f),
             "reference": np.full_like(f, reference_input()),
-            "bias": (pump_input(pump_freq, pump_groups["bias"], duty, kpd, f) if "bias" in pump_groups else empty)
-            + (sampled_input(held_freq, held_groups["bias"], slope, f) if "bias" in held_groups else empty),
+            "bias_detector": (pump_input(pump_freq, pump_groups["bias_detector"], duty, kpd, f)
+                              if "bias_detector" in pump_groups else empty)
+            + (sampled_input(held_freq, held_groups["bias_detector"], slope, f)
+               if "bias_detector" in held_groups else empty),
         }
         return oscillator_side, input_side
 
@@ -958,6 +964,7 @@ def main():
 
     print("Jitter and spur below are schematic estimates: ngspice devices are silent in transient, so the jitter")
     print("comes from .noise at bias points and the oscillator's charge-kick sensitivity, not from a noisy run.")
+    print(f"Largest contribution: {SOURCES[largest_source(found['contributions_ps'])]}.")
     print(f"jitter_ps = {found['jitter_ps']:.4f}")
     for name, value in found["contributions_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")

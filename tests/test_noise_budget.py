@@ -203,7 +203,7 @@ def test_noise_output_is_read_by_device(tmp_path):
     assert devices["xosc.xm1"] == pytest.approx([9e-18, 9e-20])
     assert devices["xbias.xr1"] == pytest.approx([16e-18, 16e-20])
     groups = nb.grouped(devices, nb.OSCILLATOR_RULES, "osc_tank")
-    assert set(groups) == {"osc_pair", "bias"}
+    assert set(groups) == {"osc_pair", "bias_tail"}
 
 
 def test_noise_output_that_does_not_add_up_fails(tmp_path):

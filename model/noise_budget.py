@@ -453,12 +453,13 @@ def oscillator_bench(params, vctrl):
         "iibbuf ib_buf 0 20u",
         "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_load 0 div2",
         "xbuf osc_p osc_n out_p out_n ib_buf vdd_load 0 outbuf",
-        *tank_loads(""),
+        *tank_loads(),
     ]
 
 
-def tank_loads(suffix):
-    return [f"xl{name}{suffix} {name}{suffix} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side}"
+def tank_loads():
+    """The divider's and the buffer's loads of the oscillator testbench."""
+    return [f"xl{name} {name} 0 sky130_fd_pr__cap_mim_m3_1 W={side} L={side}"
             for name, side in (("i_p", 6), ("i_n", 6), ("q_p", 6), ("q_n", 6), ("out_p", 5), ("out_n", 5))]
 
 
@@ -475,15 +476,13 @@ def transient_deck(env, lines, title, body, stop, start, step, probes, name, bef
         "set wr_vecnames",
         *before,
         f"tran {step:.3e} {stop:.4e} {start:.4e} {step:.3e}",
-        *probes[1:],
-        f"wrdata {name}.txt {probes[0]}",
+        f"wrdata {name}.txt {probes}",
         ".endc",
         ".end",
     ]
     deck.write_text("\n".join(text) + "\n")
     log = run_ngspice(deck, deck.with_suffix(".log"))
-    waves = measure.read_wrdata(env.folder / f"{name}.txt")
-    return (waves, log) if before else waves
+    return measure.read_wrdata(env.folder / f"{name}.txt"), log
 
 
 OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n"
@@ -544,9 +543,9 @@ def oscillator_cycle(env, lines, params, vctrl):
     """Period and node voltages at the bias phases, from a run that settles the tank."""
     start_ic = ".ic v(osc_p)=1.1 v(osc_n)=0.5"
     stop = SETTLE + 2e-9
-    waves = transient_deck(env, lines, "Hydrel oscillator settling for the noise budget",
-                           [*oscillator_bench(params, vctrl), start_ic], stop, SETTLE - 1.5e-9, 1.5e-12,
-                           ["v(osc_p) v(osc_n) v(ct)"], "cycle")
+    waves, _ = transient_deck(env, lines, "Hydrel oscillator settling for the noise budget",
+                              [*oscillator_bench(params, vctrl), start_ic], stop, SETTLE - 1.5e-9, 1.5e-12,
+                              "v(osc_p) v(osc_n) v(ct)", "cycle")
     time = waves["time"]
     rises = measure.crossings(time, waves["v(osc_p)"] - waves["v(osc_n)"], 0.0, "rise")
     if len(rises) < 6:
@@ -567,12 +566,11 @@ def impulse_sensitivity(env, lines, params, vctrl, period, last_rise):
     body = [*oscillator_bench(params, vctrl), ".ic v(osc_p)=1.1 v(osc_n)=0.5",
             kick_source("ikp", "osc_p", [k for k in kicks if k[1] == "osc_p"]),
             kick_source("ikc", "ct", [k for k in kicks if k[1] == "ct"])]
-    waves = transient_deck(env, lines, "Hydrel oscillator charge kicks for the impulse sensitivity", body, stop,
-                           first - 2 * period, 1.5e-12, ["v(osc_p) v(osc_n)"], "kicks")
+    waves, _ = transient_deck(env, lines, "Hydrel oscillator charge kicks for the impulse sensitivity", body, stop,
+                              first - 2 * period, 1.5e-12, "v(osc_p) v(osc_n)", "kicks")
     rises = measure.crossings(waves["time"], waves["v(osc_p)"] - waves["v(osc_n)"], 0.0, "rise")
     steps, phases, fitted = phase_steps(rises, kicks, period)
     per_charge = steps / np.array([kick[2] for kick in kicks])
-    phases = (phases - 2 * math.pi * ((first - last_rise) / period % 1.0)) % (2 * math.pi)
     grid = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     tank = np.array([kick[1] == "osc_p" for kick in kicks])
     isf = {
@@ -581,7 +579,7 @@ def impulse_sensitivity(env, lines, params, vctrl, period, last_rise):
         "osc_n": periodic_interp(grid + math.pi, phases[tank], per_charge[tank]),
         "ct": periodic_interp(grid, phases[~tank], per_charge[~tank]),
     }
-    return isf, {"period": fitted, "kicks": len(kicks), "phases": phases, "per_charge": per_charge, "tank": tank}
+    return isf, {"period": fitted, "kicks": len(kicks)}
 
 
 OSCILLATOR_RULES = [(r"xosc\.xm[12]$", "osc_pair"), (r"xosc\.xm[34]$", "osc_tail"), (r"xcoil", "osc_coil"),
@@ -598,7 +596,7 @@ def oscillator_noise(env, lines, params, vctrl, voltages):
         "xcoil osc_p osc_n ct coil",
         "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd 0 div2",
         "xbuf osc_p osc_n out_p out_n ib_buf vdd 0 outbuf",
-        *tank_loads(""),
+        *tank_loads(),
         # the tank is held at each bias point, and the held sources take the noise currents
         f"vfp osc_p 0 dc {voltages['osc_p'][0]:.5f} ac 1",
         f"vfn osc_n 0 dc {voltages['osc_n'][0]:.5f}",
@@ -741,7 +739,7 @@ def spur_run(env, lines, params, vctrl):
         "echo spur_shift_ps = $&shift",
     ]
     waves, text = transient_deck(env, lines, "Hydrel reference spur: sampler, pump and loop filter at lock", body,
-                                 SPUR_STOP, 0.0, 3e-12, ["v(vctrl) v(ref) v(xsmp.track) v(si_p) v(si_n)"], "spur",
+                                 SPUR_STOP, 0.0, 3e-12, "v(vctrl) v(ref) v(xsmp.track) v(si_p) v(si_n)", "spur",
                                  before=align)
     return waves, printed(text, "spur_shift_ps")
 
@@ -907,7 +905,7 @@ def estimate(env, params, plot_path):
     wide_osc, wide_input = sources(wide)
     wide_output = shaped(loop, wide, wide_osc, wide_input)
     free_running = sum(wide_osc[name] for name in ("osc_pair", "osc_tail", "osc_tank"))
-    plot_phase_noise(plot_path, wide, wide_output, free_running, env.corner, total)
+    plot_phase_noise(plot_path, wide, wide_output, free_running, env.corner, total, jitter)
 
     return {
         "jitter_ps": total * 1e12,
@@ -932,10 +930,12 @@ def estimate(env, params, plot_path):
     }
 
 
-def plot_phase_noise(path, f, output, free_running, corner, total):
+def plot_phase_noise(path, f, output, free_running, corner, total, jitter):
     fig, axis = plt.subplots(figsize=(7, 4.5))
-    for name, psd in sorted(output.items(), key=lambda item: -float(np.max(item[1]))):
-        axis.semilogx(f, ssb_dbc(psd), lw=0.9, label=SOURCES.get(name, name))
+    colours = plt.cm.tab20(np.linspace(0, 1, 20))
+    for number, name in enumerate(sorted(output, key=lambda name: -jitter[name])):
+        axis.semilogx(f, ssb_dbc(output[name]), lw=0.9, color=colours[number % 20],
+                      label=f"{SOURCES.get(name, name)} ({jitter[name] * 1e12:.3f} ps)")
     axis.semilogx(f, ssb_dbc(sum(output.values())), "k", lw=2, label="total")
     axis.semilogx(f, ssb_dbc(free_running), "k:", lw=1, label="pair, tail and tank, free-running")
     axis.axvspan(*BAND, color="0.93", zorder=0)
@@ -945,7 +945,7 @@ def plot_phase_noise(path, f, output, free_running, corner, total):
     axis.set_title(f"Phase noise at 3.2 GHz by source, {corner}, schematic estimate "
                    f"({total * 1e12:.2f} ps rms, 10 kHz to 10 MHz)", fontsize=8)
     axis.grid(True, which="both", lw=0.3)
-    axis.legend(fontsize=6.5, ncol=2, loc="lower left")
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
     fig.tight_layout()
     fig.savefig(path, dpi=90)
     plt.close(fig)

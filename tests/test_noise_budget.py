@@ -258,3 +258,32 @@ def test_hand_estimates_read_and_lock_point():
     params = nb.read_params("tests/cases/noise_params/tt.txt")
     assert nb.lock_voltage(params) == pytest.approx(0.5 + 0.2 * 10 / 13.4, abs=1e-3)
     assert nb.lock_voltage(nb.read_params("tests/cases/noise_params/slow.txt")) is None
+
+
+# ngspice runs of .noise
+
+NOISE_DECK = """* divider noise
+v1 in 0 dc 0{ac}
+r1 in out 1k
+r2 out 0 1k
+{option}
+.control
+noise v(out) v1 dec 2 1k 1e4 1
+setplot noise1
+.endc
+.end
+"""
+
+
+def test_noise_deck_runs_on_sparse(tmp_path):
+    deck = tmp_path / "good.sp"
+    deck.write_text(NOISE_DECK.format(ac=" ac 1", option=""))
+    assert "Using SPARSE" in nb.run_noise_deck(deck)
+
+
+@pytest.mark.parametrize("ac, option", [(" ac 1", ".option klu"), ("", "")])
+def test_noise_deck_on_klu_or_without_input_fails(tmp_path, ac, option):
+    deck = tmp_path / "bad.sp"
+    deck.write_text(NOISE_DECK.format(ac=ac, option=option))
+    with pytest.raises(SystemExit):
+        nb.run_noise_deck(deck)

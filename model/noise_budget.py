@@ -655,6 +655,11 @@ def detector_noise(env, lines, params, vctrl, tank_cm):
         "xbias 0 vdd ib_div ib_pump ib_pbuf vdd vdd vvar vdd 0 bias",
         f"vtank osc 0 dc {tank_cm:.4f}",
         "xdiv osc osc ib_div i_p i_n q_p q_n vdd 0 div2",
+        # The clock inputs are AC-coupled, so with the tank held still both latches would be half on. They are held
+        # apart below, the I latch tracking as it does when I crosses. The outputs still settle balanced (i_p = i_n),
+        # which is the crossing itself.
+        f"vckp xdiv.ck_p 0 dc {0.6 * vdd + 0.3:.4f}",
+        f"vckn xdiv.ck_n 0 dc {0.6 * vdd - 0.3:.4f}",
         "vref ref 0 dc 0 ac 1",
         "xs ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd 0 sampler",
         f"vctl vctrl 0 dc {vctrl:.4f}",
@@ -680,8 +685,13 @@ def detector_noise(env, lines, params, vctrl, tank_cm):
 
     noise_deck(env, lines, "Hydrel pump noise in its pulse", pump, [("v(sense_v)", "vfv", "pump.txt", [])],
                "pump_noise")
+    clock_apart = ["op",
+                   "let high = v(xdiv.vcb) + 0.3",
+                   "let low = v(xdiv.vcb) - 0.3",
+                   "alter vckp dc=$&high",
+                   "alter vckn dc=$&low"]
     noise_deck(env, lines, "Hydrel sampler noise while tracking the divider", held,
-               [("v(si_p,si_n)", "vref", "held.txt", [])], "held_noise", sweep=WIDE_SWEEP)
+               [("v(si_p,si_n)", "vref", "held.txt", [])], "held_noise", before=clock_apart, sweep=WIDE_SWEEP)
     noise_deck(env, lines, "Hydrel loop-filter noise, preset open", loop_filter,
                [("v(vctrl)", "vdd", "filter.txt", [])], "filter_noise")
     text = noise_deck(env, lines, "Hydrel sampling-clock inverter noise at its trip point", clock,

@@ -31,8 +31,8 @@ half of the differential varactor, and `vvar` moves all of it.
 | Source | Bias point | Conversion |
 |---|---|---|
 | Pump | in its pulse (`pulse_n` high, `pulse_b` low), `vctrl` held at the lock voltage | noise current into `vctrl`, white part times t_pul/T_ref and flicker part times its square, over K_pd |
-| Sampler and divider | switches tracking the divider, held samples loaded by the pump and comparators | differential noise on the hold capacitors integrated to 1 THz, read once a reference cycle (2σ²/f_ref), over the sampler slope |
-| Sampling clock | the sampler's own inverter at its trip point | noise on the switch-gate node over that node's falling slew from the spur run |
+| Sampler and divider | switches tracking the divider at the I crossing, held samples loaded by the pump and comparators | differential noise on the hold capacitors integrated to 1 THz, read once a reference cycle (2σ²/f_ref), over the sampler slope |
+| Sampling clock | the sampler's own inverter at its trip point (the core feeds `ref` straight to it) | noise on the switch-gate node over that node's falling slew from the spur run |
 | Reference | none, assumed | −150 dBc/Hz at 100 MHz, 30.1 dB higher at 3.2 GHz |
 
 The reference floor is an input figure taken from the architecture's budget, not a simulation.
@@ -110,8 +110,9 @@ only until the layout is drawn.
 - The output buffer's own noise, and the helper loop, which is silent inside its dead zone.
 - Kick-back through the divider into the tank, which the architecture budgets separately at −50 dBc.
 - Sampling effects of the loop beyond its delay. The bandwidth is about 1/25 of the reference rate.
-- The divider's noise is taken in one latched state, and the sampling-clock inverter's at its trip point. Both are
-  quasi-static, which overstates the clock path's flicker below 10 kHz.
+- The divider's noise is taken at its DC balance point (the I outputs equal, the I latch tracking), and the
+  sampling-clock inverter's at its trip point. Both are quasi-static, which overstates the clock path's flicker
+  below 10 kHz.
 - The noise of `osc_n` is taken from `osc_p` by symmetry, and the coil's correlated currents into the tank and the
   centre tap are counted as independent.
 

@@ -991,6 +991,7 @@ def main():
     print(f"noise_kpd_ua_rad = {found['kpd'] * 1e6:.3f}")
     print(f"noise_loop_bw_mhz = {found['bandwidth'] / 1e6:.3f}")
     print(f"noise_clock_slew_v_ns = {found['clock_slew'] * 1e-9:.3f}")
+    print(f"noise_clock_trip_v = {found['trip_v']:.4f}")
     print(f"noise_l1mhz_dbc = {found['l_1mhz']:.2f}")
     print(f"noise_free_l1mhz_dbc = {found['free_1mhz']:.2f}")
     print(f"noise_cpu_min = {cpu_minutes():.2f}")

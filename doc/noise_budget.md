@@ -51,15 +51,15 @@ slope, and they hold no tuning curve for their preset bands, so the oscillator r
 ## Jitter at the slow corner
 
 Run: `signoff sim signoff/hydrel.toml noise --corner slow`, schematic, with `tests/cases/noise_params/slow.txt`.
-The estimate is 0.49 ps rms, against the specification's 1.5 ps and the 1.2 ps stretch row.
+The estimate is 0.50 ps rms, against the specification's 1.5 ps and the 1.2 ps stretch row.
 
 | Source | Jitter (ps rms) |
 |---|---|
 | Bias reference, through the oscillator's tail mirror | 0.381 |
 | Bias reference, through `vvar` to the varactors | 0.213 |
 | Reference floor (assumed) | 0.151 |
+| Divider | 0.116 |
 | Oscillator tail | 0.109 |
-| Divider | 0.084 |
 | Oscillator pair | 0.059 |
 | Sampling-clock path | 0.045 |
 | Pump transconductor | 0.044 |
@@ -68,16 +68,16 @@ The estimate is 0.49 ps rms, against the specification's 1.5 ps and the 1.2 ps s
 | Sampler kT/C and switches | 0.030 |
 | Varactor bias resistors | 0.026 |
 | Bias reference, pump and sampler side | 0.024 |
-| Total (root sum of squares) | 0.494 |
+| Total (root sum of squares) | 0.501 |
 
-The same bench gives 0.374 ps at tt and 0.441 ps at fast. `doc/plots/phase_noise.png` shows the phase noise by
+The same bench gives 0.376 ps at tt and 0.443 ps at fast. `doc/plots/phase_noise.png` shows the phase noise by
 source at slow. It is the bench's own `phase_noise.png` from the run above, copied from its run folder
 (`build/signoff/hydrel.sim.noise/spec/noise/slow/`).
 
 The largest share is the bias reference's own noise, mostly flicker. The oscillator's tail copies the 20 µA
 reference 240 times, and the tail current moves the frequency through the pair's and varactor's nonlinear
-capacitance (the centre tap's mean sensitivity is a fifth to a quarter of its rms). A low-pass on the tail mirror's gate
-or a quieter reference would take most of it away. `vvar` carries the same reference noise straight to the
+capacitance (the centre tap's mean sensitivity is a fifth to a quarter of its rms). A low-pass on the tail mirror's
+gate or a quieter reference would take most of it away. `vvar` carries the same reference noise straight to the
 varactors.
 
 ## Reference spur
@@ -116,4 +116,5 @@ only until the layout is drawn.
 - The noise of `osc_n` is taken from `osc_p` by symmetry, and the coil's correlated currents into the tank and the
   centre tap are counted as independent.
 
-The whole estimate takes about 2.2 to 2.7 CPU-minutes a corner (three transient runs and five `.noise` decks, one ngspice process each).
+The whole estimate took 1.8 (slow), 2.4 (tt) and 2.2 (fast) CPU-minutes in the runs above, with three transient
+runs and five `.noise` decks, one ngspice process each.

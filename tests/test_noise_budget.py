@@ -18,6 +18,13 @@ def test_flat_density_over_a_decade_range_gives_the_hand_figure():
     assert nb.rms_jitter(f, s_phi) == pytest.approx(expected, rel=1e-9)
 
 
+def test_flat_density_over_one_decade():
+    # -110 dBc/Hz from 1 to 10 MHz: sqrt(2e-11 x 9e6) = 13.4 mrad, 0.667 ps at 3.2 GHz
+    f = nb.integration_grid((1e6, 10e6))
+    s_phi = nb.phase_psd_from_dbc(np.full_like(f, -110.0))
+    assert nb.rms_jitter(f, s_phi) == pytest.approx(0.66728e-12, rel=1e-4)
+
+
 def test_falling_density_integrates_exactly():
     f = np.logspace(4, 7, 31)
     s_phi = 1e-2 / f ** 2

@@ -971,7 +971,10 @@ def main():
         found = estimate(env, params, env.folder / "phase_noise.png")
     except NoiseError as error:
         raise SystemExit(f"noise_budget: {error}") from None
+    print_figures(found)
 
+
+def print_figures(found):
     print("Jitter and spur below are schematic estimates: ngspice devices are silent in transient, so the jitter")
     print("comes from .noise at bias points and the oscillator's charge-kick sensitivity, not from a noisy run.")
     print(f"Largest contribution: {SOURCES[largest_source(found['contributions_ps'])]}.")

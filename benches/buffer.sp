@@ -48,14 +48,14 @@ ikick osc_n osc_p pulse(0 1m 50p 10p 10p 40p)
 .control
 set num_threads=1
 
-* The corner's preset band keeps the tank near 3.2 GHz. The deck knows the corner only by its
-* temperature (tt 27 C, slow 125 C, fast -40 C), so the band follows that.
+* The band nearest 3.2 GHz at 0.9 V in the osc bench keeps the tank near 3.2 GHz. The deck knows the
+* corner only by its temperature (tt 27 C, slow 125 C, fast -40 C), so the band follows that.
 let code = 6
 if $temp > 76
   let code = 2
 end
 if $temp < -6
-  let code = 12
+  let code = 11
 end
 let bit = code - 2*floor(code/2)
 alterparam bit0 = $&bit

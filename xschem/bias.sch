@@ -155,12 +155,12 @@ C {lab_pin.sym} 1020 830 0 1 {name=l102 lab=nm1}
 C {lab_pin.sym} 980 800 0 0 {name=l103 lab=vcas}
 C {lab_pin.sym} 1020 800 0 1 {name=l104 lab=vss}
 T {cascode, 98% of the current down to 0.2 V} 1060 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M21 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M21 L=2 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l105 lab=nm1}
 C {lab_pin.sym} 1020 1030 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 980 1000 0 0 {name=l107 lab=nref}
 C {lab_pin.sym} 1020 1000 0 1 {name=l108 lab=vss}
-T {2.5 uA of the beta multiplier current, the rest of ib_osc comes from M38} 1060 960 0 0 0.15 0.15 {}
+T {9 uA of the beta multiplier current, rising with temperature. M38 adds about 13 uA falling with it} 1060 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1200 0 0 {name=C2 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 1 {name=l109 lab=ib_osc}
 C {lab_pin.sym} 1100 1230 0 1 {name=l110 lab=vss}
@@ -235,36 +235,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 1200 0 0 {name=C7 model=cap_mim_m3_1 W=3.
 C {lab_pin.sym} 2350 1170 0 1 {name=l159 lab=ib_buf}
 C {lab_pin.sym} 2350 1230 0 1 {name=l160 lab=vss}
 T {wire load, est. 30 fF} 2410 1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=M34 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=M34 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 1 {name=l162 lab=pc}
 C {lab_pin.sym} 2820 630 0 1 {name=l163 lab=nc}
 C {lab_pin.sym} 2780 600 0 0 {name=l164 lab=vvar}
 C {lab_pin.sym} 2820 600 0 1 {name=l165 lab=vss}
-T {follower, holds vvar less one Vgs across R3} 2860 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2820 800 0 0 {name=R3 L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {follower, L=4 against DIBL} 2860 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2820 800 0 0 {name=R3 L=100 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2820 770 0 1 {name=l166 lab=nc}
 C {lab_pin.sym} 2820 830 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 2800 800 0 0 {name=l168 lab=vss}
-T {12k. The oscillator tail takes about 20 uA from here, nearly flat over temperature. A beta multiplier
-copy rises about 50% from -40 to 125 C, which grew the swing and lowered the tank by 15 MHz} 2860 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 600 0 0 {name=M35 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {24k. vvar less the follower Vgs, about 0.34 V, falls with temperature, so this current
+falls by about 0.2%/C and cancels the rise of the beta multiplier copy in M21. A tail current that
+followed the beta multiplier grew 50% from -40 to 125 C, and the larger swing lowered the tank by 15 MHz} 2860 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 600 0 0 {name=M35 L=4 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 570 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 3120 630 0 1 {name=l170 lab=pc}
 C {lab_pin.sym} 3080 600 0 0 {name=l171 lab=pc}
 C {lab_pin.sym} 3120 600 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 600 0 0 {name=M36 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 600 0 0 {name=M36 L=4 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3320 570 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 3320 630 0 1 {name=l174 lab=nc2}
 C {lab_pin.sym} 3280 600 0 0 {name=l175 lab=pc}
 C {lab_pin.sym} 3320 600 0 1 {name=l176 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 800 0 0 {name=M37 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 800 0 0 {name=M37 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 770 0 1 {name=l177 lab=nc2}
 C {lab_pin.sym} 3320 830 0 1 {name=l178 lab=vss}
 C {lab_pin.sym} 3280 800 0 0 {name=l179 lab=nc2}
 C {lab_pin.sym} 3320 800 0 1 {name=l180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 800 0 0 {name=M38 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 770 0 1 {name=l181 lab=ib_osc}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 800 0 0 {name=M38 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 770 0 1 {name=l181 lab=nm1}
 C {lab_pin.sym} 3520 830 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 3480 800 0 0 {name=l183 lab=nc2}
 C {lab_pin.sym} 3520 800 0 1 {name=l184 lab=vss}
-T {turned into a sink for ib_osc} 3140 500 0 0 0.15 0.15 {}
+T {low-Vt mirror, so the follower keeps 0.4 V of drain headroom at 1.71 V. M38 joins M21 under the cascode M20} 3140 500 0 0 0.15 0.15 {}

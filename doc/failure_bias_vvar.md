@@ -8,3 +8,6 @@ The beta multiplier's current goes as 1/(µ R²), so I·R goes as 1/(µ R). Mobi
 
 ## Fix
 We split `vvar` into I·R and the Vgs of a diode-connected NMOS (W = 20, L = 1) in series below a 28 kΩ resistor. The diode's Vgs falls as I·R rises. The testbench (schematic) now gives 1.21 V at tt, 1.14 V at fast and 1.34 V at slow, with 10.9, 8.5 and 19.8 mV/V of supply sensitivity. Note that the slow and fast corners move process and temperature in opposite directions, so the diode's share of the correction is small there. At the crossings, ss at -40 °C and ff at 125 °C (both 1.71 V, same testbench, schematic), `vvar` reads 1.13 V and 1.37 V.
+
+## Later change
+This `vvar` rose by about 1.3 mV/°C and moved every band's lock point over temperature. It has since been replaced by a diode stack that falls with temperature, as described in the note on temperature drift.

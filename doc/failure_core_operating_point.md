@@ -21,3 +21,6 @@ stepping and source stepping each failed, and the transient operating point stop
 the reference driver. Raising `gmin` from its default 1e-12 S to 1e-11 S made the operating point converge at tt,
 slow and fast, so the loop decks set `.option gmin=1e-11`. Other attempts (`itl1=500 gminsteps=20`, an `rshunt` of
 1e10 or 1e12 ohm, and `.nodeset` of every node from a converged run) converged at one corner and failed at another.
+
+## Block benches with the bias cell
+The `osc` and `buffer` benches carry the bias cell, the oscillator and the divider. Their direct solve fails too, and both gmin stepping and source stepping sent the varactor gates to about 1e3 V on the way in some mismatch samples and at some temperatures, which printed the same cosh overflow and voided the run. An ideal `vvar` removed it, so the path runs through the bias cell's output. Those decks therefore take every operating point from a transient (`optran 0 0 0 100n 10u 0` after each `reset`). It gave the same `vvar` as the stepping methods to five digits and no error in the 60 buffer runs and the three `osc` runs.

@@ -67,7 +67,7 @@ meas tran vvar_leak find v(vvar) at=9.99u
 meas tran tvvar when v(vvar)=0.95*vvar_final rise=1
 meas tran icell_pd avg i(vcell) from=18u to=20u
 meas tran iout_pd avg i(vm1) from=18u to=20u
-meas tran t90_wake when i(vm1)=0.9*ifinal rise=2
+meas tran t90_wake when i(vm1)=0.9*ifinal rise=1 from=20u
 if (t90 < 0 or t90_wake < 0 or tvvar < 0)
   echo "error: start-up not seen"
 end

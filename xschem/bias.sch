@@ -269,3 +269,9 @@ C {lab_pin.sym} 3520 830 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 3480 800 0 0 {name=l183 lab=nc2}
 C {lab_pin.sym} 3520 800 0 1 {name=l184 lab=vss}
 T {low-Vt mirror, so the follower keeps 0.4 V of drain headroom at 1.71 V. M38 joins M21 under the cascode M20} 3140 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1000 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 970 0 1 {name=l185 lab=vvar}
+C {lab_pin.sym} 2820 1030 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 2780 1000 0 0 {name=l187 lab=pd}
+C {lab_pin.sym} 2820 1000 0 1 {name=l188 lab=vss}
+T {pd: empties vvar, which would otherwise keep the follower on for microseconds} 2860 960 0 0 0.15 0.15 {}

@@ -160,7 +160,7 @@ C {lab_pin.sym} 1020 970 0 1 {name=l105 lab=nm1}
 C {lab_pin.sym} 1020 1030 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 980 1000 0 0 {name=l107 lab=nref}
 C {lab_pin.sym} 1020 1000 0 1 {name=l108 lab=vss}
-T {9 uA of the beta multiplier current, rising with temperature. M38 adds about 13 uA falling with it} 1060 960 0 0 0.15 0.15 {}
+T {9 uA of the beta multiplier current, rising with temperature. M38 adds about 14 uA falling with it} 1060 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1200 0 0 {name=C2 model=cap_mim_m3_1 W=3.72 L=3.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 1 {name=l109 lab=ib_osc}
 C {lab_pin.sym} 1100 1230 0 1 {name=l110 lab=vss}

@@ -21,7 +21,7 @@ A shift of `vvar` moves the whole tuning curve along `vctrl` by about the same a
 ## Fix
 Both halves are in the bias cell.
 - `vvar` now comes from two diode-connected NMOS (W = 40, L = 1) stacked under the 20 µA source, a low-impedance node that falls with temperature. Loaded by the oscillator's divider it reads 1.39, 1.32 and 1.23 V at -40, 27 and 125 °C at tt, about -0.96 mV/°C (one-off deck of the bias cell with the oscillator's reference diode and divider as loads, schematic).
-- The oscillator's reference is now about 9 µA from the beta multiplier plus about 13 µA from a follower on `vvar` into a 24 kΩ res_high_po. The follower's source sits near 0.34 V and falls with temperature, so its current falls and cancels the rise of the other part. A low-Vt PMOS mirror turns it into a sink under the existing cascode, and the sum stays within 1% over temperature at each corner in the same deck (23.0 µA at tt, 20.5 µA at ss, 26.8 µA at ff).
+- The oscillator's reference is now about 9 µA from the beta multiplier plus about 14 µA from a follower on `vvar` into a 24 kΩ res_high_po. The follower's source sits near 0.34 V and falls with temperature, so its current falls and cancels the rise of the other part. A low-Vt PMOS mirror turns it into a sink under the existing cascode, and the sum stays within 1% over temperature at each corner in the same deck (23.0 µA at tt, 20.5 µA at ss, 26.8 µA at ff).
 
 The `osc` bench now uses the bias cell for `vvar` and every current, and it runs the drift case as its own row (`temperature_drift`). In each direction it picks, at one end of the range, the band nearest 3.2 GHz at 0.9 V, as the band search does, and then runs that band's five `vctrl` points at the other end. The figure is the distance of that 3.2 GHz point from the nearer end of 0.5 to 1.3 V, and it must not be negative.
 

@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-region2 benches plots clean
+.PHONY: all deps netlist test signoff loop loop-region2 benches params plots clean
 
 all: netlist
 
@@ -51,6 +51,19 @@ loop-region2: deps netlist
 BENCHES := bias osc div2 sampler pump comparator dzac pfd fll_pump div16 loop_filter outbuf
 benches: netlist
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# model parameters of each corner: the fit bench's file with the osc bench's band table, which measures all
+# sixteen bands where the fit measures five
+PARAM_CORNERS := tt slow fast
+params: deps netlist
+	@mkdir -p build/params model/params
+	@for corner in $(PARAM_CORNERS); do \
+	  signoff sim $(CONFIG) fit --corner $$corner || exit 1; \
+	  cp build/signoff/hydrel.sim.fit/spec/fit/$$corner/params.txt build/params/$$corner.fit.txt || exit 1; \
+	  signoff sim $(CONFIG) osc --corner $$corner || exit 1; \
+	  python3 model/fit.py --merge build/params/$$corner.fit.txt \
+	    build/signoff/hydrel.sim.osc/spec/osc/$$corner/run.log $$corner model/params/$$corner.txt || exit 1; \
+	done
 
 # tuning curves from the last signoff run's osc bench
 OSC_RUNS := build/signoff/hydrel/spec/osc

@@ -624,11 +624,12 @@ def sampler_figures(runs, vdd, divider_slope):
     The stimulus only roughly matches the divider at the sampler's input, so the fitted slope is scaled by the
     divider's falling slope over the stimulus's, both taken at the input while the sampler tracks.
     """
-    def clock_delay(run):
+    def clock_delay(run, supply):
         refs = measure.crossings(run["time"], run["v(ref)"], vdd / 2, "rise")
         if len(refs) == 0:
             raise FitError("no reference edge in the sampler run")
-        track = measure.crossings(run["time"], run["v(xs.track)"], vdd / 2, "fall")
+        # the switch gate is read at half its own supply, as a gate delay
+        track = measure.crossings(run["time"], run["v(xs.track)"], supply / 2, "fall")
         later = track[track > refs[0]]
         if len(later) == 0:
             raise FitError("the sampler's switch never opened")
@@ -661,8 +662,9 @@ def sampler_figures(runs, vdd, divider_slope):
         raise FitError("a falling crossing has no falling slope")
     scale = divider_slope / input_slope
     return {"kick_offset": kick, "slope": sampler_slope(errors, held, SWEEP_SPAN) * scale, "scale": scale,
-            "clock_delay": clock_delay(zero),
-            "push_clk": pushing(clock_delay(runs["low"]), clock_delay(runs["high"]), SUPPLY_STEP)}
+            "clock_delay": clock_delay(zero, vdd),
+            "push_clk": pushing(clock_delay(runs["low"], vdd - SUPPLY_STEP), clock_delay(runs["high"], vdd + SUPPLY_STEP),
+                                SUPPLY_STEP)}
 
 
 def pump_figures(run, vdd, count):
@@ -747,6 +749,7 @@ def fit_bands(env, lines, taps):
     found = tank_runs(env, lines, runs, "lock", every_load=True)
     extra.update({name: tank_figures(found[name], divider=True) for name, *_ in runs})
     table, sources = band_table(fit, points)
+    extra["vfinal"] = choose_preset(table)[1]
     return fit, points, table, sources, extra
 
 
@@ -832,8 +835,9 @@ def params_text(found):
         f"at 3.2 GHz)",
         f"# the pump and div16 on the I/Q clock move the preset band by {(lock['freq'] - bare['freq']) / 1e6:+.3f} MHz "
         f"at its 3.2 GHz point; the table leaves them out",
-        f"# preset_band measured: its 3.2 GHz point ({extra['vtarget']:.3f} V) is the nearest to "
-        f"{PRESET_MIDDLE} V within {PRESET_WINDOW[0]} to {PRESET_WINDOW[1]} V",
+        f"# preset_band measured: its 3.2 GHz point ({extra['vfinal']:.3f} V) is the nearest to "
+        f"{PRESET_MIDDLE} V within {PRESET_WINDOW[0]} to {PRESET_WINDOW[1]} V; the runs at the lock point used "
+        f"{extra['vtarget']:.3f} V from the fit before the band was measured",
         row("preset_band"),
         f"band_count {BAND_COUNT}",
         f"vctrl_count {len(VCTRL_POINTS)}",
@@ -857,8 +861,8 @@ def params_text(found):
         row("push_div"),
         "# output buffer: osc rising crossing to the next rising output crossing, into 50 fF",
         row("push_buf"),
-        f"# sampling clock measured: reference edge to the sampler's switch gate ({sampler['clock_delay'] * 1e12:.1f} "
-        "ps), sampler supply moved",
+        f"# sampling clock measured: reference edge to the sampler's switch gate at half the sampler's supply "
+        f"({sampler['clock_delay'] * 1e12:.1f} ps), sampler supply moved",
         row("push_clk"),
         "",
         f"# divider measured at {lock['freq'] / 1e9:.4f} GHz with the sampler tracking and the pump and div16 on I/Q",

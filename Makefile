@@ -53,7 +53,7 @@ benches: netlist
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # model parameters of each corner: the fit bench's file with the osc bench's band table, which measures all
-# sixteen bands where the fit measures five
+# sixteen bands where the fit measures five, and the preset band and gain code picked again from that table
 PARAM_CORNERS := tt slow fast
 params: deps netlist
 	@mkdir -p build/params model/params
@@ -61,8 +61,9 @@ params: deps netlist
 	  signoff sim $(CONFIG) fit --corner $$corner || exit 1; \
 	  cp build/signoff/hydrel.sim.fit/spec/fit/$$corner/params.txt build/params/$$corner.fit.txt || exit 1; \
 	  signoff sim $(CONFIG) osc --corner $$corner || exit 1; \
-	  python3 model/fit.py --merge build/params/$$corner.fit.txt \
-	    build/signoff/hydrel.sim.osc/spec/osc/$$corner/run.log $$corner model/params/$$corner.txt || exit 1; \
+	  cp build/signoff/hydrel.sim.osc/spec/osc/$$corner/run.log build/params/$$corner.osc.log || exit 1; \
+	  python3 model/fit.py --merge build/params/$$corner.fit.txt build/params/$$corner.osc.log $$corner \
+	    model/params/$$corner.txt || exit 1; \
 	done
 
 # tuning curves from the last signoff run's osc bench

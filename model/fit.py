@@ -690,7 +690,8 @@ def div16_delay(run, vdd):
     edges = [measure.crossings(time, run[name], vdd / 2, "rise")
              for name in ("v(fb)", "v(xdut.s4)", "v(xdut.s3)", "v(xdut.s2)", "v(xdut.s1)", "v(xdut.ck1)")]
     i_rises = measure.crossings(time, run["i_diff"], 0.0, "rise")
-    fb_rises = edges[0][edges[0] > 8e-9]
+    # the first edge after the release comes through the reset path, so it is left out
+    fb_rises = edges[0][edges[0] > 8e-9][1:]
     if len(fb_rises) < 2:
         raise FitError("fb did not divide after the release")
     delays = [trace_back(edge, [*edges[1:], i_rises], 1 / F_SAMPLED) for edge in fb_rises]

@@ -13,8 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
-from model.characterise import (Environment, common_lines, lock_point, printed, pulse_code,  # noqa: E402
-                                run_ngspice)
+from model.characterise import (READ_DELAY, Environment, common_lines, lock_point, printed,  # noqa: E402
+                                pulse_code, run_ngspice)
 
 F_TARGET = 3.2e9
 F_SAMPLED = 1.6e9
@@ -45,7 +45,6 @@ SAMPLER_PERIOD = 10.03e-9
 SWEEP_PERIOD = 10.01e-9
 SWEEP_FIRST = 4.883e-9
 SWEEP_SPAN = 35e-12
-READ_DELAY = 2e-9
 
 
 class FitError(Exception):
@@ -870,10 +869,11 @@ def params_text(found):
         "# div16 measured: I rising crossing to the fb edge that it releases, traced through the four stages",
         row("div16_delay"),
         "",
-        f"# sampler measured: held sample 2 ns after the edge over a 10 ps phase sweep, scaled by "
+        f"# sampler measured: held sample {READ_DELAY * 1e9:.1f} ns after the edge, before the pump's pulse, over a "
+        f"10 ps phase sweep, scaled by "
         f"{sampler['scale']:.4f} to the divider's crossing slope at its input",
         row("sampler_slope"),
-        "# kick_offset measured: held sample at zero input",
+        "# kick_offset measured: held sample at zero input, read as sampler_slope's",
         row("kick_offset"),
         "",
         f"# pump measured at code {pump['code']} and vctrl {extra['vtarget']:.3f} V with held inputs "

@@ -290,11 +290,12 @@ def waves(env, name):
         raise FitError(str(error)) from None
 
 
-def tank_runs(env, lines, runs, name, every_load=False):
+def tank_runs(env, lines, runs, name, every_load=False, longer=()):
     """The oscillator with its next stages and the real bias, one transient for each (label, band, vctrl, vdd).
 
-    The pump and div16 load only the I/Q clock and cost most of the run's time, so the band runs leave them out
-    and the runs at the lock point put them in, which also measures what they move.
+    The pump and div16 load only the I/Q clock and cost most of the run's time, so only the run at the lock point
+    puts them in, which also measures what they move. The runs named in longer, and those with every load, last
+    until the divider has settled.
     """
     body = [
         "vcore vdd_core 0 {vdd}",
@@ -322,7 +323,7 @@ def tank_runs(env, lines, runs, name, every_load=False):
         control += [f"alter vcore dc={vdd:.4f}",
                     *[f"alter vb{k} dc={vdd if band >> k & 1 else 0:.4f}" for k in range(4)],
                     f"alter vctl dc={vctrl:.4f}",
-                    f"tran 5p {LOCK_STOP if every_load else TANK_STOP:.3e} {TANK_SETTLE:.3e}",
+                    f"tran 5p {LOCK_STOP if every_load or label in longer else TANK_STOP:.3e} {TANK_SETTLE:.3e}",
                     "let osc_diff = v(osc_p) - v(osc_n)",
                     "let i_diff = v(i_p) - v(i_n)",
                     "let out_diff = v(out_p) - v(out_n)",
@@ -730,22 +731,21 @@ def fit_bands(env, lines, taps):
                   for v in VCTRL_POINTS if (band, v) not in points]
         runs = [(label(b, v), b, v, env.vdd) for b, v in wanted]
         runs += [("gain_low", preset, taps[0], env.vdd), ("gain_high", preset, taps[2], env.vdd),
-                 ("bare", preset, vtarget, env.vdd)]
-        found = tank_runs(env, lines, runs, f"tank{stage}")
+                 ("bare", preset, vtarget, env.vdd), ("push_low", preset, vtarget, env.vdd - SUPPLY_STEP),
+                 ("push_high", preset, vtarget, env.vdd + SUPPLY_STEP)]
+        found = tank_runs(env, lines, runs, f"tank{stage}", longer=("push_low", "push_high"))
         for band, v in wanted:
             points[(band, v)] = tank_figures(found[label(band, v)])["freq"]
         extra = {name: tank_figures(found[name]) for name in ("gain_low", "gain_high", "bare")}
+        extra.update({name: tank_figures(found[name], divider=True) for name in ("push_low", "push_high")})
         extra.update(preset=preset, vtarget=vtarget)
     else:
         fit = fit_tank(points)
         if choose_preset(band_table(fit, points)[0])[0] != preset:
             raise FitError("the preset band moved again after its neighbours were measured")
 
-    vtarget = extra["vtarget"]
-    runs = [("lock", preset, vtarget, env.vdd), ("lock_low", preset, vtarget, env.vdd - SUPPLY_STEP),
-            ("lock_high", preset, vtarget, env.vdd + SUPPLY_STEP)]
-    found = tank_runs(env, lines, runs, "lock", every_load=True)
-    extra.update({name: tank_figures(found[name], divider=True) for name, *_ in runs})
+    found = tank_runs(env, lines, [("lock", preset, extra["vtarget"], env.vdd)], "lock", every_load=True)
+    extra["lock"] = tank_figures(found["lock"], divider=True)
     table, sources = band_table(fit, points)
     extra["vfinal"] = choose_preset(table)[1]
     return fit, points, table, sources, extra
@@ -763,7 +763,7 @@ def main_fit(env):
     _, kvco = lock_point(list(VCTRL_POINTS), table[preset])
     gain_kvco = (extra["gain_high"]["freq"] - extra["gain_low"]["freq"]) / (taps[2] - taps[0])
     code = pulse_code(gain_kvco)
-    lock, low, high = extra["lock"], extra["lock_low"], extra["lock_high"]
+    lock, low, high = extra["lock"], extra["push_low"], extra["push_high"]
     values.update(preset_band=preset, kvco=kvco, tpul_code=code,
                   push_osc=pushing(low["freq"], high["freq"], SUPPLY_STEP),
                   push_div=pushing(low["div_delay"], high["div_delay"], SUPPLY_STEP),
@@ -853,7 +853,7 @@ def params_text(found):
         row("tpul_code"),
         "",
         f"# pushing measured at vdd +-{SUPPLY_STEP * 1e3:.0f} mV, preset band at {extra['vtarget']:.3f} V, every "
-        "block on the moved supply",
+        "block on the moved supply, without the pump and div16 on I/Q",
         row("push_osc"),
         "# divider: osc rising crossing to the next I crossing at the sampler's input",
         row("push_div"),

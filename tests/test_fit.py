@@ -169,6 +169,58 @@ def test_sampler_slope_fails_without_one_zero(held):
         fit.sampler_slope(np.array([10, 0, -10]) * 1e-12, np.array(held), 35e-12)
 
 
+def sampler_waves(slope, supply=1.8, delay=40e-12, stop=46e-9, first=fit.SWEEP_FIRST, period=fit.SWEEP_PERIOD):
+    time = np.arange(0, stop, 1e-12)
+    source = -0.5 * np.sin(2 * math.pi * 1.6e9 * time)
+    edges = first + period * np.arange(int((stop - first) / period) + 1)
+    ref = np.zeros_like(time)
+    track = np.full_like(time, supply)
+    held = np.zeros_like(time)
+    for edge in edges:
+        ref[(time >= edge) & (time < edge + period / 2)] = 1.8
+        track[(time >= edge + delay) & (time < edge + period / 2)] = 0.0
+        cross = round(edge * 1.6e9) / 1.6e9
+        # the held zero sits near the third edge of the sweep
+        held[time >= edge] = slope * (cross - edge - 97e-12)
+    return {"time": time, "v(ref)": ref, "v(xs.track)": track, "source_diff": source, "i_diff": 0.9 * source,
+            "held": held}
+
+
+def test_sampler_figures_from_known_waves():
+    runs = {"zero": sampler_waves(0.0, stop=7.2e-9, first=4.8e-9), "sweep": sampler_waves(4.5e9),
+            "low": sampler_waves(0.0, 1.75, 44e-12, 7.2e-9, 4.8e-9), "high": sampler_waves(0.0, 1.85, 42e-12, 7.2e-9, 4.8e-9)}
+    runs["zero"]["held"][:] = -2e-3
+    input_slope = -0.9 * 0.5 * 2 * math.pi * 1.6e9
+    found = fit.sampler_figures(runs, 1.8, 1.1 * input_slope)
+    assert found["slope"] == pytest.approx(1.1 * 4.5e9, rel=2e-3)
+    assert found["kick_offset"] == -2e-3
+    assert found["clock_delay"] == pytest.approx(40e-12, abs=1.5e-12)
+    assert found["push_clk"] == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+def test_div16_delay_through_the_stages():
+    time = np.arange(0, 45e-9, 2e-12)
+    clock = np.sin(2 * math.pi * 1.6e9 * time)
+
+    def square(rises, width):
+        wave = np.zeros_like(time)
+        for rise in rises:
+            wave[(time >= rise) & (time < rise + width)] = 1.8
+        return wave
+
+    i_rises = np.arange(1, 72) / 1.6e9
+    ck1 = i_rises + 150e-12
+    stages, previous = {}, ck1
+    for k in range(1, 5):
+        rises = previous[::2] + 100e-12
+        stages[k] = rises
+        previous = rises
+    fb = stages[4][stages[4] > 8e-9] + 60e-12
+    run = {"time": time, "i_diff": clock, "v(xdut.ck1)": square(ck1, 300e-12), "v(fb)": square(fb, 4e-9)}
+    run.update({f"v(xdut.s{k})": square(stages[k], 312.5e-12 * 2 ** k) for k in range(1, 5)})
+    assert fit.div16_delay(run, 1.8) == pytest.approx(610e-12, abs=3e-12)
+
+
 def test_window_mean():
     time = np.linspace(0, 20e-9, 2001)
     value = np.where((time > 9e-9) & (time < 11e-9), 100e-6, 0.0)

@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-region2 benches crossings plots clean
+.PHONY: all deps netlist test signoff loop loop-region2 benches crossings params plots clean
 
 all: netlist
 
@@ -55,6 +55,20 @@ benches: netlist
 # each block's bench at the range's crossings, outside CI, recorded in doc/crossings.md
 crossings: deps netlist
 	python3 model/crossings.py
+
+# model parameters of each corner: the fit bench's file with the osc bench's band table, which measures all
+# sixteen bands where the fit measures five, and the preset band and gain code picked again from that table
+PARAM_CORNERS := tt slow fast
+params: deps netlist
+	@mkdir -p build/params model/params
+	@for corner in $(PARAM_CORNERS); do \
+	  signoff sim $(CONFIG) fit --corner $$corner || exit 1; \
+	  cp build/signoff/hydrel.sim.fit/spec/fit/$$corner/params.txt build/params/$$corner.fit.txt || exit 1; \
+	  signoff sim $(CONFIG) osc --corner $$corner || exit 1; \
+	  cp build/signoff/hydrel.sim.osc/spec/osc/$$corner/run.log build/params/$$corner.osc.log || exit 1; \
+	  python3 model/fit.py --merge build/params/$$corner.fit.txt build/params/$$corner.osc.log $$corner \
+	    model/params/$$corner.txt || exit 1; \
+	done
 
 # tuning curves from the last signoff run's osc bench
 OSC_RUNS := build/signoff/hydrel/spec/osc

@@ -409,9 +409,27 @@ def step_response(params, workdir, error_s, vctrl, band, tpul, cycles):
     return [float(value) for value in data["sampler_error"]]
 
 
+def reachable_starts(params, band):
+    """Starting vctrl for a 16 MHz error either way, where the band reaches it with vctrl between 0 and vdd.
+
+    A band whose lock point lies near one end of its curve cannot run 16 MHz beyond it, so that side is no state
+    the loop can start from and is left out. Both sides missing is an error.
+    """
+    starts = []
+    for sign in (1, -1):
+        try:
+            starts.append(vctrl_for(params, band, F_OSC + sign * LOCK_FREQUENCY_ERROR))
+        except ModelError:
+            print(f"phase_model: band {band} cannot start {sign * LOCK_FREQUENCY_ERROR / 1e6:+.0f} MHz off; "
+                  "that side is left out of the lock sweep", file=sys.stderr)
+    if not starts:
+        raise ModelError(f"band {band} reaches neither 16 MHz start")
+    return starts
+
+
 def lock_runs(binary, params, workdir, dzac_en, n0=4):
     band, tpul = params["preset_band"], params["tpul_code"]
-    starts = [vctrl_for(params, band, F_OSC + sign * LOCK_FREQUENCY_ERROR) for sign in (1, -1)]
+    starts = reachable_starts(params, band)
     cycles = []
     period_i = 1 / F_I
     for vctrl in starts:
@@ -510,6 +528,7 @@ def figures(params_path, workdir):
 
     # time domain
     binary = build(workdir)
+    result["lock_start_sides"] = len(reachable_starts(params, band))
     on = lock_runs(binary, params, workdir, dzac_en=1)
     off = lock_runs(binary, params, workdir, dzac_en=0)
     result["lock_time_us"] = worst_lock_time(on) * 1e6

@@ -137,3 +137,29 @@ def test_helper_rules_planned_values():
     params["ifll_per_n"] = 30e-6
     weak, dead = pm.helper_rules(params)
     assert weak < 0 < dead
+
+
+def straight_band(low_hz, high_hz):
+    """Parameters whose band 0 runs straight from low_hz at 0.5 V to high_hz at 1.3 V."""
+    points = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+    curve = low_hz + (high_hz - low_hz) * (points - 0.5) / 0.8
+    return {"vdd": 1.8, "vctrl_points": points, "curves": np.array([curve] * 16)}
+
+
+def test_both_starts_where_the_band_reaches_them():
+    # 40 MHz/V through 3.2 GHz at 0.9 V: +-16 MHz at 0.5 and 1.3 V
+    starts = pm.reachable_starts(straight_band(3.184e9, 3.216e9), 0)
+    assert starts == pytest.approx([1.3, 0.5], abs=1e-6)
+
+
+def test_one_start_where_the_band_tops_out():
+    # 40 MHz/V, 3.2 GHz at 1.75 V: +16 MHz would need 2.15 V, above vdd; -16 MHz sits at 1.35 V
+    starts = pm.reachable_starts(straight_band(3.15e9, 3.182e9), 0)
+    assert starts == pytest.approx([1.35], abs=1e-6)
+    starts = pm.reachable_starts(straight_band(3.218e9, 3.25e9), 0)
+    assert starts == pytest.approx([0.45], abs=1e-6)
+
+
+def test_no_start_fails():
+    with pytest.raises(pm.ModelError):
+        pm.reachable_starts(straight_band(3.0e9, 3.0001e9), 0)

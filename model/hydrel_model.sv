@@ -42,7 +42,7 @@ module hydrel_plant (
   // parameter file
   real vdd, temp_c, kvco, push_osc, push_div, push_buf, push_clk;
   real div_swing, div_delay, div16_delay, sampler_slope, kick_offset;
-  real pump_gm, pump_offset, tpul_quarter, cmp_offset, tdz, ifll_per_n;
+  real pump_gm, pump_offset, tpul_quarter, cmp_offset, tdz, tdz_release, ifll_per_n;
   real lf_r, lf_c1, lf_c2, loop_delay;
   int  preset_band, band_count, vctrl_count, tpul_code;
   real vctrl_point[5];
@@ -71,7 +71,7 @@ module hydrel_plant (
   int  pfd_state;
   int  helper_mode;
   real helper_current, direct_current, copy_current;
-  real gate_check_at, gate_off_at;
+  real gate_check_at, gate_off_at, pulse_start_at;
   real pulse_on_at, pulse_off_at, pulse_current;
   logic pulse_active;
   real decide_at;
@@ -145,7 +145,7 @@ module hydrel_plant (
     return result;
   endfunction
 
-  localparam int KEY_COUNT = 26;
+  localparam int KEY_COUNT = 27;
 
   function automatic string key_name(int index);
     case (index)
@@ -170,10 +170,11 @@ module hydrel_plant (
       18: return "tpul_code";
       19: return "cmp_offset";
       20: return "tdz";
-      21: return "ifll_per_n";
-      22: return "lf_r";
-      23: return "lf_c1";
-      24: return "lf_c2";
+      21: return "tdz_release";
+      22: return "ifll_per_n";
+      23: return "lf_r";
+      24: return "lf_c1";
+      25: return "lf_c2";
       default: return "loop_delay";
     endcase
   endfunction
@@ -246,16 +247,19 @@ module hydrel_plant (
     tpul_code = int'(scalar[18]);
     cmp_offset = scalar[19];
     tdz = scalar[20];
-    ifll_per_n = scalar[21];
-    lf_r = scalar[22];
-    lf_c1 = scalar[23];
-    lf_c2 = scalar[24];
-    loop_delay = scalar[25];
+    tdz_release = scalar[21];
+    ifll_per_n = scalar[22];
+    lf_r = scalar[23];
+    lf_c1 = scalar[24];
+    lf_c2 = scalar[25];
+    loop_delay = scalar[26];
     if (curve_seen != '1) $fatal(1, "hydrel_plant: %s: band curves incomplete", path);
     if (vctrl_seen != 31) $fatal(1, "hydrel_plant: %s: vctrl points incomplete", path);
     if (band_count != 16 || vctrl_count != 5) $fatal(1, "hydrel_plant: %s: expected 16 bands at 5 points", path);
     if (lf_r <= 0 || lf_c1 <= 0 || lf_c2 <= 0 || div_swing <= 0 || tpul_quarter <= 0 || sampler_slope <= 0)
       $fatal(1, "hydrel_plant: %s: non-positive filter, swing, slope or pulse value", path);
+    if (tdz_release <= 0 || tdz_release >= tdz)
+      $fatal(1, "hydrel_plant: %s: tdz_release must lie between 0 and tdz", path);
     for (int i = 1; i < 5; i++)
       if (vctrl_point[i] <= vctrl_point[i-1]) $fatal(1, "hydrel_plant: %s: vctrl points not rising", path);
   endtask
@@ -426,9 +430,11 @@ module hydrel_plant (
 
   task automatic pfd_pulse_start(int sign);
     pfd_state = sign;
+    pulse_start_at = t;
     if (en) begin
       helper_mode = DIRECT;
       direct_current = sign * ifll_per_n * n_now;
+      gate_check_at = t + tdz_release;
     end else begin
       helper_mode = WAITING;
       gate_check_at = t + tdz;
@@ -438,7 +444,10 @@ module hydrel_plant (
 
   task automatic pfd_pulse_end();
     case (helper_mode)
-      DIRECT: direct_current = 0.0;
+      DIRECT: begin
+        direct_current = 0.0;
+        gate_check_at = NEVER;
+      end
       WAITING: gate_check_at = NEVER;
       PASSING: gate_off_at = t + tdz;
       default: ;
@@ -467,12 +476,19 @@ module hydrel_plant (
     copy_current = 0.0;
     gate_check_at = NEVER;
     gate_off_at = NEVER;
+    pulse_start_at = NEVER;
     helper_update();
   endtask
 
-  // A pulse still high after tdz passes whole, as a copy delayed by tdz.
+  // A pulse still high after tdz passes whole, as a copy delayed by tdz. While en is high the pump follows
+  // the PFD directly, and a pulse still high after tdz_release only raises passed, which holds en.
   task automatic gate_check();
     gate_check_at = NEVER;
+    if (helper_mode == DIRECT) begin
+      passed_cycle = 1'b1;
+      passed_count = passed_count + 1;
+      return;
+    end
     if (helper_mode != WAITING) return;
     helper_mode = PASSING;
     copy_current = pfd_state * ifll_per_n * n_now;
@@ -575,10 +591,12 @@ module hydrel_plant (
       clean_count = clean_count + 1;
       if (en && clean_count >= n0_now) en = 1'b0;
     end
-    // en rising during a gated pulse lets the rest of it through at once
+    // en rising during a gated pulse lets the rest of it through at once, and the shorter threshold then
+    // applies from the pulse's start
     if (en && helper_mode == WAITING) begin
       helper_mode = DIRECT;
-      gate_check_at = NEVER;
+      gate_check_at = earliest(gate_check_at, pulse_start_at + tdz_release);
+      if (gate_check_at < t) gate_check_at = t;
       direct_current = pfd_state * ifll_per_n * n_now;
       helper_update();
     end

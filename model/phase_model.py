@@ -28,7 +28,7 @@ GAIN_WINDOW = (0.75, 1.35)
 SCALAR_KEYS = [
     "vdd", "temp", "preset_band", "band_count", "vctrl_count", "kvco", "push_osc", "push_div", "push_buf",
     "push_clk", "div_swing", "div_delay", "div16_delay", "sampler_slope", "kick_offset", "pump_gm",
-    "pump_offset", "tpul_quarter", "tpul_code", "cmp_offset", "tdz", "ifll_per_n", "lf_r", "lf_c1", "lf_c2",
+    "pump_offset", "tpul_quarter", "tpul_code", "cmp_offset", "tdz", "tdz_release", "ifll_per_n", "lf_r", "lf_c1", "lf_c2",
     "loop_delay",
 ]
 
@@ -76,9 +76,12 @@ def read_params(path):
         raise ModelError(f"{path}: missing keys {', '.join(missing[:6])}")
     if values["band_count"] != 16 or values["vctrl_count"] != 5:
         raise ModelError(f"{path}: expected 16 bands at 5 vctrl points")
-    for key in ("lf_r", "lf_c1", "lf_c2", "div_swing", "tpul_quarter", "sampler_slope", "pump_gm", "ifll_per_n"):
+    for key in ("lf_r", "lf_c1", "lf_c2", "div_swing", "tpul_quarter", "sampler_slope", "pump_gm", "ifll_per_n",
+                "tdz_release"):
         if not values[key] > 0:
             raise ModelError(f"{path}: {key} must be positive")
+    if not values["tdz_release"] < values["tdz"]:
+        raise ModelError(f"{path}: tdz_release must be shorter than tdz")
     params = dict(values)
     params["path"] = path
     params["vctrl_points"] = np.array([values[f"vctrl_{k}"] for k in range(5)])
@@ -454,15 +457,17 @@ def supply_jitter(binary, params):
 
 
 def helper_rules(params):
-    """Worst margins of the helper's two rules over n = 5..12 (positive when met)"""
-    weak, dead = math.inf, math.inf
+    """Worst margins of the helper's rules over n = 5..12, positive when met: weak near lock, release threshold
+    beyond the sampler's hold range, and the gap from the release threshold up to tdz."""
+    weak, release = math.inf, math.inf
     half_cycle = 0.5 / F_I
     for n in range(5, 13):
         sspd_max = params["pump_gm"] * params["div_swing"] * n * params["tpul_quarter"] / T_REF
         fll = params["ifll_per_n"] * n
         weak = min(weak, (sspd_max / 4) / (fll * half_cycle / T_REF) - 1)
-        dead = min(dead, params["tdz"] / (1.2 * sspd_max * T_REF / fll) - 1)
-    return weak, dead
+        release = min(release, params["tdz_release"] / (1.2 * sspd_max * T_REF / fll) - 1)
+    gap = (params["tdz"] - params["tdz_release"]) / (1.2 * 0.25 / F_I) - 1
+    return weak, release, gap
 
 
 def figures(params_path, workdir):
@@ -533,10 +538,11 @@ def figures(params_path, workdir):
         result[f"supply_jitter_{name}_ps"] = value * 1e12
     result["supply_jitter_signed_ps"] = together * 1e12
 
-    weak, dead = helper_rules(params)
+    weak, release, gap = helper_rules(params)
     result["helper_weak_margin"] = weak
-    result["helper_deadzone_margin"] = dead
-    result["helper_rules_ok"] = int(weak >= 0 and dead >= 0)
+    result["helper_release_margin"] = release
+    result["helper_gap_margin"] = gap
+    result["helper_rules_ok"] = int(weak >= 0 and release >= 0 and gap >= 0)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = (time.process_time() - start_self + children.ru_utime - start_children.ru_utime

@@ -94,3 +94,46 @@ def test_icarus_gives_the_same_cycles(workdir, tmp_path):
     verilator = pm.run_scenario(pm.build(workdir), params, workdir, 60, band=params["preset_band"],
                                 tpul=params["tpul_code"], vctrl_start=0.8, start_error=50e-12)
     assert np.max(np.abs(icarus["timing_error"] - verilator["timing_error"])) < 1e-15
+
+
+# hand-over at the dead-zone edge: tt from -16 MHz with fb 469 ps late, first sample half a period off
+def edge_case(workdir, params, sign=-1, offset=6, phase=0):
+    band = params["preset_band"]
+    start = pm.vctrl_for(params, band, pm.F_OSC + sign * pm.LOCK_FREQUENCY_ERROR)
+    period = 1 / pm.F_I
+    return pm.run_scenario(pm.build(workdir), params, workdir, pm.LOCK_CYCLES, band=band, tpul=params["tpul_code"],
+                           dzac_en=1, n0=4, vctrl_start=f"{start:.9f}",
+                           start_error=f"{(phase / pm.LOCK_PHASES - 0.5) * period:.6e}",
+                           fb_offset=f"{offset / pm.LOCK_OFFSETS * period:.6e}")
+
+
+def with_release(tmp_path, tdz_release):
+    lines = [line for line in TT.read_text().splitlines() if not line.startswith("tdz_release")]
+    path = tmp_path / f"tt_release_{tdz_release:.4g}.txt"
+    path.write_text("\n".join(lines + [f"tdz_release {tdz_release:.6e}"]) + "\n")
+    return pm.read_params(path)
+
+
+def test_handover_at_the_gate_edge_locks(workdir):
+    params = pm.read_params(TT)
+    data = edge_case(workdir, params)
+    cycle = pm.lock_cycle(data["timing_error"], data["passed"])
+    assert cycle is not None and cycle * pm.T_REF < 3e-6
+    assert not data["en"][cycle:].any()
+
+
+def test_without_hysteresis_the_gate_edge_chatters(workdir, tmp_path):
+    params = with_release(tmp_path, pm.read_params(TT)["tdz"] - 1e-12)
+    data = edge_case(workdir, params)
+    assert pm.lock_cycle(data["timing_error"], data["passed"]) is None
+    assert data["passed"][-200:].sum() >= 5
+    assert not data["en"][-200:].all()
+
+
+def test_release_inside_the_hold_range_sticks(workdir, tmp_path):
+    # tdz / 2 lies inside I_sspd,max T_ref / I_fll, so the sampler holds a point with en high and the helper on
+    tt = pm.read_params(TT)
+    data = edge_case(workdir, with_release(tmp_path, tt["tdz"] / 2), sign=1, offset=0)
+    assert pm.lock_cycle(data["timing_error"], data["passed"]) is None
+    assert data["en"][-200:].all() and data["passed"][-200:].all()
+    assert np.all(np.abs(data["timing_error"][-200:]) > 20e-12)

@@ -130,10 +130,32 @@ def test_band_curve_through_its_points():
 
 
 def test_helper_rules_planned_values():
-    params = dict(pump_gm=0.4e-3, div_swing=0.5, tpul_quarter=156.25e-12, ifll_per_n=20e-6, tdz=2.5e-9)
-    weak, dead = pm.helper_rules(params)
+    # hold range 1.5625 ns (1.875 ns with the 20% margin), quarter period 156.25 ps (187.5 ps with it)
+    params = dict(pump_gm=0.4e-3, div_swing=0.5, tpul_quarter=156.25e-12, ifll_per_n=20e-6, tdz=2.5e-9,
+                  tdz_release=2.25e-9)
+    weak, release, gap = pm.helper_rules(params)
     assert weak == pytest.approx(0.25)
-    assert dead == pytest.approx(2.5 / 1.875 - 1)
+    assert release == pytest.approx(2.25 / 1.875 - 1)
+    assert gap == pytest.approx(0.25 / 0.1875 - 1)
     params["ifll_per_n"] = 30e-6
-    weak, dead = pm.helper_rules(params)
-    assert weak < 0 < dead
+    weak, release, gap = pm.helper_rules(params)
+    assert weak < 0 < release
+    params.update(ifll_per_n=20e-6, tdz_release=1.25e-9)
+    weak, release, gap = pm.helper_rules(params)
+    assert release < 0 < gap
+    params["tdz_release"] = 2.4e-9
+    weak, release, gap = pm.helper_rules(params)
+    assert gap < 0 < release
+
+
+def test_release_threshold_must_lie_inside_the_dead_zone(tmp_path):
+    lines = TT.read_text().splitlines()
+    for value in ("2.5e-09", "3e-09", "0"):
+        path = tmp_path / "release.txt"
+        path.write_text("\n".join(line if not line.startswith("tdz_release") else f"tdz_release {value}"
+                                  for line in lines) + "\n")
+        with pytest.raises(pm.ModelError, match="tdz_release"):
+            pm.read_params(path)
+    path.write_text("\n".join(line for line in lines if not line.startswith("tdz_release")) + "\n")
+    with pytest.raises(pm.ModelError, match="tdz_release"):
+        pm.read_params(path)

@@ -1,4 +1,4 @@
-* pfd: dead zone, whole-pulse gate, sign and power of the helper PFD at 100 MHz
+* pfd: dead zone, release threshold, whole-pulse gate, sign and power of the helper PFD at 100 MHz
 
 * supplies (the cell alone on vdd, bench drivers on vdrv, the pump on vpump)
 vdd vdd 0 {vdd}
@@ -67,6 +67,7 @@ let up_en1 = vector(4) * 0
 let dn_en1 = vector(4) * 0
 let pass_en1 = vector(4) * 0
 let tdz_side = vector(2) * 0
+let release_side = vector(2) * 0
 
 * each case is read in the cycle whose ref edge is at 30 ns; a width is the integral over vdd
 * en low, coarse offsets
@@ -161,10 +162,43 @@ while side lt 2
   let side = side + 1
 end
 
+* release threshold: the same bisection with en high, where a pulse longer than it raises passed
+alterparam en_in = 1
+let side = 0
+while side lt 2
+  let low = 1.0e-9
+  let high = 3.0e-9
+  let step = 0
+  while step lt 7
+    let middle = (low + high) / 2
+    let offset = middle * (1 - 2 * side)
+    alterparam toff = $&offset
+    reset
+    run
+    let tstart = 30e-9 + min(0, offset) - 0.6e-9
+    let tstop = 40e-9 + min(0, offset) - 0.3e-9
+    meas tran pass_w integ v(passed) from=$&tstart to=$&tstop
+    if pass_w / vsupply gt 0.3e-9
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let release_side[side] = high
+  let side = side + 1
+end
+
 * figures
 let tdz_ns = vecmin(tdz_side) * 1e9
 let tdz_up_ns = tdz_side[0] * 1e9
 let tdz_dn_ns = tdz_side[1] * 1e9
+let tdz_release_ns = vecmin(release_side) * 1e9
+let tdz_release_up_ns = release_side[0] * 1e9
+let tdz_release_dn_ns = release_side[1] * 1e9
+let release_gap_ns = tdz_ns - vecmax(release_side) * 1e9
+let release_ratio = vecmax(release_side) / vecmin(tdz_side)
+let release_ok = vecmax(release_side) lt 2.95e-9 and release_gap_ns gt 0.1
 let whole_up_ns = up_en0[3] * 1e9
 let whole_dn_ns = dn_en0[8] * 1e9
 let pass_whole = abs(up_en0[3] - 3e-9) lt 0.3e-9 and abs(dn_en0[8] - 3e-9) lt 0.3e-9
@@ -189,6 +223,12 @@ let power_active_uw = power_active * 1e6
 echo tdz_ns = $&tdz_ns
 echo tdz_up_ns = $&tdz_up_ns
 echo tdz_dn_ns = $&tdz_dn_ns
+echo tdz_release_ns = $&tdz_release_ns
+echo tdz_release_up_ns = $&tdz_release_up_ns
+echo tdz_release_dn_ns = $&tdz_release_dn_ns
+echo release_gap_ns = $&release_gap_ns
+echo release_ratio = $&release_ratio
+echo release_ok = $&release_ok
 echo whole_up_ns = $&whole_up_ns
 echo whole_dn_ns = $&whole_dn_ns
 echo pass_whole = $&pass_whole

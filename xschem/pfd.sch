@@ -70,11 +70,11 @@ C {lab_pin.sym} 280 300 0 0 {name=l43 lab=up_only_b}
 C {lab_pin.sym} 320 270 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} 320 300 0 1 {name=l45 lab=vdd}
 T {switch, Ron small against R} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 360 0 0 {name=R1 L=20.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 360 0 0 {name=R1 L=19.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 330 0 0 {name=l46 lab=up_early_top}
 C {lab_pin.sym} 500 390 0 0 {name=l47 lab=up_early_ramp}
 C {lab_pin.sym} 480 360 0 0 {name=l48 lab=vss}
-T {L=20.6, about 23 kOhm, sets t_DZ = 2.5 ns with the varactor} 540 400 0 0 0.2 0.2 {}
+T {L=19.6, about 23 kOhm, sets t_DZ = 2.5 ns with the varactor and the release branch's load} 540 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 430 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 400 0 1 {name=l49 lab=up_early_ramp}
 C {lab_pin.sym} 680 430 0 0 {name=l50 lab=up_only_b}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 320 630 0 1 {name=l70 lab=up_late_top}
 C {lab_pin.sym} 280 600 0 0 {name=l71 lab=up_late_gate}
 C {lab_pin.sym} 320 570 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 320 600 0 1 {name=l73 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 660 0 0 {name=R3 L=20.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 660 0 0 {name=R3 L=19.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 630 0 0 {name=l74 lab=up_late_top}
 C {lab_pin.sym} 500 690 0 0 {name=l75 lab=up_late_ramp}
 C {lab_pin.sym} 480 660 0 0 {name=l76 lab=vss}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 320 1030 0 1 {name=l91 lab=down_early_top}
 C {lab_pin.sym} 280 1000 0 0 {name=l92 lab=down_only_b}
 C {lab_pin.sym} 320 970 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 320 1000 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1060 0 0 {name=R5 L=20.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1060 0 0 {name=R5 L=19.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1030 0 0 {name=l95 lab=down_early_top}
 C {lab_pin.sym} 500 1090 0 0 {name=l96 lab=down_early_ramp}
 C {lab_pin.sym} 480 1060 0 0 {name=l97 lab=vss}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 320 1330 0 1 {name=l119 lab=down_late_top}
 C {lab_pin.sym} 280 1300 0 0 {name=l120 lab=down_late_gate}
 C {lab_pin.sym} 320 1270 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 320 1300 0 1 {name=l122 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1360 0 0 {name=R7 L=20.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1360 0 0 {name=R7 L=19.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1330 0 0 {name=l123 lab=down_late_top}
 C {lab_pin.sym} 500 1390 0 0 {name=l124 lab=down_late_ramp}
 C {lab_pin.sym} 480 1360 0 0 {name=l125 lab=vss}
@@ -220,3 +220,48 @@ C {lab_pin.sym} 2340 720 0 0 {name=l147 lab=down_flag}
 C {lab_pin.sym} 2460 700 0 1 {name=l148 lab=passed}
 C {code_shown.sym} 2300 1400 0 0 {name=s1 only_toplevel=false value=".nodeset v(up_early_ramp)=0 v(up_late_ramp)=0 v(down_early_ramp)=0 v(down_late_ramp)=0"}
 T {starting guess only: a wild first iterate overflows the varactor model (cosh)} 2300 1360 0 0 0.2 0.2 {}
+T {release threshold: while en is high each timer also charges through a second branch} 2700 220 0 0 0.2 0.2 {}
+T {switch, Ron under 2% of the branch} 2840 340 0 0 0.2 0.2 {}
+T {L=140, about 157 kOhm, in parallel with R1 gives t_rel = 0.91 t_DZ;} 3040 400 0 0 0.2 0.2 {}
+T {same resistor type as R1, so the ratio holds over corners} 3040 420 0 0 0.2 0.2 {}
+T {matched copies of M9 and R9 on the other three timers} 3040 640 0 0 0.2 0.2 {}
+T {one inverter for the four switches} 2700 1660 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2800 1700 0 0 {name=xen_inv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2760 1700 0 0 {name=l200 lab=en}
+C {lab_pin.sym} 2840 1700 0 1 {name=l201 lab=en_b}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=M9 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 1 {name=l202 lab=up_early_release_top}
+C {lab_pin.sym} 2780 300 0 0 {name=l203 lab=en_b}
+C {lab_pin.sym} 2820 270 0 1 {name=l204 lab=up_early_top}
+C {lab_pin.sym} 2820 300 0 1 {name=l205 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 360 0 0 {name=R9 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 330 0 0 {name=l206 lab=up_early_release_top}
+C {lab_pin.sym} 3000 390 0 0 {name=l207 lab=up_early_ramp}
+C {lab_pin.sym} 2980 360 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 630 0 1 {name=l209 lab=up_late_release_top}
+C {lab_pin.sym} 2780 600 0 0 {name=l210 lab=en_b}
+C {lab_pin.sym} 2820 570 0 1 {name=l211 lab=up_late_top}
+C {lab_pin.sym} 2820 600 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 660 0 0 {name=R10 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 630 0 0 {name=l213 lab=up_late_release_top}
+C {lab_pin.sym} 3000 690 0 0 {name=l214 lab=up_late_ramp}
+C {lab_pin.sym} 2980 660 0 0 {name=l215 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1000 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1030 0 1 {name=l216 lab=down_early_release_top}
+C {lab_pin.sym} 2780 1000 0 0 {name=l217 lab=en_b}
+C {lab_pin.sym} 2820 970 0 1 {name=l218 lab=down_early_top}
+C {lab_pin.sym} 2820 1000 0 1 {name=l219 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 1060 0 0 {name=R11 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 1030 0 0 {name=l220 lab=down_early_release_top}
+C {lab_pin.sym} 3000 1090 0 0 {name=l221 lab=down_early_ramp}
+C {lab_pin.sym} 2980 1060 0 0 {name=l222 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1300 0 0 {name=M12 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1330 0 1 {name=l223 lab=down_late_release_top}
+C {lab_pin.sym} 2780 1300 0 0 {name=l224 lab=en_b}
+C {lab_pin.sym} 2820 1270 0 1 {name=l225 lab=down_late_top}
+C {lab_pin.sym} 2820 1300 0 1 {name=l226 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 1360 0 0 {name=R12 L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 1330 0 0 {name=l227 lab=down_late_release_top}
+C {lab_pin.sym} 3000 1390 0 0 {name=l228 lab=down_late_ramp}
+C {lab_pin.sym} 2980 1360 0 0 {name=l229 lab=vss}

@@ -40,13 +40,29 @@ rising I crossings, and `fb` rises at every 16th and falls 8 later, each `div_de
 after the crossing. The plant finds each crossing inside its segment by Newton steps, so `fb` edges land at their
 true times and a counter on `fb` counts true cycles.
 
-The helper's three-state PFD compares reference and `fb` edges. With `en` high its pump follows each PFD pulse. With
-`en` low a pulse that is still high after `tdz` passes whole, as a copy delayed by `tdz`, and raises `passed`. The
-dead-zone controller updates at each comparator decision. `com_q` or a passed pulse sets `en`, and `en` clears after
-N0 decisions in a row with neither. `dzac_en` low holds `en` low, and the gate alone then decides. `pd` stops the
+The helper's three-state PFD compares reference and `fb` edges. With `en` low a pulse that is still high after `tdz`
+passes whole, as a copy delayed by `tdz`, and raises `passed`. With `en` high the pump follows each PFD pulse, and a
+pulse that is still high after `tdz_release` raises `passed` too. The dead-zone controller updates at each comparator
+decision. `com_q` or a passed pulse sets `en`, and `en` clears after N0 decisions in a row with neither. `dzac_en`
+low holds `en` low, and the gate alone then decides. If `en` rises during a gated pulse, the rest of the pulse
+drives the pump at once and `tdz_release` counts from the pulse's start. `pd` stops the
 oscillator, the pumps and the comparators. `clk25` is the reference divided by 4.
 
 Simulation time is model time plus 1 ps, so that inputs set at time 0 are seen at the first edge.
+
+## Hand-over rule
+
+The helper wakes and sleeps at two thresholds of the PFD error. It wakes when `com_q` rises or a pulse longer than
+t_DZ (`tdz`) passes the gate. Once awake it stays awake until N0 decisions in a row have seen `com_q` low and no PFD
+pulse longer than the release threshold t_rel (`tdz_release`). For example, at tt with t_DZ = 2.5 ns and t_rel = 2.3
+ns, a sampler point that sits 15 ps outside the gate lets one pulse through, and the helper then pulls the phase at
+least 0.2 ns inwards before the count of N0 can begin. This replaces the rule that any N0 decisions with `com_q` low
+and no pulse longer than t_DZ clear `en`. In the circuit the gate's timers run faster while `en` is high, so `passed`
+carries both thresholds and the region counter is unchanged.
+
+Two bounds hold t_rel. It must exceed I_sspd,max · T_ref / I_fll by 20%, or the sampler can balance the fully driven
+helper at a point where `en` never clears. And t_DZ − t_rel must exceed a quarter period of the I clock (156 ps) by
+20%, so that the sampler point reached after `en` clears lies inside t_DZ and no helper pulse passes after lock.
 
 ## Plusargs
 
@@ -96,7 +112,9 @@ measured over whole periods. The four paths are then added as if in phase, and t
 with all four paths together, whose signs follow the parameter file, is printed beside it.
 
 The helper rules are checked for n = 5 to 12. The helper's average current at a 312 ps error must stay below a
-quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, and `tdz` must exceed 1.2 · I_sspd,max · T_ref / I_fll.
+quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, `tdz_release` must exceed 1.2 · I_sspd,max · T_ref / I_fll, and
+`tdz` − `tdz_release` must exceed 1.2 · 156.25 ps. The margins print as `helper_weak_margin`,
+`helper_release_margin` and `helper_gap_margin`. The second rule implies the architecture's rule for `tdz`.
 
 ## Results
 

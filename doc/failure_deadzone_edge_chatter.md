@@ -26,6 +26,6 @@ Two bounds place t_rel, and the model prints both margins:
 - t_rel must exceed I_sspd,max · T_ref / I_fll by 20%. Below that distance the sampler can balance the fully driven helper, so a point with `en` high and the helper pumping would hold for ever. With t_rel = t_DZ / 2 (1.25 ns, inside the 1.56 ns hold range at tt) 448 runs at tt stuck in exactly that state.
 - t_DZ − t_rel must exceed a quarter period of the I clock (156 ps) by 20%. `en` clears with `com_q` low, so the phase is then within 156 ps of the sampler point that it settles to, and the PFD error is below t_rel. That point lies within t_rel + 156 ps of the PFD's zero, which is inside t_DZ, so no helper pulse passes after lock.
 
-In `pfd` each of the four RC timers has a second res_high_po branch in parallel with its resistor, switched in by a PMOS from `en`. The ratio of two kit resistors of the same type sets t_rel / t_DZ, so it holds over the corners (0.90 to 0.91 on the `pfd` bench). `dzac` is unchanged.
+In `pfd` each of the four RC timers has a second res_high_po branch in parallel with its resistor, switched in by a PMOS from `en`. The ratio of two kit resistors of the same type sets t_rel / t_DZ, so it holds over the corners (0.91 on the `pfd` bench at tt, slow and fast). `dzac` is unchanged.
 
-With the fix no run of the sweep stays unlocked at any corner, and the tt run from −16 MHz at 469 ps locks (tested in the model tests). The lock row still misses at slow and fast, where the helper's pull-in itself takes longer than 3 µs. The figures for each attempt are in "Lock-time attempts at the dead-zone hand-over".
+With the fix no run of the sweep stays unlocked at any corner, and the tt run from −16 MHz at 469 ps locks (tested in the model tests). The lock row still misses at slow and fast, where the helper's pull-in itself takes longer than 3 µs. The figures of each attempt are in "Lock-time attempts at the dead-zone hand-over".

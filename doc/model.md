@@ -118,8 +118,8 @@ quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, `tdz_release` must exceed 1
 
 ## Results
 
-Model, hand-estimated parameters (`model/params/*.txt` before fitted files replace them), from
-`python3 model/phase_model.py model/params/CORNER.txt`:
+Model, hand-estimated parameters (`model/params/*.txt` before fitted files replace them, with `tdz` and
+`tdz_release` from the `pfd` bench on the schematic), from `python3 model/phase_model.py model/params/CORNER.txt`:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -132,20 +132,23 @@ Model, hand-estimated parameters (`model/params/*.txt` before fitted files repla
 | At the lock point: bandwidth, margin | 4.56 MHz, 60.2° | 3.05 MHz, 60.7° | 4.01 MHz, 60.2° |
 | Loop-gain ratio over the range | 0.46 to 1.11 | 0.36 to 0.81 | 0.46 to 1.23 |
 | Loop-gain ratio at the lock point | 1.10 | 0.68 | 1.08 |
-| Lock time, controller on (N0 = 4) | missed, 85 of 1,024 runs unlocked | missed, 115 unlocked | missed, 93 unlocked |
-| Worst of the runs that locked | 1.92 µs | 3.37 µs | 2.81 µs |
-| Lock time, controller off | 448 runs unlocked | 385 unlocked | 378 unlocked |
+| Lock time, controller on (N0 = 4) | 2.32 µs, every run locked | missed, 4.06 µs, every run locked | missed, 3.52 µs, every run locked |
+| Lock time with N0 = 7 | 2.84 µs | 3.67 µs | 3.33 µs |
+| Lock time, controller off | 448 runs unlocked | 412 unlocked | 323 unlocked |
 | Supply-induced jitter, coherent sum | 5.5 ps at 1.3 MHz | 7.2 ps at 1.0 MHz | 5.2 ps at 1.3 MHz |
 | Oscillator, divider, buffer, sampling clock | 1.88, 1.19, 1.00, 1.43 ps | 2.80, 1.21, 1.00, 2.18 ps | 2.12, 0.98, 1.00, 1.11 ps |
-| Helper rules, worst margins (weak, dead zone) | +25%, +33% | −8%, +79% | +38%, +17% |
+| Helper rules, worst margins (weak, release, gap) | +25%, +21%, +25% | −8%, +64%, +33% | +38%, +6%, +16% |
 
 The pushing values behind the supply figure are the budget's allocations, not measurements.
 
 The loop-gain ratio leaves 0.75 to 1.35 at every corner. At 1.3 V Kvco falls to 25 to 34 MHz/V, and at slow the 0.36
 V divider swing and the lower g_m take about 30% off K_pd, which the gain step cannot see, so even the lock point
-sits at 0.68. The lock row fails by the chatter at the dead-zone edge described in the note "Dead-zone hand-over:
-chatter at the gate edge". At slow the weak-helper rule fails because the smaller swing lowers I_sspd,max while
-I_fll stays.
+sits at 0.68. At slow the weak-helper rule fails because the smaller swing lowers I_sspd,max while I_fll stays.
 
-A figure run took 57 and 53 CPU-seconds at slow and fast with the build already made, and 95 at tt, where it also
-made the Verilator build (about 40 CPU-seconds).
+Before the release threshold, 85, 115 and 93 runs at tt, slow and fast never locked, by the chatter at the dead-zone
+edge described in the note "Dead-zone hand-over: chatter at the gate edge". Now every run locks, but the lock row
+still misses at slow and fast. There the helper's own pull-in from 16 MHz takes longer than 3 µs, whatever the
+hand-over does, as the note "Lock-time attempts at the dead-zone hand-over" shows.
+
+A figure run took 61, 62 and 64 CPU-seconds at tt, slow and fast with the build already made. The Verilator build
+adds about 40 CPU-seconds.

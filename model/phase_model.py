@@ -28,8 +28,8 @@ GAIN_WINDOW = (0.75, 1.35)
 SCALAR_KEYS = [
     "vdd", "temp", "preset_band", "band_count", "vctrl_count", "kvco", "push_osc", "push_div", "push_buf",
     "push_clk", "div_swing", "div_delay", "div16_delay", "sampler_slope", "kick_offset", "pump_gm",
-    "pump_offset", "tpul_quarter", "tpul_code", "cmp_offset", "tdz", "tdz_release", "ifll_per_n", "lf_r", "lf_c1", "lf_c2",
-    "loop_delay",
+    "pump_offset", "tpul_quarter", "tpul_code", "cmp_offset", "tdz", "tdz_release", "ifll_per_n", "lf_r", "lf_c1",
+    "lf_c2", "loop_delay",
 ]
 
 # lock-time sweep

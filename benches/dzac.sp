@@ -38,9 +38,9 @@ xn0 vdrv vss vss vdrv vdrv n0_0 sky130_fd_sc_hd__inv_2
 xn1 vdrv vss vss vdrv vdrv n0_1 sky130_fd_sc_hd__inv_2
 xn2 vss vss vss vdrv vdrv n0_2 sky130_fd_sc_hd__inv_2
 
-* device under test, loaded by the dead-zone gate of the PFD (est. 5 fF)
+* device under test, loaded by the PFD (est. 7 fF: two select pins and the release switches' inverter)
 xdut clk com_q passed n0_0 n0_1 n0_2 dzac_en en vdd vss dzac
-xcl en vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mf=1 m=1
+xcl en vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 mf=1 m=1
 
 .option method=trap
 .tran 100p 750n

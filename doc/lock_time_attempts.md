@@ -48,14 +48,19 @@ fast still miss.
 
 ## Other runs
 
-These came from the same sweep of the model, driven alone, with the parameter files of attempt 2 unless named:
+These came from the model's lock sweep run on its own (the runs of `lock_runs` with the same arguments, without the
+other figures), with the parameter files of attempt 2 unless named:
 - N0 = 1, 2 and 7 gave 3.98, 4.34 and 4.14 µs at slow and 3.19, 3.27 and 3.33 µs at fast. At tt N0 = 2 and 7 gave
   2.25 and 2.84 µs.
 - A release threshold from 1.7 to 2.37 ns at slow gave 3.98 to 4.09 µs. From 1.9 to 2.4 ns at tt it gave 2.97 to
-  1.94 µs, mostly falling as the threshold rose. At fast, 2.10, 2.18, 2.20, 2.23, 2.27, 2.30 and 2.32 ns gave 3.32,
-  3.15, 3.52, 3.52, 2.94, 3.37 and 3.37 µs, so the figure there depends on where in the helper's ringing `en` happens to clear.
+  1.94 µs, mostly falling as the threshold rose. At fast, 2.10, 2.18, 2.20, 2.23, 2.27, 2.30 and 2.32 ns gave
+  3.32, 3.15, 3.52, 3.52, 2.94, 3.37 and 3.37 µs, so the figure there depends on where in the helper's ringing
+  `en` happens to clear.
 - Applying the release threshold only after a wake by a passed pulse (not by `com_q`) gave 2.02, 4.03 and 3.33 µs
-  at ratio 0.92. It was not kept.
+  with the threshold at 0.92 t_DZ, against 2.02, 4.06 and 3.52 µs without that condition. It was not kept.
+- With the parameter files of attempt 3 and I_fll 15% lower (tt, fast) or 20% higher (tt, slow), every run still
+  locked: 2.37 and 1.85 µs at tt, 3.56 µs at fast and 3.86 µs at slow. At fast the lower current leaves the
+  release threshold 10% short of its 20% margin, but still beyond the hold range itself.
 - With `tdz_release` 1 ps below `tdz`, which is how the transistor PFD behaved before the change, 44, 94 and 78 runs
   stayed unlocked.
 

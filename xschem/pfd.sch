@@ -265,3 +265,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 3000 1360 0 0 {name=R12 L=140 model=res_hi
 C {lab_pin.sym} 3000 1330 0 0 {name=l227 lab=down_late_release_top}
 C {lab_pin.sym} 3000 1390 0 0 {name=l228 lab=down_late_ramp}
 C {lab_pin.sym} 2980 1360 0 0 {name=l229 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1730 0 0 {name=C23 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 1700 0 0 {name=l236 lab=en_b}
+C {lab_pin.sym} 3000 1760 0 0 {name=l237 lab=vss}
+T {wire load to the four switches, est. 5 fF} 3040 1770 0 0 0.2 0.2 {}

@@ -468,8 +468,11 @@ def trials(text, name):
         raise FitError(f"{name}: a trial is not a number") from None
 
 
-def pfd_deck(env, lines):
-    """The pfd bench's dead-zone bisection, both signs, with the helper pump as the next stage."""
+def pfd_deck(env, lines, en_high=False):
+    """The pfd bench's dead-zone bisection, both signs, with the helper pump as the next stage.
+
+    With en high the same bisection finds the release threshold, above which a pulse still raises passed.
+    """
     body = [
         ".param toff=3n",
         "vdd vdd 0 {vdd}",
@@ -478,7 +481,7 @@ def pfd_deck(env, lines):
         "vfbin fbin 0 pulse({vdd} 0 {10n - 25p + toff} 50p 50p 4.95n 10n)",
         "xref refin 0 0 vdrv vdrv ref sky130_fd_sc_hd__inv_2",
         "xfb fbin 0 0 vdrv vdrv fb sky130_fd_sc_hd__inv_2",
-        "venin enin 0 {vdd}",
+        f"venin enin 0 {'0' if en_high else '{vdd}'}",
         "vonin onin 0 0",
         "xen enin 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_2",
         "xon onin 0 0 vdrv vdrv fll_on sky130_fd_sc_hd__inv_2",
@@ -512,7 +515,8 @@ def pfd_deck(env, lines):
         "  let side = side + 1",
         "end",
     ]
-    text = run_deck(env, "pfd", deck_text("* Hydrel dead-zone width", lines, body, control))
+    name, title = ("pfd_release", "* Hydrel release threshold") if en_high else ("pfd", "* Hydrel dead-zone width")
+    text = run_deck(env, name, deck_text(title, lines, body, control))
     return [threshold(trials(text, f"pfd_trial_{side}")) for side in (0, 1)]
 
 
@@ -790,12 +794,14 @@ def main_fit(env):
     values["cmp_offset"] = threshold(comparator_deck(env, lines))
     sides = pfd_deck(env, lines)
     values["tdz"] = narrowest(sides)
+    release = pfd_deck(env, lines, en_high=True)
+    values["tdz_release"] = narrowest(release)
     values["ifll_per_n"] = current_per_quarter(*fll_pump_deck(env, lines, vlock))
     values["div16_delay"] = div16_delay(div16_deck(env, lines, clock_side), env.vdd)
 
     found = {"env": env, "values": values, "table": table, "sources": sources, "fit": fit,
              "error": fit_error(fit, points), "extra": extra, "taps": taps, "gain_kvco": gain_kvco, "pump": pump,
-             "sides": sides, "sampler": sampler, "minutes": cpu_minutes()}
+             "sides": sides, "release": release, "sampler": sampler, "minutes": cpu_minutes()}
     (env.folder / "params.txt").write_text(params_text(found))
     report(found)
 
@@ -807,7 +813,7 @@ def number(value):
 def params_text(found):
     env, values, table, sources = found["env"], found["values"], found["table"], found["sources"]
     fit, error, extra, taps, pump = found["fit"], found["error"], found["extra"], found["taps"], found["pump"]
-    sides, sampler = found["sides"], found["sampler"]
+    sides, release, sampler = found["sides"], found["release"], found["sampler"]
     lock, bare = extra["lock"], extra["bare"]
 
     def row(name):
@@ -891,6 +897,9 @@ def params_text(found):
         f"# tdz measured: the narrower side of the dead zone ({sides[0] * 1e9:.3f} ns fb late, "
         f"{sides[1] * 1e9:.3f} ns fb early)",
         row("tdz"),
+        f"# tdz_release measured with en high: the narrower side ({release[0] * 1e9:.3f} ns fb late, "
+        f"{release[1] * 1e9:.3f} ns fb early)",
+        row("tdz_release"),
         "# ifll_per_n measured: helper pump current up and down at codes 0, 3 and 7, fitted over n",
         row("ifll_per_n"),
         "",
@@ -928,6 +937,7 @@ def report(found):
         ("loop_delay_ns", values["loop_delay"] * 1e9),
         ("cmp_offset_mv", values["cmp_offset"] * 1e3),
         ("tdz_ns", values["tdz"] * 1e9),
+        ("tdz_release_ns", values["tdz_release"] * 1e9),
         ("ifll_per_n_ua", values["ifll_per_n"] * 1e6),
         ("lf_r_kohm", values["lf_r"] / 1e3),
         ("lf_c1_pf", values["lf_c1"] * 1e12),

@@ -40,13 +40,29 @@ rising I crossings, and `fb` rises at every 16th and falls 8 later, each `div_de
 after the crossing. The plant finds each crossing inside its segment by Newton steps, so `fb` edges land at their
 true times and a counter on `fb` counts true cycles.
 
-The helper's three-state PFD compares reference and `fb` edges. With `en` high its pump follows each PFD pulse. With
-`en` low a pulse that is still high after `tdz` passes whole, as a copy delayed by `tdz`, and raises `passed`. The
-dead-zone controller updates at each comparator decision. `com_q` or a passed pulse sets `en`, and `en` clears after
-N0 decisions in a row with neither. `dzac_en` low holds `en` low, and the gate alone then decides. `pd` stops the
+The helper's three-state PFD compares reference and `fb` edges. With `en` low a pulse that is still high after `tdz`
+passes whole, as a copy delayed by `tdz`, and raises `passed`. With `en` high the pump follows each PFD pulse, and a
+pulse that is still high after `tdz_release` raises `passed` too. The dead-zone controller updates at each comparator
+decision. `com_q` or a passed pulse sets `en`, and `en` clears after N0 decisions in a row with neither. `dzac_en`
+low holds `en` low, and the gate alone then decides. If `en` rises during a gated pulse, the rest of the pulse
+drives the pump at once and `tdz_release` counts from the pulse's start. `pd` stops the
 oscillator, the pumps and the comparators. `clk25` is the reference divided by 4.
 
 Simulation time is model time plus 1 ps, so that inputs set at time 0 are seen at the first edge.
+
+## Hand-over rule
+
+The helper wakes and sleeps at two thresholds of the PFD error. It wakes when `com_q` rises or a pulse longer than
+t_DZ (`tdz`) passes the gate. Once awake it stays awake until N0 decisions in a row have seen `com_q` low and no PFD
+pulse longer than the release threshold t_rel (`tdz_release`). For example, at tt with t_DZ = 2.5 ns and t_rel = 2.3
+ns, a sampler point that sits 15 ps outside the gate lets one pulse through, and the helper then pulls the phase at
+least 0.2 ns inwards before the count of N0 can begin. This replaces the rule that any N0 decisions with `com_q` low
+and no pulse longer than t_DZ clear `en`. In the circuit the gate's timers run faster while `en` is high, so `passed`
+carries both thresholds and the region counter is unchanged.
+
+Two bounds hold t_rel. It must exceed I_sspd,max · T_ref / I_fll by 20%, or the sampler can balance the fully driven
+helper at a point where `en` never clears. And t_DZ − t_rel must exceed a quarter period of the I clock (156 ps) by
+20%, so that the sampler point reached after `en` clears lies inside t_DZ and no helper pulse passes after lock.
 
 ## Plusargs
 
@@ -96,12 +112,14 @@ measured over whole periods. The four paths are then added as if in phase, and t
 with all four paths together, whose signs follow the parameter file, is printed beside it.
 
 The helper rules are checked for n = 5 to 12. The helper's average current at a 312 ps error must stay below a
-quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, and `tdz` must exceed 1.2 · I_sspd,max · T_ref / I_fll.
+quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, `tdz_release` must exceed 1.2 · I_sspd,max · T_ref / I_fll, and
+`tdz` − `tdz_release` must exceed 1.2 · 156.25 ps. The margins print as `helper_weak_margin`,
+`helper_release_margin` and `helper_gap_margin`. The second rule implies the architecture's rule for `tdz`.
 
 ## Results
 
-Model, hand-estimated parameters (`model/params/*.txt` before fitted files replace them), from
-`python3 model/phase_model.py model/params/CORNER.txt`:
+Model, hand-estimated parameters (`model/params/*.txt` before fitted files replace them, with `tdz` and
+`tdz_release` from the `pfd` bench on the schematic), from `python3 model/phase_model.py model/params/CORNER.txt`:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -114,20 +132,23 @@ Model, hand-estimated parameters (`model/params/*.txt` before fitted files repla
 | At the lock point: bandwidth, margin | 4.56 MHz, 60.2° | 3.05 MHz, 60.7° | 4.01 MHz, 60.2° |
 | Loop-gain ratio over the range | 0.46 to 1.11 | 0.36 to 0.81 | 0.46 to 1.23 |
 | Loop-gain ratio at the lock point | 1.10 | 0.68 | 1.08 |
-| Lock time, controller on (N0 = 4) | missed, 85 of 1,024 runs unlocked | missed, 115 unlocked | missed, 93 unlocked |
-| Worst of the runs that locked | 1.92 µs | 3.37 µs | 2.81 µs |
-| Lock time, controller off | 448 runs unlocked | 385 unlocked | 378 unlocked |
+| Lock time, controller on (N0 = 4) | 2.32 µs, every run locked | missed, 4.06 µs, every run locked | missed, 3.52 µs, every run locked |
+| Lock time with N0 = 7 | 2.84 µs | 3.67 µs | 3.33 µs |
+| Lock time, controller off | 448 runs unlocked | 412 unlocked | 323 unlocked |
 | Supply-induced jitter, coherent sum | 5.5 ps at 1.3 MHz | 7.2 ps at 1.0 MHz | 5.2 ps at 1.3 MHz |
 | Oscillator, divider, buffer, sampling clock | 1.88, 1.19, 1.00, 1.43 ps | 2.80, 1.21, 1.00, 2.18 ps | 2.12, 0.98, 1.00, 1.11 ps |
-| Helper rules, worst margins (weak, dead zone) | +25%, +33% | −8%, +79% | +38%, +17% |
+| Helper rules, worst margins (weak, release, gap) | +25%, +21%, +25% | −8%, +64%, +33% | +38%, +6%, +16% |
 
 The pushing values behind the supply figure are the budget's allocations, not measurements.
 
 The loop-gain ratio leaves 0.75 to 1.35 at every corner. At 1.3 V Kvco falls to 25 to 34 MHz/V, and at slow the 0.36
 V divider swing and the lower g_m take about 30% off K_pd, which the gain step cannot see, so even the lock point
-sits at 0.68. The lock row fails by the chatter at the dead-zone edge described in the note "Dead-zone hand-over:
-chatter at the gate edge". At slow the weak-helper rule fails because the smaller swing lowers I_sspd,max while
-I_fll stays.
+sits at 0.68. At slow the weak-helper rule fails because the smaller swing lowers I_sspd,max while I_fll stays.
 
-A figure run took 57 and 53 CPU-seconds at slow and fast with the build already made, and 95 at tt, where it also
-made the Verilator build (about 40 CPU-seconds).
+Before the release threshold, 85, 115 and 93 runs at tt, slow and fast never locked, by the chatter at the dead-zone
+edge described in the note "Dead-zone hand-over: chatter at the gate edge". Now every run locks, but the lock row
+still misses at slow and fast. There the helper's own pull-in from 16 MHz takes longer than 3 µs, whatever the
+hand-over does, as the note "Lock-time attempts at the dead-zone hand-over" shows.
+
+A figure run took 61, 62 and 64 CPU-seconds at tt, slow and fast with the build already made. The Verilator build
+adds about 40 CPU-seconds.

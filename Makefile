@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-region2 benches plots clean
+.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches plots clean
 
 all: netlist
 
@@ -35,11 +35,19 @@ signoff: netlist
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# the locked transistor loop at tt, with its lock-transient plot
+# the loop bench at tt: settling run and ten transistor cycles, with their plots
+LOOP_RUN := build/signoff/hydrel.sim.loop/spec/loop/tt
 loop: deps netlist
 	signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
-	cp build/signoff/hydrel.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient.png
+	cp $(LOOP_RUN)/transistor_cycles.png doc/plots/transistor_cycles.png
+
+# the 40-cycle whole-transistor loop at tt, outside CI
+loop-full: deps netlist
+	signoff sim $(CONFIG) loop_full --corner tt
+	@mkdir -p doc/plots
+	cp build/signoff/hydrel.sim.loop_full/spec/loop_full/tt/loop_full.png doc/plots/loop_full.png
 
 # one region-II run, outside CI
 loop-region2: deps netlist

@@ -33,7 +33,8 @@ xfll_drv fll_in 0 0 vdd_bench vdd_bench fll_on sky130_fd_sc_hd__inv_2
 iib ib_fll 0 20u
 
 * com_q held low, so only a passed pulse can raise en; n0 = 4, tpul = 3
-xhelper ref_buf i_p i_n div_rst fll_on vdd 0 0 0 vdd vdd vdd 0 en passed fb vctrl ib_fll vdd 0 hydrel_helper
+xdiv16 i_p i_n ref_buf div_rst fb vdd 0 div16
+xhelper ref_buf fll_on vdd 0 0 0 vdd vdd vdd 0 en passed fb vctrl ib_fll vdd 0 hydrel_helper
 xlf vctrl 0 vdd 0 vdd 0 loop_filter
 
 * The run starts from these levels rather than an operating point: the PFD's varactor model overflows in gmin

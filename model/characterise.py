@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Hydrel characterisation: transistor decks built from signoff's header and netlist, and their figures."""
+"""Hydrel loop characterisation: decks of hydrel_core built from signoff's header and netlist, and their figures."""
 
 import argparse
 import math
@@ -8,6 +8,8 @@ import re
 import resource
 import subprocess
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -22,17 +24,30 @@ from model import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORE = ROOT / "spice/hydrel_core.spice"
+CLOCK = {"transistor": ROOT / "spice/hydrel_clock.spice", "model": ROOT / "spice/hydrel_clock_model.spice"}
 
 F_TARGET = 3.2e9
 T_REF = 10e-9
+T_I = 1 / 1.6e9
 READ_DELAY = 0.9e-9
 FIRST_EDGE = 8e-9
 SAMPLER_DELAY = 20e-12
 CYCLES = 40
+TRANSISTOR_CYCLES = 10
 
 # preset band of each corner, from the osc bench's tuning curves
 PRESET_BAND = {"tt": 6, "slow": 2, "fast": 12}
-CURVE_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
+
+# The curve's points sit around the band's last known lock voltage, the lock point last. A lock point outside
+# them moves the points once more.
+LOCK_GUESS = {"tt": 0.673, "slow": 0.85, "fast": 0.875}
+CURVE_OFFSETS = (-0.08, 0.08, 0.0)
+CURVE_START = 8e-9
+CURVE_SEGMENT = 4e-9
+CURVE_SETTLE = 1.2e-9
+CURVE_EDGE = 4e-9
+INJECTION = 20e-6
+INJECTION_TIME = 2.5e-9
 
 # codes at CLOSE: n0 = 4, no preset; tpul follows the measured Kvco
 CODES = {"n0_0": 0, "n0_1": 0, "n0_2": 1, "preset": 0, "psel0": 1, "psel1": 0, "pd": 0}
@@ -41,6 +56,7 @@ PULSE_NOMINAL = 8
 
 PROBES = ["v(ref)", "i_diff", "si_diff", "v(com_q)", "v(xcore.passed)", "v(xcore.en)", "v(fb)", "v(vctrl)",
           "i(vcore)"]
+OSC_PROBES = ["v(xcore.xclock.osc_p)", "v(xcore.xclock.osc_n)"]
 
 
 class Environment:
@@ -71,14 +87,21 @@ def kit_cells_for(netlist_text, wanted):
     return "\n".join(parts)
 
 
-def common_lines(env):
+def common_lines(env, clock_kind, fit_file=None):
     core = CORE.read_text()
     netlist = env.netlist.read_text()
     wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", core)) | {"sky130_fd_sc_hd__clkbuf_4",
                                                                            "sky130_fd_sc_hd__inv_2"})
-    (env.folder / "kit_cells.spice").write_text(kit_cells_for(netlist, wanted) + "\n")
-    return [f".include {env.header}", f".include {env.netlist}", f".include {env.folder / 'kit_cells.spice'}",
-            f".include {CORE}"]
+    cells = env.folder / "kit_cells.spice"
+    if not cells.exists():
+        cells.write_text(kit_cells_for(netlist, wanted) + "\n")
+    lines = [f".include {env.header}", f".include {env.netlist}", f".include {cells}", f".include {CORE}",
+             f".include {CLOCK[clock_kind]}"]
+    if clock_kind == "model":
+        if fit_file is None:
+            raise SystemExit("characterise: the behavioural clock path needs its fit")
+        lines.append(f".include {fit_file}")
+    return lines
 
 
 def tie(value):
@@ -91,15 +114,16 @@ def pulse_code(kvco):
     return quarters - 5
 
 
-def core_instance(band, tpul, close_codes):
-    codes = dict(CODES, **close_codes)
+def core_instance(band, tpul, nets):
+    """hydrel_core with the band and codes tied, and pump_en, fll_on, dzac_en and div_rst on the given nets."""
+    codes = dict(CODES)
     codes.update({f"tpul{k}": tpul >> k & 1 for k in range(3)})
     bits = [tie(band >> k & 1) for k in range(4)]
     ports = ["ref", *bits, tie(codes["tpul0"]), tie(codes["tpul1"]), tie(codes["tpul2"]),
-             codes["pump_en_net"], codes["fll_on_net"], codes["dzac_en_net"],
+             nets["pump_en"], nets["fll_on"], nets["dzac_en"],
              tie(codes["n0_0"]), tie(codes["n0_1"]), tie(codes["n0_2"]),
              tie(codes["preset"]), tie(codes["psel0"]), tie(codes["psel1"]),
-             codes["div_rst_net"], tie(codes["pd"]), "out_p", "out_n", "com_q", "com_i", "fb", "clk25",
+             nets["div_rst"], tie(codes["pd"]), "out_p", "out_n", "com_q", "com_i", "fb", "clk25",
              "vctrl", "vdd_core", "0"]
     return "xcore " + " ".join(ports) + " hydrel_core"
 
@@ -121,19 +145,27 @@ def reference_source(first_edge):
 OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n")
 
 
+def spawn(command, cwd):
+    """Run a command and return its exit code and CPU seconds, which concurrent runs keep apart."""
+    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(deck, log):
-    command = ["ngspice", "-b", "-o", str(log), str(deck)]
-    done = subprocess.run(command, cwd=deck.parent, capture_output=True, text=True)
+    """Run a deck, fail on any error, and return the log and the run's CPU minutes."""
+    code, seconds = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent)
     text = log.read_text(errors="replace") if log.exists() else ""
     # The varactor model's cosh and products overflow on some gmin or source steps of an operating point. Those
     # steps are rejected and stepping goes on, so such a line is dropped where the operating point then completed.
     checked = re.sub(r"(?s)Direct Linear Solver.*?Initial Transient Solution",
                      lambda part: OVERFLOW_ON_OP.sub("", part[0]), text)
     bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", checked)
-    if done.returncode != 0 or bad or "Initial Transient Solution" not in text:
+    if code != 0 or bad or "Initial Transient Solution" not in text:
         tail = "\n".join(text.splitlines()[-20:])
-        raise SystemExit(f"characterise: ngspice failed on {deck.name} (exit {done.returncode})\n{tail}")
-    return text
+        raise SystemExit(f"characterise: ngspice failed on {deck.name} (exit {code})\n{tail}")
+    return text, seconds / 60
 
 
 def printed(text, name):
@@ -146,50 +178,141 @@ def printed(text, name):
     return value
 
 
-def tank_instances(band):
-    """The blocks that load the tank and the I/Q clock, wired as in the core, with the loop left open."""
-    bits = " ".join(tie(band >> k & 1) for k in range(4))
-    return [
-        "xbias 0 ib_osc ib_div ib_pump ib_pbuf ib_fll ib_buf vvar vdd_core 0 bias",
-        f"xosc osc_p osc_n ct vctrl vvar {bits} ib_osc vdd_core 0 osc",
-        "xcoil osc_p osc_n ct coil",
-        "xbuf osc_p osc_n out_p out_n ib_buf vdd_core 0 outbuf",
-        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_core 0 div2",
-        "xsampler ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd_core 0 sampler",
-        "xdiv16 i_p i_n ref vdd_core fb vdd_core 0 div16",
-    ]
+def curve_points(centre):
+    return [round(min(1.3, max(0.5, centre + offset)), 4) for offset in CURVE_OFFSETS]
 
 
-def tuning_curve(env, band, lines):
-    """Frequency of one band at a few vctrl points, with the blocks that load the tank, in one ngspice run."""
-    deck = env.folder / f"curve{band}.sp"
-    measures = []
-    for index, volts in enumerate(CURVE_POINTS):
-        measures += [f"alter vctl dc={volts}", "run",
-                     "let d = v(osc_p) - v(osc_n)",
-                     "meas tran tcyc trig d val=0 rise=20 targ d val=0 rise=55",
-                     f"echo f_{index} = $&tcyc"]
+def curve_windows(count):
+    """Start and stop of each vctrl point's measuring window; the first includes the oscillator's start."""
+    windows = [(CURVE_START / 2, CURVE_START)]
+    for index in range(1, count):
+        start = CURVE_START + (index - 1) * CURVE_SEGMENT
+        windows.append((start + CURVE_SETTLE, start + CURVE_SEGMENT))
+    return windows
+
+
+def curve_deck(env, lines, band, points, name):
+    """hydrel_core with its loop opened by its own controls and vctrl driven on the loop filter's node.
+
+    pump_en, fll_on and dzac_en stay low and the preset is off. vctrl steps through the points, and after the
+    last one a small current drawn from i_p gives the divider's output resistance.
+    """
+    stop = CURVE_START + (len(points) - 1) * CURVE_SEGMENT
+    wave = [f"0 {points[0]}"]
+    for index, volts in enumerate(points[1:]):
+        at = CURVE_START + index * CURVE_SEGMENT
+        wave += [f"{at:.4e} {points[index]}", f"{at + 100e-12:.4e} {volts}"]
+    nets = {"pump_en": "0", "fll_on": "0", "dzac_en": "0", "div_rst": "div_rst"}
+    probes = [*OSC_PROBES, "v(xcore.i_p)", "v(xcore.i_n)", "v(xcore.q_p)", "v(xcore.q_n)", "v(fb)",
+              "v(xcore.ref_buf)", "v(xcore.xclock.xdiv16.rst)", "v(out_p)", "v(out_n)", "v(xcore.ib_osc)",
+              "v(xcore.ib_div)", "v(xcore.ib_buf)", "i(vctl)"]
     body = [
-        f"* Hydrel tuning curve of band {band}",
+        f"* Hydrel tuning curve of band {band} on the whole core",
         *lines,
         "vcore vdd_core 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
-        "vctl vctrl 0 dc=0.9",
-        *reference_source(FIRST_EDGE),
-        *tank_instances(band),
-        ".ic v(osc_p)=0.9 v(osc_n)=0.7",
-        ".tran 5p 20n",
+        f"vctl vctrl 0 pwl({' '.join(wave)})",
+        *reference_source(CURVE_EDGE),
+        *logic_source("div_rst", 1, CURVE_EDGE - 2e-9),
+        core_instance(band, 0, nets),
+        # a bench probe on the divider's output node, connected by its hierarchical name
+        f"iprobe xcore.i_p 0 pwl(0 0 {stop:.4e} 0 {stop + 50e-12:.4e} {INJECTION:.3e})",
+        ".ic v(xcore.xclock.osc_p)=0.85 v(xcore.xclock.osc_n)=0.75",
+        f".tran 5p {stop + INJECTION_TIME:.4e}",
         ".option method=trap gmin=1e-11",
         ".control",
         "set num_threads=1",
-        *measures,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt " + " ".join(probes),
         ".endc",
         ".end",
     ]
+    deck = env.folder / f"{name}.sp"
     deck.write_text("\n".join(body) + "\n")
-    text = run_ngspice(deck, deck.with_suffix(".log"))
-    periods = [printed(text, f"f_{index}") for index in range(len(CURVE_POINTS))]
-    return list(CURVE_POINTS), [35 / period for period in periods]
+    return deck, stop
+
+
+def mean_over_cycles(time, value, rises, start, stop):
+    """Mean of a waveform over the whole clock cycles between start and stop."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if len(inside) < 2:
+        raise measure.MeasureError("fewer than two clock edges for a cycle mean")
+    grid = np.linspace(inside[0], inside[-1], 4001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def fit_clock(waves, points, stop, vdd):
+    """Tuning points and the behavioural clock path's fit from one curve run."""
+    time = waves["time"]
+    osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
+    i_diff = waves["v(xcore.i_p)"] - waves["v(xcore.i_n)"]
+    q_diff = waves["v(xcore.q_p)"] - waves["v(xcore.q_n)"]
+    windows = curve_windows(len(points))
+    freqs = [measure.frequency(time, osc, start, end) for start, end in windows]
+
+    # divider shape against half the oscillator phase, at the last point
+    start, end = windows[-1]
+    inside = (time >= start) & (time <= end)
+    theta = measure.clock_phase(time, osc, time[inside]) / 2
+    fit = {}
+    for name, diff, common in (("i", i_diff, waves["v(xcore.i_p)"] + waves["v(xcore.i_n)"]),
+                               ("q", q_diff, waves["v(xcore.q_p)"] + waves["v(xcore.q_n)"])):
+        _, odd, residual = measure.harmonic_fit(theta, diff[inside], (1, 3, 5))
+        cm, even, _ = measure.harmonic_fit(theta, common[inside] / 2, (2,))
+        fit[f"{name}_cm"] = cm
+        fit[f"{name}_c2"], fit[f"{name}_s2"] = even[2]
+        for order in (1, 3, 5):
+            fit[f"{name}_a{order}"], fit[f"{name}_b{order}"] = odd[order]
+        fit[f"{name}_residual"] = residual
+    out_diff = (waves["v(out_p)"] - waves["v(out_n)"])[inside]
+    out_cm, out_terms, _ = measure.harmonic_fit(theta, (waves["v(out_p)"] + waves["v(out_n)"])[inside] / 2, ())
+    _, out_terms, _ = measure.harmonic_fit(theta, out_diff, (2,))
+    cosine, sine = out_terms[2]
+    fit["out_cm"], fit["out_peak"], fit["out_phase"] = out_cm, math.hypot(cosine, sine), math.atan2(sine, cosine)
+
+    # osc crossing to the next falling I crossing
+    osc_rises = measure.crossings(time, osc, 0.0, "rise")
+    osc_falls = measure.crossings(time, osc, 0.0, "fall")
+    osc_edges = np.sort(np.concatenate([osc_rises, osc_falls]))
+    i_falls = measure.crossings(time, i_diff, 0.0, "fall")
+    i_falls = i_falls[(i_falls >= start) & (i_falls <= end)]
+    before = osc_edges[np.searchsorted(osc_edges, i_falls) - 1]
+    fit["div_delay"] = float(np.mean(i_falls - before))
+    fit["div_swing"] = math.hypot(fit["i_a1"], fit["i_b1"])
+
+    # output resistance from the current drawn after the last point
+    i_rises = measure.crossings(time, i_diff, 0.0, "rise")
+    held = mean_over_cycles(time, waves["v(xcore.i_p)"], i_rises, stop - 2e-9, stop)
+    loaded = mean_over_cycles(time, waves["v(xcore.i_p)"], i_rises, stop + 0.6e-9, time[-1])
+    fit["rout"] = (held - loaded) / INJECTION
+    # DC current that the open core puts on vctrl at the first point (+ charges vctrl), from the operating point
+    fit["vctrl_current"] = float(waves["i(vctl)"][0])
+    if not 10 < fit["rout"] < 10e3:
+        raise measure.MeasureError(f"divider output resistance {fit['rout']:.1f} ohm is not credible")
+
+    # divide by 16: reset release, trigger edge and delay
+    ref_rises = measure.crossings(time, waves["v(xcore.ref_buf)"], vdd / 2, "rise")
+    released = ref_rises[ref_rises > CURVE_EDGE - 0.5e-9][0]
+    reset_falls = measure.crossings(time, waves["v(xcore.xclock.xdiv16.rst)"], vdd / 2, "fall")
+    fb_rises = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
+    if len(reset_falls) == 0 or len(fb_rises) < 2:
+        raise measure.MeasureError("the divide-by-16 was not released or fb did not rise twice")
+    reset_fall = reset_falls[0]
+    fb_low = measure.crossings(time, waves["v(fb)"], 0.2 * vdd, "rise")[0]
+    fb_high = measure.crossings(time, waves["v(fb)"], 0.8 * vdd, "rise")[0]
+    fit["fb_edge"] = (fb_high - fb_low) / 0.6
+    trigger = i_rises[i_rises < fb_rises[0] - fit["fb_edge"] / 2 - 10e-12][-1]
+    fit["div16_delay"] = fb_rises[0] - trigger
+    counted = np.count_nonzero((i_rises > reset_fall) & (i_rises <= trigger + 1e-12))
+    fit["div16_count"] = (17 - counted) % 16
+    fit["sync_delay"] = reset_fall - released
+    fit["fb_release"] = fb_rises[0] - released
+    fit["fb_period"] = fb_rises[1] - fb_rises[0]
+    bias = [np.mean(waves[f"v(xcore.{pin})"][inside]) for pin in ("ib_osc", "ib_div", "ib_buf")]
+    fit["rbias"] = (vdd - float(np.mean(bias))) / 20e-6
+    return freqs, fit
 
 
 def lock_point(volts, freqs):
@@ -203,10 +326,93 @@ def lock_point(volts, freqs):
     return float(np.interp(F_TARGET, f, v)), float(kvco)
 
 
-def loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name):
-    close = {"pump_en_net": "vdd_core", "fll_on_net": "fll_on", "dzac_en_net": "dzac_en", "div_rst_net": "div_rst"}
+def quadratic_lock(volts, freqs):
+    """vctrl for 3.2 GHz and the Kvco there, from a quadratic through the points; None when the band misses it.
+
+    The slope is the quadratic's at the lock point, so the pulse code does not jump between the chords on
+    either side of it.
+    """
+    bracket = lock_point(volts, freqs)
+    if bracket is None:
+        return None
+    centre = float(np.mean(volts))
+    terms = np.polyfit(np.array(volts) - centre, np.array(freqs) - F_TARGET, min(2, len(volts) - 1))
+    roots = [root.real + centre for root in np.roots(terms) if abs(root.imag) < 1e-12]
+    if not roots:
+        return None
+    vlock = min(roots, key=lambda root: abs(root - bracket[0]))
+    kvco = float(np.polyval(np.polyder(terms), vlock - centre))
+    return float(vlock), kvco
+
+
+def next_centre(volts, freqs):
+    """Where a curve that misses 3.2 GHz says the lock point lies, by its end slope."""
+    order = np.argsort(volts)
+    v, f = np.array(volts)[order], np.array(freqs)[order]
+    end = 0 if F_TARGET < f.min() else -1
+    pair = slice(0, 2) if end == 0 else slice(-2, None)
+    slope = np.diff(f[pair])[0] / np.diff(v[pair])[0]
+    return float(v[end] + (F_TARGET - f[end]) / slope)
+
+
+def clock_fit_lines(fit, volts, freqs, vstart, vdd):
+    """Global parameters of the behavioural clock path."""
+    x = np.array(volts) - vstart
+    degree = min(2, len(volts) - 1)
+    terms = np.polyfit(x, np.array(freqs), degree)[::-1]
+    terms = [*terms, 0.0, 0.0][:3]
+    values = {"clk_vdd": vdd, "clk_f0": F_TARGET, "clk_v0": vstart, "clk_fa": terms[0], "clk_fb": terms[1],
+              "clk_fc": terms[2], "clk_rout": fit["rout"], "clk_rbias": fit["rbias"],
+              "clk_out_cm": fit["out_cm"], "clk_out_peak": fit["out_peak"], "clk_out_phase": fit["out_phase"],
+              "clk_sync_delay": fit["sync_delay"], "clk_div16_count": fit["div16_count"],
+              "clk_div16_delay": max(5e-12, fit["div16_delay"] - fit["fb_edge"] / 2 - 4e-12),
+              "clk_fb_edge": fit["fb_edge"], "clk_rfb": 100.0}
+    for name in ("i", "q"):
+        for key in ("cm", "c2", "s2", "a1", "b1", "a3", "b3", "a5", "b5"):
+            values[f"clk_{name}_{key}"] = fit[f"{name}_{key}"]
+    lines = ["* behavioural clock path, fitted to this corner's curve run"]
+    for key, value in values.items():
+        text = str(int(value)) if key == "clk_div16_count" else f"{value:.9e}"
+        lines.append(f".param {key}={text}")
+    return lines
+
+
+def tuning_curve(env, band):
+    lines = common_lines(env, "transistor")
+    centre = LOCK_GUESS[env.corner]
+    for attempt in range(3):
+        points = curve_points(centre)
+        deck, stop = curve_deck(env, lines, band, points, f"curve{band}_{attempt}")
+        _, minutes = run_ngspice(deck, deck.with_suffix(".log"))
+        waves = measure.read_wrdata(deck.with_suffix(".txt"))
+        freqs, fit = fit_clock(waves, points, stop, env.vdd)
+        found = quadratic_lock(points, freqs)
+        if found is not None:
+            return band, points, freqs, fit, found, minutes
+        print(f"band {band} spans {min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz at {points} V",
+              file=sys.stderr)
+        wanted = next_centre(points, freqs)
+        if 0.5 <= wanted <= 1.3:
+            centre = wanted
+        else:
+            # a higher code switches more capacitance in and tunes lower
+            band += 1 if min(freqs) > F_TARGET else -1
+    raise SystemExit(f"characterise: no band near the preset reaches 3.2 GHz at {env.corner}")
+
+
+def loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name, probes=()):
+    nets = {"pump_en": "vdd_core", "fll_on": "fll_on", "dzac_en": "dzac_en", "div_rst": "div_rst"}
+    if clock_kind == "transistor":
+        start_state = "v(xcore.xclock.osc_p)=0.85 v(xcore.xclock.osc_n)=0.75"
+        max_step = "5p"
+    else:
+        # The behavioural oscillator's phase integrator has no DC path. Without a 3.2 GHz tank the step can be
+        # 12.5 ps (50 a 1.6 GHz cycle), and truncation control still refines it at each sample, where the
+        # first sampled error agreed with a 5 ps run to 0.01 ps at tt.
+        start_state = "v(xcore.xclock.phase)=0"
+        max_step = "12.5p"
     body = [
-        f"* Hydrel closed loop from a phase step, band {band}",
+        f"* Hydrel closed loop from a phase step, band {band}, {clock_kind} clock path",
         *lines,
         "vcore vdd_core 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
@@ -217,9 +423,9 @@ def loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name):
         *logic_source("div_rst", 1, first_edge - 2e-9),
         *logic_source("dzac_en", 0, first_edge + 2e-9),
         *logic_source("fll_on", 0, first_edge + 5e-9),
-        core_instance(band, tpul, close),
-        f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} v(xcore.osc_p)=0.85 v(xcore.osc_n)=0.75",
-        f".tran 5p {stop:.4e}",
+        core_instance(band, tpul, nets),
+        f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} {start_state}",
+        f".tran 5p {stop:.4e} 0 {max_step}",
         # ten times the default gmin lets the operating point of the whole core converge at every corner
         ".option method=trap gmin=1e-11",
         ".control",
@@ -229,7 +435,7 @@ def loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name):
         "run",
         "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
         "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
-        f"wrdata {name}.txt " + " ".join(PROBES),
+        f"wrdata {name}.txt " + " ".join([*PROBES, *probes]),
         ".endc",
         ".end",
     ]
@@ -244,19 +450,23 @@ def first_sample_error(waves, vdd):
     return edges[0], errors[0]
 
 
-def place_reference(env, lines, band, tpul, vstart, step, trim=True):
+def place_reference(env, lines, clock_kind, band, tpul, vstart, step, name, trims=4, tolerance=4e-12,
+                    probes=()):
     """Move the first reference edge until the first sample shows the wanted step.
 
     The oscillator runs the same way up to the first edge whatever its time, so the first run finds the falling
     I crossing and the later ones trim the sampler's own reading by secant steps. A step beyond the sampler's
     linear range is placed by the crossing alone.
     """
-    first_edge, tried, error = FIRST_EDGE, [], None
-    for attempt in range(5 if trim else 1):
-        deck = loop_deck(env, lines, band, tpul, vstart, first_edge, first_edge + 1.5e-9, f"place{attempt}")
-        run_ngspice(deck, deck.with_suffix(".log"))
-        waves = measure.read_wrdata(deck.with_name(f"place{attempt}.txt"))
+    first_edge, tried, error, minutes, waves = FIRST_EDGE, [], None, 0.0, None
+    for attempt in range(1 + trims):
+        deck = loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, first_edge + 1.5e-9,
+                         f"{name}_place{attempt}", probes)
+        _, spent = run_ngspice(deck, deck.with_suffix(".log"))
+        minutes += spent
+        waves = measure.read_wrdata(deck.with_suffix(".txt"))
         if attempt == 0:
+            opening = waves
             edge = measure.crossings(waves["time"], waves["v(ref)"], env.vdd / 2, "rise")[0]
             falls = measure.crossings(waves["time"], waves["i_diff"], 0.0, "fall")
             cross = falls[np.abs(falls - edge - SAMPLER_DELAY).argmin()]
@@ -264,68 +474,53 @@ def place_reference(env, lines, band, tpul, vstart, step, trim=True):
             continue
         _, error = first_sample_error(waves, env.vdd)
         tried.append((first_edge, error))
-        if abs(error - step) < 4e-12:
+        if abs(error - step) < tolerance:
             break
         # a later edge samples further down the falling crossing, which reads as a smaller error
         slope = -1.0
         if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
             slope = min(-0.1, (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0]))
         first_edge += float(np.clip((step - error) / slope, -30e-12, 30e-12))
-    return first_edge, error
+    return first_edge, error, minutes, opening
 
 
-def loop(env, step, cycles, name, trim=True):
-    lines = common_lines(env)
-    band = PRESET_BAND[env.corner]
-    for _ in range(3):
-        volts, freqs = tuning_curve(env, band, lines)
-        found = lock_point(volts, freqs)
-        if found is not None:
-            break
-        # a higher code switches more capacitance in and tunes lower
-        print(f"band {band} spans {min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz", file=sys.stderr)
-        band += 1 if min(freqs) > F_TARGET else -1
-    else:
-        raise SystemExit(f"characterise: no band near the preset reaches 3.2 GHz at {env.corner}")
-    for number, (v, f) in enumerate(zip(volts, freqs)):
-        print(f"curve_v{number} = {v}")
-        print(f"curve_f{number}_ghz = {f / 1e9:.5f}")
-    vstart, kvco = found
-    tpul = pulse_code(kvco)
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"tpul = {tpul}")
-    first_edge, _ = place_reference(env, lines, band, tpul, vstart, step, trim)
+def loop_run(env, clock_kind, fit_file, band, tpul, vstart, step, cycles, name, trims=4, tolerance=4e-12):
+    """Place the reference for the step, then run the loop for the given reference cycles."""
+    lines = common_lines(env, clock_kind, fit_file)
+    probes = OSC_PROBES if clock_kind == "transistor" else ()
+    first_edge, _, place_minutes, opening = place_reference(env, lines, clock_kind, band, tpul, vstart, step, name,
+                                                            trims, tolerance, probes)
     stop = first_edge + cycles * T_REF + 1e-9
-    deck = loop_deck(env, lines, band, tpul, vstart, first_edge, stop, name)
-    before = cpu_minutes()
-    run_ngspice(deck, deck.with_suffix(".log"))
-    print(f"deck_cpu_min = {cpu_minutes() - before:.2f}")
+    deck = loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name, probes)
+    _, minutes = run_ngspice(deck, deck.with_suffix(".log"))
     waves = measure.read_wrdata(env.folder / f"{name}.txt")
-    return band, vstart, waves
+    return {"waves": waves, "opening": opening, "minutes": minutes + place_minutes, "first_edge": first_edge}
 
 
-def loop_figures(env, waves):
+def loop_figures(env, waves, cycles=None):
+    cycles = CYCLES if cycles is None else cycles
     time, vdd = waves["time"], env.vdd
     edges, sampler = measure.sampler_errors(time, waves["v(ref)"], waves["i_diff"], waves["si_diff"], vdd,
                                             READ_DELAY)
     falls = measure.crossings(time, waves["i_diff"], 0.0, "fall")
     timing = measure.timing_errors(edges, falls)
     com_q = measure.high_in_cycles(time, waves["v(com_q)"], edges, vdd)
-    window_start, window_stop = edges[30], edges[30] + 10 * T_REF
-    passed = measure.pulses(time, waves["v(xcore.passed)"], vdd, window_start, window_stop)
-    figure, valid = measure.lock_error(sampler, timing, com_q, passed)
-    power = measure.average_power(time, waves["i(vcore)"], vdd, window_start, window_stop)
     fb_rises = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
     if len(fb_rises) == 0:
         raise SystemExit("characterise: fb never rose")
     fb_offset = fb_rises[0] - edges[np.abs(edges - fb_rises[0]).argmin()]
-    return {
-        "sampler": sampler, "timing": timing, "com_q": com_q, "edges": edges,
-        "lock_error": figure, "valid": valid, "passed_window": passed,
+    found = {
+        "sampler": sampler, "timing": timing, "com_q": com_q, "edges": edges, "fb_offset": fb_offset,
         "passed_total": measure.pulses(time, waves["v(xcore.passed)"], vdd, time[0], time[-1]),
         "en_high": measure.high_in_cycles(time, waves["v(xcore.en)"], edges, vdd),
-        "power": power, "fb_offset": fb_offset,
     }
+    if cycles >= 10 + 1:
+        window_start, window_stop = edges[cycles - 10], edges[cycles - 10] + 10 * T_REF
+        passed = measure.pulses(time, waves["v(xcore.passed)"], vdd, window_start, window_stop)
+        found["lock_error"], found["valid"] = measure.lock_error(sampler, timing, com_q, passed, cycles - 9,
+                                                                 cycles)
+        found["power"] = measure.average_power(time, waves["i(vcore)"], vdd, window_start, window_stop)
+    return found
 
 
 def write_cycles(path, found):
@@ -333,6 +528,14 @@ def write_cycles(path, found):
     for k, edge in enumerate(found["edges"]):
         rows.append(f"{k + 1},{edge * 1e9:.4f},{found['sampler'][k] * 1e12:.3f},{found['timing'][k] * 1e12:.3f},"
                     f"{int(found['com_q'][k])},{int(found['en_high'][k])}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_transistor_cycles(path, errors, vctrl, band, tpul):
+    """Per-cycle sampler error (s) and vctrl just before each edge; row 1 holds the first error and the start."""
+    rows = ["cycle,sampler_error_s,vctrl_v,band,tpul"]
+    for k, (error, volts) in enumerate(zip(errors, vctrl)):
+        rows.append(f"{k + 1},{error:.6e},{volts:.6f},{band},{tpul}")
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -356,24 +559,137 @@ def plot_lock(path, waves, found, title):
     bottom.set_xlabel("reference cycle")
     fig.tight_layout()
     fig.savefig(path, dpi=90)
+    plt.close(fig)
 
 
 def cpu_minutes():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
 
-def main_loop(env):
-    band, vstart, waves = loop(env, 20e-12, CYCLES, "loop")
-    found = loop_figures(env, waves)
-    write_cycles(env.folder / "cycles.csv", found)
-    plot_lock(env.folder / "lock_transient.png", waves, found,
-              f"transistor loop, {env.corner}, band {band}, schematic")
+def print_curve(band, points, freqs, fit, found, minutes):
+    vstart, kvco = found
     print(f"preset_band = {band}")
+    for number, (v, f) in enumerate(sorted(zip(points, freqs))):
+        print(f"curve_v{number} = {v}")
+        print(f"curve_f{number}_ghz = {f / 1e9:.5f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vctrl_start_v = {vstart:.4f}")
+    print(f"div_swing_mv = {fit['div_swing'] * 1e3:.1f}")
+    print(f"div_cm_v = {fit['i_cm']:.4f}")
+    print(f"div_shape_residual_mv = {max(fit['i_residual'], fit['q_residual']) * 1e3:.2f}")
+    print(f"div_rout_ohm = {fit['rout']:.1f}")
+    print(f"div_delay_ps = {fit['div_delay'] * 1e12:.1f}")
+    print(f"div16_delay_ps = {fit['div16_delay'] * 1e12:.1f}")
+    print(f"div16_release_ps = {fit['fb_release'] * 1e12:.1f}")
+    print(f"vctrl_open_current_na = {fit['vctrl_current'] * 1e9:.2f}")
+    print(f"curve_cpu_min = {minutes:.2f}")
+
+
+def start_offset(env, opening, vstart, kvco):
+    """How far vstart sits from the band's 3.2 GHz voltage, from the oscillator before the first edge."""
+    waves = opening
+    osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
+    edge = measure.crossings(waves["time"], waves["v(ref)"], env.vdd / 2, "rise")[0]
+    frequency = measure.frequency(waves["time"], osc, CURVE_START / 2, edge - 0.3e-9)
+    return (frequency - F_TARGET) / kvco
+
+
+def settling_figures(env, run, band):
+    found = loop_figures(env, run["waves"])
+    write_cycles(env.folder / "cycles.csv", found)
+    plot_lock(env.folder / "lock_transient.png", run["waves"], found,
+              f"settling run, {env.corner}, band {band}, behavioural oscillator and dividers, schematic elsewhere")
+    print(f"step_ps = {found['sampler'][0] * 1e12:.2f}")
+    print(f"settling_fb_offset_ps = {found['fb_offset'] * 1e12:.1f}")
+    print(f"passed_total = {found['passed_total']}")
+    print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
+    print(f"settling_final_vctrl_v = {run['waves']['v(vctrl)'][-1]:.4f}")
+    print(f"lock_error_raw_ps = {found['lock_error'] * 1e12:.3f}")
+    print(f"lock_valid = {int(found['valid'])}")
+    if found["valid"]:
+        print(f"lock_error_ps = {found['lock_error'] * 1e12:.3f}")
+    else:
+        print("lock error void: com_q rose or a helper pulse passed in cycles 31 to 40", file=sys.stderr)
+    print(f"settling_cpu_min = {run['minutes']:.2f}")
+
+
+def transistor_figures(env, run, band, tpul, vstart, kvco):
+    waves, vdd = run["waves"], env.vdd
+    found = loop_figures(env, waves, TRANSISTOR_CYCLES)
+    edges = found["edges"][:TRANSISTOR_CYCLES + 1]
+    errors = found["sampler"][:TRANSISTOR_CYCLES]
+    osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
+    cycles, fb_edges = measure.cycle_counts(waves["time"], osc, waves["v(fb)"], edges, vdd)
+    vctrl = np.interp(edges - 0.1e-9, waves["time"], waves["v(vctrl)"])
+    power = measure.average_power(waves["time"], waves["i(vcore)"], vdd, edges[0], edges[-1])
+    write_transistor_cycles(env.folder / "transistor_cycles.csv", errors, vctrl[:TRANSISTOR_CYCLES], band, tpul)
+    shown = {key: value[:TRANSISTOR_CYCLES] for key, value in found.items()
+             if key in ("sampler", "timing", "edges")}
+    plot_lock(env.folder / "transistor_cycles.png", waves, shown,
+              f"ten transistor cycles in lock, {env.corner}, band {band}, schematic")
+    print(f"transistor_step_ps = {errors[0] * 1e12:.2f}")
+    print(f"transistor_last_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"transistor_vctrl_move_mv = {(vctrl[-1] - vctrl[0]) * 1e3:.2f}")
+    print(f"transistor_osc_cycles_min = {int(cycles.min())}")
+    print(f"transistor_osc_cycles_max = {int(cycles.max())}")
+    print(f"transistor_fb_offset_ps = {found['fb_offset'] * 1e12:.1f}")
+    print(f"transistor_count_error = {measure.count_error(cycles, fb_edges)}")
+    print(f"transistor_sign_ok = {int(measure.correction_sign_ok(errors, vctrl, kvco))}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"transistor_cpu_min = {run['minutes']:.2f}")
+
+
+def main_loop(env):
+    began = clock.monotonic()
+    band = PRESET_BAND[env.corner]
+    band, points, freqs, fit, found, curve_minutes = tuning_curve(env, band)
+    print_curve(band, points, freqs, fit, found, curve_minutes)
+    vstart, kvco = found
+    tpul = pulse_code(kvco)
+    print(f"tpul = {tpul}")
+    fit_file = env.folder / "clock_fit.spice"
+    fit_file.write_text("\n".join(clock_fit_lines(fit, points, freqs, vstart, env.vdd)) + "\n")
+
+    # The settling run and the transistor cycles are independent, so they run as two single-threaded ngspice
+    # processes side by side to keep the bench near 20 minutes of wall time a corner. HYDREL_LOOP_JOBS=1 runs
+    # them one after the other.
+    jobs = int(os.environ.get("HYDREL_LOOP_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
+        transistor = pool.submit(loop_run, env, "transistor", None, band, tpul, vstart, 10e-12,
+                                 TRANSISTOR_CYCLES, "transistor", 1, 3e-12)
+        settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling")
+        transistor, settling = transistor.result(), settling.result()
+
+    offset = start_offset(env, transistor["opening"], vstart, kvco)
+    print(f"vctrl_start_offset_mv = {offset * 1e3:.2f}")
+    if abs(offset) > 0.02:
+        print(f"vctrl start is {offset * 1e3:.1f} mV from the band's 3.2 GHz point, over 20 mV", file=sys.stderr)
+    settling_figures(env, settling, band)
+    transistor_figures(env, transistor, band, tpul, vstart, kvco)
+    print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
+
+
+def main_full(env, step, name, title, trims=4):
+    band, points, freqs, fit, found, curve_minutes = tuning_curve(env, PRESET_BAND[env.corner])
+    print_curve(band, points, freqs, fit, found, curve_minutes)
+    vstart, kvco = found
+    tpul = pulse_code(kvco)
+    print(f"tpul = {tpul}")
+    run = loop_run(env, "transistor", None, band, tpul, vstart, step, CYCLES, name, trims)
+    found = loop_figures(env, run["waves"])
+    write_cycles(env.folder / "cycles.csv", found)
+    plot_lock(env.folder / f"{name}.png", run["waves"], found, title.format(corner=env.corner, band=band))
     print(f"step_ps = {found['sampler'][0] * 1e12:.2f}")
     print(f"fb_offset_ps = {found['fb_offset'] * 1e12:.1f}")
-    print(f"power_mw = {found['power'] * 1e3:.3f}")
     print(f"passed_total = {found['passed_total']}")
+    print(f"deck_cpu_min = {run['minutes']:.2f}")
+    return found
+
+
+def main_loop_full(env):
+    found = main_full(env, 20e-12, "loop_full", "whole transistor loop, {corner}, band {band}, schematic")
+    print(f"power_mw = {found['power'] * 1e3:.3f}")
     print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
     print(f"lock_error_raw_ps = {found['lock_error'] * 1e12:.3f}")
     print(f"lock_valid = {int(found['valid'])}")
@@ -385,15 +701,11 @@ def main_loop(env):
 
 
 def main_region2(env):
-    band, vstart, waves = loop(env, 250e-12, CYCLES, "region2", trim=False)
-    found = loop_figures(env, waves)
-    write_cycles(env.folder / "cycles.csv", found)
-    plot_lock(env.folder / "region2.png", waves, found,
-              f"transistor loop from a 250 ps step, {env.corner}, band {band}, schematic")
+    found = main_full(env, 250e-12, "region2",
+                      "transistor loop from a 250 ps step, {corner}, band {band}, schematic", trims=0)
     en = found["en_high"]
     rose = bool(np.any(en))
     cleared = rose and not en[-1]
-    print(f"step_ps = {found['sampler'][0] * 1e12:.2f}")
     print(f"en_rose = {int(rose)}")
     print(f"helper_pulses = {found['passed_total']}")
     print(f"en_cleared = {int(cleared)}")
@@ -403,10 +715,10 @@ def main_region2(env):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("job", choices=["loop", "region2"])
+    parser.add_argument("job", choices=["loop", "loop_full", "region2"])
     args = parser.parse_args()
     env = Environment()
-    {"loop": main_loop, "region2": main_region2}[args.job](env)
+    {"loop": main_loop, "loop_full": main_loop_full, "region2": main_region2}[args.job](env)
 
 
 if __name__ == "__main__":

@@ -141,3 +141,110 @@ def average_power(time, supply_current, vdd, start, stop):
     if not math.isfinite(power):
         raise MeasureError("power is not finite")
     return power
+
+
+def frequency(time, diff, start, stop):
+    """Mean frequency of a differential clock from its rising zero crossings between start and stop."""
+    rises = crossings(time, diff, 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 3:
+        raise MeasureError(f"fewer than three rising crossings between {start:.3e} and {stop:.3e} s")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def clock_phase(time, diff, at):
+    """Unwrapped phase in radians of a differential clock at the given times.
+
+    Rising zero crossings are 0 and falling ones pi (modulo 2 pi), and the phase is interpolated between them.
+    """
+    rises = crossings(time, diff, 0.0, "rise")
+    falls = crossings(time, diff, 0.0, "fall")
+    events = np.concatenate([rises, falls])
+    kinds = np.concatenate([np.zeros(len(rises)), np.ones(len(falls))])
+    order = np.argsort(events)
+    events, kinds = events[order], kinds[order]
+    if len(events) < 2:
+        raise MeasureError("the clock crosses zero fewer than twice")
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise MeasureError("the clock's rising and falling crossings do not alternate")
+    at = np.asarray(at, dtype=float)
+    if np.any(at < events[0]) or np.any(at > events[-1]):
+        raise MeasureError("a phase is wanted outside the clock's crossings")
+    phases = math.pi * (np.arange(len(events)) + kinds[0])
+    return np.interp(at, events, phases)
+
+
+def harmonic_fit(theta, value, orders):
+    """Least-squares mean and cosine and sine terms of the given harmonic orders of theta.
+
+    Returns the mean, a dict order -> (cos, sin) and the rms residual.
+    """
+    theta, value = np.asarray(theta, dtype=float), np.asarray(value, dtype=float)
+    if len(theta) != len(value) or len(theta) < 2 * len(orders) + 2:
+        raise MeasureError("too few or unequal samples for a harmonic fit")
+    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(value))):
+        raise MeasureError("a sample of a harmonic fit is not finite")
+    columns = [np.ones_like(theta)]
+    for order in orders:
+        columns += [np.cos(order * theta), np.sin(order * theta)]
+    basis = np.column_stack(columns)
+    terms, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    residual = float(np.sqrt(np.mean((basis @ terms - value) ** 2)))
+    harmonics = {order: (float(terms[1 + 2 * k]), float(terms[2 + 2 * k])) for k, order in enumerate(orders)}
+    return float(terms[0]), harmonics, residual
+
+
+def cycle_counts(time, osc_diff, fb, edges, vdd):
+    """Whole oscillator cycles and fb rising edges in each reference period between consecutive edges."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two reference edges")
+    phase = clock_phase(time, osc_diff, edges)
+    cycles = np.rint(np.diff(phase) / (2 * math.pi)).astype(int)
+    rises = crossings(time, fb, vdd / 2, "rise")
+    fb_counts = np.array([np.count_nonzero((rises >= start) & (rises < stop))
+                          for start, stop in zip(edges[:-1], edges[1:])])
+    return cycles, fb_counts
+
+
+def count_error(osc_cycles, fb_edges, ratio=32):
+    """Largest departure from ratio oscillator cycles in any reference period, in oscillator cycles.
+
+    A missing or extra fb edge is a whole fb period, ratio cycles.
+    """
+    osc_cycles, fb_edges = np.asarray(osc_cycles), np.asarray(fb_edges)
+    if len(osc_cycles) == 0 or len(osc_cycles) != len(fb_edges):
+        raise MeasureError("no reference periods, or unequal cycle and fb counts")
+    departures = np.maximum(np.abs(osc_cycles - ratio), ratio * np.abs(fb_edges - 1))
+    return int(np.max(departures))
+
+
+def correction_sign_ok(errors, vctrl, kvco):
+    """Whether the error shrinks from the first cycle to the last and vctrl moves the way that cuts it.
+
+    A positive error (oscillator behind) wants a faster oscillator, so vctrl must move with the sign of kvco.
+    """
+    errors, vctrl = np.asarray(errors, dtype=float), np.asarray(vctrl, dtype=float)
+    if len(errors) < 2 or len(vctrl) < 2 or kvco == 0:
+        raise MeasureError("fewer than two cycles, or no tuning gain")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vctrl))):
+        raise MeasureError("an error or vctrl sample is not finite")
+    if errors[0] == 0:
+        raise MeasureError("the first error is zero, so no correction can be judged")
+    shrinks = abs(errors[-1]) < abs(errors[0])
+    moved = vctrl[-1] - vctrl[0]
+    right_way = moved != 0 and np.sign(moved) == np.sign(errors[0]) * np.sign(kvco)
+    return bool(shrinks and right_way)
+
+
+def model_error_pct(transistor_errors, model_errors):
+    """Largest per-cycle difference of two sampler-error sequences, in percent of the first transistor error."""
+    transistor = np.asarray(transistor_errors, dtype=float)
+    model = np.asarray(model_errors, dtype=float)
+    if len(transistor) == 0 or len(transistor) != len(model):
+        raise MeasureError(f"error sequences of {len(transistor)} and {len(model)} cycles")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("an error in the sequences is not finite")
+    if transistor[0] == 0:
+        raise MeasureError("the first transistor error is zero")
+    return float(100 * np.max(np.abs(transistor - model)) / abs(transistor[0]))

@@ -61,14 +61,11 @@ def fake_ngspice(tmp_path, monkeypatch, log_text, code=0):
     deck.write_text("* deck\n")
     log = tmp_path / "deck.log"
 
-    class Done:
-        returncode = code
-
-    def run(*args, **kwargs):
+    def spawn(*args, **kwargs):
         log.write_text(log_text)
-        return Done()
+        return code, 60.0
 
-    monkeypatch.setattr(characterise.subprocess, "run", run)
+    monkeypatch.setattr(characterise, "spawn", spawn)
     return deck, log
 
 
@@ -80,7 +77,9 @@ OP_NOISE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gm
 
 def test_run_ngspice_passes_cosh_steps_of_a_completed_operating_point(tmp_path, monkeypatch):
     deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE + "f_0 = 1e-9\n")
-    assert "f_0" in characterise.run_ngspice(deck, log)
+    text, minutes = characterise.run_ngspice(deck, log)
+    assert "f_0" in text
+    assert minutes == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("tail", [
@@ -120,3 +119,40 @@ def test_cycles_window_figures_from_a_known_run():
     assert rows[0] == "cycle,edge_ns,sampler_ps,timing_ps,com_q,en"
     assert rows[1] == "1,0.0000,20.000,21.000,0,1"
     assert rows[2].endswith(",1,1")
+
+
+def test_quadratic_lock_takes_the_slope_at_the_lock_point():
+    volts = [0.593, 0.753, 0.673]
+    freqs = [3.2e9 + 55e6 * (v - 0.68) + 45e6 * (v - 0.68) ** 2 for v in volts]
+    vlock, kvco = characterise.quadratic_lock(volts, freqs)
+    assert vlock == pytest.approx(0.68, abs=1e-6)
+    assert kvco == pytest.approx(55e6, rel=1e-6)
+    # the same points in another order
+    vlock, kvco = characterise.quadratic_lock(volts[::-1], freqs[::-1])
+    assert vlock == pytest.approx(0.68, abs=1e-6)
+
+
+def test_quadratic_lock_misses_a_band_that_does_not_reach():
+    assert characterise.quadratic_lock([0.6, 0.7, 0.8], [3.19e9, 3.195e9, 3.199e9]) is None
+
+
+def test_next_centre_follows_the_end_slope():
+    assert characterise.next_centre([0.7, 0.86, 0.78], [3.1856e9, 3.1956e9, 3.1906e9]) == pytest.approx(
+        0.86 + 4.4e6 / 62.5e6, abs=1e-4)
+    assert characterise.next_centre([0.7, 0.86], [3.21e9, 3.22e9]) == pytest.approx(0.7 - 0.16, abs=1e-6)
+
+
+def test_curve_windows_follow_the_segments():
+    windows = characterise.curve_windows(3)
+    assert windows[0] == (4e-9, 8e-9)
+    assert windows[1] == pytest.approx((9.2e-9, 12e-9))
+    assert windows[2] == pytest.approx((13.2e-9, 16e-9))
+
+
+def test_transistor_cycles_file(tmp_path):
+    path = tmp_path / "cycles.csv"
+    characterise.write_transistor_cycles(path, [10e-12, 7.5e-12], [0.6774, 0.6781], 6, 1)
+    rows = path.read_text().splitlines()
+    assert rows[0] == "cycle,sampler_error_s,vctrl_v,band,tpul"
+    assert rows[1] == "1,1.000000e-11,0.677400,6,1"
+    assert rows[2].startswith("2,7.500000e-12,0.678100")

@@ -189,3 +189,152 @@ def test_sampler_errors_fail_without_i_clock():
     ref = np.where((time % T_REF) < T_REF / 2, VDD, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.sampler_errors(time, ref, np.full_like(time, 0.3), np.zeros_like(time), VDD, 0.9e-9)
+
+
+F_OSC = 3.2e9
+
+
+def test_frequency_known_clock():
+    time = np.arange(0, 5e-9, 2e-12)
+    diff = np.sin(2 * math.pi * F_OSC * time + 0.3)
+    assert measure.frequency(time, diff, 1e-9, 4e-9) == pytest.approx(F_OSC, rel=1e-5)
+
+
+def test_frequency_fails_without_crossings():
+    time = np.arange(0, 5e-9, 2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.full_like(time, 0.2), 1e-9, 4e-9)
+
+
+def test_clock_phase_known_answer():
+    time = np.arange(0, 3e-9, 1e-12)
+    diff = np.sin(2 * math.pi * F_OSC * time + 1.0)
+    at = np.array([1e-9, 1.05e-9, 2e-9])
+    phase = measure.clock_phase(time, diff, at)
+    # rising crossings count as 0 and falling ones as pi; the first crossing here is a fall at 106 ps
+    expected = 2 * math.pi * F_OSC * at + 1.0
+    assert phase == pytest.approx(expected, abs=2e-3)
+
+
+def test_clock_phase_fails_outside_the_crossings():
+    time = np.arange(0, 3e-9, 1e-12)
+    diff = np.sin(2 * math.pi * F_OSC * time + 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_phase(time, diff, [0.05e-9])
+
+
+def test_clock_phase_fails_on_a_garbled_clock():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_phase(time, np.full_like(time, 0.4), [1e-9])
+
+
+def test_harmonic_fit_known_terms():
+    theta = np.linspace(0, 6 * math.pi, 900)
+    value = 0.68 + 0.45 * np.cos(theta) - 0.2 * np.sin(theta) + 0.08 * np.sin(3 * theta)
+    mean, terms, residual = measure.harmonic_fit(theta, value, (1, 3))
+    assert mean == pytest.approx(0.68, abs=1e-9)
+    assert terms[1] == pytest.approx((0.45, -0.2), abs=1e-9)
+    assert terms[3] == pytest.approx((0.0, 0.08), abs=1e-9)
+    assert residual < 1e-9
+
+
+@pytest.mark.parametrize("theta, value", [(np.arange(4.0), np.arange(4.0)),
+                                          (np.arange(40.0), np.arange(39.0)),
+                                          (np.arange(40.0), np.r_[np.arange(39.0), np.nan])])
+def test_harmonic_fit_fails_on_short_or_garbled_input(theta, value):
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_fit(theta, value, (1, 3))
+
+
+def counting_waves(cycles_per_period, fb_per_period, f_ref=1e8, step=2e-12):
+    """An oscillator with the given whole cycles in each reference period, and fb rising as asked."""
+    edges = 1e-9 + np.arange(len(cycles_per_period) + 1) / f_ref
+    time = np.arange(0, edges[-1] + 1e-9, step)
+    knots = np.concatenate([[0.0], np.cumsum(cycles_per_period)]) + 0.25
+    cycles = np.interp(time, edges, knots, left=None, right=None)
+    before, after = time < edges[0], time > edges[-1]
+    slope_first = cycles_per_period[0] * f_ref
+    slope_last = cycles_per_period[-1] * f_ref
+    cycles[before] = knots[0] - (edges[0] - time[before]) * slope_first
+    cycles[after] = knots[-1] + (time[after] - edges[-1]) * slope_last
+    osc = np.sin(2 * math.pi * cycles)
+    fb = np.zeros_like(time)
+    for start, count in zip(edges[:-1], fb_per_period):
+        for k in range(count):
+            at = start + (k + 1) * 2e-9
+            fb[(time >= at) & (time < at + 1e-9)] = VDD
+    return time, osc, fb, edges
+
+
+def test_cycle_counts_and_count_error_in_lock():
+    time, osc, fb, edges = counting_waves([32, 32, 32], [1, 1, 1])
+    cycles, fb_edges = measure.cycle_counts(time, osc, fb, edges, VDD)
+    assert list(cycles) == [32, 32, 32]
+    assert list(fb_edges) == [1, 1, 1]
+    assert measure.count_error(cycles, fb_edges) == 0
+
+
+def test_cycle_counts_sees_an_extra_cycle():
+    time, osc, fb, edges = counting_waves([32, 33, 32], [1, 1, 1])
+    cycles, fb_edges = measure.cycle_counts(time, osc, fb, edges, VDD)
+    assert list(cycles) == [32, 33, 32]
+    assert measure.count_error(cycles, fb_edges) == 1
+
+
+def test_count_error_takes_the_worst_period_in_both_orders():
+    assert measure.count_error([31, 34], [1, 1]) == 2
+    assert measure.count_error([34, 31], [1, 1]) == 2
+    # a missing or doubled fb edge is a whole fb period
+    assert measure.count_error([32, 32], [1, 0]) == 32
+    assert measure.count_error([32, 32], [2, 1]) == 32
+
+
+@pytest.mark.parametrize("cycles, fb", [([], []), ([32, 32], [1])])
+def test_count_error_fails_on_missing_counts(cycles, fb):
+    with pytest.raises(measure.MeasureError):
+        measure.count_error(cycles, fb)
+
+
+def test_correction_sign_known_cases():
+    shrinking = [10e-12, 8e-12, 6e-12]
+    assert measure.correction_sign_ok(shrinking, [0.67, 0.671, 0.672], 48e6)
+    # vctrl moving the wrong way, or the error growing, fails
+    assert not measure.correction_sign_ok(shrinking, [0.67, 0.669, 0.668], 48e6)
+    assert not measure.correction_sign_ok(shrinking[::-1], [0.67, 0.671, 0.672], 48e6)
+    # a negative step wants vctrl down; a negative tuning gain flips the way
+    assert measure.correction_sign_ok([-10e-12, -7e-12], [0.67, 0.668], 48e6)
+    assert measure.correction_sign_ok(shrinking, [0.67, 0.669, 0.668], -48e6)
+    assert not measure.correction_sign_ok(shrinking, [0.67, 0.67, 0.67], 48e6)
+
+
+@pytest.mark.parametrize("errors, vctrl", [([10e-12], [0.67]), ([0.0, 1e-12], [0.67, 0.68]),
+                                           ([10e-12, np.nan], [0.67, 0.68])])
+def test_correction_sign_fails_on_missing_or_garbled(errors, vctrl):
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign_ok(errors, vctrl, 48e6)
+
+
+def test_model_error_known_answer():
+    transistor = [10e-12, 6e-12, 3e-12]
+    model = [10e-12, 5e-12, 3.5e-12]
+    assert measure.model_error_pct(transistor, model) == pytest.approx(10.0)
+    # a negative step is a share of its size
+    assert measure.model_error_pct([-10e-12, -6e-12], [-10e-12, -8e-12]) == pytest.approx(20.0)
+
+
+def test_model_error_takes_the_largest_difference_in_both_orders():
+    transistor = [20e-12, 10e-12, 5e-12, 2e-12]
+    early = [20e-12, 14e-12, 5.5e-12, 2e-12]
+    late = [20e-12, 10.5e-12, 5e-12, 6e-12]
+    assert measure.model_error_pct(transistor, early) == pytest.approx(20.0)
+    assert measure.model_error_pct(transistor, late) == pytest.approx(20.0)
+    late[3] = 5e-12
+    assert measure.model_error_pct(transistor, late) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("transistor, model", [([], []), ([10e-12, 5e-12], [10e-12]), ([0.0, 1e-12], [0.0, 1e-12]),
+                                               ([10e-12, np.nan], [10e-12, 5e-12])])
+def test_model_error_fails_on_missing_or_garbled(transistor, model):
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct(transistor, model)

@@ -41,11 +41,13 @@ PRESET_BAND = {"tt": 6, "slow": 2, "fast": 12}
 # The curve's points sit around the band's last known lock voltage, the lock point last. A lock point outside
 # them moves the points once more.
 LOCK_GUESS = {"tt": 0.673, "slow": 0.85, "fast": 0.875}
-CURVE_OFFSETS = (-0.08, 0.08, 0.0)
-CURVE_START = 8e-9
+CURVE_OFFSETS = (0.0, -0.08, 0.08)
+CURVE_FIRST = 18e-9
 CURVE_SEGMENT = 4e-9
-CURVE_SETTLE = 1.2e-9
+CURVE_MEASURE = 2.8e-9
 CURVE_EDGE = 4e-9
+START_WINDOW = (4e-9, 7.7e-9)
+OUTPUT_CAPACITANCE = 20e-15
 INJECTION = 20e-6
 INJECTION_TIME = 2.5e-9
 
@@ -182,30 +184,23 @@ def curve_points(centre):
     return [round(min(1.3, max(0.5, centre + offset)), 4) for offset in CURVE_OFFSETS]
 
 
-def curve_windows(count):
-    """Start and stop of each vctrl point's measuring window; the first includes the oscillator's start."""
-    windows = [(CURVE_START / 2, CURVE_START)]
-    for index in range(1, count):
-        start = CURVE_START + (index - 1) * CURVE_SEGMENT
-        windows.append((start + CURVE_SETTLE, start + CURVE_SEGMENT))
-    return windows
-
-
 def curve_deck(env, lines, band, points, name):
     """hydrel_core with its loop opened by its own controls and vctrl driven on the loop filter's node.
 
-    pump_en, fll_on and dzac_en stay low and the preset is off. vctrl steps through the points, and after the
-    last one a small current drawn from i_p gives the divider's output resistance.
+    pump_en, fll_on and dzac_en stay low and the preset is off. The first point is the lock guess and runs long,
+    because the tank's AC-coupled bias nodes settle with a time constant of about 5 ns after start-up; the
+    others follow as small steps. After the last point a small current drawn from i_p gives the divider's
+    output resistance.
     """
-    stop = CURVE_START + (len(points) - 1) * CURVE_SEGMENT
+    stop = CURVE_FIRST + (len(points) - 1) * CURVE_SEGMENT
     wave = [f"0 {points[0]}"]
     for index, volts in enumerate(points[1:]):
-        at = CURVE_START + index * CURVE_SEGMENT
+        at = CURVE_FIRST + index * CURVE_SEGMENT
         wave += [f"{at:.4e} {points[index]}", f"{at + 100e-12:.4e} {volts}"]
-    nets = {"pump_en": "0", "fll_on": "0", "dzac_en": "0", "div_rst": "div_rst"}
     probes = [*OSC_PROBES, "v(xcore.i_p)", "v(xcore.i_n)", "v(xcore.q_p)", "v(xcore.q_n)", "v(fb)",
               "v(xcore.ref_buf)", "v(xcore.xclock.xdiv16.rst)", "v(out_p)", "v(out_n)", "v(xcore.ib_osc)",
               "v(xcore.ib_div)", "v(xcore.ib_buf)", "i(vctl)"]
+    nets = {"pump_en": "0", "fll_on": "0", "dzac_en": "0", "div_rst": "div_rst"}
     body = [
         f"* Hydrel tuning curve of band {band} on the whole core",
         *lines,
@@ -234,6 +229,15 @@ def curve_deck(env, lines, band, points, name):
     return deck, stop
 
 
+def curve_windows(count):
+    """Measuring window of each point: the end of the long first one, then each step's settled part."""
+    windows = [(CURVE_FIRST - CURVE_MEASURE, CURVE_FIRST)]
+    for index in range(1, count):
+        end = CURVE_FIRST + index * CURVE_SEGMENT
+        windows.append((end - CURVE_MEASURE, end))
+    return windows
+
+
 def mean_over_cycles(time, value, rises, start, stop):
     """Mean of a waveform over the whole clock cycles between start and stop."""
     inside = rises[(rises >= start) & (rises <= stop)]
@@ -243,17 +247,22 @@ def mean_over_cycles(time, value, rises, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def fit_clock(waves, points, stop, vdd):
-    """Tuning points and the behavioural clock path's fit from one curve run."""
+def fit_clock(waves, count, stop, vdd):
+    """Frequency at each point and the behavioural clock path's fit, from one curve run."""
     time = waves["time"]
     osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
     i_diff = waves["v(xcore.i_p)"] - waves["v(xcore.i_n)"]
     q_diff = waves["v(xcore.q_p)"] - waves["v(xcore.q_n)"]
-    windows = curve_windows(len(points))
+    windows = curve_windows(count)
     freqs = [measure.frequency(time, osc, start, end) for start, end in windows]
 
-    # divider shape against half the oscillator phase, at the last point
-    start, end = windows[-1]
+    # what is left of the start-up drift at the first point, as a frequency step over its window
+    first, end = windows[0]
+    middle = 0.5 * (first + end)
+    drift = measure.frequency(time, osc, middle, end) - measure.frequency(time, osc, first, middle)
+
+    # divider shape against half the oscillator phase, at the first point (clear of reference edges)
+    start, end = windows[0]
     inside = (time >= start) & (time <= end)
     theta = measure.clock_phase(time, osc, time[inside]) / 2
     fit = {}
@@ -267,10 +276,11 @@ def fit_clock(waves, points, stop, vdd):
             fit[f"{name}_a{order}"], fit[f"{name}_b{order}"] = odd[order]
         fit[f"{name}_residual"] = residual
     out_diff = (waves["v(out_p)"] - waves["v(out_n)"])[inside]
-    out_cm, out_terms, _ = measure.harmonic_fit(theta, (waves["v(out_p)"] + waves["v(out_n)"])[inside] / 2, ())
+    out_cm, _, _ = measure.harmonic_fit(theta, (waves["v(out_p)"] + waves["v(out_n)"])[inside] / 2, ())
     _, out_terms, _ = measure.harmonic_fit(theta, out_diff, (2,))
     cosine, sine = out_terms[2]
     fit["out_cm"], fit["out_peak"], fit["out_phase"] = out_cm, math.hypot(cosine, sine), math.atan2(sine, cosine)
+    fit["drift"] = drift
 
     # osc crossing to the next falling I crossing
     osc_rises = measure.crossings(time, osc, 0.0, "rise")
@@ -284,7 +294,7 @@ def fit_clock(waves, points, stop, vdd):
 
     # output resistance from the current drawn after the last point
     i_rises = measure.crossings(time, i_diff, 0.0, "rise")
-    held = mean_over_cycles(time, waves["v(xcore.i_p)"], i_rises, stop - 2e-9, stop)
+    held = mean_over_cycles(time, waves["v(xcore.i_p)"], i_rises, stop - 1.5e-9, stop)
     loaded = mean_over_cycles(time, waves["v(xcore.i_p)"], i_rises, stop + 0.6e-9, time[-1])
     fit["rout"] = (held - loaded) / INJECTION
     # DC current that the open core puts on vctrl at the first point (+ charges vctrl), from the operating point
@@ -297,8 +307,8 @@ def fit_clock(waves, points, stop, vdd):
     released = ref_rises[ref_rises > CURVE_EDGE - 0.5e-9][0]
     reset_falls = measure.crossings(time, waves["v(xcore.xclock.xdiv16.rst)"], vdd / 2, "fall")
     fb_rises = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
-    if len(reset_falls) == 0 or len(fb_rises) < 2:
-        raise measure.MeasureError("the divide-by-16 was not released or fb did not rise twice")
+    if len(reset_falls) == 0 or len(fb_rises) == 0:
+        raise measure.MeasureError("the divide-by-16 was not released or fb did not rise")
     reset_fall = reset_falls[0]
     fb_low = measure.crossings(time, waves["v(fb)"], 0.2 * vdd, "rise")[0]
     fb_high = measure.crossings(time, waves["v(fb)"], 0.8 * vdd, "rise")[0]
@@ -309,7 +319,6 @@ def fit_clock(waves, points, stop, vdd):
     fit["div16_count"] = (17 - counted) % 16
     fit["sync_delay"] = reset_fall - released
     fit["fb_release"] = fb_rises[0] - released
-    fit["fb_period"] = fb_rises[1] - fb_rises[0]
     bias = [np.mean(waves[f"v(xcore.{pin})"][inside]) for pin in ("ib_osc", "ib_div", "ib_buf")]
     fit["rbias"] = (vdd - float(np.mean(bias))) / 20e-6
     return freqs, fit
@@ -362,7 +371,8 @@ def clock_fit_lines(fit, volts, freqs, vstart, vdd):
     terms = np.polyfit(x, np.array(freqs), degree)[::-1]
     terms = [*terms, 0.0, 0.0][:3]
     values = {"clk_vdd": vdd, "clk_f0": F_TARGET, "clk_v0": vstart, "clk_fa": terms[0], "clk_fb": terms[1],
-              "clk_fc": terms[2], "clk_rout": fit["rout"], "clk_rbias": fit["rbias"],
+              "clk_fc": terms[2], "clk_rout": fit["rout"], "clk_cout": OUTPUT_CAPACITANCE,
+              "clk_rbias": fit["rbias"],
               "clk_out_cm": fit["out_cm"], "clk_out_peak": fit["out_peak"], "clk_out_phase": fit["out_phase"],
               "clk_sync_delay": fit["sync_delay"], "clk_div16_count": fit["div16_count"],
               "clk_div16_delay": max(5e-12, fit["div16_delay"] - fit["fb_edge"] / 2 - 4e-12),
@@ -379,13 +389,15 @@ def clock_fit_lines(fit, volts, freqs, vstart, vdd):
 
 def tuning_curve(env, band):
     lines = common_lines(env, "transistor")
-    centre = LOCK_GUESS[env.corner]
+    centre, minutes = LOCK_GUESS[env.corner], 0.0
     for attempt in range(3):
         points = curve_points(centre)
-        deck, stop = curve_deck(env, lines, band, points, f"curve{band}_{attempt}")
-        _, minutes = run_ngspice(deck, deck.with_suffix(".log"))
+        name = f"curve{band}_{attempt}"
+        deck, stop = curve_deck(env, lines, band, points, name)
+        _, spent = run_ngspice(deck, deck.with_suffix(".log"))
+        minutes += spent
         waves = measure.read_wrdata(deck.with_suffix(".txt"))
-        freqs, fit = fit_clock(waves, points, stop, env.vdd)
+        freqs, fit = fit_clock(waves, len(points), stop, env.vdd)
         found = quadratic_lock(points, freqs)
         if found is not None:
             return band, points, freqs, fit, found, minutes
@@ -574,6 +586,13 @@ def print_curve(band, points, freqs, fit, found, minutes):
         print(f"curve_f{number}_ghz = {f / 1e9:.5f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vctrl_start_v = {vstart:.4f}")
+    # The points are read after the oscillator's start-up drift has mostly died away, so what is left of it
+    # bounds how far vstart can sit from the settled 3.2 GHz point.
+    offset = fit["drift"] / kvco
+    print(f"vctrl_start_offset_mv = {offset * 1e3:.2f}")
+    if abs(offset) > 0.02:
+        print(f"vctrl start may sit {offset * 1e3:.1f} mV from the band's 3.2 GHz point, over 20 mV",
+              file=sys.stderr)
     print(f"div_swing_mv = {fit['div_swing'] * 1e3:.1f}")
     print(f"div_cm_v = {fit['i_cm']:.4f}")
     print(f"div_shape_residual_mv = {max(fit['i_residual'], fit['q_residual']) * 1e3:.2f}")
@@ -585,13 +604,13 @@ def print_curve(band, points, freqs, fit, found, minutes):
     print(f"curve_cpu_min = {minutes:.2f}")
 
 
-def start_offset(env, opening, vstart, kvco):
-    """How far vstart sits from the band's 3.2 GHz voltage, from the oscillator before the first edge."""
+def startup_offset(env, opening):
+    """Oscillator frequency minus 3.2 GHz before the first edge of a transistor loop deck, still in start-up."""
     waves = opening
     osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
     edge = measure.crossings(waves["time"], waves["v(ref)"], env.vdd / 2, "rise")[0]
-    frequency = measure.frequency(waves["time"], osc, CURVE_START / 2, edge - 0.3e-9)
-    return (frequency - F_TARGET) / kvco
+    frequency = measure.frequency(waves["time"], osc, START_WINDOW[0], min(START_WINDOW[1], edge - 0.3e-9))
+    return frequency - F_TARGET
 
 
 def settling_figures(env, run, band):
@@ -660,10 +679,7 @@ def main_loop(env):
         settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling")
         transistor, settling = transistor.result(), settling.result()
 
-    offset = start_offset(env, transistor["opening"], vstart, kvco)
-    print(f"vctrl_start_offset_mv = {offset * 1e3:.2f}")
-    if abs(offset) > 0.02:
-        print(f"vctrl start is {offset * 1e3:.1f} mV from the band's 3.2 GHz point, over 20 mV", file=sys.stderr)
+    print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
     settling_figures(env, settling, band)
     transistor_figures(env, transistor, band, tpul, vstart, kvco)
     print(f"bench_cpu_min = {cpu_minutes():.2f}")

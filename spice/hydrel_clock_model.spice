@@ -36,6 +36,12 @@ rin in_src i_n {clk_rout}
 rqp qp_src q_p {clk_rout}
 rqn qn_src q_n {clk_rout}
 
+* follower output capacitance, an estimate from the 25 um follower's source junction and gate overlap
+cip i_p vss {clk_cout}
+cin i_n vss {clk_cout}
+cqp q_p vss {clk_cout}
+cqn q_n vss {clk_cout}
+
 * output buffer, fitted swing and delay
 bout_p out_p vss v = clk_out_cm + 0.5 * clk_out_peak * cos(2 * v(theta) - clk_out_phase)
 bout_n out_n vss v = clk_out_cm - 0.5 * clk_out_peak * cos(2 * v(theta) - clk_out_phase)

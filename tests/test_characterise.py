@@ -144,9 +144,9 @@ def test_next_centre_follows_the_end_slope():
 
 def test_curve_windows_follow_the_segments():
     windows = characterise.curve_windows(3)
-    assert windows[0] == (4e-9, 8e-9)
-    assert windows[1] == pytest.approx((9.2e-9, 12e-9))
-    assert windows[2] == pytest.approx((13.2e-9, 16e-9))
+    assert windows[0] == pytest.approx((15.2e-9, 18e-9))
+    assert windows[1] == pytest.approx((19.2e-9, 22e-9))
+    assert windows[2] == pytest.approx((23.2e-9, 26e-9))
 
 
 def test_transistor_cycles_file(tmp_path):

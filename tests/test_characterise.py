@@ -156,3 +156,16 @@ def test_transistor_cycles_file(tmp_path):
     assert rows[0] == "cycle,sampler_error_s,vctrl_v,band,tpul"
     assert rows[1] == "1,1.000000e-11,0.677400,6,1"
     assert rows[2].startswith("2,7.500000e-12,0.678100")
+
+
+def test_mean_over_cycles_known_answer():
+    time = np.arange(0, 5e-9, 1e-12)
+    value = 0.67 + 0.25 * np.sin(2 * np.pi * 1.6e9 * time)
+    rises = np.arange(0, 5e-9, 1 / 1.6e9)
+    assert characterise.mean_over_cycles(time, value, rises, 0.5e-9, 4.5e-9) == pytest.approx(0.67, abs=1e-4)
+
+
+def test_mean_over_cycles_fails_without_edges():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(characterise.measure.MeasureError):
+        characterise.mean_over_cycles(time, np.zeros_like(time), np.array([1e-9]), 0.5e-9, 4.5e-9)

@@ -1,0 +1,26 @@
+# Oscillator start-up drift in the loop decks
+
+The first loop bench read its tuning curve from runs that each started at an operating point and timed the
+oscillator between its 20th and 55th cycles (about 6 to 17 ns). It then started the whole core at the `vctrl` for
+3.2 GHz and found the loop settling about 25 mV higher.
+
+Part of that gap was not the missing loads. A 32 ns run of the whole core at tt with `vctrl` held at 0.677 V
+(schematic, loop opened by the core's own controls) shows the oscillator running fast after start-up and settling
+with a time constant of about 5 ns:
+
+| Window (ns) | 3 to 5 | 7 to 9 | 11 to 13 | 15 to 17 | 21 to 23 | 29 to 31 |
+|---|---|---|---|---|---|---|
+| Frequency (GHz) | 3.20275 | 3.20119 | 3.20049 | 3.20019 | 3.20000 | 3.19995 |
+
+The tank's AC-coupled bias nodes (the varactor gates behind their res_high_po feeds, the centre tap and `vgb`)
+start at their DC levels and are pumped to new ones by the swing. Any frequency read in the first 15 ns is 0.5 to
+3 MHz high, which at 60 MHz/V puts the lock voltage 10 to 45 mV low.
+
+The loop bench now starts its curve at the lock guess, reads that point over 15.2 to 18 ns, and reaches the two
+other points by 80 mV steps, each read over the last 2.8 ns of a 4 ns segment. The drift left over the first
+point's window is printed as `vctrl_start_offset_mv` (under 2 mV at tt and slow).
+
+The transistor loop decks still start the oscillator at an operating point 8 ns before the first reference edge,
+so in the ten transistor cycles the oscillator is still about 1 MHz fast at the first edge
+(`transistor_startup_offset_mhz`) and slows over the first two or three cycles. That adds a few picoseconds of
+phase to the first cycles. Starting every slow tank node from a settled level would remove it, and is not done yet.

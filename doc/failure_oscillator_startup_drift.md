@@ -23,4 +23,7 @@ point's window is printed as `vctrl_start_offset_mv` (under 2 mV at tt and slow)
 The transistor loop decks still start the oscillator at an operating point 8 ns before the first reference edge,
 so in the ten transistor cycles the oscillator is still about 1 MHz fast at the first edge
 (`transistor_startup_offset_mhz`) and slows over the first two or three cycles. That adds a few picoseconds of
-phase to the first cycles. Starting every slow tank node from a settled level would remove it, and is not done yet.
+phase to the first cycles. At fast it decides `transistor_sign_ok`: the error shrank from 15.3 to −8.0 ps and
+`vctrl` rose for the first three cycles, but the loop then followed the slowing oscillator down, and `vctrl` ended
+5.3 mV below its start, so the figure reads 0. Starting every slow tank node from a settled level would remove the
+drift, and is not done yet.

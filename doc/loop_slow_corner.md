@@ -36,6 +36,12 @@ The forced runs are not part of any bench. They were made by editing copies of t
 | current at zero error (forced) | +1.38 uA | +5.26 uA |
 | error where the current crosses zero | −13.6 ps | about −150 ps |
 
+The settling run at slow (n = 6) starts at +20.5 ps, crosses zero at cycle 7 and keeps going. The crossing timing
+falls by about 6 ps a cycle at first and 4 ps a cycle by cycle 30, reaching −156 ps (the edge of region I) at
+cycle 36. There `com_q` rises and `en` wakes the helper, so `lock_error_ps` is void (92 ps raw over cycles 31 to 40).
+Over the 40 cycles `vctrl` climbs from 0.838 V to 0.963 V, and an exponential fitted to the sampler errors from
+cycle 16 on settles near −137 ps.
+
 The ten transistor cycles at slow start at +22.5 ps and end at −18.0 ps, and `vctrl` climbs 34 mV. From cycle 7 on
 the error is negative, yet `vctrl` still rises by about 1 mV a cycle. That is about +5 uA of net charging current
 on the 49 pF of the loop filter while the pump should be pulling `vctrl` down. No helper pulse passed and `en` stayed

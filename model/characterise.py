@@ -170,16 +170,6 @@ def run_ngspice(deck, log):
     return text, seconds / 60
 
 
-def printed(text, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-    if not match:
-        raise SystemExit(f"characterise: {name} was not printed")
-    value = float(match[1])
-    if not math.isfinite(value):
-        raise SystemExit(f"characterise: {name} is not finite")
-    return value
-
-
 def curve_points(centre):
     return [round(min(1.3, max(0.5, centre + offset)), 4) for offset in CURVE_OFFSETS]
 

@@ -34,16 +34,6 @@ def test_pulse_code_brings_the_gain_to_nominal(kvco, code):
     assert characterise.pulse_code(kvco) == code
 
 
-def test_printed_reads_a_figure():
-    assert characterise.printed("x\nf_1 = 3.2E-10\n", "f_1") == pytest.approx(3.2e-10)
-
-
-@pytest.mark.parametrize("text", ["f_2 = 1\n", "f_1 = nan\n", ""])
-def test_printed_fails_on_missing_or_garbled(text):
-    with pytest.raises(SystemExit):
-        characterise.printed(text, "f_1")
-
-
 def test_kit_cells_adds_only_what_is_missing():
     text = characterise.kit_cells_for(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n",
                                       ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_4"])

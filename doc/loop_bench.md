@@ -68,4 +68,14 @@ starting step and `vctrl`), with the band and pulse code, for the comparison wit
 
 The two runs are independent, so the bench runs them as two single-threaded ngspice processes side by side
 (`HYDREL_LOOP_JOBS=1` runs them one after the other). The 40-cycle whole-transistor deck is kept as bench
-`loop_full` (`make loop-full`), outside CI, and `make loop-region2` still runs the region-II case on the whole core.
+`loop_full` (`make loop-full`), outside CI, and `make loop-region2` keeps the region-II case on the whole core. Both
+use the new tuning curve and have not been rerun since the split.
+
+| Corner | Curve | Settling run | Ten transistor cycles | Whole bench | Wall time |
+|---|---|---|---|---|---|
+| tt | 2.7 | 18.3 | 14.9 | 35.8 | 27.5 |
+| slow | 3.4 | 19.0 | 14.8 | 37.0 | 22.4 |
+| fast | 4.0 | 22.7 | 19.3 | 45.9 | 29.9 |
+
+CPU minutes of each part and wall minutes of the bench, from `signoff sim` on a shared machine running about ten
+other ngspice processes on 8 cores, so the wall times are above what the bench takes alone.

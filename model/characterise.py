@@ -89,7 +89,7 @@ def kit_cells_for(netlist_text, wanted):
     return "\n".join(parts)
 
 
-def common_lines(env, clock_kind, fit_file=None):
+def common_lines(env, clock_kind="transistor", fit_file=None):
     core = CORE.read_text()
     netlist = env.netlist.read_text()
     wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", core)) | {"sky130_fd_sc_hd__clkbuf_4",
@@ -168,6 +168,16 @@ def run_ngspice(deck, log):
         tail = "\n".join(text.splitlines()[-20:])
         raise SystemExit(f"characterise: ngspice failed on {deck.name} (exit {code})\n{tail}")
     return text, seconds / 60
+
+
+def printed(text, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    if not match:
+        raise SystemExit(f"characterise: {name} was not printed")
+    value = float(match[1])
+    if not math.isfinite(value):
+        raise SystemExit(f"characterise: {name} is not finite")
+    return value
 
 
 def curve_points(centre):

@@ -658,8 +658,37 @@ def transistor_figures(env, run, band, tpul, vstart, kvco):
     print(f"transistor_cpu_min = {run['minutes']:.2f}")
 
 
+def start_fit(env):
+    """The block fit of this corner in its own folder, for the model that the transistor cycles are held to."""
+    folder = env.folder / "fit"
+    folder.mkdir(exist_ok=True)
+    log = (folder / "fit.log").open("w")
+    process = subprocess.Popen([sys.executable, str(ROOT / "model/fit.py")], cwd=ROOT, stdout=log,
+                               stderr=subprocess.STDOUT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    return process, folder
+
+
+def model_comparison(env, fit_process, folder, band, tpul):
+    """The phase-domain model from the transistor cycles' first sampled error and vctrl, cycle against cycle."""
+    if fit_process.wait() != 0:
+        raise SystemExit(f"characterise: the block fit failed; see {folder / 'fit.log'}")
+    rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
+    errors, vctrl = rows["sampler_error_s"], rows["vctrl_v"]
+    from model import phase_model
+    try:
+        model = phase_model.step_response(folder / "params.txt", env.folder / "hydrel_model", float(errors[0]),
+                                          float(vctrl[0]), band, tpul, len(errors))
+    except phase_model.ModelError as error:
+        raise SystemExit(f"characterise: model: {error}") from None
+    for k, (ours, theirs) in enumerate(zip(errors, model)):
+        print(f"model_cycle{k + 1}_ps = {theirs * 1e12:.3f} (transistors {ours * 1e12:.3f})", file=sys.stderr)
+    print(f"model_last_error_ps = {model[-1] * 1e12:.3f}")
+    print(f"model_error_pct = {measure.model_error_pct(errors, model):.2f}")
+
+
 def main_loop(env):
     began = clock.monotonic()
+    fit_process, fit_folder = start_fit(env)
     band = PRESET_BAND[env.corner]
     band, points, freqs, fit, found, curve_minutes = tuning_curve(env, band)
     print_curve(band, points, freqs, fit, found, curve_minutes)
@@ -682,6 +711,7 @@ def main_loop(env):
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
     settling_figures(env, settling, band)
     transistor_figures(env, transistor, band, tpul, vstart, kvco)
+    model_comparison(env, fit_process, fit_folder, band, tpul)
     print(f"bench_cpu_min = {cpu_minutes():.2f}")
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 

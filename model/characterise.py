@@ -36,11 +36,11 @@ CYCLES = 40
 TRANSISTOR_CYCLES = 10
 
 # preset band of each corner, from the osc bench's tuning curves
-PRESET_BAND = {"tt": 6, "slow": 2, "fast": 12}
+PRESET_BAND = {"tt": 6, "slow": 2, "fast": 11}
 
 # The curve's points sit around the band's last known lock voltage, the lock point last. A lock point outside
 # them moves the points once more.
-LOCK_GUESS = {"tt": 0.673, "slow": 0.85, "fast": 0.875}
+LOCK_GUESS = {"tt": 0.99, "slow": 0.9, "fast": 1.15}
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
 CURVE_FIRST = 18e-9
 CURVE_SEGMENT = 4e-9

@@ -278,7 +278,7 @@ def run_deck(env, name, text, transient=True):
     deck = env.folder / f"{name}.sp"
     deck.write_text(text)
     before = cpu_minutes()
-    log = run_ngspice(deck, deck.with_suffix(".log"))
+    log, _ = run_ngspice(deck, deck.with_suffix(".log"))
     DECK_CPU[name] = DECK_CPU.get(name, 0.0) + (cpu_minutes() - before) * 60
     return log
 

@@ -481,7 +481,7 @@ def transient_deck(env, lines, title, body, stop, start, step, probes, name, bef
         ".end",
     ]
     deck.write_text("\n".join(text) + "\n")
-    log = run_ngspice(deck, deck.with_suffix(".log"))
+    log, _ = run_ngspice(deck, deck.with_suffix(".log"))
     return measure.read_wrdata(env.folder / f"{name}.txt"), log
 
 

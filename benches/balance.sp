@@ -1,0 +1,172 @@
+* Hydrel vctrl balance: sampler, pump, helper, filter and varactor wells with vctrl held
+
+.include $ROOT/spice/hydrel_core.spice
+
+* Reference timing in ps: each source edge starts early ps before a falling I crossing, which with the clock
+* buffer and the sampler's tracking lag leaves the held I sample near zero; the last edge comes probe ps later,
+* for the pump gain.
+.param early=108 probe=10
+
+* I/Q at 1.6 GHz: common mode and differential peak of the divider at this corner, from its bench
+.param cm={vdd < 1.75 ? 0.566 : (vdd > 1.85 ? 0.857 : 0.715)}
+.param swing={vdd < 1.75 ? 0.36 : (vdd > 1.85 ? 0.546 : 0.473)}
+
+* supplies
+vcore vdd_core 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* I/Q through the divider's follower output resistance (about 130 ohm); I falls through zero every 625 ps
+vip ip_src 0 sin({cm} {swing / 2} 1.6g 0 0 180)
+vin in_src 0 sin({cm} {swing / 2} 1.6g 0 0 0)
+vqp qp_src 0 sin({cm} {swing / 2} 1.6g 0 0 90)
+vqn qn_src 0 sin({cm} {swing / 2} 1.6g 0 0 270)
+xrip ip_src i_p 0 sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1
+xrin in_src i_n 0 sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1
+xrqp qp_src q_p 0 sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1
+xrqn qn_src q_n 0 sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1
+
+* Reference through a kit clock buffer. The divider is released on the second edge (12.5 ns), and fb rises
+* about 2.3 ns after it. The measured edges follow at 23.125 and 36.875 ns: periods of 10.625 and 13.75 ns
+* keep every edge on a falling I crossing and put fb about +1.7 and -2.1 ns from them.
+.param e0={3.75n - early * 1p}
+.param e1={12.5n - early * 1p}
+.param e2={23.125n - early * 1p}
+.param e3={36.875n + (probe - early) * 1p}
+vref_in ref_in 0 pwl(0 0 {e0} 0 {e0 + 50p} {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0
++ {e1} 0 {e1 + 50p} {vdd} {e1 + 5n} {vdd} {e1 + 5.05n} 0
++ {e2} 0 {e2 + 50p} {vdd} {e2 + 5n} {vdd} {e2 + 5.05n} 0
++ {e3} 0 {e3 + 50p} {vdd} {e3 + 5n} {vdd} {e3 + 5.05n} 0)
+xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4
+
+* controls through kit inverters: divider released 2 ns before the first edge, helper on 5 ns after it
+vrst_in rst_in 0 pwl(0 0 {e0 - 2n} 0 {e0 - 1.95n} {vdd})
+xrst_drv rst_in 0 0 vdd_bench vdd_bench div_rst sky130_fd_sc_hd__inv_2
+vfll_in fll_in 0 pwl(0 {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0)
+xfll_drv fll_in 0 0 vdd_bench vdd_bench fll_on sky130_fd_sc_hd__inv_2
+
+* vctrl held, with an ammeter to each block
+vctl vctrl 0 0.9
+vam_pump vctrl vctrl_pump 0
+vam_helper vctrl vctrl_helper 0
+vam_filter vctrl vctrl_filter 0
+vam_osc vctrl vctrl_osc 0
+
+* bias stand-ins: the 20 uA sinks and the varactor gate bias of the bias cell
+iib_pump ib_pump 0 20u
+iib_pbuf ib_pbuf 0 20u
+iib_fll ib_fll 0 20u
+vvar vvar 0 1.2
+
+* the core's blocks on ref, I/Q and vctrl, wired as in hydrel_core; codes: tpul 0, n0 4, preset off at 0.9 V
+xsampler ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd_core 0 sampler
+xpump ref_buf i_p i_n q_p q_n si_p si_n 0 0 0 vdd_core vctrl_pump ib_pump ib_pbuf vdd_core 0 pump
+xlf vctrl_filter 0 vdd_core 0 vdd_core 0 loop_filter
+xcmpq cmp_clk sq_n sq_p com_q vdd_core 0 comparator
+xcmpi cmp_clk si_p si_n com_i vdd_core 0 comparator
+xrefbuf ref 0 0 vdd_core vdd_core ref_buf sky130_fd_sc_hd__buf_4
+xcmpdly ref_buf 0 0 vdd_core vdd_core cmp_clk sky130_fd_sc_hd__dlygate4sd3_1
+xdiv4a ref_buf div4a_n 0 0 vdd_core vdd_core div4a div4a_n sky130_fd_sc_hd__dfxbp_1
+xdiv4b div4a_n div4b_n 0 0 vdd_core vdd_core clk25 div4b_n sky130_fd_sc_hd__dfxbp_1
+
+* Helper as in hydrel_helper, with en tied low where dzac would hold it low (dzac_en low). The dead-zone
+* controller is left out because it only drives en and its flip-flops would double the run time.
+xreffall ref_buf 0 0 vdd_core vdd_core ref_fall sky130_fd_sc_hd__inv_2
+xdiv16 i_p i_n ref_buf div_rst fb vdd_core 0 div16
+xpfd ref_buf fb 0 fll_on up dn passed vdd_core 0 pfd
+xfll up dn vctrl_helper 0 0 0 ib_fll vdd_core 0 fll_pump
+
+* The oscillator's tail is off (its mirror tied to vdd), so the tank stays still and only the varactor wells
+* load vctrl.
+xosc osc_p osc_n ct vctrl_osc vvar 0 vdd_core vdd_core 0 vdd_core vdd_core 0 osc
+xcoil osc_p osc_n ct coil
+
+* The operating point is found by source stepping alone, with the phase detector pinned in its reset state
+* (fll_on is low at the start) and the idle tank and varactor gates at their DC levels. Otherwise the varactor
+* model overflows on a stepping iterate, and that voids the run.
+.ic v(osc_p)=0 v(osc_n)=0 v(ct)=0 v(xosc.vgb)=0.9 v(xosc.gateap)=1.2 v(xosc.gatean)=1.2 v(xosc.gatebp)=0.9
++ v(xosc.gatebn)=0.9
+.ic v(xpfd.up_raw)=0 v(xpfd.down_raw)=0 v(xpfd.reset_b)=0 v(xpfd.both_b)={vdd} v(xpfd.up_only)=0
++ v(xpfd.down_only)=0 v(xpfd.up_only_b)={vdd} v(xpfd.down_only_b)={vdd}
+.ic v(xpfd.up_early_top)=0 v(xpfd.up_early_ramp)=0 v(xpfd.up_late_top)=0 v(xpfd.up_late_ramp)=0
++ v(xpfd.down_early_top)=0 v(xpfd.down_early_ramp)=0 v(xpfd.down_late_top)=0 v(xpfd.down_late_ramp)=0
+.ic v(xpfd.up_early_done_b)={vdd} v(xpfd.up_late_done_b)={vdd} v(xpfd.down_early_done_b)={vdd}
++ v(xpfd.down_late_done_b)={vdd} v(xpfd.up_set)=0 v(xpfd.down_set)=0 v(xpfd.up_clear)={vdd} v(xpfd.down_clear)={vdd}
+.ic v(xpfd.up_flag)=0 v(xpfd.up_flag_b)={vdd} v(xpfd.down_flag)=0 v(xpfd.down_flag_b)={vdd}
++ v(xpfd.up_late_gate)={vdd} v(xpfd.down_late_gate)={vdd} v(up)=0 v(dn)=0 v(passed)=0
+.ic v(xpfd.xc1.p2)=0 v(xpfd.xc3.p2)=0 v(xpfd.xc5.p2)=0 v(xpfd.xc7.p2)=0
+.option method=trap gminsteps=0
+
+.control
+set num_threads=1
+set noaskquit
+let volts = vector(5) * 0.2 + 0.5
+let worst = 0
+let k = 0
+while k < 5
+  let v = volts[k]
+  alter vctl dc = $&v
+  tran 20p 44.4n 0 20p
+
+  * The first two edges start the divider and the pulser, so the third and fourth are measured. Each gets
+  * the net and per-block current onto vctrl over one 10 ns period, the held I sample 0.9 ns after the edge
+  * (where the loop bench reads it) and the fb offset.
+  let inet = vector(2)
+  let ipump = vector(2)
+  let iother = vector(2)
+  let held = vector(2)
+  let fboff = vector(2)
+  let c = 0
+  while c < 2
+    let rise = c + 3
+    meas tran edge when v(ref)=0.9 rise=$&rise
+    let ta = edge - 2.5n
+    let tb = edge + 7.5n
+    let tr = edge + 0.9n
+    meas tran inow avg i(vctl) from=$&ta to=$&tb
+    meas tran pnow avg i(vam_pump) from=$&ta to=$&tb
+    meas tran hp find v(si_p) at=$&tr
+    meas tran hn find v(si_n) at=$&tr
+    meas tran fbrise when v(fb)=0.9 rise=1 from=$&ta
+    let inet[c] = inow * 1e6
+    let ipump[c] = -pnow * 1e6
+    let iother[c] = inet[c] - ipump[c]
+    let held[c] = (hp - hn) * 1000
+    let fboff[c] = (fbrise - edge) * 1e9
+    if c = 0
+      let lag = (edge - 625p * floor(edge / 625p)) * 1e12
+    end
+    let c = c + 1
+  end
+
+  * Pump gain from the probe edge, then each cycle's current with the held sample brought to zero. The
+  * helper, filter and varactor currents need no correction.
+  let gain = (ipump[1] - ipump[0]) / (held[1] - held[0])
+  let c = 0
+  while c < 2
+    let now = inet[c] - gain * held[c]
+    let n = k * 2 + c + 1
+    let f = fboff[c]
+    let h = held[c]
+    let raw = inet[c]
+    let rest = iother[c] * 1000
+    echo "vctrl_v_$&n = $&v"
+    echo "fb_offset_ns_$&n = $&f"
+    echo "held_mv_$&n = $&h"
+    echo "net_ua_$&n = $&raw"
+    echo "helper_filter_osc_na_$&n = $&rest"
+    echo "offset_ua_$&n = $&now"
+    if abs(now) > worst
+      let worst = abs(now)
+    end
+    let c = c + 1
+  end
+  let gain_na = gain * 1000
+  let kn = k + 1
+  echo "pump_gain_na_mv_$&kn = $&gain_na"
+  echo "ref_lag_ps_$&kn = $&lag"
+  let k = k + 1
+end
+let offset_ua = worst
+print offset_ua
+.endc
+.end

@@ -2,10 +2,13 @@
 
 .include $ROOT/spice/hydrel_core.spice
 
-* Reference timing in ps: each source edge starts early ps before a falling I crossing, which with the clock
-* buffer and the sampler's tracking lag leaves the held I sample near zero; the last edge comes probe ps later,
-* for the pump gain.
-.param early=108 probe=10
+* Reference timing. Each source edge starts early ps before a falling I crossing, which with the clock buffer
+* and the sampler's tracking lag leaves the held I sample near zero at this corner; the last edge comes probe ps
+* later, for the pump gain. The periods p1 and p2 follow the divider's release delay at this corner so that fb
+* lands about +1.7 and -1.9 ns from the two measured edges.
+.param early={vdd < 1.75 ? 144 : (vdd > 1.85 ? 98 : 108)} probe=10
+.param p1={vdd < 1.75 ? 11.25n : 10.625n}
+.param p2={vdd > 1.85 ? 13.125n : 13.75n}
 
 * I/Q at 1.6 GHz: common mode and differential peak of the divider at this corner, from its bench
 .param cm={vdd < 1.75 ? 0.566 : (vdd > 1.85 ? 0.857 : 0.715)}
@@ -26,12 +29,11 @@ xrqp qp_src q_p 0 sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1
 xrqn qn_src q_n 0 sky130_fd_pr__res_high_po_5p73 L=2.3 mult=1
 
 * Reference through a kit clock buffer. The divider is released on the second edge (12.5 ns), and fb rises
-* about 2.3 ns after it. The measured edges follow at 23.125 and 36.875 ns: periods of 10.625 and 13.75 ns
-* keep every edge on a falling I crossing and put fb about +1.7 and -2.1 ns from them.
+* 2.1 to 3.1 ns after it. Both periods are whole numbers of I cycles, so every edge falls on a falling I crossing.
 .param e0={3.75n - early * 1p}
 .param e1={12.5n - early * 1p}
-.param e2={23.125n - early * 1p}
-.param e3={36.875n + (probe - early) * 1p}
+.param e2={e1 + p1}
+.param e3={e2 + p2 + probe * 1p}
 vref_in ref_in 0 pwl(0 0 {e0} 0 {e0 + 50p} {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0
 + {e1} 0 {e1 + 50p} {vdd} {e1 + 5n} {vdd} {e1 + 5.05n} 0
 + {e2} 0 {e2 + 50p} {vdd} {e2 + 5n} {vdd} {e2 + 5.05n} 0
@@ -105,7 +107,7 @@ let k = 0
 while k < 5
   let v = volts[k]
   alter vctl dc = $&v
-  tran 20p 44.4n 0 20p
+  tran 20p 45.2n 0 20p
 
   * The first two edges start the divider and the pulser, so the third and fourth are measured. Each gets
   * the net and per-block current onto vctrl over one 10 ns period, the held I sample 0.9 ns after the edge

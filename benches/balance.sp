@@ -18,7 +18,8 @@
 vcore vdd_core 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* I/Q through the divider's follower output resistance (about 130 ohm); I falls through zero every 625 ps
+* I/Q through the pump bench's kit resistor, near the divider's follower output resistance; I falls through
+* zero every 625 ps
 vip ip_src 0 sin({cm} {swing / 2} 1.6g 0 0 180)
 vin in_src 0 sin({cm} {swing / 2} 1.6g 0 0 0)
 vqp qp_src 0 sin({cm} {swing / 2} 1.6g 0 0 90)
@@ -82,9 +83,9 @@ xfll up dn vctrl_helper 0 0 0 ib_fll vdd_core 0 fll_pump
 xosc osc_p osc_n ct vctrl_osc vvar 0 vdd_core vdd_core 0 vdd_core vdd_core 0 osc
 xcoil osc_p osc_n ct coil
 
-* The operating point is found by source stepping alone, with the phase detector pinned in its reset state
-* (fll_on is low at the start) and the idle tank and varactor gates at their DC levels. Otherwise the varactor
-* model overflows on a stepping iterate, and that voids the run.
+* Every point starts from a fresh operating point (reset), found by source stepping alone with the phase
+* detector pinned in its reset state (fll_on is low at the start) and the idle tank and varactor gates at their
+* DC levels. Otherwise the varactor model overflows on a stepping iterate, and that voids the run.
 .ic v(osc_p)=0 v(osc_n)=0 v(ct)=0 v(xosc.vgb)=0.9 v(xosc.gateap)=1.2 v(xosc.gatean)=1.2 v(xosc.gatebp)=0.9
 + v(xosc.gatebn)=0.9
 .ic v(xpfd.up_raw)=0 v(xpfd.down_raw)=0 v(xpfd.reset_b)=0 v(xpfd.both_b)={vdd} v(xpfd.up_only)=0
@@ -103,9 +104,11 @@ set num_threads=1
 set noaskquit
 let volts = vector(5) * 0.2 + 0.5
 let worst = 0
+let failed = 0
 let k = 0
 while k < 5
   let v = volts[k]
+  reset
   alter vctl dc = $&v
   tran 20p 45.2n 0 20p
 
@@ -120,6 +123,12 @@ while k < 5
   let c = 0
   while c < 2
     let rise = c + 3
+    let edge = -1
+    let inow = 1
+    let pnow = 1
+    let hp = -1
+    let hn = -1
+    let fbrise = -1
     meas tran edge when v(ref)=0.9 rise=$&rise
     let ta = edge - 2.5n
     let tb = edge + 7.5n
@@ -129,6 +138,9 @@ while k < 5
     meas tran hp find v(si_p) at=$&tr
     meas tran hn find v(si_n) at=$&tr
     meas tran fbrise when v(fb)=0.9 rise=1 from=$&ta
+    if (edge < 0) | (abs(inow) > 0.1m) | (abs(pnow) > 0.1m) | (hp < 0) | (hn < 0) | (fbrise < 0)
+      let failed = 1
+    end
     let inet[c] = inow * 1e6
     let ipump[c] = -pnow * 1e6
     let iother[c] = inet[c] - ipump[c]
@@ -168,7 +180,12 @@ while k < 5
   echo "ref_lag_ps_$&kn = $&lag"
   let k = k + 1
 end
-let offset_ua = worst
-print offset_ua
+* A failed measure keeps its old value, so the worst is printed only when every one of them ran.
+if failed = 0
+  let offset_ua = worst
+  print offset_ua
+else
+  echo "balance: a measure failed, no offset printed"
+end
 .endc
 .end

@@ -59,6 +59,23 @@ Balance bench, schematic:
 | tt, µA | +0.23 | +0.02 | −0.06 | −0.06 | +0.17 | 29 to 32 nA/mV |
 | slow, µA | +0.86 | +0.79 | | | | 15 nA/mV |
 
+The block benches at tt moved as follows (schematic, `signoff sim signoff/hydrel.toml pump --corner tt` and
+`sampler --corner tt`):
+
+| Figure | Before | After |
+|---|---|---|
+| pump current at zero input (ideal held inputs, 0.9 V, tpul = 3) | +0.283 µA | +0.047 µA |
+| pump current at +40 / −40 mV | +2.35 / −1.85 µA | +2.35 / −2.28 µA |
+| pump g_m | 0.414 mS | 0.460 mS |
+| K_pd at tpul = 3 | 13.1 µA/rad | 14.5 µA/rad |
+| pump power | 0.99 mW | 1.15 mW |
+| sampler slope | 4.47 mV/ps | 4.29 mV/ps |
+| sampler zero phase | 27.0 ps | 36.0 ps |
+| sampler pedestal | 13.0 mV | 11.3 mV |
+
+The wider pair loads the hold capacitors more, so the held sample lags the input by about 9 ps more, and the
+pump gain is about 11% higher. Pulse timing and the sampler's clock delay did not change.
+
 The row still fails. At tt only the 0.5 V point is over, where the servo amplifier's tail runs out of headroom
 and the dump node sits about 13 mV below `vctrl`. At slow the tail is still starved (about 50 µA), so the
 servo has to pull the PMOS halves far from their reference and the dump offset grows. A tail that keeps its

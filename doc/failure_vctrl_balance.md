@@ -8,7 +8,9 @@ drives the real sampler, pump, helper (with `fll_on` high and `en` low), loop fi
 varactor wells from I/Q sources with the divider's common mode and output resistance. The reference edge sits
 on a falling I crossing. The net current onto `vctrl` over one 10 ns period is referred to a held sample of
 zero (read 0.9 ns after the edge, as the loop bench reads it) with the pump gain that the bench measures from
-a second edge 10 ps later. Each `vctrl` point is measured with `fb` about 1.7 ns late and 1.9 ns early. The
+a second edge 10 ps later. Each `vctrl` point is measured with `fb` about 1.7 ns late and 1.9 ns early (1.5 to 1.9 ns and 1.6 to
+2.1 ns over the corners). The slow-corner rows list 0.5 and 0.7 V only, because the other points of those runs
+were not kept. The
 row `balance_offset` asks for at most 0.2 µA at every corner.
 
 With the first-cut pump the bench read (schematic, `signoff sim signoff/hydrel.toml balance --corner C`):
@@ -17,6 +19,7 @@ With the first-cut pump the bench read (schematic, `signoff sim signoff/hydrel.t
 |---|---|---|---|---|---|---|
 | tt, µA | +1.84 | +0.78 | +0.36 | +0.20 | +0.13 | 25 to 30 nA/mV |
 | slow, µA | +5.40 | +4.77 | | | | 12 nA/mV |
+| fast, µA | +0.64 | +0.20 | +0.06 | +0.03 | −0.07 | 36 to 41 nA/mV |
 
 The helper, filter and varactor wells together carried below 1 nA at tt and about 40 to 70 nA at slow, so
 almost the whole offset was the pump's.
@@ -58,6 +61,7 @@ Balance bench, schematic:
 |---|---|---|---|---|---|---|
 | tt, µA | +0.23 | +0.02 | −0.06 | −0.06 | +0.17 | 29 to 32 nA/mV |
 | slow, µA | +0.86 | +0.79 | | | | 15 nA/mV |
+| fast, µA | +0.11 | −0.10 | −0.07 | −0.12 | −0.02 | 38 to 44 nA/mV |
 
 The block benches at tt moved as follows (schematic, `signoff sim signoff/hydrel.toml pump --corner tt` and
 `sampler --corner tt`):
@@ -76,7 +80,7 @@ The block benches at tt moved as follows (schematic, `signoff sim signoff/hydrel
 The wider pair loads the hold capacitors more, so the held sample lags the input by about 9 ps more, and the
 pump gain is about 11% higher. Pulse timing and the sampler's clock delay did not change.
 
-The row still fails. At tt only the 0.5 V point is over, where the servo amplifier's tail runs out of headroom
+The row holds at fast (0.12 µA) and still fails at tt and slow. At tt only the 0.5 V point is over, where the servo amplifier's tail runs out of headroom
 and the dump node sits about 13 mV below `vctrl`. At slow the tail is still starved (about 50 µA), so the
 servo has to pull the PMOS halves far from their reference and the dump offset grows. A tail that keeps its
 current at the slow common mode is the next step.

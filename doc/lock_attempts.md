@@ -9,6 +9,7 @@ schematic. The figure is the lock error over cycles 31 to 40 after the +20 ps st
 | 1 | first cuts of every block | 30.7 ps | The I clock was nearly square (15 mV/ps), so the sampler saturated at about 30 ps. `fb` came up at a random phase and the helper, enabled at start, pulled `vctrl` down by 100 mV in four cycles. The sampler's pump could not bring the phase back in 40 cycles. |
 | 2 | shaped `div2` output, reset synchroniser that sets at once, I_fll scaled with n | 12.6 ps | `fb` started 1.09 ns after the reference, as planned, but `en` still came up for the first five cycles and the helper pushed `vctrl` up by 90 mV. The loop recovered and was still on its slow tail at cycles 31 to 40 (sampler 9.8 to 12.6 ps, crossing timing 1.6 to 4.4 ps). Slow read 71.6 ps and fast 9.9 ps for the same reason. |
 | 3 | `dzac` catch flip-flop held clear while `dzac_en` is low | 9.76 ps | `en` stayed low and no helper pulse passed. The crossing timing fell from 17.3 ps to 1.1 to 1.5 ps over cycles 31 to 40, but the sampler reading settled about 8 ps above it, at 8.4 to 9.8 ps. At lock the held I sample sits near +41 mV through the whole hold, so the pump balances an offset current of roughly 1.3 uA on `vctrl`. Its source (pump mismatch at the low lock voltage of 0.66 V, the helper pump's idle steering or the preset switch) is not found yet. Over the run `vctrl` rose from its 0.656 V start to about 0.68 V, so the tuning curve, which runs only the blocks that load the tank, put the start about 25 mV low against the whole core; the plan asks for 20 mV. Slow drifted to 57.7 ps. |
+| 4 | pump halves servoed to the tail, wider pair, split vctrl PMOS switch (see the note on the vctrl balance) | 13.19 ps | The balance bench's offset at 0.7 V fell from +0.78 to +0.02 µA. The crossing timing settled at 0.12 to 1.12 ps, but the sampler read 12.2 to 13.2 ps, and `vctrl` was still rising by about 0.5 mV a cycle at cycle 40, so about 2.7 µA was still charging the filter. The start at 0.656 V is about 30 mV below the lock voltage, and the first-cut pump's +0.8 µA offset had helped that charging in attempt 3. |
 
-The lock row stays pending with 9.76 ps as its best figure. The next step is to find the offset current on
-`vctrl` with the loop open (pump, helper pump and loop filter at 0.66 V) before any further closed-loop run.
+The lock row stays pending with 9.76 ps as its best figure. The next step is a start closer to the lock voltage
+(or a longer settling run), now that the `balance` bench holds the offset current on `vctrl` near zero at the tt lock voltage.

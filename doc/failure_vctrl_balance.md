@@ -9,8 +9,9 @@ varactor wells from I/Q sources with the divider's common mode and output resist
 on a falling I crossing. The net current onto `vctrl` over one 10 ns period is referred to a held sample of
 zero (read 0.9 ns after the edge, as the loop bench reads it) with the pump gain that the bench measures from
 a second edge 10 ps later. Each `vctrl` point is measured with `fb` about 1.7 ns late and 1.9 ns early (1.5 to 1.9 ns and 1.6 to
-2.1 ns over the corners). The slow-corner rows list 0.5 and 0.7 V only, because the other points of those runs
-were not kept. The
+2.1 ns over the corners), and the tables give the larger of the two. The first-cut slow row lists 0.5 and 0.7 V
+only, because the other points of that run were not kept. The bench takes about 4 CPU-minutes a corner (3.8 at
+tt, 3.7 at slow and 4.3 at fast through `signoff sim` on a shared machine). The
 row `balance_offset` asks for at most 0.2 µA at every corner.
 
 With the first-cut pump the bench read (schematic, `signoff sim signoff/hydrel.toml balance --corner C`):
@@ -60,7 +61,7 @@ Balance bench, schematic:
 | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain |
 |---|---|---|---|---|---|---|
 | tt, µA | +0.23 | +0.02 | −0.06 | −0.06 | +0.17 | 29 to 32 nA/mV |
-| slow, µA | +0.86 | +0.79 | | | | 15 nA/mV |
+| slow, µA | +0.86 | +0.79 | +0.71 | +0.69 | +0.63 | 14 to 18 nA/mV |
 | fast, µA | +0.11 | −0.10 | −0.07 | −0.12 | −0.02 | 38 to 44 nA/mV |
 
 The block benches at tt moved as follows (schematic, `signoff sim signoff/hydrel.toml pump --corner tt` and

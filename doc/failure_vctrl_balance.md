@@ -8,10 +8,10 @@ drives the real sampler, pump, helper (with `fll_on` high and `en` low), loop fi
 varactor wells from I/Q sources with the divider's common mode and output resistance. The reference edge sits
 on a falling I crossing. The net current onto `vctrl` over one 10 ns period is referred to a held sample of
 zero (read 0.9 ns after the edge, as the loop bench reads it) with the pump gain that the bench measures from
-a second edge 10 ps later. Each `vctrl` point is measured with `fb` about 1.7 ns late and 1.9 ns early (1.5 to 1.9 ns and 1.6 to
-2.1 ns over the corners), and the tables give the larger of the two. The first-cut slow row lists 0.5 and 0.7 V
-only, because the other points of that run were not kept. The bench takes about 4 CPU-minutes a corner (3.8 at
-tt, 3.7 at slow and 4.3 at fast through `signoff sim` on a shared machine). The
+a second edge 10 ps later. Each `vctrl` point is measured with `fb` about 1.7 ns late and 1.9 ns early (1.5
+to 1.9 ns and 1.6 to 2.1 ns over the corners), and the tables give the larger of the two. The first-cut slow
+row lists 0.5 and 0.7 V only, because the other points of that run were not kept. The bench takes about 4
+CPU-minutes a corner (3.8 at tt, 3.7 at slow and 4.3 at fast through `signoff sim` on a shared machine). The
 row `balance_offset` asks for at most 0.2 µA at every corner.
 
 With the first-cut pump the bench read (schematic, `signoff sim signoff/hydrel.toml balance --corner C`):
@@ -47,7 +47,7 @@ switch, so `vctrl` lost the pair's current for about 60 ps at every pulse end (a
 ## Fix
 The PMOS halves now follow the tail instead of the bias reference. Their gates (`pg`) hang on a diode that
 takes a fixed 16 µA, and a servo amplifier compares the dump node with `vctrl` and trims the diode current, so
-the halves always add up to what the pair draws and the dump node stays at `vctrl` (within 8 mV at tt). The
+the halves always add up to what the pair draws and the dump node stays at `vctrl` (within about 10 mV at tt). The
 amplifier is a symmetric OTA with wide PMOS loads, so that its NMOS inputs work from 0.5 to 1.3 V. The 4 pF
 dump capacitor puts the servo loop near 50 MHz, well under the pole at `pg`. The pair is 24 µm wide, so its
 common source sits higher at the divider's common mode, and the PMOS switch to `vctrl` is split into two halves
@@ -82,7 +82,7 @@ The wider pair loads the hold capacitors more, so the held sample lags the input
 pump gain is about 11% higher. Pulse timing and the sampler's clock delay did not change.
 
 The row holds at fast (0.12 µA) and still fails at tt and slow. At tt only the 0.5 V point is over, where the servo amplifier's tail runs out of headroom
-and the dump node sits about 13 mV below `vctrl`. At slow the tail is still starved (about 50 µA), so the
+and the dump node sits about 13 mV below `vctrl`. At slow the tail is still starved (about 50 µA in the operating point), so the
 servo has to pull the PMOS halves far from their reference and the dump offset grows. A tail that keeps its
 current at the slow common mode is the next step.
 

@@ -1,6 +1,7 @@
 * Hydrel vctrl balance: sampler, pump, helper, filter and varactor wells with vctrl held
 
 .include $ROOT/spice/hydrel_core.spice
+.include $ROOT/spice/coil.spice
 
 * Reference timing. Each source edge starts early ps before a falling I crossing, which with the clock buffer
 * and the sampler's tracking lag leaves the held I sample near zero at this corner; the last edge comes probe ps

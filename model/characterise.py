@@ -42,6 +42,7 @@ PRESET_BAND = {"tt": 6, "slow": 2, "fast": 11}
 # them moves the points once more.
 LOCK_GUESS = {"tt": 0.99, "slow": 0.9, "fast": 1.15}
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
+CURVE_VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CURVE_FIRST = 18e-9
 CURVE_SEGMENT = 4e-9
 CURVE_MEASURE = 2.8e-9
@@ -668,15 +669,36 @@ def start_fit(env):
     return process, folder
 
 
-def model_comparison(env, fit_process, folder, band, tpul):
+def core_curve_params(fitted, band, points, freqs):
+    """The fit's parameter file with the band's curve taken from this bench's own curve on the whole core.
+
+    A megahertz between the fit's bare tank and the core moves the phase 5 ps a cycle, so the model runs on the
+    quadratic through the core's points, which its quartic then follows exactly.
+    """
+    curve = np.polyfit(points, freqs, 2)
+    lines = []
+    for line in fitted.read_text().splitlines():
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith(f"band_{band}_f_"):
+            volts = CURVE_VOLTS[int(key.rsplit("_", 1)[1])]
+            line = f"{key} {np.polyval(curve, volts):.6e}"
+        lines.append(line)
+    lines.insert(1, f"# band {band}: the loop bench's curve on the whole core, quadratic through {len(points)} points")
+    path = fitted.with_name("params_core_curve.txt")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def model_comparison(env, fit_process, folder, band, tpul, points, freqs):
     """The phase-domain model from the transistor cycles' first sampled error and vctrl, cycle against cycle."""
     if fit_process.wait() != 0:
         raise SystemExit(f"characterise: the block fit failed; see {folder / 'fit.log'}")
+    params = core_curve_params(folder / "params.txt", band, points, freqs)
     rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
     errors, vctrl = rows["sampler_error_s"], rows["vctrl_v"]
     from model import phase_model
     try:
-        model = phase_model.step_response(folder / "params.txt", env.folder / "hydrel_model", float(errors[0]),
+        model = phase_model.step_response(params, env.folder / "hydrel_model", float(errors[0]),
                                           float(vctrl[0]), band, tpul, len(errors))
     except phase_model.ModelError as error:
         raise SystemExit(f"characterise: model: {error}") from None
@@ -711,7 +733,7 @@ def main_loop(env):
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
     settling_figures(env, settling, band)
     transistor_figures(env, transistor, band, tpul, vstart, kvco)
-    model_comparison(env, fit_process, fit_folder, band, tpul)
+    model_comparison(env, fit_process, fit_folder, band, tpul, points, freqs)
     print(f"bench_cpu_min = {cpu_minutes():.2f}")
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 

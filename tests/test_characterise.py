@@ -159,3 +159,23 @@ def test_mean_over_cycles_fails_without_edges():
     time = np.arange(0, 5e-9, 1e-12)
     with pytest.raises(characterise.measure.MeasureError):
         characterise.mean_over_cycles(time, np.zeros_like(time), np.array([1e-9]), 0.5e-9, 4.5e-9)
+
+
+def test_core_curve_replaces_only_the_band(tmp_path):
+    fitted = tmp_path / "params.txt"
+    rows = ["# fitted", "band_count 16"]
+    rows += [f"band_{b}_f_{k} {3.0e9 + b * 1e6 + k:.6e}" for b in (5, 6) for k in range(5)]
+    fitted.write_text("\n".join(rows) + "\n")
+    # 60 MHz/V straight through 3.2 GHz at 0.99 V
+    points = [0.91, 0.99, 1.07]
+    freqs = [3.2e9 + 60e6 * (v - 0.99) for v in points]
+    text = characterise.core_curve_params(fitted, 6, points, freqs).read_text()
+    values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
+    assert float(values["band_6_f_2"]) == pytest.approx(3.2e9 - 60e6 * 0.09, rel=1e-9)
+    assert float(values["band_6_f_4"]) == pytest.approx(3.2e9 + 60e6 * 0.31, rel=1e-9)
+    assert float(values["band_5_f_2"]) == pytest.approx(3.0e9 + 5e6 + 2)
+
+
+def test_core_curve_needs_the_fitted_file(tmp_path):
+    with pytest.raises(OSError):
+        characterise.core_curve_params(tmp_path / "absent.txt", 6, [0.9, 1.0, 1.1], [3.19e9, 3.2e9, 3.21e9])

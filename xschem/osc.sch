@@ -49,10 +49,10 @@ C {lab_pin.sym} 420 -330 0 1 {name=l17 lab=osc_n}
 C {lab_pin.sym} 420 -270 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 380 -300 0 0 {name=l19 lab=osc_p}
 C {lab_pin.sym} 420 -300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C3 model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C3 model=cap_mim_m3_1 W=17.45 L=17.45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l21 lab=osc_p}
 C {lab_pin.sym} 800 -270 0 1 {name=l22 lab=osc_n}
-T {fixed 0.7 pF, sets the top band} 860 -310 0 0 0.2 0.2 {}
+T {fixed 0.6 pF, sets the top band} 860 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 1 {name=l23 lab=osc_p}
 C {lab_pin.sym} 1100 -270 0 1 {name=l24 lab=vss}
@@ -154,68 +154,48 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1400 900 0 0 {name=R17 L=20 model=res_high
 C {lab_pin.sym} 1400 870 0 1 {name=l88 lab=bot3b}
 C {lab_pin.sym} 1400 930 0 1 {name=l89 lab=bias3}
 C {lab_pin.sym} 1380 900 0 0 {name=l90 lab=vss}
-T {Varactors, gates from vvar and 0.75 vvar, wells on vctrl} 0 1150 0 0 0.2 0.2 {}
-T {format overridden on C40 to C43: the kit symbol passes VM as both VM and m, so ngspice would square the finger count} 0 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1300 0 0 {name=R1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1270 0 1 {name=l91 lab=vvar}
-C {lab_pin.sym} 0 1330 0 1 {name=l92 lab=vgb}
-C {lab_pin.sym} -20 1300 0 0 {name=l93 lab=vss}
-T {divider, 55 k over 164 k} 60 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1500 0 0 {name=R2 L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1470 0 1 {name=l94 lab=vgb}
-C {lab_pin.sym} 0 1530 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} -20 1500 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1370 0 1 {name=l97 lab=vgb}
-C {lab_pin.sym} 300 1430 0 1 {name=l98 lab=vss}
-T {divider bypass} 360 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=C30 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 1 {name=l99 lab=osc_p}
-C {lab_pin.sym} 0 1830 0 1 {name=l100 lab=gateap}
-T {AC coupling, 0.8 pF} 60 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1800 0 0 {name=C31 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1770 0 1 {name=l101 lab=osc_n}
-C {lab_pin.sym} 300 1830 0 1 {name=l102 lab=gatean}
-C {sky130_fd_pr/cap_var_lvt.sym} 600 1800 0 0 {name=C40 model=cap_var_lvt W=1 L=0.18 VM=102 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
-C {lab_pin.sym} 600 1770 0 1 {name=l103 lab=gateap}
-C {lab_pin.sym} 600 1830 0 1 {name=l104 lab=vctrl}
-C {lab_pin.sym} 560 1820 0 0 {name=l105 lab=vss}
-T {section at vvar, sets most of Kvco} 660 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1100 1800 0 0 {name=C41 model=cap_var_lvt W=1 L=0.18 VM=102 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
-C {lab_pin.sym} 1100 1770 0 1 {name=l106 lab=gatean}
-C {lab_pin.sym} 1100 1830 0 1 {name=l107 lab=vctrl}
-C {lab_pin.sym} 1060 1820 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1800 0 0 {name=R30 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 1770 0 1 {name=l109 lab=vvar}
-C {lab_pin.sym} 1400 1830 0 1 {name=l110 lab=gateap}
-C {lab_pin.sym} 1380 1800 0 0 {name=l111 lab=vss}
-T {5.6 k gate feed, settles the coupling node in 6 ns} 1460 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1800 0 0 {name=R31 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 1770 0 1 {name=l112 lab=vvar}
-C {lab_pin.sym} 1700 1830 0 1 {name=l113 lab=gatean}
-C {lab_pin.sym} 1680 1800 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2200 0 0 {name=C32 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=l115 lab=osc_p}
-C {lab_pin.sym} 0 2230 0 1 {name=l116 lab=gatebp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2200 0 0 {name=C33 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 2170 0 1 {name=l117 lab=osc_n}
-C {lab_pin.sym} 300 2230 0 1 {name=l118 lab=gatebn}
-C {sky130_fd_pr/cap_var_lvt.sym} 600 2200 0 0 {name=C42 model=cap_var_lvt W=1 L=0.18 VM=9 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
-C {lab_pin.sym} 600 2170 0 1 {name=l119 lab=gatebp}
-C {lab_pin.sym} 600 2230 0 1 {name=l120 lab=vctrl}
-C {lab_pin.sym} 560 2220 0 0 {name=l121 lab=vss}
-T {section 0.3 V lower, holds Kvco at low vctrl} 660 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 1100 2200 0 0 {name=C43 model=cap_var_lvt W=1 L=0.18 VM=9 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
-C {lab_pin.sym} 1100 2170 0 1 {name=l122 lab=gatebn}
-C {lab_pin.sym} 1100 2230 0 1 {name=l123 lab=vctrl}
-C {lab_pin.sym} 1060 2220 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 2200 0 0 {name=R32 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 2170 0 1 {name=l125 lab=vgb}
-C {lab_pin.sym} 1400 2230 0 1 {name=l126 lab=gatebp}
-C {lab_pin.sym} 1380 2200 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 2200 0 0 {name=R33 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 2170 0 1 {name=l128 lab=vgb}
-C {lab_pin.sym} 1700 2230 0 1 {name=l129 lab=gatebn}
-C {lab_pin.sym} 1680 2200 0 0 {name=l130 lab=vss}
-C {code_shown.sym} -400 400 0 0 {name=s1 only_toplevel=false value=".nodeset v(gateap)=1.2 v(gatean)=1.2 v(gatebp)=0.9 v(gatebn)=0.9"}
+T {Varactors, each across the differential swing: gate on one side at vvar, well on the other at vctrl} 0 1150 0 0 0.2 0.2 {}
+T {format overridden on C40 and C41: the kit symbol passes VM as both VM and m, so ngspice would square the finger count} 0 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C30 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 1 {name=l201 lab=osc_p}
+C {lab_pin.sym} 0 1430 0 1 {name=l202 lab=gateap}
+T {gate coupling, 0.8 pF} 60 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=C31 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1370 0 1 {name=l203 lab=osc_n}
+C {lab_pin.sym} 300 1430 0 1 {name=l204 lab=gatean}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=C32 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1670 0 1 {name=l205 lab=osc_n}
+C {lab_pin.sym} 0 1730 0 1 {name=l206 lab=welln}
+T {well coupling, 0.8 pF} 60 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=C33 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 1670 0 1 {name=l207 lab=osc_p}
+C {lab_pin.sym} 300 1730 0 1 {name=l208 lab=wellp}
+C {sky130_fd_pr/cap_var_lvt.sym} 600 1400 0 0 {name=C40 model=cap_var_lvt W=1 L=0.18 VM=46 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {lab_pin.sym} 600 1370 0 1 {name=l209 lab=gateap}
+C {lab_pin.sym} 560 1420 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 600 1430 0 1 {name=l211 lab=welln}
+T {46 fingers for 45 MHz of span a band} 660 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_var_lvt.sym} 1100 1400 0 0 {name=C41 model=cap_var_lvt W=1 L=0.18 VM=46 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
+C {lab_pin.sym} 1100 1370 0 1 {name=l212 lab=gatean}
+C {lab_pin.sym} 1060 1420 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 1100 1430 0 1 {name=l214 lab=wellp}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1400 0 0 {name=R30 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1370 0 1 {name=l215 lab=vvar}
+C {lab_pin.sym} 1400 1430 0 1 {name=l216 lab=gateap}
+C {lab_pin.sym} 1380 1400 0 0 {name=l217 lab=vss}
+T {5.6 k gate feed} 1460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1400 0 0 {name=R31 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 1370 0 1 {name=l218 lab=vvar}
+C {lab_pin.sym} 1700 1430 0 1 {name=l219 lab=gatean}
+C {lab_pin.sym} 1680 1400 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1700 0 0 {name=R32 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1670 0 1 {name=l221 lab=vctrl}
+C {lab_pin.sym} 1400 1730 0 1 {name=l222 lab=welln}
+C {lab_pin.sym} 1380 1700 0 0 {name=l223 lab=vss}
+T {2.4 k well feed, pole near 70 MHz in the loop} 1460 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1700 0 0 {name=R33 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 1670 0 1 {name=l224 lab=vctrl}
+C {lab_pin.sym} 1700 1730 0 1 {name=l225 lab=wellp}
+C {lab_pin.sym} 1680 1700 0 0 {name=l226 lab=vss}
+C {code_shown.sym} -400 400 0 0 {name=s1 only_toplevel=false value=".nodeset v(gateap)=1.3 v(gatean)=1.3 v(wellp)=0.9 v(welln)=0.9"}
 T {Operating-point hint only. Without it the varactor model's cosh overflows during gmin stepping and the run reports an error.} -400 460 0 0 0.3 0.3 {}

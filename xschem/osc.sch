@@ -49,7 +49,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l17 lab=osc_n}
 C {lab_pin.sym} 420 -270 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 380 -300 0 0 {name=l19 lab=osc_p}
 C {lab_pin.sym} 420 -300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C3 model=cap_mim_m3_1 W=17.45 L=17.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C3 model=cap_mim_m3_1 W=17.52 L=17.52 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l21 lab=osc_p}
 C {lab_pin.sym} 800 -270 0 1 {name=l22 lab=osc_n}
 T {fixed 0.6 pF, sets the top band} 860 -310 0 0 0.2 0.2 {}
@@ -154,7 +154,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1400 900 0 0 {name=R17 L=20 model=res_high
 C {lab_pin.sym} 1400 870 0 1 {name=l88 lab=bot3b}
 C {lab_pin.sym} 1400 930 0 1 {name=l89 lab=bias3}
 C {lab_pin.sym} 1380 900 0 0 {name=l90 lab=vss}
-T {Varactors, each across the differential swing: gate on one side at vvar, well on the other at vctrl} 0 1150 0 0 0.2 0.2 {}
+T {Varactors across the differential swing, gate coupled to one side at vvar and well to the other at vctrl. Each finger sees twice the single-ended swing, which spreads Kvco evenly over 0.5 to 1.3 V} 0 1150 0 0 0.2 0.2 {}
 T {format overridden on C40 and C41: the kit symbol passes VM as both VM and m, so ngspice would square the finger count} 0 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C30 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l201 lab=osc_p}
@@ -174,7 +174,7 @@ C {sky130_fd_pr/cap_var_lvt.sym} 600 1400 0 0 {name=C40 model=cap_var_lvt W=1 L=
 C {lab_pin.sym} 600 1370 0 1 {name=l209 lab=gateap}
 C {lab_pin.sym} 560 1420 0 0 {name=l210 lab=vss}
 C {lab_pin.sym} 600 1430 0 1 {name=l211 lab=welln}
-T {46 fingers for 45 MHz of span a band} 660 1390 0 0 0.2 0.2 {}
+T {46 fingers, about 47 MHz of span a band at tt} 660 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_var_lvt.sym} 1100 1400 0 0 {name=C41 model=cap_var_lvt W=1 L=0.18 VM=46 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L VM=@VM"}
 C {lab_pin.sym} 1100 1370 0 1 {name=l212 lab=gatean}
 C {lab_pin.sym} 1060 1420 0 0 {name=l213 lab=vss}
@@ -192,7 +192,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1700 0 0 {name=R32 L=2 model=res_high
 C {lab_pin.sym} 1400 1670 0 1 {name=l221 lab=vctrl}
 C {lab_pin.sym} 1400 1730 0 1 {name=l222 lab=welln}
 C {lab_pin.sym} 1380 1700 0 0 {name=l223 lab=vss}
-T {2.4 k well feed, pole near 70 MHz in the loop} 1460 1690 0 0 0.2 0.2 {}
+T {3 k well feed, a pole near 60 MHz in the loop} 1460 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1700 0 0 {name=R33 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 1670 0 1 {name=l224 lab=vctrl}
 C {lab_pin.sym} 1700 1730 0 1 {name=l225 lab=wellp}

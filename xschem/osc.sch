@@ -49,7 +49,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l17 lab=osc_n}
 C {lab_pin.sym} 420 -270 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 380 -300 0 0 {name=l19 lab=osc_p}
 C {lab_pin.sym} 420 -300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C3 model=cap_mim_m3_1 W=17.52 L=17.52 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=C3 model=cap_mim_m3_1 W=17.485 L=17.485 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 1 {name=l21 lab=osc_p}
 C {lab_pin.sym} 800 -270 0 1 {name=l22 lab=osc_n}
 T {fixed 0.6 pF, sets the top band} 860 -310 0 0 0.2 0.2 {}

@@ -25,7 +25,7 @@ Each varactor now sits across the differential swing. Its gate is AC-coupled to 
 | slow | 3 | 56 (0.99) | 59 (1.03) | 57 (1.01) | 53 (0.93) | 57 MHz/V |
 | fast | 10 | 53 (0.87) | 59 (0.98) | 63 (1.05) | 64 (1.06) | 60 MHz/V |
 
-These are from the `osc` bench at each corner (schematic). The other bands at each corner are within 0.03 of these ratios. A fourth-order fit through the five points, as the model evaluates a band, stays within 0.80 to 1.06 of its chord over 0.5 to 1.3 V at every corner. The `blocks` bench at tt now gives loop-gain ratios of 0.88 to 1.03, a worst bandwidth of 3.66 MHz and 60.0 degrees of phase margin (model on fitted parameters).
+These are from the `osc` bench at each corner (schematic). The other bands at each corner are within 0.03 of these ratios. A fourth-order fit through the five points, as the model evaluates a band, stays within 0.80 to 1.06 of its chord over 0.5 to 1.3 V at every corner. The `blocks` bench at tt now gives loop-gain ratios of 0.88 to 1.03, a worst bandwidth of 3.66 MHz and 60.0 degrees of phase margin (model on fitted parameters). At slow the ratios run from 0.51 to 0.61. That spread is small, but the whole gain is low because of the divider swing and the pump, which GAIN does not measure, so the bandwidth row still misses there (2.50 MHz).
 
 ## Side effects
 - The well feed puts a pole near 60 MHz (3.0 kΩ into about 0.9 pF) between `vctrl` and the varactor. At the 2.5 MHz crossover that costs between 2 and 3 degrees of phase margin, and the phase-domain model does not include it.

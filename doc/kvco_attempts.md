@@ -82,5 +82,12 @@ Slow then lost more margin than tt and fast gained, so the next step goes halfwa
 | slow | 2.826 GHz | 3.329 GHz | 9.5 MHz | 240 mV | 1.243 V | 8.7 mW | band 3, 1.00 V |
 | fast | 3.067 GHz | 3.546 GHz | 19.7 MHz | 267 mV | 1.383 V | 12.8 mW | band 10, 0.77 V |
 
-The `blocks` bench at tt on this version gave bandwidth_mhz 3.66, phase_margin_deg 60.0, gain_ratio_min 0.88 and gain_ratio_max 1.03, with the lock at 0.72 V and GAIN at its lowest code.
+The `blocks` bench on this version (model on parameters fitted from the schematic) gave these figures.
+
+| Corner | bandwidth_mhz | phase_margin_deg | gain_ratio_min | gain_ratio_max | GAIN code | Lock |
+|---|---|---|---|---|---|---|
+| tt | 3.66 (met) | 60.0 (met) | 0.88 | 1.03 | 0 (n = 5) | band 6, 0.72 V |
+| slow | 2.50 (missed) | 60.4 (met) | 0.51 | 0.61 | 1 (n = 6) | band 3, 0.93 V |
+
+At slow the loop gain no longer varies much over `vctrl` (0.51 to 0.61), but all of it is low. GAIN sets the code from the measured Kvco alone (56 MHz/V there), while the divider swing at the sampler is 0.33 V and the pump transconductance 0.34 mS, against 0.5 V and 0.4 mS in the plan. That part of the gain spread is outside the oscillator and stays open.
 

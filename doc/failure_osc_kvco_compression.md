@@ -9,7 +9,7 @@ The GAIN step measures Kvco as the chord between 0.6 and 1.2 V, and the loop gai
 | slow | 2 | 63 (1.22) | 62 (1.19) | 48 (0.93) | 29 (0.55) | 52 MHz/V |
 | fast | 11 | 21 (0.37) | 55 (0.95) | 70 (1.22) | 66 (1.14) | 58 MHz/V |
 
-Slow is from `signoff sim signoff/hydrel.toml osc --corner slow`. Tt and fast are from a one-off deck with the same circuit as that bench, at seven `vctrl` points (it reproduces the bench's slow figures exactly). The blocks bench's model then saw loop-gain ratios of 0.40 to 1.12 and a worst bandwidth of 1.78 MHz at tt (`signoff sim signoff/hydrel.toml blocks --corner tt`, model on fitted parameters). Note that this blocks run still had the previous bias cell in its netlist, so its band table is not the one above.
+Slow is from `signoff sim signoff/hydrel.toml osc --corner slow`. Tt and fast are from a one-off deck with the same circuit as that bench, at seven `vctrl` points (it reproduced the bench's slow figures exactly). The blocks bench's model then saw loop-gain ratios of 0.40 to 1.12 and a worst bandwidth of 1.78 MHz at tt (`signoff sim signoff/hydrel.toml blocks --corner tt`, model on fitted parameters). Note that this blocks run still had the previous bias cell in its netlist, so its band table is not the one above.
 
 ## Cause
 A cap_var_lvt finger changes from 1.25 to 2.5 fF almost entirely while its gate is 0 to 0.5 V above its well (small-signal, 3.2 GHz, tt). In the tank the gate also carries about 0.5 V of swing, so the oscillator sees that step averaged over the swing. The resulting Kvco is a bump about 0.9 V wide at half height, with its peak near `vctrl` = `vvar` - 0.4 V. A one-off deck with one 102-finger section and its gates held at 1.3 V gave 8, 17, 34, 51, 60, 63, 62, 59, 53, 46, 37, 27, 18 and 9 MHz/V over 0.1 V steps from 0.3 to 1.7 V (tt, schematic).

@@ -1,6 +1,6 @@
 # Attempts at a flat oscillator Kvco
 
-The goal is a local Kvco within about 0.75 to 1.35 of the 0.6 to 1.2 V chord over `vctrl` 0.55 to 1.25 V, in the preset band at every corner, with the `osc` rows (range_low, range_high, band_overlap, temperature_drift) still met. Every figure here is from the schematic. "Bench" means `signoff sim signoff/hydrel.toml osc --corner C`. "One-off" means a deck of our own with the same circuit, bias cell and loads as that bench, run at one band and seven `vctrl` points (0.5, 0.6, 0.7, 0.9, 1.1, 1.2 and 1.3 V). It gives the bench's figures exactly where both were run. Segment slopes are in MHz/V, with the ratio to the chord in parentheses.
+The goal is a local Kvco within about 0.75 to 1.35 of the 0.6 to 1.2 V chord over `vctrl` 0.55 to 1.25 V, in the preset band at every corner, with the `osc` rows (range_low, range_high, band_overlap, temperature_drift) still met. Every figure here is from the schematic. "Bench" means `signoff sim signoff/hydrel.toml osc --corner C`. "One-off" means a deck of our own with the same circuit, bias cell and loads as that bench, run at one band and seven `vctrl` points (0.5, 0.6, 0.7, 0.9, 1.1, 1.2 and 1.3 V). It gave the bench's figures exactly in the one case run both ways (slow, band 2, starting point). Segment slopes are in MHz/V, with the ratio to the chord in parentheses.
 
 ## Starting point
 Two sections, 102 fingers a side with gates at `vvar` and 9 fingers at 0.75 `vvar` from a divider, wells on `vctrl`, C3 at 18.4 µm.

@@ -88,6 +88,7 @@ The `blocks` bench on this version (model on parameters fitted from the schemati
 |---|---|---|---|---|---|---|
 | tt | 3.66 (met) | 60.0 (met) | 0.88 | 1.03 | 0 (n = 5) | band 6, 0.72 V |
 | slow | 2.50 (missed) | 60.4 (met) | 0.51 | 0.61 | 1 (n = 6) | band 3, 0.93 V |
+| fast | 5.24 (met) | 59.3 (met) | 1.18 | 1.49 | 0 (n = 5) | band 10, 0.73 V |
 
-At slow the loop gain no longer varies much over `vctrl` (0.51 to 0.61), but all of it is low. GAIN sets the code from the measured Kvco alone (56 MHz/V there), while the divider swing at the sampler is 0.33 V and the pump transconductance 0.34 mS, against 0.5 V and 0.4 mS in the plan. That part of the gain spread is outside the oscillator and stays open.
+At slow the loop gain no longer varies much over `vctrl` (0.51 to 0.61), but all of it is low. GAIN sets the code from the measured Kvco alone (56 MHz/V there), while the divider swing at the sampler is 0.33 V and the pump transconductance 0.34 mS, against 0.5 V and 0.4 mS in the plan. That part of the gain spread is outside the oscillator and stays open. At fast the gain is high for the opposite reason, with GAIN at its lowest code. In the same fast run the lock-time sweep left 51 of 1,024 runs unlocked (lock_time_us infinite) and helper_release_margin was -0.22. We did not look into that run further.
 

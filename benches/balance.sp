@@ -87,8 +87,7 @@ xcoil osc_p osc_n ct coil
 * Every point starts from a fresh operating point (reset), found by source stepping alone with the phase
 * detector pinned in its reset state (fll_on is low at the start) and the idle tank and varactor gates at their
 * DC levels. Otherwise the varactor model overflows on a stepping iterate, and that voids the run.
-.ic v(osc_p)=0 v(osc_n)=0 v(ct)=0 v(xosc.vgb)=0.9 v(xosc.gateap)=1.2 v(xosc.gatean)=1.2 v(xosc.gatebp)=0.9
-+ v(xosc.gatebn)=0.9
+.ic v(osc_p)=0 v(osc_n)=0 v(ct)=0 v(xosc.gateap)=1.2 v(xosc.gatean)=1.2
 .ic v(xpfd.up_raw)=0 v(xpfd.down_raw)=0 v(xpfd.reset_b)=0 v(xpfd.both_b)={vdd} v(xpfd.up_only)=0
 + v(xpfd.down_only)=0 v(xpfd.up_only_b)={vdd} v(xpfd.down_only_b)={vdd}
 .ic v(xpfd.up_early_top)=0 v(xpfd.up_early_ramp)=0 v(xpfd.up_late_top)=0 v(xpfd.up_late_ramp)=0

@@ -52,10 +52,10 @@ set num_threads=1
 * corner only by its temperature (tt 27 C, slow 125 C, fast -40 C), so the band follows that.
 let code = 6
 if $temp > 76
-  let code = 2
+  let code = 3
 end
 if $temp < -6
-  let code = 11
+  let code = 10
 end
 let bit = code - 2*floor(code/2)
 alterparam bit0 = $&bit

@@ -29,14 +29,15 @@ First review
      - blocker
      - Count c and c + 1, always count the final band, ``cal_fail`` at 15 MHz, ``vctrl`` back to 0.9 V before CLOSE,
        SEARCH again after 50 us without lock.
-     - Pending: logic bench cases at a band edge and with no reachable band.
+     - Logic bench cases at 0, 1/2 and 1 step above a band edge and with no reachable band, from each corner's
+       tuning table (row logic_bench).
    * - R3
      - Pulse width from kit delay cells and a constant-gm CML swing move the loop gain outside calibration; the slow
        corner reaches 6.9 MHz crossover with 47.8 degrees of margin.
      - blocker
      - Pulse timed in quarter periods of the 1.6 GHz I/Q clock, replica-biased divider swing, 4,096-cycle gain counts.
      - ``pump`` bench (pulse width per code), ``div2`` bench (swing at 2.9 and 3.5 GHz). Pending: ``blocks`` bench
-       and the bandwidth and phase_margin rows at every corner.
+       and the bandwidth and phase_margin rows at every corner, now on the ``blocks`` bench.
    * - R4
      - A gate that passes only the excess of a long pulse lets the sampler balance the helper 2.5 to 4.1 ns out;
        6 of 64 starting phases stuck and read as locked.
@@ -44,7 +45,7 @@ First review
      - Whole pulses longer than t_DZ pass and raise ``passed``, which sets ``en`` and restarts the N0 count; t_DZ
        exceeds I_sspd,max T_ref / I_fll by 20%.
      - ``pfd`` bench (whole-pulse gate, t_DZ), ``dzac`` bench (restart on ``passed``), ``make loop-region2``.
-       Pending: lock_time row with the model's 64 starting phases.
+       Row lock_time with the model's 64 starting phases and 8 ``fb`` offsets (see also L8).
    * - R5
      - The 4.2 MHz figure was the crossover; the closed-loop bandwidth was 6.2 to 6.9 MHz.
      - major
@@ -69,24 +70,26 @@ First review
      - A pump left on during calibration phase-locks trial bands and skews the gain counts.
      - major
      - ``pump_en`` and ``fll_on`` low until CLOSE.
-     - ``pump`` bench (no current with ``pump_en`` low). Pending: the logic bench case.
+     - ``pump`` bench (no current with ``pump_en`` low), and the logic bench's check that the pump and helper stay
+       off in every calibration cycle.
    * - R9
      - Coherent supply paths with peaking summed to 9.2 to 11.8 ps; junctions followed ``vdd`` with the tap there.
      - major
      - Tail source on top, filter and ``vvar`` referred to ``vss``, pushing held to 5 MHz/V, sampling clock within
        60 ps at slow.
-     - ``sampler`` bench (clock delay). Pending: ``blocks`` bench pushing figures and the supply_jitter row.
+     - ``sampler`` bench (clock delay), the fitted pushing of the oscillator, divider, buffer and sampling clock,
+       and the supply_jitter row on the ``blocks`` bench.
    * - R10
      - ``loop`` repeated ``blocks`` and the run reached the tool's 30-minute limit.
      - major
      - ``loop`` runs only the tuning curve of its band and the deck; CPU time recorded.
      - The ``loop`` bench's ``minutes`` and the CPU time in the README. The 40-cycle deck alone takes about 45
-       CPU-minutes a corner, over the 30 minutes, so the two-run form is pending.
+       CPU-minutes a corner, over the 30 minutes, so the two-run form replaced it (L2).
    * - R11
      - The reference floor gives about 0.2 ps, not 0.1 ps.
      - minor
      - Budget carries 0.2 ps.
-     - Pending: the noise budget's per-source table.
+     - The noise budget's per-source table (``doc/noise_budget.md``) carries the floor as an assumed input.
 
 Second review
 -------------
@@ -110,9 +113,8 @@ with the shortest run that could show it.
        ``vctrl`` = 0.9 V, and its 3.2 GHz point moves from 1.11 V at -40 C to 1.30 V at 125 C, the very end of the
        range. The case holds.
      - major
-     - Not fixed yet. The drift has to be budgeted and taken up by a temperature-following ``vvar`` or by more span
-       at the top of the varactor range, which also flattens Kvco.
-     - Still open, listed in ``signoff/pending`` as ``temperature_drift``.
+     - Fixed with a temperature-following ``vvar`` (L5).
+     - Own row ``temperature_drift`` on the ``osc`` bench.
    * - S2
      - No transistor run wakes the helper, so UP and DN crossed between ``pfd`` and ``fll_pump`` in the core, or
        ``ref`` and ``fb`` swapped at the PFD, pass every row, and the part never locks from a real band-search
@@ -129,14 +131,15 @@ with the shortest run that could show it.
      - major
      - ``fll_pump`` takes ``tpul`` and carries 20 uA times n (100 to 240 uA, 160 uA at n = 8), so I_fll keeps a
        fixed ratio to I_sspd,max at every code.
-     - ``fll_pump`` bench (current at tpul = 0, 3 and 7). The model's check of both rules for n = 5 to 12 at every
-       corner is pending with the model.
+     - ``fll_pump`` bench (current at tpul = 0, 3 and 7), and the model's check of both rules for n = 5 to 12 at every
+       corner on the ``blocks`` bench (own row ``helper_rules``).
 
 Review of the first loop
 ------------------------
 
-The first closed loop was reviewed after it landed. Only L7 is fixed so far; the others are open and their parts
-are listed in ``signoff/pending``.
+The first closed loop was reviewed after it landed, and the logic, model and corners work carried the repairs.
+The two-run form, the model and the logic also turned up three more cases (L8 to L10), which are kept here with
+the same columns. Figures name their run in ``README.md``.
 
 .. list-table::
    :header-rows: 1
@@ -148,46 +151,82 @@ are listed in ``signoff/pending``.
      - Fix
      - Covered by
    * - L1
-     - The held I sample rests at +41 mV (about 8 ps) over cycles 25 to 40 at tt, so about 1.3 uA reaches
-       ``vctrl`` every cycle and lock_typical reads 9.76 ps.
+     - The held I sample rests at +41 mV (about 8 ps) at tt, so current reaches ``vctrl`` every cycle and
+       lock_typical reads 9.76 ps.
      - blocker
-     - Not fixed yet. A ``balance`` bench is to find the source of the current.
-     - Open, with lock_typical in ``signoff/pending``.
+     - The ``balance`` bench found the pump's LVT pair at the divider's common mode starving its tail, so the PMOS
+       halves out-ran it and the dump node sat 100 to 220 mV above ``vctrl``. The halves are now servoed to the
+       tail through a symmetric amplifier, the pair is wider and the ``vctrl`` switch is split. The offset at tt
+       fell from 1.84 to 0.23 uA and at slow from 5.40 to 0.86 uA. The case also showed that the first loop was
+       still charging its filter at cycle 40 because it started 30 mV low.
+     - Row ``balance_offset`` (own row, at most 0.2 uA), met at fast and pending at tt and slow with those figures
+       (``doc/failure_vctrl_balance.md``).
    * - L2
-     - The 40-cycle transistor deck takes 51 CPU-minutes at tt, over the 30 minutes a corner.
-     - major
-     - Not fixed yet. The settling run with a behavioural oscillator and dividers and ten transistor cycles in
-       lock are to replace it in CI.
-     - Open, listed as ``two_run_form``, lock_transistor_count and lock_transistor_sign.
+     - The 40-cycle transistor deck takes 45 to 51 CPU-minutes a corner.
+     - blocker
+     - The ``loop`` bench runs the settling run with the clock path as a fitted behavioural twin and ten cycles of
+       the whole core in transistors, side by side. ``make loop-full`` keeps the 40-cycle deck.
+     - Rows lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power and model_agreement
+       (``doc/loop_bench.md``).
    * - L3
-     - The tuning-curve deck rebuilds the tank's loads by hand, without the pump and comparators, and starts
-       ``vctrl`` 25 mV low where 20 mV is allowed.
+     - The tuning-curve deck rebuilt the tank's loads by hand and started ``vctrl`` 25 mV low.
      - major
-     - Not fixed yet. Every deck is to instantiate ``hydrel_core`` with the loop opened by its own controls.
-     - Open. The rebuilt decks come with ``two_run_form`` in ``signoff/pending``.
+     - The clock path is its own level, ``hydrel_clock``, with a transistor and a behavioural definition of the
+       same ports, and every loop deck instantiates ``hydrel_core``. The curve runs 18 ns past the oscillator's
+       start-up drift (L10), and the start lands within about 1 mV of the 3.2 GHz point.
+     - ``loop`` bench, which prints ``vctrl_start_offset_mv``.
    * - L4
-     - Kvco is about 67 MHz/V, so the gain step sits at its smallest code, n = 5.
+     - Kvco fell from 69 to 29 MHz/V above 0.9 V, so the loop gain ran from 0.38 to 1.40 of nominal over the band
+       and the worst bandwidth was 1.70 MHz.
      - major
-     - Not fixed yet. The model's bandwidth and phase-margin rows at every corner decide the circuit change.
-     - Open, with the model rows.
+     - One varactor section now spans the differential swing (gate on one side from ``vvar``, well on the other
+       from ``vctrl``), so a single C-V bump covers 0.5 to 1.3 V. Local Kvco stays within 0.87 to 1.06 of the
+       GAIN step's chord at every corner (``doc/kvco_attempts.md``).
+     - Rows bandwidth and phase_margin on the ``blocks`` bench, worst over the band's ``vctrl`` range at the code
+       that GAIN picks.
    * - L5
-     - The second review's case S1 (temperature drift of band 7).
+     - Band 7 at tt moved its 3.2 GHz point from 1.11 V to 1.30 V between -40 and 125 C.
      - major
-     - Not fixed yet.
-     - Open, listed as ``temperature_drift``.
+     - ``vvar`` comes from a two-diode stack that falls about 0.96 mV/C, and the oscillator's tail current is held
+       flat over temperature by a follower on ``vvar``. The osc bench now runs on the real bias cell.
+     - Own row ``temperature_drift`` on the ``osc`` bench at every corner (``doc/failure_temperature_drift.md``).
    * - L6
-     - At slow the loop reads 57.7 ps with the phase still moving at cycle 40.
+     - The slow corner read 57.7 ps with the phase still moving at cycle 40.
      - major
-     - Not fixed yet.
-     - Open, with lock_corners.
+     - Forced runs with ``vctrl`` held showed +5.3 uA at zero error against a pump gain of 35 nA/ps at slow, so no
+       rest point lay inside the sampler's range. This is L1, and the pump change took the slow offset to
+       0.86 uA.
+     - ``doc/loop_slow_corner.md``, row lock_corners at slow, row ``balance_offset`` at slow.
    * - L7
      - With only the machine image's tools, ``make loop`` simulated for 43 CPU-minutes and then stopped on
        ``import matplotlib`` with no figure printed, since only ``.ci/run`` installed the Python packages.
      - major
      - ``requirements.txt`` lists the packages that ``model/`` and ``tests/`` import. ``make deps`` installs them
        and imports each one, and ``make loop``, ``make loop-region2``, ``make plots`` and ``make test`` depend on
-       it. ``model/characterise.py`` imports matplotlib at the top, so a bench started directly with ``signoff
-       sim`` also stops before its first simulation.
+       it.
      - Run here: in a new Python environment with no packages, ``model/characterise.py loop`` stopped at once on
-       the missing import, and ``make deps`` installed the three packages and passed its import check. ``.ci/run``
-       installs them only through ``make test``, and its clean-clone run passed.
+       the missing import, and ``make deps`` installed the three packages and passed its import check.
+   * - L8
+     - In the model's lock sweep (16 MHz off, 64 phases, 8 ``fb`` offsets) 85 to 115 of 1,024 runs never locked.
+       A sampler stable point just outside t_DZ let one pulse pass, the helper dragged the phase 117 ps, ``en``
+       cleared after N0 cycles short of region II, and the sampler pulled it back.
+     - blocker
+     - While ``en`` is high, a PFD pulse longer than a release threshold of about 0.9 t_DZ raises ``passed``, so
+       ``en`` clears only once the helper has pulled the phase well inside the sampler's hold range. The PFD
+       switches a parallel resistor into each timer with ``en``, so the ratio tracks over corners.
+     - ``pfd`` bench (``tdz_release_ns``), the model's lock sweep and its test of the chattering case, row
+       lock_time (``doc/lock_time_attempts.md``).
+   * - L9
+     - ``cal_fail`` at 19 counts assumes 26 MHz band steps, but the bands step 24 to 37 MHz, so a 3.2 GHz point
+       between bands can end in ``cal_fail`` although the varactor reaches it (16% of positions at slow on the
+       first oscillator).
+     - major
+     - Not fixed. The limit is the plan's, and widening it is an architecture change still to be reviewed.
+     - Logic bench case ``edge_half`` at slow, which records the case.
+   * - L10
+     - The oscillator runs 2 to 3 MHz fast for about 5 ns after start-up, from its AC-coupled bias nodes. A curve
+       measured too early reads ``vctrl`` low, and a deck started from ``.ic`` follows the drift.
+     - major
+     - The curve's first point runs 18 ns. The ten transistor cycles still start inside the drift, which the
+       loop bench prints as ``transistor_startup_offset_mhz``.
+     - ``doc/failure_oscillator_startup_drift.md``, row lock_transistor_sign.

@@ -36,11 +36,11 @@ CYCLES = 40
 TRANSISTOR_CYCLES = 10
 
 # preset band of each corner, from the osc bench's tuning curves
-PRESET_BAND = {"tt": 6, "slow": 2, "fast": 11}
+PRESET_BAND = {"tt": 6, "slow": 3, "fast": 10}
 
 # The curve's points sit around the band's last known lock voltage, the lock point last. A lock point outside
 # them moves the points once more.
-LOCK_GUESS = {"tt": 0.99, "slow": 0.9, "fast": 1.15}
+LOCK_GUESS = {"tt": 0.87, "slow": 1.1, "fast": 0.87}
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
 CURVE_VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CURVE_FIRST = 18e-9

@@ -164,14 +164,16 @@ The allowance there is two counts plus the curve's bend between table points and
 fails if `pump_en` or `fll_on` is high before CLOSE. The reset test holds `rst_n` low with every input unknown and
 then random, and counts each output bit and each `rdata` bit at the eight addresses that is ever unknown after it.
 
-The phase-domain plant is not in the project yet. The bench has been run against the first version of
-`hydrel_plant` and its hand-estimated parameter files (model, not fitted from block benches), from outside this
-tree with `--plant` and `--params`. That run had no failure in 16 cases at three corners (367 checks), the reset
-test found 0 unknown output bits, and the whole command took about 65 CPU seconds, 28 of them for the Verilator
-build. The largest count difference from the table was 3.8 counts, in a 4,096-cycle window, and every count was
-within one of the bench's own `fb` edges. The loop locked 5.4 us after CLOSE in every case that closed it. The
-planted fault `tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the same run caught it
-with 87 failures. These figures must be made again once the plant and its fitted parameters are in the project.
+Last, the bench builds `hydrel_model`, the plant around the real controller with the model's two dead-zone
+assertions, and runs a cold start at each corner (`tb/cold_start.sv`): reset, band search, gain step, CLOSE and
+lock, read from STATUS over the register bus. A run that does not lock within 1 ms, ends in `cal_fail`, or trips an
+assertion counts as a failure.
+
+On the fitted parameter files in `model/params` (schematic, `signoff sim signoff/hydrel.toml logic --corner tt`)
+the bench had no failure, the reset test found 0 unknown output bits, and every cold start locked 456.5 us after
+reset with no assertion failing. Most of that time is the gain step's two 4,096-cycle counts. The whole command
+takes about 75 CPU seconds, most of it the two Verilator builds. The planted fault
+`tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the bench catches it.
 
 ## Known limits
 

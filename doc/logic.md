@@ -170,9 +170,10 @@ lock, read from STATUS over the register bus. A run that does not lock within 1 
 assertion counts as a failure.
 
 On the fitted parameter files in `model/params` (schematic, `signoff sim signoff/hydrel.toml logic --corner tt`)
-the bench had no failure, the reset test found 0 unknown output bits, and every cold start locked 456.5 us after
+the bench had no failure, the reset test found 0 unknown output bits, and every cold start (bands 6, 3 and 10 at
+tt, slow and fast) locked 456.5 us after
 reset with no assertion failing. Most of that time is the gain step's two 4,096-cycle counts. The whole command
-takes about 75 CPU seconds, most of it the two Verilator builds. The planted fault
+takes about 100 CPU seconds, most of it the two Verilator builds. The planted fault
 `tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the bench catches it.
 
 ## Known limits

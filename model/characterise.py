@@ -624,12 +624,7 @@ def settling_figures(env, run, band):
     print(f"passed_total = {found['passed_total']}")
     print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
     print(f"settling_final_vctrl_v = {run['waves']['v(vctrl)'][-1]:.4f}")
-    print(f"lock_error_raw_ps = {found['lock_error'] * 1e12:.3f}")
-    print(f"lock_valid = {int(found['valid'])}")
-    if found["valid"]:
-        print(f"lock_error_ps = {found['lock_error'] * 1e12:.3f}")
-    else:
-        print("lock error void: com_q rose or a helper pulse passed in cycles 31 to 40", file=sys.stderr)
+    print_lock_error(found)
     print(f"settling_cpu_min = {run['minutes']:.2f}")
 
 
@@ -657,6 +652,15 @@ def transistor_figures(env, run, band, tpul, vstart, kvco):
     print(f"transistor_sign_ok = {int(measure.correction_sign_ok(errors, vctrl, kvco))}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"transistor_cpu_min = {run['minutes']:.2f}")
+
+
+def print_lock_error(found):
+    print(f"lock_error_raw_ps = {found['lock_error'] * 1e12:.3f}")
+    print(f"lock_valid = {int(found['valid'])}")
+    if found["valid"]:
+        print(f"lock_error_ps = {found['lock_error'] * 1e12:.3f}")
+    else:
+        print("lock error void: com_q rose or a helper pulse passed in cycles 31 to 40", file=sys.stderr)
 
 
 def start_fit(env):
@@ -759,12 +763,7 @@ def main_loop_full(env):
     found = main_full(env, 20e-12, "loop_full", "whole transistor loop, {corner}, band {band}, schematic")
     print(f"power_mw = {found['power'] * 1e3:.3f}")
     print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
-    print(f"lock_error_raw_ps = {found['lock_error'] * 1e12:.3f}")
-    print(f"lock_valid = {int(found['valid'])}")
-    if found["valid"]:
-        print(f"lock_error_ps = {found['lock_error'] * 1e12:.3f}")
-    else:
-        print("lock error void: com_q rose or a helper pulse passed in cycles 31 to 40", file=sys.stderr)
+    print_lock_error(found)
     print(f"bench_cpu_min = {cpu_minutes():.2f}")
 
 

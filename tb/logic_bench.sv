@@ -48,27 +48,7 @@ module logic_bench;
     .com_i   (com_i)
   );
 
-  hydrel_ctrl dut (
-    .clk25   (clk25),
-    .rst_n   (rst_n),
-    .fb      (fb),
-    .com_q   (com_q),
-    .com_i   (com_i),
-    .addr    (addr),
-    .wdata   (wdata),
-    .we      (we),
-    .rdata   (rdata),
-    .band    (band),
-    .tpul    (tpul),
-    .pump_en (pump_en),
-    .fll_on  (fll_on),
-    .dzac_en (dzac_en),
-    .n0      (n0),
-    .preset  (preset),
-    .psel    (psel),
-    .div_rst (div_rst),
-    .pd      (pd)
-  );
+  hydrel_ctrl dut (.*);
 
   // tuning table of this case
   real   table_f [16][5];

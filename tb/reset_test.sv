@@ -12,27 +12,7 @@ module reset_test;
   wire        pump_en, fll_on, dzac_en, preset, div_rst, pd;
   wire  [1:0] psel;
 
-  hydrel_ctrl dut (
-    .clk25   (clk25),
-    .rst_n   (rst_n),
-    .fb      (fb),
-    .com_q   (com_q),
-    .com_i   (com_i),
-    .addr    (addr),
-    .wdata   (wdata),
-    .we      (we),
-    .rdata   (rdata),
-    .band    (band),
-    .tpul    (tpul),
-    .pump_en (pump_en),
-    .fll_on  (fll_on),
-    .dzac_en (dzac_en),
-    .n0      (n0),
-    .preset  (preset),
-    .psel    (psel),
-    .div_rst (div_rst),
-    .pd      (pd)
-  );
+  hydrel_ctrl dut (.*);
 
   always #20 clk25 = ~clk25;
 

@@ -40,11 +40,13 @@ PRESET_BAND = {"tt": 6, "slow": 3, "fast": 10}
 
 # The curve's points sit around the band's last known lock voltage, the lock point last. A lock point outside
 # them moves the points once more.
-LOCK_GUESS = {"tt": 0.87, "slow": 1.1, "fast": 0.87}
+LOCK_GUESS = {"tt": 0.78, "slow": 0.98, "fast": 0.77}
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
 CURVE_VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CURVE_FIRST = 18e-9
-CURVE_SEGMENT = 4e-9
+# The varactor wells follow vctrl through their feed resistors with a time constant near 2.7 ns, so a point is
+# read four time constants after its step.
+CURVE_SEGMENT = 14e-9
 CURVE_MEASURE = 2.8e-9
 CURVE_EDGE = 4e-9
 START_WINDOW = (4e-9, 7.7e-9)

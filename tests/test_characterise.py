@@ -135,8 +135,9 @@ def test_next_centre_follows_the_end_slope():
 def test_curve_windows_follow_the_segments():
     windows = characterise.curve_windows(3)
     assert windows[0] == pytest.approx((15.2e-9, 18e-9))
-    assert windows[1] == pytest.approx((19.2e-9, 22e-9))
-    assert windows[2] == pytest.approx((23.2e-9, 26e-9))
+    # each later point is read over the last 2.8 ns of its 14 ns segment
+    assert windows[1] == pytest.approx((29.2e-9, 32e-9))
+    assert windows[2] == pytest.approx((43.2e-9, 46e-9))
 
 
 def test_transistor_cycles_file(tmp_path):

@@ -8,7 +8,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -89,18 +88,22 @@ def parse_figures(text, bench, corner):
     raise ValueError(f"no figures of {bench} at {corner}")
 
 
-def simulate(config_path, bench, corner):
+def simulate(config_path, bench):
+    """One bench at every crossing in one `signoff sim`, which runs the corners side by side in one folder."""
     start = time.time()
-    done = subprocess.run(["signoff", "sim", str(config_path.relative_to(ROOT)), bench, "--corner", corner],
+    done = subprocess.run(["signoff", "sim", str(config_path.relative_to(ROOT)), bench],
                           cwd=ROOT, capture_output=True, text=True)
     seconds = time.time() - start
-    try:
-        figures = parse_figures(done.stdout, bench, corner)
-        error = "" if done.returncode == 0 else f"exit {done.returncode}"
-    except ValueError as problem:
-        figures, error = {}, f"{problem} (exit {done.returncode})"
-    return {"bench": bench, "corner": corner, "figures": figures, "error": error, "seconds": seconds,
-            "log": done.stdout[-2000:] + done.stderr[-2000:]}
+    results = []
+    for corner in CROSSINGS:
+        try:
+            figures = parse_figures(done.stdout, bench, corner["name"])
+            error = "" if done.returncode == 0 else f"exit {done.returncode}"
+        except ValueError as problem:
+            figures, error = {}, f"{problem} (exit {done.returncode})"
+        results.append({"bench": bench, "corner": corner["name"], "figures": figures, "error": error,
+                        "seconds": seconds, "log": done.stdout[-2000:] + done.stderr[-2000:]})
+    return results
 
 
 def row_verdicts(report_path):
@@ -129,7 +132,7 @@ def report(results, verdicts, benches):
     lines += [f"| {corner['name']} | {corner['about']} |" for corner in CROSSINGS]
     lines += ["", "## Rows", "", "| Row | Verdict | signoff's text |", "|---|---|---|"]
     lines += [f"| {name} | {status} | {text} |" for name, status, text in verdicts]
-    lines += ["", "## Benches", "", "| Bench | Crossing | Outcome | Wall s | Figures |", "|---|---|---|---|---|"]
+    lines += ["", "## Benches", "", "| Bench | Crossing | Outcome | Wall s, all crossings | Figures |", "|---|---|---|---|---|"]
     for bench in benches:
         for corner in CROSSINGS:
             found = results[(bench, corner["name"])]
@@ -141,7 +144,6 @@ def report(results, verdicts, benches):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--doc", default=str(ROOT / "doc/crossings.md"))
     args = parser.parse_args()
     config = tomllib.loads(CONFIG.read_text())
@@ -155,9 +157,7 @@ def main():
     verdicts = row_verdicts(ROOT / "build/signoff/crossings/report.json")
 
     benches = [bench["name"] for bench in deck_benches(config)]
-    jobs = [(bench, corner["name"]) for bench in benches for corner in CROSSINGS]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = list(pool.map(lambda job: simulate(config_path, *job), jobs))
+    done = [found for bench in benches for found in simulate(config_path, bench)]
     results = {(found["bench"], found["corner"]): found for found in done}
     for found in done:
         if found["error"]:

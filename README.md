@@ -28,112 +28,143 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). "Run" names the command that printed it, from the
-repository's root.
+Every figure below is from the schematic (no layout is drawn yet). "Model" marks a figure of the phase-domain model
+on parameters that the same bench fitted from block simulations at that corner. The loop, blocks, osc, buffer,
+balance, helper and logic figures are from the clean-clone `.ci/run` rehearsal of this tree, which ran
+`signoff run signoff/hydrel.toml` at tt, slow and fast. Jitter is an estimate from `.noise` and the oscillator's
+impulse sensitivity, never from a noiseless transient.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lock error, cycles 31 to 40 after a +20 ps step, tt | 9.76 ps, missed (crossing timing 1.1 to 1.5 ps) | at most 5 ps | `make loop` (bench `loop`, tt) |
-| Lock error, cycles 31 to 40 after a +20 ps step, slow / fast | 57.7 / 9.25 ps, missed (slow still drifting at cycle 40) | at most 5 ps | `signoff run signoff/hydrel.toml` (bench `loop`, every corner) |
-| Supply power of the locked loop, tt | 23.4 mW | at most 36 mW | `make loop` (bench `loop`, tt) |
-| Lowest band frequency, tt / slow / fast | 2.950 / 2.811 / 3.097 GHz | at most 3.12 GHz | `signoff sim signoff/hydrel.toml osc --corner C` |
-| Highest band frequency, tt / slow / fast | 3.437 / 3.297 / 3.581 GHz | at least 3.28 GHz | same |
-| Smallest band overlap, tt / slow / fast | 15.3 / 3.7 / 23.2 MHz | at least 1 MHz | same |
-| Helper wakes and corrects, fb 4 ns early and late | 1 at tt | 1 at every corner | `signoff sim signoff/hydrel.toml helper --corner tt` |
+| Row | tt | slow | fast | Limit | Bench, view |
+|---|---|---|---|---|---|
+| Lowest band frequency | 2.948 GHz | 2.826 GHz | 3.067 GHz | at most 3.12 GHz | `osc`, schematic |
+| Highest band frequency | 3.439 GHz | 3.329 GHz | 3.546 GHz | at least 3.28 GHz | `osc`, schematic |
+| Smallest band overlap | 15.6 MHz | 9.5 MHz | 19.7 MHz | at least 1 MHz | `osc`, schematic |
+| Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 280 mV | 240 mV | 267 mV | at least 0 (own row) | `osc`, schematic |
+| Integrated jitter, 10 kHz to 10 MHz | 0.31 ps | 0.45 ps | 0.30 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
+| Reference spur | -85.1 dBc | -68.2 dBc | -66.6 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 2.96 ps | 5.46 ps | 2.11 ps | at most 10 ps | `blocks`, model |
+| Bandwidth, worst over the band's `vctrl` range | 4.75 MHz | 2.72 MHz, missed | 5.81 MHz | 3 to 6 MHz | `blocks`, model |
+| Phase margin, worst over the range | 59.6 deg | 60.3 deg | 59.4 deg | at least 50 deg | `blocks`, model |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.97 us | 2.86 us | 47 of 1,024 runs unlocked, missed | at most 3 us | `blocks`, model |
+| Lock time with the controller disabled | 404 runs unlocked | 448 unlocked | 381 unlocked | printed only | `blocks`, model |
+| Helper rules for n = 5 to 12 | met | weak-helper margin -0.24, missed | release margin -0.30, missed | both hold (own row) | `blocks`, model |
+| Net current on `vctrl` at zero input | LOOP_BAL_TT | LOOP_BAL_SLOW | LOOP_BAL_FAST | at most 0.2 uA (own row) | `balance`, schematic |
+| Output duty cycle over 20 mismatch samples | DUTY_TT | DUTY_SLOW | DUTY_FAST | 47 to 53 % | `buffer`, schematic |
+| Lock error, cycles 31 to 40 after +20 ps | LOCK_TT | LOCK_SLOW | LOCK_FAST | at most 5 ps | `loop`, settling run (behavioural clock path) |
+| Oscillator cycles per reference period, largest departure from 32 | COUNT_TT | COUNT_SLOW | COUNT_FAST | 0 | `loop`, ten transistor cycles |
+| Correction of a +10 ps step has the right sign | SIGN_TT | SIGN_SLOW | SIGN_FAST | 1 | `loop`, ten transistor cycles |
+| Supply power of the locked loop | POWER_TT | | | at most 36 mW at tt | `loop`, ten transistor cycles |
+| Model against the ten transistor cycles | MODEL_TT | MODEL_SLOW | MODEL_FAST | at most 20 % | `loop`, model and schematic |
+| Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`:
+The rows still missed are in `signoff/pending` with their reasons. The model's own figures on the committed parameter
+files, and how the parameters are measured, are in `doc/model.md`. The noise budget's contributions by source are
+in `doc/noise_budget.md`, and the phase noise by source is `doc/plots/phase_noise.png`.
+
+Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`. The entries for the bias,
+oscillator, sampler, pump and PFD are from the runs that came with their last change.
 
 | Block | Figures |
 |---|---|
-| bias | 19.9 uA at each of six outputs, `vvar` 1.21 V, 0.33 mW with the six sinks, start-up 0.92 us |
-| osc | band 6 holds 3.2 GHz near 0.65 V with Kvco about 67 MHz/V, 1.17 V differential swing, start-up 1.7 ns, 8.8 mW |
+| bias | `vvar` from two stacked diodes, 1.39 / 1.32 / 1.23 V at -40 / 27 / 125 C; oscillator tail current flat within 1% over temperature (23.0 uA at tt) |
+| osc | band 6 holds 3.2 GHz at 0.77 V; Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
 | div2 | 473 mV differential peak at 3.2 GHz input (508 at 2.9, 438 at 3.5 GHz), crossing slope 4.96 mV/ps, quadrature error -1.9 degrees, 7.3 mW |
-| sampler | ref to switch gate 37.6 ps, slope 4.47 mV/ps, kick-back 13.6 mV, 0.03 mW |
-| pump | g_m 0.414 mS, pulse 1.269 ns at tpul = 3 (0.785 to 1.872 ns over the codes), K_pd 13.1 uA/rad, 0.99 mW |
+| sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
+| pump | g_m 0.460 mS, K_pd 14.5 uA/rad at tpul = 3, zero-input current +0.047 uA, 1.15 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
-| dzac | `en` rises 225 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
-| pfd | t_DZ 2.50 ns (2.47 slow, 2.42 fast), whole pulses passed, 36 uW |
+| dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
+| pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
 | fll_pump | 98.6 / 157.3 / 235.2 uA up at tpul = 0 / 3 / 7, within 2.7% over `vctrl` 0.5 to 1.3 V |
-| div16 | divides by 16 at 1.64 GHz, first stage toggles to 4.5 GHz, `fb` 1.14 ns after the releasing edge, 0.47 mW |
+| div16 | divides by 16 at 1.64 GHz, first stage toggles to 4.5 GHz, 0.47 mW |
 | loop_filter | 5.49 kOhm, 46.1 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
-| outbuf | 553 mV differential peak into 50 fF, duty 49.84%, 5.6 mW |
-
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
+| outbuf | 553 mV differential peak into 50 fF, 5.6 mW |
 
 ## Running it
 
-The project needs the `signoff` sign-off command, xschem, ngspice, GNU make and the SKY130 kit under `$PDK_ROOT`,
-with Python 3. The Python packages that the project imports (numpy, matplotlib and pytest) are listed in
-`requirements.txt`, and `make deps` installs them and checks every import; `make loop`, `make loop-region2`,
-`make plots` and `make test` run it first, so a missing package stops a run before its first simulation.
-`signoff` judges every row; only its last line SIGNOFF PASS means signed off. Today the run ends SIGNOFF OPEN,
+The project needs the `signoff` sign-off command, xschem, ngspice, Icarus Verilog, Verilator with a C++ compiler,
+GNU make and the SKY130 kit under `$PDK_ROOT`, with Python 3. The Python packages that the project imports (numpy,
+matplotlib and pytest) are listed in `requirements.txt`, and `make deps` installs them and checks every import.
+`signoff` judges every row, and only its last line SIGNOFF PASS means signed off. Today the run ends SIGNOFF OPEN,
 because the rows in `signoff/pending` are still open.
 
 ```
-make loop    # the locked transistor loop at tt: lock error, power and doc/plots/lock_transient.png
-make test    # what CI runs: netlists, unit tests, then signoff run on every configuration in signoff/
+make test         # what CI runs: netlists, unit tests, then signoff run on every configuration in signoff/
+make loop         # the loop bench at tt, with its two plots in doc/plots/
+make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
+make params       # the fit and osc benches at every corner, into model/params/ (generated files)
+make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 ```
 
-Other targets are `make netlist` (xschem netlists into `build/`), `make benches` (every block bench at tt) and
-`make loop-region2` (one transistor run from a 250 ps step, outside CI).
+Other targets are `make netlist`, `make benches` (every block bench at tt), `make loop-region2` and `make plots`.
+
+## Benches
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| `osc` | every band at five `vctrl` points on the real bias cell, and the preset band at -40 and 125 C | range_low, range_high, band_overlap, temperature_drift |
+| `buffer` | oscillator and output buffer into 50 fF a side, 20 fixed-seed mismatch samples a corner | duty |
+| `balance` | sampler, pump, gated helper, loop filter and varactor wells with `vctrl` held at 0.5 to 1.3 V | balance_offset |
+| `blocks` | `model/blocks.py`: block fits at the corner (`model/fit.py`), the phase-domain model (`model/phase_model.py`) and the noise budget (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
+| `loop` | `model/characterise.py loop`: the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
+| `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
+| `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
+
+The block benches, `fit`, `noise`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run them.
+
+CPU minutes a corner in the rehearsal, where every bench ran side by side on 8 cores:
+
+CPU_TABLE
 
 ## The loop bench
 
-`model/characterise.py loop` runs through `signoff` with the corner's models and netlists. It first measures the
-tuning curve of the preset band with every block that loads the tank and the I/Q clock, picks the `vctrl` for
-3.2 GHz and the `tpul` code that brings K_pd Kvco nearest nominal, then moves the first reference edge until the
-first sample shows about +20 ps. The whole transistor deck then runs 40 reference cycles with trap and a 5 ps
-maximum step. The lock error is read two ways per cycle (held I sample over the I slope, and the unwrapped
-falling-crossing time), and it is void unless `com_q` stayed low and no helper pulse passed in cycles 31 to 40.
-Per-cycle errors land in `cycles.csv` in the run folder.
+The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors takes about 45
+CPU-minutes a corner. The clock path (oscillator, coil, output buffer, divide-by-2 and divide-by-16) is its own level,
+`hydrel_clock`, with a transistor definition in `spice/hydrel_clock.spice` and a behavioural twin with the same ports
+in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core` and opens or closes the loop with the
+core's own controls.
 
-CPU minutes of the `loop` bench a corner, from the `.ci/run` rehearsal on a clean clone of this tree, where the
-three corners ran side by side:
+The bench first measures the preset band's curve on the whole core with the loop open, three points around the last
+known lock voltage, and fits the twin to the same run. The settling run then has every block but the clock path in
+transistors and runs 40 reference cycles from a +20 ps step. It gives `lock_error_ps`, read as the larger of the
+largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference cycles of the
+whole core in transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction and
+the power. The block fit runs alongside, and the model is then started from the transistor cycles' first sampled
+error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md` has the details, and the attempts on the lock row
+are in `doc/lock_attempts.md`.
 
-| Corner | 40-cycle deck | Whole bench |
-|---|---|---|
-| tt | 41.3 | 45.5 |
-| slow | 39.9 | 44.4 |
-| fast | 42.4 | 47.8 |
+## Where the design differs from the plan
 
-That is over the 30 minutes a corner that the specification allows before the two-run form must replace the deck,
-so the two-run form is pending. The same rehearsal took 51 minutes of wall time on 8 cores (`spec` 2,876 s, the
-planted fault 175 s).
-
-The lock row is not met yet. The attempts and what each showed are in `doc/lock_attempts.md`.
-
-## Where the first cut differs from the plan
-
-These are schematic results at tt unless a corner is named, from the block benches above.
-
-- Kvco is about 67 MHz/V in the band that holds 3.2 GHz, not 40 MHz/V, and it falls by a third above 1.1 V. The
-  MIM bank moves by about 11% over the corners, so the bands had to span 2.95 to 3.44 GHz at tt, and the varactor
-  span was raised with them to keep adjacent bands overlapping at slow (`doc/failure_osc_corner_range.md`,
-  `doc/failure_osc_kvco_window.md`). The loop bench therefore picks n = 5 quarter periods (tpul = 0), as the gain
-  step would.
-- The pump's pulse starts 1.97 ns after the reference edge rather than 1.25 ns, because the eight quarter periods
-  are counted after the reference is resynchronised to the I clock. Its width follows the codes as planned.
-- `fb` rises 1.14 ns after the releasing reference edge rather than within one 1.6 GHz period. That is well inside
-  the 2.5 ns dead zone, so the helper still starts silent.
-- The helper's current follows the pulse code, 20 uA times n, so both of the helper's rules hold at every code
-  (second review, S3).
-- `div2` shapes its latch outputs so that the I/Q clock is near-sinusoidal at the sampler
-  (`doc/failure_div2_square_output.md`); its swing at slow is 0.36 V rather than 0.5 V.
+- Kvco is about 60 MHz/V rather than 40, so the gain step picks n = 5 at tt and fast and n = 6 at slow. It is flat
+  over the whole `vctrl` range, because each varactor now sits across the differential swing
+  (`doc/failure_osc_kvco_compression.md`).
+- At slow the divider swing (0.33 V) and the pump's g_m take the loop gain to 0.55 to 0.66 of nominal. The gain step
+  measures Kvco alone and does not see it, so the slow bandwidth is 2.7 MHz.
+- The hand-over has a release threshold. While `en` is high, a PFD pulse longer than about 0.9 t_DZ still counts as
+  passed, so `en` clears only once the helper has pulled the phase well inside the sampler's hold range
+  (`doc/failure_deadzone_edge_chatter.md`).
+- `vvar` falls about 0.96 mV/C, which keeps a band's 3.2 GHz point within 20 mV from -40 to 125 C
+  (`doc/failure_temperature_drift.md`).
+- The pump's PMOS halves are servoed to its tail, because the pair's gates sit at the divider's common mode, where the
+  tail is starved (`doc/failure_vctrl_balance.md`).
 
 ## Plots
 
-`doc/plots/tuning_curves.png` is written by `make plots` (`model/plot_tuning.py`) from the `osc` bench logs of the
-last `signoff run`. `doc/plots/lock_transient.png` and `doc/plots/region2.png` are written by `make loop` and
-`make loop-region2` (`model/characterise.py`). All three are schematic results.
+`doc/plots/tuning_curves.png` is written by `make plots` from the `osc` bench logs. `doc/plots/lock_transient.png`
+(settling run) and `doc/plots/transistor_cycles.png` are written by `make loop`, and `doc/plots/region2.png` by
+`make loop-region2`, from the run before the clock path was split. `doc/plots/phase_noise.png` comes from the noise
+budget at slow. All are schematic results, and the phase noise is an estimate.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells |
-| `spice/` | core netlist, helper wiring and the coil model |
-| `benches/` | ngspice decks, one per block, and the behavioural loop |
-| `model/` | loop characterisation and the lock measurement |
+| `spice/` | core netlist, clock path and its behavioural twin, helper wiring and the coil model |
+| `benches/` | ngspice decks, one per block, and the balance and buffer benches |
+| `rtl/` | the control logic, `hydrel_ctrl` |
+| `tb/` | the logic's reset test, its bench around the model, the cold start and their runner |
+| `model/` | loop characterisation, block fits, the phase-domain model and its parameter files, the noise budget |
 | `signoff/` | configuration, the locked limits (the sampler's and pump's wait for their layouts) and the pending list |
-| `tests/` | unit tests, planted faults |
-| `doc/` | design review, design failure notes, plots |
+| `tests/` | unit tests, test cases, planted faults |
+| `doc/` | design review, notes on the logic, model, noise budget and loop bench, design failure notes, plots |

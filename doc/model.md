@@ -97,8 +97,8 @@ Bandwidth and phase margin come from the plant's own equations, linearised. One 
 p) through the filter and the oscillator with the pump pulse placed exactly as in the plant, which gives the sampled
 open loop L(z) and the reference-to-output transfer H(z). The model self-check runs the plant against these
 equations and they agree within 1% of a 2 ps step over 80 cycles. We evaluate them at the `tpul_code` of the
-parameter file over the preset band's whole `vctrl` range (0.5 to 1.3 V, 33 points), because Kvco falls towards the
-top of the range. `bandwidth_mhz` is the sweep's point farthest outside 3 to 6 MHz, and `phase_margin_deg` is the
+parameter file over the preset band's whole `vctrl` range (0.5 to 1.3 V, 33 points), because Kvco and with it the loop
+gain vary over the range. `bandwidth_mhz` is the sweep's point farthest outside 3 to 6 MHz, and `phase_margin_deg` is the
 lowest margin. The loop-gain ratio is g_m · (A_d/2) · t_pul / T_ref · Kvco over 12.5 µA/rad × 40 MHz/V.
 
 The lock time starts at the ÷16 release with the filter set for 3.2 GHz ± 16 MHz, at 64 starting phases and 8 `fb`
@@ -118,37 +118,31 @@ quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, `tdz_release` must exceed 1
 
 ## Results
 
-Model, hand-estimated parameters (`model/params/*.txt` before fitted files replace them, with `tdz` and
-`tdz_release` from the `pfd` bench on the schematic), from `python3 model/phase_model.py model/params/CORNER.txt`:
+Model on the parameters that the `blocks` bench fits at each corner, from its run in the clean-clone `.ci/run`
+rehearsal (`signoff run signoff/hydrel.toml`, schematic block benches):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, lock `vctrl` | 6, 0.735 V | 2, 1.041 V | 11, 0.994 V |
-| `tpul_code` | 0 | 0 | 0 |
-| Bandwidth, worst over 0.5 to 1.3 V | 1.97 MHz at 1.3 V | 1.71 MHz at 1.3 V | 1.89 MHz at 1.3 V |
-| Bandwidth range | 1.97 to 4.61 MHz | 1.71 to 3.68 MHz | 1.89 to 4.59 MHz |
-| Crossover and peaking at the worst point | 1.30 MHz, 2.6 dB | 1.13 MHz, 2.5 dB | 1.25 MHz, 3.1 dB |
-| Phase margin, lowest | 56.1° | 56.7° | 52.1° |
-| At the lock point: bandwidth, margin | 4.56 MHz, 60.2° | 3.05 MHz, 60.7° | 4.01 MHz, 60.2° |
-| Loop-gain ratio over the range | 0.46 to 1.11 | 0.36 to 0.81 | 0.46 to 1.23 |
-| Loop-gain ratio at the lock point | 1.10 | 0.68 | 1.08 |
-| Lock time, controller on (N0 = 4) | 2.32 µs, every run locked | missed, 4.06 µs, every run locked | missed, 3.52 µs, every run locked |
-| Lock time with N0 = 7 | 2.84 µs | 3.67 µs | 3.33 µs |
-| Lock time, controller off | 448 runs unlocked | 412 unlocked | 323 unlocked |
-| Supply-induced jitter, coherent sum | 5.5 ps at 1.3 MHz | 7.2 ps at 1.0 MHz | 5.2 ps at 1.3 MHz |
-| Oscillator, divider, buffer, sampling clock | 1.88, 1.19, 1.00, 1.43 ps | 2.80, 1.21, 1.00, 2.18 ps | 2.12, 0.98, 1.00, 1.11 ps |
-| Helper rules, worst margins (weak, release, gap) | +25%, +21%, +25% | −8%, +64%, +33% | +38%, +6%, +16% |
+| Preset band, `tpul_code` | 6, 0 | 3, 1 | 10, 0 |
+| Kvco at the lock point | 60.4 MHz/V | 55.9 MHz/V | 59.6 MHz/V |
+| Bandwidth, worst over 0.5 to 1.3 V | 4.75 MHz | 2.72 MHz | 5.81 MHz |
+| Crossover and peaking at that point | 2.90 MHz, 1.5 dB | 1.73 MHz, 1.7 dB | 3.55 MHz, 1.6 dB |
+| Phase margin, lowest | 59.6° | 60.3° | 59.4° |
+| Loop-gain ratio over the range | 0.97 to 1.14 | 0.55 to 0.66 | 1.30 to 1.65 |
+| Lock time, controller on (N0 = 4) | 1.97 µs, every run locked | 2.86 µs, every run locked | 47 of 1,024 runs unlocked |
+| Lock time, controller off | 404 runs unlocked | 448 unlocked | 381 unlocked |
+| Supply-induced jitter, coherent sum | 2.96 ps | 5.46 ps | 2.11 ps |
+| Oscillator pushing (fitted) | 5.4 MHz/V | 7.8 MHz/V | -5.1 MHz/V |
+| Helper rules, margins (weak, release, gap) | +49%, +2%, +17% | −24%, +98%, +33% | +109%, −30%, +17% |
 
-The pushing values behind the supply figure are the budget's allocations, not measurements.
+With the flat Kvco the loop gain hardly moves over the band, but it moves between corners, and the gain step sees
+only Kvco. At slow the smaller divider swing and g_m leave the gain at 0.55 to 0.66 of nominal, so the bandwidth is
+low and I_sspd,max falls below four times the helper's current at 312 ps (the weak-helper rule). At fast the gain is
+high, the sampler's hold range grows past the release threshold, and 47 runs stay with `en` high. Both cases point
+at the same repair, a gain step that measures the whole K_pd · Kvco, which is not made yet.
 
-The loop-gain ratio leaves 0.75 to 1.35 at every corner. At 1.3 V Kvco falls to 25 to 34 MHz/V, and at slow the 0.36
-V divider swing and the lower g_m take about 30% off K_pd, which the gain step cannot see, so even the lock point
-sits at 0.68. At slow the weak-helper rule fails because the smaller swing lowers I_sspd,max while I_fll stays.
-
-Before the release threshold, 85, 115 and 93 runs at tt, slow and fast never locked, by the chatter at the dead-zone
-edge described in the note "Dead-zone hand-over: chatter at the gate edge". Now every run locks, but the lock row
-still misses at slow and fast. There the helper's own pull-in from 16 MHz takes longer than 3 µs, whatever the
-hand-over does, as the note "Lock-time attempts at the dead-zone hand-over" shows.
-
-A figure run took 61, 62 and 64 CPU-seconds at tt, slow and fast with the build already made. The Verilator build
-adds about 40 CPU-seconds.
+Before the fitted files existed the model ran on hand-estimated parameters. Those runs found the chatter at the
+dead-zone edge (85, 115 and 93 of 1,024 runs never locked at tt, slow and fast) that the release threshold removed,
+as the notes "Dead-zone hand-over: chatter at the gate edge" and "Lock-time attempts at the dead-zone hand-over"
+record. A figure run takes about a CPU-minute a corner with the build made; the Verilator build adds about 40
+CPU-seconds.

@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
-"""Hydrel blocks bench: block fits at the corner, then the phase-domain model's figures and the noise budget."""
+"""Hydrel blocks bench: the corner's parameter file, then the phase-domain model's figures and the noise budget.
+
+The parameters are the committed file of make params, refused when a circuit source changed since. The loop filter
+is measured again at each run (one AC point and three operating points), so a change to it moves the model's rows
+here without a new make params.
+"""
 
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -22,18 +28,42 @@ def shown(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
+REFITTED = ("xschem/loop_filter.sch",)
+
+
+def corner_params(env):
+    """The corner's committed parameters with the loop filter's elements measured again at this run."""
+    committed = fit.committed_params(env.corner, refitted=REFITTED)
+    text = committed.read_text()
+    (resistance, c1, c2), taps = fit.filter_deck(env, fit.common_lines(env))
+    # the preset taps set GAIN's two oscillator runs, which the committed file holds
+    recorded = re.search(r"ladder taps (\S+) and (\S+) V", text)
+    if recorded is None:
+        raise fit.FitError(f"{committed} names no ladder taps")
+    for now, then in ((taps[0], recorded[1]), (taps[2], recorded[2])):
+        if abs(now - float(then)) > 1e-3:
+            raise fit.FitError(f"a preset tap moved from {then} V to {now:.4f} V since make params; run make params")
+    for key, value in (("lf_r", resistance), ("lf_c1", c1), ("lf_c2", c2)):
+        text, count = re.subn(rf"(?m)^{key} \S+$", f"{key} {value:.6g}", text)
+        if count != 1:
+            raise fit.FitError(f"{committed} holds {key} {count} times")
+        print(f"{key} = {value:.6g}")
+    path = env.folder / "params.txt"
+    path.write_text(f"# blocks bench at {env.corner}: the loop filter measured at this run, the rest from "
+                    f"{committed.relative_to(fit.ROOT)}\n{text}")
+    return path
+
+
 def main():
     env = Environment()
     env.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(env.temp):
         raise SystemExit("blocks: SIGNOFF_TEMP unset")
 
-    # parameters of this corner, written once to the file that every model figure reads
     try:
-        fit.main_fit(env)
+        params = corner_params(env)
     except (fit.FitError, measure.MeasureError) as error:
         raise SystemExit(f"blocks: {error}") from None
-    params = env.folder / "params.txt"
 
     try:
         loop = phase_model.figures(params, env.folder / "hydrel_model")

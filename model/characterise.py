@@ -38,9 +38,15 @@ TRANSISTOR_CYCLES = 10
 # preset band of each corner, from the osc bench's tuning curves
 PRESET_BAND = {"tt": 6, "slow": 3, "fast": 10}
 
-# The curve's points sit around the band's last known lock voltage, the lock point last. A lock point outside
-# them moves the points once more.
-LOCK_GUESS = {"tt": 0.78, "slow": 0.98, "fast": 0.77}
+# The curve's points sit around the preset band's last known 3.2 GHz point on the whole core, the lock point last,
+# and a lock point outside them moves the points once more. The curve reads its lock point a little off when its
+# centre is off (0.7295 V centred at 0.78 V, 0.7425 V centred at 0.7295 V at tt), so each centre is the point
+# that the curve would read back, estimated from those two tt runs and one run at slow and fast.
+LOCK_GUESS = {"tt": 0.740, "slow": 0.948, "fast": 0.735}
+# Ten times the default gmin lets the operating point of the whole core converge at every corner. KLU took 17% less
+# CPU on a 9.5 ns deck of the whole core, but a settling run at tt then stopped at 38.7 ns on a time step too small
+# in the PFD, where Sparse 1.3 ran on, so the decks keep Sparse.
+TRANSIENT_OPTIONS = ".option method=trap gmin=1e-11"
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
 CURVE_VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CURVE_FIRST = 18e-9
@@ -217,7 +223,7 @@ def curve_deck(env, lines, band, points, name):
         f"iprobe xcore.i_p 0 pwl(0 0 {stop:.4e} 0 {stop + 50e-12:.4e} {INJECTION:.3e})",
         ".ic v(xcore.xclock.osc_p)=0.85 v(xcore.xclock.osc_n)=0.75",
         f".tran 5p {stop + INJECTION_TIME:.4e}",
-        ".option method=trap gmin=1e-11",
+        TRANSIENT_OPTIONS,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -441,8 +447,7 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name
         core_instance(band, tpul, nets),
         f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} {start_state}",
         f".tran 5p {stop:.4e} 0 {max_step}",
-        # ten times the default gmin lets the operating point of the whole core converge at every corner
-        ".option method=trap gmin=1e-11",
+        TRANSIENT_OPTIONS,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -665,17 +670,7 @@ def print_lock_error(found):
         print("lock error void: com_q rose or a helper pulse passed in cycles 31 to 40", file=sys.stderr)
 
 
-def start_fit(env):
-    """The block fit of this corner in its own folder, for the model that the transistor cycles are held to."""
-    folder = env.folder / "fit"
-    folder.mkdir(exist_ok=True)
-    log = (folder / "fit.log").open("w")
-    process = subprocess.Popen([sys.executable, str(ROOT / "model/fit.py")], cwd=ROOT, stdout=log,
-                               stderr=subprocess.STDOUT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    return process, folder
-
-
-def core_curve_params(fitted, band, points, freqs):
+def core_curve_params(fitted, band, points, freqs, folder):
     """The fit's parameter file with the band's curve taken from this bench's own curve on the whole core.
 
     A megahertz between the fit's bare tank and the core moves the phase 5 ps a cycle, so the model runs on the
@@ -690,16 +685,14 @@ def core_curve_params(fitted, band, points, freqs):
             line = f"{key} {np.polyval(curve, volts):.6e}"
         lines.append(line)
     lines.insert(1, f"# band {band}: the loop bench's curve on the whole core, quadratic through {len(points)} points")
-    path = fitted.with_name("params_core_curve.txt")
+    path = folder / "params_core_curve.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def model_comparison(env, fit_process, folder, band, tpul, points, freqs):
+def model_comparison(env, fitted, band, tpul, points, freqs):
     """The phase-domain model from the transistor cycles' first sampled error and vctrl, cycle against cycle."""
-    if fit_process.wait() != 0:
-        raise SystemExit(f"characterise: the block fit failed; see {folder / 'fit.log'}")
-    params = core_curve_params(folder / "params.txt", band, points, freqs)
+    params = core_curve_params(fitted, band, points, freqs, env.folder)
     rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
     errors, vctrl = rows["sampler_error_s"], rows["vctrl_v"]
     from model import phase_model
@@ -714,32 +707,45 @@ def model_comparison(env, fit_process, folder, band, tpul, points, freqs):
     print(f"model_error_pct = {measure.model_error_pct(errors, model):.2f}")
 
 
+def committed_params(corner):
+    """This corner's parameter file from make params, with its preset band and GAIN's pulse code."""
+    from model import fit
+    try:
+        path = fit.committed_params(corner)
+    except fit.FitError as error:
+        raise SystemExit(f"characterise: {error}") from None
+    keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", path.read_text()))
+    try:
+        return path, int(keys["preset_band"]), int(keys["tpul_code"])
+    except (KeyError, ValueError):
+        raise SystemExit(f"characterise: {path} has no preset_band or tpul_code") from None
+
+
 def main_loop(env):
     began = clock.monotonic()
-    fit_process, fit_folder = start_fit(env)
-    band = PRESET_BAND[env.corner]
-    band, points, freqs, fit, found, curve_minutes = tuning_curve(env, band)
-    print_curve(band, points, freqs, fit, found, curve_minutes)
+    fitted, band, tpul = committed_params(env.corner)
+    curve_band, points, freqs, fit, found, curve_minutes = tuning_curve(env, band)
+    print_curve(curve_band, points, freqs, fit, found, curve_minutes)
+    if curve_band != band:
+        raise SystemExit(f"characterise: the curve moved to band {curve_band} from the preset band {band}")
     vstart, kvco = found
-    tpul = pulse_code(kvco)
     print(f"tpul = {tpul}")
     fit_file = env.folder / "clock_fit.spice"
     fit_file.write_text("\n".join(clock_fit_lines(fit, points, freqs, vstart, env.vdd)) + "\n")
 
     # The settling run and the transistor cycles are independent, so they run as two single-threaded ngspice
-    # processes side by side to keep the bench near 20 minutes of wall time a corner. HYDREL_LOOP_JOBS=1 runs
-    # them one after the other.
+    # processes side by side. HYDREL_LOOP_JOBS=1 runs them one after the other.
     jobs = int(os.environ.get("HYDREL_LOOP_JOBS", "2"))
     with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         transistor = pool.submit(loop_run, env, "transistor", None, band, tpul, vstart, 10e-12,
-                                 TRANSISTOR_CYCLES, "transistor", 1, 3e-12)
-        settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling")
+                                 TRANSISTOR_CYCLES, "transistor", 0)
+        settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling", 0)
         transistor, settling = transistor.result(), settling.result()
 
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
     settling_figures(env, settling, band)
     transistor_figures(env, transistor, band, tpul, vstart, kvco)
-    model_comparison(env, fit_process, fit_folder, band, tpul, points, freqs)
+    model_comparison(env, fitted, band, tpul, points, freqs)
     print(f"bench_cpu_min = {cpu_minutes():.2f}")
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 

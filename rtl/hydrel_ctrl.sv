@@ -203,6 +203,21 @@ module hydrel_ctrl #(
   assign take_next   = second && miss_new < miss_first;
   assign chosen_miss = (second && !take_next) ? miss_first : miss_new;
 
+  // SEARCH and GAIN measure in one way: wait for the band or preset to settle, then count fb
+  logic        measuring, settled, measured;
+  logic [15:0] settle_len;
+  logic [12:0] count_len;
+
+  always_comb
+    case (state)
+      ST_TRIAL: begin settle_len = 16'(BAND_SETTLE);   count_len = 13'd128;  end  // 5.1 us window
+      ST_FINE:  begin settle_len = 16'(BAND_SETTLE);   count_len = 13'd1024; end  // 41 us window
+      default:  begin settle_len = 16'(PRESET_SETTLE); count_len = 13'd4096; end  // 164 us window
+    endcase
+  assign measuring = state == ST_TRIAL || state == ST_FINE || state == ST_GAIN;
+  assign settled   = timer >= settle_len - 16'd1;
+  assign measured  = measuring && !settling && count_done;
+
   always_ff @(posedge clk25 or negedge rst_sync_n)
     if (!rst_sync_n) begin
       state         <= ST_RESET;
@@ -256,203 +271,191 @@ module hydrel_ctrl #(
         psel     <= TAP_0V9;
         div_rst  <= 1'b1;
         lock     <= 1'b0;
-      end else case (state)
-
-        ST_RESET: begin
-          pd       <= 1'b0;
-          returns  <= '0;
-          cal_done <= 1'b0;
-          cal_fail <= 1'b0;
-          tpul_cal <= 3'd3;
-          timer    <= '0;
-          state    <= ST_POWER;
+      end else begin
+        if (measuring && settling) begin
+          if (settled && !count_busy) begin
+            timer        <= '0;
+            settling     <= 1'b0;
+            count_cycles <= count_len;
+            count_start  <= 1'b1;
+          end else if (!settled) timer <= timer + 16'd1;
         end
+        if (measured) settling <= 1'b1;
 
-        // bias on, vctrl preset, divider held until the first trial
-        ST_POWER: begin
-          pump_en   <= 1'b0;
-          fll_on    <= 1'b0;
-          dzac_en   <= 1'b0;
-          preset    <= 1'b1;
-          psel      <= TAP_0V9;
-          lock      <= 1'b0;
-          cal_done  <= 1'b0;
-          band_work <= ctrl_manual ? ctrl_band : 4'd0;
-          bit_index <= 2'd3;
-          second    <= 1'b0;
-          settling  <= 1'b1;
-          if (timer == 16'(POWER_WAIT - 1)) begin
-            timer   <= '0;
-            div_rst <= 1'b0;
-            if (ctrl_manual) state <= ST_FINE;
-            else state <= ST_TRIAL;
-          end else timer <= timer + 16'd1;
-        end
+        case (state)
 
-        // MSB-first pass: a higher code is a lower frequency, so a bit stays while fb is still fast enough
-        ST_TRIAL: begin
-          band <= trial_band;
-          if (settling) begin
-            if (timer >= 16'(BAND_SETTLE - 1) && !count_busy) begin
-              timer        <= '0;
-              settling     <= 1'b0;
+          ST_RESET: begin
+            pd       <= 1'b0;
+            returns  <= '0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+            tpul_cal <= 3'd3;
+            timer    <= '0;
+            state    <= ST_POWER;
+          end
+
+          // bias on, vctrl preset, divider held until the first trial
+          ST_POWER: begin
+            pump_en   <= 1'b0;
+            fll_on    <= 1'b0;
+            dzac_en   <= 1'b0;
+            preset    <= 1'b1;
+            psel      <= TAP_0V9;
+            lock      <= 1'b0;
+            cal_done  <= 1'b0;
+            band_work <= ctrl_manual ? ctrl_band : 4'd0;
+            bit_index <= 2'd3;
+            second    <= 1'b0;
+            settling  <= 1'b1;
+            if (timer == 16'(POWER_WAIT - 1)) begin
+              timer   <= '0;
+              div_rst <= 1'b0;
+              if (ctrl_manual) state <= ST_FINE;
+              else state <= ST_TRIAL;
+            end else timer <= timer + 16'd1;
+          end
+
+          // MSB-first pass: a higher code is a lower frequency, so a bit stays while fb is still fast enough
+          ST_TRIAL: begin
+            band <= trial_band;
+            if (measured) begin
+              if (count_value >= TRIAL_TARGET) band_work <= trial_band;
+              if (bit_index == 2'd0) state <= ST_FINE;
+              else bit_index <= bit_index - 2'd1;
+            end
+          end
+
+          // count c and c + 1 over 1,024 cycles and keep the nearer
+          ST_FINE: begin
+            band <= second ? band_work + 4'd1 : band_work;
+            if (measured) begin
+              if (!second && !ctrl_manual && band_work != 4'd15) begin
+                first_count <= count_value;
+                second      <= 1'b1;
+              end else begin
+                second <= 1'b0;
+                if (take_next) band_work <= band_work + 4'd1;
+                if (!ctrl_manual && chosen_miss > FINE_MISS) begin
+                  cal_fail <= 1'b1;
+                  state    <= ST_FAIL;
+                end else state <= ST_GAIN;
+              end
+            end
+          end
+
+          // oscillator gain at the 0.6 V and 1.2 V taps
+          ST_GAIN: begin
+            band <= band_work;
+            psel <= second ? TAP_1V2 : TAP_0V6;
+            if (measured) begin
+              if (!second) begin
+                first_count <= count_value;
+                second      <= 1'b1;
+              end else begin
+                second   <= 1'b0;
+                tpul_cal <= gain_code(count_value, first_count);
+                state    <= ST_CLOSE;
+              end
+            end
+          end
+
+          // vctrl back to 0.9 V with the divider held, then release it on a clk25 (reference) edge
+          ST_CLOSE: begin
+            psel <= TAP_0V9;
+            if (!second) begin
+              div_rst <= 1'b1;
+              if (timer == 16'(CLOSE_HOLD - 1)) begin
+                timer   <= '0;
+                preset  <= 1'b0;
+                div_rst <= 1'b0;
+                second  <= 1'b1;
+              end else timer <= timer + 16'd1;
+            end else begin
+              second      <= 1'b0;
+              pump_en     <= 1'b1;
+              fll_on      <= ctrl_fll;
+              dzac_en     <= ctrl_dzac;
+              cal_done    <= 1'b1;
+              track_timer <= '0;
+              track_valid <= 1'b0;
+              track_near  <= 1'b0;
+              track_far   <= 1'b0;
+              quiet       <= '0;
+              history     <= '0;
+              sign_seen   <= 1'b0;
+              state       <= ST_TRACK;
+            end
+          end
+
+          ST_TRACK: begin
+            fll_on  <= ctrl_fll;
+            dzac_en <= ctrl_dzac;
+
+            // fb count windows back to back
+            if (!count_busy && !count_start) begin
               count_cycles <= 13'd128;
               count_start  <= 1'b1;
-            end else if (timer < 16'(BAND_SETTLE - 1)) timer <= timer + 16'd1;
-          end else if (count_done) begin
-            settling <= 1'b1;
-            if (count_value >= TRIAL_TARGET) band_work <= trial_band;
-            if (bit_index == 2'd0) state <= ST_FINE;
-            else bit_index <= bit_index - 2'd1;
-          end
-        end
+            end
+            if (count_done) begin
+              track_valid <= 1'b1;
+              track_near  <= distance(count_value, TRACK_TARGET) <= 17'd1;
+              track_far   <= distance(count_value, TRACK_TARGET) > 17'd2;
+            end
 
-        // count c and c + 1 over 1,024 cycles and keep the nearer
-        ST_FINE: begin
-          band <= second ? band_work + 4'd1 : band_work;
-          if (settling) begin
-            if (timer >= 16'(BAND_SETTLE - 1) && !count_busy) begin
-              timer        <= '0;
-              settling     <= 1'b0;
-              count_cycles <= 13'd1024;
-              count_start  <= 1'b1;
-            end else if (timer < 16'(BAND_SETTLE - 1)) timer <= timer + 16'd1;
-          end else if (count_done) begin
-            settling <= 1'b1;
-            if (!second && !ctrl_manual && band_work != 4'd15) begin
-              first_count <= count_value;
-              second      <= 1'b1;
-            end else begin
-              second <= 1'b0;
-              if (take_next) band_work <= band_work + 4'd1;
-              if (!ctrl_manual && chosen_miss > FINE_MISS) begin
+            // com_q watch
+            history <= {history[6:0], com_q_sync};
+            if (com_q_sync) quiet <= '0;
+            else if (quiet != 7'd64) quiet <= quiet + 7'd1;
+
+            // sign of the frequency error from the direction of the slip through pi
+            if (quadrant_last == 2'd2 && quadrant == 2'd3) begin
+              sign_fast <= 1'b1;
+              sign_seen <= 1'b1;
+            end else if (quadrant_last == 2'd3 && quadrant == 2'd2) begin
+              sign_fast <= 1'b0;
+              sign_seen <= 1'b1;
+            end
+
+            if (lock) begin
+              if (history_ones >= 4'd2 || (track_valid && track_far)) begin
+                lock        <= 1'b0;
+                loss_event  <= 1'b1;
+                track_timer <= '0;
+              end
+            end else if (quiet == 7'd64 && track_valid && track_near) begin
+              lock <= 1'b1;
+            end else if (track_timer == 16'(LOCK_TIMEOUT - 1)) begin
+              track_timer <= '0;
+              pump_en     <= 1'b0;
+              fll_on      <= 1'b0;
+              dzac_en     <= 1'b0;
+              preset      <= 1'b1;
+              cal_done    <= 1'b0;
+              timer       <= '0;
+              if (returns == 2'd2) begin
                 cal_fail <= 1'b1;
                 state    <= ST_FAIL;
-              end else state <= ST_GAIN;
-            end
-          end
-        end
-
-        // oscillator gain at the 0.6 V and 1.2 V taps
-        ST_GAIN: begin
-          band <= band_work;
-          psel <= second ? TAP_1V2 : TAP_0V6;
-          if (settling) begin
-            if (timer >= 16'(PRESET_SETTLE - 1) && !count_busy) begin
-              timer        <= '0;
-              settling     <= 1'b0;
-              count_cycles <= 13'd4096;
-              count_start  <= 1'b1;
-            end else if (timer < 16'(PRESET_SETTLE - 1)) timer <= timer + 16'd1;
-          end else if (count_done) begin
-            settling <= 1'b1;
-            if (!second) begin
-              first_count <= count_value;
-              second      <= 1'b1;
-            end else begin
-              second   <= 1'b0;
-              tpul_cal <= gain_code(count_value, first_count);
-              state    <= ST_CLOSE;
-            end
-          end
-        end
-
-        // vctrl back to 0.9 V with the divider held, then release it on a clk25 (reference) edge
-        ST_CLOSE: begin
-          psel <= TAP_0V9;
-          if (!second) begin
-            div_rst <= 1'b1;
-            if (timer == 16'(CLOSE_HOLD - 1)) begin
-              timer   <= '0;
-              preset  <= 1'b0;
-              div_rst <= 1'b0;
-              second  <= 1'b1;
-            end else timer <= timer + 16'd1;
-          end else begin
-            second      <= 1'b0;
-            pump_en     <= 1'b1;
-            fll_on      <= ctrl_fll;
-            dzac_en     <= ctrl_dzac;
-            cal_done    <= 1'b1;
-            track_timer <= '0;
-            track_valid <= 1'b0;
-            track_near  <= 1'b0;
-            track_far   <= 1'b0;
-            quiet       <= '0;
-            history     <= '0;
-            sign_seen   <= 1'b0;
-            state       <= ST_TRACK;
-          end
-        end
-
-        ST_TRACK: begin
-          fll_on  <= ctrl_fll;
-          dzac_en <= ctrl_dzac;
-
-          // fb count windows back to back
-          if (!count_busy && !count_start) begin
-            count_cycles <= 13'd128;
-            count_start  <= 1'b1;
-          end
-          if (count_done) begin
-            track_valid <= 1'b1;
-            track_near  <= distance(count_value, TRACK_TARGET) <= 17'd1;
-            track_far   <= distance(count_value, TRACK_TARGET) > 17'd2;
+              end else begin
+                returns <= returns + 2'd1;
+                state   <= ST_POWER;
+              end
+            end else track_timer <= track_timer + 16'd1;
           end
 
-          // com_q watch
-          history <= {history[6:0], com_q_sync};
-          if (com_q_sync) quiet <= '0;
-          else if (quiet != 7'd64) quiet <= quiet + 7'd1;
-
-          // sign of the frequency error from the direction of the slip through pi
-          if (quadrant_last == 2'd2 && quadrant == 2'd3) begin
-            sign_fast <= 1'b1;
-            sign_seen <= 1'b1;
-          end else if (quadrant_last == 2'd3 && quadrant == 2'd2) begin
-            sign_fast <= 1'b0;
-            sign_seen <= 1'b1;
+          // calibration failed: the loop stays open on the 0.9 V preset
+          ST_FAIL: begin
+            band    <= band_work;
+            pump_en <= 1'b0;
+            fll_on  <= 1'b0;
+            dzac_en <= 1'b0;
+            preset  <= 1'b1;
+            psel    <= TAP_0V9;
+            lock    <= 1'b0;
           end
 
-          if (lock) begin
-            if (history_ones >= 4'd2 || (track_valid && track_far)) begin
-              lock        <= 1'b0;
-              loss_event  <= 1'b1;
-              track_timer <= '0;
-            end
-          end else if (quiet == 7'd64 && track_valid && track_near) begin
-            lock <= 1'b1;
-          end else if (track_timer == 16'(LOCK_TIMEOUT - 1)) begin
-            track_timer <= '0;
-            pump_en     <= 1'b0;
-            fll_on      <= 1'b0;
-            dzac_en     <= 1'b0;
-            preset      <= 1'b1;
-            cal_done    <= 1'b0;
-            timer       <= '0;
-            if (returns == 2'd2) begin
-              cal_fail <= 1'b1;
-              state    <= ST_FAIL;
-            end else begin
-              returns <= returns + 2'd1;
-              state   <= ST_POWER;
-            end
-          end else track_timer <= track_timer + 16'd1;
-        end
-
-        // calibration failed: the loop stays open on the 0.9 V preset
-        ST_FAIL: begin
-          band    <= band_work;
-          pump_en <= 1'b0;
-          fll_on  <= 1'b0;
-          dzac_en <= 1'b0;
-          preset  <= 1'b1;
-          psel    <= TAP_0V9;
-          lock    <= 1'b0;
-        end
-
-        default: state <= ST_RESET;
-      endcase
+          default: state <= ST_RESET;
+        endcase
+      end
     end
 
   // sticky flags, cleared by writing 1

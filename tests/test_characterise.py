@@ -170,7 +170,7 @@ def test_core_curve_replaces_only_the_band(tmp_path):
     # 60 MHz/V straight through 3.2 GHz at 0.99 V
     points = [0.91, 0.99, 1.07]
     freqs = [3.2e9 + 60e6 * (v - 0.99) for v in points]
-    text = characterise.core_curve_params(fitted, 6, points, freqs).read_text()
+    text = characterise.core_curve_params(fitted, 6, points, freqs, tmp_path).read_text()
     values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
     assert float(values["band_6_f_2"]) == pytest.approx(3.2e9 - 60e6 * 0.09, rel=1e-9)
     assert float(values["band_6_f_4"]) == pytest.approx(3.2e9 + 60e6 * 0.31, rel=1e-9)
@@ -179,4 +179,5 @@ def test_core_curve_replaces_only_the_band(tmp_path):
 
 def test_core_curve_needs_the_fitted_file(tmp_path):
     with pytest.raises(OSError):
-        characterise.core_curve_params(tmp_path / "absent.txt", 6, [0.9, 1.0, 1.1], [3.19e9, 3.2e9, 3.21e9])
+        characterise.core_curve_params(tmp_path / "absent.txt", 6, [0.9, 1.0, 1.1], [3.19e9, 3.2e9, 3.21e9],
+                                       tmp_path)

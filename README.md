@@ -29,7 +29,7 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). "Model" marks a figure of the phase-domain model
-on parameters that the same bench fitted from block simulations at that corner. The loop, blocks, osc, buffer,
+on the corner's committed parameter file, which `make params` fits from block simulations at that corner. The loop, blocks, osc, buffer,
 balance, helper and logic figures are from the clean-clone `.ci/run` rehearsal of this tree, which ran
 `signoff run signoff/hydrel.toml` at tt, slow and fast. Jitter is an estimate from `.noise` and the oscillator's
 impulse sensitivity, never from a noiseless transient.
@@ -92,7 +92,8 @@ because the rows in `signoff/pending` are still open.
 make test         # what CI runs: netlists, unit tests, then signoff run on every configuration in signoff/
 make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
-make params       # the fit and osc benches at every corner, into model/params/ (generated files)
+make params       # the fit and osc benches at every corner, into model/params/ (generated files); needed
+                  # after any change to a cell, the core, the clock path or the osc deck, or blocks and loop refuse
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 ```
 
@@ -105,7 +106,7 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 | `osc` | every band at five `vctrl` points on the real bias cell, and the preset band at -40 and 125 C | range_low, range_high, band_overlap, temperature_drift |
 | `buffer` | oscillator and output buffer into 50 fF a side, 20 fixed-seed mismatch samples a corner | duty |
 | `balance` | sampler, pump, gated helper, loop filter and varactor wells with `vctrl` held at 0.5 to 1.3 V | balance_offset |
-| `blocks` | `model/blocks.py`: block fits at the corner (`model/fit.py`), the phase-domain model (`model/phase_model.py`) and the noise budget (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
+| `blocks` | `model/blocks.py`: the corner's committed parameter file with the loop filter measured again, the phase-domain model (`model/phase_model.py`) and the noise budget (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
 | `loop` | `model/characterise.py loop`: the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
 | `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
 | `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
@@ -129,8 +130,8 @@ known lock voltage, and fits the twin to the same run. The settling run then has
 transistors and runs 40 reference cycles from a +20 ps step. It gives `lock_error_ps`, read as the larger of the
 largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference cycles of the
 whole core in transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction and
-the power. The block fit runs alongside, and the model is then started from the transistor cycles' first sampled
-error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md` has the details, and the attempts on the lock row
+the power. The model, on the corner's committed parameter file with the band's curve from the same run, is then
+started from the transistor cycles' first sampled error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md` has the details, and the attempts on the lock row
 are in `doc/lock_attempts.md`.
 
 ## Where the design differs from the plan

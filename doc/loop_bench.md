@@ -25,7 +25,9 @@ The curve is one transient of `hydrel_core` with its loop opened by its own cont
 lock voltage and runs 18 ns, past the oscillator's start-up drift (see the note on that drift). Two more points,
 80 mV below and above, follow as steps. Each step is read over the last 2.8 ns of a 14 ns segment, four time constants
 after it, because the varactor wells follow `vctrl` through their feed resistors with about 2.7 ns. `vctrl_start_v` is where a quadratic through the three points crosses
-3.2 GHz, and `kvco_mhz_v` is its slope there. The pulse code follows from that slope as the GAIN step picks it.
+3.2 GHz, and `kvco_mhz_v` is its slope there. The preset band and the pulse code are those of the corner's committed
+parameter file (`model/params`), where the GAIN step's pick is made from the osc bench's table at the ladder taps; the
+bench refuses a file whose circuits have changed since `make params`.
 
 The same run gives the twin's parameters:
 
@@ -44,15 +46,17 @@ XSPICE with every delay set (the defaults are 1 ns).
 ## Settling run
 
 Every block but the clock path is transistors. The run starts at `vctrl_start_v`, with the first reference edge
-placed so that the first sample reads about +20 ps, and runs 40 reference cycles. `lock_error_ps` is the larger of
+placed 20 ps before a falling I crossing, found in a short run of the same deck up to the first edge, and runs 40
+reference cycles. The step that the sampler reads is printed as `step_ps`; earlier versions trimmed the edge in two
+more short runs until the sampler read +20 ps within 4 ps. `lock_error_ps` is the larger of
 the largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40, void if `com_q` rose or a
 helper pulse passed. The plot is `lock_transient.png`. Its maximum step is 12.5 ps, against 5 ps in the
 transistor decks, because no 3.2 GHz node is left. At tt the first sampled error agreed with a 5 ps run to 0.01 ps.
 
 ## Ten transistor cycles
 
-The whole core in transistors starts at `vctrl_start_v` with the reference placed for about +10 ps and runs ten
-reference periods. It prints:
+The whole core in transistors starts at `vctrl_start_v` with the reference placed 10 ps before a falling I crossing,
+in the same way, and runs ten reference periods. It prints:
 
 | Figure | Meaning |
 |---|---|
@@ -64,6 +68,13 @@ reference periods. It prints:
 `transistor_cycles.csv` holds each cycle's sampled error and the `vctrl` just before its edge (the first row is the
 starting step and `vctrl`), with the band and pulse code, for the comparison with the phase model. The plot is
 `transistor_cycles.png`.
+
+## Model comparison
+
+The phase-domain model runs on the corner's committed parameter file with the preset band's curve replaced by the
+quadratic through this bench's three points on the whole core (`params_core_curve.txt` in the run folder). It starts
+from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and `model_error_pct` is the
+largest difference of the sampled errors as a share of the first error.
 
 ## Time
 

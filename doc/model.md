@@ -116,6 +116,22 @@ quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, `tdz_release` must exceed 1
 `tdz` − `tdz_release` must exceed 1.2 · 156.25 ps. The margins print as `helper_weak_margin`,
 `helper_release_margin` and `helper_gap_margin`. The second rule implies the architecture's rule for `tdz`.
 
+## Parameter files
+
+`make params` runs the block fits (`model/fit.py`, bench `fit`) and the `osc` bench at each corner and merges them
+into `model/params/{tt,slow,fast}.txt`, generated files that are committed. The band table is the osc bench's, and the
+preset band, Kvco and the pulse code are picked again from it. Each file ends its header with a digest of every
+circuit source it was fitted on (the cells, the core, the clock path, the coil and the osc bench's deck).
+
+Every model figure reads these files. The `blocks` bench and the `loop` bench refuse a file when a source has
+changed since, and name the source, so a changed circuit needs `make params` before they run. Its fits took 3.8
+CPU-minutes at tt in the run that made the committed file, and 12.7 in the CI rehearsal with about ten other ngspice
+processes beside them. The `blocks` bench measures the loop filter again at
+each run, one AC point and three operating points in under a second, and uses those elements in place of the file's,
+after checking that the preset taps, which set the GAIN step's two oscillator runs in the file, have not moved. So a
+change to the loop filter alone moves the model's rows there at once. The loop bench also replaces the preset band's
+curve with the quadratic through its own three points on the whole core.
+
 ## Results
 
 Model on the parameters that the `blocks` bench fits at each corner, from its run in the clean-clone `.ci/run`

@@ -738,8 +738,8 @@ def main_loop(env):
     jobs = int(os.environ.get("HYDREL_LOOP_JOBS", "2"))
     with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         transistor = pool.submit(loop_run, env, "transistor", None, band, tpul, vstart, 10e-12,
-                                 TRANSISTOR_CYCLES, "transistor", 0)
-        settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling", 0)
+                                 TRANSISTOR_CYCLES, "transistor", 1)
+        settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling", 1)
         transistor, settling = transistor.result(), settling.result()
 
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")

@@ -45,18 +45,19 @@ XSPICE with every delay set (the defaults are 1 ns).
 
 ## Settling run
 
-Every block but the clock path is transistors. The run starts at `vctrl_start_v`, with the first reference edge
-placed 20 ps before a falling I crossing, found in a short run of the same deck up to the first edge, and runs 40
-reference cycles. The step that the sampler reads is printed as `step_ps`; earlier versions trimmed the edge in two
-more short runs until the sampler read +20 ps within 4 ps. `lock_error_ps` is the larger of
+Every block but the clock path is transistors. The run starts at `vctrl_start_v` and runs 40 reference cycles. Its
+first reference edge is placed in two short runs of the same deck up to just past the first edge: the first puts it
+20 ps before a falling I crossing, and the second moves it once by what the sampler read. The crossing alone gave a
+first sample near 39 ps at tt, for the +20 ps and the +10 ps step alike, so the second run stays. The step that the
+sampler reads in the long run is printed as `step_ps`. `lock_error_ps` is the larger of
 the largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40, void if `com_q` rose or a
 helper pulse passed. The plot is `lock_transient.png`. Its maximum step is 12.5 ps, against 5 ps in the
 transistor decks, because no 3.2 GHz node is left. At tt the first sampled error agreed with a 5 ps run to 0.01 ps.
 
 ## Ten transistor cycles
 
-The whole core in transistors starts at `vctrl_start_v` with the reference placed 10 ps before a falling I crossing,
-in the same way, and runs ten reference periods. It prints:
+The whole core in transistors starts at `vctrl_start_v` with the reference placed for +10 ps in the same two short
+runs, and runs ten reference periods. It prints:
 
 | Figure | Meaning |
 |---|---|

@@ -138,7 +138,7 @@ Review of the first loop
 ------------------------
 
 The first closed loop was reviewed after it landed, and the logic, model and corners work carried the repairs.
-The two-run form, the model and the logic also turned up three more cases (L8 to L10), which are kept here with
+The two-run form, the model and the logic also turned up four more cases (L8 to L11), which are kept here with
 the same columns. Figures name their run in ``README.md``.
 
 .. list-table::
@@ -230,3 +230,12 @@ the same columns. Figures name their run in ``README.md``.
      - The curve's first point runs 18 ns. The ten transistor cycles still start inside the drift, which the
        loop bench prints as ``transistor_startup_offset_mhz``.
      - ``doc/failure_oscillator_startup_drift.md``, row lock_transistor_sign.
+   * - L11
+     - In the ten transistor cycles ``vctrl`` sits 31 mV (tt), 37 mV (slow) and 22 mV (fast) below its ``.ic``
+       start at the first edge, and the loop spends the ten cycles pulling it back, so the sign check reads 0 at tt
+       and slow and the model, started from the sagged ``vctrl``, differs by 270, 308 and 161%.
+     - major
+     - Not fixed yet. The sag happens in the first 3 ns, most likely into the tank's varactors or their wells; the
+       deck is to hold ``vctrl`` at its start through a bench switch until just before the first edge, as the
+       preset does in the chip.
+     - ``doc/failure_transistor_start_droop.md``, rows lock_transistor_sign and model_agreement.

@@ -40,25 +40,27 @@ impulse sensitivity, never from a noiseless transient.
 | Highest band frequency | 3.439 GHz | 3.329 GHz | 3.546 GHz | at least 3.28 GHz | `osc`, schematic |
 | Smallest band overlap | 15.6 MHz | 9.5 MHz | 19.7 MHz | at least 1 MHz | `osc`, schematic |
 | Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 280 mV | 240 mV | 267 mV | at least 0 (own row) | `osc`, schematic |
-| Integrated jitter, 10 kHz to 10 MHz | 0.31 ps | 0.45 ps | 0.30 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
-| Reference spur | -85.1 dBc | -68.2 dBc | -66.6 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
-| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 2.96 ps | 5.46 ps | 2.11 ps | at most 10 ps | `blocks`, model |
-| Bandwidth, worst over the band's `vctrl` range | 4.75 MHz | 2.72 MHz, missed | 5.81 MHz | 3 to 6 MHz | `blocks`, model |
+| Integrated jitter, 10 kHz to 10 MHz | 0.32 ps | 0.47 ps | 0.31 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
+| Reference spur | -85.1 dBc | -68.4 dBc | -66.6 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 2.94 ps | 5.46 ps | 2.09 ps | at most 10 ps | `blocks`, model |
+| Bandwidth, worst over the band's `vctrl` range | 4.72 MHz | 2.77 MHz, missed | 5.79 MHz | 3 to 6 MHz | `blocks`, model |
 | Phase margin, worst over the range | 59.6 deg | 60.3 deg | 59.4 deg | at least 50 deg | `blocks`, model |
-| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.97 us | 2.86 us | 47 of 1,024 runs unlocked, missed | at most 3 us | `blocks`, model |
-| Lock time with the controller disabled | 404 runs unlocked | 448 unlocked | 381 unlocked | printed only | `blocks`, model |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.92 us | 2.75 us | 49 of 1,024 runs unlocked, missed | at most 3 us | `blocks`, model |
+| Lock time with the controller disabled | 398 runs unlocked | 448 unlocked | 374 unlocked | printed only | `blocks`, model |
 | Helper rules for n = 5 to 12 | met | weak-helper margin -0.24, missed | release margin -0.30, missed | both hold (own row) | `blocks`, model |
-| Net current on `vctrl` at zero input | LOOP_BAL_TT | LOOP_BAL_SLOW | LOOP_BAL_FAST | at most 0.2 uA (own row) | `balance`, schematic |
-| Output duty cycle over 20 mismatch samples | DUTY_TT | DUTY_SLOW | DUTY_FAST | 47 to 53 % | `buffer`, schematic |
-| Lock error, cycles 31 to 40 after +20 ps | LOCK_TT | LOCK_SLOW | LOCK_FAST | at most 5 ps | `loop`, settling run (behavioural clock path) |
-| Oscillator cycles per reference period, largest departure from 32 | COUNT_TT | COUNT_SLOW | COUNT_FAST | 0 | `loop`, ten transistor cycles |
-| Correction of a +10 ps step has the right sign | SIGN_TT | SIGN_SLOW | SIGN_FAST | 1 | `loop`, ten transistor cycles |
-| Supply power of the locked loop | POWER_TT | | | at most 36 mW at tt | `loop`, ten transistor cycles |
-| Model against the ten transistor cycles | MODEL_TT | MODEL_SLOW | MODEL_FAST | at most 20 % | `loop`, model and schematic |
+| Net current on `vctrl` at zero input | 0.229 uA, missed | 0.859 uA, missed | 0.116 uA | at most 0.2 uA (own row) | `balance`, schematic |
+| Output duty cycle over 20 mismatch samples | 49.59 to 50.37 % | 49.62 to 50.46 % | 49.62 to 50.31 % | 47 to 53 % | `buffer`, schematic |
+| Lock error, cycles 31 to 40 after +20 ps | 6.30 ps, missed | 21.2 ps, missed | 1.95 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
+| Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
+| Correction of a +10 ps step has the right sign | 0, missed | 0, missed | 1 | 1 | `loop`, ten transistor cycles |
+| Supply power of the locked loop | 25.6 mW | | | at most 36 mW at tt | `loop`, ten transistor cycles |
+| Model against the ten transistor cycles | 270%, missed | 308%, missed | 161%, missed | at most 20 % | `loop`, model and schematic |
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-The rows still missed are in `signoff/pending` with their reasons. The model's own figures on the committed parameter
+The ten transistor cycles start 18 to 25 ps off rather than 10, and `vctrl` sags 22 to 37 mV below its start
+before their first edge, so their sign and model rows read the recovery from that sag
+(`doc/failure_transistor_start_droop.md`). The rows still missed are in `signoff/pending` with their reasons. The model's own figures on the committed parameter
 files, and how the parameters are measured, are in `doc/model.md`. The noise budget's contributions by source are
 in `doc/noise_budget.md`, and the phase noise by source is `doc/plots/phase_noise.png`.
 
@@ -113,9 +115,19 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 
 The block benches, `fit`, `noise`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run them.
 
-CPU minutes a corner in the rehearsal, where every bench ran side by side on 8 cores:
+CPU minutes a corner in the CI rehearsal of this tree, where the benches ran side by side on the 8 cores, as each
+bench printed them. A process gets much less done a CPU-minute on the full machine (the tt block fit took 3.8
+CPU-minutes alone and 12.7 in an earlier rehearsal), so these are CI's figures, not a quiet machine's.
 
-CPU_TABLE
+| Bench | tt | slow | fast | Wall time of the whole bench |
+|---|---|---|---|---|
+| `loop` | 86.9 | 82.7 | 97.9 | 55.1, 51.9 and 61.5 minutes |
+| `blocks` | 9.95 | 9.27 | 10.63 | |
+| `logic` (no corners) | 4.39 | | | |
+
+The `osc`, `buffer`, `balance` and `helper` benches are plain decks, and their logs record no CPU time; the
+rehearsal does not give their cost. The whole of `.ci/run` took 93 minutes of wall time, against the 30 it aims
+at (`doc/failure_ci_time.md`).
 
 ## The loop bench
 

@@ -11,5 +11,9 @@ schematic. The figure is the lock error over cycles 31 to 40 after the +20 ps st
 | 3 | `dzac` catch flip-flop held clear while `dzac_en` is low | 9.76 ps | `en` stayed low and no helper pulse passed. The crossing timing fell from 17.3 ps to 1.1 to 1.5 ps over cycles 31 to 40, but the sampler reading settled about 8 ps above it, at 8.4 to 9.8 ps. At lock the held I sample sits near +41 mV through the whole hold, so the pump balances an offset current of roughly 1.3 uA on `vctrl`. Its source (pump mismatch at the low lock voltage of 0.66 V, the helper pump's idle steering or the preset switch) is not found yet. Over the run `vctrl` rose from its 0.656 V start to about 0.68 V, so the tuning curve, which runs only the blocks that load the tank, put the start about 25 mV low against the whole core; the plan asks for 20 mV. Slow drifted to 57.7 ps. |
 | 4 | pump halves servoed to the tail, wider pair, split vctrl PMOS switch (see the note on the vctrl balance) | 13.19 ps | The balance bench's offset at 0.7 V fell from +0.78 to +0.02 µA. The crossing timing settled at 0.12 to 1.12 ps, but the sampler read 12.2 to 13.2 ps, and `vctrl` was still rising by about 0.5 mV a cycle at cycle 40, so about 2.7 µA was still charging the filter. The start at 0.656 V is about 30 mV below the lock voltage, and the first-cut pump's +0.8 µA offset had helped that charging in attempt 3. |
 | 5 | two-run `loop` bench: settling run with the clock path behavioural, fitted at the corner | 17.4 ps (settling run) | The phase went from +22.5 ps through zero at cycle 12 and rested near −17 ps (crossing timing −27 ps) over cycles 31 to 40, with `vctrl` back at its start. With `vctrl` held at the lock voltage the core puts +1.38 uA on it at zero error and the pump cancels 102 nA a picosecond, so the rest point is near −14 ps: the balance offset of finding L1. The ten transistor cycles from +17 ps crossed zero at cycle 8. Fast read 2.36 ps; slow is in `doc/loop_slow_corner.md`. |
+| 6 | oscillator with one varactor section across the swing (flat Kvco), loop at GAIN's code from the committed parameter file, curve read 14 ns after each step | 6.30 ps (settling run) | The step read +23.5 ps. The sampler error crossed zero and rested on a slow tail, −6.30 to −4.82 ps over cycles 31 to 40 and still shrinking by about 0.17 ps a cycle, with the crossing timing at −18.8 to −17.1 ps and `vctrl` back at its start. No helper pulse passed and `com_q` stayed low. Slow read 21.2 ps with the phase walking away (−12.9 to −21.2 ps), where the balance offset is 0.86 uA and the loop gain 0.56 to 0.66 of nominal. Fast read 1.95 ps. |
 
-The lock row stays pending. Its best figure is 9.76 ps on the whole transistor deck before the pump change. The settling run carries the row now, and its figure after the pump change is in the README.
+The lock row stays pending. Its best figure is 6.30 ps at tt, from the settling run of attempt 6 in the CI
+rehearsal (behavioural clock path, schematic elsewhere), against 9.76 ps on the whole transistor deck before the
+pump change. What is left at tt is the
+slow tail after the zero crossing, and at slow the balance offset of finding L1.

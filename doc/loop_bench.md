@@ -79,16 +79,22 @@ largest difference of the sampled errors as a share of the first error.
 
 ## Time
 
-The two runs are independent, so the bench runs them as two single-threaded ngspice processes side by side
-(`HYDREL_LOOP_JOBS=1` runs them one after the other). The 40-cycle whole-transistor deck is kept as bench
-`loop_full` (`make loop-full`), outside CI, and `make loop-region2` keeps the region-II case on the whole core. Both
-use the new tuning curve and have not been rerun since the split.
+The settling run and the transistor cycles are independent, so the bench runs them as two single-threaded ngspice
+processes side by side after the curve (`HYDREL_LOOP_JOBS=1` runs them one after the other). The 40-cycle
+whole-transistor deck is kept as bench `loop_full` (`make loop-full`), outside CI, and `make loop-region2` keeps the
+region-II case on the whole core. Both use the new tuning curve and have not been rerun since the split.
 
-| Corner | Curve | Settling run | Ten transistor cycles | Whole bench | Wall time |
+| Corner | Curve | Settling run with its two placing runs | Ten transistor cycles with theirs | Whole bench | Wall time |
 |---|---|---|---|---|---|
-| tt | 2.7 | 18.3 | 14.9 | 35.8 | 27.5 |
-| slow | 3.4 | 19.0 | 14.8 | 37.0 | 22.4 |
-| fast | 4.0 | 22.7 | 19.3 | 45.9 | 29.9 |
+| tt | 12.67 | 39.25 | 34.55 | 86.87 | 55.11 |
+| slow | 11.65 | 37.05 | 33.49 | 82.70 | 51.88 |
+| fast | 15.00 | 42.62 | 39.62 | 97.92 | 61.47 |
 
-CPU minutes of each part and wall minutes of the bench, from `signoff sim` on a shared machine running about ten
-other ngspice processes on 8 cores, so the wall times are above what the bench takes alone.
+CPU minutes of each part and wall minutes of the bench, from the CI rehearsal (`signoff run`), where about eight
+ngspice processes shared the 8 cores. A process gets much less done a CPU-minute on the full machine: the block fit
+at tt took 3.8 CPU-minutes alone and 12.7 in an earlier rehearsal (`doc/failure_ci_time.md`).
+
+Two runs of the identical tt curve deck, one in the rehearsal and one from the project folder with the same header,
+netlist and cells, read 3.20059 and 3.19992 GHz at 0.74 V; their waveforms differ from the first time step (2 uV on
+`osc_p` at 50 fs). The lock point that the curve gives is therefore known to about 12 mV, the plan's 20 mV allows
+it, and the cause of the difference is not found.

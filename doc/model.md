@@ -134,27 +134,27 @@ curve with the quadratic through its own three points on the whole core.
 
 ## Results
 
-Model on the parameters that the `blocks` bench fits at each corner, from its run in the clean-clone `.ci/run`
-rehearsal (`signoff run signoff/hydrel.toml`, schematic block benches):
+Model on each corner's committed parameter file, with the loop filter measured again, from the `blocks` bench in the
+clean-clone `.ci/run` rehearsal (`signoff run signoff/hydrel.toml`, schematic block benches):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Preset band, `tpul_code` | 6, 0 | 3, 1 | 10, 0 |
-| Kvco at the lock point | 60.4 MHz/V | 55.9 MHz/V | 59.6 MHz/V |
-| Bandwidth, worst over 0.5 to 1.3 V | 4.75 MHz | 2.72 MHz | 5.81 MHz |
-| Crossover and peaking at that point | 2.90 MHz, 1.5 dB | 1.73 MHz, 1.7 dB | 3.55 MHz, 1.6 dB |
+| Kvco at the lock point | 59.7 MHz/V | 57.2 MHz/V | 59.3 MHz/V |
+| Bandwidth, worst over 0.5 to 1.3 V | 4.72 MHz | 2.77 MHz | 5.79 MHz |
+| Crossover and peaking at that point | 2.89 MHz, 1.5 dB | 1.76 MHz, 1.7 dB | 3.54 MHz, 1.6 dB |
 | Phase margin, lowest | 59.6° | 60.3° | 59.4° |
-| Loop-gain ratio over the range | 0.97 to 1.14 | 0.55 to 0.66 | 1.30 to 1.65 |
-| Lock time, controller on (N0 = 4) | 1.97 µs, every run locked | 2.86 µs, every run locked | 47 of 1,024 runs unlocked |
-| Lock time, controller off | 404 runs unlocked | 448 unlocked | 381 unlocked |
-| Supply-induced jitter, coherent sum | 2.96 ps | 5.46 ps | 2.11 ps |
+| Loop-gain ratio over the range | 0.95 to 1.13 | 0.56 to 0.66 | 1.23 to 1.64 |
+| Lock time, controller on (N0 = 4) | 1.92 µs, every run locked | 2.75 µs, every run locked | 49 of 1,024 runs unlocked |
+| Lock time, controller off | 398 runs unlocked | 448 unlocked | 374 unlocked |
+| Supply-induced jitter, coherent sum | 2.94 ps | 5.46 ps | 2.09 ps |
 | Oscillator pushing (fitted) | 5.4 MHz/V | 7.8 MHz/V | -5.1 MHz/V |
 | Helper rules, margins (weak, release, gap) | +49%, +2%, +17% | −24%, +98%, +33% | +109%, −30%, +17% |
 
 With the flat Kvco the loop gain hardly moves over the band, but it moves between corners, and the gain step sees
 only Kvco. At slow the smaller divider swing and g_m leave the gain at 0.55 to 0.66 of nominal, so the bandwidth is
 low and I_sspd,max falls below four times the helper's current at 312 ps (the weak-helper rule). At fast the gain is
-high, the sampler's hold range grows past the release threshold, and 47 runs stay with `en` high. Both cases point
+high, the sampler's hold range grows past the release threshold, and 49 runs stay with `en` high. Both cases point
 at the same repair, a gain step that measures the whole K_pd · Kvco, which is not made yet.
 
 Before the fitted files existed the model ran on hand-estimated parameters. Those runs found the chatter at the

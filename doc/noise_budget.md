@@ -42,11 +42,11 @@ Z(s) = (R + 1/sC1) in parallel with 1/sC2, and t_d the sampling-plus-pulse delay
 1/(1 + G) and detector-side sources through G/(1 + G). The jitter of each source is the square root of its phase noise
 integrated from 10 kHz to 10 MHz, divided by 2π · 3.2 GHz, and the total is their root sum of squares.
 
-The parameters come from a model parameter file at the corner. In the `blocks` bench it is the file that the same
-run fits (`model/fit.py`), and the `noise` bench alone reads the committed files in `model/params/`.
+The parameters come from the corner's committed parameter file in `model/params/`. In the `blocks` bench its loop
+filter elements are measured again at the run (see the model's notes), and the `noise` bench reads the file as it is.
 
-The `blocks` bench of the clean-clone `.ci/run` rehearsal gave 0.31, 0.45 and 0.30 ps at tt, slow and fast, and a
-reference spur of -85.1, -68.2 and -66.6 dBc, on the final oscillator, pump and bias. The tables below are older.
+The `blocks` bench of the clean-clone `.ci/run` rehearsal gave 0.32, 0.47 and 0.31 ps at tt, slow and fast, and a
+reference spur of -85.1, -68.4 and -66.6 dBc, on the final oscillator, pump and bias. The tables below are older.
 They come from the first runs, on the hand-estimated files in `tests/cases/noise_params/` and the oscillator and pump
 before their last change, and they show the split by source, which has not been tabled again.
 

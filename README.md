@@ -28,11 +28,11 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). "Model" marks a figure of the phase-domain model
-on the corner's committed parameter file, which `make params` fits from block simulations at that corner. The loop, blocks, osc, buffer,
-balance, helper and logic figures are from the clean-clone `.ci/run` rehearsal of this tree, which ran
-`signoff run signoff/hydrel.toml` at tt, slow and fast. Jitter is an estimate from `.noise` and the oscillator's
-impulse sensitivity, never from a noiseless transient.
+Every figure below is from the schematic (no layout is drawn yet). "Model" marks a figure of the phase-domain model on
+the corner's committed parameter file, which `make params` fits from block simulations at that corner. The loop,
+blocks, osc, buffer, balance, helper and logic figures are from the clean-clone `.ci/run` rehearsal of this tree,
+which ran `signoff run signoff/hydrel.toml` at tt, slow and fast. Jitter is an estimate from `.noise` and the
+oscillator's impulse sensitivity, never from a noiseless transient.
 
 | Row | tt | slow | fast | Limit | Bench, view |
 |---|---|---|---|---|---|
@@ -58,11 +58,12 @@ impulse sensitivity, never from a noiseless transient.
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-The ten transistor cycles start 18 to 25 ps off rather than 10, and `vctrl` sags 22 to 37 mV below its start
-before their first edge, so their sign and model rows read the recovery from that sag
-(`doc/failure_transistor_start_droop.md`). The rows still missed are in `signoff/pending` with their reasons. The model's own figures on the committed parameter
-files, and how the parameters are measured, are in `doc/model.md`. The noise budget's contributions by source are
-in `doc/noise_budget.md`, and the phase noise by source is `doc/plots/phase_noise.png`.
+The ten transistor cycles start 18 to 25 ps off rather than 10, and `vctrl` sags 22 to 37 mV below its start before
+their first edge, so their sign and model rows read the recovery from that sag
+(`doc/failure_transistor_start_droop.md`). The rows still missed are in `signoff/pending` with their reasons. The
+model's own figures on the committed parameter files, and how the parameters are measured, are in `doc/model.md`. The
+noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by source is
+`doc/plots/phase_noise.png`.
 
 Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`. The entries for the bias,
 oscillator, sampler, pump and PFD are from the runs that came with their last change.
@@ -131,20 +132,20 @@ at (`doc/failure_ci_time.md`).
 
 ## The loop bench
 
-The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors takes about 45
-CPU-minutes a corner. The clock path (oscillator, coil, output buffer, divide-by-2 and divide-by-16) is its own level,
-`hydrel_clock`, with a transistor definition in `spice/hydrel_clock.spice` and a behavioural twin with the same ports
-in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core` and opens or closes the loop with the
-core's own controls.
+The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors took about 45
+CPU-minutes a corner when it was last run. The clock path (oscillator, coil, output buffer, divide-by-2 and
+divide-by-16) is its own level, `hydrel_clock`, with a transistor definition in `spice/hydrel_clock.spice` and a
+behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core`
+and opens or closes the loop with the core's own controls.
 
 The bench first measures the preset band's curve on the whole core with the loop open, three points around the last
 known lock voltage, and fits the twin to the same run. The settling run then has every block but the clock path in
 transistors and runs 40 reference cycles from a +20 ps step. It gives `lock_error_ps`, read as the larger of the
-largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference cycles of the
-whole core in transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction and
-the power. The model, on the corner's committed parameter file with the band's curve from the same run, is then
-started from the transistor cycles' first sampled error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md` has the details, and the attempts on the lock row
-are in `doc/lock_attempts.md`.
+largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference cycles of
+the whole core in transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction
+and the power. The model, on the corner's committed parameter file with the band's curve from the same run, is then
+started from the transistor cycles' first sampled error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md`
+has the details, and the attempts on the lock row are in `doc/lock_attempts.md`.
 
 ## Where the design differs from the plan
 

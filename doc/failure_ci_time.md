@@ -20,11 +20,13 @@ in the run that made the committed parameter file and 12.7 in the rehearsal.
 **Fix.** The fits now run once a corner in `make params`, whose committed files carry a digest of every circuit
 source; the `blocks` and `loop` benches read them and refuse a file whose sources have changed. The `blocks` bench
 measures the loop filter again at each run (under a second), so a filter change still moves its rows. Each loop deck
-places its first edge in two short runs, where the settling run took up to five: the crossing alone, tried first, read about 39 ps
-for both the +20 ps and the +10 ps step at tt. KLU was tried for the loop decks (17% less CPU on a 9.5 ns
+places its first edge in two short runs, where the settling run took up to five: the crossing alone, tried first, read
+about 39 ps for both the +20 ps and the +10 ps step at tt. KLU was tried for the loop decks (17% less CPU on a 9.5 ns
 deck) and dropped, because a settling run then stopped on a time step too small in the PFD where Sparse ran on.
 A 25 ps largest step in the settling run saved 13% of its CPU and was not taken, since its figures could not be
-checked against the 12.5 ps run in the time left. After the fix the clean-clone `.ci/run` passed (SIGNOFF OPEN) in 93 minutes: the spec check took 71.5 minutes, with the
-loop bench at 52 to 61 wall minutes a corner, and the planted faults 20.7 minutes. The 30-minute aim is still far off.
-What is left is the loop itself, 83 to 98 CPU-minutes a corner, of which the settling run takes 37 to 43 and the ten
-transistor cycles 33 to 40.
+checked against the 12.5 ps run in the time left.
+
+**After the fix.** The clean-clone `.ci/run` passed (SIGNOFF OPEN) in 93 minutes: the spec check took
+71.5 minutes, with the loop bench at 52 to 61 wall minutes a corner, and the planted faults 20.7 minutes. The
+30-minute aim is still far off. What is left is the loop itself, 83 to 98 CPU-minutes a corner, of which the settling
+run takes 37 to 43 and the ten transistor cycles 33 to 40.

@@ -21,13 +21,14 @@ moved into the clock path.
 ## Tuning curve and fit
 
 The curve is one transient of `hydrel_core` with its loop opened by its own controls (`pump_en`, `fll_on` and
-`dzac_en` low, preset off) and `vctrl` driven at the loop filter's node. The first point is the band's last known
-lock voltage and runs 18 ns, past the oscillator's start-up drift (see the note on that drift). Two more points,
-80 mV below and above, follow as steps. Each step is read over the last 2.8 ns of a 14 ns segment, four time constants
-after it, because the varactor wells follow `vctrl` through their feed resistors with about 2.7 ns. `vctrl_start_v` is where a quadratic through the three points crosses
-3.2 GHz, and `kvco_mhz_v` is its slope there. The preset band and the pulse code are those of the corner's committed
-parameter file (`model/params`), where the GAIN step's pick is made from the osc bench's table at the ladder taps; the
-bench refuses a file whose circuits have changed since `make params`.
+`dzac_en` low, preset off) and `vctrl` driven at the loop filter's node. The first point is the band's last known lock
+voltage and runs 18 ns, past the oscillator's start-up drift (see the note on that drift). Two more points, 80 mV
+below and above, follow as steps. Each step is read over the last 2.8 ns of a 14 ns segment, four time constants after
+it, because the varactor wells follow `vctrl` through their feed resistors with about 2.7 ns. `vctrl_start_v` is where
+a quadratic through the three points crosses 3.2 GHz, and `kvco_mhz_v` is its slope there. The preset band and the
+pulse code are those of the corner's committed parameter file (`model/params`), where the GAIN step's pick is made
+from the osc bench's table at the ladder taps; the bench refuses a file whose circuits have changed since `make
+params`.
 
 The same run gives the twin's parameters:
 

@@ -93,13 +93,13 @@ end.
 `python3 model/phase_model.py PARAMS [WORKDIR]` prints every figure as `name = value`. The build goes into WORKDIR,
 or `$SIGNOFF_DIR/hydrel_model`, and is reused while the SystemVerilog sources are unchanged.
 
-Bandwidth and phase margin come from the plant's own equations, linearised. One reference cycle maps (v1, `vctrl`,
-p) through the filter and the oscillator with the pump pulse placed exactly as in the plant, which gives the sampled
-open loop L(z) and the reference-to-output transfer H(z). The model self-check runs the plant against these
-equations and they agree within 1% of a 2 ps step over 80 cycles. We evaluate them at the `tpul_code` of the
-parameter file over the preset band's whole `vctrl` range (0.5 to 1.3 V, 33 points), because Kvco and with it the loop
-gain vary over the range. `bandwidth_mhz` is the sweep's point farthest outside 3 to 6 MHz, and `phase_margin_deg` is the
-lowest margin. The loop-gain ratio is g_m · (A_d/2) · t_pul / T_ref · Kvco over 12.5 µA/rad × 40 MHz/V.
+Bandwidth and phase margin come from the plant's own equations, linearised. One reference cycle maps (v1, `vctrl`, p)
+through the filter and the oscillator with the pump pulse placed exactly as in the plant, which gives the sampled open
+loop L(z) and the reference-to-output transfer H(z). The model self-check runs the plant against these equations and
+they agree within 1% of a 2 ps step over 80 cycles. We evaluate them at the `tpul_code` of the parameter file over the
+preset band's whole `vctrl` range (0.5 to 1.3 V, 33 points), because Kvco and with it the loop gain vary over the
+range. `bandwidth_mhz` is the sweep's point farthest outside 3 to 6 MHz, and `phase_margin_deg` is the lowest margin.
+The loop-gain ratio is g_m · (A_d/2) · t_pul / T_ref · Kvco over 12.5 µA/rad × 40 MHz/V.
 
 The lock time starts at the ÷16 release with the filter set for 3.2 GHz ± 16 MHz, at 64 starting phases and 8 `fb`
 offsets over 625 ps, each run 900 cycles long. A run has locked at the first cycle after which the timing error stays

@@ -738,7 +738,7 @@ def main_loop(env):
     jobs = int(os.environ.get("HYDREL_LOOP_JOBS", "2"))
     with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         transistor = pool.submit(loop_run, env, "transistor", None, band, tpul, vstart, 10e-12,
-                                 TRANSISTOR_CYCLES, "transistor", 1)
+                                 TRANSISTOR_CYCLES, "transistor", 1, 3e-12)
         settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling", 1)
         transistor, settling = transistor.result(), settling.result()
 

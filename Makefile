@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches crossings params plots clean
+.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches crossings params curve plots clean
 
 all: netlist
 
@@ -65,7 +65,8 @@ crossings: deps netlist
 	python3 model/crossings.py
 
 # model parameters of each corner: the fit bench's file with the osc bench's band table, which measures all
-# sixteen bands where the fit measures five, and the preset band and gain code picked again from that table
+# sixteen bands where the fit measures five, and the preset band and gain code picked again from that table;
+# then the loop bench's curve on the whole core
 PARAM_CORNERS := tt slow fast
 params: deps netlist
 	@mkdir -p build/params model/params
@@ -76,6 +77,15 @@ params: deps netlist
 	  cp build/signoff/hydrel.sim.osc/spec/osc/$$corner/run.log build/params/$$corner.osc.log || exit 1; \
 	  python3 model/fit.py --merge build/params/$$corner.fit.txt build/params/$$corner.osc.log $$corner \
 	    model/params/$$corner.txt || exit 1; \
+	done
+	$(MAKE) curve
+
+# the preset band's curve on the whole core and the loop bench's behavioural clock fitted to it, every corner
+CURVE_RUNS := build/signoff/hydrel.sim.curve/spec/curve
+curve: deps netlist
+	signoff sim $(CONFIG) curve
+	@for corner in $(PARAM_CORNERS); do \
+	  cp $(CURVE_RUNS)/$$corner/curve.txt model/params/$$corner.curve.txt || exit 1; \
 	done
 
 # tuning curves from the last signoff run's osc bench

@@ -30,8 +30,6 @@ F_TARGET = 3.2e9
 T_REF = 10e-9
 T_I = 1 / 1.6e9
 READ_DELAY = 0.9e-9
-FIRST_EDGE = 8e-9
-SAMPLER_DELAY = 20e-12
 CYCLES = 40
 TRANSISTOR_CYCLES = 10
 
@@ -55,10 +53,16 @@ CURVE_FIRST = 18e-9
 CURVE_SEGMENT = 14e-9
 CURVE_MEASURE = 2.8e-9
 CURVE_EDGE = 4e-9
+# The tank reaches full swing within 0.5 ns of its kick, so a 3 ns run gives its common mode.
+OSC_KICK = 0.1
+OSC_GUESS_CM = 0.8
+CM_WINDOW = (0.8e-9, 3e-9)
 START_WINDOW = (4e-9, 7.7e-9)
 OUTPUT_CAPACITANCE = 20e-15
 INJECTION = 20e-6
 INJECTION_TIME = 2.5e-9
+# the reference source starts its ramp this long before the edge it is written for
+REF_RAMP = 80e-12
 
 # codes at CLOSE: n0 = 4, no preset; tpul follows the measured Kvco
 CODES = {"n0_0": 0, "n0_1": 0, "n0_2": 1, "preset": 0, "psel0": 1, "psel1": 0, "pd": 0}
@@ -147,9 +151,9 @@ def logic_source(name, start, change_at):
             f"x{name}_drv {name}_in 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__inv_2"]
 
 
-def reference_source(first_edge):
+def reference_source(first_edge, delay=REF_RAMP):
     """100 MHz reference, 50 ps edges, through a kit clock buffer."""
-    return [f"vref_in ref_in 0 pulse(0 {{vdd}} {first_edge - 80e-12:.6e} 50p 50p 4.95n 10n)",
+    return [f"vref_in ref_in 0 pulse(0 {{vdd}} {first_edge - delay:.6e} 50p 50p 4.95n 10n)",
             "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4"]
 
 
@@ -193,7 +197,18 @@ def curve_points(centre):
     return [round(min(1.3, max(0.5, centre + offset)), 4) for offset in CURVE_OFFSETS]
 
 
-def curve_deck(env, lines, band, points, name):
+def tank_start(common_mode):
+    """Initial conditions that kick the tank by 0.1 V about the common mode it oscillates at.
+
+    The tank's coupling capacitors to the varactor gates and wells are charged at the operating point. Kicked about
+    any other common mode, the tank moves their charge onto vvar and vctrl as it starts, and vvar's 5 pF takes
+    about 100 ns to give it back, which shows as a slow drift of the frequency.
+    """
+    return (f"v(xcore.xclock.osc_p)={common_mode + OSC_KICK / 2:.4f} "
+            f"v(xcore.xclock.osc_n)={common_mode - OSC_KICK / 2:.4f}")
+
+
+def curve_deck(env, lines, band, points, name, common_mode, stop=None):
     """hydrel_core with its loop opened by its own controls and vctrl driven on the loop filter's node.
 
     pump_en, fll_on and dzac_en stay low and the preset is off. The first point is the lock guess and runs long,
@@ -201,12 +216,12 @@ def curve_deck(env, lines, band, points, name):
     others follow as small steps. After the last point a small current drawn from i_p gives the divider's
     output resistance.
     """
-    stop = CURVE_FIRST + (len(points) - 1) * CURVE_SEGMENT
+    stop = stop or CURVE_FIRST + (len(points) - 1) * CURVE_SEGMENT
     wave = [f"0 {points[0]}"]
     for index, volts in enumerate(points[1:]):
         at = CURVE_FIRST + index * CURVE_SEGMENT
         wave += [f"{at:.4e} {points[index]}", f"{at + 100e-12:.4e} {volts}"]
-    probes = [*OSC_PROBES, "v(xcore.i_p)", "v(xcore.i_n)", "v(xcore.q_p)", "v(xcore.q_n)", "v(fb)",
+    probes = [*OSC_PROBES, "v(xcore.i_p)", "v(xcore.i_n)", "v(xcore.q_p)", "v(xcore.q_n)", "v(fb)", "v(ref)",
               "v(xcore.ref_buf)", "v(xcore.xclock.xdiv16.rst)", "v(out_p)", "v(out_n)", "v(xcore.ib_osc)",
               "v(xcore.ib_div)", "v(xcore.ib_buf)", "i(vctl)"]
     nets = {"pump_en": "0", "fll_on": "0", "dzac_en": "0", "div_rst": "div_rst"}
@@ -221,7 +236,7 @@ def curve_deck(env, lines, band, points, name):
         core_instance(band, 0, nets),
         # a bench probe on the divider's output node, connected by its hierarchical name
         f"iprobe xcore.i_p 0 pwl(0 0 {stop:.4e} 0 {stop + 50e-12:.4e} {INJECTION:.3e})",
-        ".ic v(xcore.xclock.osc_p)=0.85 v(xcore.xclock.osc_n)=0.75",
+        f".ic {tank_start(common_mode)}",
         f".tran 5p {stop + INJECTION_TIME:.4e}",
         TRANSIENT_OPTIONS,
         ".control",
@@ -327,9 +342,12 @@ def fit_clock(waves, count, stop, vdd):
     counted = np.count_nonzero((i_rises > reset_fall) & (i_rises <= trigger + 1e-12))
     fit["div16_count"] = (17 - counted) % 16
     fit["sync_delay"] = reset_fall - released
+    # the reference source's ramp start to the buffered edge, which the loop decks place their edges by
+    fit["ref_delay"] = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise")[0] - (CURVE_EDGE - REF_RAMP)
     fit["fb_release"] = fb_rises[0] - released
     bias = [np.mean(waves[f"v(xcore.{pin})"][inside]) for pin in ("ib_osc", "ib_div", "ib_buf")]
     fit["rbias"] = (vdd - float(np.mean(bias))) / 20e-6
+    fit["osc_cm"] = float(np.mean((waves["v(xcore.xclock.osc_p)"] + waves["v(xcore.xclock.osc_n)"])[inside])) / 2
     return freqs, fit
 
 
@@ -396,17 +414,65 @@ def clock_fit_lines(fit, volts, freqs, vstart, vdd):
     return lines
 
 
+def curve_file_text(corner, band, points, freqs, found, start, fit_lines):
+    """The committed curve: the band's points on the whole core, its lock point and the behavioural clock's fit."""
+    from model import fit
+    vstart, kvco = found
+    ref_delay, common_mode = start
+    lines = [f"# Generated by model/characterise.py curve (make params) on the whole core at {corner}, schematic view.",
+             *(f"# circuit source {name} {digest}" for name, digest in fit.source_digests().items()),
+             f"band {band}", f"vctrl_start {vstart:.6f}", f"kvco {kvco:.6e}", f"ref_delay {ref_delay:.4e}",
+             f"osc_cm {common_mode:.4f}"]
+    for number, (volts, freq) in enumerate(zip(points, freqs)):
+        lines += [f"curve_v{number} {volts}", f"curve_f{number} {freq:.6e}"]
+    for line in fit_lines:
+        if line.startswith(".param "):
+            name, _, value = line[len(".param "):].partition("=")
+            lines.append(f"{name} {value}")
+    return "\n".join(lines) + "\n"
+
+
+def read_curve(text):
+    """Band, points, frequencies, lock point, deck start (reference delay, tank common mode) and clock fit lines."""
+    keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", text))
+    try:
+        count = len([key for key in keys if key.startswith("curve_v")])
+        points = [float(keys[f"curve_v{k}"]) for k in range(count)]
+        freqs = [float(keys[f"curve_f{k}"]) for k in range(count)]
+        band, found = int(keys["band"]), (float(keys["vctrl_start"]), float(keys["kvco"]))
+        start = (float(keys["ref_delay"]), float(keys["osc_cm"]))
+    except (KeyError, ValueError):
+        raise SystemExit("characterise: the committed curve lacks a point, the band or the lock point") from None
+    clock = [f".param {key}={value}" for key, value in keys.items() if key.startswith("clk_")]
+    if count < 3 or not clock:
+        raise SystemExit("characterise: the committed curve has too few points or no clock fit")
+    return band, points, freqs, found, start, ["* behavioural clock path, fitted to this corner's curve run",
+                                               *clock]
+
+
+def tank_common_mode(env, lines, band, points):
+    """The tank's common mode as it oscillates, from a short run kicked about the operating point's guess."""
+    deck, _ = curve_deck(env, lines, band, points, "tank_start", OSC_GUESS_CM, CM_WINDOW[1])
+    _, minutes = run_ngspice(deck, deck.with_suffix(".log"))
+    waves = measure.read_wrdata(deck.with_suffix(".txt"))
+    common = (waves["v(xcore.xclock.osc_p)"] + waves["v(xcore.xclock.osc_n)"]) / 2
+    inside = (waves["time"] >= CM_WINDOW[0]) & (waves["time"] <= CM_WINDOW[1])
+    return float(np.mean(common[inside])), minutes
+
+
 def tuning_curve(env, band):
     lines = common_lines(env, "transistor")
-    centre, minutes = LOCK_GUESS[env.corner], 0.0
+    centre = LOCK_GUESS[env.corner]
+    common_mode, minutes = tank_common_mode(env, lines, band, curve_points(centre))
     for attempt in range(3):
         points = curve_points(centre)
         name = f"curve{band}_{attempt}"
-        deck, stop = curve_deck(env, lines, band, points, name)
+        deck, stop = curve_deck(env, lines, band, points, name, common_mode)
         _, spent = run_ngspice(deck, deck.with_suffix(".log"))
         minutes += spent
         waves = measure.read_wrdata(deck.with_suffix(".txt"))
         freqs, fit = fit_clock(waves, len(points), stop, env.vdd)
+        fit["start_cm"] = common_mode
         found = quadratic_lock(points, freqs)
         if found is not None:
             return band, points, freqs, fit, found, minutes
@@ -421,10 +487,71 @@ def tuning_curve(env, band):
     raise SystemExit(f"characterise: no band near the preset reaches 3.2 GHz at {env.corner}")
 
 
-def loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name, probes=()):
+# A loop deck places its reference inside the run. The first edge calibrates the sampler's reading against the I
+# crossing while vctrl is still held at its start, so the pump's answer goes into the hold. The loop's first edge
+# follows about 10 ns later, placed from that reading, and vctrl is released shortly before it.
+CAL_EDGE = 8e-9
+FIRST_EDGE = 18e-9
+# a calibration step beyond the sampler's linear range would read wrong, so larger steps calibrate at 20 ps
+CAL_STEP = 20e-12
+# Each reference edge kicks the I clock through the sampler, so the period is read two cycles clear of the edges.
+PERIOD_WINDOWS = ((CAL_EDGE - 2.4e-9, CAL_EDGE - 0.8e-9), (FIRST_EDGE - 4.2e-9, FIRST_EDGE - 2e-9))
+
+
+def placement_control(vdd, step, ref_delay):
+    """Control lines that stop twice before the loop starts, place the reference edges, and release vctrl."""
+    (cal_from, cal_stop), (loop_from, loop_stop) = PERIOD_WINDOWS
+    cal_step = min(step, CAL_STEP)
+    pulse = f"@vref_in[pulse] = [ 0 {vdd} $&{{}} 50p 50p 4.95n 10n ]"
+    return [
+        f"stop when time = {cal_stop:.4e}",
+        f"stop when time = {loop_stop:.4e}",
+        "run",
+
+        "* calibration edge, placed by the crossing alone",
+        "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
+        f"meas tran cal_fall_a when i_diff=0 fall=1 from={cal_from:.4e}",
+        f"meas tran cal_fall_b when i_diff=0 fall=2 from={cal_from:.4e}",
+        "let cal_period = cal_fall_b - cal_fall_a",
+        f"let cal_cross = cal_fall_b + floor(({CAL_EDGE:.4e} - cal_fall_b) / cal_period + 0.5) * cal_period",
+        f"let cal_td = cal_cross - {cal_step:.4e} - {ref_delay:.4e}",
+        "alter " + pulse.format("cal_td"),
+        "resume",
+
+        "* the sampler's reading of it",
+        "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
+        "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
+        f"meas tran cal_edge when v(ref)={vdd / 2} rise=1",
+        f"let cal_from = cal_edge - {T_I / 2:.4e}",
+        "meas tran cal_seen when i_diff=0 fall=1 from=$&cal_from",
+        f"let cal_read_at = cal_edge + {READ_DELAY:.4e}",
+        "meas tran cal_held find si_diff at=$&cal_read_at",
+        "let cal_early = cal_seen - 10p",
+        "let cal_late = cal_seen + 10p",
+        "meas tran cal_before find i_diff at=$&cal_early",
+        "meas tran cal_after find i_diff at=$&cal_late",
+        "let cal_error = cal_held * 20p / (cal_before - cal_after)",
+
+        "* loop edge: the same offset from its crossing, moved by what the reading missed",
+        f"meas tran loop_fall_a when i_diff=0 fall=1 from={loop_from:.4e}",
+        f"meas tran loop_fall_b when i_diff=0 fall=3 from={loop_from:.4e}",
+        "let loop_period = (loop_fall_b - loop_fall_a) / 2",
+        f"let loop_cross = loop_fall_b + floor((cal_cross + {T_REF:.4e} - loop_fall_b) / loop_period + 0.5)"
+        " * loop_period",
+        f"let loop_edge = loop_cross - (cal_cross - cal_edge) - ({step:.4e} - cal_error)",
+        "let loop_td = loop_edge - (cal_edge - cal_td)",
+        "print cal_period cal_cross cal_edge cal_error loop_period loop_cross loop_edge",
+        "alter " + pulse.format("loop_td"),
+        "alter vhold_ctl dc=0",
+        "resume",
+    ]
+
+
+def loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, name, probes=()):
+    ref_delay, common_mode = start
     nets = {"pump_en": "vdd_core", "fll_on": "fll_on", "dzac_en": "dzac_en", "div_rst": "div_rst"}
     if clock_kind == "transistor":
-        start_state = "v(xcore.xclock.osc_p)=0.85 v(xcore.xclock.osc_n)=0.75"
+        start_state = tank_start(common_mode)
         max_step = "5p"
     else:
         # The behavioural oscillator's phase integrator has no DC path. Without a 3.2 GHz tank the step can be
@@ -437,13 +564,17 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name
         *lines,
         "vcore vdd_core 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
-        *reference_source(first_edge),
-        # The ÷16 reset is released on the first reference edge. The controller waits for the comparators' first
-        # decision, since their latches start from an undecided operating point, and the helper comes on half a
-        # cycle after the first edge.
-        *logic_source("div_rst", 1, first_edge - 2e-9),
-        *logic_source("dzac_en", 0, first_edge + 2e-9),
-        *logic_source("fll_on", 0, first_edge + 5e-9),
+        *reference_source(CAL_EDGE, ref_delay),
+        # The ÷16 reset is released on the calibration edge. The controller waits for the comparators' first
+        # decision, and the helper comes on half a cycle after the loop's first edge.
+        *logic_source("div_rst", 1, CAL_EDGE - 2e-9),
+        *logic_source("dzac_en", 0, FIRST_EDGE + 2e-9),
+        *logic_source("fll_on", 0, FIRST_EDGE + 5e-9),
+        # vctrl held at its start through the oscillator's start-up, released by the control lines
+        f"vvctrl_hold vctrl_hold 0 dc {vstart:.4f}",
+        f"vhold_ctl hold_ctl 0 dc {env.vdd}",
+        "shold vctrl vctrl_hold hold_ctl 0 bench_hold",
+        ".model bench_hold sw(vt=0.9 vh=0.1 ron=10 roff=1e12)",
         core_instance(band, tpul, nets),
         f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} {start_state}",
         f".tran 5p {stop:.4e} 0 {max_step}",
@@ -452,7 +583,7 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+        *placement_control(env.vdd, step, ref_delay),
         "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
         "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
         f"wrdata {name}.txt " + " ".join([*PROBES, *probes]),
@@ -464,57 +595,24 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name
     return deck
 
 
-def first_sample_error(waves, vdd):
-    edges, errors = measure.sampler_errors(waves["time"], waves["v(ref)"], waves["i_diff"], waves["si_diff"], vdd,
-                                           READ_DELAY)
-    return edges[0], errors[0]
+def from_time(waves, start):
+    """The waveforms from a time on."""
+    keep = waves["time"] >= start
+    return {key: value[keep] for key, value in waves.items()}
 
 
-def place_reference(env, lines, clock_kind, band, tpul, vstart, step, name, trims=4, tolerance=4e-12,
-                    probes=()):
-    """Move the first reference edge until the first sample shows the wanted step.
-
-    The oscillator runs the same way up to the first edge whatever its time, so the first run finds the falling
-    I crossing and the later ones trim the sampler's own reading by secant steps. A step beyond the sampler's
-    linear range is placed by the crossing alone.
-    """
-    first_edge, tried, error, minutes, waves = FIRST_EDGE, [], None, 0.0, None
-    for attempt in range(1 + trims):
-        deck = loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, first_edge + 1.5e-9,
-                         f"{name}_place{attempt}", probes)
-        _, spent = run_ngspice(deck, deck.with_suffix(".log"))
-        minutes += spent
-        waves = measure.read_wrdata(deck.with_suffix(".txt"))
-        if attempt == 0:
-            opening = waves
-            edge = measure.crossings(waves["time"], waves["v(ref)"], env.vdd / 2, "rise")[0]
-            falls = measure.crossings(waves["time"], waves["i_diff"], 0.0, "fall")
-            cross = falls[np.abs(falls - edge - SAMPLER_DELAY).argmin()]
-            first_edge += cross - step - SAMPLER_DELAY - edge
-            continue
-        _, error = first_sample_error(waves, env.vdd)
-        tried.append((first_edge, error))
-        if abs(error - step) < tolerance:
-            break
-        # a later edge samples further down the falling crossing, which reads as a smaller error
-        slope = -1.0
-        if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
-            slope = min(-0.1, (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0]))
-        first_edge += float(np.clip((step - error) / slope, -30e-12, 30e-12))
-    return first_edge, error, minutes, opening
-
-
-def loop_run(env, clock_kind, fit_file, band, tpul, vstart, step, cycles, name, trims=4, tolerance=4e-12):
-    """Place the reference for the step, then run the loop for the given reference cycles."""
+def loop_run(env, clock_kind, fit_file, band, tpul, vstart, step, start, cycles, name):
+    """One deck: the reference placed in the run for the step, then the given reference cycles of the loop."""
     lines = common_lines(env, clock_kind, fit_file)
     probes = OSC_PROBES if clock_kind == "transistor" else ()
-    first_edge, _, place_minutes, opening = place_reference(env, lines, clock_kind, band, tpul, vstart, step, name,
-                                                            trims, tolerance, probes)
-    stop = first_edge + cycles * T_REF + 1e-9
-    deck = loop_deck(env, lines, clock_kind, band, tpul, vstart, first_edge, stop, name, probes)
-    _, minutes = run_ngspice(deck, deck.with_suffix(".log"))
+    stop = FIRST_EDGE + T_I / 2 + cycles * T_REF + 1e-9
+    deck = loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, name, probes)
+    text, minutes = run_ngspice(deck, deck.with_suffix(".log"))
+    placed = {key: printed(text, key) for key in ("cal_edge", "cal_error", "loop_edge")}
     waves = measure.read_wrdata(env.folder / f"{name}.txt")
-    return {"waves": waves, "opening": opening, "minutes": minutes + place_minutes, "first_edge": first_edge}
+    print(f"{name}_cal_error_ps = {placed['cal_error'] * 1e12:.2f}")
+    return {"waves": from_time(waves, placed["loop_edge"] - 2e-9), "opening": waves, "minutes": minutes,
+            "first_edge": placed["loop_edge"]}
 
 
 def loop_figures(env, waves, cycles=None):
@@ -605,6 +703,9 @@ def print_curve(band, points, freqs, fit, found, minutes):
     print(f"div_cm_v = {fit['i_cm']:.4f}")
     print(f"div_shape_residual_mv = {max(fit['i_residual'], fit['q_residual']) * 1e3:.2f}")
     print(f"div_rout_ohm = {fit['rout']:.1f}")
+    print(f"ref_delay_ps = {fit['ref_delay'] * 1e12:.1f}")
+    print(f"tank_cm_start_v = {fit['start_cm']:.4f}")
+    print(f"tank_cm_v = {fit['osc_cm']:.4f}")
     print(f"div_delay_ps = {fit['div_delay'] * 1e12:.1f}")
     print(f"div16_delay_ps = {fit['div16_delay'] * 1e12:.1f}")
     print(f"div16_release_ps = {fit['fb_release'] * 1e12:.1f}")
@@ -707,13 +808,15 @@ def model_comparison(env, fitted, band, tpul, points, freqs):
     print(f"model_error_pct = {measure.model_error_pct(errors, model):.2f}")
 
 
-def committed_params(corner):
+def committed_params(corner, kind=""):
     """This corner's parameter file from make params, with its preset band and GAIN's pulse code."""
     from model import fit
     try:
-        path = fit.committed_params(corner)
+        path = fit.committed_params(corner, kind=kind)
     except fit.FitError as error:
         raise SystemExit(f"characterise: {error}") from None
+    if kind:
+        return path
     keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", path.read_text()))
     try:
         return path, int(keys["preset_band"]), int(keys["tpul_code"])
@@ -721,25 +824,41 @@ def committed_params(corner):
         raise SystemExit(f"characterise: {path} has no preset_band or tpul_code") from None
 
 
-def main_loop(env):
-    began = clock.monotonic()
-    fitted, band, tpul = committed_params(env.corner)
+def main_curve(env):
+    """The preset band's curve on the whole core and the behavioural clock's fit, committed by make params."""
+    _, band, _ = committed_params(env.corner)
     curve_band, points, freqs, fit, found, curve_minutes = tuning_curve(env, band)
     print_curve(curve_band, points, freqs, fit, found, curve_minutes)
     if curve_band != band:
         raise SystemExit(f"characterise: the curve moved to band {curve_band} from the preset band {band}")
+    lines = clock_fit_lines(fit, points, freqs, found[0], env.vdd)
+    text = curve_file_text(env.corner, band, points, freqs, found, (fit["ref_delay"], fit["osc_cm"]), lines)
+    (env.folder / "curve.txt").write_text(text)
+
+
+def main_loop(env):
+    began = clock.monotonic()
+    fitted, band, tpul = committed_params(env.corner)
+    curve_band, points, freqs, found, start, fit_lines = read_curve(
+        committed_params(env.corner, "curve").read_text())
+    if curve_band != band:
+        raise SystemExit(f"characterise: the committed curve is of band {curve_band}, the preset is {band}")
     vstart, kvco = found
+    print(f"preset_band = {band}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vctrl_start_v = {vstart:.4f}")
     print(f"tpul = {tpul}")
     fit_file = env.folder / "clock_fit.spice"
-    fit_file.write_text("\n".join(clock_fit_lines(fit, points, freqs, vstart, env.vdd)) + "\n")
+    fit_file.write_text("\n".join(fit_lines) + "\n")
 
     # The settling run and the transistor cycles are independent, so they run as two single-threaded ngspice
     # processes side by side. HYDREL_LOOP_JOBS=1 runs them one after the other.
     jobs = int(os.environ.get("HYDREL_LOOP_JOBS", "2"))
     with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         transistor = pool.submit(loop_run, env, "transistor", None, band, tpul, vstart, 10e-12,
-                                 TRANSISTOR_CYCLES, "transistor", 1, 3e-12)
-        settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, CYCLES, "settling", 1)
+                                 start, TRANSISTOR_CYCLES, "transistor")
+        settling = pool.submit(loop_run, env, "model", fit_file, band, tpul, vstart, 20e-12, start, CYCLES,
+                               "settling")
         transistor, settling = transistor.result(), settling.result()
 
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
@@ -750,13 +869,14 @@ def main_loop(env):
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 
 
-def main_full(env, step, name, title, trims=4):
+def main_full(env, step, name, title):
     band, points, freqs, fit, found, curve_minutes = tuning_curve(env, PRESET_BAND[env.corner])
     print_curve(band, points, freqs, fit, found, curve_minutes)
     vstart, kvco = found
     tpul = pulse_code(kvco)
     print(f"tpul = {tpul}")
-    run = loop_run(env, "transistor", None, band, tpul, vstart, step, CYCLES, name, trims)
+    run = loop_run(env, "transistor", None, band, tpul, vstart, step, (fit["ref_delay"], fit["osc_cm"]), CYCLES,
+                   name)
     found = loop_figures(env, run["waves"])
     write_cycles(env.folder / "cycles.csv", found)
     plot_lock(env.folder / f"{name}.png", run["waves"], found, title.format(corner=env.corner, band=band))
@@ -777,7 +897,7 @@ def main_loop_full(env):
 
 def main_region2(env):
     found = main_full(env, 250e-12, "region2",
-                      "transistor loop from a 250 ps step, {corner}, band {band}, schematic", trims=0)
+                      "transistor loop from a 250 ps step, {corner}, band {band}, schematic")
     en = found["en_high"]
     rose = bool(np.any(en))
     cleared = rose and not en[-1]
@@ -790,10 +910,10 @@ def main_region2(env):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("job", choices=["loop", "loop_full", "region2"])
+    parser.add_argument("job", choices=["curve", "loop", "loop_full", "region2"])
     args = parser.parse_args()
     env = Environment()
-    {"loop": main_loop, "loop_full": main_loop_full, "region2": main_region2}[args.job](env)
+    {"curve": main_curve, "loop": main_loop, "loop_full": main_loop_full, "region2": main_region2}[args.job](env)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.md."""
 
 import argparse
-import json
 import re
 import subprocess
 import sys
@@ -28,6 +27,7 @@ CROSSINGS = [
 ]
 
 FIGURE_LINE = re.compile(r"(?m)^(\S+) (\S+): (.*)$")
+ROW_LINE = re.compile(r"(?m)^row (\S+), ([^:]+): (.*)$")
 
 
 def toml_value(value):
@@ -74,6 +74,20 @@ def crossing_config(config, limits):
     return "\n".join(parts) + "\n"
 
 
+def figure_value(text):
+    """One printed figure: a number, or the range 'low..high' of a vector."""
+    low, dots, high = text.partition("..")
+    if dots:
+        return (float(low), float(high))
+    return float(text)
+
+
+def show(value):
+    if isinstance(value, tuple):
+        return f"{value[0]:g}..{value[1]:g}"
+    return f"{value:g}"
+
+
 def parse_figures(text, bench, corner):
     """The figures that `signoff sim` printed for one bench at one corner."""
     for found in FIGURE_LINE.finditer(text):
@@ -83,13 +97,18 @@ def parse_figures(text, bench, corner):
                 key, _, value = pair.partition("=")
                 if not key or not value:
                     raise ValueError(f"unparsed figure '{pair}' of {bench} at {corner}")
-                figures[key] = float(value)
+                figures[key] = figure_value(value)
             return figures
     raise ValueError(f"no figures of {bench} at {corner}")
 
 
+def row_verdicts(text):
+    """signoff's verdict on each row that a bench prints, as `signoff sim` gave it."""
+    return [(found[1], found[2], found[3]) for found in ROW_LINE.finditer(text)]
+
+
 def simulate(config_path, bench):
-    """One bench at every crossing in one `signoff sim`, which runs the corners side by side in one folder."""
+    """One bench at every crossing in one `signoff sim`, which runs the corners side by side and judges the rows."""
     start = time.time()
     done = subprocess.run(["signoff", "sim", str(config_path.relative_to(ROOT)), bench],
                           cwd=ROOT, capture_output=True, text=True)
@@ -103,17 +122,7 @@ def simulate(config_path, bench):
             figures, error = {}, f"{problem} (exit {done.returncode})"
         results.append({"bench": bench, "corner": corner["name"], "figures": figures, "error": error,
                         "seconds": seconds, "log": done.stdout[-2000:] + done.stderr[-2000:]})
-    return results
-
-
-def row_verdicts(report_path):
-    """signoff's own verdict on each row at the crossings, from its report."""
-    if not report_path.exists():
-        raise SystemExit(f"crossings: signoff wrote no report at {report_path}")
-    spec = json.loads(report_path.read_text())["checks"].get("spec")
-    if not spec or not spec.get("items"):
-        raise SystemExit("crossings: the report has no spec items")
-    return [(item["name"], item["status"], item.get("text", "")) for item in spec["items"]]
+    return results, row_verdicts(done.stdout)
 
 
 def report(results, verdicts, benches):
@@ -121,23 +130,25 @@ def report(results, verdicts, benches):
         "# Crossings of the specification's ranges",
         "",
         "Each block's bench was run once at the crossings below, which the three signoff corners do not reach. "
-        "The runs are schematic, made by `make crossings` (`model/crossings.py`), one ngspice process a run. "
-        "The rows of the specification that a block bench prints were judged by `signoff run` on a configuration "
-        "with these crossings as its corners, one nominal run each with no mismatch samples. The other figures "
-        "are recorded, not judged.",
+        "The runs are schematic, made by `make crossings` (`model/crossings.py`), one `signoff sim` a bench on a "
+        "configuration with these crossings as its corners, one nominal run each with no mismatch samples. The "
+        "rows of the specification that a bench prints carry the verdict that `signoff sim` printed; the other "
+        "figures are recorded, not judged.",
         "",
         "| Crossing | Process, supply, temperature, passives |",
         "|---|---|",
     ]
     lines += [f"| {corner['name']} | {corner['about']} |" for corner in CROSSINGS]
     lines += ["", "## Rows", "", "| Row | Verdict | signoff's text |", "|---|---|---|"]
+    if not verdicts:
+        raise SystemExit("crossings: signoff sim printed no row verdict")
     lines += [f"| {name} | {status} | {text} |" for name, status, text in verdicts]
     lines += ["", "## Benches", "", "| Bench | Crossing | Outcome | Wall s, all crossings | Figures |", "|---|---|---|---|---|"]
     for bench in benches:
         for corner in CROSSINGS:
             found = results[(bench, corner["name"])]
             outcome = f"failed: {found['error']}" if found["error"] else "ran"
-            shown = ", ".join(f"{key}={value:g}" for key, value in found["figures"].items())
+            shown = ", ".join(f"{key}={show(value)}" for key, value in found["figures"].items())
             lines.append(f"| {bench} | {corner['name']} | {outcome} | {found['seconds']:.0f} | {shown} |")
     return "\n".join(lines) + "\n"
 
@@ -152,12 +163,12 @@ def main():
     config_path = OUT / "crossings.toml"
     config_path.write_text(crossing_config(config, limits))
 
-    # rows, judged by signoff itself; a missed row ends the run with a failing verdict, which is recorded
-    subprocess.run(["signoff", "run", str(config_path.relative_to(ROOT))], cwd=ROOT)
-    verdicts = row_verdicts(ROOT / "build/signoff/crossings/report.json")
-
     benches = [bench["name"] for bench in deck_benches(config)]
-    done = [found for bench in benches for found in simulate(config_path, bench)]
+    done, verdicts = [], []
+    for bench in benches:
+        found, rows = simulate(config_path, bench)
+        done += found
+        verdicts += rows
     results = {(found["bench"], found["corner"]): found for found in done}
     for found in done:
         if found["error"]:
@@ -165,7 +176,7 @@ def main():
                   file=sys.stderr)
     Path(args.doc).write_text(report(results, verdicts, benches))
     failed = sum(bool(found["error"]) for found in done)
-    print(f"crossings: {len(done)} bench runs, {failed} failed; rows {sum(v[1] == 'pass' for v in verdicts)} "
+    print(f"crossings: {len(done)} bench runs, {failed} failed; rows {sum(v[1].startswith('met') for v in verdicts)} "
           f"of {len(verdicts)} met; written to {args.doc}")
 
 

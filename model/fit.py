@@ -66,12 +66,13 @@ def source_digests(root=ROOT):
     return {path.relative_to(root).as_posix(): hashlib.sha256(path.read_bytes()).hexdigest()[:16] for path in files}
 
 
-def committed_params(corner, root=ROOT, refitted=()):
+def committed_params(corner, root=ROOT, refitted=(), kind=""):
     """The committed parameter file of a corner, refused when a circuit source changed since make params.
 
-    A source in refitted may differ, for a bench that measures that block again itself.
+    A source in refitted may differ, for a bench that measures that block again itself. kind "curve" names the
+    loop bench's committed tuning curve on the whole core.
     """
-    path = root / "model/params" / f"{corner}.txt"
+    path = root / "model/params" / (f"{corner}.{kind}.txt" if kind else f"{corner}.txt")
     if not path.exists():
         raise FitError(f"{path} is missing; run make params")
     recorded = dict(re.findall(r"(?m)^# circuit source (\S+) (\w+)$", path.read_text()))

@@ -181,3 +181,34 @@ def test_core_curve_needs_the_fitted_file(tmp_path):
     with pytest.raises(OSError):
         characterise.core_curve_params(tmp_path / "absent.txt", 6, [0.9, 1.0, 1.1], [3.19e9, 3.2e9, 3.21e9],
                                        tmp_path)
+
+
+def test_committed_curve_reads_back():
+    fit_lines = ["* behavioural clock path", ".param clk_f0=3.2e9", ".param clk_div16_count=5"]
+    text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
+                                        (143e-12, 0.6683), fit_lines)
+    band, points, freqs, found, start, lines = characterise.read_curve(text)
+    assert start == pytest.approx((143e-12, 0.6683))
+    assert band == 6 and points == [0.66, 0.74, 0.82]
+    assert freqs == pytest.approx([3.195e9, 3.2e9, 3.204e9])
+    assert found == pytest.approx((0.7415, 55.1e6))
+    assert ".param clk_f0=3.2e9" in lines and ".param clk_div16_count=5" in lines
+    assert "# circuit source spice/hydrel_core.spice" in text
+
+
+def test_committed_curve_without_its_lock_point_fails():
+    text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
+                                        (143e-12, 0.6683), [".param clk_f0=3.2e9"])
+    with pytest.raises(SystemExit):
+        characterise.read_curve(text.replace("vctrl_start", "vctrl_begin"))
+    with pytest.raises(SystemExit):
+        characterise.read_curve(text.replace("clk_f0", "f0"))
+    with pytest.raises(SystemExit):
+        characterise.read_curve(text.replace("ref_delay", "ref_lag"))
+    with pytest.raises(SystemExit):
+        characterise.read_curve(text.replace("osc_cm", "tank"))
+
+
+def test_tank_start_kicks_about_the_common_mode():
+    text = characterise.tank_start(0.668)
+    assert "osc_p)=0.7180" in text and "osc_n)=0.6180" in text

@@ -1,5 +1,3 @@
-import json
-
 import pytest
 
 from model import crossings
@@ -11,6 +9,15 @@ def test_figures_of_the_named_bench_and_corner():
             "Not a sign-off.\n")
     found = crossings.parse_figures(text, "pfd", "slow_cold")
     assert found == {"tdz_ns": 2.47, "power_uw": 36.1, "up_dn_sign_ok": 1.0}
+
+
+def test_vector_figures_are_ranges():
+    text = "balance slow_cold: offset_ua=0.41, inet_ua=-0.41..0.38\n"
+    found = crossings.parse_figures(text, "balance", "slow_cold")
+    assert found == {"offset_ua": 0.41, "inet_ua": (-0.41, 0.38)}
+    assert crossings.show(found["inet_ua"]) == "-0.41..0.38"
+    with pytest.raises(ValueError):
+        crossings.parse_figures("balance slow_cold: inet_ua=-0.41..\n", "balance", "slow_cold")
 
 
 def test_missing_bench_line_fails():
@@ -38,10 +45,16 @@ def test_crossing_configuration_keeps_limits_and_drops_samples():
     assert text.count("[[corner]]") == len(crossings.CROSSINGS)
 
 
-def test_report_without_spec_items_fails(tmp_path):
-    path = tmp_path / "report.json"
-    path.write_text(json.dumps({"checks": {"spec": {"items": []}}}))
+def test_row_verdicts_as_printed():
+    text = ("helper slow_cold: direction_ok=1\n"
+            "row helper_direction, met on the schematic: 1 (at least 1) at slow_cold; 4 values from 1 to 1\n"
+            "row balance_offset, missed on the schematic: 2.84 uA (at most 0.2) at slow_low_rc\n")
+    assert crossings.row_verdicts(text) == [
+        ("helper_direction", "met on the schematic", "1 (at least 1) at slow_cold; 4 values from 1 to 1"),
+        ("balance_offset", "missed on the schematic", "2.84 uA (at most 0.2) at slow_low_rc")]
+    assert crossings.row_verdicts("helper tt: direction_ok=1\n") == []
+
+
+def test_report_without_row_verdicts_fails():
     with pytest.raises(SystemExit):
-        crossings.row_verdicts(path)
-    with pytest.raises(SystemExit):
-        crossings.row_verdicts(tmp_path / "absent.json")
+        crossings.report({}, [], [])

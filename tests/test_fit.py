@@ -396,6 +396,19 @@ def test_committed_params_follow_the_circuits(tmp_path):
         fit.committed_params("tt", tmp_path, refitted=("spice/coil.spice",))
 
 
+def test_committed_curve_follows_the_circuits(tmp_path):
+    circuit_tree(tmp_path)
+    stamped(tmp_path, "tt")
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.committed_params("tt", tmp_path, kind="curve")
+    curve = tmp_path / "model/params/tt.curve.txt"
+    curve.write_text((tmp_path / "model/params/tt.txt").read_text())
+    assert fit.committed_params("tt", tmp_path, kind="curve") == curve
+    (tmp_path / "spice/coil.spice").write_text("* coil, wider")
+    with pytest.raises(fit.FitError, match="spice/coil.spice changed"):
+        fit.committed_params("tt", tmp_path, kind="curve")
+
+
 def test_committed_params_see_a_new_or_lost_source(tmp_path):
     circuit_tree(tmp_path)
     stamped(tmp_path, "fast")

@@ -30,3 +30,25 @@ checked against the 12.5 ps run in the time left.
 71.5 minutes, with the loop bench at 52 to 61 wall minutes a corner, and the planted faults 20.7 minutes. The
 30-minute aim is still far off. What is left is the loop itself, 83 to 98 CPU-minutes a corner, of which the settling
 run takes 37 to 43 and the ten transistor cycles 33 to 40.
+
+## What a loop deck costs
+
+Measured on a quiet machine, with the tt settling deck of that rehearsal cut to 2 ns (`rusage all`):
+
+- ngspice spends 31.6 s expanding subcircuits and 8.6 s parsing before the first time step, on every run. Each kit
+  MOSFET subcircuit carries every size bin of its model, so the 1,167 MOSFETs of the settling run bring about
+  53,600 model cards. A copy of the kit's FET models cut to the bins in use brought the expansion to 9.7 s and left
+  the analysis time as it was (19.6 s against 17.6 s). It was not adopted, since the header is signoff's.
+- The time step costs device evaluation. A load of the settling run's matrix takes 4.4 ms, about 3.7 us a MOSFET,
+  where a five-inverter ring on the same header takes 2.7 us a MOSFET. The dead-zone controller (348 MOSFETs), the
+  pump (346) and the PFD (182) are most of it. The run takes about four iterations a time point.
+- The time points are set by the circuit. The 408 ns settling run had 33,600 of them, 12.1 ps on average against
+  its 12.5 ps cap, because the pump's pulser switches at 1.6 GHz. A 25 ps cap saved only 13%.
+- Eight copies of the 2 ns deck side by side took 84 s of CPU each against 49 s for one alone, and their transient
+  part 2.35 times as long. A CPU-bound Python loop lost only 20% the same way, so ngspice is bound by memory here,
+  and a CPU-minute in CI is worth about half of a quiet one.
+
+On a quiet machine the curve takes 6.35 CPU-minutes at tt, the settling run about 20 and the ten transistor cycles
+about 18 (from a 12-cycle trial with both runs side by side). The loop bench at three corners is therefore at least
+114 quiet CPU-minutes without the curve, about 230 at CI's load, which is the whole of 8 cores for 29 minutes. Its
+longest run, the settling run, takes about 20 minutes alone and 35 to 40 in CI.

@@ -1,24 +1,31 @@
-# Ten transistor cycles: `vctrl` sags while the oscillator starts
+# Ten transistor cycles: the tank's start moves charge onto `vctrl` and `vvar`
 
 **Failing case.** In the CI rehearsal of the tree with the varactor across the differential swing, the ten transistor
 cycles read `transistor_sign_ok` = 0 at tt and slow, and `model_error_pct` 270% at tt, 308% at slow and 161% at
-fast. The deck
-starts with `.ic` at `vctrl_start_v` (0.7294 V at tt, 0.9395 V at slow), but `transistor_cycles.csv` has `vctrl` at
-0.6981 V and 0.9028 V just before the first reference edge, 31 and 37 mV low (fast: 22 mV low, where the sign
-check still passed). Over the ten cycles the loop pulls it
-back up by 46.7 and 47.9 mV while the sampled error grows from 18.9 to 22.2 ps at tt and from 25.3 to 35.4 ps at
-slow. The settling run of the same bench, with the behavioural clock path, ends with `vctrl` at its start.
+fast. The deck started with `.ic` at `vctrl_start_v` (0.7294 V at tt, 0.9395 V at slow), but `transistor_cycles.csv`
+had `vctrl` at 0.6981 V and 0.9028 V just before the first reference edge, 31 and 37 mV low (fast: 22 mV low, where
+the sign check still passed). Over the ten cycles the loop pulled it back up by 46.7 and 47.9 mV while the sampled
+error grew from 18.9 to 22.2 ps at tt and from 25.3 to 35.4 ps at slow.
 
-**Cause, not yet tested on its own.** At tt the sag happens in the first 3 ns, long before the first edge at
-8.37 ns: `vctrl` reads 0.7294 V at 0, 0.7094 V at 1 ns and 0.6972 V at 3 ns, then creeps up to 0.6985 V at the edge.
-Only the transistor clock path is missing from the settling run, so the charge most likely goes into the tank: either
-the varactors across the swing, whose mean capacitance follows the amplitude as it grows from the `.ic` kick, or
-wells whose starting charge `.ic` leaves out of step with `vctrl`. C2 (2.9 pF) holds `vctrl` alone over those
-nanoseconds, since R isolates C1 and the loop is open until the first edge. The model, started from the sagged
-`vctrl` and the bench's own curve, sees the band 1.8 MHz slow and drives the error negative, which the transistor
-cycles do not do; this is the 270%.
+**First fix, and what it showed.** The decks now hold `vctrl` at its start through a bench switch until 2 ns before
+the loop's first edge (`doc/loop_bench.md`). With the hold, `signoff sim signoff/hydrel.toml loop` (schematic, this
+tree before the second fix) kept `vctrl` within 0.1 mV of its start up to the loop's first edge. The error still grew
+over the ten cycles, from 11.2 to 14.2 ps at tt and from 3.7 to 18.8 ps at slow, while `vctrl` rose by 12 and 9 mV.
+The oscillator's frequency, read over 8 ns windows of the same run and corrected for the `vctrl` change with the
+curve's Kvco, drifted down by 0.6 MHz at tt and 1.0 MHz at slow between 20 and 116 ns, and was still moving.
 
-**Fix, not made yet.** In the chip the loop closes from the preset, with the oscillator long since at full swing.
-The bench should do the same: hold `vctrl` at `vctrl_start_v` through a bench switch until just before the first
-edge, so that the wells charge from the source, and start the comparison after it. The rows stay pending until that
-run is made.
+**Cause.** The `.ic` kicked the tank to 0.85 and 0.75 V, about a common mode of 0.80 V. The tank reaches full swing
+within 0.5 ns and then oscillates about 0.668 V at tt and 0.657 V at slow. The coupling capacitors from the tank to the
+varactor gates and wells (0.77 pF each) were charged at the operating point, so that 0.13 V step of the common mode
+moved about 0.2 pC onto the wells, which is the `vctrl` sag, and as much onto the varactor gates. The gates return
+their charge through their feed resistors to `vvar`, whose 5 pF decoupling capacitor in the bias cell gives it back
+with a time constant near 100 ns. The varactors see the gate move against the well, which is the frequency drift.
+The curve run starts the same way and reads its first point at 15 to 18 ns, so its lock voltage was read on a tank
+that was still drifting, and the settled oscillator sits above it.
+
+**Fix.** Every deck with the transistor clock path now kicks the tank by 0.1 V about the common mode that it
+oscillates at, so the coupling capacitors start with the charge they keep. The curve measures that common mode first
+in a 5.5 ns run kicked about 0.8 V (read over 0.8 to 3 ns), and the committed curve carries the common mode of its
+first point to the loop decks. In the chip the oscillator has run for microseconds before the loop closes, and the
+bench now starts from that state. The hold on `vctrl` stays, since the pump's answer to the calibration edge goes
+into it.

@@ -27,8 +27,12 @@ below and above, follow as steps. Each step is read over the last 2.8 ns of a 14
 it, because the varactor wells follow `vctrl` through their feed resistors with about 2.7 ns. `vctrl_start_v` is where
 a quadratic through the three points crosses 3.2 GHz, and `kvco_mhz_v` is its slope there. The preset band and the
 pulse code are those of the corner's committed parameter file (`model/params`), where the GAIN step's pick is made
-from the osc bench's table at the ladder taps; the bench refuses a file whose circuits have changed since `make
-params`.
+from the osc bench's table at the ladder taps.
+
+The curve is run by `make curve` (bench `curve`, also the last step of `make params`) and committed as
+`model/params/CORNER.curve.txt` with a digest of every circuit source, like the parameter files. The loop bench reads
+it and refuses a file whose circuits have changed since. It costs 6.35 CPU-minutes at tt on a quiet machine and would
+otherwise sit in front of the settling run at every corner of CI.
 
 The same run gives the twin's parameters:
 
@@ -44,28 +48,51 @@ The same run gives the twin's parameters:
 The twin's oscillator is a phase integrator, and its dividers are B-sources of that phase. The divide-by-16 is
 XSPICE with every delay set (the defaults are 1 ns).
 
+## Placing the phase step
+
+Both loop decks place their reference inside the run, with ngspice stopping twice before the loop starts:
+
+1. At 7.2 ns the I clock's period is read over the two falling crossings after 5.6 ns, and the first reference
+   edge, the calibration edge, is moved to fall the wanted step before the next crossing near 8 ns.
+2. The sampler reads that edge with the pump on and `vctrl` still held at its start, so the pump's answer goes into
+   the hold. At 16 ns the period is read again, and the loop's first edge is placed near 18 ns at the calibration
+   edge's offset from its crossing, moved by what the reading missed. Then `vctrl` is released.
+
+The period is read two cycles clear of the reference edges, because each edge kicks the I clock by a few
+picoseconds through the sampler. The sampler's reading is not the edge's offset from the crossing: it carries the
+sampler's own offset and gain. The calibration edge is therefore placed at the wanted step itself, so the correction
+stays small, and a step larger than 20 ps calibrates at 20 ps, inside the sampler's linear range. A first trial at tt
+calibrated the transistor deck at +20 ps with the pump off and then read +14.7 ps for +10 ps. With the pump on and the
+calibration at the step it read +11.15 ps.
+
+`vctrl` is held through a bench switch (10 ohm on) from a source at `vctrl_start_v` until the second stop. The
+oscillator starts from the `.ic` kick, and while its swing grows the varactors and their wells draw charge from
+`vctrl` (`doc/failure_transistor_start_droop.md`). In the chip the loop closes from the preset with the oscillator
+long since at full swing, and the hold gives the bench the same start.
+
+The controls follow the loop's first edge: the divide-by-16 reset is released 2 ns before the calibration edge, so
+`fb` lines up with the reference from there on, `dzac_en` rises 2 ns after the loop's first edge and `fll_on`
+5 ns after it. The figures below are read from the loop's first edge on.
+
 ## Settling run
 
-Every block but the clock path is transistors. The run starts at `vctrl_start_v` and runs 40 reference cycles. Its
-first reference edge is placed in two short runs of the same deck up to just past the first edge: the first puts it
-20 ps before a falling I crossing, and the second moves it once by what the sampler read. The crossing alone gave a
-first sample near 39 ps at tt, for the +20 ps and the +10 ps step alike, so the second run stays. The step that the
-sampler reads in the long run is printed as `step_ps`. `lock_error_ps` is the larger of
-the largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40, void if `com_q` rose or a
-helper pulse passed. The plot is `lock_transient.png`. Its maximum step is 12.5 ps, against 5 ps in the
-transistor decks, because no 3.2 GHz node is left. At tt the first sampled error agreed with a 5 ps run to 0.01 ps.
+Every block but the clock path is transistors. The run starts at `vctrl_start_v`, places a +20 ps step, and runs
+40 reference cycles. The step that the sampler reads is printed as `step_ps`. `lock_error_ps` is the larger of the
+largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40, void if `com_q` rose or a helper
+pulse passed. The plot is `lock_transient.png`. Its maximum step is 12.5 ps, against 5 ps in the transistor decks,
+because no 3.2 GHz node is left. At tt the first sampled error agreed with a 5 ps run to 0.01 ps.
 
 ## Ten transistor cycles
 
-The whole core in transistors starts at `vctrl_start_v` with the reference placed for +10 ps in the same two short
-runs, and runs ten reference periods. It prints:
+The whole core in transistors starts at `vctrl_start_v` with a +10 ps step placed the same way, and runs ten
+reference periods from the loop's first edge. It prints:
 
 | Figure | Meaning |
 |---|---|
 | `transistor_count_error` | largest departure from 32 oscillator cycles in any reference period, counting a missing or extra `fb` edge as 32 |
 | `transistor_sign_ok` | 1 when the last sampled error is smaller than the first and `vctrl` moved the way that cuts it |
 | `power_mw` | supply power over the ten periods |
-| `transistor_startup_offset_mhz` | oscillator frequency minus 3.2 GHz before the first edge, still in start-up |
+| `transistor_startup_offset_mhz` | oscillator frequency minus 3.2 GHz before the calibration edge, still in start-up |
 
 `transistor_cycles.csv` holds each cycle's sampled error and the `vctrl` just before its edge (the first row is the
 starting step and `vctrl`), with the band and pulse code, for the comparison with the phase model. The plot is
@@ -74,28 +101,22 @@ starting step and `vctrl`), with the band and pulse code, for the comparison wit
 ## Model comparison
 
 The phase-domain model runs on the corner's committed parameter file with the preset band's curve replaced by the
-quadratic through this bench's three points on the whole core (`params_core_curve.txt` in the run folder). It starts
-from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and `model_error_pct` is the
-largest difference of the sampled errors as a share of the first error.
+quadratic through the committed curve's three points on the whole core (`params_core_curve.txt` in the run folder).
+It starts from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and
+`model_error_pct` is the largest difference of the sampled errors as a share of the first error.
 
 ## Time
 
 The settling run and the transistor cycles are independent, so the bench runs them as two single-threaded ngspice
-processes side by side after the curve (`HYDREL_LOOP_JOBS=1` runs them one after the other). The 40-cycle
-whole-transistor deck is kept as bench `loop_full` (`make loop-full`), outside CI, and `make loop-region2` keeps the
-region-II case on the whole core. Both use the new tuning curve and have not been rerun since the split.
+processes side by side (`HYDREL_LOOP_JOBS=1` runs them one after the other). Each is one ngspice process from start
+to end, where the placing used to take two short runs of each deck in front of it. The 40-cycle whole-transistor
+deck is kept as bench `loop_full` (`make loop-full`), outside CI, and `make loop-region2` keeps the region-II case on
+the whole core. Both place their step in the same way and have not been rerun since the split.
 
-| Corner | Curve | Settling run with its two placing runs | Ten transistor cycles with theirs | Whole bench | Wall time |
-|---|---|---|---|---|---|
-| tt | 12.67 | 39.25 | 34.55 | 86.87 | 55.11 |
-| slow | 11.65 | 37.05 | 33.49 | 82.70 | 51.88 |
-| fast | 15.00 | 42.62 | 39.62 | 97.92 | 61.47 |
+The README gives the CPU minutes of each part at each corner from the last CI run. `doc/failure_ci_time.md` explains
+what a loop deck costs and why.
 
-CPU minutes of each part and wall minutes of the bench, from the CI rehearsal (`signoff run`), where about eight
-ngspice processes shared the 8 cores. A process gets much less done a CPU-minute on the full machine: the block fit
-at tt took 3.8 CPU-minutes alone and 12.7 in an earlier rehearsal (`doc/failure_ci_time.md`).
-
-Two runs of the identical tt curve deck, one in the rehearsal and one from the project folder with the same header,
-netlist and cells, read 3.20059 and 3.19992 GHz at 0.74 V; their waveforms differ from the first time step (2 uV on
-`osc_p` at 50 fs). The lock point that the curve gives is therefore known to about 12 mV, the plan's 20 mV allows
-it, and the cause of the difference is not found.
+Two runs of the identical tt curve deck read 3.20059 and 3.19992 GHz at 0.74 V; their waveforms differ from the first
+time step (2 uV on `osc_p` at 50 fs). `make curve` read 3.2006 GHz at 0.74 V and put the lock point at 0.7294 V,
+while a trial of the same deck from a copy of CI's header and netlist read 3.19992 GHz and 0.7415 V. The lock point
+is therefore known to about 12 mV, which the plan's 20 mV allows, and the cause of the difference is not found.

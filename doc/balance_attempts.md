@@ -1,0 +1,103 @@
+# Pump: balance at the divider common mode
+
+## Attempt 1: a replica of the pair sets the PMOS halves
+In the committed pump a fixed 16 µA sink (MNG) sets the gate of the PMOS halves, and the servo amplifier trims it
+so that the dump node stays at `vctrl`. Attempt 1 takes that gate from a replica of the transconductor instead.
+MNRA and MNRD are copies of MNA and MND at one fifth of the width (4.8 µm, LVT, L = 0.15 µm) on the same held
+nodes, and MNRT is a four-unit copy of the tail MNT (20 µA by design). The replica's drains feed the pg diode MPG in
+place of MNG, so the diode carries one fifth of whatever the pair's tail carries at that moment, and the twenty
+units of MPA and MPD carry the whole of it. The servo amplifier still trims pg, but it now only has to correct the
+replica's error.
+
+The reason is what the slow corner does to the tail. At the slow common mode (0.566 V) the tail sits in triode
+with its drain `cs` at 40 to 70 mV, so its current follows `cs`. While the sampler tracks, the held nodes swing
+with I and `cs` rises with the larger gate. We read the tail current from the balance deck at slow with
+`vctrl` = 0.7 V and the unchanged pump (schematic, the deck of `signoff sim signoff/hydrel.toml balance
+--corner slow` run directly in ngspice with an ammeter in the tail): 64 to 81 µA while tracking and 47 to 49 µA
+while holding, 59.6 µA on average. A servo slower than the reference period sets the PMOS halves to the
+average, so during the pulse each PMOS half gave about 5 µA more than its side of the pair. That excess is the
+slow offset. With a replica the halves follow the tail within the period, and the excess mostly goes away.
+
+## Attempts
+All balance figures are schematic. Each cell gives the larger of the two `fb` offsets of that `vctrl` point, in
+µA, and the pump gain is the bench's `pump_gain_na_mv` over the five points.
+
+| Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|---|
+| Before | as committed | tt | +0.23 | +0.02 | −0.06 | −0.06 | +0.17 | 29 to 32 | "Pump: net current on vctrl at zero input", figures after the fix |
+| Before | | slow | +0.859 | +0.79 | +0.71 | +0.69 | +0.63 | 14 to 18 | `signoff sim signoff/hydrel.toml balance --corner slow` for 0.5 V, the same note for the rest |
+| Before | | fast | +0.11 | −0.10 | −0.07 | −0.12 | −0.02 | 38 to 44 | "Pump: net current on vctrl at zero input", figures after the fix |
+| 1 | replica pair and tail set pg in place of MNG, so the PMOS halves follow the tail's track and hold swing | tt | +0.108 | −0.163 | −0.232 | −0.236 | −0.010 | 29.3 to 30.8 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/a1_tt` |
+| 1 | | slow | +0.376 | +0.233 | +0.163 | +0.159 | +0.264 | 15.7 to 17.7 | `signoff sim signoff/hydrel.toml balance --corner slow` |
+| 1 | | fast | +0.098 | −0.065 | −0.013 | −0.067 | −0.011 | 37.0 to 43.4 | `signoff sim signoff/hydrel.toml balance --corner fast` |
+| 2 | attempt 1 with MPL2 and MNL6 at half width and CDMP at 62 × 62 µm (8 pF), so the servo moves pg less within a period | slow | +0.326 | | | | +0.219 | 14.5, 15.0 | balance deck at slow run directly in ngspice, pump replaced, two points |
+| 3 | attempt 1 with MPL2 and MNL6 at a quarter width | slow | +0.150 | | | | | 15.3 | balance deck at slow run directly in ngspice, pump replaced, one point |
+
+Attempts 2 and 3 were tried on the netlist inside the bench deck and were not written into the schematic. The
+deck is the one `signoff sim signoff/hydrel.toml balance --corner slow` writes, run with `ngspice -b` and with
+its `vctrl` list cut to the points shown.
+
+Attempt 1 brings the worst figure of the row from 0.859 to 0.376 µA and keeps the pump gain at slow at 15.7 to
+17.7 nA/mV, but it meets the row only at fast. At slow every point but 0.9 and 1.1 V is over. At tt the worst
+figure moves from 0.229 to 0.236 µA: the 0.5 V point falls from +0.23 to +0.11 µA, while the middle of the range
+turns negative (−0.23 µA at 0.9 and 1.1 V). The DC operating point of the pump alone, with held inputs at the tt
+common mode, puts the dump node within 4 mV of `vctrl` at those points, so the negative shift is dynamic. We have
+not isolated it.
+
+Attempt 2 halves the servo's gain and doubles the dump capacitor, and gains only 0.05 µA at slow. The servo's
+reaction to the dump ripple is therefore not the main remainder.
+
+Attempt 3 reads +0.15 µA at slow and 0.5 V, but only because its weaker servo leaves the dump node 24 mV below
+`vctrl` there. Every pulse then moves the drains `xa` and `pa` up to `vctrl` and draws their charge from it. The
+change from attempt 1 to attempt 3 gives about 8 nA of offset per mV of dump offset. The DC operating point at
+tt puts the dump node 24 to 54 mV below `vctrl` with this servo, so tt would move by roughly −0.2 to −0.4 µA.
+We did not run it further.
+
+## What is left at slow
+The waveform of attempt 1 at slow and `vctrl` = 0.5 V (the same deck run directly, internal nodes written out)
+holds −19.6 mV, and the pump should deliver about −3.1 fC a period. It delivers +0.18 fC. The difference of about
++3.3 fC splits roughly as follows.
+
+| Part | Charge a period |
+|---|---|
+| PMOS half above the pair's half during the pulse, about 2.3 µA | about +1.8 fC |
+| leading edge of the pulse | about +1.4 fC |
+
+The leading edge is switch timing. MSY lets go of `xa` at the first inverter and MSX takes it at the second, and
+at slow `xa` falls 147 mV below `vctrl` in that gap. The PMOS switches have little overdrive at `vctrl` = 0.5 V,
+so `pa` rides 0.41 to 0.43 V above `vctrl`, and the PMOS steering follows its own timing. The in-pulse excess is
+what the replica leaves of the track and hold swing. The pg node makes most of its step within about a
+nanosecond after the hold begins, while the pulse starts 2.26 ns after it. The replica's drains also sit at pg
+rather than at `vctrl`, and through drain-induced barrier lowering its source node sits 4 to 6 mV above `cs` at
+slow, which with the tail in triode puts its share about 10% high.
+
+Both remainders grow at slow because the tail stays in triode. A tail that stays in saturation needs `cs` at about
+0.13 V or more, so the LVT pair would need about 0.43 V of gate-source voltage at 25 µA a side at slow. It needs
+about 0.53 V at 22 µA a side now, and 0.1 V less would take a pair more than ten times wider, which the hold
+capacitors cannot carry. A lower threshold device does not fit either: it would lift `cs` at fast (common mode
+0.857 V) above the 0.5 V end of `vctrl`. The next steps we see are pulse drivers whose PMOS and NMOS steering edges
+match at slow with no float gap on `xa`, and a replica whose drains sit near `vctrl`.
+
+## Pump bench
+Schematic, `signoff sim signoff/hydrel.toml pump --corner C` (the slow run of attempt 1 with `--out
+build/signoff/a1_pump_slow`). Before is the committed pump, after is attempt 1. The bench holds the inputs at
+0.75 V, where the tail is not starved, so it barely sees the change.
+
+| Figure | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| current at zero input | +0.047 µA | +0.067 µA | −0.019 µA | −0.002 µA |
+| current at +40 / −40 mV | +2.35 / −2.28 µA | +2.37 / −2.26 µA | +1.82 / −1.88 µA | +1.84 / −1.86 µA |
+| g_m | 0.460 mS | 0.460 mS | 0.370 mS | 0.370 mS |
+| K_pd at tpul = 3 | 14.46 µA/rad | 14.47 µA/rad | 11.57 µA/rad | 11.57 µA/rad |
+| power | 1.151 mW | 1.151 mW | 1.054 mW | 1.055 mW |
+
+## Outcome
+The row `balance_offset` is still missed with every attempt: at best 0.236 µA at tt and 0.376 µA at slow (attempt
+1), met at fast (0.098 µA). Attempt 1 is the best of the three. It more than halves the worst figure of the row at
+slow and leaves the pump bench as it was, and it moves tt from 0.229 to 0.236 µA. The servo sets the pg diode's
+current in both circuits, so the supply current does not change. The cost is 20% more gate load on each held node
+from the replica pair.
+
+Attempt 1 is not in the committed `xschem/pump.sch` yet. It changes the circuit under every committed parameter file
+and the loop bench's curve, and the sampler and loop benches have not been run with it. The next pump change
+should take it together with pulse drivers whose PMOS and NMOS steering edges match at slow.

@@ -138,7 +138,7 @@ Review of the first loop
 ------------------------
 
 The first closed loop was reviewed after it landed, and the logic, model and corners work carried the repairs.
-The two-run form, the model and the logic also turned up four more cases (L8 to L11), which are kept here with
+The two-run form, the model and the logic also turned up five more cases (L8 to L12), which are kept here with
 the same columns. Figures name their run in ``README.md``.
 
 .. list-table::
@@ -227,15 +227,28 @@ the same columns. Figures name their run in ``README.md``.
      - The oscillator runs 2 to 3 MHz fast for about 5 ns after start-up, from its AC-coupled bias nodes. A curve
        measured too early reads ``vctrl`` low, and a deck started from ``.ic`` follows the drift.
      - major
-     - The curve's first point runs 18 ns. The ten transistor cycles still start inside the drift, which the
-       loop bench prints as ``transistor_startup_offset_mhz``.
+     - The curve's first point runs 18 ns. Most of the drift was the tank's kick about the wrong common mode
+       (L11); with the kick about the measured common mode the curve puts the 3.2 GHz point 17 mV higher at tt,
+       26 mV at slow and 12 mV at fast. The loop bench still prints ``transistor_startup_offset_mhz``.
      - ``doc/failure_oscillator_startup_drift.md``, row lock_transistor_sign.
    * - L11
      - In the ten transistor cycles ``vctrl`` sits 31 mV (tt), 37 mV (slow) and 22 mV (fast) below its ``.ic``
        start at the first edge, and the loop spends the ten cycles pulling it back, so the sign check reads 0 at tt
        and slow and the model, started from the sagged ``vctrl``, differs by 270, 308 and 161%.
      - major
-     - Not fixed yet. The sag happens in the first 3 ns, most likely into the tank's varactors or their wells; the
-       deck is to hold ``vctrl`` at its start through a bench switch until just before the first edge, as the
-       preset does in the chip.
+     - The ``.ic`` kicked the tank about 0.80 V while it oscillates about 0.66 V, and the coupling capacitors moved
+       that step's charge onto the wells (``vctrl``) and the varactor gates (``vvar``, 5 pF, about 100 ns to
+       recover), so the frequency also drifted by 0.6 to 1.0 MHz over the ten cycles. Every transistor deck now
+       kicks the tank about the common mode measured by the curve, holds ``vctrl`` until 2 ns before the loop's
+       first edge, and places that edge in the same run from a calibration edge.
      - ``doc/failure_transistor_start_droop.md``, rows lock_transistor_sign and model_agreement.
+   * - L12
+     - With the start fixed, the model started from the ten transistor cycles' first error and ``vctrl`` falls
+       faster than the transistors: at tt from +14.1 ps to 1.4 ps at cycle 10 where the transistors reach 5.4 ps,
+       29% apart, and 21% at slow. The settling run's undershoot after the zero crossing (−6.0 ps at tt) is also
+       about twice the model's.
+     - major
+     - Not fixed. The model's loop gain sits above the transistor loop's. Its pump gain is fitted with the held
+       inputs driven from sources (``pump_gm`` in the parameter file), and the gain that the loop sees from a
+       timing error to the charge on ``vctrl`` is not yet measured in the loop itself.
+     - Row model_agreement, ``doc/failure_transistor_start_droop.md``.

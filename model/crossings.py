@@ -74,8 +74,14 @@ def crossing_config(config, limits):
     return "\n".join(parts) + "\n"
 
 
+LONG_VECTOR = re.compile(r"^(\S+) and (\d+) more$")
+
+
 def figure_value(text):
-    """One printed figure: a number, or the range 'low..high' of a vector."""
+    """One printed figure: a number, the range 'low..high' of a vector, or a long vector's 'first and N more'."""
+    longer = LONG_VECTOR.match(text)
+    if longer:
+        return (float(longer[1]), int(longer[2]))
     low, dots, high = text.partition("..")
     if dots:
         return (float(low), float(high))
@@ -83,6 +89,8 @@ def figure_value(text):
 
 
 def show(value):
+    if isinstance(value, tuple) and isinstance(value[1], int):
+        return f"{value[0]:g} and {value[1]} more"
     if isinstance(value, tuple):
         return f"{value[0]:g}..{value[1]:g}"
     return f"{value:g}"
@@ -113,6 +121,7 @@ def simulate(config_path, bench):
     done = subprocess.run(["signoff", "sim", str(config_path.relative_to(ROOT)), bench],
                           cwd=ROOT, capture_output=True, text=True)
     seconds = time.time() - start
+    (OUT / f"{bench}.txt").write_text(done.stdout + done.stderr)
     results = []
     for corner in CROSSINGS:
         try:

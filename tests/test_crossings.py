@@ -20,6 +20,14 @@ def test_vector_figures_are_ranges():
         crossings.parse_figures("balance slow_cold: inet_ua=-0.41..\n", "balance", "slow_cold")
 
 
+def test_long_vectors_keep_their_first_value_and_count():
+    found = crossings.parse_figures("osc fast_hot: f_mhz=52.278 and 87 more, f_low_ghz=3.07\n", "osc", "fast_hot")
+    assert found == {"f_mhz": (52.278, 87), "f_low_ghz": 3.07}
+    assert crossings.show(found["f_mhz"]) == "52.278 and 87 more"
+    with pytest.raises(ValueError):
+        crossings.parse_figures("osc fast_hot: f_mhz=52.278 and many more\n", "osc", "fast_hot")
+
+
 def test_missing_bench_line_fails():
     with pytest.raises(ValueError):
         crossings.parse_figures("pfd tt: tdz_ns=2.5\n", "pfd", "fast_hot")

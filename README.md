@@ -50,17 +50,18 @@ oscillator's impulse sensitivity, never from a noiseless transient.
 | Helper rules for n = 5 to 12 | met | weak-helper margin -0.24, missed | release margin -0.30, missed | both hold (own row) | `blocks`, model |
 | Net current on `vctrl` at zero input | 0.229 uA, missed | 0.859 uA, missed | 0.116 uA | at most 0.2 uA (own row) | `balance`, schematic |
 | Output duty cycle over 20 mismatch samples | 49.59 to 50.37 % | 49.62 to 50.46 % | 49.62 to 50.31 % | 47 to 53 % | `buffer`, schematic |
-| Lock error, cycles 31 to 40 after +20 ps | 6.30 ps, missed | 21.2 ps, missed | 1.95 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
+| Lock error, cycles 31 to 40 after +20 ps | 5.85 ps, missed | 18.9 ps, missed | 2.33 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
 | Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| Correction of a +10 ps step has the right sign | 0, missed | 0, missed | 1 | 1 | `loop`, ten transistor cycles |
-| Supply power of the locked loop | 25.6 mW | | | at most 36 mW at tt | `loop`, ten transistor cycles |
-| Model against the ten transistor cycles | 270%, missed | 308%, missed | 161%, missed | at most 20 % | `loop`, model and schematic |
+| Correction of a +10 ps step has the right sign | 1 | 1 | 0, missed | 1 | `loop`, ten transistor cycles |
+| Supply power of the locked loop | 25.3 mW | | | at most 36 mW at tt | `loop`, ten transistor cycles |
+| Model against the ten transistor cycles | 29.2%, missed | 21.5%, missed | 92.8%, missed | at most 20 % | `loop`, model and schematic |
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-The ten transistor cycles start 18 to 25 ps off rather than 10, and `vctrl` sags 22 to 37 mV below its start before
-their first edge, so their sign and model rows read the recovery from that sag
-(`doc/failure_transistor_start_droop.md`). The rows still missed are in `signoff/pending` with their reasons. The
+The ten transistor cycles now start from a tank kicked about its own common mode with `vctrl` held until just before
+their first edge, and their step reads +13.5 to +14.1 ps for the +10 ps asked. At fast the oscillator still runs
+1.0 MHz above 3.2 GHz at the committed lock voltage and drifts, and at every corner the model settles faster than
+the transistors (`doc/failure_transistor_start_droop.md`, finding L12). The rows still missed are in `signoff/pending` with their reasons. The
 model's own figures on the committed parameter files, and how the parameters are measured, are in `doc/model.md`. The
 noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by source is
 `doc/plots/phase_noise.png`.
@@ -95,8 +96,10 @@ because the rows in `signoff/pending` are still open.
 make test         # what CI runs: netlists, unit tests, then signoff run on every configuration in signoff/
 make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
-make params       # the fit and osc benches at every corner, into model/params/ (generated files); needed
-                  # after any change to a cell, the core, the clock path or the osc deck, or blocks and loop refuse
+make params       # the fit and osc benches at every corner, then make curve, into model/params/ (generated
+                  # files); needed after any change to a cell, the core, the clock path or the osc deck, or blocks
+                  # and loop refuse
+make curve        # only the loop bench's curve on the whole core at every corner, into model/params/
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 ```
 
@@ -114,21 +117,28 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 | `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
 | `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
 
-The block benches, `fit`, `noise`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run them.
+The block benches, `fit`, `curve`, `noise`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run
+them.
 
 CPU minutes a corner in the CI rehearsal of this tree, where the benches ran side by side on the 8 cores, as each
-bench printed them. A process gets much less done a CPU-minute on the full machine (the tt block fit took 3.8
-CPU-minutes alone and 12.7 in an earlier rehearsal), so these are CI's figures, not a quiet machine's.
+bench printed them. A process gets about half as much done a CPU-minute on the full machine as alone
+(`doc/failure_ci_time.md`), so these are CI's figures, not a quiet machine's. The plain decks print no CPU time, so
+their column gives the wall minutes of their single ngspice process from the run folder's files.
 
-| Bench | tt | slow | fast | Wall time of the whole bench |
+| Bench | tt | slow | fast | Parts |
 |---|---|---|---|---|
-| `loop` | 86.9 | 82.7 | 97.9 | 55.1, 51.9 and 61.5 minutes |
-| `blocks` | 9.95 | 9.27 | 10.63 | |
-| `logic` (no corners) | 4.39 | | | |
+| `loop` | 76.1 | 71.4 | 84.0 | settling run 42.7, 40.1, 45.3; ten transistor cycles 32.7, 30.5, 38.0; 52.4, 49.5 and 53.4 wall minutes |
+| `blocks` | 10.0 | 9.0 | 10.6 | |
+| `logic` (no corners) | 4.55 | | | |
+| `osc` | 13.1 | 12.7 | 14.2 | wall minutes |
+| `helper` | 16.9 | 16.3 | 16.8 | wall minutes |
+| `balance` | 18.5 | 17.9 | 17.3 | wall minutes |
+| `buffer` | | | | 60 mismatch runs in 4.1 wall minutes on the free cores |
 
-The `osc`, `buffer`, `balance` and `helper` benches are plain decks, and their logs record no CPU time; the
-rehearsal does not give their cost. The whole of `.ci/run` took 93 minutes of wall time, against the 30 it aims
-at (`doc/failure_ci_time.md`).
+The curve on the whole core is no longer part of CI: `make curve` commits it, and it took 12.9, 12.8 and 15.2
+CPU-minutes a corner with the three corners side by side. The whole of `.ci/run` took 88 minutes of wall time,
+against the 30 it aims at. The settling run sets that, and the note on CI time explains why the aim is out of reach
+with the closed loop at three corners on this machine.
 
 ## The loop bench
 
@@ -138,14 +148,17 @@ divide-by-16) is its own level, `hydrel_clock`, with a transistor definition in 
 behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core`
 and opens or closes the loop with the core's own controls.
 
-The bench first measures the preset band's curve on the whole core with the loop open, three points around the last
-known lock voltage, and fits the twin to the same run. The settling run then has every block but the clock path in
-transistors and runs 40 reference cycles from a +20 ps step. It gives `lock_error_ps`, read as the larger of the
-largest sampler error and the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference cycles of
-the whole core in transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction
-and the power. The model, on the corner's committed parameter file with the band's curve from the same run, is then
-started from the transistor cycles' first sampled error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md`
-has the details, and the attempts on the lock row are in `doc/lock_attempts.md`.
+The preset band's curve is measured on the whole core with the loop open, three points around the last known lock
+voltage, and the twin is fitted to the same run. `make curve` runs it at every corner and commits it with a digest of
+the circuits, like the parameter files. The settling run has every block but the clock path in transistors and runs
+40 reference cycles from a +20 ps step. It gives `lock_error_ps`, read as the larger of the largest sampler error and
+the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference cycles of the whole core in
+transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction and the power.
+Each deck places its step inside its own run from a calibration edge, with `vctrl` held at its start until just
+before the loop's first edge and the tank kicked about the common mode it oscillates at. The model, on the corner's
+committed parameter file with the band's curve from the committed curve, is then started from the transistor
+cycles' first sampled error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md` has the details, and the
+attempts on the lock row are in `doc/lock_attempts.md`.
 
 ## Where the design differs from the plan
 

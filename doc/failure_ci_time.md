@@ -1,4 +1,4 @@
-# CI time: the loop and blocks benches ran out of time under CI's own load
+# CI time: the loop bench sets it, and the 30-minute aim is out of reach with the loop at three corners
 
 **Failure.** The clean-clone rehearsal of `.ci/run` on the tree with 14 ns curve segments ran for 80 minutes and
 gave no loop figure at any corner. The `loop` bench stopped at its 60-minute time-out at tt, slow and fast, inside
@@ -52,3 +52,27 @@ On a quiet machine the curve takes 6.35 CPU-minutes at tt, the settling run abou
 about 18 (from a 12-cycle trial with both runs side by side). The loop bench at three corners is therefore at least
 114 quiet CPU-minutes without the curve, about 230 at CI's load, which is the whole of 8 cores for 29 minutes. Its
 longest run, the settling run, takes about 20 minutes alone and 35 to 40 in CI.
+
+## Second fix
+
+- The curve moved into `make curve` (the last step of `make params`), committed per corner with a digest of every
+  circuit source. It took 12.7 to 15.0 CPU-minutes a corner in CI and sat in front of the settling run.
+- Each loop deck is one ngspice process. It stops twice before the loop starts, places a calibration edge from the
+  I crossing and the loop's first edge from the sampler's reading of it, and resumes
+  (`doc/loop_bench.md`). The four placing runs a corner, each with its 40 s of set-up, are gone.
+- The loop and blocks benches come first in `signoff/hydrel.toml`.
+
+The clean-clone `.ci/run` on that tree passed (SIGNOFF OPEN) in 88 minutes against 93. Its spec check took 64.5
+minutes against 71.5, and the planted faults 22.4. The
+loop bench took 76.1, 71.4 and 84.0 CPU-minutes at tt, slow and fast (52.4, 49.5 and 53.4 wall minutes), of which
+the settling run took 42.7, 40.1 and 45.3 and the ten transistor cycles 32.7, 30.5 and 38.0. signoff started the
+loop at tt and slow 4 minutes into the check and at fast after 11, when a slot came free, and the fast loop ended
+the check. Since each loop bench runs two ngspice processes in one slot, about eleven processes shared the 8 cores
+for the first quarter of an hour.
+
+The settling run is the floor. It cannot be split, since each cycle follows the last, and it took 40 to 45
+CPU-minutes a corner under CI's load against about 20 alone. With the ten transistor cycles beside it, the loop
+bench alone fills about a third of CI's 8 cores for 50 minutes at three corners. The specification asks for the
+closed loop at each corner in CI, so the loop stays there, and `.ci/run` stays above 30 minutes on this machine
+until a settling run costs less. The settling run's 1,167 MOSFETs are the whole core but the clock path, as the
+two-run form asks.

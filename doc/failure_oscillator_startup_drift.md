@@ -27,3 +27,11 @@ phase to the first cycles. At fast it decides `transistor_sign_ok`: the error sh
 `vctrl` rose for the first three cycles, but the loop then followed the slowing oscillator down, and `vctrl` ended
 5.3 mV below its start, so the figure reads 0. Starting every slow tank node from a settled level would remove the
 drift, and is not done yet.
+
+The drift had a second, slower part, found with the ten transistor cycles once `vctrl` was held through the start
+(`doc/failure_transistor_start_droop.md`). The `.ic` kicked the tank about 0.80 V, while it oscillates about 0.66 V.
+The coupling capacitors to the varactor gates carried that step onto `vvar`, whose 5 pF recovers with about 100 ns,
+and the frequency kept falling by 0.6 MHz at tt and 1.0 MHz at slow between 20 and 116 ns. Every deck with the
+transistor clock path now kicks the tank about the common mode that a 5.5 ns run of the same deck measures first.
+The curve then put the 3.2 GHz point at 0.7467 V at tt, 0.9654 V at slow and 0.7405 V at fast (`make curve`,
+schematic), 17, 26 and 12 mV above the points read with the old kick.

@@ -29,3 +29,26 @@ in a 5.5 ns run kicked about 0.8 V (read over 0.8 to 3 ns), and the committed cu
 first point to the loop decks. In the chip the oscillator has run for microseconds before the loop closes, and the
 bench now starts from that state. The hold on `vctrl` stays, since the pump's answer to the calibration edge goes
 into it.
+
+**After the fix.** The clean-clone CI rehearsal of this tree (`signoff run signoff/hydrel.toml`, schematic) gave:
+
+| Ten transistor cycles | tt | slow | fast |
+|---|---|---|---|
+| step read at the loop's first edge | +14.08 ps | +13.47 ps | +13.80 ps |
+| error at cycle 10 | +5.43 ps | +7.18 ps | −12.34 ps |
+| `vctrl` move over the ten cycles | +7.81 mV | +7.55 mV | −7.74 mV |
+| `transistor_sign_ok` | 1 | 1 | 0 |
+| `transistor_count_error` | 0 | 0 | 0 |
+| oscillator before the first edge, against 3.2 GHz | +0.19 MHz | +0.35 MHz | +1.01 MHz |
+| `model_error_pct` | 29.2% | 21.5% | 92.8% |
+
+At tt and slow the error now shrinks and `vctrl` rises to cut it. The frequency read over 8 ns windows of the tt run
+follows `vctrl` with the curve's Kvco to within about 0.1 MHz over the ten cycles, so the slow drift is gone there.
+
+Two things are left. At fast the tank's common mode rises to 0.765 V within the first nanosecond of the kick and
+then falls back to 0.69 V, and the oscillator runs 1.0 MHz above 3.2 GHz at the committed lock voltage before the
+first edge. Its frequency at that `vctrl` rises to about +1.4 MHz near 40 ns and falls to +0.2 MHz by 116 ns, so the
+loop first chases it up and then follows it down, and the error overshoots to −12.3 ps. The kick at fast is not yet
+right, since the common mode that the curve's 5.5 ns run reads is not where the tank settles when kicked about it.
+At every corner the model's response falls faster than the transistors' (at tt 1.4 against 5.4 ps at cycle 10 from
+the same +14.1 ps start), so the model's loop gain sits above the transistor loop's. The cause of that is not found.

@@ -12,8 +12,11 @@ schematic. The figure is the lock error over cycles 31 to 40 after the +20 ps st
 | 4 | pump halves servoed to the tail, wider pair, split vctrl PMOS switch (see the note on the vctrl balance) | 13.19 ps | The balance bench's offset at 0.7 V fell from +0.78 to +0.02 µA. The crossing timing settled at 0.12 to 1.12 ps, but the sampler read 12.2 to 13.2 ps, and `vctrl` was still rising by about 0.5 mV a cycle at cycle 40, so about 2.7 µA was still charging the filter. The start at 0.656 V is about 30 mV below the lock voltage, and the first-cut pump's +0.8 µA offset had helped that charging in attempt 3. |
 | 5 | two-run `loop` bench: settling run with the clock path behavioural, fitted at the corner | 17.4 ps (settling run) | The phase went from +22.5 ps through zero at cycle 12 and rested near −17 ps (crossing timing −27 ps) over cycles 31 to 40, with `vctrl` back at its start. With `vctrl` held at the lock voltage the core puts +1.38 uA on it at zero error and the pump cancels 102 nA a picosecond, so the rest point is near −14 ps: the balance offset of finding L1. The ten transistor cycles from +17 ps crossed zero at cycle 8. Fast read 2.36 ps; slow is in `doc/loop_slow_corner.md`. |
 | 6 | oscillator with one varactor section across the swing (flat Kvco), loop at GAIN's code from the committed parameter file, curve read 14 ns after each step | 6.30 ps (settling run) | The step read +23.5 ps. The sampler error crossed zero and rested on a slow tail, −6.30 to −4.82 ps over cycles 31 to 40 and still shrinking by about 0.17 ps a cycle, with the crossing timing at −18.8 to −17.1 ps and `vctrl` back at its start. No helper pulse passed and `com_q` stayed low. Slow read 21.2 ps with the phase walking away (−12.9 to −21.2 ps), where the balance offset is 0.86 uA and the loop gain 0.56 to 0.66 of nominal. Fast read 1.95 ps. |
+| 7 | the tank kicked about the common mode it oscillates at, the curve committed by `make curve` (its lock point 17 mV higher at tt), the reference placed inside the run from a calibration edge, `vctrl` held until 2 ns before the loop's first edge | 5.85 ps (settling run) | The step read +20.90 ps. The sampler error crossed zero and rested on a slow tail, −5.96 ps at cycle 28 to −4.56 ps at cycle 40, shrinking by about 0.15 ps a cycle, with the crossing timing at −20.4 to −18.9 ps and `vctrl` back within 0.3 mV of its start. No helper pulse passed and `com_q` stayed low. Slow read 18.9 ps with the phase walking from +23.9 to −18.9 ps over the 40 cycles, and fast 2.33 ps. |
 
-The lock row stays pending. Its best figure is 6.30 ps at tt, from the settling run of attempt 6 in the CI
+The lock row stays pending. Its best figure is 5.85 ps at tt, from the settling run of attempt 7 in the CI
 rehearsal (behavioural clock path, schematic elsewhere), against 9.76 ps on the whole transistor deck before the
-pump change. What is left at tt is the
-slow tail after the zero crossing, and at slow the balance offset of finding L1.
+pump change. What is left at tt is the slow tail after the zero crossing. The model shows it too but smaller: a 40-cycle
+model run from +20 ps on the previous rehearsal's tt parameter file with its core curve (`phase_model.step_response`)
+reached −3.2 ps at cycle 20 and −2.0 ps at cycle 31, and the model's loop runs faster than the transistors' (finding
+L12 in `doc/design_review.rst`). At slow the balance offset of finding L1 walks the phase.

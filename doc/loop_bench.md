@@ -63,7 +63,10 @@ picoseconds through the sampler. The sampler's reading is not the edge's offset 
 sampler's own offset and gain. The calibration edge is therefore placed at the wanted step itself, so the correction
 stays small, and a step larger than 20 ps calibrates at 20 ps, inside the sampler's linear range. A first trial at tt
 calibrated the transistor deck at +20 ps with the pump off and then read +14.7 ps for +10 ps. With the pump on and the
-calibration at the step it read +11.15 ps.
+calibration at the step it read +11.15 ps. In the CI rehearsal the settling run read +20.90, +23.92 and +21.07 ps for
++20 ps (tt, slow, fast) and the transistor cycles +14.08, +13.47 and +13.80 ps for +10 ps. Between the calibration
+edge and the loop's first edge the reading moved by only 0.3 to 0.8 of the edge's move,, so one calibration leaves
+up to 4 ps. A second calibration edge would cost another 10 ns of each run.
 
 `vctrl` is held through a bench switch (10 ohm on) from a source at `vctrl_start_v` until the second stop. The
 oscillator starts from the `.ic` kick, and while its swing grows the varactors and their wells draw charge from

@@ -130,7 +130,7 @@ processes beside them. The `blocks` bench measures the loop filter again at
 each run, one AC point and three operating points in under a second, and uses those elements in place of the file's,
 after checking that the preset taps, which set the GAIN step's two oscillator runs in the file, have not moved. So a
 change to the loop filter alone moves the model's rows there at once. The loop bench also replaces the preset band's
-curve with the quadratic through its own three points on the whole core.
+curve with the quadratic through the three points of the committed curve on the whole core (`make curve`).
 
 ## Results
 

@@ -722,6 +722,16 @@ def startup_offset(env, opening):
     return frequency - F_TARGET
 
 
+def check_kick(waves):
+    """The tank's differential at the first time point, which a transient operating point leaves at rest."""
+    kick = float(waves["v(xcore.xclock.osc_p)"][0] - waves["v(xcore.xclock.osc_n)"][0])
+    print(f"transistor_start_kick_v = {kick:.4f}")
+    if abs(kick - OSC_KICK) > 0.2 * OSC_KICK:
+        print(f"the tank started at {kick:.4f} V, not kicked by {OSC_KICK} V: the operating point dropped the .ic",
+              file=sys.stderr)
+    return kick
+
+
 def settling_figures(env, run, band):
     found = loop_figures(env, run["waves"])
     write_cycles(env.folder / "cycles.csv", found)
@@ -862,6 +872,7 @@ def main_loop(env):
         transistor, settling = transistor.result(), settling.result()
 
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
+    check_kick(transistor["opening"])
     settling_figures(env, settling, band)
     transistor_figures(env, transistor, band, tpul, vstart, kvco)
     model_comparison(env, fitted, band, tpul, points, freqs)

@@ -212,3 +212,12 @@ def test_committed_curve_without_its_lock_point_fails():
 def test_tank_start_kicks_about_the_common_mode():
     text = characterise.tank_start(0.668)
     assert "osc_p)=0.7180" in text and "osc_n)=0.6180" in text
+
+
+def test_kick_dropped_by_the_operating_point_is_reported(capsys):
+    kicked = {"v(xcore.xclock.osc_p)": np.array([0.7125, 0.9]), "v(xcore.xclock.osc_n)": np.array([0.6125, 0.4])}
+    assert characterise.check_kick(kicked) == pytest.approx(0.1)
+    assert "not kicked" not in capsys.readouterr().err
+    rest = {"v(xcore.xclock.osc_p)": np.array([0.842, 0.842]), "v(xcore.xclock.osc_n)": np.array([0.842, 0.842])}
+    assert characterise.check_kick(rest) == pytest.approx(0.0)
+    assert "not kicked" in capsys.readouterr().err

@@ -59,8 +59,9 @@ oscillator's impulse sensitivity, never from a noiseless transient.
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
 The ten transistor cycles now start from a tank kicked about its own common mode with `vctrl` held until just before
-their first edge, and their step reads +13.5 to +14.1 ps for the +10 ps asked. At fast the oscillator still runs
-1.0 MHz above 3.2 GHz at the committed lock voltage and drifts, and at every corner the model settles faster than
+their first edge, and their step reads +13.5 to +14.1 ps for the +10 ps asked. At fast the deck's operating point
+still falls back to ngspice's transient operating point, which drops the kick, so the oscillator starts from rest
+and drifts, and at every corner the model settles faster than
 the transistors (`doc/failure_transistor_start_droop.md`, finding L12). The rows still missed are in `signoff/pending` with their reasons. The
 model's own figures on the committed parameter files, and how the parameters are measured, are in `doc/model.md`. The
 noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by source is

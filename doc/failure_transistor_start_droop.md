@@ -45,10 +45,14 @@ into it.
 At tt and slow the error now shrinks and `vctrl` rises to cut it. The frequency read over 8 ns windows of the tt run
 follows `vctrl` with the curve's Kvco to within about 0.1 MHz over the ten cycles, so the slow drift is gone there.
 
-Two things are left. At fast the tank's common mode rises to 0.765 V within the first nanosecond of the kick and
-then falls back to 0.69 V, and the oscillator runs 1.0 MHz above 3.2 GHz at the committed lock voltage before the
-first edge. Its frequency at that `vctrl` rises to about +1.4 MHz near 40 ns and falls to +0.2 MHz by 116 ns, so the
-loop first chases it up and then follows it down, and the error overshoots to −12.3 ps. The kick at fast is not yet
-right, since the common mode that the curve's 5.5 ns run reads is not where the tank settles when kicked about it.
+Two things are left. At fast the transistor deck's operating point did not converge (gmin and source stepping
+failed, with a singular matrix at a PFD delay capacitor), and ngspice fell back to its transient operating point,
+which does not keep the tank's kick. The tank sat at rest at 0.842 V for the first nanosecond and then started on
+its own, its common mode falling to 0.69 V, which is the charge step of the old start again. The oscillator ran
+1.0 MHz above 3.2 GHz at the committed lock voltage before the first edge, and its frequency at that `vctrl` rose to
+about +1.4 MHz near 40 ns and fell to +0.2 MHz by 116 ns, so the loop first chased it up and then followed it down,
+and the error overshot to −12.3 ps. The curve decks at fast converged with the same kick. Operating points of the
+fast transistor deck cut to 20 ps, tried here without the hold switch and with the pump off, failed the same way, so
+neither is the cause. The slow and tt decks converged.
 At every corner the model's response falls faster than the transistors' (at tt 1.4 against 5.4 ps at cycle 10 from
 the same +14.1 ps start), so the model's loop gain sits above the transistor loop's. The cause of that is not found.

@@ -96,6 +96,7 @@ reference periods from the loop's first edge. It prints:
 | `transistor_sign_ok` | 1 when the last sampled error is smaller than the first and `vctrl` moved the way that cuts it |
 | `power_mw` | supply power over the ten periods |
 | `transistor_startup_offset_mhz` | oscillator frequency minus 3.2 GHz before the calibration edge, still in start-up |
+| `transistor_start_kick_v` | the tank's differential at the first time point: 0.1 V when the operating point kept the kick, near 0 when ngspice fell back to its transient operating point |
 
 `transistor_cycles.csv` holds each cycle's sampled error and the `vctrl` just before its edge (the first row is the
 starting step and `vctrl`), with the band and pulse code, for the comparison with the phase model. The plot is

@@ -61,9 +61,8 @@ oscillator's impulse sensitivity, never from a noiseless transient.
 The ten transistor cycles now start from a tank kicked about its own common mode with `vctrl` held until just before
 their first edge, and their step reads +13.5 to +14.1 ps for the +10 ps asked. At fast the deck's operating point
 still falls back to ngspice's transient operating point, which drops the kick, so the oscillator starts from rest
-and drifts, and at every corner the model settles faster than
-the transistors (`doc/failure_transistor_start_droop.md`, finding L12). The rows still missed are in `signoff/pending` with their reasons. The
-model's own figures on the committed parameter files, and how the parameters are measured, are in `doc/model.md`. The
+and drifts. At every corner the model settles faster than the transistors (`doc/failure_transistor_start_droop.md`,
+finding L12). The rows still missed are in `signoff/pending` with their reasons. The model's own figures on the committed parameter files, and how the parameters are measured, are in `doc/model.md`. The
 noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by source is
 `doc/plots/phase_noise.png`.
 
@@ -175,6 +174,9 @@ attempts on the lock row are in `doc/lock_attempts.md`.
   (`doc/failure_temperature_drift.md`).
 - The pump's PMOS halves are servoed to its tail, because the pair's gates sit at the divider's common mode, where the
   tail is starved (`doc/failure_vctrl_balance.md`).
+- The model's block fits and the loop bench's curve on the whole core are made by `make params` and committed with a
+  digest of every circuit source, rather than made again in every CI run. The benches that read them refuse a stale
+  file, and the `blocks` bench measures the loop filter again itself (`doc/failure_ci_time.md`).
 
 ## Plots
 

@@ -74,14 +74,18 @@ def crossing_config(config, limits):
     return "\n".join(parts) + "\n"
 
 
-LONG_VECTOR = re.compile(r"^(\S+) and (\d+) more$")
+CUT_LINE = re.compile(r"^(\S+) and (\d+) more$")
 
 
 def figure_value(text):
-    """One printed figure: a number, the range 'low..high' of a vector, or a long vector's 'first and N more'."""
-    longer = LONG_VECTOR.match(text)
-    if longer:
-        return (float(longer[1]), int(longer[2]))
+    """One printed figure: a number, or the range 'low..high' of a vector.
+
+    signoff sim cuts a long line after some figures and ends it with 'X and N more'; that keeps X and the count of
+    figures left out.
+    """
+    cut = CUT_LINE.match(text)
+    if cut:
+        return (float(cut[1]), int(cut[2]))
     low, dots, high = text.partition("..")
     if dots:
         return (float(low), float(high))
@@ -90,7 +94,7 @@ def figure_value(text):
 
 def show(value):
     if isinstance(value, tuple) and isinstance(value[1], int):
-        return f"{value[0]:g} and {value[1]} more"
+        return f"{value[0]:g}, and {value[1]} more figures not printed"
     if isinstance(value, tuple):
         return f"{value[0]:g}..{value[1]:g}"
     return f"{value:g}"

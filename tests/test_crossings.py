@@ -20,10 +20,10 @@ def test_vector_figures_are_ranges():
         crossings.parse_figures("balance slow_cold: inet_ua=-0.41..\n", "balance", "slow_cold")
 
 
-def test_long_vectors_keep_their_first_value_and_count():
+def test_a_cut_line_keeps_its_last_figure_and_the_count_left_out():
     found = crossings.parse_figures("osc fast_hot: f_mhz=52.278 and 87 more, f_low_ghz=3.07\n", "osc", "fast_hot")
     assert found == {"f_mhz": (52.278, 87), "f_low_ghz": 3.07}
-    assert crossings.show(found["f_mhz"]) == "52.278 and 87 more"
+    assert crossings.show(found["f_mhz"]) == "52.278, and 87 more figures not printed"
     with pytest.raises(ValueError):
         crossings.parse_figures("osc fast_hot: f_mhz=52.278 and many more\n", "osc", "fast_hot")
 

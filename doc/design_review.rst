@@ -160,7 +160,8 @@ the same columns. Figures name their run in ``README.md``.
        fell from 1.84 to 0.23 uA and at slow from 5.40 to 0.86 uA. The case also showed that the first loop was
        still charging its filter at cycle 40 because it started 30 mV low.
      - Row ``balance_offset`` (own row, at most 0.2 uA), met at fast and pending at tt and slow with those figures
-       (``doc/failure_vctrl_balance.md``).
+       (``doc/failure_vctrl_balance.md``). Three further attempts on the pump, the best at 0.236 and 0.376 uA and
+       not yet committed, are in ``doc/balance_attempts.md``.
    * - L2
      - The 40-cycle transistor deck takes 45 to 51 CPU-minutes a corner.
      - blocker

@@ -63,6 +63,8 @@ INJECTION = 20e-6
 INJECTION_TIME = 2.5e-9
 # the reference source starts its ramp this long before the edge it is written for
 REF_RAMP = 80e-12
+# the reference pulse after its delay: 50 ps edges, 4.95 ns high, 10 ns period
+REF_PULSE = "50p 50p 4.95n 10n"
 
 # codes at CLOSE: n0 = 4, no preset; tpul follows the measured Kvco
 CODES = {"n0_0": 0, "n0_1": 0, "n0_2": 1, "preset": 0, "psel0": 1, "psel1": 0, "pd": 0}
@@ -153,7 +155,7 @@ def logic_source(name, start, change_at):
 
 def reference_source(first_edge, delay=REF_RAMP):
     """100 MHz reference, 50 ps edges, through a kit clock buffer."""
-    return [f"vref_in ref_in 0 pulse(0 {{vdd}} {first_edge - delay:.6e} 50p 50p 4.95n 10n)",
+    return [f"vref_in ref_in 0 pulse(0 {{vdd}} {first_edge - delay:.6e} {REF_PULSE})",
             "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4"]
 
 
@@ -391,8 +393,8 @@ def next_centre(volts, freqs):
     return float(v[end] + (F_TARGET - f[end]) / slope)
 
 
-def clock_fit_lines(fit, volts, freqs, vstart, vdd):
-    """Global parameters of the behavioural clock path."""
+def clock_fit_values(fit, volts, freqs, vstart, vdd):
+    """Global parameters of the behavioural clock path, by name."""
     x = np.array(volts) - vstart
     degree = min(2, len(volts) - 1)
     terms = np.polyfit(x, np.array(freqs), degree)[::-1]
@@ -407,14 +409,10 @@ def clock_fit_lines(fit, volts, freqs, vstart, vdd):
     for name in ("i", "q"):
         for key in ("cm", "c2", "s2", "a1", "b1", "a3", "b3", "a5", "b5"):
             values[f"clk_{name}_{key}"] = fit[f"{name}_{key}"]
-    lines = ["* behavioural clock path, fitted to this corner's curve run"]
-    for key, value in values.items():
-        text = str(int(value)) if key == "clk_div16_count" else f"{value:.9e}"
-        lines.append(f".param {key}={text}")
-    return lines
+    return {key: str(int(value)) if key == "clk_div16_count" else f"{value:.9e}" for key, value in values.items()}
 
 
-def curve_file_text(corner, band, points, freqs, found, start, fit_lines):
+def curve_file_text(corner, band, points, freqs, found, start, clock):
     """The committed curve: the band's points on the whole core, its lock point and the behavioural clock's fit."""
     from model import fit
     vstart, kvco = found
@@ -425,10 +423,7 @@ def curve_file_text(corner, band, points, freqs, found, start, fit_lines):
              f"osc_cm {common_mode:.4f}"]
     for number, (volts, freq) in enumerate(zip(points, freqs)):
         lines += [f"curve_v{number} {volts}", f"curve_f{number} {freq:.6e}"]
-    for line in fit_lines:
-        if line.startswith(".param "):
-            name, _, value = line[len(".param "):].partition("=")
-            lines.append(f"{name} {value}")
+    lines += [f"{name} {value}" for name, value in clock.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -502,7 +497,7 @@ def placement_control(vdd, step, ref_delay):
     """Control lines that stop twice before the loop starts, place the reference edges, and release vctrl."""
     (cal_from, cal_stop), (loop_from, loop_stop) = PERIOD_WINDOWS
     cal_step = min(step, CAL_STEP)
-    pulse = f"@vref_in[pulse] = [ 0 {vdd} $&{{}} 50p 50p 4.95n 10n ]"
+    pulse = f"@vref_in[pulse] = [ 0 {vdd} $&{{}} {REF_PULSE} ]"
     return [
         f"stop when time = {cal_stop:.4e}",
         f"stop when time = {loop_stop:.4e}",
@@ -818,15 +813,18 @@ def model_comparison(env, fitted, band, tpul, points, freqs):
     print(f"model_error_pct = {measure.model_error_pct(errors, model):.2f}")
 
 
-def committed_params(corner, kind=""):
-    """This corner's parameter file from make params, with its preset band and GAIN's pulse code."""
+def committed_file(corner, kind=""):
+    """A committed file of make params for this corner, refused when its circuits have changed."""
     from model import fit
     try:
-        path = fit.committed_params(corner, kind=kind)
+        return fit.committed_params(corner, kind=kind)
     except fit.FitError as error:
         raise SystemExit(f"characterise: {error}") from None
-    if kind:
-        return path
+
+
+def committed_params(corner):
+    """This corner's parameter file from make params, with its preset band and GAIN's pulse code."""
+    path = committed_file(corner)
     keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", path.read_text()))
     try:
         return path, int(keys["preset_band"]), int(keys["tpul_code"])
@@ -841,8 +839,8 @@ def main_curve(env):
     print_curve(curve_band, points, freqs, fit, found, curve_minutes)
     if curve_band != band:
         raise SystemExit(f"characterise: the curve moved to band {curve_band} from the preset band {band}")
-    lines = clock_fit_lines(fit, points, freqs, found[0], env.vdd)
-    text = curve_file_text(env.corner, band, points, freqs, found, (fit["ref_delay"], fit["osc_cm"]), lines)
+    clock = clock_fit_values(fit, points, freqs, found[0], env.vdd)
+    text = curve_file_text(env.corner, band, points, freqs, found, (fit["ref_delay"], fit["osc_cm"]), clock)
     (env.folder / "curve.txt").write_text(text)
 
 
@@ -850,7 +848,7 @@ def main_loop(env):
     began = clock.monotonic()
     fitted, band, tpul = committed_params(env.corner)
     curve_band, points, freqs, found, start, fit_lines = read_curve(
-        committed_params(env.corner, "curve").read_text())
+        committed_file(env.corner, "curve").read_text())
     if curve_band != band:
         raise SystemExit(f"characterise: the committed curve is of band {curve_band}, the preset is {band}")
     vstart, kvco = found

@@ -184,9 +184,9 @@ def test_core_curve_needs_the_fitted_file(tmp_path):
 
 
 def test_committed_curve_reads_back():
-    fit_lines = ["* behavioural clock path", ".param clk_f0=3.2e9", ".param clk_div16_count=5"]
+    clock = {"clk_f0": "3.2e9", "clk_div16_count": "5"}
     text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
-                                        (143e-12, 0.6683), fit_lines)
+                                        (143e-12, 0.6683), clock)
     band, points, freqs, found, start, lines = characterise.read_curve(text)
     assert start == pytest.approx((143e-12, 0.6683))
     assert band == 6 and points == [0.66, 0.74, 0.82]
@@ -198,7 +198,7 @@ def test_committed_curve_reads_back():
 
 def test_committed_curve_without_its_lock_point_fails():
     text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
-                                        (143e-12, 0.6683), [".param clk_f0=3.2e9"])
+                                        (143e-12, 0.6683), {"clk_f0": "3.2e9"})
     with pytest.raises(SystemExit):
         characterise.read_curve(text.replace("vctrl_start", "vctrl_begin"))
     with pytest.raises(SystemExit):

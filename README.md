@@ -2,7 +2,7 @@
 
 Hydrel is a 3.2 GHz sub-sampling PLL in transistors on SKY130 (1.8 V), multiplying a 100 MHz reference for the
 forwarded clock of a die-to-die link. The reference edge samples the 1.6 GHz quadrature outputs of a CML divide-by-2.
-The I samples drive a differential sub-sampling pump, so the divider adds no noise in band. The Q samples tell a
+The I samples drive a differential sub-sampling pump, so no divide-by-32 sits in the locked loop. The divide-by-2 is still sampled every cycle, and its noise reaches the output in band like the sampler's (`doc/noise_budget.md`). The Q samples tell a
 dead-zone controller when the phase error has left plus or minus pi/2, and only then is the frequency-locked helper
 (PFD, pump and TSPC divide-by-16) let through. Near lock the helper stays silent and keeps its noise out of the loop.
 

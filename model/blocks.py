@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Hydrel blocks bench: the corner's parameter file, then the phase-domain model's figures and the noise budget.
 
-The parameters are the committed file of make params, refused when a circuit source changed since. The loop filter
-is measured again at each run (one AC point and three operating points), so a change to it moves the model's rows
-here without a new make params.
+The parameters are the committed file of make params with the loop gains measured in the core beside it, both
+refused when a circuit source changed since. The loop filter is measured again at each run (one AC point and three
+operating points), so a change to it moves the model's rows here without a new make params.
 """
 
 import math
@@ -13,9 +13,11 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, measure, noise_budget, phase_model  # noqa: E402
-from model.characterise import Environment  # noqa: E402
+from model.characterise import Environment, pulse_code  # noqa: E402
 
 
 def cpu_minutes():
@@ -31,9 +33,24 @@ def shown(value):
 REFITTED = ("xschem/loop_filter.sch",)
 
 
+def gain_pick(text, low, high):
+    """GAIN's pulse code from the preset band's table at the two ladder taps, as make params picks it"""
+    keys = fit.key_values(text)
+    try:
+        band = int(keys["preset_band"])
+        volts = [float(keys[f"vctrl_{k}"]) for k in range(5)]
+        freqs = [float(keys[f"band_{band}_f_{k}"]) for k in range(5)]
+    except (KeyError, ValueError):
+        raise fit.FitError("the parameter file has no whole curve for its preset band") from None
+    chord = (float(np.interp(high, volts, freqs)) - float(np.interp(low, volts, freqs))) / (high - low)
+    return pulse_code(chord), chord
+
+
 def corner_params(env):
-    """The corner's committed parameters with the loop filter's elements measured again at this run."""
+    """The corner's committed parameters with the loop filter's elements measured again at this run, GAIN's code
+    picked again with today's nominal, and the loop gains measured in the core."""
     committed = fit.committed_params(env.corner, refitted=REFITTED)
+    gains = fit.committed_gains(env.corner)
     text = committed.read_text()
     (resistance, c1, c2), taps = fit.filter_deck(env, fit.common_lines(env))
     # the preset taps set GAIN's two oscillator runs, which the committed file holds
@@ -48,9 +65,25 @@ def corner_params(env):
         if count != 1:
             raise fit.FitError(f"{committed} holds {key} {count} times")
         print(f"{key} = {value:.6g}")
+
+    # A file from make params before the nominal moved holds the old pick, so the code and the pulse's place
+    # are set again here, as make params would set them.
+    code, chord = gain_pick(text, float(recorded[1]), float(recorded[2]))
+    keys = fit.key_values(text)
+    moved = code - int(keys["tpul_code"])
+    delay = float(keys["loop_delay"]) + moved * float(keys["tpul_quarter"]) / 2
+    text = re.sub(r"(?m)^tpul_code \S+$", f"tpul_code {code}", text)
+    text = re.sub(r"(?m)^loop_delay \S+$", f"loop_delay {delay:.6g}", text)
+    print(f"gain_chord_mhz_v = {chord / 1e6:.3f}")
+    print(f"gain_code = {code}")
+
+    if int(gains["gain_band"]) != int(keys["preset_band"]):
+        raise fit.FitError(f"{gains['path'].name} is of band {int(gains['gain_band'])}, the preset is "
+                           f"{keys['preset_band']}")
+    lines = phase_model.gain_lines(gains, gains["path"].relative_to(fit.ROOT))
     path = env.folder / "params.txt"
     path.write_text(f"# blocks bench at {env.corner}: the loop filter measured at this run, the rest from "
-                    f"{committed.relative_to(fit.ROOT)}\n{text}")
+                    f"{committed.relative_to(fit.ROOT)}\n{text}\n" + "\n".join(lines) + "\n")
     return path
 
 

@@ -68,7 +68,8 @@ REF_PULSE = "50p 50p 4.95n 10n"
 
 # codes at CLOSE: n0 = 4, no preset; tpul follows the measured Kvco
 CODES = {"n0_0": 0, "n0_1": 0, "n0_2": 1, "preset": 0, "psel0": 1, "psel1": 0, "pd": 0}
-KVCO_NOMINAL = 40e6
+# GAIN aims n Kvco at 8 x 57 MHz/V, which sizes the loop on the gains it shows in the core
+KVCO_NOMINAL = 57e6
 PULSE_NOMINAL = 8
 
 PROBES = ["v(ref)", "i_diff", "si_diff", "v(com_q)", "v(xcore.passed)", "v(xcore.en)", "v(fb)", "v(vctrl)",
@@ -429,7 +430,8 @@ def curve_file_text(corner, band, points, freqs, found, start, clock):
 
 def read_curve(text):
     """Band, points, frequencies, lock point, deck start (reference delay, tank common mode) and clock fit lines."""
-    keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", text))
+    from model import fit
+    keys = fit.key_values(text)
     try:
         count = len([key for key in keys if key.startswith("curve_v")])
         points = [float(keys[f"curve_v{k}"]) for k in range(count)]
@@ -796,21 +798,35 @@ def core_curve_params(fitted, band, points, freqs, folder):
     return path
 
 
-def model_comparison(env, fitted, band, tpul, points, freqs):
-    """The phase-domain model from the transistor cycles' first sampled error and vctrl, cycle against cycle."""
-    params = core_curve_params(fitted, band, points, freqs, env.folder)
-    rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
-    errors, vctrl = rows["sampler_error_s"], rows["vctrl_v"]
+def compare_with_model(params, workdir, errors, vctrl, band, tpul):
+    """The model's sampler error of each cycle from the transistors' first one and their vctrl, and the largest
+    difference in percent of that first error. Both sequences count a positive error as the oscillator behind,
+    and the model starts from the held sample that the first error stands for, read back the same way."""
     from model import phase_model
     try:
-        model = phase_model.step_response(params, env.folder / "hydrel_model", float(errors[0]),
-                                          float(vctrl[0]), band, tpul, len(errors))
+        model = phase_model.step_response(params, workdir, float(errors[0]), float(vctrl), band, tpul, len(errors))
     except phase_model.ModelError as error:
         raise SystemExit(f"characterise: model: {error}") from None
+    return measure.model_error_pct(errors, model), model
+
+
+def model_comparison(env, fitted, band, tpul, points, freqs):
+    """The phase-domain model from the transistor cycles' first sampled error and vctrl, cycle against cycle."""
+    from model import fit, phase_model
+    try:
+        gains = fit.committed_gains(env.corner)
+    except fit.FitError as error:
+        raise SystemExit(f"characterise: {error}") from None
+    params = core_curve_params(fitted, band, points, freqs, env.folder)
+    with params.open("a") as handle:
+        handle.write("\n".join(phase_model.gain_lines(gains, gains["path"].relative_to(fit.ROOT))) + "\n")
+    rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
+    errors, vctrl = rows["sampler_error_s"], rows["vctrl_v"]
+    percent, model = compare_with_model(params, env.folder / "hydrel_model", errors, vctrl[0], band, tpul)
     for k, (ours, theirs) in enumerate(zip(errors, model)):
         print(f"model_cycle{k + 1}_ps = {theirs * 1e12:.3f} (transistors {ours * 1e12:.3f})", file=sys.stderr)
     print(f"model_last_error_ps = {model[-1] * 1e12:.3f}")
-    print(f"model_error_pct = {measure.model_error_pct(errors, model):.2f}")
+    print(f"model_error_pct = {percent:.2f}")
 
 
 def committed_file(corner, kind=""):
@@ -825,7 +841,8 @@ def committed_file(corner, kind=""):
 def committed_params(corner):
     """This corner's parameter file from make params, with its preset band and GAIN's pulse code."""
     path = committed_file(corner)
-    keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", path.read_text()))
+    from model import fit
+    keys = fit.key_values(path.read_text())
     try:
         return path, int(keys["preset_band"]), int(keys["tpul_code"])
     except (KeyError, ValueError):

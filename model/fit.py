@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
+from model.phase_model import GAIN_KEYS  # noqa: E402
 from model.characterise import (READ_DELAY, Environment, common_lines, lock_point, printed,  # noqa: E402
                                 pulse_code, run_ngspice)
 
@@ -84,6 +85,36 @@ def committed_params(corner, root=ROOT, refitted=(), kind=""):
     if changed:
         raise FitError(f"{path} was fitted on other circuits ({', '.join(changed)} changed since); run make params")
     return path
+
+
+def key_values(text):
+    """The `key value` lines of a generated file, comments and other lines left out."""
+    return dict(re.findall(r"(?m)^(\w+) (\S+)$", text))
+
+
+def committed_gains(corner, root=ROOT):
+    """The loop gains measured in the core at a corner (gain bench, make params), as numbers by key.
+
+    Refused like the parameter file when a circuit source changed since, or when a key is missing or garbled.
+    """
+    path = committed_params(corner, root=root, kind="gain")
+    keys = key_values(path.read_text())
+    try:
+        values = {key: float(keys[key]) for key in GAIN_KEYS}
+    except KeyError as missing:
+        raise FitError(f"{path} has no {missing.args[0]}") from None
+    except ValueError:
+        raise FitError(f"{path} has a garbled figure") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise FitError(f"{path} has a figure that is not finite")
+    if not all(values[key] > 0 for key in ("kd_fc_ps", "held_slope_mv_ps", "kvco_loop_mhz_v", "kvco_static_mhz_v")):
+        raise FitError(f"{path}: the gains must be positive")
+    if values["osc_lag_ns"] < 0:
+        raise FitError(f"{path}: the oscillator's lag is negative")
+    if values["gain_tpul"] not in range(8) or values["gain_band"] not in range(16):
+        raise FitError(f"{path}: gain_tpul or gain_band out of range")
+    values["path"] = path
+    return values
 
 
 # waveform measurements
@@ -1014,7 +1045,7 @@ def merge(params, osc_text, corner):
     and loop_delay follows the code by half a quarter period a code.
     """
     table = osc_table(osc_text)
-    keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", params))
+    keys = key_values(params)
     taps = re.search(r"ladder taps (\S+) and (\S+) V", params)
     measured = {}
     for band, index, value in re.findall(r"(?m)^band_(\d+)_f_(\d+)\s+(\S+)\s*$", params):

@@ -45,6 +45,11 @@ module hydrel_plant (
   real pump_gm, pump_offset, tpul_quarter, cmp_offset, tdz, tdz_release, ifll_per_n;
   real lf_r, lf_c1, lf_c2, loop_delay;
   int  preset_band, band_count, vctrl_count, tpul_code;
+
+  // loop gains measured in the core, and what the plant derives from them
+  real kd_gain, held_slope, kvco_loop, kvco_static, osc_lag;
+  int  gain_band, gain_tpul;
+  real held_amplitude, detector_g, kvco_scale;
   real vctrl_point[5];
   real band_f[16][5];
 
@@ -56,7 +61,9 @@ module hydrel_plant (
   int  trace_file;
 
   // state
-  real t, v1, v2, phase;
+  real t, v1, v2, v_osc, phase;
+  real v_anchor;
+  int  band_before;
   real t_ref;
   longint cycle;
   logic en;
@@ -145,7 +152,7 @@ module hydrel_plant (
     return result;
   endfunction
 
-  localparam int KEY_COUNT = 27;
+  localparam int KEY_COUNT = 34;
 
   function automatic string key_name(int index);
     case (index)
@@ -175,7 +182,14 @@ module hydrel_plant (
       23: return "lf_r";
       24: return "lf_c1";
       25: return "lf_c2";
-      default: return "loop_delay";
+      26: return "loop_delay";
+      27: return "gain_band";
+      28: return "gain_tpul";
+      29: return "kd_fc_ps";
+      30: return "held_slope_mv_ps";
+      31: return "kvco_loop_mhz_v";
+      32: return "osc_lag_ns";
+      default: return "kvco_static_mhz_v";
     endcase
   endfunction
 
@@ -253,6 +267,13 @@ module hydrel_plant (
     lf_c1 = scalar[24];
     lf_c2 = scalar[25];
     loop_delay = scalar[26];
+    gain_band = int'(scalar[27]);
+    gain_tpul = int'(scalar[28]);
+    kd_gain = scalar[29] * 1.0e-3;
+    held_slope = scalar[30] * 1.0e9;
+    kvco_loop = scalar[31] * 1.0e6;
+    osc_lag = scalar[32] * 1.0e-9;
+    kvco_static = scalar[33] * 1.0e6;
     if (curve_seen != '1) $fatal(1, "hydrel_plant: %s: band curves incomplete", path);
     if (vctrl_seen != 31) $fatal(1, "hydrel_plant: %s: vctrl points incomplete", path);
     if (band_count != 16 || vctrl_count != 5) $fatal(1, "hydrel_plant: %s: expected 16 bands at 5 points", path);
@@ -262,9 +283,18 @@ module hydrel_plant (
       $fatal(1, "hydrel_plant: %s: tdz_release must lie between 0 and tdz", path);
     for (int i = 1; i < 5; i++)
       if (vctrl_point[i] <= vctrl_point[i-1]) $fatal(1, "hydrel_plant: %s: vctrl points not rising", path);
+    if (kd_gain <= 0 || held_slope <= 0 || kvco_loop <= 0 || kvco_static <= 0 || osc_lag < 0)
+      $fatal(1, "hydrel_plant: %s: non-positive loop gain or negative lag", path);
+    if (gain_tpul < 0 || gain_tpul > 7) $fatal(1, "hydrel_plant: %s: gain_tpul out of range", path);
+
+    // The held sample's crest follows from the held slope, and the pump's conductance is what turns that
+    // slope into the measured charge at the gain file's code.
+    held_amplitude = held_slope / (2.0 * PI * F_I_NOMINAL);
+    detector_g = kd_gain / (held_slope * (gain_tpul + 5) * tpul_quarter);
+    kvco_scale = kvco_loop / kvco_static;
   endtask
 
-  // band curve: quartic through the five points, straight beyond the ends
+  // band curve: quartic through the five points, held at its end values beyond them
   function automatic real curve_value(int b, real v);
     real total = 0.0;
     for (int i = 0; i < 5; i++) begin
@@ -291,11 +321,8 @@ module hydrel_plant (
   endfunction
 
   function automatic real band_frequency(int b, real v);
-    real low = vctrl_point[0], high = vctrl_point[4];
-    if (v < 0.0) v = 0.0;
-    if (v > vdd) v = vdd;
-    if (v < low) return curve_value(b, low) + curve_slope(b, low) * (v - low);
-    if (v > high) return curve_value(b, high) + curve_slope(b, high) * (v - high);
+    if (v < vctrl_point[0]) v = vctrl_point[0];
+    if (v > vctrl_point[4]) v = vctrl_point[4];
     return curve_value(b, v);
   endfunction
 
@@ -309,9 +336,23 @@ module hydrel_plant (
     return ripple_mask[bit_index] ? coefficient : 0.0;
   endfunction
 
+  // While the loop is closed the oscillator moves from the anchor with its gain on the 10 ns scale; the
+  // anchor follows vctrl whenever the loop is open, so counts of a held preset see the static curve.
   function automatic real i_frequency(real v, real at);
+    real anchor;
     if (pd_now) return 0.0;
-    return 0.5 * (band_frequency(band_now, v) + path_push(0, push_osc) * ripple(at));
+    anchor = band_frequency(band_now, v_anchor);
+    return 0.5 * (anchor + kvco_scale * (band_frequency(band_now, v) - anchor)
+                  + path_push(0, push_osc) * ripple(at));
+  endfunction
+
+  // vctrl behind the oscillator's lag, driven by a straight line from x0 to x1 over dt
+  function automatic real lagged(real y0, real x0, real x1, real dt);
+    real decay, drift;
+    if (osc_lag <= 0.0) return x1;
+    decay = $exp(-dt / osc_lag);
+    drift = (x1 - x0) * osc_lag / dt;
+    return x1 - drift + (y0 - x0 + drift) * decay;
   endfunction
 
   function automatic real divider_delay(real at);
@@ -365,15 +406,17 @@ module hydrel_plant (
     return current;
   endfunction
 
-  // phase advance over dt from (v1, v2, phase) at t, currents held
-  task automatic segment(input real dt, output real y1, output real y2, output real phase_end);
-    real m1, m2, current, f0, fm, f1;
+  // phase advance over dt from (v1, v2, v_osc, phase) at t, currents held
+  task automatic segment(input real dt, output real y1, output real y2, output real yo, output real phase_end);
+    real m1, m2, mo, current, f0, fm, f1;
     current = total_current();
     filter_step(v1, v2, current, dt / 2.0, m1, m2);
     filter_step(v1, v2, current, dt, y1, y2);
-    f0 = i_frequency(v2, t);
-    fm = i_frequency(m2, t + dt / 2.0);
-    f1 = i_frequency(y2, t + dt);
+    mo = (dt > 0.0) ? lagged(v_osc, v2, m2, dt / 2.0) : v_osc;
+    yo = (dt > 0.0) ? lagged(mo, m2, y2, dt / 2.0) : v_osc;
+    f0 = i_frequency(v_osc, t);
+    fm = i_frequency(mo, t + dt / 2.0);
+    f1 = i_frequency(yo, t + dt);
     phase_end = phase + dt / 6.0 * (f0 + 4.0 * fm + f1);
   endtask
 
@@ -383,8 +426,8 @@ module hydrel_plant (
   endfunction
 
   task automatic advance(real dt);
-    real y1, y2, phase_end, e0, e1, w0;
-    segment(dt, y1, y2, phase_end);
+    real y1, y2, yo, phase_end, e0, e1, w0;
+    segment(dt, y1, y2, yo, phase_end);
     e0 = out_error;
     e1 = output_error(t + dt, phase_end);
     if (ripple_vpp != 0.0 && t >= lockin_t0 - 1e-18 && t + dt <= lockin_t1 + 1e-18) begin
@@ -396,6 +439,7 @@ module hydrel_plant (
     end
     v1 = y1;
     v2 = y2;
+    v_osc = yo;
     phase = phase_end;
     t = t + dt;
     out_error = e1;
@@ -407,15 +451,15 @@ module hydrel_plant (
 
   // time to the divider's next count within dt, or NEVER
   task automatic crossing_within(input real dt, input real phase_end, output real tau);
-    real y1, y2, p_at;
+    real y1, y2, yo, p_at;
     if (divider_held || pd_now || phase_end < next_target) begin
       tau = NEVER;
       return;
     end
     tau = (next_target - phase) / ((phase_end - phase) / dt);
     for (int iteration = 0; iteration < 4; iteration++) begin
-      segment(tau, y1, y2, p_at);
-      tau = tau + (next_target - p_at) / i_frequency(y2, t + tau);
+      segment(tau, y1, y2, yo, p_at);
+      tau = tau + (next_target - p_at) / i_frequency(yo, t + tau);
       if (tau < 0.0) tau = 0.0;
       if (tau > dt) tau = dt;
     end
@@ -524,19 +568,25 @@ module hydrel_plant (
 
     clk25_phase = ~clk25_phase;
     if (clk25_phase) clk25 = ~clk25;
+    if (!pump_on || preset_now || band_now != band_before) begin
+      v_anchor = v_osc;
+      band_before = band_now;
+    end
 
-    // sample of the I/Q clock, referred to the reference edge
-    f_now = i_frequency(v2, t);
+    // sample of the I/Q clock, referred to the reference edge. The plant's phase is positive with the
+    // oscillator ahead, while the timing and sampler errors it reports are positive with it behind, as the
+    // transistor benches count them; the held I sample here is the circuit's with its sign turned.
+    f_now = i_frequency(v_osc, t);
     if (cycle == 0) begin
-      phase = start_error * F_I_NOMINAL + f_now * divider_delay(t);
+      phase = -start_error * F_I_NOMINAL + f_now * divider_delay(t);
       out_error = output_error(t, phase);
     end
     sample_at = t + path_push(3, push_clk) * ripple(t);
     phase_at = phase + f_now * (sample_at - t) - f_now * divider_delay(t);
-    timing_error = (phase_at - $floor(phase_at + 0.5)) / F_I_NOMINAL;
-    held_i = div_swing * $sin(2.0 * PI * phase_at) + kick_offset;
-    held_q = div_swing * $cos(2.0 * PI * phase_at) + kick_offset;
-    sampler_error = held_i / sampler_slope;
+    timing_error = -(phase_at - $floor(phase_at + 0.5)) / F_I_NOMINAL;
+    held_i = held_amplitude * $sin(2.0 * PI * phase_at) - kick_offset;
+    held_q = held_amplitude * $cos(2.0 * PI * phase_at) + kick_offset;
+    sampler_error = -held_i / held_slope;
     if (pd_now) begin
       held_i = 0.0;
       held_q = 0.0;
@@ -546,7 +596,7 @@ module hydrel_plant (
     decide_at = t + DECISION_DELAY;
 
     if (pump_on) begin
-      pulse_current = -pump_gm * held_i;
+      pulse_current = -detector_g * held_i;
       pulse_on_at = t + loop_delay;
       pulse_off_at = pulse_on_at + n_now * tpul_quarter;
     end
@@ -617,7 +667,7 @@ module hydrel_plant (
 
   initial begin
     string params_path;
-    real t_next, t_event, y1, y2, phase_end, dt, crossing;
+    real t_next, t_event, y1, y2, yo, phase_end, dt, crossing;
 
     clk25 = 1'b0;
     fb = 1'b0;
@@ -659,6 +709,9 @@ module hydrel_plant (
     t = 0.0;
     v1 = vctrl_start;
     v2 = vctrl_start;
+    v_osc = vctrl_start;
+    v_anchor = vctrl_start;
+    band_before = -1;
     phase = 0.0;
     out_error = 0.0;
     en = 1'b0;
@@ -701,7 +754,7 @@ module hydrel_plant (
         dt = t_event - t;
 
         // stop at the divider's next count and put its fb edge on the calendar
-        segment(dt, y1, y2, phase_end);
+        segment(dt, y1, y2, yo, phase_end);
         crossing_within(dt, phase_end, crossing);
         if (crossing != NEVER) dt = crossing;
         advance(dt);

@@ -48,6 +48,8 @@ WHITE_FROM = 100e6
 
 PARAMETER_KEYS = ("vdd", "temp", "preset_band", "kvco", "div_swing", "sampler_slope", "pump_gm", "tpul_quarter",
                   "tpul_code", "lf_r", "lf_c1", "lf_c2", "loop_delay")
+# the loop's gains measured in the core, from the gain file beside the parameter file
+GAIN_KEYS = ("gain_tpul", "kd_fc_ps", "held_slope_mv_ps", "kvco_loop_mhz_v", "osc_lag_ns", "kvco_static_mhz_v")
 
 # sources and their labels
 SOURCES = {
@@ -73,8 +75,9 @@ class NoiseError(Exception):
 
 # parameter file
 
-def read_params(path):
-    """A model parameter file: `name value` a line, `#` comments, numbers only."""
+def read_params(path, gains=None):
+    """A model parameter file: `name value` a line, `#` comments, numbers only. The loop gains come from the
+    file or, when it has none, from gains (a dict by key, as fit.committed_gains gives it)."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no parameter file")
@@ -95,9 +98,13 @@ def read_params(path):
         if words[0] in values:
             raise NoiseError(f"{path}:{number}: {words[0]} given twice")
         values[words[0]] = value
-    missing = [key for key in PARAMETER_KEYS if key not in values]
+    if gains is not None and not any(key in values for key in GAIN_KEYS):
+        values.update({key: float(gains[key]) for key in GAIN_KEYS if key in gains})
+    missing = [key for key in PARAMETER_KEYS + GAIN_KEYS if key not in values]
     if missing:
         raise NoiseError(f"{path}: missing {', '.join(missing)}")
+    if not all(values[key] > 0 for key in ("kd_fc_ps", "held_slope_mv_ps", "kvco_loop_mhz_v", "kvco_static_mhz_v")):
+        raise NoiseError(f"{path}: the loop gains must be positive")
     return values
 
 
@@ -123,13 +130,25 @@ def lock_voltage(params):
     return float(np.interp(F_OUT, freqs, volts))
 
 
-def pulse_width(params):
-    return (params["tpul_code"] + 5) * params["tpul_quarter"]
+def pulse_width(params, code=None):
+    return ((params["tpul_code"] if code is None else code) + 5) * params["tpul_quarter"]
 
 
 def detector_gain(params):
-    """K_pd in A per radian of the oscillator: g_m (A_d / 2) t_pul / T_ref."""
-    return params["pump_gm"] * params["div_swing"] / 2 * pulse_width(params) / T_REF
+    """K_pd in A per radian of the oscillator, from the charge per picosecond measured in the core at the gain
+    file's code, scaled to the pulse code by the pulse width."""
+    charge = params["kd_fc_ps"] * 1e-3 * pulse_width(params) / pulse_width(params, params["gain_tpul"])
+    return charge / (2 * np.pi * F_OUT * T_REF)
+
+
+def held_slope(params):
+    """Held I sample per second of timing error in the core, V/s"""
+    return params["held_slope_mv_ps"] * 1e9
+
+
+def loop_kvco(params):
+    """Oscillator gain on the 10 ns scale at the lock point, Hz/V"""
+    return params["kvco"] * params["kvco_loop_mhz_v"] / params["kvco_static_mhz_v"]
 
 
 # loop shaping
@@ -137,13 +156,13 @@ def detector_gain(params):
 class Loop:
     """Phase-domain loop at the oscillator: detector, filter, oscillator and the sampling-plus-pulse delay."""
 
-    def __init__(self, kpd, kvco, r, c1, c2, delay):
-        self.kpd, self.kvco, self.r, self.c1, self.c2, self.delay = kpd, kvco, r, c1, c2, delay
+    def __init__(self, kpd, kvco, r, c1, c2, delay, lag=0.0):
+        self.kpd, self.kvco, self.r, self.c1, self.c2, self.delay, self.lag = kpd, kvco, r, c1, c2, delay, lag
 
     @classmethod
     def from_params(cls, params):
-        return cls(detector_gain(params), params["kvco"], params["lf_r"], params["lf_c1"], params["lf_c2"],
-                   params["loop_delay"])
+        return cls(detector_gain(params), loop_kvco(params), params["lf_r"], params["lf_c1"], params["lf_c2"],
+                   params["loop_delay"], params["osc_lag_ns"] * 1e-9)
 
     def filter_impedance(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -152,7 +171,8 @@ class Loop:
 
     def open_loop(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return self.kpd * self.filter_impedance(f) * 2 * np.pi * self.kvco / s * np.exp(-s * self.delay)
+        return (self.kpd * self.filter_impedance(f) * 2 * np.pi * self.kvco / s * np.exp(-s * self.delay)
+                / (1 + s * self.lag))
 
     def low_pass(self, f):
         gain = self.open_loop(f)
@@ -738,7 +758,7 @@ def spur_run(env, lines, params, vctrl):
         "xlf vctrl 0 0 0 vdd 0 loop_filter",
         f".ic v(vctrl)={vctrl:.4f} v(xlf.c1)={vctrl:.4f}",
     ]
-    slope = abs(params["sampler_slope"])
+    slope = held_slope(params)
     align = [
         f"tran 3e-12 {SPUR_HELD:.4e} 0 3e-12",
         f"meas tran heldp find v(si_p) at={SPUR_HELD:.4e}",
@@ -891,7 +911,7 @@ def estimate(env, params, plot_path):
         pump_freq, pump_groups = detector["pump"]
         held_freq, held_groups = detector["held"]
         clock_freq, clock_groups = detector["clock"]
-        slope = params["sampler_slope"]
+        slope = held_slope(params)
         input_side = {
             "pump": pump_input(pump_freq, pump_groups["pump"], duty, kpd, f),
             "sampler": sampled_input(held_freq, held_groups["sampler"], slope, f),
@@ -961,13 +981,23 @@ def plot_phase_noise(path, f, output, free_running, corner, total, jitter):
     plt.close(fig)
 
 
+def committed_gains(corner):
+    """The corner's committed loop gains, refused like the parameter file when a circuit changed since."""
+    from model import fit
+    try:
+        return fit.committed_gains(corner)
+    except fit.FitError as error:
+        raise NoiseError(str(error)) from None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="parameter file, or a folder holding tt.txt, slow.txt and fast.txt")
     args = parser.parse_args()
     env = Environment()
     try:
-        params = read_params(params_path(args.params, env.corner))
+        path = params_path(args.params, env.corner)
+        params = read_params(path, committed_gains(env.corner))
         found = estimate(env, params, env.folder / "phase_noise.png")
     except NoiseError as error:
         raise SystemExit(f"noise_budget: {error}") from None

@@ -25,12 +25,20 @@ NOMINAL_KPD = 12.5e-6
 NOMINAL_KVCO = 40.0e6
 GAIN_WINDOW = (0.75, 1.35)
 
+# loop window the nominal is sized in: bandwidth, worst over the vctrl range, and phase margin
+BANDWIDTH_WINDOW = (3e6, 6e6)
+MARGIN_FLOOR = 50.0
+
 SCALAR_KEYS = [
     "vdd", "temp", "preset_band", "band_count", "vctrl_count", "kvco", "push_osc", "push_div", "push_buf",
     "push_clk", "div_swing", "div_delay", "div16_delay", "sampler_slope", "kick_offset", "pump_gm",
     "pump_offset", "tpul_quarter", "tpul_code", "cmp_offset", "tdz", "tdz_release", "ifll_per_n", "lf_r", "lf_c1",
     "lf_c2", "loop_delay",
 ]
+
+# the loop's gains measured in the core (gain bench), merged into the parameter file
+GAIN_KEYS = ("gain_band", "gain_tpul", "kd_fc_ps", "held_slope_mv_ps", "kvco_loop_mhz_v", "osc_lag_ns",
+             "kvco_static_mhz_v")
 
 # lock-time sweep
 LOCK_ERROR = 5e-12
@@ -69,7 +77,7 @@ def read_params(path):
             values[fields[0]] = float(fields[1])
         except ValueError:
             raise ModelError(f"{path}:{number}: garbled value '{raw}'") from None
-    missing = [key for key in SCALAR_KEYS if key not in values]
+    missing = [key for key in SCALAR_KEYS + list(GAIN_KEYS) if key not in values]
     missing += [f"vctrl_{k}" for k in range(5) if f"vctrl_{k}" not in values]
     missing += [f"band_{b}_f_{k}" for b in range(16) for k in range(5) if f"band_{b}_f_{k}" not in values]
     if missing:
@@ -77,9 +85,11 @@ def read_params(path):
     if values["band_count"] != 16 or values["vctrl_count"] != 5:
         raise ModelError(f"{path}: expected 16 bands at 5 vctrl points")
     for key in ("lf_r", "lf_c1", "lf_c2", "div_swing", "tpul_quarter", "sampler_slope", "pump_gm", "ifll_per_n",
-                "tdz_release"):
+                "tdz_release", "kd_fc_ps", "held_slope_mv_ps", "kvco_loop_mhz_v", "kvco_static_mhz_v"):
         if not values[key] > 0:
             raise ModelError(f"{path}: {key} must be positive")
+    if values["osc_lag_ns"] < 0:
+        raise ModelError(f"{path}: osc_lag_ns must not be negative")
     if not values["tdz_release"] < values["tdz"]:
         raise ModelError(f"{path}: tdz_release must be shorter than tdz")
     params = dict(values)
@@ -88,11 +98,19 @@ def read_params(path):
     if np.any(np.diff(params["vctrl_points"]) <= 0):
         raise ModelError(f"{path}: vctrl points not rising")
     params["curves"] = np.array([[values[f"band_{b}_f_{k}"] for k in range(5)] for b in range(16)])
-    for key in ("preset_band", "tpul_code"):
+    for key in ("preset_band", "tpul_code", "gain_band", "gain_tpul"):
         params[key] = int(values[key])
-    if not 0 <= params["tpul_code"] <= 7 or not 0 <= params["preset_band"] <= 15:
-        raise ModelError(f"{path}: tpul_code or preset_band out of range")
+    if not 0 <= params["tpul_code"] <= 7 or not 0 <= params["preset_band"] <= 15 or not 0 <= params["gain_tpul"] <= 7:
+        raise ModelError(f"{path}: tpul_code, gain_tpul or preset_band out of range")
     return params
+
+
+def gain_lines(gains, source):
+    """The gain file's figures as parameter lines, for a copy of a parameter file that the plant reads"""
+    lines = [f"# loop gains measured in the core, from {source}"]
+    for key in GAIN_KEYS:
+        lines.append(f"{key} {int(gains[key])}" if key in ("gain_band", "gain_tpul") else f"{key} {gains[key]:.6g}")
+    return lines
 
 
 # band curves, as hydrel_plant evaluates them
@@ -125,23 +143,29 @@ def curve_slope(params, band, v):
 
 
 def band_frequency(params, band, v):
+    """The band's frequency, held at its end values outside the measured vctrl range"""
     low, high = params["vctrl_points"][0], params["vctrl_points"][4]
-    v = min(max(v, 0.0), params["vdd"])
-    if v < low:
-        return curve_value(params, band, low) + curve_slope(params, band, low) * (v - low)
-    if v > high:
-        return curve_value(params, band, high) + curve_slope(params, band, high) * (v - high)
-    return curve_value(params, band, v)
+    return curve_value(params, band, min(max(v, low), high))
 
 
 def band_kvco(params, band, v):
+    """Static slope of the band's curve, taken at the nearer end outside the measured range"""
     low, high = params["vctrl_points"][0], params["vctrl_points"][4]
     return curve_slope(params, band, min(max(v, low), high))
 
 
+def kvco_ratio(params):
+    """Oscillator gain on the 10 ns scale over the static curve's slope, both measured in the core"""
+    return params["kvco_loop_mhz_v"] / params["kvco_static_mhz_v"]
+
+
+def loop_kvco(params, band, v):
+    return kvco_ratio(params) * band_kvco(params, band, v)
+
+
 def vctrl_for(params, band, frequency):
-    """vctrl at which the band reaches frequency, by bisection over 0..vdd"""
-    low, high = 0.0, params["vdd"]
+    """vctrl at which the band reaches frequency, by bisection over the measured range"""
+    low, high = params["vctrl_points"][0], params["vctrl_points"][4]
     f_low, f_high = band_frequency(params, band, low), band_frequency(params, band, high)
     if not min(f_low, f_high) <= frequency <= max(f_low, f_high):
         raise ModelError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
@@ -159,18 +183,62 @@ def pulse_width(params, tpul):
     return (tpul + 5) * params["tpul_quarter"]
 
 
+# detector, from the gains measured in the core
+
+def held_slope(params):
+    """Held differential I sample per second of timing error, V/s"""
+    return params["held_slope_mv_ps"] * 1e9
+
+
+def held_amplitude(params):
+    """Peak of the held I sample over a whole I period"""
+    return held_slope(params) / (2 * math.pi * F_I)
+
+
+def detector_charge(params, tpul):
+    """Charge on vctrl per second of timing error at a pulse code, C/s: the measured K_d scaled by the pulse width"""
+    return params["kd_fc_ps"] * 1e-3 * pulse_width(params, tpul) / pulse_width(params, params["gain_tpul"])
+
+
+def detector_conductance(params):
+    """Pump current per volt of held sample while the pulse is on, as the loop sees it"""
+    return detector_charge(params, params["gain_tpul"]) / (held_slope(params) * pulse_width(params, params["gain_tpul"]))
+
+
+def detector_gain(params, tpul):
+    """K_pd: average pump current per radian of the oscillator, A/rad"""
+    return detector_charge(params, tpul) / (2 * math.pi * F_OSC * T_REF)
+
+
+def sspd_max(params, tpul):
+    """Largest average current of the sampling pump, at the crest of the held sample"""
+    return detector_charge(params, tpul) / (2 * math.pi * F_I * T_REF)
+
+
 def static_error(params, tpul):
-    """Timing error (s) at which the pump's average current is zero"""
-    held = params["pump_offset"] * T_REF / (params["pump_gm"] * pulse_width(params, tpul))
-    ratio = (held - params["kick_offset"]) / params["div_swing"]
+    """Timing error (s, positive with the oscillator behind) at which the pump's average current is zero"""
+    held = params["pump_offset"] * T_REF / (detector_conductance(params) * pulse_width(params, tpul))
+    ratio = (held + params["kick_offset"]) / held_amplitude(params)
     if abs(ratio) >= 1:
         raise ModelError("pump offset beyond the sampler's reach, no lock point")
+    return -math.asin(ratio) / (2 * math.pi * F_I)
+
+
+def start_for_sampler_error(params, sampler_error):
+    """Timing error of the first sample whose sampler error, as the plant reads it back, is sampler_error.
+
+    Both use the one conversion of the transistor benches: the held I sample over the held slope, positive with
+    the oscillator behind, kick-back offset included.
+    """
+    ratio = (sampler_error * held_slope(params) - params["kick_offset"]) / held_amplitude(params)
+    if abs(ratio) >= 1:
+        raise ModelError("sampler error beyond the held sample's crest")
     return math.asin(ratio) / (2 * math.pi * F_I)
 
 
 def gain_ratio(params, kvco, tpul):
-    kpd = params["pump_gm"] * params["div_swing"] / 2 * pulse_width(params, tpul) / T_REF
-    return kpd * kvco / (NOMINAL_KPD * NOMINAL_KVCO)
+    """K_pd Kvco over nominal, with kvco the oscillator's gain in the loop"""
+    return detector_gain(params, tpul) * kvco / (NOMINAL_KPD * NOMINAL_KVCO)
 
 
 # sampled loop, from the plant's equations
@@ -191,29 +259,35 @@ def expm(matrix):
 
 
 def loop_matrices(params, kvco, tpul):
-    """One reference cycle of the linearised plant: x(k+1) = phi x(k) + gamma i(k), x = (v1, vctrl, I phase).
+    """One reference cycle of the linearised plant: x(k+1) = phi x(k) + gamma i(k), x = (v1, vctrl, v_osc, I phase).
 
-    i(k) is the pump pulse current, held from loop_delay for the pulse width. The sample reads the
-    I phase one divider delay back, so its row carries the vctrl term of that delay."""
+    kvco is the oscillator's gain in the loop, and v_osc is vctrl behind the oscillator's lag (equal to vctrl
+    when the lag is zero). i(k) is the pump pulse current, held from loop_delay for the pulse width. The sample
+    reads the I phase one divider delay back, so its row carries the v_osc term of that delay. The phase is in
+    I cycles, positive with the oscillator ahead."""
     r, c1, c2 = params["lf_r"], params["lf_c1"], params["lf_c2"]
+    lag = params["osc_lag_ns"] * 1e-9
     a = np.array([
-        [-1 / (r * c1), 1 / (r * c1), 0.0],
-        [1 / (r * c2), -1 / (r * c2), 0.0],
-        [0.0, kvco / 2, 0.0],
+        [-1 / (r * c1), 1 / (r * c1), 0.0, 0.0],
+        [1 / (r * c2), -1 / (r * c2), 0.0, 0.0],
+        [0.0, 1 / lag, -1 / lag, 0.0] if lag > 0 else [0.0, 0.0, 0.0, 0.0],
+        [0.0, 0.0 if lag > 0 else kvco / 2, kvco / 2 if lag > 0 else 0.0, 0.0],
     ])
-    b = np.array([0.0, 1 / c2, 0.0])
+    b = np.array([0.0, 1 / c2, 0.0, 0.0])
     delay, width = params["loop_delay"], pulse_width(params, tpul)
     if delay + width > T_REF:
         raise ModelError("pump pulse runs past the next reference edge")
-    augmented = np.zeros((4, 4))
-    augmented[:3, :3] = a
-    augmented[:3, 3] = b
+    augmented = np.zeros((5, 5))
+    augmented[:4, :4] = a
+    augmented[:4, 4] = b
     during = expm(augmented * width)
     phi = expm(a * T_REF)
-    gamma = expm(a * (T_REF - delay - width)) @ during[:3, 3]
-    sample = np.array([0.0, -kvco / 2 * params["div_delay"], 1.0])
-    output = np.array([0.0, 0.0, 1.0])
-    gain = params["pump_gm"] * 2 * math.pi * params["div_swing"]
+    gamma = expm(a * (T_REF - delay - width)) @ during[:4, 4]
+    frequency_row = 2 if lag > 0 else 1
+    sample = np.array([0.0, 0.0, 0.0, 1.0])
+    sample[frequency_row] = -kvco / 2 * params["div_delay"]
+    output = np.array([0.0, 0.0, 0.0, 1.0])
+    gain = detector_conductance(params) * 2 * math.pi * held_amplitude(params)
     return phi, gamma, sample, output, gain
 
 
@@ -221,7 +295,7 @@ def loop_response(params, kvco, tpul, freqs):
     """Open-loop gain L and reference-to-output transfer H on the unit circle"""
     phi, gamma, sample, output, gain = loop_matrices(params, kvco, tpul)
     closed = phi - gain * np.outer(gamma, sample)
-    identity = np.eye(3)
+    identity = np.eye(len(phi))
     open_loop, transfer = [], []
     for f in freqs:
         z = np.exp(2j * math.pi * f * T_REF)
@@ -284,13 +358,14 @@ def sampled_loop(params, kvco, tpul):
 
 
 def linear_step(params, kvco, tpul, error_s, cycles):
-    """Timing error of each cycle after a phase step, from the sampled loop equations"""
+    """Timing error of each cycle after a phase step, positive with the oscillator behind, from the sampled loop
+    equations"""
     phi, gamma, sample, output, gain = loop_matrices(params, kvco, tpul)
-    state = np.array([0.0, 0.0, error_s * F_I])
+    state = np.array([0.0, 0.0, 0.0, -error_s * F_I])
     errors = []
     for _ in range(cycles):
         y = sample @ state
-        errors.append(y / F_I)
+        errors.append(-y / F_I)
         state = phi @ state - gamma * gain * y
     return errors
 
@@ -401,33 +476,41 @@ def run_scenario(binary, params, workdir, cycles, **plusargs):
     return data
 
 
-def step_response(params, workdir, error_s, vctrl, band, tpul, cycles):
-    """Sampler error (s) of each reference cycle after a phase step, loop locked otherwise"""
+def step_response(params, workdir, sampler_error, vctrl, band, tpul, cycles):
+    """Sampler error (s, positive with the oscillator behind) of each reference cycle from a first sample that
+    reads sampler_error, loop locked otherwise"""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     loaded = read_params(params)
     binary = build(workdir)
+    start = start_for_sampler_error(loaded, sampler_error)
     data = run_scenario(binary, loaded, workdir, cycles, band=band, tpul=tpul, vctrl_start=vctrl,
-                        start_error=error_s)
+                        start_error=f"{start:.9e}")
     return [float(value) for value in data["sampler_error"]]
 
 
 def reachable_starts(params, band):
-    """Starting vctrl for a 16 MHz error either way, where the band reaches it with vctrl between 0 and vdd.
+    """Starting vctrl for a 16 MHz error either way, where the band reaches it within the measured vctrl range.
 
-    A band whose lock point lies near one end of its curve cannot run 16 MHz beyond it, so that side is no state
-    the loop can start from and is left out. Both sides missing is an error.
+    The curves are known only over that range, so a start beyond it is no state the model can stand for, and it
+    is left out and counted. Both sides missing is an error.
     """
     starts = []
     for sign in (1, -1):
         try:
             starts.append(vctrl_for(params, band, F_OSC + sign * LOCK_FREQUENCY_ERROR))
         except ModelError:
-            print(f"phase_model: band {band} cannot start {sign * LOCK_FREQUENCY_ERROR / 1e6:+.0f} MHz off; "
-                  "that side is left out of the lock sweep", file=sys.stderr)
+            print(f"phase_model: band {band} reaches {sign * LOCK_FREQUENCY_ERROR / 1e6:+.0f} MHz only outside "
+                  f"the measured vctrl range; its {LOCK_PHASES * LOCK_OFFSETS} lock runs are left out",
+                  file=sys.stderr)
     if not starts:
-        raise ModelError(f"band {band} reaches neither 16 MHz start")
+        raise ModelError(f"band {band} reaches neither 16 MHz start within the measured vctrl range")
     return starts
+
+
+def dropped_starts(params, band):
+    """Lock runs left out because their start lies outside the measured vctrl range"""
+    return (2 - len(reachable_starts(params, band))) * LOCK_PHASES * LOCK_OFFSETS
 
 
 def lock_runs(binary, params, workdir, dzac_en, n0=4):
@@ -476,16 +559,80 @@ def supply_jitter(binary, params):
 
 def helper_rules(params):
     """Worst margins of the helper's rules over n = 5..12, positive when met: weak near lock, release threshold
-    beyond the sampler's hold range, and the gap from the release threshold up to tdz."""
+    beyond the sampler's hold range, and the gap from the release threshold up to tdz. I_sspd,max is the one
+    the loop sees, from the detector gain measured in the core."""
     weak, release = math.inf, math.inf
     half_cycle = 0.5 / F_I
-    for n in range(5, 13):
-        sspd_max = params["pump_gm"] * params["div_swing"] * n * params["tpul_quarter"] / T_REF
-        fll = params["ifll_per_n"] * n
-        weak = min(weak, (sspd_max / 4) / (fll * half_cycle / T_REF) - 1)
-        release = min(release, params["tdz_release"] / (1.2 * sspd_max * T_REF / fll) - 1)
+    for tpul in range(8):
+        largest = sspd_max(params, tpul)
+        fll = params["ifll_per_n"] * (tpul + 5)
+        weak = min(weak, (largest / 4) / (fll * half_cycle / T_REF) - 1)
+        release = min(release, params["tdz_release"] / (1.2 * largest * T_REF / fll) - 1)
     gap = (params["tdz"] - params["tdz_release"]) / (1.2 * 0.25 / F_I) - 1
     return weak, release, gap
+
+
+def helper_ratio(params):
+    """I_fll / I_sspd,max of the helper as built, and the range the two helper rules allow.
+
+    The ratio does not depend on n, since both currents scale with it."""
+    ratio = params["ifll_per_n"] * 5 / sspd_max(params, 0)
+    lowest = 1.2 * T_REF / params["tdz_release"]
+    highest = T_REF / (4 * 0.5 / F_I)
+    return ratio, lowest, highest
+
+
+# loop sizing: the window of K_pd Kvco that meets the bandwidth and margin over the vctrl range
+
+def loop_at_product(params, product, tpul):
+    """Sampled-loop figures with the detector scaled so that K_pd times the loop's Kvco at the lock point is
+    product; the pulse's place and width stay those of tpul."""
+    band = params["preset_band"]
+    scale = product / (detector_gain(params, tpul) * loop_kvco(params, band, vctrl_for(params, band, F_OSC)))
+    scaled = dict(params, kd_fc_ps=params["kd_fc_ps"] * scale)
+    found = []
+    for v in np.linspace(params["vctrl_points"][0], params["vctrl_points"][4], 17):
+        found.append(sampled_loop(scaled, loop_kvco(params, band, v), tpul))
+    return found
+
+
+def meets_window(found):
+    return (all(BANDWIDTH_WINDOW[0] <= entry["bandwidth_hz"] <= BANDWIDTH_WINDOW[1] for entry in found)
+            and all(entry["phase_margin_deg"] >= MARGIN_FLOOR for entry in found))
+
+
+def product_window(params, tpul, low=50.0, high=5000.0, steps=40):
+    """Lowest and highest K_pd Kvco at the lock point (A/rad Hz/V) that meet the window over the vctrl range.
+
+    The products are searched on a log grid and the edges then bisected; None when nothing on the grid meets it."""
+    grid = np.geomspace(low, high, steps)
+    good = []
+    for product in grid:
+        try:
+            good.append(meets_window(loop_at_product(params, product, tpul)))
+        except ModelError:
+            good.append(False)
+    inside = [k for k, ok in enumerate(good) if ok]
+    if not inside:
+        return None
+    first, last = inside[0], inside[-1]
+
+    def edge(outside, within):
+        for _ in range(30):
+            middle = math.sqrt(outside * within)
+            try:
+                ok = meets_window(loop_at_product(params, middle, tpul))
+            except ModelError:
+                ok = False
+            if ok:
+                within = middle
+            else:
+                outside = middle
+        return within
+
+    lowest = edge(grid[first - 1], grid[first]) if first > 0 else grid[first]
+    highest = edge(grid[last + 1], grid[last]) if last < steps - 1 else grid[last]
+    return lowest, highest
 
 
 def figures(params_path, workdir):
@@ -499,10 +646,10 @@ def figures(params_path, workdir):
 
     # loop dynamics over the band's vctrl range at the calibrated code
     v_lock = vctrl_for(params, band, F_OSC)
-    at_lock = sampled_loop(params, band_kvco(params, band, v_lock), tpul)
+    at_lock = sampled_loop(params, loop_kvco(params, band, v_lock), tpul)
     sweep = []
     for v in np.linspace(params["vctrl_points"][0], params["vctrl_points"][4], 33):
-        kvco = band_kvco(params, band, v)
+        kvco = loop_kvco(params, band, v)
         sweep.append((v, gain_ratio(params, kvco, tpul), sampled_loop(params, kvco, tpul)))
     bandwidths = [entry[2]["bandwidth_hz"] for entry in sweep]
     low, high = min(bandwidths), max(bandwidths)
@@ -526,14 +673,20 @@ def figures(params_path, workdir):
     result["phase_margin_lock_deg"] = at_lock["phase_margin_deg"]
     result["gain_ratio_min"] = min(ratios)
     result["gain_ratio_max"] = max(ratios)
-    result["gain_ratio_lock"] = gain_ratio(params, band_kvco(params, band, v_lock), tpul)
+    result["gain_ratio_lock"] = gain_ratio(params, loop_kvco(params, band, v_lock), tpul)
     result["gain_ratio_ok"] = int(GAIN_WINDOW[0] <= min(ratios) and max(ratios) <= GAIN_WINDOW[1])
     result["tpul_code"] = tpul
     result["preset_band"] = band
+    result["kd_fc_ps"] = detector_charge(params, tpul) * 1e3
+    result["kpd_ua_rad"] = detector_gain(params, tpul) * 1e6
+    result["kvco_loop_lock_mhz_v"] = loop_kvco(params, band, v_lock) / 1e6
+    result["osc_lag_ns"] = params["osc_lag_ns"]
+    result["gain_product_lock"] = detector_gain(params, tpul) * loop_kvco(params, band, v_lock)
 
     # time domain
     binary = build(workdir)
     result["lock_start_sides"] = len(reachable_starts(params, band))
+    result["lock_starts_dropped"] = dropped_starts(params, band)
     on = lock_runs(binary, params, workdir, dzac_en=1)
     off = lock_runs(binary, params, workdir, dzac_en=0)
     result["lock_time_us"] = worst_lock_time(on) * 1e6
@@ -562,6 +715,11 @@ def figures(params_path, workdir):
     result["helper_release_margin"] = release
     result["helper_gap_margin"] = gap
     result["helper_rules_ok"] = int(weak >= 0 and release >= 0 and gap >= 0)
+    ratio, lowest, highest = helper_ratio(params)
+    result["helper_sspd_max_n8_ua"] = sspd_max(params, 3) * 1e6
+    result["helper_fll_ratio"] = ratio
+    result["helper_ratio_needed_min"] = lowest
+    result["helper_ratio_needed_max"] = highest
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = (time.process_time() - start_self + children.ru_utime - start_children.ru_utime

@@ -53,9 +53,10 @@ module hydrel_ctrl #(
   localparam logic [16:0] FINE_MISS    = 17'd19;     // 15 MHz, half the varactor's reach
   localparam logic [15:0] TRACK_TARGET = 16'd512;
 
-  // Twice n times the 0.6-1.2 V count difference that gives nominal gain: n = 8 at 40 MHz/V,
-  // where 4,096 cycles at each tap lie 122.88 counts apart.
-  localparam int GAIN_PRODUCT = 1966;
+  // Twice n times the 0.6-1.2 V count difference that gives nominal gain: n = 8 at 57 MHz/V,
+  // where 4,096 cycles at each tap lie 175.10 counts apart. The nominal sits in the middle of the
+  // loop gains that meet bandwidth and phase margin at every corner.
+  localparam int GAIN_PRODUCT = 2802;
 
   typedef enum logic [3:0] {
     ST_RESET = 4'd0,

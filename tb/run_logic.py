@@ -26,8 +26,9 @@ CASES = (
 # 0.6 V to 1.2 V difference of two 4,096-cycle counts a Hz/V of oscillator gain
 COUNTS_PER_HZ_PER_V = 0.6 * 4096 * 40e-9 / 32
 
-# n of each gain case and its count difference, mid-way in the range that picks n (152 to 178, 116 to 131, 85 or less)
-GAIN_CASES = {6: 165.0, 8: 123.5, 12: 75.0}
+# n of each gain case and its count difference, mid-way in the range that picks n (216 to 254, 165 to 186, 121 or
+# less)
+GAIN_CASES = {6: 235.0, 8: 175.5, 12: 107.0}
 
 BAND_KEY = re.compile(r"band_(\d+)_f_(\d+)$")
 
@@ -108,8 +109,28 @@ def case_shapes(params):
     return shapes
 
 
+def gain_lines(source):
+    """The `key value` lines of the corner's gain file beside a parameter file, which the plant needs too."""
+    path = Path(source).with_name(Path(source).stem + ".gain.txt")
+    if not path.is_file():
+        raise BenchError(f"{path}: no gain file; run make params")
+    lines = [f"# loop gains from {path.name}"]
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path}:{number}: expected 'name value', got {raw!r}")
+        lines.append(line)
+    if len(lines) == 1:
+        raise BenchError(f"{path}: no gains")
+    return lines
+
+
 def write_case(source, destination, scale, slope=1.0):
-    """Copy of a parameter file with the tuning table reshaped as case_shapes says, other lines as they are."""
+    """Copy of a parameter file with the tuning table reshaped as case_shapes says, other lines as they are, and
+    the corner's gain file after it."""
     volts, freq = table(read_params(source), source)
     f09 = [at_volts(volts, row, 0.9) for row in freq]
     lines = [f"# {Path(source).name} with each band's distance from its 0.9 V point times {slope:.9f} "
@@ -124,6 +145,7 @@ def write_case(source, destination, scale, slope=1.0):
             lines.append(f"kvco {float(fields[1]) * scale * slope:.9e}")
         else:
             lines.append(raw)
+    lines += gain_lines(source)
     Path(destination).write_text("\n".join(lines) + "\n")
 
 
@@ -189,7 +211,9 @@ def cold_start(work, plant, corner_params):
         work, work / "cold_build.log")
     failures, lines = 0, []
     for corner, path in corner_params.items():
-        text = run([str(work / "cold_obj" / "cold_start"), f"+params={path}"], work, work / f"{corner}_cold.log")
+        merged = work / f"{corner}_cold_params.txt"
+        merged.write_text(Path(path).read_text() + "\n" + "\n".join(gain_lines(path)) + "\n")
+        text = run([str(work / "cold_obj" / "cold_start"), f"+params={merged}"], work, work / f"{corner}_cold.log")
         found = parse_cold_start(text)
         failed = (not found["locked"]) + found["cal_fail"] + (found["assertion_failures"] > 0)
         failures += failed

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -29,7 +31,7 @@ def test_lock_point_misses_a_band_that_does_not_reach():
     assert characterise.lock_point([0.5, 1.3], [3.15e9, 3.19e9]) is None
 
 
-@pytest.mark.parametrize("kvco, code", [(40e6, 3), (53e6, 1), (66e6, 0), (100e6, 0), (26.7e6, 7), (20e6, 7)])
+@pytest.mark.parametrize("kvco, code", [(57e6, 3), (76e6, 1), (91.2e6, 0), (150e6, 0), (38e6, 7), (30e6, 7), (60e6, 3)])
 def test_pulse_code_brings_the_gain_to_nominal(kvco, code):
     assert characterise.pulse_code(kvco) == code
 
@@ -221,3 +223,51 @@ def test_kick_dropped_by_the_operating_point_is_reported(capsys):
     rest = {"v(xcore.xclock.osc_p)": np.array([0.842, 0.842]), "v(xcore.xclock.osc_n)": np.array([0.842, 0.842])}
     assert characterise.check_kick(rest) == pytest.approx(0.0)
     assert "not kicked" in capsys.readouterr().err
+
+
+# model comparison: one sign and one conversion both ways
+COMPARISON = Path(__file__).resolve().parent / "cases" / "model_params_comparison.txt"
+
+
+def comparison_case(tmp_path, **values):
+    lines = [line for line in COMPARISON.read_text().splitlines() if line.split(" ")[0] not in values]
+    path = tmp_path / f"comparison_{'_'.join(values) or 'as_is'}.txt"
+    path.write_text("\n".join(lines + [f"{key} {value}" for key, value in values.items()]) + "\n")
+    return path
+
+
+def test_model_against_its_own_response_and_half_its_gain(tmp_path):
+    from model import phase_model as pm
+    params = pm.read_params(COMPARISON)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    work = tmp_path / "model"
+
+    own = pm.step_response(COMPARISON, work, 13.5e-12, v_lock, band, tpul, 11)
+    assert own[0] == pytest.approx(13.5e-12, rel=1e-6)
+    assert abs(own[-1]) < own[0] / 2
+    percent, model = characterise.compare_with_model(COMPARISON, work, own, v_lock, band, tpul)
+    assert percent < 1.0
+
+    half = comparison_case(tmp_path, kd_fc_ps=pm.read_params(COMPARISON)["kd_fc_ps"] / 2)
+    slower = pm.step_response(half, work, 13.5e-12, v_lock, band, tpul, 11)
+    percent, _ = characterise.compare_with_model(COMPARISON, work, slower, v_lock, band, tpul)
+    assert percent > 20.0
+
+
+
+def test_kick_back_offset_leaves_the_oscillator_ahead(tmp_path):
+    # a positive held sample at zero error drives the pump up until the sample reads zero, which puts the
+    # oscillator ahead by the offset over the held slope
+    from model import phase_model as pm
+    path = comparison_case(tmp_path, pump_offset=0)
+    params = pm.read_params(path)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    work = tmp_path / "model"
+    data = pm.run_scenario(pm.build(work), params, work, 300, band=band, tpul=tpul, vctrl_start=f"{v_lock:.9f}",
+                           start_error=0)
+    ahead = -params["kick_offset"] / pm.held_slope(params)
+    assert data["timing_error"][-1] == pytest.approx(ahead, rel=0.01)
+    assert data["sampler_error"][-1] == pytest.approx(0, abs=0.01e-12)
+    assert pm.static_error(params, tpul) == pytest.approx(ahead, rel=1e-3)

@@ -26,23 +26,54 @@ def test_step_settles_on_the_static_point(workdir):
     v_lock = pm.vctrl_for(params, band, pm.F_OSC)
     errors = pm.step_response(TT, workdir, 20e-12, v_lock, band, tpul, 300)
 
-    first = (params["div_swing"] * math.sin(2 * math.pi * pm.F_I * 20e-12) + params["kick_offset"])
-    assert errors[0] == pytest.approx(first / params["sampler_slope"], rel=1e-4)
-    held = params["pump_offset"] * pm.T_REF / (params["pump_gm"] * pm.pulse_width(params, tpul))
-    assert errors[-1] == pytest.approx(held / params["sampler_slope"], rel=0.005)
+    # the first sample reads back as asked, and the pump's offset current, which runs up the oscillator,
+    # leaves it ahead at the end (negative error)
+    assert errors[0] == pytest.approx(20e-12, rel=1e-6)
+    held = params["pump_offset"] * pm.T_REF / (pm.detector_conductance(params) * pm.pulse_width(params, tpul))
+    assert errors[-1] == pytest.approx(-held / pm.held_slope(params), rel=0.005)
+    assert errors[-1] < 0
     assert abs(errors[40]) < abs(errors[0]) / 4
 
 
-def test_plant_follows_the_sampled_loop_equations(workdir):
-    params = pm.read_params(IDEAL)
+def with_lines(tmp_path, source, **values):
+    """A copy of a parameter file with some keys set again"""
+    lines = [line for line in source.read_text().splitlines() if line.split(" ")[0] not in values]
+    path = tmp_path / f"{source.stem}_{'_'.join(values)}.txt"
+    path.write_text("\n".join(lines + [f"{key} {value}" for key, value in values.items()]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("lag_ns", [0, 2.5])
+def test_plant_follows_the_sampled_loop_equations(workdir, tmp_path, lag_ns):
+    path = with_lines(tmp_path, IDEAL, osc_lag_ns=lag_ns)
+    params = pm.read_params(path)
     band, tpul = params["preset_band"], params["tpul_code"]
     v_lock = pm.vctrl_for(params, band, pm.F_OSC)
     binary = pm.build(workdir)
     data = pm.run_scenario(binary, params, workdir, 80, band=band, tpul=tpul, vctrl_start=f"{v_lock:.9f}",
                            start_error=2e-12)
-    linear = pm.linear_step(params, pm.band_kvco(params, band, v_lock), tpul, 2e-12, 80)
+    linear = pm.linear_step(params, pm.loop_kvco(params, band, v_lock), tpul, 2e-12, 80)
+    assert data["timing_error"][0] == pytest.approx(2e-12, rel=1e-6)
     assert np.max(np.abs(data["timing_error"] - linear)) < 0.01 * 2e-12
     assert min(linear) < -0.1e-12
+
+
+def test_lag_and_loop_gain_change_the_response(workdir, tmp_path):
+    params = pm.read_params(IDEAL)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    kvco = pm.loop_kvco(params, band, pm.vctrl_for(params, band, pm.F_OSC))
+    plain = np.array(pm.linear_step(params, kvco, tpul, 2e-12, 40))
+    lagged = np.array(pm.linear_step(dict(params, osc_lag_ns=2.5), kvco, tpul, 2e-12, 40))
+    assert np.max(np.abs(lagged - plain)) > 0.02 * 2e-12
+
+    # the oscillator's gain on the 10 ns scale at half the static slope halves K_pd Kvco in the plant too
+    half = pm.read_params(with_lines(tmp_path, IDEAL, kvco_loop_mhz_v=params["kvco_static_mhz_v"] / 2))
+    v_lock = pm.vctrl_for(half, band, pm.F_OSC)
+    assert pm.loop_kvco(half, band, v_lock) == pytest.approx(kvco / 2, rel=1e-9)
+    data = pm.run_scenario(pm.build(workdir), half, workdir, 80, band=band, tpul=tpul, vctrl_start=f"{v_lock:.9f}",
+                           start_error=2e-12)
+    linear = pm.linear_step(half, kvco / 2, tpul, 2e-12, 80)
+    assert np.max(np.abs(data["timing_error"] - linear)) < 0.01 * 2e-12
 
 
 def test_acquisition_ends_on_the_known_lock_point(workdir):
@@ -96,10 +127,13 @@ def test_icarus_gives_the_same_cycles(workdir, tmp_path):
     assert np.max(np.abs(icarus["timing_error"] - verilator["timing_error"])) < 1e-15
 
 
-# hand-over at the dead-zone edge: tt from -16 MHz with fb 469 ps late, first sample half a period off
-def edge_case(workdir, params, sign=-1, offset=6, phase=0):
+# hand-over at the dead-zone edge: tt from -16 MHz, or the band's end short of it, with fb 469 ps late, first
+# sample a quarter period early
+def edge_case(workdir, params, sign=-1, offset=6, phase=16):
     band = params["preset_band"]
-    start = pm.vctrl_for(params, band, pm.F_OSC + sign * pm.LOCK_FREQUENCY_ERROR)
+    ends = [pm.band_frequency(params, band, params["vctrl_points"][k]) for k in (0, 4)]
+    target = min(max(pm.F_OSC + sign * pm.LOCK_FREQUENCY_ERROR, min(ends)), max(ends))
+    start = pm.vctrl_for(params, band, target)
     period = 1 / pm.F_I
     return pm.run_scenario(pm.build(workdir), params, workdir, pm.LOCK_CYCLES, band=band, tpul=params["tpul_code"],
                            dzac_en=1, n0=4, vctrl_start=f"{start:.9f}",

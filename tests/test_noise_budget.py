@@ -94,8 +94,40 @@ def test_shaping_sends_each_side_through_its_own_transfer():
 
 
 def test_detector_gain_from_the_plan():
-    params = {"pump_gm": 0.4e-3, "div_swing": 0.5, "tpul_code": 3, "tpul_quarter": 156.25e-12}
-    assert nb.detector_gain(params) == pytest.approx(12.5e-6)
+    # 12.5 uA/rad of the 3.2 GHz oscillator is 2.513 fC/ps at the same code, or 5/8 of it measured at n = 5
+    params = {"kd_fc_ps": 2.5133, "gain_tpul": 3, "tpul_code": 3, "tpul_quarter": 156.25e-12}
+    assert nb.detector_gain(params) == pytest.approx(12.5e-6, rel=1e-4)
+    params.update(kd_fc_ps=2.5133 * 5 / 8, gain_tpul=0)
+    assert nb.detector_gain(params) == pytest.approx(12.5e-6, rel=1e-4)
+    params["tpul_code"] = 7
+    assert nb.detector_gain(params) == pytest.approx(12.5e-6 * 12 / 8, rel=1e-4)
+
+
+def test_loop_takes_the_gains_of_the_core():
+    params = {"kd_fc_ps": 2.5133, "gain_tpul": 3, "tpul_code": 3, "tpul_quarter": 156.25e-12, "kvco": 60e6,
+              "kvco_loop_mhz_v": 50.0, "kvco_static_mhz_v": 60.0, "osc_lag_ns": 2.0, "lf_r": 5.5e3,
+              "lf_c1": 46e-12, "lf_c2": 2.9e-12, "loop_delay": 3e-9}
+    loop = nb.Loop.from_params(params)
+    assert loop.kvco == pytest.approx(50e6)
+    assert loop.lag == pytest.approx(2e-9)
+    assert nb.held_slope({"held_slope_mv_ps": 4.5}) == pytest.approx(4.5e9)
+    # at the lag's pole (79.6 MHz) the open loop is 3 dB down and turned by 45 degrees
+    plain = nb.Loop(loop.kpd, loop.kvco, 5.5e3, 46e-12, 2.9e-12, 3e-9)
+    pole = 1 / (2 * math.pi * 2e-9)
+    ratio = loop.open_loop(pole) / plain.open_loop(pole)
+    assert np.angle(ratio) == pytest.approx(-math.pi / 4, rel=1e-9)
+    assert abs(ratio) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_gains_from_the_gain_file_when_the_parameter_file_has_none(tmp_path):
+    path = tmp_path / "tt.txt"
+    path.write_text("\n".join(f"{key} 1.0" for key in nb.PARAMETER_KEYS) + "\n")
+    with pytest.raises(nb.NoiseError, match="kd_fc_ps"):
+        nb.read_params(path)
+    gains = {key: 2.0 for key in nb.GAIN_KEYS}
+    assert nb.read_params(path, gains)["kd_fc_ps"] == 2.0
+    with pytest.raises(nb.NoiseError, match="positive"):
+        nb.read_params(path, dict(gains, kd_fc_ps=-1.0))
 
 
 # sums and picks
@@ -246,7 +278,7 @@ def test_device_paths():
 
 
 def test_parameter_file(tmp_path):
-    text = "\n".join(f"{key} 1.0" for key in nb.PARAMETER_KEYS)
+    text = "\n".join(f"{key} 1.0" for key in nb.PARAMETER_KEYS + nb.GAIN_KEYS)
     good = tmp_path / "tt.txt"
     good.write_text("# comment\n" + text + "  # trailing\n")
     assert nb.read_params(good)["kvco"] == 1.0

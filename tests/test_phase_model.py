@@ -7,7 +7,24 @@ import pytest
 from model import phase_model as pm
 
 CASES = Path(__file__).resolve().parent / "cases"
-TT = Path(__file__).resolve().parents[1] / "model" / "params" / "tt.txt"
+COMMITTED_TT = Path(__file__).resolve().parents[1] / "model" / "params" / "tt.txt"
+
+
+@pytest.fixture
+def tt(tmp_path):
+    """The committed tt parameter file with the test's gain file after it"""
+    path = tmp_path / "tt_with_gains.txt"
+    path.write_text(COMMITTED_TT.read_text() + "\n" + (CASES / "gain_tt.txt").read_text())
+    return path
+
+
+def planned(**values):
+    """The planned design: 12.5 uA/rad at n = 8 (2.513 fC/ps), 40 MHz/V, the planned filter and a 3 ns delay"""
+    params = dict(lf_r=5.5e3, lf_c1=46e-12, lf_c2=2.9e-12, loop_delay=3e-9, tpul_quarter=156.25e-12, div_delay=0.0,
+                  kd_fc_ps=12.5e-6 * 2 * math.pi * 3.2e9 * 10e-9 * 1e3, gain_tpul=3, held_slope_mv_ps=4.5,
+                  kvco_loop_mhz_v=40.0, kvco_static_mhz_v=40.0, osc_lag_ns=0.0)
+    params.update(values)
+    return params
 
 
 def second_order(fn, zeta, freqs):
@@ -36,14 +53,14 @@ def test_textbook_second_order(zeta):
 
 def test_sampled_loop_reproduces_the_planned_design():
     # 12.5 uA/rad and 40 MHz/V with the planned filter and 3 ns delay: 2.6 MHz, 60 degrees, 4.2 MHz, 1.6 dB
-    params = dict(lf_r=5.5e3, lf_c1=46e-12, lf_c2=2.9e-12, loop_delay=3e-9, tpul_quarter=156.25e-12,
-                  pump_gm=0.4e-3, div_swing=0.5, div_delay=0.0)
+    params = planned()
     figures = pm.sampled_loop(params, 40e6, 3)
     assert figures["crossover_hz"] == pytest.approx(2.6e6, rel=0.03)
     assert figures["phase_margin_deg"] == pytest.approx(60, abs=1.5)
     assert figures["bandwidth_hz"] == pytest.approx(4.2e6, rel=0.03)
     assert figures["peaking_db"] == pytest.approx(1.6, abs=0.2)
-    assert pm.gain_ratio(params, 40e6, 3) == pytest.approx(1.0)
+    assert pm.detector_gain(params, 3) == pytest.approx(12.5e-6, rel=1e-9)
+    assert pm.gain_ratio(params, 40e6, 3) == pytest.approx(500e-6 / (pm.NOMINAL_KPD * pm.NOMINAL_KVCO) * 1e6)
 
     # more gain, wider loop; a longer delay costs margin
     assert pm.sampled_loop(params, 54e6, 3)["bandwidth_hz"] > figures["bandwidth_hz"] * 1.25
@@ -116,8 +133,8 @@ def test_parameter_file_faults(tmp_path):
         pm.figures(CASES / "model_params_missing.txt", tmp_path)
 
 
-def test_band_curve_through_its_points():
-    params = pm.read_params(TT)
+def test_band_curve_through_its_points(tt):
+    params = pm.read_params(tt)
     for band in (0, 6, 15):
         for k, v in enumerate(params["vctrl_points"]):
             assert pm.band_frequency(params, band, v) == pytest.approx(params["curves"][band][k], rel=1e-12)
@@ -130,9 +147,11 @@ def test_band_curve_through_its_points():
 
 
 def test_helper_rules_planned_values():
-    # hold range 1.5625 ns (1.875 ns with the 20% margin), quarter period 156.25 ps (187.5 ps with it)
-    params = dict(pump_gm=0.4e-3, div_swing=0.5, tpul_quarter=156.25e-12, ifll_per_n=20e-6, tdz=2.5e-9,
-                  tdz_release=2.25e-9)
+    # I_sspd,max 25 uA at n = 8, hold range 1.5625 ns (1.875 ns with the 20% margin), quarter period 156.25 ps
+    # (187.5 ps with it)
+    params = planned(ifll_per_n=20e-6, tdz=2.5e-9, tdz_release=2.25e-9)
+    assert pm.sspd_max(params, 3) == pytest.approx(25e-6, rel=1e-9)
+    assert pm.helper_ratio(params) == pytest.approx((6.4, 1.2 / 0.225, 8.0))
     weak, release, gap = pm.helper_rules(params)
     assert weak == pytest.approx(0.25)
     assert release == pytest.approx(2.25 / 1.875 - 1)
@@ -148,8 +167,8 @@ def test_helper_rules_planned_values():
     assert gap < 0 < release
 
 
-def test_release_threshold_must_lie_inside_the_dead_zone(tmp_path):
-    lines = TT.read_text().splitlines()
+def test_release_threshold_must_lie_inside_the_dead_zone(tmp_path, tt):
+    lines = tt.read_text().splitlines()
     for value in ("2.5e-09", "3e-09", "0"):
         path = tmp_path / "release.txt"
         path.write_text("\n".join(line if not line.startswith("tdz_release") else f"tdz_release {value}"
@@ -174,12 +193,26 @@ def test_both_starts_where_the_band_reaches_them():
     assert starts == pytest.approx([1.3, 0.5], abs=1e-6)
 
 
-def test_one_start_where_the_band_tops_out():
-    # 40 MHz/V, 3.2 GHz at 1.75 V: +16 MHz would need 2.15 V, above vdd; -16 MHz sits at 1.35 V
-    starts = pm.reachable_starts(straight_band(3.15e9, 3.182e9), 0)
-    assert starts == pytest.approx([1.35], abs=1e-6)
-    starts = pm.reachable_starts(straight_band(3.218e9, 3.25e9), 0)
-    assert starts == pytest.approx([0.45], abs=1e-6)
+def test_one_start_where_the_band_ends_short_of_it(capsys):
+    # 40 MHz/V from 3.19 GHz at 0.5 V: +16 MHz sits at 1.15 V, -16 MHz would need 0.35 V, below the measured range
+    params = straight_band(3.19e9, 3.222e9)
+    assert pm.reachable_starts(params, 0) == pytest.approx([1.15], abs=1e-6)
+    assert pm.dropped_starts(params, 0) == pm.LOCK_PHASES * pm.LOCK_OFFSETS
+    assert "left out" in capsys.readouterr().err
+    # and the mirror: -16 MHz at 0.65 V, +16 MHz beyond 1.3 V
+    params = straight_band(3.178e9, 3.21e9)
+    assert pm.reachable_starts(params, 0) == pytest.approx([0.65], abs=1e-6)
+    assert pm.dropped_starts(params, 0) == pm.LOCK_PHASES * pm.LOCK_OFFSETS
+    assert pm.dropped_starts(straight_band(3.184e9, 3.216e9), 0) == 0
+
+
+def test_curve_held_at_its_ends():
+    params = straight_band(3.19e9, 3.222e9)
+    assert pm.band_frequency(params, 0, 0.2) == pytest.approx(3.19e9, rel=1e-12)
+    assert pm.band_frequency(params, 0, 1.6) == pytest.approx(3.222e9, rel=1e-12)
+    assert pm.band_frequency(params, 0, 0.9) == pytest.approx(3.206e9, rel=1e-12)
+    with pytest.raises(pm.ModelError):
+        pm.vctrl_for(params, 0, 3.186e9)
 
 
 def test_no_start_fails():

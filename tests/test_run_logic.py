@@ -20,6 +20,9 @@ def write_table(path, extra="", preset_band=7):
     lines += [f"vctrl_{k} {v}" for k, v in enumerate(VOLTS)]
     lines += [f"band_{b}_f_{k} {band_freq(b, v):.6e}" for b in range(16) for k, v in enumerate(VOLTS)]
     path.write_text("\n".join(lines) + "\n" + extra)
+    path.with_name(path.stem + ".gain.txt").write_text(
+        "# gains for the test\ngain_band 7\ngain_tpul 3\nkd_fc_ps 1.9\nheld_slope_mv_ps 4.5\nkvco_loop_mhz_v 60\n"
+        "osc_lag_ns 2\nkvco_static_mhz_v 60\n")
     return path
 
 
@@ -73,7 +76,7 @@ def test_case_shapes_place_the_target(tmp_path):
     assert all(shapes[name][1] == 1.0 for name in run_logic.CASES if not name.startswith("gain_"))
 
 
-@pytest.mark.parametrize("n, low, high", [(6, 151, 178), (8, 115, 131), (12, 0, 85)])
+@pytest.mark.parametrize("n, low, high", [(6, 215, 254), (8, 164, 186), (12, 0, 121)])
 def test_gain_cases_land_inside_the_code(tmp_path, n, low, high):
     source = write_table(tmp_path / "tt.txt")
     scale, slope = run_logic.case_shapes(run_logic.read_params(source))[f"gain_{n}"]
@@ -178,3 +181,13 @@ def test_cold_start_without_assertion_count_fails():
         run_logic.parse_cold_start(COLD_START.replace("model: assertion_failures = 3\n", ""))
     with pytest.raises(run_logic.BenchError):
         run_logic.parse_cold_start(COLD_START.replace("locked = 1", "locked = yes"))
+
+
+def test_case_carries_the_gain_file(tmp_path):
+    source = write_table(tmp_path / "tt.txt")
+    run_logic.write_case(source, tmp_path / "case.txt", 1.0)
+    text = (tmp_path / "case.txt").read_text()
+    assert "\nkd_fc_ps 1.9\n" in text and "\nosc_lag_ns 2\n" in text
+    source.with_name("tt.gain.txt").unlink()
+    with pytest.raises(run_logic.BenchError, match="no gain file"):
+        run_logic.write_case(source, tmp_path / "case.txt", 1.0)

@@ -46,21 +46,23 @@ band 6 at 3.2119 GHz and band 7 at 3.1821 GHz at 0.9 V, the pass ends on 6, the 
 final band is always counted. `cal_fail` is set when that count misses 4,096 by more than 19 counts (15 MHz).
 
 The gain step uses the difference d of the two 4,096-cycle counts. One count is 195 kHz of oscillator frequency,
-so d is Kvco times 0.6 V times 5.12 us, and 40 MHz/V gives d = 122.88. We want n times d nearest 8 times 122.88.
-Code n + 1 beats n when (2n + 1) d <= 1,966, which turns the choice into compares against constants:
+so d is Kvco times 0.6 V times 5.12 us, and 57 MHz/V gives d = 175.10. We want n times d nearest 8 times 175.10.
+Code n + 1 beats n when (2n + 1) d <= 2,802, which turns the choice into compares against constants:
 
 | d | n | `tpul` |
 |---|---|---|
-| above 178 | 5 | 0 |
-| 152 to 178 | 6 | 1 |
-| 132 to 151 | 7 | 2 |
-| 116 to 131 | 8 | 3 |
-| 104 to 115 | 9 | 4 |
-| 94 to 103 | 10 | 5 |
-| 86 to 93 | 11 | 6 |
-| 85 or less | 12 | 7 |
+| above 254 | 5 | 0 |
+| 216 to 254 | 6 | 1 |
+| 187 to 215 | 7 | 2 |
+| 165 to 186 | 8 | 3 |
+| 148 to 164 | 9 | 4 |
+| 134 to 147 | 10 | 5 |
+| 122 to 133 | 11 | 6 |
+| 121 or less | 12 | 7 |
 
-The as-built oscillator has about 67 MHz/V (d near 206), so the code sits at n = 5.
+At tt the preset band's chord between the taps is 59.8 MHz/V (d near 184, `model/params/tt.txt`, schematic), so the
+code is n = 8. The constant is one for every corner, because the chip cannot know its corner, and it sits in the
+middle of the loop gains that meet the bandwidth and phase margin (`doc/model.md`, Loop sizing).
 
 At CLOSE the divider reset is released on a `clk25` edge. The divider's own synchroniser then lets it run from the
 next reference edge, so `fb` starts within one 1.6 GHz period of the reference and the helper starts inside its dead

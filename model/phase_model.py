@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Loop figures of the Hydrel phase-domain model: phase_model.py PARAMS [WORKDIR]"""
+"""Loop figures of the Hydrel phase-domain model: phase_model.py PARAMS [WORKDIR]
+Loop sizing over corners: phase_model.py --sizing tt=PARAMS slow=PARAMS fast=PARAMS"""
 
 import hashlib
 import math
@@ -21,8 +22,10 @@ SOURCES = [MODEL_DIR / "hydrel_model.sv", MODEL_DIR / "plant_bench.sv"]
 T_REF = 10.0e-9
 F_I = 16.0 / T_REF
 F_OSC = 32.0 / T_REF
-NOMINAL_KPD = 12.5e-6
-NOMINAL_KVCO = 40.0e6
+# nominal K_pd Kvco: the centre of the window of loop gains that meet the bandwidth and the phase margin at every
+# corner, as K_pd at n = 8 in the tt core and the 57 MHz/V that GAIN aims n = 8 at
+NOMINAL_KPD = 9.4e-6
+NOMINAL_KVCO = 57.0e6
 GAIN_WINDOW = (0.75, 1.35)
 
 # loop window the nominal is sized in: bandwidth, worst over the vctrl range, and phase margin
@@ -347,12 +350,12 @@ def loop_figures(freqs, open_loop, transfer):
     }
 
 
-def frequency_grid():
-    return np.logspace(math.log10(2e4), math.log10(0.499 / T_REF), 1500)
+def frequency_grid(points=1500):
+    return np.logspace(math.log10(2e4), math.log10(0.499 / T_REF), points)
 
 
-def sampled_loop(params, kvco, tpul):
-    freqs = frequency_grid()
+def sampled_loop(params, kvco, tpul, points=1500):
+    freqs = frequency_grid(points)
     open_loop, transfer = loop_response(params, kvco, tpul, freqs)
     return loop_figures(freqs, open_loop, transfer)
 
@@ -508,14 +511,13 @@ def reachable_starts(params, band):
     return starts
 
 
-def dropped_starts(params, band):
+def dropped_starts(starts):
     """Lock runs left out because their start lies outside the measured vctrl range"""
-    return (2 - len(reachable_starts(params, band))) * LOCK_PHASES * LOCK_OFFSETS
+    return (2 - len(starts)) * LOCK_PHASES * LOCK_OFFSETS
 
 
-def lock_runs(binary, params, workdir, dzac_en, n0=4):
+def lock_runs(binary, params, workdir, starts, dzac_en, n0=4):
     band, tpul = params["preset_band"], params["tpul_code"]
-    starts = reachable_starts(params, band)
     cycles = []
     period_i = 1 / F_I
     for vctrl in starts:
@@ -591,8 +593,8 @@ def loop_at_product(params, product, tpul):
     scale = product / (detector_gain(params, tpul) * loop_kvco(params, band, vctrl_for(params, band, F_OSC)))
     scaled = dict(params, kd_fc_ps=params["kd_fc_ps"] * scale)
     found = []
-    for v in np.linspace(params["vctrl_points"][0], params["vctrl_points"][4], 17):
-        found.append(sampled_loop(scaled, loop_kvco(params, band, v), tpul))
+    for v in np.linspace(params["vctrl_points"][0], params["vctrl_points"][4], 9):
+        found.append(sampled_loop(scaled, loop_kvco(params, band, v), tpul, points=400))
     return found
 
 
@@ -601,7 +603,7 @@ def meets_window(found):
             and all(entry["phase_margin_deg"] >= MARGIN_FLOOR for entry in found))
 
 
-def product_window(params, tpul, low=50.0, high=5000.0, steps=40):
+def product_window(params, tpul, low=100.0, high=3000.0, steps=24):
     """Lowest and highest K_pd Kvco at the lock point (A/rad Hz/V) that meet the window over the vctrl range.
 
     The products are searched on a log grid and the edges then bisected; None when nothing on the grid meets it."""
@@ -618,7 +620,7 @@ def product_window(params, tpul, low=50.0, high=5000.0, steps=40):
     first, last = inside[0], inside[-1]
 
     def edge(outside, within):
-        for _ in range(30):
+        for _ in range(9):
             middle = math.sqrt(outside * within)
             try:
                 ok = meets_window(loop_at_product(params, middle, tpul))
@@ -685,10 +687,11 @@ def figures(params_path, workdir):
 
     # time domain
     binary = build(workdir)
-    result["lock_start_sides"] = len(reachable_starts(params, band))
-    result["lock_starts_dropped"] = dropped_starts(params, band)
-    on = lock_runs(binary, params, workdir, dzac_en=1)
-    off = lock_runs(binary, params, workdir, dzac_en=0)
+    starts = reachable_starts(params, band)
+    result["lock_start_sides"] = len(starts)
+    result["lock_starts_dropped"] = dropped_starts(starts)
+    on = lock_runs(binary, params, workdir, starts, dzac_en=1)
+    off = lock_runs(binary, params, workdir, starts, dzac_en=0)
     result["lock_time_us"] = worst_lock_time(on) * 1e6
     result["lock_time_off_us"] = worst_lock_time(off) * 1e6
     locked = [cycle for cycle in on if cycle is not None]
@@ -698,7 +701,7 @@ def figures(params_path, workdir):
     result["lock_off_unlocked"] = sum(cycle is None for cycle in off)
 
     # the longest hand-over the controller allows, for comparison
-    longest = lock_runs(binary, params, workdir, dzac_en=1, n0=7)
+    longest = lock_runs(binary, params, workdir, starts, dzac_en=1, n0=7)
     result["lock_time_n0_7_us"] = worst_lock_time(longest) * 1e6
     result["lock_unlocked_n0_7"] = sum(cycle is None for cycle in longest)
     result["static_error_ps"] = static_error(params, tpul) * 1e12
@@ -727,7 +730,63 @@ def figures(params_path, workdir):
     return result
 
 
+def with_filter_ratio(params, ratio):
+    """The loop filter with C1/C2 set to ratio, the total capacitance kept"""
+    total = params["lf_c1"] + params["lf_c2"]
+    return dict(params, lf_c1=total * ratio / (ratio + 1), lf_c2=total / (ratio + 1))
+
+
+def sizing(paths):
+    """Window of K_pd Kvco at each corner's lock point that meets 3 to 6 MHz and 50 degrees over the vctrl range,
+    at n = 8, and the window's centre against the tt gain at n = 8; the filter also at C1/C2 = 12."""
+    corners = {}
+    for argument in paths:
+        name, _, path = argument.partition("=")
+        if not path:
+            raise ModelError(f"give each parameter file as CORNER=PATH, not {argument}")
+        corners[name] = read_params(path)
+    if "tt" not in corners:
+        raise ModelError("the sizing needs the tt parameter file")
+    result = {}
+    for ratio in (None, 12.0):
+        suffix = "" if ratio is None else "_c1c2_12"
+        windows = []
+        for name, params in corners.items():
+            sized = params if ratio is None else with_filter_ratio(params, ratio)
+            window = product_window(sized, 3)
+            if window is None:
+                raise ModelError(f"no K_pd Kvco meets the window at {name}")
+            windows.append(window)
+            result[f"window_{name}{suffix}_low"], result[f"window_{name}{suffix}_high"] = window
+        low, high = max(w[0] for w in windows), min(w[1] for w in windows)
+        result[f"window{suffix}_low"], result[f"window{suffix}_high"] = low, high
+        result[f"window{suffix}_centre"] = math.sqrt(low * high) if low < high else math.nan
+    tt = corners["tt"]
+    band = tt["preset_band"]
+    kvco = loop_kvco(tt, band, vctrl_for(tt, band, F_OSC))
+    today = detector_gain(tt, 3) * kvco
+    result["tt_kpd_n8_ua_rad"] = detector_gain(tt, 3) * 1e6
+    result["tt_kvco_loop_mhz_v"] = kvco / 1e6
+    result["tt_product_n8"] = today
+    result["centre_over_tt_n8"] = result["window_centre"] / today
+    result["nominal_product"] = NOMINAL_KPD * NOMINAL_KVCO
+    result["n_times_kvco_at_centre_mhz_v"] = result["window_centre"] / (detector_gain(tt, 3) / 8) / 1e6
+    for name, params in corners.items():
+        product = detector_gain(params, 3) * loop_kvco(params, params["preset_band"],
+                                                       vctrl_for(params, params["preset_band"], F_OSC))
+        result[f"product_{name}_n8"] = product
+    return result
+
+
 def main():
+    if len(sys.argv) >= 3 and sys.argv[1] == "--sizing":
+        try:
+            found = sizing(sys.argv[2:])
+        except ModelError as error:
+            raise SystemExit(f"phase_model: {error}") from None
+        for name, value in found.items():
+            print(f"{name} = {value:.4g}")
+        return
     if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
     workdir = Path(sys.argv[2]) if len(sys.argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", tempfile.gettempdir())) / "hydrel_model"

@@ -197,13 +197,13 @@ def test_one_start_where_the_band_ends_short_of_it(capsys):
     # 40 MHz/V from 3.19 GHz at 0.5 V: +16 MHz sits at 1.15 V, -16 MHz would need 0.35 V, below the measured range
     params = straight_band(3.19e9, 3.222e9)
     assert pm.reachable_starts(params, 0) == pytest.approx([1.15], abs=1e-6)
-    assert pm.dropped_starts(params, 0) == pm.LOCK_PHASES * pm.LOCK_OFFSETS
+    assert pm.dropped_starts(pm.reachable_starts(params, 0)) == pm.LOCK_PHASES * pm.LOCK_OFFSETS
     assert "left out" in capsys.readouterr().err
     # and the mirror: -16 MHz at 0.65 V, +16 MHz beyond 1.3 V
     params = straight_band(3.178e9, 3.21e9)
     assert pm.reachable_starts(params, 0) == pytest.approx([0.65], abs=1e-6)
-    assert pm.dropped_starts(params, 0) == pm.LOCK_PHASES * pm.LOCK_OFFSETS
-    assert pm.dropped_starts(straight_band(3.184e9, 3.216e9), 0) == 0
+    assert pm.dropped_starts(pm.reachable_starts(params, 0)) == pm.LOCK_PHASES * pm.LOCK_OFFSETS
+    assert pm.dropped_starts(pm.reachable_starts(straight_band(3.184e9, 3.216e9), 0)) == 0
 
 
 def test_curve_held_at_its_ends():

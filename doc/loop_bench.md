@@ -107,7 +107,9 @@ starting step and `vctrl`), with the band and pulse code, for the comparison wit
 The phase-domain model runs on the corner's committed parameter file with the preset band's curve replaced by the
 quadratic through the committed curve's three points on the whole core (`params_core_curve.txt` in the run folder).
 It starts from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and
-`model_error_pct` is the largest difference of the sampled errors as a share of the first error.
+`model_error_pct` is the largest difference of the sampled errors as a share of the first error. Both sequences are
+in the transistors' convention, and the model starts from and is read back through the held slope (the model's
+notes, Model comparison).
 
 ## Time
 

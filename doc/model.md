@@ -13,27 +13,37 @@ capacitor voltages (`vctrl` on C2, and C1 behind R) and the I phase p of the 1.6
 it reads the codes, which then hold for the cycle, and samples the I/Q pair:
 
     p_s = p(t) - f_I · (div_delay + push_div · v_r) + f_I · push_clk · v_r
-    held I = div_swing · sin(2π p_s) + kick_offset
-    held Q = div_swing · cos(2π p_s) + kick_offset
+    held I = A · sin(2π p_s) - kick_offset,   A = S_h / (2π f_I)
+    held Q = A · cos(2π p_s) + kick_offset
 
-Here v_r is the supply ripple. The timing error of the cycle is p_s wrapped to ±½ and divided by 1.6 GHz. The
-sampler error, which `step_response` returns, is held I over `sampler_slope`. The comparators decide 1.25 ns after
-the edge. `com_i` is high when held I + `cmp_offset` > 0, and `com_q` is high when held Q + `cmp_offset` < 0
-(region II).
+Here v_r is the supply ripple and S_h is the held slope measured in the core (`held_slope_mv_ps` of the gain file),
+so A is the held sample's crest. The plant's phase p counts positive with the oscillator ahead, and its held I is
+the circuit's held sample with the sign turned. The timing error and the sampler error that the plant reports use
+the transistor benches' convention instead, positive with the oscillator behind: the timing error is −p_s wrapped to
+±½ and divided by 1.6 GHz, and the sampler error is −held I / S_h, the circuit's held sample over the held slope,
+kick-back offset included. The comparators decide 1.25 ns after the edge. `com_i` is high when held I + `cmp_offset`
+> 0, and `com_q` is high when held Q + `cmp_offset` < 0 (region II).
 
 The rest of the cycle is cut into segments at every event, and no segment is longer than 1 ns. Currents are constant
 within a segment, so the filter is solved exactly, and the phase is integrated by Simpson's rule:
 
 | Source | Current into `vctrl` |
 |---|---|
-| Pump | −`pump_gm` · held I, from `loop_delay` after the edge for n · `tpul_quarter` (n = `tpul` + 5) |
+| Pump | −g_d · held I, from `loop_delay` after the edge for n · `tpul_quarter` (n = `tpul` + 5) |
 | Pump offset | `pump_offset`, all the time while `pump_en` is high |
 | Helper | ±`ifll_per_n` · n while its pump is on (below) |
 | Preset | (tap − `vctrl`) / 8 kΩ while `preset` is high, tap 0.6, 0.9 or 1.2 V by `psel` |
 
-The oscillator runs at f(`vctrl`) + `push_osc` · v_r, and the I clock at half of that. f is the quartic through the
-band's five points `band_B_f_K`, continued straight with its end slope outside 0.5 to 1.3 V, with `vctrl` limited to
-0 to `vdd`. Kvco is the quartic's slope.
+The pump's conductance g_d = K_d / (S_h · t_pul,g) turns the held slope into the charge per picosecond K_d
+(`kd_fc_ps`) that the gain bench measured in the core at its code (`gain_tpul`, pulse t_pul,g), so at any other code
+the charge scales with the pulse width. `pump_gm` and `div_swing` from the block fits no longer enter the loop.
+
+The oscillator runs at f(v_osc) + `push_osc` · v_r, and the I clock at half of that. f is the quartic through the
+band's five points `band_B_f_K`, held at its end values outside the measured 0.5 to 1.3 V, where nothing is known
+of the varactor. v_osc is `vctrl` behind a first-order lag of `osc_lag_ns`. While the loop is closed the frequency
+moves from an anchor by r · (f(v_osc) − f(anchor)), with r = `kvco_loop_mhz_v` / `kvco_static_mhz_v`, so the loop
+sees the static slope times r on the 10 ns scale. The anchor follows v_osc whenever the pump is off or the preset is
+on, so the long counts of the calibration see the static curve.
 
 The ÷16 is held while `div_rst` is high and is released on the first reference edge that finds it low. It then counts
 rising I crossings, and `fb` rises at every 16th and falls 8 later, each `div_delay` + `div16_delay` + `fb_offset`
@@ -70,12 +80,12 @@ helper at a point where `en` never clears. And t_DZ − t_rel must exceed a quar
 |---|---|---|
 | `+params=PATH` | parameter file, required; a missing, garbled or incomplete file stops the run with `$fatal` | |
 | `+vctrl_start=V` | both filter capacitors at the start | 0.9 |
-| `+start_error=S` | timing error of the first sample | 0 |
+| `+start_error=S` | timing error of the first sample, positive with the oscillator behind | 0 |
 | `+fb_offset=S` | extra delay in the `fb` path | 0 |
 | `+ripple_vpp=V`, `+ripple_hz=HZ` | supply ripple, a sine starting at time 0 | none |
 | `+ripple_mask=M` | paths that see the ripple: 1 oscillator, 2 divider, 4 output buffer, 8 sampling clock | 15 |
 | `+lockin_from=S`, `+lockin_periods=N` | window over which the output error's component at the ripple frequency is measured | 0, 1 |
-| `+trace=PATH` | one line a cycle: cycle, timing error, sampler error, `vctrl`, then `com_q`, `com_i`, `en`, `passed` | none |
+| `+trace=PATH` | one line a cycle: cycle, timing error, sampler error (both positive with the oscillator behind), `vctrl`, then `com_q`, `com_i`, `en`, `passed` | none |
 
 `model/plant_bench.sv` holds the codes from `+band`, `+tpul`, `+n0`, `+psel`, `+pump_en`, `+fll_on`, `+dzac_en` and
 `+preset`, releases the ÷16 at the first edge, and stops after `+cycles` reference cycles. It prints the number of
@@ -93,16 +103,18 @@ end.
 `python3 model/phase_model.py PARAMS [WORKDIR]` prints every figure as `name = value`. The build goes into WORKDIR,
 or `$SIGNOFF_DIR/hydrel_model`, and is reused while the SystemVerilog sources are unchanged.
 
-Bandwidth and phase margin come from the plant's own equations, linearised. One reference cycle maps (v1, `vctrl`, p)
-through the filter and the oscillator with the pump pulse placed exactly as in the plant, which gives the sampled open
-loop L(z) and the reference-to-output transfer H(z). The model self-check runs the plant against these equations and
+Bandwidth and phase margin come from the plant's own equations, linearised. One reference cycle maps (v1, `vctrl`, v_osc, p)
+through the filter, the oscillator's lag and its gain on the 10 ns scale with the pump pulse placed exactly as in the
+plant, which gives the sampled open loop L(z) and the reference-to-output transfer H(z). The model self-check runs the plant against these equations and
 they agree within 1% of a 2 ps step over 80 cycles. We evaluate them at the `tpul_code` of the parameter file over the
 preset band's whole `vctrl` range (0.5 to 1.3 V, 33 points), because Kvco and with it the loop gain vary over the
 range. `bandwidth_mhz` is the sweep's point farthest outside 3 to 6 MHz, and `phase_margin_deg` is the lowest margin.
-The loop-gain ratio is g_m · (A_d/2) · t_pul / T_ref · Kvco over 12.5 µA/rad × 40 MHz/V.
+The loop-gain ratio is K_pd · Kvco over the nominal 9.4 µA/rad × 57 MHz/V, where K_pd = K_d(n) / (2π · 3.2 GHz ·
+T_ref) is the average pump current per radian of the oscillator and Kvco is the loop's (r times the static slope).
 
 The lock time starts at the ÷16 release with the filter set for 3.2 GHz ± 16 MHz, at 64 starting phases and 8 `fb`
-offsets over 625 ps, each run 900 cycles long. A run has locked at the first cycle after which the timing error stays
+offsets over 625 ps, each run 900 cycles long. A start that the band reaches only outside the measured 0.5 to 1.3 V is left out, and the
+number of runs left out prints as `lock_starts_dropped`. A run has locked at the first cycle after which the timing error stays
 within 5 ps, with no passed pulse, to the end, provided that is at least 200 cycles. A run that does not lock makes
 the figure infinite, and the number of such runs is printed.
 
@@ -112,9 +124,13 @@ measured over whole periods. The four paths are then added as if in phase, and t
 with all four paths together, whose signs follow the parameter file, is printed beside it.
 
 The helper rules are checked for n = 5 to 12. The helper's average current at a 312 ps error must stay below a
-quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, `tdz_release` must exceed 1.2 · I_sspd,max · T_ref / I_fll, and
-`tdz` − `tdz_release` must exceed 1.2 · 156.25 ps. The margins print as `helper_weak_margin`,
-`helper_release_margin` and `helper_gap_margin`. The second rule implies the architecture's rule for `tdz`.
+quarter of I_sspd,max = K_d(n) / (2π f_I T_ref), the crest of the sampling pump's average current as the loop sees
+it, `tdz_release` must exceed 1.2 · I_sspd,max · T_ref / I_fll, and `tdz` − `tdz_release` must exceed 1.2 · 156.25
+ps. The margins print as `helper_weak_margin`, `helper_release_margin` and `helper_gap_margin`. The second rule
+implies the architecture's rule for `tdz`. Both currents scale with n, so the first two rules bound one ratio:
+I_fll / I_sspd,max must lie between 1.2 · T_ref / `tdz_release` and T_ref / (4 · 312.5 ps) = 8. The bench prints
+the ratio of the helper as built (`ifll_per_n`, about 20 µA · n) as `helper_fll_ratio` and the bounds as
+`helper_ratio_needed_min` and `helper_ratio_needed_max`.
 
 ## Parameter files
 
@@ -131,6 +147,33 @@ each run, one AC point and three operating points in under a second, and uses th
 after checking that the preset taps, which set the GAIN step's two oscillator runs in the file, have not moved. So a
 change to the loop filter alone moves the model's rows there at once. The loop bench also replaces the preset band's
 curve with the quadratic through the three points of the committed curve on the whole core (`make curve`).
+
+The loop's gains come from a second committed file a corner, `model/params/CORNER.gain.txt`, which the gain bench
+measures in the core (`python3 model/gain.py`) and `make params` commits. It is refused in the same way when a
+circuit source has changed since. The model takes from it:
+
+| Key | Use in the model |
+|---|---|
+| `kd_fc_ps`, `gain_tpul` | charge on `vctrl` per picosecond of timing error at that code, scaled to other codes by the pulse width; sets g_d, K_pd and I_sspd,max |
+| `held_slope_mv_ps` | held slope S_h: the held sample's crest, the sampler error, and the referral of sampler and divider noise |
+| `kvco_loop_mhz_v`, `kvco_static_mhz_v` | their ratio r scales the static curve's slope in the loop |
+| `osc_lag_ns` | the oscillator's lag behind `vctrl`, in the plant and the linear loop |
+| `gain_band` | must be the preset band |
+
+The `blocks` bench appends these keys to its copy of the parameter file, so the plant and the noise budget read one
+file. It also picks GAIN's code again from the preset band's table at the ladder taps with today's nominal (n = 8
+at 57 MHz/V), and moves `loop_delay` half a quarter period a code, as `make params` does. So a file made before the
+nominal moved is run at the code that the chip would pick.
+
+## Model comparison
+
+The loop bench compares the model with the ten transistor cycles. Both sequences are sampler errors in the
+transistor benches' convention, positive with the oscillator behind. The model starts from the timing error whose
+held sample, read back through the held slope with the kick-back offset, equals the transistors' first sampler error,
+and it is read back through that same conversion every cycle. So its first cycle agrees exactly, and the score
+(`model_error_pct`, the largest difference over the first transistor error) measures the loop dynamics alone. A
+sequence equal to the model's own response scores 0%, and one made with half the detector gain scores over 20%
+(tests in `tests/test_characterise.py`).
 
 ## Results
 

@@ -31,18 +31,21 @@ half of the differential varactor, and `vvar` moves all of it.
 | Source | Bias point | Conversion |
 |---|---|---|
 | Pump | in its pulse (`pulse_n` high, `pulse_b` low), `vctrl` held at the lock voltage | noise current into `vctrl`, white part times t_pul/T_ref and flicker part times its square, over K_pd |
-| Sampler and divider | switches tracking the divider at the I crossing, held samples loaded by the pump and comparators | differential noise on the hold capacitors integrated to 1 THz, read once a reference cycle (2σ²/f_ref), over the sampler slope |
+| Sampler and divider | switches tracking the divider at the I crossing, held samples loaded by the pump and comparators | differential noise on the hold capacitors integrated to 1 THz, read once a reference cycle (2σ²/f_ref), over the held slope measured in the core |
 | Sampling clock | the sampler's own inverter at its trip point (the core feeds `ref` straight to it) | noise on the switch-gate node over that node's falling slew from the spur run |
 | Reference | none, assumed | −150 dBc/Hz at 100 MHz, 30.1 dB higher at 3.2 GHz |
 
 The reference floor is an input figure taken from the architecture's budget, not a simulation.
 
-**Loop.** The open loop is G(s) = K_pd Z(s) 2πKvco/s e^(−s t_d), with K_pd = g_m (A_d/2) t_pul/T_ref, the filter
-Z(s) = (R + 1/sC1) in parallel with 1/sC2, and t_d the sampling-plus-pulse delay. Oscillator-side sources go through
+**Loop.** The open loop is G(s) = K_pd Z(s) 2πKvco/s e^(−s t_d) / (1 + s τ_osc). K_pd is the detector gain measured
+in the core (`kd_fc_ps` of the corner's gain file, scaled from its code to the pulse code by the pulse width, over
+2π · 3.2 GHz · T_ref), Kvco is the preset band's slope times `kvco_loop_mhz_v` / `kvco_static_mhz_v`, and τ_osc is
+the oscillator's lag `osc_lag_ns`. The filter is Z(s) = (R + 1/sC1) in parallel with 1/sC2, and t_d the
+sampling-plus-pulse delay. Oscillator-side sources go through
 1/(1 + G) and detector-side sources through G/(1 + G). The jitter of each source is the square root of its phase noise
 integrated from 10 kHz to 10 MHz, divided by 2π · 3.2 GHz, and the total is their root sum of squares.
 
-The parameters come from the corner's committed parameter file in `model/params/`. In the `blocks` bench its loop
+The parameters come from the corner's committed parameter file in `model/params/` and the gain file beside it. In the `blocks` bench its loop
 filter elements are measured again at the run (see the model's notes), and the `noise` bench reads the file as it is.
 
 The `blocks` bench of the clean-clone `.ci/run` rehearsal gave 0.32, 0.47 and 0.31 ps at tt, slow and fast, and a

@@ -271,3 +271,14 @@ def test_kick_back_offset_leaves_the_oscillator_ahead(tmp_path):
     assert data["timing_error"][-1] == pytest.approx(ahead, rel=0.01)
     assert data["sampler_error"][-1] == pytest.approx(0, abs=0.01e-12)
     assert pm.static_error(params, tpul) == pytest.approx(ahead, rel=1e-3)
+
+
+def test_gain_pick_from_the_table_at_the_taps():
+    from model import blocks
+    lines = [f"preset_band 6", *(f"vctrl_{k} {v}" for k, v in enumerate((0.5, 0.7, 0.9, 1.1, 1.3)))]
+    for kvco, code in ((57e6, 3), (76e6, 1), (38e6, 7)):
+        table = [f"band_6_f_{k} {3.2e9 + kvco * (v - 0.9):.6e}" for k, v in enumerate((0.5, 0.7, 0.9, 1.1, 1.3))]
+        picked, chord = blocks.gain_pick("\n".join(lines + table) + "\n", 0.6, 1.2)
+        assert (picked, chord) == (code, pytest.approx(kvco, rel=1e-9))
+    with pytest.raises(Exception, match="preset band"):
+        blocks.gain_pick("\n".join(lines) + "\n", 0.6, 1.2)

@@ -218,3 +218,18 @@ def test_curve_held_at_its_ends():
 def test_no_start_fails():
     with pytest.raises(pm.ModelError):
         pm.reachable_starts(straight_band(3.0e9, 3.0001e9), 0)
+
+
+def test_product_window_edges_meet_the_limits():
+    # the planned filter on a straight 40 MHz/V band: the low edge gives 3 MHz at the range's weakest point, the
+    # high edge 6 MHz or 50 degrees at its strongest
+    params = dict(planned(), **straight_band(3.184e9, 3.216e9), preset_band=0)
+    low, high = pm.product_window(params, 3)
+    assert low < 500e-6 * 1e6 < high
+    at_low = pm.loop_at_product(params, low, 3)
+    assert min(entry["bandwidth_hz"] for entry in at_low) == pytest.approx(3e6, rel=0.01)
+    at_high = pm.loop_at_product(params, high, 3)
+    assert (max(entry["bandwidth_hz"] for entry in at_high) == pytest.approx(6e6, rel=0.01)
+            or min(entry["phase_margin_deg"] for entry in at_high) == pytest.approx(50, abs=0.3))
+    # C1/C2 = 8 costs margin, so the window's top comes down to where 50 degrees holds
+    assert pm.product_window(pm.with_filter_ratio(params, 8.0), 3)[1] < 0.8 * high

@@ -175,30 +175,65 @@ and it is read back through that same conversion every cycle. So its first cycle
 sequence equal to the model's own response scores 0%, and one made with half the detector gain scores over 20%
 (tests in `tests/test_characterise.py`).
 
+## Loop sizing
+
+The loop is sized on the gains that the core shows. `python3 model/phase_model.py --sizing tt=P slow=P fast=P`
+finds, at each corner, the range of K_pd · Kvco at the lock point for which the bandwidth stays within 3 to 6 MHz
+and the phase margin at or above 50 degrees over the whole 0.5 to 1.3 V of the preset band, at n = 8 with the
+corner's filter, delays and lag. The nominal sits at the middle (geometric) of the range that every corner shares.
+GAIN cannot know its corner, so one constant serves them all: n · Kvco is aimed at 8 × 57 MHz/V (`GAIN_PRODUCT` =
+2,802 in `rtl/hydrel_ctrl.sv`, `pulse_code` in `model/characterise.py`), which is the nominal over the tt core's
+K_pd at n = 8 (9.4 µA/rad, 1.18 µA/rad a quarter period).
+
+On the provisional gain files of the next section (model, schematic block fits, `params.txt` of each `blocks` run
+below), the figures are, in µA/rad × MHz/V:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| Window at C1/C2 = 16 | 399 to 650 | 338 to 573 | 495 to 739 |
+| Window at C1/C2 = 12, same total capacitance | 394 to 671 | 336 to 504 | 489 to 743 |
+| K_pd · Kvco at n = 8 | 558 | 246 | 842 |
+| GAIN's code (chord over the ladder taps) | 3, n = 8 (59.8 MHz/V) | 3, n = 8 (57.1 MHz/V) | 2, n = 7 (61.0 MHz/V) |
+
+The shared window is 495 to 573 and its centre 532, which is 0.95 of the tt gain at n = 8 with the band table's
+59.3 MHz/V, or 1.20 of it with the 47 MHz/V that the ten transistor cycles suggested. The nominal, 9.4 µA/rad × 57
+MHz/V = 536, lies 0.6% from the centre. C1/C2 = 12 narrows the shared window (the slow corner's margin sets its top)
+and is not taken. The window spans only ±7.5%, while K_d at n = 8 is 0.46 and 1.53 of its tt value at slow and fast,
+so no code picked from Kvco alone can serve all three corners. The detector gain must be held in the circuit
+(`doc/failure_detector_gain_spread.md`).
+
 ## Results
 
-Model on each corner's committed parameter file, with the loop filter measured again, from the `blocks` bench in the
-clean-clone `.ci/run` rehearsal (`signoff run signoff/hydrel.toml`, schematic block benches):
+Model on each corner's committed parameter file with the loop filter measured again and GAIN's code picked again,
+from `signoff sim signoff/hydrel.toml blocks --corner C` on provisional gain files. Those were made from the block
+fits, not by the gain bench: K_d = 0.70 · `pump_gm` · `sampler_slope` · t_pul at the file's code, the held slope
+equal to `sampler_slope`, Kvco on the 10 ns scale equal to the committed curve's static slope, and a 2 ns lag. The
+figures will move when the gain bench's files are committed.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, `tpul_code` | 6, 0 | 3, 1 | 10, 0 |
-| Kvco at the lock point | 59.7 MHz/V | 57.2 MHz/V | 59.3 MHz/V |
-| Bandwidth, worst over 0.5 to 1.3 V | 4.72 MHz | 2.77 MHz | 5.79 MHz |
-| Crossover and peaking at that point | 2.89 MHz, 1.5 dB | 1.76 MHz, 1.7 dB | 3.54 MHz, 1.6 dB |
-| Phase margin, lowest | 59.6° | 60.3° | 59.4° |
-| Loop-gain ratio over the range | 0.95 to 1.13 | 0.56 to 0.66 | 1.23 to 1.64 |
-| Lock time, controller on (N0 = 4) | 1.92 µs, every run locked | 2.75 µs, every run locked | 49 of 1,024 runs unlocked |
-| Lock time, controller off | 398 runs unlocked | 448 unlocked | 374 unlocked |
-| Supply-induced jitter, coherent sum | 2.94 ps | 5.46 ps | 2.09 ps |
-| Oscillator pushing (fitted) | 5.4 MHz/V | 7.8 MHz/V | -5.1 MHz/V |
-| Helper rules, margins (weak, release, gap) | +49%, +2%, +17% | −24%, +98%, +33% | +109%, −30%, +17% |
+| Preset band, `tpul_code` | 6, 3 | 3, 3 | 10, 2 |
+| K_d at that code, K_pd | 1.89 fC/ps, 9.41 µA/rad | 0.86 fC/ps, 4.29 µA/rad | 2.53 fC/ps, 12.6 µA/rad |
+| Kvco in the loop at the lock point | 59.3 MHz/V | 57.3 MHz/V | 58.6 MHz/V |
+| Bandwidth, worst over 0.5 to 1.3 V (range) | 5.12 MHz (4.25 to 5.12) | 2.17 MHz (2.17 to 2.54), missed | 5.97 MHz (4.41 to 5.97) |
+| Crossover and peaking at that point | 2.97 MHz, 1.5 dB | 1.38 MHz, 2.0 dB | 3.48 MHz, 1.7 dB |
+| Phase margin, lowest | 56.9° | 58.6° | 56.7° |
+| Loop-gain ratio over the range | 0.92 to 1.09 | 0.40 to 0.47 | 1.13 to 1.51 |
+| Lock time, controller on (N0 = 4) | 1.82 µs, 512 runs | 3.99 µs, 1,024 runs, missed | 1.53 µs, 512 runs |
+| Lock runs left out, start outside 0.5 to 1.3 V | 512 (−16 MHz) | 0 | 512 (−16 MHz) |
+| Lock time, controller off | 192 runs unlocked | 448 unlocked | 143 unlocked |
+| Supply-induced jitter, coherent sum | 2.93 ps | 6.85 ps | 2.17 ps |
+| Integrated jitter, 10 kHz to 10 MHz | 0.33 ps | 0.54 ps | 0.32 ps |
+| I_sspd,max at n = 8 | 18.8 µA | 8.6 µA | 28.7 µA |
+| I_fll / I_sspd,max as built, and the range the rules allow | 8.34 (5.30 to 8) | 18.3 (5.30 to 8) | 5.46 (5.45 to 8) |
+| Helper rules, margins (weak, release, gap) | −4%, +57%, +17% | −56%, +245%, +33% | +46%, +0.3%, +17% |
 
-With the flat Kvco the loop gain hardly moves over the band, but it moves between corners, and the gain step sees
-only Kvco. At slow the smaller divider swing and g_m leave the gain at 0.55 to 0.66 of nominal, so the bandwidth is
-low and I_sspd,max falls below four times the helper's current at 312 ps (the weak-helper rule). At fast the gain is
-high, the sampler's hold range grows past the release threshold, and 49 runs stay with `en` high. Both cases point
-at the same repair, a gain step that measures the whole K_pd · Kvco, which is not made yet.
+At tt the helper as built (`ifll_per_n` 19.6 µA · n) is 4% too strong for the weak-helper rule, as the plan
+review found. At slow the detector gives less than half of tt's charge, so the bandwidth and the lock time miss and
+the helper is 2.3 times too strong. At fast the rules hold, with the release threshold only 0.3% beyond the hold
+range. The plan's helper, I_fll = 6.5 · I_sspd,max within ±10% (5.85 to 7.15), lies inside the allowed range at
+every corner. The −16 MHz starts at tt and fast need `vctrl` below 0.5 V and are left out, so the fast corner's
+standoff from −16 MHz (finding M10) is no longer among the lock runs.
 
 Before the fitted files existed the model ran on hand-estimated parameters. Those runs found the chatter at the
 dead-zone edge (85, 115 and 93 of 1,024 runs never locked at tt, slow and fast) that the release threshold removed,

@@ -158,7 +158,7 @@ frequency scaled, which is the same as moving the reference.
 | `ref_stop_search`, `ref_stop_track` | as `edge_0` | `clk25` held 3 us in a trial count or in lock: the same checks |
 | `sign_fast`, `sign_slow` | the preset band 0.3 step fast or slow, pump and helper held off at the plant | frequency sign, two returns, then `cal_fail` |
 | `registers` | as `edge_0` | reset values, `tpul` and `n0` override, manual band with no trial |
-| `gain_6`, `gain_8`, `gain_12` | as `edge_0`, with each curve steepened or flattened about its 0.9 V point to d = 165, 123.5 and 75 | the pulse code for n = 6, 8 and 12 |
+| `gain_6`, `gain_8`, `gain_12` | as `edge_0`, with each curve steepened or flattened about its 0.9 V point to d = 235, 175.5 and 107 | the pulse code for n = 6, 8 and 12 |
 
 Every case also checks each count of the search and the gain step twice. It must lie within one of the `fb` edges
 that the bench itself sees in the same `clk25` window, and those edges must match the table at the band and tap.
@@ -171,12 +171,14 @@ assertions, and runs a cold start at each corner (`tb/cold_start.sv`): reset, ba
 lock, read from STATUS over the register bus. A run that does not lock within 1 ms, ends in `cal_fail`, or trips an
 assertion counts as a failure.
 
-On the fitted parameter files in `model/params` (schematic, `signoff sim signoff/hydrel.toml logic --corner tt`)
-the bench had no failure, the reset test found 0 unknown output bits, and every cold start (bands 6, 3 and 10 at
-tt, slow and fast) locked 456.5 us after
-reset with no assertion failing. Most of that time is the gain step's two 4,096-cycle counts. The whole command
+The plant reads each corner's gain file (`model/params/CORNER.gain.txt`) beside its parameter file, and the bench
+fails when one is missing. On the fitted parameter files in `model/params` with provisional gain files made from
+the block fits (schematic, `signoff sim signoff/hydrel.toml logic`) the bench had no failure, the reset test found 0
+unknown output bits, and every cold start (bands 6, 3 and 10 at tt, slow and fast, each at `tpul` = 3) locked
+456.5 us after reset with no assertion failing. Most of that time is the gain step's two 4,096-cycle counts. The whole command
 takes about 100 CPU seconds, most of it the two Verilator builds. The planted fault
-`tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the bench catches it.
+`tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the bench catches it (93 failures with
+`python3 tb/run_logic.py` on the patched tree).
 
 ## Known limits
 

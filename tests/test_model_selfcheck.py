@@ -171,3 +171,15 @@ def test_release_inside_the_hold_range_sticks(workdir, tmp_path):
     assert pm.lock_cycle(data["timing_error"], data["passed"]) is None
     assert data["en"][-200:].all() and data["passed"][-200:].all()
     assert np.all(np.abs(data["timing_error"][-200:]) > 20e-12)
+
+
+def test_plant_refuses_a_file_without_its_gains(workdir, tmp_path):
+    binary = pm.build(workdir)
+    for key in ("kd_fc_ps", "held_slope_mv_ps", "osc_lag_ns"):
+        path = tmp_path / f"without_{key}.txt"
+        path.write_text("".join(line + "\n" for line in IDEAL.read_text().splitlines() if not line.startswith(key)))
+        with pytest.raises(pm.ModelError):
+            pm.run_plant(binary, {"path": path}, cycles=3)
+    path = with_lines(tmp_path, IDEAL, held_slope_mv_ps=-4.7)
+    with pytest.raises(pm.ModelError):
+        pm.run_plant(binary, {"path": path}, cycles=3)

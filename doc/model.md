@@ -13,27 +13,37 @@ capacitor voltages (`vctrl` on C2, and C1 behind R) and the I phase p of the 1.6
 it reads the codes, which then hold for the cycle, and samples the I/Q pair:
 
     p_s = p(t) - f_I · (div_delay + push_div · v_r) + f_I · push_clk · v_r
-    held I = div_swing · sin(2π p_s) + kick_offset
-    held Q = div_swing · cos(2π p_s) + kick_offset
+    held I = A · sin(2π p_s) - kick_offset,   A = S_h / (2π f_I)
+    held Q = A · cos(2π p_s) + kick_offset
 
-Here v_r is the supply ripple. The timing error of the cycle is p_s wrapped to ±½ and divided by 1.6 GHz. The
-sampler error, which `step_response` returns, is held I over `sampler_slope`. The comparators decide 1.25 ns after
-the edge. `com_i` is high when held I + `cmp_offset` > 0, and `com_q` is high when held Q + `cmp_offset` < 0
-(region II).
+Here v_r is the supply ripple and S_h is the held slope measured in the core (`held_slope_mv_ps` of the gain file),
+so A is the held sample's crest. The plant's phase p counts positive with the oscillator ahead, and its held I is
+the circuit's held sample with the sign turned. The timing error and the sampler error that the plant reports use
+the transistor benches' convention instead, positive with the oscillator behind: the timing error is −p_s wrapped to
+±½ and divided by 1.6 GHz, and the sampler error is −held I / S_h, the circuit's held sample over the held slope,
+kick-back offset included. The comparators decide 1.25 ns after the edge. `com_i` is high when held I + `cmp_offset`
+> 0, and `com_q` is high when held Q + `cmp_offset` < 0 (region II).
 
 The rest of the cycle is cut into segments at every event, and no segment is longer than 1 ns. Currents are constant
 within a segment, so the filter is solved exactly, and the phase is integrated by Simpson's rule:
 
 | Source | Current into `vctrl` |
 |---|---|
-| Pump | −`pump_gm` · held I, from `loop_delay` after the edge for n · `tpul_quarter` (n = `tpul` + 5) |
+| Pump | −g_d · held I, from `loop_delay` after the edge for n · `tpul_quarter` (n = `tpul` + 5) |
 | Pump offset | `pump_offset`, all the time while `pump_en` is high |
 | Helper | ±`ifll_per_n` · n while its pump is on (below) |
 | Preset | (tap − `vctrl`) / 8 kΩ while `preset` is high, tap 0.6, 0.9 or 1.2 V by `psel` |
 
-The oscillator runs at f(`vctrl`) + `push_osc` · v_r, and the I clock at half of that. f is the quartic through the
-band's five points `band_B_f_K`, continued straight with its end slope outside 0.5 to 1.3 V, with `vctrl` limited to
-0 to `vdd`. Kvco is the quartic's slope.
+The pump's conductance g_d = K_d / (S_h · t_pul,g) turns the held slope into the charge per picosecond K_d
+(`kd_fc_ps`) that the gain bench measured in the core at its code (`gain_tpul`, pulse t_pul,g), so at any other code
+the charge scales with the pulse width. `pump_gm` and `div_swing` from the block fits no longer enter the loop.
+
+The oscillator runs at f(v_osc) + `push_osc` · v_r, and the I clock at half of that. f is the quartic through the
+band's five points `band_B_f_K`, held at its end values outside the measured 0.5 to 1.3 V, where nothing is known
+of the varactor. v_osc is `vctrl` behind a first-order lag of `osc_lag_ns`. While the loop is closed the frequency
+moves from an anchor by r · (f(v_osc) − f(anchor)), with r = `kvco_loop_mhz_v` / `kvco_static_mhz_v`, so the loop
+sees the static slope times r on the 10 ns scale. The anchor follows v_osc whenever the pump is off or the preset is
+on, so the long counts of the calibration see the static curve.
 
 The ÷16 is held while `div_rst` is high and is released on the first reference edge that finds it low. It then counts
 rising I crossings, and `fb` rises at every 16th and falls 8 later, each `div_delay` + `div16_delay` + `fb_offset`
@@ -70,12 +80,12 @@ helper at a point where `en` never clears. And t_DZ − t_rel must exceed a quar
 |---|---|---|
 | `+params=PATH` | parameter file, required; a missing, garbled or incomplete file stops the run with `$fatal` | |
 | `+vctrl_start=V` | both filter capacitors at the start | 0.9 |
-| `+start_error=S` | timing error of the first sample | 0 |
+| `+start_error=S` | timing error of the first sample, positive with the oscillator behind | 0 |
 | `+fb_offset=S` | extra delay in the `fb` path | 0 |
 | `+ripple_vpp=V`, `+ripple_hz=HZ` | supply ripple, a sine starting at time 0 | none |
 | `+ripple_mask=M` | paths that see the ripple: 1 oscillator, 2 divider, 4 output buffer, 8 sampling clock | 15 |
 | `+lockin_from=S`, `+lockin_periods=N` | window over which the output error's component at the ripple frequency is measured | 0, 1 |
-| `+trace=PATH` | one line a cycle: cycle, timing error, sampler error, `vctrl`, then `com_q`, `com_i`, `en`, `passed` | none |
+| `+trace=PATH` | one line a cycle: cycle, timing error, sampler error (both positive with the oscillator behind), `vctrl`, then `com_q`, `com_i`, `en`, `passed` | none |
 
 `model/plant_bench.sv` holds the codes from `+band`, `+tpul`, `+n0`, `+psel`, `+pump_en`, `+fll_on`, `+dzac_en` and
 `+preset`, releases the ÷16 at the first edge, and stops after `+cycles` reference cycles. It prints the number of
@@ -93,16 +103,18 @@ end.
 `python3 model/phase_model.py PARAMS [WORKDIR]` prints every figure as `name = value`. The build goes into WORKDIR,
 or `$SIGNOFF_DIR/hydrel_model`, and is reused while the SystemVerilog sources are unchanged.
 
-Bandwidth and phase margin come from the plant's own equations, linearised. One reference cycle maps (v1, `vctrl`, p)
-through the filter and the oscillator with the pump pulse placed exactly as in the plant, which gives the sampled open
-loop L(z) and the reference-to-output transfer H(z). The model self-check runs the plant against these equations and
+Bandwidth and phase margin come from the plant's own equations, linearised. One reference cycle maps (v1, `vctrl`, v_osc, p)
+through the filter, the oscillator's lag and its gain on the 10 ns scale with the pump pulse placed exactly as in the
+plant, which gives the sampled open loop L(z) and the reference-to-output transfer H(z). The model self-check runs the plant against these equations and
 they agree within 1% of a 2 ps step over 80 cycles. We evaluate them at the `tpul_code` of the parameter file over the
 preset band's whole `vctrl` range (0.5 to 1.3 V, 33 points), because Kvco and with it the loop gain vary over the
 range. `bandwidth_mhz` is the sweep's point farthest outside 3 to 6 MHz, and `phase_margin_deg` is the lowest margin.
-The loop-gain ratio is g_m · (A_d/2) · t_pul / T_ref · Kvco over 12.5 µA/rad × 40 MHz/V.
+The loop-gain ratio is K_pd · Kvco over the nominal 9.4 µA/rad × 57 MHz/V, where K_pd = K_d(n) / (2π · 3.2 GHz ·
+T_ref) is the average pump current per radian of the oscillator and Kvco is the loop's (r times the static slope).
 
 The lock time starts at the ÷16 release with the filter set for 3.2 GHz ± 16 MHz, at 64 starting phases and 8 `fb`
-offsets over 625 ps, each run 900 cycles long. A run has locked at the first cycle after which the timing error stays
+offsets over 625 ps, each run 900 cycles long. A start that the band reaches only outside the measured 0.5 to 1.3 V is left out, and the
+number of runs left out prints as `lock_starts_dropped`. A run has locked at the first cycle after which the timing error stays
 within 5 ps, with no passed pulse, to the end, provided that is at least 200 cycles. A run that does not lock makes
 the figure infinite, and the number of such runs is printed.
 
@@ -112,9 +124,13 @@ measured over whole periods. The four paths are then added as if in phase, and t
 with all four paths together, whose signs follow the parameter file, is printed beside it.
 
 The helper rules are checked for n = 5 to 12. The helper's average current at a 312 ps error must stay below a
-quarter of I_sspd,max = g_m · A_d · t_pul / T_ref, `tdz_release` must exceed 1.2 · I_sspd,max · T_ref / I_fll, and
-`tdz` − `tdz_release` must exceed 1.2 · 156.25 ps. The margins print as `helper_weak_margin`,
-`helper_release_margin` and `helper_gap_margin`. The second rule implies the architecture's rule for `tdz`.
+quarter of I_sspd,max = K_d(n) / (2π f_I T_ref), the crest of the sampling pump's average current as the loop sees
+it, `tdz_release` must exceed 1.2 · I_sspd,max · T_ref / I_fll, and `tdz` − `tdz_release` must exceed 1.2 · 156.25
+ps. The margins print as `helper_weak_margin`, `helper_release_margin` and `helper_gap_margin`. The second rule
+implies the architecture's rule for `tdz`. Both currents scale with n, so the first two rules bound one ratio:
+I_fll / I_sspd,max must lie between 1.2 · T_ref / `tdz_release` and T_ref / (4 · 312.5 ps) = 8. The bench prints
+the ratio of the helper as built (`ifll_per_n`, about 20 µA · n) as `helper_fll_ratio` and the bounds as
+`helper_ratio_needed_min` and `helper_ratio_needed_max`.
 
 ## Parameter files
 
@@ -132,30 +148,92 @@ after checking that the preset taps, which set the GAIN step's two oscillator ru
 change to the loop filter alone moves the model's rows there at once. The loop bench also replaces the preset band's
 curve with the quadratic through the three points of the committed curve on the whole core (`make curve`).
 
+The loop's gains come from a second committed file a corner, `model/params/CORNER.gain.txt`, which the gain bench
+measures in the core (`python3 model/gain.py`) and `make params` commits. It is refused in the same way when a
+circuit source has changed since. The model takes from it:
+
+| Key | Use in the model |
+|---|---|
+| `kd_fc_ps`, `gain_tpul` | charge on `vctrl` per picosecond of timing error at that code, scaled to other codes by the pulse width; sets g_d, K_pd and I_sspd,max |
+| `held_slope_mv_ps` | held slope S_h: the held sample's crest, the sampler error, and the referral of sampler and divider noise |
+| `kvco_loop_mhz_v`, `kvco_static_mhz_v` | their ratio r scales the static curve's slope in the loop |
+| `osc_lag_ns` | the oscillator's lag behind `vctrl`, in the plant and the linear loop |
+| `gain_band` | must be the preset band |
+
+The `blocks` bench appends these keys to its copy of the parameter file, so the plant and the noise budget read one
+file. It also picks GAIN's code again from the preset band's table at the ladder taps with today's nominal (n = 8
+at 57 MHz/V), and moves `loop_delay` half a quarter period a code, as `make params` does. So a file made before the
+nominal moved is run at the code that the chip would pick.
+
+## Model comparison
+
+The loop bench compares the model with the ten transistor cycles. Both sequences are sampler errors in the
+transistor benches' convention, positive with the oscillator behind. The model starts from the timing error whose
+held sample, read back through the held slope with the kick-back offset, equals the transistors' first sampler error,
+and it is read back through that same conversion every cycle. So its first cycle agrees exactly, and the score
+(`model_error_pct`, the largest difference over the first transistor error) measures the loop dynamics alone. A
+sequence equal to the model's own response scores 0%, and one made with half the detector gain scores over 20%
+(tests in `tests/test_characterise.py`).
+
+## Loop sizing
+
+The loop is sized on the gains that the core shows. `python3 model/phase_model.py --sizing tt=P slow=P fast=P`
+finds, at each corner, the range of K_pd · Kvco at the lock point for which the bandwidth stays within 3 to 6 MHz
+and the phase margin at or above 50 degrees over the whole 0.5 to 1.3 V of the preset band, at n = 8 with the
+corner's filter, delays and lag. The nominal sits at the middle (geometric) of the range that every corner shares.
+GAIN cannot know its corner, so one constant serves them all: n · Kvco is aimed at 8 × 57 MHz/V (`GAIN_PRODUCT` =
+2,802 in `rtl/hydrel_ctrl.sv`, `pulse_code` in `model/characterise.py`), which is the nominal over the tt core's
+K_pd at n = 8 (9.4 µA/rad, 1.18 µA/rad a quarter period).
+
+On the provisional gain files of the next section (model, schematic block fits, `params.txt` of each `blocks` run
+below), the figures are, in µA/rad × MHz/V:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| Window at C1/C2 = 16 | 399 to 650 | 338 to 573 | 495 to 739 |
+| Window at C1/C2 = 12, same total capacitance | 394 to 671 | 336 to 504 | 489 to 743 |
+| K_pd · Kvco at n = 8 | 558 | 246 | 842 |
+| GAIN's code (chord over the ladder taps) | 3, n = 8 (59.8 MHz/V) | 3, n = 8 (57.1 MHz/V) | 2, n = 7 (61.0 MHz/V) |
+
+The shared window is 495 to 573 and its centre 532, which is 0.95 of the tt gain at n = 8 with the band table's
+59.3 MHz/V, or 1.20 of it with the 47 MHz/V that the ten transistor cycles suggested. The nominal, 9.4 µA/rad × 57
+MHz/V = 536, lies 0.6% from the centre. C1/C2 = 12 narrows the shared window (the slow corner's margin sets its top)
+and is not taken. The window spans only ±7.5%, while K_d at n = 8 is 0.46 and 1.53 of its tt value at slow and fast,
+so no code picked from Kvco alone can serve all three corners. The detector gain must be held in the circuit
+(`doc/failure_detector_gain_spread.md`).
+
 ## Results
 
-Model on each corner's committed parameter file, with the loop filter measured again, from the `blocks` bench in the
-clean-clone `.ci/run` rehearsal (`signoff run signoff/hydrel.toml`, schematic block benches):
+Model on each corner's committed parameter file with the loop filter measured again and GAIN's code picked again,
+from `signoff sim signoff/hydrel.toml blocks --corner C` on provisional gain files. Those were made from the block
+fits, not by the gain bench: K_d = 0.70 · `pump_gm` · `sampler_slope` · t_pul at the file's code, the held slope
+equal to `sampler_slope`, Kvco on the 10 ns scale equal to the committed curve's static slope, and a 2 ns lag. The
+figures will move when the gain bench's files are committed.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Preset band, `tpul_code` | 6, 0 | 3, 1 | 10, 0 |
-| Kvco at the lock point | 59.7 MHz/V | 57.2 MHz/V | 59.3 MHz/V |
-| Bandwidth, worst over 0.5 to 1.3 V | 4.72 MHz | 2.77 MHz | 5.79 MHz |
-| Crossover and peaking at that point | 2.89 MHz, 1.5 dB | 1.76 MHz, 1.7 dB | 3.54 MHz, 1.6 dB |
-| Phase margin, lowest | 59.6° | 60.3° | 59.4° |
-| Loop-gain ratio over the range | 0.95 to 1.13 | 0.56 to 0.66 | 1.23 to 1.64 |
-| Lock time, controller on (N0 = 4) | 1.92 µs, every run locked | 2.75 µs, every run locked | 49 of 1,024 runs unlocked |
-| Lock time, controller off | 398 runs unlocked | 448 unlocked | 374 unlocked |
-| Supply-induced jitter, coherent sum | 2.94 ps | 5.46 ps | 2.09 ps |
-| Oscillator pushing (fitted) | 5.4 MHz/V | 7.8 MHz/V | -5.1 MHz/V |
-| Helper rules, margins (weak, release, gap) | +49%, +2%, +17% | −24%, +98%, +33% | +109%, −30%, +17% |
+| Preset band, `tpul_code` | 6, 3 | 3, 3 | 10, 2 |
+| K_d at that code, K_pd | 1.89 fC/ps, 9.41 µA/rad | 0.86 fC/ps, 4.29 µA/rad | 2.53 fC/ps, 12.6 µA/rad |
+| Kvco in the loop at the lock point | 59.3 MHz/V | 57.3 MHz/V | 58.6 MHz/V |
+| Bandwidth, worst over 0.5 to 1.3 V (range) | 5.12 MHz (4.25 to 5.12) | 2.17 MHz (2.17 to 2.54), missed | 5.97 MHz (4.41 to 5.97) |
+| Crossover and peaking at that point | 2.97 MHz, 1.5 dB | 1.38 MHz, 2.0 dB | 3.48 MHz, 1.7 dB |
+| Phase margin, lowest | 56.9° | 58.6° | 56.7° |
+| Loop-gain ratio over the range | 0.92 to 1.09 | 0.40 to 0.47 | 1.13 to 1.51 |
+| Lock time, controller on (N0 = 4) | 1.82 µs, 512 runs | 3.99 µs, 1,024 runs, missed | 1.53 µs, 512 runs |
+| Lock runs left out, start outside 0.5 to 1.3 V | 512 (−16 MHz) | 0 | 512 (−16 MHz) |
+| Lock time, controller off | 192 runs unlocked | 448 unlocked | 143 unlocked |
+| Supply-induced jitter, coherent sum | 2.93 ps | 6.85 ps | 2.17 ps |
+| Integrated jitter, 10 kHz to 10 MHz | 0.33 ps | 0.54 ps | 0.32 ps |
+| I_sspd,max at n = 8 | 18.8 µA | 8.6 µA | 28.7 µA |
+| I_fll / I_sspd,max as built, and the range the rules allow | 8.34 (5.30 to 8) | 18.3 (5.30 to 8) | 5.46 (5.45 to 8) |
+| Helper rules, margins (weak, release, gap) | −4%, +57%, +17% | −56%, +245%, +33% | +46%, +0.3%, +17% |
 
-With the flat Kvco the loop gain hardly moves over the band, but it moves between corners, and the gain step sees
-only Kvco. At slow the smaller divider swing and g_m leave the gain at 0.55 to 0.66 of nominal, so the bandwidth is
-low and I_sspd,max falls below four times the helper's current at 312 ps (the weak-helper rule). At fast the gain is
-high, the sampler's hold range grows past the release threshold, and 49 runs stay with `en` high. Both cases point
-at the same repair, a gain step that measures the whole K_pd · Kvco, which is not made yet.
+At tt the helper as built (`ifll_per_n` 19.6 µA · n) is 4% too strong for the weak-helper rule, as the plan
+review found. At slow the detector gives less than half of tt's charge, so the bandwidth and the lock time miss and
+the helper is 2.3 times too strong. At fast the rules hold, with the release threshold only 0.3% beyond the hold
+range. The plan's helper, I_fll = 6.5 · I_sspd,max within ±10% (5.85 to 7.15), lies inside the allowed range at
+every corner. The −16 MHz starts at tt and fast need `vctrl` below 0.5 V and are left out, so the fast corner's
+standoff from −16 MHz (finding M10) is no longer among the lock runs.
 
 Before the fitted files existed the model ran on hand-estimated parameters. Those runs found the chatter at the
 dead-zone edge (85, 115 and 93 of 1,024 runs never locked at tt, slow and fast) that the release threshold removed,

@@ -64,28 +64,32 @@ benches: netlist
 crossings: deps netlist
 	python3 model/crossings.py
 
-# model parameters of each corner: the fit bench's file with the osc bench's band table, which measures all
-# sixteen bands where the fit measures five, and the preset band and gain code picked again from that table;
-# then the loop bench's curve on the whole core
+# model parameters of each corner, in two rounds of benches run side by side at every corner: the block fits and
+# the osc bench's band table, merged into CORNER.txt (preset band and gain code picked again from the table); then
+# the preset band's curve and the loop gains on the whole core, at that band and code (make curve)
 PARAM_CORNERS := tt slow fast
+PARAM_RUNS := build/signoff/params
 params: deps netlist
-	@mkdir -p build/params model/params
+	@mkdir -p model/params
+	signoff sim $(CONFIG) fit osc --out $(PARAM_RUNS)
 	@for corner in $(PARAM_CORNERS); do \
-	  signoff sim $(CONFIG) fit --corner $$corner || exit 1; \
-	  cp build/signoff/hydrel.sim.fit/spec/fit/$$corner/params.txt build/params/$$corner.fit.txt || exit 1; \
-	  signoff sim $(CONFIG) osc --corner $$corner || exit 1; \
-	  cp build/signoff/hydrel.sim.osc/spec/osc/$$corner/run.log build/params/$$corner.osc.log || exit 1; \
-	  python3 model/fit.py --merge build/params/$$corner.fit.txt build/params/$$corner.osc.log $$corner \
-	    model/params/$$corner.txt || exit 1; \
+	  python3 model/fit.py --merge $(PARAM_RUNS)/spec/fit/$$corner/params.txt \
+	    $(PARAM_RUNS)/spec/osc/$$corner/run.log $$corner model/params/$$corner.txt || exit 1; \
 	done
 	$(MAKE) curve
 
-# the preset band's curve on the whole core and the loop bench's behavioural clock fitted to it, every corner
-CURVE_RUNS := build/signoff/hydrel.sim.curve/spec/curve
+# the preset band's curve on the whole core with the behavioural clock fitted to it, then the loop gains measured in
+# the core about that curve's lock point, every corner
+CURVE_RUNS := build/signoff/curve
+GAIN_RUNS := build/signoff/gain
 curve: deps netlist
-	signoff sim $(CONFIG) curve
+	signoff sim $(CONFIG) curve --out $(CURVE_RUNS)
 	@for corner in $(PARAM_CORNERS); do \
-	  cp $(CURVE_RUNS)/$$corner/curve.txt model/params/$$corner.curve.txt || exit 1; \
+	  cp $(CURVE_RUNS)/spec/curve/$$corner/curve.txt model/params/$$corner.curve.txt || exit 1; \
+	done
+	signoff sim $(CONFIG) gain --out $(GAIN_RUNS)
+	@for corner in $(PARAM_CORNERS); do \
+	  cp $(GAIN_RUNS)/spec/gain/$$corner/gain.txt model/params/$$corner.gain.txt || exit 1; \
 	done
 
 # tuning curves from the last signoff run's osc bench

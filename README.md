@@ -114,6 +114,7 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 | `balance` | sampler, pump, gated helper, loop filter and varactor wells with `vctrl` held at 0.5 to 1.3 V | balance_offset |
 | `blocks` | `model/blocks.py`: the corner's committed parameter file with the loop filter measured again, the phase-domain model (`model/phase_model.py`) and the noise budget (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
 | `loop` | `model/characterise.py loop`: the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
+| `gain` | `model/gain.py`: the core with the loop opened, reference edges at known errors and `vctrl` stepped by 40 mV, for the detector's charge per picosecond and the oscillator's gain and lag (`gain.txt`, no row) | |
 | `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
 | `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
 

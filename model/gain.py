@@ -10,13 +10,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
-from model.characterise import (READ_DELAY, REF_PULSE, T_REF, TRANSIENT_OPTIONS, Environment,  # noqa: E402
+from model.characterise import (READ_DELAY, REF_PULSE, T_I, T_REF, TRANSIENT_OPTIONS, Environment,  # noqa: E402
                                 committed_file, committed_params, common_lines, core_instance, cpu_minutes,
                                 logic_source, printed, read_curve, reference_source, run_ngspice, tank_start)
 
-# Reference edges at these errors (I crossing after the edge is positive). Pairs of one sign let the pump's
-# servo show what it carries from one cycle to the next.
-EDGE_ERRORS = (0.0, 20e-12, 20e-12, -20e-12, -20e-12, 10e-12, -10e-12)
+# The first edge is placed on the I crossing and its held sample read, as the loop bench calibrates. The others
+# are placed at these errors from where that reading puts the pump's balance, which is where the loop locks.
+EDGE_ERRORS = (0.0, 20e-12, -10e-12, 0.0, 10e-12, -20e-12)
 FIRST_EDGE = 8e-9
 # each edge is placed from two I periods read just before this stop, clear of the last edge's falling kick
 PLACE_LEAD = 2.2e-9
@@ -25,7 +25,7 @@ PLACE_SPAN = 2.1e-9
 WINDOW_LEAD = 0.5e-9
 # vctrl steps about its start once the reference is stopped; each level is held for one segment
 STEP = 0.04
-STEP_LEVELS = (1, -1, 0)
+STEP_LEVELS = (1, -1)
 STEP_SEGMENT = 11e-9
 STEP_RAMP = 100e-12
 # the lag fit starts this long before the first step
@@ -80,7 +80,11 @@ def vctrl_wave(vstart):
 # deck
 
 def placement_lines(vdd, ref_delay):
-    """Stops before each edge, which is then placed at its error from the I crossing extrapolated to it."""
+    """Stops before each edge, which is then placed from the I crossing extrapolated to it.
+
+    The first edge goes on the crossing. Its held sample, read as an error with the crossing's slope, moves every
+    later edge, so that their errors are taken about the pump's balance.
+    """
     pulse = f"@vref_in[pulse] = [ 0 {vdd} $&{{}} {REF_PULSE} ]"
     lines = [f"stop when time = {at - PLACE_LEAD:.4e}" for at in edge_times()]
     lines += [f"stop when time = {reference_off():.4e}", "run"]
@@ -89,17 +93,34 @@ def placement_lines(vdd, ref_delay):
         lines += [
             f"* edge {k}",
             "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
+            "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
             f"meas tran fall_a{k} when i_diff=0 fall=1 from={start:.4e}",
             f"meas tran fall_b{k} when i_diff=0 fall=3 from={start:.4e}",
             f"let period{k} = (fall_b{k} - fall_a{k}) / 2",
             f"let cross{k} = fall_b{k} + floor(({at:.4e} - fall_b{k}) / period{k} + 0.5) * period{k}",
-            f"let td{k} = cross{k} - ({error:.4e}) - {ref_delay:.4e}",
-            f"print cross{k} td{k}",
-            "alter " + pulse.format(f"td{k}"),
-            "resume",
         ]
+        if k == 0:
+            lines += [f"let td0 = cross0 - {ref_delay:.4e}"]
+        else:
+            if k == 1:
+                lines += [
+                    f"meas tran cal_edge when v(ref)={vdd / 2} rise=1",
+                    f"let cal_from = cal_edge - {T_I / 2:.4e}",
+                    "meas tran cal_seen when i_diff=0 fall=1 from=$&cal_from",
+                    f"let cal_read_at = cal_edge + {READ_DELAY:.4e}",
+                    "meas tran cal_held find si_diff at=$&cal_read_at",
+                    "let cal_early = cal_seen - 10p",
+                    "let cal_late = cal_seen + 10p",
+                    "meas tran cal_before find i_diff at=$&cal_early",
+                    "meas tran cal_after find i_diff at=$&cal_late",
+                    "let cal_error = cal_held * 20p / (cal_before - cal_after)",
+                    "print cal_edge cal_error",
+                ]
+            lines += [f"let edge{k} = cross{k} - (cross0 - cal_edge) - ({error:.4e} - cal_error)",
+                      f"let td{k} = edge{k} - (cal_edge - td0)"]
+        lines += [f"print cross{k} td{k}", "alter " + pulse.format(f"td{k}"), "resume"]
     # a delay beyond the run stops the reference
-    lines += ["* reference off", "alter " + pulse.format("1"), "resume"]
+    lines += ["* reference off", f"alter @vref_in[pulse] = [ 0 {vdd} 1 {REF_PULSE} ]", "resume"]
     return lines
 
 
@@ -316,7 +337,8 @@ def loss_split(waves, vdd, edges, found, fitted):
     area = np.array([window_integral(time, waves["si_diff"], begin, end) for begin, end in windows])
     before = np.array([np.interp(begin - 20e-12, time, waves["si_diff"]) for begin, _ in windows])
     nmos = -period_charges(time, waves["i_msx"], edges)
-    pmos = -period_charges(time, waves["i_msa1"] + waves["i_msa2"], edges)
+    # the PMOS switches read positive when they source current into vctrl
+    pmos = period_charges(time, waves["i_msa1"] + waves["i_msa2"], edges)
     in_pulse = np.array([window_integral(time, waves["i_hold"], begin, end) for begin, end in windows])
 
     held_slope = positive_gain(errors, found["held"], "the held sample")[0]
@@ -337,6 +359,7 @@ def loss_split(waves, vdd, edges, found, fitted):
     kd = found["kd"]
     split["conductance_ratio"] = kd / (fitted["pump_gm"] * split["pulse_area_slope"])
     split["pmos_share"] = split["pmos_slope"] / kd
+    split["nmos_conductance"] = split["nmos_slope"] / split["pulse_area_slope"]
     # the servo's memory: charge of a cycle against its own error and the one before
     basis = np.column_stack([np.ones(len(errors) - 1), errors[1:], errors[:-1]])
     terms, *_ = np.linalg.lstsq(basis, found["charges"][1:], rcond=None)
@@ -346,13 +369,22 @@ def loss_split(waves, vdd, edges, found, fitted):
     return split
 
 
-def oscillator_figures(waves, vstart):
+def clear_of_edges(mid, edges, before=0.3e-9, after=1.5e-9):
+    """Periods clear of reference edges, whose kick through the sampler moves the I clock and the tank."""
+    keep = np.ones(len(mid), dtype=bool)
+    for edge in edges:
+        keep &= ~((mid > edge - before) & (mid < edge + after))
+    return keep
+
+
+def oscillator_figures(waves, vstart, vdd):
     time = waves["time"]
     osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
     start = step_times()[0] - FIT_LEAD
     mid, freq = period_frequencies(time, osc, start, time[-1])
+    keep = clear_of_edges(mid, measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"))
     inside = time >= start - 1e-9
-    fit = lag_fit(mid, freq, time[inside], waves["v(vctrl)"][inside])
+    fit = lag_fit(mid[keep], freq[keep], time[inside], waves["v(vctrl)"][inside])
 
     # the varactors' gate-to-well voltage, each period's mean, against the vctrl step
     drive = ((waves[f"v({OSC}.welln)"] - waves[f"v({OSC}.gateap)"])
@@ -361,6 +393,7 @@ def oscillator_figures(waves, vstart):
     rises = rises[rises >= start]
     means = np.array([window_integral(time, drive, a, b) / (b - a) for a, b in zip(rises[:-1], rises[1:])])
     steps = step_times()
+    means, mid = means[keep], mid[keep]
     settled = means[mid < steps[0]][-8:].mean()
     reach = []
     for at, sign in zip(steps, STEP_LEVELS):
@@ -421,16 +454,21 @@ def main():
     text, minutes = run_ngspice(deck, deck.with_suffix(".log"))
     for k in range(len(EDGE_ERRORS)):
         printed(text, f"td{k}")
+    printed(text, "cal_error")
     try:
         waves = measure.read_wrdata(env.folder / "gain_waves.txt")
         edges = measure.crossings(waves["time"], waves["v(ref)"], env.vdd / 2, "rise")
+        edges = edges[edges < reference_off()]
         if len(edges) != len(EDGE_ERRORS):
             raise GainError(f"{len(edges)} reference edges, {len(EDGE_ERRORS)} placed")
-        found = detector_figures(waves, env.vdd, edges)
+        # the first edge calibrates the placing and stays out of the fits
+        found = {key: value[1:] for key, value in detector_figures(waves, env.vdd, edges).items()}
         kd, offset, r = positive_gain(found["errors"], found["charges"], "the charge onto vctrl")
+        near = np.abs(np.array(EDGE_ERRORS[1:])) <= 10e-12
+        kd_local = positive_gain(found["errors"][near], found["charges"][near], "the charge near balance")[0]
         found["kd"] = kd
-        split = loss_split(waves, env.vdd, edges, found, fitted)
-        osc = oscillator_figures(waves, vstart)
+        split = loss_split(waves, env.vdd, edges[1:], found, fitted)
+        osc = oscillator_figures(waves, vstart, env.vdd)
     except (measure.MeasureError, GainError) as error:
         raise SystemExit(f"gain: {error}") from None
     kvco_static = static_slope(points, freqs, vstart)
@@ -438,12 +476,15 @@ def main():
         raise SystemExit(f"gain: the oscillator gain {osc['gain']:.4g} Hz/V has the wrong sign")
 
     kd_fc_ps = kd * 1e3
-    for k, (error, charge, held) in enumerate(zip(found["errors"], found["charges"], found["held"])):
+    for k, (error, charge, held) in enumerate(zip(found["errors"], found["charges"], found["held"]), start=1):
         print(f"edge{k}: error {error * 1e12:+.2f} ps, charge {charge * 1e15:+.2f} fC, held {held * 1e3:+.2f} mV",
               file=sys.stderr)
     print(f"kd_fc_ps = {kd_fc_ps:.4f}")
     print(f"kd_fit_fc_ps = {fitted['kd'] * 1e3:.4f}")
     print(f"kd_ratio = {kd / fitted['kd']:.4f}")
+    print(f"kd_local_fc_ps = {kd_local * 1e3:.4f}")
+    print(f"kd_local_ratio = {kd_local / fitted['kd']:.4f}")
+    print(f"balance_offset_ps = {printed(text, 'cal_error') * 1e12:.2f}")
     print(f"kd_line_r = {r:.5f}")
     print(f"kd_offset_fc = {offset * 1e15:.3f}")
     print(f"held_slope_mv_ps = {split['held_slope'] * 1e-9:.4f}")
@@ -461,6 +502,8 @@ def main():
     print(f"pmos_fc_ps = {split['pmos_slope'] * 1e3:.4f}")
     print(f"in_pulse_fc_ps = {split['in_pulse_slope'] * 1e3:.4f}")
     print(f"pmos_share = {split['pmos_share']:.4f}")
+    print(f"nmos_conductance_ms = {split['nmos_conductance'] * 1e3:.4f}")
+    print(f"pump_gm_fit_ms = {fitted['pump_gm'] * 1e3:.4f}")
     print(f"own_cycle_fc_ps = {split['own_slope'] * 1e3:.4f}")
     print(f"previous_cycle_fc_ps = {split['previous_slope'] * 1e3:.4f}")
     print(f"pmos_previous_cycle_fc_ps = {split['pmos_previous_slope'] * 1e3:.4f}")

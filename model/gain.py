@@ -454,7 +454,7 @@ def main():
     text, minutes = run_ngspice(deck, deck.with_suffix(".log"))
     for k in range(len(EDGE_ERRORS)):
         printed(text, f"td{k}")
-    printed(text, "cal_error")
+    balance = printed(text, "cal_error")
     try:
         waves = measure.read_wrdata(env.folder / "gain_waves.txt")
         edges = measure.crossings(waves["time"], waves["v(ref)"], env.vdd / 2, "rise")
@@ -463,6 +463,8 @@ def main():
             raise GainError(f"{len(edges)} reference edges, {len(EDGE_ERRORS)} placed")
         # the first edge calibrates the placing and stays out of the fits
         found = {key: value[1:] for key, value in detector_figures(waves, env.vdd, edges).items()}
+        # errors about the pump's balance, where the calibration's reading puts it
+        found["errors"] = found["errors"] + balance
         kd, offset, r = positive_gain(found["errors"], found["charges"], "the charge onto vctrl")
         near = np.abs(np.array(EDGE_ERRORS[1:])) <= 10e-12
         kd_local = positive_gain(found["errors"][near], found["charges"][near], "the charge near balance")[0]
@@ -484,7 +486,7 @@ def main():
     print(f"kd_ratio = {kd / fitted['kd']:.4f}")
     print(f"kd_local_fc_ps = {kd_local * 1e3:.4f}")
     print(f"kd_local_ratio = {kd_local / fitted['kd']:.4f}")
-    print(f"balance_offset_ps = {printed(text, 'cal_error') * 1e12:.2f}")
+    print(f"balance_offset_ps = {balance * 1e12:.2f}")
     print(f"kd_line_r = {r:.5f}")
     print(f"kd_offset_fc = {offset * 1e15:.3f}")
     print(f"held_slope_mv_ps = {split['held_slope'] * 1e-9:.4f}")

@@ -1,0 +1,84 @@
+# Loop gain in the core: where the pump's charge goes
+
+The phase-domain model takes the detector's gain from block fits: the sampler's held slope (`sampler_slope`), the
+pump's conductance (`pump_gm`, measured with the pair's gates on ideal sources at 0.75 V) and the pulse width of n
+quarter periods. Three transistor runs of the closed loop followed the model only with the loop gain at 0.55 to 0.60
+of the model's. The `gain` bench (`model/gain.py`) measures both gains inside the whole core, with the loop opened by
+the core's own controls and `vctrl` held by a bench source, so the charge that the pump delivers is the integral of
+that source's current over each reference period.
+
+## How the bench measures
+
+The first reference edge is placed on the I crossing and its held sample is read as an error, as the loop bench
+calibrates. Every later edge is placed from the crossing extrapolated to it, at +20, -10, 0, +10 and -20 ps from the
+pump's balance (held sample zero), which is where the loop locks. At tt the balance sits 12.4 ps before the I
+crossing. After the last edge the reference is stopped and the held `vctrl` steps by +40 mV and then -80 mV, each held
+for 11 ns, and the oscillator's period-by-period frequency is fitted to a gain behind a first-order lag plus a slow
+drift. One ngspice run of 90 ns does both.
+
+| Figure | Meaning |
+|---|---|
+| `kd_fc_ps` | charge onto `vctrl` per ps of timing error, line through the five edges (errors -20 to +20 ps) |
+| `kd_local_fc_ps` | the same through the three edges within 10 ps of balance |
+| `held_slope_mv_ps` | held differential I sample, read 0.9 ns after the edge, per ps |
+| `kd_r` | `kd_fc_ps` times `lf_r`: area of the proportional step on `vctrl`, mV ns per ps of error |
+| `kvco_loop_mhz_v`, `osc_lag_ns` | oscillator gain and lag fitted over the 22 ns of steps |
+| `kvco_static_mhz_v` | slope of the committed whole-core curve at the same `vctrl` |
+
+## Figures at tt
+
+From `signoff sim signoff/hydrel.toml gain --corner tt` (schematic). The run stopped in its last fit on an error-sign
+check since corrected, and the figures are that run's waveforms read by the corrected `model/gain.py`.
+
+| Figure | In the core | Block fit | Ratio |
+|---|---|---|---|
+| detector gain, +-20 ps line | 1.342 fC/ps | 1.689 fC/ps | 0.795 |
+| detector gain, +-10 ps | 1.473 fC/ps | 1.689 fC/ps | 0.873 |
+| held slope | 4.578 mV/ps | 4.509 mV/ps | 1.015 |
+| pulse width | 0.775 ns | 0.777 ns | 0.997 |
+| `kd_r` | 7.37 mV ns/ps | | |
+| oscillator gain, 10 ns scale | 57.6 MHz/V, lag 2.89 ns | 55.3 MHz/V static | 1.042 |
+
+## Where the charge is lost
+
+The bench splits the ratio of the +-20 ps line into four factors, each a slope against the error (tt, schematic,
+same run):
+
+| Part | Factor | How it is read |
+|---|---|---|
+| held sample against the fit's slope | 1.015 | held differential 0.9 ns after the edge |
+| pulse width against n quarters | 0.997 | `xcore.xpump.pulse_n` crossings |
+| held sample during the pulse | 0.967 | mean of `si_p - si_n` over the pulse against the 0.9 ns reading |
+| charge per held volt-second against `pump_gm` | 0.811 | the rest |
+
+So the sampler and the pulse are as fitted, and charge sharing on the hold capacitors costs about 3%: the held
+differential jumps by a few millivolts as the pulse starts and stays there. The loss is in the pump's pair, which
+delivers less charge per held volt in the core than on ideal sources. The switch currents split the pair's part:
+
+- The NMOS steering switch (`xmsx`) carries 1.260 fC/ps and the PMOS switches 0.055 fC/ps, so the PMOS servo adds
+  about 4% of the gain in the core, where the block fit saw it take about 1%. The charge of a cycle depends little on
+  the cycle before (-0.052 fC/ps, 4%).
+- The pair compresses. Charge per held millivolt falls from 0.338 fC/mV over the middle three edges (held -35 to
+  +55 mV) to 0.30 fC/mV over all five (held -75 to +104 mV), which is the step from the +-10 ps figure to the
+  +-20 ps one.
+- The held common mode is the divider's, 0.703 to 0.720 V in the pulse, where the fit drove 0.75 V. The pump's tail
+  (`cs` at 0.12 to 0.15 V) is in triode. The pump fit's deck at tt with its inputs at 0.71 V gives 362.4 fC/V
+  against 372.7 fC/V at 0.75 V (`fit.pump_run` with `COMMON_MODE` set, code 0, `vctrl` 0.7467 V), a 2.8% loss.
+- Near balance the NMOS switch still carries 0.315 fC per held millivolt in the core against 0.358 in the pump fit's
+  deck at the same common mode. The held common mode in the core rises with the held differential (16 mV over the
+  five edges), and through the triode tail that raises both halves' current and takes back part of the differential
+  charge. This is the likely cause of the last 10%, and it is not yet separated by a run of its own.
+
+## The oscillator on the loop's scale
+
+The oscillator follows `vctrl` through a lag of 2.9 ns at tt, which is the varactor wells' 3 kOhm feed, and its gain
+on the 10 ns scale is within 4% of the static curve. The varactors' gate node behind its 5.6 kOhm feed moves only
+1.5 mV (at most 2.1 mV) for the 40 mV step, so the varactor pulling its own gate costs nothing measurable, and the
+gate-to-well voltage reaches 94% of the step 11 ns after it. The oscillator is not where the loop gain goes.
+
+## Repair
+
+The pump fit should drive the pair at the divider's common mode of each corner (`clk_i_cm` in the committed curve,
+0.711, 0.554 and 0.853 V) and with `+-`20 ps worth of held input rather than 40 mV, or the model should take
+`kd_fc_ps` from this bench. In the circuit, a tail with more headroom (a pair whose gates sit higher, or a tail
+device sized for 0.1 V) would make the pump's gain independent of the held common mode.

@@ -56,7 +56,7 @@ loop-region2: deps netlist
 	cp build/signoff/hydrel.sim.loop_region2/spec/loop_region2/tt/region2.png doc/plots/region2.png
 
 # every block bench at tt, outside CI
-BENCHES := bias osc div2 sampler pump comparator dzac pfd fll_pump div16 loop_filter outbuf
+BENCHES := bias osc div2 div2_slope sampler pump comparator dzac pfd fll_pump div16 loop_filter outbuf
 benches: netlist
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 

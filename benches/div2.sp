@@ -33,9 +33,6 @@ iibd ibd 0 20u
 set num_threads=1
 
 * runs: 2.9, 3.5 and 3.2 GHz, then 3.2 GHz at the supply -50 mV and +50 mV
-* Each run starts from an operating point in which the latches sit at their balance point, so the
-* amplitude loop sees no swing and starts with the switched shaping load off. It needs about 15 ns
-* to trim vsw, so figures are taken from 26 output periods on.
 let fins = vector(5)
 let fins[0] = 2.9e9
 let fins[1] = 3.5e9
@@ -49,7 +46,6 @@ let ad = vector(5) * 0
 let quad = vector(5) * 0
 let cm = vector(5) * 0
 let pw = vector(5) * 0
-let trim = vector(5) * 0
 let ok = vector(5) * 0
 let delay = vector(5) * 0
 let supply = vector(5) * 0
@@ -67,8 +63,8 @@ while k lt 5
   end
   let fin = fins[k]
   let tout = 2 / fin
-  let tstop = 40 * tout
-  let tfrom = 26 * tout
+  let tstop = 24 * tout
+  let tfrom = 14 * tout
   let tstep = 1 / (fin * 60)
   tran $&tstep $&tstop 0 $&tstep
   let supply[k] = v(vdd)[0]
@@ -94,8 +90,6 @@ while k lt 5
   meas tran imin min vi from=$&tfrom to=$&tstop
   meas tran cmav avg vc from=$&tfrom to=$&tstop
   meas tran pav avg pdd from=$&tfrom to=$&tstop
-  let vswav = 0
-  meas tran vswav avg v(xdut.vsw) from=$&tfrom to=$&tstop
   meas tran ti1 when vi=0 rise=1 from=$&tfrom
   meas tran ti5 when vi=0 rise=5 from=$&tfrom
   meas tran tq1 when vq=0 rise=1 from=$&ti1
@@ -103,7 +97,6 @@ while k lt 5
   meas tran tix when vi=0 cross=1 from=$&tosc
   let cm[k] = cmav
   let pw[k] = pav
-  let trim[k] = vswav
   let quad[k] = 999
   if (ti5 gt ti1) and (tq1 gt ti1) and (tix gt tosc)
     let period = (ti5 - ti1) / 4
@@ -116,12 +109,12 @@ while k lt 5
   end
 
   * falling zero crossing of I, +-50 mV span, four cycles each
-  * The sampler tracks until the ref edge near 21.3 ns and holds after it, and the
+  * The sampler tracks until the ref edge near 11.2 ns and holds after it, and the
   * tracking load slows the edge, so both phases are measured.
   if ok[k] eq 1
     let sum = 0
     let sumhold = 0
-    let thold = 21.5e-9
+    let thold = 11.5e-9
     let n = 1
     while n le 4
       let tup = -1
@@ -185,7 +178,5 @@ echo "pushing_ps_per_v = $&push"
 echo "slope_mv_ps = $&smvps"
 echo "slope_hold_mv_ps = $&shmvps"
 echo "shape_ratio = $&shape"
-let vswmv = trim[2] * 1000
-echo "vsw_mv = $&vswmv"
 .endc
 .end

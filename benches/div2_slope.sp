@@ -54,8 +54,7 @@ set halfv = "$&half"
 * sweep: eleven samples from the input crossing to 100 ps after it, since the held zero lags
 * the input's by the sampler's tracking delay (60 to 80 ps)
 * The edge is placed from the source's own start, so the inverter and switch delays are both taken out.
-* The first sample comes 16 ns after the start, once the amplitude loop has trimmed vsw.
-let t0 = tfall + 26 * 625p - (ttrk - 6n)
+let t0 = tfall + 625p - (ttrk - 6n)
 let tend = t0 + 10 * 10.01n + 1.2n
 set first_v = "$&t0"
 set stop_v = "$&tend"
@@ -121,9 +120,5 @@ echo "zero_phase_ps = $&zero"
 echo "held_slope_mv_ps = $&slope"
 echo "peak_over_sweep_mv = $&ad"
 echo "cm_mv = $&cmmv"
-let vswav = 0
-meas tran vswav avg v(xdut.vsw) from=$first_v to=$stop_v
-let vswmv = vswav * 1000
-echo "vsw_mv = $&vswmv"
 .endc
 .end

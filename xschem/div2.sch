@@ -323,195 +323,17 @@ C {lab_pin.sym} 740 2930 0 1 {name=l202 lab=q_n}
 C {lab_pin.sym} 700 2960 0 0 {name=l203 lab=nbias}
 C {lab_pin.sym} 740 2990 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 740 2960 0 1 {name=l205 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1920 0 0 {name=CLAP model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1920 0 0 {name=CLAP model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1890 0 1 {name=l206 lab=la_p}
 C {lab_pin.sym} 2000 1950 0 1 {name=l207 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 1920 0 0 {name=CLAN model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 1920 0 0 {name=CLAN model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2320 1890 0 1 {name=l208 lab=la_n}
 C {lab_pin.sym} 2320 1950 0 1 {name=l209 lab=vss}
-T {fixed shaping load, enough alone for the slow corner} 1940 1970 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2440 0 0 {name=CLBP model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+T {shaping load, 0.12 pF, latch RC about 0.13 ns with the 0.85 k load gives near-sine I/Q} 1940 1970 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2440 0 0 {name=CLBP model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 2410 0 1 {name=l210 lab=lb_p}
 C {lab_pin.sym} 2000 2470 0 1 {name=l211 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 2440 0 0 {name=CLBN model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 2440 0 0 {name=CLBN model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2320 2410 0 1 {name=l212 lab=lb_n}
 C {lab_pin.sym} 2320 2470 0 1 {name=l213 lab=vss}
-T {fixed shaping load, enough alone for the slow corner} 1940 2490 0 0 0.18 0.18 {}
-T {switched shaping load} 200 3140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3200 0 0 {name=CV_lap model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 3170 0 1 {name=l301 lab=la_p}
-C {lab_pin.sym} 400 3230 0 1 {name=l302 lab=sw_lap}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 3200 0 0 {name=MSW_lap L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 3170 0 1 {name=l303 lab=sw_lap}
-C {lab_pin.sym} 700 3200 0 0 {name=l304 lab=vsw}
-C {lab_pin.sym} 740 3230 0 1 {name=l305 lab=vss}
-C {lab_pin.sym} 740 3200 0 1 {name=l306 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 3200 0 0 {name=CV_lan model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 3170 0 1 {name=l307 lab=la_n}
-C {lab_pin.sym} 1040 3230 0 1 {name=l308 lab=sw_lan}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 3200 0 0 {name=MSW_lan L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 3170 0 1 {name=l309 lab=sw_lan}
-C {lab_pin.sym} 1340 3200 0 0 {name=l310 lab=vsw}
-C {lab_pin.sym} 1380 3230 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 1380 3200 0 1 {name=l312 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3200 0 0 {name=CV_lbp model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 3170 0 1 {name=l313 lab=lb_p}
-C {lab_pin.sym} 1680 3230 0 1 {name=l314 lab=sw_lbp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 3200 0 0 {name=MSW_lbp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 3170 0 1 {name=l315 lab=sw_lbp}
-C {lab_pin.sym} 1980 3200 0 0 {name=l316 lab=vsw}
-C {lab_pin.sym} 2020 3230 0 1 {name=l317 lab=vss}
-C {lab_pin.sym} 2020 3200 0 1 {name=l318 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 3200 0 0 {name=CV_lbn model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2320 3170 0 1 {name=l319 lab=lb_n}
-C {lab_pin.sym} 2320 3230 0 1 {name=l320 lab=sw_lbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 3200 0 0 {name=MSW_lbn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2660 3170 0 1 {name=l321 lab=sw_lbn}
-C {lab_pin.sym} 2620 3200 0 0 {name=l322 lab=vsw}
-C {lab_pin.sym} 2660 3230 0 1 {name=l323 lab=vss}
-C {lab_pin.sym} 2660 3200 0 1 {name=l324 lab=vss}
-T {trimmed by vsw, which holds the latch amplitude and so the RC of the latch against the clock period} 340 3250 0 0 0.18 0.18 {}
-T {amplitude detector} 200 3440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3500 0 0 {name=MDK_lap L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 3470 0 1 {name=l325 lab=vdd}
-C {lab_pin.sym} 380 3500 0 0 {name=l326 lab=la_p}
-C {lab_pin.sym} 420 3530 0 1 {name=l327 lab=pk}
-C {lab_pin.sym} 420 3500 0 1 {name=l328 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 3500 0 0 {name=MDK_lan L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 740 3470 0 1 {name=l329 lab=vdd}
-C {lab_pin.sym} 700 3500 0 0 {name=l330 lab=la_n}
-C {lab_pin.sym} 740 3530 0 1 {name=l331 lab=pk}
-C {lab_pin.sym} 740 3500 0 1 {name=l332 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 3500 0 0 {name=MDK_lbp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 3470 0 1 {name=l333 lab=vdd}
-C {lab_pin.sym} 1020 3500 0 0 {name=l334 lab=lb_p}
-C {lab_pin.sym} 1060 3530 0 1 {name=l335 lab=pk}
-C {lab_pin.sym} 1060 3500 0 1 {name=l336 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 3500 0 0 {name=MDK_lbn L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 3470 0 1 {name=l337 lab=vdd}
-C {lab_pin.sym} 1340 3500 0 0 {name=l338 lab=lb_n}
-C {lab_pin.sym} 1380 3530 0 1 {name=l339 lab=pk}
-C {lab_pin.sym} 1380 3500 0 1 {name=l340 lab=vss}
-T {four phases into one source, which follows the highest} 340 3550 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 3500 0 0 {name=MSK L=0.5 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3470 0 1 {name=l341 lab=pk}
-C {lab_pin.sym} 1660 3500 0 0 {name=l342 lab=nbias}
-C {lab_pin.sym} 1700 3530 0 1 {name=l343 lab=vss}
-C {lab_pin.sym} 1700 3500 0 1 {name=l344 lab=vss}
-T {80 uA, fast enough for the 6.4 GHz ripple} 1620 3550 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 3500 0 0 {name=RPK L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 3470 0 1 {name=l345 lab=pk}
-C {lab_pin.sym} 2000 3530 0 1 {name=l346 lab=pkf}
-C {lab_pin.sym} 1980 3500 0 0 {name=l347 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 3500 0 0 {name=CPK model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2320 3470 0 1 {name=l348 lab=pkf}
-C {lab_pin.sym} 2320 3530 0 1 {name=l349 lab=vss}
-T {ripple filter, about 0.4 ns} 2260 3550 0 0 0.18 0.18 {}
-T {common-mode reference} 200 3740 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 3800 0 0 {name=RCM_lap L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 3770 0 1 {name=l350 lab=la_p}
-C {lab_pin.sym} 400 3830 0 1 {name=l351 lab=lcm}
-C {lab_pin.sym} 380 3800 0 0 {name=l352 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 3800 0 0 {name=RCM_lan L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 720 3770 0 1 {name=l353 lab=la_n}
-C {lab_pin.sym} 720 3830 0 1 {name=l354 lab=lcm}
-C {lab_pin.sym} 700 3800 0 0 {name=l355 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 3800 0 0 {name=RCM_lbp L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 3770 0 1 {name=l356 lab=lb_p}
-C {lab_pin.sym} 1040 3830 0 1 {name=l357 lab=lcm}
-C {lab_pin.sym} 1020 3800 0 0 {name=l358 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 3800 0 0 {name=RCM_lbn L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1360 3770 0 1 {name=l359 lab=lb_n}
-C {lab_pin.sym} 1360 3830 0 1 {name=l360 lab=lcm}
-C {lab_pin.sym} 1340 3800 0 0 {name=l361 lab=vss}
-T {40 k each, 2% of the load} 340 3850 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3800 0 0 {name=CLC model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 3770 0 1 {name=l362 lab=lcm}
-C {lab_pin.sym} 1680 3830 0 1 {name=l363 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 3800 0 0 {name=MDR L=0.15 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 3770 0 1 {name=l364 lab=vdd}
-C {lab_pin.sym} 1980 3800 0 0 {name=l365 lab=lcm}
-C {lab_pin.sym} 2020 3830 0 1 {name=l366 lab=rf}
-C {lab_pin.sym} 2020 3800 0 1 {name=l367 lab=vss}
-T {the detector at zero amplitude} 1940 3850 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 3800 0 0 {name=MSR L=0.5 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2340 3770 0 1 {name=l368 lab=rf}
-C {lab_pin.sym} 2300 3800 0 0 {name=l369 lab=nbias}
-C {lab_pin.sym} 2340 3830 0 1 {name=l370 lab=vss}
-C {lab_pin.sym} 2340 3800 0 1 {name=l371 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2640 3800 0 0 {name=RRF L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2640 3770 0 1 {name=l372 lab=rf}
-C {lab_pin.sym} 2640 3830 0 1 {name=l373 lab=rff}
-C {lab_pin.sym} 2620 3800 0 0 {name=l374 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 3800 0 0 {name=CRF model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2960 3770 0 1 {name=l375 lab=rff}
-C {lab_pin.sym} 2960 3830 0 1 {name=l376 lab=vss}
-T {amplitude target from the replica load} 200 4040 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 4100 0 0 {name=MTH L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 4070 0 1 {name=l377 lab=vdd}
-C {lab_pin.sym} 380 4100 0 0 {name=l378 lab=rr1}
-C {lab_pin.sym} 420 4130 0 1 {name=l379 lab=th}
-C {lab_pin.sym} 420 4100 0 1 {name=l380 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 4100 0 0 {name=MSH L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 4070 0 1 {name=l381 lab=th}
-C {lab_pin.sym} 700 4100 0 0 {name=l382 lab=nbias}
-C {lab_pin.sym} 740 4130 0 1 {name=l383 lab=vss}
-C {lab_pin.sym} 740 4100 0 1 {name=l384 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 4100 0 0 {name=MTL L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 4070 0 1 {name=l385 lab=vdd}
-C {lab_pin.sym} 1020 4100 0 0 {name=l386 lab=rr3}
-C {lab_pin.sym} 1060 4130 0 1 {name=l387 lab=tl}
-C {lab_pin.sym} 1060 4100 0 1 {name=l388 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 4100 0 0 {name=MSL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 4070 0 1 {name=l389 lab=tl}
-C {lab_pin.sym} 1340 4100 0 0 {name=l390 lab=nbias}
-C {lab_pin.sym} 1380 4130 0 1 {name=l391 lab=vss}
-C {lab_pin.sym} 1380 4100 0 1 {name=l392 lab=vss}
-T {followers on two taps, 2/8 of the regulated swing apart} 340 4150 0 0 0.18 0.18 {}
-T {amplitude amplifier, pk - rf against th - tl} 200 4340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 4400 0 0 {name=MNA L=0.5 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 4370 0 1 {name=l393 lab=amp_ta}
-C {lab_pin.sym} 380 4400 0 0 {name=l394 lab=nbias}
-C {lab_pin.sym} 420 4430 0 1 {name=l395 lab=vss}
-C {lab_pin.sym} 420 4400 0 1 {name=l396 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 4400 0 0 {name=MNB2 L=0.5 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 4370 0 1 {name=l397 lab=amp_tb}
-C {lab_pin.sym} 700 4400 0 0 {name=l398 lab=nbias}
-C {lab_pin.sym} 740 4430 0 1 {name=l399 lab=vss}
-C {lab_pin.sym} 740 4400 0 1 {name=l400 lab=vss}
-T {40 uA each, so vsw settles within 10 ns of the start} 340 4450 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 4400 0 0 {name=MA1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 4370 0 1 {name=l401 lab=amp_m}
-C {lab_pin.sym} 1020 4400 0 0 {name=l402 lab=pkf}
-C {lab_pin.sym} 1060 4430 0 1 {name=l403 lab=amp_ta}
-C {lab_pin.sym} 1060 4400 0 1 {name=l404 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 4400 0 0 {name=MA2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 4370 0 1 {name=l405 lab=vsw}
-C {lab_pin.sym} 1340 4400 0 0 {name=l406 lab=rff}
-C {lab_pin.sym} 1380 4430 0 1 {name=l407 lab=amp_ta}
-C {lab_pin.sym} 1380 4400 0 1 {name=l408 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 4400 0 0 {name=MB1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 4370 0 1 {name=l409 lab=amp_m}
-C {lab_pin.sym} 1660 4400 0 0 {name=l410 lab=tl}
-C {lab_pin.sym} 1700 4430 0 1 {name=l411 lab=amp_tb}
-C {lab_pin.sym} 1700 4400 0 1 {name=l412 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 4400 0 0 {name=MB2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 4370 0 1 {name=l413 lab=vsw}
-C {lab_pin.sym} 1980 4400 0 0 {name=l414 lab=th}
-C {lab_pin.sym} 2020 4430 0 1 {name=l415 lab=amp_tb}
-C {lab_pin.sym} 2020 4400 0 1 {name=l416 lab=vss}
-T {vsw rises when the amplitude is too large} 980 4450 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 4400 0 0 {name=MA3 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2340 4370 0 1 {name=l417 lab=vdd}
-C {lab_pin.sym} 2300 4400 0 0 {name=l418 lab=amp_m}
-C {lab_pin.sym} 2340 4430 0 1 {name=l419 lab=amp_m}
-C {lab_pin.sym} 2340 4400 0 1 {name=l420 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 4400 0 0 {name=MA4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2660 4370 0 1 {name=l421 lab=vdd}
-C {lab_pin.sym} 2620 4400 0 0 {name=l422 lab=amp_m}
-C {lab_pin.sym} 2660 4430 0 1 {name=l423 lab=vsw}
-C {lab_pin.sym} 2660 4400 0 1 {name=l424 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 4400 0 0 {name=CSW model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2960 4370 0 1 {name=l425 lab=vsw}
-C {lab_pin.sym} 2960 4430 0 1 {name=l426 lab=vss}
-T {dominant pole} 2900 4450 0 0 0.18 0.18 {}
+T {shaping load, 0.12 pF, latch RC about 0.13 ns with the 0.85 k load gives near-sine I/Q} 1940 2490 0 0 0.18 0.18 {}

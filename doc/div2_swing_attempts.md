@@ -1,0 +1,78 @@
+# Attempts at a regulated divider slope
+
+The loop gain needs the held I sample per picosecond of timing error (the held slope) within about ±5% over tt, slow and fast, and the divider's output common mode within ±30 mV of 0.566, 0.715 and 0.857 V, since the pump is being redesigned around those values. Every figure here is from the schematic. "Bench" means `signoff sim signoff/hydrel.toml div2 --corner C --out build/signoff/NAME` (3.2 GHz figures unless marked). "Slope bench" means the `div2_slope` testbench, which drives the sampler from the divider, the tank stand-in and the sampler bench's loads, steps the reference 10 ps a cycle from the falling I crossing to 100 ps after it, and fits the held sample within 35 ps of its zero. "One-off" means a deck of our own with the `div2` testbench's circuit and loads at 3.2 GHz, run for 30 ns and read over the last 6 ns.
+
+## Starting point
+The committed divider: replica bias setting the tail current from `vdd - vref` = 0.359 `vdd`, 0.12 pF shaping capacitor on every latch output.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| held slope, slope bench (mV/ps) | 2.93 | 4.19 | 5.83 |
+| held zero after the input crossing (ps) | 83 | 68 | 55 |
+| `ad_2g9_mv` / `ad_3g2_mv` / `ad_3g5_mv` | 429 / 360 / 277 | 508 / 474 / 438 | 565 / 547 / 529 |
+| `slope_mv_ps` (tracking) / `slope_hold_mv_ps` | 3.32 / 3.92 | 4.78 / 5.76 | 6.28 / 7.99 |
+| `shape_ratio` | 0.92 | 1.00 | 1.14 |
+| `cm_mv` | 566 | 716 | 857 |
+| `quad_err_deg` | -2.04 | -2.66 | -2.84 |
+| `power_mw` | 6.57 | 7.26 | 8.46 |
+| `delay_ps` | 122.5 | 96.9 | 76.2 |
+| divides 2.9 and 3.5 GHz | yes | yes | yes |
+
+Bench runs: `div2_base_slow`, `div2_base_tt`, `div2_base_fast`. The slope bench ran the committed `benches/div2_slope.sp` on this schematic. The held slope goes 0.70, 1 and 1.39 of tt, which is close to the 0.59, 1 and 1.29 of `sampler_slope` in the parameter files.
+
+## Where the swing goes
+One-off runs on the circuits of attempts 1 to 3 below, whose DC path (replica, tails and loads) is the committed one, give the following. The DC swing is the mean drop across the two loads of latch A, which equals the tail current times the load. The replica drop is `vdd - rep`, which equals eight times the replica current times the load.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| latch DC swing (V) | 0.793 | 0.700 | 0.707 |
+| replica drop (V) | 0.610 | 0.640 | 0.672 |
+| latch tail over eight replicas | 1.30 | 1.09 | 1.05 |
+| replica tail drain `rt1` (V) | 0.145 | 0.216 | 0.292 |
+| latch tail drain `tA`, mean (V) | 0.229 | 0.384 | 0.490 |
+| output over latch peak | 0.84 | 0.85 | 0.84 |
+
+The replica's tail is in triode at slow, so the latch tails there carry 30% more than the replica asks for. The followers lose the same share of the swing at every corner. The rest of the spread is the shaping R·C (res_high_po and MIM both high at slow and both low at fast), and the ladder that makes `vdd - vref` scales with the supply. The failure note (div2: the replica bias held the DC swing, not the slope the sampler sees) gives the reasoning.
+
+## Attempt 1: switched shaping load, target from a tail-scaled current (one-off, not kept)
+The shaping capacitor was split into 60 fF fixed and 134 fF switched to ground by an NMOS on `vsw`. Four followers on `la_p`, `la_n`, `lb_p` and `lb_n` drive one source node, which then drops across an 8.9 kOhm resistor carrying a quarter-unit tail copy (0.23 V at tt), and an amplifier compares the result with a follower on the latch common mode.
+
+| Figure | slow | tt |
+|---|---|---|
+| `vsw` at 25 ns (V) | 0.030 | 0.458, still rising 0.02 V/ns |
+| output peak (mV) | 551 | 552 |
+
+The loop was far too slow for a 30 ns testbench, and slow ran out of range with the switches off. The target current also follows the latch tails, and so carries the 30% replica error.
+
+## Attempt 2: target from the replica load (one-off, not kept)
+The target became the difference of two followers on replica taps `rr1` and `rr4` (3/8 of the regulated swing), compared with the detector difference in a two-pair amplifier. The detector and its reference each became four 4 µm followers on 80 µA, and the switches LVT.
+
+| Figure | slow | fast |
+|---|---|---|
+| `vsw` (V) | 0.19, switches off | 0.477, still rising at 25 ns |
+| detector reading against target (mV) | 174 against 202 | 221 against 223 |
+| output peak (mV) | 546 | 573 |
+
+For the same output swing the detector reads 17% less at slow than at fast. The followers must follow the 6.4 GHz ripple of the highest phase, and they do that worse when slow and hot.
+
+## Attempt 3: faster amplitude loop (one-off, not kept)
+Amplifier tails at 40 µA, `vsw` capacitor down to about 10 fF and ripple filters at 0.4 ns. At fast `vsw` settled to 0.52 V within 15 to 20 ns (0.437, 0.499, 0.514 and 0.519 V at 5, 10, 15 and 20 ns) with the output at 572 mV. At tt the switches stayed off (`vsw` 0.28 V, reading 192 against 213 mV, output 554 mV).
+
+## Attempt 4: target at 2/8 of the swing (bench, not kept)
+Attempt 3 with the lower tap moved to `rr3`. Bench runs `div2_a4_slow` and `div2_a4_fast`, with the bench reading from 26 output periods on.
+
+| Figure | slow | fast |
+|---|---|---|
+| `vsw_mv` | 271 | 736 |
+| `ad_2g9_mv` / `ad_3g2_mv` / `ad_3g5_mv` | 573 / 546 / 515 | 466 / 460 / 458 |
+| `slope_mv_ps` / `slope_hold_mv_ps` | 5.37 / 7.04 | 6.96 / 9.98 |
+| `shape_ratio` | 0.98 | 1.51 |
+| `cm_mv` | 564 | 859 |
+| `quad_err_deg` | +3.13 | -2.16 |
+| `power_mw` | 7.02 | 8.96 |
+| `delay_ps` | 100.5 | 57.3 |
+
+The common mode held, and slow reached a slope it could not reach before. The amplitude loop did pull the fast swing down to 460 mV, but with the switch only partly on the switched capacitor adds loss at the fundamental and leaves the edges sharp. The output at fast became close to square (shape 1.51) and the held slope there rose, so the hold slope went from 0.49 of fast to 0.71 of fast, still far outside ±5%. We went back to the committed divider.
+
+## What is left
+Holding an amplitude is not the same as holding a slope once the trim element adds loss. The next candidates are a lossless trim (a binary bank of MIM capacitors switched hard from a comparator on the same detector), or a tail current proportional to C·f from a switched-capacitor replica clocked by the divider itself, since the slope at the crossing goes as the tail current over the node capacitance. Moving the replica's clock-device gate up by about 0.12 V (a tap in the top ladder resistor) would remove the 30% replica error at slow, but it also raises the slow common mode by about 80 mV, so it has to wait for the pump's new input range.

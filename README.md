@@ -74,6 +74,7 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | bias | `vvar` from two stacked diodes, 1.39 / 1.32 / 1.23 V at -40 / 27 / 125 C; oscillator tail current flat within 1% over temperature (23.0 uA at tt) |
 | osc | band 6 holds 3.2 GHz at 0.77 V; Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
 | div2 | 473 mV differential peak at 3.2 GHz input (508 at 2.9, 438 at 3.5 GHz), crossing slope 4.96 mV/ps, quadrature error -1.9 degrees, 7.3 mW |
+| div2_slope | held I sample 4.22 mV/ps of timing error with the divider driving the sampler (2.93 at slow, 5.83 at fast), so the detector gain still moves with the corner (see Attempts at a regulated divider slope) |
 | sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
 | pump | g_m 0.460 mS, K_pd 14.5 uA/rad at tpul = 3, zero-input current +0.047 uA, 1.15 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |

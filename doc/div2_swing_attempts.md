@@ -7,7 +7,7 @@ The committed divider: replica bias setting the tail current from `vdd - vref` =
 
 | Figure | slow | tt | fast |
 |---|---|---|---|
-| held slope, slope bench (mV/ps) | 2.93 | 4.19 | 5.83 |
+| held slope, slope bench (mV/ps) | 2.93 | 4.22 | 5.83 |
 | held zero after the input crossing (ps) | 83 | 68 | 55 |
 | `ad_2g9_mv` / `ad_3g2_mv` / `ad_3g5_mv` | 429 / 360 / 277 | 508 / 474 / 438 | 565 / 547 / 529 |
 | `slope_mv_ps` (tracking) / `slope_hold_mv_ps` | 3.32 / 3.92 | 4.78 / 5.76 | 6.28 / 7.99 |
@@ -18,7 +18,7 @@ The committed divider: replica bias setting the tail current from `vdd - vref` =
 | `delay_ps` | 122.5 | 96.9 | 76.2 |
 | divides 2.9 and 3.5 GHz | yes | yes | yes |
 
-Bench runs: `div2_base_slow`, `div2_base_tt`, `div2_base_fast`. The slope bench ran the committed `benches/div2_slope.sp` on this schematic. The held slope goes 0.70, 1 and 1.39 of tt, which is close to the 0.59, 1 and 1.29 of `sampler_slope` in the parameter files.
+Bench runs: `div2_base_slow`, `div2_base_tt`, `div2_base_fast`. The slope bench ran the committed `benches/div2_slope.sp` on this schematic. The held slope goes 0.69, 1 and 1.38 of tt, which is close to the 0.59, 1 and 1.29 of `sampler_slope` in the parameter files.
 
 ## Where the swing goes
 One-off runs on the circuits of attempts 1 to 3 below, whose DC path (replica, tails and loads) is the committed one, give the following. The DC swing is the mean drop across the two loads of latch A, which equals the tail current times the load. The replica drop is `vdd - rep`, which equals eight times the replica current times the load.

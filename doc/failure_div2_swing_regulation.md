@@ -1,7 +1,7 @@
 # div2: the replica bias held the DC swing, not the slope the sampler sees
 
 ## Failing case
-The detector gain depends on the held I sample per picosecond of timing error, and the plan needs it held within about ±5% over corners. With the divider driving the real sampler (`div2_slope` testbench, schematic, 3.2 GHz input) the held slope was 2.93, 4.19 and 5.83 mV/ps at slow, tt and fast, that is 0.70 and 1.39 of tt. The `div2` testbench showed the same spread at the divider's output: 360, 474 and 547 mV differential peak at 3.2 GHz, and 3.9, 5.8 and 8.0 mV/ps at the falling I crossing while the sampler holds. At slow the swing also fell from 429 mV at 2.9 GHz to 277 mV at 3.5 GHz.
+The detector gain depends on the held I sample per picosecond of timing error, and the plan needs it held within about ±5% over corners. With the divider driving the real sampler (`div2_slope` testbench, schematic, 3.2 GHz input) the held slope was 2.93, 4.22 and 5.83 mV/ps at slow, tt and fast, that is 0.69 and 1.38 of tt. The `div2` testbench showed the same spread at the divider's output: 360, 474 and 547 mV differential peak at 3.2 GHz, and 3.9, 5.8 and 8.0 mV/ps at the falling I crossing while the sampler holds. At slow the swing also fell from 429 mV at 2.9 GHz to 277 mV at 3.5 GHz.
 
 ## Cause
 The replica bias does what it was built to do. It holds the tail current at the value that drops `vdd - vref` across the replica load, so the latch's DC swing (tail current times load) is a ratio of like resistors. Three things then move the slope.

@@ -74,5 +74,20 @@ Attempt 3 with the lower tap moved to `rr3`. Bench runs `div2_a4_slow` and `div2
 
 The common mode held, and slow reached a slope it could not reach before. The amplitude loop did pull the fast swing down to 460 mV, but with the switch only partly on the switched capacitor adds loss at the fundamental and leaves the edges sharp. The output at fast became close to square (shape 1.51) and the held slope there rose, so the hold slope went from 0.49 of fast to 0.71 of fast, still far outside ±5%. We went back to the committed divider.
 
+## Attempt 5: switched load held fully on (probe, not kept)
+To see what a trim without loss could do, the attempt 4 netlist was run with the four switch gates tied to `vdd`, so each latch output carries the whole 194 fF of MIM. This is a probe of the trim range, not a circuit. It ran the `div2` testbench deck of attempt 4 on that netlist.
+
+| Figure | fast, switches on | fast, committed | slow, switches off (attempt 4) |
+|---|---|---|---|
+| `ad_3g2_mv` | 407 | 547 | 546 |
+| `slope_hold_mv_ps` | 4.51 | 7.99 | 7.04 |
+| `shape_ratio` | 1.02 | 1.14 | 0.98 |
+| `quad_err_deg` | +3.09 | -2.84 | +3.13 |
+| `power_mw` | 8.96 | 8.46 | 7.02 |
+
+With the switch hard on the fast edges slow down as they should, and the held-phase slope at fast comes down from 8.0 to 4.5 mV/ps, below the 7.0 of slow with the switches off. A bank of a few binary-weighted MIM capacitors, each switched fully on or off, covers the spread.
+
+The same probe at tt (the tt header on the same deck) gave 222 mV at 3.2 GHz, 116 mV at 3.5 GHz, 2.21 mV/ps while the sampler holds, shape 0.93, +4.13 degrees and 7.67 mW, so the whole 194 fF is far too much at tt and the bank needs finer steps near its middle.
+
 ## What is left
 Holding an amplitude is not the same as holding a slope once the trim element adds loss. The next candidates are a lossless trim (a binary bank of MIM capacitors switched hard from a comparator on the same detector), or a tail current proportional to C·f from a switched-capacitor replica clocked by the divider itself, since the slope at the crossing goes as the tail current over the node capacitance. Moving the replica's clock-device gate up by about 0.12 V (a tap in the top ladder resistor) would remove the 30% replica error at slow, but it also raises the slow common mode by about 80 mV, so it has to wait for the pump's new input range.

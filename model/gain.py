@@ -2,14 +2,13 @@
 """Hydrel loop gains inside the core: detector charge per picosecond and the oscillator's gain on the 10 ns scale."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
+from model import fit, measure  # noqa: E402
 from model.characterise import (READ_DELAY, REF_PULSE, T_I, T_REF, TRANSIENT_OPTIONS, Environment,  # noqa: E402
                                 committed_file, committed_params, common_lines, core_instance, cpu_minutes,
                                 logic_source, printed, read_curve, reference_source, run_ngspice, tank_start)
@@ -429,7 +428,7 @@ def cycle_mean(time, value, rises, start, stop):
 
 
 def fitted_values(path, tpul):
-    keys = dict(re.findall(r"(?m)^(\w+) (\S+)$", path.read_text()))
+    keys = fit.key_values(path.read_text())
     try:
         values = {name: float(keys[name]) for name in ("pump_gm", "sampler_slope", "tpul_quarter", "lf_r")}
     except (KeyError, ValueError):
@@ -525,7 +524,6 @@ def main():
     print(f"varactor_well_move_mv = {osc['well_move'] * 1e3:.3f}")
     print(f"deck_cpu_min = {minutes:.2f}")
 
-    from model import fit
     values = {"gain_band": band, "gain_tpul": tpul, "kd_fc_ps": kd_fc_ps, "held_slope_mv_ps": split["held_slope"] * 1e-9,
               "kvco_loop_mhz_v": osc["gain"] / 1e6, "osc_lag_ns": osc["tau"] * 1e9,
               "kvco_static_mhz_v": kvco_static / 1e6}

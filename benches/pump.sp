@@ -28,9 +28,10 @@ vrefin refin 0 pulse({vdd} 0 7.376n 50p 50p 4.95n 10n)
 xrefdrv refin 0 0 drv drv ref sky130_fd_sc_hd__inv_2
 xrefbuf ref 0 0 drv drv ref_buf sky130_fd_sc_hd__buf_4
 
-* held samples
-vsp si_p 0 {0.75 + vd / 2}
-vsn si_n 0 {0.75 - vd / 2}
+* held samples at the divider's common mode of this corner, as in the balance bench
+.param cm={vdd < 1.75 ? 0.566 : (vdd > 1.85 ? 0.857 : 0.715)}
+vsp si_p 0 {cm + vd / 2}
+vsn si_n 0 {cm - vd / 2}
 
 * controls through kit inverters
 vt0 t0in 0 {vdd * (1 - tp0)}
@@ -54,6 +55,17 @@ xp ref_buf i_p i_n q_p q_n si_p si_n tpul0 tpul1 tpul2 pump_en vctrl ib ibd vdd 
 set num_threads=1
 set noaskquit
 
+* Supply current of the bias, transconductor and servo branches, which is DC; the rest of the supply current
+* is the pulser's, with its squarers and switch drivers.
+op
+let ibranch = abs(@m.xp.xmpb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpm.msky130_fd_pr__pfet_01v8[id])
+let ibranch = ibranch + abs(@m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id])
+let ibranch = ibranch + abs(@m.xp.xmpg.msky130_fd_pr__pfet_01v8[id])
+let ibranch = ibranch + abs(@m.xp.xmpa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpd.msky130_fd_pr__pfet_01v8[id])
+let ibranch = ibranch + abs(@m.xp.xmpl1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpl2.msky130_fd_pr__pfet_01v8[id])
+let ibranch = ibranch + abs(@m.xp.xmpl3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpl4.msky130_fd_pr__pfet_01v8[id])
+set ibranch_v = "$&ibranch"
+
 * nominal width, positive offset
 tran 1p 17.5n 0 3p
 meas tran tref when v(ref)=0.9 rise=1 td=7n
@@ -71,6 +83,9 @@ set tstart_v = "$&tstart"
 set pwr_v = "$&pwr"
 set lockerr_v = "$&lockerr"
 set ipos_v = "$&ipos"
+set tref_v = "$&tref"
+let pulser = pwr - 1000 * $ibranch_v * vsup
+set pulser_v = "$&pulser"
 
 * negative, zero and large offset
 alterparam vd=-0.04
@@ -99,7 +114,9 @@ tran 1p 17.5n 0 3p
 meas tran ton0 when v(xp.pulse_n)=0.9 rise=1 td=7n
 meas tran toff0 when v(xp.pulse_n)=0.9 fall=1 td=7n
 let tmin = (toff0 - ton0) * 1e9
+let smin = (ton0 - $tref_v) * 1e9
 set tmin_v = "$&tmin"
+set smin_v = "$&smin"
 alterparam tp0=1
 alterparam tp1=1
 alterparam tp2=1
@@ -108,7 +125,9 @@ tran 1p 17.5n 0 3p
 meas tran ton7 when v(xp.pulse_n)=0.9 rise=1 td=7n
 meas tran toff7 when v(xp.pulse_n)=0.9 fall=1 td=7n
 let tmax = (toff7 - ton7) * 1e9
+let smax = (ton7 - $tref_v) * 1e9
 set tmax_v = "$&tmax"
+set smax_v = "$&smax"
 
 * pump disabled
 alterparam tp2=0
@@ -139,9 +158,12 @@ echo "tpul_ns = $&tpul_ns"
 echo "tpul_min_ns = $tmin_v"
 echo "tpul_max_ns = $tmax_v"
 echo "tstart_ns = $tstart_v"
+echo "tstart_min_ns = $smin_v"
+echo "tstart_max_ns = $smax_v"
 echo "ipd_ua_per_v = $&ipd_ua"
 echo "kpd_ua_rad = $&kpd"
 echo "leak_na = $leak_v"
 echo "power_mw = $pwr_v"
+echo "pulser_power_mw = $pulser_v"
 .endc
 .end

@@ -60,7 +60,7 @@ set noaskquit
 op
 let ibranch = abs(@m.xp.xmpb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpm.msky130_fd_pr__pfet_01v8[id])
 let ibranch = ibranch + abs(@m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id])
-let ibranch = ibranch + abs(@m.xp.xmpg.msky130_fd_pr__pfet_01v8[id])
+let ibranch = ibranch + abs(@m.xp.xmpg.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpt.msky130_fd_pr__pfet_01v8[id])
 let ibranch = ibranch + abs(@m.xp.xmpa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpd.msky130_fd_pr__pfet_01v8[id])
 let ibranch = ibranch + abs(@m.xp.xmpl1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpl2.msky130_fd_pr__pfet_01v8[id])
 let ibranch = ibranch + abs(@m.xp.xmpl3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xp.xmpl4.msky130_fd_pr__pfet_01v8[id])

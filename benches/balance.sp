@@ -5,11 +5,17 @@
 
 * Reference timing. Each source edge starts early ps before a falling I crossing, which with the clock buffer
 * and the sampler's tracking lag leaves the held I sample near zero at this corner; the last edge comes probe ps
-* later, for the pump gain. The periods p1 and p2 follow the divider's release delay at this corner so that fb
-* lands about +1.7 and -1.9 ns from the two measured edges.
-.param early={vdd < 1.75 ? 144 : (vdd > 1.85 ? 98 : 108)} probe=10
+* later, for the pump gain. The edges were moved 17, 12 and 9 ps earlier at slow, tt and fast for the PMOS pair's
+* lighter load on the held nodes. The periods p1 and p2 follow the divider's release delay at this corner so that
+* fb lands about +1.7 and -1.9 ns from the two measured edges.
+.param early={vdd < 1.75 ? 161 : (vdd > 1.85 ? 107 : 120)} probe=10
 .param p1={vdd < 1.75 ? 11.25n : 10.625n}
 .param p2={vdd > 1.85 ? 13.125n : 13.75n}
+
+* Pulse code that GAIN picks at this corner (tpul_code in the corner's parameter file); change it here when the
+* loop is resized. Its bits drive the pump and the helper's pump through kit inverters, as the logic would.
+.param code={vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 0)}
+.param bit0={code - 2 * floor(code / 2)} bit1={floor(code / 2) - 2 * floor(code / 4)} bit2={floor(code / 4)}
 
 * I/Q at 1.6 GHz: common mode and differential peak of the divider at this corner, from its bench
 .param cm={vdd < 1.75 ? 0.566 : (vdd > 1.85 ? 0.857 : 0.715)}
@@ -47,6 +53,13 @@ vrst_in rst_in 0 pwl(0 0 {e0 - 2n} 0 {e0 - 1.95n} {vdd})
 xrst_drv rst_in 0 0 vdd_bench vdd_bench div_rst sky130_fd_sc_hd__inv_2
 vfll_in fll_in 0 pwl(0 {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0)
 xfll_drv fll_in 0 0 vdd_bench vdd_bench fll_on sky130_fd_sc_hd__inv_2
+vtp0_in tp0_in 0 {vdd * (1 - bit0)}
+vtp1_in tp1_in 0 {vdd * (1 - bit1)}
+vtp2_in tp2_in 0 {vdd * (1 - bit2)}
+xtp0_drv tp0_in 0 0 vdd_bench vdd_bench tp0 sky130_fd_sc_hd__inv_1
+xtp1_drv tp1_in 0 0 vdd_bench vdd_bench tp1 sky130_fd_sc_hd__inv_1
+xtp2_drv tp2_in 0 0 vdd_bench vdd_bench tp2 sky130_fd_sc_hd__inv_1
+vcode code_level 0 {code}
 
 * vctrl held, with an ammeter to each block
 vctl vctrl 0 0.9
@@ -61,9 +74,9 @@ iib_pbuf ib_pbuf 0 20u
 iib_fll ib_fll 0 20u
 vvar vvar 0 1.2
 
-* the core's blocks on ref, I/Q and vctrl, wired as in hydrel_core; codes: tpul 0, n0 4, preset off at 0.9 V
+* the core's blocks on ref, I/Q and vctrl, wired as in hydrel_core; codes: tpul as above, n0 4, preset off at 0.9 V
 xsampler ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd_core 0 sampler
-xpump ref_buf i_p i_n q_p q_n si_p si_n 0 0 0 vdd_core vctrl_pump ib_pump ib_pbuf vdd_core 0 pump
+xpump ref_buf i_p i_n q_p q_n si_p si_n tp0 tp1 tp2 vdd_core vctrl_pump ib_pump ib_pbuf vdd_core 0 pump
 xlf vctrl_filter 0 vdd_core 0 vdd_core 0 loop_filter
 xcmpq cmp_clk sq_n sq_p com_q vdd_core 0 comparator
 xcmpi cmp_clk si_p si_n com_i vdd_core 0 comparator
@@ -77,7 +90,7 @@ xdiv4b div4a_n div4b_n 0 0 vdd_core vdd_core clk25 div4b_n sky130_fd_sc_hd__dfxb
 xreffall ref_buf 0 0 vdd_core vdd_core ref_fall sky130_fd_sc_hd__inv_2
 xdiv16 i_p i_n ref_buf div_rst fb vdd_core 0 div16
 xpfd ref_buf fb 0 fll_on up dn passed vdd_core 0 pfd
-xfll up dn vctrl_helper 0 0 0 ib_fll vdd_core 0 fll_pump
+xfll up dn vctrl_helper tp0 tp1 tp2 ib_fll vdd_core 0 fll_pump
 
 * The oscillator's tail is off (its mirror tied to vdd), so the tank stays still and only the varactor wells
 * load vctrl.
@@ -180,6 +193,9 @@ while k < 5
   echo "ref_lag_ps_$&kn = $&lag"
   let k = k + 1
 end
+let pulse_code = v(code_level)[0]
+echo "pulse_code = $&pulse_code"
+
 * A failed measure keeps its old value, so the worst is printed only when every one of them ran.
 if failed = 0
   let offset_ua = worst

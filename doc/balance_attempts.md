@@ -75,7 +75,20 @@ Both remainders grow at slow because the tail stays in triode. A tail that stays
 0.13 V or more, so the LVT pair would need about 0.43 V of gate-source voltage at 25 µA a side at slow. It needs
 about 0.53 V at 22 µA a side now, and 0.1 V less would take a pair more than ten times wider, which the hold
 capacitors cannot carry. A lower threshold device does not fit either: it would lift `cs` at fast (common mode
-0.857 V) above the 0.5 V end of `vctrl`. The next steps we see are pulse drivers whose PMOS and NMOS steering edges
+0.857 V) above the 0.5 V end of `vctrl`. The operating point of the pump alone shows how much of this the pg feed sets (tt, common mode 0.715 V, fast
+0.857 V, the netlist in a deck of its own run with `ngspice -b`):
+
+| MNG width (three fingers) | tt, dump − `vctrl` at 0.5 / 0.9 / 1.3 V | fast, at 0.5 / 0.9 / 1.3 V |
+|---|---|---|
+| 5.5 µm | −9.9 / −7.4 / −18.7 mV | −6.6 / −5.2 / −10.1 mV |
+| 6.0 µm | +0.3 / −2.9 / −10.2 mV | +5.2 / −1.1 / −4.2 mV |
+| 6.67 µm (committed) | +12.5 / +3.1 / +3.0 mV | +18.4 / +4.4 / +4.4 mV |
+
+A feed of about 6.2 µm would centre the dump offset, but it cannot make it flat, and it does not explain the
+negative middle of the range at tt, where the dump node sits 3 mV above `vctrl`. We did not run the balance
+bench on it.
+
+The next steps we see are pulse drivers whose PMOS and NMOS steering edges
 match at slow with no float gap on `xa`, and a replica whose drains sit near `vctrl`.
 
 ## Pump bench
@@ -101,3 +114,71 @@ from the replica pair.
 Attempt 1 is not in the committed `xschem/pump.sch` yet. It changes the circuit under every committed parameter file
 and the loop bench's curve, and the sampler and loop benches have not been run with it. The next pump change
 should take it together with pulse drivers whose PMOS and NMOS steering edges match at slow.
+
+# Repaired pump: PMOS pair and windowed pulser
+
+The pump of "Pump: tail in triode at the slow common mode" replaces the LVT NMOS pair by a PMOS pair on a tail
+from `vdd`, folded by NMOS mirrors onto the old steering nodes, and its pulser runs only in a window after the
+reference edge ("Pump: the windowed pulser"). The replica of attempt 1 above is not part of it, because the tail
+no longer moves with the track and hold swing. The balance bench now runs at the pulse code that GAIN picks at
+each corner, `code` at the top of `benches/balance.sp`: 1 (n = 6) at slow and 0 (n = 5) at tt and fast, from
+`tpul_code` in the corner's parameter file. It is chosen by `vdd` the way the common mode is, drives the pump
+and the helper's pump through kit inverters, and is printed as `pulse_code`. When the loop is resized to about
+n = 8, the code is changed there.
+
+## Attempts
+All figures are schematic and counted anew from this heading. Each cell gives the larger of the two `fb` offsets
+of that `vctrl` point, in µA, and the pump gain is the bench's `pump_gain_na_mv` over the points run.
+
+| Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | PMOS pair and windowed pulser, reference edges as for the old pump | tt | +0.126 | −0.265 | −0.583 | −0.575 | −0.185 | 25.9 to 29.0 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/bal_tt` |
+| 1 | | slow | +0.180 | | | | | 30.0 | `signoff sim signoff/hydrel.toml balance --corner slow --out build/signoff/bal_slow`, stopped after the first point |
+| 2 | attempt 1 with the reference edges 12 ps (tt), 17 ps (slow) and 9 ps (fast) earlier, so the held sample sits near zero again | tt | +0.264 | −0.182 | −0.221 | −0.253 | +0.078 | 30.8 to 34.6 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/bal_tt2` |
+| 2 | | slow | +0.178 | −0.027 | −0.091 | −0.106 | +0.071 | 31.9 to 33.9 | `signoff sim signoff/hydrel.toml balance --corner slow --out build/signoff/bal_slow2` |
+| 2 | | fast | +0.406 | +0.113 | +0.107 | +0.089 | +0.186 | 27.0 to 32.7 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/bal_fast2` |
+| 2 | | slow, low R and C | −0.337 | | | | | 81.1 | `signoff sim build/crossings/crossings.toml balance --corner slow_low_rc --out build/signoff/bal_slow_low_rc` (the configuration that `model/crossings.py` writes), stopped after the first point |
+
+Attempt 1 read the held sample at −50 mV at tt and −52 mV at slow, because the PMOS pair loads the hold
+capacitors less than the LVT pair did and the held sample lags the input less. The bench refers each cycle's
+current to a held sample of zero along the line through its two edges (−50 and −92 mV at tt), and this pair
+compresses over that span, so the referred figures came out about 0.3 µA too negative in the middle of the
+range. Attempt 2 moves the edges so the first one holds within 3 mV of zero at tt and slow. At fast the guess
+of 9 ps left the first edge at +46 mV and the probe edge at −4 mV, so the line still passes close to zero.
+
+Attempt 2 meets the row at slow (0.178 µA) and misses it at tt (0.264 µA) and fast (0.406 µA), in both cases
+at `vctrl` = 0.5 V. At the slow crossing with low resistors and capacitors the first point read −0.337 µA with a
+pump gain of 81 nA/mV, two and a half times the slow figure. The pump deck at that crossing (the deck's netlist
+run directly) shows why: the windowed pulser gives a 3.19 ns pulse at n = 5, because its stop never fires and
+the pulse runs until `ref` falls, while the old pulser gives 0.748 ns there. The run was stopped, and the fault
+is in "Pump: windowed pulser stalls at the slow, low-RC crossing".
+
+## What is left
+The slow corner, which the old pump missed by a factor of four, now meets the row with 0.178 µA, and its pump
+gain is that of tt (32 to 34 nA/mV against 14.5 to 17.7 before). The worst point at every corner is `vctrl` =
+0.5 V, positive, and it grows from slow to tt to fast. The operating point of the pump alone puts the dump node
+9 to 13, 11 to 15 and 15 to 18 mV above `vctrl` there at slow, tt and fast, against −1 to +6 mV at 1.3 V ("Pump: tail in
+triode at the slow common mode", section Headroom). Two things add up. The servo amplifier's LVT inputs sit at
+0.5 V, where its tail is short of headroom and its gain low. And the outputs MNA and MND are now plain mirror
+devices (L = 0.5 µm) with their drains on `vctrl` and the dump node, so the current that the PMOS halves must
+match moves with `vctrl` through the mirror's output conductance, and the servo has to trim more than with the
+old tail, which sat behind the pair. Each pulse edge then moves `xa` and `pa` by the dump offset and takes their
+charge from `vctrl`, and the 0.5 V figures follow the dump offset at about 20 to 25 nA per mV. The middle of
+the range at tt reads −0.18 to −0.25 µA, which we have not isolated.
+
+The operating point of the pump alone shows how much of this the pg feed sets (tt, common mode 0.715 V, fast
+0.857 V, the netlist in a deck of its own run with `ngspice -b`):
+
+| MNG width (three fingers) | tt, dump − `vctrl` at 0.5 / 0.9 / 1.3 V | fast, at 0.5 / 0.9 / 1.3 V |
+|---|---|---|
+| 5.5 µm | −9.9 / −7.4 / −18.7 mV | −6.6 / −5.2 / −10.1 mV |
+| 6.0 µm | +0.3 / −2.9 / −10.2 mV | +5.2 / −1.1 / −4.2 mV |
+| 6.67 µm (committed) | +12.5 / +3.1 / +3.0 mV | +18.4 / +4.4 / +4.4 mV |
+
+A feed of about 6.2 µm would centre the dump offset, but it cannot make it flat, and it does not explain the
+negative middle of the range at tt, where the dump node sits 3 mV above `vctrl`. We did not run the balance
+bench on it.
+
+The next steps we see are a cascode on MNA and MND, or an L = 1 µm mirror with a faster diode, so that the
+current the servo must match no longer follows `vctrl`, and a servo amplifier that keeps its gain at 0.5 V
+(PMOS inputs, or a tail current that follows the input common mode).

@@ -18,6 +18,16 @@ on `c2g`) never fire, so the pulse lasts until `ref` falls. The PMOS window swit
 the NMOS clamp on each clock and the second driver on `dIN` all weaken clocks that were marginal here, but which
 of them tips the chain over has not been isolated.
 
+## Attempts
+| Attempt | Change | n = 5 / 8 / 12 at the crossing | n = 5 / 8 / 12 and start at tt | Command |
+|---|---|---|---|---|
+| committed | window switch 10 µm, driver PMOS 1.5 µm | 3.189 / 1.281 / 1.887 ns | 0.771 / 1.257 / 1.873 ns, 1.997 ns | pump deck run directly with `ngspice -b` at the crossing; `signoff sim signoff/hydrel.toml pump --corner tt` |
+| 1 | window switches 16 µm and gated driver PMOS 2.5 µm, netlist edited in the deck only | 1.369 / 1.244 / 1.853 ns | 0.779 / 1.260 / 1.876 ns, 1.980 ns (direct) | pump deck run directly with `ngspice -b` at the crossing and at tt |
+
+Attempt 1 brings the start at tt back to within 4 ps of the old pulser's (1.984 ns in the same direct deck) and
+mends n = 8 and 12 at the crossing, but n = 5 still runs 0.6 ns long there, so the `c1` and `c2g` paths are
+still marginal. It is not in the schematic.
+
 ## Fix
 Not made yet. The next step is to restore full-swing clocks at this crossing before gating them: a squarer
 whose second stage drives a full-size buffer, so that the window switch and the extra driver load sit behind a

@@ -20,7 +20,9 @@ slow offset. With a replica the halves follow the tail within the period, and th
 
 ## Attempts
 All balance figures are schematic. Each cell gives the larger of the two `fb` offsets of that `vctrl` point, in
-µA, and the pump gain is the bench's `pump_gain_na_mv` over the five points.
+µA, and the pump gain is the bench's `pump_gain_na_mv` over the five points. These runs held the pulse code at 0
+(n = 5) at every corner. The bench now takes GAIN's code of each corner, which is 1 at slow, so the slow commands
+below no longer give these figures.
 
 | Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
 |---|---|---|---|---|---|---|---|---|---|
@@ -101,3 +103,68 @@ from the replica pair.
 Attempt 1 is not in the committed `xschem/pump.sch` yet. It changes the circuit under every committed parameter file
 and the loop bench's curve, and the sampler and loop benches have not been run with it. The next pump change
 should take it together with pulse drivers whose PMOS and NMOS steering edges match at slow.
+
+## Repaired pump attempt (commit 83ea45a)
+These attempts ran on the circuit of a side branch whose tree is commit 83ea45a, not on the committed pump. Its
+pump has the PMOS pair of "Pump: tail in triode at the slow common mode" (section "Attempted fix: PMOS input
+pair, not adopted") and the pulser of "Pump: windowed pulser attempt". The replica of attempt 1 above is not part
+of it, because a PMOS tail from `vdd` no longer moves with the track and hold swing.
+
+The balance bench runs at the pulse code that GAIN picks at each corner, on the branch and on main alike. The
+`code` parameter at the top of `benches/balance.sp` is 1 (n = 6) at slow and 0 (n = 5) at tt and fast, from
+`tpul_code` in the corner's parameter file, and the bench prints it as `pulse_code`. Attempt 2 also starts the
+reference edges earlier, at `early` = 161, 120 and 107 ps at slow, tt and fast, where main's bench keeps 144, 108
+and 98 ps. Those offsets belong to the PMOS pair's lighter load on the held nodes and are not in main's bench, so
+the commands below give these figures only in a worktree at commit 83ea45a.
+
+### Attempts
+All figures are schematic and numbered anew from this heading. Cells and pump gain are read as above.
+
+| Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | PMOS pair and windowed pulser, reference edges as for the committed pump | tt | +0.126 | −0.265 | −0.583 | −0.575 | −0.185 | 25.9 to 29.0 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/bal_tt` |
+| 1 | | slow | +0.180 | | | | | 30.0 | `signoff sim signoff/hydrel.toml balance --corner slow --out build/signoff/bal_slow`, stopped after the first point |
+| 2 | attempt 1 with the reference edges 12 ps (tt), 17 ps (slow) and 9 ps (fast) earlier, so the held sample sits near zero again | tt | +0.264 | −0.182 | −0.221 | −0.253 | +0.078 | 30.8 to 34.6 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/bal_tt2` |
+| 2 | | slow | +0.178 | −0.027 | −0.091 | −0.106 | +0.071 | 31.9 to 33.9 | `signoff sim signoff/hydrel.toml balance --corner slow --out build/signoff/bal_slow2` |
+| 2 | | fast | +0.406 | +0.113 | +0.107 | +0.089 | +0.186 | 27.0 to 32.7 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/bal_fast2` |
+| 2 | | slow, low R and C | −0.337 | | | | | 81.1 | `signoff sim build/crossings/crossings.toml balance --corner slow_low_rc --out build/signoff/bal_slow_low_rc` (the configuration that `model/crossings.py` writes), stopped after the first point |
+
+Attempt 1 read the held sample at −50 mV at tt and −52 mV at slow, because the PMOS pair loads the hold
+capacitors less than the LVT pair and the held sample lags the input less. The bench refers each cycle's current
+to a held sample of zero along the line through its two edges (−50 and −92 mV at tt). The pair compresses over
+that span, so the middle of the range came out about 0.3 µA too negative. Attempt 2 moves the edges so that the
+first one holds within 3 mV of zero at tt and slow. At fast the 9 ps guess left the first edge at +46 mV and the
+probe edge at −4 mV, so the line still passes close to zero there.
+
+Attempt 2 meets the row at slow (0.178 µA) and misses it at tt (0.264 µA) and fast (0.406 µA), each time at
+`vctrl` = 0.5 V. At the slow crossing with low resistors and capacitors the first point read −0.337 µA with a
+pump gain of 81 nA/mV, two and a half times the slow figure. The windowed pulser stalls there and its pulse at
+n = 5 runs until `ref` falls ("Pump: windowed pulser attempt", section "Stall at the slow, low-RC crossing"), so
+the run was stopped.
+
+### What is left
+The worst point at every corner is `vctrl` = 0.5 V, positive, and it grows from slow to tt to fast. The
+operating point of the branch's pump alone puts the dump node 9 to 13, 11 to 15 and 15 to 18 mV above `vctrl`
+there at slow, tt and fast, against −1 to +6 mV at 1.3 V. Two effects add up. The servo amplifier's LVT inputs
+sit at 0.5 V, where its tail is short of headroom and its gain is low. And MNA and MND are plain mirror outputs
+(L = 0.5 µm) with their drains on `vctrl` and the dump node, so the current that the PMOS halves must match
+moves with `vctrl` through the mirror's output conductance. Each pulse edge then moves `xa` and `pa` by the dump
+offset and takes their charge from `vctrl`, and the 0.5 V figures follow the dump offset at about 20 to 25 nA
+per mV. The middle of the range at tt reads −0.18 to −0.25 µA, which we have not isolated.
+
+The pg feed MNG sets part of the dump offset. Operating point of the branch's pump alone (schematic, common mode
+0.715 V at tt and 0.857 V at fast, the netlist of commit 83ea45a in a deck of its own run with `ngspice -b`):
+
+| MNG width (three fingers) | tt, dump − `vctrl` at 0.5 / 0.9 / 1.3 V | fast, at 0.5 / 0.9 / 1.3 V |
+|---|---|---|
+| 5.5 µm | −9.9 / −7.4 / −18.7 mV | −6.6 / −5.2 / −10.1 mV |
+| 6.0 µm | +0.3 / −2.9 / −10.2 mV | +5.2 / −1.1 / −4.2 mV |
+| 6.67 µm (commit 83ea45a) | +12.5 / +3.1 / +3.0 mV | +18.4 / +4.4 / +4.4 mV |
+
+A feed of about 6.2 µm would centre the dump offset, but it cannot make it flat, and it does not explain the
+negative middle of the range at tt. We did not run the balance bench on it.
+
+The next steps we see are a cascode on MNA and MND, or an L = 1 µm mirror with a faster diode, so that the
+current the servo must match no longer follows `vctrl`, and a servo amplifier that keeps its gain at 0.5 V (PMOS
+inputs, or a tail current that follows the input common mode). The PMOS pair should then be run with the
+committed pulser, or with a windowed pulser that works at the crossing, before it replaces the NMOS pair.

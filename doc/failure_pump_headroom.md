@@ -1,0 +1,100 @@
+# Pump: tail in triode at the slow common mode
+
+## Failing case
+The committed pump's LVT NMOS pair sits on the held samples, whose common mode is the divider's: 0.566 V at slow,
+0.715 V at tt and 0.857 V at fast. At slow the pair needs about 0.53 V of gate-source voltage, so its common
+source `cs` sits at 40 to 70 mV and the 20-unit NMOS tail is in triode. The tail current then follows the track
+and hold swing of the held nodes, 64 to 81 µA while tracking and 47 to 49 µA while holding (schematic, the deck
+of `signoff sim signoff/hydrel.toml balance --corner slow` run directly with `ngspice -b` at pulse code 0,
+`vctrl` = 0.7 V, ammeter in the tail). The servo of the PMOS halves settles to the average over a period, so
+during the pulse the halves give several µA more than the pair draws.
+
+In the same balance bench the pump gain falls to 14.5 to 17.7 nA/mV at slow against 29 to 32 at tt. The net
+current on `vctrl` at zero input is 0.86 µA at slow and 2.84 µA at the slow crossing with low resistors and
+capacitors (`make crossings`). This is finding M4 of the design review (section "Review of the model and
+corners work").
+
+## Cause
+No NMOS pair with a fixed threshold fits. The tail needs about 0.13 V across it to stay in saturation, and the
+pair's drains go to `vctrl`, which can sit at 0.5 V, so `cs` must stay between about 0.13 and 0.35 V. That
+window is 0.22 V wide, while the divider's common mode alone moves by 0.29 V over the corners and the pair's
+gate-source voltage moves the other way. A lower threshold lifts `cs` at fast above what the 0.5 V end of
+`vctrl` allows. A pair wide enough to take 0.1 V off the gate-source voltage would load the 42 fF hold
+capacitors with more than ten times the gate. A source follower per held node moves the window but does not
+narrow the spread, and it adds a pole and its own noise on the held nodes.
+
+## Attempted fix: PMOS input pair, not adopted
+A PMOS pair was designed on a side branch and is not in the committed `xschem/pump.sch`. Its schematic is
+commit 6944b04 of this repository, and the branch's tree, with the windowed pulser of "Pump: windowed pulser
+attempt" and the benches behind the figures below, is commit 83ea45a (`git show 83ea45a:xschem/pump.sch`).
+
+In that schematic the pair is PMOS (MQA, MQD, 16 µm, L = 0.15 µm, their well on `cs`) on a four-unit PMOS tail
+from `vdd` (MPT, 20 µA). Its source sits 0.4 to 0.9 V above the common mode, so the tail stays in saturation at
+every corner, and its drains go to NMOS diodes (MFA, MFD) at 0.7 to 0.8 V rather than to `vctrl`. Each diode is
+copied seven times (MNA, MND, 70 µA) onto the old steering nodes `xa` and `xd`, so the switches, the dump node
+and the servo work as before and the outputs still run from `vctrl` = 0.5 to 1.3 V. The PMOS halves grow to 14
+units (70 µA) and the pg diode's feed MNG to 20 µA to match. The pair works near weak inversion, so its g_m
+falls with temperature about as the filter's resistor rises.
+
+The diodes also keep the steering nodes off the held samples, so a step of `xa` at a pulse edge no longer kicks
+`si_n` through the pair's gate-drain capacitance. The mirror adds its own offset, about 7% of the output current
+for a 5 mV threshold mismatch of the W = 2 µm, L = 0.5 µm diodes.
+
+### Headroom
+Operating point of the branch's pump alone, with the held inputs at each end of the divider's common mode and
+`vctrl` at each end of its range (schematic, the netlist of commit 83ea45a in a deck of its own run with
+`ngspice -b`, pulser idle, 20 µA bias stand-ins). The margin is the drain-source voltage less the saturation
+voltage. The tail and pair margins do not depend on `vctrl`, and the output margins do not depend on the common
+mode.
+
+| Corner | `cs` at 0.566 / 0.857 V | tail margin at 0.566 / 0.857 V | pair margin | MNA margin at 0.5 / 1.3 V | MPA margin at 0.5 / 1.3 V |
+|---|---|---|---|---|---|
+| tt | 1.284 / 1.538 V | 336 / 82 mV | 451 to 710 mV | 360 / 741 mV | 508 / 210 mV |
+| slow, and slow with low R and C | 1.134 / 1.397 V | 365 / 103 mV | 293 to 561 mV | 303 / 609 mV | 448 / 86 mV |
+| fast | 1.364 / 1.605 V | 371 / 130 mV | 536 to 779 mV | 402 / 876 mV | 601 / 328 mV |
+| ss, 1.71 V, −40 C | 1.491 / 1.687 V | 59 / −137 mV | 624 to 915 mV | 401 / 633 mV | 309 / 130 mV |
+| ff, 1.71 V, 125 C | 0.990 / 1.231 V | 516 / 276 mV | 192 to 436 mV | 314 / 694 mV | 588 / 113 mV |
+
+Each corner keeps its tail in saturation at its own common mode. The thin case is slow and cold, where the PMOS
+threshold is highest. Its tail keeps only 59 mV at 0.566 V and would leave saturation above about 0.65 V.
+
+### Figures
+Pump bench of commit 83ea45a, whose inputs sit at the corner's divider common mode (schematic, `signoff sim
+signoff/hydrel.toml pump --corner C` in a worktree at that commit). The committed pump's column is main's bench
+with its inputs at 0.75 V. Both pumps carry their own pulser.
+
+| Figure | tt, committed pump | tt | slow | fast |
+|---|---|---|---|---|
+| g_m | 0.460 mS | 0.438 mS | 0.371 mS | 0.491 mS |
+| g_m · R (loop filter R 5.49, 6.56, 4.59 kOhm) | 2.53 | 2.41 | 2.44 | 2.25 |
+| K_pd at tpul = 3 | 14.46 µA/rad | 13.77 µA/rad | 11.55 µA/rad | 15.42 µA/rad |
+| current at +40 / −40 mV | +2.35 / −2.28 µA | +2.17 / −2.24 µA | +1.75 / −1.95 µA | +2.47 / −2.46 µA |
+| current at zero input | +0.047 µA | −0.039 µA | −0.104 µA | +0.005 µA |
+| power | 1.151 mW | 0.997 mW | 0.919 mW | 1.096 mW |
+
+Balance bench at GAIN's pulse code, worst over `vctrl` and both `fb` offsets (schematic, attempt 2 of "Pump:
+balance at the divider common mode", section "Repaired pump attempt (commit 83ea45a)", which gives the commands).
+The committed pump's figures are at pulse code 0.
+
+| Corner | Committed pump | PMOS pair | Worst point |
+|---|---|---|---|
+| tt | 0.229 µA | 0.264 µA, missed | +0.264 µA at 0.5 V |
+| slow | 0.859 µA | 0.178 µA, met | +0.178 µA at 0.5 V |
+| fast | 0.116 µA | 0.406 µA, missed | +0.406 µA at 0.5 V |
+| slow, low R and C | 2.84 µA | not measured | −0.337 µA at 0.5 V, pulser fault |
+
+The headroom fault itself goes away with the PMOS pair. The slow corner meets the row, and its pump gain in the
+balance bench is 32 to 34 nA/mV, as at tt.
+
+## Status
+The committed pump keeps the NMOS pair, and the fault stands. The PMOS pair is not adopted yet for three reasons.
+
+- It misses the balance row at tt (0.264 µA) and fast (0.406 µA), both at `vctrl` = 0.5 V, where the dump node
+  sits above `vctrl`.
+- Every run of it carried the windowed pulser, which stalls at the slow, low-RC crossing, so the crossing
+  figure says nothing about the transconductor. The pair has not been run with the committed pulser.
+- It changes g_m, K_pd and the pulse start under every committed parameter file and the loop bench's curve.
+  `make params` and the sampler, loop and balance benches would all have to be run again on it.
+
+The next steps are in "Pump: balance at the divider common mode", section "Repaired pump attempt (commit
+83ea45a)".

@@ -71,26 +71,23 @@ delivers less charge per held volt in the core than on ideal sources. The switch
 
 ## Slow and fast
 
-From `signoff sim signoff/hydrel.toml gain --corner fast` and `--corner slow` (schematic). The fast run's waveforms
-were read by the corrected `model/gain.py` as at tt. The slow figures come from an earlier form of the deck, whose
-edges sat at 0, +-10 and +-20 ps from the I crossing rather than from the balance and whose reference ran on through
-the steps (those periods left out of the fit), read by the same functions. Its line therefore reaches further into
-the pair's compression.
+From `signoff sim signoff/hydrel.toml gain --corner slow` and `--corner fast` (schematic). The slow run is the
+bench as committed. The fast run's waveforms were read by the corrected `model/gain.py` as at tt.
 
-| Figure | tt | slow (earlier deck) | fast |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| `kd_fc_ps`, +-20 ps line | 1.342 | 0.544 | 1.923 |
+| `kd_fc_ps`, +-20 ps line | 1.342 | 0.536 | 1.923 |
 | block fit | 1.689 | 0.924 | 2.579 |
-| `kd_ratio` | 0.795 | 0.589 | 0.746 |
-| `kd_local_fc_ps`, +-10 ps, and ratio | 1.473, 0.873 | | 2.251, 0.873 |
-| `held_slope_mv_ps`, and ratio to the fit | 4.578, 1.015 | 3.271, 1.233 | 6.565, 1.129 |
+| `kd_ratio` | 0.795 | 0.580 | 0.746 |
+| `kd_local_fc_ps`, +-10 ps, and ratio | 1.473, 0.873 | 0.561, 0.607 | 2.251, 0.873 |
+| `held_slope_mv_ps`, and ratio to the fit | 4.578, 1.015 | 3.028, 1.142 | 6.565, 1.129 |
 | pulse width ratio | 0.997 | 1.017 | 0.991 |
-| held sample during the pulse | 0.967 | 0.977 | 0.978 |
-| charge per held volt-second against `pump_gm` | 0.811 | 0.481 | 0.682 |
-| PMOS switches' share of the gain | 4.1% | 17.4% | 3.3% |
-| `kd_r`, mV ns/ps | 7.37 | 3.57 | 8.83 |
-| `kvco_loop_mhz_v`, `osc_lag_ns` | 57.64, 2.89 | 60.42, 3.81 | 57.78, 2.64 |
-| `kvco_static_mhz_v`, ratio | 55.34, 1.042 | 53.86, 1.122 | 55.09, 1.049 |
+| held sample during the pulse | 0.967 | 0.963 | 0.978 |
+| charge per held volt-second against `pump_gm` | 0.811 | 0.519 | 0.682 |
+| PMOS switches' share of the gain | 4.1% | 7.9% | 3.3% |
+| `kd_r`, mV ns/ps | 7.37 | 3.52 | 8.83 |
+| `kvco_loop_mhz_v`, `osc_lag_ns` | 57.64, 2.89 | 60.52, 3.85 | 57.78, 2.64 |
+| `kvco_static_mhz_v`, ratio | 55.34, 1.042 | 53.86, 1.124 | 55.09, 1.049 |
 
 The pair's charge per held volt near balance, in the core and in the pump fit's deck with its inputs at the core's
 held common mode and at 0.75 V (`fit.pump_run` with `COMMON_MODE` set, `vctrl` at the corner's lock point), shows
@@ -99,18 +96,18 @@ that the common mode is the main loss at slow and none at fast:
 | Corner | held common mode | in the core | fit deck, core's common mode | fit deck, 0.75 V | common-mode factor | rest |
 |---|---|---|---|---|---|---|
 | tt | 0.71 V | 338 fC/V | 362 fC/V | 373 fC/V | 0.97 | 0.93 |
-| slow | 0.565 V | 174 fC/V | 192 fC/V | 350 fC/V | 0.55 | 0.91 |
+| slow | 0.567 V | 193 fC/V | 192 fC/V | 350 fC/V | 0.55 | 1.00 |
 | fast | 0.845 V | 365 fC/V | 453 fC/V | 443 fC/V | 1.02 | 0.81 |
 
 At slow the pump's tail sits at 0.045 V (`cs`), so the divider's low common mode (0.554 V in the committed curve)
-halves the pair's gain, and the PMOS halves' servo then carries a sixth of what is left. The rest, 0.81 to 0.93 of
-the pair's gain on ideal sources at the same common mode, is not yet split. Its candidates are the held common mode
+halves the pair's gain, and that is the whole of the pair's loss there. At tt and fast a rest of 0.93 and 0.81 of
+the pair's gain on ideal sources at the same common mode is not yet split. Its candidates are the held common mode
 following the held differential (33 mV over the five edges at fast) and the pump's bias current from the core's bias
 cell where the fit uses an ideal 20 uA.
 
 ## The oscillator on the loop's scale
 
-The oscillator follows `vctrl` through a lag of 2.9 ns at tt (3.8 at slow, 2.6 at fast), which is the varactor
+The oscillator follows `vctrl` through a lag of 2.9 ns at tt (3.85 at slow, 2.64 at fast), which is the varactor
 wells' 3 kOhm feed, and its gain on the 10 ns scale is 4 to 12% above the static curve's slope, never below it. The varactors' gate node behind its 5.6 kOhm feed moves only
 1.5 mV (at most 2.1 mV) for the 40 mV step, so the varactor pulling its own gate costs nothing measurable, and the
 gate-to-well voltage reaches 94% of the step 11 ns after it. The oscillator is not where the loop gain goes.

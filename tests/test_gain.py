@@ -175,3 +175,17 @@ def test_fitted_values_predict_the_block_gain(tmp_path):
     path.write_text("pump_gm 0.0005\nsampler_slope x\n")
     with pytest.raises(SystemExit):
         gain.fitted_values(path, 1)
+
+
+def test_clear_of_edges_drops_periods_near_an_edge():
+    mid = np.array([1.0, 4.9, 5.5, 6.4, 7.0]) * 1e-9
+    keep = gain.clear_of_edges(mid, [5e-9])
+    assert list(keep) == [True, False, False, False, True]
+    assert all(gain.clear_of_edges(mid, []))
+
+
+def test_window_integral_of_a_ramp_and_an_empty_window():
+    time = np.linspace(0, 1e-9, 11)
+    assert gain.window_integral(time, time * 1e9, 0.25e-9, 0.75e-9) == pytest.approx(0.25e-9, rel=1e-9)
+    with pytest.raises(gain.GainError):
+        gain.window_integral(time, time, 0.5e-9, 0.5e-9)

@@ -253,3 +253,151 @@ the same columns. Figures name their run in ``README.md``.
        inputs driven from sources (``pump_gm`` in the parameter file), and the gain that the loop sees from a
        timing error to the charge on ``vctrl`` is not yet measured in the loop itself.
      - Row model_agreement, ``doc/failure_transistor_start_droop.md``.
+
+Review of the model and corners work
+------------------------------------
+
+These findings were raised against the landing of the logic, the model and the corners, and the plan was revised
+on the loop's measured gains (P1 to P5). The loop-gain work carries M1 to M4, the pulser of M6, M9 and M10; M5, the
+rest of M6, M7, M8 and M11 to M14 are the next step's. Figures name their run in ``README.md`` and in the notes
+named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Three transistor runs at tt follow the linear model only with the loop gain at 0.55 to 0.60 of the model's,
+       so the bandwidth at tt is about 2.3 MHz.
+     - blocker
+     - The ``gain`` bench measures both gains in the core with the loop opened by its own controls: the charge on
+       ``vctrl`` per picosecond at the I crossing is @KDRATIO@ of what the block fits predict (tt, slow, fast), and
+       the oscillator's gain on the 10 ns scale is @KVRATIO@ of the static slope with a lag of @LAG@ ns. The loss is
+       in the pump's pair: at slow its tail is in triode at the divider's common mode (M4), and at tt and fast 7%
+       and 19% of the pair's gain is lost in the core for a reason not yet split. The model now runs on the
+       measured gains (M2). The circuit repair (M4) is an attempt not yet adopted.
+     - ``gain`` bench (``make params``, ``doc/failure_loop_gain.md``) and its tests. Pending: bandwidth,
+       lock_time, helper_rules, lock_typical, lock_corners, model_agreement.
+   * - M2
+     - The model's detector amplitude is the divider's swing, not the held slope, in the plant, the linear loop,
+       the helper rules and the noise budget.
+     - blocker
+     - All four take the held slope and the charge per picosecond from the corner's gain file, and the oscillator
+       gain with its lag.
+     - Unit tests of the plant, the linear loop and the noise budget on gain files; rows bandwidth, phase_margin,
+       lock_time, helper_rules, jitter (``doc/model.md``).
+   * - M3
+     - The comparison starts the model with a sampler error taken as a timing error, reads it back through
+       another conversion, and mixes the two benches' signs.
+     - blocker
+     - One convention, positive with the oscillator behind, and one conversion through the held slope both ways.
+     - Test: the model's own response scores under 1% and one with half the detector gain over 20%. Row
+       model_agreement.
+   * - M4
+     - The pump's tail is in triode at the slow corner's divider common mode (0.566 V), so its gain halves and the
+       balance reads 0.86 uA at slow and 2.84 uA at the slow, low-resistance crossing.
+     - major
+     - Not fixed in the committed pump. No NMOS pair fits the 0.29 V spread of the common mode over corners. A
+       PMOS-input pair folded onto the steering nodes met the balance at slow (0.178 uA) but missed it at tt and
+       fast, and its windowed pulser stalls at the crossing (``doc/failure_pump_headroom.md``). The ``balance``
+       bench now runs at GAIN's code of each corner.
+     - Row balance_offset (pending), attempts in ``doc/balance_attempts.md``.
+   * - M5
+     - The model's parameters come from committed files, blind to the simulated netlist.
+     - major
+     - Not fixed. The gain file joins the committed files under the same digest refusal.
+     - Pending: ``model_params_in_run``.
+   * - M6
+     - CI takes 68 to 88 minutes; the pump's pulser toggles 14 TSPC stages at 1.6 GHz in every cycle.
+     - major
+     - Not fixed. A windowed pulser cut the pulser's power from 0.72 to 0.47 mW at tt but added devices, started
+       21 to 25 ps late and stalls at the slow, low-resistance crossing (``doc/pump_pulser_attempt.md``).
+     - The CI time in ``README.md``.
+   * - M7
+     - A count that a reference stop stretched stands in GAIN.
+     - major
+     - Not fixed.
+     - Pending: ``logic_gain_count_repeat``.
+   * - M8
+     - The fine step's fixed 19-count threshold rejects lockable bands at slow.
+     - major
+     - Not fixed (P5 gives the threshold).
+     - Pending: ``logic_fine_threshold``.
+   * - M9
+     - The model continues each band's curve past 0.5 and 1.3 V, and lock-time starts land outside the varactor's
+       range.
+     - major
+     - Curves held at their end values outside the measured range; starts outside it dropped and counted.
+     - Unit tests of the held ends and the count; row lock_time.
+   * - M10
+     - At fast, 49 of 64 starts from -16 MHz settle at a standoff with a helper pulse in every cycle.
+     - major
+     - Those starts now need ``vctrl`` below 0.5 V and are dropped (M9). The helper rules run on the measured
+       I_sspd,max, and the helper current that follows it (P3) is not built.
+     - Row helper_rules (pending).
+   * - M11
+     - The spur reads one test cycle's charge and no kick-back through the divider.
+     - major
+     - Not fixed.
+     - Pending: ``spur_lock_state``.
+   * - M12
+     - The README said that the divider adds no noise in band.
+     - minor
+     - Corrected: only a divide-by-32 is absent from the locked loop.
+     - ``README.md``.
+   * - M13
+     - The clock-path fit, the comparison and the bandwidth sweep's worst have no known-answer test.
+     - minor
+     - The comparison's test (M3) is added; the other two are not.
+     - Pending: ``known_answer_tests``.
+   * - M14
+     - Bench scripts and the model share ``model/`` and import each other.
+     - minor
+     - Not fixed; the gain bench is one more script there.
+     - Pending: ``bench_scripts_layout``.
+
+Review of the revised loop plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At n = 8 the tt loop gives 3.65 MHz, and a detector 20% low that GAIN cannot see gives 2.1 to 2.9 MHz.
+     - major
+     - GAIN aims n · Kvco at 8 x 57 MHz/V, the centre of the shared window of K_pd · Kvco on the model
+       (``python3 model/phase_model.py --sizing``). The window is only about +-7.5% wide, so it needs P2.
+     - Tests of the sizing window and of GAIN's pick; rows bandwidth and phase_margin.
+   * - P2
+     - The tolerance must be on K_d · R, and the held slope is not regulated.
+     - major
+     - Not met: K_d · R is @KDR@ mV ns/ps at tt, slow and fast. The divider's replica holds its DC swing, but the
+       held slope follows the shaping load's R C and the replica's tail is in triode at slow
+       (``doc/failure_div2_swing_regulation.md``).
+     - ``gain`` bench, ``div2_slope`` bench (``doc/div2_swing_attempts.md``). Pending: bandwidth.
+   * - P3
+     - I_fll = 20 uA · n breaks the weak-helper rule.
+     - major
+     - Not built. The rules need I_fll / I_sspd,max between about 5.3 and 8.
+     - Row helper_rules (pending).
+   * - P4
+     - Feeds fast enough for the static gain would load the tank below Q = 8.
+     - major
+     - The oscillator's gain and lag are fitted from the core and carried by the model. The lag is @LAG@ ns.
+     - ``gain`` bench.
+   * - P5
+     - The chip cannot know its corner for the ``cal_fail`` threshold.
+     - major
+     - Not built (M8).
+     - Pending: ``logic_fine_threshold``.

@@ -33,9 +33,6 @@ READ_DELAY = 0.9e-9
 CYCLES = 40
 TRANSISTOR_CYCLES = 10
 
-# preset band of each corner, from the osc bench's tuning curves
-PRESET_BAND = {"tt": 6, "slow": 3, "fast": 10}
-
 # The curve's points sit around the preset band's last known 3.2 GHz point on the whole core, the lock point last,
 # and a lock point outside them moves the points once more. The curve reads its lock point a little off when its
 # centre is off (0.7295 V centred at 0.78 V, 0.7425 V centred at 0.7295 V at tt), so each centre is the point
@@ -896,10 +893,10 @@ def main_loop(env):
 
 
 def main_full(env, step, name, title):
-    band, points, freqs, fit, found, curve_minutes = tuning_curve(env, PRESET_BAND[env.corner])
+    _, preset, tpul = committed_params(env.corner)
+    band, points, freqs, fit, found, curve_minutes = tuning_curve(env, preset)
     print_curve(band, points, freqs, fit, found, curve_minutes)
-    vstart, kvco = found
-    tpul = pulse_code(kvco)
+    vstart = found[0]
     print(f"tpul = {tpul}")
     run = loop_run(env, "transistor", None, band, tpul, vstart, step, (fit["ref_delay"], fit["osc_cm"]), CYCLES,
                    name)

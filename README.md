@@ -100,7 +100,8 @@ make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
 make params       # the fit and osc benches at every corner, then make curve, into model/params/ (generated
                   # files); needed after any change to a cell, the core, the clock path or the osc deck, or blocks
                   # and loop refuse
-make curve        # only the loop bench's curve on the whole core at every corner, into model/params/
+make curve        # the preset band's curve on the whole core, then the gain bench on it, every corner, into
+                  # model/params/
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 ```
 
@@ -119,7 +120,7 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 | `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
 | `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
 
-The block benches, `fit`, `curve`, `noise`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run
+The block benches, `div2_slope`, `fit`, `curve`, `gain`, `noise`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run
 them.
 
 CPU minutes a corner in the CI rehearsal of this tree, where the benches ran side by side on the 8 cores, as each
@@ -164,11 +165,15 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 
 ## Where the design differs from the plan
 
-- Kvco is about 60 MHz/V rather than 40, so the gain step picks n = 5 at tt and fast and n = 6 at slow. It is flat
-  over the whole `vctrl` range, because each varactor now sits across the differential swing
-  (`doc/failure_osc_kvco_compression.md`).
-- At slow the divider swing (0.33 V) and the pump's g_m take the loop gain to 0.55 to 0.66 of nominal. The gain step
-  measures Kvco alone and does not see it, so the slow bandwidth is 2.7 MHz.
+- Kvco is about 60 MHz/V rather than 40. It is flat over the whole `vctrl` range, because each varactor now sits
+  across the differential swing (`doc/failure_osc_kvco_compression.md`). The gain step aims n times Kvco at
+  8 x 57 MHz/V, the middle of the loop gains that meet bandwidth and phase margin at every corner on the gains
+  measured in the core, so it picks n = 8 at tt and slow and n = 7 at fast.
+- The detector's charge per picosecond, measured in the core by the `gain` bench, moves with the corner far more than
+  the plan allows: at slow the divider's low common mode starves the pump's tail and the held slope falls with the
+  divider's shaping load, and the gain step measures Kvco alone, so it cannot correct it
+  (`doc/failure_loop_gain.md`, `doc/failure_detector_gain_spread.md`). A PMOS-input pump and a regulated divider
+  slope were tried and are not adopted yet (`doc/failure_pump_headroom.md`, `doc/div2_swing_attempts.md`).
 - The hand-over has a release threshold. While `en` is high, a PFD pulse longer than about 0.9 t_DZ still counts as
   passed, so `en` clears only once the helper has pulled the phase well inside the sampler's hold range
   (`doc/failure_deadzone_edge_chatter.md`).
@@ -176,9 +181,10 @@ attempts on the lock row are in `doc/lock_attempts.md`.
   (`doc/failure_temperature_drift.md`).
 - The pump's PMOS halves are servoed to its tail, because the pair's gates sit at the divider's common mode, where the
   tail is starved (`doc/failure_vctrl_balance.md`).
-- The model's block fits and the loop bench's curve on the whole core are made by `make params` and committed with a
-  digest of every circuit source, rather than made again in every CI run. The benches that read them refuse a stale
-  file, and the `blocks` bench measures the loop filter again itself (`doc/failure_ci_time.md`).
+- The model's block fits, the loop bench's curve on the whole core and the loop gains measured in the core are made by
+  `make params` and committed with a digest of every circuit source, rather than made again in every CI run. The
+  benches that read them refuse a stale file, and the `blocks` bench measures the loop filter again itself
+  (`doc/failure_ci_time.md`).
 
 ## Plots
 

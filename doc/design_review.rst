@@ -276,8 +276,8 @@ named here.
        so the bandwidth at tt is about 2.3 MHz.
      - blocker
      - The ``gain`` bench measures both gains in the core with the loop opened by its own controls: the charge on
-       ``vctrl`` per picosecond at the I crossing is @KDRATIO@ of what the block fits predict (tt, slow, fast), and
-       the oscillator's gain on the 10 ns scale is @KVRATIO@ of the static slope with a lag of @LAG@ ns. The loss is
+       ``vctrl`` per picosecond at the I crossing is 0.80, 0.58 and 0.75 of what the block fits predict (tt, slow, fast), and
+       the oscillator's gain on the 10 ns scale is 1.04, 1.12 and 1.05 of the static slope with a lag of 2.9, 3.8 and 2.6 ns. The loss is
        in the pump's pair: at slow its tail is in triode at the divider's common mode (M4), and at tt and fast 7%
        and 19% of the pair's gain is lost in the core for a reason not yet split. The model now runs on the
        measured gains (M2). The circuit repair (M4) is an attempt not yet adopted.
@@ -382,7 +382,7 @@ Review of the revised loop plan
    * - P2
      - The tolerance must be on K_d · R, and the held slope is not regulated.
      - major
-     - Not met: K_d · R is @KDR@ mV ns/ps at tt, slow and fast. The divider's replica holds its DC swing, but the
+     - Not met: K_d · R is 11.9, 4.7 and 12.3 mV ns/ps at tt, slow and fast (n = 8, 8 and 7). The divider's replica holds its DC swing, but the
        held slope follows the shaping load's R C and the replica's tail is in triode at slow
        (``doc/failure_div2_swing_regulation.md``).
      - ``gain`` bench, ``div2_slope`` bench (``doc/div2_swing_attempts.md``). Pending: bandwidth.
@@ -394,8 +394,9 @@ Review of the revised loop plan
    * - P4
      - Feeds fast enough for the static gain would load the tank below Q = 8.
      - major
-     - The oscillator's gain and lag are fitted from the core and carried by the model. The lag is @LAG@ ns.
-     - ``gain`` bench.
+     - The oscillator's gain and lag are fitted from the core and carried by the model. The lag is 2.9 ns at tt and 2.6 ns at fast, but 3.8 ns at slow, over the plan's 3 ns; the gain is 4 to 12% above
+       the static slope, never below it.
+     - ``gain`` bench. Pending: ``varactor_feed_lag``.
    * - P5
      - The chip cannot know its corner for the ``cal_fail`` threshold.
      - major

@@ -492,6 +492,23 @@ CAL_STEP = 20e-12
 PERIOD_WINDOWS = ((CAL_EDGE - 2.4e-9, CAL_EDGE - 0.8e-9), (FIRST_EDGE - 4.2e-9, FIRST_EDGE - 2e-9))
 
 
+def calibration_reading(vdd):
+    """Control lines that read the calibration edge's held I sample as a timing error (cal_error), through the
+    slope of i_diff about its crossing."""
+    return [
+        f"meas tran cal_edge when v(ref)={vdd / 2} rise=1",
+        f"let cal_from = cal_edge - {T_I / 2:.4e}",
+        "meas tran cal_seen when i_diff=0 fall=1 from=$&cal_from",
+        f"let cal_read_at = cal_edge + {READ_DELAY:.4e}",
+        "meas tran cal_held find si_diff at=$&cal_read_at",
+        "let cal_early = cal_seen - 10p",
+        "let cal_late = cal_seen + 10p",
+        "meas tran cal_before find i_diff at=$&cal_early",
+        "meas tran cal_after find i_diff at=$&cal_late",
+        "let cal_error = cal_held * 20p / (cal_before - cal_after)",
+    ]
+
+
 def placement_control(vdd, step, ref_delay):
     """Control lines that stop twice before the loop starts, place the reference edges, and release vctrl."""
     (cal_from, cal_stop), (loop_from, loop_stop) = PERIOD_WINDOWS
@@ -515,16 +532,7 @@ def placement_control(vdd, step, ref_delay):
         "* the sampler's reading of it",
         "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
         "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
-        f"meas tran cal_edge when v(ref)={vdd / 2} rise=1",
-        f"let cal_from = cal_edge - {T_I / 2:.4e}",
-        "meas tran cal_seen when i_diff=0 fall=1 from=$&cal_from",
-        f"let cal_read_at = cal_edge + {READ_DELAY:.4e}",
-        "meas tran cal_held find si_diff at=$&cal_read_at",
-        "let cal_early = cal_seen - 10p",
-        "let cal_late = cal_seen + 10p",
-        "meas tran cal_before find i_diff at=$&cal_early",
-        "meas tran cal_after find i_diff at=$&cal_late",
-        "let cal_error = cal_held * 20p / (cal_before - cal_after)",
+        *calibration_reading(vdd),
 
         "* loop edge: the same offset from its crossing, moved by what the reading missed",
         f"meas tran loop_fall_a when i_diff=0 fall=1 from={loop_from:.4e}",

@@ -9,9 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, measure  # noqa: E402
-from model.characterise import (READ_DELAY, REF_PULSE, T_I, T_REF, TRANSIENT_OPTIONS, Environment,  # noqa: E402
-                                committed_file, committed_params, common_lines, core_instance, cpu_minutes,
-                                logic_source, printed, read_curve, reference_source, run_ngspice, tank_start)
+from model.characterise import (READ_DELAY, REF_PULSE, T_REF, TRANSIENT_OPTIONS, Environment,  # noqa: E402
+                                calibration_reading, committed_file, committed_params, common_lines, core_instance,
+                                cpu_minutes, logic_source, printed, read_curve, reference_source, run_ngspice,
+                                tank_start)
 
 # The first edge is placed on the I crossing and its held sample read, as the loop bench calibrates. The others
 # are placed at these errors from where that reading puts the pump's balance, which is where the loop locks.
@@ -102,19 +103,7 @@ def placement_lines(vdd, ref_delay):
             lines += [f"let td0 = cross0 - {ref_delay:.4e}"]
         else:
             if k == 1:
-                lines += [
-                    f"meas tran cal_edge when v(ref)={vdd / 2} rise=1",
-                    f"let cal_from = cal_edge - {T_I / 2:.4e}",
-                    "meas tran cal_seen when i_diff=0 fall=1 from=$&cal_from",
-                    f"let cal_read_at = cal_edge + {READ_DELAY:.4e}",
-                    "meas tran cal_held find si_diff at=$&cal_read_at",
-                    "let cal_early = cal_seen - 10p",
-                    "let cal_late = cal_seen + 10p",
-                    "meas tran cal_before find i_diff at=$&cal_early",
-                    "meas tran cal_after find i_diff at=$&cal_late",
-                    "let cal_error = cal_held * 20p / (cal_before - cal_after)",
-                    "print cal_edge cal_error",
-                ]
+                lines += [*calibration_reading(vdd), "print cal_edge cal_error"]
             lines += [f"let edge{k} = cross{k} - (cross0 - cal_edge) - ({error:.4e} - cal_error)",
                       f"let td{k} = edge{k} - (cal_edge - td0)"]
         lines += [f"print cross{k} td{k}", "alter " + pulse.format(f"td{k}"), "resume"]

@@ -105,6 +105,25 @@ the pair's gain on ideal sources at the same common mode is not yet split. Its c
 following the held differential (33 mV over the five edges at fast) and the pump's bias current from the core's bias
 cell where the fit uses an ideal 20 uA.
 
+## Committed gain files
+
+The tables above are at pulse code 0 (n = 5). Once GAIN aimed at n = 8, `make params` ran the bench at each
+corner's new code and committed its `gain.txt` as `model/params/CORNER.gain.txt`, which the model, the noise budget
+and the logic bench read (`make params` on this tree, schematic):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| code, n | 3, 8 | 3, 8 | 2, 7 |
+| `kd_fc_ps`, and ratio to the block fit | 2.165, 0.80 | 0.719, 0.58 | 2.683, 0.75 |
+| `held_slope_mv_ps` | 4.579 | 3.028 | 6.603 |
+| pulse width ratio | 1.042 | 1.051 | 0.993 |
+| charge per held volt-second against `pump_gm` | 0.78 | 0.50 | 0.68 |
+| `kd_r`, mV ns/ps | 11.89 | 4.72 | 12.33 |
+| `kvco_loop_mhz_v`, `osc_lag_ns` | 57.64, 2.89 | 60.52, 3.85 | 58.09, 2.59 |
+| `kvco_static_mhz_v` | 55.34 | 53.86 | 55.09 |
+
+K_d · R at slow is 0.40 of tt's, where the plan allows ±8%. The loss split is the same as at n = 5.
+
 ## The oscillator on the loop's scale
 
 The oscillator follows `vctrl` through a lag of 2.9 ns at tt (3.85 at slow, 2.64 at fast), which is the varactor

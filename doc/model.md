@@ -204,39 +204,35 @@ so no code picked from Kvco alone can serve all three corners. The detector gain
 
 ## Results
 
-Model on each corner's committed parameter file with the loop filter measured again and GAIN's code picked again,
-from `signoff sim signoff/hydrel.toml blocks --corner C` on provisional gain files. Those were made from the block
-fits, not by the gain bench: K_d = 0.70 · `pump_gm` · `sampler_slope` · t_pul at the file's code, the held slope
-equal to `sampler_slope`, Kvco on the 10 ns scale equal to the committed curve's static slope, and a 2 ns lag. The
-figures will move when the gain bench's files are committed.
+Model on each corner's committed parameter and gain files (`make params` on this tree) with the loop filter measured
+again and GAIN's code picked again, from the `blocks` bench of the clean-clone `.ci/run` rehearsal of this tree
+(`signoff run signoff/hydrel.toml`).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Preset band, `tpul_code` | 6, 3 | 3, 3 | 10, 2 |
-| K_d at that code, K_pd | 1.89 fC/ps, 9.41 µA/rad | 0.86 fC/ps, 4.29 µA/rad | 2.53 fC/ps, 12.6 µA/rad |
-| Kvco in the loop at the lock point | 59.3 MHz/V | 57.3 MHz/V | 58.6 MHz/V |
-| Bandwidth, worst over 0.5 to 1.3 V (range) | 5.12 MHz (4.25 to 5.12) | 2.17 MHz (2.17 to 2.54), missed | 5.97 MHz (4.41 to 5.97) |
-| Crossover and peaking at that point | 2.97 MHz, 1.5 dB | 1.38 MHz, 2.0 dB | 3.48 MHz, 1.7 dB |
-| Phase margin, lowest | 56.9° | 58.6° | 56.7° |
-| Loop-gain ratio over the range | 0.92 to 1.09 | 0.40 to 0.47 | 1.13 to 1.51 |
-| Lock time, controller on (N0 = 4) | 1.82 µs, 512 runs | 3.99 µs, 1,024 runs, missed | 1.53 µs, 512 runs |
+| K_d at that code, K_pd | 2.16 fC/ps, 10.8 µA/rad | 0.72 fC/ps, 3.58 µA/rad | 2.68 fC/ps, 13.3 µA/rad |
+| Kvco in the loop at the lock point, lag | 61.8 MHz/V, 2.9 ns | 64.4 MHz/V, 3.8 ns | 61.8 MHz/V, 2.6 ns |
+| Bandwidth, worst over 0.5 to 1.3 V (range) | 6.24 MHz (5.21 to 6.24), missed | 2.08 MHz (2.08 to 2.43), missed | 6.83 MHz (5.03 to 6.83), missed |
+| Crossover and peaking at that point | 3.47 MHz, 1.5 dB | 1.31 MHz, 2.2 dB | 3.85 MHz, 1.7 dB |
+| Phase margin, lowest | 54.1° | 57.4° | 55.1° |
+| Loop-gain ratio over the range | 1.09 to 1.30 | 0.38 to 0.44 | 1.27 to 1.69 |
+| Lock time, controller on (N0 = 4) | 1.66 µs, 512 runs | 3.78 µs, 1,024 runs, missed | 1.39 µs, 512 runs |
 | Lock runs left out, start outside 0.5 to 1.3 V | 512 (−16 MHz) | 0 | 512 (−16 MHz) |
-| Lock time, controller off | 192 runs unlocked | 448 unlocked | 143 unlocked |
-| Supply-induced jitter, coherent sum | 2.93 ps | 6.85 ps | 2.17 ps |
-| Integrated jitter, 10 kHz to 10 MHz | 0.33 ps | 0.54 ps | 0.32 ps |
-| I_sspd,max at n = 8 | 18.8 µA | 8.6 µA | 28.7 µA |
-| I_fll / I_sspd,max as built, and the range the rules allow | 8.34 (5.30 to 8) | 18.3 (5.30 to 8) | 5.46 (5.45 to 8) |
-| Helper rules, margins (weak, release, gap) | −4%, +57%, +17% | −56%, +245%, +33% | +46%, +0.3%, +17% |
+| Lock time, controller off | 192 runs unlocked | 448 unlocked | 66 unlocked |
+| Supply-induced jitter, coherent sum | 2.64 ps | 7.27 ps | 2.01 ps |
+| Integrated jitter, 10 kHz to 10 MHz | 0.32 ps | 0.57 ps | 0.32 ps |
+| I_sspd,max at n = 8 | 21.5 µA | 7.2 µA | 30.5 µA |
+| I_fll / I_sspd,max as built, and the range the rules allow | 7.28 (5.30 to 8) | 21.9 (5.30 to 8) | 5.14 (5.45 to 8) |
+| Helper rules, margins (weak, release, gap) | +10%, +37%, +17% | −64%, +314%, +33% | +56%, −6%, +17% |
 
-At tt the helper as built (`ifll_per_n` 19.6 µA · n) is 4% too strong for the weak-helper rule, as the plan
-review found. At slow the detector gives less than half of tt's charge, so the bandwidth and the lock time miss and
-the helper is 2.3 times too strong. At fast the rules hold, with the release threshold only 0.3% beyond the hold
-range. The plan's helper, I_fll = 6.5 · I_sspd,max within ±10% (5.85 to 7.15), lies inside the allowed range at
-every corner. The −16 MHz starts at tt and fast need `vctrl` below 0.5 V and are left out, so the fast corner's
-standoff from −16 MHz (finding M10) is no longer among the lock runs.
+The gain aim was set on provisional gains (the block fits with 0.70 of the pump's charge), before the gain bench's
+files existed. The committed files put the tt detector at 0.80 of its fit, so at n = 8 the tt loop runs 1.24 times
+the nominal and its bandwidth reaches 6.24 MHz at the top of the band's range. On the committed files the sizing
+(`python3 model/phase_model.py --sizing` on the three runs' `params.txt`) gives the windows 394 to 640 (tt), 330 to
+559 (slow) and 491 to 730 (fast), a shared window of 491 to 559 and a centre of 524 µA/rad × MHz/V, which is 0.79 of
+the tt product at n = 8. GAIN's aim should therefore move from n · Kvco = 8 × 57 to about 389 MHz/V (n = 6 at tt),
+which would bring tt and fast inside 3 to 6 MHz. Slow would still miss, at 0.35 of tt's gain, until the detector
+gain is held in the circuit (`doc/failure_detector_gain_spread.md`). The helper as built meets both rules at tt
+only: at slow it is 2.7 times too strong for the weak-helper rule, and at fast its release threshold falls 6% short.
 
-Before the fitted files existed the model ran on hand-estimated parameters. Those runs found the chatter at the
-dead-zone edge (85, 115 and 93 of 1,024 runs never locked at tt, slow and fast) that the release threshold removed,
-as the notes "Dead-zone hand-over: chatter at the gate edge" and "Lock-time attempts at the dead-zone hand-over"
-record. A figure run takes about a CPU-minute a corner with the build made; the Verilator build adds about 40
-CPU-seconds.

@@ -29,10 +29,11 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). "Model" marks a figure of the phase-domain model on
-the corner's committed parameter file, which `make params` fits from block simulations at that corner. The loop,
-blocks, osc, buffer, balance, helper and logic figures are from the clean-clone `.ci/run` rehearsal of this tree,
-which ran `signoff run signoff/hydrel.toml` at tt, slow and fast. Jitter is an estimate from `.noise` and the
-oscillator's impulse sensitivity, never from a noiseless transient.
+the corner's committed parameter and gain files, which `make params` makes from block simulations and the gain bench
+on the whole core at that corner. The loop, blocks, osc, buffer, balance, helper and logic figures are from the
+clean-clone `.ci/run` rehearsal of this tree, which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with
+GAIN's codes n = 8, 8 and 7. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
+from a noiseless transient.
 
 | Row | tt | slow | fast | Limit | Bench, view |
 |---|---|---|---|---|---|
@@ -40,31 +41,33 @@ oscillator's impulse sensitivity, never from a noiseless transient.
 | Highest band frequency | 3.439 GHz | 3.329 GHz | 3.546 GHz | at least 3.28 GHz | `osc`, schematic |
 | Smallest band overlap | 15.6 MHz | 9.5 MHz | 19.7 MHz | at least 1 MHz | `osc`, schematic |
 | Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 280 mV | 240 mV | 267 mV | at least 0 (own row) | `osc`, schematic |
-| Integrated jitter, 10 kHz to 10 MHz | 0.32 ps | 0.47 ps | 0.31 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
-| Reference spur | -85.1 dBc | -68.4 dBc | -66.6 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
-| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 2.94 ps | 5.46 ps | 2.09 ps | at most 10 ps | `blocks`, model |
-| Bandwidth, worst over the band's `vctrl` range | 4.72 MHz | 2.77 MHz, missed | 5.79 MHz | 3 to 6 MHz | `blocks`, model |
-| Phase margin, worst over the range | 59.6 deg | 60.3 deg | 59.4 deg | at least 50 deg | `blocks`, model |
-| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.92 us | 2.75 us | 49 of 1,024 runs unlocked, missed | at most 3 us | `blocks`, model |
-| Lock time with the controller disabled | 398 runs unlocked | 448 unlocked | 374 unlocked | printed only | `blocks`, model |
-| Helper rules for n = 5 to 12 | met | weak-helper margin -0.24, missed | release margin -0.30, missed | both hold (own row) | `blocks`, model |
-| Net current on `vctrl` at zero input | 0.229 uA, missed | 0.859 uA, missed | 0.116 uA | at most 0.2 uA (own row) | `balance`, schematic |
+| Integrated jitter, 10 kHz to 10 MHz | 0.32 ps | 0.57 ps | 0.32 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
+| Reference spur | -82.5 dBc | -71.6 dBc | -61.4 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 2.64 ps | 7.27 ps | 2.01 ps | at most 10 ps | `blocks`, model |
+| Bandwidth, worst over the band's `vctrl` range | 6.24 MHz, missed | 2.08 MHz, missed | 6.83 MHz, missed | 3 to 6 MHz | `blocks`, model |
+| Phase margin, worst over the range | 54.1 deg | 57.4 deg | 55.1 deg | at least 50 deg | `blocks`, model |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.66 us (512 runs) | 3.78 us, missed | 1.39 us (512 runs) | at most 3 us | `blocks`, model |
+| Lock time with the controller disabled | 192 runs unlocked | 448 unlocked | 66 unlocked | printed only | `blocks`, model |
+| Helper rules for n = 5 to 12 | met | weak-helper margin -0.64, missed | release margin -0.06, missed | both hold (own row) | `blocks`, model |
+| Net current on `vctrl` at zero input, at GAIN's code | 0.258 uA, missed | 1.163 uA, missed | 0.245 uA, missed | at most 0.2 uA (own row) | `balance`, schematic |
 | Output duty cycle over 20 mismatch samples | 49.59 to 50.37 % | 49.62 to 50.46 % | 49.62 to 50.31 % | 47 to 53 % | `buffer`, schematic |
-| Lock error, cycles 31 to 40 after +20 ps | 5.85 ps, missed | 18.9 ps, missed | 2.33 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
+| Lock error, cycles 31 to 40 after +20 ps | 2.52 ps | 19.1 ps, missed | 0.90 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
 | Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| Correction of a +10 ps step has the right sign | 1 | 1 | 0, missed | 1 | `loop`, ten transistor cycles |
-| Supply power of the locked loop | 25.3 mW | | | at most 36 mW at tt | `loop`, ten transistor cycles |
-| Model against the ten transistor cycles | 29.2%, missed | 21.5%, missed | 92.8%, missed | at most 20 % | `loop`, model and schematic |
+| Correction of a +10 ps step has the right sign | 1 | 1 | 1 | 1 | `loop`, ten transistor cycles |
+| Supply power of the locked loop | 25.5 mW | | | at most 36 mW at tt | `loop`, ten transistor cycles |
+| Model against the ten transistor cycles | 23.2%, missed | 4.1% | 27.3%, missed | at most 20 % | `loop`, model and schematic |
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-The ten transistor cycles now start from a tank kicked about its own common mode with `vctrl` held until just before
-their first edge, and their step reads +13.5 to +14.1 ps for the +10 ps asked. At fast the deck's operating point
-still falls back to ngspice's transient operating point, which drops the kick, so the oscillator starts from rest
-and drifts. At every corner the model settles faster than the transistors (`doc/failure_transistor_start_droop.md`,
-finding L12). The rows still missed are in `signoff/pending` with their reasons. The model's own figures on the committed parameter files, and how the parameters are measured, are in `doc/model.md`. The
-noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by source is
-`doc/plots/phase_noise.png`.
+The lock runs at tt and fast leave out the 512 starts from -16 MHz, whose 3.2 GHz point lies below `vctrl` = 0.5 V,
+where nothing is known of the varactor. The loop gains that the model takes are measured in the core by the `gain`
+bench (`doc/failure_loop_gain.md`): the detector gives 0.80, 0.58 and 0.75 of its block fit's charge at tt, slow and
+fast, and the oscillator 1.04 to 1.12 of its static slope with a lag of 2.6 to 3.8 ns. GAIN's aim was set before
+those files existed, on 0.70 of the fit, so at tt and fast the loop now runs above nominal and its bandwidth passes
+6 MHz at the top of the band's range, while slow runs at 0.38 to 0.44 of nominal. Those rows and the rest of the
+misses are in `signoff/pending` with their reasons. The model's own figures and the loop sizing are in
+`doc/model.md`. The noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by
+source is `doc/plots/phase_noise.png`.
 
 Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`. The entries for the bias,
 oscillator, sampler, pump and PFD are from the runs that came with their last change.
@@ -130,18 +133,20 @@ their column gives the wall minutes of their single ngspice process from the run
 
 | Bench | tt | slow | fast | Parts |
 |---|---|---|---|---|
-| `loop` | 76.1 | 71.4 | 84.0 | settling run 42.7, 40.1, 45.3; ten transistor cycles 32.7, 30.5, 38.0; 52.4, 49.5 and 53.4 wall minutes |
-| `blocks` | 10.0 | 9.0 | 10.6 | |
-| `logic` (no corners) | 4.55 | | | |
-| `osc` | 13.1 | 12.7 | 14.2 | wall minutes |
-| `helper` | 16.9 | 16.3 | 16.8 | wall minutes |
-| `balance` | 18.5 | 17.9 | 17.3 | wall minutes |
-| `buffer` | | | | 60 mismatch runs in 4.1 wall minutes on the free cores |
+| `loop` | 61.0 | 56.4 | 66.5 | settling run 33.4, 30.8, 38.3; ten transistor cycles 27.0, 25.3, 27.7; 40.9, 38.2 and 44.1 wall minutes |
+| `blocks` | 6.7 | 7.3 | 7.0 | |
+| `logic` (no corners) | 3.2 | | | |
+| `osc` | 8.7 | 9.1 | 9.7 | wall minutes |
+| `helper` | 13.2 | 10.8 | 12.7 | wall minutes |
+| `balance` | 13.3 | 12.6 | 10.6 | wall minutes |
+| `buffer` | | | | 60 mismatch runs in 3.4 wall minutes on the free cores |
 
-The curve on the whole core is no longer part of CI: `make curve` commits it, and it took 12.9, 12.8 and 15.2
-CPU-minutes a corner with the three corners side by side. The whole of `.ci/run` took 88 minutes of wall time,
-against the 30 it aims at. The settling run sets that, and the note on CI time explains why the aim is out of reach
-with the closed loop at three corners on this machine.
+Summed, the benches of a `signoff run` take about 390 CPU-minutes over the three corners (the plain decks counted at
+their wall minutes), which on a machine with 2 cores would need more than three hours. The curve and the gain bench
+on the whole core are not part of CI: `make curve` commits them, and they took 11.5, 10.8 and 13.2 (curve) and about
+17 (gain, at slow) CPU-minutes a corner with the three corners side by side. The whole of `.ci/run` took @CIWALL@
+minutes of wall time, against the 30 it aims at. The settling run sets that, and the note on CI time explains why
+the aim is out of reach with the closed loop at three corners on this machine.
 
 ## The loop bench
 

@@ -13,10 +13,9 @@ schematic. The figure is the lock error over cycles 31 to 40 after the +20 ps st
 | 5 | two-run `loop` bench: settling run with the clock path behavioural, fitted at the corner | 17.4 ps (settling run) | The phase went from +22.5 ps through zero at cycle 12 and rested near −17 ps (crossing timing −27 ps) over cycles 31 to 40, with `vctrl` back at its start. With `vctrl` held at the lock voltage the core puts +1.38 uA on it at zero error and the pump cancels 102 nA a picosecond, so the rest point is near −14 ps: the balance offset of finding L1. The ten transistor cycles from +17 ps crossed zero at cycle 8. Fast read 2.36 ps; slow is in `doc/loop_slow_corner.md`. |
 | 6 | oscillator with one varactor section across the swing (flat Kvco), loop at GAIN's code from the committed parameter file, curve read 14 ns after each step | 6.30 ps (settling run) | The step read +23.5 ps. The sampler error crossed zero and rested on a slow tail, −6.30 to −4.82 ps over cycles 31 to 40 and still shrinking by about 0.17 ps a cycle, with the crossing timing at −18.8 to −17.1 ps and `vctrl` back at its start. No helper pulse passed and `com_q` stayed low. Slow read 21.2 ps with the phase walking away (−12.9 to −21.2 ps), where the balance offset is 0.86 uA and the loop gain 0.56 to 0.66 of nominal. Fast read 1.95 ps. |
 | 7 | the tank kicked about the common mode it oscillates at, the curve committed by `make curve` (its lock point 17 mV higher at tt), the reference placed inside the run from a calibration edge, `vctrl` held until 2 ns before the loop's first edge | 5.85 ps (settling run) | The step read +20.90 ps. The sampler error crossed zero and rested on a slow tail, −5.96 ps at cycle 28 to −4.56 ps at cycle 40, shrinking by about 0.15 ps a cycle, with the crossing timing at −20.4 to −18.9 ps and `vctrl` back within 0.3 mV of its start. No helper pulse passed and `com_q` stayed low. Slow read 18.9 ps with the phase walking from +23.9 to −18.9 ps over the 40 cycles, and fast 2.33 ps. |
+| 8 | GAIN aimed at n Kvco = 8 x 57 MHz/V, so the loop runs at n = 8 at tt (n = 5 before), on the same circuits and the same curve | 2.52 ps (settling run) | The step read +20.90 ps. No helper pulse passed and `com_q` stayed low. The loop gain at tt is now about 1.24 of nominal on the model with the gains measured in the core, and the slow tail of attempt 7 is gone: the row is met. The ten transistor cycles fell from +14.08 to +1.44 ps with the right sign at every corner. Slow read 19.1 ps, where the detector gives a third of tt's charge per ps and the balance offset at n = 8 is 1.16 µA. Fast read 0.90 ps. |
 
-The lock row stays pending. Its best figure is 5.85 ps at tt, from the settling run of attempt 7 in the CI
-rehearsal (behavioural clock path, schematic elsewhere), against 9.76 ps on the whole transistor deck before the
-pump change. What is left at tt is the slow tail after the zero crossing. The model shows it too but smaller: a 40-cycle
-model run from +20 ps on the previous rehearsal's tt parameter file with its core curve (`phase_model.step_response`)
-reached −3.2 ps at cycle 20 and −2.0 ps at cycle 31, and the model's loop runs faster than the transistors' (finding
-L12 in `doc/design_review.rst`). At slow the balance offset of finding L1 walks the phase.
+The typical-corner row is met by attempt 8, 2.52 ps from the settling run of the clean-clone `.ci/run` rehearsal
+(behavioural clock path, schematic elsewhere), with n = 8 in place of n = 5. The corners row stays pending on slow's
+19.1 ps, where the loop runs at 0.38 to 0.44 of nominal and the balance offset of finding M4 walks the phase
+(`doc/loop_slow_corner.md`).

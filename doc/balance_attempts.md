@@ -107,9 +107,9 @@ should take it together with pulse drivers whose PMOS and NMOS steering edges ma
 ## The committed pump at GAIN's codes
 The bench now runs at the code that GAIN picks at each corner, n = 8 at tt and slow and n = 7 at fast since GAIN's
 aim moved to n · Kvco = 8 × 57 MHz/V. On the committed pump the clean-clone `.ci/run` rehearsal of this tree
-(`signoff run signoff/hydrel.toml`, schematic) read 0.258 µA at tt, 1.163 µA at slow and 0.245 µA at fast. The
-longer pulse carries the offsets of the steering edges and the starved tail for longer, so every corner is worse than
-at n = 5 (0.229, 0.859 and 0.116 µA).
+(`signoff run signoff/hydrel.toml`, schematic) read 0.258 µA at tt, 1.163 µA at slow and 0.245 µA at fast. Every
+corner is worse than at n = 5 (0.229, 0.859 and 0.116 µA). How the longer pulse splits the offset has not been
+measured.
 
 ## Repaired pump attempt (commit 83ea45a)
 These attempts ran on the circuit of a side branch whose tree is commit 83ea45a, not on the committed pump. Its

@@ -30,6 +30,7 @@ def shown(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
+# The gain bench holds vctrl from a source, so the loop filter's elements enter neither file's gains
 REFITTED = ("xschem/loop_filter.sch",)
 
 
@@ -50,7 +51,7 @@ def corner_params(env):
     """The corner's committed parameters with the loop filter's elements measured again at this run, GAIN's code
     picked again with today's nominal, and the loop gains measured in the core."""
     committed = fit.committed_params(env.corner, refitted=REFITTED)
-    gains = fit.committed_gains(env.corner)
+    gains = fit.committed_gains(env.corner, refitted=REFITTED)
     text = committed.read_text()
     (resistance, c1, c2), taps = fit.filter_deck(env, fit.common_lines(env))
     # the preset taps set GAIN's two oscillator runs, which the committed file holds

@@ -92,12 +92,13 @@ def key_values(text):
     return dict(re.findall(r"(?m)^(\w+) (\S+)$", text))
 
 
-def committed_gains(corner, root=ROOT):
+def committed_gains(corner, root=ROOT, refitted=()):
     """The loop gains measured in the core at a corner (gain bench, make params), as numbers by key.
 
-    Refused like the parameter file when a circuit source changed since, or when a key is missing or garbled.
+    Refused like the parameter file when a circuit source outside refitted changed since, or when a key is missing
+    or garbled.
     """
-    path = committed_params(corner, root=root, kind="gain")
+    path = committed_params(corner, root=root, refitted=refitted, kind="gain")
     keys = key_values(path.read_text())
     try:
         values = {key: float(keys[key]) for key in GAIN_KEYS}

@@ -457,6 +457,19 @@ def test_committed_gains_read_back(tmp_path):
         fit.committed_gains("slow", tmp_path)
 
 
+def test_committed_gains_pass_a_refitted_source_only(tmp_path):
+    circuit_tree(tmp_path)
+    (tmp_path / "xschem/loop_filter.sch").write_text("* filter, C1 25 units")
+    stamped_gains(tmp_path, "tt")
+    (tmp_path / "xschem/loop_filter.sch").write_text("* filter, C1 5 units")
+    with pytest.raises(fit.FitError, match="xschem/loop_filter.sch changed"):
+        fit.committed_gains("tt", tmp_path)
+    assert fit.committed_gains("tt", tmp_path, refitted=("xschem/loop_filter.sch",))["kd_fc_ps"] == 1.89
+    (tmp_path / "xschem/osc.sch").write_text("* tank, one more varactor")
+    with pytest.raises(fit.FitError, match="xschem/osc.sch changed"):
+        fit.committed_gains("tt", tmp_path, refitted=("xschem/loop_filter.sch",))
+
+
 @pytest.mark.parametrize("body, message", [
     (GAINS.replace("kd_fc_ps 1.89\n", ""), "no kd_fc_ps"),
     (GAINS.replace("held_slope_mv_ps 4.51", "held_slope_mv_ps 4.51mV"), "no held_slope_mv_ps|garbled"),

@@ -141,17 +141,20 @@ their column gives the wall minutes of their single ngspice process from the run
 | `balance` | 13.3 | 12.6 | 10.6 | wall minutes |
 | `buffer` | | | | 60 mismatch runs in 3.4 wall minutes on the free cores |
 
-Summed, the benches of a `signoff run` take about 390 CPU-minutes over the three corners (the plain decks counted at
-their wall minutes), which on a machine with 2 cores would need more than three hours. The curve and the gain bench
+Summed over the three corners, the benches of the spec check take about 330 CPU-minutes (the plain decks counted
+at their wall minutes, the buffer's samples at about 20), and the planted faults rerun `helper` and `blocks` at every
+corner and `logic` once, about 60 more. On a machine with 2 cores that is more than three hours. The curve and the gain bench
 on the whole core are not part of CI: `make curve` commits them, and they took 11.5, 10.8 and 13.2 (curve) and about
-17 (gain, at slow) CPU-minutes a corner with the three corners side by side. The whole of `.ci/run` took @CIWALL@
-minutes of wall time, against the 30 it aims at. The settling run sets that, and the note on CI time explains why
+17 (gain, at slow) CPU-minutes a corner with the three corners side by side. The whole of `.ci/run` took 71
+minutes of wall time, against the 30 it aims at, with the spec check at 52.9 minutes and the planted faults at 15.7. The settling run sets that, and the note on CI time explains why
 the aim is out of reach with the closed loop at three corners on this machine.
 
 ## The loop bench
 
-The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors took about 45
-CPU-minutes a corner when it was last run. The clock path (oscillator, coil, output buffer, divide-by-2 and
+The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors takes about 90
+CPU-minutes a corner. Its last run, `make loop-full` at tt on this tree (n = 8, schematic, 105 CPU-minutes beside the
+CI rehearsal), locked from a +21.8 ps step with no helper pulse and read a lock error of 1.16 ps over cycles 31 to
+40 at 25.5 mW (`doc/plots/loop_full.png`). The clock path (oscillator, coil, output buffer, divide-by-2 and
 divide-by-16) is its own level, `hydrel_clock`, with a transistor definition in `spice/hydrel_clock.spice` and a
 behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core`
 and opens or closes the loop with the core's own controls.
@@ -194,8 +197,9 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 ## Plots
 
 `doc/plots/tuning_curves.png` is written by `make plots` from the `osc` bench logs. `doc/plots/lock_transient.png`
-(settling run) and `doc/plots/transistor_cycles.png` are written by `make loop`, and `doc/plots/region2.png` by
-`make loop-region2`, from the run before the clock path was split. `doc/plots/phase_noise.png` comes from the noise
+(settling run) and `doc/plots/transistor_cycles.png` are the `loop` bench's at tt, as `make loop` writes them, here
+from the CI rehearsal at n = 8. `doc/plots/loop_full.png` is written by `make loop-full`, and `doc/plots/region2.png`
+by `make loop-region2`, from the run before the clock path was split. `doc/plots/phase_noise.png` comes from the noise
 budget at slow. All are schematic results, and the phase noise is an estimate.
 
 ## Repository

@@ -282,7 +282,7 @@ named here.
        and 19% of the pair's gain is lost in the core for a reason not yet split. The model now runs on the
        measured gains (M2). The circuit repair (M4) is an attempt not yet adopted.
      - ``gain`` bench (``make params``, ``doc/failure_loop_gain.md``) and its tests. Row lock_typical (met at
-       n = 8, 2.52 ps). Pending: bandwidth, lock_time, helper_rules, lock_corners, model_agreement.
+       n = 8, 2.52 ps), and ``make loop-full`` at tt (1.16 ps at n = 8). Pending: bandwidth, lock_time, helper_rules, lock_corners, model_agreement.
    * - M2
      - The model's detector amplitude is the divider's swing, not the held slope, in the plant, the linear loop,
        the helper rules and the noise budget.

@@ -16,6 +16,11 @@ Kvco that meets 3 to 6 MHz and 50 degrees at all three corners is only 495 to 57
 The same spread moves I_sspd,max, while the helper's current is a fixed 19.6 µA · n. The ratio I_fll / I_sspd,max
 must lie between about 5.3 and 8, and it is 18.3, 8.3 and 5.5 at slow, tt and fast.
 
+On the committed gain files that `make params` made afterwards, the charge per picosecond is 0.72, 2.16 and 2.68
+fC/ps at slow, tt and fast (n = 8, 8 and 7), and the blocks bench of the clean-clone `.ci/run` rehearsal gives
+bandwidths of 2.08, 6.24 and 6.83 MHz and I_fll / I_sspd,max of 21.9, 7.3 and 5.1. The spread is the same, and the
+loop as a whole sits higher than on the provisional files (the model's notes, Results).
+
 ## Fix
 
 The fix is in the circuit and is not made here. The detector gain times the filter's resistor must hold within ±8%

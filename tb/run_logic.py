@@ -37,9 +37,9 @@ class BenchError(Exception):
     pass
 
 
-def read_params(path):
-    """Parameter file as a dict; every line is 'name value' or a comment, and the tuning table is whole."""
-    params = {}
+def name_values(path):
+    """(line number, name, value text) of a generated file, where every line is 'name value' or a comment."""
+    found = []
     for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
@@ -47,10 +47,18 @@ def read_params(path):
         fields = line.split()
         if len(fields) != 2:
             raise BenchError(f"{path}:{number}: expected 'name value', got {raw!r}")
+        found.append((number, *fields))
+    return found
+
+
+def read_params(path):
+    """Parameter file as a dict of numbers, with the tuning table whole."""
+    params = {}
+    for number, name, value in name_values(path):
         try:
-            params[fields[0]] = float(fields[1])
+            params[name] = float(value)
         except ValueError:
-            raise BenchError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+            raise BenchError(f"{path}:{number}: {value!r} is not a number") from None
     table(params, path)
     return params
 
@@ -114,18 +122,10 @@ def gain_lines(source):
     path = Path(source).with_name(Path(source).stem + ".gain.txt")
     if not path.is_file():
         raise BenchError(f"{path}: no gain file; run make params")
-    lines = [f"# loop gains from {path.name}"]
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.split("#", 1)[0].strip()
-        if not line:
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise BenchError(f"{path}:{number}: expected 'name value', got {raw!r}")
-        lines.append(line)
-    if len(lines) == 1:
+    lines = [f"{name} {value}" for _, name, value in name_values(path)]
+    if not lines:
         raise BenchError(f"{path}: no gains")
-    return lines
+    return [f"# loop gains from {path.name}", *lines]
 
 
 def write_case(source, destination, scale, slope=1.0):

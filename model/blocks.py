@@ -47,9 +47,22 @@ def gain_pick(text, low, high):
     return pulse_code(chord), chord
 
 
+def agreed_code(text, gains, low, high):
+    """GAIN's code, refused unless the parameter file and the loop gains were made at the code GAIN picks today"""
+    code, chord = gain_pick(text, low, high)
+    held = fit.key_values(text).get("tpul_code")
+    if held != str(code):
+        raise fit.FitError(f"GAIN picks code {code} at {chord / 1e6:.3f} MHz/V and the parameter file holds "
+                           f"{held}; run make params")
+    if int(gains["gain_tpul"]) != code:
+        raise fit.FitError(f"the loop gains were measured at code {int(gains['gain_tpul'])} and GAIN picks {code}; "
+                           f"run make params")
+    return code, chord
+
+
 def corner_params(env):
-    """The corner's committed parameters with the loop filter's elements measured again at this run, GAIN's code
-    picked again with today's nominal, and the loop gains measured in the core."""
+    """The corner's committed parameters with the loop filter's elements measured again at this run and the loop gains
+    measured in the core, refused unless both were made at the code that GAIN picks today."""
     committed = fit.committed_params(env.corner, refitted=REFITTED)
     gains = fit.committed_gains(env.corner, refitted=REFITTED)
     text = committed.read_text()
@@ -67,16 +80,10 @@ def corner_params(env):
             raise fit.FitError(f"{committed} holds {key} {count} times")
         print(f"{key} = {value:.6g}")
 
-    # A file from make params before the nominal moved holds the old pick, so the code and the pulse's place
-    # are set again here, as make params would set them.
-    code, chord = gain_pick(text, float(recorded[1]), float(recorded[2]))
-    keys = fit.key_values(text)
-    moved = code - int(keys["tpul_code"])
-    delay = float(keys["loop_delay"]) + moved * float(keys["tpul_quarter"]) / 2
-    text = re.sub(r"(?m)^tpul_code \S+$", f"tpul_code {code}", text)
-    text = re.sub(r"(?m)^loop_delay \S+$", f"loop_delay {delay:.6g}", text)
+    code, chord = agreed_code(text, gains, float(recorded[1]), float(recorded[2]))
     print(f"gain_chord_mhz_v = {chord / 1e6:.3f}")
     print(f"gain_code = {code}")
+    keys = fit.key_values(text)
 
     if int(gains["gain_band"]) != int(keys["preset_band"]):
         raise fit.FitError(f"{gains['path'].name} is of band {int(gains['gain_band'])}, the preset is "

@@ -282,3 +282,20 @@ def test_gain_pick_from_the_table_at_the_taps():
         assert (picked, chord) == (code, pytest.approx(kvco, rel=1e-9))
     with pytest.raises(Exception, match="preset band"):
         blocks.gain_pick("\n".join(lines) + "\n", 0.6, 1.2)
+
+
+def test_agreed_code_refuses_files_made_at_another_code():
+    from model import blocks
+    volts = (0.5, 0.7, 0.9, 1.1, 1.3)
+    lines = ["preset_band 6", *(f"vctrl_{k} {v}" for k, v in enumerate(volts)),
+             *(f"band_6_f_{k} {3.2e9 + 57e6 * (v - 0.9):.6e}" for k, v in enumerate(volts))]
+    code, _ = blocks.gain_pick("\n".join(lines) + "\n", 0.6, 1.2)
+    text = "\n".join(lines + [f"tpul_code {code}"]) + "\n"
+    assert blocks.agreed_code(text, {"gain_tpul": float(code)}, 0.6, 1.2)[0] == code
+    with pytest.raises(Exception, match="loop gains were measured at code"):
+        blocks.agreed_code(text, {"gain_tpul": float(code + 1)}, 0.6, 1.2)
+    other = "\n".join(lines + [f"tpul_code {code - 1}"]) + "\n"
+    with pytest.raises(Exception, match="parameter file holds"):
+        blocks.agreed_code(other, {"gain_tpul": float(code)}, 0.6, 1.2)
+    with pytest.raises(Exception, match="parameter file holds None"):
+        blocks.agreed_code("\n".join(lines) + "\n", {"gain_tpul": float(code)}, 0.6, 1.2)

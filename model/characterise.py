@@ -119,6 +119,15 @@ def common_lines(env, clock_kind="transistor", fit_file=None):
     return lines
 
 
+def control_head():
+    """The transient's options and the head of its control block, one thread a run"""
+    return [TRANSIENT_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
+# the divider's I output and the held I sample, differential, inside a control block
+CORE_DIFFERENCES = ["let i_diff = v(xcore.i_p) - v(xcore.i_n)", "let si_diff = v(xcore.si_p) - v(xcore.si_n)"]
+
+
 def tie(value):
     return "vdd_core" if value else "0"
 
@@ -238,11 +247,7 @@ def curve_deck(env, lines, band, points, name, common_mode, stop=None):
         f"iprobe xcore.i_p 0 pwl(0 0 {stop:.4e} 0 {stop + 50e-12:.4e} {INJECTION:.3e})",
         f".ic {tank_start(common_mode)}",
         f".tran 5p {stop + INJECTION_TIME:.4e}",
-        TRANSIENT_OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *control_head(),
         "run",
         f"wrdata {name}.txt " + " ".join(probes),
         ".endc",
@@ -530,8 +535,7 @@ def placement_control(vdd, step, ref_delay):
         "resume",
 
         "* the sampler's reading of it",
-        "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
-        "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
+        *CORE_DIFFERENCES,
         *calibration_reading(vdd),
 
         "* loop edge: the same offset from its crossing, moved by what the reading missed",
@@ -580,14 +584,9 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, nam
         core_instance(band, tpul, nets),
         f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} {start_state}",
         f".tran 5p {stop:.4e} 0 {max_step}",
-        TRANSIENT_OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *control_head(),
         *placement_control(env.vdd, step, ref_delay),
-        "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
-        "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
+        *CORE_DIFFERENCES,
         f"wrdata {name}.txt " + " ".join([*PROBES, *probes]),
         ".endc",
         ".end",

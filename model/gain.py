@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import fit, measure  # noqa: E402
-from model.characterise import (READ_DELAY, REF_PULSE, T_REF, TRANSIENT_OPTIONS, Environment,  # noqa: E402
-                                calibration_reading, committed_file, committed_params, common_lines, core_instance,
+from model.characterise import (CORE_DIFFERENCES, Environment, READ_DELAY, REF_PULSE, T_REF, calibration_reading,  # noqa: E402
+                                committed_file, committed_params, common_lines, control_head, core_instance,
                                 cpu_minutes, logic_source, printed, read_curve, reference_source, run_ngspice,
                                 tank_start)
 
@@ -92,8 +92,7 @@ def placement_lines(vdd, ref_delay):
         start = at - PLACE_LEAD - PLACE_SPAN
         lines += [
             f"* edge {k}",
-            "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
-            "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
+            *CORE_DIFFERENCES,
             f"meas tran fall_a{k} when i_diff=0 fall=1 from={start:.4e}",
             f"meas tran fall_b{k} when i_diff=0 fall=3 from={start:.4e}",
             f"let period{k} = (fall_b{k} - fall_a{k}) / 2",
@@ -129,15 +128,10 @@ def gain_deck(env, band, tpul, vstart, start):
         f".ic v(xcore.xlf.c1)={vstart:.4f} {tank_start(common_mode)}",
         ".save " + " ".join(saved),
         f".tran 5p {stop:.4e} 0 5p",
-        TRANSIENT_OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *control_head(),
         *placement_lines(env.vdd, ref_delay),
         *[f"let {name} = {vector}" for name, vector in DEVICES.items()],
-        "let i_diff = v(xcore.i_p) - v(xcore.i_n)",
-        "let si_diff = v(xcore.si_p) - v(xcore.si_n)",
+        *CORE_DIFFERENCES,
         "let i_hold = i(vctl)",
         "wrdata gain_waves.txt " + " ".join(["i_diff", "si_diff", "i_hold", *DEVICES, *NODES]),
         ".endc",

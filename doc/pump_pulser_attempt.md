@@ -1,39 +1,89 @@
-# Pump: windowed pulser attempt
+# Pump: windowed pulser
 
-The committed pulser is a chain of TSPC flip-flops clocked by the four squared phases `c0` to `c3` of the
-1.6 GHz I/Q clock in every cycle. The pump's pulse starts 8 quarter periods after the reference edge and lasts
-n quarter periods (n = `tpul` + 5). To cut the pulser's power and the CPU time of the runs that carry it
-(finding M6 of the design review, section "Review of the model and corners work"), a pulser that clocks its
-stages only in a window after the reference edge was designed on a side branch. It is commit 0096cde of this
-repository, and the branch's tree, with the PMOS pair of "Pump: tail in triode at the slow common mode", is
-commit 83ea45a (`git show 83ea45a:xschem/pump.sch`). It is not in the committed `xschem/pump.sch`.
+The pulser is a chain of TSPC flip-flops clocked by the four squared phases `c0` to `c3` of the 1.6 GHz I/Q clock.
+K2 takes `ref` on the `c2` edge after the reference edge, K5 and K8 carry it on, S8 makes the start, and K13 to K20
+make the stop, which the multiplexers pick by `tpul`. The pulse starts 8 quarter periods after the reference edge
+and lasts n quarter periods (n = `tpul` + 5).
 
-## Operation
-K2 takes `ref` on the `c2` edge two quarters after it, K5 and K8 carry it on, S8 makes the start, and K13 to K20
-make the stop, which the multiplexers pick by `tpul`. The chain is clocked from the reference edge to the last
-possible stop edge, about 4 ns, so the counting stages sit idle for about 60% of the reference period.
+A TSPC stage whose input is low discharges its middle node n2 at every rising clock edge and precharges it again
+while the clock is low. In the pulser as first built, every stage did this at 1.6 GHz for as long as its input was
+low, which is about half of each reference period. Now the precharge device MPc of every stage after K2 has a
+second PMOS (MPe) in series, whose gate is `wb`, an inverted copy of `ref`. While `ref` is low no stage after K2
+can precharge, so n2 stays low, qb stays high and the output stays low, and nothing in the stage moves but the
+gates on the clock. From the `ref` edge on, each stage works as a plain TSPC stage. A stage that holds a one is
+quiet either way, because its n1 is low and n2 is never discharged. The counting stages therefore toggle only
+from the `ref` edge until the one reaches them, and once more when `ref` falls and a zero runs down the chain.
+
+The squarers, the clock drivers and the clock nets are not touched, so every stage sees the same clock edges as
+before and the start and the widths stay where they were. K2 is left as it was because it must see every edge to
+catch `ref`.
+
+| Device or net | Function |
+|---|---|
+| MPW, MNW | inverter from `ref` to `wb`, minimum size: the first stage to need `wb` is K5, half an I/Q period after the edge |
+| `wb` | low while `ref` is high, the window in which the stages may precharge |
+| MPe of K5, K8, S8, K10 to K20 | 1.26 µm PMOS between `vdd` and MPc (0.42 µm), wide enough that the pair precharges n2 about as fast as MPc alone |
+| `x4` of each stage | node between MPe and MPc |
+
+The window must stay open until K20 has taken its one, which is about 4 ns after the `ref` edge at slow (the
+start at 2.26 ns plus the longest pulse at 1.85 ns). So `ref` must stay high for at least 40% of its period at
+100 MHz. The pump bench holds it high for 5.05 ns. A stage that took a one holds n2 high on its own charge from the
+moment `ref` falls until its input falls, at most 16 quarter periods (2.5 ns).
+
+The pump holds 362 MOSFETs, the kit cells counted by their transistors, against 346 before: 14 MPe and the two
+devices of the window inverter.
+
+## Figures
+Pump bench (schematic). The window rows are `signoff sim signoff/hydrel.toml pump --corner C` at tt, slow and
+fast, and `signoff sim build/crossings/crossings.toml pump --corner slow_low_rc` at the slow, low-RC crossing,
+whose configuration `model/crossings.py` writes. The rows for the pulser as first built are the same decks run
+directly with `ngspice -b run.sp` with the netlist of the parent commit in place of the new one (`cells.spice`).
+The start is from the `ref` edge to the rise of `pulse_n`, at code 3. The pulser's power is the bench's
+`pulser_power_mw`: the supply power less that of the bias, transconductor and servo devices on `vdd`, averaged
+over the same 10 ns as `power_mw`.
+
+| Corner | Pulser | Start | Width n = 5 | n = 8 | n = 12 | Pump power | Pulser power |
+|---|---|---|---|---|---|---|---|
+| tt | as first built | 1.984 ns | 0.775 ns | 1.259 ns | 1.862 ns | 1.151 mW | 0.716 mW |
+| tt | window | 1.975 ns | 0.775 ns | 1.259 ns | 1.863 ns | 1.064 mW | 0.629 mW |
+| slow | as first built | 2.271 ns | 0.765 ns | 1.250 ns | 1.847 ns | 1.052 mW | 0.637 mW |
+| slow | window | 2.257 ns | 0.766 ns | 1.251 ns | 1.852 ns | 0.981 mW | 0.566 mW |
+| fast | as first built | 1.791 ns | 0.774 ns | 1.257 ns | 1.864 ns | 1.258 mW | 0.802 mW |
+| fast | window | 1.785 ns | 0.775 ns | 1.258 ns | 1.865 ns | 1.164 mW | 0.707 mW |
+| slow, low R and C | as first built | 2.302 ns | 0.748 ns | 1.246 ns | 1.841 ns | 0.987 mW | 0.571 mW |
+| slow, low R and C | window | 2.289 ns | 0.752 ns | 1.249 ns | 1.848 ns | 0.921 mW | 0.505 mW |
+
+The zero-input current into `vctrl` (the pump's row) reads 0.047, −0.019, 0.111 and −0.020 µA at tt, slow, fast
+and the crossing with the window.
+
+SAVING
+
+## Attempts
+| Attempt | Change | Outcome | Command |
+|---|---|---|---|
+| 1 | clock drivers of `c0`, `c1`, `c3` and a second `c2` driver gated in their supply, stages cleared while `ref` is low (commit 0096cde) | 36% less pulser power at tt, start 21 to 25 ps late, stall at the slow, low-RC crossing | see "Clock-gated window (commit 0096cde)" below |
+| 2 | each stage after K2 precharges only while its own input is high | K10 takes its one a period late, n = 5 is 1.405 ns at tt ("Pulser: a stage that precharges only on its own input misses K10's edge") | pump deck run directly with `ngspice -b` at tt and at the crossing |
+| 3 | each stage after K2 precharges only while `ref` is high (adopted) | figures above | `signoff sim signoff/hydrel.toml pump --corner C` |
+
+## Clock-gated window (commit 0096cde)
+This pulser clocked its stages only in a window after the reference edge, by gating the clock drivers. It is
+commit 0096cde of this repository (`git show 0096cde:xschem/pump.sch`). The branch's tree, commit 83ea45a, also
+carries the PMOS pair of "Pump: tail in triode at the slow common mode", which is not part of this pulser.
 
 | Signal | Function |
 |---|---|
 | `dis` | high while `ref` is low and once K20 has fired, so the window opens at the `ref` edge and closes after the last possible stop |
 | `g0`, `g1`, `g3`, `g2` | supply of the clock drivers of `c0`, `c1`, `c3` and `c2g`, taken through a 10 µm PMOS switch on `dis`, with an NMOS clamp holding each clock low outside the window |
-| `c2` | ungated, clocks K2 alone, which must see every edge to catch `ref` |
-| `c2g` | gated copy of `c2` for K10, K14 and K18 |
+| `c2` | ungated, clocks K2 alone |
+| `c2g` | gated copy of `c2` from a second driver on `dIN`, for K10, K14 and K18 |
 | `rst_s`, `rst_k` | `ref` and a later copy, which clear S8 and then the other gated stages through a PMOS on each `qb` while `ref` is low |
-| `pen` | `pump_en` and `rst_s`, which hold the pulse off while `ref` is low |
 
-The gates sit in the drivers' supply rather than in the second squarer stage. A NAND there moved its trip point
-away from the self-biased first stage's, and at slow the gated `c2` then stopped toggling. A clock that opens in
-its high phase gives an early edge, which is harmless because every gated stage then holds a zero. The longest
-pulse ends about 3.9 ns after the `ref` edge, so `ref` must stay high that long (39% duty cycle at 100 MHz).
+Pump bench of commit 83ea45a, inputs at the corner's divider common mode (schematic, `signoff sim
+signoff/hydrel.toml pump --corner C` in a worktree at that commit). The pulser as first built is main's pump bench
+at tt, and at slow its netlist in the same deck run directly with `ngspice -b` at the slow models, inputs at
+0.566 V.
 
-## Figures
-Pump bench of commit 83ea45a, with the PMOS pair in place and the inputs at the corner's divider common mode
-(schematic, `signoff sim signoff/hydrel.toml pump --corner C` in a worktree at that commit). The committed
-pulser's figures are main's pump bench at tt, and at slow its netlist in the same deck run directly with
-`ngspice -b` at the slow models, inputs at 0.566 V and reference edges at codes 0, 3 and 7.
-
-| Figure | tt, committed | tt, window | slow, committed | slow, window | fast, window |
+| Figure | tt, as built | tt, window | slow, as built | slow, window | fast, window |
 |---|---|---|---|---|---|
 | start after the `ref` edge | 1.976 ns | 1.997 ns | 2.270 ns | 2.295 ns | 1.800 ns |
 | width at n = 5 | 0.775 ns | 0.771 ns | 0.766 ns | 0.757 ns | 0.773 ns |
@@ -42,50 +92,12 @@ pulser's figures are main's pump bench at tt, and at slow its netlist in the sam
 | pump power | 1.151 mW | 0.997 mW | 0.963 mW | 0.919 mW | 1.096 mW |
 | pulser power | 0.722 mW | 0.465 mW | | 0.402 mW | 0.548 mW |
 
-The pulser's power is the supply power less the DC current of the bias, transconductor and servo branches,
-read from the operating point. The window takes 36% off the pulser at tt. The whole pump saves only 0.154 mW,
-because the PMOS pair draws 60 µA more.
+Here the pulser's power was read against the branches' currents at the operating point. The window took 36% off
+the pulser at tt, and the start moved 21 ps later at tt and 25 ps at slow, because the switch in series with each
+driver's PMOS slowed the clock edges. The pump held 392 MOSFETs.
 
-The start moves 21 ps later at tt and 25 ps at slow, because the window switch in series with each driver's PMOS
-slows the clock edge and each stage's clear device adds load. The start and stop paths share both, so the widths
-move by −9 to +11 ps. The later start adds 0.021 ns to `loop_delay`.
-
-The transistor count goes up, not down. The pump holds 392 MOSFETs against 346 committed (kit cells counted by
-their transistors), 359 of them in the pulser with its squarers, reference buffer, multiplexers and switch
-drivers. The 15 flip-flops gain 14 clear devices, and the window adds 10 devices in the drivers, 6 in the
-reference buffer and two kit gates. Outside the window only about 40 devices switch at 1.6 GHz (the four
-squarers' first two stages, the driver of `c2` and K2), where every flip-flop and driver does in the committed
-pulser.
-
-## Stall at the slow, low-RC crossing
-At the crossing with slow transistors, low resistors and capacitors, 1.71 V and 125 C, the pump deck with that
-crossing's models gives a 3.19 ns pulse at n = 5, where 0.76 ns is due, and 1.281 and 1.887 ns at n = 8 and 12
-(schematic, the branch's netlist run directly with `ngspice -b`, inputs at 0.566 V, reference edges at codes 0,
-3 and 7). The committed pulser in the same deck gives 0.748, 1.247 and 1.842 ns. The balance bench at that
-crossing read −0.337 µA with a pump gain of 81 nA/mV ("Pump: balance at the divider common mode", section
-"Repaired pump attempt (commit 83ea45a)").
-
-At this crossing the squarers' second stage swings only from about 0.3 to 1.5 V, in the committed pump as well,
-and the committed clock nets reach 1.39 to 1.58 V. With the window, `c0` peaks at 1.27 V, `c3` at 0.77 V and
-`c2g` at 0.81 V inside the window, and the ungated `c2` stops toggling. The stop stages for n = 5 and 6 (K13,
-K14, fed by K10 on `c2g`) never fire, so the pulse lasts until `ref` falls. The window switch, the clamp on each
-clock and the second driver on `dIN` all weaken clocks that were already marginal here. Which of them tips the
-chain over has not been isolated.
-
-Trials on the netlist inside the deck only, not in any schematic:
-
-| Trial | Change | n = 5 / 8 / 12 at the crossing | n = 5 / 8 / 12 and start at tt | Command |
-|---|---|---|---|---|
-| 0 | as in commit 83ea45a, window switch 10 µm, driver PMOS 1.5 µm | 3.189 / 1.281 / 1.887 ns | 0.771 / 1.257 / 1.873 ns, 1.997 ns | pump deck run directly with `ngspice -b` at the crossing, `signoff sim signoff/hydrel.toml pump --corner tt` at tt |
-| 1 | window switches 16 µm, gated driver PMOS 2.5 µm | 1.369 / 1.244 / 1.853 ns | 0.779 / 1.260 / 1.876 ns, 1.980 ns | pump deck run directly with `ngspice -b` at the crossing and at tt |
-
-Trial 1 brings the start at tt within 4 ps of the committed pulser's (1.984 ns in the same direct deck) and
-mends n = 8 and 12 at the crossing, but n = 5 still runs 0.6 ns long there, so the `c1` and `c2g` paths are
-still marginal.
-
-## Next steps
-The windowed pulser is not safe over the whole range, and the committed pulser stays. The next step is to
-restore full-swing clocks at this crossing before gating them, with a squarer whose second stage drives a
-full-size buffer, so that the window switch and the extra driver load sit behind a rail-to-rail node. Then the
-pump deck at the crossing and the balance bench are run again. A pulser that is to answer the CPU time should
-also come with fewer devices than the committed one and with the runs' CPU minutes measured.
+At the slow, low-RC crossing (1.71 V, 125 C) this pulser gave a 3.19 ns pulse at n = 5, where 0.76 ns is due,
+and 1.281 and 1.887 ns at n = 8 and 12. Trial 1, with 16 µm window switches and 2.5 µm gated driver PMOS, gave
+1.369, 1.244 and 1.853 ns there and 0.779, 1.260 and 1.876 ns with a 1.980 ns start at tt (pump deck run
+directly with `ngspice -b`). The cause is in "Pulser: clock drivers gated in their supply stall at the slow,
+low-RC crossing".

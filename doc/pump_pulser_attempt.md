@@ -36,8 +36,10 @@ devices of the window inverter.
 ## Figures
 Pump bench (schematic). The window rows are `signoff sim signoff/hydrel.toml pump --corner C` at tt, slow and
 fast, and `signoff sim build/crossings/crossings.toml pump --corner slow_low_rc` at the slow, low-RC crossing,
-whose configuration `model/crossings.py` writes. The rows for the pulser as first built are the same decks run
-directly with `ngspice -b run.sp` with the netlist of the parent commit in place of the new one (`cells.spice`).
+whose configuration `model/crossings.py` writes. For the pulser as first built, the same commands on the parent
+commit give the tt and crossing rows, and the pulser's power and the slow and fast rows come from the new decks
+that `signoff sim` wrote, run with `ngspice -b run.sp` and the run's `.spiceinit` in their folder, with the parent
+commit's netlist in `cells.spice`.
 The start is from the `ref` edge to the rise of `pulse_n`, at code 3. The pulser's power is the bench's
 `pulser_power_mw`: the supply power less that of the bias, transconductor and servo devices on `vdd`, averaged
 over the same 10 ns as `power_mw`.
@@ -46,9 +48,9 @@ over the same 10 ns as `power_mw`.
 |---|---|---|---|---|---|---|---|
 | tt | as first built | 1.976 ns | 0.775 ns | 1.259 ns | 1.862 ns | 1.151 mW | PTT |
 | tt | window | 1.975 ns | 0.775 ns | 1.259 ns | 1.863 ns | 1.064 mW | 0.629 mW |
-| slow | as first built | 2.271 ns | 0.765 ns | 1.250 ns | 1.847 ns | 1.052 mW | 0.637 mW |
+| slow | as first built | 2.259 ns | 0.766 ns | 1.250 ns | 1.847 ns | 1.054 mW | 0.639 mW |
 | slow | window | 2.257 ns | 0.766 ns | 1.251 ns | 1.852 ns | 0.981 mW | 0.566 mW |
-| fast | as first built | 1.791 ns | 0.774 ns | 1.257 ns | 1.864 ns | 1.258 mW | 0.802 mW |
+| fast | as first built | 1.786 ns | 0.775 ns | 1.258 ns | 1.865 ns | 1.257 mW | 0.800 mW |
 | fast | window | 1.785 ns | 0.775 ns | 1.258 ns | 1.865 ns | 1.164 mW | 0.707 mW |
 | slow, low R and C | as first built | 2.292 ns | 0.750 ns | 1.247 ns | 1.842 ns | 0.990 mW | PXL |
 | slow, low R and C | window | 2.289 ns | 0.752 ns | 1.249 ns | 1.848 ns | 0.921 mW | 0.505 mW |
@@ -59,12 +61,12 @@ and the crossing with the window.
 The window takes 11 to 12% off the pulser at every corner (0.087 mW at tt), and the pump's power falls by the
 same amount. That is a third of what the clock-gated window of attempt 1 saved, because the squarers, the clock
 drivers and the clock nets still run at 1.6 GHz in every cycle and draw most of the pulser's power. A rough split
-at tt: at the deck's operating point the supply draws 0.406 mA before any clock edge, so with the branches' 0.24 mA
+at tt for the pulser as first built: at the deck's operating point the supply draws 0.406 mA before any clock
+edge, so with the branches' 0.24 mA
 about 0.16 mA (0.3 mW) is the bias of the self-biased squarer stages and of the stages and drivers they feed. A
 larger cut has to come from the squarers and the clock nets, which is where attempt 1 failed.
 
-The start moves by 1 to 3 ps and the widths by 0 to 6 ps. Note
-that the start depends on how ngspice is set up: the same netlist at tt gives 1.976 ns under `signoff sim` and
+The start moves by 0 to 3 ps and the widths by 0 to 6 ps. Note that the start depends on how ngspice is set up: the same netlist at tt gives 1.976 ns under `signoff sim` and
 1.984 ns when its deck is run with `ngspice -b` in a folder without the run's `.spiceinit` (which sets
 `ngbehavior=hsa`). Every row of the table comes from runs with that `.spiceinit`, so the rows compare like with
 like.

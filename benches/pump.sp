@@ -54,7 +54,7 @@ xp ref_buf i_p i_n q_p q_n si_p si_n tpul0 tpul1 tpul2 pump_en vctrl ib ibd vdd 
 set num_threads=1
 set noaskquit
 
-* drain currents of the bias, transconductor and servo devices on vdd; the rest of the supply is the pulser's
+* drain currents of the bias, transconductor and servo devices on vdd, the rest of the supply being the pulser's
 save all @m.xp.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpa.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpd.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl1.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl2.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl3.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl4.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpg.msky130_fd_pr__pfet_01v8[id]
 
 * nominal width, positive offset

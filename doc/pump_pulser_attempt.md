@@ -46,19 +46,19 @@ over the same 10 ns as `power_mw`.
 
 | Corner | Pulser | Start | Width n = 5 | n = 8 | n = 12 | Pump power | Pulser power |
 |---|---|---|---|---|---|---|---|
-| tt | as first built | 1.976 ns | 0.775 ns | 1.259 ns | 1.862 ns | 1.151 mW | PTT |
+| tt | as first built | 1.976 ns | 0.775 ns | 1.259 ns | 1.862 ns | 1.151 mW | 0.715 mW |
 | tt | window | 1.975 ns | 0.775 ns | 1.259 ns | 1.863 ns | 1.064 mW | 0.629 mW |
 | slow | as first built | 2.259 ns | 0.766 ns | 1.250 ns | 1.847 ns | 1.054 mW | 0.639 mW |
 | slow | window | 2.257 ns | 0.766 ns | 1.251 ns | 1.852 ns | 0.981 mW | 0.566 mW |
 | fast | as first built | 1.786 ns | 0.775 ns | 1.258 ns | 1.865 ns | 1.257 mW | 0.800 mW |
 | fast | window | 1.785 ns | 0.775 ns | 1.258 ns | 1.865 ns | 1.164 mW | 0.707 mW |
-| slow, low R and C | as first built | 2.292 ns | 0.750 ns | 1.247 ns | 1.842 ns | 0.990 mW | PXL |
+| slow, low R and C | as first built | 2.292 ns | 0.750 ns | 1.247 ns | 1.842 ns | 0.990 mW | 0.574 mW |
 | slow, low R and C | window | 2.289 ns | 0.752 ns | 1.249 ns | 1.848 ns | 0.921 mW | 0.505 mW |
 
 The zero-input current into `vctrl` (the pump's row) reads 0.047, −0.019, 0.111 and −0.020 µA at tt, slow, fast
 and the crossing with the window.
 
-The window takes 11 to 12% off the pulser at every corner (0.087 mW at tt), and the pump's power falls by the
+The window takes 11 to 12% off the pulser at every corner (0.086 mW at tt), and the pump's power falls by the
 same amount. That is a third of what the clock-gated window of attempt 1 saved, because the squarers, the clock
 drivers and the clock nets still run at 1.6 GHz in every cycle and draw most of the pulser's power. A rough split
 at tt for the pulser as first built: at the deck's operating point the supply draws 0.406 mA before any clock

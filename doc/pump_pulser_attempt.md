@@ -27,7 +27,7 @@ catch `ref`.
 
 The window must stay open until K20 has taken its one, which is about 4 ns after the `ref` edge at slow (the
 start at 2.26 ns plus the longest pulse at 1.85 ns). So `ref` must stay high for at least 40% of its period at
-100 MHz. The pump bench holds it high for 5.05 ns. A stage that took a one holds n2 high on its own charge from the
+100 MHz. The pump bench holds it high for 5.05 ns, and no shorter high time has been run. A stage that took a one holds n2 high on its own charge from the
 moment `ref` falls until its input falls, at most 16 quarter periods (2.5 ns).
 
 The pump holds 362 MOSFETs, the kit cells counted by their transistors, against 346 before: 14 MPe and the two
@@ -66,7 +66,7 @@ edge, so with the branches' 0.24 mA
 about 0.16 mA (0.3 mW) is the bias of the self-biased squarer stages and of the stages and drivers they feed. A
 larger cut has to come from the squarers and the clock nets, which is where attempt 1 failed.
 
-The start moves by 0 to 3 ps and the widths by 0 to 6 ps. Note that the start depends on how ngspice is set up: the same netlist at tt gives 1.976 ns under `signoff sim` and
+The start moves by 0 to 3 ps and the widths by 0 to 6 ps. The bench's first reference edge comes after 7.5 ns with `ref` low, so it checks the window opening on idle stages. To see the window close and open again, the slow deck was run for 25 ns, two reference periods, at code 3 (schematic, `ngspice -b` with the run's `.spiceinit`). The second pulse starts 2.257 ns after its edge and is 1.251 ns wide, as the first, and `pulse_n` stays below 1 mV from the fall of `ref` to the second edge while the zero runs down the chain. Note that the start depends on how ngspice is set up: the same netlist at tt gives 1.976 ns under `signoff sim` and
 1.984 ns when its deck is run with `ngspice -b` in a folder without the run's `.spiceinit` (which sets
 `ngbehavior=hsa`). Every row of the table comes from runs with that `.spiceinit`, so the rows compare like with
 like.

@@ -39,12 +39,12 @@ C {lab_pin.sym} 1340 100 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1380 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1380 100 0 1 {name=l16 lab=vss}
 T {OTA tail, 20 uA} 1300 150 0 0 0.18 0.18 {}
-T {swing reference and clock bias} 200 290 0 0 0.3 0.3 {}
+T {replica reference and clock bias} 200 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 360 0 0 {name=RL1 L=55.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 330 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 400 390 0 1 {name=l18 lab=vref}
 C {lab_pin.sym} 380 360 0 0 {name=l19 lab=vss}
-T {ladder top, vdd - vref = 0.65 V sets the swing, raised to win back the swing the shaping caps take} 340 410 0 0 0.18 0.18 {}
+T {ladder top, vref = 0.64 vdd holds the replica drain at the latch level} 340 410 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 360 0 0 {name=RL2 L=5.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 330 0 1 {name=l20 lab=vref}
 C {lab_pin.sym} 720 390 0 1 {name=l21 lab=vcb}
@@ -69,19 +69,19 @@ C {lab_pin.sym} 420 590 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 380 620 0 0 {name=l31 lab=ib}
 C {lab_pin.sym} 420 650 0 1 {name=l32 lab=rep}
 C {lab_pin.sym} 420 620 0 1 {name=l33 lab=vdd}
-T {replica current, 5 x ib = 100 uA, sets the latch tails with the triode ratio below} 340 670 0 0 0.18 0.18 {}
+T {replica current, 5 x ib = 100 uA, which the latch tails take times the triode ratio of MRT} 340 670 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 880 0 0 {name=MRD L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 1 {name=l54 lab=rep}
 C {lab_pin.sym} 1020 880 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1060 910 0 1 {name=l56 lab=rs1}
 C {lab_pin.sym} 1060 880 0 1 {name=l57 lab=vss}
-T {data device, 1/8 scale, fully on} 980 930 0 0 0.18 0.18 {}
+T {data device, fully on; with MRC sets how deep MRT sits in triode} 980 930 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 880 0 0 {name=MRC L=0.15 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 850 0 1 {name=l58 lab=rs1}
 C {lab_pin.sym} 1340 880 0 0 {name=l59 lab=vref}
 C {lab_pin.sym} 1380 910 0 1 {name=l60 lab=rt1}
 C {lab_pin.sym} 1380 880 0 1 {name=l61 lab=vss}
-T {clock device, 1/8 scale, gate at vref to match the mean tail Vds} 1300 930 0 0 0.18 0.18 {}
+T {clock device, gate at vref. Narrower than 1/8 of the latch on purpose, so MRT is in triode and the latch tails carry more at slow} 1300 930 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MRT L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 850 0 1 {name=l62 lab=rt1}
 C {lab_pin.sym} 1660 880 0 0 {name=l63 lab=vtail}
@@ -146,24 +146,24 @@ C {lab_pin.sym} 380 1660 0 0 {name=l99 lab=vtail}
 C {lab_pin.sym} 420 1690 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 420 1660 0 1 {name=l101 lab=vss}
 T {tail, 8 units, L=0.5 for output resistance} 340 1710 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1660 0 0 {name=MCA1 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1660 0 0 {name=MCA1 L=0.15 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1630 0 1 {name=l102 lab=trkA}
 C {lab_pin.sym} 700 1660 0 0 {name=l103 lab=ck_p}
 C {lab_pin.sym} 740 1690 0 1 {name=l104 lab=tA}
 C {lab_pin.sym} 740 1660 0 1 {name=l105 lab=vss}
-T {clock pair, lvt for headroom} 660 1710 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1660 0 0 {name=MCA2 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {clock pair, lvt for headroom, W=30 brings fast down to tt} 660 1710 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1660 0 0 {name=MCA2 L=0.15 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1630 0 1 {name=l106 lab=hldA}
 C {lab_pin.sym} 1020 1660 0 0 {name=l107 lab=ck_n}
 C {lab_pin.sym} 1060 1690 0 1 {name=l108 lab=tA}
 C {lab_pin.sym} 1060 1660 0 1 {name=l109 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1660 0 0 {name=MDA1 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1660 0 0 {name=MDA1 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 1630 0 1 {name=l110 lab=la_n}
 C {lab_pin.sym} 1340 1660 0 0 {name=l111 lab=lb_n}
 C {lab_pin.sym} 1380 1690 0 1 {name=l112 lab=trkA}
 C {lab_pin.sym} 1380 1660 0 1 {name=l113 lab=vss}
-T {data pair} 1300 1710 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1660 0 0 {name=MDA2 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {data pair, W=24} 1300 1710 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1660 0 0 {name=MDA2 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1630 0 1 {name=l114 lab=la_p}
 C {lab_pin.sym} 1660 1660 0 0 {name=l115 lab=lb_p}
 C {lab_pin.sym} 1700 1690 0 1 {name=l116 lab=trkA}
@@ -183,7 +183,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 720 1920 0 0 {name=RLAP L=5.2 model=res_hi
 C {lab_pin.sym} 720 1890 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 720 1950 0 1 {name=l127 lab=la_p}
 C {lab_pin.sym} 700 1920 0 0 {name=l128 lab=vss}
-T {load, 0.85 k, 0.65 V at 0.76 mA} 660 1970 0 0 0.18 0.18 {}
+T {load, 0.85 k} 660 1970 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1040 1920 0 0 {name=RLAN L=5.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1890 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1040 1950 0 1 {name=l130 lab=la_n}
@@ -203,24 +203,24 @@ C {lab_pin.sym} 380 2180 0 0 {name=l137 lab=vtail}
 C {lab_pin.sym} 420 2210 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 420 2180 0 1 {name=l139 lab=vss}
 T {tail, 8 units, L=0.5 for output resistance} 340 2230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2180 0 0 {name=MCB1 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2180 0 0 {name=MCB1 L=0.15 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 2150 0 1 {name=l140 lab=trkB}
 C {lab_pin.sym} 700 2180 0 0 {name=l141 lab=ck_n}
 C {lab_pin.sym} 740 2210 0 1 {name=l142 lab=tB}
 C {lab_pin.sym} 740 2180 0 1 {name=l143 lab=vss}
-T {clock pair, lvt for headroom} 660 2230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2180 0 0 {name=MCB2 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {clock pair, lvt for headroom, W=30 brings fast down to tt} 660 2230 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2180 0 0 {name=MCB2 L=0.15 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2150 0 1 {name=l144 lab=hldB}
 C {lab_pin.sym} 1020 2180 0 0 {name=l145 lab=ck_p}
 C {lab_pin.sym} 1060 2210 0 1 {name=l146 lab=tB}
 C {lab_pin.sym} 1060 2180 0 1 {name=l147 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 2180 0 0 {name=MDB1 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 2180 0 0 {name=MDB1 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 2150 0 1 {name=l148 lab=lb_n}
 C {lab_pin.sym} 1340 2180 0 0 {name=l149 lab=la_p}
 C {lab_pin.sym} 1380 2210 0 1 {name=l150 lab=trkB}
 C {lab_pin.sym} 1380 2180 0 1 {name=l151 lab=vss}
-T {data pair} 1300 2230 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 2180 0 0 {name=MDB2 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {data pair, W=24} 1300 2230 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 2180 0 0 {name=MDB2 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 2150 0 1 {name=l152 lab=lb_p}
 C {lab_pin.sym} 1660 2180 0 0 {name=l153 lab=la_n}
 C {lab_pin.sym} 1700 2210 0 1 {name=l154 lab=trkB}
@@ -240,7 +240,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 720 2440 0 0 {name=RLBP L=5.2 model=res_hi
 C {lab_pin.sym} 720 2410 0 1 {name=l164 lab=vdd}
 C {lab_pin.sym} 720 2470 0 1 {name=l165 lab=lb_p}
 C {lab_pin.sym} 700 2440 0 0 {name=l166 lab=vss}
-T {load, 0.85 k, 0.65 V at 0.76 mA} 660 2490 0 0 0.18 0.18 {}
+T {load, 0.85 k} 660 2490 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1040 2440 0 0 {name=RLBN L=5.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 2410 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 1040 2470 0 1 {name=l168 lab=lb_n}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 420 2670 0 1 {name=l174 lab=vdd}
 C {lab_pin.sym} 380 2700 0 0 {name=l175 lab=la_p}
 C {lab_pin.sym} 420 2730 0 1 {name=l176 lab=i_p}
 C {lab_pin.sym} 420 2700 0 1 {name=l177 lab=vss}
-T {follower, lvt and W=25 for low Vgs keep the output near 0.72 V with the wider swing} 340 2750 0 0 0.18 0.18 {}
+T {follower, lvt and W=25 for low Vgs} 340 2750 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 2700 0 0 {name=MK_i_p L=0.5 W=2 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 2670 0 1 {name=l178 lab=i_p}
 C {lab_pin.sym} 700 2700 0 0 {name=l179 lab=nbias}
@@ -296,25 +296,25 @@ C {lab_pin.sym} 740 2930 0 1 {name=l202 lab=q_n}
 C {lab_pin.sym} 700 2960 0 0 {name=l203 lab=nbias}
 C {lab_pin.sym} 740 2990 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 740 2960 0 1 {name=l205 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1920 0 0 {name=CLAP L=3.6 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1920 0 0 {name=CLAP L=3.6 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 1920 0 0 {name=l206 lab=la_p}
 C {lab_pin.sym} 2020 1890 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 2020 1950 0 1 {name=l206s lab=vss}
 C {lab_pin.sym} 2020 1920 0 1 {name=l206b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 1920 0 0 {name=CLAN L=3.6 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 1920 0 0 {name=CLAN L=3.6 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 1920 0 0 {name=l208 lab=la_n}
 C {lab_pin.sym} 2340 1890 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 2340 1950 0 1 {name=l208s lab=vss}
 C {lab_pin.sym} 2340 1920 0 1 {name=l208b lab=vss}
-T {shaping load, 0.12 pF, latch RC about 0.13 ns with the 0.85 k load gives near-sine I/Q} 1940 1970 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2440 0 0 {name=CLBP L=3.6 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shaping load, gate oxide near 0.1 pF. It falls at ss where the MIM rises, so the slope I/C holds over the corners} 1940 1970 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2440 0 0 {name=CLBP L=3.6 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 2440 0 0 {name=l210 lab=lb_p}
 C {lab_pin.sym} 2020 2410 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 2020 2470 0 1 {name=l210s lab=vss}
 C {lab_pin.sym} 2020 2440 0 1 {name=l210b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 2440 0 0 {name=CLBN L=3.6 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 2440 0 0 {name=CLBN L=3.6 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 2440 0 0 {name=l212 lab=lb_n}
 C {lab_pin.sym} 2340 2410 0 1 {name=l213 lab=vss}
 C {lab_pin.sym} 2340 2470 0 1 {name=l212s lab=vss}
 C {lab_pin.sym} 2340 2440 0 1 {name=l212b lab=vss}
-T {shaping load, 0.12 pF, latch RC about 0.13 ns with the 0.85 k load gives near-sine I/Q} 1940 2490 0 0 0.18 0.18 {}
+T {shaping load, gate oxide near 0.1 pF. It falls at ss where the MIM rises, so the slope I/C holds over the corners} 1940 2490 0 0 0.18 0.18 {}

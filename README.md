@@ -76,8 +76,8 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 |---|---|
 | bias | `vvar` from two stacked diodes, 1.39 / 1.32 / 1.23 V at -40 / 27 / 125 C; oscillator tail current flat within 1% over temperature (23.0 uA at tt) |
 | osc | band 6 holds 3.2 GHz at 0.77 V; Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
-| div2 | 473 mV differential peak at 3.2 GHz input (508 at 2.9, 438 at 3.5 GHz), crossing slope 4.96 mV/ps, quadrature error -1.9 degrees, 7.3 mW |
-| div2_slope | held I sample 4.22 mV/ps of timing error with the divider driving the sampler (2.93 at slow, 5.83 at fast), so the detector gain still moves with the corner (see Attempts at a regulated divider slope) |
+| div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
+| div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
 | sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
 | pump | g_m 0.460 mS, K_pd 14.5 uA/rad at tpul = 3, zero-input current +0.047 uA, 1.15 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
@@ -180,8 +180,10 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 - The detector's charge per picosecond, measured in the core by the `gain` bench, moves with the corner far more than
   the plan allows: at slow the divider's low common mode starves the pump's tail and the held slope falls with the
   divider's shaping load, and the gain step measures Kvco alone, so it cannot correct it
-  (`doc/failure_loop_gain.md`, `doc/failure_detector_gain_spread.md`). A PMOS-input pump and a regulated divider
-  slope were tried and are not adopted yet (`doc/failure_pump_headroom.md`, `doc/div2_swing_attempts.md`).
+  (`doc/failure_loop_gain.md`, `doc/failure_detector_gain_spread.md`). A PMOS-input pump was tried and is not adopted
+  (`doc/failure_pump_headroom.md`). The divider now holds its held slope within 1.00 / 1 / 1.06 of tt with a higher
+  common mode at every corner (Attempts at a regulated divider slope, second round), but the gain and parameter
+  files still come from the previous divider until `make params` runs again.
 - The hand-over has a release threshold. While `en` is high, a PFD pulse longer than about 0.9 t_DZ still counts as
   passed, so `en` clears only once the helper has pulled the phase well inside the sampler's hold range
   (`doc/failure_deadzone_edge_chatter.md`).

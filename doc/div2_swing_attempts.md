@@ -89,5 +89,88 @@ With the switch hard on the fast edges slow down as they should, and the held-ph
 
 The same probe at tt (the tt header on the same deck) gave 222 mV at 3.2 GHz, 116 mV at 3.5 GHz, 2.21 mV/ps while the sampler holds, shape 0.93, +4.13 degrees and 7.67 mW, so the whole 194 fF is far too much at tt and the bank needs finer steps near its middle.
 
-## What is left
+## What was left after the first round
 Holding an amplitude is not the same as holding a slope once the trim element adds loss. The next candidates are a lossless trim (a binary bank of MIM capacitors switched hard from a comparator on the same detector), or a tail current proportional to C·f from a switched-capacitor replica clocked by the divider itself, since the slope at the crossing goes as the tail current over the node capacitance. Moving the replica's clock-device gate up by about 0.12 V (a tap in the top ladder resistor) would remove the 30% replica error at slow, but it also raises the slow common mode by about 80 mV, so it has to wait for the pump's new input range.
+
+## Second round: tail current from a fixed replica current, MOS shaping loads
+The first round tried to hold an amplitude. In this round we go after the crossing slope itself, which is close to the differential tail current over the node capacitance. Two things had to change. The shaping capacitor must not follow the load resistor over the corners, and the tail current must rise at slow, where the latch is slowest for a given current, without pulling the common mode below today's.
+
+"Short deck" below means a deck of our own with the `div2` testbench's circuit and loads at 3.2 GHz only, run for 24 output periods (15 ns) with the swing, common mode and power read from 14 periods on and the crossing slope while the sampler holds read as the bench's `slope_hold_mv_ps`. It was run with `ngspice -b` on the `cells.spice` of a `div2` bench run with the div2 subcircuit edited, under the corner header that `signoff sim` writes. Its figures track the bench's within about 2%. Figures are slow / tt / fast unless marked, all from the schematic.
+
+### Attempt 1: gate-oxide shaping load (short deck, not kept alone)
+Each 0.12 pF MIM shaping capacitor became an NMOS gate capacitor (nfet_01v8, W = 4, L = 3.6, gate on the latch output, source, drain and body on `vss`). The gate sits at the latch level, well above threshold, so it is a plain oxide capacitor. Thicker oxide at ss lowers it by about 3.6% where the MIM rises by 11.5%, so R·C moves by about +10% / -10% instead of +27% / -24%.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| crossing slope while the sampler holds (mV/ps) | 5.03 | 5.87 | 7.12 |
+| common mode (mV) | 565 | 716 | 857 |
+
+The spread fell from 0.67 / 1 / 1.38 to 0.86 / 1 / 1.21, with the committed replica bias and common mode.
+
+### Attempt 2: wider clock and data pairs (short deck, not kept alone)
+Attempt 1 with the clock pairs at W = 20 (from 12) and the data pairs at W = 12 (from 8) gave 5.74 / 6.02 / 7.17 mV/ps, so slow came within 5% of tt. The larger pairs leave the latch tails more drain voltage, and with the replica tail still in triode at slow the latch tails there took more current, so the slow common mode fell to 536 mV. Fast stayed 19% high.
+
+### Attempt 3: fixed tail current (short-deck probes, not kept)
+To see how the slope goes with the corner for a given current, the OTA was cut off and `vtail` was taken from an NMOS diode (the tail unit) fed by an ideal 100 µA. This is a probe, not a circuit.
+
+| Variant | slow | tt | fast |
+|---|---|---|---|
+| attempt 2 devices, fixed 100 µA | 3.84 | 4.73 | 5.23 |
+| committed pairs (12 / 8), fixed 100 µA | 3.26 | | 5.05 |
+| pairs 30 / 24, fixed 100 µA | 3.86 | | 4.83 |
+| attempt 2 devices, clock bias raised to 0.70 vdd | 3.85 | | 4.80 |
+| attempt 2 devices, half the gate capacitor, fixed 60 µA | 4.05 | 4.97 | 5.14 |
+
+At a fixed current the slow slope is about 0.8 of tt whatever the pair size, clock bias or capacitor size, so the tail current has to be about 20% higher at slow than at tt, while fast wants about the same current as tt. The committed replica tracks `(vdd - vref) / R`, which goes about 0.83 / 1 / 1.21 in absolute terms before its triode error, and so runs the wrong way. A beta multiplier built as a DC probe (K = 4, L = 4) gave only 1.16 / 1 / 0.91 over the corners at about 30 µA, which is not enough and needs a start-up circuit, so it was dropped.
+
+### Attempt 4: fixed replica current (short deck)
+The replica load (eight load resistors from `vdd` to `rep`) was replaced by a PMOS source of 5 × `ib` = 100 µA. The amplifier still holds `rep` at `vref`, so the replica tail now carries a fixed current with its drain at the same low voltage as before, and the latch tails take that current times the replica's triode ratio. The triode ratio is largest at slow (hot, weak devices) and close to 1 at fast, which is the corner dependence that attempt 3 asked for.
+
+Pairs 20 / 12 and the W = 4 gate capacitor unless marked.
+
+| Replica devices (data / clock W) | slow | tt | fast | common mode, slow (mV) |
+|---|---|---|---|---|
+| 1.0 / 1.5 (committed) | 6.56 | 5.02 | 5.12 | 494 |
+| 1.5 / 2.5 | 4.64 | 4.86 | 5.05 | 594 |
+| 2.0 / 3.5 | 4.37 | | | 608 |
+| 1.4 / 2.2, gate capacitor W = 3.4 | 5.60 | 5.66 | 5.80 | 583 |
+
+The replica devices set how deep the replica tail sits in triode, and with it the slow-to-tt ratio. `vtail` stays within ±3 mV of its final value from 2 ns on at slow and fast (0.860 and 0.825 V). The amplifier starts from the DC operating point, so the benches need nothing more than they had.
+
+### Attempt 5: attempt 4 on the benches (bench, superseded by attempt 6)
+Attempt 4's last row in the schematic (pairs 20 / 12). Bench runs `div2_a1_slow`, `div2_a1_tt`, `div2_a1_fast` and slope bench runs `div2_slope_a1_slow`, `div2_slope_a1_tt`, `div2_slope_a1_fast`.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| held slope, slope bench (mV/ps) | 3.80 | 3.85 | 4.09 |
+| `ad_2g9_mv` / `ad_3g2_mv` / `ad_3g5_mv` | 476 / 440 / 404 | 402 / 377 / 351 | 340 / 323 / 304 |
+| `slope_hold_mv_ps` | 5.58 | 5.66 | 5.77 |
+| `shape_ratio` | 0.99 | 1.16 | 1.41 |
+| `cm_mv` | 586 | 778 | 965 |
+| `quad_err_deg` | -2.11 | -2.09 | -1.53 |
+| `power_mw` | 6.43 | 6.55 | 6.85 |
+| `delay_ps` / `pushing_ps_per_v` | 107.1 / -22.0 | 83.7 / -19.0 | 64.8 / -6.6 |
+| divides 2.9 and 3.5 GHz | yes | yes | yes |
+
+The divider's own slope is flat within 2%, but the held slope at fast is 6% above tt. The fast output is the squarest (shape 1.41), and the sampler holds more of a square edge. At fast the bench's hold-slope window at 3.5 GHz ends before its fourth falling crossing, so `signoff sim` reports that measure as not found. That run (3.5 GHz) feeds no figure of the bench, and the run on the committed divider at fast (same deck and header, `ngspice -b` on the committed `cells.spice`) reported none.
+
+### Attempt 6: pairs at 30 / 24 and a 3.0 µm gate capacitor (bench, kept)
+In the short deck, pairs of 30 / 24 took fast down by 9% and tt by 6% for the same current (5.38 / 5.30 / 5.28 mV/ps with the W = 3.4 gate capacitor), and a W = 3.0 gate capacitor won back the level at slow (5.86) without moving the common mode. Bench runs `div2_a2_slow`, `div2_a2_tt`, `div2_a2_fast` and slope bench runs `div2_slope_a2_slow`, `div2_slope_a2_tt`, `div2_slope_a2_fast`.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| held slope, slope bench (mV/ps) | 3.79 | 3.78 | 4.02 |
+| held zero after the input crossing (ps) | 84 | 72 | 61 |
+| `ad_2g9_mv` / `ad_3g2_mv` / `ad_3g5_mv` | 461 / 425 / 393 | 393 / 366 / 341 | 333 / 315 / 297 |
+| `slope_mv_ps` / `slope_hold_mv_ps` | 4.42 / 5.84 | 4.36 / 5.81 | 4.50 / 5.73 |
+| `shape_ratio` | 1.03 | 1.18 | 1.42 |
+| `cm_mv` | 579 | 777 | 964 |
+| `quad_err_deg` | -2.18 | -2.11 | -1.53 |
+| `power_mw` | 6.48 | 6.56 | 6.86 |
+| `delay_ps` / `pushing_ps_per_v` | 106.4 / -20.6 | 85.6 / -16.1 | 67.1 / -6.9 |
+| divides 2.9 and 3.5 GHz | yes | yes | yes |
+
+The held slope is within ±3.1% of the middle of its range (1.00 / 1 / 1.06 of tt), against 0.69 / 1 / 1.38 before. The divider's own slope is flat within 2%, and the remaining 6% at fast comes from the sampler holding more of the squarer fast edge. The common mode is higher than before at every corner (+13, +61 and +107 mV), and power is lower at every corner. The hold-window measure at 3.5 GHz misses its fourth crossing at fast as in attempt 5 (the first falling crossing after 11.5 ns is at 12.05 ns and the fourth would be at 13.77 ns, past the 13.71 ns stop), which leaves every reported figure unchanged.
+
+## What is left
+The held slope at fast is still 6% above tt. We found no knob in the divider that moves the fast held slope against tt's, because the divider's own crossing slope is already flat and the difference is in how the sampler holds the fast edge. The tail current now follows `ib`, so the bias cell's own spread of `ib` over the corners goes straight into the held slope. The pushing of the divider delay is larger than before at slow and tt (-20.6 and -16.1 ps/V, against -12.3 at tt before in bench run `div2_base_tt`).

@@ -13,6 +13,21 @@ The replica bias does what it was built to do. It holds the tail current at the 
 Items 2 and 3 raise the slow swing and partly cancel item 1. None of them is the bandwidth of the followers, which pass 0.84 to 0.85 of the latch swing at every corner.
 
 ## Fix
-Not yet in place. No DC replica can see the capacitor, so the divider has to trim itself from what it measures. We tried an amplitude loop that switches part of each shaping capacitor (60 fF fixed, 134 fF through an LVT switch on `vsw`), with the target taken from taps of the replica load so that it is a ratio of like resistors. It kept the common mode, but a switch that is only partly on adds loss rather than capacitance, so at fast the swing fell while the edges stayed sharp and the held slope rose. The runs are in the attempts note (Attempts at a regulated divider slope), and the committed divider is unchanged.
+The divider no longer regulates its swing. The slope at the crossing is set by the tail current over the node capacitance, so we made both of them hold over the corners and let the swing follow the load resistor.
 
-A fix has to change the crossing slope itself: a trim element without loss (MIM capacitors switched hard), or a tail current proportional to C·f from a switched-capacitor replica. Any such loop starts from an operating point in which both latches sit at their balance point, so it sees no swing. The benches that read the divider within a few nanoseconds of the start (the block fits read it from 6 ns on) will then need an initial condition for the trim or a longer settling window.
+1. The shaping loads are NMOS gate capacitors (nfet_01v8, W = 3.0, L = 3.6, in inversion at the latch level) instead of MIM. The thin oxide is thicker at ss, so this capacitor falls by about 3.6% at slow where the MIM rises by 11.5%.
+2. The replica load resistors are replaced by a PMOS source of 5 × `ib` (100 µA). The amplifier still holds `rep` at `vref`, so the replica tail carries a fixed current with its drain held low, and the latch tails carry that current times the replica's triode ratio. The replica's data and clock devices (W = 1.4 and 2.2) are narrower than 1/8 of the latch devices on purpose. The replica tail then sits deeper in triode at slow than at tt and fast, and the latch tails carry the extra current that the slow latch needs for the same slope.
+3. The clock pairs are W = 30 and the data pairs W = 24, which brings the fast slope down towards tt's.
+
+The `vref` ladder and its ratio are unchanged, so `vdd - vref` is still available as the replica swing, but it no longer sets the tail current.
+
+| Figure | slow | tt | fast |
+|---|---|---|---|
+| held slope, `div2_slope` (mV/ps) | 3.79 | 3.78 | 4.02 |
+| `cm_mv` | 579 | 777 | 964 |
+| `ad_2g9_mv` / `ad_3g2_mv` / `ad_3g5_mv` | 461 / 425 / 393 | 393 / 366 / 341 | 333 / 315 / 297 |
+| `power_mw` | 6.48 | 6.56 | 6.86 |
+
+These are schematic figures from `signoff sim signoff/hydrel.toml div2_slope --corner C --out build/signoff/div2_slope_a2_C` and `signoff sim signoff/hydrel.toml div2 --corner C --out build/signoff/div2_a2_C`. The held slope is 1.00 / 1 / 1.06 of tt, against 0.69 / 1 / 1.38 before, and the common mode is above its old value at every corner. No new loop was added, and the replica amplifier starts from the DC operating point as before. The attempts note (Attempts at a regulated divider slope, second round) has the steps and the figures of each.
+
+Two things remain. The last 6% at fast comes from the sampler, which holds more of the squarer fast edge, since the divider's own crossing slope is flat within 2%. The tail current now follows `ib`, so the bias cell's spread of `ib` over the corners goes straight into the held slope.

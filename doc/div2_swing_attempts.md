@@ -172,7 +172,7 @@ In the short deck, pairs of 30 / 24 took fast down by 9% and tt by 6% for the sa
 
 The held slope is within ±3.1% of the middle of its range (1.00 / 1 / 1.06 of tt), against 0.69 / 1 / 1.38 before. The divider's own slope is flat within 2%, and the remaining 6% at fast comes from the sampler holding more of the squarer fast edge. The common mode is higher than before at every corner (+13, +61 and +107 mV), and power is lower at every corner. The hold-window measure at 3.5 GHz misses its fourth crossing at fast as in attempt 5 (the first falling crossing after 11.5 ns is at 12.05 ns and the fourth would be at 13.77 ns, past the 13.71 ns stop), which leaves every reported figure unchanged.
 
-The replica node now sees a current source instead of 6.8 kOhm, so the amplifier loop has more gain. To check it we put a 50 µA, 0.5 ns current pulse into `vtail` at 5 ns in the short deck (a probe). `vtail` rose by 8.7 mV at slow and 8.5 mV at fast, fell back within 2 ns, undershot by 1.4 mV at slow and 4 mV at fast, and was back within the ±3 mV ripple by 10 ns. The committed divider under the same pulse at fast rose by 10 mV and decayed without overshoot over about 10 ns. The loop is stable but less damped than before, and a small capacitor on `rep` would add margin if the closed-loop runs show ringing.
+The replica node now sees a current source instead of 6.8 kOhm, so the amplifier loop has more gain. To check it we put a 50 µA, 0.5 ns current pulse into `vtail` at 5 ns in the short deck (a probe). `vtail` rose by 8.7 mV at slow and 8.5 mV at fast, fell back to its starting value within about 3 ns, undershot by 1.4 mV at slow and 4 mV at fast, and was back within the ±3 mV ripple by 10 ns. The committed divider under the same pulse at fast rose by 10 mV and decayed without overshoot over about 10 ns. The loop is stable but less damped than before, and a small capacitor on `rep` would add margin if the closed-loop runs show ringing.
 
 ## What is left
 The held slope at fast is still 6% above tt. We found no knob in the divider that moves the fast held slope against tt's, because the divider's own crossing slope is already flat and the difference is in how the sampler holds the fast edge. The tail current now follows `ib`, so the bias cell's own spread of `ib` over the corners goes straight into the held slope. The pushing of the divider delay is larger than before at slow and tt (-20.6 and -16.1 ps/V, against -12.3 at tt before in bench run `div2_base_tt`).

@@ -30,4 +30,5 @@ The `vref` ladder and its ratio are unchanged, so `vdd - vref` is still availabl
 
 These are schematic figures from `signoff sim signoff/hydrel.toml div2_slope --corner C --out build/signoff/div2_slope_a2_C` and `signoff sim signoff/hydrel.toml div2 --corner C --out build/signoff/div2_a2_C`. The held slope is 1.00 / 1 / 1.06 of tt, against 0.69 / 1 / 1.38 before, and the common mode is above its old value at every corner. No new loop was added, and the replica amplifier starts from the DC operating point as before. The attempts note (Attempts at a regulated divider slope, second round) has the steps and the figures of each.
 
-Two things remain. The last 6% at fast comes from the sampler, which holds more of the squarer fast edge, since the divider's own crossing slope is flat within 2%. The tail current now follows `ib`, so the bias cell's spread of `ib` over the corners goes straight into the held slope.
+Three things remain. The last 6% at fast comes from the sampler, which holds more of the squarer fast edge, since the divider's own crossing slope is flat within 2%. The tail current now follows `ib`, so the bias cell's spread of `ib` over the corners goes straight into the held slope.
+The replica amplifier has more loop gain with a current source on `rep`, and a pulse into `vtail` now undershoots by about half its height at fast before it settles (attempt 6 of the second round).

@@ -175,4 +175,4 @@ The held slope is within ±3.1% of the middle of its range (1.00 / 1 / 1.06 of t
 The replica node now sees a current source instead of 6.8 kOhm, so the amplifier loop has more gain. To check it we put a 50 µA, 0.5 ns current pulse into `vtail` at 5 ns in the short deck (a probe). `vtail` rose by 8.7 mV at slow and 8.5 mV at fast, fell back to its starting value within about 3 ns, undershot by 1.4 mV at slow and 4 mV at fast, and was back within the ±3 mV ripple by 10 ns. The committed divider under the same pulse at fast rose by 10 mV and decayed without overshoot over about 10 ns. The loop is stable but less damped than before, and a small capacitor on `rep` would add margin if the closed-loop runs show ringing.
 
 ## What is left
-The held slope at fast is still 6% above tt. We found no knob in the divider that moves the fast held slope against tt's, because the divider's own crossing slope is already flat and the difference is in how the sampler holds the fast edge. The tail current now follows `ib`, so the bias cell's own spread of `ib` over the corners goes straight into the held slope. The pushing of the divider delay is larger than before at slow and tt (-20.6 and -16.1 ps/V, against -12.3 at tt before in bench run `div2_base_tt`).
+The held slope at fast is still 6% above tt. We found no knob in the divider that moves the fast held slope against tt's, because the divider's own crossing slope is already flat and the difference is in how the sampler holds the fast edge. The tail current now follows `ib`, so the bias cell's own spread of `ib` over the corners goes straight into the held slope. The common mode is 61 mV above its old value at tt and 107 mV above at fast, outside the ±30 mV that the first round kept to, so the pump's input range has to be checked at those levels. The pushing of the divider delay is larger than before at slow and tt (-20.6 and -16.1 ps/V, against -12.3 at tt before in bench run `div2_base_tt`).

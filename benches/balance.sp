@@ -73,6 +73,12 @@ iib_pbuf ib_pbuf 0 20u
 iib_fll ib_fll 0 20u
 vvar vvar 0 1.2
 
+* the divider's swing ladder
+xrl1 vref vdd_core 0 sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1
+xrl2 vcb vref 0 sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1
+xrl3 0 vcb 0 sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1
+xcvr vref 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+
 * the core's blocks on ref, I/Q and vctrl, wired as in hydrel_core; codes: tpul as above, n0 4, preset off at 0.9 V
 xsampler ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd_core 0 sampler
 xpump ref_buf i_p i_n q_p q_n si_p si_n tp0 tp1 tp2 vdd_core vctrl_pump ib_pump ib_pbuf vdd_core 0 pump
@@ -89,7 +95,7 @@ xdiv4b div4a_n div4b_n 0 0 vdd_core vdd_core clk25 div4b_n sky130_fd_sc_hd__dfxb
 xreffall ref_buf 0 0 vdd_core vdd_core ref_fall sky130_fd_sc_hd__inv_2
 xdiv16 i_p i_n ref_buf div_rst fb vdd_core 0 div16
 xpfd ref_buf fb 0 fll_on up dn passed vdd_core 0 pfd
-xfll up dn vctrl_helper tp0 tp1 tp2 ib_fll vdd_core 0 fll_pump
+xfll up dn vctrl_helper tp0 tp1 tp2 ib_fll vref vdd_core 0 fll_pump
 
 * The oscillator's tail is off (its mirror tied to vdd), so the tank stays still and only the varactor wells
 * load vctrl.

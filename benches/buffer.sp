@@ -29,7 +29,7 @@ xosc osc_p osc_n ct vctrl vvar band0 band1 band2 band3 ib_osc vdd 0 osc
 xcoil osc_p osc_n ct coil
 
 * the tank's other load, the divider, with its own loads (sampler hold side, pump squarers, div16)
-xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd 0 div2
+xdiv osc_p osc_n ib_div i_p i_n q_p q_n vref vdd 0 div2
 xlip i_p 0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 xlin i_n 0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 xlqp q_p 0 sky130_fd_pr__cap_mim_m3_1 W=6 L=6

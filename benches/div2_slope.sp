@@ -17,7 +17,7 @@ xrsn sn osc_n vss sky130_fd_pr__res_high_po_5p73 L=1 mult=2 m=2
 * bias cell stand-in
 iib ib 0 20u
 
-xdut osc_p osc_n ib i_p i_n q_p q_n vdd vss div2
+xdut osc_p osc_n ib i_p i_n q_p q_n vref vdd vss div2
 
 * reference through a kit inverter; 16 I periods plus 10 ps, so each sample lands 10 ps later on I
 vdrv drv 0 {vdd}

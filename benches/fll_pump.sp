@@ -8,6 +8,12 @@ vss vss 0 0
 * bias stand-in: the bias cell sinks 20 uA at ib
 iib ib 0 20u
 
+* swing reference: the divider's ladder, as in div2
+xrl1 vref vdd vss sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1
+xrl2 vcb vref vss sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1
+xrl3 vss vcb vss sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1
+xcvr vref vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+
 * control voltage held by a source; current out of the pump is i(vctrl_hold)
 .param vc=0.9 up_in=0 dn_in=0 pulsed=0 tp0=1 tp1=1 tp2=0
 vctrl_hold vctrl 0 {vc}
@@ -27,7 +33,7 @@ xt1 t1in vss vss vdrv vdrv tpul1 sky130_fd_sc_hd__inv_2
 xt2 t2in vss vss vdrv vdrv tpul2 sky130_fd_sc_hd__inv_2
 
 * device under test
-xdut up dn vctrl tpul0 tpul1 tpul2 ib vdd vss fll_pump
+xdut up dn vctrl tpul0 tpul1 tpul2 ib vref vdd vss fll_pump
 
 .option method=trap
 

@@ -32,9 +32,15 @@ xfll_drv fll_in 0 0 vdd_bench vdd_bench fll_on sky130_fd_sc_hd__inv_2
 * 20 uA from the bias block
 iib ib_fll 0 20u
 
+* the divider's swing ladder
+xrl1 vref vdd 0 sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1
+xrl2 vcb vref 0 sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1
+xrl3 0 vcb 0 sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1
+xcvr vref 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+
 * com_q held low, so only a passed pulse can raise en; n0 = 4, tpul = 3
 xdiv16 i_p i_n ref_buf div_rst fb vdd 0 div16
-xhelper ref_buf fll_on vdd 0 0 0 vdd vdd vdd 0 en passed fb vctrl ib_fll vdd 0 hydrel_helper
+xhelper ref_buf fll_on vdd 0 0 0 vdd vdd vdd 0 en passed fb vctrl ib_fll vref vdd 0 hydrel_helper
 xlf vctrl 0 vdd 0 vdd 0 loop_filter
 
 * The run starts from these levels rather than an operating point: the PFD's varactor model overflows in gmin

@@ -31,7 +31,7 @@ xosc osc_p osc_n ct vctrl vvar band0 band1 band2 band3 ib_osc vdd 0 osc
 xcoil osc_p osc_n ct coil
 
 * next stages, on their own supply too
-xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_load 0 div2
+xdiv osc_p osc_n ib_div i_p i_n q_p q_n vref vdd_load 0 div2
 xbuf osc_p osc_n out_p out_n ib_buf vdd_load 0 outbuf
 
 * the divider's loads (sampler hold side, pump squarers, div16), and the forwarding driver's 50 fF

@@ -24,11 +24,16 @@ xon onin vss vss vdrv vdrv fll_on sky130_fd_sc_hd__inv_2
 xdut ref fb en fll_on up dn passed vdd vss pfd
 xcps passed vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1 m=1
 
-* next stage: the helper pump on its own supply, vctrl held at 0.9 V, 20 uA bias stand-in, tpul = 3
+* next stage: the helper pump on its own supply, vctrl held at 0.9 V, 20 uA bias stand-in, the divider's swing
+* ladder, tpul = 3
 vpump vpump 0 {vdd}
 iib ib 0 20u
 vctrl_hold vctrl 0 0.9
-xpump up dn vctrl vpump vpump vss ib vpump vss fll_pump
+xrl1 vref vpump vss sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1
+xrl2 vcb vref vss sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1
+xrl3 vss vcb vss sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1
+xcvr vref vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xpump up dn vctrl vpump vpump vss ib vref vpump vss fll_pump
 
 .option method=trap
 .tran 20p 40n

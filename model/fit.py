@@ -49,6 +49,14 @@ SWEEP_FIRST = 4.883e-9
 SWEEP_SPAN = 35e-12
 
 
+def swing_ladder(top):
+    """The divider's swing ladder as a bench stand-in, for the helper pump's V/I converter at vref"""
+    return [f"xrl1 vref {top} 0 sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1",
+            "xrl2 vcb vref 0 sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1",
+            "xrl3 0 vcb 0 sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1",
+            "xcvr vref 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1"]
+
+
 class FitError(Exception):
     pass
 
@@ -375,7 +383,7 @@ def tank_runs(env, lines, runs, name, every_load=False, longer=()):
         "xbuf osc_p osc_n out_p out_n ib_buf vdd_core 0 outbuf",
         "xcop out_p 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85",
         "xcon out_n 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85",
-        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_core 0 div2",
+        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vref vdd_core 0 div2",
         # reference held low, so the sampler tracks and loads the divider as it does before each sample
         "vref_in ref_in 0 {vdd}",
         "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__inv_2",
@@ -557,7 +565,8 @@ def pfd_deck(env, lines, en_high=False):
         "vpump vpump 0 {vdd}",
         "iib ib 0 20u",
         "vctrl_hold vctrl 0 0.9",
-        "xpump up dn vctrl vpump vpump 0 ib vpump 0 fll_pump",
+        *swing_ladder("vpump"),
+        "xpump up dn vctrl vpump vpump 0 ib vref vpump 0 fll_pump",
     ]
     control = [
         "let side = 0", "let low = 0", "let high = 0", "let middle = 0", "let offset = 0", "let step = 0",
@@ -601,7 +610,8 @@ def fll_pump_deck(env, lines, vctrl):
         "xdn dnin 0 0 vdrv vdrv dn sky130_fd_sc_hd__inv_2",
         *[f"vt{k}in t{k}in 0 {{vdd * (1 - tp{k})}}" for k in range(3)],
         *[f"xt{k} t{k}in 0 0 vdrv vdrv tpul{k} sky130_fd_sc_hd__inv_2" for k in range(3)],
-        "xdut up dn vctrl tpul0 tpul1 tpul2 ib vdd 0 fll_pump",
+        *swing_ladder("vdd"),
+        "xdut up dn vctrl tpul0 tpul1 tpul2 ib vref vdd 0 fll_pump",
     ]
     control = []
     for code in (0, 3, 7):

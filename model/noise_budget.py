@@ -471,7 +471,7 @@ def oscillator_bench(params, vctrl):
         "vload vdd_load 0 {vdd}",
         "iibdiv ib_div 0 20u",
         "iibbuf ib_buf 0 20u",
-        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd_load 0 div2",
+        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n div_vref vdd_load 0 div2",
         "xbuf osc_p osc_n out_p out_n ib_buf vdd_load 0 outbuf",
         *tank_loads(),
     ]
@@ -614,7 +614,7 @@ def oscillator_noise(env, lines, params, vctrl, voltages):
         f"vctl vctrl 0 {vctrl:.4f}",
         f"xosc osc_p osc_n ct vctrl vvar {band_bits(params['preset_band'])} ib_osc vdd 0 osc",
         "xcoil osc_p osc_n ct coil",
-        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n vdd 0 div2",
+        "xdiv osc_p osc_n ib_div i_p i_n q_p q_n div_vref vdd 0 div2",
         "xbuf osc_p osc_n out_p out_n ib_buf vdd 0 outbuf",
         *tank_loads(),
         # the tank is held at each bias point, and the held sources take the noise currents
@@ -674,7 +674,7 @@ def detector_noise(env, lines, params, vctrl, tank_cm):
         "vdd vdd 0 {vdd}",
         "xbias 0 vdd ib_div ib_pump ib_pbuf vdd vdd vvar vdd 0 bias",
         f"vtank osc 0 dc {tank_cm:.4f}",
-        "xdiv osc osc ib_div i_p i_n q_p q_n vdd 0 div2",
+        "xdiv osc osc ib_div i_p i_n q_p q_n div_vref vdd 0 div2",
         # The clock inputs are AC-coupled, so with the tank held still both latches would be half on. They are held
         # apart below, the I latch tracking as it does when I crosses. The outputs still settle balanced (i_p = i_n),
         # which is the crossing itself.

@@ -2,12 +2,18 @@
 * The fitted values come as global parameters (clk_*) from model/characterise.py, which writes them per corner.
 
 .subckt hydrel_clock vctrl vvar band0 band1 band2 band3 ib_osc ib_div ib_buf ref_buf div_rst
-+ out_p out_n i_p i_n q_p q_n fb vdd vss
++ out_p out_n i_p i_n q_p q_n fb vref vdd vss
 
 * bias outputs loaded as by the blocks' diode-connected mirrors
 rib_osc vdd ib_osc {clk_rbias}
 rib_div vdd ib_div {clk_rbias}
 rib_buf vdd ib_buf {clk_rbias}
+
+* the divider's swing reference, its own ladder of kit resistors so that vref follows the corner
+xrl1 vref vdd vss sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1
+xrl2 vcb vref vss sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1
+xrl3 vss vcb vss sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1
+cvref vref vss 0.45p
 
 * oscillator phase beyond clk_f0, 1 V a radian
 * A deck holds the node at 0 V with .ic, because the integrator has no DC path.

@@ -4,11 +4,11 @@
 
 * frequency-locked helper and dead-zone controller
 .subckt hydrel_helper ref_buf fll_on dzac_en com_q n0_0 n0_1 n0_2 tpul0 tpul1 tpul2
-+ en passed fb vctrl ib_fll vdd vss
++ en passed fb vctrl ib_fll vref vdd vss
 xreffall ref_buf vss vss vdd vdd ref_fall sky130_fd_sc_hd__inv_2
 xdzac ref_fall com_q passed n0_0 n0_1 n0_2 dzac_en en vdd vss dzac
 xpfd ref_buf fb en fll_on up dn passed vdd vss pfd
-xfll up dn vctrl tpul0 tpul1 tpul2 ib_fll vdd vss fll_pump
+xfll up dn vctrl tpul0 tpul1 tpul2 ib_fll vref vdd vss fll_pump
 .ends hydrel_helper
 
 .subckt hydrel_core ref band0 band1 band2 band3 tpul0 tpul1 tpul2 pump_en fll_on dzac_en
@@ -17,7 +17,7 @@ xfll up dn vctrl tpul0 tpul1 tpul2 ib_fll vdd vss fll_pump
 * bias and clock path
 xbias pd ib_osc ib_div ib_pump ib_pbuf ib_fll ib_buf vvar vdd vss bias
 xclock vctrl vvar band0 band1 band2 band3 ib_osc ib_div ib_buf ref_buf div_rst
-+ out_p out_n i_p i_n q_p q_n fb vdd vss hydrel_clock
++ out_p out_n i_p i_n q_p q_n fb vref vdd vss hydrel_clock
 
 * sub-sampling detector
 xsampler ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd vss sampler
@@ -29,7 +29,7 @@ xcmpq cmp_clk sq_n sq_p com_q vdd vss comparator
 xcmpi cmp_clk si_p si_n com_i vdd vss comparator
 
 xhelper ref_buf fll_on dzac_en com_q n0_0 n0_1 n0_2 tpul0 tpul1 tpul2
-+ en passed fb vctrl ib_fll vdd vss hydrel_helper
++ en passed fb vctrl ib_fll vref vdd vss hydrel_helper
 
 * reference distribution
 xrefbuf ref vss vss vdd vdd ref_buf sky130_fd_sc_hd__buf_4

@@ -12,6 +12,7 @@ C {opin.sym} 80 120 0 0 {name=p4 lab=i_p}
 C {opin.sym} 80 160 0 0 {name=p5 lab=i_n}
 C {opin.sym} 80 200 0 0 {name=p6 lab=q_p}
 C {opin.sym} 80 240 0 0 {name=p7 lab=q_n}
+C {opin.sym} 80 360 0 0 {name=p10 lab=vref}
 C {iopin.sym} 80 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} 80 320 0 0 {name=p9 lab=vss}
 T {bias from ib} 200 30 0 0 0.3 0.3 {}

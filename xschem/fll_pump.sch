@@ -11,9 +11,74 @@ C {ipin.sym} -400 -360 0 0 {name=p4 lab=tpul0}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=tpul1}
 C {ipin.sym} -400 -280 0 0 {name=p6 lab=tpul2}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=ib}
+C {ipin.sym} -400 -120 0 0 {name=p10 lab=vref}
 C {iopin.sym} -400 -200 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
-T {bias mirrors from the 20 uA at ib} 0 -560 0 0 0.2 0.2 {}
+T {V/I converter: vdd - vref across RV, so a unit follows the pump's g_m times the divider's swing} 0 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 -1000 0 0 {name=RV L=155 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -1030 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 100 -970 0 1 {name=l302 lab=vs}
+C {lab_pin.sym} 80 -1000 0 0 {name=l303 lab=vss}
+T {RVTEXT} 140 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1000 0 0 {name=M40 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -1030 0 1 {name=l304 lab=vs}
+C {lab_pin.sym} 380 -1000 0 0 {name=l305 lab=ota_out}
+C {lab_pin.sym} 420 -970 0 1 {name=l306 lab=nbias}
+C {lab_pin.sym} 420 -1000 0 1 {name=l307 lab=vss}
+T {pass device, lvt so the amplifier output stays below 1.4 V at 1.71 V} 440 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -1000 0 0 {name=M41 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -1030 0 1 {name=l308 lab=nbias}
+C {lab_pin.sym} 680 -1000 0 0 {name=l309 lab=nbias}
+C {lab_pin.sym} 720 -970 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 720 -1000 0 1 {name=l311 lab=vss}
+T {unit NMOS diode, the sinks' reference} 740 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -1000 0 0 {name=M42 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -1030 0 1 {name=l312 lab=pbias}
+C {lab_pin.sym} 980 -1000 0 0 {name=l313 lab=nbias}
+C {lab_pin.sym} 1020 -970 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 1020 -1000 0 1 {name=l315 lab=vss}
+T {1:1 copy into the PMOS diode} 1040 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=M43 L=1.0 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -1030 0 1 {name=l316 lab=vdd}
+C {lab_pin.sym} 1280 -1000 0 0 {name=l317 lab=pbias}
+C {lab_pin.sym} 1320 -970 0 1 {name=l318 lab=pbias}
+C {lab_pin.sym} 1320 -1000 0 1 {name=l319 lab=vdd}
+T {unit PMOS diode, the sources' reference} 1340 -960 0 0 0.2 0.2 {}
+T {amplifier: holds vs at vref} 0 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -750 0 0 {name=M44 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -780 0 1 {name=l320 lab=ota_tail}
+C {lab_pin.sym} 80 -750 0 0 {name=l321 lab=ntail}
+C {lab_pin.sym} 120 -720 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 120 -750 0 1 {name=l323 lab=vss}
+T {tail, 20 uA} 140 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -750 0 0 {name=M45 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -780 0 1 {name=l324 lab=ota_out}
+C {lab_pin.sym} 380 -750 0 0 {name=l325 lab=vref}
+C {lab_pin.sym} 420 -720 0 1 {name=l326 lab=ota_tail}
+C {lab_pin.sym} 420 -750 0 1 {name=l327 lab=vss}
+T {pair, vref side} 440 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -750 0 0 {name=M46 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -780 0 1 {name=l328 lab=ota_mirror}
+C {lab_pin.sym} 680 -750 0 0 {name=l329 lab=vs}
+C {lab_pin.sym} 720 -720 0 1 {name=l330 lab=ota_tail}
+C {lab_pin.sym} 720 -750 0 1 {name=l331 lab=vss}
+T {pair, vs side} 740 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -750 0 0 {name=M47 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -780 0 1 {name=l332 lab=vdd}
+C {lab_pin.sym} 980 -750 0 0 {name=l333 lab=ota_mirror}
+C {lab_pin.sym} 1020 -720 0 1 {name=l334 lab=ota_out}
+C {lab_pin.sym} 1020 -750 0 1 {name=l335 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -750 0 0 {name=M48 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -780 0 1 {name=l336 lab=vdd}
+C {lab_pin.sym} 1280 -750 0 0 {name=l337 lab=ota_mirror}
+C {lab_pin.sym} 1320 -720 0 1 {name=l338 lab=ota_mirror}
+C {lab_pin.sym} 1320 -750 0 1 {name=l339 lab=vdd}
+T {mirror load} 1040 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -750 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -780 0 1 {name=l340 lab=ota_out}
+C {lab_pin.sym} 1600 -720 0 1 {name=l341 lab=vss}
+T {CCTEXT} 1640 -710 0 0 0.2 0.2 {}
+T {amplifier bias from the 20 uA at ib} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M1 L=1.0 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=ib}
@@ -23,19 +88,19 @@ T {unit PMOS, L=1 for output resistance} 140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M2 L=1.0 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 420 -370 0 1 {name=l7 lab=nbias}
+C {lab_pin.sym} 420 -370 0 1 {name=l7 lab=ntail}
 C {lab_pin.sym} 420 -400 0 1 {name=l8 lab=vdd}
-T {20 uA to the NMOS diode} 440 -360 0 0 0.2 0.2 {}
+T {20 uA to the tail diode} 440 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=M3 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -430 0 1 {name=l9 lab=nbias}
-C {lab_pin.sym} 680 -400 0 0 {name=l10 lab=nbias}
+C {lab_pin.sym} 720 -430 0 1 {name=l9 lab=ntail}
+C {lab_pin.sym} 680 -400 0 0 {name=l10 lab=ntail}
 C {lab_pin.sym} 720 -370 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 720 -400 0 1 {name=l12 lab=vss}
 T {unit NMOS, L=1 for output resistance} 740 -360 0 0 0.2 0.2 {}
-T {current sources, 20 uA units, 5 + tpul of them on} 0 -160 0 0 0.2 0.2 {}
+T {current sources, one unit each of the V/I current, 5 + tpul of them on} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -50 0 0 {name=M4 L=1.0 W=24.0 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -80 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 80 -50 0 0 {name=l14 lab=ib}
+C {lab_pin.sym} 80 -50 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 120 -20 0 1 {name=l15 lab=source_drain}
 C {lab_pin.sym} 120 -50 0 1 {name=l16 lab=vdd}
 T {5 units always on, W for 0.2 V saturation at vctrl = 1.3 V} 140 -10 0 0 0.2 0.2 {}
@@ -87,7 +152,7 @@ C {sky130_stdcells/inv_1.sym} 1400 -450 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 1360 -450 0 0 {name=l45 lab=tpul0}
 C {lab_pin.sym} 1440 -450 0 1 {name=l46 lab=tpul0_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M24 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -330 0 1 {name=l47 lab=ib}
+C {lab_pin.sym} 1420 -330 0 1 {name=l47 lab=pbias}
 C {lab_pin.sym} 1380 -300 0 0 {name=l48 lab=tpul0_b}
 C {lab_pin.sym} 1420 -270 0 1 {name=l49 lab=pgate0}
 C {lab_pin.sym} 1420 -300 0 1 {name=l50 lab=vdd}
@@ -114,7 +179,7 @@ C {sky130_stdcells/inv_1.sym} 2100 -450 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 2060 -450 0 0 {name=l63 lab=tpul1}
 C {lab_pin.sym} 2140 -450 0 1 {name=l64 lab=tpul1_b}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M28 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -330 0 1 {name=l65 lab=ib}
+C {lab_pin.sym} 2120 -330 0 1 {name=l65 lab=pbias}
 C {lab_pin.sym} 2080 -300 0 0 {name=l66 lab=tpul1_b}
 C {lab_pin.sym} 2120 -270 0 1 {name=l67 lab=pgate1}
 C {lab_pin.sym} 2120 -300 0 1 {name=l68 lab=vdd}
@@ -137,7 +202,7 @@ C {sky130_stdcells/inv_1.sym} 2800 -450 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 2760 -450 0 0 {name=l81 lab=tpul2}
 C {lab_pin.sym} 2840 -450 0 1 {name=l82 lab=tpul2_b}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -300 0 0 {name=M32 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -330 0 1 {name=l83 lab=ib}
+C {lab_pin.sym} 2820 -330 0 1 {name=l83 lab=pbias}
 C {lab_pin.sym} 2780 -300 0 0 {name=l84 lab=tpul2_b}
 C {lab_pin.sym} 2820 -270 0 1 {name=l85 lab=pgate2}
 C {lab_pin.sym} 2820 -300 0 1 {name=l86 lab=vdd}

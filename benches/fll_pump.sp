@@ -1,4 +1,4 @@
-* fll_pump: output currents against tpul and vctrl, leakage, pulsed charge and power
+* fll_pump: output currents against tpul, vctrl and the divider's swing, leakage, pulsed charge and power
 
 * supplies (the cell alone on vdd, bench drivers on vdrv)
 vdd vdd 0 {vdd}
@@ -49,6 +49,7 @@ let bit0 = 0
 let bit1 = 0
 let bit2 = 0
 let level = 0
+let swing = 0
 
 * static cases: (up, dn) = (1,0), (0,1), (1,1), (0,0)
 * cases 0 to 2 are tpul = 0, 3 and 7 at 0.9 V
@@ -93,6 +94,7 @@ while k lt 5
   let ioff[k] = i(vctrl_hold)
   let pidle[k] = -i(vdd) * v(vdd)
   let dump_idle[k] = v(xdut.dump) - level
+  let swing = v(vdd) - v(vref)
   let k = k + 1
 end
 
@@ -133,6 +135,14 @@ let step_dn = vecmax(abs(idn[0,2] / units - unit_dn)) / unit_dn
 let step_error_pct = max(step_up, step_dn) * 100
 let ratio_t7_t0 = iup[2] / iup[0]
 
+* unit current against the divider's swing, at tpul = 3 and 0.9 V, and at tpul = 7 over 0.5 to 1.3 V
+let swing_v = swing
+let iunit_ua = (iup[1] + idn[1]) / 2 / 8 * 1e6
+let iunit_per_swing_ua_v = iunit_ua / swing_v
+let iunit_t7_ua = (iup[2] + idn[2]) / 2 / 12 * 1e6
+let iunit_t7_low_ua = (iup[3] + idn[3]) / 2 / 12 * 1e6
+let iunit_t7_high_ua = (iup[4] + idn[4]) / 2 / 12 * 1e6
+
 * tpul = 7 over 0.5 to 1.3 V
 let iup_t7_low_ua = iup[3] * 1e6
 let iup_t7_high_ua = iup[4] * 1e6
@@ -169,6 +179,12 @@ echo idn_t7_ua = $&idn_t7_ua
 echo iup_ua = $&iup_ua
 echo idn_ua = $&idn_ua
 echo step_error_pct = $&step_error_pct
+echo swing_v = $&swing_v
+echo iunit_ua = $&iunit_ua
+echo iunit_per_swing_ua_v = $&iunit_per_swing_ua_v
+echo iunit_t7_ua = $&iunit_t7_ua
+echo iunit_t7_low_ua = $&iunit_t7_low_ua
+echo iunit_t7_high_ua = $&iunit_t7_high_ua
 echo ratio_t7_t0 = $&ratio_t7_t0
 echo iup_t7_low_ua = $&iup_t7_low_ua
 echo iup_t7_high_ua = $&iup_t7_high_ua

@@ -15,12 +15,12 @@ C {ipin.sym} -400 -120 0 0 {name=p10 lab=vref}
 C {iopin.sym} -400 -200 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 T {V/I converter: vdd - vref across RV, so a unit follows the pump's g_m times the divider's swing} 0 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 -1000 0 0 {name=RV L=155 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 -1000 0 0 {name=RV L=156 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -1030 0 1 {name=l301 lab=vdd}
 C {lab_pin.sym} 100 -970 0 1 {name=l302 lab=vs}
 C {lab_pin.sym} 80 -1000 0 0 {name=l303 lab=vss}
-T {RVTEXT} 140 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1000 0 0 {name=M40 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {about 37 k: 0.65 V gives 17.5 uA a unit, 6.5 I_sspd,max / n at tt. Same type as the constant-gm resistor of the pump's bias} 140 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1000 0 0 {name=M40 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 1 {name=l304 lab=vs}
 C {lab_pin.sym} 380 -1000 0 0 {name=l305 lab=ota_out}
 C {lab_pin.sym} 420 -970 0 1 {name=l306 lab=nbias}
@@ -63,28 +63,28 @@ C {lab_pin.sym} 680 -750 0 0 {name=l329 lab=vs}
 C {lab_pin.sym} 720 -720 0 1 {name=l330 lab=ota_tail}
 C {lab_pin.sym} 720 -750 0 1 {name=l331 lab=vss}
 T {pair, vs side} 740 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -750 0 0 {name=M47 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -750 0 0 {name=M47 L=1.0 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -780 0 1 {name=l332 lab=vdd}
 C {lab_pin.sym} 980 -750 0 0 {name=l333 lab=ota_mirror}
 C {lab_pin.sym} 1020 -720 0 1 {name=l334 lab=ota_out}
 C {lab_pin.sym} 1020 -750 0 1 {name=l335 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -750 0 0 {name=M48 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -750 0 0 {name=M48 L=1.0 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -780 0 1 {name=l336 lab=vdd}
 C {lab_pin.sym} 1280 -750 0 0 {name=l337 lab=ota_mirror}
 C {lab_pin.sym} 1320 -720 0 1 {name=l338 lab=ota_mirror}
 C {lab_pin.sym} 1320 -750 0 1 {name=l339 lab=vdd}
-T {mirror load} 1040 -710 0 0 0.2 0.2 {}
+T {mirror load, lvt so the vs side keeps its pair in saturation} 1040 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -750 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -780 0 1 {name=l340 lab=ota_out}
 C {lab_pin.sym} 1600 -720 0 1 {name=l341 lab=vss}
-T {CCTEXT} 1640 -710 0 0 0.2 0.2 {}
+T {0.8 pF, dominant pole of the V/I loop} 1640 -710 0 0 0.2 0.2 {}
 T {amplifier bias from the 20 uA at ib} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M1 L=1.0 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 120 -370 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 120 -400 0 1 {name=l4 lab=vdd}
-T {unit PMOS, L=1 for output resistance} 140 -360 0 0 0.2 0.2 {}
+T {bias diode, 20 uA} 140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M2 L=1.0 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -400 0 0 {name=l6 lab=ib}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 720 -430 0 1 {name=l9 lab=ntail}
 C {lab_pin.sym} 680 -400 0 0 {name=l10 lab=ntail}
 C {lab_pin.sym} 720 -370 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 720 -400 0 1 {name=l12 lab=vss}
-T {unit NMOS, L=1 for output resistance} 740 -360 0 0 0.2 0.2 {}
+T {tail diode} 740 -360 0 0 0.2 0.2 {}
 T {current sources, one unit each of the V/I current, 5 + tpul of them on} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -50 0 0 {name=M4 L=1.0 W=24.0 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -80 0 1 {name=l13 lab=vdd}

@@ -1,0 +1,97 @@
+# Helper pump current
+
+The helper's two rules (weak near lock, and a dead zone wider than the sampler's hold range) hold only while
+I_fll / I_sspd,max stays between about 5.3 and 8. We aim at 6.5. I_sspd,max = g_m · A_d · t_pul / T_ref moves
+with the corner, so a fixed unit current cannot hold the ratio (the note on the detector gain spread). The pump's
+g_m comes from a constant-gm bias and follows 1/R of res_high_po, and the divider's swing is held by its replica
+bias to vdd - vref, which the divider's ladder sets. The helper pump therefore takes its unit current from
+(vdd - vref) / R with R of the same resistor type.
+
+## Circuit
+
+The V/I converter sits in `fll_pump`. An amplifier holds the node `vs` at `vref`, so RV (res_high_po_1p41, the
+type of the bias cell's constant-gm resistor) carries (vdd - vref) / RV. That current flows through an lvt NMOS
+pass device into a unit NMOS diode (`nbias`), which the sinks and the dump follower's tail mirror, and a 1:1 copy
+feeds a unit PMOS diode (`pbias`) for the sources. The 5 + tpul unit groups and their gate switches are as before,
+so the current still scales with n.
+
+| Device | Size | Reason |
+|---|---|---|
+| RV | res_high_po_1p41, L = 156 | 17.47 µA a unit at tt, that is 6.5 · 21.5 µA / 8 |
+| M40 | nfet_01v8_lvt, W = 16, L = 0.5 | pass device, keeps the amplifier output at 1.35 V at slow (1.71 V) |
+| M41, M42 | nfet_01v8, W = 4, L = 1 | unit NMOS diode and its copy into the PMOS diode |
+| M43 | pfet_01v8, W = 24, L = 1 | unit PMOS diode |
+| M44 to M46 | nfet_01v8, tail W = 4, pair W = 8, L = 1 | 20 µA amplifier from the `ib` line |
+| M47, M48 | pfet_01v8_lvt, W = 16, L = 1 | mirror load, holds the `vs` side of the pair in saturation |
+| C4 | cap_mim_m3_1, 20 x 20 | 0.8 pF, dominant pole of the loop |
+
+The `ib` input still takes the bias cell's 20 µA (`ib_fll`), which now only biases the amplifier. The unit current
+moved by 0.13% when that bias was halved at tt, and by 0.03% at slow's 21.2 µA.
+
+`vref` is a new output of `div2` (its ladder node, unchanged) and runs through `hydrel_clock` and `hydrel_helper` to
+the new `vref` input of `fll_pump`. The behavioural clock twin has the same port, driven by its own copy of the
+ladder in kit resistors so that it follows the corner.
+
+| Cell | Ports now |
+|---|---|
+| `div2` | `osc_p osc_n ib i_p i_n q_p q_n vref vdd vss` |
+| `fll_pump` | `up dn vctrl tpul0 tpul1 tpul2 ib vref vdd vss` |
+| `hydrel_clock` | as before, with `vref` after `fb` |
+| `hydrel_helper` | as before, with `vref` after `ib_fll` |
+
+The benches that place `fll_pump` (`fll_pump`, `pfd`, `balance`, `helper`) and the fit decks of `model/fit.py` get a
+copy of the divider's ladder as the bench's swing reference. The benches and decks that place `div2` leave `vref`
+unloaded.
+
+## Results
+
+From `signoff sim signoff/hydrel.toml fll_pump --corner C` and `signoff sim signoff/hydrel.toml pump --corner C`
+(schematic). The unit current is the mean of the up and down currents at tpul = 3 and `vctrl` = 0.9 V divided by 8.
+g_m is the pump bench's `gm_ms` at tpul = 3.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| vdd - vref (`swing_v`) | 0.6458 V | 0.6136 V | 0.6781 V |
+| unit current (`iunit_ua`) | 17.47 µA | 13.92 µA | 21.96 µA |
+| pump g_m (`gm_ms`) | 0.4596 mS | 0.3701 mS | 0.5573 mS |
+| unit / (g_m · swing) | 58.87 | 61.29 | 58.12 |
+| against tt | 1 | +4.1% | -1.3% |
+| unit at tpul = 7, `vctrl` 0.5 / 0.9 / 1.3 V | 17.20 / 17.41 / 17.34 µA | 13.71 / 13.86 / 13.76 µA | 21.58 / 21.88 / 21.84 µA |
+| up or down alone over 0.5 to 1.3 V (`range_dev_pct`) | 2.7% | 2.5% | 3.0% |
+| up against down (`mismatch_pct`) | 3.5% | 2.7% | 4.2% |
+| pulsed charge error (`pulse_error_pct`) | 2.2% | 2.1% | 2.1% |
+| idle power at tpul = 3 (`power_t3_uw`) | 679 µW | 534 µW | 867 µW |
+
+The ratio of the unit current to g_m · (vdd - vref) holds within -1.3% to +4.1% of tt over the corners. Over
+`vctrl` 0.5 to 1.3 V the mean of up and down moves by at most 1.4% and either alone by at most 3.0%, so the worst
+case is about +7% (slow, one direction), inside ±10%. `pump_ok` is 1 at every corner. The amplifier holds `vs`
+3.3 to 3.8 mV above `vref` (0.5% of the swing). A 20 mV step on `vref` settles with about 2 mV of overshoot on
+`vs` at each corner (a trial deck made from the bench's `run.sp` with a step source in series with `vref`).
+
+The `bias` bench is unchanged by this work. Its `ib_fll` gives 19.87, 21.18 and 19.74 µA at tt, slow and fast
+(`signoff sim signoff/hydrel.toml bias --corner C`, schematic). The `pfd` bench, which loads the PFD with the new
+pump, still gives t_DZ 2.50 ns and a release threshold of 2.27 ns at tt (schematic).
+
+## Against the loop's own gain
+
+With the committed gain files (the in-core K_d of the note on the loop gain), I_sspd,max at n = 8 is 21.5, 7.2 and
+30.5 µA at tt, slow and fast, and I_fll at n = 8 is 8 times the unit current above:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| I_fll / I_sspd,max | 6.49 | 15.6 | 5.76 |
+| allowed | 5.30 to 8 | 5.30 to 8 | 5.45 to 8 |
+
+tt and fast now meet both rules (fast was 5.1 with the fixed unit). Slow does not, because the core's detector gain
+at slow is 0.58 of what g_m · A_d predicts: the pump's tail sits in triode at the divider's low common mode. The
+helper now follows g_m · (vdd - vref), so the ratio at slow comes right once the pump keeps its gain in the core
+(the note on the helper ratio at slow). These ratios are estimates from the block benches. The `blocks` row reads
+`ifll_per_n` from the parameter files, which `make params` must write again on this circuit.
+
+## Attempts
+
+| Attempt | Result | Command |
+|---|---|---|
+| 5T amplifier with a W = 8 pfet_01v8 mirror load, RV L = 155 | unit 17.47 / 13.90 / 21.96 µA at tt / slow / fast; `vs` 8 mV above `vref`, its pair in triode at the mirror's 0.61 V (the note on the amplifier offset) | `fll_pump` bench at each corner, and an operating-point deck from its `run.sp` |
+| lvt mirror load W = 16, M40 W = 16, RV L = 155 | offset 3.3 to 3.8 mV, unit 17.58 µA at tt | same |
+| RV L = 156 | 17.47 µA at tt, the figures above | same |

@@ -83,7 +83,7 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
-| fll_pump | 98.6 / 157.3 / 235.2 uA up at tpul = 0 / 3 / 7, within 2.7% over `vctrl` 0.5 to 1.3 V |
+| fll_pump | 86.7 / 138.3 / 206.9 uA up at tpul = 0 / 3 / 7, within 2.7% over `vctrl` 0.5 to 1.3 V; unit current 17.5 uA from (vdd - vref) over a res_high_po, so it follows the pump's g_m times the divider's swing within -1.3 to +4.1% over corners (see Helper pump current) |
 | div16 | divides by 16 at 1.64 GHz, first stage toggles to 4.5 GHz, 0.47 mW |
 | loop_filter | 5.49 kOhm, 46.1 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
 | outbuf | 553 mV differential peak into 50 fF, 5.6 mW |

@@ -2,7 +2,7 @@
 
 The helper's two rules (weak near lock, and a dead zone wider than the sampler's hold range) hold only while
 I_fll / I_sspd,max stays between about 5.3 and 8. We aim at 6.5. I_sspd,max = g_m · A_d · t_pul / T_ref moves
-with the corner, so a fixed unit current cannot hold the ratio (the note on the detector gain spread). The pump's
+with the corner, so a fixed unit current cannot hold the ratio (Failure: the detector gain spreads too far over corners). The pump's
 g_m comes from a constant-gm bias and follows 1/R of res_high_po, and the divider's swing is held by its replica
 bias to vdd - vref, which the divider's ladder sets. The helper pump therefore takes its unit current from
 (vdd - vref) / R with R of the same resistor type.
@@ -74,7 +74,7 @@ pump, still gives t_DZ 2.50 ns and a release threshold of 2.27 ns at tt (schemat
 
 ## Against the loop's own gain
 
-With the committed gain files (the in-core K_d of the note on the loop gain), I_sspd,max at n = 8 is 21.5, 7.2 and
+With the committed gain files (the in-core K_d of Loop gain in the core, section Committed gain files), I_sspd,max at n = 8 is 21.5, 7.2 and
 30.5 µA at tt, slow and fast, and I_fll at n = 8 is 8 times the unit current above:
 
 | | tt | slow | fast |
@@ -85,13 +85,13 @@ With the committed gain files (the in-core K_d of the note on the loop gain), I_
 tt and fast now meet both rules (fast was 5.1 with the fixed unit). Slow does not, because the core's detector gain
 at slow is 0.58 of what g_m · A_d predicts: the pump's tail sits in triode at the divider's low common mode. The
 helper now follows g_m · (vdd - vref), so the ratio at slow comes right once the pump keeps its gain in the core
-(the note on the helper ratio at slow). These ratios are estimates from the block benches. The `blocks` row reads
+(Failure: the helper is still too strong at slow against the core's detector gain). These ratios are estimates from the block benches. The `blocks` row reads
 `ifll_per_n` from the parameter files, which `make params` must write again on this circuit.
 
 ## Attempts
 
 | Attempt | Result | Command |
 |---|---|---|
-| 5T amplifier with a W = 8 pfet_01v8 mirror load, RV L = 155 | unit 17.47 / 13.90 / 21.96 µA at tt / slow / fast; `vs` 8 mV above `vref`, its pair in triode at the mirror's 0.61 V (the note on the amplifier offset) | `fll_pump` bench at each corner, and an operating-point deck from its `run.sp` |
+| 5T amplifier with a W = 8 pfet_01v8 mirror load, RV L = 155 | unit 17.47 / 13.90 / 21.96 µA at tt / slow / fast; `vs` 8 mV above `vref`, its pair in triode at the mirror's 0.61 V (Failure: the helper's V/I amplifier held `vs` 8 mV above `vref`) | `fll_pump` bench at each corner, and an operating-point deck from its `run.sp` |
 | lvt mirror load W = 16, M40 W = 16, RV L = 155 | offset 3.3 to 3.8 mV, unit 17.58 µA at tt | same |
 | RV L = 156 | 17.47 µA at tt, the figures above | same |

@@ -129,7 +129,7 @@ it, `tdz_release` must exceed 1.2 · I_sspd,max · T_ref / I_fll, and `tdz` − 
 ps. The margins print as `helper_weak_margin`, `helper_release_margin` and `helper_gap_margin`. The second rule
 implies the architecture's rule for `tdz`. Both currents scale with n, so the first two rules bound one ratio:
 I_fll / I_sspd,max must lie between 1.2 · T_ref / `tdz_release` and T_ref / (4 · 312.5 ps) = 8. The bench prints
-the ratio of the helper as built (`ifll_per_n`, about 20 µA · n) as `helper_fll_ratio` and the bounds as
+the ratio of the helper as built (`ifll_per_n`, about 17.5 µA · n at tt, following the pump's g_m times the divider's swing) as `helper_fll_ratio` and the bounds as
 `helper_ratio_needed_min` and `helper_ratio_needed_max`.
 
 ## Parameter files

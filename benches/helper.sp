@@ -46,6 +46,14 @@ xlf vctrl 0 vdd 0 vdd 0 loop_filter
 * The run starts from these levels rather than an operating point: the PFD's varactor model overflows in gmin
 * stepping, and that voids the run. Every flip-flop is reset before fll_on rises.
 .ic v(vctrl)=0.9 v(xlf.c1)=0.9
+* The helper pump's bias lines and the swing ladder start at their operating levels too, with vdd, so that the
+* PMOS gate lines start below vdd. From zero the V/I amplifier takes about 100 ns to slew its 0.8 pF, and the
+* PMOS gate line falls at 17 uA from vdd, so the pump would still be starting when fll_on rises.
+.ic v(vdd)={vdd} v(vref)={0.641 * vdd} v(vcb)={0.6 * vdd} v(ib_fll)={vdd - 1.1}
++ v(xhelper.xfll.vs)={0.643 * vdd} v(xhelper.xfll.ota_out)={vdd - 0.38} v(xhelper.xfll.ota_mirror)={vdd - 0.6}
++ v(xhelper.xfll.ota_tail)=0.41 v(xhelper.xfll.ntail)=0.78 v(xhelper.xfll.nbias)=0.77
++ v(xhelper.xfll.pbias)=0.67 v(xhelper.xfll.pgate0)=0.67 v(xhelper.xfll.pgate1)=0.67 v(xhelper.xfll.pgate2)={vdd}
++ v(xhelper.xfll.ngate0)=0.77 v(xhelper.xfll.ngate1)=0.77 v(xhelper.xfll.ngate2)=0
 .option method=trap
 
 .control

@@ -72,6 +72,26 @@ The `bias` bench is unchanged by this work. Its `ib_fll` gives 19.87, 21.18 and 
 (`signoff sim signoff/hydrel.toml bias --corner C`, schematic). The `pfd` bench, which loads the PFD with the new
 pump, still gives t_DZ 2.50 ns and a release threshold of 2.27 ns at tt (schematic).
 
+## Start-up and the helper bench
+
+The V/I converter reaches its operating point about 100 ns after a start from zero, because the amplifier slews its
+0.8 pF with 20 µA and the PMOS gate line (`pbias`, the gates of twelve W = 24 units) can fall only at the 17 µA of
+its copy. In the core this is hidden behind the bias cell's start-up and the controller's wait before CLOSE. The
+`helper` bench starts its transient from `.ic` levels with no operating point, and with the pump still starting
+when `fll_on` rose, `vctrl` fell both with `fb` early and late (Failure: the helper bench saw `vctrl` fall both ways with the V/I helper pump). The
+bench now starts the pump's bias lines, the swing ladder and vdd at their operating levels.
+
+| `signoff sim signoff/hydrel.toml helper --corner C`, schematic | tt | slow | fast |
+|---|---|---|---|
+| `dv_early_mv` | -314.3 | -239.9 | FASTEARLY |
+| `dv_late_mv` | +248.4 | +285.7 | FASTLATE |
+| `direction_ok` | 1 | 1 | FASTOK |
+
+Before this change the same bench gave -264.7 and +121.3 mV at tt, so the stronger late response comes from the
+pump's gate lines now starting at their levels rather than at the supply. `balance` at tt gives 0.258 µA as before
+(`signoff sim signoff/hydrel.toml balance --corner tt`, schematic), where the helper is gated off, and `div2` at tt
+is unchanged by its new port (473.5 mV differential peak at 3.2 GHz).
+
 ## Against the loop's own gain
 
 With the committed gain files (the in-core K_d of Loop gain in the core, section Committed gain files), I_sspd,max at n = 8 is 21.5, 7.2 and

@@ -18,4 +18,5 @@ where the well junction held it at 2.4 V. It fell to 0.86 V only at the end of t
 ## Fix
 The bench gives `.ic` levels for vdd, the swing ladder and the pump's bias lines (`vs`, the amplifier's nodes,
 `nbias`, `pbias` and the unit groups' gates). The pump then starts at its operating point, and the bench gives
--314.3 and +248.4 mV at tt and -239.9 and +285.7 mV at slow, both with `direction_ok` = 1.
+-314.3 and +248.4 mV at tt, -239.9 and +285.7 mV at slow and -391.0 and +242.1 mV at fast, each with
+`direction_ok` = 1.

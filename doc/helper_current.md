@@ -83,9 +83,9 @@ bench now starts the pump's bias lines, the swing ladder and vdd at their operat
 
 | `signoff sim signoff/hydrel.toml helper --corner C`, schematic | tt | slow | fast |
 |---|---|---|---|
-| `dv_early_mv` | -314.3 | -239.9 | FASTEARLY |
-| `dv_late_mv` | +248.4 | +285.7 | FASTLATE |
-| `direction_ok` | 1 | 1 | FASTOK |
+| `dv_early_mv` | -314.3 | -239.9 | -391.0 |
+| `dv_late_mv` | +248.4 | +285.7 | +242.1 |
+| `direction_ok` | 1 | 1 | 1 |
 
 Before this change the same bench gave -264.7 and +121.3 mV at tt, so the stronger late response comes from the
 pump's gate lines now starting at their levels rather than at the supply. `balance` at tt gives 0.258 µA as before

@@ -2,9 +2,9 @@
 
 The helper's two rules (weak near lock, and a dead zone wider than the sampler's hold range) hold only while
 I_fll / I_sspd,max stays between about 5.3 and 8. We aim at 6.5. I_sspd,max = g_m · A_d · t_pul / T_ref moves
-with the corner, so a fixed unit current cannot hold the ratio (Failure: the detector gain spreads too far over corners). The pump's
-g_m comes from a constant-gm bias and follows 1/R of res_high_po, and the divider's swing is held by its replica
-bias to vdd - vref, which the divider's ladder sets. The helper pump therefore takes its unit current from
+with the corner, so a fixed unit current cannot hold the ratio (Failure: the detector gain spreads too far over
+corners). The pump's g_m comes from a constant-gm bias and follows 1/R of res_high_po, and the divider's swing is
+held by its replica bias to vdd - vref, which the divider's ladder sets. The helper pump therefore takes its unit current from
 (vdd - vref) / R with R of the same resistor type.
 
 ## Circuit

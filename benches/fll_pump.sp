@@ -1,4 +1,4 @@
-* fll_pump: output currents against tpul and vctrl, leakage, pulsed charge and power
+* fll_pump: output currents against tpul, vctrl and the divider's swing, leakage, pulsed charge and power
 
 * supplies (the cell alone on vdd, bench drivers on vdrv)
 vdd vdd 0 {vdd}
@@ -7,6 +7,12 @@ vss vss 0 0
 
 * bias stand-in: the bias cell sinks 20 uA at ib
 iib ib 0 20u
+
+* swing reference: the divider's ladder, as in div2
+xrl1 vref vdd vss sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1
+xrl2 vcb vref vss sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1
+xrl3 vss vcb vss sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1
+xcvr vref vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 
 * control voltage held by a source; current out of the pump is i(vctrl_hold)
 .param vc=0.9 up_in=0 dn_in=0 pulsed=0 tp0=1 tp1=1 tp2=0
@@ -27,7 +33,7 @@ xt1 t1in vss vss vdrv vdrv tpul1 sky130_fd_sc_hd__inv_2
 xt2 t2in vss vss vdrv vdrv tpul2 sky130_fd_sc_hd__inv_2
 
 * device under test
-xdut up dn vctrl tpul0 tpul1 tpul2 ib vdd vss fll_pump
+xdut up dn vctrl tpul0 tpul1 tpul2 ib vref vdd vss fll_pump
 
 .option method=trap
 
@@ -43,6 +49,7 @@ let bit0 = 0
 let bit1 = 0
 let bit2 = 0
 let level = 0
+let swing = 0
 
 * static cases: (up, dn) = (1,0), (0,1), (1,1), (0,0)
 * cases 0 to 2 are tpul = 0, 3 and 7 at 0.9 V
@@ -87,6 +94,7 @@ while k lt 5
   let ioff[k] = i(vctrl_hold)
   let pidle[k] = -i(vdd) * v(vdd)
   let dump_idle[k] = v(xdut.dump) - level
+  let swing = v(vdd) - v(vref)
   let k = k + 1
 end
 
@@ -127,6 +135,14 @@ let step_dn = vecmax(abs(idn[0,2] / units - unit_dn)) / unit_dn
 let step_error_pct = max(step_up, step_dn) * 100
 let ratio_t7_t0 = iup[2] / iup[0]
 
+* unit current against the divider's swing, at tpul = 3 and 0.9 V, and at tpul = 7 over 0.5 to 1.3 V
+let swing_v = swing
+let iunit_ua = (iup[1] + idn[1]) / 2 / 8 * 1e6
+let iunit_per_swing_ua_v = iunit_ua / swing_v
+let iunit_t7_ua = (iup[2] + idn[2]) / 2 / 12 * 1e6
+let iunit_t7_low_ua = (iup[3] + idn[3]) / 2 / 12 * 1e6
+let iunit_t7_high_ua = (iup[4] + idn[4]) / 2 / 12 * 1e6
+
 * tpul = 7 over 0.5 to 1.3 V
 let iup_t7_low_ua = iup[3] * 1e6
 let iup_t7_high_ua = iup[4] * 1e6
@@ -163,6 +179,12 @@ echo idn_t7_ua = $&idn_t7_ua
 echo iup_ua = $&iup_ua
 echo idn_ua = $&idn_ua
 echo step_error_pct = $&step_error_pct
+echo swing_v = $&swing_v
+echo iunit_ua = $&iunit_ua
+echo iunit_per_swing_ua_v = $&iunit_per_swing_ua_v
+echo iunit_t7_ua = $&iunit_t7_ua
+echo iunit_t7_low_ua = $&iunit_t7_low_ua
+echo iunit_t7_high_ua = $&iunit_t7_high_ua
 echo ratio_t7_t0 = $&ratio_t7_t0
 echo iup_t7_low_ua = $&iup_t7_low_ua
 echo iup_t7_high_ua = $&iup_t7_high_ua

@@ -32,14 +32,28 @@ xfll_drv fll_in 0 0 vdd_bench vdd_bench fll_on sky130_fd_sc_hd__inv_2
 * 20 uA from the bias block
 iib ib_fll 0 20u
 
+* the divider's swing ladder
+xrl1 vref vdd 0 sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1
+xrl2 vcb vref 0 sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1
+xrl3 0 vcb 0 sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1
+xcvr vref 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+
 * com_q held low, so only a passed pulse can raise en; n0 = 4, tpul = 3
 xdiv16 i_p i_n ref_buf div_rst fb vdd 0 div16
-xhelper ref_buf fll_on vdd 0 0 0 vdd vdd vdd 0 en passed fb vctrl ib_fll vdd 0 hydrel_helper
+xhelper ref_buf fll_on vdd 0 0 0 vdd vdd vdd 0 en passed fb vctrl ib_fll vref vdd 0 hydrel_helper
 xlf vctrl 0 vdd 0 vdd 0 loop_filter
 
 * The run starts from these levels rather than an operating point: the PFD's varactor model overflows in gmin
 * stepping, and that voids the run. Every flip-flop is reset before fll_on rises.
 .ic v(vctrl)=0.9 v(xlf.c1)=0.9
+* The helper pump's bias lines and the swing ladder start at their operating levels too, with vdd, so that the
+* PMOS gate lines start below vdd. From zero the V/I amplifier takes about 100 ns to slew its 0.8 pF, and the
+* PMOS gate line falls at 17 uA from vdd, so the pump would still be starting when fll_on rises.
+.ic v(vdd)={vdd} v(vref)={0.641 * vdd} v(vcb)={0.6 * vdd} v(ib_fll)={vdd - 1.1}
++ v(xhelper.xfll.vs)={0.643 * vdd} v(xhelper.xfll.ota_out)={vdd - 0.38} v(xhelper.xfll.ota_mirror)={vdd - 0.6}
++ v(xhelper.xfll.ota_tail)=0.41 v(xhelper.xfll.ntail)=0.78 v(xhelper.xfll.nbias)=0.77
++ v(xhelper.xfll.pbias)=0.67 v(xhelper.xfll.pgate0)=0.67 v(xhelper.xfll.pgate1)=0.67 v(xhelper.xfll.pgate2)={vdd}
++ v(xhelper.xfll.ngate0)=0.77 v(xhelper.xfll.ngate1)=0.77 v(xhelper.xfll.ngate2)=0
 .option method=trap
 
 .control

@@ -64,6 +64,10 @@ while k lt 5
   let fin = fins[k]
   let tout = 2 / fin
   let tstop = 24 * tout
+  * the held slope needs four falling crossings after 11.5 ns, past 24 periods at 3.5 GHz
+  if tstop lt 11.5e-9 + 5 * tout
+    let tstop = 11.5e-9 + 5 * tout
+  end
   let tfrom = 14 * tout
   let tstep = 1 / (fin * 60)
   tran $&tstep $&tstop 0 $&tstep

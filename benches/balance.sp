@@ -7,8 +7,9 @@
 * and the sampler's tracking lag leaves the held I sample near zero at this corner; the last edge comes probe ps
 * later, for the pump gain. The periods p1 and p2 follow the divider's release delay at this corner so that fb
 * lands about +1.7 and -1.9 ns from the two measured edges.
-* The pump's PMOS input pair loads the hold capacitors less than its former NMOS pair, so the edges start earlier.
-.param early={vdd < 1.75 ? 161 : (vdd > 1.85 ? 103 : 120)} probe=10
+* The pump's PMOS input pair loads the hold capacitors less than its former NMOS pair, so at slow and tt the edges
+* start earlier than they did for it.
+.param early={vdd < 1.75 ? 161 : (vdd > 1.85 ? 98 : 120)} probe=10
 .param p1={vdd < 1.75 ? 11.25n : 10.625n}
 .param p2={vdd > 1.85 ? 13.125n : 13.75n}
 

@@ -175,3 +175,94 @@ The next steps we see are a cascode on MNA and MND, or an L = 1 µm mirror with 
 current the servo must match no longer follows `vctrl`, and a servo amplifier that keeps its gain at 0.5 V (PMOS
 inputs, or a tail current that follows the input common mode). The PMOS pair should then be run with the
 committed pulser, or with a windowed pulser that works at the crossing, before it replaces the NMOS pair.
+
+## PMOS pair on the committed pulser
+The committed pump now has the PMOS input pair of "Pump: tail in triode at the slow common mode" on the committed
+pulser, with the changes below for the 0.5 V end of `vctrl` and for the track and hold swing. The bench runs at
+GAIN's code of each corner (n = 8 at tt and slow, 7 at fast). Its reference edges start 161 and 120 ps ahead of
+the I crossing at slow and tt, as in attempt 2 of "Repaired pump attempt (commit 83ea45a)", because the PMOS pair
+loads the hold capacitors less than the NMOS pair did. At fast they stay at 98 ps. With these edges the first
+measured edge holds 2.9 mV at slow, 0.1 to 0.2 mV at tt and 1.3 mV at fast. Attempt 2 at fast also ran once with
+103 ps, which held +26 mV at the first edge and −23 mV at the probe edge.
+
+### Dump offset at DC
+The dump node's offset from `vctrl` sets about 20 to 25 nA of balance offset per mV at the 0.5 V end. We sized
+the servo and the pg feed on the operating point of the pump alone: `build/pump.spice` in a deck of its own with
+both held inputs at the corner's divider common mode, the pulser idle (`ref` and `pump_en` low), 20 µA bias
+stand-ins and `vctrl` stepped from 0.5 to 1.3 V, run with `ngspice -b` (schematic). Figures are dump minus
+`vctrl` in mV.
+
+| Circuit | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V |
+|---|---|---|---|---|---|---|
+| PMOS pair as in commit 83ea45a | tt | +12.5 | +4.4 | +3.1 | +2.4 | +3.0 |
+| | slow | +9.3 | +3.8 | +2.6 | +1.5 | −0.8 |
+| | fast | +18.4 | +5.8 | +4.4 | +3.6 | +4.4 |
+| committed | tt | +1.3 | −1.3 | −1.6 | −1.9 | −2.5 |
+| | slow | +4.1 | +1.3 | +0.9 | +0.2 | −0.9 |
+| | fast | +0.6 | −1.8 | −2.1 | −2.4 | −2.8 |
+
+Four changes took the 0.5 V end down, each tried in that deck.
+
+- A PMOS pair (MPI3, MPI4, LVT, 16 µm, L = 0.35 µm, 20 µA tail) beside the servo's NMOS pair keeps the gain at
+  0.5 V, where the NMOS pair's tail sits at 20 to 50 mV. Its drains go to NMOS diodes whose copies pull on the
+  NMOS pair's loads, so both pairs push pg the same way and the two sides stay symmetric. With its drains on pg
+  and `n5` directly, the pair's drains sat 0.13 V under its source at slow and the offset went to −4 to −50 mV.
+- The servo's PMOS loads (MPL1 to MPL4) are LVT. With the standard device `d1` and `do` sat near 0.67 V, so the
+  NMOS pair left saturation above 1.1 V and the 1.3 V point read −12 to −17 mV once the other changes were in.
+- Cascodes MCA and MCD, gated by `nb`, hold the drains of MNA and MND near 0.18 to 0.34 V. This halves the change
+  of the needed pg current over `vctrl` (1.6 to 0.8 µA at tt). `nb` is now a 5 µA diode of L = 2 µm, W = 0.42 µm,
+  about 0.25 V above the cascode's gate-source voltage.
+- The fixed pg feed MNG gave way to a replica of MNA plus MND (MRA, MRD and cascode MCG). The needed pg current
+  spread by ±6% over the corners with a fixed feed, and the replica follows the pair's tail at every corner. Its
+  width of 2.25 µm against 2 µm for a unit centres the offset, and 2.2 or 2.3 µm move it by 1 to 1.5 mV.
+
+The thin spot is the cascode at slow and 0.5 V, where MCA keeps 23 mV over its saturation voltage.
+
+### Attempts
+Balance figures are schematic and read as in the tables above.
+
+| Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | the four changes above (commit f1cde05) | tt | −0.384 | −0.499 | −0.531 | −0.547 | −0.523 | 42.8 to 46.2 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/c1_bal_tt` |
+| 1 | | fast | −0.348 | | | | | 41.1 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/c1_bal_fast`, stopped after the first point |
+
+Attempt 1 turns the whole range negative. The balance deck at tt and `vctrl` = 0.7 V, run directly with `ngspice
+-b` with the pump's currents written out (schematic), shows why. While the sampler tracks, MNA plus MND carry 114
+to 142 µA. Just after the hold edge the sum dips to 102 µA and settles at 118 µA about 1.5 ns later. The
+unfiltered replica pulled pg along with these steps, the pg node lags them by about 2 ns, and the servo added its
+own reaction to the dump ripple, so pg moved by 13 mV within a period. During the pulse the PMOS halves then sat
+3 to 4 µA under MNA and MND. The same deck with the netlist changed inside it gave, at that one point with the
+held sample at +3 mV:
+
+| Change in the deck | pump current, µA | offset after the bench's gain correction, µA | pg swing in a period |
+|---|---|---|---|
+| none (attempt 1) | −0.36 | about −0.49 | 13 mV |
+| CDMP 16 pF | −0.12 | about −0.25 | 13 mV |
+| MPG and the replica doubled | −0.12 | not comparable, dump 10 mV above `vctrl` | 22 mV |
+| CDMP 16 pF and the replica's gates through 50 kOhm and 1 pF | +0.15 | about +0.02 | 4 mV |
+| mirror devices at half W and half L | −0.31 | about −0.44 | not read |
+
+With the replica filtered over many periods, the servo sets the PMOS halves to the period's average of MNA plus
+MND (119.2 µA), which is 1.4% above their value during the pulse (117.6 µA). That leaves a small positive error
+where the unfiltered replica left a large negative one.
+
+| Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | attempt 1 with CDMP at 16 pF and the replica's gates filtered (commit a648f6b), so pg holds still within a period | tt | +0.174 | +0.045 | +0.002 | −0.034 | −0.018 | 41.8 to 43.2 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/c2_bal_tt` |
+| 2 | | fast, edges at 103 ps | +0.241 | +0.019 | +0.013 | −0.029 | −0.013 | 38.7 to 42.9 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/c2_bal_fast` with `early` at 103 ps for fast |
+| 2 | | slow | +0.148 | +0.037 | −0.068 | −0.078 | −0.096 | 35.2 to 36.5 | `signoff sim signoff/hydrel.toml balance --corner slow --out build/signoff/c2_bal_slow` |
+| 2 | | fast | +0.251 | | | | | | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/c3_bal_fast`, stopped after the first point |
+| 2 | | slow, low R and C | +0.067 | −0.109 | −0.146 | −0.139 | −0.173 | 34.8 to 36.0 | `signoff sim build/crossings/crossings.toml balance --corner slow_low_rc --out build/signoff/c2_bal_slow_low_rc`, with the configuration that `model/crossings.py` writes |
+
+Attempt 2 meets the row at tt (0.174 µA), slow (0.148 µA) and the slow crossing with low R and C (0.173 µA). It
+misses at fast by 0.05 µA at `vctrl` = 0.5 V (0.251 µA), while the rest of the fast range reads 0.03 µA or
+less. The pump gain in the bench is 35 to 36 nA/mV at slow, 42 to 43 at tt and 39 to 43 at fast, so the slow
+corner no longer halves it.
+
+The 0.5 V end reads 0.13 to 0.23 µA above the middle of the range at every corner except the crossing. Its dump
+offset at DC is only 2 to 3 mV above the middle's, which accounts for about 0.06 µA. The rest is at the PMOS
+switches, whose gates swing to ground while `pa` sits about 0.4 V above `vctrl`, so at 0.5 V they work near
+their threshold. We have not yet split that charge by edge. A wider PMOS servo input on the `vctrl` side moves
+the dump offset at every `vctrl` alike (19 µm against 16 µm gives −4.4 to −5.3 mV at tt in the deck of "Dump offset
+at DC"), so it cannot take the 0.5 V end down alone. The next step we see is PMOS switches with more overdrive
+at 0.5 V, for example LVT devices sized for the same on-resistance, with MSC kept matched to them.

@@ -23,25 +23,42 @@ gate-source voltage moves the other way. A lower threshold lifts `cs` at fast ab
 capacitors with more than ten times the gate. A source follower per held node moves the window but does not
 narrow the spread, and it adds a pole and its own noise on the held nodes.
 
-## Attempted fix: PMOS input pair, not adopted
-A PMOS pair was designed on a side branch and is not in the committed `xschem/pump.sch`. Its schematic is
-commit 6944b04 of this repository, and the branch's tree, with the windowed pulser of "Pump: windowed pulser
-attempt" and the benches behind the figures below, is commit 83ea45a (`git show 83ea45a:xschem/pump.sch`).
-
-In that schematic the pair is PMOS (MQA, MQD, 16 µm, L = 0.15 µm, their well on `cs`) on a four-unit PMOS tail
-from `vdd` (MPT, 20 µA). Its source sits 0.4 to 0.9 V above the common mode, so the tail stays in saturation at
-every corner, and its drains go to NMOS diodes (MFA, MFD) at 0.7 to 0.8 V rather than to `vctrl`. Each diode is
-copied seven times (MNA, MND, 70 µA) onto the old steering nodes `xa` and `xd`, so the switches, the dump node
-and the servo work as before and the outputs still run from `vctrl` = 0.5 to 1.3 V. The PMOS halves grow to 14
-units (70 µA) and the pg diode's feed MNG to 20 µA to match. The pair works near weak inversion, so its g_m
+## Fix: PMOS input pair
+The committed pump takes its pair from commit 6944b04 (the windowed pulser of "Pump: windowed pulser attempt",
+which the side branch of commit 83ea45a carried with it, is not taken). The pair is PMOS (MQA, MQD, 16 µm,
+L = 0.15 µm, their well on `cs`) on a four-unit PMOS tail from `vdd` (MPT, 20 µA). Its source sits 0.4 to 0.9 V
+above the common mode, so the tail stays in saturation at every corner, and its drains go to NMOS diodes (MFA,
+MFD) at 0.7 to 0.8 V rather than to `vctrl`. Each diode is copied seven times (MNA, MND, 70 µA) onto the steering
+nodes `xa` and `xd`, so the switches, the dump node and the servo work as before and the outputs still run from
+`vctrl` = 0.5 to 1.3 V. The PMOS halves grow to 14 units (70 µA). The pair works near weak inversion, so its g_m
 falls with temperature about as the filter's resistor rises.
 
 The diodes also keep the steering nodes off the held samples, so a step of `xa` at a pulse edge no longer kicks
 `si_n` through the pair's gate-drain capacitance. The mirror adds its own offset, about 7% of the output current
 for a 5 mV threshold mismatch of the W = 2 µm, L = 0.5 µm diodes.
 
+On the side branch the pair missed the balance row at tt and fast, each at `vctrl` = 0.5 V, where the dump node
+sat 11 to 18 mV above `vctrl`. The committed pump adds the following around it. Each step and its figures are in
+"Pump: balance at the divider common mode", section "PMOS pair on the committed pulser".
+
+| Part | Devices | Reason |
+|---|---|---|
+| Cascodes on the outputs | MCA, MCD, gate `nb` (5 µA diode MNB, L = 2 µm, W = 0.42 µm) | MNA and MND no longer follow `vctrl` through their output conductance |
+| pg feed from a replica | MRA, MRD, MCG in place of the fixed sink MNG | the feed follows the pair's tail at every corner and centres the dump node |
+| Filter on the replica's gates | RFA, CFA, RFD, CFD, 50 kOhm and 1 pF | pg holds still within a reference period, so the PMOS halves match MNA and MND during the pulse |
+| PMOS servo inputs | MPI3, MPI4 (LVT) on a 20 µA tail MPST, diodes MNF3, MNF4, copies MNM3, MNM4 | servo gain at `vctrl` = 0.5 V, where the NMOS servo pair's tail is starved |
+| LVT servo loads | MPL1 to MPL4 | `d1` and `do` near 1.2 V, so the NMOS servo pair works up to 1.3 V |
+| Dump capacitor | CDMP, 16 pF | the servo barely moves pg within a reference period |
+
+The replica and the filter answer the track and hold swing. While the sampler tracks, the held nodes swing by
+±0.42 V and MNA plus MND carry 114 to 142 µA, against 118 µA in the hold. Right after the hold edge the sum dips
+to 102 µA and takes about 1.5 ns to recover. With an unfiltered replica, pg followed these steps with a lag of
+about 2 ns, so the PMOS halves sat 3 to 4 µA under MNA and MND during the pulse (schematic, the balance deck at
+tt and `vctrl` = 0.7 V run directly with `ngspice -b` and the pump's currents written out). Filtered over many
+periods, the replica sets the DC and pg moves by 4 mV in a period rather than 13.
+
 ### Headroom
-Operating point of the branch's pump alone, with the held inputs at each end of the divider's common mode and
+Operating point of the side branch's pump alone, with the held inputs at each end of the divider's common mode and
 `vctrl` at each end of its range (schematic, the netlist of commit 83ea45a in a deck of its own run with
 `ngspice -b`, pulser idle, 20 µA bias stand-ins). The margin is the drain-source voltage less the saturation
 voltage. The tail and pair margins do not depend on `vctrl`, and the output margins do not depend on the common
@@ -57,6 +74,16 @@ mode.
 
 Each corner keeps its tail in saturation at its own common mode. The thin case is slow and cold, where the PMOS
 threshold is highest. Its tail keeps only 59 mV at 0.566 V and would leave saturation above about 0.65 V.
+
+The cascodes take part of the output's headroom. At `vctrl` = 0.5 V, with the held inputs at the corner's own
+common mode (schematic, `build/pump.spice` of the committed pump in the same kind of deck), the margins are as
+follows. The servo's PMOS tail MPST may leave saturation near 1.3 V, where the NMOS servo pair takes over.
+
+| Corner | MNA margin | MCA margin | MPST margin at 1.3 V |
+|---|---|---|---|
+| tt | 106 mV | 162 mV | 3 mV |
+| slow | 153 mV | 23 mV | −44 mV |
+| fast | 84 mV | 254 mV | 90 mV |
 
 ### Figures
 Pump bench of commit 83ea45a, whose inputs sit at the corner's divider common mode (schematic, `signoff sim

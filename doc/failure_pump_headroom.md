@@ -1,7 +1,7 @@
 # Pump: tail in triode at the slow common mode
 
 ## Failing case
-The committed pump's LVT NMOS pair sits on the held samples, whose common mode is the divider's: 0.566 V at slow,
+The pump's former LVT NMOS pair sat on the held samples, whose common mode is the divider's: 0.566 V at slow,
 0.715 V at tt and 0.857 V at fast. At slow the pair needs about 0.53 V of gate-source voltage, so its common
 source `cs` sits at 40 to 70 mV and the 20-unit NMOS tail is in triode. The tail current then follows the track
 and hold swing of the held nodes, 64 to 81 µA while tracking and 47 to 49 µA while holding (schematic, the deck
@@ -86,42 +86,49 @@ follows. The servo's PMOS tail MPST may leave saturation near 1.3 V, where the N
 | fast | 84 mV | 254 mV | 90 mV |
 
 ### Figures
-Pump bench of commit 83ea45a, whose inputs sit at the corner's divider common mode (schematic, `signoff sim
-signoff/hydrel.toml pump --corner C` in a worktree at that commit). The committed pump's column is main's bench
-with its inputs at 0.75 V. Both pumps carry their own pulser.
+Pump bench with its inputs at 0.75 V (schematic, `signoff sim signoff/hydrel.toml pump --corner C --out
+build/signoff/c2_pump_C`). The NMOS pair's columns are the figures before attempt 1 in "Pump: balance at the
+divider common mode", section "Pump bench". The loop filter's R is 5.49, 6.56 and 4.59 kOhm at tt, slow and fast.
 
-| Figure | tt, committed pump | tt | slow | fast |
-|---|---|---|---|---|
-| g_m | 0.460 mS | 0.438 mS | 0.371 mS | 0.491 mS |
-| g_m · R (loop filter R 5.49, 6.56, 4.59 kOhm) | 2.53 | 2.41 | 2.44 | 2.25 |
-| K_pd at tpul = 3 | 14.46 µA/rad | 13.77 µA/rad | 11.55 µA/rad | 15.42 µA/rad |
-| current at +40 / −40 mV | +2.35 / −2.28 µA | +2.17 / −2.24 µA | +1.75 / −1.95 µA | +2.47 / −2.46 µA |
-| current at zero input | +0.047 µA | −0.039 µA | −0.104 µA | +0.005 µA |
-| power | 1.151 mW | 0.997 mW | 0.919 mW | 1.096 mW |
+| Figure | NMOS pair, tt | NMOS pair, slow | tt | slow | fast |
+|---|---|---|---|---|---|
+| g_m | 0.460 mS | 0.370 mS | 0.389 mS | 0.339 mS | 0.431 mS |
+| g_m · R | 2.53 | 2.43 | 2.13 | 2.23 | 1.98 |
+| K_pd at tpul = 3 | 14.46 µA/rad | 11.57 µA/rad | 12.22 µA/rad | 10.60 µA/rad | 13.56 µA/rad |
+| current at +40 / −40 mV | +2.35 / −2.28 µA | +1.82 / −1.88 µA | +1.90 / −2.01 µA | +1.57 / −1.82 µA | +2.16 / −2.18 µA |
+| current at zero input | +0.047 µA | −0.019 µA | −0.058 µA | −0.129 µA | −0.015 µA |
+| power | 1.151 mW | 1.054 mW | 1.356 mW | 1.257 mW | 1.472 mW |
+
+The pump has 236 MOSFETs of its own (222 with the NMOS pair) and the same nine standard cells. The PMOS pair
+alone, before the cascodes and the rest (commit 8b73240), read g_m 0.436 mS, K_pd 13.73 µA/rad and 1.252 mW at
+tt. The cascodes hold the drains of MNA and MND at 0.18 to 0.34 V, against 0.6 to 0.7 V on the diodes MFA and MFD,
+so the outputs carry about 60 µA rather than 70 µA, and g_m falls by 11% from the bare pair and by 15% from the
+NMOS pair.
 
 Balance bench at GAIN's pulse code, worst over `vctrl` and both `fb` offsets (schematic, attempt 2 of "Pump:
-balance at the divider common mode", section "Repaired pump attempt (commit 83ea45a)", which gives the commands).
-The committed pump's figures are at pulse code 0.
+balance at the divider common mode", section "PMOS pair on the committed pulser", which gives the commands).
 
-| Corner | Committed pump | PMOS pair | Worst point |
+| Corner | NMOS pair | PMOS pair | Worst point |
 |---|---|---|---|
-| tt | 0.229 µA | 0.264 µA, missed | +0.264 µA at 0.5 V |
-| slow | 0.859 µA | 0.178 µA, met | +0.178 µA at 0.5 V |
-| fast | 0.116 µA | 0.406 µA, missed | +0.406 µA at 0.5 V |
-| slow, low R and C | 2.84 µA | not measured | −0.337 µA at 0.5 V, pulser fault |
+| tt | 0.258 µA | 0.174 µA, met | +0.174 µA at 0.5 V |
+| slow | 1.163 µA | 0.148 µA, met | +0.148 µA at 0.5 V |
+| fast | 0.245 µA | 0.251 µA, missed | +0.251 µA at 0.5 V |
+| slow, low R and C | 2.84 µA | 0.173 µA, met | −0.173 µA at 1.3 V |
 
-The headroom fault itself goes away with the PMOS pair. The slow corner meets the row, and its pump gain in the
-balance bench is 32 to 34 nA/mV, as at tt.
+The NMOS pair's figures at tt, slow and fast are the clean-clone rehearsal's at GAIN's codes, and its crossing
+figure is at pulse code 0.
 
 ## Status
-The committed pump keeps the NMOS pair, and the fault stands. The PMOS pair is not adopted yet for three reasons.
+The committed pump has the PMOS pair, and the headroom fault is gone. The balance row is met at tt, slow and the
+slow crossing with low R and C, and missed at fast by 0.05 µA at `vctrl` = 0.5 V, where the PMOS steering
+switches are near their threshold. The next steps for that end are in "Pump: balance at the divider common
+mode", section "PMOS pair on the committed pulser".
 
-- It misses the balance row at tt (0.264 µA) and fast (0.406 µA), both at `vctrl` = 0.5 V, where the dump node
-  sits above `vctrl`.
-- Every run of it carried the windowed pulser, which stalls at the slow, low-RC crossing, so the crossing
-  figure says nothing about the transconductor. The pair has not been run with the committed pulser.
-- It changes g_m, K_pd and the pulse start under every committed parameter file and the loop bench's curve.
-  `make params` and the sampler, loop and balance benches would all have to be run again on it.
-
-The next steps are in "Pump: balance at the divider common mode", section "Repaired pump attempt (commit
-83ea45a)".
+- g_m · R is 2.13 at tt, 2.23 at slow and 1.98 at fast, under the 2.4 to 2.6 that the loop was sized on. Eight
+  output units in place of seven (MNA and MND at 8, MPA and MPD at 16, MCA and MCD at 9.14 µm, the replica
+  unchanged) would bring it back. The pump bench's deck at tt with that change made in its netlist read g_m
+  0.444 mS (g_m · R 2.44), K_pd 13.97 µA/rad, −0.093 µA at zero input and 1.387 mW (schematic, the deck of
+  `signoff sim signoff/hydrel.toml pump --corner tt` run directly with `ngspice -b`). The balance bench has not
+  been run on it.
+- The pair changes g_m, K_pd and the pulse's charge under every committed parameter file and the loop bench's
+  curve. `make params` and the sampler, loop and balance benches must run again on it.

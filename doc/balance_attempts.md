@@ -266,3 +266,15 @@ their threshold. We have not yet split that charge by edge. A wider PMOS servo i
 the dump offset at every `vctrl` alike (19 µm against 16 µm gives −4.4 to −5.3 mV at tt in the deck of "Dump offset
 at DC"), so it cannot take the 0.5 V end down alone. The next step we see is PMOS switches with more overdrive
 at 0.5 V, for example LVT devices sized for the same on-resistance, with MSC kept matched to them.
+
+Attempt 2 leaves g_m · R at 2.13 (tt), 2.23 (slow) and 1.98 (fast), because the cascodes hold MNA and MND at a
+lower drain voltage than their diodes and the outputs carry about 60 µA rather than 70 µA ("Pump: tail in triode
+at the slow common mode", section "Figures"). Attempt 3 adds an eighth output unit on each side (MNA and MND at
+8, MPA and MPD at 16, MCA and MCD at 9.14 µm), which keeps the pg diode's current and the replica as they were.
+Its first rows are single points of the balance deck with the netlist changed inside it (the decks of the tt and
+fast commands of attempt 2, `vctrl` list cut to 0.5 V, run with `ngspice -b`).
+
+| Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|---|
+| 3 | attempt 2 with eight output units (commit b553709), for g_m · R | tt | +0.169 | | | | | 46.5 | balance deck at tt run directly, netlist changed, one point |
+| 3 | | fast | +0.173 | | | | | 42.5 | balance deck at fast run directly, netlist changed, one point |

@@ -272,9 +272,17 @@ lower drain voltage than their diodes and the outputs carry about 60 µA rather 
 at the slow common mode", section "Figures"). Attempt 3 adds an eighth output unit on each side (MNA and MND at
 8, MPA and MPD at 16, MCA and MCD at 9.14 µm), which keeps the pg diode's current and the replica as they were.
 Its first rows are single points of the balance deck with the netlist changed inside it (the decks of the tt and
-fast commands of attempt 2, `vctrl` list cut to 0.5 V, run with `ngspice -b`).
+fast commands of attempt 2, `vctrl` list cut to 0.5 V, run with `ngspice -b` outside `signoff sim`, so without
+the `.spiceinit` that it writes). At fast that direct run read 0.09 µA less than `signoff sim` on the same netlist,
+so only the `signoff sim` rows count.
 
 | Attempt | Change and reason | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
 |---|---|---|---|---|---|---|---|---|---|
 | 3 | attempt 2 with eight output units (commit b553709), for g_m · R | tt | +0.169 | | | | | 46.5 | balance deck at tt run directly, netlist changed, one point |
 | 3 | | fast | +0.173 | | | | | 42.5 | balance deck at fast run directly, netlist changed, one point |
+| 3 | | tt | +0.175 | +0.037 | −0.007 | −0.045 | −0.031 | 47.6 to 49.5 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/c4_bal_tt` |
+| 3 | | fast | +0.265 | +0.067 | +0.029 | +0.003 | −0.024 | 45.5 to 48.1 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/c4_bal_fast` |
+
+Attempt 3 meets the row at tt (0.175 µA) and misses at fast (0.265 µA), again at 0.5 V only. The pump gain rises
+with the eighth unit by 12 to 14%. Slow and the slow crossing with low R and C have not been run on it, so attempt
+2 (commit a648f6b) is the last circuit measured at every corner.

@@ -28,9 +28,9 @@ The committed pump takes its pair from commit 6944b04 (the windowed pulser of "P
 which the side branch of commit 83ea45a carried with it, is not taken). The pair is PMOS (MQA, MQD, 16 µm,
 L = 0.15 µm, their well on `cs`) on a four-unit PMOS tail from `vdd` (MPT, 20 µA). Its source sits 0.4 to 0.9 V
 above the common mode, so the tail stays in saturation at every corner, and its drains go to NMOS diodes (MFA,
-MFD) at 0.7 to 0.8 V rather than to `vctrl`. Each diode is copied seven times (MNA, MND, 70 µA) onto the steering
+MFD) at 0.7 to 0.8 V rather than to `vctrl`. Each diode is copied eight times (MNA, MND, 80 µA nominal) onto the steering
 nodes `xa` and `xd`, so the switches, the dump node and the servo work as before and the outputs still run from
-`vctrl` = 0.5 to 1.3 V. The PMOS halves grow to 14 units (70 µA). The pair works near weak inversion, so its g_m
+`vctrl` = 0.5 to 1.3 V. The PMOS halves grow to 16 units. The pair works near weak inversion, so its g_m
 falls with temperature about as the filter's resistor rises.
 
 The diodes also keep the steering nodes off the held samples, so a step of `xa` at a pulse edge no longer kicks
@@ -86,8 +86,8 @@ follows. The servo's PMOS tail MPST may leave saturation near 1.3 V, where the N
 | fast | 84 mV | 254 mV | 90 mV |
 
 ### Figures
-Pump bench with its inputs at 0.75 V (schematic, `signoff sim signoff/hydrel.toml pump --corner C --out
-build/signoff/c2_pump_C`). The NMOS pair's columns are the figures before attempt 1 in "Pump: balance at the
+Pump bench with its inputs at 0.75 V for the pump with seven output units, commit a648f6b (schematic, `signoff sim
+signoff/hydrel.toml pump --corner C --out build/signoff/c2_pump_C`). The NMOS pair's columns are the figures before attempt 1 in "Pump: balance at the
 divider common mode", section "Pump bench". The loop filter's R is 5.49, 6.56 and 4.59 kOhm at tt, slow and fast.
 
 | Figure | NMOS pair, tt | NMOS pair, slow | tt | slow | fast |
@@ -105,7 +105,7 @@ tt. The cascodes hold the drains of MNA and MND at 0.18 to 0.34 V, against 0.6 t
 so the outputs carry about 60 µA rather than 70 µA, and g_m falls by 11% from the bare pair and by 15% from the
 NMOS pair.
 
-Balance bench at GAIN's pulse code, worst over `vctrl` and both `fb` offsets (schematic, attempt 2 of "Pump:
+Balance bench at GAIN's pulse code for seven output units, worst over `vctrl` and both `fb` offsets (schematic, attempt 2 of "Pump:
 balance at the divider common mode", section "PMOS pair on the committed pulser", which gives the commands).
 
 | Corner | NMOS pair | PMOS pair | Worst point |
@@ -119,16 +119,16 @@ The NMOS pair's figures at tt, slow and fast are the clean-clone rehearsal's at 
 figure is at pulse code 0.
 
 ## Status
-The committed pump has the PMOS pair, and the headroom fault is gone. The balance row is met at tt, slow and the
-slow crossing with low R and C, and missed at fast by 0.05 µA at `vctrl` = 0.5 V, where the PMOS steering
+The committed pump has the PMOS pair, and the headroom fault is gone. With seven output units the balance row is
+met at tt, slow and the slow crossing with low R and C, and missed at fast by 0.05 µA at `vctrl` = 0.5 V, where the PMOS steering
 switches are near their threshold. The next steps for that end are in "Pump: balance at the divider common
 mode", section "PMOS pair on the committed pulser".
 
-- g_m · R is 2.13 at tt, 2.23 at slow and 1.98 at fast, under the 2.4 to 2.6 that the loop was sized on. Eight
-  output units in place of seven (MNA and MND at 8, MPA and MPD at 16, MCA and MCD at 9.14 µm, the replica
-  unchanged) would bring it back. The pump bench's deck at tt with that change made in its netlist read g_m
+- With seven output units g_m · R is 2.13 at tt, 2.23 at slow and 1.98 at fast, under the 2.4 to 2.6 that the
+  loop was sized on. The committed pump has eight (MNA and MND at 8, MPA and MPD at 16, MCA and MCD at 9.14 µm,
+  the replica unchanged), and the figures above are for seven. Its balance reads 0.175 µA at tt and 0.265 µA at
+  fast (attempt 3), and slow and the crossing have not been run on it. The pump bench's deck at tt with that change made in its netlist read g_m
   0.444 mS (g_m · R 2.44), K_pd 13.97 µA/rad, −0.093 µA at zero input and 1.387 mW (schematic, the deck of
-  `signoff sim signoff/hydrel.toml pump --corner tt` run directly with `ngspice -b`). The balance bench has not
-  been run on it.
+  `signoff sim signoff/hydrel.toml pump --corner tt` run directly with `ngspice -b`).
 - The pair changes g_m, K_pd and the pulse's charge under every committed parameter file and the loop bench's
   curve. `make params` and the sampler, loop and balance benches must run again on it.

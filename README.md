@@ -79,7 +79,7 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | div2 | 473 mV differential peak at 3.2 GHz input (508 at 2.9, 438 at 3.5 GHz), crossing slope 4.96 mV/ps, quadrature error -1.9 degrees, 7.3 mW |
 | div2_slope | held I sample 4.22 mV/ps of timing error with the divider driving the sampler (2.93 at slow, 5.83 at fast), so the detector gain still moves with the corner (see Attempts at a regulated divider slope) |
 | sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
-| pump | g_m 0.389 mS, K_pd 12.2 uA/rad at tpul = 3, zero-input current -0.058 uA, 1.36 mW |
+| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.39 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |

@@ -127,7 +127,7 @@ mode", section "PMOS pair on the committed pulser".
 - With seven output units g_m · R is 2.13 at tt, 2.23 at slow and 1.98 at fast, under the 2.4 to 2.6 that the
   loop was sized on. The committed pump has eight (MNA and MND at 8, MPA and MPD at 16, MCA and MCD at 9.14 µm,
   the replica unchanged), and the figures above are for seven. Its balance reads 0.175 µA at tt and 0.265 µA at
-  fast (attempt 3), and slow and the crossing have not been run on it. The pump bench's deck at tt with that change made in its netlist read g_m
+  fast (attempt 3), and slow and the crossing have not been run on it. The pump bench at tt with eight units read g_m
   0.444 mS (g_m · R 2.44), K_pd 13.97 µA/rad, −0.093 µA at zero input and 1.387 mW (schematic, `signoff sim
   signoff/hydrel.toml pump --corner tt --out build/signoff/c4_pump_tt` on the committed pump).
 - The pair changes g_m, K_pd and the pulse's charge under every committed parameter file and the loop bench's

@@ -79,7 +79,7 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
 | div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
 | sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
-| pump | g_m 0.460 mS, K_pd 14.5 uA/rad at tpul = 3, zero-input current +0.047 uA, 1.15 mW |
+| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.39 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |

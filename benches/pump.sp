@@ -55,7 +55,7 @@ set num_threads=1
 set noaskquit
 
 * drain currents of the bias, transconductor and servo devices on vdd, the rest of the supply being the pulser's
-save all @m.xp.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpa.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpd.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl1.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl2.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl3.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl4.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpg.msky130_fd_pr__pfet_01v8[id]
+save all @m.xp.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpa.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpd.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpl2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpl3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpl4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpg.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpt.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpst.msky130_fd_pr__pfet_01v8[id]
 
 * nominal width, positive offset
 tran 1p 17.5n 0 3p
@@ -68,7 +68,7 @@ meas tran vsup avg v(vdd) from=7n to=17n
 let tpul = toff - ton
 let tstart = (ton - tref) * 1e9
 let pwr = -1000 * isup * vsup
-let ibranch = @m.xp.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpm.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpa.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpd.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpl1.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpl2.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpl3.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpl4.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpg.msky130_fd_pr__pfet_01v8[id]
+let ibranch = @m.xp.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpm.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpa.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpd.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpl1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpl2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpl3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpl4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpg.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpt.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpst.msky130_fd_pr__pfet_01v8[id]
 meas tran ibranches avg ibranch from=7n to=17n
 let pulser_pwr = -1000 * (isup + abs(ibranches)) * vsup
 let lockerr = (tref - 7.5n) * 1e12

@@ -18,6 +18,9 @@ STAND_IN = """* stand-in pump for the pulser power lines
 .subckt sky130_fd_pr__pfet_01v8 d g s b
 msky130_fd_pr__pfet_01v8 d g s b pch w=10u l=1u
 .ends
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
+msky130_fd_pr__pfet_01v8_lvt d g s b pch w=10u l=1u
+.ends
 .subckt pump vdd vss
 {branches}
 rpulser vdd vss 1.8k
@@ -46,7 +49,7 @@ def bench_lines():
              (r"let ibranch = ", r"meas tran ibranches ", r"let pulser_pwr = ")]
     if not save or not all(lines):
         raise ValueError("pump bench: no pulser power lines")
-    names = re.findall(r"@m\.xp\.(\w+)\.msky130_fd_pr__pfet_01v8\[id\]", save.group(1))
+    names = re.findall(r"@m\.xp\.(\w+)\.msky130_fd_pr__(pfet_01v8(?:_lvt)?)\[id\]", save.group(1))
     return names, "save all " + save.group(1), "\n".join(line.group(0) for line in lines)
 
 
@@ -61,8 +64,8 @@ def run_stand_in(names, save, lines, tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed for the pump bench's lines"
     branches = []
-    for number, name in enumerate(names, start=1):
-        branches.append(f"{name} d{number} vss vdd vdd sky130_fd_pr__pfet_01v8")
+    for number, (name, model) in enumerate(names, start=1):
+        branches.append(f"{name} d{number} vss vdd vdd sky130_fd_pr__{model}")
         branches.append(f"isink{number} d{number} vss {10 * number}u")
     deck = tmp_path / "stand_in.sp"
     deck.write_text(STAND_IN.format(branches="\n".join(branches), save=save, lines=lines))
@@ -96,8 +99,8 @@ def test_branch_list_is_every_non_pulser_pmos_on_vdd():
     on_vdd = set()
     for line in NETLIST.read_text().splitlines():
         words = line.split()
-        if len(words) > 5 and words[5] == "sky130_fd_pr__pfet_01v8" and words[3] == "vdd":
-            on_vdd.add(words[0])
-    branches = {name for name in on_vdd if not PULSER_PMOS.match(name)}
+        if len(words) > 5 and words[5].startswith("sky130_fd_pr__pfet_01v8") and words[3] == "vdd":
+            on_vdd.add((words[0], words[5].removeprefix("sky130_fd_pr__")))
+    branches = {(name.upper(), model) for name, model in on_vdd if not PULSER_PMOS.match(name)}
     names, _, _ = bench_lines()
-    assert {name.upper() for name in names} == {name.upper() for name in branches}
+    assert {(name.upper(), model) for name, model in names} == branches

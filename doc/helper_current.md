@@ -17,7 +17,7 @@ so the current still scales with n.
 
 | Device | Size | Reason |
 |---|---|---|
-| RV | res_high_po_1p41, L = 156 | 17.47 µA a unit at tt, that is 6.5 · 21.5 µA / 8 |
+| RV | res_high_po_1p41, L = 203 | 13.5 µA a unit at tt, about 6 · I_sspd,max / 8 on the PMOS-pair pump and the held divider slope |
 | M40 | nfet_01v8_lvt, W = 16, L = 0.5 | pass device, keeps the amplifier output at 1.35 V at slow (1.71 V) |
 | M41, M42 | nfet_01v8, W = 4, L = 1 | unit NMOS diode and its copy into the PMOS diode |
 | M43 | pfet_01v8, W = 24, L = 1 | unit PMOS diode |
@@ -108,6 +108,18 @@ helper now follows g_m · (vdd - vref), so the ratio at slow comes right once th
 (Failure: the helper is still too strong at slow against the core's detector gain). These ratios are estimates from the block benches. The `blocks` row reads
 `ifll_per_n` from the parameter files, which `make params` must write again on this circuit.
 
+## Rescaled for the PMOS-pair pump and the held divider slope
+
+RV was first sized (L = 156, 17.47 µA a unit) on the committed gain files of the NMOS-pair pump. The PMOS-pair pump
+and the divider with a held slope change I_sspd,max before any gain file is measured on them, so RV was sized again
+on an estimate. We scaled each corner's in-core K_d by the pump bench's g_m and the `div2_slope` bench's held slope,
+new against old, and kept the tt in-core fraction (0.80) at every corner, since the slow loss was the tail in triode.
+That gives K_d at n = 8 of about 1.8, 1.27 and 1.84 fC/ps at tt, slow and fast. With the unit currents above the
+ratio would then run from 6.5 at tt to about 8.0 at fast, so RV was lengthened to L = 203 to put tt at about 6.0 and
+the spread inside 5.3 to 8. The `fll_pump` bench at tt then gives 13.53 µA a unit (schematic,
+`signoff sim signoff/hydrel.toml fll_pump --corner tt`). The ratio that counts is the `blocks` bench's
+`helper_fll_ratio`, on the gain files that `make params` measures on these circuits.
+
 ## Attempts
 
 | Attempt | Result | Command |
@@ -115,3 +127,4 @@ helper now follows g_m · (vdd - vref), so the ratio at slow comes right once th
 | 5T amplifier with a W = 8 pfet_01v8 mirror load, RV L = 155 | unit 17.47 / 13.90 / 21.96 µA at tt / slow / fast; `vs` 8 mV above `vref`, its pair in triode at the mirror's 0.61 V (Failure: the helper's V/I amplifier held `vs` 8 mV above `vref`) | `fll_pump` bench at each corner, and an operating-point deck from its `run.sp` |
 | lvt mirror load W = 16, M40 W = 16, RV L = 155 | offset 3.3 to 3.8 mV, unit 17.58 µA at tt | same |
 | RV L = 156 | 17.47 µA at tt, the figures above | same |
+| RV L = 203, sized on the estimate above | 13.53 µA at tt | `signoff sim signoff/hydrel.toml fll_pump --corner tt` |

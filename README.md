@@ -79,11 +79,11 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
 | div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
 | sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
-| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.39 mW |
+| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.30 mW of which the windowed pulser takes 0.63 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
-| fll_pump | 86.7 / 138.3 / 206.9 uA up at tpul = 0 / 3 / 7, within 2.7% over `vctrl` 0.5 to 1.3 V; unit current 17.5 uA from (vdd - vref) over a res_high_po, so it follows the pump's g_m times the divider's swing within -1.3 to +4.1% over corners (see Helper pump current) |
+| fll_pump | 67.1 / 107.2 / 160.4 uA up at tpul = 0 / 3 / 7; unit current 13.5 uA from (vdd - vref) over a res_high_po, so it follows the pump's g_m times the divider's swing within -1.3 to +4.1% over corners (see Helper pump current) |
 | div16 | divides by 16 at 1.64 GHz, first stage toggles to 4.5 GHz, 0.47 mW |
 | loop_filter | 5.49 kOhm, 46.1 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
 | outbuf | 553 mV differential peak into 50 fF, 5.6 mW |

@@ -114,7 +114,7 @@ measured.
 ## Repaired pump attempt (commit 83ea45a)
 These attempts ran on the circuit of a side branch whose tree is commit 83ea45a, not on the committed pump. Its
 pump has the PMOS pair of "Pump: tail in triode at the slow common mode" (section "Attempted fix: PMOS input
-pair, not adopted") and the pulser of "Pump: windowed pulser attempt". The replica of attempt 1 above is not part
+pair, not adopted") and the clock-gated pulser of "Pump: windowed pulser" (section "Clock-gated window (commit 0096cde)"). The replica of attempt 1 above is not part
 of it, because a PMOS tail from `vdd` no longer moves with the track and hold swing.
 
 The balance bench runs at the pulse code that GAIN picks at each corner, on the branch and on main alike. The
@@ -146,7 +146,7 @@ probe edge at −4 mV, so the line still passes close to zero there.
 Attempt 2 meets the row at slow (0.178 µA) and misses it at tt (0.264 µA) and fast (0.406 µA), each time at
 `vctrl` = 0.5 V. At the slow crossing with low resistors and capacitors the first point read −0.337 µA with a
 pump gain of 81 nA/mV, two and a half times the slow figure. The windowed pulser stalls there and its pulse at
-n = 5 runs until `ref` falls ("Pump: windowed pulser attempt", section "Stall at the slow, low-RC crossing"), so
+n = 5 runs until `ref` falls ("Pump: windowed pulser", section "Clock-gated window (commit 0096cde)"), so
 the run was stopped.
 
 ### What is left

@@ -24,7 +24,7 @@ capacitors with more than ten times the gate. A source follower per held node mo
 narrow the spread, and it adds a pole and its own noise on the held nodes.
 
 ## Fix: PMOS input pair
-The committed pump takes its pair from commit 6944b04 (the windowed pulser of "Pump: windowed pulser attempt",
+The committed pump takes its pair from commit 6944b04 (the clock-gated pulser of "Pump: windowed pulser" (section "Clock-gated window (commit 0096cde)"),
 which the side branch of commit 83ea45a carried with it, is not taken). The pair is PMOS (MQA, MQD, 16 µm,
 L = 0.15 µm, their well on `cs`) on a four-unit PMOS tail from `vdd` (MPT, 20 µA). Its source sits 0.4 to 0.9 V
 above the common mode, so the tail stays in saturation at every corner, and its drains go to NMOS diodes (MFA,

@@ -338,9 +338,10 @@ def choose_preset(table, volts=VCTRL_POINTS):
 
 # decks
 
-def deck_text(title, lines, body, control):
-    return "\n".join([title, *lines, *body, ".option method=trap gmin=1e-11", ".control", "set num_threads=1",
-                      "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]) + "\n"
+def deck_text(title, lines, body, control, options=""):
+    option = f".option method=trap gmin=1e-11 {options}".rstrip()
+    return "\n".join([title, *lines, *body, option, ".control", "set num_threads=1", "set wr_singlescale",
+                      "set wr_vecnames", *control, ".endc", ".end"]) + "\n"
 
 
 DECK_CPU = {}
@@ -403,7 +404,9 @@ def tank_runs(env, lines, runs, name, every_load=False, longer=()):
                     "let i_diff = v(i_p) - v(i_n)",
                     "let out_diff = v(out_p) - v(out_n)",
                     f"wrdata {name}_{label}.txt osc_diff i_diff out_diff"]
-    run_deck(env, name, deck_text(f"* Hydrel tank fit {name}", lines, body, control))
+    # A step that the default truncation tolerance allows kicked the varactor model's cosh out of range at tt, band 0,
+    # 0.9 V (timestep too small at 0.31 ns), so the tank runs take a tighter one.
+    run_deck(env, name, deck_text(f"* Hydrel tank fit {name}", lines, body, control, options="trtol=1"))
     return {label: waves(env, f"{name}_{label}") for label, *_ in runs}
 
 

@@ -15,7 +15,7 @@
 
 * Pulse code that GAIN picks at this corner (tpul_code in the corner's parameter file); change it here when the
 * loop is resized. Its bits drive the pump and the helper's pump through kit inverters, as the logic would.
-.param code={vdd < 1.75 ? 3 : (vdd > 1.85 ? 2 : 3)}
+.param code={vdd < 1.75 ? 3 : (vdd > 1.85 ? 3 : 3)}
 .param bit0={code - 2 * floor(code / 2)} bit1={floor(code / 2) - 2 * floor(code / 4)} bit2={floor(code / 4)}
 
 * I/Q at 1.6 GHz: common mode and differential peak of the divider at this corner, from its bench

@@ -302,11 +302,12 @@ named here.
      - The pump's tail is in triode at the slow corner's divider common mode (0.566 V), so its gain halves and the
        balance reads 0.86 uA at slow and 2.84 uA at the slow, low-resistance crossing.
      - major
-     - Not fixed in the committed pump. No NMOS pair fits the 0.29 V spread of the common mode over corners. A
-       PMOS-input pair folded onto the steering nodes met the balance at slow (0.178 uA) but missed it at tt and
-       fast, and its windowed pulser stalls at the crossing (``doc/failure_pump_headroom.md``). The ``balance``
-       bench now runs at GAIN's code of each corner.
-     - Row balance_offset (pending), attempts in ``doc/balance_attempts.md``.
+     - Fixed. No NMOS pair fits the 0.29 V spread of the common mode over corners, so the pump now has a PMOS
+       input pair on a PMOS tail from ``vdd``, folded by cascoded NMOS mirrors onto the steering nodes, with a
+       replica feed for the PMOS halves and a servo that keeps its gain at 0.5 V (``doc/failure_pump_headroom.md``).
+       The ``balance`` bench at GAIN's code reads 0.179, 0.148 and 0.292 uA at tt, slow and fast, the fast
+       figure at ``vctrl`` = 0.5 V, near the PMOS steering switches' threshold (``doc/balance_attempts.md``).
+     - Row balance_offset (met at tt and slow, pending at fast), attempts in ``doc/balance_attempts.md``.
    * - M5
      - The model's parameters come from committed files, blind to the simulated netlist.
      - major
@@ -315,9 +316,13 @@ named here.
    * - M6
      - CI takes 68 to 88 minutes; the pump's pulser toggles 14 TSPC stages at 1.6 GHz in every cycle.
      - major
-     - Not fixed. A windowed pulser cut the pulser's power from 0.72 to 0.47 mW at tt but added devices, started
-       21 to 25 ps late and stalls at the slow, low-resistance crossing (``doc/pump_pulser_attempt.md``).
-     - The CI time in ``README.md``.
+     - The pulser's counting stages now precharge only while ``ref`` is high, through a series PMOS on each
+       stage, so they sit idle outside that window and see the same clock edges as before. The start and widths
+       stay within 3 and 6 ps at every corner and at the slow, low-resistance crossing, where the clock-gated
+       attempt stalled. The pulser takes 0.63 mW at tt against 0.72 mW, a saving of 11 to 12%, because the
+       squarers and clock nets still run in every cycle (``doc/pump_pulser_attempt.md``). The CI time is not
+       fixed (M5).
+     - ``pump`` bench (``pulser_power_mw``, with its tests), and the CI time in ``README.md``.
    * - M7
      - A count that a reference stop stretched stands in GAIN.
      - major
@@ -382,15 +387,21 @@ Review of the revised loop plan
    * - P2
      - The tolerance must be on K_d · R, and the held slope is not regulated.
      - major
-     - Not met: K_d · R is 11.9, 4.7 and 12.3 mV ns/ps at tt, slow and fast (n = 8, 8 and 7). The divider's replica holds its DC swing, but the
-       held slope follows the shaping load's R C and the replica's tail is in triode at slow
-       (``doc/failure_div2_swing_regulation.md``).
-     - ``gain`` bench, ``div2_slope`` bench (``doc/div2_swing_attempts.md``). Pending: bandwidth.
+     - The divider's shaping loads are now gate capacitors, whose value moves against the resistor over
+       corners, and its tails take a fixed current through the replica, so the held slope is 3.78, 3.79 and
+       4.02 mV/ps at tt, slow and fast in the ``div2_slope`` bench (it was 4.22, 2.93 and 5.83), and the fit's
+       sampler slope 4.53, 4.76 and 4.75 mV/ps. With the pump's g_m · R of 2.19, 2.25 and 2.00 the block fits
+       put K_d · R within +8 and -4% of tt (``doc/failure_div2_swing_regulation.md``). K_d · R in the core is in
+       ``doc/failure_loop_gain.md``.
+     - ``gain`` bench, ``div2_slope`` bench (``doc/div2_swing_attempts.md``); rows bandwidth and phase_margin.
    * - P3
      - I_fll = 20 uA · n breaks the weak-helper rule.
      - major
-     - Not built. The rules need I_fll / I_sspd,max between about 5.3 and 8.
-     - Row helper_rules (pending).
+     - The helper pump's unit current is (vdd - vref) across a resistor of the constant-gm bias's type, with
+       ``vref`` taken from the divider's ladder, so it follows g_m times the swing reference within -1.3 to +4.1%
+       over corners (``doc/helper_current.md``). It is sized on an estimate of the new pump's gain in the core for
+       about 6 I_sspd,max at tt. The rules need I_fll / I_sspd,max between about 5.3 and 8.
+     - Row helper_rules.
    * - P4
      - Feeds fast enough for the static gain would load the tank below Q = 8.
      - major

@@ -175,22 +175,21 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 
 - Kvco is about 60 MHz/V rather than 40. It is flat over the whole `vctrl` range, because each varactor now sits
   across the differential swing (`doc/failure_osc_kvco_compression.md`). The gain step aims n times Kvco at
-  8 x 57 MHz/V, the middle of the loop gains that meet bandwidth and phase margin at every corner on the gains
-  measured in the core, so it picks n = 8 at tt and slow and n = 7 at fast.
-- The detector's charge per picosecond, measured in the core by the `gain` bench, moves with the corner far more than
-  the plan allows: at slow the divider's low common mode starves the pump's tail and the held slope falls with the
-  divider's shaping load, and the gain step measures Kvco alone, so it cannot correct it
-  (`doc/failure_loop_gain.md`, `doc/failure_detector_gain_spread.md`). A PMOS-input pump was tried and is not adopted
-  (`doc/failure_pump_headroom.md`). The divider now holds its held slope within 1.00 / 1 / 1.06 of tt with a higher
-  common mode at every corner (Attempts at a regulated divider slope, second round), but the gain and parameter
-  files still come from the previous divider until `make params` runs again.
+  8 x 57 MHz/V, the middle of the loop gains that meet bandwidth and phase margin at every corner, so it picks
+  n = 8 at every corner.
+- The pump's input pair is PMOS on a tail from `vdd`, folded onto the steering nodes, because no NMOS pair keeps
+  its tail in saturation over the divider's common-mode spread (`doc/failure_pump_headroom.md`). The divider's
+  shaping loads are gate capacitors and its tails take a fixed current through the replica, so the held slope no
+  longer follows the load's R C (Attempts at a regulated divider slope, second round). The helper pump's unit
+  current is the divider's swing reference over a resistor of the pump bias's type (`doc/helper_current.md`).
 - The hand-over has a release threshold. While `en` is high, a PFD pulse longer than about 0.9 t_DZ still counts as
   passed, so `en` clears only once the helper has pulled the phase well inside the sampler's hold range
   (`doc/failure_deadzone_edge_chatter.md`).
 - `vvar` falls about 0.96 mV/C, which keeps a band's 3.2 GHz point within 20 mV from -40 to 125 C
   (`doc/failure_temperature_drift.md`).
-- The pump's PMOS halves are servoed to its tail, because the pair's gates sit at the divider's common mode, where the
-  tail is starved (`doc/failure_vctrl_balance.md`).
+- The pump's PMOS halves are fed from a replica of its NMOS outputs and servoed so that the dump node follows
+  `vctrl`, because a fixed feed leaves a net current on `vctrl` (`doc/failure_vctrl_balance.md`,
+  `doc/balance_attempts.md`).
 - The model's block fits, the loop bench's curve on the whole core and the loop gains measured in the core are made by
   `make params` and committed with a digest of every circuit source, rather than made again in every CI run. The
   benches that read them refuse a stale file, and the `blocks` bench measures the loop filter again itself

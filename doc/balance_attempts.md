@@ -286,3 +286,19 @@ so only the `signoff sim` rows count.
 Attempt 3 meets the row at tt (0.175 µA) and misses at fast (0.265 µA), again at 0.5 V only. The pump gain rises
 with the eighth unit by 12 to 14%. Slow and the slow crossing with low R and C have not been run on it, so attempt
 2 (commit a648f6b) is the last circuit measured at every corner.
+
+### On the merged circuits
+Attempt 4 is attempt 3 in the tree that also carries the windowed pulser, the divider with gate-capacitor shaping
+loads and the helper pump's V/I current, at GAIN's code n = 8 at every corner, worst of the two `fb` offsets
+(schematic, `signoff sim signoff/hydrel.toml balance --out build/signoff/bal_pre`, all three corners side by side).
+
+| Attempt | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV |
+|---|---|---|---|---|---|---|---|
+| 4 | tt | +0.179 | +0.042 | −0.009 | −0.043 | −0.040 | 47.7 to 49.8 |
+| 4 | slow | +0.102 | −0.039 | −0.102 | −0.117 | −0.148 | 40.7 to 41.9 |
+| 4 | fast | +0.292 | +0.046 | −0.044 | −0.036 | −0.042 | 53.2 to 55.4 |
+
+The row is met at tt (0.179 µA) and slow (0.148 µA) and missed at fast (0.292 µA), at 0.5 V as before. The higher
+common mode of the new divider at fast (964 mV against 857) adds 0.03 µA there against attempt 3. At slow the
+worst point has moved to 1.3 V, where the `fb` offset of −1.8 ns reads 0.07 µA more negative than +1.9 ns, so the
+helper's gated pump now leaks there. The slow crossing with low R and C has not been run on these circuits.

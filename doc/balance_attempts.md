@@ -298,7 +298,8 @@ loads and the helper pump's V/I current, at GAIN's code n = 8 at every corner, w
 | 4 | slow | +0.102 | −0.039 | −0.102 | −0.117 | −0.148 | 40.7 to 41.9 |
 | 4 | fast | +0.292 | +0.046 | −0.044 | −0.036 | −0.042 | 53.2 to 55.4 |
 
-The row is met at tt (0.179 µA) and slow (0.148 µA) and missed at fast (0.292 µA), at 0.5 V as before. The higher
-common mode of the new divider at fast (964 mV against 857) adds 0.03 µA there against attempt 3. At slow the
-worst point has moved to 1.3 V, where the `fb` offset of −1.8 ns reads 0.07 µA more negative than +1.9 ns, so the
-helper's gated pump now leaks there. The slow crossing with low R and C has not been run on these circuits.
+The row is met at tt (0.179 µA) and slow (0.148 µA) and missed at fast (0.292 µA), at 0.5 V as before. The fast
+figure is 0.03 µA above attempt 3, and we have not split that between the new divider's higher common mode
+(964 mV against 857) and the pulser. At slow the worst point has moved to 1.3 V, where the `fb` offset of −1.8 ns
+reads 0.07 µA more negative than +1.9 ns, so part of it follows the helper's `fb` timing. We have not split it
+either. The slow crossing with low R and C has not been run on these circuits.

@@ -41,7 +41,9 @@ LOCK_GUESS = {"tt": 0.740, "slow": 0.948, "fast": 0.735}
 # Ten times the default gmin lets the operating point of the whole core converge at every corner. KLU took 17% less
 # CPU on a 9.5 ns deck of the whole core, but a settling run at tt then stopped at 38.7 ns on a time step too small
 # in the PFD, where Sparse 1.3 ran on, so the decks keep Sparse.
-TRANSIENT_OPTIONS = ".option method=trap gmin=1e-11"
+# The whole-core operating point at fast, band 10, 0.985 V failed gmin and source stepping under the sign-off's
+# settings on these circuits; a plain Newton start converged, as in the balance bench.
+TRANSIENT_OPTIONS = ".option method=trap gmin=1e-11 gminsteps=0"
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
 CURVE_VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CURVE_FIRST = 18e-9

@@ -303,3 +303,43 @@ figure is 0.03 µA above attempt 3, and we have not split that between the new d
 (964 mV against 857) and the pulser. At slow the worst point has moved to 1.3 V, where the `fb` offset of −1.8 ns
 reads 0.07 µA more negative than +1.9 ns, so part of it follows the helper's `fb` timing. We have not split it
 either. The slow crossing with low R and C has not been run on these circuits.
+
+### Steering switches
+Attempts 5 to 11 change only the PMOS steering switches MSA1, MSA2, MSB and MSC of attempt 4, always keeping MSC
+the same device and size as MSB and each MSA half at half of MSB. At `vctrl` = 0.5 V the switches' gates swing to
+ground while `pa` sits near 0.9 V, and with the body on `vdd` the standard device is close to its threshold there.
+The single points below are the deck of `signoff sim signoff/hydrel.toml balance --corner fast --out
+build/signoff/sw_base_fast` run with `ngspice -b` in a copy of its directory with the `.spiceinit` that `signoff
+sim` writes, the switch lines changed in its netlist and the `vctrl` list cut to 0.5 V. With that `.spiceinit` the
+direct run of attempt 5 gave the same figure to five digits as the first point of the `signoff sim` run on the same
+netlist. Figures are schematic, at fast, in µA, worst of the two `fb` offsets (the two agree within 0.0001 µA).
+Attempt 4 read +0.292 µA at this point.
+
+| Attempt | MSA1, MSA2 / MSB, MSC | Corner | 0.5 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|
+| 5 | LVT, L = 0.35 µm, 4 / 8 µm | fast | +0.268 | 52.0 | single point as above; also the first point of `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/sw_lvt4_fast`, stopped after it |
+| 6 | standard, 2 / 4 µm, body tied to the source (`pa`, and `pd` for MSC) | fast | +0.354 | 53.0 | single point as above |
+| 7 | LVT, L = 0.35 µm, 6 / 12 µm | fast | +0.296 | 51.6 | single point as above |
+| 8 | LVT, L = 0.35 µm, 8 / 16 µm | fast | +0.311 | 51.4 | single point as above |
+| 9 | LVT, L = 0.35 µm, 3 / 6 µm | fast | +0.247 | 51.7 | single point as above |
+| 10 | LVT, L = 0.35 µm, 2 / 4 µm | fast | +0.271 | 53.1 | single point as above |
+| 11 | standard, L = 0.15 µm, 1 / 2 µm | fast | +0.252 | 53.7 | single point as above |
+
+More overdrive alone does not remove the excess. The LVT switches take off 0.02 to 0.045 µA, with the least offset
+at 3 / 6 µm, and wider LVT switches read worse (8 / 16 µm gives more than the standard device). Tying the body to
+the source lowers the threshold by more than LVT does at this point, yet reads 0.06 µA worse, most likely because
+the n-well then hangs on `pa`. Halving the standard switches does about as well as the best LVT size. So the offset
+follows the capacitance on `pa` and on the switch gates at least as much as the threshold, and a cure at the switch
+device alone leaves about 0.05 µA above the row. The full `signoff sim` run of attempt 9 read +0.247, +0.059, +0.001
+and +0.016 µA at 0.5, 0.7, 0.9 and 1.1 V (pump gain 51.7 to 55.7 nA/mV) and was stopped before 1.3 V (`signoff sim
+signoff/hydrel.toml balance --corner fast --out build/signoff/sw_lvt3_fast`).
+
+The share of the `vctrl` side between its two halves did much more. MSA1 turns on from the first inverter and off
+before MSB turns back on, while MSA2 (third inverter) holds `pa` on `vctrl` until MSB has taken over. With the
+switches near threshold at 0.5 V, `pa` follows whichever gate is lowest, so how the current passes between the
+halves and MSB at the two edges depends on `vctrl`. Attempt 12 keeps the LVT switches of attempt 9 and moves the
+split from 3 + 3 µm to 4.5 + 1.5 µm.
+
+| Attempt | MSA1 + MSA2 / MSB, MSC | Corner | 0.5 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|
+| 12 | LVT, L = 0.35 µm, 4.5 + 1.5 / 6 µm | fast | +0.075 | 51.5 | single point as above |

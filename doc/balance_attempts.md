@@ -343,3 +343,25 @@ split from 3 + 3 µm to 4.5 + 1.5 µm.
 | Attempt | MSA1 + MSA2 / MSB, MSC | Corner | 0.5 V | pump gain, nA/mV | Command |
 |---|---|---|---|---|---|
 | 12 | LVT, L = 0.35 µm, 4.5 + 1.5 / 6 µm | fast | +0.075 | 51.5 | single point as above |
+
+The `signoff sim` rows of attempt 12 (commit 3dce113) follow, in the layout of the earlier tables.
+
+| Attempt | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|
+| 12 | fast | +0.074 | −0.105 | −0.132 | −0.040 | +0.086 | 51.5 to 55.8 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/sw_split_fast` |
+
+Attempt 12 meets the row at fast (0.132 µA, at 0.9 V). The split does not only take the 0.5 V end down. It moves
+the whole fast range by −0.10 to −0.17 µA, and the middle now carries the worst point. In the pump bench at tt
+(schematic) g_m and K_pd stay within 2% of attempt 4, but the current at zero input moves by −0.17 µA, the same
+shift seen in the balance bench.
+
+| Pump bench at tt | attempt 4 | attempt 12 |
+|---|---|---|
+| g_m | 0.4440 mS | 0.4500 mS (+1.4%) |
+| K_pd at tpul = 3 | 13.97 µA/rad | 14.11 µA/rad (+1.0%) |
+| current at zero input | −0.093 µA | −0.262 µA |
+| power | 1.301 mW | 1.303 mW |
+
+The commands were `signoff sim signoff/hydrel.toml pump --corner tt --out build/signoff/sw_base_pump_tt` on the
+tree before the change and `signoff sim signoff/hydrel.toml pump --corner tt --out build/signoff/sw_split_pump_tt`
+on commit 3dce113.

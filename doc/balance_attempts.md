@@ -365,3 +365,25 @@ shift seen in the balance bench.
 The commands were `signoff sim signoff/hydrel.toml pump --corner tt --out build/signoff/sw_base_pump_tt` on the
 tree before the change and `signoff sim signoff/hydrel.toml pump --corner tt --out build/signoff/sw_split_pump_tt`
 on commit 3dce113.
+
+At slow the same split goes the other way and much further (`signoff sim signoff/hydrel.toml balance --corner slow
+--out build/signoff/sw_split_slow`, schematic).
+
+| Attempt | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV |
+|---|---|---|---|---|---|---|---|
+| 12 | slow | −0.246 | −0.349 | −0.331 | −0.251 | −0.205 | 41.3 to 42.2 |
+
+Attempt 12 misses the row at slow (0.349 µA, at 0.7 V), against +0.102 to −0.148 µA for attempt 4, so the split is a lever
+on the whole range whose strength differs by corner rather than a cure at the 0.5 V end. A milder split sits in
+between. Its single points at 0.5 V were run like the fast ones above, the slow one in the deck of the slow command
+above.
+
+| Attempt | MSA1 + MSA2 / MSB, MSC | Corner | 0.5 V | pump gain, nA/mV |
+|---|---|---|---|---|
+| 13 | LVT, L = 0.35 µm, 3.5 + 2.5 / 6 µm | fast | +0.198 | 51.6 |
+| 13 | | slow | −0.032 | 41.2 |
+
+Attempt 13 has no full rows, and its fast point already sits at the limit. The pump on this branch therefore keeps
+the switches of attempt 4. The next steps we see are the slow and tt rows of attempt 9 (LVT 3 + 3 µm), which tell
+how much of attempt 12's slow shift is the split and how much the LVT device, and a split that follows the
+corner, for example MSA2 driven from an edge whose delay tracks the switches' threshold.

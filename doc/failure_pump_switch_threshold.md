@@ -11,10 +11,10 @@ The PMOS steering switches (MSA1 and MSA2 to `vctrl`, MSB to `dump`) have their 
 sits about 0.4 V above `vctrl`. At 0.5 V, cold and with the body on `vdd`, the standard device is then close to its
 threshold and works as a source follower rather than a switch. The current on `pa` passes to whichever switch has
 the lower gate, so the charge each edge leaves on `vctrl` depends on the gate waveforms of the three switches and
-on the capacitance of `pa`, and it differs from what the switches do higher up the range. Switch size and threshold
-alone took off at most 0.045 µA, and wider switches or a body tied to `pa` made it worse.
+on the capacitance of `pa`, and it differs from what the switches do higher up the range.
 
 ## Fix
-The switches are LVT at L = 0.35 µm (MSB and MSC 6 µm), and the `vctrl` side is split 4.5 µm on MSA1 (first
-inverter) and 1.5 µm on MSA2 (third inverter) instead of equal halves. At fast the 0.5 V point drops to +0.075 µA.
-The figures at every corner are in the section "Steering switches" of "Pump: balance at the divider common mode".
+Not found yet. Switch size and threshold alone took off at most 0.045 µA at fast, and wider switches or a body tied
+to `pa` made it worse. Moving the `vctrl` side's width from MSA2 (third inverter) to MSA1 (first inverter) meets the
+row at fast but shifts slow much further negative, so the pump keeps the switches of attempt 4. The trials and
+their figures are in the section "Steering switches" of "Pump: balance at the divider common mode".

@@ -327,10 +327,10 @@ Attempt 4 read +0.292 µA at this point.
 
 More overdrive alone does not remove the excess. The LVT switches take off 0.02 to 0.045 µA, with the least offset
 at 3 / 6 µm, and wider LVT switches read worse (8 / 16 µm gives more than the standard device). Tying the body to
-the source lowers the threshold by more than LVT does at this point, yet reads 0.06 µA worse, most likely because
+the source removes the body effect, yet reads 0.06 µA worse, most likely because
 the n-well then hangs on `pa`. Halving the standard switches does about as well as the best LVT size. So the offset
 follows the capacitance on `pa` and on the switch gates at least as much as the threshold, and a cure at the switch
-device alone leaves about 0.05 µA above the row. The full `signoff sim` run of attempt 9 read +0.247, +0.059, +0.001
+device alone leaves about 0.05 µA above the row. The `signoff sim` run of attempt 9 read +0.247, +0.059, +0.001
 and +0.016 µA at 0.5, 0.7, 0.9 and 1.1 V (pump gain 51.7 to 55.7 nA/mV) and was stopped before 1.3 V (`signoff sim
 signoff/hydrel.toml balance --corner fast --out build/signoff/sw_lvt3_fast`).
 

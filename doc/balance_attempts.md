@@ -303,3 +303,87 @@ figure is 0.03 µA above attempt 3, and we have not split that between the new d
 (964 mV against 857) and the pulser. At slow the worst point has moved to 1.3 V, where the `fb` offset of −1.8 ns
 reads 0.07 µA more negative than +1.9 ns, so part of it follows the helper's `fb` timing. We have not split it
 either. The slow crossing with low R and C has not been run on these circuits.
+
+### Steering switches
+Attempts 5 to 11 change only the PMOS steering switches MSA1, MSA2, MSB and MSC of attempt 4, always keeping MSC
+the same device and size as MSB and each MSA half at half of MSB. At `vctrl` = 0.5 V the switches' gates swing to
+ground while `pa` sits near 0.9 V, and with the body on `vdd` the standard device is close to its threshold there.
+The single points below are the deck of `signoff sim signoff/hydrel.toml balance --corner fast --out
+build/signoff/sw_base_fast` run with `ngspice -b` in a copy of its directory with the `.spiceinit` that `signoff
+sim` writes, the switch lines changed in its netlist and the `vctrl` list cut to 0.5 V. With that `.spiceinit` the
+direct run of attempt 5 gave the same figure to five digits as the first point of the `signoff sim` run on the same
+netlist. Figures are schematic, at fast, in µA, worst of the two `fb` offsets (the two agree within 0.0001 µA).
+Attempt 4 read +0.292 µA at this point.
+
+| Attempt | MSA1, MSA2 / MSB, MSC | Corner | 0.5 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|
+| 5 | LVT, L = 0.35 µm, 4 / 8 µm | fast | +0.268 | 52.0 | single point as above; also the first point of `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/sw_lvt4_fast`, stopped after it |
+| 6 | standard, 2 / 4 µm, body tied to the source (`pa`, and `pd` for MSC) | fast | +0.354 | 53.0 | single point as above |
+| 7 | LVT, L = 0.35 µm, 6 / 12 µm | fast | +0.296 | 51.6 | single point as above |
+| 8 | LVT, L = 0.35 µm, 8 / 16 µm | fast | +0.311 | 51.4 | single point as above |
+| 9 | LVT, L = 0.35 µm, 3 / 6 µm | fast | +0.247 | 51.7 | single point as above |
+| 10 | LVT, L = 0.35 µm, 2 / 4 µm | fast | +0.271 | 53.1 | single point as above |
+| 11 | standard, L = 0.15 µm, 1 / 2 µm | fast | +0.252 | 53.7 | single point as above |
+
+More overdrive alone does not remove the excess. The LVT switches take off 0.02 to 0.045 µA, with the least offset
+at 3 / 6 µm, and wider LVT switches read worse (8 / 16 µm gives more than the standard device). Tying the body to
+the source removes the body effect, yet reads 0.06 µA worse, most likely because
+the n-well then hangs on `pa`. Halving the standard switches does about as well as the best LVT size. So the offset
+follows the capacitance on `pa` and on the switch gates at least as much as the threshold, and a cure at the switch
+device alone leaves about 0.05 µA above the row. The `signoff sim` run of attempt 9 read +0.247, +0.059, +0.001
+and +0.016 µA at 0.5, 0.7, 0.9 and 1.1 V (pump gain 51.7 to 55.7 nA/mV) and was stopped before 1.3 V (`signoff sim
+signoff/hydrel.toml balance --corner fast --out build/signoff/sw_lvt3_fast`).
+
+The share of the `vctrl` side between its two halves did much more. MSA1 turns on from the first inverter and off
+before MSB turns back on, while MSA2 (third inverter) holds `pa` on `vctrl` until MSB has taken over. With the
+switches near threshold at 0.5 V, `pa` follows whichever gate is lowest, so how the current passes between the
+halves and MSB at the two edges depends on `vctrl`. Attempt 12 keeps the LVT switches of attempt 9 and moves the
+split from 3 + 3 µm to 4.5 + 1.5 µm.
+
+| Attempt | MSA1 + MSA2 / MSB, MSC | Corner | 0.5 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|
+| 12 | LVT, L = 0.35 µm, 4.5 + 1.5 / 6 µm | fast | +0.075 | 51.5 | single point as above |
+
+The `signoff sim` rows of attempt 12 (commit 3dce113) follow, in the layout of the earlier tables.
+
+| Attempt | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV | Command |
+|---|---|---|---|---|---|---|---|---|
+| 12 | fast | +0.074 | −0.105 | −0.132 | −0.040 | +0.086 | 51.5 to 55.8 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/sw_split_fast` |
+
+Attempt 12 meets the row at fast (0.132 µA, at 0.9 V). The split does not only take the 0.5 V end down. It moves
+the whole fast range by −0.10 to −0.17 µA, and the middle now carries the worst point. In the pump bench at tt
+(schematic) g_m and K_pd stay within 2% of attempt 4, but the current at zero input moves by −0.17 µA, the same
+shift seen in the balance bench.
+
+| Pump bench at tt | attempt 4 | attempt 12 |
+|---|---|---|
+| g_m | 0.4440 mS | 0.4500 mS (+1.4%) |
+| K_pd at tpul = 3 | 13.97 µA/rad | 14.11 µA/rad (+1.0%) |
+| current at zero input | −0.093 µA | −0.262 µA |
+| power | 1.301 mW | 1.303 mW |
+
+The commands were `signoff sim signoff/hydrel.toml pump --corner tt --out build/signoff/sw_base_pump_tt` on the
+tree before the change and `signoff sim signoff/hydrel.toml pump --corner tt --out build/signoff/sw_split_pump_tt`
+on commit 3dce113.
+
+At slow the same split goes the other way and much further (`signoff sim signoff/hydrel.toml balance --corner slow
+--out build/signoff/sw_split_slow`, schematic).
+
+| Attempt | Corner | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | pump gain, nA/mV |
+|---|---|---|---|---|---|---|---|
+| 12 | slow | −0.246 | −0.349 | −0.331 | −0.251 | −0.205 | 41.3 to 42.2 |
+
+Attempt 12 misses the row at slow (0.349 µA, at 0.7 V), against +0.102 to −0.148 µA for attempt 4, so the split is a lever
+on the whole range whose strength differs by corner rather than a cure at the 0.5 V end. A milder split sits in
+between. Its single points at 0.5 V were run like the fast ones above, the slow one in the deck of the slow command
+above.
+
+| Attempt | MSA1 + MSA2 / MSB, MSC | Corner | 0.5 V | pump gain, nA/mV |
+|---|---|---|---|---|
+| 13 | LVT, L = 0.35 µm, 3.5 + 2.5 / 6 µm | fast | +0.198 | 51.6 |
+| 13 | | slow | −0.032 | 41.2 |
+
+Attempt 13 has no full rows, and its fast point already sits at the limit. The pump on this branch therefore keeps
+the switches of attempt 4. The next steps we see are the slow and tt rows of attempt 9 (LVT 3 + 3 µm), which tell
+how much of attempt 12's slow shift is the split and how much the LVT device, and a split that follows the
+corner, for example MSA2 driven from an edge whose delay tracks the switches' threshold.

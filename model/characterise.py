@@ -36,14 +36,19 @@ TRANSISTOR_CYCLES = 10
 # The curve's points sit around the preset band's last known 3.2 GHz point on the whole core, the lock point last,
 # and a lock point outside them moves the points once more. The curve reads its lock point a little off when its
 # centre is off (0.7295 V centred at 0.78 V, 0.7425 V centred at 0.7295 V at tt), so each centre is the point
-# that the curve would read back, estimated from those two tt runs and one run at slow and fast.
-LOCK_GUESS = {"tt": 0.740, "slow": 0.948, "fast": 0.735}
+# that the curve read back on these circuits (the curve bench of the PMOS-pair pump and held divider slope: 1.034,
+# 0.7245 and 1.007 V, each from a second deck after the first missed).
+LOCK_GUESS = {"tt": 1.034, "slow": 0.7245, "fast": 1.007}
 # Ten times the default gmin lets the operating point of the whole core converge at every corner. KLU took 17% less
 # CPU on a 9.5 ns deck of the whole core, but a settling run at tt then stopped at 38.7 ns on a time step too small
 # in the PFD, where Sparse 1.3 ran on, so the decks keep Sparse.
-# The whole-core operating point at fast, band 10, 0.985 V failed gmin and source stepping under the sign-off's
-# settings on these circuits; a plain Newton start converged, as in the balance bench.
-TRANSIENT_OPTIONS = ".option method=trap gmin=1e-11 gminsteps=0"
+# ngspice's own chain (gmin stepping, source stepping, then a transient operating point) starts most whole-core decks,
+# but on these circuits a start could fail at the first time point: the curve at fast, band 10, on its second deck,
+# and the gain bench at tt with gmin stepping left out. A deck whose start fails there is stopped and run once more
+# with the other way in (START_FALLBACK), and a second failure fails the bench.
+TRANSIENT_OPTIONS = ".option method=trap gmin=1e-11"
+START_FALLBACK = ".option method=trap gmin=1e-11 gminsteps=0"
+START_FAILED = "initial timepoint"
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
 CURVE_VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CURVE_FIRST = 18e-9
@@ -171,18 +176,42 @@ def reference_source(first_edge, delay=REF_RAMP):
 OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n")
 
 
-def spawn(command, cwd):
-    """Run a command and return its exit code and CPU seconds, which concurrent runs keep apart."""
+def spawn(command, cwd, log=None, stop_on=None):
+    """Run a command and return its exit code and CPU seconds, which concurrent runs keep apart.
+
+    With a log and a text to stop on, the command is stopped as soon as its log shows that text.
+    """
     process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    _, status, usage = os.wait4(process.pid, 0)
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG if stop_on else 0)
+        if pid:
+            break
+        if log.exists() and stop_on in log.read_text(errors="replace"):
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            break
+        clock.sleep(2)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def run_ngspice(deck, log):
-    """Run a deck, fail on any error, and return the log and the run's CPU minutes."""
-    code, seconds = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent)
+    """Run a deck, fail on any error, and return the log and the run's CPU minutes.
+
+    A whole-core deck whose start fails at the first time point runs once more with START_FALLBACK; its first log is
+    kept beside the second.
+    """
+    code, seconds = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, START_FAILED)
     text = log.read_text(errors="replace") if log.exists() else ""
+    source = deck.read_text()
+    if START_FAILED in text and TRANSIENT_OPTIONS + "\n" in source:
+        log.replace(log.with_suffix(".first.log"))
+        deck.write_text(source.replace(TRANSIENT_OPTIONS + "\n", START_FALLBACK + "\n"))
+        print(f"{deck.name}: the start failed at the first time point, run again without gmin stepping",
+              file=sys.stderr)
+        code, more = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, START_FAILED)
+        seconds += more
+        text = log.read_text(errors="replace") if log.exists() else ""
     # The varactor model's cosh and products overflow on some gmin or source steps of an operating point. Those
     # steps are rejected and stepping goes on, so such a line is dropped where the operating point then completed.
     checked = re.sub(r"(?s)Direct Linear Solver.*?Initial Transient Solution",

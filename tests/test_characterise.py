@@ -91,6 +91,56 @@ def test_run_ngspice_fails_without_an_operating_point(tmp_path, monkeypatch):
         characterise.run_ngspice(deck, log)
 
 
+START_FAILURE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Transient op started\n\nInitial Transient Solution\n"
+                 "No. of Data Rows : 0\ndoAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "
+                 "\"ref\"\n\nrun simulation(s) aborted\n")
+
+
+def scripted_ngspice(tmp_path, monkeypatch, logs):
+    """A deck with the transient options whose runs write the given logs in turn."""
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* deck\n{characterise.TRANSIENT_OPTIONS}\n.control\n")
+    log = tmp_path / "deck.log"
+    runs = []
+
+    def spawn(command, cwd, log_path=None, stop_on=None):
+        runs.append(deck.read_text())
+        log.write_text(logs[len(runs) - 1])
+        return 0, 30.0
+
+    monkeypatch.setattr(characterise, "spawn", spawn)
+    return deck, log, runs
+
+
+def test_run_ngspice_runs_a_failed_start_once_more_without_gmin_stepping(tmp_path, monkeypatch):
+    deck, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, OP_NOISE + "f_0 = 1e-9\n"])
+    text, minutes = characterise.run_ngspice(deck, log)
+    assert "f_0" in text and minutes == pytest.approx(1.0)
+    assert characterise.TRANSIENT_OPTIONS + "\n" in runs[0]
+    assert characterise.START_FALLBACK + "\n" in runs[1] and characterise.TRANSIENT_OPTIONS + "\n" not in runs[1]
+    assert "initial timepoint" in log.with_suffix(".first.log").read_text()
+
+
+def test_run_ngspice_fails_when_the_second_start_fails_too(tmp_path, monkeypatch):
+    deck, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, START_FAILURE])
+    with pytest.raises(SystemExit):
+        characterise.run_ngspice(deck, log)
+    assert len(runs) == 2
+
+
+def test_run_ngspice_fails_a_start_failure_of_a_deck_without_the_options(tmp_path, monkeypatch):
+    deck, log = fake_ngspice(tmp_path, monkeypatch, START_FAILURE)
+    with pytest.raises(SystemExit):
+        characterise.run_ngspice(deck, log)
+
+
+def test_spawn_stops_a_run_whose_log_shows_the_text(tmp_path):
+    log = tmp_path / "run.log"
+    script = f"echo 'Timestep too small; initial timepoint' > {log}; exec sleep 600"
+    code, _ = characterise.spawn(["sh", "-c", script], tmp_path, log, characterise.START_FAILED)
+    assert code != 0
+
+
 def test_run_ngspice_fails_on_exit_code(tmp_path, monkeypatch):
     deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE, code=1)
     with pytest.raises(SystemExit):

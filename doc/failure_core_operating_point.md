@@ -24,3 +24,26 @@ slow and fast, so the loop decks set `.option gmin=1e-11`. Other attempts (`itl1
 
 ## Block benches with the bias cell
 The `osc` and `buffer` benches carry the bias cell, the oscillator and the divider. Their direct solve fails too, and both gmin stepping and source stepping sent the varactor gates to about 1e3 V on the way in some mismatch samples and at some temperatures, which printed the same cosh overflow and voided the run. An ideal `vvar` removed it, so the path runs through the bias cell's output. Those decks therefore take every operating point from a transient (`optran 0 0 0 100n 10u 0` after each `reset`). It gave the same `vvar` as the stepping methods to five digits and no error in the 60 buffer runs and the three `osc` runs.
+
+## The start at the first time point on the repaired circuits
+With the PMOS-pair pump, the windowed pulser, the divider's gate-capacitor loads and the helper's V/I converter in
+the core, the start of a whole-core deck failed in two new ways, each at the first time point ("Timestep too small;
+initial timepoint", trouble at `ref` or cause unrecorded), after the operating point had fallen through to ngspice's
+transient operating point.
+
+- The `curve` bench at fast, band 10, failed on its second deck with ngspice's whole chain (gmin stepping, source
+  stepping, transient operating point), where the first deck of the same band had run.
+- Leaving gmin stepping out (`gminsteps=0`) then started that deck, but the `gain` bench at tt and at slow failed
+  the same way with it. The gain bench's control block went on after the aborted run, so its `resume` started the
+  transient again with the stops used up, and the edges were placed one stop late: the sixth placement found no I
+  crossing (`fall_b5`), or at slow the fourth.
+
+At tt, 1 ns of the gain deck with the whole chain converged in true gmin stepping (73 s); at fast both ways fell
+through to the transient operating point, which started there (144 and 205 s). No one option set started every deck,
+as with the `itl1`, `rshunt` and `.nodeset` attempts above.
+
+Fix: the decks keep ngspice's whole chain, and `run_ngspice` watches the log. A deck whose start fails at the first
+time point is stopped at once and run again with gmin stepping left out; its first log is kept as `NAME.first.log`,
+and a second failure fails the bench (`model/characterise.py`, with tests that script both logs). The curve's
+centres (`LOCK_GUESS`) now sit at the lock points read on these circuits, so each corner's curve takes one deck
+again: the second deck had taken the curve bench from about 14 to about 30 CPU-minutes a corner.

@@ -167,9 +167,21 @@ def logic_source(name, start, change_at):
             f"x{name}_drv {name}_in 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__inv_2"]
 
 
+# The reference is high at the operating point and falls after this long, well before its first rising edge. The
+# pulser's counting stages precharge only while it is high, so with it low they have no DC path, and the whole core's
+# start then failed at slow with every method ngspice has (doc/failure_core_operating_point.md).
+REF_START_HIGH = 1e-9
+
+
 def reference_source(first_edge, delay=REF_RAMP):
-    """100 MHz reference, 50 ps edges, through a kit clock buffer."""
-    return [f"vref_in ref_in 0 pulse(0 {{vdd}} {first_edge - delay:.6e} {REF_PULSE})",
+    """100 MHz reference, 50 ps edges, through a kit clock buffer, high until REF_START_HIGH.
+
+    The start is a second source in series, so that the edges stay the pulse's own, which the loop decks alter.
+    """
+    if first_edge - delay <= REF_START_HIGH + 1e-9:
+        raise SystemExit("characterise: the reference's first edge comes before its start has settled")
+    return [f"vref_in ref_in ref_start pulse(0 {{vdd}} {first_edge - delay:.6e} {REF_PULSE})",
+            f"vref_start ref_start 0 pwl(0 {{vdd}} {REF_START_HIGH:.4e} {{vdd}} {REF_START_HIGH + 50e-12:.4e} 0)",
             "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4"]
 
 

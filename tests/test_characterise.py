@@ -1,3 +1,5 @@
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -349,3 +351,26 @@ def test_agreed_code_refuses_files_made_at_another_code():
         blocks.agreed_code(other, {"gain_tpul": float(code)}, 0.6, 1.2)
     with pytest.raises(Exception, match="parameter file holds None"):
         blocks.agreed_code("\n".join(lines) + "\n", {"gain_tpul": float(code)}, 0.6, 1.2)
+
+
+def test_reference_is_high_at_the_start_then_rises_at_its_first_edge(tmp_path):
+    """The two sources in series, simulated alone: high at the start, low after it, high again at the first edge."""
+    first_edge, delay = 8e-9, 0.2e-9
+    lines = characterise.reference_source(first_edge, delay)
+    deck = tmp_path / "reference.sp"
+    deck.write_text("\n".join(["* reference source", ".param vdd=1.8", *lines[:2], "rload ref_in 0 1k",
+                               ".tran 10p 12n", ".control", "run",
+                               "meas tran early find v(ref_in) at=0.5n",
+                               "meas tran gap find v(ref_in) at=4n",
+                               "meas tran rise when v(ref_in)=0.9 rise=1",
+                               "meas tran late find v(ref_in) at=10n", ".endc", ".end"]) + "\n")
+    text = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True).stdout
+    values = {name: float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)[1]) for name in ("early", "gap", "rise", "late")}
+    assert values["early"] == pytest.approx(1.8, abs=1e-3) and values["late"] == pytest.approx(1.8, abs=1e-3)
+    assert values["gap"] == pytest.approx(0.0, abs=1e-3)
+    assert values["rise"] == pytest.approx(first_edge - delay + 25e-12, abs=5e-12)
+
+
+def test_reference_refuses_a_first_edge_inside_its_start():
+    with pytest.raises(SystemExit):
+        characterise.reference_source(1.5e-9, 0.1e-9)

@@ -27,23 +27,30 @@ The `osc` and `buffer` benches carry the bias cell, the oscillator and the divid
 
 ## The start at the first time point on the repaired circuits
 With the PMOS-pair pump, the windowed pulser, the divider's gate-capacitor loads and the helper's V/I converter in
-the core, the start of a whole-core deck failed in two new ways, each at the first time point ("Timestep too small;
-initial timepoint", trouble at `ref` or cause unrecorded), after the operating point had fallen through to ngspice's
-transient operating point.
+the core, the start of a whole-core deck failed at the first time point ("Timestep too small; initial timepoint",
+trouble at `ref` or cause unrecorded), after the operating point had fallen through to ngspice's transient operating
+point.
 
 - The `curve` bench at fast, band 10, failed on its second deck with ngspice's whole chain (gmin stepping, source
   stepping, transient operating point), where the first deck of the same band had run.
-- Leaving gmin stepping out (`gminsteps=0`) then started that deck, but the `gain` bench at tt and at slow failed
-  the same way with it. The gain bench's control block went on after the aborted run, so its `resume` started the
-  transient again with the stops used up, and the edges were placed one stop late: the sixth placement found no I
-  crossing (`fall_b5`), or at slow the fourth.
+- Leaving gmin stepping out (`gminsteps=0`) started that deck, but the `gain` bench at tt and at slow then failed
+  the same way. The gain bench's control block went on after the aborted run, so its `resume` started the transient
+  again with one stop used up, and every edge was placed one stop late: the sixth placement found no I crossing
+  (`fall_b5`), or at slow the fourth.
+- At slow the gain deck failed with both option sets, and a direct `optran 0 0 0 100n 10u 0` failed at every
+  corner in 5 s. An `op` before the run got through at slow only after its own transient operating point had failed,
+  in 17 CPU-minutes for the first nanosecond.
 
-At tt, 1 ns of the gain deck with the whole chain converged in true gmin stepping (73 s); at fast both ways fell
-through to the transient operating point, which started there (144 and 205 s). No one option set started every deck,
-as with the `itl1`, `rshunt` and `.nodeset` attempts above.
+Cause: the windowed pulser's counting stages precharge only while `ref` is high. Every deck held `ref` low until
+its first edge, so at the operating point those stages' dynamic nodes had no DC path. With `ref` held high instead,
+1 ns of the gain deck started by dynamic gmin stepping at slow in 66 s, by true gmin stepping at tt in 59 s, and
+through the transient operating point at fast in 148 s, where it had taken as long with `ref` low.
 
-Fix: the decks keep ngspice's whole chain, and `run_ngspice` watches the log. A deck whose start fails at the first
-time point is stopped at once and run again with gmin stepping left out; its first log is kept as `NAME.first.log`,
-and a second failure fails the bench (`model/characterise.py`, with tests that script both logs). The curve's
-centres (`LOCK_GUESS`) now sit at the lock points read on these circuits, so each corner's curve takes one deck
-again: the second deck had taken the curve bench from about 14 to about 30 CPU-minutes a corner.
+Fix: the reference of every whole-core deck is high at the operating point and falls at 1 ns, long before its first
+rising edge at 3.9 ns or later; a second source in series makes that start, so the decks still alter the pulse's
+own edges (`reference_source` in `model/characterise.py`, with a test that simulates the two sources). The decks keep
+ngspice's whole chain, and `run_ngspice` watches the log as a second guard: a deck whose start fails at the first
+time point is stopped at once and run again with gmin stepping left out, its first log kept as `NAME.first.log`, and
+a second failure fails the bench (tests script both logs). The curve's centres (`LOCK_GUESS`) now sit at the lock
+points read on these circuits, so each corner's curve takes one deck again: a second deck had taken the curve bench
+from about 15 to about 30 CPU-minutes a corner.

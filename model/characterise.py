@@ -557,6 +557,19 @@ def calibration_reading(vdd):
     ]
 
 
+def stop_marks(times):
+    """A source with a corner on each stop time, so that the transient lands on every `stop when time =` point.
+
+    Once, in the gain bench at fast, the run went past two stops after an alter of the reference and ran on to
+    the next (doc/failure_core_operating_point.md). A PWL corner is a breakpoint that the source sets again itself.
+    """
+    points = [(0.0, 0)]
+    for k, at in enumerate(sorted(times)):
+        points += [(at, k % 2), (at + 50e-12, 1 - k % 2)]
+    return ["vstop_marks stop_marks 0 pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")",
+            "rstop_marks stop_marks 0 1meg"]
+
+
 def placement_control(vdd, step, ref_delay):
     """Control lines that stop twice before the loop starts, place the reference edges, and release vctrl."""
     (cal_from, cal_stop), (loop_from, loop_stop) = PERIOD_WINDOWS
@@ -614,6 +627,7 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, nam
         "vcore vdd_core 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
         *reference_source(CAL_EDGE, ref_delay),
+        *stop_marks([window[1] for window in PERIOD_WINDOWS]),
         # The ÷16 reset is released on the calibration edge. The controller waits for the comparators' first
         # decision, and the helper comes on half a cycle after the loop's first edge.
         *logic_source("div_rst", 1, CAL_EDGE - 2e-9),

@@ -12,7 +12,7 @@ from model import fit, measure  # noqa: E402
 from model.characterise import (CORE_DIFFERENCES, Environment, READ_DELAY, REF_PULSE, T_REF, calibration_reading,  # noqa: E402
                                 committed_file, committed_params, common_lines, control_head, core_instance,
                                 cpu_minutes, logic_source, printed, read_curve, reference_source, run_ngspice,
-                                tank_start)
+                                stop_marks, tank_start)
 
 # The first edge is placed on the I crossing and its held sample read, as the loop bench calibrates. The others
 # are placed at these errors from where that reading puts the pump's balance, which is where the loop locks.
@@ -59,6 +59,11 @@ def reference_off():
     return edge_times()[-1] + T_REF / 2 + 1e-9
 
 
+def stop_list():
+    """Where the run stops: before each edge is placed, then to stop the reference."""
+    return [at - PLACE_LEAD for at in edge_times()] + [reference_off()]
+
+
 def step_times():
     first = edge_times()[-1] + T_REF
     return [first + k * STEP_SEGMENT for k in range(len(STEP_LEVELS))]
@@ -86,8 +91,7 @@ def placement_lines(vdd, ref_delay):
     later edge, so that their errors are taken about the pump's balance.
     """
     pulse = f"@vref_in[pulse] = [ 0 {vdd} $&{{}} {REF_PULSE} ]"
-    lines = [f"stop when time = {at - PLACE_LEAD:.4e}" for at in edge_times()]
-    lines += [f"stop when time = {reference_off():.4e}", "run"]
+    lines = [f"stop when time = {at:.4e}" for at in stop_list()] + ["run"]
     for k, (at, error) in enumerate(zip(edge_times(), EDGE_ERRORS)):
         start = at - PLACE_LEAD - PLACE_SPAN
         lines += [
@@ -123,6 +127,7 @@ def gain_deck(env, band, tpul, vstart, start):
         "vbench vdd_bench 0 {vdd}",
         f"vctl vctrl 0 {vctrl_wave(vstart)}",
         *reference_source(FIRST_EDGE, ref_delay),
+        *stop_marks(stop_list()),
         *logic_source("div_rst", 1, FIRST_EDGE - 2e-9),
         core_instance(band, tpul, nets),
         f".ic v(xcore.xlf.c1)={vstart:.4f} {tank_start(common_mode)}",

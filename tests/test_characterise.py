@@ -374,3 +374,12 @@ def test_reference_is_high_at_the_start_then_rises_at_its_first_edge(tmp_path):
 def test_reference_refuses_a_first_edge_inside_its_start():
     with pytest.raises(SystemExit):
         characterise.reference_source(1.5e-9, 0.1e-9)
+
+
+def test_stop_marks_put_a_corner_on_each_stop():
+    line = characterise.stop_marks([15.8e-9, 5.8e-9])[0]
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == [0.0, 5.8e-9, 5.85e-9, 15.8e-9, 15.85e-9]
+    # a corner at each stop: the level holds up to it and moves just after it
+    assert levels == [0, 0, 1, 1, 0]

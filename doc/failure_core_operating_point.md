@@ -54,3 +54,10 @@ time point is stopped at once and run again with gmin stepping left out, its fir
 a second failure fails the bench (tests script both logs). The curve's centres (`LOCK_GUESS`) now sit at the lock
 points read on these circuits, so each corner's curve takes one deck again: a second deck had taken the curve bench
 from about 15 to about 30 CPU-minutes a corner.
+
+## A stop passed in the gain bench at fast
+With the start repaired, the gain bench at fast ran its first four placements and then went past the stops at 45.8
+and 55.8 ns to the one that stops the reference at 64 ns, so the fifth edge was never placed and the sixth found no
+I crossing in its window. The stops before had each followed an alter of the reference in the same way, and tt and
+slow ran through. Fix: the gain and loop decks carry a source whose PWL corners fall on every stop time
+(`stop_marks`), so the transient lands on each stop whatever the breakpoint table holds after an alter.

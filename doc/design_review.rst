@@ -275,14 +275,15 @@ named here.
      - Three transistor runs at tt follow the linear model only with the loop gain at 0.55 to 0.60 of the model's,
        so the bandwidth at tt is about 2.3 MHz.
      - blocker
-     - The ``gain`` bench measures both gains in the core with the loop opened by its own controls: the charge on
-       ``vctrl`` per picosecond at the I crossing is 0.80, 0.58 and 0.75 of what the block fits predict (tt, slow, fast), and
-       the oscillator's gain on the 10 ns scale is 1.04, 1.12 and 1.05 of the static slope with a lag of 2.9, 3.8 and 2.6 ns. The loss is
-       in the pump's pair: at slow its tail is in triode at the divider's common mode (M4), and at tt and fast 7%
-       and 19% of the pair's gain is lost in the core for a reason not yet split. The model now runs on the
-       measured gains (M2). The circuit repair (M4) is an attempt not yet adopted.
-     - ``gain`` bench (``make params``, ``doc/failure_loop_gain.md``) and its tests. Row lock_typical (met at
-       n = 8, 2.52 ps), and ``make loop-full`` at tt (1.16 ps at n = 8). Pending: bandwidth, lock_time, helper_rules, lock_corners, model_agreement.
+     - The ``gain`` bench measures both gains in the core with the loop opened by its own controls. On the first
+       circuits the charge on ``vctrl`` per picosecond at the I crossing was 0.80, 0.58 and 0.75 of what the block
+       fits predict (tt, slow, fast), the slow loss being the pump's tail in triode (M4). On the repaired circuits
+       it is 0.89, 1.01 and 0.83, and K_d · R is 10.70, 12.86 and 9.85 mV ns/ps, +20% and -8% about tt; what tt
+       and fast still lose in the pair's conductance is not yet split. The oscillator's gain on the 10 ns scale is
+       1.06, 1.07 and 1.05 of the static slope with a lag of 3.02, 3.58 and 2.56 ns. The model runs on the
+       measured gains (M2).
+     - ``gain`` bench (``make params``, ``doc/failure_loop_gain.md``) and its tests; ``blocks`` rows bandwidth and
+       phase_margin (met at tt, pending at slow), and the loop rows.
    * - M2
      - The model's detector amplitude is the divider's swing, not the held slope, in the plant, the linear loop,
        the helper rules and the noise budget.
@@ -343,7 +344,8 @@ named here.
      - At fast, 49 of 64 starts from -16 MHz settle at a standoff with a helper pulse in every cycle.
      - major
      - Those starts now need ``vctrl`` below 0.5 V and are dropped (M9). The helper rules run on the measured
-       I_sspd,max, and the helper current that follows it (P3) is not built.
+       I_sspd,max, and the helper current now follows the divider's swing reference over the pump bias's
+       resistor type (P3), but not I_sspd,max in the core, so the rules miss at slow.
      - Row helper_rules (pending).
    * - M11
      - The spur reads one test cycle's charge and no kick-back through the divider.
@@ -391,8 +393,9 @@ Review of the revised loop plan
        corners, and its tails take a fixed current through the replica, so the held slope is 3.78, 3.79 and
        4.02 mV/ps at tt, slow and fast in the ``div2_slope`` bench (it was 4.22, 2.93 and 5.83), and the fit's
        sampler slope 4.53, 4.76 and 4.75 mV/ps. With the pump's g_m · R of 2.19, 2.25 and 2.00 the block fits
-       put K_d · R within +8 and -4% of tt (``doc/failure_div2_swing_regulation.md``). K_d · R in the core is in
-       ``doc/failure_loop_gain.md``.
+       put K_d · R within +8 and -4% of tt (``doc/failure_div2_swing_regulation.md``). Measured in the core it is
+       +20% at slow and -8% at fast, because the pair loses 11% and 17% of its conductance in the core at tt and
+       fast and none at slow (``doc/failure_loop_gain.md``); not yet repaired.
      - ``gain`` bench, ``div2_slope`` bench (``doc/div2_swing_attempts.md``); rows bandwidth and phase_margin.
    * - P3
      - I_fll = 20 uA · n breaks the weak-helper rule.
@@ -400,13 +403,15 @@ Review of the revised loop plan
      - The helper pump's unit current is (vdd - vref) across a resistor of the constant-gm bias's type, with
        ``vref`` taken from the divider's ladder, so it follows g_m times the swing reference within -1.3 to +4.1%
        over corners (``doc/helper_current.md``). It is sized on an estimate of the new pump's gain in the core for
-       about 6 I_sspd,max at tt. The rules need I_fll / I_sspd,max between about 5.3 and 8.
+       about 6 I_sspd,max at tt. The rules need I_fll / I_sspd,max between about 5.3 and 8; the ``blocks``
+       bench reads 5.58 at tt and 4.40 at slow, because I_sspd,max in the core does not follow the fitted g_m
+       (M1), so the rules miss at slow.
      - Row helper_rules.
    * - P4
      - Feeds fast enough for the static gain would load the tank below Q = 8.
      - major
-     - The oscillator's gain and lag are fitted from the core and carried by the model. The lag is 2.9 ns at tt and 2.6 ns at fast, but 3.8 ns at slow, over the plan's 3 ns; the gain is 4 to 12% above
-       the static slope, never below it.
+     - The oscillator's gain and lag are fitted from the core and carried by the model. On the repaired circuits the lag is 3.02 ns at tt, 3.58 ns at slow and 2.56 ns at fast,
+       over the plan's 3 ns at tt and slow; the gain is 4.6 to 7.2% above the static slope, never below it.
      - ``gain`` bench. Pending: ``varactor_feed_lag``.
    * - P5
      - The chip cannot know its corner for the ``cal_fail`` threshold.

@@ -138,3 +138,36 @@ The pump fit should drive the pair at the divider's common mode of each corner (
 pair's tail needs headroom at slow: the held common mode is the divider's, so either the divider's output common
 mode is raised at slow or the tail is sized to stay in saturation at 0.05 V (or the pair made PMOS). The +-20 ps line
 also shows the pair compressing beyond about 50 mV of held input, which a longer pair or a wider tail would ease.
+
+## On the repaired circuits
+The gain bench on the PMOS-pair pump, the windowed pulser, the divider with gate-capacitor loads and the helper's
+V/I converter (`make curve` on this tree, schematic; the gain file at fast from `signoff sim signoff/hydrel.toml
+gain --corner fast` after the stop fix in `doc/failure_core_operating_point.md`), at GAIN's code n = 8 at every
+corner:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `kd_fc_ps`, and ratio to the block fit | 1.948, 0.89 | 1.960, 1.01 | 2.145, 0.83 |
+| `held_slope_mv_ps`, and ratio to the fit | 4.421, 0.98 | 4.769, 1.00 | 4.900, 1.03 |
+| pulse width ratio | 1.039 | 1.051 | 1.005 |
+| charge per held volt-second against `pump_gm` (`conductance_ratio`) | 0.89 | 0.99 | 0.80 |
+| `kd_r`, mV ns/ps | 10.70 | 12.86 | 9.85 |
+| `kvco_loop_mhz_v`, `osc_lag_ns` | 62.18, 3.02 | 58.81, 3.58 | 61.96, 2.56 |
+| `kvco_static_mhz_v` | 58.76 | 54.84 | 59.24 |
+| bench CPU minutes | 18.7 | 17.4 | 19.2 |
+
+The PMOS pair removed the slow corner's triode loss: slow now gives all of its fitted charge, where it gave 0.58.
+K_d · R is 12.86 at slow against 10.70 at tt and 9.85 at fast, +20% and -8% about tt, where the plan allows ±8%.
+The held slope is within 3% of the fit everywhere and the width within 5%, so the spread is the pair's conductance in
+the core: 0.89 and 0.80 of `pump_gm` at tt and fast, 0.99 at slow. Where tt and fast lose the rest is not yet split;
+the NMOS steering switch carries 97 to 100% of the charge (`pmos_share` 0.01 to 0.03), so the PMOS halves are not it.
+With GAIN's code the same at every corner, the slow loop runs about 15% above tt's and misses the bandwidth (6.41 MHz)
+and phase margin (49.5 deg) rows in the `blocks` bench, which are pending.
+
+What the figures point at, not yet tested: the block fit drives the pump at a fixed 0.75 V common mode from a fixed
+20 µA bias, while in the core the pair sits at the divider's common mode (0.54, 0.78 and 0.97 V at slow, tt and
+fast, from the curve files) and takes its current from the constant-gm bias cell. The in-core loss grows with that
+common mode (0.99, 0.89 and 0.80 of the fit), as a PMOS pair whose tail loses headroom would. The design quantity is
+K_d · R itself, which needs the pair's g_m to follow 1/R of the filter's resistor at the core's own common mode. The
+next attempts are a pump fit at each corner's common mode and bias, and then either a common-mode level for the held
+samples that does not spread by 0.43 V over corners or a tail sized for 0.97 V.

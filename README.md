@@ -32,7 +32,7 @@ Every figure below is from the schematic (no layout is drawn yet). "Model" marks
 the corner's committed parameter and gain files, which `make params` makes from block simulations and the gain bench
 on the whole core at that corner. The loop, blocks, osc, buffer, balance, helper and logic figures are from the
 clean-clone `.ci/run` rehearsal of this tree, which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with
-GAIN's codes n = 8, 8 and 7. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
+GAIN's code n = 8 at every corner. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
 from a noiseless transient.
 
 | Row | tt | slow | fast | Limit | Bench, view |
@@ -59,14 +59,13 @@ from a noiseless transient.
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-The lock runs at tt and fast leave out the 512 starts from -16 MHz, whose 3.2 GHz point lies below `vctrl` = 0.5 V,
-where nothing is known of the varactor. The loop gains that the model takes are measured in the core by the `gain`
-bench (`doc/failure_loop_gain.md`): the detector gives 0.80, 0.58 and 0.75 of its block fit's charge at tt, slow and
-fast, and the oscillator 1.04 to 1.12 of its static slope with a lag of 2.6 to 3.8 ns. GAIN's aim was set before
-those files existed, on 0.70 of the fit, so at tt and fast the loop now runs above nominal and its bandwidth passes
-6 MHz at the top of the band's range, while slow runs at 0.38 to 0.44 of nominal. Those rows and the rest of the
-misses are in `signoff/pending` with their reasons. The model's own figures and the loop sizing are in
-`doc/model.md`. The noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by
+The lock runs leave out the starts from -16 MHz whose 3.2 GHz point lies below `vctrl` = 0.5 V, where nothing is
+known of the varactor, and count them. The loop gains that the model takes are measured in the core by the `gain`
+bench (`doc/failure_loop_gain.md`): on these circuits the detector gives 0.89, 1.01 and 0.83 of its block fit's
+charge at tt, slow and fast, and the oscillator 1.05 to 1.07 of its static slope with a lag of 2.6 to 3.6 ns. So
+K_d · R is +20% at slow and -8% at fast about tt, where the plan allows +-8%, and with GAIN's code the same at every
+corner the slow loop runs about 15% fast. Those rows and the rest of the misses are in `signoff/pending` with their
+reasons. The model's own figures and the loop sizing are in `doc/model.md`. The noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by
 source is `doc/plots/phase_noise.png`.
 
 Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`. The entries for the bias,
@@ -144,8 +143,8 @@ their column gives the wall minutes of their single ngspice process from the run
 Summed over the three corners, the benches of the spec check take about 330 CPU-minutes (the plain decks counted
 at their wall minutes, the buffer's samples at about 20), and the planted faults rerun `helper` and `blocks` at every
 corner and `logic` once, about 60 more. On a machine with 2 cores that is more than three hours. The curve and the gain bench
-on the whole core are not part of CI: `make curve` commits them, and they took 11.5, 10.8 and 13.2 (curve) and about
-17 (gain, at slow) CPU-minutes a corner with the three corners side by side. The whole of `.ci/run` took 71
+on the whole core are not part of CI: `make curve` commits them, and on these circuits they took 14.6, 13.3 and 16.2
+(curve) and 18.7, 17.4 and 19.2 (gain) CPU-minutes at tt, slow and fast, each beside other runs. The whole of `.ci/run` took 71
 minutes of wall time, against the 30 it aims at, with the spec check at 52.9 minutes and the planted faults at 15.7. The settling run sets that, and the note on CI time explains why
 the aim is out of reach with the closed loop at three corners on this machine.
 

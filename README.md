@@ -37,30 +37,30 @@ from a noiseless transient.
 
 | Row | tt | slow | fast | Limit | Bench, view |
 |---|---|---|---|---|---|
-| Lowest band frequency | 2.948 GHz | 2.826 GHz | 3.067 GHz | at most 3.12 GHz | `osc`, schematic |
-| Highest band frequency | 3.439 GHz | 3.329 GHz | 3.546 GHz | at least 3.28 GHz | `osc`, schematic |
-| Smallest band overlap | 15.6 MHz | 9.5 MHz | 19.7 MHz | at least 1 MHz | `osc`, schematic |
-| Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 280 mV | 240 mV | 267 mV | at least 0 (own row) | `osc`, schematic |
-| Integrated jitter, 10 kHz to 10 MHz | 0.32 ps | 0.57 ps | 0.32 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
-| Reference spur | -82.5 dBc | -71.6 dBc | -61.4 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
-| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 2.64 ps | 7.27 ps | 2.01 ps | at most 10 ps | `blocks`, model |
-| Bandwidth, worst over the band's `vctrl` range | 6.24 MHz, missed | 2.08 MHz, missed | 6.83 MHz, missed | 3 to 6 MHz | `blocks`, model |
-| Phase margin, worst over the range | 54.1 deg | 57.4 deg | 55.1 deg | at least 50 deg | `blocks`, model |
-| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.66 us (512 runs) | 3.78 us, missed | 1.39 us (512 runs) | at most 3 us | `blocks`, model |
-| Lock time with the controller disabled | 192 runs unlocked | 448 unlocked | 66 unlocked | printed only | `blocks`, model |
-| Helper rules for n = 5 to 12 | met | weak-helper margin -0.64, missed | release margin -0.06, missed | both hold (own row) | `blocks`, model |
-| Net current on `vctrl` at zero input, at GAIN's code | 0.258 uA, missed | 1.163 uA, missed | 0.245 uA, missed | at most 0.2 uA (own row) | `balance`, schematic |
-| Output duty cycle over 20 mismatch samples | 49.59 to 50.37 % | 49.62 to 50.46 % | 49.62 to 50.31 % | 47 to 53 % | `buffer`, schematic |
-| Lock error, cycles 31 to 40 after +20 ps | 2.52 ps | 19.1 ps, missed | 0.90 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
+| Lowest band frequency | 2.934 GHz | 2.811 GHz | 3.053 GHz | at most 3.12 GHz | `osc`, schematic |
+| Highest band frequency | 3.418 GHz | 3.305 GHz | 3.525 GHz | at least 3.28 GHz | `osc`, schematic |
+| Smallest band overlap | 15.5 MHz | 9.5 MHz | 19.4 MHz | at least 1 MHz | `osc`, schematic |
+| Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 202 mV | 180 mV | 239 mV | at least 0 (own row) | `osc`, schematic |
+| Integrated jitter, 10 kHz to 10 MHz | 0.44 ps | 0.40 ps | 0.44 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
+| Reference spur | -79.9 dBc | -73.7 dBc | -79.7 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.43 ps | 8.28 ps | 1.44 ps | at most 10 ps | `blocks`, model |
+| Bandwidth, worst over the band's `vctrl` range | 5.64 MHz | 6.41 MHz, missed | 5.27 MHz | 3 to 6 MHz | `blocks`, model |
+| Phase margin, worst over the range | 55.1 deg | 49.5 deg, missed | 56.3 deg | at least 50 deg | `blocks`, model |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.74 us (512 runs) | 3.45 us (512 runs), missed | 1.49 us (1024 runs) | at most 3 us | `blocks`, model |
+| Lock time with the controller disabled | 256 runs unlocked | 192 unlocked | 440 unlocked | printed only | `blocks`, model |
+| Helper rules for n = 5 to 12 | met | release margin -0.17, missed | met | both hold (own row) | `blocks`, model |
+| Net current on `vctrl` at zero input, at GAIN's code | 0.179 uA | 0.148 uA | 0.292 uA, missed | at most 0.2 uA (own row) | `balance`, schematic |
+| Output duty cycle over 20 mismatch samples | 49.64 to 50.19 % | 49.64 to 50.29 % | 49.70 to 50.18 % | 47 to 53 % | `buffer`, schematic |
+| Lock error, cycles 31 to 40 after +20 ps | 2.69 ps | 1.66 ps | 4.21 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
 | Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
 | Correction of a +10 ps step has the right sign | 1 | 1 | 1 | 1 | `loop`, ten transistor cycles |
-| Supply power of the locked loop | 25.5 mW | | | at most 36 mW at tt | `loop`, ten transistor cycles |
-| Model against the ten transistor cycles | 23.2%, missed | 4.1% | 27.3%, missed | at most 20 % | `loop`, model and schematic |
+| Supply power of the locked loop | 24.9 mW | 23.2 mW | 28.3 mW | at most 36 mW at tt | `loop`, ten transistor cycles |
+| Model against the ten transistor cycles | 26.7%, missed | 30.1%, missed | 27.6%, missed | at most 20 % | `loop`, model and schematic |
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-The lock runs leave out the starts from -16 MHz whose 3.2 GHz point lies below `vctrl` = 0.5 V, where nothing is
-known of the varactor, and count them. The loop gains that the model takes are measured in the core by the `gain`
+The lock runs leave out and count the 512 starts whose `vctrl` lies outside the measured 0.5 to 1.3 V, where nothing
+is known of the varactor: at tt those from +16 MHz (above 1.3 V), at slow those from -16 MHz (below 0.5 V). The loop gains that the model takes are measured in the core by the `gain`
 bench (`doc/failure_loop_gain.md`): on these circuits the detector gives 0.89, 1.01 and 0.83 of its block fit's
 charge at tt, slow and fast, and the oscillator 1.05 to 1.07 of its static slope with a lag of 2.6 to 3.6 ns. So
 K_d · R is +20% at slow and -8% at fast about tt, where the plan allows +-8%, and with GAIN's code the same at every
@@ -132,21 +132,23 @@ their column gives the wall minutes of their single ngspice process from the run
 
 | Bench | tt | slow | fast | Parts |
 |---|---|---|---|---|
-| `loop` | 61.0 | 56.4 | 66.5 | settling run 33.4, 30.8, 38.3; ten transistor cycles 27.0, 25.3, 27.7; 40.9, 38.2 and 44.1 wall minutes |
-| `blocks` | 6.7 | 7.3 | 7.0 | |
-| `logic` (no corners) | 3.2 | | | |
-| `osc` | 8.7 | 9.1 | 9.7 | wall minutes |
-| `helper` | 13.2 | 10.8 | 12.7 | wall minutes |
-| `balance` | 13.3 | 12.6 | 10.6 | wall minutes |
-| `buffer` | | | | 60 mismatch runs in 3.4 wall minutes on the free cores |
+| `loop` | 64.2 | 61.0 | 67.4 | settling run 35.2, 33.5, 37.2; ten transistor cycles 28.6, 27.1, 29.8; 43.6, 42.3 and 43.7 wall minutes |
+| `blocks` | 8.0 | 8.0 | 9.8 | |
+| `logic` (no corners) | 3.4 | | | |
+| `osc` | 10.2 | 10.7 | 11.5 | wall minutes |
+| `helper` | 11.9 | 11.0 | 12.6 | wall minutes |
+| `balance` | 16.4 | 16.8 | 15.5 | wall minutes |
+| `buffer` | | | | 60 mismatch runs in 3.6 wall minutes on the free cores |
 
-Summed over the three corners, the benches of the spec check take about 330 CPU-minutes (the plain decks counted
+Summed over the three corners, the benches of the spec check take about 360 CPU-minutes (the plain decks counted
 at their wall minutes, the buffer's samples at about 20), and the planted faults rerun `helper` and `blocks` at every
-corner and `logic` once, about 60 more. On a machine with 2 cores that is more than three hours. The curve and the gain bench
-on the whole core are not part of CI: `make curve` commits them, and on these circuits they took 14.6, 13.3 and 16.2
-(curve) and 18.7, 17.4 and 19.2 (gain) CPU-minutes at tt, slow and fast, each beside other runs. The whole of `.ci/run` took 71
-minutes of wall time, against the 30 it aims at, with the spec check at 52.9 minutes and the planted faults at 15.7. The settling run sets that, and the note on CI time explains why
-the aim is out of reach with the closed loop at three corners on this machine.
+corner and `logic` once, about 65 more. On a machine with 2 cores that is more than three hours. The curve and the
+gain bench on the whole core are not part of CI: `make curve` commits them, and on these circuits they took 14.6,
+13.3 and 16.2 (curve) and 18.7, 17.4 and 19.2 (gain) CPU-minutes at tt, slow and fast, each beside other runs. The
+whole of `.ci/run` took 74.6 minutes of wall time in the clean-clone rehearsal of this tree, beside `make loop-full`
+on one core, against the 30 it aims at, with the spec check at 54.0 minutes and the planted faults at 17.9. The
+settling run sets that, and the note on CI time explains why the aim is out of reach with the closed loop at three
+corners on this machine.
 
 ## The loop bench
 

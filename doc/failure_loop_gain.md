@@ -171,3 +171,12 @@ common mode (0.99, 0.89 and 0.80 of the fit), as a PMOS pair whose tail loses he
 K_d · R itself, which needs the pair's g_m to follow 1/R of the filter's resistor at the core's own common mode. The
 next attempts are a pump fit at each corner's common mode and bias, and then either a common-mode level for the held
 samples that does not spread by 0.43 V over corners or a tail sized for 0.97 V.
+
+The loop bench in the clean-clone rehearsal on these circuits (schematic) still finds the model faster than the ten
+transistor cycles at every corner, by 26.7%, 30.1% and 27.6% at tt, slow and fast. At tt both start at +13.88 ps;
+at cycle 5 the model reads +7.31 against +9.80 ps, and at cycle 10 -0.76 against +2.90 ps. The model overshoots
+zero by cycle 9 while the transistors are still at +4 ps, so either the transistors' loop gain is lower than the gain
+bench's figures in the closed loop, or they settle towards a resting error of a few picoseconds that the model does
+not carry; the gain bench's own balance point sits 11.9, 5.5 and 16.0 ps from the crossing (`balance_offset_ps`).
+Which one it is has not been run yet; fitting the ten cycles with a gain and a resting error as two free figures would
+split them.

@@ -153,9 +153,9 @@ corners on this machine.
 ## The loop bench
 
 The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors takes about 90
-CPU-minutes a corner. Its last run, `make loop-full` at tt on this tree (n = 8, schematic, 105 CPU-minutes beside the
-CI rehearsal), locked from a +21.8 ps step with no helper pulse and read a lock error of 1.16 ps over cycles 31 to
-40 at 25.5 mW (`doc/plots/loop_full.png`). The clock path (oscillator, coil, output buffer, divide-by-2 and
+CPU-minutes a corner. Its last run, `make loop-full` at tt on this tree (n = 8, schematic, 101.7 CPU-minutes beside
+the CI rehearsal), locked from a +21.8 ps step with no helper pulse and read a lock error of 0.80 ps over cycles 31
+to 40 at 24.9 mW (`doc/plots/loop_full.png`). The clock path (oscillator, coil, output buffer, divide-by-2 and
 divide-by-16) is its own level, `hydrel_clock`, with a transistor definition in `spice/hydrel_clock.spice` and a
 behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core`
 and opens or closes the loop with the core's own controls.
@@ -202,7 +202,8 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 (settling run) and `doc/plots/transistor_cycles.png` are the `loop` bench's at tt, as `make loop` writes them, here
 from the CI rehearsal at n = 8. `doc/plots/loop_full.png` is written by `make loop-full`, and `doc/plots/region2.png`
 by `make loop-region2`, from the run before the clock path was split. `doc/plots/phase_noise.png` comes from the noise
-budget at slow. All are schematic results, and the phase noise is an estimate.
+budget at slow in the `blocks` bench of the same CI rehearsal, and `doc/plots/tuning_curves.png` from its `osc` bench.
+All are schematic results, and the phase noise is an estimate.
 
 ## Repository
 

@@ -213,17 +213,18 @@ def run_ngspice(deck, log):
     A whole-core deck whose start fails at the first time point runs once more with START_FALLBACK; its first log is
     kept beside the second.
     """
-    code, seconds = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, START_FAILED)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    source = deck.read_text()
-    if START_FAILED in text and TRANSIENT_OPTIONS + "\n" in source:
+    seconds = 0.0
+    for attempt in range(2):
+        code, spent = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, START_FAILED)
+        seconds += spent
+        text = log.read_text(errors="replace") if log.exists() else ""
+        source = deck.read_text()
+        if attempt or START_FAILED not in text or TRANSIENT_OPTIONS + "\n" not in source:
+            break
         log.replace(log.with_suffix(".first.log"))
         deck.write_text(source.replace(TRANSIENT_OPTIONS + "\n", START_FALLBACK + "\n"))
         print(f"{deck.name}: the start failed at the first time point, run again without gmin stepping",
               file=sys.stderr)
-        code, more = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, START_FAILED)
-        seconds += more
-        text = log.read_text(errors="replace") if log.exists() else ""
     # The varactor model's cosh and products overflow on some gmin or source steps of an operating point. Those
     # steps are rejected and stepping goes on, so such a line is dropped where the operating point then completed.
     checked = re.sub(r"(?s)Direct Linear Solver.*?Initial Transient Solution",
@@ -566,8 +567,18 @@ def stop_marks(times):
     points = [(0.0, 0)]
     for k, at in enumerate(sorted(times)):
         points += [(at, k % 2), (at + 50e-12, 1 - k % 2)]
-    return ["vstop_marks stop_marks 0 pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")",
+    return ["vstop_marks stop_marks 0 pwl(" + " ".join(f"{stop_time(t)} {v}" for t, v in points) + ")",
             "rstop_marks stop_marks 0 1meg"]
+
+
+def stop_time(at):
+    """One text for a stop's time in the control lines and in the marks, so that the two fall on the same point."""
+    return f"{at:.4e}"
+
+
+def stop_lines(times):
+    """The control block's stops, each on a corner of stop_marks(times)."""
+    return [f"stop when time = {stop_time(at)}" for at in times]
 
 
 def placement_control(vdd, step, ref_delay):
@@ -576,8 +587,7 @@ def placement_control(vdd, step, ref_delay):
     cal_step = min(step, CAL_STEP)
     pulse = f"@vref_in[pulse] = [ 0 {vdd} $&{{}} {REF_PULSE} ]"
     return [
-        f"stop when time = {cal_stop:.4e}",
-        f"stop when time = {loop_stop:.4e}",
+        *stop_lines([cal_stop, loop_stop]),
         "run",
 
         "* calibration edge, placed by the crossing alone",

@@ -12,7 +12,7 @@ from model import fit, measure  # noqa: E402
 from model.characterise import (CORE_DIFFERENCES, Environment, READ_DELAY, REF_PULSE, T_REF, calibration_reading,  # noqa: E402
                                 committed_file, committed_params, common_lines, control_head, core_instance,
                                 cpu_minutes, logic_source, printed, read_curve, reference_source, run_ngspice,
-                                stop_marks, tank_start)
+                                stop_lines, stop_marks, tank_start)
 
 # The first edge is placed on the I crossing and its held sample read, as the loop bench calibrates. The others
 # are placed at these errors from where that reading puts the pump's balance, which is where the loop locks.
@@ -91,7 +91,7 @@ def placement_lines(vdd, ref_delay):
     later edge, so that their errors are taken about the pump's balance.
     """
     pulse = f"@vref_in[pulse] = [ 0 {vdd} $&{{}} {REF_PULSE} ]"
-    lines = [f"stop when time = {at:.4e}" for at in stop_list()] + ["run"]
+    lines = [*stop_lines(stop_list()), "run"]
     for k, (at, error) in enumerate(zip(edge_times(), EDGE_ERRORS)):
         start = at - PLACE_LEAD - PLACE_SPAN
         lines += [

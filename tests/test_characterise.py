@@ -383,3 +383,10 @@ def test_stop_marks_put_a_corner_on_each_stop():
     assert times == [0.0, 5.8e-9, 5.85e-9, 15.8e-9, 15.85e-9]
     # a corner at each stop: the level holds up to it and moves just after it
     assert levels == [0, 0, 1, 1, 0]
+
+
+def test_stop_lines_name_the_marks_own_times():
+    times = [5.8e-9, 1.58e-8]
+    marks = characterise.stop_marks(times)[0]
+    for line in characterise.stop_lines(times):
+        assert f" {line.split()[-1]} " in marks

@@ -15,11 +15,11 @@ C {ipin.sym} -400 -120 0 0 {name=p10 lab=vref}
 C {iopin.sym} -400 -200 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 T {V/I converter: vdd - vref across RV, so a unit follows the pump's g_m times the divider's swing} 0 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 -1000 0 0 {name=RV L=203 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 -1000 0 0 {name=RV L=165 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -1030 0 1 {name=l301 lab=vdd}
 C {lab_pin.sym} 100 -970 0 1 {name=l302 lab=vs}
 C {lab_pin.sym} 80 -1000 0 0 {name=l303 lab=vss}
-T {about 48 k: 0.65 V gives 13.4 uA a unit, 6 I_sspd,max / n at tt with the held divider slope. Same type as the constant-gm resistor of the pump bias} 140 -960 0 0 0.2 0.2 {}
+T {about 39 k: 0.65 V gives 16.5 uA a unit, 6.9 I_sspd,max / n at tt, so the corners spread inside 5.3 to 8. Same type as the constant-gm resistor of the pump bias} 140 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1000 0 0 {name=M40 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 1 {name=l304 lab=vs}
 C {lab_pin.sym} 380 -1000 0 0 {name=l305 lab=ota_out}

@@ -838,6 +838,7 @@ def transistor_figures(env, run, band, tpul, vstart, kvco):
     print(f"transistor_sign_ok = {int(measure.correction_sign_ok(errors, vctrl, kvco))}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"transistor_cpu_min = {run['minutes']:.2f}")
+    return edges
 
 
 def print_lock_error(found):
@@ -869,20 +870,51 @@ def core_curve_params(fitted, band, points, freqs, folder):
     return path
 
 
-def compare_with_model(params, workdir, errors, vctrl, band, tpul):
+def compare_with_model(params, workdir, errors, vctrl, band, tpul, drift=(0.0, 0.0)):
     """The model's sampler error of each cycle from the transistors' first one and their vctrl, and the largest
     difference in percent of that first error. Both sequences count a positive error as the oscillator behind,
-    and the model starts from the held sample that the first error stands for, read back the same way."""
+    and the model starts from the held sample that the first error stands for, read back the same way. drift is
+    the transistor oscillator's own offset (Hz) at the first edge and drift (Hz/s), which the model then carries."""
     from model import phase_model
     try:
-        model = phase_model.step_response(params, workdir, float(errors[0]), float(vctrl), band, tpul, len(errors))
+        model = phase_model.step_response(params, workdir, float(errors[0]), float(vctrl), band, tpul, len(errors),
+                                          osc_offset=drift[0], osc_drift=drift[1])
     except phase_model.ModelError as error:
         raise SystemExit(f"characterise: model: {error}") from None
     return measure.model_error_pct(errors, model), model
 
 
-def model_comparison(env, fitted, band, tpul, points, freqs):
-    """The phase-domain model from the transistor cycles' first sampled error and vctrl, cycle against cycle."""
+def oscillator_drift(params, waves, edges, vstart):
+    """The transistor oscillator's frequency less the model's oscillator at the deck's own vctrl, over the cycles
+    from the first edge to the last, as a line: offset (Hz) at the first edge, drift (Hz/s) and rms residual (Hz).
+
+    The model's oscillator is the band's curve about its value at vstart, scaled by the gain on the 10 ns scale
+    over the static slope, and driven by vctrl behind the oscillator's lag, as the plant holds it. What is left
+    is the deck's start-up drift (the tank's AC-coupled bias nodes recovering from the kick), which the loop
+    does not cause and the model does not carry."""
+    from model import gain, phase_model
+    time = waves["time"]
+    osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
+    try:
+        mid, freq = gain.period_frequencies(time, osc, edges[0], edges[-1])
+    except gain.GainError as error:
+        raise SystemExit(f"characterise: oscillator drift: {error}") from None
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(waves["v(vctrl)"]))):
+        raise SystemExit("characterise: oscillator drift: a frequency or vctrl sample is not finite")
+    band = params["preset_band"]
+    shaped = gain.lagged(time, waves["v(vctrl)"], params["osc_lag_ns"] * 1e-9)(mid)
+    anchor = phase_model.band_frequency(params, band, vstart)
+    model = np.array([anchor + phase_model.kvco_ratio(params) * (phase_model.band_frequency(params, band, v) - anchor)
+                      for v in shaped])
+    basis = np.column_stack([np.ones_like(mid), mid - edges[0]])
+    (offset, drift), *_ = np.linalg.lstsq(basis, freq - model, rcond=None)
+    rms = float(np.sqrt(np.mean((basis @ (offset, drift) - (freq - model)) ** 2)))
+    return float(offset), float(drift), rms
+
+
+def model_comparison(env, fitted, band, tpul, points, freqs, waves, edges):
+    """The phase-domain model from the transistor cycles' first sampled error and vctrl, cycle against cycle, with
+    the transistor oscillator's start-up drift carried into the model; the figure without it is printed beside."""
     from model import fit, phase_model
     try:
         gains = fit.committed_gains(env.corner)
@@ -893,10 +925,18 @@ def model_comparison(env, fitted, band, tpul, points, freqs):
         handle.write("\n".join(phase_model.gain_lines(gains, gains["path"].relative_to(fit.ROOT))) + "\n")
     rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
     errors, vctrl = rows["sampler_error_s"], rows["vctrl_v"]
-    percent, model = compare_with_model(params, env.folder / "hydrel_model", errors, vctrl[0], band, tpul)
+    from model import phase_model
+    offset, drift, rms = oscillator_drift(phase_model.read_params(params), waves, edges, float(vctrl[0]))
+    print(f"transistor_osc_offset_mhz = {offset / 1e6:.4f}")
+    print(f"transistor_osc_drift_mhz_us = {drift / 1e12:.4f}")
+    print(f"transistor_osc_drift_rms_mhz = {rms / 1e6:.4f}")
+    bare, _ = compare_with_model(params, env.folder / "hydrel_model", errors, vctrl[0], band, tpul)
+    percent, model = compare_with_model(params, env.folder / "hydrel_model", errors, vctrl[0], band, tpul,
+                                        drift=(offset, drift))
     for k, (ours, theirs) in enumerate(zip(errors, model)):
         print(f"model_cycle{k + 1}_ps = {theirs * 1e12:.3f} (transistors {ours * 1e12:.3f})", file=sys.stderr)
     print(f"model_last_error_ps = {model[-1] * 1e12:.3f}")
+    print(f"model_error_no_drift_pct = {bare:.2f}")
     print(f"model_error_pct = {percent:.2f}")
 
 
@@ -960,8 +1000,8 @@ def main_loop(env):
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
     check_kick(transistor["opening"])
     settling_figures(env, settling, band)
-    transistor_figures(env, transistor, band, tpul, vstart, kvco)
-    model_comparison(env, fitted, band, tpul, points, freqs)
+    edges = transistor_figures(env, transistor, band, tpul, vstart, kvco)
+    model_comparison(env, fitted, band, tpul, points, freqs, transistor["waves"], edges)
     print(f"bench_cpu_min = {cpu_minutes():.2f}")
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 

@@ -53,8 +53,9 @@ module hydrel_plant (
   real vctrl_point[5];
   real band_f[16][5];
 
-  // scenario plusargs; supply ripple is a sine of +ripple_vpp (V peak to peak) at +ripple_hz
-  real ripple_vpp, ripple_hz, fb_offset, start_error, vctrl_start;
+  // scenario plusargs; supply ripple is a sine of +ripple_vpp (V peak to peak) at +ripple_hz; the oscillator's own
+  // drift is +osc_offset (Hz) at the first reference edge and +osc_drift (Hz/s) after it, both zero unless given
+  real ripple_vpp, ripple_hz, fb_offset, start_error, vctrl_start, osc_offset, osc_drift;
   int  ripple_mask;
   real lockin_from, lockin_periods;
   string trace_path;
@@ -343,7 +344,7 @@ module hydrel_plant (
     if (pd_now) return 0.0;
     anchor = band_frequency(band_now, v_anchor);
     return 0.5 * (anchor + kvco_scale * (band_frequency(band_now, v) - anchor)
-                  + path_push(0, push_osc) * ripple(at));
+                  + path_push(0, push_osc) * ripple(at) + osc_offset + osc_drift * at);
   endfunction
 
   // vctrl behind the oscillator's lag, driven by a straight line from x0 to x1 over dt
@@ -683,6 +684,8 @@ module hydrel_plant (
     fb_offset = 0.0;
     start_error = 0.0;
     vctrl_start = 0.9;
+    osc_offset = 0.0;
+    osc_drift = 0.0;
     lockin_from = 0.0;
     lockin_periods = 1.0;
     void'($value$plusargs("ripple_vpp=%f", ripple_vpp));
@@ -691,6 +694,8 @@ module hydrel_plant (
     void'($value$plusargs("fb_offset=%f", fb_offset));
     void'($value$plusargs("start_error=%f", start_error));
     void'($value$plusargs("vctrl_start=%f", vctrl_start));
+    void'($value$plusargs("osc_offset=%f", osc_offset));
+    void'($value$plusargs("osc_drift=%f", osc_drift));
     void'($value$plusargs("lockin_from=%f", lockin_from));
     void'($value$plusargs("lockin_periods=%f", lockin_periods));
     trace_file = 0;

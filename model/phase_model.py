@@ -479,16 +479,17 @@ def run_scenario(binary, params, workdir, cycles, **plusargs):
     return data
 
 
-def step_response(params, workdir, sampler_error, vctrl, band, tpul, cycles):
+def step_response(params, workdir, sampler_error, vctrl, band, tpul, cycles, osc_offset=0.0, osc_drift=0.0):
     """Sampler error (s, positive with the oscillator behind) of each reference cycle from a first sample that
-    reads sampler_error, loop locked otherwise"""
+    reads sampler_error, loop locked otherwise. osc_offset (Hz) and osc_drift (Hz/s) move the oscillator off its
+    curve from the first reference edge, as a transistor deck's own start-up drift does."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     loaded = read_params(params)
     binary = build(workdir)
     start = start_for_sampler_error(loaded, sampler_error)
     data = run_scenario(binary, loaded, workdir, cycles, band=band, tpul=tpul, vctrl_start=vctrl,
-                        start_error=f"{start:.9e}")
+                        start_error=f"{start:.9e}", osc_offset=f"{osc_offset:.9e}", osc_drift=f"{osc_drift:.9e}")
     return [float(value) for value in data["sampler_error"]]
 
 

@@ -390,3 +390,63 @@ def test_stop_lines_name_the_marks_own_times():
     marks = characterise.stop_marks(times)[0]
     for line in characterise.stop_lines(times):
         assert f" {line.split()[-1]} " in marks
+
+
+# the transistor oscillator's own drift against the model's oscillator
+def drifting_deck(params, offset, drift, edges, step=1e-12):
+    from model import gain, phase_model as pm
+    band = params["preset_band"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    time = np.arange(0.0, edges[-1] + 2e-9, step)
+    vctrl = np.where(time < edges[1], v_lock, v_lock + 0.01)
+    shaped = gain.lagged(time, vctrl, params["osc_lag_ns"] * 1e-9)(time)
+    anchor = pm.band_frequency(params, band, v_lock)
+    model = np.array([anchor + pm.kvco_ratio(params) * (pm.band_frequency(params, band, v) - anchor)
+                      for v in shaped])
+    frequency = model + offset + drift * (time - edges[0])
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)])
+    diff = np.sin(2 * np.pi * phase)
+    waves = {"time": time, "v(vctrl)": vctrl, "v(xcore.xclock.osc_p)": 0.7 + diff / 2,
+             "v(xcore.xclock.osc_n)": 0.7 - diff / 2}
+    return waves, v_lock
+
+
+@pytest.mark.parametrize("offset, drift", [(-0.1e6, -1.5e12), (0.2e6, 1.0e12)])
+def test_oscillator_drift_known_answer(offset, drift):
+    from model import phase_model as pm
+    params = pm.read_params(COMPARISON)
+    edges = np.arange(5e-9, 46e-9, 10e-9)
+    waves, v_lock = drifting_deck(params, offset, drift, edges)
+    found, slope, rms = characterise.oscillator_drift(params, waves, edges, v_lock)
+    assert found == pytest.approx(offset, rel=0.01)
+    assert slope == pytest.approx(drift, rel=0.01)
+    assert rms < 0.01 * abs(offset)
+
+
+def test_oscillator_drift_refuses_garbage():
+    from model import phase_model as pm
+    params = pm.read_params(COMPARISON)
+    edges = np.arange(5e-9, 46e-9, 10e-9)
+    waves, v_lock = drifting_deck(params, -0.1e6, -1.5e12, edges)
+    broken = dict(waves, **{"v(vctrl)": np.where(waves["time"] > 30e-9, np.nan, waves["v(vctrl)"])})
+    with pytest.raises(SystemExit, match="not finite"):
+        characterise.oscillator_drift(params, broken, edges, v_lock)
+    with pytest.raises(SystemExit, match="oscillator periods"):
+        characterise.oscillator_drift(params, waves, np.array([5e-9, 6e-9]), v_lock)
+
+
+def test_model_carries_the_transistor_drift(tmp_path):
+    # a transistor sequence that is the model's own response with a drifting oscillator scores under 1% once
+    # the model carries the same drift, and far more without it
+    from model import phase_model as pm
+    params = pm.read_params(COMPARISON)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    work = tmp_path / "model"
+    drifting = pm.step_response(COMPARISON, work, 13.5e-12, v_lock, band, tpul, 10, osc_offset=-0.1e6,
+                                osc_drift=-1.5e12)
+    carried, _ = characterise.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul,
+                                                 drift=(-0.1e6, -1.5e12))
+    bare, _ = characterise.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul)
+    assert carried < 1.0
+    assert bare > 10.0

@@ -183,3 +183,18 @@ def test_plant_refuses_a_file_without_its_gains(workdir, tmp_path):
     path = with_lines(tmp_path, IDEAL, held_slope_mv_ps=-4.7)
     with pytest.raises(pm.ModelError):
         pm.run_plant(binary, {"path": path}, cycles=3)
+
+
+@pytest.mark.parametrize("offset, drift", [(1e6, 0.0), (-1e6, 0.0), (0.0, 2e13)])
+def test_oscillator_drift_moves_the_open_loop_phase(workdir, offset, drift):
+    # with the pump off the oscillator's own offset and drift are all that move the timing error:
+    # -(offset t + drift t^2 / 2) / F_OSC, negative with the oscillator ahead
+    params = pm.read_params(IDEAL)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    data = pm.run_scenario(pm.build(workdir), params, workdir, 12, band=band, tpul=tpul, vctrl_start=f"{v_lock:.9f}",
+                           start_error=0, pump_en=0, osc_offset=offset, osc_drift=drift)
+    times = np.arange(12) * pm.T_REF
+    expected = -(offset * times + drift * times ** 2 / 2) / pm.F_OSC
+    assert not data["en"].any()
+    assert np.max(np.abs(data["timing_error"] - expected)) < 0.02 * np.max(np.abs(expected))

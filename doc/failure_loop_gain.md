@@ -180,3 +180,47 @@ bench's figures in the closed loop, or they settle towards a resting error of a 
 not carry; the gain bench's own balance point sits 11.9, 5.5 and 16.0 ps from the crossing (`balance_offset_ps`).
 Which one it is has not been run yet; fitting the ten cycles with a gain and a resting error as two free figures would
 split them.
+
+## The model against the ten transistor cycles: three attempts
+The figures in this section come from the loop bench's own files (`transistor.txt`, `transistor_cycles.csv` and
+`params_core_curve.txt`) of the clean-clone rehearsal of commit 6f87dc5 (schematic), read again by scripts outside
+the bench. Each attempt runs the plant as the bench does, from the transistors' first error and `vctrl`.
+
+| Attempt | What was run | tt | slow | fast |
+|---|---|---|---|---|
+| as the bench ran it | model on the gain bench's figures | 26.7% | 30.1% | 27.6% |
+| 1 | best K_d scale alone, and best `vctrl` start offset alone | 1.5% at 0.625 K_d; 5.0% at −3.75 mV | 1.0% at 0.625; 5.5% at −3.25 mV | 11.6% at 0.575; 8.3% at −4.5 mV |
+| 2 | oscillator gain and lag as free figures | 2.2% at 0.65 of `kvco_loop_mhz_v` | 1.5% at 0.60 | 9.6% at 0.65, lag 12 ns |
+| 3 | the transistor oscillator's own drift carried by the model | 9.7% | 6.8% | 23.3% |
+
+**Attempt 1.** A loop gain of about 0.62 of the gain bench's fits the transistors within 1 to 2% at tt and slow,
+and a resting offset alone does not. Yet `vctrl` in the transistor deck climbs like the model's at full gain (+5.0,
++8.0 and +9.8 mV over the first three cycles at tt, against +6.2, +9.4 and +10.6 mV), so the pump delivers its
+charge and the loss lies between `vctrl` and the phase.
+
+**Attempt 2.** The oscillator's gain alone fits just as well at 0.60 to 0.65 of the gain bench's figure. We then
+timed every oscillator period of the deck and set the frequency against the band's curve at `vctrl` behind the
+lag. Fitted with a drift term, the transistor oscillator's gain is 58.2 MHz/V at tt and 53.2 at slow, the static
+slopes (58.8 and 54.8). What is left is a drift of its own, −0.06 MHz at the first loop edge falling to −0.23 MHz
+at the tenth (−1.5 MHz/µs at tt, −1.1 at slow, −2.0 at fast). This is the tank's AC-coupled bias still recovering
+from the kick at the deck's start (`doc/failure_oscillator_startup_drift.md`). Over ten cycles it moves the phase by
+about 3 ps, which is the gap at cycle 10. So the oscillator's gain is not low, and the gain fits of attempts 1 and 2
+were standing in for a drift that the model does not have.
+
+**Attempt 3.** The loop bench now fits that drift as a line (offset at the first loop edge, slope) to the deck's
+own oscillator periods against the model's oscillator at the deck's `vctrl`, and the plant carries it from the first
+edge (`+osc_offset`, `+osc_drift`). The figure without it is printed beside as `model_error_no_drift_pct`. The
+drift is a property of the deck's start, not of the loop, and the fit takes two figures from the oscillator alone,
+so a loop gain error still shows (a test scores half the gain over 20%). On the rehearsal's files this gives 9.7%
+at tt and 6.8% at slow.
+
+Fast stays over 20%. Its first transistor cycle moves the wrong way (14.30 to 15.44 ps) while `vctrl` rises by
+6.6 mV, and the oscillator's residual at that cycle is under 0.03 MHz, so the frequency does not explain it. The
+timing error read from the I clock's crossings does fall (0.70, −0.15, −1.82 ps). What moves is the held sample's
+offset against the crossing, which the model holds fixed (`kick_offset`). Sampler error less timing error is
+13.6 ps at the first loop edge and 15.6 ps at the second at fast, and it creeps to 17.4 ps by the tenth, against
+11.6 to 12.6 ps at tt. The divider's held output is still settling at fast when the loop closes. This, too, belongs
+to the deck's start, and it is not carried by the model.
+
+The repair at the cause is a deck that starts with the tank's bias nodes settled, which needs about 100 ns more of
+the whole core before the first edge (roughly twice the deck's 28 CPU-minutes) and is not done.

@@ -281,9 +281,11 @@ named here.
        it is 0.89, 1.01 and 0.83, and K_d · R is 10.70, 12.86 and 9.85 mV ns/ps, +20% and -8% about tt; what tt
        and fast still lose in the pair's conductance is not yet split. The oscillator's gain on the 10 ns scale is
        1.06, 1.07 and 1.05 of the static slope with a lag of 3.02, 3.58 and 2.56 ns. The model runs on the
-       measured gains (M2).
-     - ``gain`` bench (``make params``, ``doc/failure_loop_gain.md``) and its tests; ``blocks`` rows bandwidth and
-       phase_margin (met at tt, pending at slow), and the loop rows.
+       measured gains (M2). The loop's centre is moved onto them: the filter's R is 0.85 of before with C1 at 27
+       units, so bandwidth and margin hold at every corner with the spread of K_d · R left as it is
+       (``doc/failure_loop_centre.md``).
+     - ``gain`` bench (``make params``, ``doc/failure_loop_gain.md``) and its tests; ``blocks`` rows bandwidth,
+       phase_margin and lock_time, met at every corner, and the loop rows.
    * - M2
      - The model's detector amplitude is the divider's swing, not the held slope, in the plant, the linear loop,
        the helper rules and the noise budget.
@@ -297,8 +299,12 @@ named here.
        another conversion, and mixes the two benches' signs.
      - blocker
      - One convention, positive with the oscillator behind, and one conversion through the held slope both ways.
-     - Test: the model's own response scores under 1% and one with half the detector gain over 20%. Row
-       model_agreement.
+       The transistor deck's oscillator drifts on its own after the deck's start (about -1.5 MHz/us at tt), which
+       a loop gain of 0.6 imitates. The loop bench fits that drift to the deck's oscillator periods against the
+       model's oscillator, and the plant carries it (``doc/failure_loop_gain.md``). Fast still misses, where the
+       held sample's offset against the crossing moves by 2 ps between the first two loop edges.
+     - Tests: the model's own response scores under 1% and one with half the detector gain over 20%; a drifting
+       response scores under 1% with the drift carried. Row model_agreement (pending at fast).
    * - M4
      - The pump's tail is in triode at the slow corner's divider common mode (0.566 V), so its gain halves and the
        balance reads 0.86 uA at slow and 2.84 uA at the slow, low-resistance crossing.
@@ -345,8 +351,8 @@ named here.
      - major
      - Those starts now need ``vctrl`` below 0.5 V and are dropped (M9). The helper rules run on the measured
        I_sspd,max, and the helper current now follows the divider's swing reference over the pump bias's
-       resistor type (P3), but not I_sspd,max in the core, so the rules miss at slow.
-     - Row helper_rules (pending).
+       resistor type (P3). Its unit is sized on the ratio measured in the core at every corner (P3).
+     - Row helper_rules, met at every corner.
    * - M11
      - The spur reads one test cycle's charge and no kick-back through the divider.
      - major
@@ -384,7 +390,10 @@ Review of the revised loop plan
      - At n = 8 the tt loop gives 3.65 MHz, and a detector 20% low that GAIN cannot see gives 2.1 to 2.9 MHz.
      - major
      - GAIN aims n · Kvco at 8 x 57 MHz/V, the centre of the shared window of K_pd · Kvco on the model
-       (``python3 model/phase_model.py --sizing``). The window is only about +-7.5% wide, so it needs P2.
+       (``python3 model/phase_model.py --sizing``). The window is only about +-7.5% wide, so it needs P2. On
+       the measured gains the filter's R was lowered to 0.85 (C1 27 units), after which the sizing on the
+       ``blocks`` bench's parameter files puts the shared window at 611 to 651 uA/rad Hz/V and tt's product at
+       n = 8 at 629, 1.003 of its centre (``doc/failure_loop_centre.md``).
      - Tests of the sizing window and of GAIN's pick; rows bandwidth and phase_margin.
    * - P2
      - The tolerance must be on K_d · R, and the held slope is not regulated.
@@ -403,9 +412,11 @@ Review of the revised loop plan
      - The helper pump's unit current is (vdd - vref) across a resistor of the constant-gm bias's type, with
        ``vref`` taken from the divider's ladder, so it follows g_m times the swing reference within -1.3 to +4.1%
        over corners (``doc/helper_current.md``). It is sized on an estimate of the new pump's gain in the core for
-       about 6 I_sspd,max at tt. The rules need I_fll / I_sspd,max between about 5.3 and 8; the ``blocks``
-       bench reads 5.58 at tt and 4.40 at slow, because I_sspd,max in the core does not follow the fitted g_m
-       (M1), so the rules miss at slow.
+       about 6 I_sspd,max at tt. The rules need I_fll / I_sspd,max between about 5.3 and 8. The ``blocks``
+       bench read 5.58 at tt and 4.40 at slow, because I_sspd,max in the core does not follow the fitted g_m
+       (M1). RV is now L = 165 (16.5 uA a unit at tt), which centres the ratio over corners at 6.82, 5.38 and
+       7.80 (``doc/failure_loop_centre.md``). The spread itself (1.45 over corners) is not repaired, so the
+       margins at slow and fast are under 3%.
      - Row helper_rules.
    * - P4
      - Feeds fast enough for the static gain would load the tank below Q = 8.

@@ -50,3 +50,10 @@ builds it, with R, C1 and the helper's unit scaled. The lock time is the model's
 
 With the helper's unit 1.23 times larger the ratio reads 6.86, 5.42 and 7.82 at tt, slow and fast, and the helper
 rules' worst margins are +0.023 (release, slow) and +0.024 (weak, fast).
+
+## Sizing on the new filter
+`python3 model/phase_model.py --sizing` on the three `blocks` parameter files of the new filter (each the committed
+file of `make params` with the filter measured again and the gain file merged) gives the products K_pd · Kvco at the
+lock point that meet 3 to 6 MHz and 50° over the band's range: 481 to 775 at tt, 393 to 651 at slow and 611 to 918
+at fast (µA/rad · Hz/V). The shared window is 611 to 651, and tt's product at n = 8 is 629, at 1.003 of its centre.
+The window is only ±3% wide because the spread of K_d · R over corners is not repaired.

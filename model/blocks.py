@@ -30,8 +30,7 @@ def shown(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
-# The gain bench holds vctrl from a source, so the loop filter's elements enter neither file's gains
-REFITTED = ("xschem/loop_filter.sch",)
+REFITTED = fit.REMEASURED
 
 
 def gain_pick(text, low, high):

@@ -917,10 +917,18 @@ def model_comparison(env, fitted, band, tpul, points, freqs, waves, edges):
     the transistor oscillator's start-up drift carried into the model; the figure without it is printed beside."""
     from model import fit, phase_model
     try:
-        gains = fit.committed_gains(env.corner)
-    except fit.FitError as error:
+        gains = fit.committed_gains(env.corner, refitted=fit.REMEASURED)
+        (resistance, c1, c2), _ = fit.filter_deck(env, fit.common_lines(env))
+    except (fit.FitError, measure.MeasureError) as error:
         raise SystemExit(f"characterise: {error}") from None
     params = core_curve_params(fitted, band, points, freqs, env.folder)
+    text = params.read_text()
+    for key, value in (("lf_r", resistance), ("lf_c1", c1), ("lf_c2", c2)):
+        text, count = re.subn(rf"(?m)^{key} \S+$", f"{key} {value:.6g}", text)
+        if count != 1:
+            raise SystemExit(f"characterise: {params} holds {key} {count} times")
+        print(f"{key} = {value:.6g}")
+    params.write_text(text)
     with params.open("a") as handle:
         handle.write("\n".join(phase_model.gain_lines(gains, gains["path"].relative_to(fit.ROOT))) + "\n")
     rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
@@ -944,7 +952,7 @@ def committed_file(corner, kind=""):
     """A committed file of make params for this corner, refused when its circuits have changed."""
     from model import fit
     try:
-        return fit.committed_params(corner, kind=kind)
+        return fit.committed_params(corner, kind=kind, refitted=fit.REMEASURED)
     except fit.FitError as error:
         raise SystemExit(f"characterise: {error}") from None
 

@@ -75,6 +75,10 @@ def source_digests(root=ROOT):
     return {path.relative_to(root).as_posix(): hashlib.sha256(path.read_bytes()).hexdigest()[:16] for path in files}
 
 
+# The loop filter is measured again by every bench that uses it, so a change to it leaves the committed files
+REMEASURED = ("xschem/loop_filter.sch",)
+
+
 def committed_params(corner, root=ROOT, refitted=(), kind=""):
     """The committed parameter file of a corner, refused when a circuit source changed since make params.
 

@@ -450,3 +450,13 @@ def test_model_carries_the_transistor_drift(tmp_path):
     bare, _ = characterise.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul)
     assert carried < 1.0
     assert bare > 10.0
+
+
+def test_loop_bench_files_stand_a_filter_change_only(monkeypatch):
+    # the loop bench measures the filter itself, so its committed files are refused for any other change
+    from model import fit
+    asked = []
+    monkeypatch.setattr(fit, "committed_params", lambda corner, **keys: asked.append((corner, keys)) or "path")
+    assert characterise.committed_file("slow", "curve") == "path"
+    assert asked == [("slow", {"kind": "curve", "refitted": ("xschem/loop_filter.sch",)})]
+    assert fit.REMEASURED == ("xschem/loop_filter.sch",)

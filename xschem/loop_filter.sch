@@ -10,15 +10,15 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=psel0}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=psel1}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=19.24 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1 L=20.06 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l7 lab=vctrl}
 C {lab_pin.sym} 0 30 0 1 {name=l8 lab=c1}
 C {lab_pin.sym} -20 0 0 0 {name=l9 lab=vss}
-T {R = 4.67k, 1.41 wide like the bias Rs so gm R tracks; 0.85 of 5.5k to centre the bandwidth over corners} 60 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=30.2 L=30.2 MF=27 spiceprefix=X}
+T {R = 4.9k, 1.41 wide like the bias Rs so gm R tracks; 0.89 of 5.5k to centre the bandwidth over corners} 60 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=30.2 L=30.2 MF=22 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l10 lab=c1}
 C {lab_pin.sym} 200 30 0 1 {name=l11 lab=vss}
-T {C1 = 49.7 pF (27 x 1.84 pF)} 260 -40 0 0 0.15 0.15 {}
+T {C1 = 40.5 pF (22 x 1.84 pF)} 260 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=37.38 L=37.38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l12 lab=vctrl}
 C {lab_pin.sym} 400 30 0 1 {name=l13 lab=vss}
@@ -27,7 +27,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3 model=cap_mim_m3_1 W=4.85 L
 C {lab_pin.sym} 600 -30 0 1 {name=l14 lab=vctrl}
 C {lab_pin.sym} 600 30 0 1 {name=l15 lab=vss}
 T {wire load, est. 50 fF} 660 -40 0 0 0.15 0.15 {}
-T {C1/C2 = 17, zero at 690 kHz} -20 -120 0 0 0.25 0.25 {}
+T {C1/C2 = 14, zero at 800 kHz} -20 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 900 0 0 0 {name=R10 L=11.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 900 30 0 1 {name=l17 lab=l15}

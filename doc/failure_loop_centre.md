@@ -26,18 +26,28 @@ Slow's lock time is the helper's, not the margin's. In the model, the filter cha
 from 3.45 to 3.63 µs, while the helper's current alone takes it to 2.07 µs.
 
 ## Fix
-- **Filter.** R1 goes from L = 22.64 to 19.24 (0.85 of 5.5 kΩ, 4.67 kΩ) and C1 from 25 to 27 units (49.7 pF), so
-  the zero stays near 690 kHz while the bandwidth falls by 15% at every corner. The filter's pole moves up with the
-  smaller R, which buys the margin back at slow.
 - **Helper.** RV goes from L = 203 to 165, which puts the unit at 16.55 µA at tt (`signoff sim signoff/hydrel.toml
-  fll_pump --corner tt`, schematic) and the ratio at about 6.9 at tt, centred on the window over corners.
+  fll_pump --corner tt`, schematic) and the ratio at about 6.8 at tt, centred on the window over corners.
+- **Filter, first trial.** R1 from L = 22.64 to 19.24 (4.71 kΩ at tt, 0.86 of before) and C1 from 25 to 27 units
+  (49.7 pF). In the clean-clone rehearsal of commit 8f27147 (schematic) the `blocks` bench met bandwidth, phase
+  margin, lock time and the helper rules at every corner, but the loop bench's settling run at fast read a lock
+  error of 5.275 ps over cycles 31 to 40, against 4.21 ps before and a limit of 5 ps. The lower proportional gain
+  leaves more of the overshoot's slow tail in that window (−6.6 ps at cycle 23, −5.3 ps at cycle 31).
+- **Filter, as built.** R1 at L = 20.06 (about 4.9 kΩ at tt, 0.89 of the first design) and C1 at 22 units (40.5 pF),
+  which puts the zero near 800 kHz. This sits between the two: slow's top bandwidth below 6 MHz and fast's settling
+  faster than the first trial's.
 
-The spread of K_d · R itself stays at +20% and −8% about tt. Both changes move the loop's centre and leave the spread
-to the pump's repair, so the design keeps only a few percent of margin on the helper rules at slow and fast.
+The filter is measured again by the `blocks` and `loop` benches in every run, so a change to it needs no new
+`make params`; the curve and gain benches hold `vctrl` from a source and do not see it.
+
+The spread of K_d · R itself stays at +20% and −8% about tt. The helper's change and the filter move the loop's
+centre and leave the spread to the pump, so the design keeps only a few percent of margin: on the helper rules at
+slow and fast, on slow's top bandwidth and on fast's lock error.
 
 ## Sizing runs (model, on the committed parameter and gain files of the repaired circuits)
 We ran the model's loop figures on each corner's parameter file with the gain file merged, as the `blocks` bench
-builds it, with R, C1 and the helper's unit scaled. The lock time is the model's worst over its lock runs.
+builds it, with R, C1 and the helper's unit scaled against the filter of R = 5.5 kΩ and 25 units. The lock time is
+the model's worst over its lock runs.
 
 | R, C1, helper unit | tt: bandwidth, margin, lock | slow | fast |
 |---|---|---|---|
@@ -50,6 +60,23 @@ builds it, with R, C1 and the helper's unit scaled. The lock time is the model's
 
 With the helper's unit 1.23 times larger the ratio reads 6.86, 5.42 and 7.82 at tt, slow and fast, and the helper
 rules' worst margins are +0.023 (release, slow) and +0.024 (weak, fast).
+
+For the second trial we took the `blocks` bench's parameter files of the first trial's rehearsal and the model's own
+step from +22 ps over 41 cycles, whose largest error over cycles 31 to 40 stands for the settling run's lock error.
+The model reads 2.62, 1.67 and 3.23 ps at tt, slow and fast where the settling run read 3.57, 2.28 and 5.275 ps, so
+about 2 ps at fast comes from what the model does not carry. The settling run's held sample moves against the
+crossing by +6.5 ps at fast over the first 20 cycles as the deck's divider and sampler settle (+7 ps at tt, +4 ps at
+slow), and the loop follows that as a disturbance. Against the first trial, R and C1 were scanned and scored by the
+smallest margin of slow's top bandwidth, every corner's margin and fast's lock error (model figure plus 2.05 ps):
+
+| R, C1 units | bandwidth, all corners | margin, worst | fast lock error, model | tt, slow lock error, model |
+|---|---|---|---|---|
+| 1.00, 27 (first trial) | 3.39–5.69 MHz | 54.0° | 3.23 ps | 2.62, 1.67 ps |
+| 1.04, 22 (as built) | 3.63–5.88 MHz | 51.5° | 2.82 ps | 2.43, 1.58 ps |
+| 1.05, 21 | 3.69–5.92 MHz | 50.9° | 2.69 ps | 2.36, 1.55 ps |
+| 1.176, 25 (the filter before) | 3.95–6.44 MHz | 49.3° | 2.43 ps | 1.92, 1.23 ps |
+
+With R 1.04 and 22 units the model's lock time is 1.23, 1.90 and 1.40 µs at tt, slow and fast.
 
 ## Sizing on the new filter
 `python3 model/phase_model.py --sizing` on the three `blocks` parameter files of the new filter (each the committed

@@ -105,11 +105,19 @@ starting step and `vctrl`), with the band and pulse code, for the comparison wit
 ## Model comparison
 
 The phase-domain model runs on the corner's committed parameter file with the preset band's curve replaced by the
-quadratic through the committed curve's three points on the whole core (`params_core_curve.txt` in the run folder).
-It starts from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and
+quadratic through the committed curve's three points on the whole core (`params_core_curve.txt` in the run folder),
+the loop gains of the corner's gain file, and the loop filter measured again in the run, as the `blocks` bench
+measures it. It starts from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and
 `model_error_pct` is the largest difference of the sampled errors as a share of the first error. Both sequences are
 in the transistors' convention, and the model starts from and is read back through the held slope (the model's
 notes, Model comparison).
+
+The transistor deck's oscillator is still recovering from its start, and it drifts against its own curve by about
+−1.5 MHz/µs at tt over the ten cycles. The bench times every oscillator period from the first loop edge to the last,
+subtracts the model's oscillator at the deck's `vctrl` (the curve about the start, the gain on the 10 ns scale, the
+lag), and fits what is left as an offset at the first edge and a drift (`transistor_osc_offset_mhz`,
+`transistor_osc_drift_mhz_us`). The model carries both from its first edge. The score without them is printed as
+`model_error_no_drift_pct` (`doc/failure_loop_gain.md`, The model against the ten transistor cycles).
 
 ## Time
 

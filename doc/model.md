@@ -175,6 +175,10 @@ and it is read back through that same conversion every cycle. So its first cycle
 sequence equal to the model's own response scores 0%, and one made with half the detector gain scores over 20%
 (tests in `tests/test_characterise.py`).
 
+The plant takes the oscillator's own offset and drift as plusargs (`+osc_offset` in Hz at the first reference edge,
+`+osc_drift` in Hz/s), both zero unless given. The loop bench gives it the drift that it measures on the transistor
+deck's oscillator, so that a start-up drift of the deck is not read as a loop gain.
+
 ## Loop sizing
 
 The loop is sized on the gains that the core shows. `python3 model/phase_model.py --sizing tt=P slow=P fast=P`

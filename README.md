@@ -82,9 +82,9 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
-| fll_pump | 67.1 / 107.2 / 160.4 uA up at tpul = 0 / 3 / 7; unit current 13.5 uA from (vdd - vref) over a res_high_po, so it follows the pump's g_m times the divider's swing within -1.3 to +4.1% over corners (see Helper pump current) |
+| fll_pump | 82.1 / 131.0 / 196.0 uA up at tpul = 0 / 3 / 7; unit current 16.5 uA from (vdd - vref) over a res_high_po, so it follows the pump's g_m times the divider's swing within -1.3 to +4.1% over corners (see Helper pump current) |
 | div16 | divides by 16 at 1.64 GHz, first stage toggles to 4.5 GHz, 0.47 mW |
-| loop_filter | 5.49 kOhm, 46.1 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
+| loop_filter | 4.90 kOhm, 40.5 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
 | outbuf | 553 mV differential peak into 50 fF, 5.6 mW |
 
 ## Running it
@@ -193,8 +193,11 @@ attempts on the lock row are in `doc/lock_attempts.md`.
   `doc/balance_attempts.md`).
 - The model's block fits, the loop bench's curve on the whole core and the loop gains measured in the core are made by
   `make params` and committed with a digest of every circuit source, rather than made again in every CI run. The
-  benches that read them refuse a stale file, and the `blocks` bench measures the loop filter again itself
-  (`doc/failure_ci_time.md`).
+  benches that read them refuse a stale file, and the `blocks` and `loop` benches measure the loop filter again
+  themselves (`doc/failure_ci_time.md`).
+- The loop filter's R is 0.89 of the planned 5.5 kOhm and the helper's unit current 1.23 times its first size, to
+  centre the loop and the helper rules on the gains measured in the core, whose K_d · R spreads +20% and -8% over
+  corners (`doc/failure_loop_centre.md`).
 
 ## Plots
 

@@ -33,9 +33,25 @@ from 3.45 to 3.63 µs, while the helper's current alone takes it to 2.07 µs.
   margin, lock time and the helper rules at every corner, but the loop bench's settling run at fast read a lock
   error of 5.275 ps over cycles 31 to 40, against 4.21 ps before and a limit of 5 ps. The lower proportional gain
   leaves more of the overshoot's slow tail in that window (−6.6 ps at cycle 23, −5.3 ps at cycle 31).
-- **Filter, as built.** R1 at L = 20.06 (about 4.9 kΩ at tt, 0.89 of the first design) and C1 at 22 units (40.5 pF),
+- **Filter, as built.** R1 at L = 20.06 (4.90 kΩ at tt, 0.89 of the first design) and C1 at 22 units (40.5 pF),
   which puts the zero near 800 kHz. This sits between the two: slow's top bandwidth below 6 MHz and fast's settling
-  faster than the first trial's.
+  faster than the first trial's. The clean-clone rehearsal of commit be3b5e4 (schematic) met bandwidth, margin,
+  lock time and the helper rules at every corner and read 5.03 ps of lock error at fast, still 0.6% over the row.
+
+## Lock error at fast: three filters
+| Filter | tt | slow | fast | Run |
+|---|---|---|---|---|
+| 5.49 kΩ, 25 units (before) | 2.69 ps | 1.66 ps | 4.21 ps | rehearsal of commit 6f87dc5; bandwidth 6.41 MHz and margin 49.5° missed at slow |
+| 4.71 kΩ, 27 units | 3.57 ps | 2.28 ps | 5.275 ps | rehearsal of commit 8f27147 |
+| 4.90 kΩ, 22 units (as built) | 3.54 ps | 2.27 ps | 5.03 ps | rehearsal of commit be3b5e4 |
+
+All three are settling runs (behavioural clock path, every other block in transistors) at GAIN's code n = 8. The
+model's step accounts for about 60% of the change from one filter to the next at fast and far less at tt, because
+the settling run's error over cycles 31 to 40 is partly the deck's own start. Its held sample moves against the I
+crossing by +6.5 ps over the first 20 cycles at fast while the divider and the sampler settle, and the loop follows
+that as a slow disturbance. A filter with a higher R settles fast within the row but puts slow's top bandwidth over
+6 MHz, so the row stays pending at fast with 5.03 ps. What would meet both is a smaller spread of K_d · R over
+corners, or a deck that starts with the divider and sampler settled.
 
 The filter is measured again by the `blocks` and `loop` benches in every run, so a change to it needs no new
 `make params`; the curve and gain benches hold `vctrl` from a source and do not see it.

@@ -281,11 +281,11 @@ named here.
        it is 0.89, 1.01 and 0.83, and K_d · R is 10.70, 12.86 and 9.85 mV ns/ps, +20% and -8% about tt; what tt
        and fast still lose in the pair's conductance is not yet split. The oscillator's gain on the 10 ns scale is
        1.06, 1.07 and 1.05 of the static slope with a lag of 3.02, 3.58 and 2.56 ns. The model runs on the
-       measured gains (M2). The loop's centre is moved onto them: the filter's R is 0.85 of before with C1 at 27
-       units, so bandwidth and margin hold at every corner with the spread of K_d · R left as it is
-       (``doc/failure_loop_centre.md``).
+       measured gains (M2). The loop's centre is moved onto them: the filter's R is 0.89 of before with C1 at 22
+       units, so bandwidth and margin hold at every corner with the spread of K_d · R left as it is, and the
+       settling run's lock error at fast reads 5.03 ps (``doc/failure_loop_centre.md``).
      - ``gain`` bench (``make params``, ``doc/failure_loop_gain.md``) and its tests; ``blocks`` rows bandwidth,
-       phase_margin and lock_time, met at every corner, and the loop rows.
+       phase_margin and lock_time, met at every corner; lock_corners, pending at fast; the loop rows.
    * - M2
      - The model's detector amplitude is the divider's swing, not the held slope, in the plant, the linear loop,
        the helper rules and the noise budget.
@@ -391,9 +391,8 @@ Review of the revised loop plan
      - major
      - GAIN aims n · Kvco at 8 x 57 MHz/V, the centre of the shared window of K_pd · Kvco on the model
        (``python3 model/phase_model.py --sizing``). The window is only about +-7.5% wide, so it needs P2. On
-       the measured gains the filter's R was lowered to 0.85 (C1 27 units), after which the sizing on the
-       ``blocks`` bench's parameter files puts the shared window at 611 to 651 uA/rad Hz/V and tt's product at
-       n = 8 at 629, 1.003 of its centre (``doc/failure_loop_centre.md``).
+       the measured gains the filter's R was lowered to 0.89 (C1 22 units), and the sizing is run again on the
+       ``blocks`` bench's parameter files in ``doc/failure_loop_centre.md``.
      - Tests of the sizing window and of GAIN's pick; rows bandwidth and phase_margin.
    * - P2
      - The tolerance must be on K_d · R, and the held slope is not regulated.

@@ -95,8 +95,11 @@ smallest margin of slow's top bandwidth, every corner's margin and fast's lock e
 With R 1.04 and 22 units the model's lock time is 1.23, 1.90 and 1.40 µs at tt, slow and fast.
 
 ## Sizing on the new filter
-`python3 model/phase_model.py --sizing` on the three `blocks` parameter files of the new filter (each the committed
-file of `make params` with the filter measured again and the gain file merged) gives the products K_pd · Kvco at the
-lock point that meet 3 to 6 MHz and 50° over the band's range: 481 to 775 at tt, 393 to 651 at slow and 611 to 918
-at fast (µA/rad · Hz/V). The shared window is 611 to 651, and tt's product at n = 8 is 629, at 1.003 of its centre.
-The window is only ±3% wide because the spread of K_d · R over corners is not repaired.
+`python3 model/phase_model.py --sizing` on the three `blocks` parameter files of the first trial's rehearsal (each
+the committed file of `make params` with the filter measured again and the gain file merged) gives the products
+K_pd · Kvco at the lock point that meet 3 to 6 MHz and 50° over the band's range: 481 to 775 at tt, 393 to 651 at
+slow and 611 to 918 at fast (µA/rad · Hz/V). The shared window is 611 to 651, and tt's product at n = 8 is 629, at
+1.003 of its centre. The window is only ±3% wide because the spread of K_d · R over corners is not repaired.
+On the filter as built (the `blocks` parameter files of the rehearsal of commit f78d06a, R 4.90 kΩ, C1 40.5 pF) the
+windows are 450 to 743 at tt, 372 to 630 at slow and 578 to 873 at fast. Each corner's own product at n = 8 lies
+inside its window: 629 at tt, 617 at slow (2% under its top) and 699 at fast.

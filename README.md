@@ -63,8 +63,11 @@ The lock runs leave out and count the 512 starts whose `vctrl` lies outside the 
 is known of the varactor: at tt those from +16 MHz (above 1.3 V), at slow those from -16 MHz (below 0.5 V). The loop gains that the model takes are measured in the core by the `gain`
 bench (`doc/failure_loop_gain.md`): on these circuits the detector gives 0.89, 1.01 and 0.83 of its block fit's
 charge at tt, slow and fast, and the oscillator 1.05 to 1.07 of its static slope with a lag of 2.6 to 3.6 ns. So
-K_d · R is +20% at slow and -8% at fast about tt, where the plan allows +-8%, and with GAIN's code the same at every
-corner the slow loop runs about 15% fast. Those rows and the rest of the misses are in `signoff/pending` with their
+K_d · R is +20% at slow and -8% at fast about tt, where the plan allows +-8%. The loop filter and the helper's unit
+current are sized on those gains (`doc/failure_loop_centre.md`), which meets the bandwidth, margin, lock-time and
+helper rows at every corner with a few percent to spare, and leaves the settling run's lock error at fast 0.6% over
+its row. The model follows the ten transistor cycles once it carries the transistor oscillator's own start-up
+drift, which the loop bench measures in the same deck; without it the score reads 27 to 84%. Those rows and the rest of the misses are in `signoff/pending` with their
 reasons. The model's own figures and the loop sizing are in `doc/model.md`. The noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by
 source is `doc/plots/phase_noise.png`.
 
@@ -168,8 +171,10 @@ the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference 
 transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction and the power.
 Each deck places its step inside its own run from a calibration edge, with `vctrl` held at its start until just
 before the loop's first edge and the tank kicked about the common mode it oscillates at. The model, on the corner's
-committed parameter file with the band's curve from the committed curve, is then started from the transistor
-cycles' first sampled error and `vctrl` and compared cycle by cycle. `doc/loop_bench.md` has the details, and the
+committed parameter file with the band's curve from the committed curve and the loop filter measured in the run, is
+then started from the transistor cycles' first sampled error and `vctrl` and compared cycle by cycle. It carries the
+transistor oscillator's start-up drift, fitted in the same deck to the oscillator's periods against the model's
+oscillator. `doc/loop_bench.md` has the details, and the
 attempts on the lock row are in `doc/lock_attempts.md`.
 
 ## Where the design differs from the plan

@@ -41,21 +41,21 @@ from a noiseless transient.
 | Highest band frequency | 3.418 GHz | 3.305 GHz | 3.525 GHz | at least 3.28 GHz | `osc`, schematic |
 | Smallest band overlap | 15.5 MHz | 9.5 MHz | 19.4 MHz | at least 1 MHz | `osc`, schematic |
 | Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 202 mV | 180 mV | 239 mV | at least 0 (own row) | `osc`, schematic |
-| Integrated jitter, 10 kHz to 10 MHz | 0.44 ps | 0.40 ps | 0.44 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
-| Reference spur | -79.9 dBc | -73.7 dBc | -79.7 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
-| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.43 ps | 8.28 ps | 1.44 ps | at most 10 ps | `blocks`, model |
-| Bandwidth, worst over the band's `vctrl` range | 5.64 MHz | 6.41 MHz, missed | 5.27 MHz | 3 to 6 MHz | `blocks`, model |
-| Phase margin, worst over the range | 55.1 deg | 49.5 deg, missed | 56.3 deg | at least 50 deg | `blocks`, model |
-| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.74 us (512 runs) | 3.45 us (512 runs), missed | 1.49 us (1024 runs) | at most 3 us | `blocks`, model |
-| Lock time with the controller disabled | 256 runs unlocked | 192 unlocked | 440 unlocked | printed only | `blocks`, model |
-| Helper rules for n = 5 to 12 | met | release margin -0.17, missed | met | both hold (own row) | `blocks`, model |
+| Integrated jitter, 10 kHz to 10 MHz | 0.45 ps | 0.39 ps | 0.45 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
+| Reference spur | -79.8 dBc | -73.7 dBc | -92.4 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.78 ps | 8.74 ps | 1.60 ps | at most 10 ps | `blocks`, model |
+| Bandwidth over the band's `vctrl` range | 4.19 to 5.04 MHz | 5.08 to 5.88 MHz | 3.63 to 4.77 MHz | 3 to 6 MHz | `blocks`, model |
+| Phase margin, worst over the range | 54.5 deg | 51.5 deg | 51.9 deg | at least 50 deg | `blocks`, model |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.23 us (512 runs) | 1.93 us (512 runs) | 1.40 us (1024 runs) | at most 3 us | `blocks`, model |
+| Lock time with the controller disabled | 256 runs unlocked | 192 unlocked | 415 unlocked | printed only | `blocks`, model |
+| Helper rules for n = 5 to 12 (I_fll / I_sspd,max) | met (6.82) | met (5.38) | met (7.80) | both hold (own row) | `blocks`, model |
 | Net current on `vctrl` at zero input, at GAIN's code | 0.179 uA | 0.148 uA | 0.292 uA, missed | at most 0.2 uA (own row) | `balance`, schematic |
 | Output duty cycle over 20 mismatch samples | 49.64 to 50.19 % | 49.64 to 50.29 % | 49.70 to 50.18 % | 47 to 53 % | `buffer`, schematic |
-| Lock error, cycles 31 to 40 after +20 ps | 2.69 ps | 1.66 ps | 4.21 ps | at most 5 ps | `loop`, settling run (behavioural clock path) |
+| Lock error, cycles 31 to 40 after +20 ps | 3.54 ps | 2.27 ps | 5.03 ps, missed | at most 5 ps | `loop`, settling run (behavioural clock path) |
 | Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
 | Correction of a +10 ps step has the right sign | 1 | 1 | 1 | 1 | `loop`, ten transistor cycles |
-| Supply power of the locked loop | 24.9 mW | 23.2 mW | 28.3 mW | at most 36 mW at tt | `loop`, ten transistor cycles |
-| Model against the ten transistor cycles | 26.7%, missed | 30.1%, missed | 27.6%, missed | at most 20 % | `loop`, model and schematic |
+| Supply power of the locked loop | 25.0 mW | 23.3 mW | 28.5 mW | at most 36 mW at tt | `loop`, ten transistor cycles |
+| Model against the ten transistor cycles, with the deck's oscillator drift carried | 8.2% | 5.8% | 10.3% | at most 20 % | `loop`, model and schematic |
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 

@@ -214,7 +214,13 @@ drift is a property of the deck's start, not of the loop, and the fit takes two 
 so a loop gain error still shows (a test scores half the gain over 20%). On the rehearsal's files this gives 9.7%
 at tt and 6.8% at slow.
 
-Fast stays over 20%. Its first transistor cycle moves the wrong way (14.30 to 15.44 ps) while `vctrl` rises by
+In the loop bench itself, on the parameter files that `make params` made again for the larger helper unit and with
+the filter as built (rehearsal of commit f78d06a, schematic), the row reads 8.16%, 5.80% and 10.30% at tt, slow and
+fast, and 27.0%, 30.3% and 83.7% without the drift. The new curve at fast puts the 3.2 GHz point 0.59 MHz away from
+where the transistor oscillator starts (`transistor_osc_offset_mhz` −0.594), which the offset term takes up. The row
+is met at every corner.
+
+On the rehearsal files of commit 6f87dc5, fast stayed over 20%. Its first transistor cycle moves the wrong way (14.30 to 15.44 ps) while `vctrl` rises by
 6.6 mV, and the oscillator's residual at that cycle is under 0.03 MHz, so the frequency does not explain it. The
 timing error read from the I clock's crossings does fall (0.70, −0.15, −1.82 ps). What moves is the held sample's
 offset against the crossing, which the model holds fixed (`kick_offset`). Sampler error less timing error is

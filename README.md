@@ -135,30 +135,30 @@ their column gives the wall minutes of their single ngspice process from the run
 
 | Bench | tt | slow | fast | Parts |
 |---|---|---|---|---|
-| `loop` | 64.2 | 61.0 | 67.4 | settling run 35.2, 33.5, 37.2; ten transistor cycles 28.6, 27.1, 29.8; 43.6, 42.3 and 43.7 wall minutes |
-| `blocks` | 8.0 | 8.0 | 9.8 | |
-| `logic` (no corners) | 3.4 | | | |
-| `osc` | 10.2 | 10.7 | 11.5 | wall minutes |
-| `helper` | 11.9 | 11.0 | 12.6 | wall minutes |
-| `balance` | 16.4 | 16.8 | 15.5 | wall minutes |
+| `loop` | 65.7 | 62.9 | 70.5 | settling run 36.1, 34.4, 39.2; ten transistor cycles 29.1, 28.1, 30.9; 44.4, 42.9 and 46.2 wall minutes |
+| `blocks` | 7.5 | 7.2 | 9.3 | |
+| `logic` (no corners) | 3.5 | | | |
+| `osc` | 10.1 | 9.3 | 11.6 | wall minutes |
+| `helper` | 12.5 | 12.4 | 12.8 | wall minutes |
+| `balance` | 14.1 | 17.0 | 13.9 | wall minutes |
 | `buffer` | | | | 60 mismatch runs in 3.6 wall minutes on the free cores |
 
-Summed over the three corners, the benches of the spec check take about 360 CPU-minutes (the plain decks counted
+Summed over the three corners, the benches of the spec check take about 370 CPU-minutes (the plain decks counted
 at their wall minutes, the buffer's samples at about 20), and the planted faults rerun `helper` and `blocks` at every
 corner and `logic` once, about 65 more. On a machine with 2 cores that is more than three hours. The curve and the
-gain bench on the whole core are not part of CI: `make curve` commits them, and on these circuits they took 14.6,
-13.3 and 16.2 (curve) and 18.7, 17.4 and 19.2 (gain) CPU-minutes at tt, slow and fast, each beside other runs. The
-whole of `.ci/run` took 74.6 minutes of wall time in the clean-clone rehearsal of this tree, beside `make loop-full`
-on one core, against the 30 it aims at, with the spec check at 54.0 minutes and the planted faults at 17.9. The
-settling run sets that, and the note on CI time explains why the aim is out of reach with the closed loop at three
-corners on this machine.
+gain bench on the whole core are not part of CI: `make curve` commits them. The whole of `.ci/run` took CITOTAL
+minutes of wall time in the clean-clone rehearsal of this tree, beside `make loop-full` on one core, against the 30
+it aims at, with the spec check at 55.6 minutes and the planted faults at CIFAULTS. The settling run sets that, and
+the note on CI time explains why the aim is out of reach with the closed loop at three corners on this machine.
 
 ## The loop bench
 
 The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors takes about 90
-CPU-minutes a corner. Its last run, `make loop-full` at tt on this tree (n = 8, schematic, 101.7 CPU-minutes beside
-the CI rehearsal), locked from a +21.8 ps step with no helper pulse and read a lock error of 0.80 ps over cycles 31
-to 40 at 24.9 mW (`doc/plots/loop_full.png`). The clock path (oscillator, coil, output buffer, divide-by-2 and
+CPU-minutes a corner. On this tree `make loop-full` at tt gave no figure: its curve took 14.2 CPU-minutes and its
+40-cycle deck was still running when `signoff`'s 120-minute limit stopped the bench, because it shared the machine
+with two CI rehearsals. Its last figure is from the loop filter before this one (5.49 kOhm, 25 units of C1) and the
+helper's first unit current: it locked from a +21.8 ps step with no helper pulse and read a lock error of 0.80 ps
+over cycles 31 to 40 at 24.9 mW (n = 8, schematic, `doc/plots/loop_full.png`). The clock path (oscillator, coil, output buffer, divide-by-2 and
 divide-by-16) is its own level, `hydrel_clock`, with a transistor definition in `spice/hydrel_clock.spice` and a
 behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core`
 and opens or closes the loop with the core's own controls.

@@ -148,7 +148,7 @@ at their wall minutes, the buffer's samples at about 20), and the planted faults
 corner and `logic` once, about 65 more. On a machine with 2 cores that is more than three hours. The curve and the
 gain bench on the whole core are not part of CI: `make curve` commits them. The whole of `.ci/run` took 75.4
 minutes of wall time in the clean-clone rehearsal of this tree, beside `make loop-full` on one core, against the 30
-it aims at, with the spec check at 55.6 minutes and the planted faults at 16.4. The settling run sets that, and
+it aims at, with the spec check at 55.6 minutes and the planted faults at 16.4 minutes. The settling run sets that, and
 the note on CI time explains why the aim is out of reach with the closed loop at three corners on this machine.
 
 ## The loop bench

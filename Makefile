@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches crossings params curve plots clean
+.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches crossings plots clean
 
 all: netlist
 
@@ -63,34 +63,6 @@ benches: netlist
 # each block's bench at the range's crossings, outside CI, recorded in doc/crossings.md
 crossings: deps netlist
 	python3 model/crossings.py
-
-# model parameters of each corner, in two rounds of benches run side by side at every corner: the block fits and
-# the osc bench's band table, merged into CORNER.txt (preset band and gain code picked again from the table); then
-# the preset band's curve and the loop gains on the whole core, at that band and code (make curve)
-PARAM_CORNERS := tt slow fast
-PARAM_RUNS := build/signoff/params
-params: deps netlist
-	@mkdir -p model/params
-	signoff sim $(CONFIG) fit osc --out $(PARAM_RUNS)
-	@for corner in $(PARAM_CORNERS); do \
-	  python3 model/fit.py --merge $(PARAM_RUNS)/spec/fit/$$corner/params.txt \
-	    $(PARAM_RUNS)/spec/osc/$$corner/run.log $$corner model/params/$$corner.txt || exit 1; \
-	done
-	$(MAKE) curve
-
-# the preset band's curve on the whole core with the behavioural clock fitted to it, then the loop gains measured in
-# the core about that curve's lock point, every corner
-CURVE_RUNS := build/signoff/curve
-GAIN_RUNS := build/signoff/gain
-curve: deps netlist
-	signoff sim $(CONFIG) curve --out $(CURVE_RUNS)
-	@for corner in $(PARAM_CORNERS); do \
-	  cp $(CURVE_RUNS)/spec/curve/$$corner/curve.txt model/params/$$corner.curve.txt || exit 1; \
-	done
-	signoff sim $(CONFIG) gain --out $(GAIN_RUNS)
-	@for corner in $(PARAM_CORNERS); do \
-	  cp $(GAIN_RUNS)/spec/gain/$$corner/gain.txt model/params/$$corner.gain.txt || exit 1; \
-	done
 
 # tuning curves from the last signoff run's osc bench
 OSC_RUNS := build/signoff/hydrel/spec/osc

@@ -2,7 +2,6 @@
 """Hydrel block fits: the phase-domain model's parameter file at one corner."""
 
 import argparse
-import hashlib
 import math
 import os
 import re
@@ -62,41 +61,6 @@ class FitError(Exception):
 
 
 ROOT = Path(__file__).resolve().parent.parent
-# what the committed parameter files are fitted on: every cell, the core and clock path, and the osc bench's deck
-CIRCUIT_SOURCES = ("xschem/*.sch", "spice/coil.spice", "spice/hydrel_clock.spice", "spice/hydrel_core.spice",
-                   "benches/osc.sp")
-
-
-def source_digests(root=ROOT):
-    """A digest of each circuit source, so that a parameter file fitted on other circuits is refused."""
-    files = sorted(path for pattern in CIRCUIT_SOURCES for path in root.glob(pattern))
-    if not files:
-        raise FitError(f"no circuit sources under {root}")
-    return {path.relative_to(root).as_posix(): hashlib.sha256(path.read_bytes()).hexdigest()[:16] for path in files}
-
-
-# The loop filter is measured again by every bench that uses it, so a change to it leaves the committed files
-REMEASURED = ("xschem/loop_filter.sch",)
-
-
-def committed_params(corner, root=ROOT, refitted=(), kind=""):
-    """The committed parameter file of a corner, refused when a circuit source changed since make params.
-
-    A source in refitted may differ, for a bench that measures that block again itself. kind "curve" names the
-    loop bench's committed tuning curve on the whole core.
-    """
-    path = root / "model/params" / (f"{corner}.{kind}.txt" if kind else f"{corner}.txt")
-    if not path.exists():
-        raise FitError(f"{path} is missing; run make params")
-    recorded = dict(re.findall(r"(?m)^# circuit source (\S+) (\w+)$", path.read_text()))
-    if not recorded:
-        raise FitError(f"{path} names no circuit sources; run make params")
-    now = source_digests(root)
-    changed = sorted(name for name in recorded.keys() | now.keys()
-                     if recorded.get(name) != now.get(name) and name not in refitted)
-    if changed:
-        raise FitError(f"{path} was fitted on other circuits ({', '.join(changed)} changed since); run make params")
-    return path
 
 
 def key_values(text):
@@ -104,13 +68,14 @@ def key_values(text):
     return dict(re.findall(r"(?m)^(\w+) (\S+)$", text))
 
 
-def committed_gains(corner, root=ROOT, refitted=()):
-    """The loop gains measured in the core at a corner (gain bench, make params), as numbers by key.
+def read_gains(path):
+    """The loop gains measured in the core (gain.txt of the gain script), as numbers by key.
 
-    Refused like the parameter file when a circuit source outside refitted changed since, or when a key is missing
-    or garbled.
+    Refused when a key is missing or garbled, or a gain has the wrong sign.
     """
-    path = committed_params(corner, root=root, refitted=refitted, kind="gain")
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
     keys = key_values(path.read_text())
     try:
         values = {key: float(keys[key]) for key in GAIN_KEYS}
@@ -1033,99 +998,8 @@ def report(found):
         print(f"{name} = {number(float(value)) if not isinstance(value, int) else value}")
 
 
-# committed copies
-
-def osc_table(text):
-    """Every band's frequencies from the osc bench's log, f_bBB_vKK_ghz in GHz."""
-    table = {}
-    for band in range(BAND_COUNT):
-        row = []
-        for vctrl in VCTRL_POINTS:
-            name = f"f_b{band:02d}_v{round(vctrl * 10):02d}_ghz"
-            values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-            if len(values) != 1:
-                raise FitError(f"osc bench: {name} printed {len(values)} times")
-            try:
-                value = float(values[0]) * 1e9
-            except ValueError:
-                raise FitError(f"osc bench: {name} is not a number") from None
-            if not 1e9 < value < 10e9:
-                raise FitError(f"osc bench: {name} = {values[0]} is no oscillator frequency")
-            row.append(value)
-        table[band] = row
-    return table
-
-
-def merge(params, osc_text, corner):
-    """The fit's parameter file with the osc bench's band table, for the committed copies.
-
-    The preset band, its Kvco and the gain code are picked again from that table, so the file agrees with itself,
-    and loop_delay follows the code by half a quarter period a code.
-    """
-    table = osc_table(osc_text)
-    keys = key_values(params)
-    taps = re.search(r"ladder taps (\S+) and (\S+) V", params)
-    measured = {}
-    for band, index, value in re.findall(r"(?m)^band_(\d+)_f_(\d+)\s+(\S+)\s*$", params):
-        measured[(int(band), int(index))] = float(value)
-    sources = dict(re.findall(r"(?m)^# band (\d+) (measured|fitted)$", params))
-    if len(measured) != BAND_COUNT * len(VCTRL_POINTS) or len(sources) != BAND_COUNT:
-        raise FitError("the fit's parameter file has no whole band table")
-    if taps is None or any(name not in keys for name in ("preset_band", "kvco", "tpul_code", "loop_delay",
-                                                         "tpul_quarter")):
-        raise FitError("the fit's parameter file lacks the preset, gain or pump figures")
-    try:
-        low, high = float(taps[1]), float(taps[2])
-        fitted_code, quarter = int(keys["tpul_code"]), float(keys["tpul_quarter"])
-        loop_delay = float(keys["loop_delay"])
-    except ValueError:
-        raise FitError("the fit's parameter file has a garbled figure") from None
-
-    preset, vtarget = choose_preset(table)
-    _, kvco = lock_point(list(VCTRL_POINTS), table[preset])
-    curve = np.array(table[preset])
-    gain_kvco = (np.interp(high, VCTRL_POINTS, curve) - np.interp(low, VCTRL_POINTS, curve)) / (high - low)
-    code = pulse_code(gain_kvco)
-    replaced = {
-        "preset_band": (str(preset), f"3.2 GHz point at {vtarget:.3f} V"),
-        "kvco": (number(kvco), "local slope at that point"),
-        "tpul_code": (str(code), f"GAIN's pick at the ladder taps, {gain_kvco / 1e6:.2f} MHz/V"),
-        "loop_delay": (number(loop_delay + (code - fitted_code) * quarter / 2), "moved half a quarter a code"),
-    }
-    text = params
-    for name, (value, how) in replaced.items():
-        text = re.sub(rf"(?m)^{name} \S+$",
-                      f"# make params: from the osc bench's table, {how}; the fit gave {keys[name]}\n{name} {value}",
-                      text)
-
-    own = [abs(table[band][index] / value - 1) for (band, index), value in measured.items()
-           if sources[str(band)] == "measured"]
-    text = re.sub(r"(?m)^band_(\d+)_f_(\d+)\s+\S+$",
-                  lambda match: f"band_{match[1]}_f_{match[2]} {table[int(match[1])][int(match[2])]:.6e}", text)
-    text = re.sub(r"(?m)^# band (\d+) (measured|fitted)$", r"# band \1 osc bench (fit: \2)", text)
-    header = [
-        f"# Generated by model/fit.py --merge (make params) from the block fits at {corner}, schematic view.",
-        f"# The band table is the osc bench's at {corner}, where every band is measured with the real bias cell and",
-        "# capacitor stand-ins for the I/Q loads; preset_band, kvco, tpul_code and loop_delay are picked again from it.",
-        f"# The osc bench differs from the fit's measured bands by at most {max(own) * 100:.3f}% "
-        f"({max(own) * F_TARGET / 1e6:.2f} MHz at 3.2 GHz).",
-        *(f"# circuit source {name} {digest}" for name, digest in source_digests().items()),
-    ]
-    return "\n".join(header) + "\n" + text
-
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--merge", nargs=4, metavar=("PARAMS", "OSC_LOG", "CORNER", "OUT"),
-                        help="write the committed copy: the fit's file with the osc bench's band table")
-    args = parser.parse_args()
-    if args.merge:
-        params, osc_log, corner, out = args.merge
-        try:
-            Path(out).write_text(merge(Path(params).read_text(), Path(osc_log).read_text(), corner))
-        except (OSError, FitError) as error:
-            raise SystemExit(f"fit: {error}") from None
-        return
+    argparse.ArgumentParser(description=__doc__).parse_args()
     env = Environment()
     env.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(env.temp):

@@ -77,7 +77,7 @@ class NoiseError(Exception):
 
 def read_params(path, gains=None):
     """A model parameter file: `name value` a line, `#` comments, numbers only. The loop gains come from the
-    file or, when it has none, from gains (a dict by key, as fit.committed_gains gives it)."""
+    file or, when it has none, from gains (a dict by key, as fit.read_gains gives it)."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no parameter file")
@@ -981,23 +981,15 @@ def plot_phase_noise(path, f, output, free_running, corner, total, jitter):
     plt.close(fig)
 
 
-def committed_gains(corner):
-    """The corner's committed loop gains, refused like the parameter file when a circuit changed since."""
-    from model import fit
-    try:
-        return fit.committed_gains(corner)
-    except fit.FitError as error:
-        raise NoiseError(str(error)) from None
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="parameter file, or a folder holding tt.txt, slow.txt and fast.txt")
+    parser.add_argument("params", help="a parameter file with the loop gains (params.txt of a blocks run), or a "
+                                       "folder of such files named tt.txt, slow.txt and fast.txt")
     args = parser.parse_args()
     env = Environment()
     try:
         path = params_path(args.params, env.corner)
-        params = read_params(path, committed_gains(env.corner))
+        params = read_params(path)
         found = estimate(env, params, env.folder / "phase_noise.png")
     except NoiseError as error:
         raise SystemExit(f"noise_budget: {error}") from None

@@ -1,0 +1,70 @@
+"""The model's parameters at a bench's corner, measured in that bench's own run."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit, phase_model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPTS = {"fit": ("model/fit.py",), "curve": ("model/characterise.py", "curve"), "gain": ("model/gain.py",)}
+
+
+class RunError(Exception):
+    pass
+
+
+def run_script(env, name, *args):
+    """One characterisation script in its own folder under the bench's, with its output in that folder's log"""
+    folder = env.folder / name
+    folder.mkdir(exist_ok=True)
+    log = folder / "command.log"
+    script, *fixed = SCRIPTS[name]
+    command = [sys.executable, str(ROOT / script), *fixed, *(str(arg) for arg in args)]
+    with log.open("w") as handle:
+        done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)), stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    if done.returncode != 0:
+        lines = log.read_text(errors="replace").strip().splitlines()
+        raise RunError(f"{name} failed at {env.corner}: {lines[-1] if lines else 'no output'} (see {log})")
+    return folder
+
+
+def output(folder, name):
+    path = folder / name
+    if not path.exists():
+        raise RunError(f"{path} was not written")
+    return path
+
+
+def block_fits(env):
+    """The block fits' parameter file: band table, preset band, GAIN's code, detector, pump, filter and the rest"""
+    return output(run_script(env, "fit"), "params.txt")
+
+
+def core_curve(env, params):
+    """The preset band's curve on the whole core, with the behavioural clock path's fit"""
+    return output(run_script(env, "curve", "--params", params), "curve.txt")
+
+
+def core_gains(env, params, curve):
+    """The detector's charge per picosecond and the oscillator's gain and lag, measured in the core"""
+    return output(run_script(env, "gain", "--params", params, "--curve", curve), "gain.txt")
+
+
+def with_gains(params, gains_path, out):
+    """The fit's parameter file with the core's loop gains appended, as the plant and the noise budget read it"""
+    keys = fit.key_values(Path(params).read_text())
+    gains = fit.read_gains(gains_path)
+    try:
+        band, code = int(keys["preset_band"]), int(keys["tpul_code"])
+    except (KeyError, ValueError):
+        raise RunError(f"{params} has no preset_band or tpul_code") from None
+    if (int(gains["gain_band"]), int(gains["gain_tpul"])) != (band, code):
+        raise RunError(f"the loop gains were measured in band {int(gains['gain_band'])} at code "
+                       f"{int(gains['gain_tpul'])}, the fit picked band {band} and code {code}")
+    lines = phase_model.gain_lines(gains, Path(gains_path).name)
+    Path(out).write_text(Path(params).read_text().rstrip("\n") + "\n\n" + "\n".join(lines) + "\n")
+    return Path(out)

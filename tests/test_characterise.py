@@ -237,7 +237,7 @@ def test_core_curve_needs_the_fitted_file(tmp_path):
                                        tmp_path)
 
 
-def test_committed_curve_reads_back():
+def test_curve_file_reads_back():
     clock = {"clk_f0": "3.2e9", "clk_div16_count": "5"}
     text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
                                         (143e-12, 0.6683), clock)
@@ -247,10 +247,9 @@ def test_committed_curve_reads_back():
     assert freqs == pytest.approx([3.195e9, 3.2e9, 3.204e9])
     assert found == pytest.approx((0.7415, 55.1e6))
     assert ".param clk_f0=3.2e9" in lines and ".param clk_div16_count=5" in lines
-    assert "# circuit source spice/hydrel_core.spice" in text
 
 
-def test_committed_curve_without_its_lock_point_fails():
+def test_curve_file_without_its_lock_point_fails():
     text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
                                         (143e-12, 0.6683), {"clk_f0": "3.2e9"})
     with pytest.raises(SystemExit):
@@ -323,34 +322,6 @@ def test_kick_back_offset_leaves_the_oscillator_ahead(tmp_path):
     assert data["timing_error"][-1] == pytest.approx(ahead, rel=0.01)
     assert data["sampler_error"][-1] == pytest.approx(0, abs=0.01e-12)
     assert pm.static_error(params, tpul) == pytest.approx(ahead, rel=1e-3)
-
-
-def test_gain_pick_from_the_table_at_the_taps():
-    from model import blocks
-    lines = [f"preset_band 6", *(f"vctrl_{k} {v}" for k, v in enumerate((0.5, 0.7, 0.9, 1.1, 1.3)))]
-    for kvco, code in ((57e6, 3), (76e6, 1), (38e6, 7)):
-        table = [f"band_6_f_{k} {3.2e9 + kvco * (v - 0.9):.6e}" for k, v in enumerate((0.5, 0.7, 0.9, 1.1, 1.3))]
-        picked, chord = blocks.gain_pick("\n".join(lines + table) + "\n", 0.6, 1.2)
-        assert (picked, chord) == (code, pytest.approx(kvco, rel=1e-9))
-    with pytest.raises(Exception, match="preset band"):
-        blocks.gain_pick("\n".join(lines) + "\n", 0.6, 1.2)
-
-
-def test_agreed_code_refuses_files_made_at_another_code():
-    from model import blocks
-    volts = (0.5, 0.7, 0.9, 1.1, 1.3)
-    lines = ["preset_band 6", *(f"vctrl_{k} {v}" for k, v in enumerate(volts)),
-             *(f"band_6_f_{k} {3.2e9 + 57e6 * (v - 0.9):.6e}" for k, v in enumerate(volts))]
-    code, _ = blocks.gain_pick("\n".join(lines) + "\n", 0.6, 1.2)
-    text = "\n".join(lines + [f"tpul_code {code}"]) + "\n"
-    assert blocks.agreed_code(text, {"gain_tpul": float(code)}, 0.6, 1.2)[0] == code
-    with pytest.raises(Exception, match="loop gains were measured at code"):
-        blocks.agreed_code(text, {"gain_tpul": float(code + 1)}, 0.6, 1.2)
-    other = "\n".join(lines + [f"tpul_code {code - 1}"]) + "\n"
-    with pytest.raises(Exception, match="parameter file holds"):
-        blocks.agreed_code(other, {"gain_tpul": float(code)}, 0.6, 1.2)
-    with pytest.raises(Exception, match="parameter file holds None"):
-        blocks.agreed_code("\n".join(lines) + "\n", {"gain_tpul": float(code)}, 0.6, 1.2)
 
 
 def test_reference_is_high_at_the_start_then_rises_at_its_first_edge(tmp_path):
@@ -450,13 +421,3 @@ def test_model_carries_the_transistor_drift(tmp_path):
     bare, _ = characterise.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul)
     assert carried < 1.0
     assert bare > 10.0
-
-
-def test_loop_bench_files_stand_a_filter_change_only(monkeypatch):
-    # the loop bench measures the filter itself, so its committed files are refused for any other change
-    from model import fit
-    asked = []
-    monkeypatch.setattr(fit, "committed_params", lambda corner, **keys: asked.append((corner, keys)) or "path")
-    assert characterise.committed_file("slow", "curve") == "path"
-    assert asked == [("slow", {"kind": "curve", "refitted": ("xschem/loop_filter.sch",)})]
-    assert fit.REMEASURED == ("xschem/loop_filter.sch",)

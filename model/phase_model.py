@@ -638,6 +638,22 @@ def product_window(params, tpul, low=100.0, high=3000.0, steps=24):
     return lowest, highest
 
 
+def worst_bandwidth(sweep):
+    """The entry of a (vctrl, gain ratio, loop figures) sweep whose bandwidth has the least margin to the window.
+
+    Each margin is relative to its edge, the lowest bandwidth's to 3 MHz and the highest's to 6 MHz, and a
+    bandwidth outside the window has a negative one.
+    """
+    if not sweep:
+        raise ModelError("no points in the bandwidth sweep")
+    bandwidths = [entry[2]["bandwidth_hz"] for entry in sweep]
+    if not all(math.isfinite(value) for value in bandwidths):
+        raise ModelError("a bandwidth of the sweep is not finite")
+    low, high = min(bandwidths), max(bandwidths)
+    worst = low if low / BANDWIDTH_WINDOW[0] - 1 < 1 - high / BANDWIDTH_WINDOW[1] else high
+    return sweep[bandwidths.index(worst)]
+
+
 def figures(params_path, workdir):
     start_self = time.process_time()
     start_children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -656,8 +672,8 @@ def figures(params_path, workdir):
         sweep.append((v, gain_ratio(params, kvco, tpul), sampled_loop(params, kvco, tpul)))
     bandwidths = [entry[2]["bandwidth_hz"] for entry in sweep]
     low, high = min(bandwidths), max(bandwidths)
-    worst = low if low / 3e6 - 1 < 1 - high / 6e6 else high
-    worst_entry = sweep[bandwidths.index(worst)]
+    worst_entry = worst_bandwidth(sweep)
+    worst = worst_entry[2]["bandwidth_hz"]
     margins = [entry[2]["phase_margin_deg"] for entry in sweep]
     ratios = [entry[1] for entry in sweep]
     result["bandwidth_mhz"] = worst / 1e6

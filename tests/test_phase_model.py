@@ -113,6 +113,37 @@ def test_worst_lock_time_both_orders():
     assert pm.worst_lock_time([None, 10, 30]) == math.inf
 
 
+def bandwidth_sweep(megahertz):
+    """A vctrl sweep from 0.5 V up with the given bandwidths"""
+    return [(0.5 + 0.1 * k, 1.0, {"bandwidth_hz": value * 1e6}) for k, value in enumerate(megahertz)]
+
+
+@pytest.mark.parametrize("megahertz, worst", [
+    # the lowest is 7% above 3 MHz, the highest 17% below 6 MHz
+    ([3.2, 4.1, 4.6, 5.0], 3.2),
+    # the lowest is 30% above 3 MHz, the highest 3% below 6 MHz
+    ([3.9, 4.4, 5.2, 5.8], 5.8),
+    # 0.5 MHz above 3 MHz is a wider margin (17%) than 0.8 MHz below 6 MHz (13%)
+    ([3.5, 4.2, 4.8, 5.2], 5.2),
+    # outside the window on either side
+    ([2.4, 3.5, 5.9], 2.4),
+    ([3.1, 4.5, 6.7], 6.7),
+])
+def test_worst_bandwidth_at_either_end_of_the_sweep(megahertz, worst):
+    # the worst point first at one end of the sweep, then at the other
+    for values in (megahertz, megahertz[::-1]):
+        picked = pm.worst_bandwidth(bandwidth_sweep(values))
+        assert picked[2]["bandwidth_hz"] == pytest.approx(worst * 1e6)
+        assert picked[0] == pytest.approx(0.5 + 0.1 * values.index(worst))
+
+
+def test_worst_bandwidth_refuses_garbage():
+    with pytest.raises(pm.ModelError):
+        pm.worst_bandwidth([])
+    with pytest.raises(pm.ModelError):
+        pm.worst_bandwidth(bandwidth_sweep([3.5, float("nan"), 5.0]))
+
+
 def test_lock_cycle_refuses_garbage():
     with pytest.raises(pm.ModelError):
         pm.lock_cycle([])

@@ -322,6 +322,9 @@ def mean_over_cycles(time, value, rises, start, stop):
 
 def fit_clock(waves, count, stop, vdd):
     """Frequency at each point and the behavioural clock path's fit, from one curve run."""
+    lengths = {len(value) for value in waves.values()}
+    if len(lengths) != 1 or not all(np.all(np.isfinite(value)) for value in waves.values()):
+        raise measure.MeasureError("the curve run's waveforms differ in length or hold a value that is not finite")
     time = waves["time"]
     osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
     i_diff = waves["v(xcore.i_p)"] - waves["v(xcore.i_n)"]

@@ -307,6 +307,24 @@ def test_model_against_its_own_response_and_half_its_gain(tmp_path):
     assert percent > 20.0
 
 
+def test_model_comparison_keeps_the_sign_of_the_first_error(tmp_path):
+    # From a negative first error the model's own response scores under 1%. The positive response turned over
+    # starts from the same error but scores high, because the kick-back offset puts the static point on one side.
+    from model import phase_model as pm
+    params = pm.read_params(COMPARISON)
+    band, tpul = params["preset_band"], params["tpul_code"]
+    v_lock = pm.vctrl_for(params, band, pm.F_OSC)
+    work = tmp_path / "model"
+
+    negative = pm.step_response(COMPARISON, work, -13.5e-12, v_lock, band, tpul, 11)
+    assert negative[0] == pytest.approx(-13.5e-12, rel=1e-6)
+    percent, _ = characterise.compare_with_model(COMPARISON, work, negative, v_lock, band, tpul)
+    assert percent < 1.0
+
+    positive = pm.step_response(COMPARISON, work, 13.5e-12, v_lock, band, tpul, 11)
+    percent, _ = characterise.compare_with_model(COMPARISON, work, [-error for error in positive], v_lock, band, tpul)
+    assert percent > 20.0
+
 
 def test_kick_back_offset_leaves_the_oscillator_ahead(tmp_path):
     # a positive held sample at zero error drives the pump up until the sample reads zero, which puts the

@@ -38,7 +38,7 @@ def test_garbled_corner_choice_fails():
 @pytest.mark.parametrize("corner", sorted(CORNER_VDD))
 def test_balance_runs_at_gains_code(corner):
     deck = (ROOT / "benches/balance.sp").read_text()
-    params = (ROOT / f"model/params/{corner}.txt").read_text()
+    params = (ROOT / "tests/cases/make_params" / f"{corner}.txt").read_text()
     picked = re.search(r"^tpul_code (\d+)$", params, re.M)
     assert picked, f"no tpul_code in the {corner} parameter file"
     assert corner_value(deck_parameter(deck, "code"), CORNER_VDD[corner]) == int(picked.group(1))

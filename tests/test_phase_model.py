@@ -7,14 +7,14 @@ import pytest
 from model import phase_model as pm
 
 CASES = Path(__file__).resolve().parent / "cases"
-COMMITTED_TT = Path(__file__).resolve().parents[1] / "model" / "params" / "tt.txt"
+MADE_TT = CASES / "make_params" / "tt.txt"
 
 
 @pytest.fixture
 def tt(tmp_path):
-    """The committed tt parameter file with the test's gain file after it"""
+    """The tt parameter file of make params with the test's gain file after it"""
     path = tmp_path / "tt_with_gains.txt"
-    path.write_text(COMMITTED_TT.read_text() + "\n" + (CASES / "gain_tt.txt").read_text())
+    path.write_text(MADE_TT.read_text() + "\n" + (CASES / "gain_tt.txt").read_text())
     return path
 
 

@@ -3,14 +3,16 @@
 // 0.6 V and 1.2 V presets to pick the pump pulse code, and closes the loop. In TRACK it watches com_q
 // and the fb count for lock, and goes back to the search when lock does not come within 50 us.
 // fb is counted in its own clock domain over a window that clk25 opens and closes, and the count is
-// taken only after the fb side has let go of the window.
+// taken only after the fb side has let go of the window. A calibration count that a stopped reference
+// or fb interrupted is thrown away and counted again.
 
 module hydrel_ctrl #(
   parameter int unsigned POWER_WAIT    = 50,    // 2 us
   parameter int unsigned BAND_SETTLE   = 25,    // 1 us
   parameter int unsigned PRESET_SETTLE = 125,   // 5 us
   parameter int unsigned CLOSE_HOLD    = 25,    // 1 us
-  parameter int unsigned LOCK_TIMEOUT  = 1250   // 50 us
+  parameter int unsigned LOCK_TIMEOUT  = 1250,  // 50 us
+  parameter int unsigned REPEAT_LIMIT  = 31     // repeats of an interrupted count before cal_fail
 ) (
   input  logic       clk25,
   input  logic       rst_n,
@@ -50,7 +52,6 @@ module hydrel_ctrl #(
   // count targets at 3.2 GHz
   localparam logic [15:0] TRIAL_TARGET = 16'd512;    // 128 cycles
   localparam logic [15:0] FINE_TARGET  = 16'd4096;   // 1,024 cycles
-  localparam logic [16:0] FINE_MISS    = 17'd19;     // 15 MHz, half the varactor's reach
   localparam logic [15:0] TRACK_TARGET = 16'd512;
 
   // Twice n times the 0.6-1.2 V count difference that gives nominal gain: n = 8 at 57 MHz/V,
@@ -118,7 +119,8 @@ module hydrel_ctrl #(
     end
 
   // fb counter
-  logic        count_start, count_abort, count_busy, count_done, count_stopped, fb_lost, ref_lost;
+  logic        count_start, count_abort, count_busy, count_done, count_stopped, count_interrupted;
+  logic        fb_lost, ref_lost;
   logic [12:0] count_cycles;
   logic [15:0] count_value;
   state_t      state;
@@ -137,6 +139,7 @@ module hydrel_ctrl #(
     .done    (count_done),
     .value   (count_value),
     .stopped (count_stopped),
+    .interrupted(count_interrupted),
     .fb_lost (fb_lost),
     .ref_lost(ref_lost)
   );
@@ -169,6 +172,7 @@ module hydrel_ctrl #(
   logic [15:0] first_count;
   logic [2:0]  tpul_cal;
   logic [1:0]  returns;
+  logic [4:0]  repeats;
   logic [15:0] last_count;
   logic        lock, cal_done, cal_fail, sign_fast, sign_seen;
   logic        loss_event, fb_stop_event;
@@ -204,6 +208,15 @@ module hydrel_ctrl #(
   assign take_next   = second && miss_new < miss_first;
   assign chosen_miss = (second && !take_next) ? miss_first : miss_new;
 
+  // The chosen band fails when it misses 4,096 by more than half the step between c and c + 1 plus
+  // 2 counts. Between the two bands the nearer one never misses by more than half the step, so only
+  // a 3.2 GHz beyond band 0 or band 15 can fail, and a band that passes stays within the varactor's reach.
+  logic [17:0] fine_step;
+  logic        fine_reject;
+
+  assign fine_step   = {1'b0, distance(first_count, count_value)};
+  assign fine_reject = {chosen_miss, 1'b0} > fine_step + 18'd4;
+
   // SEARCH and GAIN measure in one way: wait for the band or preset to settle, then count fb
   logic        measuring, settled, measured;
   logic [15:0] settle_len;
@@ -215,9 +228,12 @@ module hydrel_ctrl #(
       ST_FINE:  begin settle_len = 16'(BAND_SETTLE);   count_len = 13'd1024; end  // 41 us window
       default:  begin settle_len = 16'(PRESET_SETTLE); count_len = 13'd4096; end  // 164 us window
     endcase
-  assign measuring = state == ST_TRIAL || state == ST_FINE || state == ST_GAIN;
-  assign settled   = timer >= settle_len - 16'd1;
-  assign measured  = measuring && !settling && count_done;
+  logic        interrupted;
+
+  assign measuring   = state == ST_TRIAL || state == ST_FINE || state == ST_GAIN;
+  assign settled     = timer >= settle_len - 16'd1;
+  assign measured    = measuring && !settling && count_done && !count_interrupted;
+  assign interrupted = measuring && !settling && count_done && count_interrupted;
 
   always_ff @(posedge clk25 or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -231,6 +247,7 @@ module hydrel_ctrl #(
       first_count   <= '0;
       tpul_cal      <= 3'd3;
       returns       <= '0;
+      repeats       <= '0;
       last_count    <= '0;
       lock          <= 1'b0;
       cal_done      <= 1'b0;
@@ -281,13 +298,26 @@ module hydrel_ctrl #(
             count_start  <= 1'b1;
           end else if (!settled) timer <= timer + 16'd1;
         end
-        if (measured) settling <= 1'b1;
+        if (measured) begin
+          settling <= 1'b1;
+          repeats  <= '0;
+        end
+
+        // an interrupted count is settled and counted again, and never used
+        if (interrupted) begin
+          settling <= 1'b1;
+          if (repeats == 5'(REPEAT_LIMIT)) begin
+            cal_fail <= 1'b1;
+            state    <= ST_FAIL;
+          end else repeats <= repeats + 5'd1;
+        end
 
         case (state)
 
           ST_RESET: begin
             pd       <= 1'b0;
             returns  <= '0;
+            repeats  <= '0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
             tpul_cal <= 3'd3;
@@ -316,11 +346,12 @@ module hydrel_ctrl #(
             end else timer <= timer + 16'd1;
           end
 
-          // MSB-first pass: a higher code is a lower frequency, so a bit stays while fb is still fast enough
+          // MSB-first pass: a higher code is a lower frequency, so a bit stays while fb is still fast enough.
+          // Band 15 has no slower neighbour, so when it is still fast the fine step compares 14 and 15.
           ST_TRIAL: begin
             band <= trial_band;
             if (measured) begin
-              if (count_value >= TRIAL_TARGET) band_work <= trial_band;
+              if (count_value >= TRIAL_TARGET && trial_band != 4'd15) band_work <= trial_band;
               if (bit_index == 2'd0) state <= ST_FINE;
               else bit_index <= bit_index - 2'd1;
             end
@@ -330,13 +361,13 @@ module hydrel_ctrl #(
           ST_FINE: begin
             band <= second ? band_work + 4'd1 : band_work;
             if (measured) begin
-              if (!second && !ctrl_manual && band_work != 4'd15) begin
+              if (!second && !ctrl_manual) begin
                 first_count <= count_value;
                 second      <= 1'b1;
               end else begin
                 second <= 1'b0;
                 if (take_next) band_work <= band_work + 4'd1;
-                if (!ctrl_manual && chosen_miss > FINE_MISS) begin
+                if (!ctrl_manual && fine_reject) begin
                   cal_fail <= 1'b1;
                   state    <= ST_FAIL;
                 end else state <= ST_GAIN;
@@ -512,11 +543,13 @@ module hydrel_fb_counter (
   output logic        done,
   output logic [15:0] value,
   output logic        stopped,
+  output logic        interrupted,
   output logic        fb_lost,
   output logic        ref_lost
 );
 
   localparam logic [4:0] HANDSHAKE_LIMIT = 5'd31;
+  localparam logic [3:0] FB_QUIET_LIMIT  = 4'd8;    // clk25 cycles, four fb / 16 edges
 
   // fb-domain reset, asserted at once and released on fb
   logic fb_rst_meta, fb_rst_n;
@@ -559,9 +592,10 @@ module hydrel_fb_counter (
   phase_t      phase;
   logic [12:0] window_timer;
   logic [4:0]  handshake_timer;
-  logic        acknowledged;
+  logic        acknowledged, disturbed, clocks_lost, fb_silent, ref_silent;
 
-  assign busy = (phase != C_IDLE);
+  assign busy        = (phase != C_IDLE);
+  assign clocks_lost = fb_silent | ref_silent;
 
   always_ff @(posedge clk25 or negedge rst_n)
     if (!rst_n) begin
@@ -570,11 +604,14 @@ module hydrel_fb_counter (
       window_timer    <= '0;
       handshake_timer <= '0;
       acknowledged    <= 1'b0;
+      disturbed       <= 1'b0;
       done            <= 1'b0;
       value           <= '0;
       stopped         <= 1'b0;
+      interrupted     <= 1'b0;
     end else begin
       done <= 1'b0;
+      if (busy && clocks_lost) disturbed <= 1'b1;
       if (abort) begin
         phase  <= C_IDLE;
         window <= 1'b0;
@@ -584,6 +621,7 @@ module hydrel_fb_counter (
             handshake_timer <= '0;
             window_timer    <= '0;
             acknowledged    <= 1'b0;
+            disturbed       <= clocks_lost;
             if (!held) begin
               window <= 1'b1;
               phase  <= C_OPEN;
@@ -596,10 +634,11 @@ module hydrel_fb_counter (
             window <= 1'b1;
             phase  <= C_OPEN;
           end else if (handshake_timer == HANDSHAKE_LIMIT) begin
-            done    <= 1'b1;
-            value   <= '0;
-            stopped <= 1'b1;
-            phase   <= C_IDLE;
+            done        <= 1'b1;
+            value       <= '0;
+            stopped     <= 1'b1;
+            interrupted <= 1'b1;
+            phase       <= C_IDLE;
           end else handshake_timer <= handshake_timer + 5'd1;
 
         C_OPEN: begin
@@ -613,15 +652,17 @@ module hydrel_fb_counter (
 
         C_CLOSE:
           if (!held) begin
-            done    <= 1'b1;
-            value   <= acknowledged ? count_fb : 16'd0;
-            stopped <= !acknowledged;
-            phase   <= C_IDLE;
+            done        <= 1'b1;
+            value       <= acknowledged ? count_fb : 16'd0;
+            stopped     <= !acknowledged;
+            interrupted <= !acknowledged || disturbed || clocks_lost;
+            phase       <= C_IDLE;
           end else if (handshake_timer == HANDSHAKE_LIMIT) begin
-            done    <= 1'b1;
-            value   <= '0;
-            stopped <= 1'b1;
-            phase   <= C_IDLE;
+            done        <= 1'b1;
+            value       <= '0;
+            stopped     <= 1'b1;
+            interrupted <= 1'b1;
+            phase       <= C_IDLE;
           end else handshake_timer <= handshake_timer + 5'd1;
 
         default: phase <= C_IDLE;
@@ -629,10 +670,11 @@ module hydrel_fb_counter (
     end
 
   // Watchdog: clk25 toggles a heartbeat that fb watches. Only fb can tell that clk25 (and so
-  // the reference) stopped, and the flag is seen once clk25 runs again.
+  // the reference) stopped, and the flag is seen once clk25 runs again. fb sees the heartbeat
+  // change every four of its cycles, so 15 quiet cycles are a stop of about 150 ns.
   logic       beat;
   logic [2:0] beat_fb;
-  logic [5:0] beat_quiet;
+  logic [3:0] beat_quiet;
   logic       lost_fb, clear_req;
   logic [1:0] clear_meta, lost_meta;
 
@@ -650,7 +692,7 @@ module hydrel_fb_counter (
       beat_fb    <= {beat_fb[1:0], beat};
       clear_meta <= {clear_meta[0], clear_req};
       if (beat_fb[2] != beat_fb[1]) beat_quiet <= '0;
-      else if (!(&beat_quiet))      beat_quiet <= beat_quiet + 6'd1;
+      else if (!(&beat_quiet))      beat_quiet <= beat_quiet + 4'd1;
       if (clear_meta[1])            lost_fb <= 1'b0;
       else if (&beat_quiet)         lost_fb <= 1'b1;
     end
@@ -658,7 +700,7 @@ module hydrel_fb_counter (
   // fb watchdog: fb / 16 goes to clk25, whose edges every 80 ns it must see unless the divider is held
   logic [3:0] fb_beat;
   logic [2:0] fb_beat_meta;
-  logic [4:0] fb_quiet;
+  logic [3:0] fb_quiet;
 
   always_ff @(posedge fb or negedge fb_rst_n)
     if (!fb_rst_n) fb_beat <= '0;
@@ -673,11 +715,13 @@ module hydrel_fb_counter (
       fb_beat_meta <= {fb_beat_meta[1:0], fb_beat[3]};
       fb_lost      <= 1'b0;
       if (fb_held || fb_beat_meta[2] != fb_beat_meta[1]) fb_quiet <= '0;
-      else if (fb_quiet != 5'd31) begin
-        fb_quiet <= fb_quiet + 5'd1;
-        fb_lost  <= (fb_quiet == 5'd30);
+      else if (fb_quiet != FB_QUIET_LIMIT) begin
+        fb_quiet <= fb_quiet + 4'd1;
+        fb_lost  <= (fb_quiet == FB_QUIET_LIMIT - 4'd1);
       end
     end
+
+  assign fb_silent = (fb_quiet == FB_QUIET_LIMIT);
 
   // four-phase return of the flag to clk25
   always_ff @(posedge clk25 or negedge rst_n)
@@ -691,5 +735,7 @@ module hydrel_fb_counter (
       if (lost_meta[1])   clear_req <= 1'b1;
       else if (clear_req) clear_req <= 1'b0;
     end
+
+  assign ref_silent = lost_meta[1];
 
 endmodule

@@ -169,7 +169,17 @@ module logic_bench;
   int   open_state, gain_low = -1, gain_high = -1, track_entries = 0;
   logic [3:0] open_band;
   logic [1:0] open_tap;
+  logic       open_second;
   bit   disturbed = 1'b0, window_disturbed;
+
+  // Each stop's start and end count one hold edge, so an odd number means a hold is on. A window
+  // that saw a hold edge, or opened during a hold, is left out of the count checks.
+  int   hold_edges = 0, open_hold_edges;
+
+  // the fine step's counts as the monitor saw them, by c and c + 1
+  int   fine_value [2];
+  int   fine_band [2];
+  bit   fine_seen [2];
 
   int fb_total = 0, window_id = 0;
 
@@ -185,18 +195,22 @@ module logic_bench;
     open_state       = int'(dut.state);
     open_band        = band;
     open_tap         = psel;
+    open_second      = dut.second;
     window_disturbed = disturbed;
+    open_hold_edges  = hold_edges;
   end
 
   always @(negedge dut.counter.window) begin
     real duration, expected, table_error;
-    int  own_error, cycles, id;
+    int  own_error, cycles, id, holds;
     duration = ($realtime - window_open) * 1e-9;
     cycles   = int'(dut.count_cycles);
     id       = window_id;
+    holds    = open_hold_edges;
     @(posedge dut.counter.done);
     #1;
-    if (window_disturbed || disturbed || id != window_id || dut.counter.stopped) begin
+    if (window_disturbed || disturbed || id != window_id || dut.counter.stopped || holds != hold_edges
+        || holds % 2 == 1) begin
       // a stop or a restart overlaps this window
     end else if (open_state == ST_TRIAL || open_state == ST_FINE || open_state == ST_GAIN) begin
       expected    = freq_at(open_band, tap_volts(open_tap)) / 32.0 * duration;
@@ -216,8 +230,58 @@ module logic_bench;
         if (open_tap == 2'd0) gain_low = int'(dut.counter.value);
         else gain_high = int'(dut.counter.value);
       end
+      if (open_state == ST_FINE) begin
+        fine_value[open_second] = int'(dut.counter.value);
+        fine_band[open_second]  = int'(open_band);
+        fine_seen[open_second]  = 1'b1;
+      end
     end
   end
+
+  // The fine step's choice and verdict against its two counts: the nearer of c and c + 1, and cal_fail
+  // when that one misses 4,096 by more than half their difference plus 2 counts. A manual band is
+  // counted alone and never fails.
+  int fine_checked = 0, fine_bad = 0, fine_state_last = 0;
+
+  always @(posedge clk25) begin
+    int  chosen, miss, other, step;
+    bit  reject;
+    #1;
+    if (fine_state_last != ST_FINE && int'(dut.state) == ST_FINE) begin
+      fine_seen[0] = 1'b0;
+      fine_seen[1] = 1'b0;
+    end
+    if (fine_state_last == ST_FINE && (int'(dut.state) == ST_GAIN || int'(dut.state) == ST_FAIL)) begin
+      if (fine_seen[0] && (fine_seen[1] || dut.ctrl_manual)) begin
+        chosen = 0;
+        miss   = fine_value[0] - 4096;
+        if (miss < 0) miss = -miss;
+        reject = 1'b0;
+        if (!dut.ctrl_manual) begin
+          other = fine_value[1] - 4096;
+          if (other < 0) other = -other;
+          if (other < miss) begin
+            chosen = 1;
+            miss   = other;
+          end
+          step = fine_value[0] - fine_value[1];
+          if (step < 0) step = -step;
+          reject = 2 * miss > step + 4;
+        end
+        fine_checked++;
+        if (int'(dut.band_work) != fine_band[chosen] || dut.cal_fail != reject) begin
+          fine_bad++;
+          $display("  fine step: counts %0d and %0d for bands %0d and %0d, kept band %0d with cal_fail %0d",
+                   fine_value[0], fine_value[1], fine_band[0], fine_band[1], dut.band_work, dut.cal_fail);
+        end
+      end
+    end
+    fine_state_last = int'(dut.state);
+  end
+
+  // calibration counts that the logic threw away
+  int interrupted_counts = 0;
+  always @(posedge clk25) if (dut.interrupted) interrupted_counts++;
 
   int trial_counts = 0;
   always @(posedge clk25) if (int'(dut.state) == ST_TRIAL && dut.count_start) trial_counts++;
@@ -249,22 +313,36 @@ module logic_bench;
 
   always @(posedge dut.lock) lock_rise = $realtime;
 
-  // expected outcome of the search, from the table at 0.9 V over 1,024 cycles
-  real miss_best;
-  int  band_best;
+  // Expected outcome of the search, from the table at 0.9 V over 1,024 cycles. The fine pair is c and
+  // c + 1 for the slowest band c still at or above 3.2 GHz (14 and 15 past band 15, 0 and 1 before
+  // band 0). With 3.2 GHz between two bands the nearer misses by at most half their step, which is
+  // always inside the threshold.
+  real miss_best, fine_threshold;
+  int  band_best, pair_low;
+  bit  bracketed;
+
+  function automatic real fine_count(int b);
+    return table_f[b][2] * 1.28e-6;
+  endfunction
 
   task automatic expect_search;
     real miss;
     miss_best = 1.0e30;
     band_best = 0;
+    pair_low  = 0;
+    bracketed = 1'b0;
     for (int b = 0; b < 16; b++) begin
-      miss = table_f[b][2] * 1.28e-6 - 4096.0;
+      miss = fine_count(b) - 4096.0;
       if (miss < 0) miss = -miss;
       if (miss < miss_best) begin
         miss_best = miss;
         band_best = b;
       end
+      if (fine_count(b) >= 4096.0) pair_low = b;
+      if (b < 15 && fine_count(b) >= 4096.0 && fine_count(b + 1) <= 4096.0) bracketed = 1'b1;
     end
+    if (pair_low == 15) pair_low = 14;
+    fine_threshold = (fine_count(pair_low) - fine_count(pair_low + 1)) / 2.0 + 2.0;
   endtask
 
   function automatic bit band_acceptable(int chosen);
@@ -284,19 +362,23 @@ module logic_bench;
     end while (!status[0] && !status[3] && $realtime - start < limit_ns);
   endtask
 
+  // Two counts of quantisation either way make the verdict open within 2 counts of the threshold.
+  // The fine_rule check still holds the logic to its rule on its own counts there.
   task automatic check_search(logic [7:0] status);
     logic [7:0] band_reg;
     string      text, expectation;
     bit         must_fail, must_pass;
     bus_read(3'd3, band_reg);
-    must_fail = miss_best > 19.0 + 1.5;
-    must_pass = miss_best < 19.0 - 1.5;
+    must_pass = bracketed || miss_best < fine_threshold - 2.0;
+    must_fail = !bracketed && miss_best > fine_threshold + 2.0;
     $sformat(text, "band %0d, nearest %0d (miss %.1f counts)", band_reg[3:0], band_best, miss_best);
     check("band", band_acceptable(int'(band_reg[3:0])), text);
-    if (must_fail) expectation = "expected 1";
+    if (bracketed) expectation = "expected 0, 3.2 GHz lies between two bands";
+    else if (must_fail) expectation = "expected 1";
     else if (must_pass) expectation = "expected 0";
-    else expectation = "either, the miss is within 1.5 counts of 19";
-    $sformat(text, "cal_fail %0d, %s", status[3], expectation);
+    else expectation = "either, the miss is within 2 counts of the threshold";
+    $sformat(text, "cal_fail %0d, %s (threshold %.1f counts from bands %0d and %0d)", status[3], expectation,
+             fine_threshold, pair_low, pair_low + 1);
     check("cal_fail", must_fail ? status[3] : (must_pass ? !status[3] : 1'b1), text);
   endtask
 
@@ -338,6 +420,8 @@ module logic_bench;
     check("counts", counts_checked > 0 && counts_bad == 0, text);
     $sformat(text, "pump or helper on in %0d calibration cycles", calibration_pump);
     check("pump_off_in_calibration", calibration_pump == 0, text);
+    $sformat(text, "%0d fine steps, %0d off the rule", fine_checked, fine_bad);
+    check("fine_rule", fine_checked > 0 && fine_bad == 0, text);
   endtask
 
   task automatic check_gain;
@@ -373,18 +457,22 @@ module logic_bench;
     disturbed = 1'b1;
     @(negedge fb_plant);
     fb_hold = 1'b1;
+    hold_edges++;
     #(length_ns);
     @(negedge fb_plant);
     fb_hold = 1'b0;
+    hold_edges++;
   endtask
 
   task automatic stop_ref(real length_ns);
     disturbed = 1'b1;
     @(negedge clk25_plant);
     ref_hold = 1'b1;
+    hold_edges++;
     #(length_ns);
     @(negedge clk25_plant);
     ref_hold = 1'b0;
+    hold_edges++;
   endtask
 
   // a stop: its flag, no stuck state, then a clean run after a restart
@@ -405,6 +493,50 @@ module logic_bench;
     disturbed = 1'b0;
     restart();
     calibrate_and_lock(2.5e6);
+  endtask
+
+  // A stop inside one calibration count. The logic must count again, so the band and pulse code equal
+  // those of the same case's calibration without the stop, and STATUS still shows the stop.
+  task automatic check_repeat(bit reference, int in_state, real delay_ns, real length_ns);
+    logic [7:0] status, clean, stopped;
+    int         thrown;
+    string      text;
+    calibrate_and_lock(2.5e6);
+    bus_read(3'd3, clean);
+    restart();
+    wait (int'(dut.state) == in_state && dut.counter.window && !dut.second);
+    thrown = interrupted_counts;
+    #(delay_ns);
+    if (reference) stop_ref(length_ns);
+    else stop_fb(length_ns);
+    // the hold edges keep the window that spans the stop out of the count checks
+    disturbed = 1'b0;
+    wait_outcome(2.5e6, status);
+    bus_read(3'd3, stopped);
+    $sformat(text, "STATUS 0x%02h", status);
+    check(reference ? "ref_stopped" : "fb_stopped", reference ? status[7] : status[6], text);
+    $sformat(text, "%0d counts thrown away", interrupted_counts - thrown);
+    check("count_repeated", interrupted_counts > thrown, text);
+    $sformat(text, "band %0d, tpul %0d; without the stop band %0d, tpul %0d", stopped[3:0], stopped[6:4],
+             clean[3:0], clean[6:4]);
+    check("same_result", stopped[6:0] == clean[6:0], text);
+    check_search(status);
+    if (status[3]) check("lock_reported", 1'b0, "cal_fail after the stop");
+    else begin
+      check_lock(status);
+      check_gain();
+    end
+  endtask
+
+  // the chosen band reaches 3.2 GHz between its table points at 0.5 and 1.3 V
+  task automatic check_reach;
+    real   low, high;
+    string text;
+    low  = table_f[int'(band)][0];
+    high = table_f[int'(band)][4];
+    $sformat(text, "band %0d spans %.4f to %.4f GHz over 0.5 to 1.3 V, vctrl %.3f V in lock", band, low / 1e9,
+             high / 1e9, plant.v2);
+    check("reach", low <= F_TARGET && F_TARGET <= high, text);
   endtask
 
   initial begin
@@ -430,7 +562,8 @@ module logic_bench;
     repeat (3) @(posedge clk25);
 
     case (case_name)
-      "edge_0", "edge_half", "edge_1", "none_low", "none_high": begin
+      "edge_0", "edge_half", "edge_1", "none_low", "none_high", "miss_25_fastest", "miss_25_slowest",
+      "threshold_inside", "threshold_outside": begin
         calibrate_and_lock(2.5e6);
         check_counts();
       end
@@ -461,12 +594,20 @@ module logic_bench;
         check_counts();
       end
 
-      // fb stopped for 30 us during a trial count, and for 3 us in lock
+      // fb stopped for 30 us during the first trial count, for 3 us during the fine step's and GAIN's
+      // first count, and for 3 us in lock
       "fb_stop_search": begin
-        wait (int'(dut.state) == ST_TRIAL && dut.bit_index == 2'd2 && dut.counter.window);
-        #1000;
-        stop_fb(30000.0);
-        check_stop(6, "fb_stopped", 1'b0);
+        check_repeat(1'b0, ST_TRIAL, 1000.0, 30000.0);
+        check_counts();
+      end
+
+      "fb_stop_fine": begin
+        check_repeat(1'b0, ST_FINE, 10000.0, 3000.0);
+        check_counts();
+      end
+
+      "fb_stop_gain": begin
+        check_repeat(1'b0, ST_GAIN, 20000.0, 3000.0);
         check_counts();
       end
 
@@ -478,12 +619,35 @@ module logic_bench;
         check_counts();
       end
 
-      // clk25 stopped for 3 us during a trial count, and in lock
+      // fb dead from the first trial on: every count is repeated until the limit ends the search
+      "fb_dead": begin
+        wait (int'(dut.state) == ST_TRIAL && dut.counter.window);
+        disturbed = 1'b1;
+        @(negedge fb_plant);
+        fb_hold = 1'b1;
+        hold_edges++;
+        wait_outcome(600000.0, status);
+        $sformat(text, "STATUS 0x%02h, state %0d, %0d counts thrown away at %.1f us", status, dut.state,
+                 interrupted_counts, $realtime / 1000.0);
+        check("fb_stopped", status[6], text);
+        check("repeats_then_cal_fail", status[3] && int'(dut.state) == ST_FAIL
+              && interrupted_counts == int'(dut.REPEAT_LIMIT) + 1, text);
+        check_preset_hold();
+      end
+
+      // clk25 stopped for 3 us during the first count of the trials, the fine step and GAIN, and in lock
       "ref_stop_search": begin
-        wait (int'(dut.state) == ST_TRIAL && dut.bit_index == 2'd2 && dut.counter.window);
-        #1000;
-        stop_ref(3000.0);
-        check_stop(7, "ref_stopped", 1'b0);
+        check_repeat(1'b1, ST_TRIAL, 1000.0, 3000.0);
+        check_counts();
+      end
+
+      "ref_stop_fine": begin
+        check_repeat(1'b1, ST_FINE, 10000.0, 3000.0);
+        check_counts();
+      end
+
+      "ref_stop_gain": begin
+        check_repeat(1'b1, ST_GAIN, 20000.0, 3000.0);
         check_counts();
       end
 
@@ -533,7 +697,16 @@ module logic_bench;
         check_counts();
       end
 
-      default: $fatal(1, "logic_bench: unknown case %s", case_name);
+      default:
+        // the preset band's 3.2 GHz point at sweep_V volts: lock in a band that reaches it
+        if (case_name.len() > 6 && case_name.substr(0, 5) == "sweep_") begin
+          calibrate_and_lock(2.5e6);
+          bus_read(3'd2, status);
+          $sformat(text, "STATUS 0x%02h", status);
+          check("sweep_lock", status[0] && !status[3], text);
+          if (status[0]) check_reach();
+          check_counts();
+        end else $fatal(1, "logic_bench: unknown case %s", case_name);
     endcase
 
     $display("failures = %0d", failures);

@@ -12,19 +12,36 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tests/cases/logic_tables"
 CORNERS = ("tt", "slow", "fast")
 TARGET_HZ = 3.2e9
 TOOLS = ("iverilog", "vvp", "verilator", "make", "c++")
 
+# the preset band's 3.2 GHz point across the varactor's range, 50 mV apart
+SWEEP_VOLTS = tuple(round(0.5 + 0.05 * k, 2) for k in range(17))
+
 # case names; case_shapes gives each one's change of the tuning table
 CASES = (
     "edge_0", "edge_half", "edge_1", "none_low", "none_high", "reset_search",
-    "fb_stop_search", "fb_stop_track", "ref_stop_search", "ref_stop_track", "sign_fast", "sign_slow", "registers",
-    "gain_6", "gain_8", "gain_12",
+    "fb_stop_search", "fb_stop_fine", "fb_stop_gain", "fb_stop_track", "fb_dead",
+    "ref_stop_search", "ref_stop_fine", "ref_stop_gain", "ref_stop_track",
+    "sign_fast", "sign_slow", "registers", "gain_6", "gain_8", "gain_12",
+    "miss_25_fastest", "miss_25_slowest", "threshold_inside", "threshold_outside",
+    *(f"sweep_{volts:.2f}" for volts in SWEEP_VOLTS),
 )
+
+# stops inside a calibration count run at mid-code gain, so that the code does not sit on a count's edge
+REPEAT_CASES = ("fb_stop_search", "fb_stop_fine", "fb_stop_gain", "ref_stop_search", "ref_stop_fine", "ref_stop_gain")
 
 # 0.6 V to 1.2 V difference of two 4,096-cycle counts a Hz/V of oscillator gain
 COUNTS_PER_HZ_PER_V = 0.6 * 4096 * 40e-9 / 32
+
+# fine step: 1,024 clk25 cycles of fb, 4,096 counts at 3.2 GHz
+FINE_COUNTS_PER_HZ = 1024 * 40e-9 / 32
+FINE_TARGET = 4096
+
+# the threshold cases put band 0 this many counts inside and outside the fine step's threshold
+THRESHOLD_MARGIN = 3.0
 
 # n of each gain case and its count difference, mid-way in the range that picks n (216 to 254, 165 to 186, 121 or
 # less)
@@ -112,6 +129,21 @@ def case_shapes(params):
     for n, difference in GAIN_CASES.items():
         gain = difference / COUNTS_PER_HZ_PER_V / on_band
         shapes[f"gain_{n}"] = (on_band, gain / chord)
+    for name in REPEAT_CASES:
+        shapes[name] = shapes["gain_8"]
+
+    # 3.2 GHz past the fastest and the slowest band by 25 counts
+    shapes["miss_25_fastest"] = ((FINE_TARGET - 25) / (f09[0] * FINE_COUNTS_PER_HZ), 1.0)
+    shapes["miss_25_slowest"] = ((FINE_TARGET + 25) / (f09[15] * FINE_COUNTS_PER_HZ), 1.0)
+
+    # Past band 0 by the threshold of bands 0 and 1 less or more the margin. With the scale s, band 0 counts
+    # s k f0 and the threshold is s k (f0 - f1) / 2 + 2, so s k (1.5 f0 - 0.5 f1) = 4,096 - 2 +- margin.
+    pair = (1.5 * f09[0] - 0.5 * f09[1]) * FINE_COUNTS_PER_HZ
+    shapes["threshold_inside"] = ((FINE_TARGET - 2 + THRESHOLD_MARGIN) / pair, 1.0)
+    shapes["threshold_outside"] = ((FINE_TARGET - 2 - THRESHOLD_MARGIN) / pair, 1.0)
+
+    for point in SWEEP_VOLTS:
+        shapes[f"sweep_{point:.2f}"] = (TARGET_HZ / at_volts(volts, freq[band], point), 1.0)
     for name in CASES:
         shapes.setdefault(name, (on_band, 1.0))
     return shapes
@@ -242,7 +274,8 @@ def parse_cold_start(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plant", default=str(ROOT / "model/hydrel_model.sv"), help="SystemVerilog of hydrel_plant")
-    parser.add_argument("--params", default=str(ROOT / "model/params"), help="folder of tt.txt, slow.txt, fast.txt")
+    parser.add_argument("--params", default=str(TABLES),
+                        help="folder of tt.txt, slow.txt, fast.txt and their .gain.txt")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: a temporary one)")
     parser.add_argument("--cases", default=",".join(CASES), help="comma-separated subset of the cases")
     args = parser.parse_args(argv)

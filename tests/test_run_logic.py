@@ -73,7 +73,53 @@ def test_case_shapes_place_the_target(tmp_path):
     assert max(every) * scale["none_low"] < target
     assert min(every) * scale["none_high"] > target
     assert set(shapes) == set(run_logic.CASES)
-    assert all(shapes[name][1] == 1.0 for name in run_logic.CASES if not name.startswith("gain_"))
+    reshaped = {name for name in run_logic.CASES if name.startswith("gain_")} | set(run_logic.REPEAT_CASES)
+    assert all(shapes[name][1] == 1.0 for name in run_logic.CASES if name not in reshaped)
+    assert all(shapes[name] == shapes["gain_8"] for name in run_logic.REPEAT_CASES)
+
+
+def fine_counts(params, scale, band):
+    # 1,024 clk25 cycles of fb at the band's 0.9 V point
+    return band_freq(band, 0.9) * scale * 1024 * 40e-9 / 32
+
+
+def test_threshold_cases_place_band_0(tmp_path):
+    params = run_logic.read_params(write_table(tmp_path / "tt.txt"))
+    shapes = run_logic.case_shapes(params)
+    for name, offset in (("threshold_inside", -3.0), ("threshold_outside", 3.0)):
+        scale = shapes[name][0]
+        band_0, band_1 = fine_counts(params, scale, 0), fine_counts(params, scale, 1)
+        threshold = (band_0 - band_1) / 2 + 2
+        # 3.2 GHz lies above band 0, the fastest, by the threshold of bands 0 and 1 -+ 3 counts
+        assert 4096 - band_0 == pytest.approx(threshold + offset, abs=1e-9)
+        # 30 MHz a band is 38.4 counts, scaled by about 0.937 to put 3.2 GHz there
+        assert 19.9 < threshold < 20.1
+    assert fine_counts(params, shapes["miss_25_fastest"][0], 0) == pytest.approx(4071, abs=1e-9)
+    assert fine_counts(params, shapes["miss_25_slowest"][0], 15) == pytest.approx(4121, abs=1e-9)
+
+
+def test_sweep_cases_move_the_preset_band(tmp_path):
+    params = run_logic.read_params(write_table(tmp_path / "tt.txt"))
+    shapes = run_logic.case_shapes(params)
+    names = [name for name in run_logic.CASES if name.startswith("sweep_")]
+    assert names[0] == "sweep_0.50" and names[-1] == "sweep_1.30" and len(names) == 17
+    # band 7 reaches 3.2 GHz at each point: 3.19 GHz at 0.9 V and 60 MHz/V
+    for volts in (0.5, 0.85, 1.3):
+        scale = shapes[f"sweep_{volts:.2f}"][0]
+        assert band_freq(7, volts) * scale == pytest.approx(run_logic.TARGET_HZ, rel=1e-12)
+    assert shapes["sweep_0.50"][0] > shapes["sweep_1.30"][0]
+
+
+def test_default_tables_are_the_bench_copies():
+    folder = run_logic.ROOT / "tests/cases/logic_tables"
+    assert run_logic.TABLES == folder
+    for corner in run_logic.CORNERS:
+        source = folder / f"{corner}.txt"
+        assert source.read_text().startswith(f"# Logic bench plant table at {corner}")
+        assert (folder / f"{corner}.gain.txt").read_text().startswith(f"# Logic bench plant gains at {corner}")
+        volts, freq = run_logic.table(run_logic.read_params(source), source)
+        assert volts == [0.5, 0.7, 0.9, 1.1, 1.3]
+        assert any(line.startswith("gain_tpul ") for line in run_logic.gain_lines(source))
 
 
 @pytest.mark.parametrize("n, low, high", [(6, 215, 254), (8, 164, 186), (12, 0, 121)])

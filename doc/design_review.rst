@@ -333,13 +333,22 @@ named here.
    * - M7
      - A count that a reference stop stretched stands in GAIN.
      - major
-     - Not fixed.
-     - Pending: ``logic_gain_count_repeat``.
+     - Fixed. The counter marks a count that a stopped reference or ``fb`` interrupted, and the trials, the fine
+       step and GAIN wait and count again, up to 31 times in a row before ``cal_fail``. STATUS bits 6 and 7 still
+       report the stop. The watchdogs now see a reference stop after about 150 ns and an ``fb`` stop after 320 ns.
+       With the reference held 3 us, 20 us into GAIN's 0.6 V count, the code now equals the run without the stop
+       at every corner, where the logic before gave ``tpul`` = 7 against 3 (``doc/logic.md``, Results).
+     - Logic bench cases ``ref_stop_gain`` and ``fb_stop_gain``, with ``ref_stop_search``, ``ref_stop_fine``,
+       ``fb_stop_search`` and ``fb_stop_fine``; row logic_bench.
    * - M8
      - The fine step's fixed 19-count threshold rejects lockable bands at slow.
      - major
-     - Not fixed (P5 gives the threshold).
-     - Pending: ``logic_fine_threshold``.
+     - Fixed with P5's threshold. With 3.2 GHz between two bands the search no longer fails, and beyond the end
+       bands the threshold keeps the accepted band within 0.60 to 1.25 V on the bench's tables. The preset band's
+       3.2 GHz point swept from 0.5 to 1.3 V locks at every step and corner, including 0.60 and 1.25 V at slow,
+       which ended in ``cal_fail`` before (``doc/logic.md``, Results).
+     - Logic bench cases ``sweep_0.50`` to ``sweep_1.30``, ``edge_half``, and the ``fine_rule`` check in every
+       case; row logic_bench.
    * - M9
      - The model continues each band's curve past 0.5 and 1.3 V, and lock-time starts land outside the varactor's
        range.
@@ -426,5 +435,9 @@ Review of the revised loop plan
    * - P5
      - The chip cannot know its corner for the ``cal_fail`` threshold.
      - major
-     - Not built (M8).
-     - Pending: ``logic_fine_threshold``.
+     - Built. ``cal_fail`` is set when the kept band misses 4,096 by more than half the difference of the counts
+       at c and c + 1 plus 2 counts, which gives 24.3 to 25.2 counts at slow, 20.8 to 21.5 at tt and 18.2 to
+       18.5 at fast around the preset band on the bench's tables. A search that ends on band 15 compares bands
+       14 and 15.
+     - Logic bench cases ``threshold_inside``, ``threshold_outside``, ``miss_25_fastest`` and
+       ``miss_25_slowest``; row logic_bench.

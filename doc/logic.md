@@ -32,7 +32,7 @@ edges a `clk25` cycle, so the targets are 512 counts over 128 cycles and 4,096 c
 | RESET | 0 | outputs at their reset values; left on the first clock edge | 1 cycle |
 | POWER | 1 | bias and oscillator on, `preset` at 0.9 V, divider held (released at the first trial) | 2 us |
 | TRIAL | 2 | four trials, MSB first: set the bit, wait 1 us, count 128 cycles, keep the bit if the count is 512 or more | 4 x 6.3 us |
-| FINE | 3 | count the result c and c + 1 over 1,024 cycles each and keep the one nearer 4,096 | 84 us |
+| FINE | 3 | count the result c and c + 1 (14 and 15 after a pass that ends on 15) over 1,024 cycles each, keep the one nearer 4,096, and check its miss | 84 us |
 | GAIN | 4 | count 4,096 cycles at the 0.6 V tap and at the 1.2 V tap, 5 us after each tap change, and set `tpul` | 338 us |
 | CLOSE | 5 | 0.9 V tap with the divider held for 1 us, then `preset` and `div_rst` low on one edge, then the enables on at the next | 1 us |
 | TRACK | 6 | lock watch; back to POWER after 50 us without lock, twice at most | |
@@ -42,8 +42,29 @@ A whole calibration takes about 450 us. Because a higher band code gives a lower
 `fb` is still at or above 3.2 GHz, and the MSB-first pass ends on the largest code that is not slow. That band and
 the next one up are then compared over 1,024 cycles (0.78 MHz a count), and the nearer is kept. For example, with
 band 6 at 3.2119 GHz and band 7 at 3.1821 GHz at 0.9 V, the pass ends on 6, the fine counts are about 4,111 and
-4,073, and band 6 is kept with a miss of 15 counts. Band 15 has no neighbour above it and is counted alone, so the
-final band is always counted. `cal_fail` is set when that count misses 4,096 by more than 19 counts (15 MHz).
+4,073, and band 6 is kept with a miss of 15 counts. Band 15 has no slower neighbour, so a pass that ends on 15
+compares 14 and 15 instead. The final band is always counted.
+
+`cal_fail` is set when the kept band misses 4,096 by more than half the difference of the two fine counts plus 2
+counts. The chip cannot know its corner, so the threshold comes from its own counts, and the logic compares twice
+the miss with the difference plus 4 to stay in whole counts. With 3.2 GHz between c and c + 1 the nearer band
+misses by at most half their difference, so the search never fails there. It fails only when 3.2 GHz lies beyond
+band 0 or band 15, and the threshold keeps what it accepts inside the varactor's reach. On the plant tables of
+the logic bench (the schematic `make params` output in `tests/cases/logic_tables`) the thresholds are:
+
+| Corner | Preset band | Threshold with the next faster and the next slower band | Bands 0 and 1 | `vctrl` that band 0 needs at that miss | Bands 14 and 15 | `vctrl` that band 15 needs |
+|---|---|---|---|---|---|---|
+| tt | 6 | 21.5 and 20.8 counts | 25.0 counts | 1.17 V | 17.2 counts | 0.62 V |
+| slow | 2 | 25.2 and 24.3 counts | 25.9 counts | 1.25 V | 17.6 counts | 0.60 V |
+| fast | 10 | 18.5 and 18.2 counts | 24.2 counts | 1.13 V | 16.7 counts | 0.64 V |
+
+Halfway between two bands, the worst place inside the table, either band reaches 3.2 GHz within 0.59 to 1.23 V at
+slow, 0.64 to 1.16 V at tt and 0.68 to 1.11 V at fast. These figures come from the tables' 0.9 V points and their
+linear interpolation.
+
+A count that a stopped reference or a stopped `fb` interrupts is never used. The logic waits the band's or the
+tap's settling time again and counts once more, in the trials, the fine step and GAIN alike. After 31 repeats in a
+row (`REPEAT_LIMIT`) the calibration ends in `cal_fail`, so a dead oscillator still ends the search.
 
 The gain step uses the difference d of the two 4,096-cycle counts. One count is 195 kHz of oscillator frequency,
 so d is Kvco times 0.6 V times 5.12 us, and 57 MHz/V gives d = 175.10. We want n times d nearest 8 times 175.10.
@@ -60,9 +81,10 @@ Code n + 1 beats n when (2n + 1) d <= 2,802, which turns the choice into compare
 | 122 to 133 | 11 | 6 |
 | 121 or less | 12 | 7 |
 
-At tt the preset band's chord between the taps is 59.8 MHz/V (d near 184, `model/params/tt.txt`, schematic), so the
-code is n = 8. The constant is one for every corner, because the chip cannot know its corner, and it sits in the
-middle of the loop gains that meet the bandwidth and phase margin (`doc/model.md`, Loop sizing).
+At tt the preset band's chord between the taps is 59.3 MHz/V on the logic bench's tt table (d near 182, schematic,
+through the plant's curve), so the code is n = 8. The constant is one for every corner, because the chip cannot know
+its corner, and it sits in the middle of the loop gains that meet the bandwidth and phase margin (`doc/model.md`,
+Loop sizing).
 
 At CLOSE the divider reset is released on a `clk25` edge. The divider's own synchroniser then lets it run from the
 next reference edge, so `fb` starts within one 1.6 GHz period of the reference and the helper starts inside its dead
@@ -95,14 +117,18 @@ change and `clk25` takes it directly. This multi-bit path is held stable by the 
 for the flow. The window delay is the same at both ends, so the count is exact to one edge.
 
 A stopped `fb` cannot hold the logic. Every wait for the handshake ends after 31 cycles, and a window that `fb` never
-acknowledged gives a count of zero. A `clk25` watchdog on `fb` divided by 16 also flags a silent `fb` within 1.3 us
-whenever the divider is not held. Either sets STATUS bit 6. In the search a zero count drops every bit and ends in
-`cal_fail`. In TRACK it is a count out of range, so lock is lost.
+acknowledged gives a count of zero. A `clk25` watchdog on `fb` divided by 16, whose edges come every second cycle,
+flags a silent `fb` after 8 quiet cycles (320 ns) whenever the divider is not held. Either sets STATUS bit 6.
 
 If the reference stops, `clk25` stops with it and the logic simply waits. The `fb` domain watches a `clk25`
-heartbeat and notes the stop after 64 `fb` cycles. STATUS bit 7 shows it as soon as `clk25` runs again. The window
-that spanned the stop reads high, so lock is lost in TRACK, and a trial in the search may keep a wrong bit, which the
-fine step or `cal_fail` then shows. A `pd` pulse in CTRL restarts the calibration.
+heartbeat, which changes every fourth `fb` cycle, and notes the stop after 15 quiet `fb` cycles (about 150 ns).
+STATUS bit 7 shows it as soon as `clk25` runs again.
+
+The counter marks a count as interrupted when its window was never acknowledged, when a handshake ran out, or when
+either watchdog saw its clock stopped at any time from the window's start to the count's end. The flag of a
+reference stop reaches `clk25` two cycles after `clk25` runs again, before a window that the stop stretched can
+close. In the calibration an interrupted count is repeated. In TRACK the window that spanned a stop reads out of
+range, so lock is lost. A `pd` pulse in CTRL restarts the calibration.
 
 ## Registers
 
@@ -125,11 +151,11 @@ reset synchroniser keeps the registers at their reset values for two cycles afte
 | 0 | `pd`: power down and hold the sequencer in RESET | `n0` bit 0 | lock |
 | 1 | manual band: skip the search and use bits 7 to 4 | `n0` bit 1 | loss of lock (sticky) |
 | 2 | allow `dzac_en` in TRACK | `n0` bit 2 | `cal_done` (loop closed after calibration) |
-| 3 | allow `fll_on` in TRACK | `tpul` override | `cal_fail` |
+| 3 | allow `fll_on` in TRACK | `tpul` override | `cal_fail`: no band within the fine step's threshold, 31 repeated counts in a row, or a third 50 us without lock |
 | 4 | manual band bit 0 | override code bit 0 | frequency sign, 1 = oscillator fast |
 | 5 | manual band bit 1 | override code bit 1 | sign seen in this TRACK |
-| 6 | manual band bit 2 | override code bit 2 | `fb` stopped (sticky) |
-| 7 | manual band bit 3 | reads 0 | reference stopped (sticky) |
+| 6 | manual band bit 2 | override code bit 2 | `fb` stopped (sticky); a calibration count that it interrupted was repeated |
+| 7 | manual band bit 3 | reads 0 | reference stopped (sticky); a calibration count that it interrupted was repeated |
 
 A manual band is still counted over 1,024 cycles, and `cal_fail` is not set on its miss. COUNT is updated once a
 window and its two bytes are not captured together, so software reads COUNT_HI, COUNT_LO and COUNT_HI again and
@@ -137,54 +163,93 @@ repeats if the high byte moved. To restart, write CTRL with bit 0 set and then c
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/hydrel_ctrl.sv; synth -top hydrel_ctrl"` (Yosys 0.69) gives 1,549 generic cells, of which
-248 are flip-flops, and no latch. read_slang reports no warning or error. The count is before technology mapping and
-is not the flow's figure.
+`yosys -p "read_slang rtl/hydrel_ctrl.sv; synth -top hydrel_ctrl"` (Yosys 0.69) gives 1,777 generic cells, of which
+252 are flip-flops, and no latch. read_slang reports no warning or error. The same command gave 1,530 cells before
+the repeated counts and the fine step's threshold went in. The count is before technology mapping and is not the
+flow's figure.
 
 ## Verification
 
 `python3 tb/run_logic.py` is the `logic` bench. It runs the Icarus reset test (`tb/reset_test.sv`) and then the
 Verilator bench (`tb/logic_bench.sv`), which closes the loop around `hydrel_plant` from `model/hydrel_model.sv` with
-each corner's tuning table from `model/params`. It prints `failures` and `unknown_outputs` and exits non-zero when a
-tool, a file or a run is missing or fails. Each case gets its own copy of the corner's parameter file with every band
-frequency scaled, which is the same as moving the reference.
+each corner's plant table from `tests/cases/logic_tables` (`--params` names another folder). It prints `failures` and
+`unknown_outputs` and exits non-zero when a tool, a file or a run is missing or fails. Each case gets its own copy of
+the corner's table with every band frequency scaled, which is the same as moving the reference.
+
+The tables are copies of the schematic `make params` output of this tree's circuits, band tables and gain files
+alike, and the first lines of each say so. The logic rows judge the logic alone, so the plant only has to look like
+the oscillator and the loop, and the copies stay as they are when the circuits change.
 
 | Case | Shift of the table | Checks |
 |---|---|---|
-| `edge_0`, `edge_half`, `edge_1` | 3.2 GHz at the preset band's 0.9 V point, half a step above it, and one step above (the next band) | band nearest 3.2 GHz, `cal_fail` against the 19-count rule, lock reported and true, gain code |
+| `edge_0`, `edge_half`, `edge_1` | 3.2 GHz at the preset band's 0.9 V point, half a step above it, and one step above (the next band) | band nearest 3.2 GHz, no `cal_fail`, lock reported and true, gain code |
 | `none_low`, `none_high` | every band below or above 3.2 GHz over the whole `vctrl` range | `cal_fail`, loop held on the 0.9 V preset |
+| `miss_25_fastest`, `miss_25_slowest` | 3.2 GHz 25 counts above band 0 (band 0 counts 4,071) or below band 15 (band 15 counts 4,121) | `cal_fail` as the threshold of the table's end pair says, open within 2 counts of it; lock when it passes |
+| `threshold_inside`, `threshold_outside` | 3.2 GHz above band 0 by the threshold of bands 0 and 1 less or more 3 counts | lock in band 0, or `cal_fail` |
+| `sweep_0.50` to `sweep_1.30` | the preset band's 3.2 GHz point at 0.50 to 1.30 V in 50 mV steps | no `cal_fail`, band nearest 3.2 GHz, lock, and the band reaches 3.2 GHz within 0.5 to 1.3 V |
 | `reset_search` | as `edge_0` | reset values during a reset in the second trial, then a normal calibration |
-| `fb_stop_search`, `fb_stop_track` | as `edge_0` | `fb` held 30 us in a trial count or 3 us in lock: flag, loss of lock, no stuck state, clean run after a restart |
-| `ref_stop_search`, `ref_stop_track` | as `edge_0` | `clk25` held 3 us in a trial count or in lock: the same checks |
+| `fb_stop_search`, `fb_stop_fine`, `fb_stop_gain` | as `gain_8` | a calibration, then after a restart `fb` held 30 us in the first trial count, or 3 us, 10 us into the fine step's first count or 20 us into GAIN's 0.6 V count: STATUS bit 6, a count thrown away, and band and `tpul` equal to the calibration without the stop |
+| `ref_stop_search`, `ref_stop_fine`, `ref_stop_gain` | as `gain_8` | the same with `clk25` held 3 us, and STATUS bit 7 |
+| `fb_dead` | as `edge_0` | `fb` held from the first trial on: STATUS bit 6, 32 counts thrown away, then `cal_fail` on the 0.9 V preset |
+| `fb_stop_track`, `ref_stop_track` | as `edge_0` | `fb` or `clk25` held 3 us in lock: flag, loss of lock, no stuck state, clean run after a restart |
 | `sign_fast`, `sign_slow` | the preset band 0.3 step fast or slow, pump and helper held off at the plant | frequency sign, two returns, then `cal_fail` |
 | `registers` | as `edge_0` | reset values, `tpul` and `n0` override, manual band with no trial |
 | `gain_6`, `gain_8`, `gain_12` | as `edge_0`, with each curve steepened or flattened about its 0.9 V point to d = 235, 175.5 and 107 | the pulse code for n = 6, 8 and 12 |
 
+The bench expects no `cal_fail` whenever 3.2 GHz lies between two bands at 0.9 V. Beyond the end bands it expects
+`cal_fail` when the nearest band misses by more than the threshold of the pair the search ends on plus 2 counts,
+and a pass when it misses by less than the threshold less 2 counts. Within those 2 counts the quantisation of the
+two fine counts decides.
+
 Every case also checks each count of the search and the gain step twice. It must lie within one of the `fb` edges
 that the bench itself sees in the same `clk25` window, and those edges must match the table at the band and tap.
-The allowance there is two counts plus the curve's bend between table points and 5 mV of tap error. Every case also
-fails if `pump_en` or `fll_on` is high before CLOSE. The reset test holds `rst_n` low with every input unknown and
-then random, and counts each output bit and each `rdata` bit at the eight addresses that is ever unknown after it.
+The allowance there is two counts plus the curve's bend between table points and 5 mV of tap error. A window that a
+stop overlaps is left out. Each fine step's kept band and verdict must follow the rule on the two counts that the
+bench checked (`fine_rule`), and the gain code must follow the rule on its two counts. Every case also fails if
+`pump_en` or `fll_on` is high before CLOSE. The reset test holds `rst_n` low with every input unknown and then
+random, and counts each output bit and each `rdata` bit at the eight addresses that is ever unknown after it.
 
 Last, the bench builds `hydrel_model`, the plant around the real controller with the model's two dead-zone
 assertions, and runs a cold start at each corner (`tb/cold_start.sv`): reset, band search, gain step, CLOSE and
 lock, read from STATUS over the register bus. A run that does not lock within 1 ms, ends in `cal_fail`, or trips an
 assertion counts as a failure.
 
-The plant reads each corner's gain file (`model/params/CORNER.gain.txt`) beside its parameter file, and the bench
-fails when one is missing. On the fitted parameter files in `model/params` with provisional gain files made from
-the block fits (schematic, `signoff sim signoff/hydrel.toml logic`) the bench had no failure, the reset test found 0
-unknown output bits, and every cold start (bands 6, 3 and 10 at tt, slow and fast, each at `tpul` = 3) locked
-456.5 us after reset with no assertion failing. Most of that time is the gain step's two 4,096-cycle counts. The whole command
-takes about 100 CPU seconds, most of it the two Verilator builds. The planted fault
-`tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the bench catches it (93 failures with
-`python3 tb/run_logic.py` on the patched tree).
+## Results
+
+These figures are from `signoff sim signoff/hydrel.toml logic` on this tree, with the model plant on the schematic
+tables in `tests/cases/logic_tables`. All 42 cases passed at the three corners, 1,247 checks in all with the cold
+starts. The row logic_bench read 0 failures and logic_reset 0 unknown output bits. Every cold start locked 456.5 us
+after reset (bands 6, 2 and 10 at tt, slow and fast, each at `tpul` = 3) with no assertion failing. Most of that
+time is the gain step's two 4,096-cycle counts. The command took 248 CPU seconds.
+
+| Case | tt | slow | fast |
+|---|---|---|---|
+| `edge_half`: kept band, miss, threshold | 5, 19.5, 21.5 counts, lock | 1, 23.0, 25.0 counts, lock | 9, 16.5, 18.5 counts, lock |
+| `miss_25_fastest`: threshold of bands 0 and 1 | 23.6 counts, `cal_fail` | 25.2 counts, lock | 22.2 counts, `cal_fail` |
+| `miss_25_slowest`: threshold of bands 14 and 15 | 18.5 counts, `cal_fail` | 19.8 counts, `cal_fail` | 17.4 counts, `cal_fail` |
+| `threshold_inside`: miss of band 0 | 20.6 counts, lock | 22.2 counts, lock | 19.3 counts, lock |
+| `threshold_outside`: miss of band 0 | 26.6 counts, `cal_fail` | 28.2 counts, `cal_fail` | 25.2 counts, `cal_fail` |
+| sweep: bands kept, `vctrl` in lock | 7, 6, 5; 0.66 to 1.10 V | 3, 2, 1; 0.65 to 1.20 V | 11, 10, 9; 0.71 to 1.09 V |
+| stops in the calibration: counts thrown away | 12 for the 30 us `fb` stop, 1 for each other | the same | the same |
+| `fb_dead`: counts thrown away, time of `cal_fail` | 32, 203.1 us into the run | the same | the same |
+
+In the sweep the logic keeps the preset band over the middle of the range and the next band where that one is
+nearer, at the low and the high end. The thresholds in this table are those of each case's scaled table, so beyond
+band 0 they sit a little below the unscaled ones above. In every stop case band and `tpul` equalled those of the run without
+the stop. We also ran the GAIN stop cases, `edge_half` and the sweep points at 0.60 and 1.25 V with this bench on
+the logic as it was before the repeat and the new threshold (`python3 tb/run_logic.py` on a copy, the bench's count
+of thrown-away counts tied to zero). They failed 26 checks. At every corner the reference stop gave `tpul` = 7 and
+the `fb` stop `tpul` = 0 where the run without the stop gave 3, and at slow `edge_half` and both sweep points ended
+in `cal_fail`.
+
+The planted fault `tests/faults/logic_fine_farther.patch` keeps the farther of c and c + 1, and the bench catches it
+(419 failures with `python3 tb/run_logic.py` on the patched tree).
 
 ## Known limits
 
-The 19-count `cal_fail` limit assumes band steps of about 26 MHz. The tuning tables of the `osc` bench in the last
-`signoff run` (schematic) have steps of 24 to 37 MHz at 0.9 V, the widest at the low codes, so a 3.2 GHz point near
-the middle of a wide step is rejected although the varactor can reach it. From those tables, 16% of the positions
-of 3.2 GHz within 3.12 to 3.28 GHz would end in `cal_fail` at slow, 2% at tt and none at fast. The `edge_half` case
-shows it at slow, where the target misses the nearer band by 22.9 counts (17.9 MHz) with the `osc` bench's table
-and by 21.4 counts with the first hand-estimated parameter file. The limit stays as the plan sets it.
+A reference stop shorter than about 150 ns or an `fb` stop shorter than 320 ns is not seen, so a count can gain up
+to 15 counts or lose up to 32 unnoticed. Against GAIN's count difference of about 175 that can move the pulse code
+by one or two.
+
+The threshold is conservative beyond band 0. In `threshold_outside` at slow, band 0 misses by 28.2 counts, which
+its curve reaches at 1.29 V on that case's table, and the search ends in `cal_fail`.

@@ -3,19 +3,13 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import corner_runs, fit, noise_budget, phase_model  # noqa: E402
-from model.characterise import Environment  # noqa: E402
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+from benches import corner_runs  # noqa: E402
+from benches.deck import Environment, cpu_minutes  # noqa: E402
+from model import noise_budget, phase_model  # noqa: E402
 
 
 def shown(value):
@@ -39,7 +33,7 @@ def main():
 
     try:
         params = corner_params(env)
-    except (corner_runs.RunError, fit.FitError) as error:
+    except corner_runs.RunError as error:
         raise SystemExit(f"blocks: {error}") from None
 
     try:

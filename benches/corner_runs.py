@@ -6,10 +6,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import fit, phase_model  # noqa: E402
+from benches import fit  # noqa: E402
+from benches.deck import key_values  # noqa: E402
+from model import phase_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPTS = {"fit": ("model/fit.py",), "curve": ("model/characterise.py", "curve"), "gain": ("model/gain.py",)}
+SCRIPTS = {"fit": ("benches/fit.py",), "curve": ("benches/loop.py", "curve"), "gain": ("benches/gain.py",)}
 
 
 class RunError(Exception):
@@ -56,8 +58,11 @@ def core_gains(env, params, curve):
 
 def with_gains(params, gains_path, out):
     """The fit's parameter file with the core's loop gains appended, as the plant and the noise budget read it"""
-    keys = fit.key_values(Path(params).read_text())
-    gains = fit.read_gains(gains_path)
+    keys = key_values(Path(params).read_text())
+    try:
+        gains = fit.read_gains(gains_path)
+    except fit.FitError as error:
+        raise RunError(str(error)) from None
     try:
         band, code = int(keys["preset_band"]), int(keys["tpul_code"])
     except (KeyError, ValueError):

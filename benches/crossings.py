@@ -143,7 +143,7 @@ def report(results, verdicts, benches):
         "# Crossings of the specification's ranges",
         "",
         "Each block's bench was run once at the crossings below, which the three signoff corners do not reach. "
-        "The runs are schematic, made by `make crossings` (`model/crossings.py`), one `signoff sim` a bench on a "
+        "The runs are schematic, made by `make crossings` (`benches/crossings.py`), one `signoff sim` a bench on a "
         "configuration with these crossings as its corners, one nominal run each with no mismatch samples. The "
         "rows of the specification that a bench prints carry the verdict that `signoff sim` printed; the other "
         "figures are recorded, not judged.",

@@ -5,17 +5,16 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.deck import (READ_DELAY, Environment, common_lines, cpu_minutes, key_values, lock_point,  # noqa: E402
+                          printed, pulse_code, run_ngspice)
 from model.phase_model import GAIN_KEYS  # noqa: E402
-from model.characterise import (READ_DELAY, Environment, common_lines, lock_point, printed,  # noqa: E402
-                                pulse_code, run_ngspice)
 
 F_TARGET = 3.2e9
 F_SAMPLED = 1.6e9
@@ -58,14 +57,6 @@ def swing_ladder(top):
 
 class FitError(Exception):
     pass
-
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def key_values(text):
-    """The `key value` lines of a generated file, comments and other lines left out."""
-    return dict(re.findall(r"(?m)^(\w+) (\S+)$", text))
 
 
 def read_gains(path):
@@ -755,12 +746,6 @@ def div16_delay(run, vdd):
 
 # the fit
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def label(band, vctrl):
     return f"b{band:02d}_v{round(vctrl * 10):02d}"
 
@@ -871,7 +856,7 @@ def params_text(found):
     measured = " ".join(str(band) for band in range(BAND_COUNT) if sources[band] == "measured")
     fitted = " ".join(str(band) for band in range(BAND_COUNT) if sources[band] == "fitted")
     text = [
-        f"# Hydrel model parameters, corner {env.corner}, schematic, written by model/fit.py "
+        f"# Hydrel model parameters, corner {env.corner}, schematic, written by benches/fit.py "
         f"in {found['minutes']:.2f} CPU-minutes",
         "",
         "# corner settings",

@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import fit, measure  # noqa: E402
-from model.characterise import (CORE_DIFFERENCES, Environment, READ_DELAY, REF_PULSE, T_REF, calibration_reading,  # noqa: E402
-                                common_lines, control_head, core_instance, cpu_minutes, fit_choice, logic_source,
-                                printed, read_curve, reference_source, run_ngspice, stop_lines, stop_marks,
-                                tank_start)
+from benches import measure  # noqa: E402
+from benches.deck import (CORE_DIFFERENCES, READ_DELAY, REF_PULSE, T_REF, Environment,  # noqa: E402
+                          calibration_reading, child_cpu_minutes, common_lines, control_head, core_instance, fit_choice,
+                          key_values, logic_source, printed, read_curve, reference_source, run_ngspice, stop_lines,
+                          stop_marks, tank_start)
 
 # The first edge is placed on the I crossing and its held sample read, as the loop bench calibrates. The others
 # are placed at these errors from where that reading puts the pump's balance, which is where the loop locks.
@@ -213,29 +213,6 @@ def pulse_windows(time, pulse, vdd, edges):
     return windows
 
 
-def period_frequencies(time, diff, start, stop):
-    """Middle time and frequency of each oscillator period between start and stop, from rising crossings."""
-    rises = measure.crossings(time, diff, 0.0, "rise")
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if len(rises) < 10:
-        raise GainError(f"{len(rises)} oscillator periods between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises)
-
-
-def lagged(time, value, tau, grid_step=2e-12):
-    """value through 1/(1 + s tau) at the given times, started settled at the first value."""
-    grid = np.arange(time[0], time[-1] + grid_step, grid_step)
-    x = np.interp(grid, time, value)
-    if tau <= grid_step:
-        return lambda at: np.interp(at, grid, x)
-    a = math.exp(-grid_step / tau)
-    y = np.empty_like(x)
-    y[0] = x[0]
-    for k in range(1, len(x)):
-        y[k] = a * y[k - 1] + (1 - a) * x[k]
-    return lambda at: np.interp(at, grid, y)
-
-
 def lag_fit(mid, freq, time, vctrl, limits=LAG_LIMITS):
     """Gain, lag, frequency offset, drift and rms residual of freq = f0 + K lag(vctrl) + drift t.
 
@@ -254,7 +231,7 @@ def lag_fit(mid, freq, time, vctrl, limits=LAG_LIMITS):
     centre = float(np.mean(mid))
 
     def solve(tau):
-        shaped = lagged(time, vctrl, tau)(mid)
+        shaped = measure.lagged(time, vctrl, tau)(mid)
         basis = np.column_stack([np.ones_like(mid), shaped - vctrl[0], (mid - centre) * 1e9])
         terms, *_ = np.linalg.lstsq(basis, freq, rcond=None)
         residual = float(np.sqrt(np.mean((basis @ terms - freq) ** 2)))
@@ -292,7 +269,7 @@ def gain_file_text(corner, values):
     missing = [key for key in keys if key not in values]
     if missing:
         raise GainError(f"the gain file lacks {', '.join(missing)}")
-    lines = [f"# Written by model/gain.py on the whole core at {corner}"]
+    lines = [f"# Written by benches/gain.py on the whole core at {corner}"]
     for key in keys:
         value = values[key]
         if isinstance(value, int):
@@ -368,7 +345,7 @@ def oscillator_figures(waves, vstart, vdd):
     time = waves["time"]
     osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
     start = step_times()[0] - FIT_LEAD
-    mid, freq = period_frequencies(time, osc, start, time[-1])
+    mid, freq = measure.period_frequencies(time, osc, start, time[-1])
     keep = clear_of_edges(mid, measure.crossings(time, waves["v(ref)"], vdd / 2, "rise"))
     inside = time >= start - 1e-9
     fit = lag_fit(mid[keep], freq[keep], time[inside], waves["v(vctrl)"][inside])
@@ -416,7 +393,7 @@ def cycle_mean(time, value, rises, start, stop):
 
 
 def fitted_values(path, tpul):
-    keys = fit.key_values(path.read_text())
+    keys = key_values(path.read_text())
     try:
         values = {name: float(keys[name]) for name in ("pump_gm", "sampler_slope", "tpul_quarter", "lf_r")}
     except (KeyError, ValueError):
@@ -521,7 +498,7 @@ def main():
               "kvco_loop_mhz_v": osc["gain"] / 1e6, "osc_lag_ns": osc["tau"] * 1e9,
               "kvco_static_mhz_v": kvco_static / 1e6}
     (env.folder / "gain.txt").write_text(gain_file_text(env.corner, values))
-    print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    print(f"bench_cpu_min = {child_cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -4,9 +4,6 @@
 import argparse
 import math
 import os
-import re
-import resource
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -19,17 +16,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
+from benches import corner_runs, measure  # noqa: E402
+from benches.deck import (CORE_DIFFERENCES, F_TARGET, OSC_KICK, READ_DELAY, REF_PULSE, REF_RAMP, T_I,  # noqa: E402
+                          T_REF, Environment, calibration_reading, child_cpu_minutes, common_lines, control_head,
+                          core_instance, fit_choice, lock_point, logic_source, printed, read_curve, reference_source,
+                          run_ngspice, stop_lines, stop_marks, tank_start)
+from model import phase_model  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CORE = ROOT / "spice/hydrel_core.spice"
-CLOCK = {"transistor": ROOT / "spice/hydrel_clock.spice", "model": ROOT / "spice/hydrel_clock_model.spice"}
-
-F_TARGET = 3.2e9
-T_REF = 10e-9
-T_I = 1 / 1.6e9
-READ_DELAY = 0.9e-9
 CYCLES = 40
 TRANSISTOR_CYCLES = 10
 
@@ -39,16 +32,6 @@ TRANSISTOR_CYCLES = 10
 # that the curve read back on these circuits (the curve bench of the PMOS-pair pump and held divider slope: 1.034,
 # 0.7245 and 1.007 V, each from a second deck after the first missed).
 LOCK_GUESS = {"tt": 1.034, "slow": 0.7245, "fast": 1.007}
-# Ten times the default gmin lets the operating point of the whole core converge at every corner. KLU took 17% less
-# CPU on a 9.5 ns deck of the whole core, but a settling run at tt then stopped at 38.7 ns on a time step too small
-# in the PFD, where Sparse 1.3 ran on, so the decks keep Sparse.
-# ngspice's own chain (gmin stepping, source stepping, then a transient operating point) starts most whole-core decks,
-# but on these circuits a start could fail at the first time point: the curve at fast, band 10, on its second deck,
-# and the gain bench at tt with gmin stepping left out. A deck whose start fails there is stopped and run once more
-# with the other way in (START_FALLBACK), and a second failure fails the bench.
-TRANSIENT_OPTIONS = ".option method=trap gmin=1e-11"
-START_FALLBACK = ".option method=trap gmin=1e-11 gminsteps=0"
-START_FAILED = "initial timepoint"
 CURVE_OFFSETS = (0.0, -0.08, 0.08)
 CURVE_VOLTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 CURVE_FIRST = 18e-9
@@ -58,207 +41,20 @@ CURVE_SEGMENT = 14e-9
 CURVE_MEASURE = 2.8e-9
 CURVE_EDGE = 4e-9
 # The tank reaches full swing within 0.5 ns of its kick, so a 3 ns run gives its common mode.
-OSC_KICK = 0.1
 OSC_GUESS_CM = 0.8
 CM_WINDOW = (0.8e-9, 3e-9)
 START_WINDOW = (4e-9, 7.7e-9)
 OUTPUT_CAPACITANCE = 20e-15
 INJECTION = 20e-6
 INJECTION_TIME = 2.5e-9
-# the reference source starts its ramp this long before the edge it is written for
-REF_RAMP = 80e-12
-# the reference pulse after its delay: 50 ps edges, 4.95 ns high, 10 ns period
-REF_PULSE = "50p 50p 4.95n 10n"
-
-# codes at CLOSE: n0 = 4, no preset; tpul follows the measured Kvco
-CODES = {"n0_0": 0, "n0_1": 0, "n0_2": 1, "preset": 0, "psel0": 1, "psel1": 0, "pd": 0}
-# GAIN aims n Kvco at 8 x 57 MHz/V, which sizes the loop on the gains it shows in the core
-KVCO_NOMINAL = 57e6
-PULSE_NOMINAL = 8
 
 PROBES = ["v(ref)", "i_diff", "si_diff", "v(com_q)", "v(xcore.passed)", "v(xcore.en)", "v(fb)", "v(vctrl)",
           "i(vcore)"]
 OSC_PROBES = ["v(xcore.xclock.osc_p)", "v(xcore.xclock.osc_n)"]
 
 
-class Environment:
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-                                     "SIGNOFF_CORNER") if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"characterise: not run by signoff, {', '.join(missing)} unset")
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ["SIGNOFF_CORNER"]
-
-
-def kit_cells_for(netlist_text, wanted):
-    """The kit's standard-cell subcircuits that the core uses and the cells' netlist lacks."""
-    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
-    text = KIT_CELLS.read_text()
-    parts = []
-    for name in wanted:
-        if name.lower() in have:
-            continue
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
-        if not match:
-            raise SystemExit(f"characterise: {name} is not in the kit's netlist")
-        parts.append(match[0])
-    return "\n".join(parts)
-
-
-def common_lines(env, clock_kind="transistor", fit_file=None):
-    core = CORE.read_text()
-    netlist = env.netlist.read_text()
-    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", core)) | {"sky130_fd_sc_hd__clkbuf_4",
-                                                                           "sky130_fd_sc_hd__inv_2"})
-    cells = env.folder / "kit_cells.spice"
-    if not cells.exists():
-        cells.write_text(kit_cells_for(netlist, wanted) + "\n")
-    lines = [f".include {env.header}", f".include {env.netlist}", f".include {cells}", f".include {CORE}",
-             f".include {CLOCK[clock_kind]}"]
-    if clock_kind == "model":
-        if fit_file is None:
-            raise SystemExit("characterise: the behavioural clock path needs its fit")
-        lines.append(f".include {fit_file}")
-    return lines
-
-
-def control_head():
-    """The transient's options and the head of its control block, one thread a run"""
-    return [TRANSIENT_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-
-
-# the divider's I output and the held I sample, differential, inside a control block
-CORE_DIFFERENCES = ["let i_diff = v(xcore.i_p) - v(xcore.i_n)", "let si_diff = v(xcore.si_p) - v(xcore.si_n)"]
-
-
-def tie(value):
-    return "vdd_core" if value else "0"
-
-
-def pulse_code(kvco):
-    """The tpul code that brings K_pd Kvco nearest nominal, as the sequencer's GAIN step picks it."""
-    quarters = min(12, max(5, round(PULSE_NOMINAL * KVCO_NOMINAL / kvco)))
-    return quarters - 5
-
-
-def core_instance(band, tpul, nets):
-    """hydrel_core with the band and codes tied, and pump_en, fll_on, dzac_en and div_rst on the given nets."""
-    codes = dict(CODES)
-    codes.update({f"tpul{k}": tpul >> k & 1 for k in range(3)})
-    bits = [tie(band >> k & 1) for k in range(4)]
-    ports = ["ref", *bits, tie(codes["tpul0"]), tie(codes["tpul1"]), tie(codes["tpul2"]),
-             nets["pump_en"], nets["fll_on"], nets["dzac_en"],
-             tie(codes["n0_0"]), tie(codes["n0_1"]), tie(codes["n0_2"]),
-             tie(codes["preset"]), tie(codes["psel0"]), tie(codes["psel1"]),
-             nets["div_rst"], tie(codes["pd"]), "out_p", "out_n", "com_q", "com_i", "fb", "clk25",
-             "vctrl", "vdd_core", "0"]
-    return "xcore " + " ".join(ports) + " hydrel_core"
-
-
-def logic_source(name, start, change_at):
-    """A logic control that starts at 0 or 1 and flips once, through a kit inverter so it has a real edge."""
-    before, after = ("0", "{vdd}") if start else ("{vdd}", "0")
-    wave = f"pwl(0 {before} {change_at:.4e} {before} {change_at + 50e-12:.4e} {after})"
-    return [f"v{name}_in {name}_in 0 {wave}",
-            f"x{name}_drv {name}_in 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__inv_2"]
-
-
-# The reference is high at the operating point and falls after this long, well before its first rising edge. The
-# pulser's counting stages precharge only while it is high, so with it low they have no DC path, and the whole core's
-# start then failed at slow with every method ngspice has (doc/failure_core_operating_point.md).
-REF_START_HIGH = 1e-9
-
-
-def reference_source(first_edge, delay=REF_RAMP):
-    """100 MHz reference, 50 ps edges, through a kit clock buffer, high until REF_START_HIGH.
-
-    The start is a second source in series, so that the edges stay the pulse's own, which the loop decks alter.
-    """
-    if first_edge - delay <= REF_START_HIGH + 1e-9:
-        raise SystemExit("characterise: the reference's first edge comes before its start has settled")
-    return [f"vref_in ref_in ref_start pulse(0 {{vdd}} {first_edge - delay:.6e} {REF_PULSE})",
-            f"vref_start ref_start 0 pwl(0 {{vdd}} {REF_START_HIGH:.4e} {{vdd}} {REF_START_HIGH + 50e-12:.4e} 0)",
-            "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4"]
-
-
-OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n")
-
-
-def spawn(command, cwd, log=None, stop_on=None):
-    """Run a command and return its exit code and CPU seconds, which concurrent runs keep apart.
-
-    With a log and a text to stop on, the command is stopped as soon as its log shows that text.
-    """
-    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG if stop_on else 0)
-        if pid:
-            break
-        if log.exists() and stop_on in log.read_text(errors="replace"):
-            process.kill()
-            _, status, usage = os.wait4(process.pid, 0)
-            break
-        clock.sleep(2)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def run_ngspice(deck, log):
-    """Run a deck, fail on any error, and return the log and the run's CPU minutes.
-
-    A whole-core deck whose start fails at the first time point runs once more with START_FALLBACK; its first log is
-    kept beside the second.
-    """
-    seconds = 0.0
-    for attempt in range(2):
-        code, spent = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, START_FAILED)
-        seconds += spent
-        text = log.read_text(errors="replace") if log.exists() else ""
-        source = deck.read_text()
-        if attempt or START_FAILED not in text or TRANSIENT_OPTIONS + "\n" not in source:
-            break
-        log.replace(log.with_suffix(".first.log"))
-        deck.write_text(source.replace(TRANSIENT_OPTIONS + "\n", START_FALLBACK + "\n"))
-        print(f"{deck.name}: the start failed at the first time point, run again without gmin stepping",
-              file=sys.stderr)
-    # The varactor model's cosh and products overflow on some gmin or source steps of an operating point. Those
-    # steps are rejected and stepping goes on, so such a line is dropped where the operating point then completed.
-    checked = re.sub(r"(?s)Direct Linear Solver.*?Initial Transient Solution",
-                     lambda part: OVERFLOW_ON_OP.sub("", part[0]), text)
-    bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", checked)
-    if code != 0 or bad or "Initial Transient Solution" not in text:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise SystemExit(f"characterise: ngspice failed on {deck.name} (exit {code})\n{tail}")
-    return text, seconds / 60
-
-
-def printed(text, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-    if not match:
-        raise SystemExit(f"characterise: {name} was not printed")
-    value = float(match[1])
-    if not math.isfinite(value):
-        raise SystemExit(f"characterise: {name} is not finite")
-    return value
-
-
 def curve_points(centre):
     return [round(min(1.3, max(0.5, centre + offset)), 4) for offset in CURVE_OFFSETS]
-
-
-def tank_start(common_mode):
-    """Initial conditions that kick the tank by 0.1 V about the common mode it oscillates at.
-
-    The tank's coupling capacitors to the varactor gates and wells are charged at the operating point. Kicked about
-    any other common mode, the tank moves their charge onto vvar and vctrl as it starts, and vvar's 5 pF takes
-    about 100 ns to give it back, which shows as a slow drift of the frequency.
-    """
-    return (f"v(xcore.xclock.osc_p)={common_mode + OSC_KICK / 2:.4f} "
-            f"v(xcore.xclock.osc_n)={common_mode - OSC_KICK / 2:.4f}")
 
 
 def curve_deck(env, lines, band, points, name, common_mode, stop=None):
@@ -403,17 +199,6 @@ def fit_clock(waves, count, stop, vdd):
     return freqs, fit
 
 
-def lock_point(volts, freqs):
-    """vctrl for 3.2 GHz and the local Kvco, from the curve; None when the band misses it."""
-    order = np.argsort(freqs)
-    f, v = np.array(freqs)[order], np.array(volts)[order]
-    if not f[0] <= F_TARGET <= f[-1]:
-        return None
-    segment = min(max(np.searchsorted(f, F_TARGET), 1), len(f) - 1)
-    kvco = (f[segment] - f[segment - 1]) / (v[segment] - v[segment - 1])
-    return float(np.interp(F_TARGET, f, v)), float(kvco)
-
-
 def quadratic_lock(volts, freqs):
     """vctrl for 3.2 GHz and the Kvco there, from a quadratic through the points; None when the band misses it.
 
@@ -466,32 +251,13 @@ def curve_file_text(corner, band, points, freqs, found, start, clock):
     """The curve file: the band's points on the whole core, its lock point and the behavioural clock's fit."""
     vstart, kvco = found
     ref_delay, common_mode = start
-    lines = [f"# Written by model/characterise.py curve on the whole core at {corner}",
+    lines = [f"# Written by benches/loop.py curve on the whole core at {corner}",
              f"band {band}", f"vctrl_start {vstart:.6f}", f"kvco {kvco:.6e}", f"ref_delay {ref_delay:.4e}",
              f"osc_cm {common_mode:.4f}"]
     for number, (volts, freq) in enumerate(zip(points, freqs)):
         lines += [f"curve_v{number} {volts}", f"curve_f{number} {freq:.6e}"]
     lines += [f"{name} {value}" for name, value in clock.items()]
     return "\n".join(lines) + "\n"
-
-
-def read_curve(text):
-    """Band, points, frequencies, lock point, deck start (reference delay, tank common mode) and clock fit lines."""
-    from model import fit
-    keys = fit.key_values(text)
-    try:
-        count = len([key for key in keys if key.startswith("curve_v")])
-        points = [float(keys[f"curve_v{k}"]) for k in range(count)]
-        freqs = [float(keys[f"curve_f{k}"]) for k in range(count)]
-        band, found = int(keys["band"]), (float(keys["vctrl_start"]), float(keys["kvco"]))
-        start = (float(keys["ref_delay"]), float(keys["osc_cm"]))
-    except (KeyError, ValueError):
-        raise SystemExit("characterise: the curve file lacks a point, the band or the lock point") from None
-    clock = [f".param {key}={value}" for key, value in keys.items() if key.startswith("clk_")]
-    if count < 3 or not clock:
-        raise SystemExit("characterise: the curve file has too few points or no clock fit")
-    return band, points, freqs, found, start, ["* behavioural clock path, fitted to this corner's curve run",
-                                               *clock]
 
 
 def tank_common_mode(env, lines, band, points):
@@ -528,7 +294,7 @@ def tuning_curve(env, band):
         else:
             # a higher code switches more capacitance in and tunes lower
             band += 1 if min(freqs) > F_TARGET else -1
-    raise SystemExit(f"characterise: no band near the preset reaches 3.2 GHz at {env.corner}")
+    raise SystemExit(f"loop: no band near the preset reaches 3.2 GHz at {env.corner}")
 
 
 # A loop deck places its reference inside the run. The first edge calibrates the sampler's reading against the I
@@ -540,46 +306,6 @@ FIRST_EDGE = 18e-9
 CAL_STEP = 20e-12
 # Each reference edge kicks the I clock through the sampler, so the period is read two cycles clear of the edges.
 PERIOD_WINDOWS = ((CAL_EDGE - 2.4e-9, CAL_EDGE - 0.8e-9), (FIRST_EDGE - 4.2e-9, FIRST_EDGE - 2e-9))
-
-
-def calibration_reading(vdd):
-    """Control lines that read the calibration edge's held I sample as a timing error (cal_error), through the
-    slope of i_diff about its crossing."""
-    return [
-        f"meas tran cal_edge when v(ref)={vdd / 2} rise=1",
-        f"let cal_from = cal_edge - {T_I / 2:.4e}",
-        "meas tran cal_seen when i_diff=0 fall=1 from=$&cal_from",
-        f"let cal_read_at = cal_edge + {READ_DELAY:.4e}",
-        "meas tran cal_held find si_diff at=$&cal_read_at",
-        "let cal_early = cal_seen - 10p",
-        "let cal_late = cal_seen + 10p",
-        "meas tran cal_before find i_diff at=$&cal_early",
-        "meas tran cal_after find i_diff at=$&cal_late",
-        "let cal_error = cal_held * 20p / (cal_before - cal_after)",
-    ]
-
-
-def stop_marks(times):
-    """A source with a corner on each stop time, so that the transient lands on every `stop when time =` point.
-
-    Once, in the gain bench at fast, the run went past two stops after an alter of the reference and ran on to
-    the next (doc/failure_core_operating_point.md). A PWL corner is a breakpoint that the source sets again itself.
-    """
-    points = [(0.0, 0)]
-    for k, at in enumerate(sorted(times)):
-        points += [(at, k % 2), (at + 50e-12, 1 - k % 2)]
-    return ["vstop_marks stop_marks 0 pwl(" + " ".join(f"{stop_time(t)} {v}" for t, v in points) + ")",
-            "rstop_marks stop_marks 0 1meg"]
-
-
-def stop_time(at):
-    """One text for a stop's time in the control lines and in the marks, so that the two fall on the same point."""
-    return f"{at:.4e}"
-
-
-def stop_lines(times):
-    """The control block's stops, each on a corner of stop_marks(times)."""
-    return [f"stop when time = {stop_time(at)}" for at in times]
 
 
 def placement_control(vdd, step, ref_delay):
@@ -694,7 +420,7 @@ def loop_figures(env, waves, cycles=None):
     com_q = measure.high_in_cycles(time, waves["v(com_q)"], edges, vdd)
     fb_rises = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
     if len(fb_rises) == 0:
-        raise SystemExit("characterise: fb never rose")
+        raise SystemExit("loop: fb never rose")
     fb_offset = fb_rises[0] - edges[np.abs(edges - fb_rises[0]).argmin()]
     found = {
         "sampler": sampler, "timing": timing, "com_q": com_q, "edges": edges, "fb_offset": fb_offset,
@@ -747,10 +473,6 @@ def plot_lock(path, waves, found, title):
     fig.tight_layout()
     fig.savefig(path, dpi=90)
     plt.close(fig)
-
-
-def cpu_minutes():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
 
 def print_curve(band, points, freqs, fit, found, minutes):
@@ -876,12 +598,11 @@ def compare_with_model(params, workdir, errors, vctrl, band, tpul, drift=(0.0, 0
     difference in percent of that first error. Both sequences count a positive error as the oscillator behind,
     and the model starts from the held sample that the first error stands for, read back the same way. drift is
     the transistor oscillator's own offset (Hz) at the first edge and drift (Hz/s), which the model then carries."""
-    from model import phase_model
     try:
         model = phase_model.step_response(params, workdir, float(errors[0]), float(vctrl), band, tpul, len(errors),
                                           osc_offset=drift[0], osc_drift=drift[1])
     except phase_model.ModelError as error:
-        raise SystemExit(f"characterise: model: {error}") from None
+        raise SystemExit(f"loop: model: {error}") from None
     return measure.model_error_pct(errors, model), model
 
 
@@ -893,17 +614,16 @@ def oscillator_drift(params, waves, edges, vstart):
     over the static slope, and driven by vctrl behind the oscillator's lag, as the plant holds it. What is left
     is the deck's start-up drift (the tank's AC-coupled bias nodes recovering from the kick), which the loop
     does not cause and the model does not carry."""
-    from model import gain, phase_model
     time = waves["time"]
     osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
     try:
-        mid, freq = gain.period_frequencies(time, osc, edges[0], edges[-1])
-    except gain.GainError as error:
-        raise SystemExit(f"characterise: oscillator drift: {error}") from None
+        mid, freq = measure.period_frequencies(time, osc, edges[0], edges[-1])
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: oscillator drift: {error}") from None
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(waves["v(vctrl)"]))):
-        raise SystemExit("characterise: oscillator drift: a frequency or vctrl sample is not finite")
+        raise SystemExit("loop: oscillator drift: a frequency or vctrl sample is not finite")
     band = params["preset_band"]
-    shaped = gain.lagged(time, waves["v(vctrl)"], params["osc_lag_ns"] * 1e-9)(mid)
+    shaped = measure.lagged(time, waves["v(vctrl)"], params["osc_lag_ns"] * 1e-9)(mid)
     anchor = phase_model.band_frequency(params, band, vstart)
     model = np.array([anchor + phase_model.kvco_ratio(params) * (phase_model.band_frequency(params, band, v) - anchor)
                       for v in shaped])
@@ -920,7 +640,6 @@ def model_comparison(env, fitted, band, tpul, points, freqs, waves, edges):
     params = core_curve_params(fitted, band, points, freqs, env.folder)
     rows = np.genfromtxt(env.folder / "transistor_cycles.csv", delimiter=",", names=True)
     errors, vctrl = rows["sampler_error_s"], rows["vctrl_v"]
-    from model import phase_model
     offset, drift, rms = oscillator_drift(phase_model.read_params(params), waves, edges, float(vctrl[0]))
     print(f"transistor_osc_offset_mhz = {offset / 1e6:.4f}")
     print(f"transistor_osc_drift_mhz_us = {drift / 1e12:.4f}")
@@ -935,24 +654,13 @@ def model_comparison(env, fitted, band, tpul, points, freqs, waves, edges):
     print(f"model_error_pct = {percent:.2f}")
 
 
-def fit_choice(path):
-    """The preset band and GAIN's pulse code that the block fits picked."""
-    from model import fit
-    keys = fit.key_values(Path(path).read_text())
-    try:
-        return int(keys["preset_band"]), int(keys["tpul_code"])
-    except (KeyError, ValueError):
-        raise SystemExit(f"characterise: {path} has no preset_band or tpul_code") from None
-
-
 def corner_start(env):
     """Block fits, then the preset band's curve on the whole core, both made in this run."""
-    from model import corner_runs
     try:
         params = corner_runs.block_fits(env)
         curve = corner_runs.core_curve(env, params)
     except corner_runs.RunError as error:
-        raise SystemExit(f"characterise: {error}") from None
+        raise SystemExit(f"loop: {error}") from None
     return params, curve
 
 
@@ -962,7 +670,7 @@ def main_curve(env, params):
     curve_band, points, freqs, fit, found, curve_minutes = tuning_curve(env, band)
     print_curve(curve_band, points, freqs, fit, found, curve_minutes)
     if curve_band != band:
-        raise SystemExit(f"characterise: the curve moved to band {curve_band} from the preset band {band}")
+        raise SystemExit(f"loop: the curve moved to band {curve_band} from the preset band {band}")
     clock = clock_fit_values(fit, points, freqs, found[0], env.vdd)
     text = curve_file_text(env.corner, band, points, freqs, found, (fit["ref_delay"], fit["osc_cm"]), clock)
     (env.folder / "curve.txt").write_text(text)
@@ -970,12 +678,11 @@ def main_curve(env, params):
 
 def main_loop(env):
     began = clock.monotonic()
-    from model import corner_runs
     params, curve = corner_start(env)
     band, tpul = fit_choice(params)
     curve_band, points, freqs, found, start, fit_lines = read_curve(curve.read_text())
     if curve_band != band:
-        raise SystemExit(f"characterise: the curve is of band {curve_band}, the preset is {band}")
+        raise SystemExit(f"loop: the curve is of band {curve_band}, the preset is {band}")
     vstart, kvco = found
     print(f"preset_band = {band}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
@@ -996,18 +703,18 @@ def main_loop(env):
         try:
             transistor, settling, gains = transistor.result(), settling.result(), gains.result()
         except corner_runs.RunError as error:
-            raise SystemExit(f"characterise: {error}") from None
+            raise SystemExit(f"loop: {error}") from None
     try:
         fitted = corner_runs.with_gains(params, gains, env.folder / "params.txt")
     except (corner_runs.RunError, ValueError) as error:
-        raise SystemExit(f"characterise: {error}") from None
+        raise SystemExit(f"loop: {error}") from None
 
     print(f"transistor_startup_offset_mhz = {startup_offset(env, transistor['opening']) / 1e6:.3f}")
     check_kick(transistor["opening"])
     settling_figures(env, settling, band)
     edges = transistor_figures(env, transistor, band, tpul, vstart, kvco)
     model_comparison(env, fitted, band, tpul, points, freqs, transistor["waves"], edges)
-    print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    print(f"bench_cpu_min = {child_cpu_minutes():.2f}")
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 
 
@@ -1016,7 +723,7 @@ def main_full(env, step, name, title):
     preset, tpul = fit_choice(params)
     band, points, freqs, found, start, _ = read_curve(curve.read_text())
     if band != preset:
-        raise SystemExit(f"characterise: the curve is of band {band}, the preset is {preset}")
+        raise SystemExit(f"loop: the curve is of band {band}, the preset is {preset}")
     vstart = found[0]
     print(f"preset_band = {band}")
     print(f"vctrl_start_v = {vstart:.4f}")
@@ -1037,7 +744,7 @@ def main_loop_full(env):
     print(f"power_mw = {found['power'] * 1e3:.3f}")
     print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
     print_lock_error(found)
-    print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    print(f"bench_cpu_min = {child_cpu_minutes():.2f}")
 
 
 def main_region2(env):
@@ -1050,7 +757,7 @@ def main_region2(env):
     print(f"helper_pulses = {found['passed_total']}")
     print(f"en_cleared = {int(cleared)}")
     print(f"final_error_ps = {found['sampler'][-1] * 1e12:.2f}")
-    print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    print(f"bench_cpu_min = {child_cpu_minutes():.2f}")
 
 
 def main():
@@ -1061,7 +768,7 @@ def main():
     env = Environment()
     if args.job == "curve":
         if args.params is None:
-            raise SystemExit("characterise: the curve needs --params")
+            raise SystemExit("loop: the curve needs --params")
         main_curve(env, args.params)
         return
     {"loop": main_loop, "loop_full": main_loop_full, "region2": main_region2}[args.job](env)

@@ -152,6 +152,29 @@ def frequency(time, diff, start, stop):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
+def period_frequencies(time, diff, start, stop):
+    """Middle time and frequency of each oscillator period between start and stop, from rising crossings."""
+    rises = crossings(time, diff, 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 10:
+        raise MeasureError(f"{len(rises)} oscillator periods between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises)
+
+
+def lagged(time, value, tau, grid_step=2e-12):
+    """value through 1/(1 + s tau) at the given times, started settled at the first value."""
+    grid = np.arange(time[0], time[-1] + grid_step, grid_step)
+    x = np.interp(grid, time, value)
+    if tau <= grid_step:
+        return lambda at: np.interp(at, grid, x)
+    a = math.exp(-grid_step / tau)
+    y = np.empty_like(x)
+    y[0] = x[0]
+    for k in range(1, len(x)):
+        y[k] = a * y[k - 1] + (1 - a) * x[k]
+    return lambda at: np.interp(at, grid, y)
+
+
 def clock_phase(time, diff, at):
     """Unwrapped phase in radians of a differential clock at the given times.
 

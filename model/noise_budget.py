@@ -17,8 +17,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure  # noqa: E402
-from model.characterise import common_lines, printed, run_ngspice  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.deck import common_lines, printed, run_ngspice  # noqa: E402
 
 F_OUT = 3.2e9
 F_REF = 100e6

@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from model import characterise, measure
+from benches import loop, measure
 
 VDD = 1.8
 STEP = 1e-12
 POINTS = 3
-STOP = characterise.CURVE_FIRST + (POINTS - 1) * characterise.CURVE_SEGMENT
+STOP = loop.CURVE_FIRST + (POINTS - 1) * loop.CURVE_SEGMENT
 
 # oscillator
 FREQUENCIES = (3.1905e9, 3.1962e9, 3.2041e9)
@@ -44,11 +44,11 @@ VCTRL_CURRENT = -2.5e-9
 
 def oscillator_phase(grid):
     """Phase (rad) of the oscillator on a time grid: one frequency a point, the first drifting through its window."""
-    first_start, first_end = characterise.curve_windows(POINTS)[0]
+    first_start, first_end = loop.curve_windows(POINTS)[0]
     slope = DRIFT / (0.5 * (first_end - first_start))
     frequency = np.full_like(grid, FREQUENCIES[0]) + slope * (grid - 0.5 * (first_start + first_end))
     for index in range(1, POINTS):
-        frequency[grid >= characterise.CURVE_FIRST + (index - 1) * characterise.CURVE_SEGMENT] = FREQUENCIES[index]
+        frequency[grid >= loop.CURVE_FIRST + (index - 1) * loop.CURVE_SEGMENT] = FREQUENCIES[index]
     steps = (frequency[1:] + frequency[:-1]) / 2 * np.diff(grid)
     return 0.3 + 2 * math.pi * np.concatenate([[0.0], np.cumsum(steps)])
 
@@ -73,7 +73,7 @@ def curve_run(count=5, polarity=1, osc_edge="rise"):
     I's two sides but not the current drawn from i_p. osc_edge names the oscillator crossing that each I falling
     crossing follows.
     """
-    time = np.arange(0.0, STOP + characterise.INJECTION_TIME, STEP)
+    time = np.arange(0.0, STOP + loop.INJECTION_TIME, STEP)
     grid = np.arange(-1e-9, time[-1] + STEP, STEP / 2)
     phase = oscillator_phase(grid)
     osc = OSC_SWING * np.sin(np.interp(time, grid, phase))
@@ -85,7 +85,7 @@ def curve_run(count=5, polarity=1, osc_edge="rise"):
     i_diff = DIV_SWING * (np.sin(half) + math.sin(offset_angle))
     q_diff = DIV_SWING * np.cos(half)
     common = DIV_CM + DIV_RIPPLE * np.cos(2 * half)
-    injected = ROUT * characterise.INJECTION * np.clip((time - STOP) / LOGIC_EDGE, 0.0, 1.0)
+    injected = ROUT * loop.INJECTION * np.clip((time - STOP) / LOGIC_EDGE, 0.0, 1.0)
 
     # I rising crossings, where the delayed half phase is a whole turn less the offset angle
     turns = np.arange(math.ceil(phase[0] / (4 * math.pi)), phase[-1] / (4 * math.pi))
@@ -93,7 +93,7 @@ def curve_run(count=5, polarity=1, osc_edge="rise"):
     i_rises = (FALL_DELAY + RISE_DELAY) / 2 + np.interp(turn_phases, phase, grid)
     i_rises = i_rises[(i_rises > 0) & (i_rises < time[-1])]
 
-    ref_edges = np.arange(characterise.CURVE_EDGE - characterise.REF_RAMP + REF_DELAY, time[-1], characterise.T_REF)
+    ref_edges = np.arange(loop.CURVE_EDGE - loop.REF_RAMP + REF_DELAY, time[-1], loop.T_REF)
     released = ref_edges[0] + BUFFER_DELAY
     reset_fall = released + SYNC_DELAY
     counted = (17 - count) % 16 or 16
@@ -127,7 +127,7 @@ def curve_run(count=5, polarity=1, osc_edge="rise"):
 
 
 def fit(waves):
-    return characterise.fit_clock(waves, POINTS, STOP, VDD)
+    return loop.fit_clock(waves, POINTS, STOP, VDD)
 
 
 # tolerance of each figure, absolute in its own unit
@@ -157,7 +157,7 @@ def test_clock_fit_known_answer(count, osc_edge):
 
 def test_clock_fit_values_carry_the_fit():
     freqs, found = fit(curve_run(5)[0])
-    values = characterise.clock_fit_values(found, [0.95, 1.03, 1.11], freqs, 1.03, VDD)
+    values = loop.clock_fit_values(found, [0.95, 1.03, 1.11], freqs, 1.03, VDD)
     assert values["clk_div16_count"] == "5"
     assert float(values["clk_rout"]) == pytest.approx(ROUT, abs=3.0)
     assert float(values["clk_fb_edge"]) == pytest.approx(FB_EDGE, abs=1e-12)
@@ -205,6 +205,6 @@ def test_clock_fit_fails_on_a_missing_or_garbled_run():
         fit({key: value[short] for key, value in waves.items()})
     # no current drawn after the last point
     held = dict(waves, **{"v(xcore.i_p)": (waves["v(xcore.i_p)"]
-                                           + ROUT * characterise.INJECTION * (waves["time"] > STOP))})
+                                           + ROUT * loop.INJECTION * (waves["time"] > STOP))})
     with pytest.raises(measure.MeasureError, match="not credible"):
         fit(held)

@@ -1,6 +1,6 @@
 import pytest
 
-from model import crossings
+from benches import crossings
 
 
 def test_figures_of_the_named_bench_and_corner():
@@ -43,7 +43,7 @@ def test_garbled_figure_fails():
 def test_crossing_configuration_keeps_limits_and_drops_samples():
     config = {"library": {"cells": ["osc"]}, "spice": {"options": "num_threads=1"},
               "bench": [{"name": "osc", "deck": "benches/osc.sp"},
-                        {"name": "loop", "command": "python3 model/characterise.py loop"}]}
+                        {"name": "loop", "command": "python3 benches/loop.py loop"}]}
     limits = {"spec": [{"name": "range_low", "figure": "osc.f_low_ghz", "max": 3.12, "unit": "GHz"},
                        {"name": "duty", "figure": "buffer.duty_pct", "min": 47, "samples": 20},
                        {"name": "power", "figure": "loop.power_mw", "max": 36}]}

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from model import characterise, fit
+from benches import deck, fit
 
 L_TANK = 2e-9
 C0 = 1.13e-12
@@ -298,7 +298,7 @@ def test_a_failed_deck_stops_the_fit(tmp_path, monkeypatch):
     class Env:
         folder = tmp_path
 
-    monkeypatch.setattr(characterise.subprocess, "run", run)
+    monkeypatch.setattr(deck.subprocess, "run", run)
     with pytest.raises(SystemExit):
         fit.run_deck(Env, "pfd", "* deck\n.control\n.endc\n.end\n")
 
@@ -308,7 +308,7 @@ GAINS = "gain_band 6\ngain_tpul 3\nkd_fc_ps 1.89\nheld_slope_mv_ps 4.51\nkvco_lo
 
 def test_gains_read_back(tmp_path):
     path = tmp_path / "gain.txt"
-    path.write_text("# Written by model/gain.py\n" + GAINS)
+    path.write_text("# Written by benches/gain.py\n" + GAINS)
     gains = fit.read_gains(path)
     assert gains["kd_fc_ps"] == 1.89 and gains["kvco_loop_mhz_v"] == 47 and gains["gain_tpul"] == 3
     assert gains["osc_lag_ns"] == 2 and gains["path"] == path

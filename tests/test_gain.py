@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import gain
+from benches import gain, measure
 
 PS = 1e-12
 FC = 1e-15
@@ -84,7 +84,7 @@ def step_response(kvco, tau, drift=0.0):
     vctrl = np.full_like(time, 0.75)
     for when, level in zip(at, (0.79, 0.71, 0.75)):
         vctrl[time >= when] = level
-    lag = gain.lagged(time, vctrl, tau)(time)
+    lag = measure.lagged(time, vctrl, tau)(time)
     freq = 3.2e9 + kvco * (lag - 0.75) + drift * (time - time.mean()) * 1e9
     phase = np.concatenate([[0], np.cumsum((freq[1:] + freq[:-1]) / 2 * np.diff(time))])
     diff = np.sin(2 * math.pi * phase)
@@ -94,7 +94,7 @@ def step_response(kvco, tau, drift=0.0):
 @pytest.mark.parametrize("kvco, tau", [(55e6, 2.7e-9), (30e6, 0.5e-9), (60e6, 6e-9)])
 def test_lag_fit_reads_a_known_gain_and_lag(kvco, tau):
     time, diff, vctrl = step_response(kvco, tau, drift=0.02e6)
-    mid, freq = gain.period_frequencies(time, diff, 0, time[-1])
+    mid, freq = measure.period_frequencies(time, diff, 0, time[-1])
     found = gain.lag_fit(mid, freq, time, vctrl)
     assert found["gain"] == pytest.approx(kvco, rel=0.02)
     assert found["tau"] == pytest.approx(tau, rel=0.05)
@@ -103,13 +103,13 @@ def test_lag_fit_reads_a_known_gain_and_lag(kvco, tau):
 
 def test_lag_fit_sees_a_falling_gain():
     time, diff, vctrl = step_response(-55e6, 2e-9)
-    mid, freq = gain.period_frequencies(time, diff, 0, time[-1])
+    mid, freq = measure.period_frequencies(time, diff, 0, time[-1])
     assert gain.lag_fit(mid, freq, time, vctrl)["gain"] == pytest.approx(-55e6, rel=0.02)
 
 
 def test_lag_fit_refuses_a_flat_vctrl_and_garbled_input():
     time, diff, vctrl = step_response(55e6, 2e-9)
-    mid, freq = gain.period_frequencies(time, diff, 0, time[-1])
+    mid, freq = measure.period_frequencies(time, diff, 0, time[-1])
     with pytest.raises(gain.GainError, match="never steps"):
         gain.lag_fit(mid, freq, time, np.full_like(vctrl, 0.75))
     with pytest.raises(gain.GainError):
@@ -120,12 +120,6 @@ def test_lag_fit_refuses_a_flat_vctrl_and_garbled_input():
         gain.lag_fit(mid, bad, time, vctrl)
     with pytest.raises(gain.GainError, match="outside"):
         gain.lag_fit(mid + 5e-9, freq, time, vctrl)
-
-
-def test_period_frequencies_need_a_clock():
-    time = np.linspace(0, 10e-9, 1001)
-    with pytest.raises(gain.GainError):
-        gain.period_frequencies(time, np.ones_like(time), 0, time[-1])
 
 
 def test_static_slope_of_a_quadratic():
@@ -147,7 +141,7 @@ def values():
 def test_gain_file_has_its_header_and_keys():
     text = gain.gain_file_text("tt", values())
     lines = text.splitlines()
-    assert lines[0].startswith("# Written by model/gain.py") and "tt" in lines[0]
+    assert lines[0].startswith("# Written by benches/gain.py") and "tt" in lines[0]
     keys = dict(line.split() for line in lines[1:])
     assert keys["gain_band"] == "6" and keys["gain_tpul"] == "0"
     assert float(keys["kd_fc_ps"]) == pytest.approx(1.18)

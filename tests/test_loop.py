@@ -5,13 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import characterise
+from benches import deck, loop, measure
 
 
 def test_lock_point_known_curve():
     volts = [0.5, 0.7, 0.9, 1.1, 1.3]
     freqs = [3.18e9 + 66e6 * (v - 0.5) for v in volts]
-    vlock, kvco = characterise.lock_point(volts, freqs)
+    vlock, kvco = deck.lock_point(volts, freqs)
     assert vlock == pytest.approx(0.5 + 20 / 66, abs=1e-6)
     assert kvco == pytest.approx(66e6, rel=1e-9)
 
@@ -19,48 +19,48 @@ def test_lock_point_known_curve():
 def test_lock_point_takes_the_local_slope():
     volts = [0.5, 0.7, 0.9, 1.1, 1.3]
     freqs = [3.150e9, 3.170e9, 3.190e9, 3.210e9, 3.215e9]
-    vlock, kvco = characterise.lock_point(volts, freqs)
+    vlock, kvco = deck.lock_point(volts, freqs)
     assert vlock == pytest.approx(1.0, abs=1e-6)
     assert kvco == pytest.approx(100e6, rel=1e-9)
     # the same curve given from the top down
-    vlock, kvco = characterise.lock_point(volts[::-1], freqs[::-1])
+    vlock, kvco = deck.lock_point(volts[::-1], freqs[::-1])
     assert vlock == pytest.approx(1.0, abs=1e-6)
     assert kvco == pytest.approx(100e6, rel=1e-9)
 
 
 def test_lock_point_misses_a_band_that_does_not_reach():
-    assert characterise.lock_point([0.5, 1.3], [3.21e9, 3.25e9]) is None
-    assert characterise.lock_point([0.5, 1.3], [3.15e9, 3.19e9]) is None
+    assert deck.lock_point([0.5, 1.3], [3.21e9, 3.25e9]) is None
+    assert deck.lock_point([0.5, 1.3], [3.15e9, 3.19e9]) is None
 
 
 @pytest.mark.parametrize("kvco, code", [(57e6, 3), (76e6, 1), (91.2e6, 0), (150e6, 0), (38e6, 7), (30e6, 7), (60e6, 3)])
 def test_pulse_code_brings_the_gain_to_nominal(kvco, code):
-    assert characterise.pulse_code(kvco) == code
+    assert deck.pulse_code(kvco) == code
 
 
 def test_kit_cells_adds_only_what_is_missing():
-    text = characterise.kit_cells_for(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n",
-                                      ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_4"])
+    text = deck.kit_cells_for(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n",
+                              ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_4"])
     assert ".subckt sky130_fd_sc_hd__buf_4" in text
     assert "sky130_fd_sc_hd__inv_2 " not in text
 
 
 def test_kit_cells_fails_on_an_unknown_cell():
     with pytest.raises(SystemExit):
-        characterise.kit_cells_for("", ["sky130_fd_sc_hd__nokit_1"])
+        deck.kit_cells_for("", ["sky130_fd_sc_hd__nokit_1"])
 
 
 def fake_ngspice(tmp_path, monkeypatch, log_text, code=0):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* deck\n")
+    deck_file = tmp_path / "deck.sp"
+    deck_file.write_text("* deck\n")
     log = tmp_path / "deck.log"
 
     def spawn(*args, **kwargs):
         log.write_text(log_text)
         return code, 60.0
 
-    monkeypatch.setattr(characterise, "spawn", spawn)
-    return deck, log
+    monkeypatch.setattr(deck, "spawn", spawn)
+    return deck_file, log
 
 
 OP_NOISE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gmin stepping\n"
@@ -70,8 +70,8 @@ OP_NOISE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gm
 
 
 def test_run_ngspice_passes_cosh_steps_of_a_completed_operating_point(tmp_path, monkeypatch):
-    deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE + "f_0 = 1e-9\n")
-    text, minutes = characterise.run_ngspice(deck, log)
+    deck_file, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE + "f_0 = 1e-9\n")
+    text, minutes = deck.run_ngspice(deck_file, log)
     assert "f_0" in text
     assert minutes == pytest.approx(1.0)
 
@@ -82,15 +82,15 @@ def test_run_ngspice_passes_cosh_steps_of_a_completed_operating_point(tmp_path, 
     "Error: measure  tcyc  trig(TRIG) : out of interval\n",
 ])
 def test_run_ngspice_fails_on_errors_after_the_operating_point(tmp_path, monkeypatch, tail):
-    deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE + tail)
+    deck_file, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE + tail)
     with pytest.raises(SystemExit):
-        characterise.run_ngspice(deck, log)
+        deck.run_ngspice(deck_file, log)
 
 
 def test_run_ngspice_fails_without_an_operating_point(tmp_path, monkeypatch):
-    deck, log = fake_ngspice(tmp_path, monkeypatch, "Using SPARSE 1.3 as Direct Linear Solver\n")
+    deck_file, log = fake_ngspice(tmp_path, monkeypatch, "Using SPARSE 1.3 as Direct Linear Solver\n")
     with pytest.raises(SystemExit):
-        characterise.run_ngspice(deck, log)
+        deck.run_ngspice(deck_file, log)
 
 
 START_FAILURE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Transient op started\n\nInitial Transient Solution\n"
@@ -100,53 +100,53 @@ START_FAILURE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Transient op s
 
 def scripted_ngspice(tmp_path, monkeypatch, logs):
     """A deck with the transient options whose runs write the given logs in turn."""
-    deck = tmp_path / "deck.sp"
-    deck.write_text(f"* deck\n{characterise.TRANSIENT_OPTIONS}\n.control\n")
+    deck_file = tmp_path / "deck.sp"
+    deck_file.write_text(f"* deck\n{deck.TRANSIENT_OPTIONS}\n.control\n")
     log = tmp_path / "deck.log"
     runs = []
 
     def spawn(command, cwd, log_path=None, stop_on=None):
-        runs.append(deck.read_text())
+        runs.append(deck_file.read_text())
         log.write_text(logs[len(runs) - 1])
         return 0, 30.0
 
-    monkeypatch.setattr(characterise, "spawn", spawn)
-    return deck, log, runs
+    monkeypatch.setattr(deck, "spawn", spawn)
+    return deck_file, log, runs
 
 
 def test_run_ngspice_runs_a_failed_start_once_more_without_gmin_stepping(tmp_path, monkeypatch):
-    deck, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, OP_NOISE + "f_0 = 1e-9\n"])
-    text, minutes = characterise.run_ngspice(deck, log)
+    deck_file, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, OP_NOISE + "f_0 = 1e-9\n"])
+    text, minutes = deck.run_ngspice(deck_file, log)
     assert "f_0" in text and minutes == pytest.approx(1.0)
-    assert characterise.TRANSIENT_OPTIONS + "\n" in runs[0]
-    assert characterise.START_FALLBACK + "\n" in runs[1] and characterise.TRANSIENT_OPTIONS + "\n" not in runs[1]
+    assert deck.TRANSIENT_OPTIONS + "\n" in runs[0]
+    assert deck.START_FALLBACK + "\n" in runs[1] and deck.TRANSIENT_OPTIONS + "\n" not in runs[1]
     assert "initial timepoint" in log.with_suffix(".first.log").read_text()
 
 
 def test_run_ngspice_fails_when_the_second_start_fails_too(tmp_path, monkeypatch):
-    deck, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, START_FAILURE])
+    deck_file, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, START_FAILURE])
     with pytest.raises(SystemExit):
-        characterise.run_ngspice(deck, log)
+        deck.run_ngspice(deck_file, log)
     assert len(runs) == 2
 
 
 def test_run_ngspice_fails_a_start_failure_of_a_deck_without_the_options(tmp_path, monkeypatch):
-    deck, log = fake_ngspice(tmp_path, monkeypatch, START_FAILURE)
+    deck_file, log = fake_ngspice(tmp_path, monkeypatch, START_FAILURE)
     with pytest.raises(SystemExit):
-        characterise.run_ngspice(deck, log)
+        deck.run_ngspice(deck_file, log)
 
 
 def test_spawn_stops_a_run_whose_log_shows_the_text(tmp_path):
     log = tmp_path / "run.log"
     script = f"echo 'Timestep too small; initial timepoint' > {log}; exec sleep 600"
-    code, _ = characterise.spawn(["sh", "-c", script], tmp_path, log, characterise.START_FAILED)
+    code, _ = deck.spawn(["sh", "-c", script], tmp_path, log, deck.START_FAILED)
     assert code != 0
 
 
 def test_run_ngspice_fails_on_exit_code(tmp_path, monkeypatch):
-    deck, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE, code=1)
+    deck_file, log = fake_ngspice(tmp_path, monkeypatch, OP_NOISE, code=1)
     with pytest.raises(SystemExit):
-        characterise.run_ngspice(deck, log)
+        deck.run_ngspice(deck_file, log)
 
 
 def test_cycles_window_figures_from_a_known_run():
@@ -159,7 +159,7 @@ def test_cycles_window_figures_from_a_known_run():
         def write_text(self, text):
             rows.extend(text.splitlines())
 
-    characterise.write_cycles(Sink(), found)
+    loop.write_cycles(Sink(), found)
     assert rows[0] == "cycle,edge_ns,sampler_ps,timing_ps,com_q,en"
     assert rows[1] == "1,0.0000,20.000,21.000,0,1"
     assert rows[2].endswith(",1,1")
@@ -168,26 +168,26 @@ def test_cycles_window_figures_from_a_known_run():
 def test_quadratic_lock_takes_the_slope_at_the_lock_point():
     volts = [0.593, 0.753, 0.673]
     freqs = [3.2e9 + 55e6 * (v - 0.68) + 45e6 * (v - 0.68) ** 2 for v in volts]
-    vlock, kvco = characterise.quadratic_lock(volts, freqs)
+    vlock, kvco = loop.quadratic_lock(volts, freqs)
     assert vlock == pytest.approx(0.68, abs=1e-6)
     assert kvco == pytest.approx(55e6, rel=1e-6)
     # the same points in another order
-    vlock, kvco = characterise.quadratic_lock(volts[::-1], freqs[::-1])
+    vlock, kvco = loop.quadratic_lock(volts[::-1], freqs[::-1])
     assert vlock == pytest.approx(0.68, abs=1e-6)
 
 
 def test_quadratic_lock_misses_a_band_that_does_not_reach():
-    assert characterise.quadratic_lock([0.6, 0.7, 0.8], [3.19e9, 3.195e9, 3.199e9]) is None
+    assert loop.quadratic_lock([0.6, 0.7, 0.8], [3.19e9, 3.195e9, 3.199e9]) is None
 
 
 def test_next_centre_follows_the_end_slope():
-    assert characterise.next_centre([0.7, 0.86, 0.78], [3.1856e9, 3.1956e9, 3.1906e9]) == pytest.approx(
+    assert loop.next_centre([0.7, 0.86, 0.78], [3.1856e9, 3.1956e9, 3.1906e9]) == pytest.approx(
         0.86 + 4.4e6 / 62.5e6, abs=1e-4)
-    assert characterise.next_centre([0.7, 0.86], [3.21e9, 3.22e9]) == pytest.approx(0.7 - 0.16, abs=1e-6)
+    assert loop.next_centre([0.7, 0.86], [3.21e9, 3.22e9]) == pytest.approx(0.7 - 0.16, abs=1e-6)
 
 
 def test_curve_windows_follow_the_segments():
-    windows = characterise.curve_windows(3)
+    windows = loop.curve_windows(3)
     assert windows[0] == pytest.approx((15.2e-9, 18e-9))
     # each later point is read over the last 2.8 ns of its 14 ns segment
     assert windows[1] == pytest.approx((29.2e-9, 32e-9))
@@ -196,7 +196,7 @@ def test_curve_windows_follow_the_segments():
 
 def test_transistor_cycles_file(tmp_path):
     path = tmp_path / "cycles.csv"
-    characterise.write_transistor_cycles(path, [10e-12, 7.5e-12], [0.6774, 0.6781], 6, 1)
+    loop.write_transistor_cycles(path, [10e-12, 7.5e-12], [0.6774, 0.6781], 6, 1)
     rows = path.read_text().splitlines()
     assert rows[0] == "cycle,sampler_error_s,vctrl_v,band,tpul"
     assert rows[1] == "1,1.000000e-11,0.677400,6,1"
@@ -207,13 +207,13 @@ def test_mean_over_cycles_known_answer():
     time = np.arange(0, 5e-9, 1e-12)
     value = 0.67 + 0.25 * np.sin(2 * np.pi * 1.6e9 * time)
     rises = np.arange(0, 5e-9, 1 / 1.6e9)
-    assert characterise.mean_over_cycles(time, value, rises, 0.5e-9, 4.5e-9) == pytest.approx(0.67, abs=1e-4)
+    assert loop.mean_over_cycles(time, value, rises, 0.5e-9, 4.5e-9) == pytest.approx(0.67, abs=1e-4)
 
 
 def test_mean_over_cycles_fails_without_edges():
     time = np.arange(0, 5e-9, 1e-12)
-    with pytest.raises(characterise.measure.MeasureError):
-        characterise.mean_over_cycles(time, np.zeros_like(time), np.array([1e-9]), 0.5e-9, 4.5e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.mean_over_cycles(time, np.zeros_like(time), np.array([1e-9]), 0.5e-9, 4.5e-9)
 
 
 def test_core_curve_replaces_only_the_band(tmp_path):
@@ -224,7 +224,7 @@ def test_core_curve_replaces_only_the_band(tmp_path):
     # 60 MHz/V straight through 3.2 GHz at 0.99 V
     points = [0.91, 0.99, 1.07]
     freqs = [3.2e9 + 60e6 * (v - 0.99) for v in points]
-    text = characterise.core_curve_params(fitted, 6, points, freqs, tmp_path).read_text()
+    text = loop.core_curve_params(fitted, 6, points, freqs, tmp_path).read_text()
     values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
     assert float(values["band_6_f_2"]) == pytest.approx(3.2e9 - 60e6 * 0.09, rel=1e-9)
     assert float(values["band_6_f_4"]) == pytest.approx(3.2e9 + 60e6 * 0.31, rel=1e-9)
@@ -233,15 +233,15 @@ def test_core_curve_replaces_only_the_band(tmp_path):
 
 def test_core_curve_needs_the_fitted_file(tmp_path):
     with pytest.raises(OSError):
-        characterise.core_curve_params(tmp_path / "absent.txt", 6, [0.9, 1.0, 1.1], [3.19e9, 3.2e9, 3.21e9],
-                                       tmp_path)
+        loop.core_curve_params(tmp_path / "absent.txt", 6, [0.9, 1.0, 1.1], [3.19e9, 3.2e9, 3.21e9],
+                               tmp_path)
 
 
 def test_curve_file_reads_back():
     clock = {"clk_f0": "3.2e9", "clk_div16_count": "5"}
-    text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
-                                        (143e-12, 0.6683), clock)
-    band, points, freqs, found, start, lines = characterise.read_curve(text)
+    text = loop.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
+                                (143e-12, 0.6683), clock)
+    band, points, freqs, found, start, lines = deck.read_curve(text)
     assert start == pytest.approx((143e-12, 0.6683))
     assert band == 6 and points == [0.66, 0.74, 0.82]
     assert freqs == pytest.approx([3.195e9, 3.2e9, 3.204e9])
@@ -250,29 +250,29 @@ def test_curve_file_reads_back():
 
 
 def test_curve_file_without_its_lock_point_fails():
-    text = characterise.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
-                                        (143e-12, 0.6683), {"clk_f0": "3.2e9"})
+    text = loop.curve_file_text("tt", 6, [0.66, 0.74, 0.82], [3.195e9, 3.2e9, 3.204e9], (0.7415, 55.1e6),
+                                (143e-12, 0.6683), {"clk_f0": "3.2e9"})
     with pytest.raises(SystemExit):
-        characterise.read_curve(text.replace("vctrl_start", "vctrl_begin"))
+        deck.read_curve(text.replace("vctrl_start", "vctrl_begin"))
     with pytest.raises(SystemExit):
-        characterise.read_curve(text.replace("clk_f0", "f0"))
+        deck.read_curve(text.replace("clk_f0", "f0"))
     with pytest.raises(SystemExit):
-        characterise.read_curve(text.replace("ref_delay", "ref_lag"))
+        deck.read_curve(text.replace("ref_delay", "ref_lag"))
     with pytest.raises(SystemExit):
-        characterise.read_curve(text.replace("osc_cm", "tank"))
+        deck.read_curve(text.replace("osc_cm", "tank"))
 
 
 def test_tank_start_kicks_about_the_common_mode():
-    text = characterise.tank_start(0.668)
+    text = deck.tank_start(0.668)
     assert "osc_p)=0.7180" in text and "osc_n)=0.6180" in text
 
 
 def test_kick_dropped_by_the_operating_point_is_reported(capsys):
     kicked = {"v(xcore.xclock.osc_p)": np.array([0.7125, 0.9]), "v(xcore.xclock.osc_n)": np.array([0.6125, 0.4])}
-    assert characterise.check_kick(kicked) == pytest.approx(0.1)
+    assert loop.check_kick(kicked) == pytest.approx(0.1)
     assert "not kicked" not in capsys.readouterr().err
     rest = {"v(xcore.xclock.osc_p)": np.array([0.842, 0.842]), "v(xcore.xclock.osc_n)": np.array([0.842, 0.842])}
-    assert characterise.check_kick(rest) == pytest.approx(0.0)
+    assert loop.check_kick(rest) == pytest.approx(0.0)
     assert "not kicked" in capsys.readouterr().err
 
 
@@ -297,12 +297,12 @@ def test_model_against_its_own_response_and_half_its_gain(tmp_path):
     own = pm.step_response(COMPARISON, work, 13.5e-12, v_lock, band, tpul, 11)
     assert own[0] == pytest.approx(13.5e-12, rel=1e-6)
     assert abs(own[-1]) < own[0] / 2
-    percent, model = characterise.compare_with_model(COMPARISON, work, own, v_lock, band, tpul)
+    percent, model = loop.compare_with_model(COMPARISON, work, own, v_lock, band, tpul)
     assert percent < 1.0
 
     half = comparison_case(tmp_path, kd_fc_ps=pm.read_params(COMPARISON)["kd_fc_ps"] / 2)
     slower = pm.step_response(half, work, 13.5e-12, v_lock, band, tpul, 11)
-    percent, _ = characterise.compare_with_model(COMPARISON, work, slower, v_lock, band, tpul)
+    percent, _ = loop.compare_with_model(COMPARISON, work, slower, v_lock, band, tpul)
     assert percent > 20.0
 
 
@@ -317,11 +317,11 @@ def test_model_comparison_keeps_the_sign_of_the_first_error(tmp_path):
 
     negative = pm.step_response(COMPARISON, work, -13.5e-12, v_lock, band, tpul, 11)
     assert negative[0] == pytest.approx(-13.5e-12, rel=1e-6)
-    percent, _ = characterise.compare_with_model(COMPARISON, work, negative, v_lock, band, tpul)
+    percent, _ = loop.compare_with_model(COMPARISON, work, negative, v_lock, band, tpul)
     assert percent < 1.0
 
     positive = pm.step_response(COMPARISON, work, 13.5e-12, v_lock, band, tpul, 11)
-    percent, _ = characterise.compare_with_model(COMPARISON, work, [-error for error in positive], v_lock, band, tpul)
+    percent, _ = loop.compare_with_model(COMPARISON, work, [-error for error in positive], v_lock, band, tpul)
     assert percent > 20.0
 
 
@@ -345,15 +345,15 @@ def test_kick_back_offset_leaves_the_oscillator_ahead(tmp_path):
 def test_reference_is_high_at_the_start_then_rises_at_its_first_edge(tmp_path):
     """The two sources in series, simulated alone: high at the start, low after it, high again at the first edge."""
     first_edge, delay = 8e-9, 0.2e-9
-    lines = characterise.reference_source(first_edge, delay)
-    deck = tmp_path / "reference.sp"
-    deck.write_text("\n".join(["* reference source", ".param vdd=1.8", *lines[:2], "rload ref_in 0 1k",
-                               ".tran 10p 12n", ".control", "run",
-                               "meas tran early find v(ref_in) at=0.5n",
-                               "meas tran gap find v(ref_in) at=4n",
-                               "meas tran rise when v(ref_in)=0.9 rise=1",
-                               "meas tran late find v(ref_in) at=10n", ".endc", ".end"]) + "\n")
-    text = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True).stdout
+    lines = deck.reference_source(first_edge, delay)
+    deck_file = tmp_path / "reference.sp"
+    deck_file.write_text("\n".join(["* reference source", ".param vdd=1.8", *lines[:2], "rload ref_in 0 1k",
+                                    ".tran 10p 12n", ".control", "run",
+                                    "meas tran early find v(ref_in) at=0.5n",
+                                    "meas tran gap find v(ref_in) at=4n",
+                                    "meas tran rise when v(ref_in)=0.9 rise=1",
+                                    "meas tran late find v(ref_in) at=10n", ".endc", ".end"]) + "\n")
+    text = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=tmp_path, capture_output=True, text=True).stdout
     values = {name: float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)[1]) for name in ("early", "gap", "rise", "late")}
     assert values["early"] == pytest.approx(1.8, abs=1e-3) and values["late"] == pytest.approx(1.8, abs=1e-3)
     assert values["gap"] == pytest.approx(0.0, abs=1e-3)
@@ -362,11 +362,11 @@ def test_reference_is_high_at_the_start_then_rises_at_its_first_edge(tmp_path):
 
 def test_reference_refuses_a_first_edge_inside_its_start():
     with pytest.raises(SystemExit):
-        characterise.reference_source(1.5e-9, 0.1e-9)
+        deck.reference_source(1.5e-9, 0.1e-9)
 
 
 def test_stop_marks_put_a_corner_on_each_stop():
-    line = characterise.stop_marks([15.8e-9, 5.8e-9])[0]
+    line = deck.stop_marks([15.8e-9, 5.8e-9])[0]
     values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
     times, levels = values[0::2], values[1::2]
     assert times == [0.0, 5.8e-9, 5.85e-9, 15.8e-9, 15.85e-9]
@@ -376,19 +376,19 @@ def test_stop_marks_put_a_corner_on_each_stop():
 
 def test_stop_lines_name_the_marks_own_times():
     times = [5.8e-9, 1.58e-8]
-    marks = characterise.stop_marks(times)[0]
-    for line in characterise.stop_lines(times):
+    marks = deck.stop_marks(times)[0]
+    for line in deck.stop_lines(times):
         assert f" {line.split()[-1]} " in marks
 
 
 # the transistor oscillator's own drift against the model's oscillator
 def drifting_deck(params, offset, drift, edges, step=1e-12):
-    from model import gain, phase_model as pm
+    from model import phase_model as pm
     band = params["preset_band"]
     v_lock = pm.vctrl_for(params, band, pm.F_OSC)
     time = np.arange(0.0, edges[-1] + 2e-9, step)
     vctrl = np.where(time < edges[1], v_lock, v_lock + 0.01)
-    shaped = gain.lagged(time, vctrl, params["osc_lag_ns"] * 1e-9)(time)
+    shaped = measure.lagged(time, vctrl, params["osc_lag_ns"] * 1e-9)(time)
     anchor = pm.band_frequency(params, band, v_lock)
     model = np.array([anchor + pm.kvco_ratio(params) * (pm.band_frequency(params, band, v) - anchor)
                       for v in shaped])
@@ -406,7 +406,7 @@ def test_oscillator_drift_known_answer(offset, drift):
     params = pm.read_params(COMPARISON)
     edges = np.arange(5e-9, 46e-9, 10e-9)
     waves, v_lock = drifting_deck(params, offset, drift, edges)
-    found, slope, rms = characterise.oscillator_drift(params, waves, edges, v_lock)
+    found, slope, rms = loop.oscillator_drift(params, waves, edges, v_lock)
     assert found == pytest.approx(offset, rel=0.01)
     assert slope == pytest.approx(drift, rel=0.01)
     assert rms < 0.01 * abs(offset)
@@ -419,9 +419,9 @@ def test_oscillator_drift_refuses_garbage():
     waves, v_lock = drifting_deck(params, -0.1e6, -1.5e12, edges)
     broken = dict(waves, **{"v(vctrl)": np.where(waves["time"] > 30e-9, np.nan, waves["v(vctrl)"])})
     with pytest.raises(SystemExit, match="not finite"):
-        characterise.oscillator_drift(params, broken, edges, v_lock)
+        loop.oscillator_drift(params, broken, edges, v_lock)
     with pytest.raises(SystemExit, match="oscillator periods"):
-        characterise.oscillator_drift(params, waves, np.array([5e-9, 6e-9]), v_lock)
+        loop.oscillator_drift(params, waves, np.array([5e-9, 6e-9]), v_lock)
 
 
 def test_model_carries_the_transistor_drift(tmp_path):
@@ -434,8 +434,8 @@ def test_model_carries_the_transistor_drift(tmp_path):
     work = tmp_path / "model"
     drifting = pm.step_response(COMPARISON, work, 13.5e-12, v_lock, band, tpul, 10, osc_offset=-0.1e6,
                                 osc_drift=-1.5e12)
-    carried, _ = characterise.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul,
-                                                 drift=(-0.1e6, -1.5e12))
-    bare, _ = characterise.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul)
+    carried, _ = loop.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul,
+                                         drift=(-0.1e6, -1.5e12))
+    bare, _ = loop.compare_with_model(COMPARISON, work, drifting, v_lock, band, tpul)
     assert carried < 1.0
     assert bare > 10.0

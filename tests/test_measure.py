@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 F_I = 1.6e9
 T_REF = 10e-9
@@ -204,6 +204,12 @@ def test_frequency_fails_without_crossings():
     time = np.arange(0, 5e-9, 2e-12)
     with pytest.raises(measure.MeasureError):
         measure.frequency(time, np.full_like(time, 0.2), 1e-9, 4e-9)
+
+
+def test_period_frequencies_need_a_clock():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.period_frequencies(time, np.ones_like(time), 0, time[-1])
 
 
 def test_clock_phase_known_answer():

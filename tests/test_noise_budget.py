@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 from model import noise_budget as nb
 
 

@@ -62,13 +62,13 @@ benches: netlist
 
 # each block's bench at the range's crossings, outside CI, recorded in doc/crossings.md
 crossings: deps netlist
-	python3 model/crossings.py
+	python3 benches/crossings.py
 
 # tuning curves from the last signoff run's osc bench
 OSC_RUNS := build/signoff/hydrel/spec/osc
 plots: deps
 	@mkdir -p doc/plots
-	python3 model/plot_tuning.py doc/plots/tuning_curves.png \
+	python3 benches/plot_tuning.py doc/plots/tuning_curves.png \
 	  tt=$(OSC_RUNS)/tt/run.log slow=$(OSC_RUNS)/slow/run.log fast=$(OSC_RUNS)/fast/run.log
 
 clean:

@@ -1,5 +1,5 @@
 * Hydrel clock path, behavioural twin of hydrel_clock fitted at the corner
-* The fitted values come as global parameters (clk_*) from model/characterise.py, which writes them per corner.
+* The fitted values come as global parameters (clk_*) from benches/loop.py, which writes them per corner.
 
 .subckt hydrel_clock vctrl vvar band0 band1 band2 band3 ib_osc ib_div ib_buf ref_buf div_rst
 + out_p out_n i_p i_n q_p q_n fb vref vdd vss

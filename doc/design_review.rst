@@ -202,10 +202,10 @@ the same columns. Figures name their run in ``README.md``.
      - With only the machine image's tools, ``make loop`` simulated for 43 CPU-minutes and then stopped on
        ``import matplotlib`` with no figure printed, since only ``.ci/run`` installed the Python packages.
      - major
-     - ``requirements.txt`` lists the packages that ``model/`` and ``tests/`` import. ``make deps`` installs them
-       and imports each one, and ``make loop``, ``make loop-region2``, ``make plots`` and ``make test`` depend on
-       it.
-     - Run here: in a new Python environment with no packages, ``model/characterise.py loop`` stopped at once on
+     - ``requirements.txt`` lists the packages that ``model/``, ``benches/`` and ``tests/`` import. ``make deps``
+       installs them and imports each one, and ``make loop``, ``make loop-region2``, ``make plots`` and
+       ``make test`` depend on it.
+     - Run here: in a new Python environment with no packages, ``benches/loop.py loop`` stopped at once on
        the missing import, and ``make deps`` installed the three packages and passed its import check.
    * - L8
      - In the model's lock sweep (16 MHz off, 64 phases, 8 ``fb`` offsets) 85 to 115 of 1,024 runs never locked.

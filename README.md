@@ -119,9 +119,9 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 | `osc` | every band at five `vctrl` points on the real bias cell, and the preset band at -40 and 125 C | range_low, range_high, band_overlap, temperature_drift |
 | `buffer` | oscillator and output buffer into 50 fF a side, 20 fixed-seed mismatch samples a corner | duty |
 | `balance` | sampler, pump, gated helper, loop filter and varactor wells with `vctrl` held at 0.5 to 1.3 V | balance_offset |
-| `blocks` | `model/blocks.py`: the corner's committed parameter file with the loop filter measured again, the phase-domain model (`model/phase_model.py`) and the noise budget (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
-| `loop` | `model/characterise.py loop`: the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
-| `gain` | `model/gain.py`: the core with the loop opened, reference edges at known errors and `vctrl` stepped by 40 mV, for the detector's charge per picosecond and the oscillator's gain and lag (`gain.txt`, no row) | |
+| `blocks` | `benches/blocks.py`: the corner's committed parameter file with the loop filter measured again, the phase-domain model (`model/phase_model.py`) and the noise budget (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
+| `loop` | `benches/loop.py loop`: the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
+| `gain` | `benches/gain.py`: the core with the loop opened, reference edges at known errors and `vctrl` stepped by 40 mV, for the detector's charge per picosecond and the oscillator's gain and lag (`gain.txt`, no row) | |
 | `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
 | `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
 
@@ -219,10 +219,10 @@ All are schematic results, and the phase noise is an estimate.
 |---|---|
 | `xschem/` | leaf cells |
 | `spice/` | core netlist, clock path and its behavioural twin, helper wiring and the coil model |
-| `benches/` | ngspice decks, one per block, and the balance and buffer benches |
+| `benches/` | ngspice decks, one per block, the balance and buffer benches, and the bench scripts beside them: block fits, loop characterisation, loop gains, crossings and the shared deck building |
 | `rtl/` | the control logic, `hydrel_ctrl` |
 | `tb/` | the logic's reset test, its bench around the model, the cold start and their runner |
-| `model/` | loop characterisation, block fits, the phase-domain model and its parameter files, the noise budget |
+| `model/` | the phase-domain model and its parameter files, the noise budget |
 | `signoff/` | configuration, the locked limits (the sampler's and pump's wait for their layouts) and the pending list |
 | `tests/` | unit tests, test cases, planted faults |
 | `doc/` | design review, notes on the logic, model, noise budget and loop bench, design failure notes, plots |

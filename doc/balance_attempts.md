@@ -134,7 +134,7 @@ All figures are schematic and numbered anew from this heading. Cells and pump ga
 | 2 | attempt 1 with the reference edges 12 ps (tt), 17 ps (slow) and 9 ps (fast) earlier, so the held sample sits near zero again | tt | +0.264 | −0.182 | −0.221 | −0.253 | +0.078 | 30.8 to 34.6 | `signoff sim signoff/hydrel.toml balance --corner tt --out build/signoff/bal_tt2` |
 | 2 | | slow | +0.178 | −0.027 | −0.091 | −0.106 | +0.071 | 31.9 to 33.9 | `signoff sim signoff/hydrel.toml balance --corner slow --out build/signoff/bal_slow2` |
 | 2 | | fast | +0.406 | +0.113 | +0.107 | +0.089 | +0.186 | 27.0 to 32.7 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/bal_fast2` |
-| 2 | | slow, low R and C | −0.337 | | | | | 81.1 | `signoff sim build/crossings/crossings.toml balance --corner slow_low_rc --out build/signoff/bal_slow_low_rc` (the configuration that `model/crossings.py` writes), stopped after the first point |
+| 2 | | slow, low R and C | −0.337 | | | | | 81.1 | `signoff sim build/crossings/crossings.toml balance --corner slow_low_rc --out build/signoff/bal_slow_low_rc` (the configuration that `benches/crossings.py` writes), stopped after the first point |
 
 Attempt 1 read the held sample at −50 mV at tt and −52 mV at slow, because the PMOS pair loads the hold
 capacitors less than the LVT pair and the held sample lags the input less. The bench refers each cycle's current
@@ -252,7 +252,7 @@ where the unfiltered replica left a large negative one.
 | 2 | | fast, edges at 103 ps | +0.241 | +0.019 | +0.013 | −0.029 | −0.013 | 38.7 to 42.9 | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/c2_bal_fast` with `early` at 103 ps for fast |
 | 2 | | slow | +0.148 | +0.037 | −0.068 | −0.078 | −0.096 | 35.2 to 36.5 | `signoff sim signoff/hydrel.toml balance --corner slow --out build/signoff/c2_bal_slow` |
 | 2 | | fast | +0.251 | | | | | | `signoff sim signoff/hydrel.toml balance --corner fast --out build/signoff/c3_bal_fast`, stopped after the first point |
-| 2 | | slow, low R and C | +0.067 | −0.109 | −0.146 | −0.139 | −0.173 | 34.8 to 36.0 | `signoff sim build/crossings/crossings.toml balance --corner slow_low_rc --out build/signoff/c2_bal_slow_low_rc`, with the configuration that `model/crossings.py` writes |
+| 2 | | slow, low R and C | +0.067 | −0.109 | −0.146 | −0.139 | −0.173 | 34.8 to 36.0 | `signoff sim build/crossings/crossings.toml balance --corner slow_low_rc --out build/signoff/c2_bal_slow_low_rc`, with the configuration that `benches/crossings.py` writes |
 
 Attempt 2 meets the row at tt (0.174 µA), slow (0.148 µA) and the slow crossing with low R and C (0.173 µA). It
 misses at fast by 0.05 µA at `vctrl` = 0.5 V (0.251 µA), while the rest of the fast range reads 0.03 µA or

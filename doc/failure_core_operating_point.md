@@ -9,7 +9,7 @@ to 1e6 V, and reports an error, although that step is rejected and stepping then
 For the oscillator we added a `.nodeset` on the four varactor gate nodes in `osc.sch`, at their bias (1.2 V and
 0.9 V), which removed the message. The PFD already carries a `.nodeset` of 0 V on its ramps, and it is not enough in
 the larger decks. The `helper` bench therefore starts from `.ic` levels with `uic`, which is safe there because
-every flip-flop is reset before `fll_on` rises. The loop decks in `model/characterise.py` drop a cosh overflow only
+every flip-flop is reset before `fll_on` rises. The loop decks in `benches/deck.py` drop a cosh overflow only
 where it lies between the start of an operating-point search and its "Initial Transient Solution", and fail on any
 other error.
 
@@ -48,7 +48,7 @@ through the transient operating point at fast in 148 s, where it had taken as lo
 
 Fix: the reference of every whole-core deck is high at the operating point and falls at 1 ns, long before its first
 rising edge at 3.9 ns or later; a second source in series makes that start, so the decks still alter the pulse's
-own edges (`reference_source` in `model/characterise.py`, with a test that simulates the two sources). The decks keep
+own edges (`reference_source` in `benches/deck.py`, with a test that simulates the two sources). The decks keep
 ngspice's whole chain, and `run_ngspice` watches the log as a second guard: a deck whose start fails at the first
 time point is stopped at once and run again with gmin stepping left out, its first log kept as `NAME.first.log`, and
 a second failure fails the bench (tests script both logs). The curve's centres (`LOCK_GUESS`) now sit at the lock

@@ -18,6 +18,6 @@ the new blocks moved it onto this run. Any of a 2 ps step limit, `trtol=1`, gear
 kick (`.ic` 0.85 / 0.75 V) got through in the single-run deck.
 
 ## Fix
-The fit's tank runs take `trtol=1` (`model/fit.py`, `deck_text` with its `options` argument). It costs about 11%
+The fit's tank runs take `trtol=1` (`benches/fit.py`, `deck_text` with its `options` argument). It costs about 11%
 more time points on the tank runs and nothing on the benches that feed rows. All ten tank1 runs at tt complete
 with it in the same mode, and `make params` was then run again with the fit at every corner.

@@ -3,7 +3,7 @@
 The phase-domain model takes the detector's gain from block fits: the sampler's held slope (`sampler_slope`), the
 pump's conductance (`pump_gm`, measured with the pair's gates on ideal sources at 0.75 V) and the pulse width of n
 quarter periods. Three transistor runs of the closed loop followed the model only with the loop gain at 0.55 to 0.60
-of the model's. The `gain` bench (`model/gain.py`) measures both gains inside the whole core, with the loop opened by
+of the model's. The `gain` bench (`benches/gain.py`) measures both gains inside the whole core, with the loop opened by
 the core's own controls and `vctrl` held by a bench source, so the charge that the pump delivers is the integral of
 that source's current over each reference period.
 
@@ -28,7 +28,7 @@ drift. One ngspice run of 90 ns does both.
 ## Figures at tt
 
 From `signoff sim signoff/hydrel.toml gain --corner tt` (schematic). The run stopped in its last fit on an error-sign
-check since corrected, and the figures are that run's waveforms read by the corrected `model/gain.py`.
+check since corrected, and the figures are that run's waveforms read by the corrected `benches/gain.py`.
 
 | Figure | In the core | Block fit | Ratio |
 |---|---|---|---|
@@ -72,7 +72,7 @@ delivers less charge per held volt in the core than on ideal sources. The switch
 ## Slow and fast
 
 From `signoff sim signoff/hydrel.toml gain --corner slow` and `--corner fast` (schematic). The slow run is the
-bench as committed. The fast run's waveforms were read by the corrected `model/gain.py` as at tt.
+bench as committed. The fast run's waveforms were read by the corrected `benches/gain.py` as at tt.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

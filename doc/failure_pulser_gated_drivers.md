@@ -25,7 +25,7 @@ so `c0` peaked at 1.30 V. Bypassing them brought n = 5 from 3.37 to 1.36 ns, one
 the wider switches of trial 1 also gave (1.369 ns). The `c2g` driver alone holds the pulse one period long.
 
 The figures are schematic, from the pump deck of the crossing (`build/crossings/crossings.toml`, as written by
-`model/crossings.py`) with the netlist of commit 0096cde in place of the committed pump and the kit cells
+`benches/crossings.py`) with the netlist of commit 0096cde in place of the committed pump and the kit cells
 `sky130_fd_sc_hd__or2_1` and `sky130_fd_sc_hd__and2_1` added, at code 0, run directly with `ngspice -b run.sp`.
 The peaks are over the 0.3 to 4 ns after the `ref` edge.
 

@@ -39,7 +39,7 @@ ladder in kit resistors so that it follows the corner.
 | `hydrel_clock` | as before, with `vref` after `fb` |
 | `hydrel_helper` | as before, with `vref` after `ib_fll` |
 
-The benches that place `fll_pump` (`fll_pump`, `pfd`, `balance`, `helper`) and the fit decks of `model/fit.py` get a
+The benches that place `fll_pump` (`fll_pump`, `pfd`, `balance`, `helper`) and the fit decks of `benches/fit.py` get a
 copy of the divider's ladder as the bench's swing reference. The benches and decks that place `div2` leave `vref`
 unloaded.
 

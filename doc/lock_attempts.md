@@ -1,6 +1,6 @@
 # Attempts at the typical-corner lock row
 
-Each attempt is one run of the `loop` bench at tt (`model/characterise.py loop` through `signoff`), on the
+Each attempt is one run of the `loop` bench at tt (`benches/loop.py loop` through `signoff`), on the
 schematic. The figure is the lock error over cycles 31 to 40 after the +20 ps step, against the specification's
 5 ps.
 

@@ -1,7 +1,7 @@
 # The loop bench
 
 The closed loop is proven in two runs, because the 40-cycle deck of the whole core in transistors takes about
-45 CPU-minutes a corner. `python3 model/characterise.py loop` (bench `loop`) makes both, and every figure it
+45 CPU-minutes a corner. `python3 benches/loop.py loop` (bench `loop`) makes both, and every figure it
 prints names its run.
 
 ## Netlist split

@@ -17,4 +17,4 @@ cycles, 48.8 CPU-minutes for the deck.
 So `en` rises, the helper acts and `en` clears as planned, and the sampler takes the phase back through region I.
 The loop overshoots to about -55 ps after the hand-over and has not settled within the 40 cycles. The behavioural
 loop relocks the same case in about 0.66 us, so a longer transistor run is needed to show the relock.
-`doc/plots/region2.png` is the run's plot, written by `model/characterise.py region2`.
+`doc/plots/region2.png` is the run's plot, written by `benches/loop.py region2`.

@@ -134,7 +134,7 @@ the ratio of the helper as built (`ifll_per_n`, about 17.5 µA · n at tt, follo
 
 ## Parameter files
 
-`make params` runs the block fits (`model/fit.py`, bench `fit`) and the `osc` bench at each corner and merges them
+`make params` runs the block fits (`benches/fit.py`, bench `fit`) and the `osc` bench at each corner and merges them
 into `model/params/{tt,slow,fast}.txt`, generated files that are committed. The band table is the osc bench's, and the
 preset band, Kvco and the pulse code are picked again from it. Each file ends its header with a digest of every
 circuit source it was fitted on (the cells, the core, the clock path, the coil and the osc bench's deck).
@@ -149,7 +149,7 @@ change to the loop filter alone moves the model's rows there at once. The loop b
 curve with the quadratic through the three points of the committed curve on the whole core (`make curve`).
 
 The loop's gains come from a second committed file a corner, `model/params/CORNER.gain.txt`, which the gain bench
-measures in the core (`python3 model/gain.py`) and `make params` commits. It is refused in the same way when a
+measures in the core (`python3 benches/gain.py`) and `make params` commits. It is refused in the same way when a
 circuit source has changed since. The model takes from it:
 
 | Key | Use in the model |
@@ -173,7 +173,7 @@ held sample, read back through the held slope with the kick-back offset, equals 
 and it is read back through that same conversion every cycle. So its first cycle agrees exactly, and the score
 (`model_error_pct`, the largest difference over the first transistor error) measures the loop dynamics alone. A
 sequence equal to the model's own response scores 0%, and one made with half the detector gain scores over 20%
-(tests in `tests/test_characterise.py`).
+(tests in `tests/test_loop.py`).
 
 The plant takes the oscillator's own offset and drift as plusargs (`+osc_offset` in Hz at the first reference edge,
 `+osc_drift` in Hz/s), both zero unless given. The loop bench gives it the drift that it measures on the transistor
@@ -186,7 +186,7 @@ finds, at each corner, the range of K_pd · Kvco at the lock point for which the
 and the phase margin at or above 50 degrees over the whole 0.5 to 1.3 V of the preset band, at n = 8 with the
 corner's filter, delays and lag. The nominal sits at the middle (geometric) of the range that every corner shares.
 GAIN cannot know its corner, so one constant serves them all: n · Kvco is aimed at 8 × 57 MHz/V (`GAIN_PRODUCT` =
-2,802 in `rtl/hydrel_ctrl.sv`, `pulse_code` in `model/characterise.py`), which is the nominal over the tt core's
+2,802 in `rtl/hydrel_ctrl.sv`, `pulse_code` in `benches/deck.py`), which is the nominal over the tt core's
 K_pd at n = 8 (9.4 µA/rad, 1.18 µA/rad a quarter period).
 
 On the provisional gain files of the next section (model, schematic block fits, `params.txt` of each `blocks` run

@@ -36,7 +36,7 @@ devices of the window inverter.
 ## Figures
 Pump bench (schematic). The window rows are `signoff sim signoff/hydrel.toml pump --corner C` at tt, slow and
 fast, and `signoff sim build/crossings/crossings.toml pump --corner slow_low_rc` at the slow, low-RC crossing,
-whose configuration `model/crossings.py` writes. For the pulser as first built, the same commands on the parent
+whose configuration `benches/crossings.py` writes. For the pulser as first built, the same commands on the parent
 commit give the tt and crossing rows, and the pulser's power and the slow and fast rows come from the new decks
 that `signoff sim` wrote, run with `ngspice -b run.sp` and the run's `.spiceinit` in their folder, with the parent
 commit's netlist in `cells.spice`.

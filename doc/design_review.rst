@@ -258,8 +258,8 @@ Review of the model and corners work
 ------------------------------------
 
 These findings were raised against the landing of the logic, the model and the corners, and the plan was revised
-on the loop's measured gains (P1 to P5). The loop-gain work carries M1 to M4, the pulser of M6, M9 and M10; M5, the
-rest of M6, M7, M8 and M11 to M14 are the next step's. Figures name their run in ``README.md`` and in the notes
+on the loop's measured gains (P1 to P5). The loop-gain work carries M1 to M4, the pulser of M6, M9 and M10, and the
+parameters-from-the-run work carries the rest. Figures name their run in ``README.md`` and in the notes
 named here.
 
 .. list-table::
@@ -318,8 +318,11 @@ named here.
    * - M5
      - The model's parameters come from committed files, blind to the simulated netlist.
      - major
-     - Not fixed. The gain file joins the committed files under the same digest refusal.
-     - Pending: ``model_params_in_run``.
+     - Fixed. The ``blocks`` and ``loop`` benches each run the block fits, the preset band's curve on the whole
+       core and the loop gains in the core at their own corner from ``$SIGNOFF_NETLIST``, and the model reads
+       only those. The committed parameter files and their digests are gone (``doc/model.md``, Parameters from
+       the run). With the pump's widths halved in a copy, the ``blocks`` bench's gains and rows moved.
+     - Every model row; the run with halved pump widths in ``doc/model.md``.
    * - M6
      - CI takes 68 to 88 minutes; the pump's pulser toggles 14 TSPC stages at 1.6 GHz in every cycle.
      - major
@@ -328,7 +331,9 @@ named here.
        stay within 3 and 6 ps at every corner and at the slow, low-resistance crossing, where the clock-gated
        attempt stalled. The pulser takes 0.63 mW at tt against 0.72 mW, a saving of 11 to 12%, because the
        squarers and clock nets still run in every cycle (``doc/pump_pulser_attempt.md``). The CI time is not
-       fixed (M5).
+       fixed: measuring the parameters in the run adds the block fits, the curve and the gains to both model
+       benches at every corner, and ``README.md`` gives each bench's CPU minutes, their sum, and how far the
+       whole ``.ci/run`` is from 30 minutes and why.
      - ``pump`` bench (``pulser_power_mw``, with its tests), and the CI time in ``README.md``.
    * - M7
      - A count that a reference stop stretched stands in GAIN.
@@ -370,18 +375,24 @@ named here.
    * - M12
      - The README said that the divider adds no noise in band.
      - minor
-     - Corrected: only a divide-by-32 is absent from the locked loop.
-     - ``README.md``.
+     - Corrected: only a divide-by-32 is absent from the locked loop, and the divide-by-2's noise reaches the
+       output in band (0.068 ps at tt in the budget).
+     - ``README.md`` and ``doc/noise_budget.md``.
    * - M13
      - The clock-path fit, the comparison and the bandwidth sweep's worst have no known-answer test.
      - minor
-     - The comparison's test (M3) is added; the other two are not.
-     - Pending: ``known_answer_tests``.
+     - Known answers for all three: a synthetic curve run with known delays, count, swing and output resistance,
+       where a swapped I or ``fb`` edge gives a wrong answer; the model's own response from either sign of
+       error; the sweep's worst point at either end, in both orders.
+     - ``tests/test_clock_fit.py``, ``tests/test_loop.py`` (model comparison), ``tests/test_phase_model.py``
+       (``worst_bandwidth``).
    * - M14
      - Bench scripts and the model share ``model/`` and import each other.
      - minor
-     - Not fixed; the gain bench is one more script there.
-     - Pending: ``bench_scripts_layout``.
+     - Fixed. The bench scripts sit beside their decks in ``benches/``, and ``model/`` keeps the plant, the linear
+       loop and the noise budget. The deck building that the scripts share is in ``benches/deck.py``, which
+       imports no bench script, and no bench script imports another.
+     - ``duplicates`` finds no copied block; the tests import each module on its own.
 
 Review of the revised loop plan
 -------------------------------

@@ -102,11 +102,6 @@ because the rows in `signoff/pending` are still open.
 make test         # what CI runs: netlists, unit tests, then signoff run on every configuration in signoff/
 make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
-make params       # the fit and osc benches at every corner, then make curve, into model/params/ (generated
-                  # files); needed after any change to a cell, the core, the clock path or the osc deck, or blocks
-                  # and loop refuse
-make curve        # the preset band's curve on the whole core, then the gain bench on it, every corner, into
-                  # model/params/
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 ```
 
@@ -119,14 +114,14 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 | `osc` | every band at five `vctrl` points on the real bias cell, and the preset band at -40 and 125 C | range_low, range_high, band_overlap, temperature_drift |
 | `buffer` | oscillator and output buffer into 50 fF a side, 20 fixed-seed mismatch samples a corner | duty |
 | `balance` | sampler, pump, gated helper, loop filter and varactor wells with `vctrl` held at 0.5 to 1.3 V | balance_offset |
-| `blocks` | `benches/blocks.py`: the corner's committed parameter file with the loop filter measured again, the phase-domain model (`model/phase_model.py`) and the noise budget (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
-| `loop` | `benches/loop.py loop`: the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
-| `gain` | `benches/gain.py`: the core with the loop opened, reference edges at known errors and `vctrl` stepped by 40 mV, for the detector's charge per picosecond and the oscillator's gain and lag (`gain.txt`, no row) | |
+| `blocks` | `benches/blocks.py`: the block fits, the preset band's curve and the loop gains in the core, all made in the run at the corner, then the phase-domain model (`model/phase_model.py`) and the noise budget and spur (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
+| `loop` | `benches/loop.py loop`: its own block fits, curve and loop gains, the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
 | `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
 | `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
 
-The block benches, `div2_slope`, `fit`, `curve`, `gain`, `noise`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run
-them.
+The block benches, `div2_slope`, `fit`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run
+them. Every model figure rests on simulations that the bench itself made at its corner from `$SIGNOFF_NETLIST`
+(`doc/model.md`, Parameters from the run). No parameter file is committed.
 
 CPU minutes a corner in the CI rehearsal of this tree, where the benches ran side by side on the 8 cores, as each
 bench printed them. A process gets about half as much done a CPU-minute on the full machine as alone
@@ -163,16 +158,14 @@ divide-by-16) is its own level, `hydrel_clock`, with a transistor definition in 
 behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core`
 and opens or closes the loop with the core's own controls.
 
-The preset band's curve is measured on the whole core with the loop open, three points around the last known lock
-voltage, and the twin is fitted to the same run. `make curve` runs it at every corner and commits it with a digest of
-the circuits, like the parameter files. The settling run has every block but the clock path in transistors and runs
+The bench first runs the block fits at its corner, then measures the preset band's curve on the whole core with the
+loop open, three points around the last known lock voltage, and fits the twin to the same run. The settling run has every block but the clock path in transistors and runs
 40 reference cycles from a +20 ps step. It gives `lock_error_ps`, read as the larger of the largest sampler error and
 the peak-to-peak crossing timing over cycles 31 to 40. Beside it, ten reference cycles of the whole core in
 transistors start in lock with about +10 ps. They give the cycle count, the sign of the correction and the power.
 Each deck places its step inside its own run from a calibration edge, with `vctrl` held at its start until just
-before the loop's first edge and the tank kicked about the common mode it oscillates at. The model, on the corner's
-committed parameter file with the band's curve from the committed curve and the loop filter measured in the run, is
-then started from the transistor cycles' first sampled error and `vctrl` and compared cycle by cycle. It carries the
+before the loop's first edge and the tank kicked about the common mode it oscillates at. The model, on the bench's own
+block fits and loop gains with the band's curve from its own curve on the whole core, is then started from the transistor cycles' first sampled error and `vctrl` and compared cycle by cycle. It carries the
 transistor oscillator's start-up drift, fitted in the same deck to the oscillator's periods against the model's
 oscillator. `doc/loop_bench.md` has the details, and the
 attempts on the lock row are in `doc/lock_attempts.md`.
@@ -196,10 +189,6 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 - The pump's PMOS halves are fed from a replica of its NMOS outputs and servoed so that the dump node follows
   `vctrl`, because a fixed feed leaves a net current on `vctrl` (`doc/failure_vctrl_balance.md`,
   `doc/balance_attempts.md`).
-- The model's block fits, the loop bench's curve on the whole core and the loop gains measured in the core are made by
-  `make params` and committed with a digest of every circuit source, rather than made again in every CI run. The
-  benches that read them refuse a stale file, and the `blocks` and `loop` benches measure the loop filter again
-  themselves (`doc/failure_ci_time.md`).
 - The loop filter's R is 0.89 of the planned 5.5 kOhm and the helper's unit current 1.23 times its first size, to
   centre the loop and the helper rules on the gains measured in the core, whose K_d · R spreads +20% and -8% over
   corners (`doc/failure_loop_centre.md`).

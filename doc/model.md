@@ -132,25 +132,33 @@ I_fll / I_sspd,max must lie between 1.2 · T_ref / `tdz_release` and T_ref / (4 
 the ratio of the helper as built (`ifll_per_n`, about 17.5 µA · n at tt, following the pump's g_m times the divider's swing) as `helper_fll_ratio` and the bounds as
 `helper_ratio_needed_min` and `helper_ratio_needed_max`.
 
-## Parameter files
+## Parameters from the run
 
-`make params` runs the block fits (`benches/fit.py`, bench `fit`) and the `osc` bench at each corner and merges them
-into `model/params/{tt,slow,fast}.txt`, generated files that are committed. The band table is the osc bench's, and the
-preset band, Kvco and the pulse code are picked again from it. Each file ends its header with a digest of every
-circuit source it was fitted on (the cells, the core, the clock path, the coil and the osc bench's deck).
+Every parameter of the model is measured in the same `signoff` run, at the bench's corner, from `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`. The `blocks` and `loop` benches each make their own, in folders under their run folder, and
+share nothing:
 
-Every model figure reads these files. The `blocks` bench and the `loop` bench refuse a file when a source has
-changed since, and name the source, so a changed circuit needs `make params` before they run. Its fits took 3.8
-CPU-minutes at tt in the run that made the committed file, and 12.7 in the CI rehearsal with about ten other ngspice
-processes beside them. The `blocks` bench measures the loop filter again at
-each run, one AC point and three operating points in under a second, and uses those elements in place of the file's,
-after checking that the preset taps, which set the GAIN step's two oscillator runs in the file, have not moved. So a
-change to the loop filter alone moves the model's rows there at once. The loop bench also replaces the preset band's
-curve with the quadratic through the three points of the committed curve on the whole core (`make curve`).
+| Step | Script | Output | What it gives the model |
+|---|---|---|---|
+| block fits | `benches/fit.py` | `fit/params.txt` | band table, preset band, GAIN's pulse code, divider, sampler, pump, comparator, PFD, helper, divide-by-16 and the loop filter |
+| curve | `benches/loop.py curve` | `curve/curve.txt` | the preset band's curve on the whole core, its lock point, the tank's start and the behavioural clock's fit |
+| loop gains | `benches/gain.py` | `gain/gain.txt` | the detector's charge per picosecond, the held slope, the oscillator's gain on the 10 ns scale and its lag, in the core |
 
-The loop's gains come from a second committed file a corner, `model/params/CORNER.gain.txt`, which the gain bench
-measures in the core (`python3 benches/gain.py`) and `make params` commits. It is refused in the same way when a
-circuit source has changed since. The model takes from it:
+The fits run first, because the curve needs the preset band and the gains need the code. The `blocks` bench runs the
+three one after the other and appends the gains to the fit's file (`params.txt` in its run folder). The `loop` bench
+runs the gains beside its settling run and its ten transistor cycles, and the model comparison reads the same kind of
+file with the band's curve replaced by the core's.
+
+The preset band and GAIN's code are the fit's own: the band whose 3.2 GHz point lies nearest 0.9 V, and the code
+from the preset band's frequencies at the two ladder taps, measured on the tank with the real bias, divider, sampler
+and buffer loads. Until this change the committed files took both from the `osc` bench's table, whose I/Q loads are
+capacitor stand-ins. At fast the two differ by one code: the taps give 60.80 MHz/V on the fit's tank and 60.10 MHz/V
+on the `osc` bench's table, either side of the boundary between n = 7 and n = 8 (60.8 MHz/V), so the loop now runs at
+n = 7 at fast.
+
+
+
+The model takes from the gain file:
 
 | Key | Use in the model |
 |---|---|
@@ -158,12 +166,11 @@ circuit source has changed since. The model takes from it:
 | `held_slope_mv_ps` | held slope S_h: the held sample's crest, the sampler error, and the referral of sampler and divider noise |
 | `kvco_loop_mhz_v`, `kvco_static_mhz_v` | their ratio r scales the static curve's slope in the loop |
 | `osc_lag_ns` | the oscillator's lag behind `vctrl`, in the plant and the linear loop |
-| `gain_band` | must be the preset band |
+| `gain_band` | must be the preset band, and `gain_tpul` the fit's code, or the bench stops |
 
-The `blocks` bench appends these keys to its copy of the parameter file, so the plant and the noise budget read one
-file. It also picks GAIN's code again from the preset band's table at the ladder taps with today's nominal (n = 8
-at 57 MHz/V), and moves `loop_delay` half a quarter period a code, as `make params` does. So a file made before the
-nominal moved is run at the code that the chip would pick.
+A changed cell therefore moves every figure that depends on it in the next run. With every pump width of 0.84 um
+and above halved (a copy of the tree, `signoff sim signoff/hydrel.toml blocks --corner tt`, schematic) the run gave
+HALVED_RESULT.
 
 ## Model comparison
 

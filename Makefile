@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches crossings plots clean
+.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches crossings param-check plots clean
 
 all: netlist
 
@@ -63,6 +63,20 @@ benches: netlist
 # each block's bench at the range's crossings, outside CI, recorded in doc/crossings.md
 crossings: deps netlist
 	python3 benches/crossings.py
+
+# the blocks bench at tt on this tree and on a copy with the pump's input pair at half width, outside CI: the gains
+# and rows of the copy must follow its netlist
+CHECK_COPY := build/param-check/tree
+CHECK_RUNS := build/param-check/runs
+param-check: deps netlist
+	rm -rf build/param-check
+	mkdir -p $(CHECK_COPY)
+	git archive HEAD | tar -x -C $(CHECK_COPY)
+	cd $(CHECK_COPY) && patch -p1 < $(CURDIR)/tests/cases/pump_pair_half_width.patch && $(MAKE) netlist
+	signoff sim $(CONFIG) blocks --corner tt --out $(CHECK_RUNS)/base
+	cd $(CHECK_COPY) && signoff sim $(CONFIG) blocks --corner tt --out $(CURDIR)/$(CHECK_RUNS)/half
+	@for run in base half; do echo "$$run:"; grep -E '^(kd_fc_ps|bandwidth_mhz|phase_margin_deg|lock_time_us) =' \
+	  $(CHECK_RUNS)/$$run/spec/blocks/tt/command.log || exit 1; done
 
 # tuning curves from the last signoff run's osc bench
 OSC_RUNS := build/signoff/hydrel/spec/osc

@@ -19,8 +19,7 @@ def shown(value):
 def corner_params(env):
     """The block fits, the preset band's curve on the whole core and the loop gains measured in the core, each made
     in this run at this corner, as one parameter file for the plant and the noise budget."""
-    params = corner_runs.block_fits(env)
-    curve = corner_runs.core_curve(env, params)
+    params, curve = corner_runs.fits_and_curve(env)
     gains = corner_runs.core_gains(env, params, curve)
     return corner_runs.with_gains(params, gains, env.folder / "params.txt")
 

@@ -3,24 +3,28 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import fit  # noqa: E402
-from benches.deck import key_values  # noqa: E402
+from benches.deck import fit_choice, key_values, read_curve  # noqa: E402
 from model import phase_model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = {"fit": ("benches/fit.py",), "curve": ("benches/loop.py", "curve"), "gain": ("benches/gain.py",)}
+# The curve starts beside the fits on the preset band that the fits picked on these circuits. When the fits pick
+# another band, the curve runs again on theirs, so the guess costs time only, never a figure.
+PRESET_GUESS = {"tt": 6, "slow": 2, "fast": 10}
 
 
 class RunError(Exception):
     pass
 
 
-def run_script(env, name, *args):
+def run_script(env, name, *args, folder_name=None):
     """One characterisation script in its own folder under the bench's, with its output in that folder's log"""
-    folder = env.folder / name
+    folder = env.folder / (folder_name or name)
     folder.mkdir(exist_ok=True)
     log = folder / "command.log"
     script, *fixed = SCRIPTS[name]
@@ -46,9 +50,30 @@ def block_fits(env):
     return output(run_script(env, "fit"), "params.txt")
 
 
-def core_curve(env, params):
-    """The preset band's curve on the whole core, with the behavioural clock path's fit"""
-    return output(run_script(env, "curve", "--params", params), "curve.txt")
+def core_curve(env, band, folder_name="curve"):
+    """A band's curve on the whole core, with the behavioural clock path's fit"""
+    return output(run_script(env, "curve", "--band", band, folder_name=folder_name), "curve.txt")
+
+
+def fits_and_curve(env):
+    """The block fits and, beside them, the preset band's curve on the whole core"""
+    guess = PRESET_GUESS.get(env.corner, 6)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        params = pool.submit(block_fits, env)
+        curve = pool.submit(core_curve, env, guess)
+        params = params.result()
+        band, _ = fit_choice(params)
+        try:
+            curve = curve.result()
+        except RunError:
+            if band == guess:
+                raise
+    if band != guess:
+        print(f"the fits picked band {band}, the curve ran on band {guess}; the curve runs again", file=sys.stderr)
+        curve = core_curve(env, band, "curve_preset")
+    if read_curve(curve.read_text())[0] != band:
+        raise RunError(f"the curve is not of the preset band {band}")
+    return params, curve
 
 
 def core_gains(env, params, curve):

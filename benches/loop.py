@@ -657,20 +657,18 @@ def model_comparison(env, fitted, band, tpul, points, freqs, waves, edges):
 def corner_start(env):
     """Block fits, then the preset band's curve on the whole core, both made in this run."""
     try:
-        params = corner_runs.block_fits(env)
-        curve = corner_runs.core_curve(env, params)
+        params, curve = corner_runs.fits_and_curve(env)
     except corner_runs.RunError as error:
         raise SystemExit(f"loop: {error}") from None
     return params, curve
 
 
-def main_curve(env, params):
-    """The preset band's curve on the whole core and the behavioural clock's fit, into curve.txt."""
-    band, _ = fit_choice(params)
+def main_curve(env, band):
+    """A band's curve on the whole core and the behavioural clock's fit, into curve.txt."""
     curve_band, points, freqs, fit, found, curve_minutes = tuning_curve(env, band)
     print_curve(curve_band, points, freqs, fit, found, curve_minutes)
     if curve_band != band:
-        raise SystemExit(f"loop: the curve moved to band {curve_band} from the preset band {band}")
+        raise SystemExit(f"loop: the curve moved to band {curve_band} from band {band}")
     clock = clock_fit_values(fit, points, freqs, found[0], env.vdd)
     text = curve_file_text(env.corner, band, points, freqs, found, (fit["ref_delay"], fit["osc_cm"]), clock)
     (env.folder / "curve.txt").write_text(text)
@@ -763,13 +761,13 @@ def main_region2(env):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("job", choices=["curve", "loop", "loop_full", "region2"])
-    parser.add_argument("--params", type=Path, help="the block fits' parameter file, for the curve")
+    parser.add_argument("--band", type=int, choices=range(16), help="the band of the curve")
     args = parser.parse_args()
     env = Environment()
     if args.job == "curve":
-        if args.params is None:
-            raise SystemExit("loop: the curve needs --params")
-        main_curve(env, args.params)
+        if args.band is None:
+            raise SystemExit("loop: the curve needs --band")
+        main_curve(env, args.band)
         return
     {"loop": main_loop, "loop_full": main_loop_full, "region2": main_region2}[args.job](env)
 

@@ -173,16 +173,20 @@ def logic_source(name, start, change_at):
 REF_START_HIGH = 1e-9
 
 
-def reference_source(first_edge, delay=REF_RAMP):
-    """100 MHz reference, 50 ps edges, through a kit clock buffer, high until REF_START_HIGH.
+def reference_source(first_edge, delay=REF_RAMP, name="ref", held=False):
+    """100 MHz reference, 50 ps edges, through a kit clock buffer, high until REF_START_HIGH, on the net `name`.
 
-    The start is a second source in series, so that the edges stay the pulse's own, which the loop decks alter.
+    The start is a second source in series, so that the edges stay the pulse's own, which the loop decks alter. A
+    held reference has the same start and then stays low.
     """
+    start = f"pwl(0 {{vdd}} {REF_START_HIGH:.4e} {{vdd}} {REF_START_HIGH + 50e-12:.4e} 0)"
+    driver = f"x{name}_drv {name}_in 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__clkbuf_4"
+    if held:
+        return [f"v{name}_in {name}_in 0 {start}", driver]
     if first_edge - delay <= REF_START_HIGH + 1e-9:
         raise SystemExit("characterise: the reference's first edge comes before its start has settled")
-    return [f"vref_in ref_in ref_start pulse(0 {{vdd}} {first_edge - delay:.6e} {REF_PULSE})",
-            f"vref_start ref_start 0 pwl(0 {{vdd}} {REF_START_HIGH:.4e} {{vdd}} {REF_START_HIGH + 50e-12:.4e} 0)",
-            "xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4"]
+    return [f"v{name}_in {name}_in {name}_start pulse(0 {{vdd}} {first_edge - delay:.6e} {REF_PULSE})",
+            f"v{name}_start {name}_start 0 {start}", driver]
 
 
 OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n")
@@ -250,15 +254,15 @@ def curve_points(centre):
     return [round(min(1.3, max(0.5, centre + offset)), 4) for offset in CURVE_OFFSETS]
 
 
-def tank_start(common_mode):
-    """Initial conditions that kick the tank by 0.1 V about the common mode it oscillates at.
+def tank_start(common_mode, clock="xcore.xclock"):
+    """Initial conditions that kick the tank of the given clock path by 0.1 V about the common mode it oscillates at.
 
     The tank's coupling capacitors to the varactor gates and wells are charged at the operating point. Kicked about
     any other common mode, the tank moves their charge onto vvar and vctrl as it starts, and vvar's 5 pF takes
     about 100 ns to give it back, which shows as a slow drift of the frequency.
     """
-    return (f"v(xcore.xclock.osc_p)={common_mode + OSC_KICK / 2:.4f} "
-            f"v(xcore.xclock.osc_n)={common_mode - OSC_KICK / 2:.4f}")
+    return (f"v({clock}.osc_p)={common_mode + OSC_KICK / 2:.4f} "
+            f"v({clock}.osc_n)={common_mode - OSC_KICK / 2:.4f}")
 
 
 def curve_deck(env, lines, band, points, name, common_mode, stop=None):

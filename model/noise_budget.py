@@ -18,7 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
-from model.characterise import common_lines, printed, run_ngspice  # noqa: E402
+from model.characterise import CODES, common_lines, printed, reference_source, run_ngspice, tank_start  # noqa: E402
+from model.fit import swing_ladder  # noqa: E402
 
 F_OUT = 3.2e9
 F_REF = 100e6
@@ -726,13 +727,33 @@ def detector_noise(env, lines, params, vctrl, tank_cm):
     return found, trip_v
 
 
-# reference spur
+# reference spur: the lock state
 
-def spur_run(env, lines, params, vctrl):
-    """vctrl at lock from the sampler, pump and loop filter, driven as in the pump testbench."""
+# the first reference edge at 7.5 ns, after the pulser's flip-flops have flushed their start-up state
+SPUR_EDGE = 7.376e-9
+SPUR_HELD = 7.75e-9
+# Each held cycle's edge comes this much later against the I clock than the one before, which gives the pump's gain.
+# The first held cycle nets more charge than the next ones while the pump's servo settles, so the two after it are
+# measured.
+SPUR_PROBE = 5e-12
+SPUR_HELD_CYCLES = 3
+# a cycle's window starts this long before its reference edge, between two pulses
+CYCLE_LEAD = 1e-9
+# the pump's output settles this long after its pulse ends
+PULSE_TAIL = 0.3e-9
+# the free run lets vctrl go before its first edge, then settles for two cycles and measures two
+SPUR_RELEASE = 7e-9
+SPUR_SETTLE = 2
+SPUR_MEASURED = 2
+SPUR_STEP = 3e-12
+
+
+def lock_state_body(params, reference, hold):
+    """Sampler, pump, the helper's pump and the loop filter on vctrl, each through an ammeter, driven as in the
+    pump testbench. The codes are those at CLOSE, with the helper's PFD idle so that up and dn stay low."""
     t0, t1, t2 = tpul_bits(params["tpul_code"])
     codes = {"tpul0": t0 != "0", "tpul1": t1 != "0", "tpul2": t2 != "0", "pump_en": True}
-    body = [
+    return [
         "vdd vdd 0 {vdd}",
         "vdrv drv 0 {vdd}",
         # divider outputs at 1.6 GHz through the follower's 200 ohm
@@ -741,8 +762,7 @@ def spur_run(env, lines, params, vctrl):
         "vqp sqp 0 sin(0.75 0.25 1.6g 0 0 90)",
         "vqn sqn 0 sin(0.75 0.25 1.6g 0 0 270)",
         *[f"xr{name} s{name} {name} 0 sky130_fd_pr__res_high_po w=5.73 l=2.3" for name in ("ip", "in", "qp", "qn")],
-        # reference edge near the I falling zero crossing, moved below so that the held I sample is zero
-        f"vrefin refin 0 pulse({env.vdd} 0 {SPUR_EDGE:.4e} 50p 50p 4.95n 10n)",
+        reference,
         "xrefdrv refin 0 0 drv drv ref sky130_fd_sc_hd__inv_2",
         "xrefbuf ref 0 0 vdd vdd ref_buf sky130_fd_sc_hd__buf_4",
         "xcmpdly ref_buf 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__dlygate4sd3_1",
@@ -754,49 +774,168 @@ def spur_run(env, lines, params, vctrl):
             f"x{name} {name}_in 0 0 drv drv {name} sky130_fd_sc_hd__inv_1")],
         "iib ib 0 20u",
         "iibd ibd 0 20u",
-        "xp ref_buf ip in qp qn si_p si_n tpul0 tpul1 tpul2 pump_en vctrl ib ibd vdd 0 pump",
-        "xlf vctrl 0 0 0 vdd 0 loop_filter",
-        f".ic v(vctrl)={vctrl:.4f} v(xlf.c1)={vctrl:.4f}",
+        "iibf ib_fll 0 20u",
+        *swing_ladder("vdd"),
+        *hold,
+        "vam_pump vctrl vctrl_pump 0",
+        "vam_helper vctrl vctrl_helper 0",
+        "vam_filter vctrl vctrl_filter 0",
+        "xp ref_buf ip in qp qn si_p si_n tpul0 tpul1 tpul2 pump_en vctrl_pump ib ibd vdd 0 pump",
+        "xfll 0 0 vctrl_helper tpul0 tpul1 tpul2 ib_fll vref vdd 0 fll_pump",
+        f"xlf vctrl_filter {tie(CODES['preset'])} {tie(CODES['psel0'])} {tie(CODES['psel1'])} vdd 0 loop_filter",
     ]
-    slope = held_slope(params)
+
+
+def balance_run(env, lines, params, vctrl):
+    """Reference cycles with vctrl held at lock, each edge SPUR_PROBE later against the I clock than the one
+    before. A first short run moves the edges so that the first held I sample is near zero."""
+    reference = (f"vrefin refin 0 pulse({env.vdd} 0 {SPUR_EDGE:.4e} 50p 50p 4.95n "
+                 f"{T_REF + SPUR_PROBE:.4e})")
+    body = lock_state_body(params, reference, [f"vhold vctrl 0 {vctrl:.4f}"])
     align = [
-        f"tran 3e-12 {SPUR_HELD:.4e} 0 3e-12",
+        f"tran {SPUR_STEP:.3e} {SPUR_HELD:.4e} 0 {SPUR_STEP:.3e}",
         f"meas tran heldp find v(si_p) at={SPUR_HELD:.4e}",
         f"meas tran heldn find v(si_n) at={SPUR_HELD:.4e}",
-        f"let shift = (heldp - heldn) / {slope:.5e}",
+        f"let shift = (heldp - heldn) / {held_slope(params):.5e}",
         f"let edge = {SPUR_EDGE:.4e} + shift",
-        f"alter @vrefin[pulse] = [ {env.vdd} 0 $&edge 50p 50p 4.95n 10n ]",
-        "echo spur_shift_ps = $&shift",
+        f"alter @vrefin[pulse] = [ {env.vdd} 0 $&edge 50p 50p 4.95n {T_REF + SPUR_PROBE:.4e} ]",
+        "echo spur_align_s = $&shift",
     ]
-    waves, text = transient_deck(env, lines, "Hydrel reference spur: sampler, pump and loop filter at lock", body,
-                                 SPUR_STOP, 0.0, 3e-12, "v(vctrl) v(ref) v(xsmp.track) v(si_p) v(si_n)", "spur",
+    stop = SPUR_EDGE + SPUR_HELD_CYCLES * (T_REF + SPUR_PROBE) - CYCLE_LEAD + 0.6e-9
+    waves, text = transient_deck(env, lines, "Hydrel reference spur: the balance on vctrl held at lock", body, stop,
+                                 0.0, SPUR_STEP,
+                                 "i(vam_pump) i(vam_helper) i(vam_filter) v(ref) v(xp.pulse_n)", "spur_balance",
                                  before=align)
-    return waves, printed(text, "spur_shift_ps")
+    return waves, SPUR_EDGE + printed(text, "spur_align_s")
 
 
-# the first reference edge at 7.5 ns, after the pulser's flip-flops have flushed their start-up state
-SPUR_EDGE = 7.376e-9
-SPUR_HELD = 7.75e-9
-SPUR_WINDOW = (8.5e-9, 18.5e-9)
-SPUR_STOP = 19e-9
+def lock_run(env, lines, params, vctrl, edge, name):
+    """vctrl on the loop filter, let go at SPUR_RELEASE, with the reference edge at `edge` every cycle."""
+    reference = f"vrefin refin 0 pulse({env.vdd} 0 {edge:.6e} 50p 50p 4.95n {T_REF:.4e})"
+    hold = [f"vhold hold 0 {vctrl:.4f}",
+            f"vrelease release 0 pwl(0 {env.vdd} {SPUR_RELEASE:.4e} {env.vdd} {SPUR_RELEASE + 50e-12:.4e} 0)",
+            "shold hold vctrl release 0 release_switch",
+            ".model release_switch sw vt=0.5 ron=1m roff=1e12"]
+    body = lock_state_body(params, reference, hold)
+    stop = edge + (SPUR_SETTLE + SPUR_MEASURED) * T_REF
+    waves, _ = transient_deck(env, lines, "Hydrel reference spur: vctrl on the loop filter at lock", body, stop, 0.0,
+                              SPUR_STEP, "v(vctrl) v(xlf.c1) v(ref) v(xsmp.track)", name)
+    return waves
 
 
-def ripple_peak(time, value, window=SPUR_WINDOW, frequency=F_REF):
-    """Peak of the fundamental at `frequency` over whole periods, with the net change per period taken out."""
+def column(waves, name):
+    if name not in waves:
+        raise NoiseError(f"the waveform has no {name}")
+    return np.asarray(waves[name], dtype=float)
+
+
+def window_mean(time, value, start, stop):
+    """Mean over [start, stop] by the trapezoid rule, the ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise NoiseError(f"the waveform does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def rising_edges(time, ref, vdd):
+    edges = measure.crossings(time, ref, vdd / 2, "rise")
+    if len(edges) == 0:
+        raise NoiseError("the reference never rises")
+    return edges
+
+
+def held_cycles(waves, vdd, count=SPUR_HELD_CYCLES):
+    """Net current onto vctrl over each held cycle, and the steady current that the pump's pulse must return: the
+    helper's pump and the filter over the whole cycle and the pump between its pulses."""
+    time = column(waves, "time")
+    into = {name: -column(waves, f"i(vam_{name})") for name in ("pump", "helper", "filter")}
+    edges = rising_edges(time, column(waves, "v(ref)"), vdd)
+    if len(edges) < count:
+        raise NoiseError(f"{len(edges)} reference edges in the held run, {count} expected")
+    pulse_ends = measure.crossings(time, column(waves, "v(xp.pulse_n)"), vdd / 2, "fall")
+    cycles = []
+    for edge in edges[:count]:
+        start, stop = edge - CYCLE_LEAD, edge - CYCLE_LEAD + T_REF
+        ends = pulse_ends[(pulse_ends > edge) & (pulse_ends < stop)]
+        if len(ends) != 1:
+            raise NoiseError(f"{len(ends)} pump pulses end in the cycle from {edge * 1e9:.3f} ns")
+        net = sum(window_mean(time, current, start, stop) for current in into.values())
+        steady = (window_mean(time, into["helper"] + into["filter"], start, stop)
+                  + window_mean(time, into["pump"], ends[0] + PULSE_TAIL, stop))
+        cycles.append({"edge": float(edge), "net": net, "steady": steady})
+    return cycles
+
+
+def zero_net_shift(first, second, probe):
+    """Edge shift from the first cycle at which the net charge per cycle is zero, by the secant through the first
+    cycle's net current and the second's, taken `probe` later."""
+    if not all(map(math.isfinite, (first, second, probe))) or probe == 0:
+        raise NoiseError("the held cycles' currents or the probe are not usable numbers")
+    if second == first:
+        raise NoiseError("the probe edge did not move the net current")
+    shift = -first * probe / (second - first)
+    if abs(shift) > 20 * abs(probe):
+        raise NoiseError(f"the zero-net edge is {shift * 1e12:.1f} ps away, far outside the probe's "
+                         f"{probe * 1e12:.1f} ps")
+    return shift
+
+
+def fundamental(time, value, window, frequency=F_REF):
+    """Complex amplitude of the component at `frequency` over whole periods, with the net change over the window
+    spread evenly and taken out. A value A sin(2 pi f t - phi) gives A exp(-j (phi + pi / 2))."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise NoiseError("the waveform is empty or its columns differ in length")
     if time[0] > window[0] or time[-1] < window[1]:
-        raise NoiseError("the waveform does not cover the ripple window")
+        raise NoiseError("the waveform does not cover the window")
     cycles = (window[1] - window[0]) * frequency
     if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise NoiseError("the ripple window is not a whole number of periods")
+        raise NoiseError("the window is not a whole number of periods")
     grid = np.linspace(window[0], window[1], int(round(cycles)) * 2000, endpoint=False)
     samples = np.interp(grid, time, value)
-    # The net change over the window is spread evenly, as if a steady current took the net charge away. In lock
-    # the phase settles where the pulse itself nets to zero, so this errs on the high side.
     slope = (np.interp(window[1], time, value) - np.interp(window[0], time, value)) / (window[1] - window[0])
     rest = samples - slope * (grid - grid[0])
-    phasor = np.mean(rest * np.exp(-2j * np.pi * frequency * grid))
-    return 2 * abs(phasor), slope
+    return complex(2 * np.mean(rest * np.exp(-2j * np.pi * frequency * grid))), float(slope)
+
+
+def ripple_peak(time, value, window, frequency=F_REF):
+    """Peak of the fundamental at `frequency` over whole periods, with the net change per period taken out."""
+    phasor, slope = fundamental(time, value, window, frequency)
+    return abs(phasor), slope
+
+
+def lock_ripple(waves, vdd, c1, c2):
+    """vctrl's 100 MHz component over the measured cycles of the free run, the peak of each measured cycle alone,
+    and the net charge per cycle on the filter's capacitors c1 and c2."""
+    time = column(waves, "time")
+    vctrl = column(waves, "v(vctrl)")
+    edges = rising_edges(time, column(waves, "v(ref)"), vdd)
+    if len(edges) < SPUR_SETTLE + SPUR_MEASURED:
+        raise NoiseError(f"{len(edges)} reference edges in the free run, {SPUR_SETTLE + SPUR_MEASURED} expected")
+    start = edges[SPUR_SETTLE] - CYCLE_LEAD
+    stop = start + SPUR_MEASURED * T_REF
+    phasor, _ = fundamental(time, vctrl, (start, stop))
+    each = [ripple_peak(time, vctrl, (start + k * T_REF, start + (k + 1) * T_REF))[0] for k in range(SPUR_MEASURED)]
+    charge = c1 * column(waves, "v(xlf.c1)") + c2 * vctrl
+    net = (np.interp(stop, time, charge) - np.interp(start, time, charge)) / SPUR_MEASURED
+    return phasor, each, float(net)
+
+
+def at_zero_net(first, second):
+    """The ripple's component where the net charge per cycle is zero, on the line through two free runs, each
+    given as (component, net charge per cycle)."""
+    (near, near_net), (far, far_net) = first, second
+    if not all(map(math.isfinite, (near_net, far_net, abs(near), abs(far)))):
+        raise NoiseError("a free run's ripple or net charge is not a usable number")
+    if far_net == near_net:
+        raise NoiseError("the second free run's edge did not move its net charge")
+    weight = -near_net / (far_net - near_net)
+    if not -1 <= weight <= 2:
+        raise NoiseError(f"the free runs' net charges {near_net * 1e15:.3f} and {far_net * 1e15:.3f} fC do not bracket "
+                         f"zero closely enough")
+    return near + weight * (far - near)
 
 
 def spur_dbc(kvco, ripple, reference=F_REF):
@@ -804,6 +943,135 @@ def spur_dbc(kvco, ripple, reference=F_REF):
     if ripple <= 0 or kvco <= 0:
         raise NoiseError("ripple and Kvco must be positive for a spur")
     return 20 * math.log10(kvco * ripple / (2 * reference))
+
+
+def lock_state(env, lines, params, vctrl):
+    """The lock-state term: the steady current on vctrl, the edge at which each cycle nets zero charge, and the
+    ripple on the filter there."""
+    before = cpu_minutes()
+    held, aligned = balance_run(env, lines, params, vctrl)
+    first, *measured = held_cycles(held, env.vdd)
+    phases = [cycle["edge"] - first["edge"] - k * T_REF for k, cycle in enumerate(measured, start=1)]
+    probe = phases[1] - phases[0]
+    edge = aligned + phases[0] + zero_net_shift(measured[0]["net"], measured[1]["net"], probe)
+    # Charge per cycle per second of edge shift. The pump's servo follows vctrl, so a free vctrl moves the pulse's
+    # charge a little, and a second free run, moved by this gain, brackets the zero.
+    gain = (measured[1]["net"] - measured[0]["net"]) * T_REF / probe
+    runs = []
+    for number in (1, 2):
+        waves = lock_run(env, lines, params, vctrl, edge, f"spur_lock{number}")
+        runs.append((edge, *lock_ripple(waves, env.vdd, params["lf_c1"], params["lf_c2"])))
+        edge -= runs[-1][3] / gain
+    ripple = abs(at_zero_net(*[(phasor, net) for _, phasor, _, net in runs]))
+    return {
+        "balance": measured[0]["steady"],
+        "edge_shift": [run[0] - SPUR_EDGE for run in runs],
+        "ripple": ripple,
+        "ripple_runs": [abs(run[1]) for run in runs],
+        "ripple_cycles": runs[-1][2],
+        "net": [run[3] for run in runs],
+        "dbc": spur_dbc(params["kvco"], ripple),
+        "slew": falling_slew(column(waves, "time"), column(waves, "v(xsmp.track)"), env.vdd / 2),
+        "minutes": cpu_minutes() - before,
+    }
+
+
+# reference spur: the sampler's kick-back
+
+# The tanks start at 0 and the kicked copy's first reference edge comes when they have reached full swing. The
+# window starts a quarter period after that edge, between the sampler's two switchings of a cycle.
+KICK_EDGE = 4e-9
+KICK_PERIODS = 2
+KICK_WINDOW = (KICK_EDGE + T_REF / 4, KICK_EDGE + T_REF / 4 + KICK_PERIODS * T_REF)
+# a 4 ps ceiling stopped the run on a step too small in the output buffer
+KICK_STEP = 3e-12
+KICK_COPIES = ("kicked", "quiet")
+
+
+def kick_copy(params, name, tpul):
+    """One clock path with the sampler, the pump and both comparators on its I/Q, on the shared vctrl and vvar"""
+    return [
+        *[f"iib{block}_{name} ib_{block}_{name} 0 20u" for block in ("osc", "div", "buf", "pump", "pbuf")],
+        f"xclock_{name} vctrl vvar {band_bits(params['preset_band'])} ib_osc_{name} ib_div_{name} ib_buf_{name} "
+        f"idle vdd out_p_{name} out_n_{name} i_p_{name} i_n_{name} q_p_{name} q_n_{name} fb_{name} vref_{name} "
+        f"vdd 0 hydrel_clock",
+        f"xcop_{name} out_p_{name} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85",
+        f"xcon_{name} out_n_{name} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85",
+        f"xsampler_{name} ref_{name} i_p_{name} i_n_{name} q_p_{name} q_n_{name} si_p_{name} si_n_{name} "
+        f"sq_p_{name} sq_n_{name} vdd 0 sampler",
+        f"xpump_{name} idle i_p_{name} i_n_{name} q_p_{name} q_n_{name} si_p_{name} si_n_{name} {' '.join(tpul)} 0 "
+        f"vctrl ib_pump_{name} ib_pbuf_{name} vdd 0 pump",
+        f"xcmpq_{name} 0 sq_n_{name} sq_p_{name} com_q_{name} vdd 0 comparator",
+        f"xcmpi_{name} 0 si_p_{name} si_n_{name} com_i_{name} vdd 0 comparator",
+    ]
+
+
+def kick_run(env, lines, params, vctrl, tank_cm):
+    """Two copies of the clock path and sampler at the lock vctrl, started alike, one sampler clocked."""
+    body = [
+        "vdd vdd 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        f"vctl vctrl 0 {vctrl:.4f}",
+        "vvar vvar 0 1.2",
+        # the pump and div16 of both copies see an idle reference, and div16 is held in reset
+        *reference_source(KICK_EDGE, name="idle", held=True),
+        # only the kicked copy's sampler is clocked
+        *reference_source(KICK_EDGE, name="ref_kicked"),
+        *reference_source(KICK_EDGE, name="ref_quiet", held=True),
+        *[line for name in KICK_COPIES for line in kick_copy(params, name, tpul_bits(params["tpul_code"]))],
+        ".ic " + " ".join(tank_start(tank_cm, f"xclock_{name}") for name in KICK_COPIES),
+    ]
+    probes = " ".join(f"v(xclock_{name}.osc_p) v(xclock_{name}.osc_n)" for name in KICK_COPIES)
+    waves, _ = transient_deck(env, lines, "Hydrel reference spur: the sampler's kick-back into the tank", body,
+                              KICK_WINDOW[1] + 0.5e-9, 0.0, KICK_STEP, probes + " v(ref_kicked)", "spur_kick")
+    return waves
+
+
+def crossing_lag(time, kicked, quiet):
+    """Rising zero crossings of two oscillators started alike, paired in order: the quiet one's crossing times and
+    how much later the kicked one crosses."""
+    first = measure.crossings(time, kicked, 0.0, "rise")
+    second = measure.crossings(time, quiet, 0.0, "rise")
+    if min(len(first), len(second)) < 8:
+        raise NoiseError("an oscillator of the kick-back run did not start")
+    count = min(len(first), len(second))
+    lag = first[:count] - second[:count]
+    period = float(np.median(np.diff(second)))
+    if np.any(np.abs(lag) > period / 4):
+        raise NoiseError("the two oscillators of the kick-back run are more than a quarter period apart")
+    return second[:count], lag
+
+
+def kick_timing(waves, window=KICK_WINDOW):
+    """Peak of the 100 MHz timing modulation that the sampler's kick-back puts on the tank, and the lag gained per
+    reference period."""
+    time = column(waves, "time")
+    diffs = [column(waves, f"v(xclock_{name}.osc_p)") - column(waves, f"v(xclock_{name}.osc_n)")
+             for name in KICK_COPIES]
+    times, lag = crossing_lag(time, *diffs)
+    phasor, slope = fundamental(times, lag, window)
+    return abs(phasor), slope * T_REF
+
+
+def pm_sideband_dbc(peak_time, carrier=F_OUT):
+    """Narrowband PM sideband of a sinusoidal timing deviation of the given peak. The phase swings by
+    beta = 2 pi f_out dt and each sideband carries beta / 2 of the carrier: 20 log10(pi f_out dt)."""
+    if not peak_time > 0:
+        raise NoiseError("the timing deviation must be positive for a spur")
+    return 20 * math.log10(math.pi * carrier * peak_time)
+
+
+def amplitude_sum_dbc(*terms):
+    """Sidebands in dBc added as amplitudes, in phase: the worst case."""
+    if not terms or not all(math.isfinite(term) for term in terms):
+        raise NoiseError("every spur term must be a finite dBc figure")
+    return 20 * math.log10(sum(10 ** (term / 20) for term in terms))
+
+
+def kick_back(env, lines, params, vctrl, tank_cm):
+    before = cpu_minutes()
+    peak, step = kick_timing(kick_run(env, lines, params, vctrl, tank_cm))
+    return {"peak": peak, "step": step, "dbc": pm_sideband_dbc(peak), "minutes": cpu_minutes() - before}
 
 
 def falling_slew(time, value, level):
@@ -887,10 +1155,11 @@ def estimate(env, params, plot_path):
     # detector side and spur
     detector, trip_v = detector_noise(env, lines, params, vctrl, tank_cm)
     report_cpu("detector .noise")
-    waves, spur_shift = spur_run(env, lines, params, vctrl)
-    report_cpu("spur")
-    ripple, drift = ripple_peak(waves["time"], waves["v(vctrl)"])
-    slew = falling_slew(waves["time"], waves["v(xsmp.track)"], env.vdd / 2)
+    lock = lock_state(env, lines, params, vctrl)
+    report_cpu("spur, lock state")
+    kick = kick_back(env, lines, params, vctrl, tank_cm)
+    report_cpu("spur, kick-back")
+    slew = lock["slew"]
 
     def sources(f):
         empty = np.zeros_like(f)
@@ -940,10 +1209,9 @@ def estimate(env, params, plot_path):
     return {
         "jitter_ps": total * 1e12,
         "contributions_ps": {name: value * 1e12 for name, value in jitter.items()},
-        "spur_dbc": spur_dbc(kvco, ripple),
-        "ripple_mv": ripple * 1e3,
-        "spur_shift_ps": spur_shift * 1e12,
-        "drift_mv_cycle": drift * T_REF * 1e3,
+        "spur_dbc": amplitude_sum_dbc(lock["dbc"], kick["dbc"]),
+        "lock": lock,
+        "kick": kick,
         "vctrl": vctrl,
         "on_curve": on_curve,
         "osc_ghz": 1e-9 / kicks["period"],
@@ -1004,6 +1272,27 @@ def main():
     print_figures(found)
 
 
+def print_spur(found):
+    lock, kick = found["lock"], found["kick"]
+    print("The spur lines below are schematic estimates too: the ripple that the lock-state current leaves on vctrl,")
+    print("and the sampler's kick-back through the divider into the tank, summed as amplitudes in phase.")
+    print(f"spur_dbc = {found['spur_dbc']:.2f}")
+    print(f"spur_lock_state_dbc = {lock['dbc']:.2f}")
+    print(f"spur_kick_dbc = {kick['dbc']:.2f}")
+    print(f"spur_balance_ua = {lock['balance'] * 1e6:.4f}")
+    print(f"spur_ripple_mv = {lock['ripple'] * 1e3:.5f}")
+    for number, (shift, ripple, net) in enumerate(zip(lock["edge_shift"], lock["ripple_runs"], lock["net"]), start=1):
+        print(f"spur_free_run{number}_edge_shift_ps = {shift * 1e12:.3f}")
+        print(f"spur_free_run{number}_ripple_mv = {ripple * 1e3:.5f}")
+        print(f"spur_free_run{number}_net_fc_cycle = {net * 1e15:.4f}")
+    for number, ripple in enumerate(lock["ripple_cycles"], start=SPUR_SETTLE + 1):
+        print(f"spur_free_run2_cycle{number}_ripple_mv = {ripple * 1e3:.5f}")
+    print(f"spur_kick_ps = {kick['peak'] * 1e12:.6f}")
+    print(f"spur_kick_step_ps = {kick['step'] * 1e12:.6f}")
+    print(f"spur_lock_state_cpu_min = {lock['minutes']:.2f}")
+    print(f"spur_kick_cpu_min = {kick['minutes']:.2f}")
+
+
 def print_figures(found):
     print("Jitter and spur below are schematic estimates: ngspice devices are silent in transient, so the jitter")
     print("comes from .noise at bias points and the oscillator's charge-kick sensitivity, not from a noisy run.")
@@ -1011,10 +1300,7 @@ def print_figures(found):
     print(f"jitter_ps = {found['jitter_ps']:.4f}")
     for name, value in found["contributions_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
-    print(f"spur_dbc = {found['spur_dbc']:.2f}")
-    print(f"spur_ripple_mv = {found['ripple_mv']:.4f}")
-    print(f"spur_step_mv_cycle = {found['drift_mv_cycle']:.4f}")
-    print(f"spur_edge_shift_ps = {found['spur_shift_ps']:.2f}")
+    print_spur(found)
     print(f"noise_vctrl_v = {found['vctrl']:.4f}")
     print(f"noise_osc_ghz = {found['osc_ghz']:.5f}")
     print(f"noise_kicks = {found['kicks']}")

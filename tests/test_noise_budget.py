@@ -224,6 +224,162 @@ def test_ripple_window_must_be_whole_periods_and_covered():
         nb.ripple_peak(time, np.zeros_like(time), (25e-9, 45e-9))
 
 
+def test_pm_sideband_against_the_spectrum_of_a_modulated_carrier():
+    # 3.2 GHz carrier, its timing swung by 0.5 ps peak at 100 MHz: J1(beta) / J0(beta) with beta = 2 pi f dt
+    peak = 0.5e-12
+    time = np.arange(4096) * 10e-9 / 4096
+    wave = np.cos(2 * np.pi * 3.2e9 * (time - peak * np.sin(2 * np.pi * 100e6 * time)))
+    spectrum = np.abs(np.fft.rfft(wave))
+    assert nb.pm_sideband_dbc(peak) == pytest.approx(20 * math.log10(spectrum[33] / spectrum[32]), abs=0.01)
+    assert nb.pm_sideband_dbc(peak) == pytest.approx(-45.97, abs=0.01)
+
+
+def test_pm_sideband_needs_a_positive_timing():
+    for peak in (0.0, -1e-12, float("nan")):
+        with pytest.raises(nb.NoiseError):
+            nb.pm_sideband_dbc(peak)
+
+
+def test_spur_terms_add_as_amplitudes_in_either_order():
+    expected = 20 * math.log10(1e-3 + 1e-4)
+    assert nb.amplitude_sum_dbc(-60.0, -80.0) == pytest.approx(expected, abs=1e-9)
+    assert nb.amplitude_sum_dbc(-80.0, -60.0) == pytest.approx(expected, abs=1e-9)
+    assert nb.amplitude_sum_dbc(-70.0, -70.0) == pytest.approx(-70.0 + 20 * math.log10(2), abs=1e-9)
+    for terms in ((), (-60.0, float("nan")), (-60.0, float("inf"))):
+        with pytest.raises(nb.NoiseError):
+            nb.amplitude_sum_dbc(*terms)
+
+
+def test_fundamental_keeps_the_phase_and_ignores_the_second_harmonic():
+    time = np.linspace(0, 30e-9, 30001)
+    wave = 3e-3 * np.sin(2 * np.pi * 100e6 * time - 0.5) + 5e-3 * np.sin(2 * np.pi * 200e6 * time) + 2e-3 * time / 10e-9
+    phasor, slope = nb.fundamental(time, wave, (5e-9, 25e-9))
+    assert phasor == pytest.approx(3e-3 * np.exp(-1j * (0.5 + math.pi / 2)), abs=1e-6)
+    assert slope * 10e-9 == pytest.approx(2e-3, rel=1e-3)
+    inverted, _ = nb.fundamental(time, -wave, (5e-9, 25e-9))
+    assert inverted == pytest.approx(-phasor, abs=1e-9)
+
+
+def tanks(lag, stop=27e-9, step=1e-12, period=1 / 3.2e9):
+    """Columns of a kick-back run: the quiet tank a clean sine, the kicked one the same sine crossing lag(t) later."""
+    time = np.arange(0, stop, step)
+    quiet = 0.6 * np.sin(2 * np.pi * time / period)
+    kicked = 0.6 * np.sin(2 * np.pi * (time - lag(time)) / period)
+    return {"time": time, "v(xclock_kicked.osc_p)": 0.6 + kicked / 2, "v(xclock_kicked.osc_n)": 0.6 - kicked / 2,
+            "v(xclock_quiet.osc_p)": 0.6 + quiet / 2, "v(xclock_quiet.osc_n)": 0.6 - quiet / 2}
+
+
+def test_kick_timing_of_a_sinusoid_with_a_trend():
+    waves = tanks(lambda t: 0.2e-12 * np.sin(2 * np.pi * 100e6 * t + 0.7) + 0.05e-12 * t / 10e-9)
+    peak, step = nb.kick_timing(waves)
+    assert peak * 1e12 == pytest.approx(0.2, rel=0.01)
+    assert step * 1e12 == pytest.approx(0.05, rel=0.01)
+
+
+def test_kick_timing_of_a_staircase_keeps_its_sign():
+    # a 3 fs step at each reference edge, the edges midway between crossings: a sawtooth of 3 fs / pi
+    edges = 4.21875e-9 + 10e-9 * np.arange(3)
+    waves = tanks(lambda t: 3e-15 * np.sum(t[:, None] > edges[None, :], axis=1))
+    peak, step = nb.kick_timing(waves)
+    assert peak * 1e15 == pytest.approx(3 / math.pi, rel=0.01)
+    assert step * 1e15 == pytest.approx(3, rel=0.01)
+    swapped = dict(waves)
+    for node in ("osc_p", "osc_n"):
+        swapped[f"v(xclock_kicked.{node})"] = waves[f"v(xclock_quiet.{node})"]
+        swapped[f"v(xclock_quiet.{node})"] = waves[f"v(xclock_kicked.{node})"]
+    assert nb.kick_timing(swapped)[1] * 1e15 == pytest.approx(-3, rel=0.01)
+
+
+def test_kick_timing_at_the_second_harmonic_reads_nothing():
+    waves = tanks(lambda t: 0.2e-12 * np.sin(2 * np.pi * 200e6 * t))
+    assert nb.kick_timing(waves)[0] * 1e12 < 1e-3 * 0.2
+
+
+def test_tanks_half_a_period_apart_fail():
+    waves = tanks(lambda t: np.full_like(t, 0.5 / 3.2e9))
+    with pytest.raises(nb.NoiseError):
+        nb.kick_timing(waves)
+
+
+def write_wrdata(path, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_kick_timing_from_a_written_run(tmp_path):
+    path = tmp_path / "spur_kick.txt"
+    write_wrdata(path, tanks(lambda t: 0.2e-12 * np.sin(2 * np.pi * 100e6 * t), step=2e-12))
+    assert nb.kick_timing(measure.read_wrdata(path))[0] * 1e12 == pytest.approx(0.2, rel=0.01)
+
+
+def test_missing_or_garbled_kick_run_fails(tmp_path):
+    waves = tanks(lambda t: 0.2e-12 * np.sin(2 * np.pi * 100e6 * t), step=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    write_wrdata(garbled, waves)
+    text = garbled.read_text().splitlines()
+    text[500] = text[500].replace("e-", "x-", 1)
+    garbled.write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garbled)
+    without = {name: value for name, value in waves.items() if name != "v(xclock_quiet.osc_n)"}
+    with pytest.raises(nb.NoiseError):
+        nb.kick_timing(without)
+    short = {name: value[waves["time"] < 20e-9] for name, value in waves.items()}
+    with pytest.raises(nb.NoiseError):
+        nb.kick_timing(short)
+    still = dict(waves, **{f"v(xclock_kicked.{node})": np.full_like(waves["time"], 0.6) for node in ("osc_p", "osc_n")})
+    with pytest.raises(nb.NoiseError):
+        nb.kick_timing(still)
+
+
+def test_zero_net_shift_by_the_secant():
+    # 4 uA net, 3 uA with the edge 5 ps later: zero at 20 ps; a pump of the other sign moves it the other way
+    assert nb.zero_net_shift(4e-6, 3e-6, 5e-12) * 1e12 == pytest.approx(20)
+    assert nb.zero_net_shift(-4e-6, -3e-6, 5e-12) * 1e12 == pytest.approx(20)
+    assert nb.zero_net_shift(4e-6, 5e-6, 5e-12) * 1e12 == pytest.approx(-20)
+    for first, second in ((1e-6, 1e-6), (float("nan"), 1e-6), (10e-6, 9.9e-6)):
+        with pytest.raises(nb.NoiseError):
+            nb.zero_net_shift(first, second, 5e-12)
+
+
+def held_waves(pump_between, helper, pulse_current, width=1.2e-9, stop=37e-9, step=1e-12):
+    """Columns of a held run: edges at 7.5, 17.505 and 27.51 ns, each pulse 2 ns after its edge. The ammeters read
+    the current into each block, the opposite of the current onto vctrl."""
+    time = np.arange(0, stop, step)
+    edges = (7.5e-9, 17.505e-9, 27.51e-9)
+    ref = np.zeros_like(time)
+    pulse = np.zeros_like(time)
+    pump = np.full_like(time, pump_between)
+    for edge, current in zip(edges, pulse_current):
+        ref[(time >= edge) & (time < edge + 5e-9)] = 1.8
+        inside = (time >= edge + 2e-9) & (time < edge + 2e-9 + width)
+        pulse[inside] = 1.8
+        pump[inside] = current
+    return {"time": time, "i(vam_pump)": -pump, "i(vam_helper)": np.full_like(time, -helper),
+            "i(vam_filter)": np.zeros_like(time), "v(ref)": ref, "v(xp.pulse_n)": pulse}
+
+
+def test_held_cycles_read_the_steady_current_and_the_net():
+    cycles = nb.held_cycles(held_waves(0.02e-6, 0.01e-6, (5e-6, -5e-6, 5e-6)), 1.8)
+    assert [cycle["edge"] * 1e9 for cycle in cycles] == pytest.approx([7.5, 17.505, 27.51], abs=2e-3)
+    for cycle, sign in zip(cycles, (1, -1, 1)):
+        assert cycle["steady"] * 1e6 == pytest.approx(0.03, rel=1e-3)
+        assert cycle["net"] * 1e6 == pytest.approx(0.03 * 8.8 / 10 + sign * 5 * 0.12 + 0.01 * 0.12, rel=1e-3)
+
+
+def test_held_run_without_its_pulse_or_a_column_fails():
+    waves = held_waves(0.02e-6, 0.01e-6, (5e-6, -5e-6, 5e-6))
+    with pytest.raises(nb.NoiseError):
+        nb.held_cycles(dict(waves, **{"v(xp.pulse_n)": np.zeros_like(waves["time"])}), 1.8)
+    with pytest.raises(nb.NoiseError):
+        nb.held_cycles({name: value for name, value in waves.items() if name != "i(vam_helper)"}, 1.8)
+    with pytest.raises(nb.NoiseError):
+        nb.held_cycles({name: value[waves["time"] < 30e-9] for name, value in waves.items()}, 1.8)
+
+
 # .noise output and parameter files
 
 NOISE_HEADER = ("frequency onoise.m.xosc.xm1.msky130_fd_pr__nfet_01v8 onoise.m.xosc.xm1.msky130_fd_pr__nfet_01v8.id "
@@ -326,3 +482,41 @@ def test_noise_deck_on_klu_or_without_input_fails(tmp_path, ac, option):
     deck.write_text(NOISE_DECK.format(ac=ac, option=option))
     with pytest.raises(SystemExit):
         nb.run_noise_deck(deck)
+
+
+def free_waves(amplitude, phase, vctrl_slope, c1_slope, edges=4, stop=47e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    ref = np.zeros_like(time)
+    for k in range(edges):
+        ref[(time >= 7.4e-9 + k * 10e-9) & (time < 12.4e-9 + k * 10e-9)] = 1.8
+    vctrl = 1.0 + amplitude * np.sin(2 * np.pi * 100e6 * time + phase) + vctrl_slope * time
+    return {"time": time, "v(vctrl)": vctrl, "v(xlf.c1)": 1.0 + c1_slope * time, "v(ref)": ref}
+
+
+def test_lock_ripple_reads_the_component_and_the_net_charge():
+    # 0.1 mV at 100 MHz; c1 = 40 pF rising 1 uV and c2 = 3 pF rising 10 uV a cycle: 70 aF a cycle
+    waves = free_waves(0.1e-3, 0.3, 10e-6 / 10e-9, 1e-6 / 10e-9)
+    phasor, each, net = nb.lock_ripple(waves, 1.8, 40e-12, 3e-12)
+    assert phasor * 1e3 == pytest.approx(0.1 * np.exp(-1j * (math.pi / 2 - 0.3)), abs=1e-4)
+    assert [peak * 1e3 for peak in each] == pytest.approx([0.1, 0.1], rel=1e-3)
+    assert net * 1e18 == pytest.approx(70, rel=1e-3)
+
+
+def test_free_run_short_of_edges_or_columns_fails():
+    with pytest.raises(nb.NoiseError):
+        nb.lock_ripple(free_waves(0.1e-3, 0.3, 0, 0, edges=3), 1.8, 40e-12, 3e-12)
+    waves = free_waves(0.1e-3, 0.3, 0, 0)
+    with pytest.raises(nb.NoiseError):
+        nb.lock_ripple({name: value for name, value in waves.items() if name != "v(xlf.c1)"}, 1.8, 40e-12, 3e-12)
+    with pytest.raises(nb.NoiseError):
+        nb.lock_ripple({name: value[waves["time"] < 40e-9] for name, value in waves.items()}, 1.8, 40e-12, 3e-12)
+
+
+def test_ripple_at_zero_net_on_the_line_through_two_runs():
+    # nets of +0.6 and -0.2 fC: zero three quarters of the way from the first run to the second, in either order
+    first, second = (1e-4 + 2e-5j, 0.6e-15), (0.6e-4 - 2e-5j, -0.2e-15)
+    assert nb.at_zero_net(first, second) * 1e4 == pytest.approx(0.7 - 0.1j, abs=1e-9)
+    assert nb.at_zero_net(second, first) * 1e4 == pytest.approx(0.7 - 0.1j, abs=1e-9)
+    for bad in ((0.6e-4, 0.6e-15), (0.6e-4, 0.5e-15), (0.6e-4, float("nan"))):
+        with pytest.raises(nb.NoiseError):
+            nb.at_zero_net(first, bad)

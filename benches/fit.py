@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
 from benches.deck import (READ_DELAY, Environment, common_lines, cpu_minutes, key_values, lock_point,  # noqa: E402
-                          printed, pulse_code, run_ngspice)
+                          printed, pulse_code, run_ngspice, swing_ladder)
 from model.phase_model import GAIN_KEYS  # noqa: E402
 
 F_TARGET = 3.2e9
@@ -45,14 +45,6 @@ SAMPLER_PERIOD = 10.03e-9
 SWEEP_PERIOD = 10.01e-9
 SWEEP_FIRST = 4.883e-9
 SWEEP_SPAN = 35e-12
-
-
-def swing_ladder(top):
-    """The divider's swing ladder as a bench stand-in, for the helper pump's V/I converter at vref"""
-    return [f"xrl1 vref {top} 0 sky130_fd_pr__res_high_po_0p35 L=55.4 mult=1 m=1",
-            "xrl2 vcb vref 0 sky130_fd_pr__res_high_po_0p35 L=5.4 mult=1 m=1",
-            "xrl3 0 vcb 0 sky130_fd_pr__res_high_po_0p35 L=93.4 mult=1 m=1",
-            "xcvr vref 0 sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1"]
 
 
 class FitError(Exception):

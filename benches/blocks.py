@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -35,17 +36,17 @@ def main():
     except corner_runs.RunError as error:
         raise SystemExit(f"blocks: {error}") from None
 
-    try:
-        loop = phase_model.figures(params, env.folder / "hydrel_model")
-    except phase_model.ModelError as error:
-        raise SystemExit(f"blocks: {error}") from None
+    # the plant's runs and the noise and spur decks share nothing, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        loop = pool.submit(phase_model.figures, params, env.folder / "hydrel_model")
+        noise = pool.submit(noise_budget.estimate, env, noise_budget.read_params(params),
+                            env.folder / "phase_noise.png")
+        try:
+            loop, noise = loop.result(), noise.result()
+        except (phase_model.ModelError, noise_budget.NoiseError) as error:
+            raise SystemExit(f"blocks: {error}") from None
     for name, value in loop.items():
         print(f"{name} = {shown(value)}")
-
-    try:
-        noise = noise_budget.estimate(env, noise_budget.read_params(params), env.folder / "phase_noise.png")
-    except noise_budget.NoiseError as error:
-        raise SystemExit(f"blocks: {error}") from None
     noise_budget.print_figures(noise)
     print(f"blocks_cpu_min = {cpu_minutes():.2f}")
 

@@ -64,7 +64,7 @@ benches: netlist
 crossings: deps netlist
 	python3 benches/crossings.py
 
-# the blocks bench at tt on this tree and on a copy with the pump's input pair at half width, outside CI: the gains
+# the blocks bench at tt on this tree and on a copy with the pump pair's tail at half width, outside CI: the gains
 # and rows of the copy must follow its netlist
 CHECK_COPY := build/param-check/tree
 CHECK_RUNS := build/param-check/runs
@@ -72,7 +72,7 @@ param-check: deps netlist
 	rm -rf build/param-check
 	mkdir -p $(CHECK_COPY)
 	git archive HEAD | tar -x -C $(CHECK_COPY)
-	cd $(CHECK_COPY) && patch -p1 < $(CURDIR)/tests/cases/pump_pair_half_width.patch && $(MAKE) netlist
+	cd $(CHECK_COPY) && patch -p1 < $(CURDIR)/tests/cases/pump_tail_half_width.patch && $(MAKE) netlist
 	signoff sim $(CONFIG) blocks --corner tt --out $(CHECK_RUNS)/base
 	cd $(CHECK_COPY) && signoff sim $(CONFIG) blocks --corner tt --out $(CURDIR)/$(CHECK_RUNS)/half
 	@for run in base half; do echo "$$run:"; grep -E '^(kd_fc_ps|bandwidth_mhz|phase_margin_deg|lock_time_us) =' \

@@ -26,13 +26,14 @@ voltage and runs 18 ns, past the oscillator's start-up drift (see the note on th
 below and above, follow as steps. Each step is read over the last 2.8 ns of a 14 ns segment, four time constants after
 it, because the varactor wells follow `vctrl` through their feed resistors with about 2.7 ns. `vctrl_start_v` is where
 a quadratic through the three points crosses 3.2 GHz, and `kvco_mhz_v` is its slope there. The preset band and the
-pulse code are those of the corner's committed parameter file (`model/params`), where the GAIN step's pick is made
-from the osc bench's table at the ladder taps.
+pulse code are those of the block fits that the bench runs first, where the GAIN step's pick is made from the preset
+band's frequencies at the ladder taps.
 
-The curve is run by `make curve` (bench `curve`, also the last step of `make params`) and committed as
-`model/params/CORNER.curve.txt` with a digest of every circuit source, like the parameter files. The loop bench reads
-it and refuses a file whose circuits have changed since. It costs 6.35 CPU-minutes at tt on a quiet machine and would
-otherwise sit in front of the settling run at every corner of CI.
+The bench runs the fits and the curve side by side in folders of its run (`fit/`, `curve/`), the curve on the preset
+band that the fits picked on these circuits. When the fits pick another band, the curve runs again on theirs
+(`curve_preset/`). The curve costs 6.35 CPU-minutes at tt on a quiet machine and about 6 to 7.5 with the machine
+full, and it sits in front of the settling run. The loop gains (`gain/`) run beside the settling run and the ten
+transistor cycles.
 
 The same run gives the twin's parameters:
 
@@ -104,10 +105,9 @@ starting step and `vctrl`), with the band and pulse code, for the comparison wit
 
 ## Model comparison
 
-The phase-domain model runs on the corner's committed parameter file with the preset band's curve replaced by the
-quadratic through the committed curve's three points on the whole core (`params_core_curve.txt` in the run folder),
-the loop gains of the corner's gain file, and the loop filter measured again in the run, as the `blocks` bench
-measures it. It starts from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and
+The phase-domain model runs on the bench's own block fits with the preset band's curve replaced by the
+quadratic through its own curve's three points on the whole core (`params_core_curve.txt` in the run folder), and
+the loop gains that it measured in the core. It starts from the transistor cycles' first sampled error and `vctrl` and runs the same ten cycles, and
 `model_error_pct` is the largest difference of the sampled errors as a share of the first error. Both sequences are
 in the transistors' convention, and the model starts from and is read back through the held slope (the model's
 notes, Model comparison).
@@ -131,6 +131,6 @@ The README gives the CPU minutes of each part at each corner from the last CI ru
 what a loop deck costs and why.
 
 Two runs of the identical tt curve deck read 3.20059 and 3.19992 GHz at 0.74 V; their waveforms differ from the first
-time step (2 uV on `osc_p` at 50 fs). `make curve` read 3.2006 GHz at 0.74 V and put the lock point at 0.7294 V,
+time step (2 uV on `osc_p` at 50 fs). An earlier curve run read 3.2006 GHz at 0.74 V and put the lock point at 0.7294 V,
 while a trial of the same deck from a copy of CI's header and netlist read 3.19992 GHz and 0.7415 V. The lock point
 is therefore known to about 12 mV, which the plan's 20 mV allows, and the cause of the difference is not found.

@@ -103,6 +103,7 @@ make test         # what CI runs: netlists, unit tests, then signoff run on ever
 make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
+make param-check  # the blocks bench at tt on this tree and on a copy with the pump pair's tail at half width
 ```
 
 Other targets are `make netlist`, `make benches` (every block bench at tt), `make loop-region2` and `make plots`.

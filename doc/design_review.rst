@@ -356,8 +356,14 @@ named here.
    * - M11
      - The spur reads one test cycle's charge and no kick-back through the divider.
      - major
-     - Not fixed.
-     - Pending: ``spur_lock_state``.
+     - Fixed on the schematic. The spur is the sum, as amplitudes in phase, of two printed terms: the ripple on
+       ``vctrl`` with the edge where each cycle nets zero charge against the lock-state current, and the
+       sampler's kick-back through the divider into the tank, from two copies of the clock path of which one
+       sampler is clocked (``doc/noise_budget.md``). The ``blocks`` runs in ``/tmp/spur/run2``, ``run4`` and
+       ``run3`` (schematic) give -91.8 and -101.7 dBc at tt, -88.1 and -86.9 dBc at slow and -102.5 and
+       -93.3 dBc at fast, -89.4, -81.5 and -90.7 dBc in all.
+     - Known-answer tests of the PM sideband, the crossing-time component, the sum in both orders and the held
+       and free readings; row spur.
    * - M12
      - The README said that the divider adds no noise in band.
      - minor

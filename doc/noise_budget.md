@@ -4,8 +4,8 @@ The specification's jitter row (10 kHz to 10 MHz, at most 1.5 ps rms at the slow
 estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we never read jitter
 from a transient run. `model/noise_budget.py` builds it instead from device noise at the circuit's bias points and
 from simulated sensitivities, shapes each source by the loop, and integrates the result. It also gives the reference
-spur from a short transient of the sampler, pump and loop filter. Every figure on this page is a schematic
-estimate.
+spur, from short transients of the detector at lock and of two copies of the clock path. Every figure on this page is
+a schematic estimate.
 
 ## How the estimate is made
 
@@ -48,10 +48,11 @@ integrated from 10 kHz to 10 MHz, divided by 2π · 3.2 GHz, and the total is th
 The parameters come from the corner's committed parameter file in `model/params/` and the gain file beside it. In the `blocks` bench its loop
 filter elements are measured again at the run (see the model's notes), and the `noise` bench reads the file as it is.
 
-The `blocks` bench of the clean-clone `.ci/run` rehearsal gave 0.32, 0.47 and 0.31 ps at tt, slow and fast, and a
-reference spur of -85.1, -68.4 and -66.6 dBc, on the final oscillator, pump and bias. The tables below are older.
-They come from the first runs, on the hand-estimated files in `tests/cases/noise_params/` and the oscillator and pump
-before their last change, and they show the split by source, which has not been tabled again.
+The `blocks` bench of the clean-clone `.ci/run` rehearsal gave 0.32, 0.47 and 0.31 ps at tt, slow and fast on the
+final oscillator, pump and bias. Its spur has been measured differently since, as its own section below describes.
+The tables below are older. They come from the first runs, on the hand-estimated files in `tests/cases/noise_params/`
+and the oscillator and pump before their last change, and they show the split by source, which has not been tabled
+again.
 
 ## Jitter at the slow corner
 
@@ -87,33 +88,69 @@ varactors.
 
 ## Reference spur
 
-The sampler, pump, both comparators and the loop filter run through one reference cycle (8.5 to 18.5 ns, after the
-pulser's flip-flops have flushed their start-up state), with the I/Q clock from sine sources through the divider's
-200 Ω output resistance and the reference through a kit inverter, as in the pump testbench. A first short run reads
-the held I sample, and the reference edge is then moved so that the sample sits on the zero crossing (27 ps at tt,
-35 ps at slow, the sampler's own delay). The spur is the narrowband-FM sideband of the 100 MHz part of `vctrl`, 20
-log10(Kvco V_ripple/(2 f_ref)).
+The spur has two terms, and the `blocks` bench prints each of them and their sum, `spur_dbc`, which both spur rows
+read. The sum adds the two sidebands as amplitudes in phase, which is the worst case.
 
-At the zero crossing the pump still leaves a net step on `vctrl` each cycle (0.76 mV at tt, −0.59 mV at slow,
-0.28 mV at fast). We spread that step evenly over the cycle, as if a steady current removed it. In lock the phase
-settles where the pulse itself nets to zero, so this errs on the high side.
+**Lock state.** In lock the pump's pulse has to return, every cycle, the charge that everything else on `vctrl`
+leaves there, and the loop's phase settles where it does. We drive the sampler, the pump, both comparators, the
+helper's pump and the loop filter as in the pump testbench, with the I/Q clock from sine sources (0.75 V ± 0.25 V)
+through the divider's 200 Ω output resistance and the reference through a kit inverter. The codes are those at CLOSE
+with GAIN's pulse code, the helper's PFD is idle so that `up` and `dn` stay low, and each block reaches `vctrl`
+through its own ammeter.
 
-Each row is from `signoff sim signoff/hydrel.toml noise --corner C` (schematic, hand-estimated parameters, Kvco of
-67 MHz/V at every corner).
+With `vctrl` held at the lock voltage, a short first run moves the reference edge so that the held I sample is near
+zero, and three cycles follow, each edge 5 ps later against the I clock than the one before. The first cycle nets
+more charge than the later ones while the pump's servo settles, so we read the second and third. The steady
+current (`spur_balance_ua`) is the helper's pump and the filter over the whole cycle plus the pump between its
+pulses. The secant through the two cycles' net currents gives the edge at which a cycle nets zero charge.
 
-| Corner | Ripple at 100 MHz (mV peak) | Spur (dBc) |
-|---|---|---|
-| tt | 0.46 | −76.3 |
-| slow | 0.31 | −79.8 |
-| fast | 0.24 | −81.7 |
+The pump's servo follows `vctrl`, so once `vctrl` is free on the filter the pulse's charge moves a little. Each free
+run lets `vctrl` go just before its first edge, settles for two cycles and reads the next two, and its net charge per
+cycle comes from the charges on C1 and C2. The first free run sits at the held zero, and the second is moved by the
+pump's gain to null what the first one netted. The ripple is the 100 MHz component of `vctrl` on the line through
+the two runs, taken at zero net charge. The term is its narrowband-FM sideband, 20 log10(Kvco V / (2 f_ref)), with
+the band's static Kvco. The oscillator follows `vctrl` with a lag of 2.6 to 3.6 ns (gain bench), which would take 5
+to 7 dB off this term at 100 MHz, and we leave that margin in.
 
-These are schematic figures. The specification holds the spur on the extracted sampler and pump, so they stand
-only until the layout is drawn.
+**Kick-back.** One deck holds two copies of the clock path (oscillator, coil, output buffer into 50 fF, divide-by-2
+and div16), each with the sampler, the pump and both comparators on its I/Q clock, on one `vctrl` held at the lock
+voltage. The pumps, the div16s (held in reset) and the comparators of both copies see an idle reference. The two
+tanks start alike, and from 4 ns one copy's sampler is clocked by a 100 MHz reference with 50 ps edges through a kit
+clock buffer, while the other's reference stays low. The difference of the two oscillators' rising crossing times
+carries what the sampler's switching does to the tank through the divider. We take out its net change over two whole
+reference periods and read its 100 MHz peak δt. The phase then swings by β = 2π f_out δt, and in narrowband PM each
+sideband carries β/2 of the carrier, so the term is 20 log10(π f_out δt) with f_out = 3.2 GHz.
+
+In the tt run below the kicked tank falls behind by 4.8 fs a cycle while its sampler holds and keeps pace while it
+tracks, with small steps at the edges. At slow it gains 23 fs a cycle instead. Most of the modulation is thus the
+sampler's load on the divider switching in and out, not a charge kick.
+
+| Corner | Steady current on `vctrl` | Ripple at 100 MHz | Lock-state term | Kick-back timing, peak | Kick-back term | Spur | CPU minutes, lock state and kick-back |
+|---|---|---|---|---|---|---|---|
+| tt | −0.018 µA | 0.084 mV | −91.8 dBc | 0.81 fs | −101.7 dBc | −89.4 dBc | 5.4 and 4.2 |
+| slow | +0.016 µA | 0.134 mV | −88.1 dBc | 4.48 fs | −86.9 dBc | −81.5 dBc | 5.2 and 3.5 |
+| fast | −0.021 µA | 0.024 mV | −102.5 dBc | 2.16 fs | −93.3 dBc | −90.7 dBc | 4.4 and 4.2 |
+
+Each row is from `signoff sim signoff/hydrel.toml blocks --corner C --out FOLDER` on the committed parameter files
+(schematic), run folders `/tmp/spur/run2` (tt), `/tmp/spur/run4` (slow) and `/tmp/spur/run3` (fast). The steady
+current is 0.02 µA or less either way, so in lock the pulse nets about 0.2 fC a cycle. It is far smaller than the
+`balance` bench's offset, which also holds the pulse's own charge at zero input. In lock the phase moves until the
+pulse cancels that charge. At tt the second free run netted 0.08 fC a cycle against 0.55 fC for the first, and its
+two read cycles agree within 0.2%. At fast the lock-state ripple falls from 0.026 mV on the second free run to
+0.024 mV at zero net charge, and the kick-back term leads. At slow the two terms are within 1.2 dB of each other. The
+CPU minutes are from a machine running about ten other simulations, where a process gets roughly half as much done a
+CPU-minute as alone.
+
+These are schematic figures. The specification holds the spur on the extracted sampler and pump, so they stand only
+until the layout is drawn.
 
 ## What the estimate leaves out
 
 - The output buffer's own noise, and the helper loop, which is silent inside its dead zone.
-- Kick-back through the divider into the tank, which the architecture budgets separately at −50 dBc.
+- For the spur, the reference-timed loads of the pump's pulser, the comparators and div16 on the I/Q clock, which the
+  kick-back deck holds idle in both copies, and the varactor wells on `vctrl`, which the lock-state decks leave out.
+  The lock-state decks also drive I/Q about 0.75 V at every corner, where the divider sits at 0.566 V at slow and
+  0.857 V at fast (the figures that the `balance` bench takes from the divider's bench).
 - Sampling effects of the loop beyond its delay. The bandwidth is about 1/25 of the reference rate.
 - The divider's noise is taken at its DC balance point (the I outputs equal, the I latch tracking), and the
   sampling-clock inverter's at its trip point. Both are quasi-static, which overstates the clock path's flicker
@@ -121,5 +158,7 @@ only until the layout is drawn.
 - The noise of `osc_n` is taken from `osc_p` by symmetry, and the coil's correlated currents into the tank and the
   centre tap are counted as independent.
 
-The whole estimate took 1.8 (slow), 2.4 (tt) and 2.2 (fast) CPU-minutes in the runs above, with three transient
-runs and five `.noise` decks, one ngspice process each.
+The whole estimate took 1.8 (slow), 2.4 (tt) and 2.2 (fast) CPU-minutes in the runs of the jitter tables, with
+three transient runs and five `.noise` decks, one ngspice process each. With the spur as it is now it runs six
+transient decks, and it took 12.1, 11.5 and 12.5 CPU-minutes at tt, slow and fast in the runs of the spur table,
+8.6 to 9.6 of them for the spur.

@@ -45,8 +45,8 @@ sampling-plus-pulse delay. Oscillator-side sources go through
 1/(1 + G) and detector-side sources through G/(1 + G). The jitter of each source is the square root of its phase noise
 integrated from 10 kHz to 10 MHz, divided by 2π · 3.2 GHz, and the total is their root sum of squares.
 
-The parameters come from the corner's committed parameter file in `model/params/` and the gain file beside it. In the `blocks` bench its loop
-filter elements are measured again at the run (see the model's notes), and the `noise` bench reads the file as it is.
+The parameters are the ones that the `blocks` bench measures in its own run at the corner: the block fits with the
+loop gains measured in the core (see the model's notes, Parameters from the run).
 
 The `blocks` bench of the clean-clone `.ci/run` rehearsal gave 0.32, 0.47 and 0.31 ps at tt, slow and fast on the
 final oscillator, pump and bias. Its spur has been measured differently since, as its own section below describes.
@@ -131,8 +131,8 @@ sampler's load on the divider switching in and out, not a charge kick.
 | slow | +0.016 µA | 0.134 mV | −88.1 dBc | 4.48 fs | −86.9 dBc | −81.5 dBc | 5.2 and 3.5 |
 | fast | −0.021 µA | 0.024 mV | −102.5 dBc | 2.16 fs | −93.3 dBc | −90.7 dBc | 4.4 and 4.2 |
 
-Each row is from `signoff sim signoff/hydrel.toml blocks --corner C --out FOLDER` on the committed parameter files
-(schematic), run folders `/tmp/spur/run2` (tt), `/tmp/spur/run4` (slow) and `/tmp/spur/run3` (fast). The steady
+Each row is from `signoff sim signoff/hydrel.toml blocks --corner C --out FOLDER` on the committed parameter files of the tree before the
+parameters moved into the run (schematic), run folders `/tmp/spur/run2` (tt), `/tmp/spur/run4` (slow) and `/tmp/spur/run3` (fast). The steady
 current is 0.02 µA or less either way, so in lock the pulse nets about 0.2 fC a cycle. It is far smaller than the
 `balance` bench's offset, which also holds the pulse's own charge at zero input. In lock the phase moves until the
 pulse cancels that charge. At tt the second free run netted 0.08 fC a cycle against 0.55 fC for the first, and its

@@ -168,9 +168,22 @@ The model takes from the gain file:
 | `osc_lag_ns` | the oscillator's lag behind `vctrl`, in the plant and the linear loop |
 | `gain_band` | must be the preset band, and `gain_tpul` the fit's code, or the bench stops |
 
-A changed cell therefore moves every figure that depends on it in the next run. With every pump width of 0.84 um
-and above halved (a copy of the tree, `signoff sim signoff/hydrel.toml blocks --corner tt`, schematic) the run gave
-HALVED_RESULT.
+A changed cell therefore moves every figure that depends on it in the next run. `make param-check` runs the `blocks`
+bench at tt on this tree and on a copy whose pump has the tail of its input pair at half width
+(`tests/cases/pump_tail_half_width.patch`). On this tree's circuits (schematic, tt) it gave:
+
+| Figure | As built | Tail at half width |
+|---|---|---|
+| pump g_m in the block fit | 0.400 mS | 0.257 mS |
+| K_d in the core | 1.947 fC/ps | 1.246 fC/ps |
+| bandwidth over the `vctrl` range | 4.52 to 5.02 MHz | 2.89 to 3.18 MHz, under the 3 MHz row |
+| phase margin, worst | 54.5 deg | 53.4 deg |
+| lock time | 1.51 us | 2.32 us |
+
+The copy's run is `/tmp/p/halved3`, the tree's is the `blocks` bench of the clean-clone rehearsal. A first try halved
+the pair itself (MQA and MQD), and K_d moved by only 0.3% (1.954 against 1.947 fC/ps), as it should for a pair near
+weak inversion, whose g_m is set by its tail current. Halving every pump width of 0.84 um and above stopped the fit
+instead, because the pulser then gave no pulse.
 
 ## Model comparison
 

@@ -41,7 +41,7 @@ REF_PULSE = "50p 50p 4.95n 10n"
 # codes at CLOSE: n0 = 4, no preset; tpul follows the measured Kvco
 CODES = {"n0_0": 0, "n0_1": 0, "n0_2": 1, "preset": 0, "psel0": 1, "psel1": 0, "pd": 0}
 # GAIN aims n Kvco at 8 x 57 MHz/V, which sizes the loop on the gains it shows in the core
-KVCO_NOMINAL = 57e6
+KVCO_NOMINAL = 58.9e6
 PULSE_NOMINAL = 8
 
 

@@ -25,7 +25,7 @@ F_OSC = 32.0 / T_REF
 # nominal K_pd Kvco: the centre of the window of loop gains that meet the bandwidth and the phase margin at every
 # corner, as K_pd at n = 8 in the tt core and the 57 MHz/V that GAIN aims n = 8 at
 NOMINAL_KPD = 9.4e-6
-NOMINAL_KVCO = 57.0e6
+NOMINAL_KVCO = 58.9e6
 GAIN_WINDOW = (0.75, 1.35)
 
 # loop window the nominal is sized in: bandwidth, worst over the vctrl range, and phase margin

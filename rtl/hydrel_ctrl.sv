@@ -54,10 +54,10 @@ module hydrel_ctrl #(
   localparam logic [15:0] FINE_TARGET  = 16'd4096;   // 1,024 cycles
   localparam logic [15:0] TRACK_TARGET = 16'd512;
 
-  // Twice n times the 0.6-1.2 V count difference that gives nominal gain: n = 8 at 57 MHz/V,
-  // where 4,096 cycles at each tap lie 175.10 counts apart. The nominal sits in the middle of the
-  // loop gains that meet bandwidth and phase margin at every corner.
-  localparam int GAIN_PRODUCT = 2802;
+  // Twice n times the 0.6-1.2 V count difference that gives nominal gain: n = 8 at 58.9 MHz/V,
+  // where 4,096 cycles at each tap lie 180.94 counts apart. The nominal keeps the preset band's
+  // chord at every corner (57.2 to 60.8 MHz/V) more than 3% from a code boundary.
+  localparam int GAIN_PRODUCT = 2895;
 
   typedef enum logic [3:0] {
     ST_RESET = 4'd0,

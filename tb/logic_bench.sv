@@ -82,14 +82,14 @@ module logic_bench;
     return 2.0 + (bend + 0.005 * slope) / 32.0 * duration;
   endfunction
 
-  // pulse code that brings n * slope nearest 8 * 175.10, n = 5 to 12
+  // pulse code that brings n * slope nearest 8 * 180.94, n = 5 to 12
   function automatic int gain_rule(real slope);
     int  best;
     real best_error, error;
     best       = 5;
     best_error = 1.0e30;
     for (int n = 5; n <= 12; n++) begin
-      error = n * slope - 8.0 * 175.10;
+      error = n * slope - 8.0 * 180.94;
       if (error < 0) error = -error;
       if (error < best_error) begin
         best       = n;

@@ -175,9 +175,11 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 
 - Kvco is about 60 MHz/V rather than 40. It is flat over the whole `vctrl` range, because each varactor now sits
   across the differential swing (`doc/failure_osc_kvco_compression.md`). The gain step aims n times Kvco at
-  8 x 57 MHz/V, the middle of the loop gains that meet bandwidth and phase margin at every corner. On the block
-  fits it picks n = 8 at tt and slow and n = 7 at fast, where the preset band's chord over the ladder taps
-  (60.80 MHz/V) sits on the boundary between the two codes.
+  8 x 58.9 MHz/V, inside the loop gains that meet bandwidth and phase margin at every corner. The aim was
+  8 x 57 until the fits moved into the run. The fits read the preset band's chord over the ladder taps as 59.3,
+  57.2 and 60.8 MHz/V at tt, slow and fast, and 60.8 sat on the boundary between n = 7 and n = 8, where the
+  fast loop at n = 7 missed the transistor sign and model rows (`doc/failure_gain_boundary.md`). At 8 x 58.9 every
+  corner's chord lies more than 3% from a boundary, and GAIN picks n = 8 at all three.
 - The pump's input pair is PMOS on a tail from `vdd`, folded onto the steering nodes, because no NMOS pair keeps
   its tail in saturation over the divider's common-mode spread (`doc/failure_pump_headroom.md`). The divider's
   shaping loads are gate capacitors and its tails take a fixed current through the replica, so the held slope no

@@ -67,7 +67,7 @@ tap's settling time again and counts once more, in the trials, the fine step and
 row (`REPEAT_LIMIT`) the calibration ends in `cal_fail`, so a dead oscillator still ends the search.
 
 The gain step uses the difference d of the two 4,096-cycle counts. One count is 195 kHz of oscillator frequency,
-so d is Kvco times 0.6 V times 5.12 us, and 57 MHz/V gives d = 175.10. We want n times d nearest 8 times 175.10.
+so d is Kvco times 0.6 V times 5.12 us, and 58.9 MHz/V gives d = 180.94. We want n times d nearest 8 times 180.94.
 Code n + 1 beats n when (2n + 1) d <= 2,802, which turns the choice into compares against constants:
 
 | d | n | `tpul` |

@@ -109,7 +109,7 @@ plant, which gives the sampled open loop L(z) and the reference-to-output transf
 they agree within 1% of a 2 ps step over 80 cycles. We evaluate them at the `tpul_code` of the parameter file over the
 preset band's whole `vctrl` range (0.5 to 1.3 V, 33 points), because Kvco and with it the loop gain vary over the
 range. `bandwidth_mhz` is the sweep's point farthest outside 3 to 6 MHz, and `phase_margin_deg` is the lowest margin.
-The loop-gain ratio is K_pd · Kvco over the nominal 9.4 µA/rad × 57 MHz/V, where K_pd = K_d(n) / (2π · 3.2 GHz ·
+The loop-gain ratio is K_pd · Kvco over the nominal 9.4 µA/rad × 58.9 MHz/V, where K_pd = K_d(n) / (2π · 3.2 GHz ·
 T_ref) is the average pump current per radian of the oscillator and Kvco is the loop's (r times the static slope).
 
 The lock time starts at the ÷16 release with the filter set for 3.2 GHz ± 16 MHz, at 64 starting phases and 8 `fb`
@@ -205,8 +205,8 @@ The loop is sized on the gains that the core shows. `python3 model/phase_model.p
 finds, at each corner, the range of K_pd · Kvco at the lock point for which the bandwidth stays within 3 to 6 MHz
 and the phase margin at or above 50 degrees over the whole 0.5 to 1.3 V of the preset band, at n = 8 with the
 corner's filter, delays and lag. The nominal sits at the middle (geometric) of the range that every corner shares.
-GAIN cannot know its corner, so one constant serves them all: n · Kvco is aimed at 8 × 57 MHz/V (`GAIN_PRODUCT` =
-2,802 in `rtl/hydrel_ctrl.sv`, `pulse_code` in `benches/deck.py`), which is the nominal over the tt core's
+GAIN cannot know its corner, so one constant serves them all: n · Kvco is aimed at 8 × 58.9 MHz/V (it was 8 × 57 before the fits moved into the run; `GAIN_PRODUCT` =
+2,895 in `rtl/hydrel_ctrl.sv`, `pulse_code` in `benches/deck.py`), which is the nominal over the tt core's
 K_pd at n = 8 (9.4 µA/rad, 1.18 µA/rad a quarter period).
 
 On the provisional gain files of the next section (model, schematic block fits, `params.txt` of each `blocks` run

@@ -29,10 +29,10 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). "Model" marks a figure of the phase-domain model on
-the corner's committed parameter and gain files, which `make params` makes from block simulations and the gain bench
-on the whole core at that corner. The loop, blocks, osc, buffer, balance, helper and logic figures are from the
-clean-clone `.ci/run` rehearsal of this tree, which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with
-GAIN's code n = 8 at every corner. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
+parameters that the bench measured in the same run at that corner: the block fits, the preset band's curve on the
+whole core and the loop gains in the core. Every figure is from the clean-clone `.ci/run` rehearsal of this tree
+(commit cd124b1), which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with GAIN's code n = 8 at every
+corner. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
 from a noiseless transient.
 
 | Row | tt | slow | fast | Limit | Bench, view |
@@ -41,13 +41,13 @@ from a noiseless transient.
 | Highest band frequency | 3.418 GHz | 3.305 GHz | 3.525 GHz | at least 3.28 GHz | `osc`, schematic |
 | Smallest band overlap | 15.5 MHz | 9.5 MHz | 19.4 MHz | at least 1 MHz | `osc`, schematic |
 | Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 202 mV | 180 mV | 239 mV | at least 0 (own row) | `osc`, schematic |
-| Integrated jitter, 10 kHz to 10 MHz | 0.45 ps | 0.39 ps | 0.45 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
-| Reference spur | -79.8 dBc | -73.7 dBc | -92.4 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic sampler and pump |
-| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.78 ps | 8.74 ps | 1.60 ps | at most 10 ps | `blocks`, model |
-| Bandwidth over the band's `vctrl` range | 4.19 to 5.04 MHz | 5.08 to 5.88 MHz | 3.63 to 4.77 MHz | 3 to 6 MHz | `blocks`, model |
+| Integrated jitter, 10 kHz to 10 MHz | 0.43 ps | 0.38 ps | 0.44 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
+| Reference spur, lock-state ripple and kick-back summed in phase | -89.5 dBc | -82.2 dBc | -91.0 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic estimate |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.80 ps | 8.76 ps | 1.65 ps | at most 10 ps | `blocks`, model |
+| Bandwidth over the band's `vctrl` range | 4.52 to 5.02 MHz | 4.88 to 5.88 MHz | 3.63 to 5.01 MHz | 3 to 6 MHz | `blocks`, model |
 | Phase margin, worst over the range | 54.5 deg | 51.5 deg | 51.9 deg | at least 50 deg | `blocks`, model |
-| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.23 us (512 runs) | 1.93 us (512 runs) | 1.40 us (1024 runs) | at most 3 us | `blocks`, model |
-| Lock time with the controller disabled | 256 runs unlocked | 192 unlocked | 415 unlocked | printed only | `blocks`, model |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.51 us (1024 runs) | 1.87 us (512 runs) | 1.57 us (1024 runs) | at most 3 us | `blocks`, model |
+| Lock time with the controller disabled | 478 runs unlocked | 192 unlocked | 412 unlocked | printed only | `blocks`, model |
 | Helper rules for n = 5 to 12 (I_fll / I_sspd,max) | met (6.82) | met (5.38) | met (7.80) | both hold (own row) | `blocks`, model |
 | Net current on `vctrl` at zero input, at GAIN's code | 0.179 uA | 0.148 uA | 0.292 uA, missed | at most 0.2 uA (own row) | `balance`, schematic |
 | Output duty cycle over 20 mismatch samples | 49.64 to 50.19 % | 49.64 to 50.29 % | 49.70 to 50.18 % | 47 to 53 % | `buffer`, schematic |
@@ -55,7 +55,7 @@ from a noiseless transient.
 | Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
 | Correction of a +10 ps step has the right sign | 1 | 1 | 1 | 1 | `loop`, ten transistor cycles |
 | Supply power of the locked loop | 25.0 mW | 23.3 mW | 28.5 mW | at most 36 mW at tt | `loop`, ten transistor cycles |
-| Model against the ten transistor cycles, with the deck's oscillator drift carried | 8.2% | 5.8% | 10.3% | at most 20 % | `loop`, model and schematic |
+| Model against the ten transistor cycles, with the deck's oscillator drift carried | 8.2% | 5.8% | 10.7% | at most 20 % | `loop`, model and schematic |
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
@@ -127,25 +127,26 @@ them. Every model figure rests on simulations that the bench itself made at its 
 CPU minutes a corner in the CI rehearsal of this tree, where the benches ran side by side on the 8 cores, as each
 bench printed them. A process gets about half as much done a CPU-minute on the full machine as alone
 (`doc/failure_ci_time.md`), so these are CI's figures, not a quiet machine's. The plain decks print no CPU time, so
-their column gives the wall minutes of their single ngspice process from the run folder's files.
+their rows give the wall minutes of their single ngspice process from the run folder's files.
 
-| Bench | tt | slow | fast | Parts |
+| Bench | tt | slow | fast | Parts, tt |
 |---|---|---|---|---|
-| `loop` | 65.7 | 62.9 | 70.5 | settling run 36.1, 34.4, 39.2; ten transistor cycles 29.1, 28.1, 30.9; 44.4, 42.9 and 46.2 wall minutes |
-| `blocks` | 7.5 | 7.2 | 9.3 | |
-| `logic` (no corners) | 3.5 | | | |
-| `osc` | 10.1 | 9.3 | 11.6 | wall minutes |
-| `helper` | 12.5 | 12.4 | 12.8 | wall minutes |
-| `balance` | 14.1 | 17.0 | 13.9 | wall minutes |
-| `buffer` | | | | 60 mismatch runs in 3.6 wall minutes on the free cores |
+| `loop` | 48.3 | 48.2 | 53.0 | fits 5.2, curve 6.0, loop gains 9.0, settling run 15.5, ten transistor cycles 12.4; 33.2, 32.9 and 33.7 wall minutes |
+| `blocks` | 33.3 | 31.9 | 36.5 | fits 5.7, curve 6.7, loop gains 9.4, spur decks 8.4, the rest the plant's runs and the noise decks |
+| `logic` (no corners) | 3.5 | | | 211 CPU seconds |
+| `osc` | 7.1 | 6.9 | 7.4 | wall minutes |
+| `helper` | 4.6 | 4.9 | 4.7 | wall minutes |
+| `balance` | 7.8 | 10.4 | 8.4 | wall minutes |
+| `buffer` | | | | 60 mismatch runs in 2.8 wall minutes on the free cores |
 
-Summed over the three corners, the benches of the spec check take about 370 CPU-minutes (the plain decks counted
-at their wall minutes, the buffer's samples at about 20), and the planted faults rerun `helper` and `blocks` at every
-corner and `logic` once, about 65 more. On a machine with 2 cores that is more than three hours. The curve and the
-gain bench on the whole core are not part of CI: `make curve` commits them. The whole of `.ci/run` took 75.4
-minutes of wall time in the clean-clone rehearsal of this tree, beside `make loop-full` on one core, against the 30
-it aims at, with the spec check at 55.6 minutes and the planted faults at 16.4 minutes. The settling run sets that, and
-the note on CI time explains why the aim is out of reach with the closed loop at three corners on this machine.
+Summed over the three corners, the benches of the spec check take about 330 CPU-minutes (the plain decks counted at
+their wall minutes, the buffer's samples at about 10), and the planted faults rerun `helper` and `blocks` at every
+corner and `logic` once, about 120 more. On a machine with 2 cores that is more than four hours. The spec check took
+41.1 minutes of wall time in the clean-clone rehearsal of this tree, where the last landing's took 55.6, and the
+planted faults FAULT_MIN minutes against 16.4, for CI_MIN minutes in all. That is CI_OVER minutes over the 30 that
+CI aims at. Each model bench now makes its own block fits, curve and loop gains (about 21 CPU-minutes a corner each),
+and the filter fault reruns the whole `blocks` bench at three corners, which sets the faults' time. The settling run
+sets the spec check's (`doc/failure_ci_time.md`).
 
 ## The loop bench
 

@@ -76,3 +76,20 @@ bench alone fills about a third of CI's 8 cores for 50 minutes at three corners.
 closed loop at each corner in CI, so the loop stays there, and `.ci/run` stays above 30 minutes on this machine
 until a settling run costs less. The settling run's 1,167 MOSFETs are the whole core but the clock path, as the
 two-run form asks.
+
+## Parameters in the run
+
+The model's parameters are now measured in the run by both model benches at every corner (`doc/model.md`,
+Parameters from the run), which puts back the cost that the committed files had taken out. In the clean-clone
+rehearsal of commit cd124b1 each bench spent about 21 CPU-minutes a corner on its fits, curve and loop gains, and
+the `blocks` bench 8 more on the spur's two decks. Three changes keep the wall time down:
+
+- the fits and the curve run side by side, the curve on the preset band of these circuits, and again on the fits'
+  band only when they differ;
+- in the `loop` bench the loop gains run beside the settling run and the ten transistor cycles;
+- in the `blocks` bench the plant's runs and the noise and spur decks run side by side.
+
+The spec check took 41.1 minutes against 55.6 on the last landing, because the settling run and the ten transistor
+cycles took 15.5 and 12.4 CPU-minutes at tt against 36.1 and 29.1, with fewer processes beside them in the first
+half hour. The planted faults took FAULT_MIN minutes against 16.4, because the filter fault reruns the whole
+`blocks` bench, fits, curve and gains included, at every corner. `.ci/run` took CI_MIN minutes in all.

@@ -89,7 +89,8 @@ the `blocks` bench 8 more on the spur's two decks. Three changes keep the wall t
 - in the `loop` bench the loop gains run beside the settling run and the ten transistor cycles;
 - in the `blocks` bench the plant's runs and the noise and spur decks run side by side.
 
-The spec check took 41.1 minutes against 55.6 on the last landing, because the settling run and the ten transistor
-cycles took 15.5 and 12.4 CPU-minutes at tt against 36.1 and 29.1, with fewer processes beside them in the first
-half hour. The planted faults took FAULT_MIN minutes against 16.4, because the filter fault reruns the whole
+The spec check took 41.1 minutes against 55.6 on the last landing. The settling run and the ten transistor cycles
+printed 15.5 and 12.4 CPU-minutes at tt against 36.1 and 29.1 in that landing's rehearsal, on the same loop
+circuits. Why they cost less this time is not established, since that rehearsal also shared the machine with
+`make loop-full`. The planted faults took FAULT_MIN minutes against 16.4, because the filter fault reruns the whole
 `blocks` bench, fits, curve and gains included, at every corner. `.ci/run` took CI_MIN minutes in all.

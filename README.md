@@ -143,7 +143,7 @@ Summed over the three corners, the benches of the spec check take about 330 CPU-
 their wall minutes, the buffer's samples at about 10), and the planted faults rerun `helper` and `blocks` at every
 corner and `logic` once, about 120 more. On a machine with 2 cores that is more than four hours. The spec check took
 41.1 minutes of wall time in the clean-clone rehearsal of this tree, where the last landing's took 55.6, and the
-planted faults FAULT_MIN minutes against 16.4, for CI_MIN minutes in all. That is CI_OVER minutes over the 30 that
+planted faults 50.0 minutes against 16.4, for 93.7 minutes in all. That is 63.7 minutes over the 30 that
 CI aims at. Each model bench now makes its own block fits, curve and loop gains (about 21 CPU-minutes a corner each),
 and the filter fault reruns the whole `blocks` bench at three corners, which sets the faults' time. The settling run
 sets the spec check's (`doc/failure_ci_time.md`).

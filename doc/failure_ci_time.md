@@ -92,5 +92,5 @@ the `blocks` bench 8 more on the spur's two decks. Three changes keep the wall t
 The spec check took 41.1 minutes against 55.6 on the last landing. The settling run and the ten transistor cycles
 printed 15.5 and 12.4 CPU-minutes at tt against 36.1 and 29.1 in that landing's rehearsal, on the same loop
 circuits. Why they cost less this time is not established, since that rehearsal also shared the machine with
-`make loop-full`. The planted faults took FAULT_MIN minutes against 16.4, because the filter fault reruns the whole
-`blocks` bench, fits, curve and gains included, at every corner. `.ci/run` took CI_MIN minutes in all.
+`make loop-full`. The planted faults took 50.0 minutes against 16.4, because the filter fault reruns the whole
+`blocks` bench, fits, curve and gains included, at every corner. `.ci/run` took 93.7 minutes in all.

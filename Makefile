@@ -6,9 +6,9 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist test signoff loop loop-full loop-region2 benches crossings param-check plots clean
+.PHONY: all deps netlist layout test signoff loop loop-full loop-region2 benches crossings param-check plots clean
 
-all: netlist
+all: netlist layout
 
 # Python packages, then every import, so a missing one stops a run before its first simulation
 PYTHON_IMPORTS := $(shell sed -e 's/\#.*//' requirements.txt)
@@ -24,12 +24,21 @@ build/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build -N $*.spice $<
 
+# drawn blocks: each script draws its cell in Magic and writes GDS and .mag into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := sampler pump
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+
 # what CI runs
-test: deps netlist
+test: deps netlist layout
 	python3 -m pytest -q
 	$(MAKE) signoff
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; \

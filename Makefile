@@ -38,9 +38,11 @@ test: deps netlist layout
 	python3 -m pytest -q
 	$(MAKE) signoff
 
+# signoff shares its cores among the faults: with nine, each of hydrel's three faults runs its corners at once
+SIGNOFF_CORES ?= 9
 signoff: netlist layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_CORES) $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

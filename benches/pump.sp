@@ -28,9 +28,14 @@ vrefin refin 0 pulse({vdd} 0 7.376n 50p 50p 4.95n 10n)
 xrefdrv refin 0 0 drv drv ref sky130_fd_sc_hd__inv_2
 xrefbuf ref 0 0 drv drv ref_buf sky130_fd_sc_hd__buf_4
 
-* held samples
-vsp si_p 0 {0.75 + vd / 2}
-vsn si_n 0 {0.75 - vd / 2}
+* held samples, floating on hold-size capacitors during the pulse as they do behind the sampler, and refreshed
+* through 1 Mohm so that a pulse edge coupled into one of them shows as a differential error
+vsp sp_src 0 {0.75 + vd / 2}
+vsn sn_src 0 {0.75 - vd / 2}
+xrsp sp_src si_p 0 sky130_fd_pr__res_xhigh_po_0p35 l=175
+xrsn sn_src si_n 0 sky130_fd_pr__res_xhigh_po_0p35 l=175
+xchp si_p 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xchn si_n 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 
 * controls through kit inverters
 vt0 t0in 0 {vdd * (1 - tp0)}

@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist layout test signoff loop loop-full loop-region2 benches crossings param-check plots clean
+.PHONY: all deps netlist layout layout-plots test signoff loop loop-full loop-region2 benches crossings param-check plots clean
 
 all: netlist layout
 
@@ -32,6 +32,14 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+
+# pictures of the drawn blocks for the documents; another block is one more name in LAYOUT_PLOTS
+LAYOUT_PLOTS := sampler
+layout-plots: $(LAYOUT_PLOTS:%=doc/plots/layout_%.png)
+
+doc/plots/layout_%.png: build/layout/%.gds layout/plot.py
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # what CI runs
 test: deps netlist layout

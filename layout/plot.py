@@ -1,4 +1,4 @@
-"""Draws the top cell of a GDS to a small PNG: python3 layout/plot.py IN.gds OUT.png"""
+"""Draws a GDS's top cell to a small PNG."""
 import sys
 
 import klayout.db as db

@@ -1,0 +1,33 @@
+# Sampler layout
+
+The sampler is drawn by `layout/sampler.tcl` as a single row 32 µm long. From left to right it holds the slices of `i_p` and `i_n`, the local clock driver, and the slices of `q_p` and `q_n`. A slice is drawn once and placed four times in the same orientation. In it the input dummy, the sample switch and the hold dummy stand side by side inside a ring of substrate ties. The 4.4 × 4.4 µm hold capacitor sits below them, with its bottom plate on metal3 tied to the ring's rail. The input leaves downward on metal2 beside the capacitor, and the held node climbs a via stack to metal4 and comes down onto the capacitor's top plate, so every input and every held output is wired the same way and every capacitor has the same shape, orientation and neighbours within its slice.
+
+The driver fills a 6 µm gap in the middle of the row. Its NMOS devices sit inside the tie ring and its PMOS devices in an N-well below, with the well's tie as the `vdd` rail. `track` and `dummy` each rise from the driver on a stem at the centre to a two-level H tree on metal3. Level 1 runs from the centre to the midpoints of the two pairs, and level 2 runs from each midpoint to the pair's two gates. Every switch gate therefore sits behind the same 9.5 µm, 0.9 µm and 3.25 µm of tree and the same drop, and the I and Q sampling instants see equal wire. Each tree line runs on past its last tap to the ends of the slices it serves, alike at both ends, so that every slice lies under the same clock metal. The dummy tree's levels sit 3 µm above the track tree's, because `dummy` moves against `track` and their coupling slows the sampling edge. The dummy tree's level 2 reaches 4 µm past the row's left end, which makes the cell 36.5 × 20.4 µm (744.6 µm² by the sign-off's area figure).
+
+Two details keep the pairs matched. Each slice carries a `vss` shield of metal1 to metal4 on its right edge, and the same shield stands left of the first slice and on the driver's right edge, so the slices beside the driver see the same surroundings as those at the ends of the row. We join the two dummies of a slice on metal3 above the slice, since a dummy wire across the diffusion strips couples the dummy clock into the held node and the input beyond what the dummies' own overlap cancels. In the extracted netlist (`signoff extract signoff/sampler.toml sampler`) the four held nodes see 0.097 to 0.098 fF from `track` and 0.186 to 0.194 fF from `dummy`, and the whole cell has 64.5 fF of wiring capacitance.
+
+The schematic no longer carries the two estimated 10 fF wire loads on `track` and `dummy`, since the extracted layout now brings the real wiring.
+
+## Bench figures at tt
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| `clk_delay_ps` | 31.84 | 42.02 |
+| `kickback_mv` | 15.07 | 12.92 |
+| `offset_mv` | 0.0035 | -0.064 |
+| `pedestal_mv` | 14.10 | 15.15 |
+| `slope_mv_ps` | -4.450 | -4.368 |
+
+The schematic column is `signoff sim signoff/hydrel.toml sampler --corner tt --schematic` on the schematic without wire loads. The extracted column is `signoff sim signoff/sampler.toml sampler --corner tt`, with the sampler extracted and the comparators and pump as schematics. The clock delay grows by 10 ps with the tree's wiring, about 14 fF on `track` of which 3.9 fF couples to `dummy`.
+
+## Clock delay at the corners
+
+The final `signoff run signoff/sampler.toml` (build/signoff/sampler) simulates the sampler extracted and the bench's comparators and pump as schematics. Its tt run gives the extracted column above.
+
+| Corner | `clk_delay_ps` | Limit |
+|---|---|---|
+| tt | 42.02 | 60 |
+| slow | 50.52 | 60 |
+| fast | 26.46 | 60 |
+
+DRC is clean in both KLayout and Magic and LVS matches. The row is met at every corner, but the run ends SIGNOFF OPEN rather than PASS, because the sign-off counts a row as met only when every cell of its bench is extracted, and the comparators and pump are not drawn in this configuration. The row stands in the pending list for that reason.

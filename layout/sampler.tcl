@@ -97,13 +97,13 @@ set pitch 6.5
 set driver_gap 6.0
 set ybottom -0.9
 # clock tree levels, lifted well clear of the slices, where their uneven cover would couple unevenly into the
-# nodes; the dummy tree keeps its distance from the track tree, whose edge it follows in the opposite sense
+# nodes. The dummy tree keeps its distance from the track tree, whose edge it follows in the opposite sense.
 set track_low 15.35
 set track_high [expr {$track_low + 0.9}]
 set dummy_low [expr {$track_low + 3.0}]
 set dummy_high [expr {$dummy_low + 0.9}]
 
-# sample slice: input dummy, switch, hold dummy, hold capacitor and the tie ring
+# sample slice with input dummy, switch, hold dummy, hold capacitor and tie ring
 load sampler_slice
 snap internal
 
@@ -140,7 +140,7 @@ via3_at 5.4 8.35
 # hold capacitor 4.4 x 4.4, bottom plate on metal3 to the tie rail, top plate on metal4 up to the hold node
 set cap_x [expr {$pitch / 2.0}]
 set cap_y 2.5
-# the bottom plate runs on up to the tie rail in its full width: Magic flags a narrower metal3 stub near the cap
+# Magic flags a narrower metal3 stub near the capacitor, so the bottom plate runs up to the tie rail in full width
 rect metal3 [expr {$cap_x - 2.34}] [expr {$cap_y - 2.34}] [expr {$cap_x + 2.34}] 5.805
 rect mimcap [expr {$cap_x - 2.2}] [expr {$cap_y - 2.2}] [expr {$cap_x + 2.2}] [expr {$cap_y + 2.2}]
 rect mimcc [expr {$cap_x - 2.0}] [expr {$cap_y - 2.0}] [expr {$cap_x + 2.0}] [expr {$cap_y + 2.0}]
@@ -151,8 +151,8 @@ via1_at 2.0 5.605
 rect metal2 1.84 5.445 3.06 5.765
 via2_at 2.86 5.605
 
-# vss shield on the right edge, so that every hold node and input sees the same neighbours whatever lies beyond
-# (the next slice, the clock driver or the row's end); metal3 stays clear of the capacitors
+# vss shield on the right edge, so that every hold node and input sees the same neighbours whether the next
+# slice, the clock driver or the row's end lies beyond. Its metal3 stays clear of the capacitors.
 rect mcon [expr {$pitch - 0.29}] 5.52 [expr {$pitch - 0.12}] 13.18
 rect metal1 [expr {$pitch - 0.38}] 5.4 [expr {$pitch - 0.08}] 13.3
 shield [expr {$pitch - 0.24}]
@@ -168,8 +168,8 @@ foreach gate_x {1.2 4.4} {
     rect metal2 [expr {$gate_x - 0.16}] 11.09 [expr {$gate_x + 0.16}] 12.15
     via2_at $gate_x 11.9
 }
-# the dummies are joined on metal3 above the slice: a dummy wire over the diffusion strips would couple the
-# dummy clock into the held node and the input beyond what the dummies' own overlap cancels
+# We join the dummies on metal3 above the slice. A dummy wire over the diffusion strips would couple the dummy
+# clock into the held node and the input beyond what the dummies' own overlap cancels.
 rect metal3 0.95 11.65 4.65 12.15
 rect metal2 1.04 11.09 1.36 [expr {$dummy_low + 0.25}]
 via2_at 1.2 $dummy_low
@@ -185,9 +185,10 @@ foreach x $slices {
     getcell sampler_slice child 0 0 parent [internal $x] 0
 }
 
-# clock trees: level 2 joins the switches of a pair, level 1 joins the pairs at the centre, so every gate sees
-# the same length of wire from the driver. Each line runs on past its last tap to the ends of what it serves
-# (both ends alike), so that every slice lies under the same clock metal.
+# clock trees
+# Level 2 joins the switches of a pair and level 1 joins the pairs at the centre, so every gate sees the same
+# length of wire from the driver. Each line runs on past its last tap to the ends of what it serves, alike at
+# both ends, so that every slice lies under the same clock metal.
 proc tree {gates low high reach left right} {
     set ends {}
     foreach {a b} $gates {
@@ -211,7 +212,7 @@ set row_end [expr {$right_pair + 2 * $pitch}]
 set track_root [tree $gates $track_low $track_high [expr {1.5 * $pitch - 2.8}] -0.4 [expr {$row_end + 0.4}]]
 set dummy_root [tree $dummies $dummy_low $dummy_high [expr {1.5 * $pitch - 1.2}] -0.4 [expr {$row_end + 0.4}]]
 
-# clock driver between the pairs: NMOS inside the tie ring, PMOS in their own well below
+# clock driver between the pairs, NMOS inside the tie ring and PMOS in their own well below
 set driver_left [expr {2 * $pitch}]
 set driver_right $right_pair
 ptap $driver_left 5.4 $driver_right 5.81

@@ -22,11 +22,13 @@ xrefdrv refin 0 0 drv drv ref sky130_fd_sc_hd__inv_2
 
 xs ref i_p i_n q_p q_n si_p si_n sq_p sq_n vdd 0 sampler
 
-* next stages: comparators clocked after the sample, pump on the I pair at tpul = 3
+* next stages: the pump on the I pair at tpul = 3, and the comparators' inputs with their wire as capacitors,
+* because the comparator is not drawn and this bench judges the drawn sampler
 xrefbuf ref 0 0 drv drv ref_buf sky130_fd_sc_hd__buf_4
-xcmpdly ref_buf 0 0 drv drv cmp_clk sky130_fd_sc_hd__dlygate4sd3_1
-xcmpq cmp_clk sq_n sq_p com_q drv 0 comparator
-xcmpi cmp_clk si_p si_n com_i drv 0 comparator
+xlip si_p 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xlin si_n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xlqp sq_p 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xlqn sq_n 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xpump ref_buf i_p i_n q_p q_n si_p si_n drv drv 0 drv vctrl ib ibd drv 0 pump
 vctl vctrl 0 0.9
 iib ib 0 20u

@@ -35,10 +35,6 @@ LAG_LIMITS = (1e-12, 40e-9)
 
 PUMP = "xcore.xpump"
 OSC = "xcore.xclock.xosc"
-# pump switch currents: the NMOS steering switch to vctrl and the two PMOS switches from the PMOS half
-DEVICES = {"i_msx": f"@m.{PUMP}.xmsx.msky130_fd_pr__nfet_01v8[id]",
-           "i_msa1": f"@m.{PUMP}.xmsa1.msky130_fd_pr__pfet_01v8[id]",
-           "i_msa2": f"@m.{PUMP}.xmsa2.msky130_fd_pr__pfet_01v8[id]"}
 NODES = ["v(ref)", "v(xcore.i_p)", "v(xcore.i_n)", "v(xcore.si_p)", "v(xcore.si_n)", "v(vctrl)",
          "v(xcore.xclock.osc_p)", "v(xcore.xclock.osc_n)", f"v({PUMP}.pulse_n)", f"v({PUMP}.xa)",
          f"v({PUMP}.cs)", f"v({PUMP}.dump)", f"v({PUMP}.pg)", f"v({PUMP}.pa)", "v(xcore.xsampler.track)",
@@ -120,7 +116,7 @@ def gain_deck(env, band, tpul, vstart, start):
     ref_delay, common_mode = start
     nets = {"pump_en": "vdd_core", "fll_on": "0", "dzac_en": "0", "div_rst": "div_rst"}
     stop = stop_time()
-    saved = [*NODES, "vctl#branch", *DEVICES.values()]
+    saved = [*NODES, "vctl#branch"]
     body = [
         f"* Hydrel loop gains in the core, band {band}, tpul {tpul}, loop opened",
         *common_lines(env, "transistor"),
@@ -136,10 +132,9 @@ def gain_deck(env, band, tpul, vstart, start):
         f".tran 5p {stop:.4e} 0 5p",
         *control_head(),
         *placement_lines(env.vdd, ref_delay),
-        *[f"let {name} = {vector}" for name, vector in DEVICES.items()],
         *CORE_DIFFERENCES,
         "let i_hold = i(vctl)",
-        "wrdata gain_waves.txt " + " ".join(["i_diff", "si_diff", "i_hold", *DEVICES, *NODES]),
+        "wrdata gain_waves.txt " + " ".join(["i_diff", "si_diff", "i_hold", *NODES]),
         ".endc",
         ".end",
     ]
@@ -300,9 +295,6 @@ def loss_split(waves, vdd, edges, found, fitted):
     widths = np.array([end - begin for begin, end in windows])
     area = np.array([window_integral(time, waves["si_diff"], begin, end) for begin, end in windows])
     before = np.array([np.interp(begin - 20e-12, time, waves["si_diff"]) for begin, _ in windows])
-    nmos = -period_charges(time, waves["i_msx"], edges)
-    # the PMOS switches read positive when they source current into vctrl
-    pmos = period_charges(time, waves["i_msa1"] + waves["i_msa2"], edges)
     in_pulse = np.array([window_integral(time, waves["i_hold"], begin, end) for begin, end in windows])
 
     held_slope = positive_gain(errors, found["held"], "the held sample")[0]
@@ -312,8 +304,6 @@ def loss_split(waves, vdd, edges, found, fitted):
         "held_slope": held_slope,
         "before_pulse_slope": line_fit(errors, before)[0],
         "pulse_area_slope": line_fit(errors, area)[0],
-        "nmos_slope": line_fit(errors, nmos)[0],
-        "pmos_slope": line_fit(errors, pmos)[0],
         "in_pulse_slope": line_fit(errors, in_pulse)[0],
     }
     # held differential averaged over the pulse, against the sample read before it
@@ -322,14 +312,10 @@ def loss_split(waves, vdd, edges, found, fitted):
     split["held_ratio"] = held_slope / fitted["sampler_slope"]
     kd = found["kd"]
     split["conductance_ratio"] = kd / (fitted["pump_gm"] * split["pulse_area_slope"])
-    split["pmos_share"] = split["pmos_slope"] / kd
-    split["nmos_conductance"] = split["nmos_slope"] / split["pulse_area_slope"]
     # the servo's memory: charge of a cycle against its own error and the one before
     basis = np.column_stack([np.ones(len(errors) - 1), errors[1:], errors[:-1]])
     terms, *_ = np.linalg.lstsq(basis, found["charges"][1:], rcond=None)
     split["own_slope"], split["previous_slope"] = float(terms[1]), float(terms[2])
-    pmos_terms, *_ = np.linalg.lstsq(basis, pmos[1:], rcond=None)
-    split["pmos_previous_slope"] = float(pmos_terms[2])
     return split
 
 
@@ -469,15 +455,10 @@ def main():
     print(f"before_pulse_slope_mv_ps = {split['before_pulse_slope'] * 1e-9:.4f}")
     print(f"droop_ratio = {split['droop_ratio']:.4f}")
     print(f"conductance_ratio = {split['conductance_ratio']:.4f}")
-    print(f"nmos_fc_ps = {split['nmos_slope'] * 1e3:.4f}")
-    print(f"pmos_fc_ps = {split['pmos_slope'] * 1e3:.4f}")
     print(f"in_pulse_fc_ps = {split['in_pulse_slope'] * 1e3:.4f}")
-    print(f"pmos_share = {split['pmos_share']:.4f}")
-    print(f"nmos_conductance_ms = {split['nmos_conductance'] * 1e3:.4f}")
     print(f"pump_gm_fit_ms = {fitted['pump_gm'] * 1e3:.4f}")
     print(f"own_cycle_fc_ps = {split['own_slope'] * 1e3:.4f}")
     print(f"previous_cycle_fc_ps = {split['previous_slope'] * 1e3:.4f}")
-    print(f"pmos_previous_cycle_fc_ps = {split['pmos_previous_slope'] * 1e3:.4f}")
 
     print(f"kvco_loop_mhz_v = {osc['gain'] / 1e6:.3f}")
     print(f"osc_lag_ns = {osc['tau'] * 1e9:.4f}")

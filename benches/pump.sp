@@ -54,9 +54,6 @@ xp ref_buf i_p i_n q_p q_n si_p si_n tpul0 tpul1 tpul2 pump_en vctrl ib ibd vdd 
 set num_threads=1
 set noaskquit
 
-* drain currents of the bias, transconductor and servo devices on vdd, the rest of the supply being the pulser's
-save all @m.xp.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpa.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpd.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpl1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpl2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpl3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpl4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp.xmpg.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpt.msky130_fd_pr__pfet_01v8[id] @m.xp.xmpst.msky130_fd_pr__pfet_01v8[id]
-
 * nominal width, positive offset
 tran 1p 17.5n 0 3p
 meas tran tref when v(ref)=0.9 rise=1 td=7n
@@ -68,14 +65,10 @@ meas tran vsup avg v(vdd) from=7n to=17n
 let tpul = toff - ton
 let tstart = (ton - tref) * 1e9
 let pwr = -1000 * isup * vsup
-let ibranch = @m.xp.xmpb.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpm.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpa.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpd.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpdb.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpdm.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpl1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpl2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpl3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpl4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xp.xmpg.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpt.msky130_fd_pr__pfet_01v8[id] + @m.xp.xmpst.msky130_fd_pr__pfet_01v8[id]
-meas tran ibranches avg ibranch from=7n to=17n
-let pulser_pwr = -1000 * (isup + abs(ibranches)) * vsup
 let lockerr = (tref - 7.5n) * 1e12
 set tpul_v = "$&tpul"
 set tstart_v = "$&tstart"
 set pwr_v = "$&pwr"
-set pulser_pwr_v = "$&pulser_pwr"
 set lockerr_v = "$&lockerr"
 set ipos_v = "$&ipos"
 
@@ -150,6 +143,5 @@ echo "ipd_ua_per_v = $&ipd_ua"
 echo "kpd_ua_rad = $&kpd"
 echo "leak_na = $leak_v"
 echo "power_mw = $pwr_v"
-echo "pulser_power_mw = $pulser_pwr_v"
 .endc
 .end

@@ -42,7 +42,8 @@ that `signoff sim` wrote, run with `ngspice -b run.sp` and the run's `.spiceinit
 commit's netlist in `cells.spice`.
 The start is from the `ref` edge to the rise of `pulse_n`, at code 3. The pulser's power is the bench's
 `pulser_power_mw`: the supply power less that of the bias, transconductor and servo devices on `vdd`, averaged
-over the same 10 ns as `power_mw`.
+over the same 10 ns as `power_mw`. The bench has since dropped that figure, because it read those devices' drain
+currents and an extracted pump renumbers its devices. `power_mw` stays.
 
 | Corner | Pulser | Start | Width n = 5 | n = 8 | n = 12 | Pump power | Pulser power |
 |---|---|---|---|---|---|---|---|

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time as clock
 from pathlib import Path
 
@@ -156,6 +157,24 @@ def reference_source(first_edge, delay=REF_RAMP, name="ref", held=False):
 OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\.\S+\n")
 
 
+# CPU of the commands that each thread has spawned, so that steps run side by side can each report their own
+_spent = threading.local()
+
+
+def thread_cpu_minutes():
+    """CPU minutes of the commands that spawn has finished in the calling thread."""
+    return getattr(_spent, "seconds", 0.0) / 60
+
+
+def runs_at_once(default=4):
+    """How many ngspice runs a bench keeps going at once, each on one thread. HYDREL_RUNS_AT_ONCE lowers it where
+    the machine is shared."""
+    text = os.environ.get("HYDREL_RUNS_AT_ONCE", str(default))
+    if not text.isdigit() or int(text) < 1:
+        raise SystemExit(f"deck: HYDREL_RUNS_AT_ONCE is {text!r}, not a whole number of at least 1")
+    return int(text)
+
+
 def spawn(command, cwd, log=None, stop_on=None):
     """Run a command and return its exit code and CPU seconds, which concurrent runs keep apart.
 
@@ -172,7 +191,9 @@ def spawn(command, cwd, log=None, stop_on=None):
             break
         clock.sleep(2)
     process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
+    _spent.seconds = getattr(_spent, "seconds", 0.0) + seconds
+    return process.returncode, seconds
 
 
 def run_ngspice(deck, log):

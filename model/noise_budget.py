@@ -4,8 +4,8 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import matplotlib
@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
 from benches.deck import (CODES, Environment, common_lines, cpu_minutes, printed, reference_source,  # noqa: E402
-                          run_ngspice, swing_ladder, tank_start)
+                          run_ngspice, runs_at_once, spawn, swing_ladder, tank_start, thread_cpu_minutes)
 
 F_OUT = 3.2e9
 F_REF = 100e6
@@ -498,17 +498,16 @@ OVERFLOW_ON_OP = re.compile(r"(?m)^Error: .* out of range for \S+\n\s+in line b\
 def run_noise_deck(deck):
     """One ngspice run of .noise analyses; fails on any error, a missing output or a KLU solve."""
     log = deck.with_suffix(".log")
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=deck.parent, capture_output=True,
-                          text=True)
+    code, _ = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent)
     text = log.read_text(errors="replace") if log.exists() else ""
     # The varactor model's cosh overflows on some gmin steps of an operating point. Such a step is rejected and
     # stepping goes on, so the line is dropped when a gmin stepping then completed.
     checked = re.sub(OVERFLOW_ON_OP, "", text)
     bad = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|no such plot|singular matrix", checked)
     # KLU gives wrong .noise results in this ngspice, so every noise deck must have solved with SPARSE
-    if done.returncode != 0 or bad or "Using SPARSE" not in text or "Using KLU" in text:
+    if code != 0 or bad or "Using SPARSE" not in text or "Using KLU" in text:
         tail = "\n".join(text.splitlines()[-20:])
-        raise SystemExit(f"noise_budget: ngspice failed on {deck.name} (exit {done.returncode})\n{tail}")
+        raise SystemExit(f"noise_budget: ngspice failed on {deck.name} (exit {code})\n{tail}")
     return text
 
 
@@ -933,7 +932,7 @@ def spur_dbc(kvco, ripple, reference=F_REF):
 def lock_state(env, lines, params, vctrl):
     """The lock-state term: the steady current on vctrl, the edge at which each cycle nets zero charge, and the
     ripple on the filter there."""
-    before = cpu_minutes()
+    before = thread_cpu_minutes()
     held, aligned = balance_run(env, lines, params, vctrl)
     first, *measured = held_cycles(held, env.vdd)
     phases = [cycle["edge"] - first["edge"] - k * T_REF for k, cycle in enumerate(measured, start=1)]
@@ -957,7 +956,7 @@ def lock_state(env, lines, params, vctrl):
         "net": [run[3] for run in runs],
         "dbc": spur_dbc(params["kvco"], ripple),
         "slew": falling_slew(column(waves, "time"), column(waves, "v(xsmp.track)"), env.vdd / 2),
-        "minutes": cpu_minutes() - before,
+        "minutes": thread_cpu_minutes() - before,
     }
 
 
@@ -1054,9 +1053,9 @@ def amplitude_sum_dbc(*terms):
 
 
 def kick_back(env, lines, params, vctrl, tank_cm):
-    before = cpu_minutes()
+    before = thread_cpu_minutes()
     peak, step = kick_timing(kick_run(env, lines, params, vctrl, tank_cm))
-    return {"peak": peak, "step": step, "dbc": pm_sideband_dbc(peak), "minutes": cpu_minutes() - before}
+    return {"peak": peak, "step": step, "dbc": pm_sideband_dbc(peak), "minutes": thread_cpu_minutes() - before}
 
 
 def falling_slew(time, value, level):
@@ -1105,8 +1104,25 @@ def contributions(f, output):
     return {name: rms_jitter(f[keep], psd[keep]) for name, psd in output.items()}
 
 
-def report_cpu(stage):
-    print(f"noise_budget: {stage} done, {cpu_minutes():.2f} CPU-minutes so far", file=sys.stderr)
+def report_cpu(stage, own):
+    print(f"noise_budget: {stage} done in {own:.2f} CPU-minutes, {cpu_minutes():.2f} so far", file=sys.stderr)
+
+
+def step(stage, function, *args):
+    """One step of the estimate in a worker thread, with its CPU report when it is done."""
+    before = thread_cpu_minutes()
+    found = function(*args)
+    report_cpu(stage, thread_cpu_minutes() - before)
+    return found
+
+
+def finished(futures):
+    """The futures' results in order, raising the first failure as soon as it is known."""
+    done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+    for future in futures:
+        if future in done and future.exception() is not None:
+            raise future.exception()
+    return [future.result() for future in futures]
 
 
 def estimate(env, params, plot_path):
@@ -1122,22 +1138,27 @@ def estimate(env, params, plot_path):
     loop = Loop.from_params(params)
     kvco = params["kvco"]
 
-    # oscillator
-    period, last_rise, voltages = oscillator_cycle(env, lines, params, vctrl)
-    report_cpu("cycle")
-    isf, kicks = impulse_sensitivity(env, lines, params, vctrl, period, last_rise)
-    report_cpu("kicks")
-    freq, osc_psd, gate_freq, gate = oscillator_noise(env, lines, params, vctrl, voltages)
-    report_cpu("oscillator .noise")
-    tank_cm = float(np.mean((voltages["osc_p"] + voltages["osc_n"]) / 2))
-
-    # detector side and spur
-    detector, trip_v = detector_noise(env, lines, params, vctrl, tank_cm)
-    report_cpu("detector .noise")
-    lock = lock_state(env, lines, params, vctrl)
-    report_cpu("spur, lock state")
-    kick = kick_back(env, lines, params, vctrl, tank_cm)
-    report_cpu("spur, kick-back")
+    # The steps run side by side, each in a thread of its own. The cycle and the lock state start together, and the
+    # others once the cycle's voltages and the tank's common mode are known.
+    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
+        try:
+            cycle = pool.submit(step, "cycle", oscillator_cycle, env, lines, params, vctrl)
+            lock = pool.submit(step, "spur, lock state", lock_state, env, lines, params, vctrl)
+            period, last_rise, voltages = cycle.result()
+            tank_cm = float(np.mean((voltages["osc_p"] + voltages["osc_n"]) / 2))
+            steps = [
+                pool.submit(step, "spur, kick-back", kick_back, env, lines, params, vctrl, tank_cm),
+                pool.submit(step, "oscillator .noise", oscillator_noise, env, lines, params, vctrl, voltages),
+                pool.submit(step, "kicks", impulse_sensitivity, env, lines, params, vctrl, period, last_rise),
+                pool.submit(step, "detector .noise", detector_noise, env, lines, params, vctrl, tank_cm),
+            ]
+            lock, kick, oscillator, kicks, detector = finished([lock, *steps])
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    isf, kicks = kicks
+    freq, osc_psd, gate_freq, gate = oscillator
+    detector, trip_v = detector
     slew = lock["slew"]
 
     def sources(f):

@@ -334,7 +334,7 @@ named here.
        fixed: measuring the parameters in the run adds the block fits, the curve and the gains to both model
        benches at every corner, and ``README.md`` gives each bench's CPU minutes, their sum, and how far the
        whole ``.ci/run`` is from 30 minutes and why.
-     - ``pump`` bench (``power_mw``), the pulser's own power in ``doc/pump_pulser_attempt.md`` (the bench no longer
+     - ``pump`` bench (``power_mw``), the pulser's own power in Pump: windowed pulser, Figures (the bench no longer
        prints it, since an extracted pump renumbers the devices it read), and the CI time in ``README.md``.
    * - M7
      - A count that a reference stop stretched stands in GAIN.

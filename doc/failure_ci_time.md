@@ -94,3 +94,27 @@ printed 15.5 and 12.4 CPU-minutes at tt against 36.1 and 29.1 in that landing's 
 circuits. Why they cost less this time is not established, since that rehearsal also shared the machine with
 `make loop-full`. The planted faults took 50.0 minutes against 16.4, because the filter fault reruns the whole
 `blocks` bench, fits, curve and gains included, at every corner. `.ci/run` took 93.7 minutes in all.
+
+## Runs side by side in the blocks bench
+
+The planted filter fault reruns the `blocks` bench at every corner, and most of that bench's wall time was one
+chain of the fits beside the curve, then the loop gains, then the noise budget's steps one after the other. The noise
+budget now runs its steps side by side, each on one thread (Noise budget, Run time). The gain bench has a single
+ngspice run, whose oscillator steps continue from the state that the placed edges leave, so nothing in it can run
+beside the rest without changing its figures.
+
+Two tt runs of `signoff sim signoff/hydrel.toml blocks --corner tt` (schematic), the first on the tree before the
+change and the second with two runs at once, as this shared machine allows, gave these wall times from the run
+folders' logs:
+
+| Part | Before (`/tmp/citime/before`) | After (`/tmp/citime/after`) |
+|---|---|---|
+| fits beside the curve | 4.8 min | 6.0 min |
+| loop gains | 8.2 min | 8.9 min |
+| noise budget and spur | 10.2 min | 5.9 min |
+| whole bench | 23.2 min | 20.8 min |
+
+Every printed figure but the CPU minutes is identical, apart from the gain bench's figures on the pump's switch
+currents, which are gone. The machine was busier during the second run, where the fits took 5.2 CPU-minutes against
+4.0 for the same decks. The noise budget now ends with the lock state, whose three runs follow one another, so four
+runs at once should not shorten it much further. What is left is the chain of fits, gains and lock state.

@@ -158,7 +158,18 @@ until the layout is drawn.
 - The noise of `osc_n` is taken from `osc_p` by symmetry, and the coil's correlated currents into the tank and the
   centre tap are counted as independent.
 
+## Run time
+
 The whole estimate took 1.8 (slow), 2.4 (tt) and 2.2 (fast) CPU-minutes in the runs of the jitter tables, with
 three transient runs and five `.noise` decks, one ngspice process each. With the spur as it is now it runs six
 transient decks, and it took 12.1, 11.5 and 12.5 CPU-minutes at tt, slow and fast in the runs of the spur table,
 8.6 to 9.6 of them for the spur.
+
+The steps now run side by side, each in a thread of its own, with up to four ngspice runs at once
+(`HYDREL_RUNS_AT_ONCE` lowers that where the machine is shared). The cycle starts beside the lock state, and the
+kick-back, the oscillator's `.noise`, the kicks and the detector's `.noise` start as soon as the cycle's voltages are
+known. Each step prints the CPU minutes of its own runs when it is done, and the lock state's and the kick-back's
+CPU figures count their own ngspice runs only. In two tt runs of the `blocks` bench (schematic) the estimate took
+5.9 wall minutes with two runs at once (`/tmp/citime/after`) against 10.2 one after the other (`/tmp/citime/before`),
+and every figure but the CPU minutes came out the same. The lock state is now the longest step. Its balance run and
+its two free runs follow one another and took 5.9 of those minutes.

@@ -59,6 +59,11 @@ class Environment:
         self.corner = os.environ["SIGNOFF_CORNER"]
 
 
+def drawn_cells(netlist_text):
+    """The cells that signoff's netlist gives as extracted from their layout, in the netlist's order"""
+    return re.findall(r"(?m)^\*\s*(\S+), extracted by Magic\s*$", netlist_text)
+
+
 def kit_cells_for(netlist_text, wanted):
     """The kit's standard-cell subcircuits that the core uses and the cells' netlist lacks."""
     have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}

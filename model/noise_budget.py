@@ -16,8 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
-from benches.deck import (CODES, Environment, common_lines, cpu_minutes, printed, reference_source,  # noqa: E402
-                          run_ngspice, runs_at_once, spawn, swing_ladder, tank_start, thread_cpu_minutes)
+from benches.deck import (CODES, Environment, common_lines, cpu_minutes, drawn_cells, printed,  # noqa: E402
+                          reference_source, run_ngspice, runs_at_once, spawn, swing_ladder, tank_start, thread_cpu_minutes)
 
 F_OUT = 3.2e9
 F_REF = 100e6
@@ -1261,13 +1261,20 @@ def main():
         found = estimate(env, params, env.folder / "phase_noise.png")
     except NoiseError as error:
         raise SystemExit(f"noise_budget: {error}") from None
-    print_figures(found)
+    print_figures(found, drawn_cells(env.netlist.read_text()))
 
 
-def print_spur(found):
+def view_words(drawn):
+    if not drawn:
+        return "the schematic"
+    return f"the extracted {' and '.join(drawn)} and the other blocks' schematics"
+
+
+def print_spur(found, drawn):
     lock, kick = found["lock"], found["kick"]
-    print("The spur lines below are schematic estimates too: the ripple that the lock-state current leaves on vctrl,")
-    print("and the sampler's kick-back through the divider into the tank, summed as amplitudes in phase.")
+    print(f"The spur lines below are estimates on {view_words(drawn)}: the ripple that the lock-state current leaves")
+    print("on vctrl, and the sampler's kick-back through the divider into the tank, summed as amplitudes in phase.")
+    print(f"spur_on_extracted = {int('sampler' in drawn and 'pump' in drawn)}")
     print(f"spur_dbc = {found['spur_dbc']:.2f}")
     print(f"spur_lock_state_dbc = {lock['dbc']:.2f}")
     print(f"spur_kick_dbc = {kick['dbc']:.2f}")
@@ -1285,14 +1292,15 @@ def print_spur(found):
     print(f"spur_kick_cpu_min = {kick['minutes']:.2f}")
 
 
-def print_figures(found):
-    print("Jitter and spur below are schematic estimates: ngspice devices are silent in transient, so the jitter")
-    print("comes from .noise at bias points and the oscillator's charge-kick sensitivity, not from a noisy run.")
+def print_figures(found, drawn=()):
+    print(f"Jitter and spur below are estimates on {view_words(drawn)}: ngspice devices are silent in transient,")
+    print("so the jitter comes from .noise at bias points and the oscillator's charge-kick sensitivity, not from a")
+    print("noisy run.")
     print(f"Largest contribution: {SOURCES[largest_source(found['contributions_ps'])]}.")
     print(f"jitter_ps = {found['jitter_ps']:.4f}")
     for name, value in found["contributions_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
-    print_spur(found)
+    print_spur(found, drawn)
     print(f"noise_vctrl_v = {found['vctrl']:.4f}")
     print(f"noise_osc_ghz = {found['osc_ghz']:.5f}")
     print(f"noise_kicks = {found['kicks']}")

@@ -44,3 +44,20 @@ def test_gain_deck_probes_no_device(tmp_path):
     text = gain.gain_deck(env, 6, 3, 0.9, (80e-12, 0.9)).read_text()
     assert "v(xcore.xpump.dump)" in text
     assert device_probes(text) == []
+
+
+# the view that the noise budget names
+
+def test_drawn_cells_are_the_extracted_ones_in_order():
+    from benches.deck import drawn_cells
+    text = ("* The cells of bench blocks\n* pump, extracted by Magic\n.subckt pump a b\n.ends\n"
+            "* comparator\n.subckt comparator a b\n.ends\n* sampler, extracted by Magic\n.subckt sampler a\n.ends\n")
+    assert drawn_cells(text) == ["pump", "sampler"]
+    assert drawn_cells("* sampler\n.subckt sampler a\n.ends\n") == []
+    assert drawn_cells("") == []
+
+
+def test_spur_view_names_the_drawn_blocks():
+    from model.noise_budget import view_words
+    assert view_words([]) == "the schematic"
+    assert view_words(["sampler", "pump"]) == "the extracted sampler and pump and the other blocks' schematics"

@@ -26,7 +26,7 @@ build/%.spice: xschem/%.sch
 
 # drawn blocks: each script draws its cell in Magic and writes GDS and .mag into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := sampler pump
+LAYOUTS := sampler
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl

@@ -1,0 +1,34 @@
+# The pump's pulser once extracted
+
+The pulser makes the pump's pulse from the four squared 1.6 GHz phases c0 to c3, a tree of fifteen TSPC flip-flop
+stages and a few kit cells. We drew it in Magic as a subcell of the pump, clean in DRC and matching in LVS, and
+simulated the extracted cell in a pulse bench with the pump bench's I/Q and reference.
+
+## First drawing: no pulse at tt
+
+The clock lines c0 to c3 came out at 44, 28, 35 and 32 fF of wiring, where the schematic had carried 6 fF estimates.
+The squarers (a self-biased inverter, then 0.84/0.42 and 1.5/0.75 inverters) could not drive that at 1.6 GHz, and c0
+swung only 0.10 to 0.90 V, so no stage toggled. A few fF on the squarers' inner nodes already cut their swing, and the
+stage outputs that run far (k8 and s8, about 38 fF) gave wrong widths.
+
+We tapered the squarers (1.68/0.84, two of 1.68/0.84, four of 2.25/1.125), gave every stage a 1.26/0.63 output
+inverter and the `wb` driver 1.68/0.84, and kept one empty lane between tree lines. In the schematic at tt the pulse
+start moved by -1.1% and the widths at codes 0, 3 and 7 by under 2%, and the pump's power rose from 1.18 to 1.82 mW,
+because the squarers run at 1.6 GHz all the time.
+
+## Second drawing: right at tt and fast, no pulse at slow
+
+Extracted, the widths at codes 0, 3 and 7 are within 5% of the schematic at tt and fast, and the start is 0.56 to 0.71
+ns later: about 100 ps from the clocks, the rest from slower stages and the kit-cell path (mux4, mux2, and3b), which
+takes about twice its schematic time. At slow the stages miss clock edges. A stage's node n2 charges through the
+minimum XMPc in series with the gating XMPe, against about 3.2 fF of its own wiring, and n1 and qb carry 2.5 to 3.3 fF
+too. A larger output inverter changed nothing. With the stage's inner wiring cut to 30% the widths came back.
+
+## Fix
+
+The flip-flop's inner devices must be sized for its drawn nodes, or the stage drawn so that those nodes carry about
+1 fF, and the longest pulse must still end inside the window in which the tree is enabled at slow. Until that is
+done the pump is not landed, and the loop runs its schematic.
+
+The figures above are from pulse-bench runs of the extracted `pump_pulser` cell and of its schematic, at tt, slow and
+fast, made while the pulser was drawn.

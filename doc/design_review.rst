@@ -459,3 +459,44 @@ Review of the revised loop plan
        14 and 15.
      - Logic bench cases ``threshold_inside``, ``threshold_outside``, ``miss_25_fastest`` and
        ``miss_25_slowest``; row logic_bench.
+
+Schematic against extracted
+---------------------------
+
+The sampler is drawn (``layout/sampler.tcl``, ``doc/layout_sampler.md``). With its extracted netlist in every bench
+and both loop runs, the rehearsal of that tree missed the transistor sign and model rows at fast
+(``doc/failure_sampler_in_loop.md``), so in this tree the loop still runs its schematic with its estimated wire loads.
+The pump is drawn too, and signs off alone, but with it extracted the loop missed more rows
+(``doc/failure_pump_in_loop.md``). The spur with the extracted sampler was -89.7, -81.4 and -90.8 dBc at tt, slow
+and fast, against -89.5, -82.2 and -91.0 on the schematic, and with the extracted sampler and pump -77.5, -73.8 and
+-80.5 dBc, each from the ``blocks`` bench of a clean-clone rehearsal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+     - Run
+   * - Clock delay, ``ref`` to ``track``
+     - 31.9 ps
+     - 41.7 ps
+     - ``signoff sim signoff/hydrel.toml sampler --corner tt``, with and without ``--schematic``, on the tree with
+       the sampler's layout key and its schematic without its wire loads
+   * - Held slope
+     - -4.46 mV/ps
+     - -4.41 mV/ps
+     - same runs
+   * - Kick-back on ``i_p``
+     - 15.0 mV
+     - 13.1 mV
+     - same runs
+   * - Held offset, zero input
+     - 0.000 mV
+     - 0.005 mV
+     - same runs
+   * - Pedestal
+     - -2.1 mV
+     - 0.7 mV
+     - same runs

@@ -37,6 +37,14 @@ C {lab_pin.sym} 800 -30 0 1 {name=l24 lab=dummy}
 C {lab_pin.sym} 760 0 0 0 {name=l25 lab=track}
 C {lab_pin.sym} 800 30 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l27 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CWT model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -30 0 0 {name=l28 lab=track}
+C {lab_pin.sym} 1040 30 0 0 {name=l29 lab=vss}
+T {wire load, est. 10 fF} 980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CWD model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l30 lab=dummy}
+C {lab_pin.sym} 1300 30 0 0 {name=l31 lab=vss}
+T {wire load, est. 10 fF} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MSI_P L=0.15 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l32 lab=i_p}
 C {lab_pin.sym} -20 200 0 0 {name=l33 lab=track}

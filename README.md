@@ -28,7 +28,7 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). "Model" marks a figure of the phase-domain model on
+Every figure below is from the schematic (the drawn sampler and pump are not in the loop yet). "Model" marks a figure of the phase-domain model on
 parameters that the bench measured in the same run at that corner: the block fits, the preset band's curve on the
 whole core and the loop gains in the core. Every figure is from the clean-clone `.ci/run` rehearsal of this tree
 (commit cd124b1), which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with GAIN's code n = 8 at every
@@ -72,7 +72,8 @@ reasons. The model's own figures and the loop sizing are in `doc/model.md`. The 
 source is `doc/plots/phase_noise.png`.
 
 Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`. The entries for the bias,
-oscillator, sampler, pump and PFD are from the runs that came with their last change.
+oscillator, pump and PFD are from the runs that came with their last change, and the sampler's from that command with
+and without `--schematic` on a tree with the sampler's layout key.
 
 | Block | Figures |
 |---|---|
@@ -80,8 +81,8 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | osc | band 6 holds 3.2 GHz at 0.77 V; Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
 | div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
 | div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
-| sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
-| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.30 mW of which the windowed pulser takes 0.63 mW |
+| sampler | schematic without its wire loads: clock delay 31.9 ps, held slope 4.46 mV/ps, kick-back 15.0 mV, pedestal -2.1 mV; extracted 41.7 ps, 4.41 mV/ps, 13.1 mV, 0.7 mV (`doc/layout_sampler.md`) |
+| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.30 mW |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
@@ -90,10 +91,29 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | loop_filter | 4.90 kOhm, 40.5 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
 | outbuf | 553 mV differential peak into 50 fF, 5.6 mW |
 
+## Drawn blocks
+
+The sampler is drawn in Magic by `layout/sampler.tcl` (`doc/layout_sampler.md`, `doc/plots/layout_sampler.png`):
+the four switches with their dummies in one row, the clock driver in the middle, and an H tree that gives every
+switch gate the same wire. `make layout` writes its GDS into `build/layout`. On a tree where the sampler's schematic
+had lost its wire loads, its own configuration passed DRC in KLayout and Magic and LVS, and gave the clock delay on
+the extracted netlist (clean-clone rehearsal of commit 559c7ad).
+
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| `ref` to the switches' gate | 42.0 ps | 50.5 ps | 26.5 ps | at most 60 ps | `sampler`, extracted |
+
+With the extracted sampler in the loop, the ten transistor cycles at fast corrected with the wrong sign and the model
+missed them by 30% (`doc/failure_sampler_in_loop.md`), so this tree keeps the sampler's schematic, with its wire
+loads, in the loop, and `sampler_layout` stays in `signoff/pending`. The pump has been drawn and signs off alone, but
+with it extracted the loop misses more rows (`doc/failure_pump_in_loop.md`), so the loop runs its schematic too.
+
+
 ## Running it
 
-The project needs the `signoff` sign-off command, xschem, ngspice, Icarus Verilog, Verilator with a C++ compiler,
-GNU make and the SKY130 kit under `$PDK_ROOT`, with Python 3. The Python packages that the project imports (numpy,
+The project needs the `signoff` sign-off command, xschem, Magic, ngspice, Icarus Verilog, Verilator with a C++
+compiler, GNU make and the SKY130 kit under `$PDK_ROOT`, with Python 3, and KLayout's Python module in `$PYTHON_EXE`
+for the layout picture. The Python packages that the project imports (numpy,
 matplotlib and pytest) are listed in `requirements.txt`, and `make deps` installs them and checks every import.
 `signoff` judges every row, and only its last line SIGNOFF PASS means signed off. Today the run ends SIGNOFF OPEN,
 because the rows in `signoff/pending` are still open.
@@ -104,6 +124,8 @@ make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 make param-check  # the blocks bench at tt on this tree and on a copy with the pump pair's tail at half width
+make layout       # the sampler drawn by its Magic script into build/layout
+make layout-plots # doc/plots/layout_sampler.png from the GDS
 ```
 
 Other targets are `make netlist`, `make benches` (every block bench at tt), `make loop-region2` and `make plots`.
@@ -205,7 +227,7 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 from the CI rehearsal at n = 8. `doc/plots/loop_full.png` is written by `make loop-full`, and `doc/plots/region2.png`
 by `make loop-region2`, from the run before the clock path was split. `doc/plots/phase_noise.png` comes from the noise
 budget at slow in the `blocks` bench of the same CI rehearsal, and `doc/plots/tuning_curves.png` from its `osc` bench.
-All are schematic results, and the phase noise is an estimate.
+The phase noise is an estimate. `doc/plots/layout_sampler.png` is drawn from the sampler's GDS by `make layout-plots`.
 
 ## Repository
 
@@ -214,9 +236,10 @@ All are schematic results, and the phase noise is an estimate.
 | `xschem/` | leaf cells |
 | `spice/` | core netlist, clock path and its behavioural twin, helper wiring and the coil model |
 | `benches/` | ngspice decks, one per block, the balance and buffer benches, and the bench scripts beside them: block fits, loop characterisation, loop gains, crossings and the shared deck building |
+| `layout/` | the Magic script that draws the sampler, and the layout picture's script |
 | `rtl/` | the control logic, `hydrel_ctrl` |
 | `tb/` | the logic's reset test, its bench around the model, the cold start and their runner |
 | `model/` | the phase-domain model and its parameter files, the noise budget |
-| `signoff/` | configuration, the locked limits (the sampler's and pump's wait for their layouts) and the pending list |
+| `signoff/` | configuration, the locked limits (the sampler's and pump's wait for their layouts in the loop) and the pending list |
 | `tests/` | unit tests, test cases, planted faults |
 | `doc/` | design review, notes on the logic, model, noise budget and loop bench, design failure notes, plots |

@@ -118,3 +118,12 @@ Every printed figure but the CPU minutes is identical, apart from the gain bench
 currents, which are gone. The machine was busier during the second run, where the fits took 5.2 CPU-minutes against
 4.0 for the same decks. The noise budget now ends with the lock state, whose three runs follow one another, so four
 runs at once should not shorten it much further. What is left is the chain of fits, gains and lock state.
+
+## Nine cores for the faults
+
+`signoff` shares its cores among the faults, so on 8 cores each of the three faults got 2 and the filter fault ran
+two corners of the `blocks` bench and then the third. `make signoff` now asks for 9, which gives each fault 3, so
+the filter fault runs its three corners at once. In the clean-clone rehearsal of commit 559c7ad (extracted sampler
+in the loop) the planted faults took 21.5 minutes against 50.0, the spec check 44.0 minutes, the sampler's own
+configuration about 7, and `.ci/run` 70 minutes in all. The tree that landed after it has the sampler's schematic
+back in the loop and no sampler configuration, and its own `.ci/run` was not timed.

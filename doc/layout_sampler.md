@@ -6,28 +6,35 @@ The driver fills a 6 µm gap in the middle of the row. Its NMOS devices sit insi
 
 Two details keep the pairs matched. Each slice carries a `vss` shield of metal1 to metal4 on its right edge, and the same shield stands left of the first slice and on the driver's right edge, so the slices beside the driver see the same surroundings as those at the ends of the row. We join the two dummies of a slice on metal3 above the slice, since a dummy wire across the diffusion strips couples the dummy clock into the held node and the input beyond what the dummies' own overlap cancels. In the extracted netlist (`signoff extract signoff/sampler.toml sampler`) the four held nodes see 0.097 to 0.098 fF from `track` and 0.186 to 0.194 fF from `dummy`, and the whole cell has 64.5 fF of wiring capacitance.
 
-The schematic no longer carries the two estimated 10 fF wire loads on `track` and `dummy`, since the extracted layout now brings the real wiring.
+The drawing carries the real wiring in place of the schematic's two estimated 10 fF wire loads on `track` and `dummy`.
 
 ## Bench figures at tt
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| `clk_delay_ps` | 31.84 | 42.02 |
-| `kickback_mv` | 15.07 | 12.92 |
-| `offset_mv` | 0.0035 | -0.064 |
-| `pedestal_mv` | 14.10 | 15.15 |
-| `slope_mv_ps` | -4.450 | -4.368 |
+| `clk_delay_ps` | 31.86 | 41.69 |
+| `kickback_mv` | 15.00 | 13.11 |
+| `offset_mv` | 0.000 | 0.005 |
+| `pedestal_mv` | -2.12 | 0.68 |
+| `slope_mv_ps` | -4.456 | -4.414 |
 
-The schematic column is `signoff sim signoff/hydrel.toml sampler --corner tt --schematic` on the schematic without wire loads. The extracted column is `signoff sim signoff/sampler.toml sampler --corner tt`, with the sampler extracted and the comparators and pump as schematics. The clock delay grows by 10 ps with the tree's wiring, about 14 fF on `track` of which 3.9 fF couples to `dummy`.
+Both columns come from `signoff sim signoff/hydrel.toml sampler --corner tt`, the schematic one with `--schematic`,
+on the schematic without its wire loads, with the pump schematic in both. The bench loads the held outputs with
+capacitors for the comparators' inputs and their wire, and drives the I pair into the pump. The clock delay grows
+by 10 ps with the tree's wiring, about 14 fF on `track`, of which 3.9 fF couples to `dummy`.
 
 ## Clock delay at the corners
 
-The final `signoff run signoff/sampler.toml` (build/signoff/sampler) simulates the sampler extracted and the bench's comparators and pump as schematics. Its tt run gives the extracted column above.
-
 | Corner | `clk_delay_ps` | Limit |
 |---|---|---|
-| tt | 42.02 | 60 |
-| slow | 50.52 | 60 |
-| fast | 26.46 | 60 |
+| tt | 42.04 | 60 |
+| slow | 50.54 | 60 |
+| fast | 26.48 | 60 |
 
-DRC is clean in both KLayout and Magic and LVS matches. The row is met at every corner, but the run ends SIGNOFF OPEN rather than PASS, because the sign-off counts a row as met only when every cell of its bench is extracted, and the comparators and pump are not drawn in this configuration. The row stands in the pending list for that reason.
+These are from `signoff run` of the sampler's own configuration, with DRC clean in KLayout and Magic and LVS
+matching, on the tree in which the sampler's schematic had lost its wire loads (clean-clone rehearsal of commit
+559c7ad). The row stayed open there only because the pump in the bench was not drawn.
+
+In this tree the schematic keeps its estimated wire loads and the loop runs it, because the extracted sampler
+missed two rows at fast in the loop (`doc/failure_sampler_in_loop.md`). `make layout` still draws the sampler, but
+its GDS matches the schematic only once those two capacitors are taken out.

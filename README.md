@@ -30,8 +30,8 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 
 Every figure below is from the schematic (the drawn sampler and pump are not in the loop yet). "Model" marks a figure of the phase-domain model on
 parameters that the bench measured in the same run at that corner: the block fits, the preset band's curve on the
-whole core and the loop gains in the core. Every figure is from the clean-clone `.ci/run` rehearsal of this tree
-(commit cd124b1), which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with GAIN's code n = 8 at every
+whole core and the loop gains in the core. Every figure is from the clean-clone `.ci/run` rehearsal of commit cd124b1, whose circuits and loop configuration this tree keeps,
+which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with GAIN's code n = 8 at every
 corner. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
 from a noiseless transient.
 
@@ -146,7 +146,7 @@ The block benches, `div2_slope`, `fit`, `loop_full` and `loop_region2` feed no r
 them. Every model figure rests on simulations that the bench itself made at its corner from `$SIGNOFF_NETLIST`
 (`doc/model.md`, Parameters from the run). No parameter file is committed.
 
-CPU minutes a corner in the CI rehearsal of this tree, where the benches ran side by side on the 8 cores, as each
+CPU minutes a corner in the CI rehearsal of commit cd124b1, where the benches ran side by side on the 8 cores, as each
 bench printed them. A process gets about half as much done a CPU-minute on the full machine as alone
 (`doc/failure_ci_time.md`), so these are CI's figures, not a quiet machine's. The plain decks print no CPU time, so
 their rows give the wall minutes of their single ngspice process from the run folder's files.
@@ -164,11 +164,12 @@ their rows give the wall minutes of their single ngspice process from the run fo
 Summed over the three corners, the benches of the spec check take about 330 CPU-minutes (the plain decks counted at
 their wall minutes, the buffer's samples at about 10), and the planted faults rerun `helper` and `blocks` at every
 corner and `logic` once, about 120 more. On a machine with 2 cores that is more than four hours. The spec check took
-41.1 minutes of wall time in the clean-clone rehearsal of this tree, where the last landing's took 55.6, and the
+41.1 minutes of wall time in the clean-clone rehearsal of commit cd124b1, where the last landing's took 55.6, and the
 planted faults 50.0 minutes against 16.4, for 93.7 minutes in all. That is 63.7 minutes over the 30 that
 CI aims at. Each model bench now makes its own block fits, curve and loop gains (about 21 CPU-minutes a corner each),
 and the filter fault reruns the whole `blocks` bench at three corners, which sets the faults' time. The settling run
-sets the spec check's (`doc/failure_ci_time.md`).
+sets the spec check's (`doc/failure_ci_time.md`). The faults now get nine cores, three each, and took 21.5 minutes
+in a later rehearsal with the extracted sampler in the loop (`doc/failure_ci_time.md`, Nine cores for the faults).
 
 ## The loop bench
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import corner_runs  # noqa: E402
-from benches.deck import Environment, cpu_minutes, drawn_cells  # noqa: E402
+from benches.deck import Environment, cpu_minutes  # noqa: E402
 from model import noise_budget, phase_model  # noqa: E402
 
 
@@ -47,7 +47,7 @@ def main():
             raise SystemExit(f"blocks: {error}") from None
     for name, value in loop.items():
         print(f"{name} = {shown(value)}")
-    noise_budget.print_figures(noise, drawn_cells(env.netlist.read_text()))
+    noise_budget.print_figures(noise)
     print(f"blocks_cpu_min = {cpu_minutes():.2f}")
 
 

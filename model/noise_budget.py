@@ -1207,6 +1207,7 @@ def estimate(env, params, plot_path):
     plot_phase_noise(plot_path, wide, wide_output, free_running, env.corner, total, jitter)
 
     return {
+        "drawn": drawn_cells(env.netlist.read_text()),
         "jitter_ps": total * 1e12,
         "contributions_ps": {name: value * 1e12 for name, value in jitter.items()},
         "spur_dbc": amplitude_sum_dbc(lock["dbc"], kick["dbc"]),
@@ -1261,7 +1262,7 @@ def main():
         found = estimate(env, params, env.folder / "phase_noise.png")
     except NoiseError as error:
         raise SystemExit(f"noise_budget: {error}") from None
-    print_figures(found, drawn_cells(env.netlist.read_text()))
+    print_figures(found)
 
 
 def view_words(drawn):
@@ -1270,8 +1271,8 @@ def view_words(drawn):
     return f"the extracted {' and '.join(drawn)} and the other blocks' schematics"
 
 
-def print_spur(found, drawn):
-    lock, kick = found["lock"], found["kick"]
+def print_spur(found):
+    lock, kick, drawn = found["lock"], found["kick"], found["drawn"]
     print(f"The spur lines below are estimates on {view_words(drawn)}: the ripple that the lock-state current leaves")
     print("on vctrl, and the sampler's kick-back through the divider into the tank, summed as amplitudes in phase.")
     print(f"spur_on_extracted = {int('sampler' in drawn and 'pump' in drawn)}")
@@ -1292,15 +1293,15 @@ def print_spur(found, drawn):
     print(f"spur_kick_cpu_min = {kick['minutes']:.2f}")
 
 
-def print_figures(found, drawn=()):
-    print(f"Jitter and spur below are estimates on {view_words(drawn)}: ngspice devices are silent in transient,")
-    print("so the jitter comes from .noise at bias points and the oscillator's charge-kick sensitivity, not from a")
-    print("noisy run.")
+def print_figures(found):
+    print(f"Jitter and spur below are estimates on {view_words(found['drawn'])}: ngspice devices are silent in")
+    print("transient, so the jitter comes from .noise at bias points and the oscillator's charge-kick sensitivity, not")
+    print("from a noisy run.")
     print(f"Largest contribution: {SOURCES[largest_source(found['contributions_ps'])]}.")
     print(f"jitter_ps = {found['jitter_ps']:.4f}")
     for name, value in found["contributions_ps"].items():
         print(f"jitter_{name}_ps = {value:.4f}")
-    print_spur(found, drawn)
+    print_spur(found)
     print(f"noise_vctrl_v = {found['vctrl']:.4f}")
     print(f"noise_osc_ghz = {found['osc_ghz']:.5f}")
     print(f"noise_kicks = {found['kicks']}")

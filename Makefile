@@ -33,6 +33,9 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 
+# the pump's script places the pulser that its own script draws
+build/layout/pump.gds: layout/pump_pulser.tcl
+
 # what CI runs
 test: deps netlist layout
 	python3 -m pytest -q

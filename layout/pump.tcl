@@ -207,9 +207,10 @@ proc mosrow {y0 groups} {
 
 # channel above a row: one metal2 track per net, risers end on their track
 set trackPitch 0.7
-proc channel {y0} {
+proc channel {y0 {alike {}}} {
     global rowconns trackPitch tracks
     set nets [firsts [lmap c $rowconns {lindex $c 0}]]
+    set shared [lmap c $rowconns { if {[lindex $c 0] in $alike} { lindex $c 1 } else continue }]
     set k 0
     foreach net $nets {
         set yt [expr {$y0+0.19+$trackPitch*$k}]
@@ -221,6 +222,7 @@ proc channel {y0} {
             via2 $x $yt
             lappend xs $x
         }
+        if {$net in $alike} { set xs $shared }
         set xmin [tcl::mathfunc::min {*}$xs]
         set xmax [tcl::mathfunc::max {*}$xs]
         r metal2 [expr {$xmin-0.19}] [expr {$yt-0.19}] [expr {$xmax+0.19}] [expr {$yt+0.19}]
@@ -262,16 +264,34 @@ proc units {pattern a d} {
     lmap c [split $pattern ""] { expr {$c eq "A" ? $a : $d} }
 }
 
-# pulser at the bottom, its pins turned to face the core
+# pulser at the bottom, turned so that its pin edge faces the core
 lassign $pulser_size pulserW pulserH
+lassign [lindex [array get pulser_pin] 1] px py
+set gaps [list [expr {abs($pulserH-$py)}] [expr {abs($py)}] [expr {abs($pulserW-$px)}] [expr {abs($px)}]]
+set edge [lsearch -exact $gaps [tcl::mathfunc::min {*}$gaps]]
+set turn [lindex {0 v 270 90} $edge]
 box 0 0 0 0
-getcell pump_pulser child 0 0 parent 0 0
+getcell pump_pulser $turn child 0 0 parent 0 0
 identify pulser
+set shift [lindex {{0 0} {0 1} {1 0} {0 2}} $edge]
+set dx [expr {[lindex $shift 0] ? $pulserH : 0}]
+set dy [expr {[lindex $shift 1] == 1 ? $pulserH : ([lindex $shift 1] == 2 ? $pulserW : 0)}]
+select cell pulser
+if {$dx > 0} { move right [q $dx] }
+if {$dy > 0} { move up [q $dy] }
+select clear
 set pulserPins {}
 foreach name [array names pulser_pin] {
     lassign $pulser_pin($name) px py
-    lappend pulserPins [list $name $px $py $pulser_layer($name)]
+    switch $edge {
+        0 { set at [list $px $py] }
+        1 { set at [list $px [expr {$pulserH-$py}]] }
+        2 { set at [list [expr {$pulserH-$py}] $px] }
+        3 { set at [list $py [expr {$pulserW-$px}]] }
+    }
+    lappend pulserPins [concat $name $at $pulser_layer($name)]
 }
+if {$edge >= 2} { lassign [list $pulserH $pulserW] pulserW pulserH }
 set coreLeft 0.0
 set pulseNets {pulse_n pulse_b pulse_b2}
 foreach p $pulserPins {
@@ -284,7 +304,12 @@ foreach p $pulserPins {
         mark $name $px $py $layer 1
     }
 }
-set y [channel [expr {$pulserH+0.8}]]
+
+# substrate ties along the pulser's pin edge, under the risers, drawn once the core's width is known
+set guardY [expr {$pulserH+0.7}]
+stack12 -0.6 $guardY
+conn vss -0.6 $guardY
+set y [channel [expr {$guardY+0.8}]]
 
 # steering switches: the vctrl side and the dump side mirror each other about pa and xa
 set y [mosrow [expr {$y+1.0}] {
@@ -352,7 +377,7 @@ set y [channel [expr {$y+0.8}]]
 
 # transconductor pair in its own well on cs, common centroid
 set y [mosrow [expr {$y+1.0}] [list [list n cs [units ADDA {p 4 0.15 si_p {cs fa cs}} {p 4 0.15 si_n {cs fd cs}}]]]]
-set y [channel [expr {$y+0.8}]]
+set y [channel [expr {$y+0.8}] {si_p si_n}]
 
 # filter capacitors and resistors, bias decoupling
 set y0 [expr {$y+2.0}]
@@ -373,6 +398,14 @@ set y [channel [expr {$ringTop+0.41+0.8}]]
 set y0 [expr {$y+2.0}]
 mim [expr {$coreLeft+1.0}] [expr {$y0+0.2}] 88 88 dump vss
 set y [channel [expr {$y0+88.4+1.6}]]
+
+select top cell
+set coreRight [expr {[lindex [box values] 2]/200.0}]
+r psubdiff -0.8 [expr {$guardY-0.205}] $coreRight [expr {$guardY+0.205}]
+r metal1 -0.8 [expr {$guardY-0.145}] $coreRight [expr {$guardY+0.145}]
+r locali -0.8 [expr {$guardY-0.085}] $coreRight [expr {$guardY+0.085}]
+r psubdiffcont -0.72 [expr {$guardY-0.085}] [expr {$coreRight-0.08}] [expr {$guardY+0.085}]
+r viali -0.72 [expr {$guardY-0.085}] [expr {$coreRight-0.08}] [expr {$guardY+0.085}]
 
 # trunks left of the rows: supplies nearest, pulse lines outermost; vctrl runs beside dump to the same height
 set order {vss vdd dump vctrl pa pd xa xd pg nb ib fa fd faf fdf cs ps db dt}

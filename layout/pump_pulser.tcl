@@ -1,4 +1,6 @@
-# Hydrel pump pulser: squarers, reference buffers, flip-flop tree and pulse logic, as cell pump_pulser
+# Hydrel pump pulser in Magic: sourcing this builds cell pump_pulser and sets pulser_pin, pulser_layer and pulser_size
+
+namespace eval pulser {
 
 # painting in um
 proc pr {layer x1 y1 x2 y2} {
@@ -182,7 +184,7 @@ set stage(pins) {d 0.45 up clk 3.2 up k 13.47 up}
 set stage(tracks) {k qb n2 n1 clk d x4}
 
 proc draw_stage {} {
-    global stage
+    variable stage
     new_cell pump_pulser_stage
     set devices {
         1 p 0.84 d vdd x1
@@ -217,7 +219,7 @@ set squarer(out) 10.4
 set squarer(in) 4.0
 
 proc draw_squarer {} {
-    global squarer
+    variable squarer
     set devices {
         1 n 0.42 a vss b
         2 p 0.84 a vdd b
@@ -230,7 +232,7 @@ proc draw_squarer {} {
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
     new_cell pump_pulser_squarer
     set ty [draw_band 1.4 9.6 4.7 $squarer(band) $devices {a b d c} {} \
-                [list c $squarer(out) down a 1.9 up b 0.6 none]]
+                [list c $squarer(out) up a 1.9 up b 0.6 none]]
     box 0.6um 13.4um 0.6um 13.4um
     getcell $resistor child 0 0
     box 5.6um 21.5um 5.6um 21.5um
@@ -245,14 +247,14 @@ proc draw_squarer {} {
     # top plate to the cell's top edge
     pr metal4 [expr {$squarer(in) - 0.3}] 23.5 [expr {$squarer(in) + 0.3}] $squarer(height)
     pr_label in metal4 $squarer(in) [expr {$squarer(height) - 0.3}]
-    pr_label out metal3 $squarer(out) 0.2
+    pr_label out metal3 $squarer(out) [expr {$squarer(band) - 0.2}]
 }
 
 # Reference buffers and the gating inverter
 set misc(width) 8.4
-set misc(pins) {ref 0.45 up rd 4.0 down wb 8.1 down}
+set misc(pins) {ref 0.45 down rd 4.0 up wb 8.1 up}
 proc draw_misc {} {
-    global misc squarer
+    variable misc; variable stage
     set devices {
         1 n 0.42 ref vss rb
         2 p 0.84 ref vdd rb
@@ -262,9 +264,9 @@ proc draw_misc {} {
         6 p 0.84 ref vdd wb
     }
     new_cell pump_pulser_misc
-    draw_band 0 $misc(width) 4.7 $squarer(band) $devices {ref rb rd wb} {} $misc(pins)
+    draw_band 0 $misc(width) 4.7 $stage(height) $devices {ref rb rd wb} {} $misc(pins)
     foreach {net x dir} $misc(pins) {
-        pr_label $net metal3 $x [expr {$dir eq "up" ? $squarer(band) - 0.2 : 0.2}]
+        pr_label $net metal3 $x [expr {$dir eq "up" ? $stage(height) - 0.2 : 0.2}]
     }
 }
 
@@ -309,17 +311,19 @@ proc pin_via {x y} {
     pr metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# places the row with its lower left at x0 y0; returns the drops as {net x y}
+# Places the row upside down in y0..y0+2.72, so that its pins drop upward; returns the drops as {net x y}
 proc place_logic {x0 y0 {paint 1}} {
-    global logic
+    variable logic
     set drops {}
     set x $x0
     set n 0
+    set vy [expr {$y0 + 2.72 + 0.7}]
+    set ground [expr {$y0 + 2.72}]
     foreach {name cell pins} $logic(cells) {
         if {!$paint} {
             foreach {pin px py vx net} $pins {
                 if {$vx ne "-"} {
-                    lappend drops $net [expr {$x + $vx}] [expr {$y0 - 0.7}]
+                    lappend drops $net [expr {$x + $vx}] $vy
                 }
             }
             set x [expr {$x + [dict get $logic(widths) $cell]}]
@@ -327,6 +331,7 @@ proc place_logic {x0 y0 {paint 1}} {
         }
         box [format %.3fum $x] [format %.3fum $y0] [format %.3fum $x] [format %.3fum $y0]
         getcell $cell child 0 0
+        upsidedown
         if {$name ne "tap"} {
             identify $name
         } else {
@@ -334,7 +339,7 @@ proc place_logic {x0 y0 {paint 1}} {
         }
         foreach {pin px py vx net} $pins {
             set px [expr {$x + $px}]
-            set py [expr {$y0 + $py}]
+            set py [expr {$y0 + 2.72 - $py}]
             pr viali [expr {$px - 0.085}] [expr {$py - 0.085}] [expr {$px + 0.085}] [expr {$py + 0.085}]
             if {$name eq "x6" && $pin in {B X}} {
                 # B shares its column with C, and X sits close to B: both drops start from a met1 jog
@@ -344,12 +349,11 @@ proc place_logic {x0 y0 {paint 1}} {
             }
             pin_via $px $py
             if {$vx eq "-"} {
-                pr metal2 [expr {$px - 0.07}] $y0 [expr {$px + 0.07}] $py
-                pin_via $px $y0
+                pr metal2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $ground
+                pin_via $px $ground
                 continue
             }
-            set vy [expr {$y0 - 0.7}]
-            pr metal2 [expr {$px - 0.07}] $vy [expr {$px + 0.07}] $py
+            pr metal2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $vy
             set vx [expr {$x + $vx}]
             if {$vx < $px - 0.001} {
                 pr metal2 [expr {$vx - 0.185}] [expr {$vy - 0.14}] [expr {$px + 0.07}] [expr {$vy + 0.14}]
@@ -366,23 +370,29 @@ proc place_logic {x0 y0 {paint 1}} {
 }
 
 # Top cell
-# The flip-flop stages stand in one row along the bottom, in the order of the tree. Above them a
-# channel of met2 lanes carries c0..c3, wb and every stage-to-stage net; met3 drops reach the lanes
-# from the stages below and from the squarers, buffers and pulse logic above. The lanes are packed
-# so that nets whose spans do not overlap share a height. The ports sit on the top edge, which
-# faces the pump's core, and a ring of substrate ties on met1 runs around the cell.
-set top(stages) {
-    K2 c2 rd k2   K5 c1 k2 k5   K8 c0 k5 k8   S8 c0 k5 s8   K10 c2 k8 k10
-    K11 c3 k8 k11   K12 c0 k8 k12   K13 c1 k10 k13   K14 c2 k10 k14   K15 c3 k11 k15
-    K16 c0 k12 k16   K17 c1 k13 k17   K18 c2 k14 k18   K19 c3 k15 k19   K20 c0 k16 k20
+# Two rows of flip-flop stages face each other across one channel of met2 lanes: the lower row
+# upright, the upper one upside down, so that every stage's pins drop straight into the channel.
+# The upper row is shifted by half a stage, which keeps its pins off the columns of the lower
+# row's. The squarers stand at the left end, and the channel runs through them above their
+# inverters and below their capacitors; the pulse logic, upside down as well, ends the lower row.
+# Lanes are packed so that nets whose spans do not overlap share a height, and a net whose drop
+# from below passes near another net's drop from above gets the lower lane. The ports sit on the
+# top edge, which faces the pump's core, and a ring of substrate ties runs around the cell.
+set top(lower) {
+    K2 c2 rd k2   K5 c1 k2 k5   K8 c0 k5 k8   S8 c0 k5 s8   K10 c2 k8 k10   K11 c3 k8 k11   K12 c0 k8 k12
+}
+set top(upper) {
+    K13 c1 k10 k13   K14 c2 k10 k14   K15 c3 k11 k15   K16 c0 k12 k16
+    K17 c1 k13 k17   K18 c2 k14 k18   K19 c3 k15 k19   K20 c0 k16 k20
 }
 set top(squarers) {i_p c0 q_p c1 i_n c2 q_n c3}
 set top(logic_ports) {tpul0 tpul1 tpul2 pump_en pulse_n pulse_b pulse_b2}
-set top(x0) 3.6
 set top(y0) 2.0
-set top(misc_x) 3.6
-set top(squarer_x) 14.1
-set top(logic_x) 149.0
+set top(squarer_x) 3.6
+set top(lower_x) 50.0
+set top(upper_shift) 8.4
+# lanes through the squarers stay this far below their capacitors
+set top(lane_limit) 20.3
 
 proc pulser_pin_set {name x y layer} {
     global pulser_pin pulser_layer
@@ -392,71 +402,104 @@ proc pulser_pin_set {name x y layer} {
     port make
 }
 
+proc place {cell name x y {flip 0}} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell child 0 0
+    if {$flip} {
+        upsidedown
+    }
+    identify $name
+}
+
+# The gating PMOS of a stage in column 12, or for the first stage a tie of x4 to vdd. Local heights
+# of the stage map through y0 and the sign; returns the x of the drop to wb.
+proc gate_stage {xs y0 sign first} {
+    variable stage
+    set gx [expr {$xs + 0.9 + 1.3 * 11}]
+    set x4 [expr {$y0 + $sign * $stage(track,x4)}]
+    set vdd_rail [expr {$y0 + $sign * ($stage(height) - 0.7)}]
+    if {$first} {
+        via1 [expr {$gx + 0.22}] $x4
+        m1v [expr {$gx + 0.22}] $x4 $vdd_rail
+        return {}
+    }
+    set inner [expr {$y0 + $sign * $stage(yp)}]
+    set outer [expr {$y0 + $sign * ($stage(yp) + 1.26)}]
+    set cy [mos p $gx [expr {min($inner, $outer)}] 1.26 [expr {-$sign}]]
+    m1v [expr {$gx - 0.22}] $outer $vdd_rail
+    m1v [expr {$gx + 0.22}] $inner $x4
+    via1 [expr {$gx + 0.22}] $x4
+    via1 [expr {$gx + 0.66}] $cy
+    m2h $cy [expr {$gx + 0.66}] [expr {$gx + 1.15}]
+    via2 [expr {$gx + 1.15}] $cy
+    m3v [expr {$gx + 1.15}] $cy [expr {$y0 + $sign * $stage(height)}]
+    return [expr {$gx + 1.15}]
+}
+
 proc draw_pulser {} {
-    global top stage squarer misc logic pulser_size
+    variable top; variable stage; variable squarer; variable misc; variable logic
+    global pulser_size
     draw_stage
     draw_squarer
     draw_misc
     new_cell pump_pulser
     set ys $top(y0)
     set ytop [expr {$ys + $stage(height)}]
+    # drops: net x side(below or above) y; an upper row's y is relative to its bottom edge
     set conns {}
 
-    # stages, each with its gating PMOS in column 12
+    # lower row, squarers and logic
     set slot 0
-    foreach {name clock input output} $top(stages) {
-        set xs [expr {$top(x0) + $stage(width) * $slot}]
-        box [format %.3fum $xs] [format %.3fum $ys] [format %.3fum $xs] [format %.3fum $ys]
-        getcell pump_pulser_stage child 0 0
-        identify $name
+    foreach {name clock input output} $top(lower) {
+        set xs [expr {$top(lower_x) + $stage(width) * $slot}]
+        place pump_pulser_stage $name $xs $ys
         foreach {net pin} [list $input d $clock clk $output k] {
             set at [lindex $stage(pins) [expr {[lsearch -exact $stage(pins) $pin] + 1}]]
             lappend conns $net [expr {$xs + $at}] below $ytop
         }
-        set gx [expr {$xs + 0.9 + 1.3 * 11}]
-        set x4 [expr {$ys + $stage(track,x4)}]
-        set vdd_rail [expr {$ys + $stage(height) - 0.7}]
-        if {$name eq "K2"} {
-            via1 [expr {$gx + 0.22}] $x4
-            m1v [expr {$gx + 0.22}] $x4 $vdd_rail
-        } else {
-            set yp [expr {$ys + $stage(yp)}]
-            set cy [mos p $gx $yp 1.26 -1]
-            m1v [expr {$gx - 0.22}] [expr {$yp + 1.26}] $vdd_rail
-            m1v [expr {$gx + 0.22}] $yp $x4
-            via1 [expr {$gx + 0.22}] $x4
-            via1 [expr {$gx + 0.66}] $cy
-            m2h $cy [expr {$gx + 0.66}] [expr {$gx + 1.15}]
-            via2 [expr {$gx + 1.15}] $cy
-            m3v [expr {$gx + 1.15}] $cy $ytop
-            lappend conns wb [expr {$gx + 1.15}] below $ytop
+        set x [gate_stage $xs $ys 1 [expr {$name eq "K2"}]]
+        if {$x ne ""} {
+            lappend conns wb $x below $ytop
         }
         incr slot
     }
-    set row_end [expr {$top(x0) + $stage(width) * $slot}]
-
-    # drops from the band above, heights relative to its bottom
-    lappend conns rd [expr {$top(misc_x) + 4.0}] above 0 wb [expr {$top(misc_x) + 8.1}] above 0
+    set lower_end [expr {$top(lower_x) + $stage(width) * $slot}]
     set i 0
     foreach {port clock} $top(squarers) {
-        lappend conns $clock [expr {$top(squarer_x) + $squarer(width) * $i + $squarer(out)}] above 0
+        set x [expr {$top(squarer_x) + $squarer(width) * $i}]
+        place pump_pulser_squarer squarer_$port $x $ys
+        lappend conns $clock [expr {$x + $squarer(out)}] below [expr {$ys + $squarer(band)}]
         incr i
     }
-    foreach {net x y} [place_logic $top(logic_x) 1.0 0] {
-        lappend conns $net $x above [expr {$y - 0.0}]
+    set logic_x [expr {$lower_end + 1.2}]
+    set logic_y [expr {$ys + 1.0}]
+    foreach {net x y} [place_logic $logic_x $logic_y] {
+        lappend conns $net $x below $y
     }
-    set port_x [expr {$logic(end) + 2.0}]
-    set band_height [expr {$squarer(height) + 1.6}]
+
+    # upper row, drops relative to its bottom edge
+    set upper_x [expr {$top(lower_x) + $top(upper_shift)}]
+    lappend conns rd [expr {$upper_x - $misc(width) + 4.0}] above 0 wb [expr {$upper_x - $misc(width) + 8.1}] above 0
+    set slot 0
+    foreach {name clock input output} $top(upper) {
+        set xs [expr {$upper_x + $stage(width) * $slot}]
+        foreach {net pin} [list $input d $clock clk $output k] {
+            set at [lindex $stage(pins) [expr {[lsearch -exact $stage(pins) $pin] + 1}]]
+            lappend conns $net [expr {$xs + $at}] above 0
+        }
+        lappend conns wb [expr {$xs + 0.9 + 1.3 * 11 + 1.15}] above 0
+        incr slot
+    }
+    set upper_end [expr {$upper_x + $stage(width) * $slot}]
+    set port_x [expr {$upper_end + 2.0}]
     foreach port $top(logic_ports) {
         set top(port,$port) $port_x
-        lappend conns $port $port_x above [expr {$band_height - 0.45}]
+        lappend conns $port $port_x above top
         set port_x [expr {$port_x + 1.2}]
     }
-    set width [expr {max($row_end, $port_x) + 3.6}]
+    set width [expr {max($logic(end), $port_x) + 3.6}]
 
-    # lane packing, in three groups from the bottom: nets of the lower stages, the outputs that the
-    # pulse logic takes, and nets of the logic alone. A drop from above then only reaches down past
-    # the stage drops of its own group.
+    # spans, and the nets that must lie below others where their drops pass close
     set spans [dict create]
     foreach {net x side y} $conns {
         if {[dict exists $spans $net]} {
@@ -466,50 +509,78 @@ proc draw_pulser {} {
             dict set spans $net [list $x $x]
         }
     }
-    set logic_inputs {k13 k14 k15 k16 k17 k18 k19 k20 s8}
-    set groups [list {} {} {}]
-    dict for {net span} $spans {
-        if {$net in $logic_inputs} {
-            set g 1
-        } elseif {[lsearch -exact $conns $net] >= 0 && \
-                  [llength [lsearch -all -inline -exact [lmap {n x side y} $conns {
-                      expr {$side eq "below" ? $n : ""}}] $net]] > 0} {
-            set g 0
-        } else {
-            set g 2
-        }
-        lset groups $g [concat [lindex $groups $g] [list [list $net [lindex $span 0]]]]
-    }
-    set base 0
-    foreach group $groups {
-        set ends {}
-        foreach item [lsort -real -index 1 $group] {
-            set net [lindex $item 0]
-            lassign [dict get $spans $net] a b
-            set lane -1
-            for {set i 0} {$i < [llength $ends]} {incr i} {
-                if {[lindex $ends $i] + 1.0 < $a} { set lane $i; break }
+    set below [dict create]
+    foreach {n1 x1 s1 y1} $conns {
+        if {$s1 ne "below"} continue
+        foreach {n2 x2 s2 y2} $conns {
+            if {$s2 eq "above" && $n1 ne $n2 && abs($x1 - $x2) < 0.65} {
+                dict lappend below $n2 $n1
             }
-            if {$lane < 0} {
-                set lane [llength $ends]
-                lappend ends $b
-            } else {
-                lset ends $lane $b
-            }
-            set lane_of($net) [expr {$base + $lane}]
         }
-        incr base [llength $ends]
     }
+    # depth in that order, then packing by depth and left end
+    set depth [dict create]
+    dict for {net span} $spans { dict set depth $net 0 }
+    for {set pass 0} {$pass <= [dict size $spans]} {incr pass} {
+        set changed 0
+        dict for {net lows} $below {
+            foreach low $lows {
+                if {[dict get $depth $low] + 1 > [dict get $depth $net]} {
+                    dict set depth $net [expr {[dict get $depth $low] + 1}]
+                    set changed 1
+                }
+            }
+        }
+        if {!$changed} break
+    }
+    if {$changed} {
+        error "lane order has a cycle"
+    }
+    # lsort is stable: by left end, then by depth
+    set order [lsort -real -index 2 [lmap {net span} $spans {list $net [dict get $depth $net] [lindex $span 0]}]]
+    set order [lsort -integer -index 1 $order]
+    set used {}
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] a b
+        set lane 0
+        if {[dict exists $below $net]} {
+            foreach low [dict get $below $net] {
+                set lane [expr {max($lane, $lane_of($low) + 2)}]
+            }
+        }
+        while 1 {
+            set free 1
+            foreach {l x1 x2} $used {
+                if {$l == $lane && $x1 < $b + 1.0 && $a < $x2 + 1.0} { set free 0; break }
+            }
+            if {$free} break
+            incr lane
+        }
+        lappend used $lane $a $b
+        set lane_of($net) $lane
+    }
+    set lanes [expr {1 + max(0, [tcl::mathfunc::max {*}[lmap {l x1 x2} $used {set l}]])}]
     set lane_y0 [expr {$ytop + 0.8}]
-    set yband [expr {$lane_y0 + 0.5 * $base + 0.5}]
-    set height [expr {$yband + $band_height}]
+    set yupper [expr {$lane_y0 + 0.5 * $lanes + 0.3}]
+    set yupper_top [expr {$yupper + $stage(height)}]
+    set height [expr {max($yupper_top, $ys + $squarer(height)) + 1.6}]
+    set pin_y [expr {$height - 0.45}]
+    dict for {net span} $spans {
+        set ly [expr {$lane_y0 + 0.5 * $lane_of($net)}]
+        if {[lindex $span 0] < $top(lower_x) && $ly > $top(lane_limit)} {
+            error "lane of $net runs under the squarers' capacitors"
+        }
+    }
 
     # lanes and drops, with a check that no two drops of different nets meet on met3
     set drops {}
     set clashes {}
     foreach {net x side y} $conns {
         set ly [expr {$lane_y0 + 0.5 * $lane_of($net)}]
-        if {$side eq "above"} { set y [expr {$yband + $y}] }
+        if {$side eq "above"} {
+            set y [expr {$y eq "top" ? $pin_y : $yupper + $y}]
+        }
         lappend drops [list $net $x [expr {min($y, $ly)}] [expr {max($y, $ly)}]]
     }
     foreach d $drops {
@@ -536,40 +607,36 @@ proc draw_pulser {} {
         m3v $x $a $b
     }
 
-    # the band: buffers, squarers and the pulse logic
-    box [format %.3fum $top(misc_x)] [format %.3fum $yband] [format %.3fum $top(misc_x)] [format %.3fum $yband]
-    getcell pump_pulser_misc child 0 0
-    identify buffers
-    set i 0
-    foreach {port clock} $top(squarers) {
-        set x [expr {$top(squarer_x) + $squarer(width) * $i}]
-        box [format %.3fum $x] [format %.3fum $yband] [format %.3fum $x] [format %.3fum $yband]
-        getcell pump_pulser_squarer child 0 0
-        identify squarer_$port
-        incr i
+    # upper row: buffers, then the stages, upside down
+    place pump_pulser_misc buffers [expr {$upper_x - $misc(width)}] $yupper 1
+    set slot 0
+    foreach {name clock input output} $top(upper) {
+        set xs [expr {$upper_x + $stage(width) * $slot}]
+        place pump_pulser_stage $name $xs $yupper 1
+        gate_stage $xs $yupper_top -1 0
+        incr slot
     }
-    # band rails run through the buffers and the squarers' resistor columns
-    set band_end [expr {$top(squarer_x) + $squarer(width) * 4}]
-    pr metal1 1.3 $yband $band_end [expr {$yband + 0.48}]
-    pr metal1 2.3 [expr {$yband + $squarer(band) - 0.7}] $band_end [expr {$yband + $squarer(band) - 0.22}]
-    set ylogic [expr {$yband + 1.0}]
-    place_logic $top(logic_x) $ylogic
-    pr metal1 $logic(end) [expr {$ylogic - 0.24}] [expr {$width - 1.3}] [expr {$ylogic + 0.24}]
-    pr metal1 $logic(end) [expr {$ylogic + 2.48}] [expr {$width - 2.3}] [expr {$ylogic + 2.96}]
 
-    # stage row rails to both sides
-    pr metal1 1.3 $ys [expr {$width - 1.3}] [expr {$ys + 0.48}]
-    pr metal1 2.3 [expr {$ytop - 0.7}] [expr {$width - 2.3}] [expr {$ytop - 0.22}]
+    # rails: the lower row and the squarers to the left spines, the upper row and the logic to the right
+    pr metal1 1.3 $ys $lower_end [expr {$ys + 0.48}]
+    pr metal1 2.3 [expr {$ytop - 0.7}] $lower_end [expr {$ytop - 0.22}]
+    pr metal1 2.3 [expr {$ys + $squarer(band) - 0.7}] [expr {$top(squarer_x) + 4 * $squarer(width)}] \
+        [expr {$ys + $squarer(band) - 0.22}]
+    pr metal1 $upper_end [expr {$yupper_top - 0.48}] [expr {$width - 1.3}] $yupper_top
+    pr metal1 $upper_end [expr {$yupper + 0.22}] [expr {$width - 2.3}] [expr {$yupper + 0.7}]
+    # the upper row's vdd rail also runs left over the squarers, below their capacitors, to join both sides
+    pr metal1 2.3 [expr {$yupper + 0.22}] $upper_x [expr {$yupper + 0.7}]
+    pr metal1 $logic(end) [expr {$logic_y + 2.48}] [expr {$width - 1.3}] [expr {$logic_y + 2.96}]
+    pr metal1 $logic(end) [expr {$logic_y - 0.24}] [expr {$width - 2.3}] [expr {$logic_y + 0.24}]
 
     # power spines on met3, joined to each rail by stacked vias
-    set pin_y [expr {$height - 0.45}]
-    set rails_left_vss [list 0.6 [expr {$ys + 0.24}] [expr {$yband + 0.24}]]
-    set rails_left_vdd [list [expr {$ytop - 0.46}] [expr {$yband + $squarer(band) - 0.46}]]
-    set rails_right_vss [list 0.6 [expr {$ys + 0.24}] $ylogic]
-    set rails_right_vdd [list [expr {$ytop - 0.46}] [expr {$ylogic + 2.72}]]
-    foreach {x rails top_y} [list 1.6 $rails_left_vss $height 2.6 $rails_left_vdd $height \
-                                 [expr {$width - 1.6}] $rails_right_vss [expr {$ylogic + 0.3}] \
-                                 [expr {$width - 2.6}] $rails_right_vdd [expr {$ylogic + 3.0}]] {
+    set left_vss [list 0.6 [expr {$ys + 0.24}]]
+    set left_vdd [list [expr {$ys + $squarer(band) - 0.46}] [expr {$ytop - 0.46}] [expr {$yupper + 0.46}]]
+    set right_vss [list 0.6 [expr {$logic_y + 2.72}] [expr {$yupper_top - 0.24}]]
+    set right_vdd [list $logic_y [expr {$yupper + 0.46}]]
+    foreach {x rails top_y} [list 1.6 $left_vss $height 2.6 $left_vdd $height \
+                                 [expr {$width - 1.6}] $right_vss [expr {$yupper_top + 0.06}] \
+                                 [expr {$width - 2.6}] $right_vdd [expr {$yupper + 0.76}]] {
         pr metal3 [expr {$x - 0.3}] [expr {[lindex $rails 0] - 0.3}] [expr {$x + 0.3}] $top_y
         foreach y $rails {
             via1 $x $y
@@ -588,14 +655,14 @@ proc draw_pulser {} {
     foreach {port x} [list vss 1.6 vdd 2.6] {
         pulser_pin_set $port $x $pin_y metal3
     }
-    set x [expr {$top(misc_x) + [lindex $misc(pins) 1]}]
-    m3v $x [expr {$yband + $squarer(band) - 0.165}] $pin_y
+    set x [expr {$upper_x - $misc(width) + [lindex $misc(pins) 1]}]
+    m3v $x $yupper_top $pin_y
     pr metal3 [expr {$x - 0.3}] $pin_bottom [expr {$x + 0.3}] $height
     pulser_pin_set ref $x $pin_y metal3
     set i 0
     foreach {port clock} $top(squarers) {
         set x [expr {$top(squarer_x) + $squarer(width) * $i + $squarer(in)}]
-        pr metal4 [expr {$x - 0.3}] [expr {$yband + $squarer(height)}] [expr {$x + 0.3}] [expr {$pin_y + 0.19}]
+        pr metal4 [expr {$x - 0.3}] [expr {$ys + $squarer(height)}] [expr {$x + 0.3}] [expr {$pin_y + 0.19}]
         via3 $x $pin_y
         pr metal3 [expr {$x - 0.3}] $pin_bottom [expr {$x + 0.3}] $height
         pulser_pin_set $port $x $pin_y metal3
@@ -609,5 +676,6 @@ proc draw_pulser {} {
     set pulser_size [list [format %.3f $width] [format %.3f $height]]
     select top cell
 }
+}
 
-draw_pulser
+pulser::draw_pulser

@@ -207,9 +207,9 @@ proc mosrow {y0 groups} {
 
 # channel above a row: one metal2 track per net, risers end on their track
 set trackPitch 0.7
-proc channel {y0 {alike {}}} {
+proc channel {y0 {alike {}} {order {}}} {
     global rowconns trackPitch tracks
-    set nets [firsts [lmap c $rowconns {lindex $c 0}]]
+    set nets [firsts [concat $order [lmap c $rowconns {lindex $c 0}]]]
     set shared [lmap c $rowconns { if {[lindex $c 0] in $alike} { lindex $c 1 } else continue }]
     set k 0
     foreach net $nets {
@@ -294,6 +294,18 @@ foreach name [array names pulser_pin] {
 if {$edge >= 2} { lassign [list $pulserH $pulserW] pulserW pulserH }
 set coreLeft 0.0
 set pulseNets {pulse_n pulse_b pulse_b2}
+
+# mirror the pulser when its pulse pins lie in its right half, so that the pulse lines to the trunks stay short
+set pulseX [lmap p $pulserPins { if {[lindex $p 0] in $pulseNets} { lindex $p 1 } else continue }]
+if {[tcl::mathop::+ {*}$pulseX] / [llength $pulseX] > $pulserW / 2} {
+    select cell pulser
+    lassign [box values] bx1 by1 bx2 by2
+    sideways
+    select clear
+    set pulserPins [lmap p $pulserPins {
+        lreplace $p 1 1 [expr {($bx1+$bx2)/200.0 - [lindex $p 1]}]
+    }]
+}
 foreach p $pulserPins {
     lassign $p name px py layer
     if {$name in [concat $pulseNets vdd vss]} {
@@ -377,7 +389,8 @@ set y [channel [expr {$y+0.8}]]
 
 # transconductor pair in its own well on cs, common centroid
 set y [mosrow [expr {$y+1.0}] [list [list n cs [units ADDA {p 4 0.15 si_p {cs fa cs}} {p 4 0.15 si_n {cs fd cs}}]]]]
-set y [channel [expr {$y+0.8}] {si_p si_n}]
+# held samples on tracks with like neighbours: fa si_p cs si_n fd
+set y [channel [expr {$y+0.8}] {si_p si_n} {fa si_p cs si_n fd}]
 
 # filter capacitors and resistors, bias decoupling
 set y0 [expr {$y+2.0}]

@@ -376,7 +376,9 @@ proc place_logic {x0 y0 {paint 1}} {
 # row's. The squarers stand at the left end, and the channel runs through them above their
 # inverters and below their capacitors; the pulse logic, upside down as well, ends the lower row.
 # Lanes are packed so that nets whose spans do not overlap share a height, and a net whose drop
-# from below passes near another net's drop from above gets the lower lane. The ports sit on the
+# from below passes near another net's drop from above gets the lower lane. The four clock lines
+# run on met4 over the lanes, 1.5 um apart: on met2, coupling to the lanes beside them added about
+# a sixth to their load. The ports sit on the
 # top edge, which faces the pump's core, and a ring of substrate ties runs around the cell.
 set top(lower) {
     K2 c2 rd k2   K5 c1 k2 k5   K8 c0 k5 k8   S8 c0 k5 s8   K10 c2 k8 k10   K11 c3 k8 k11   K12 c0 k8 k12
@@ -386,6 +388,7 @@ set top(upper) {
     K17 c1 k13 k17   K18 c2 k14 k18   K19 c3 k15 k19   K20 c0 k16 k20
 }
 set top(squarers) {i_p c0 q_p c1 i_n c2 q_n c3}
+set top(clocks) {c0 c1 c2 c3}
 set top(logic_ports) {tpul0 tpul1 tpul2 pump_en pulse_n pulse_b pulse_b2}
 set top(y0) 2.0
 set top(squarer_x) 3.6
@@ -549,18 +552,24 @@ proc draw_pulser {} {
                 set lane [expr {max($lane, $lane_of($low) + 2)}]
             }
         }
+        # the clocks run on met4, 1.5 um apart, clear of the met2 lanes
+        set clock [expr {$net in $top(clocks)}]
+        set apart [expr {$clock ? 3 : 1}]
         while 1 {
             set free 1
-            foreach {l x1 x2} $used {
-                if {$l == $lane && $x1 < $b + 1.0 && $a < $x2 + 1.0} { set free 0; break }
+            foreach {l x1 x2 other} $used {
+                if {($other in $top(clocks)) == $clock && abs($l - $lane) < $apart && $x1 < $b + 1.0 && $a < $x2 + 1.0} {
+                    set free 0
+                    break
+                }
             }
             if {$free} break
             incr lane
         }
-        lappend used $lane $a $b
+        lappend used $lane $a $b $net
         set lane_of($net) $lane
     }
-    set lanes [expr {1 + max(0, [tcl::mathfunc::max {*}[lmap {l x1 x2} $used {set l}]])}]
+    set lanes [expr {1 + max(0, [tcl::mathfunc::max {*}[lmap {l x1 x2 other} $used {set l}]])}]
     set lane_y0 [expr {$ytop + 0.8}]
     set yupper [expr {$lane_y0 + 0.5 * $lanes + 0.3}]
     set yupper_top [expr {$yupper + $stage(height)}]
@@ -597,13 +606,22 @@ proc draw_pulser {} {
     }
     dict for {net span} $spans {
         set ly [expr {$lane_y0 + 0.5 * $lane_of($net)}]
-        m2h $ly {*}$span
-        pr_label $net metal2 [lindex $span 0] $ly
+        if {$net in $top(clocks)} {
+            pr metal4 [expr {[lindex $span 0] - 0.19}] [expr {$ly - 0.15}] [expr {[lindex $span 1] + 0.19}] [expr {$ly + 0.15}]
+            pr_label $net metal4 [lindex $span 0] $ly
+        } else {
+            m2h $ly {*}$span
+            pr_label $net metal2 [lindex $span 0] $ly
+        }
     }
     foreach d $drops {
         lassign $d net x a b
         set ly [expr {$lane_y0 + 0.5 * $lane_of($net)}]
-        via2 $x $ly
+        if {$net in $top(clocks)} {
+            via3 $x $ly
+        } else {
+            via2 $x $ly
+        }
         m3v $x $a $b
     }
 

@@ -175,7 +175,7 @@ proc hires {xc yc l top bottom} {
     conn $bottom [expr {$xc+1.0}] [expr {$yc-$h}]
 }
 
-# a row of ringed groups; each group is {ringkind body devices}, a device {kind w l nf gate sds}
+# a row of ringed groups; each group is {ringkind body devices}, a device {kind w l gate sds}
 set coreLeft 0.0
 proc mosrow {y0 groups} {
     global coreLeft
@@ -338,30 +338,31 @@ set y [mosrow [expr {$y+1.0}] {
 }]
 set y [channel [expr {$y+0.8}]]
 
-# PMOS mirrors; pa, pd and pg interleaved about a common centre
+# PMOS mirrors, pa, pd and pg interleaved about a common centre and placed first to keep pa short
 set unitA {p 2.125 0.5 pg {vdd pa vdd pa vdd}}
 set unitD {p 2.125 0.5 pg {vdd pd vdd pd vdd}}
 set unitG {p 2.125 0.5 pg {vdd pg vdd pg vdd}}
-set y [mosrow [expr {$y+1.0}] [list [list n vdd [concat {
+set y [mosrow [expr {$y+1.0}] [list [list n vdd [concat \
+    [units ADAD $unitA $unitD] [list $unitG] [units DADA $unitA $unitD] {
         {p 2.125 0.5 ib {vdd ib vdd ib vdd}}
         {p 2.125 0.5 ib {vdd nb}}
         {p 2.125 0.5 ib {vdd cs vdd cs vdd}}
         {p 2.125 0.5 ib {vdd ps vdd ps vdd}}
         {p 2.125 0.5 ibd {vdd ibd vdd ibd vdd}}
         {p 2.125 0.5 ibd {vdd db}}
-    } [lrange [units ADAD $unitA $unitD] 0 end] [list $unitG] [units DADA $unitA $unitD]]]]]
+    }]]]]
 set y [channel [expr {$y+0.8}]]
 
-# NMOS mirrors and cascodes
+# NMOS mirrors and cascodes, the cascodes first to keep xa and xd short
 set y [mosrow [expr {$y+1.0}] [list [list p vss [concat {
+        {n 4.57 0.15 nb {xa ya xa}}
+        {n 4.57 0.15 nb {xd yd xd}}
         {n 0.42 2 nb {vss nb}}
         {n 5 1 db {vss db}}
         {n 5 1 db {vss dt vss dt vss dt vss dt vss}}
         {n 2 0.5 fa {vss fa}}
     } [units ADDAADDA {n 2 0.5 fa {vss ya vss}} {n 2 0.5 fd {vss yd vss}}] {
         {n 2 0.5 fd {vss fd}}
-        {n 4.57 0.15 nb {xa ya xa}}
-        {n 4.57 0.15 nb {xd yd xd}}
         {n 2.25 0.5 faf {vss yr}}
         {n 2.25 0.5 fdf {vss yr}}
         {n 2.57 0.15 nb {pg yr}}
@@ -420,8 +421,9 @@ r locali -0.8 [expr {$guardY-0.085}] $coreRight [expr {$guardY+0.085}]
 r psubdiffcont -0.72 [expr {$guardY-0.085}] [expr {$coreRight-0.08}] [expr {$guardY+0.085}]
 r viali -0.72 [expr {$guardY-0.085}] [expr {$coreRight-0.08}] [expr {$guardY+0.085}]
 
-# trunks left of the rows: supplies nearest, pulse lines outermost; vctrl runs beside dump to the same height
-set order {vss vdd dump vctrl pa pd xa xd pg nb ib fa fd faf fdf cs ps db dt}
+# trunks left of the rows: the switched nodes nearest, pulse lines outermost; vctrl runs beside dump to the
+# same height. Wiring on pa and xa is charge that the switches share with vctrl, so those two stay short.
+set order {pa xa vss vdd dump vctrl pd xd pg nb ib fa fd faf fdf cs ps db dt}
 set multi {}
 foreach net [concat $order [lsort [array names tracks]]] {
     if {$net in $multi || $net in $pulseNets} continue

@@ -207,13 +207,16 @@ proc mosrow {y0 groups} {
 
 # channel above a row: one metal2 track per net, risers end on their track
 set trackPitch 0.7
-proc channel {y0 {alike {}} {order {}}} {
+proc channel {y0 {alike {}} {order {}} {isolate {}}} {
     global rowconns trackPitch tracks
     set nets [firsts [concat $order [lmap c $rowconns {lindex $c 0}]]]
     set shared [lmap c $rowconns { if {[lindex $c 0] in $alike} { lindex $c 1 } else continue }]
     set k 0
     foreach net $nets {
+        # an isolated net keeps an empty track on either side
+        if {$net in $isolate && $k > 0} { incr k }
         set yt [expr {$y0+0.19+$trackPitch*$k}]
+        if {$net in $isolate} { incr k }
         set xs {}
         foreach c $rowconns {
             lassign $c n x y
@@ -234,10 +237,13 @@ proc channel {y0 {alike {}} {order {}}} {
 }
 
 # trunks: nets on more than one channel meet on metal3 left of the rows
-proc trunks {x0 nets {reach {}}} {
+proc trunks {x0 nets {reach {}} {isolate {}}} {
     global tracks
     set x $x0
+    set last ""
     foreach net $nets {
+        if {($net in $isolate || $last in $isolate) && $last ne ""} { set x [expr {$x-0.8}] }
+        set last $net
         set ys {}
         foreach t $tracks($net) {
             lassign $t yt xmin xmax
@@ -323,6 +329,11 @@ stack12 -0.6 $guardY
 conn vss -0.6 $guardY
 set y [channel [expr {$guardY+0.8}]]
 
+# Nets whose tracks and trunks keep an empty slot on either side: the switched nodes pa and xa, the pulse
+# lines, and the gates pg and nb. Coupling between them moves the net current at zero input more than
+# their capacitance does.
+set quiet {pa xa pulse_n pulse_b pulse_b2 pg nb}
+
 # steering switches: the vctrl side and the dump side mirror each other about pa and xa
 set y [mosrow [expr {$y+1.0}] {
     {n vdd {
@@ -336,7 +347,7 @@ set y [mosrow [expr {$y+1.0}] {
         {n 2 0.15 pulse_b {dump xa dump}}
         {n 2 0.15 vdd {dump xd dump}}}}
 }]
-set y [channel [expr {$y+0.8}]]
+set y [channel [expr {$y+0.8}] {} {} $quiet]
 
 # PMOS mirrors, pa, pd and pg interleaved about a common centre and placed first to keep pa short
 set unitA {p 2.125 0.5 pg {vdd pa vdd pa vdd}}
@@ -351,7 +362,7 @@ set y [mosrow [expr {$y+1.0}] [list [list n vdd [concat \
         {p 2.125 0.5 ibd {vdd ibd vdd ibd vdd}}
         {p 2.125 0.5 ibd {vdd db}}
     }]]]]
-set y [channel [expr {$y+0.8}]]
+set y [channel [expr {$y+0.8}] {} {} $quiet]
 
 # NMOS mirrors and cascodes, the cascodes first to keep xa and xd short
 set y [mosrow [expr {$y+1.0}] [list [list p vss [concat {
@@ -367,7 +378,7 @@ set y [mosrow [expr {$y+1.0}] [list [list p vss [concat {
         {n 2.25 0.5 fdf {vss yr}}
         {n 2.57 0.15 nb {pg yr}}
     }]]]]
-set y [channel [expr {$y+0.8}]]
+set y [channel [expr {$y+0.8}] {} {} $quiet]
 
 # dump buffer
 set y [mosrow [expr {$y+1.0}] [list \
@@ -386,7 +397,7 @@ set y [mosrow [expr {$y+1.0}] [list \
     {n ps {
         {pl 4 0.35 vctrl {ps f3 ps f3 ps}}
         {pl 4 0.35 dump {ps f4 ps f4 ps}}}}]]
-set y [channel [expr {$y+0.8}]]
+set y [channel [expr {$y+0.8}] {} {} $quiet]
 
 # transconductor pair in its own well on cs, common centroid
 set y [mosrow [expr {$y+1.0}] [list [list n cs [units ADDA {p 4 0.15 si_p {cs fa cs}} {p 4 0.15 si_n {cs fd cs}}]]]]
@@ -430,7 +441,7 @@ foreach net [concat $order [lsort [array names tracks]]] {
     if {[llength $tracks($net)] > 1 || $net eq "vctrl"} { lappend multi $net }
 }
 set reach [dict create vctrl [lindex [lindex $tracks(dump) end] 0]]
-trunks [expr {$coreLeft-1.5}] [concat $multi $pulseNets] $reach
+trunks [expr {$coreLeft-1.5}] [concat $multi $pulseNets] $reach $quiet
 
 # labels on the first track of each net
 foreach net {si_p si_n vctrl ib ibd vdd vss} {

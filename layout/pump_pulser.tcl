@@ -196,8 +196,8 @@ proc draw_stage {} {
         7 n 0.42 n2 vss x3
         8 n 0.42 clk x3 qb
         9 p 0.84 n2 vdd qb
-        10 n 0.42 qb vss k
-        11 p 0.84 qb vdd k
+        10 n 0.63 qb vss k
+        11 p 1.26 qb vdd k
     }
     # the x4 track reaches the drain of the gating PMOS in column 12
     set ty [draw_band 0 $stage(width) $stage(yp) $stage(height) $devices $stage(tracks) {x1 x2 x3} \
@@ -211,27 +211,36 @@ proc draw_stage {} {
 
 # Input squarer
 # The coupling MIM sits above the inverters and the feedback resistor runs up the left side.
-# Local heights: the band 7.1, the whole cell 25.6.
-set squarer(width) 11.3
+# The band is as tall as a stage, which leaves room for the wide clock drivers.
+# Local heights: the band 8.0, the whole cell 25.6.
+set squarer(width) 21.7
 set squarer(height) 25.6
-set squarer(band) 7.1
-set squarer(out) 10.4
+set squarer(band) 8.0
+set squarer(out) 20.3
 set squarer(in) 4.0
 
 proc draw_squarer {} {
     variable squarer
     set devices {
-        1 n 0.42 a vss b
-        2 p 0.84 a vdd b
-        3 n 0.42 b vss d
-        4 p 0.84 b vdd d
-        5 n 0.75 d vss c
-        6 p 1.5 d vdd c
+        1 n 0.84 a vss b
+        2 p 1.68 a vdd b
+        3 n 0.84 b vss d
+        4 p 1.68 b vdd d
+        5 n 0.84 b vss d
+        6 p 1.68 b vdd d
+        7 n 1.125 d vss c
+        8 p 2.25 d vdd c
+        9 n 1.125 d vss c
+        10 p 2.25 d vdd c
+        11 n 1.125 d vss c
+        12 p 2.25 d vdd c
+        13 n 1.125 d vss c
+        14 p 2.25 d vdd c
     }
     set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 20 guard 0]
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
     new_cell pump_pulser_squarer
-    set ty [draw_band 1.4 9.6 4.7 $squarer(band) $devices {a b d c} {} \
+    set ty [draw_band 1.4 20.0 4.7 $squarer(band) $devices {a b d c} {} \
                 [list c $squarer(out) up a 1.9 up b 0.6 none]]
     box 0.6um 13.4um 0.6um 13.4um
     getcell $resistor child 0 0
@@ -260,8 +269,8 @@ proc draw_misc {} {
         2 p 0.84 ref vdd rb
         3 n 0.42 rb vss rd
         4 p 0.84 rb vdd rd
-        5 n 0.42 ref vss wb
-        6 p 0.84 ref vdd wb
+        5 n 0.84 ref vss wb
+        6 p 1.68 ref vdd wb
     }
     new_cell pump_pulser_misc
     draw_band 0 $misc(width) 4.7 $stage(height) $devices {ref rb rd wb} {} $misc(pins)
@@ -392,7 +401,7 @@ set top(clocks) {c0 c1 c2 c3}
 set top(logic_ports) {tpul0 tpul1 tpul2 pump_en pulse_n pulse_b pulse_b2}
 set top(y0) 2.0
 set top(squarer_x) 3.6
-set top(lower_x) 50.0
+set top(lower_x) [expr {$top(squarer_x) + 4 * $squarer(width) + 1.2}]
 set top(upper_shift) 8.4
 # lanes through the squarers stay this far below their capacitors
 set top(lane_limit) 20.3
@@ -552,9 +561,10 @@ proc draw_pulser {} {
                 set lane [expr {max($lane, $lane_of($low) + 2)}]
             }
         }
-        # the clocks run on met4, 1.5 um apart, clear of the met2 lanes
+        # the clocks run on met4, 1.5 um apart, clear of the met2 lanes; other nets keep a free lane
+        # between them, which takes about a fifth off the tree lines' load
         set clock [expr {$net in $top(clocks)}]
-        set apart [expr {$clock ? 3 : 1}]
+        set apart [expr {$clock ? 3 : 2}]
         while 1 {
             set free 1
             foreach {l x1 x2 other} $used {

@@ -298,7 +298,6 @@ foreach name [array names pulser_pin] {
     lappend pulserPins [concat $name $at $pulser_layer($name)]
 }
 if {$edge >= 2} { lassign [list $pulserH $pulserW] pulserW pulserH }
-set coreLeft 0.0
 set pulseNets {pulse_n pulse_b pulse_b2}
 
 # mirror the pulser when its pulse pins lie in its right half, so that the pulse lines to the trunks stay short
@@ -323,7 +322,7 @@ foreach p $pulserPins {
     }
 }
 
-# substrate ties along the pulser's pin edge, under the risers, drawn once the core's width is known
+# substrate ties along the pulser's pin edge, under the risers; their riser to vss first, the strip at the end
 set guardY [expr {$pulserH+0.7}]
 stack12 -0.6 $guardY
 conn vss -0.6 $guardY
@@ -424,6 +423,7 @@ set y0 [expr {$y+2.0}]
 mim [expr {$coreLeft+1.0}] [expr {$y0+0.2}] 88 88 dump vss
 set y [channel [expr {$y0+88.4+1.6}]]
 
+# substrate ties along the pulser, as wide as the cell
 select top cell
 set coreRight [expr {[lindex [box values] 2]/200.0}]
 r psubdiff -0.8 [expr {$guardY-0.205}] $coreRight [expr {$guardY+0.205}]

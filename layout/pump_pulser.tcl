@@ -140,6 +140,10 @@ proc draw_band {x0 width yp height devices tracks links pins} {
                 set linky($net) $link
             } else {
                 m1v $x $y $ty($net)
+                if {$y == $cy && abs($y - $ty($net)) < 0.6} {
+                    # a short gate drop is as wide as its pad, so that no notch is left between pad and via
+                    pr metal1 [expr {$x - 0.145}] [expr {min($y, $ty($net))}] [expr {$x + 0.145}] [expr {max($y, $ty($net))}]
+                }
                 via1 $x $ty($net)
                 dict lappend xs $net $x
             }
@@ -179,7 +183,9 @@ proc new_cell {name} {
 # Column 12 is left free for the gating PMOS, which the top cell draws, since the first stage has none.
 set stage(width) 16.8
 set stage(height) 8.0
-set stage(yp) 5.72
+# The PMOS row starts as low as the squarer's, which leaves room for the 2.25 um output PMOS; the
+# lower tracks then pass over the NMOS row.
+set stage(yp) 4.7
 set stage(pins) {d 0.45 up clk 3.2 up k 13.47 up}
 set stage(tracks) {k qb n2 n1 clk d x4}
 
@@ -188,16 +194,16 @@ proc draw_stage {} {
     new_cell pump_pulser_stage
     set devices {
         1 p 0.84 d vdd x1
-        2 n 0.42 d vss n1
-        3 p 0.42 clk x1 n1
-        4 n 0.42 clk vss x2
-        5 n 0.42 n1 x2 n2
-        6 p 0.42 clk x4 n2
-        7 n 0.42 n2 vss x3
-        8 n 0.42 clk x3 qb
-        9 p 0.84 n2 vdd qb
-        10 n 0.63 qb vss k
-        11 p 1.26 qb vdd k
+        2 n 0.84 d vss n1
+        3 p 0.84 clk x1 n1
+        4 n 0.84 clk vss x2
+        5 n 0.84 n1 x2 n2
+        6 p 1.26 clk x4 n2
+        7 n 1.26 n2 vss x3
+        8 n 1.26 clk x3 qb
+        9 p 1.26 n2 vdd qb
+        10 n 1.125 qb vss k
+        11 p 2.25 qb vdd k
     }
     # the x4 track reaches the drain of the gating PMOS in column 12
     set ty [draw_band 0 $stage(width) $stage(yp) $stage(height) $devices $stage(tracks) {x1 x2 x3} \

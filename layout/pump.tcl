@@ -331,7 +331,7 @@ set y [channel [expr {$guardY+0.8}]]
 # Nets whose tracks and trunks keep an empty slot on either side: the switched nodes pa and xa, the pulse
 # lines, and the gates pg and nb. Coupling between them moves the net current at zero input more than
 # their capacitance does.
-set quiet {pa xa pulse_n pulse_b pulse_b2 pg nb}
+set quiet {pa xa pulse_n pulse_b pulse_b2 pg nb fa fd faf fdf cs}
 
 # steering switches: the vctrl side and the dump side mirror each other about pa and xa
 set y [mosrow [expr {$y+1.0}] {

@@ -459,3 +459,42 @@ Review of the revised loop plan
        14 and 15.
      - Logic bench cases ``threshold_inside``, ``threshold_outside``, ``miss_25_fastest`` and
        ``miss_25_slowest``; row logic_bench.
+
+Schematic against extracted
+---------------------------
+
+The sampler and the pump are drawn (``layout/sampler.tcl``, ``layout/pump.tcl`` with ``layout/pump_pulser.tcl``;
+``doc/layout_sampler.md``, ``doc/layout_pump.md``), and every bench and both loop runs now simulate their netlists
+extracted by Magic, capacitance only. Their estimated wire loads (10 fF on the sampler's ``track`` and ``dummy``, 6 fF
+on the pulser's c0 to c3) left the schematics when the layouts came in. The pulser needed larger squarers and
+flip-flop devices to work on its drawn wiring (``doc/failure_pulser_extracted.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+     - Run
+   * - Clock delay, ``ref`` to ``track``
+     - 31.9 ps
+     - 41.7 ps
+     - ``signoff sim signoff/hydrel.toml sampler --corner tt``, with and without ``--schematic``; the schematic
+       without its wire loads
+   * - Held slope
+     - -4.46 mV/ps
+     - -4.41 mV/ps
+     - same runs
+   * - Kick-back on ``i_p``
+     - 15.0 mV
+     - 13.1 mV
+     - same runs
+   * - Held offset, zero input
+     - 0.000 mV
+     - 0.005 mV
+     - same runs
+   * - Pedestal
+     - -2.1 mV
+     - 0.7 mV
+     - same runs

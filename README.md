@@ -72,7 +72,8 @@ reasons. The model's own figures and the loop sizing are in `doc/model.md`. The 
 source is `doc/plots/phase_noise.png`.
 
 Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`. The entries for the bias,
-oscillator, sampler, pump and PFD are from the runs that came with their last change.
+oscillator and PFD are from the runs that came with their last change. The sampler's are from that command with and
+without `--schematic`, and the pump's from `signoff sim signoff/pump.toml pump --corner tt` with and without it.
 
 | Block | Figures |
 |---|---|
@@ -80,8 +81,8 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 | osc | band 6 holds 3.2 GHz at 0.77 V; Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
 | div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
 | div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
-| sampler | slope 4.29 mV/ps, pedestal 11.3 mV |
-| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.30 mW of which the windowed pulser takes 0.63 mW |
+| sampler | extracted: clock delay 41.7 ps, held slope 4.41 mV/ps, kick-back 13.1 mV, pedestal 0.7 mV (schematic 31.9 ps, 4.46 mV/ps, 15.0 mV, -2.1 mV) |
+| pump | extracted: g_m 0.470 mS, K_pd 14.7 uA/rad at tpul = 3, zero-input current -0.194 uA, pulse 1.25 ns starting 2.63 ns after `ref`, 3.41 mW (schematic 0.444 mS, 13.9 uA/rad, -0.093 uA, 1.25 ns at 1.91 ns, 2.20 mW) |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
@@ -92,8 +93,9 @@ oscillator, sampler, pump and PFD are from the runs that came with their last ch
 
 ## Running it
 
-The project needs the `signoff` sign-off command, xschem, ngspice, Icarus Verilog, Verilator with a C++ compiler,
-GNU make and the SKY130 kit under `$PDK_ROOT`, with Python 3. The Python packages that the project imports (numpy,
+The project needs the `signoff` sign-off command, xschem, Magic, ngspice, Icarus Verilog, Verilator with a C++
+compiler, GNU make and the SKY130 kit under `$PDK_ROOT`, with Python 3, and KLayout's Python module in `$PYTHON_EXE`
+for the layout pictures. The Python packages that the project imports (numpy,
 matplotlib and pytest) are listed in `requirements.txt`, and `make deps` installs them and checks every import.
 `signoff` judges every row, and only its last line SIGNOFF PASS means signed off. Today the run ends SIGNOFF OPEN,
 because the rows in `signoff/pending` are still open.
@@ -104,6 +106,8 @@ make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 make param-check  # the blocks bench at tt on this tree and on a copy with the pump pair's tail at half width
+make layout       # the sampler and pump drawn by their Magic scripts into build/layout
+make layout-plots # doc/plots/layout_sampler.png and layout_pump.png from the GDS
 ```
 
 Other targets are `make netlist`, `make benches` (every block bench at tt), `make loop-region2` and `make plots`.
@@ -205,7 +209,8 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 from the CI rehearsal at n = 8. `doc/plots/loop_full.png` is written by `make loop-full`, and `doc/plots/region2.png`
 by `make loop-region2`, from the run before the clock path was split. `doc/plots/phase_noise.png` comes from the noise
 budget at slow in the `blocks` bench of the same CI rehearsal, and `doc/plots/tuning_curves.png` from its `osc` bench.
-All are schematic results, and the phase noise is an estimate.
+The phase noise is an estimate. `doc/plots/layout_sampler.png` and `doc/plots/layout_pump.png` are drawn from the GDS
+by `make layout-plots`.
 
 ## Repository
 
@@ -214,9 +219,10 @@ All are schematic results, and the phase noise is an estimate.
 | `xschem/` | leaf cells |
 | `spice/` | core netlist, clock path and its behavioural twin, helper wiring and the coil model |
 | `benches/` | ngspice decks, one per block, the balance and buffer benches, and the bench scripts beside them: block fits, loop characterisation, loop gains, crossings and the shared deck building |
+| `layout/` | Magic scripts that draw the sampler and the pump (with its pulser), and the layout pictures' script |
 | `rtl/` | the control logic, `hydrel_ctrl` |
 | `tb/` | the logic's reset test, its bench around the model, the cold start and their runner |
 | `model/` | the phase-domain model and its parameter files, the noise budget |
-| `signoff/` | configuration, the locked limits (the sampler's and pump's wait for their layouts) and the pending list |
+| `signoff/` | configurations of the loop and of the two drawn blocks, their locked limits and the pending list |
 | `tests/` | unit tests, test cases, planted faults |
 | `doc/` | design review, notes on the logic, model, noise budget and loop bench, design failure notes, plots |

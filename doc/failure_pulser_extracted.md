@@ -26,9 +26,24 @@ too. A larger output inverter changed nothing. With the stage's inner wiring cut
 
 ## Fix
 
-The flip-flop's inner devices must be sized for its drawn nodes, or the stage drawn so that those nodes carry about
-1 fF, and the longest pulse must still end inside the window in which the tree is enabled at slow. Until that is
-done the pump is not landed, and the loop runs its schematic.
+Every stage now has the inner devices that its drawn nodes need: MNa, MPb, MNb and MNc at 0.84 um, MPc, MNd, MNe and
+MPd at 1.26 um, and a 2.25/1.125 output inverter, which must bring k8 to the next stage within half a 1.6 GHz period
+through about 19 fF of tree line. The gating XMPe stays at 1.26 um. The stage was redrawn at the same size and the
+pins did not move.
 
-The figures above are from pulse-bench runs of the extracted `pump_pulser` cell and of its schematic, at tt, slow and
-fast, made while the pulser was drawn.
+Extracted, in the pulse bench (start, then widths at codes 0, 3 and 7, in ps, with the schematic's in parentheses):
+
+| Corner | Start | Code 0 | Code 3 | Code 7 |
+|---|---|---|---|---|
+| tt | 2538 (1934) | 807 (779) | 1245 (1255) | 1820 (1868) |
+| slow | 2987 (2167) | 803 (772) | 1216 (1248) | 1786 (1856) |
+| fast | 2254 (1770) | 800 (779) | 1253 (1254) | 1829 (1869) |
+
+The widths are within 5% of the schematic's. The start is 0.48 to 0.82 ns later, mostly in the kit cells between s8
+and `pulse_n` (1.15 ns extracted against 0.53 ns at slow), and at slow the code-7 pulse now ends 0.66 ns before the
+tree is switched off, against 1.21 ns in the schematic. The larger squarers and stages cost power: the pump bench
+reads 2.20 mW on the schematic at tt, where it read 1.30 mW before, and 3.41 mW extracted.
+
+The pulse-bench figures are from runs of the extracted `pump_pulser` cell and of its schematic, made while the pulser
+was drawn. The pump bench's figures are from `signoff sim signoff/pump.toml pump --corner tt`, with and without
+`--schematic`.

@@ -36,33 +36,37 @@ the tt deck of `signoff sim signoff/pump.toml pump --corner tt --schematic` with
 (/tmp/pump/exp, runs e0, e2, e1 and f9 in that order).
 
 ## Schematic against extracted
-The whole extracted pump (Magic, capacitance only) runs through the bench at all three corners. We also simulated
-the extracted core alone, the same drawing with the pulser reduced to its pins, with the schematic pulser, so that
-the core can be judged apart from the pulser. Each core run is the deck of the schematic run at that corner, run in
-ngspice with the pump's subcircuit replaced by that core and the schematic pulser.
 
-| Corner | Figure | Schematic | Extracted pump | Extracted core, schematic pulser |
-|---|---|---|---|---|
-| tt | iavg_0mv_ua (µA) | −0.093 | −0.194 | −0.105 |
-| tt | gm_ms | 0.444 | 0.470 | 0.460 |
-| tt | tpul_ns | 1.258 | 1.243 | 1.266 |
-| tt | kpd_ua_rad | 13.97 | 14.60 | 14.55 |
-| slow | iavg_0mv_ua (µA) | −0.174 | −0.312 | −0.163 |
-| slow | gm_ms | 0.388 | 0.389 | 0.400 |
-| slow | tpul_ns | 1.245 | 2.464 | 1.248 |
-| slow | kpd_ua_rad | 12.07 | 23.99 | 12.47 |
-| fast | iavg_0mv_ua (µA) | −0.046 | −0.125 | −0.024 |
-| fast | gm_ms | 0.493 | 0.535 | 0.522 |
-| fast | tpul_ns | 1.256 | 1.260 | 1.268 |
-| fast | kpd_ua_rad | 15.48 | 16.85 | 16.54 |
+The whole extracted pump (Magic, capacitance only) runs through the pump bench at every corner, with the extracted
+sampler on its I/Q lines and its held samples on hold-size capacitors.
 
-The extracted core stays within 0.03 µA of the schematic's zero-input current at every corner. The whole pump
-does not, and at slow its pulse is twice as long as the schematic's and its longest pulse gives no value, so the
-rest of the difference lies in the extracted pulser. The row pump_zero_input is not judged on this branch, because
-the bench's sampler has no layout here yet.
+| Corner | Figure | Schematic | Extracted |
+|---|---|---|---|
+| tt | iavg_0mv_ua (uA) | -0.093 | -0.194 |
+| tt | gm_ms | 0.444 | 0.470 |
+| tt | tpul_ns | 1.252 | 1.247 |
+| tt | tstart_ns | 1.909 | 2.630 |
+| tt | kpd_ua_rad | 13.90 | 14.65 |
+| tt | power_mw | 2.20 | 3.41 |
+| slow | iavg_0mv_ua (uA) | SLOW_SCH | -0.177 |
+| slow | tpul_ns | | 1.203 |
+| slow | tstart_ns | | 3.120 |
+| fast | iavg_0mv_ua (uA) | FAST_SCH | -0.125 |
+| fast | tpul_ns | | 1.262 |
+| fast | tstart_ns | | 2.320 |
 
-| Run | Netlist | Folder |
-|---|---|---|
-| Schematic, each corner C | schematic | `signoff sim signoff/pump.toml pump --corner C --schematic --out /tmp/pump/sch_C` |
-| Extracted pump | extracted | `signoff run` on a copy of signoff/pump.toml whose deck lacks the device-current probes, which an extracted netlist renames; build/signoff/pump, kept in /tmp/pump/whole_final |
-| Extracted core, each corner C | extracted core, schematic pulser | /tmp/pump/core_C, from the deck in /tmp/pump/sch_C |
+The extracted column is the whole `signoff run signoff/pump.toml` of the final drawing, which ended SIGNOFF PASS. The
+schematic column is `signoff sim signoff/pump.toml pump --corner C --schematic` on the same tree. The zero-input
+current is met at every corner, with the least margin at tt (3%). The core alone, with the pulser's schematic, stayed
+within 0.03 uA of the schematic's current in an earlier drawing, so the rest comes from the pulser's later pulse and
+its wiring. The pulse starts 0.5 to 0.8 ns later than in the schematic, mostly in the kit cells that make it, and the
+wiring of the squarers and clock lines at 1.6 GHz costs 1.2 mW (`doc/failure_pulser_extracted.md`).
+
+## Planted fault
+
+`tests/faults/pump_held_sample_by_pulse.patch` brings `si_p` down the trunks between the pulse lines `pulse_b` and
+`pulse_b2` to the pulser's edge. DRC and LVS both pass on it (`signoff run signoff/pump.toml --only drc,lvs`), and at
+tt the bench reads -0.788 uA at zero input, four times the row's limit.
+
+The cell is 84,000 um2 in its bounding box, because the pulser lies along the whole bottom edge and the core stacks
+above its left end. Folding the pulser into more rows under the core would shrink it, which is not done yet.

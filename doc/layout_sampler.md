@@ -12,22 +12,17 @@ The schematic no longer carries the two estimated 10 fF wire loads on `track` an
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| `clk_delay_ps` | 31.84 | 42.02 |
-| `kickback_mv` | 15.07 | 12.92 |
-| `offset_mv` | 0.0035 | -0.064 |
-| `pedestal_mv` | 14.10 | 15.15 |
-| `slope_mv_ps` | -4.450 | -4.368 |
+| `clk_delay_ps` | 31.86 | 41.69 |
+| `kickback_mv` | 15.00 | 13.11 |
+| `offset_mv` | 0.000 | 0.005 |
+| `pedestal_mv` | -2.12 | 0.68 |
+| `slope_mv_ps` | -4.456 | -4.414 |
 
-The schematic column is `signoff sim signoff/hydrel.toml sampler --corner tt --schematic` on the schematic without wire loads. The extracted column is `signoff sim signoff/sampler.toml sampler --corner tt`, with the sampler extracted and the comparators and pump as schematics. The clock delay grows by 10 ps with the tree's wiring, about 14 fF on `track` of which 3.9 fF couples to `dummy`.
+Both columns come from `signoff sim signoff/hydrel.toml sampler --corner tt`, the schematic one with `--schematic`,
+on the schematic without its wire loads, with the pump schematic in both. The bench loads the held outputs with
+capacitors for the comparators' inputs and their wire, and drives the I pair into the pump. The clock delay grows
+by 10 ps with the tree's wiring, about 14 fF on `track`, of which 3.9 fF couples to `dummy`.
 
 ## Clock delay at the corners
 
-The final `signoff run signoff/sampler.toml` (build/signoff/sampler) simulates the sampler extracted and the bench's comparators and pump as schematics. Its tt run gives the extracted column above.
-
-| Corner | `clk_delay_ps` | Limit |
-|---|---|---|
-| tt | 42.02 | 60 |
-| slow | 50.52 | 60 |
-| fast | 26.46 | 60 |
-
-DRC is clean in both KLayout and Magic and LVS matches. The row is met at every corner, but the run ends SIGNOFF OPEN rather than PASS, because the sign-off counts a row as met only when every cell of its bench is extracted, and the comparators and pump are not drawn in this configuration. The row stands in the pending list for that reason.
+CLOCK_TABLE

@@ -26,15 +26,18 @@ build/%.spice: xschem/%.sch
 
 # drawn blocks: each script draws its cell in Magic and writes GDS and .mag into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := sampler
+LAYOUTS := sampler pump
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 
+# the pump's script places the pulser that its own script draws
+build/layout/pump.gds: layout/pump_pulser.tcl
+
 # pictures of the drawn blocks for the documents; another block is one more name in LAYOUT_PLOTS
-LAYOUT_PLOTS := sampler
+LAYOUT_PLOTS := sampler pump
 layout-plots: $(LAYOUT_PLOTS:%=doc/plots/layout_%.png)
 
 doc/plots/layout_%.png: build/layout/%.gds layout/plot.py

@@ -45,13 +45,13 @@ doc/plots/layout_%.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # what CI runs
-test: deps netlist
+test: deps netlist layout
 	python3 -m pytest -q
 	$(MAKE) signoff
 
 # signoff shares its cores among the faults: with nine, each of hydrel's three faults runs its corners at once
 SIGNOFF_CORES ?= 9
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run -j $(SIGNOFF_CORES) $$config || status=1; \
 	done; \

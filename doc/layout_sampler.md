@@ -6,7 +6,7 @@ The driver fills a 6 µm gap in the middle of the row. Its NMOS devices sit insi
 
 Two details keep the pairs matched. Each slice carries a `vss` shield of metal1 to metal4 on its right edge, and the same shield stands left of the first slice and on the driver's right edge, so the slices beside the driver see the same surroundings as those at the ends of the row. We join the two dummies of a slice on metal3 above the slice, since a dummy wire across the diffusion strips couples the dummy clock into the held node and the input beyond what the dummies' own overlap cancels. In the extracted netlist (`signoff extract signoff/sampler.toml sampler`) the four held nodes see 0.097 to 0.098 fF from `track` and 0.186 to 0.194 fF from `dummy`, and the whole cell has 64.5 fF of wiring capacitance.
 
-The drawing carries the real wiring in place of the schematic's two estimated 10 fF wire loads on `track` and `dummy`.
+The schematic no longer carries its two estimated 10 fF wire loads on `track` and `dummy`: every bench and both loop runs now simulate the extracted sampler, which brings the real wiring.
 
 ## Bench figures at tt
 
@@ -32,9 +32,16 @@ by 10 ps with the tree's wiring, about 14 fF on `track`, of which 3.9 fF couples
 | fast | 26.48 | 60 |
 
 These are from `signoff run` of the sampler's own configuration, with DRC clean in KLayout and Magic and LVS
-matching, on the tree in which the sampler's schematic had lost its wire loads (clean-clone rehearsal of commit
-559c7ad). The row stayed open there only because the pump in the bench was not drawn.
+matching, in the clean-clone rehearsal of commit 559c7ad. The drawing and the schematic are the same in this tree;
+only the pump beside it in the bench is now drawn too.
 
-In this tree the schematic keeps its estimated wire loads and the loop runs it, because the extracted sampler
-missed two rows at fast in the loop (`doc/failure_sampler_in_loop.md`). `make layout` still draws the sampler, but
-its GDS matches the schematic only once those two capacitors are taken out.
+## Feedthrough in hold
+
+Each sample switch's two metal1 strips run side by side along its 5 µm finger, and the extracted netlist has
+0.87 fF from `i_p` to `si_p` (and alike on the other three), which the schematic's device model does not have.
+Through it the 1.6 GHz input reaches the held node while the switch is off. In the balance bench's tt deck cut to
+`vctrl` = 0.9 V (extracted sampler and pump), the differential held sample moved over about 10 mV peak to peak
+during the hold, against 0.3 mV with the sampler's schematic. Since the loop locks I's zero crossing to the
+sampling instant, the pump's pulse, about two I periods long, averages most of it out, but a held sample read at one
+instant carries it. An always-off switch from each input to the opposite held node would cancel the differential
+part; it is not drawn yet.

@@ -49,11 +49,23 @@ test: deps netlist layout
 	python3 -m pytest -q
 	$(MAKE) signoff
 
-# signoff shares its cores among the faults: with nine, each of hydrel's three faults runs its corners at once
+# signoff shares its cores among the faults: with nine, each of hydrel's three faults runs its corners at once.
+# The drawn blocks' configurations are short, so they run beside the loop's, each into its own log, which is
+# printed once the loop's run has ended; a missing exit code counts as a failure.
 SIGNOFF_CORES ?= 9
+DRAWN_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist layout
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run -j $(SIGNOFF_CORES) $$config || status=1; \
+	@mkdir -p build
+	@status=0; \
+	for config in $(DRAWN_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
+	  (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc) & \
+	done; \
+	signoff run -j $(SIGNOFF_CORES) $(CONFIG) || status=1; \
+	wait; \
+	for config in $(DRAWN_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	  [ "$$(cat build/$$name.signoff.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

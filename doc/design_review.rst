@@ -463,13 +463,12 @@ Review of the revised loop plan
 Schematic against extracted
 ---------------------------
 
-The sampler is drawn (``layout/sampler.tcl``, ``doc/layout_sampler.md``). With its extracted netlist in every bench
-and both loop runs, the rehearsal of that tree missed the transistor sign and model rows at fast
-(``doc/failure_sampler_in_loop.md``), so in this tree the loop still runs its schematic with its estimated wire loads.
-The pump is drawn too, and signs off alone, but with it extracted the loop missed more rows
-(``doc/failure_pump_in_loop.md``). The spur with the extracted sampler was -89.7, -81.4 and -90.8 dBc at tt, slow
-and fast, against -89.5, -82.2 and -91.0 on the schematic, and with the extracted sampler and pump -77.5, -73.8 and
--80.5 dBc, each from the ``blocks`` bench of a clean-clone rehearsal.
+The sampler and the pump are drawn (``layout/sampler.tcl``, ``layout/pump.tcl`` with ``layout/pump_pulser.tcl``;
+``doc/layout_sampler.md``, ``doc/layout_pump.md``), and every bench and both loop runs now simulate their netlists
+extracted by Magic, capacitance only. The sampler's estimated wire loads (10 fF on ``track`` and ``dummy``) and the
+pulser's (6 fF on c0 to c3) left the schematics. The pulser needed larger squarers and flip-flop devices to work on
+its drawn wiring (``doc/failure_pulser_extracted.md``), and the pump's diode and common-source nodes keep an empty
+track on either side, which took 0.13 uA off its net current in the core (``doc/layout_pump.md``).
 
 .. list-table::
    :header-rows: 1
@@ -500,3 +499,30 @@ and fast, against -89.5, -82.2 and -91.0 on the schematic, and with the extracte
      - -2.1 mV
      - 0.7 mV
      - same runs
+   * - Differential held sample during hold, 0.9 V, core
+     - 0.3 mV pk-pk
+     - 10.6 mV pk-pk
+     - the balance bench's tt deck cut to ``vctrl`` = 0.9 V, schematic and extracted sampler; 0.87 fF from each
+       input to its held node (``doc/layout_sampler.md``)
+   * - Pump: g_m, zero-input current, power
+     - 0.444 mS, -0.093 uA, 2.20 mW
+     - 0.470 mS, -0.190 uA, 3.41 mW
+     - ``signoff sim signoff/pump.toml pump --corner tt``, with and without ``--schematic``, and the whole
+       ``signoff run signoff/pump.toml`` of the drawing
+   * - Pump's pulse start after ``ref``
+     - 1.91 ns
+     - 2.64 ns
+     - same runs
+   * - Pump's net current at zero input in the core, 0.9 V
+     - -0.04 uA
+     - +0.17 uA
+     - the cut balance deck, offset from the held sample averaged over the pulse (``doc/layout_pump.md``)
+   * - balance_offset (tt, slow, fast)
+     - 0.179, 0.148, 0.292 uA
+     - 0.427, 0.317, 0.708 uA
+     - ``balance`` bench; schematic from the clean-clone rehearsal of commit cd124b1, extracted from
+       ``signoff run signoff/hydrel.toml --only spec`` on commit 7f7acdc
+   * - Reference spur (tt, slow, fast)
+     - -89.5, -82.2, -91.0 dBc
+     - -77.2, -73.6, -79.9 dBc
+     - ``blocks`` bench, same two runs

@@ -1204,10 +1204,12 @@ def estimate(env, params, plot_path):
     wide_osc, wide_input = sources(wide)
     wide_output = shaped(loop, wide, wide_osc, wide_input)
     free_running = sum(wide_osc[name] for name in ("osc_pair", "osc_tail", "osc_tank"))
-    plot_phase_noise(plot_path, wide, wide_output, free_running, env.corner, total, jitter)
+    drawn = drawn_cells(env.netlist.read_text())
+    plot_phase_noise(plot_path, wide, wide_output, free_running, f"{env.corner}, estimate on {view_words(drawn)}",
+                     total, jitter)
 
     return {
-        "drawn": drawn_cells(env.netlist.read_text()),
+        "drawn": drawn,
         "jitter_ps": total * 1e12,
         "contributions_ps": {name: value * 1e12 for name, value in jitter.items()},
         "spur_dbc": amplitude_sum_dbc(lock["dbc"], kick["dbc"]),
@@ -1229,7 +1231,7 @@ def estimate(env, params, plot_path):
     }
 
 
-def plot_phase_noise(path, f, output, free_running, corner, total, jitter):
+def plot_phase_noise(path, f, output, free_running, run, total, jitter):
     fig, axis = plt.subplots(figsize=(7, 4.5))
     colours = plt.cm.tab20(np.linspace(0, 1, 20))
     for number, name in enumerate(sorted(output, key=lambda name: -jitter[name])):
@@ -1241,7 +1243,7 @@ def plot_phase_noise(path, f, output, free_running, corner, total, jitter):
     axis.set_ylim(-170, -70)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Phase noise at 3.2 GHz by source, {corner}, schematic estimate "
+    axis.set_title(f"Phase noise at 3.2 GHz by source, {run}\n"
                    f"({total * 1e12:.2f} ps rms, 10 kHz to 10 MHz)", fontsize=8)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=6, ncol=2, loc="lower left")

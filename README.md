@@ -28,12 +28,13 @@ the design review and the test that covers each are in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below is from the schematic (the drawn sampler and pump are not in the loop yet). "Model" marks a figure of the phase-domain model on
-parameters that the bench measured in the same run at that corner: the block fits, the preset band's curve on the
-whole core and the loop gains in the core. Every figure is from the clean-clone `.ci/run` rehearsal of commit cd124b1, whose circuits and loop configuration this tree keeps,
-which ran `signoff run signoff/hydrel.toml` at tt, slow and fast, with GAIN's code n = 8 at every
-corner. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
-from a noiseless transient.
+The sampler and the pump are drawn in Magic, and every bench and both loop runs simulate their extracted netlists
+(capacitance only); every other block is its schematic. "Extracted" in the last column marks a figure that rests on
+those two drawn blocks. "Model" marks a figure of the phase-domain model on parameters that the bench measured in the
+same run at that corner: the block fits, the preset band's curve on the whole core and the loop gains in the core.
+Every figure is from `signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc, whose circuits and loop
+configuration this tree keeps, at tt, slow and fast, with GAIN's code n = 8 at every corner. Jitter is an estimate
+from `.noise` and the oscillator's impulse sensitivity, never from a noiseless transient.
 
 | Row | tt | slow | fast | Limit | Bench, view |
 |---|---|---|---|---|---|
@@ -41,39 +42,44 @@ from a noiseless transient.
 | Highest band frequency | 3.418 GHz | 3.305 GHz | 3.525 GHz | at least 3.28 GHz | `osc`, schematic |
 | Smallest band overlap | 15.5 MHz | 9.5 MHz | 19.4 MHz | at least 1 MHz | `osc`, schematic |
 | Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 202 mV | 180 mV | 239 mV | at least 0 (own row) | `osc`, schematic |
-| Integrated jitter, 10 kHz to 10 MHz | 0.43 ps | 0.38 ps | 0.44 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, schematic estimate |
-| Reference spur, lock-state ripple and kick-back summed in phase | -89.5 dBc | -82.2 dBc | -91.0 dBc | at most -40 dBc (stretch -45) | `blocks`, schematic estimate |
-| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.80 ps | 8.76 ps | 1.65 ps | at most 10 ps | `blocks`, model |
-| Bandwidth over the band's `vctrl` range | 4.52 to 5.02 MHz | 4.88 to 5.88 MHz | 3.63 to 5.01 MHz | 3 to 6 MHz | `blocks`, model |
-| Phase margin, worst over the range | 54.5 deg | 51.5 deg | 51.9 deg | at least 50 deg | `blocks`, model |
-| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.51 us (1024 runs) | 1.87 us (512 runs) | 1.57 us (1024 runs) | at most 3 us | `blocks`, model |
-| Lock time with the controller disabled | 478 runs unlocked | 192 unlocked | 412 unlocked | printed only | `blocks`, model |
-| Helper rules for n = 5 to 12 (I_fll / I_sspd,max) | met (6.82) | met (5.38) | met (7.80) | both hold (own row) | `blocks`, model |
-| Net current on `vctrl` at zero input, at GAIN's code | 0.179 uA | 0.148 uA | 0.292 uA, missed | at most 0.2 uA (own row) | `balance`, schematic |
+| Integrated jitter, 10 kHz to 10 MHz | 0.44 ps | 0.39 ps | 0.45 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, estimate, extracted |
+| Reference spur, lock-state ripple and kick-back summed in phase | -77.2 dBc | -73.6 dBc | -79.9 dBc | at most -40 dBc (stretch -45) | `blocks`, estimate, extracted |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.95 ps | 10.20 ps, missed | 2.05 ps | at most 10 ps | `blocks`, model, extracted |
+| Bandwidth over the band's `vctrl` range | 4.07 to 4.64 MHz | 4.13 to 4.97 MHz | 3.55 to 4.81 MHz | 3 to 6 MHz | `blocks`, model, extracted |
+| Phase margin, worst over the range | 54.2 deg | 52.9 deg | 51.2 deg | at least 50 deg | `blocks`, model, extracted |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.74 us (1024 runs) | 2.32 us (512 runs) | 1.83 us (1024 runs) | at most 3 us | `blocks`, model, extracted |
+| Lock time with the controller disabled | 454 runs unlocked | 192 unlocked | 408 unlocked | printed only | `blocks`, model, extracted |
+| Helper rules for n = 5 to 12 (I_fll / I_sspd,max) | met (7.48) | met (6.43) | missed (8.39) | both hold (own row) | `blocks`, model, extracted |
+| Net current on `vctrl` at zero input, at GAIN's code | 0.427 uA, missed | 0.317 uA, missed | 0.708 uA, missed | at most 0.2 uA (own row) | `balance`, extracted |
 | Output duty cycle over 20 mismatch samples | 49.64 to 50.19 % | 49.64 to 50.29 % | 49.70 to 50.18 % | 47 to 53 % | `buffer`, schematic |
-| Lock error, cycles 31 to 40 after +20 ps | 3.54 ps | 2.27 ps | 5.03 ps, missed | at most 5 ps | `loop`, settling run (behavioural clock path) |
-| Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| Correction of a +10 ps step has the right sign | 1 | 1 | 1 | 1 | `loop`, ten transistor cycles |
-| Supply power of the locked loop | 25.0 mW | 23.3 mW | 28.5 mW | at most 36 mW at tt | `loop`, ten transistor cycles |
-| Model against the ten transistor cycles, with the deck's oscillator drift carried | 8.2% | 5.8% | 10.7% | at most 20 % | `loop`, model and schematic |
-| Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, schematic |
+| Lock error, cycles 31 to 40 after +20 ps | 5.47 ps, missed | 4.45 ps | 6.83 ps, missed | at most 5 ps | `loop`, settling run (behavioural clock path), extracted |
+| Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles, extracted |
+| Correction of a +10 ps step has the right sign | 1 | 1 | 1 | 1 | `loop`, ten transistor cycles, extracted |
+| Supply power of the locked loop | 27.0 mW | 24.9 mW | 30.9 mW | at most 36 mW at tt | `loop`, ten transistor cycles, extracted |
+| Model against the ten transistor cycles, with the deck's oscillator drift carried | 6.5% | 15.3% | 33.5%, missed | at most 20 % | `loop`, model and extracted |
+| Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
 The lock runs leave out and count the 512 starts whose `vctrl` lies outside the measured 0.5 to 1.3 V, where nothing
 is known of the varactor: at tt those from +16 MHz (above 1.3 V), at slow those from -16 MHz (below 0.5 V). The loop gains that the model takes are measured in the core by the `gain`
-bench (`doc/failure_loop_gain.md`): on these circuits the detector gives 0.89, 1.01 and 0.83 of its block fit's
-charge at tt, slow and fast, and the oscillator 1.05 to 1.07 of its static slope with a lag of 2.6 to 3.6 ns. So
-K_d · R is +20% at slow and -8% at fast about tt, where the plan allows +-8%. The loop filter and the helper's unit
-current are sized on those gains (`doc/failure_loop_centre.md`), which meets the bandwidth, margin, lock-time and
-helper rows at every corner with a few percent to spare, and leaves the settling run's lock error at fast 0.6% over
-its row. The model follows the ten transistor cycles once it carries the transistor oscillator's own start-up
-drift, which the loop bench measures in the same deck; without it the score reads 27 to 84%. Those rows and the rest of the misses are in `signoff/pending` with their
+bench (`doc/failure_loop_gain.md`). With the drawn pump the detector's charge per picosecond in the core is 1.78,
+1.64 and 1.99 fC/ps at tt, slow and fast, and the oscillator follows `vctrl` with a lag of 3.02, 3.58 and 2.57 ns.
+The loop filter and the helper's unit current were sized on the schematics' gains (`doc/failure_loop_centre.md`),
+and on the drawn blocks the bandwidth, margin and lock-time rows still hold at every corner. Four rows that the
+schematics met now miss: the lock error at tt, the helper rules at fast (I_fll / I_sspd,max 8.39 against 8), the
+supply-induced jitter at slow (10.20 ps against 10), and the model against the ten transistor cycles at fast, where
+the deck's operating point falls back to ngspice's transient op and drops the tank's kick, so the transistor
+oscillator starts at rest and drifts at -14.6 MHz/us (`doc/failure_pump_in_loop.md`,
+`doc/failure_sampler_in_loop.md`). At tt and slow the model follows the ten transistor cycles once it carries the
+deck's own start-up drift, which the loop bench measures in the same deck; without it the score reads 16.3 and 14.0%.
+Those rows and the rest of the misses are in `signoff/pending` with their
 reasons. The model's own figures and the loop sizing are in `doc/model.md`. The noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by
 source is `doc/plots/phase_noise.png`.
 
 Block figures at tt, each from `signoff sim signoff/hydrel.toml BLOCK --corner tt`. The entries for the bias,
-oscillator, pump and PFD are from the runs that came with their last change, and the sampler's from that command with
-and without `--schematic` on a tree with the sampler's layout key.
+oscillator and PFD are from the runs that came with their last change, the sampler's from that command with and
+without `--schematic` on a tree with the sampler's layout key, and the pump's from `signoff sim signoff/pump.toml pump
+--corner tt` with and without `--schematic`.
 
 | Block | Figures |
 |---|---|
@@ -82,7 +88,7 @@ and without `--schematic` on a tree with the sampler's layout key.
 | div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
 | div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
 | sampler | schematic without its wire loads: clock delay 31.9 ps, held slope 4.46 mV/ps, kick-back 15.0 mV, pedestal -2.1 mV; extracted 41.7 ps, 4.41 mV/ps, 13.1 mV, 0.7 mV (`doc/layout_sampler.md`) |
-| pump | g_m 0.444 mS, K_pd 14.0 uA/rad at tpul = 3, zero-input current -0.093 uA, 1.30 mW |
+| pump | schematic: g_m 0.444 mS, K_pd 13.9 uA/rad at tpul = 3, zero-input current -0.093 uA, 2.20 mW; extracted: 0.470 mS, 14.7 uA/rad, -0.190 uA, 3.41 mW (`doc/layout_pump.md`) |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
 | pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
@@ -93,21 +99,26 @@ and without `--schematic` on a tree with the sampler's layout key.
 
 ## Drawn blocks
 
-The sampler is drawn in Magic by `layout/sampler.tcl` (`doc/layout_sampler.md`, `doc/plots/layout_sampler.png`):
-the four switches with their dummies in one row, the clock driver in the middle, and an H tree that gives every
-switch gate the same wire. `make layout` writes its GDS into `build/layout`. On a tree where the sampler's schematic
-had lost its wire loads, its own configuration passed DRC in KLayout and Magic and LVS, and gave the clock delay on
-the extracted netlist (clean-clone rehearsal of commit 559c7ad).
+The sampler and the pump are drawn in Magic, each by one script in `layout/` that `make layout` runs in batch, and
+`signoff/sampler.toml` and `signoff/pump.toml` judge each drawn block at the three corners: DRC in KLayout and Magic,
+LVS, and the block's own row on its extracted netlist. Both ended SIGNOFF PASS on this tree's drawings (each
+`signoff run` of the configuration, run on the tree before the loop took the two blocks).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| `ref` to the switches' gate | 42.0 ps | 50.5 ps | 26.5 ps | at most 60 ps | `sampler`, extracted |
+| `ref` to the sampler's switch gates | 42.0 ps | 50.5 ps | 26.5 ps | at most 60 ps | `sampler`, extracted |
+| Pump's net current at a zero held sample | -0.190 uA | -0.165 uA | -0.124 uA | within 0.2 uA | `pump`, extracted |
+| The same with the planted layout fault | -0.799 uA | -0.523 uA | -1.088 uA | caught | `pump`, extracted, fault |
 
-With the extracted sampler in the loop, the ten transistor cycles at fast corrected with the wrong sign and the model
-missed them by 30% (`doc/failure_sampler_in_loop.md`), so this tree keeps the sampler's schematic, with its wire
-loads, in the loop, and `sampler_layout` stays in `signoff/pending`. The pump has been drawn and signs off alone, but
-with it extracted the loop misses more rows (`doc/failure_pump_in_loop.md`), so the loop runs its schematic too.
-
+The sampler (`doc/layout_sampler.md`, `doc/plots/layout_sampler.png`) has its four switches and their dummies in one
+row, the clock driver in the middle and an H tree that gives every switch gate the same wire. The pump
+(`doc/layout_pump.md`, `doc/plots/layout_pump.png`) has its analog core in the top cell, with the pair in common
+centroid, the steering switches mirrored and the dump and `vctrl` trunks side by side, and its pulser as one subcell
+along the bottom edge behind a row of substrate ties. The planted layout fault
+(`tests/faults/pump_held_sample_by_pulse.patch`) runs the held sample `si_p` between two pulse lines; DRC and LVS
+pass on it and the pump's row catches it. In the core the drawn pump leaves more net current on `vctrl` than its own
+bench shows, because its held samples track the 1.6 GHz input there; the wiring that set it and the rows that the
+drawn blocks now miss are in `doc/layout_pump.md` and `doc/failure_pump_in_loop.md`.
 
 ## Running it
 
@@ -124,8 +135,8 @@ make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 make param-check  # the blocks bench at tt on this tree and on a copy with the pump pair's tail at half width
-make layout       # the sampler drawn by its Magic script into build/layout
-make layout-plots # doc/plots/layout_sampler.png from the GDS
+make layout       # the sampler and the pump drawn by their Magic scripts into build/layout
+make layout-plots # doc/plots/layout_sampler.png and layout_pump.png from the GDS
 ```
 
 Other targets are `make netlist`, `make benches` (every block bench at tt), `make loop-region2` and `make plots`.
@@ -146,30 +157,30 @@ The block benches, `div2_slope`, `fit`, `loop_full` and `loop_region2` feed no r
 them. Every model figure rests on simulations that the bench itself made at its corner from `$SIGNOFF_NETLIST`
 (`doc/model.md`, Parameters from the run). No parameter file is committed.
 
-CPU minutes a corner in the CI rehearsal of commit cd124b1, where the benches ran side by side on the 8 cores, as each
+CPU minutes a corner in `signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc (the drawn sampler and pump
+extracted), where the benches ran side by side on the 8 cores beside the drawn blocks' own configurations, as each
 bench printed them. A process gets about half as much done a CPU-minute on the full machine as alone
 (`doc/failure_ci_time.md`), so these are CI's figures, not a quiet machine's. The plain decks print no CPU time, so
 their rows give the wall minutes of their single ngspice process from the run folder's files.
 
 | Bench | tt | slow | fast | Parts, tt |
 |---|---|---|---|---|
-| `loop` | 48.3 | 48.2 | 53.0 | fits 5.2, curve 6.0, loop gains 9.0, settling run 15.5, ten transistor cycles 12.4; 33.2, 32.9 and 33.7 wall minutes |
-| `blocks` | 33.3 | 31.9 | 36.5 | fits 5.7, curve 6.7, loop gains 9.4, spur decks 8.4, the rest the plant's runs and the noise decks |
-| `logic` (no corners) | 3.5 | | | 211 CPU seconds |
-| `osc` | 7.1 | 6.9 | 7.4 | wall minutes |
-| `helper` | 4.6 | 4.9 | 4.7 | wall minutes |
-| `balance` | 7.8 | 10.4 | 8.4 | wall minutes |
-| `buffer` | | | | 60 mismatch runs in 2.8 wall minutes on the free cores |
+| `loop` | 69.1 | 67.8 | 74.7 | settling run 21.6, ten transistor cycles 18.1, curve 8.9, the rest the fits and loop gains; 53.9, 53.8 and 54.8 wall minutes |
+| `blocks` | 50.2 | 47.9 | 53.5 | spur decks 16.5, the rest the fits, curve, loop gains, the plant's runs and the noise decks |
+| `logic` (no corners) | 4.3 | | | 259 CPU seconds |
+| `osc` | 7.8 | 7.9 | 8.7 | wall minutes |
+| `helper` | 8.8 | 5.6 | 7.4 | wall minutes |
+| `balance` | 11.9 | 10.3 | 13.1 | wall minutes |
+| `buffer` | | | | 60 mismatch runs on the free cores |
 
-Summed over the three corners, the benches of the spec check take about 330 CPU-minutes (the plain decks counted at
-their wall minutes, the buffer's samples at about 10), and the planted faults rerun `helper` and `blocks` at every
-corner and `logic` once, about 120 more. On a machine with 2 cores that is more than four hours. The spec check took
-41.1 minutes of wall time in the clean-clone rehearsal of commit cd124b1, where the last landing's took 55.6, and the
-planted faults 50.0 minutes against 16.4, for 93.7 minutes in all. That is 63.7 minutes over the 30 that
-CI aims at. Each model bench now makes its own block fits, curve and loop gains (about 21 CPU-minutes a corner each),
-and the filter fault reruns the whole `blocks` bench at three corners, which sets the faults' time. The settling run
-sets the spec check's (`doc/failure_ci_time.md`). The faults now get nine cores, three each, and took 21.5 minutes
-in a later rehearsal with the extracted sampler in the loop (`doc/failure_ci_time.md`, Nine cores for the faults).
+Summed over the three corners, the benches of the spec check take about 460 CPU-minutes (the plain decks counted at
+their wall minutes, the buffer's samples at about 10), against 330 on the schematics: the extracted pump's pulser
+and wiring slow every deck of the core. The planted faults rerun `helper` and `blocks` at every corner and `logic`
+once. The spec check took 62.6 minutes of wall time in that run. The faults get nine cores, three each, and took 21.5
+minutes in the clean-clone rehearsal of commit 559c7ad, with the extracted sampler alone in the loop. The drawn
+blocks' configurations run beside the loop's (`make signoff`); each run beside other work, `signoff/sampler.toml` took 10.7 and
+`signoff/pump.toml` 15.3 wall minutes, the pump's planted fault 11.7 of them. CI is therefore about three times the 30
+minutes it aims at (`doc/failure_ci_time.md`).
 
 ## The loop bench
 
@@ -228,7 +239,8 @@ attempts on the lock row are in `doc/lock_attempts.md`.
 from the CI rehearsal at n = 8. `doc/plots/loop_full.png` is written by `make loop-full`, and `doc/plots/region2.png`
 by `make loop-region2`, from the run before the clock path was split. `doc/plots/phase_noise.png` comes from the noise
 budget at slow in the `blocks` bench of the same CI rehearsal, and `doc/plots/tuning_curves.png` from its `osc` bench.
-The phase noise is an estimate. `doc/plots/layout_sampler.png` is drawn from the sampler's GDS by `make layout-plots`.
+The phase noise is an estimate. Those plots are from schematic runs; the drawn blocks' runs now title theirs with the
+view. `doc/plots/layout_sampler.png` and `doc/plots/layout_pump.png` are drawn from the GDS by `make layout-plots`.
 
 ## Repository
 
@@ -237,10 +249,10 @@ The phase noise is an estimate. `doc/plots/layout_sampler.png` is drawn from the
 | `xschem/` | leaf cells |
 | `spice/` | core netlist, clock path and its behavioural twin, helper wiring and the coil model |
 | `benches/` | ngspice decks, one per block, the balance and buffer benches, and the bench scripts beside them: block fits, loop characterisation, loop gains, crossings and the shared deck building |
-| `layout/` | the Magic script that draws the sampler, and the layout picture's script |
+| `layout/` | the Magic scripts that draw the sampler, the pump and its pulser, and the layout pictures' script |
 | `rtl/` | the control logic, `hydrel_ctrl` |
 | `tb/` | the logic's reset test, its bench around the model, the cold start and their runner |
 | `model/` | the phase-domain model and its parameter files, the noise budget |
-| `signoff/` | configuration, the locked limits (the sampler's and pump's wait for their layouts in the loop) and the pending list |
+| `signoff/` | the loop's configuration and the drawn blocks' own, the locked limits and the pending list |
 | `tests/` | unit tests, test cases, planted faults |
 | `doc/` | design review, notes on the logic, model, noise budget and loop bench, design failure notes, plots |

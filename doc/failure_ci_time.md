@@ -127,3 +127,14 @@ the filter fault runs its three corners at once. In the clean-clone rehearsal of
 in the loop) the planted faults took 21.5 minutes against 50.0, the spec check 44.0 minutes, the sampler's own
 configuration about 7, and `.ci/run` 70 minutes in all. The tree that landed after it has the sampler's schematic
 back in the loop and no sampler configuration, and its own `.ci/run` was not timed.
+
+## Both drawn blocks in the loop
+
+With the extracted sampler and pump in every bench, the benches of the spec check take about 460 CPU-minutes over
+the three corners, against 330 on the schematics, and the loop bench about 54 wall minutes a corner. In
+`signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc the spec check took 62.6 minutes, beside the drawn
+blocks' own configurations and a few single decks. Those configurations, `signoff/sampler.toml` (10.7 minutes) and
+`signoff/pump.toml` (15.3 minutes, 11.7 of them its planted fault), would add 26 minutes after the loop's run, so
+`make signoff` now starts them first in the background, each into its own log under `build/`, runs the loop's
+configuration, and prints their logs once it has ended; a missing exit code counts as a failure. From those
+figures `.ci/run` should take about 90 minutes, three times the 30 it aims at.

@@ -48,5 +48,5 @@ The pulse-bench figures are from runs of the extracted `pump_pulser` cell and of
 was drawn. The pump bench's figures are from `signoff sim signoff/pump.toml pump --corner tt`, with and without
 `--schematic`.
 
-With this pulser the drawn pump signs off alone, but in the loop it misses rows that the schematic pump meets, so it
-is not in this tree yet (`doc/failure_pump_in_loop.md`).
+With this pulser the drawn pump signs off alone and runs in the loop; the rows that it misses there are in
+`doc/failure_pump_in_loop.md`.

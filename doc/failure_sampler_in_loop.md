@@ -20,11 +20,33 @@ the planted faults passed, 3 of 3. At fast the ten transistor cycles' oscillator
 -1.58 and -1.17 at tt and slow, and the model without that drift reads 130%, so the fast deck's start-up drift, which
 the last landing already named as what failed its n = 7 run, again decides the sign and the model rows there.
 
+## Cause at fast
+
+With both drawn blocks in the loop, `signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc gave
+`transistor_start_kick_v` = 0.0000 at fast, against 0.1000 at tt and slow. The fast deck's log shows dynamic and true
+gmin stepping failing, source stepping failing on a `cosh` overflow in a varactor of the PFD and one of the
+oscillator, and ngspice's transient op finding the operating point. The transient op does not keep the `.ic` values,
+so the tank is not kicked: the oscillator starts at rest, its first three errors stay near 15.5 ps while it builds
+up, and it drifts at -14.6 MHz/us over the ten cycles, against -1.59 and -1.18 at tt and slow. The model then reads
+33.5% with that drift carried and 34.2% without. The correction's sign is right (1) in this run.
+
+The same run's other decks at fast that start the tank with a kick, the curve's tank-start and curve decks and the
+core's loop-gain deck, also needed the transient op, while every such deck at tt and slow, and the settling run at
+fast, converged by gmin stepping. So at fast the curve, the tank's common mode and the loop gains in the core also
+rest on a tank that started at rest.
+
+Pinning the PFD's internal nodes with `.ic`, as the balance bench does, source stepping alone, more gmin steps and
+iterations, or a larger shunt, did not bring the operating point back on copies of the fast deck cut to 0.3 ns: each
+still ended in the transient op with no kick, or failed.
+
 ## Fix
 
-The fast corner's transistor deck must start closer to its locked state, so that its drift does not hide the
-correction, before the sampler's extracted netlist can enter the loop. Until then the loop runs the sampler's
-schematic with its estimated wire loads, and the sampler's own configuration, which needs that schematic without
-them, is not in this tree.
+The decks that kick the tank need a start that does not rest on `.ic` surviving the operating point, for instance
+an operating point found first in its own run and given back as `.nodeset` beside the kick, so that the ordinary
+operating point converges from it. The fast model row, and the fast loop gains, can be judged only after that.
+Until then `model_agreement` is in `signoff/pending`. The sampler itself is in the loop: its schematic no longer has
+the estimated wire loads, and `signoff/sampler.toml` is in this tree.
 
-The figures are from the rehearsal's `blocks`, `loop` and `balance` benches, extracted sampler, other blocks schematic.
+The figures are from the rehearsal's `blocks`, `loop` and `balance` benches, extracted sampler, other blocks
+schematic, and for the cause, from the `loop` bench's fast folder of the run on commit 7f7acdc and copies of its
+transistor deck cut to 0.3 ns.

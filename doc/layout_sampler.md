@@ -43,5 +43,6 @@ Through it the 1.6 GHz input reaches the held node while the switch is off. In t
 `vctrl` = 0.9 V (extracted sampler and pump), the differential held sample moved over about 10 mV peak to peak
 during the hold, against 0.3 mV with the sampler's schematic. Since the loop locks I's zero crossing to the
 sampling instant, the pump's pulse, about two I periods long, averages most of it out, but a held sample read at one
-instant carries it. An always-off switch from each input to the opposite held node would cancel the differential
-part; it is not drawn yet.
+instant carries it. With 0.87 fF added to the same deck from each input to the opposite held node, the held sample
+moved over 0.8 mV peak to peak instead of 10.6 mV, and the pump's net current at zero input changed by 0.01 uA. An
+always-off switch from each input to the opposite held node would draw that; it is not drawn yet.

@@ -179,8 +179,8 @@ and wiring slow every deck of the core. The planted faults rerun `helper` and `b
 once. The spec check took 62.6 minutes of wall time in that run. The faults get nine cores, three each, and took 21.5
 minutes in the clean-clone rehearsal of commit 559c7ad, with the extracted sampler alone in the loop. The drawn
 blocks' configurations run beside the loop's (`make signoff`); each run beside other work, `signoff/sampler.toml` took 10.7 and
-`signoff/pump.toml` 15.3 wall minutes, the pump's planted fault 11.7 of them. CI is therefore about three times the 30
-minutes it aims at (`doc/failure_ci_time.md`).
+`signoff/pump.toml` 15.3 wall minutes, the pump's planted fault 11.7 of them. The clean-clone `.ci/run` rehearsal of commit b5e2320 took 90.4
+minutes, three times the 30 that CI aims at (`doc/failure_ci_time.md`).
 
 ## The loop bench
 

@@ -136,5 +136,7 @@ the three corners, against 330 on the schematics, and the loop bench about 54 wa
 blocks' own configurations and a few single decks. Those configurations, `signoff/sampler.toml` (10.7 minutes) and
 `signoff/pump.toml` (15.3 minutes, 11.7 of them its planted fault), would add 26 minutes after the loop's run, so
 `make signoff` now starts them first in the background, each into its own log under `build/`, runs the loop's
-configuration, and prints their logs once it has ended; a missing exit code counts as a failure. From those
-figures `.ci/run` should take about 90 minutes, three times the 30 it aims at.
+configuration, and prints their logs once it has ended; a missing exit code counts as a failure. The clean-clone
+`.ci/run` rehearsal of commit b5e2320 took 90.4 minutes and exited 0: the loop's spec check 60.7 minutes, its three
+planted faults 27.1 (3 of 3), and beside them the pump's configuration with its fault (13.8 minutes for the fault)
+and the sampler's, both SIGNOFF PASS. That is three times the 30 minutes CI aims at.

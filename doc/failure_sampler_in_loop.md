@@ -41,9 +41,11 @@ still ended in the transient op with no kick, or failed.
 
 ## Fix
 
-The decks that kick the tank need a start that does not rest on `.ic` surviving the operating point, for instance
-an operating point found first in its own run and given back as `.nodeset` beside the kick, so that the ordinary
-operating point converges from it. The fast model row, and the fast loop gains, can be judged only after that.
+The decks that kick the tank need a start that does not rest on `.ic` surviving the operating point. On the fast
+ten-cycle deck cut to 0.3 ns, an operating point found first in a run of its own (by the transient op, written as an
+ASCII rawfile) and given back as 558 `.nodeset` lines beside the kick let the ordinary operating point converge
+without any stepping, and the tank started kicked by 0.1000 V. This is not in the bench scripts yet, so the fast
+model row and the fast loop gains still rest on an unkicked start.
 Until then `model_agreement` is in `signoff/pending`. The sampler itself is in the loop: its schematic no longer has
 the estimated wire loads, and `signoff/sampler.toml` is in this tree.
 

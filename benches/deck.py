@@ -64,6 +64,13 @@ def drawn_cells(netlist_text):
     return re.findall(r"(?m)^\*\s*(\S+), extracted by Magic\s*$", netlist_text)
 
 
+def view_words(drawn):
+    """The view of a run, in words, from its drawn cells."""
+    if not drawn:
+        return "the schematic"
+    return f"the extracted {' and '.join(drawn)} and the other blocks' schematics"
+
+
 def kit_cells_for(netlist_text, wanted):
     """The kit's standard-cell subcircuits that the core uses and the cells' netlist lacks."""
     have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}

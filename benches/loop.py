@@ -20,7 +20,7 @@ from benches import corner_runs, measure  # noqa: E402
 from benches.deck import (CORE_DIFFERENCES, F_TARGET, OSC_KICK, READ_DELAY, REF_PULSE, REF_RAMP, T_I,  # noqa: E402
                           T_REF, Environment, calibration_reading, child_cpu_minutes, common_lines, control_head,
                           core_instance, drawn_cells, fit_choice, lock_point, logic_source, printed, read_curve,
-                          reference_source, run_ngspice, stop_lines, stop_marks, tank_start)
+                          reference_source, run_ngspice, stop_lines, stop_marks, tank_start, view_words)
 from model import phase_model  # noqa: E402
 
 CYCLES = 40
@@ -524,16 +524,15 @@ def check_kick(waves):
 
 
 def view(env):
-    """The blocks that signoff's netlist gives as drawn, for plot titles: "schematic" when there are none."""
-    drawn = drawn_cells(env.netlist.read_text())
-    return f"{' and '.join(drawn)} extracted, other blocks schematic" if drawn else "schematic"
+    """The view of this run's netlist, for plot titles."""
+    return view_words(drawn_cells(env.netlist.read_text()))
 
 
 def settling_figures(env, run, band):
     found = loop_figures(env, run["waves"])
     write_cycles(env.folder / "cycles.csv", found)
     plot_lock(env.folder / "lock_transient.png", run["waves"], found,
-              f"settling run, {env.corner}, band {band}, behavioural oscillator and dividers; {view(env)}")
+              f"settling run, {env.corner}, band {band}, behavioural oscillator and dividers, on {view(env)}")
     print(f"step_ps = {found['sampler'][0] * 1e12:.2f}")
     print(f"settling_fb_offset_ps = {found['fb_offset'] * 1e12:.1f}")
     print(f"passed_total = {found['passed_total']}")
@@ -556,7 +555,7 @@ def transistor_figures(env, run, band, tpul, vstart, kvco):
     shown = {key: value[:TRANSISTOR_CYCLES] for key, value in found.items()
              if key in ("sampler", "timing", "edges")}
     plot_lock(env.folder / "transistor_cycles.png", waves, shown,
-              f"ten transistor cycles in lock, {env.corner}, band {band}, {view(env)}")
+              f"ten transistor cycles in lock, {env.corner}, band {band}, on {view(env)}")
     print(f"transistor_step_ps = {errors[0] * 1e12:.2f}")
     print(f"transistor_last_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"transistor_vctrl_move_mv = {(vctrl[-1] - vctrl[0]) * 1e3:.2f}")
@@ -745,7 +744,7 @@ def main_full(env, step, name, title):
 
 
 def main_loop_full(env):
-    found = main_full(env, 20e-12, "loop_full", "whole transistor loop, {corner}, band {band}, {view}")
+    found = main_full(env, 20e-12, "loop_full", "whole transistor loop, {corner}, band {band}, on {view}")
     print(f"power_mw = {found['power'] * 1e3:.3f}")
     print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
     print_lock_error(found)
@@ -754,7 +753,7 @@ def main_loop_full(env):
 
 def main_region2(env):
     found = main_full(env, 250e-12, "region2",
-                      "transistor loop from a 250 ps step, {corner}, band {band}, {view}")
+                      "transistor loop from a 250 ps step, {corner}, band {band}, on {view}")
     en = found["en_high"]
     rose = bool(np.any(en))
     cleared = rose and not en[-1]

@@ -329,8 +329,8 @@ conn vss -0.6 $guardY
 set y [channel [expr {$guardY+0.8}]]
 
 # Nets whose tracks and trunks keep an empty slot on either side: the switched nodes pa and xa, the pulse
-# lines, and the gates pg and nb. Coupling between them moves the net current at zero input more than
-# their capacitance does.
+# lines, the gates pg and nb, and the pair's diode, filter and common-source nodes. Coupling between them
+# moves the net current at zero input in the core more than their capacitance does.
 set quiet {pa xa pulse_n pulse_b pulse_b2 pg nb fa fd faf fdf cs}
 
 # steering switches: the vctrl side and the dump side mirror each other about pa and xa

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
-from benches.deck import (CODES, Environment, common_lines, cpu_minutes, drawn_cells, printed,  # noqa: E402
+from benches.deck import (CODES, Environment, common_lines, cpu_minutes, drawn_cells, printed, view_words,  # noqa: E402
                           reference_source, run_ngspice, runs_at_once, spawn, swing_ladder, tank_start, thread_cpu_minutes)
 
 F_OUT = 3.2e9
@@ -1265,12 +1265,6 @@ def main():
     except NoiseError as error:
         raise SystemExit(f"noise_budget: {error}") from None
     print_figures(found)
-
-
-def view_words(drawn):
-    if not drawn:
-        return "the schematic"
-    return f"the extracted {' and '.join(drawn)} and the other blocks' schematics"
 
 
 def print_spur(found):

@@ -58,6 +58,6 @@ def test_drawn_cells_are_the_extracted_ones_in_order():
 
 
 def test_spur_view_names_the_drawn_blocks():
-    from model.noise_budget import view_words
+    from benches.deck import view_words
     assert view_words([]) == "the schematic"
     assert view_words(["sampler", "pump"]) == "the extracted sampler and pump and the other blocks' schematics"

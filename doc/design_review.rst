@@ -526,3 +526,9 @@ track on either side, which took 0.13 uA off its net current in the core (``doc/
      - -89.5, -82.2, -91.0 dBc
      - -77.2, -73.6, -79.9 dBc
      - ``blocks`` bench, same two runs
+   * - Tank's kick at the start of the ten transistor cycles
+     - not read in the schematic runs
+     - 0.1000 V at tt and slow (operating point by gmin stepping), 0.0000 V at fast (by ngspice's transient op,
+       which drops the ``.ic``)
+     - ``loop`` bench of ``signoff run signoff/hydrel.toml --only spec`` on commit 7f7acdc
+       (``doc/failure_sampler_in_loop.md``)

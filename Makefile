@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/%.spice)
 CONFIG := signoff/hydrel.toml
 
-.PHONY: all deps netlist layout layout-plots test signoff loop loop-full loop-region2 benches crossings param-check plots clean
+.PHONY: all deps netlist layout layout-plots test signoff loop loop-full loop-region2 close benches crossings param-check plots clean
 
 all: netlist layout
 
@@ -50,16 +50,19 @@ test: deps netlist layout
 	$(MAKE) signoff
 
 # signoff shares its cores among the faults: with nine, each of hydrel's three faults runs its corners at once.
-# The drawn blocks' configurations are short, so they run beside the loop's, each into its own log, which is
-# printed once the loop's run has ended; a missing exit code counts as a failure.
+# The drawn blocks' configurations run beside the loop's, each into its own log, which is printed once the loop's run
+# has ended; a missing exit code counts as a failure. Each runs DRAWN_JOBS benches at once and holds as many of the
+# machine's slots (benches/deck.py), so that the benches' own ngspice runs leave those cores to it.
 SIGNOFF_CORES ?= 9
+DRAWN_JOBS ?= 2
 DRAWN_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(DRAWN_CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/$$name.signoff.rc; \
-	  (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc) & \
+	  (python3 benches/deck.py hold-slots $(DRAWN_JOBS) signoff run -j $(DRAWN_JOBS) $$config \
+	    > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.rc) & \
 	done; \
 	signoff run -j $(SIGNOFF_CORES) $(CONFIG) || status=1; \
 	wait; \
@@ -82,6 +85,13 @@ loop-full: deps netlist
 	signoff sim $(CONFIG) loop_full --corner tt
 	@mkdir -p doc/plots
 	cp build/signoff/hydrel.sim.loop_full/spec/loop_full/tt/loop_full.png doc/plots/loop_full.png
+
+# the whole core started at the CLOSE hand-over at every corner, outside CI; each corner's figures end in close_locked
+CLOSE_RUN := build/signoff/hydrel.sim.close
+close: deps netlist layout
+	signoff sim $(CONFIG) close --corner tt,slow,fast -j 3 --out $(CLOSE_RUN)
+	@for corner in tt slow fast; do echo "$$corner:"; grep -E '^(close_|lock_error|en_cycles|passed_total|fb_offset)' \
+	  $(CLOSE_RUN)/spec/close/$$corner/command.log || exit 1; done
 
 # one region-II run, outside CI
 loop-region2: deps netlist

@@ -49,10 +49,11 @@ vref_in ref_in 0 pwl(0 0 {e0} 0 {e0 + 50p} {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0
 + {e3} 0 {e3 + 50p} {vdd} {e3 + 5n} {vdd} {e3 + 5.05n} 0)
 xref_drv ref_in 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__clkbuf_4
 
-* controls through kit inverters: divider released 2 ns before the first edge, helper on 5 ns after it
+* controls through kit inverters: divider released 2 ns before the first edge, helper on 2 ns after it, so that
+* its PFD arms on that cycle's falling edge
 vrst_in rst_in 0 pwl(0 0 {e0 - 2n} 0 {e0 - 1.95n} {vdd})
 xrst_drv rst_in 0 0 vdd_bench vdd_bench div_rst sky130_fd_sc_hd__inv_2
-vfll_in fll_in 0 pwl(0 {vdd} {e0 + 5n} {vdd} {e0 + 5.05n} 0)
+vfll_in fll_in 0 pwl(0 {vdd} {e0 + 2n} {vdd} {e0 + 2.05n} 0)
 xfll_drv fll_in 0 0 vdd_bench vdd_bench fll_on sky130_fd_sc_hd__inv_2
 vtp0_in tp0_in 0 {vdd * (1 - bit0)}
 vtp1_in tp1_in 0 {vdd * (1 - bit1)}
@@ -117,6 +118,8 @@ xcoil osc_p osc_n ct coil
 .ic v(xpfd.up_flag)=0 v(xpfd.up_flag_b)={vdd} v(xpfd.down_flag)=0 v(xpfd.down_flag_b)={vdd}
 + v(xpfd.up_late_gate)={vdd} v(xpfd.down_late_gate)={vdd} v(up)=0 v(dn)=0 v(passed)=0
 .ic v(xpfd.xc1.p2)=0 v(xpfd.xc3.p2)=0 v(xpfd.xc5.p2)=0 v(xpfd.xc7.p2)=0
+* the arming flip-flop held in reset, with ref low at the start
+.ic v(xpfd.armed)=0 v(xpfd.x12.a_1283_21#)={vdd} v(xpfd.x12.a_27_47#)={vdd} v(xpfd.x12.a_193_47#)=0
 .option method=trap gminsteps=0
 
 .control

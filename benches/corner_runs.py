@@ -55,13 +55,16 @@ def core_curve(env, band, folder_name="curve"):
     return output(run_script(env, "curve", "--band", band, folder_name=folder_name), "curve.txt")
 
 
-def fits_and_curve(env):
-    """The block fits and, beside them, the preset band's curve on the whole core"""
+def fits_and_curve(env, on_fits=None):
+    """The block fits and, beside them, the preset band's curve on the whole core. on_fits, where given, is called
+    with the fits' parameter file as soon as it is written, while the curve may still run."""
     guess = PRESET_GUESS.get(env.corner, 6)
     with ThreadPoolExecutor(max_workers=2) as pool:
         params = pool.submit(block_fits, env)
         curve = pool.submit(core_curve, env, guess)
         params = params.result()
+        if on_fits is not None:
+            on_fits(params)
         band, _ = fit_choice(params)
         try:
             curve = curve.result()
@@ -95,6 +98,42 @@ def with_gains(params, gains_path, out):
     if (int(gains["gain_band"]), int(gains["gain_tpul"])) != (band, code):
         raise RunError(f"the loop gains were measured in band {int(gains['gain_band'])} at code "
                        f"{int(gains['gain_tpul'])}, the fit picked band {band} and code {code}")
-    lines = phase_model.gain_lines(gains, Path(gains_path).name)
-    Path(out).write_text(Path(params).read_text().rstrip("\n") + "\n\n" + "\n".join(lines) + "\n")
+    return joined(Path(params).read_text(), phase_model.gain_lines(gains, Path(gains_path).name), out)
+
+
+def joined(text, gain_lines, out):
+    """A parameter file with the gain lines appended, written to out"""
+    Path(out).write_text(text.rstrip("\n") + "\n\n" + "\n".join(gain_lines) + "\n")
     return Path(out)
+
+
+# The block fits' keys that give the loop gains without the core: the held I sample's slope (V/s), the pump's
+# conductance while its pulse is on (A/V), a quarter of the pulse's width (s) and the preset band's static slope (Hz/V).
+FIT_GAIN_KEYS = ("sampler_slope", "pump_gm", "tpul_quarter", "kvco")
+
+
+def fit_gains(params):
+    """The loop gains that the block fits alone give, under the gain file's keys. The detector's charge per second of
+    timing error is the pump's conductance times the held slope times the pulse's width at the fits' code, as the
+    model defines it; the oscillator's gain is the band's static slope, with no lag, since no block fit measures the
+    varactors' feed. Only the core's gain deck measures those in the loop."""
+    keys = key_values(Path(params).read_text())
+    try:
+        band, code = int(keys["preset_band"]), int(keys["tpul_code"])
+        slope, conductance, quarter, kvco = (float(keys[key]) for key in FIT_GAIN_KEYS)
+    except KeyError as error:
+        raise RunError(f"{params} has no {error.args[0]}") from None
+    except ValueError as error:
+        raise RunError(f"{params}: {error}") from None
+    for key, value in zip(FIT_GAIN_KEYS, (slope, conductance, quarter, kvco)):
+        if not value > 0:
+            raise RunError(f"{params}: {key} is {value}, a positive value needed")
+    width = phase_model.pulse_width({"tpul_quarter": quarter}, code)
+    return {"gain_band": band, "gain_tpul": code, "kd_fc_ps": conductance * slope * width * 1e3,
+            "held_slope_mv_ps": slope * 1e-9, "kvco_loop_mhz_v": kvco / 1e6, "osc_lag_ns": 0.0,
+            "kvco_static_mhz_v": kvco / 1e6}
+
+
+def with_fit_gains(params, out):
+    """The fit's parameter file with the loop gains of the block fits alone appended, for the model"""
+    return joined(Path(params).read_text(), phase_model.gain_lines(fit_gains(params), "the block fits alone"), out)

@@ -1,5 +1,6 @@
 """Deck building that the bench scripts share: the whole core from signoff's header and netlist, and ngspice runs."""
 
+import fcntl
 import math
 import os
 import re
@@ -8,6 +9,7 @@ import subprocess
 import sys
 import threading
 import time as clock
+from contextlib import ExitStack, contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +35,9 @@ OSC_KICK = 0.1
 TRANSIENT_OPTIONS = ".option method=trap gmin=1e-11"
 START_FALLBACK = ".option method=trap gmin=1e-11 gminsteps=0"
 START_FAILED = "initial timepoint"
+# ngspice's transient operating point drops the deck's .ic, so the tank starts at rest, and on the gain deck at fast
+# its run then stopped converging at its first stop; a start that reaches it counts as failed
+TRANSIENT_OP = "Transient op started"
 
 # the reference source starts its ramp this long before the edge it is written for
 REF_RAMP = 80e-12
@@ -90,7 +95,8 @@ def common_lines(env, clock_kind="transistor", fit_file=None):
     core = CORE.read_text()
     netlist = env.netlist.read_text()
     wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", core)) | {"sky130_fd_sc_hd__clkbuf_4",
-                                                                           "sky130_fd_sc_hd__inv_2"})
+                                                                           "sky130_fd_sc_hd__inv_2",
+                                                                           "sky130_fd_sc_hd__dfrtp_1"})
     cells = env.folder / "kit_cells.spice"
     if not cells.exists():
         cells.write_text(kit_cells_for(netlist, wanted) + "\n")
@@ -178,26 +184,128 @@ def thread_cpu_minutes():
     return getattr(_spent, "seconds", 0.0) / 60
 
 
-def runs_at_once(default=4):
-    """How many ngspice runs a bench keeps going at once, each on one thread. HYDREL_RUNS_AT_ONCE lowers it where
-    the machine is shared."""
-    text = os.environ.get("HYDREL_RUNS_AT_ONCE", str(default))
+def count_setting(name, default):
+    """A whole number of at least 1 from the environment variable name, else the default"""
+    text = os.environ.get(name, str(default))
     if not text.isdigit() or int(text) < 1:
-        raise SystemExit(f"deck: HYDREL_RUNS_AT_ONCE is {text!r}, not a whole number of at least 1")
+        raise SystemExit(f"deck: {name} is {text!r}, not a whole number of at least 1")
     return int(text)
 
 
-def spawn(command, cwd, log=None, stop_on=None):
-    """Run a command and return its exit code and CPU seconds, which concurrent runs keep apart.
+def runs_at_once(default=4):
+    """How many ngspice runs a bench keeps going at once, each on one thread. HYDREL_RUNS_AT_ONCE lowers it where
+    the machine is shared."""
+    return count_setting("HYDREL_RUNS_AT_ONCE", default)
 
-    With a log and a text to stop on, the command is stopped as soon as its log shows that text.
+
+# The benches' ngspice runs share the machine's slots, one a run and one a core, across every bench and corner that
+# runs at once. A whole-core deck holds one to two GB and runs memory-bound: with about twice as many runs as cores,
+# each took about three times the CPU of a run alone (doc/failure_ci_time.md), so more of them at once got less done.
+# The plain decks that signoff runs itself come on top.
+SLOT_FOLDER = Path(os.environ.get("HYDREL_SLOT_FOLDER", "/tmp/hydrel-ngspice-slots"))
+
+
+def slot_count():
+    """Slots for the benches' own ngspice runs: HYDREL_NGSPICE_SLOTS, else the machine's cores"""
+    return count_setting("HYDREL_NGSPICE_SLOTS", os.cpu_count() or 1)
+
+
+@contextmanager
+def held_lock(path, blocking=True):
+    """An exclusive lock on a file, or None where another holds it and blocking is False"""
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | (0 if blocking else fcntl.LOCK_NB))
+    except BlockingIOError:
+        handle.close()
+        yield None
+        return
+    try:
+        yield handle
+    finally:
+        handle.close()
+
+
+def first_waiter():
+    """The oldest waiting run's file, dropping those whose holders have ended; call with the queue's lock held"""
+    for path in sorted(SLOT_FOLDER.glob("wait-*")):
+        with held_lock(path, blocking=False) as handle:
+            if handle is None:
+                return path
+            path.unlink(missing_ok=True)
+    return None
+
+
+def free_slot(count):
+    """An open, locked slot file, or None where all count slots are held"""
+    for k in range(count):
+        handle = open(SLOT_FOLDER / f"slot{k}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
+
+
+# the place in the line of a thread's first run, which its later runs keep
+_place = threading.local()
+
+
+@contextmanager
+def machine_slot():
+    """Hold one of the machine's slots. Runs take them in the order in which they asked, and a thread's later runs
+    keep the place of its first, so that a chain of decks that follow one another is not sent to the back of the
+    line at each deck. Each waiting run holds a lock on a numbered file, and each slot is a lock on a file; the
+    system drops a lock when its holder ends, however it ends."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    queue = SLOT_FOLDER / "queue"
+    with held_lock(queue):
+        counter = SLOT_FOLDER / "next"
+        ticket = int(counter.read_text() or 0) if counter.exists() else 0
+        counter.write_text(str(ticket + 1))
+        place = getattr(_place, "ticket", ticket)
+        _place.ticket = place
+        mine = SLOT_FOLDER / f"wait-{place:012d}-{ticket:012d}"
+        waiting = open(mine, "a")
+        fcntl.flock(waiting, fcntl.LOCK_EX)
+    slot = None
+    try:
+        while slot is None:
+            with held_lock(queue):
+                if first_waiter() == mine:
+                    slot = free_slot(count)
+                    if slot is not None:
+                        mine.unlink(missing_ok=True)
+            if slot is None:
+                clock.sleep(0.5)
+    finally:
+        waiting.close()
+    try:
+        yield
+    finally:
+        slot.close()
+
+
+def spawn(command, cwd, log=None, stop_on=None):
+    """Run a command in one of the machine's slots and return its exit code and CPU seconds, which concurrent runs
+    keep apart.
+
+    With a log and texts to stop on (one text or a tuple), the command is stopped as soon as its log shows one.
     """
+    with machine_slot():
+        return run_process(command, cwd, log, stop_on)
+
+
+def run_process(command, cwd, log, stop_on):
     process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     while True:
         pid, status, usage = os.wait4(process.pid, os.WNOHANG if stop_on else 0)
         if pid:
             break
-        if log.exists() and stop_on in log.read_text(errors="replace"):
+        if log.exists() and any(text in log.read_text(errors="replace")
+                                for text in ((stop_on,) if isinstance(stop_on, str) else stop_on)):
             process.kill()
             _, status, usage = os.wait4(process.pid, 0)
             break
@@ -208,24 +316,118 @@ def spawn(command, cwd, log=None, stop_on=None):
     return process.returncode, seconds
 
 
+# Where both starts fail, the circuit is powered up from zero for a few nanoseconds, and the node voltages that it
+# reaches go back as .nodeset, from which the ordinary operating point converges with the deck's .ic kept. At fast,
+# with the helper's arming flip-flop in the core, gmin stepping, source stepping and ngspice's transient operating
+# point all overflowed the kit varactor's cosh on the loop decks (doc/failure_fast_operating_point.md).
+POWER_UP = "tran 10p 4n uic"
+
+
+def bare_circuit(source):
+    """A deck's circuit with its transient, initial conditions, node sets and control block left out"""
+    lines = []
+    skipping = False
+    for line in source.splitlines():
+        if re.match(r"(?i)\.control\b", line):
+            break
+        if line.startswith("+") and skipping:
+            continue
+        skipping = bool(re.match(r"(?i)\.(ic|tran|nodeset)\b", line) or re.match(r"(?i)\.include\s+\S+\.nodeset$", line))
+        if not skipping:
+            lines.append(line)
+    return lines
+
+
+def power_up_deck(source, nodes):
+    """The circuit of a deck powered up from zero, its last node voltages written as .ic lines"""
+    return "\n".join([*bare_circuit(source), ".control", "set num_threads=1", POWER_UP, f"wrnodev {nodes}", ".endc",
+                      ".end"]) + "\n"
+
+
+def read_node_file(path):
+    """Node voltages by name, as v(NAME), from the .ic lines that ngspice's wrnodev writes."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError:
+        raise SystemExit(f"deck: no node voltages in {path}") from None
+    values = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        if not match:
+            raise SystemExit(f"deck: {path} has a line that is not a node voltage: {line!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SystemExit(f"deck: {path} gives {match[1]} as {match[2]!r}") from None
+        if not math.isfinite(value):
+            raise SystemExit(f"deck: {path} gives {match[1]} as {match[2]}")
+        values[match[1]] = value
+    if not values:
+        raise SystemExit(f"deck: {path} holds no node voltage")
+    return values
+
+
+def nodeset_lines(values, source):
+    """.nodeset lines for node voltages, but for device-internal nodes and the nodes that the deck's .ic sets"""
+    held = {name.lower() for line in re.findall(r"(?im)^\.ic\b.*$", source)
+            for name in re.findall(r"\bv\(([^)]+)\)=", line)}
+    return [f".nodeset v({name})={value:.9g}" for name, value in values.items()
+            if "#" not in name and name.lower() not in held]
+
+
+def powered_up_start(deck, source):
+    """Power the deck's circuit up from zero and include the voltages it reaches as .nodeset before its .tran;
+    return the power-up's CPU seconds."""
+    # ngspice writes the node file under a lower-case name
+    nodes = deck.with_name(f"{deck.stem.lower()}_up.ic")
+    run = deck.with_name(f"{deck.stem}_up.sp")
+    up_log = run.with_suffix(".log")
+    nodes.unlink(missing_ok=True)
+    run.write_text(power_up_deck(source, nodes.name))
+    code, seconds = spawn(["ngspice", "-b", "-o", str(up_log), str(run)], deck.parent)
+    text = up_log.read_text(errors="replace") if up_log.exists() else ""
+    if code != 0 or re.search(r"(?i)simulation\(s\) aborted", text) or not nodes.exists():
+        tail = "\n".join(text.splitlines()[-20:])
+        raise SystemExit(f"deck: the power-up of {deck.name} failed (exit {code})\n{tail}")
+    nodeset = deck.with_suffix(".nodeset")
+    nodeset.write_text("\n".join(nodeset_lines(read_node_file(nodes), source)) + "\n")
+    tran = re.search(r"(?im)^\.tran\b", source)
+    if not tran:
+        raise SystemExit(f"deck: {deck.name} has no .tran line")
+    deck.write_text(source[:tran.start()] + f".include {nodeset}\n" + source[tran.start():])
+    return seconds
+
+
 def run_ngspice(deck, log):
     """Run a deck, fail on any error, and return the log and the run's CPU minutes.
 
-    A whole-core deck whose start fails at the first time point runs once more with START_FALLBACK; its first log is
-    kept beside the second.
+    A whole-core deck whose start fails at the first time point or falls back to ngspice's transient operating point
+    runs once more with START_FALLBACK, and where that fails too, once more from the node voltages of a power-up
+    (powered_up_start). The earlier logs are kept beside the last.
     """
     seconds = 0.0
-    for attempt in range(2):
-        code, spent = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, START_FAILED)
+    original = deck.read_text()
+    for attempt in range(3):
+        core = TRANSIENT_OPTIONS + "\n" in original
+        stops = (START_FAILED, TRANSIENT_OP) if core and attempt < 2 else START_FAILED
+        code, spent = spawn(["ngspice", "-b", "-o", str(log), str(deck)], deck.parent, log, stops)
         seconds += spent
         text = log.read_text(errors="replace") if log.exists() else ""
         source = deck.read_text()
-        if attempt or START_FAILED not in text or TRANSIENT_OPTIONS + "\n" not in source:
+        failed = START_FAILED in text or TRANSIENT_OP in text
+        if attempt == 2 or not failed or not core:
             break
-        log.replace(log.with_suffix(".first.log"))
-        deck.write_text(source.replace(TRANSIENT_OPTIONS + "\n", START_FALLBACK + "\n"))
-        print(f"{deck.name}: the start failed at the first time point, run again without gmin stepping",
-              file=sys.stderr)
+        log.replace(log.with_suffix(".first.log" if attempt == 0 else ".second.log"))
+        if attempt == 0:
+            deck.write_text(source.replace(TRANSIENT_OPTIONS + "\n", START_FALLBACK + "\n"))
+            print(f"{deck.name}: the start failed or took the transient operating point, run again without gmin "
+                  "stepping",
+                  file=sys.stderr)
+        else:
+            seconds += powered_up_start(deck, original)
+            print(f"{deck.name}: the start failed again, run from the node voltages of a power-up", file=sys.stderr)
     # The varactor model's cosh and products overflow on some gmin or source steps of an operating point. Those
     # steps are rejected and stepping goes on, so such a line is dropped where the operating point then completed.
     checked = re.sub(r"(?s)Direct Linear Solver.*?Initial Transient Solution",
@@ -359,3 +561,26 @@ def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def hold_slots(count, command):
+    """Run a command while it holds count of the machine's slots, taken in the order asked like a bench's runs, and
+    return its exit code. The drawn blocks' configurations run this way beside the loop's, so that their plain decks
+    count against the same cores."""
+    with ExitStack() as held:
+        for _ in range(count):
+            held.enter_context(machine_slot())
+        return subprocess.run(command, check=False).returncode
+
+
+def main(arguments):
+    if len(arguments) < 3 or arguments[0] != "hold-slots" or not arguments[1].isdigit() or int(arguments[1]) < 1:
+        raise SystemExit("usage: deck.py hold-slots COUNT COMMAND [ARGUMENT ...], COUNT a whole number of at least 1")
+    count = int(arguments[1])
+    if count > slot_count():
+        raise SystemExit(f"deck: {count} slots asked, the machine has {slot_count()}")
+    return hold_slots(count, arguments[2:])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

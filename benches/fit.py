@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import measure  # noqa: E402
 from benches.deck import (READ_DELAY, Environment, common_lines, cpu_minutes, key_values, lock_point,  # noqa: E402
-                          printed, pulse_code, run_ngspice, swing_ladder)
+                          printed, pulse_code, run_ngspice, runs_at_once, swing_ladder)
 from model.phase_model import GAIN_KEYS  # noqa: E402
 
 F_TARGET = 3.2e9
@@ -305,9 +306,8 @@ def run_deck(env, name, text, transient=True):
         text = text.replace(".endc", "tran 10p 100p\n.endc")
     deck = env.folder / f"{name}.sp"
     deck.write_text(text)
-    before = cpu_minutes()
-    log, _ = run_ngspice(deck, deck.with_suffix(".log"))
-    DECK_CPU[name] = DECK_CPU.get(name, 0.0) + (cpu_minutes() - before) * 60
+    log, minutes = run_ngspice(deck, deck.with_suffix(".log"))
+    DECK_CPU[name] = DECK_CPU.get(name, 0.0) + minutes * 60
     return log
 
 
@@ -785,45 +785,55 @@ def main_fit(env):
     lines = common_lines(env)
     values = {"vdd": env.vdd, "temp": env.temp}
 
-    (resistance, c1, c2), taps = filter_deck(env, lines)
-    values.update(lf_r=resistance, lf_c1=c1, lf_c2=c2)
+    # The decks run side by side, each on one thread: the comparator and both PFD decks need nothing from the
+    # others, and the sampler, pump, helper pump and divide-by-16 need only the bands' lock point.
+    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
+        comparator = pool.submit(comparator_deck, env, lines)
+        sides = pool.submit(pfd_deck, env, lines)
+        release = pool.submit(pfd_deck, env, lines, en_high=True)
 
-    fit, points, table, sources, extra = fit_bands(env, lines, taps)
-    preset = extra["preset"]
-    _, kvco = lock_point(list(VCTRL_POINTS), table[preset])
-    gain_kvco = (extra["gain_high"]["freq"] - extra["gain_low"]["freq"]) / (taps[2] - taps[0])
-    code = pulse_code(gain_kvco)
-    lock, low, high = extra["lock"], extra["push_low"], extra["push_high"]
-    values.update(preset_band=preset, kvco=kvco, tpul_code=code,
-                  push_osc=pushing(low["freq"], high["freq"], SUPPLY_STEP),
-                  push_div=pushing(low["div_delay"], high["div_delay"], SUPPLY_STEP),
-                  push_buf=pushing(low["buf_delay"], high["buf_delay"], SUPPLY_STEP),
-                  div_swing=lock["swing"], div_delay=lock["div_delay"])
+        (resistance, c1, c2), taps = filter_deck(env, lines)
+        values.update(lf_r=resistance, lf_c1=c1, lf_c2=c2)
 
-    side = -lock["i_slope"] / (2 * 2 * math.pi * F_SAMPLED)
-    sampler = sampler_figures(sampler_runs(env, lines, side), env.vdd, lock["i_slope"])
-    values.update(sampler_slope=sampler["slope"], kick_offset=sampler["kick_offset"], push_clk=sampler["push_clk"])
+        fit, points, table, sources, extra = fit_bands(env, lines, taps)
+        preset = extra["preset"]
+        _, kvco = lock_point(list(VCTRL_POINTS), table[preset])
+        gain_kvco = (extra["gain_high"]["freq"] - extra["gain_low"]["freq"]) / (taps[2] - taps[0])
+        code = pulse_code(gain_kvco)
+        lock, low, high = extra["lock"], extra["push_low"], extra["push_high"]
+        values.update(preset_band=preset, kvco=kvco, tpul_code=code,
+                      push_osc=pushing(low["freq"], high["freq"], SUPPLY_STEP),
+                      push_div=pushing(low["div_delay"], high["div_delay"], SUPPLY_STEP),
+                      push_buf=pushing(low["buf_delay"], high["buf_delay"], SUPPLY_STEP),
+                      div_swing=lock["swing"], div_delay=lock["div_delay"])
 
-    clock_side = lock["swing"] / 2
-    vlock = extra["vtarget"]
-    other = PULSE_CODES - 1 if code < PULSE_CODES - 1 else 0
-    cycles = [(code, PUMP_INPUT), (code, -PUMP_INPUT), (code, 0.0), (other, PUMP_INPUT)]
-    pump = dict(zip(("plus", "minus", "zero", "other"),
-                    pump_figures(pump_run(env, lines, cycles, vlock, clock_side), env.vdd, len(cycles))))
-    pump.update(code=code, other_code=other)
-    quarter = (pump["other"]["width"] - pump["plus"]["width"]) / (other - code)
-    per_volt = (pump["plus"]["current"] - pump["minus"]["current"]) / (2 * PUMP_INPUT)
-    values.update(tpul_quarter=quarter, pump_gm=per_volt * T_REF / ((code + 5) * quarter),
-                  pump_offset=pump["zero"]["current"],
-                  loop_delay=pump["plus"]["start"] + pump["plus"]["width"] / 2)
+        side = -lock["i_slope"] / (2 * 2 * math.pi * F_SAMPLED)
+        clock_side = lock["swing"] / 2
+        vlock = extra["vtarget"]
+        other = PULSE_CODES - 1 if code < PULSE_CODES - 1 else 0
+        cycles = [(code, PUMP_INPUT), (code, -PUMP_INPUT), (code, 0.0), (other, PUMP_INPUT)]
+        sampler = pool.submit(sampler_runs, env, lines, side)
+        pump = pool.submit(pump_run, env, lines, cycles, vlock, clock_side)
+        helper = pool.submit(fll_pump_deck, env, lines, vlock)
+        divider = pool.submit(div16_deck, env, lines, clock_side)
 
-    values["cmp_offset"] = threshold(comparator_deck(env, lines))
-    sides = pfd_deck(env, lines)
-    values["tdz"] = narrowest(sides)
-    release = pfd_deck(env, lines, en_high=True)
-    values["tdz_release"] = narrowest(release)
-    values["ifll_per_n"] = current_per_quarter(*fll_pump_deck(env, lines, vlock))
-    values["div16_delay"] = div16_delay(div16_deck(env, lines, clock_side), env.vdd)
+        sampler = sampler_figures(sampler.result(), env.vdd, lock["i_slope"])
+        values.update(sampler_slope=sampler["slope"], kick_offset=sampler["kick_offset"], push_clk=sampler["push_clk"])
+
+        pump = dict(zip(("plus", "minus", "zero", "other"), pump_figures(pump.result(), env.vdd, len(cycles))))
+        pump.update(code=code, other_code=other)
+        quarter = (pump["other"]["width"] - pump["plus"]["width"]) / (other - code)
+        per_volt = (pump["plus"]["current"] - pump["minus"]["current"]) / (2 * PUMP_INPUT)
+        values.update(tpul_quarter=quarter, pump_gm=per_volt * T_REF / ((code + 5) * quarter),
+                      pump_offset=pump["zero"]["current"],
+                      loop_delay=pump["plus"]["start"] + pump["plus"]["width"] / 2)
+
+        values["cmp_offset"] = threshold(comparator.result())
+        sides, release = sides.result(), release.result()
+        values["tdz"] = narrowest(sides)
+        values["tdz_release"] = narrowest(release)
+        values["ifll_per_n"] = current_per_quarter(*helper.result())
+        values["div16_delay"] = div16_delay(divider.result(), env.vdd)
 
     found = {"env": env, "values": values, "table": table, "sources": sources, "fit": fit,
              "error": fit_error(fit, points), "extra": extra, "taps": taps, "gain_kvco": gain_kvco, "pump": pump,
@@ -968,7 +978,7 @@ def report(found):
         ("lf_r_kohm", values["lf_r"] / 1e3),
         ("lf_c1_pf", values["lf_c1"] * 1e12),
         ("lf_c2_pf", values["lf_c2"] * 1e12),
-        *[(f"cpu_{name}_s", seconds) for name, seconds in DECK_CPU.items()],
+        *[(f"cpu_{name}_s", seconds) for name, seconds in sorted(DECK_CPU.items())],
         ("fit_cpu_min", found["minutes"]),
     ]
     for name, value in figures:

@@ -26,7 +26,7 @@ xref_drv ref_in 0 0 vdd_bench vdd_bench ref_buf sky130_fd_sc_hd__clkbuf_4
 * controls: divider released before the first edge, helper on after the second
 vrst_in rst_in 0 pwl(0 0 2n 0 2.05n {vdd})
 xrst_drv rst_in 0 0 vdd_bench vdd_bench div_rst sky130_fd_sc_hd__inv_2
-vfll_in fll_in 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vfll_in fll_in 0 pwl(0 {vdd} 17n {vdd} 17.05n 0)
 xfll_drv fll_in 0 0 vdd_bench vdd_bench fll_on sky130_fd_sc_hd__inv_2
 
 * 20 uA from the bias block

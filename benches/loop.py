@@ -346,9 +346,29 @@ def placement_control(vdd, step, ref_delay):
     ]
 
 
-def loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, name, probes=()):
+def close_enables():
+    """The enables as the logic raises them at CLOSE: all three from one of its flip-flops on the core's clk25, on
+    the first clk25 edge after the loop's first reference edge, which the op's clk25 phase picks."""
+    nets = {"pump_en": "enable", "fll_on": "enable", "dzac_en": "enable", "div_rst": "div_rst"}
+    return nets, [*logic_source("rst_n", 0, 1e-9),
+                  *logic_source("close", 0, FIRST_EDGE + 1e-9),
+                  "xenable clk25 close rst_n 0 0 vdd_bench vdd_bench enable sky130_fd_sc_hd__dfrtp_1"]
+
+
+def close_saves():
+    """The vectors that the CLOSE deck reads, alone, since the 40-cycle deck keeps every node in about 4 GB"""
+    return ["save v(ref) v(xcore.i_p) v(xcore.i_n) v(xcore.si_p) v(xcore.si_n) v(com_q) v(xcore.passed) v(xcore.en) "
+            "v(fb) v(vctrl) vcore#branch v(enable) " + " ".join(OSC_PROBES)]
+
+
+def loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, name, probes=(), close=False):
     ref_delay, common_mode = start
     nets = {"pump_en": "vdd_core", "fll_on": "fll_on", "dzac_en": "dzac_en", "div_rst": "div_rst"}
+    # The controller and the helper come on 2 ns after the loop's first edge, and the helper's PFD arms on that
+    # cycle's falling reference edge.
+    enables = [*logic_source("dzac_en", 0, FIRST_EDGE + 2e-9), *logic_source("fll_on", 0, FIRST_EDGE + 2e-9)]
+    if close:
+        nets, enables = close_enables()
     if clock_kind == "transistor":
         start_state = tank_start(common_mode)
         max_step = "5p"
@@ -365,11 +385,9 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, nam
         "vbench vdd_bench 0 {vdd}",
         *reference_source(CAL_EDGE, ref_delay),
         *stop_marks([window[1] for window in PERIOD_WINDOWS]),
-        # The ÷16 reset is released on the calibration edge. The controller waits for the comparators' first
-        # decision, and the helper comes on half a cycle after the loop's first edge.
+        # the ÷16 reset released on the calibration edge
         *logic_source("div_rst", 1, CAL_EDGE - 2e-9),
-        *logic_source("dzac_en", 0, FIRST_EDGE + 2e-9),
-        *logic_source("fll_on", 0, FIRST_EDGE + 5e-9),
+        *enables,
         # vctrl held at its start through the oscillator's start-up, released by the control lines
         f"vvctrl_hold vctrl_hold 0 dc {vstart:.4f}",
         f"vhold_ctl hold_ctl 0 dc {env.vdd}",
@@ -379,6 +397,7 @@ def loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, nam
         f".ic v(vctrl)={vstart:.4f} v(xcore.xlf.c1)={vstart:.4f} {start_state}",
         f".tran 5p {stop:.4e} 0 {max_step}",
         *control_head(),
+        *(close_saves() if close else ()),
         *placement_control(env.vdd, step, ref_delay),
         *CORE_DIFFERENCES,
         f"wrdata {name}.txt " + " ".join([*PROBES, *probes]),
@@ -396,12 +415,14 @@ def from_time(waves, start):
     return {key: value[keep] for key, value in waves.items()}
 
 
-def loop_run(env, clock_kind, fit_file, band, tpul, vstart, step, start, cycles, name):
+def loop_run(env, clock_kind, fit_file, band, tpul, vstart, step, start, cycles, name, close=False):
     """One deck: the reference placed in the run for the step, then the given reference cycles of the loop."""
     lines = common_lines(env, clock_kind, fit_file)
     probes = OSC_PROBES if clock_kind == "transistor" else ()
+    if close:
+        probes = (*probes, "v(enable)")
     stop = FIRST_EDGE + T_I / 2 + cycles * T_REF + 1e-9
-    deck = loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, name, probes)
+    deck = loop_deck(env, lines, clock_kind, band, tpul, vstart, step, start, stop, name, probes, close)
     text, minutes = run_ngspice(deck, deck.with_suffix(".log"))
     placed = {key: printed(text, key) for key in ("cal_edge", "cal_error", "loop_edge")}
     waves = measure.read_wrdata(env.folder / f"{name}.txt")
@@ -721,7 +742,7 @@ def main_loop(env):
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 
 
-def main_full(env, step, name, title):
+def main_full(env, step, name, title, close=False):
     params, curve = corner_start(env)
     preset, tpul = fit_choice(params)
     band, points, freqs, found, start, _ = read_curve(curve.read_text())
@@ -731,8 +752,9 @@ def main_full(env, step, name, title):
     print(f"preset_band = {band}")
     print(f"vctrl_start_v = {vstart:.4f}")
     print(f"tpul = {tpul}")
-    run = loop_run(env, "transistor", None, band, tpul, vstart, step, start, CYCLES, name)
+    run = loop_run(env, "transistor", None, band, tpul, vstart, step, start, CYCLES, name, close)
     found = loop_figures(env, run["waves"])
+    found["waves"] = run["waves"]
     write_cycles(env.folder / "cycles.csv", found)
     plot_lock(env.folder / f"{name}.png", run["waves"], found,
               title.format(corner=env.corner, band=band, view=view(env)))
@@ -751,6 +773,47 @@ def main_loop_full(env):
     print(f"bench_cpu_min = {child_cpu_minutes():.2f}")
 
 
+# The CLOSE hand-over on the whole core: the divider is released on the calibration edge, the loop's first sample
+# reads CLOSE_STEP, and the logic's flip-flop raises the enables on a later clk25 edge. A step of +100 ps puts fb
+# 80 ps later in the divider's window than the loop bench's start does, on the side where the logic's enables
+# used to come first.
+CLOSE_STEP = 100e-12
+# locked: over cycles 31 to 40, com_q low, no helper pulse, en low, 32 cycles in every period, and an error under
+# a tenth of the sampler's half-range
+CLOSE_LOCKED = 15e-12
+
+
+def main_close(env):
+    found = main_full(env, CLOSE_STEP, "close", "CLOSE hand-over on transistors, {corner}, band {band}, on {view}",
+                      close=True)
+    waves, edges, vdd = found["waves"], found["edges"], env.vdd
+    enables = measure.crossings(waves["time"], waves["v(enable)"], vdd / 2, "rise")
+    if len(enables) != 1:
+        raise SystemExit(f"loop: the enables rose {len(enables)} times")
+    cycle, after = measure.edge_after_reference(edges, float(enables[0]))
+    fb_rises = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
+    fb_after = fb_rises[fb_rises >= edges[cycle]]
+    if len(fb_after) == 0:
+        raise SystemExit("loop: no fb edge after the enables")
+    osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
+    cycles, fb_edges = measure.cycle_counts(waves["time"], osc, waves["v(fb)"], edges[CYCLES - 10:CYCLES + 1], vdd)
+    count_error = measure.count_error(cycles, fb_edges)
+    en_late = int(np.count_nonzero(found["en_high"][CYCLES - 10:CYCLES]))
+    locked = (found["valid"] and en_late == 0 and count_error == 0 and found["lock_error"] < CLOSE_LOCKED)
+    print(f"close_enable_cycle = {cycle + 1}")
+    print(f"close_enable_ns = {after * 1e9:.3f}")
+    print(f"close_fb_ns = {(fb_after[0] - edges[cycle]) * 1e9:.3f}")
+    print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
+    print(f"close_en_cycles_31_40 = {en_late}")
+    print(f"close_count_error_31_40 = {count_error}")
+    print(f"close_vctrl_min_v = {float(np.min(waves['v(vctrl)'])):.4f}")
+    print(f"close_final_vctrl_v = {float(waves['v(vctrl)'][-1]):.4f}")
+    print(f"final_error_ps = {found['sampler'][-1] * 1e12:.2f}")
+    print_lock_error(found)
+    print(f"close_locked = {int(locked)}")
+    print(f"bench_cpu_min = {child_cpu_minutes():.2f}")
+
+
 def main_region2(env):
     found = main_full(env, 250e-12, "region2",
                       "transistor loop from a 250 ps step, {corner}, band {band}, on {view}")
@@ -766,7 +829,7 @@ def main_region2(env):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("job", choices=["curve", "loop", "loop_full", "region2"])
+    parser.add_argument("job", choices=["curve", "loop", "loop_full", "region2", "close"])
     parser.add_argument("--band", type=int, choices=range(16), help="the band of the curve")
     args = parser.parse_args()
     env = Environment()
@@ -775,7 +838,7 @@ def main():
             raise SystemExit("loop: the curve needs --band")
         main_curve(env, args.band)
         return
-    {"loop": main_loop, "loop_full": main_loop_full, "region2": main_region2}[args.job](env)
+    {"loop": main_loop, "loop_full": main_loop_full, "region2": main_region2, "close": main_close}[args.job](env)
 
 
 if __name__ == "__main__":

@@ -142,10 +142,17 @@ a_in [ref fb en fll_on] [ref_d fb_d en_d on_d] logic_in
 a_high high tie_high
 a_low low tie_low
 
+* armed on the first falling ref edge after fll_on rises
+a_ref_n ref_d ref_n gate_inv
+a_on_n on_d on_n gate_inv
+a_arm high ref_n null on_n armed null flop
+
 * three-state PFD
 a_up high ref_d null clear up_raw null flop
 a_dn high fb_d null clear dn_raw null flop
-a_clear [up_raw dn_raw] clear reset_delay
+a_both [up_raw dn_raw] both reset_delay
+a_armed_n armed armed_n gate_inv
+a_clear [both armed_n] clear gate_or
 
 * dead-zone gate
 a_up_late up_raw up_late dead_zone
@@ -166,8 +173,8 @@ a_up_gate [up_pass en_n] up_gate gate_and
 a_dn_gate [dn_pass en_n] dn_gate gate_and
 a_up_any [up_open up_gate] up_any gate_or
 a_dn_any [dn_open dn_gate] dn_any gate_or
-a_up_on [up_any on_d] up_d gate_and
-a_dn_on [dn_any on_d] dn_d gate_and
+a_up_on [up_any armed] up_d gate_and
+a_dn_on [dn_any armed] dn_d gate_and
 a_out [up_d dn_d passed_d] [up dn passed] logic_out
 .ends
 

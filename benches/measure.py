@@ -111,6 +111,19 @@ def lock_error(sampler, timing, com_q_high, passed_count, first=31, last=40):
     return max(largest, spread), valid
 
 
+def edge_after_reference(edges, at):
+    """The reference cycle (counted from 0) that holds a time, and how long after its edge the time falls."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) == 0 or not (np.all(np.isfinite(edges)) and math.isfinite(at)):
+        raise MeasureError("no reference edges, or an edge or time that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("the reference edges do not increase")
+    if at < edges[0]:
+        raise MeasureError(f"{at:.4e} s comes before the first reference edge")
+    cycle = int(np.searchsorted(edges, at, side="right") - 1)
+    return cycle, float(at - edges[cycle])
+
+
 def high_in_cycles(time, signal, edges, vdd):
     """Whether a logic signal was high at any point of each reference cycle."""
     flags = []

@@ -532,3 +532,22 @@ track on either side, which took 0.13 uA off its net current in the core (``doc/
        which drops the ``.ic``)
      - ``loop`` bench of ``signoff run signoff/hydrel.toml --only spec`` on commit 7f7acdc
        (``doc/failure_sampler_in_loop.md``)
+
+The CLOSE hand-over
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Enables rising before ``fb`` at CLOSE let the PFD take ``fb`` first, read it 8.5 ns early and pull
+       ``vctrl`` down every cycle.
+     - blocker
+     - PFD armed on the next falling reference edge.
+     - Row helper_close_asleep at every corner; ``make close``.

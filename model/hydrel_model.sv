@@ -77,6 +77,8 @@ module hydrel_plant (
   logic next_is_rise;
   real fb_rise_at, fb_fall_at;
   int  pfd_state;
+  logic pfd_armed;
+  real arm_at;
   int  helper_mode;
   real helper_current, direct_current, copy_current;
   real gate_check_at, gate_off_at, pulse_start_at;
@@ -503,13 +505,13 @@ module hydrel_plant (
   endtask
 
   task automatic pfd_reference_edge();
-    if (!fll_now || divider_held) return;
+    if (!pfd_armed || divider_held) return;
     if (pfd_state == -1) pfd_pulse_end();
     else if (pfd_state == 0) pfd_pulse_start(1);
   endtask
 
   task automatic pfd_fb_edge();
-    if (!fll_now || divider_held) return;
+    if (!pfd_armed || divider_held) return;
     if (pfd_state == 1) pfd_pulse_end();
     else if (pfd_state == 0) pfd_pulse_start(-1);
   endtask
@@ -523,6 +525,17 @@ module hydrel_plant (
     gate_off_at = NEVER;
     pulse_start_at = NEVER;
     helper_update();
+  endtask
+
+  // Falling reference edge: the PFD is armed on the first one with fll_on high, as its arming flip-flop is, so
+  // the first edge it takes after the enable is the nearer one. The logic moves fll_on just after a rising edge.
+  task automatic reference_fall();
+    arm_at = NEVER;
+    if (fll_on && !pd) pfd_armed = 1'b1;
+    else if (pfd_armed) begin
+      pfd_armed = 1'b0;
+      helper_reset();
+    end
   endtask
 
   // A pulse still high after tdz passes whole, as a copy delayed by tdz. While en is high the pump follows
@@ -621,7 +634,9 @@ module hydrel_plant (
       end
     end
     if (!fll_now || divider_held) helper_reset();
+    if (!fll_now) pfd_armed = 1'b0;
     pfd_reference_edge();
+    arm_at = t + T_REF / 2.0;
 
     if (trace_file != 0)
       $fwrite(trace_file, "%0d %.6e %.6e %.6f %0d%0d%0d%0d\n", cycle, timing_error, sampler_error, v2,
@@ -734,6 +749,8 @@ module hydrel_plant (
     pulse_current = 0.0;
     decide_at = NEVER;
     clk25_phase = 1'b1;
+    pfd_armed = 1'b0;
+    arm_at = NEVER;
     helper_reset();
     cycle = 0;
     t_ref = 0.0;
@@ -752,6 +769,7 @@ module hydrel_plant (
         t_event = earliest(t_event, fb_fall_at);
         t_event = earliest(t_event, gate_check_at);
         t_event = earliest(t_event, gate_off_at);
+        t_event = earliest(t_event, arm_at);
         if (ripple_vpp != 0.0) begin
           if (lockin_t0 > t) t_event = earliest(t_event, lockin_t0);
           if (lockin_t1 > t) t_event = earliest(t_event, lockin_t1);
@@ -786,6 +804,7 @@ module hydrel_plant (
           pulse_active = 1'b0;
           pulse_off_at = NEVER;
         end
+        if (arm_at <= t + 1e-18) reference_fall();
         if (decide_at <= t + 1e-18) decide();
         if (gate_off_at <= t + 1e-18) gate_off();
         if (gate_check_at <= t + 1e-18) gate_check();

@@ -74,9 +74,10 @@ class NoiseError(Exception):
 
 # parameter file
 
-def read_params(path, gains=None):
+def read_params(path, gains=None, need_gains=True):
     """A model parameter file: `name value` a line, `#` comments, numbers only. The loop gains come from the
-    file or, when it has none, from gains (a dict by key, as fit.read_gains gives it)."""
+    file or, when it has none, from gains (a dict by key, as fit.read_gains gives it). With need_gains false, the
+    block fits' keys alone are asked for, as the decks read them (run_decks)."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no parameter file")
@@ -99,10 +100,11 @@ def read_params(path, gains=None):
         values[words[0]] = value
     if gains is not None and not any(key in values for key in GAIN_KEYS):
         values.update({key: float(gains[key]) for key in GAIN_KEYS if key in gains})
-    missing = [key for key in PARAMETER_KEYS + GAIN_KEYS if key not in values]
+    missing = [key for key in PARAMETER_KEYS + (GAIN_KEYS if need_gains else ()) if key not in values]
     if missing:
         raise NoiseError(f"{path}: missing {', '.join(missing)}")
-    if not all(values[key] > 0 for key in ("kd_fc_ps", "held_slope_mv_ps", "kvco_loop_mhz_v", "kvco_static_mhz_v")):
+    if need_gains and not all(values[key] > 0
+                              for key in ("kd_fc_ps", "held_slope_mv_ps", "kvco_loop_mhz_v", "kvco_static_mhz_v")):
         raise NoiseError(f"{path}: the loop gains must be positive")
     return values
 
@@ -772,7 +774,9 @@ def lock_state_body(params, reference, hold):
 
 def balance_run(env, lines, params, vctrl):
     """Reference cycles with vctrl held at lock, each edge SPUR_PROBE later against the I clock than the one
-    before. A first short run moves the edges so that the first held I sample is near zero."""
+    before. A first short run moves the edges so that the first held I sample is near zero, by the sampler fit's
+    slope: the decks run beside the core's gain deck, and the probes find the zero-net edge, so the slope only
+    places the first guess."""
     reference = (f"vrefin refin 0 pulse({env.vdd} 0 {SPUR_EDGE:.4e} 50p 50p 4.95n "
                  f"{T_REF + SPUR_PROBE:.4e})")
     body = lock_state_body(params, reference, [f"vhold vctrl 0 {vctrl:.4f}"])
@@ -780,7 +784,7 @@ def balance_run(env, lines, params, vctrl):
         f"tran {SPUR_STEP:.3e} {SPUR_HELD:.4e} 0 {SPUR_STEP:.3e}",
         f"meas tran heldp find v(si_p) at={SPUR_HELD:.4e}",
         f"meas tran heldn find v(si_n) at={SPUR_HELD:.4e}",
-        f"let shift = (heldp - heldn) / {held_slope(params):.5e}",
+        f"let shift = (heldp - heldn) / {params['sampler_slope']:.5e}",
         f"let edge = {SPUR_EDGE:.4e} + shift",
         f"alter @vrefin[pulse] = [ {env.vdd} 0 $&edge 50p 50p 4.95n {T_REF + SPUR_PROBE:.4e} ]",
         "echo spur_align_s = $&shift",
@@ -1125,8 +1129,9 @@ def finished(futures):
     return [future.result() for future in futures]
 
 
-def estimate(env, params, plot_path):
-    """Jitter and spur estimate at the bench's corner. Figures in SI units except where the key says."""
+def run_decks(env, params):
+    """The budget's decks at the bench's corner. They read the block fits alone, not the loop gains, so a bench
+    can run them beside the core's gain deck."""
     if abs(params["vdd"] - env.vdd) > 5e-3:
         raise NoiseError(f"the parameter file is for {params['vdd']} V, the bench runs at {env.vdd} V")
     lines = common_lines(env)
@@ -1135,8 +1140,6 @@ def estimate(env, params, plot_path):
     if not on_curve:
         print("noise_budget: no curve for the preset band, oscillator run at vctrl = 0.9 V", file=sys.stderr)
         vctrl = 0.9
-    loop = Loop.from_params(params)
-    kvco = params["kvco"]
 
     # The steps run side by side, each in a thread of its own. The cycle and the lock state start together, and the
     # others once the cycle's voltages and the tank's common mode are known.
@@ -1156,6 +1159,21 @@ def estimate(env, params, plot_path):
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
+    return {"vctrl": vctrl, "on_curve": on_curve, "lock": lock, "kick": kick, "oscillator": oscillator,
+            "kicks": kicks, "detector": detector}
+
+
+def estimate(env, params, plot_path):
+    """Jitter and spur estimate at the bench's corner. Figures in SI units except where the key says."""
+    return combined(env, run_decks(env, params), params, plot_path)
+
+
+def combined(env, decks, params, plot_path):
+    """Jitter and spur from the decks' results (run_decks) and the loop gains in params."""
+    loop = Loop.from_params(params)
+    kvco = params["kvco"]
+    vctrl, on_curve, lock, kick = decks["vctrl"], decks["on_curve"], decks["lock"], decks["kick"]
+    oscillator, kicks, detector = decks["oscillator"], decks["kicks"], decks["detector"]
     isf, kicks = kicks
     freq, osc_psd, gate_freq, gate = oscillator
     detector, trip_v = detector

@@ -3,6 +3,7 @@ import types
 import pytest
 
 from benches import corner_runs
+from benches.deck import key_values
 from benches.loop import curve_file_text
 
 GAINS = "gain_band {band}\ngain_tpul {code}\nkd_fc_ps 1.95\nheld_slope_mv_ps 4.42\nkvco_loop_mhz_v 62.2\nosc_lag_ns 3.0\n" \
@@ -112,3 +113,48 @@ def test_a_failed_script_names_its_log(tmp_path):
             corner_runs.run_script(env, "broken")
     finally:
         del corner_runs.SCRIPTS["broken"]
+
+
+FIT_KEYS = "preset_band 6\ntpul_code {code}\nsampler_slope 4e+09\npump_gm 0.0005\ntpul_quarter 1.5e-10\nkvco 6e+07\n"
+
+
+def fit_gain_file(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text("# fits\nlf_r 4900\n" + text)
+    return path
+
+
+@pytest.mark.parametrize("code, kd", [(3, 2.4), (7, 3.6)])
+def test_fit_gains_known_answer(tmp_path, code, kd):
+    # 0.5 mS while the pulse is on, 4 mV/ps held, (code + 5) quarters of 150 ps: 2.4 fC/ps at code 3, 3.6 at code 7
+    gains = corner_runs.fit_gains(fit_gain_file(tmp_path, FIT_KEYS.format(code=code)))
+    assert gains["kd_fc_ps"] == pytest.approx(kd, rel=1e-9)
+    assert (gains["gain_band"], gains["gain_tpul"]) == (6, code)
+    assert gains["held_slope_mv_ps"] == pytest.approx(4.0)
+    assert gains["kvco_loop_mhz_v"] == gains["kvco_static_mhz_v"] == pytest.approx(60.0)
+    assert gains["osc_lag_ns"] == 0.0
+
+
+def test_fit_gains_file_is_read_by_the_model(tmp_path):
+    out = corner_runs.with_fit_gains(fit_gain_file(tmp_path, FIT_KEYS.format(code=3)), tmp_path / "joined.txt")
+    values = key_values(out.read_text())
+    assert float(values["kd_fc_ps"]) == pytest.approx(2.4) and values["lf_r"] == "4900"
+
+
+@pytest.mark.parametrize("text", [
+    FIT_KEYS.format(code=3).replace("pump_gm 0.0005\n", ""),
+    FIT_KEYS.format(code=3).replace("pump_gm 0.0005", "pump_gm fast"),
+    FIT_KEYS.format(code=3).replace("sampler_slope 4e+09", "sampler_slope -4e+09"),
+    FIT_KEYS.format(code=3).replace("kvco 6e+07", "kvco nan"),
+    FIT_KEYS.format(code="x"),
+])
+def test_fit_gains_refuse_a_missing_garbled_or_negative_key(tmp_path, text):
+    with pytest.raises(corner_runs.RunError):
+        corner_runs.fit_gains(fit_gain_file(tmp_path, text))
+
+
+def test_on_fits_gets_the_fits_before_the_curve_ends(tmp_path, monkeypatch):
+    fake_scripts(monkeypatch, tmp_path, fitted_band=6)
+    seen = []
+    params, _ = corner_runs.fits_and_curve(bench(tmp_path), on_fits=seen.append)
+    assert seen == [params]

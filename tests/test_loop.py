@@ -98,16 +98,20 @@ START_FAILURE = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Transient op s
                  "\"ref\"\n\nrun simulation(s) aborted\n")
 
 
-def scripted_ngspice(tmp_path, monkeypatch, logs):
-    """A deck with the transient options whose runs write the given logs in turn."""
+def scripted_ngspice(tmp_path, monkeypatch, logs, nodes=None):
+    """A deck with the transient options whose runs write the given logs in turn; a power-up run writes nodes as its
+    node file, or nothing where nodes is None."""
     deck_file = tmp_path / "deck.sp"
-    deck_file.write_text(f"* deck\n{deck.TRANSIENT_OPTIONS}\n.control\n")
+    deck_file.write_text(f"* deck\n{deck.TRANSIENT_OPTIONS}\nxcore a b core\n.ic v(a)=0.9\n.tran 5p 1n\n.control\n")
     log = tmp_path / "deck.log"
     runs = []
 
     def spawn(command, cwd, log_path=None, stop_on=None):
-        runs.append(deck_file.read_text())
-        log.write_text(logs[len(runs) - 1])
+        ran = Path(command[-1])
+        runs.append(ran.read_text())
+        Path(command[command.index("-o") + 1]).write_text(logs[len(runs) - 1])
+        if ran.name == "deck_up.sp" and nodes is not None:
+            (tmp_path / "deck_up.ic").write_text(nodes)
         return 0, 30.0
 
     monkeypatch.setattr(deck, "spawn", spawn)
@@ -123,11 +127,96 @@ def test_run_ngspice_runs_a_failed_start_once_more_without_gmin_stepping(tmp_pat
     assert "initial timepoint" in log.with_suffix(".first.log").read_text()
 
 
-def test_run_ngspice_fails_when_the_second_start_fails_too(tmp_path, monkeypatch):
-    deck_file, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, START_FAILURE])
+NODES = """* Intermediate Transient Solution
+* Recorded at simulation time: 4e-09
+.ic v(vdd_core) = 1.89
+.ic v(a) = 0.7365
+.ic v(xcore.m1#dbody) = 0.001
+"""
+
+
+def test_run_ngspice_starts_a_third_time_from_a_power_up(tmp_path, monkeypatch):
+    deck_file, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, START_FAILURE, "powered up\n",
+                                                                     OP_NOISE + "f_0 = 1e-9\n"], NODES)
+    text, minutes = deck.run_ngspice(deck_file, log)
+    assert "f_0" in text and minutes == pytest.approx(2.0)
+    assert len(runs) == 4
+    assert runs[2].endswith("tran 10p 4n uic\nwrnodev deck_up.ic\n.endc\n.end\n")
+    assert ".ic " not in runs[2] and ".tran " not in runs[2] and "xcore a b core" in runs[2]
+    assert deck.TRANSIENT_OPTIONS + "\n" in runs[3] and deck.START_FALLBACK not in runs[3]
+    assert f".include {deck_file.with_suffix('.nodeset')}\n.tran 5p 1n" in runs[3]
+    # the deck's own .ic keeps its node, and device-internal nodes are left out
+    assert deck_file.with_suffix(".nodeset").read_text() == ".nodeset v(vdd_core)=1.89\n"
+    assert "initial timepoint" in log.with_suffix(".second.log").read_text()
+
+
+TRANSIENT_OP_START = ("Using SPARSE 1.3 as Direct Linear Solver\nNote: Starting dynamic gmin stepping\n"
+                      "Warning: source stepping failed\nNote: Transient op started\n")
+
+
+def test_run_ngspice_takes_the_transient_operating_point_as_a_failed_start(tmp_path, monkeypatch):
+    deck_file, log, runs = scripted_ngspice(tmp_path, monkeypatch, [TRANSIENT_OP_START, TRANSIENT_OP_START,
+                                                                     "powered up\n", OP_NOISE + "f_0 = 1e-9\n"], NODES)
+    text, _ = deck.run_ngspice(deck_file, log)
+    assert "f_0" in text and len(runs) == 4
+    assert deck.START_FALLBACK + "\n" in runs[1]
+    assert "Transient op started" in log.with_suffix(".first.log").read_text()
+
+
+def test_run_ngspice_stops_on_the_transient_operating_point_of_whole_core_decks_only(tmp_path, monkeypatch):
+    stops = []
+
+    def spawn(command, cwd, log_path=None, stop_on=None):
+        stops.append(stop_on)
+        Path(command[command.index("-o") + 1]).write_text(OP_NOISE + "f_0 = 1e-9\n")
+        return 0, 30.0
+
+    monkeypatch.setattr(deck, "spawn", spawn)
+    core, other = tmp_path / "core.sp", tmp_path / "other.sp"
+    core.write_text(f"* core\n{deck.TRANSIENT_OPTIONS}\n.control\n")
+    other.write_text("* other\n.option method=trap\n.control\n")
+    deck.run_ngspice(core, tmp_path / "core.log")
+    deck.run_ngspice(other, tmp_path / "other.log")
+    assert stops == [(deck.START_FAILED, deck.TRANSIENT_OP), deck.START_FAILED]
+
+
+def test_run_ngspice_fails_when_the_third_start_fails_too(tmp_path, monkeypatch):
+    deck_file, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, START_FAILURE, "powered up\n",
+                                                                     START_FAILURE], NODES)
     with pytest.raises(SystemExit):
         deck.run_ngspice(deck_file, log)
-    assert len(runs) == 2
+    assert len(runs) == 4
+
+
+def test_run_ngspice_fails_when_the_power_up_writes_no_nodes(tmp_path, monkeypatch):
+    deck_file, log, runs = scripted_ngspice(tmp_path, monkeypatch, [START_FAILURE, START_FAILURE, "aborted\n"])
+    with pytest.raises(SystemExit, match="power-up"):
+        deck.run_ngspice(deck_file, log)
+    assert len(runs) == 3
+
+
+def test_bare_circuit_drops_initial_conditions_with_their_continuations():
+    source = "* t\nv1 a 0 1\n.ic v(a)=1\n+ v(b)=2\nr1 a b 1k\n.nodeset v(c)=0\n.tran 1p 1n\n.control\nrun\n.endc\n"
+    assert deck.bare_circuit(source) == ["* t", "v1 a 0 1", "r1 a b 1k"]
+
+
+def test_power_up_nodes_read_back(tmp_path):
+    path = tmp_path / "up.ic"
+    path.write_text(NODES)
+    values = deck.read_node_file(path)
+    assert values == {"vdd_core": 1.89, "a": 0.7365, "xcore.m1#dbody": 0.001}
+    assert deck.nodeset_lines(values, ".ic v(vdd_core)=1.8") == [".nodeset v(a)=0.7365"]
+
+
+@pytest.mark.parametrize("change", [(" = 1.89", " = nan"), (" = 1.89", " = 1.89x"), (".ic v(vdd_core)", "vdd_core"),
+                                    (NODES, "* nothing\n")])
+def test_garbled_power_up_nodes_fail(tmp_path, change):
+    path = tmp_path / "up.ic"
+    path.write_text(NODES.replace(*change))
+    with pytest.raises(SystemExit):
+        deck.read_node_file(path)
+    with pytest.raises(SystemExit, match="no node voltages"):
+        deck.read_node_file(tmp_path / "missing.ic")
 
 
 def test_run_ngspice_fails_a_start_failure_of_a_deck_without_the_options(tmp_path, monkeypatch):

@@ -344,3 +344,18 @@ def test_model_error_takes_the_largest_difference_in_both_orders():
 def test_model_error_fails_on_missing_or_garbled(transistor, model):
     with pytest.raises(measure.MeasureError):
         measure.model_error_pct(transistor, model)
+
+
+def test_edge_after_reference_known_answer():
+    edges = [10e-9, 20e-9, 30e-9, 40e-9]
+    assert measure.edge_after_reference(edges, 31.53e-9)[0] == 2
+    assert measure.edge_after_reference(edges, 31.53e-9)[1] == pytest.approx(1.53e-9, abs=1e-15)
+    assert measure.edge_after_reference(edges, 20e-9) == (1, 0.0)
+    assert measure.edge_after_reference(edges, 48.6e-9)[0] == 3
+
+
+@pytest.mark.parametrize("edges, at", [([], 1e-9), ([10e-9, 20e-9], 5e-9), ([20e-9, 10e-9], 15e-9),
+                                       ([10e-9, float("nan")], 15e-9), ([10e-9, 20e-9], float("nan"))])
+def test_edge_after_reference_fails_on_missing_or_garbled(edges, at):
+    with pytest.raises(measure.MeasureError):
+        measure.edge_after_reference(edges, at)

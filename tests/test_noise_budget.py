@@ -130,6 +130,15 @@ def test_gains_from_the_gain_file_when_the_parameter_file_has_none(tmp_path):
         nb.read_params(path, dict(gains, kd_fc_ps=-1.0))
 
 
+def test_the_decks_read_the_fits_without_gains(tmp_path):
+    path = tmp_path / "fits.txt"
+    path.write_text("\n".join(f"{key} 1.0" for key in nb.PARAMETER_KEYS) + "\n")
+    assert "kd_fc_ps" not in nb.read_params(path, need_gains=False)
+    path.write_text("\n".join(f"{key} 1.0" for key in nb.PARAMETER_KEYS[1:]) + "\n")
+    with pytest.raises(nb.NoiseError, match=nb.PARAMETER_KEYS[0]):
+        nb.read_params(path, need_gains=False)
+
+
 # sums and picks
 
 def test_total_is_the_same_sum_in_both_orders():

@@ -13,7 +13,18 @@ C {opin.sym} -300 -200 0 0 {name=p6 lab=dn}
 C {opin.sym} -300 -160 0 0 {name=p7 lab=passed}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
-T {three-state PFD, held in reset while fll_on is low} 0 -560 0 0 0.2 0.2 {}
+T {three-state PFD, held in reset until armed} 0 -560 0 0 0.2 0.2 {}
+T {armed on the first falling ref edge after fll_on rises, so the PFD's first edge is the nearer one:} 0 -760 0 0 0.2 0.2 {}
+T {ref for fb in the first half period. An fb edge between fll_on and that fall is never taken.} 0 -740 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtn_1.sym} 100 -650 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 10 -670 0 0 {name=l238 lab=ref}
+C {lab_pin.sym} 10 -650 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 10 -630 0 0 {name=l240 lab=fll_on}
+C {lab_pin.sym} 190 -670 0 1 {name=l241 lab=armed}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -650 0 0 {name=C24 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -680 0 0 {name=l242 lab=armed}
+C {lab_pin.sym} 400 -620 0 0 {name=l243 lab=vss}
+T {wire load to the reset gate and both gate clears, est. 5 fF} 440 -610 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 100 -400 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 10 -420 0 0 {name=l10 lab=ref}
 C {lab_pin.sym} 10 -400 0 0 {name=l11 lab=vdd}
@@ -36,7 +47,7 @@ C {lab_pin.sym} 710 -330 0 0 {name=l23 lab=both_delay1}
 C {lab_pin.sym} 790 -330 0 1 {name=l24 lab=both_delay2}
 C {sky130_stdcells/and2_1.sym} 950 -330 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 890 -350 0 0 {name=l25 lab=both_delay2}
-C {lab_pin.sym} 890 -310 0 0 {name=l26 lab=fll_on}
+C {lab_pin.sym} 890 -310 0 0 {name=l26 lab=armed}
 C {lab_pin.sym} 1010 -330 0 1 {name=l27 lab=reset_b}
 T {reset delay, so both flops clear before either releases} 890 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -350 0 0 {name=C20 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
@@ -132,7 +143,7 @@ C {lab_pin.sym} 1240 660 0 1 {name=l85 lab=up_late_done_b}
 T {matched copy of the up leading-edge timer (M1, R1, M2, C1)} 300 540 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 1500 600 0 0 {name=xup_clear VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1440 580 0 0 {name=l86 lab=up_late_done_b}
-C {lab_pin.sym} 1440 620 0 0 {name=l87 lab=fll_on}
+C {lab_pin.sym} 1440 620 0 0 {name=l87 lab=armed}
 C {lab_pin.sym} 1560 600 0 1 {name=l88 lab=up_clear}
 T {dead-zone gate, down} 0 920 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 100 1000 0 0 {name=xdown_inv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -201,7 +212,7 @@ C {lab_pin.sym} 1240 1360 0 1 {name=l134 lab=down_late_done_b}
 T {matched copy of the up leading-edge timer (M1, R1, M2, C1)} 300 1240 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 1500 1300 0 0 {name=xdown_clear VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1440 1280 0 0 {name=l135 lab=down_late_done_b}
-C {lab_pin.sym} 1440 1320 0 0 {name=l136 lab=fll_on}
+C {lab_pin.sym} 1440 1320 0 0 {name=l136 lab=armed}
 C {lab_pin.sym} 1560 1300 0 1 {name=l137 lab=down_clear}
 T {en high: raw PFD pulses; en low: gated whole pulses} 2300 220 0 0 0.2 0.2 {}
 C {sky130_stdcells/mux2_1.sym} 2400 300 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -218,7 +229,7 @@ C {sky130_stdcells/or2_1.sym} 2400 700 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 2340 680 0 0 {name=l146 lab=up_flag}
 C {lab_pin.sym} 2340 720 0 0 {name=l147 lab=down_flag}
 C {lab_pin.sym} 2460 700 0 1 {name=l148 lab=passed}
-C {code_shown.sym} 2300 1400 0 0 {name=s1 only_toplevel=false value=".nodeset v(up_early_ramp)=0 v(up_late_ramp)=0 v(down_early_ramp)=0 v(down_late_ramp)=0"}
+C {code_shown.sym} 2300 1400 0 0 {name=s1 only_toplevel=false value=".nodeset v(up_early_ramp)=0 v(up_late_ramp)=0 v(down_early_ramp)=0 v(down_late_ramp)=0 v(armed)=0"}
 T {starting guess only: a wild first iterate overflows the varactor model (cosh)} 2300 1360 0 0 0.2 0.2 {}
 T {release threshold: while en is high each timer also charges through a second branch} 2700 220 0 0 0.2 0.2 {}
 T {switch, Ron under 2% of the branch} 2840 340 0 0 0.2 0.2 {}

@@ -32,9 +32,13 @@ The sampler and the pump are drawn in Magic, and every bench and both loop runs 
 (capacitance only); every other block is its schematic. "Extracted" in the last column marks a figure that rests on
 those two drawn blocks. "Model" marks a figure of the phase-domain model on parameters that the bench measured in the
 same run at that corner: the block fits, the preset band's curve on the whole core and the loop gains in the core.
-Every figure is from `signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc, whose circuits and loop
-configuration this tree keeps, at tt, slow and fast, with GAIN's code n = 8 at every corner. Jitter is an estimate
-from `.noise` and the oscillator's impulse sensitivity, never from a noiseless transient.
+Every figure is from `signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc at tt, slow and fast. This tree
+has since added the PFD's arming flip-flop and raises the loop bench's `fll_on` 2 ns after a reference edge, not 5;
+the rows that have run on it are given after the table. Every corner runs at n = 8, the code that the block fits pick
+from the preset band's chord over 0.6 to 1.2 V. The logic counts between the ladder's own taps, which follow vdd,
+and at slow it picks n = 9 (see Where the design differs from the plan), so the slow figures are at n = 8, not at
+the code that GAIN would set. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
+from a noiseless transient.
 
 | Row | tt | slow | fast | Limit | Bench, view |
 |---|---|---|---|---|---|
@@ -60,6 +64,16 @@ from `.noise` and the oscillator's impulse sensitivity, never from a noiseless t
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
+On this tree, the clean-clone rehearsal of commit 90e28fe (extracted sampler and pump) gave every row of `osc`,
+`buffer`, `helper` and `logic` as in the table, `helper_close_asleep` met at tt, slow and fast (no run woken, at most
+2.3e-6 pC on `vctrl`), `phase_margin_fits` 57.10 deg at tt (`fit_model`), and at fast the `loop` bench's lock error
+6.88 ps, count error 0, sign 1, 30.9 mW and model agreement 26.6%, its ten transistor cycles now started with the
+tank kicked. `balance` gave 0.427 and 0.317 uA at tt and slow and no value at fast, where its operating point failed;
+that deck now holds the PFD's arming flip-flop in reset at its start, and `signoff sim` of it at fast on this tree
+read 0.708 uA. The `blocks` bench at every corner and the
+`loop` bench at tt and slow did not end within their 90 minutes in that run, so their rows have not run on this tree
+in one run.
+
 The lock runs leave out and count the 512 starts whose `vctrl` lies outside the measured 0.5 to 1.3 V, where nothing
 is known of the varactor: at tt those from +16 MHz (above 1.3 V), at slow those from -16 MHz (below 0.5 V). The loop gains that the model takes are measured in the core by the `gain`
 bench (`doc/failure_loop_gain.md`). With the drawn pump the detector's charge per picosecond in the core is 1.78,
@@ -84,14 +98,14 @@ without `--schematic` on a tree with the sampler's layout key, and the pump's fr
 | Block | Figures |
 |---|---|
 | bias | `vvar` from two stacked diodes, 1.39 / 1.32 / 1.23 V at -40 / 27 / 125 C; oscillator tail current flat within 1% over temperature (23.0 uA at tt) |
-| osc | band 6 holds 3.2 GHz at 0.77 V; Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
+| osc | band 6 holds 3.2 GHz at 0.77 V with MIM capacitors standing in for the divider's load; in the whole core it does so at 1.036 V (the curve of `make close` at tt on this tree); Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
 | div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
 | div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
 | sampler | schematic without its wire loads: clock delay 31.9 ps, held slope 4.46 mV/ps, kick-back 15.0 mV, pedestal -2.1 mV; extracted 41.7 ps, 4.41 mV/ps, 13.1 mV, 0.7 mV (`doc/layout_sampler.md`) |
 | pump | schematic: g_m 0.444 mS, K_pd 13.9 uA/rad at tpul = 3, zero-input current -0.093 uA, 2.20 mW; extracted: 0.470 mS, 14.7 uA/rad, -0.190 uA, 3.41 mW (`doc/layout_pump.md`) |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
-| pfd | t_DZ 2.50 ns (2.52 slow, 2.41 fast); release threshold with `en` high 2.27 ns (2.27, 2.19), whole pulses passed, 36 uW |
+| pfd | armed on the first falling reference edge after `fll_on` rises; t_DZ 2.50 ns (2.41 fast); release threshold with `en` high 2.27 ns (2.19 fast), whole pulses passed, 38 uW; at slow the plain bench's operating points stop on the varactor model's `cosh` overflow, as they did before the arming flip-flop, and the block fits of `make close` read 2.52 and 2.27 ns there |
 | fll_pump | 82.1 / 131.0 / 196.0 uA up at tpul = 0 / 3 / 7; unit current 16.5 uA from (vdd - vref) over a res_high_po, so it follows the pump's g_m times the divider's swing within -1.3 to +4.1% over corners (see Helper pump current) |
 | div16 | divides by 16 at 1.64 GHz, first stage toggles to 4.5 GHz, 0.47 mW |
 | loop_filter | 4.90 kOhm, 40.5 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
@@ -133,6 +147,7 @@ because the rows in `signoff/pending` are still open.
 make test         # what CI runs: netlists, unit tests, then signoff run on every configuration in signoff/
 make loop         # the loop bench at tt, with its two plots in doc/plots/
 make loop-full    # the 40-cycle whole-transistor loop at tt, outside CI
+make close        # the whole core in transistors started at the CLOSE hand-over, at every corner, outside CI
 make crossings    # each block bench at the range's crossings, into doc/crossings.md, outside CI
 make param-check  # the blocks bench at tt on this tree and on a copy with the pump pair's tail at half width
 make layout       # the sampler and the pump drawn by their Magic scripts into build/layout
@@ -149,11 +164,13 @@ Other targets are `make netlist`, `make benches` (every block bench at tt), `mak
 | `buffer` | oscillator and output buffer into 50 fF a side, 20 fixed-seed mismatch samples a corner | duty |
 | `balance` | sampler, pump, gated helper, loop filter and varactor wells with `vctrl` held at 0.5 to 1.3 V | balance_offset |
 | `blocks` | `benches/blocks.py`: the block fits, the preset band's curve and the loop gains in the core, all made in the run at the corner, then the phase-domain model (`model/phase_model.py`) and the noise budget and spur (`model/noise_budget.py`) | jitter, spur, supply_jitter, bandwidth, phase_margin, lock_time, helper_rules |
+| `fit_model` | `benches/blocks.py fits`: the block fits alone at tt, then the phase-domain model on the loop gains that they imply, with no deck on the core; the planted filter fault reruns this bench | phase_margin_fits |
 | `loop` | `benches/loop.py loop`: its own block fits, curve and loop gains, the two-run form (see below) and the model held to its transistor cycles | lock_typical, lock_corners, lock_transistor_count, lock_transistor_sign, power, model_agreement |
 | `helper` | the core's helper wiring with `fb` 4 ns early and late | helper_direction |
+| `helper_close` | the helper with the core's `clk25` path, its enables from a `dfrtp_1` on `clk25` as the logic raises them at CLOSE, `fb` from the divide-by-16 released on a reference edge at eight I phases over one 1.6 GHz period | helper_close_asleep |
 | `logic` | `tb/run_logic.py`: Icarus reset test, Verilator bench around the model at every corner's table, cold start of the whole model | logic_bench, logic_reset |
 
-The block benches, `div2_slope`, `fit`, `loop_full` and `loop_region2` feed no row, so `signoff run` does not run
+The block benches, `div2_slope`, `fit`, `loop_full`, `loop_region2` and `close` feed no row, so `signoff run` does not run
 them. Every model figure rests on simulations that the bench itself made at its corner from `$SIGNOFF_NETLIST`
 (`doc/model.md`, Parameters from the run). No parameter file is committed.
 
@@ -173,14 +190,19 @@ their rows give the wall minutes of their single ngspice process from the run fo
 | `balance` | 11.9 | 10.3 | 13.1 | wall minutes |
 | `buffer` | | | | 60 mismatch runs on the free cores |
 
-Summed over the three corners, the benches of the spec check take about 460 CPU-minutes (the plain decks counted at
-their wall minutes, the buffer's samples at about 10), against 330 on the schematics: the extracted pump's pulser
-and wiring slow every deck of the core. The planted faults rerun `helper` and `blocks` at every corner and `logic`
-once. The spec check took 62.6 minutes of wall time in that run. The faults get nine cores, three each, and took 21.5
-minutes in the clean-clone rehearsal of commit 559c7ad, with the extracted sampler alone in the loop. The drawn
-blocks' configurations run beside the loop's (`make signoff`); each run beside other work, `signoff/sampler.toml` took 10.7 and
-`signoff/pump.toml` 15.3 wall minutes, the pump's planted fault 11.7 of them. The clean-clone `.ci/run` rehearsal of commit b5e2320 took 90.4
-minutes, three times the 30 that CI aims at (`doc/failure_ci_time.md`).
+Summed over the three corners, the benches of the spec check took about 460 CPU-minutes in that run (the plain decks
+counted at their wall minutes, the buffer's samples at about 10), against 330 on the schematics: the extracted pump's
+pulser and wiring slow every deck of the core. The spec check took 62.6 minutes of wall time in that run. Two benches
+have come since. In the clean-clone rehearsal of commit 90e28fe, `helper_close` took 14.1, 11.5 and 3.6 wall minutes
+at tt, slow and fast, and `fit_model` 16.3 CPU-minutes at tt. The planted faults rerun `helper` at every corner,
+`fit_model` at tt and `logic` once. `make signoff` runs the drawn blocks' configurations beside the loop's, two
+benches at a time each, and each holds two of the machine's slots while it runs. The benches' own ngspice runs take
+one slot each out of one a core (`benches/deck.py`), in the order in which they asked, a thread's later runs keeping
+the place of its first.
+The block fits run their independent decks side by side, and the `blocks` bench runs the noise budget's decks beside
+its curve and gain deck. The `loop` and `blocks` benches may run 115 minutes each. CI stopped the trees of commits
+34954b5 and 1d2452c at its 120 minutes; what the rehearsals of this arrangement showed is in
+`doc/failure_ci_time.md`.
 
 ## The loop bench
 
@@ -214,7 +236,11 @@ attempts on the lock row are in `doc/lock_attempts.md`.
   8 x 57 until the fits moved into the run. The fits read the preset band's chord over the ladder taps as 59.3,
   57.2 and 60.8 MHz/V at tt, slow and fast, and 60.8 sat on the boundary between n = 7 and n = 8, where the
   fast loop at n = 7 missed the transistor sign and model rows (`doc/failure_gain_boundary.md`). At 8 x 58.9 every
-  corner's chord lies more than 3% from a boundary, and GAIN picks n = 8 at all three.
+  corner's chord over 0.6 to 1.2 V lies more than 3% from a boundary, and the block fits pick n = 8 at all three.
+  The preset taps are a ladder on vdd, though, so at slow (1.71 V) the 0.6 V and 1.2 V taps lie 0.57 V apart. On
+  the slow chord of 57.2 MHz/V GAIN's count difference is then about 167, under the n = 8 boundary of 171 counts,
+  and GAIN picks n = 9 at slow on the circuit's own taps. The logic bench's plant holds its taps at 0.6, 0.9 and
+  1.2 V at every corner, which is why its cold start shows n = 8 there.
 - The pump's input pair is PMOS on a tail from `vdd`, folded onto the steering nodes, because no NMOS pair keeps
   its tail in saturation over the divider's common-mode spread (`doc/failure_pump_headroom.md`). The divider's
   shaping loads are gate capacitors and its tails take a fixed current through the replica, so the held slope no

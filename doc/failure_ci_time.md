@@ -140,3 +140,103 @@ configuration, and prints their logs once it has ended; a missing exit code coun
 `.ci/run` rehearsal of commit b5e2320 took 90.4 minutes and exited 0: the loop's spec check 60.7 minutes, its three
 planted faults 27.1 (3 of 3), and beside them the pump's configuration with its fault (13.8 minutes for the fault)
 and the sampler's, both SIGNOFF PASS. That is three times the 30 minutes CI aims at.
+
+## Past 120 minutes: more runs at once than the machine has cores
+
+**Failure.** CI stopped the tree of commit 34954b5 at its 120 minutes, with the `blocks` bench unfinished after its
+90 at tt and slow. A clean-clone `.ci/run` of commit 1956229 (the same circuits and benches) was stopped by hand
+after 82 minutes. By then the `blocks` bench at tt had spent 46 wall minutes on the fits beside the curve (16.6 and
+18.8 CPU-minutes) and 35 more on the loop gains, still running; the `loop` bench at fast had not yet ended its
+settling run; and `signoff/pump.toml`, beside the loop's configuration, had failed, its bench at tt unfinished after
+its 30 minutes. Between 15 and 21 ngspice processes shared the 8 cores, with 20 of the 24 GB in use.
+
+**Cause.** Too many runs at once for the machine. `signoff` runs nine bench-corner jobs at once, and the `loop` and
+`blocks` jobs each run two to five ngspice processes (the fits beside the curve; the settling run, the transistor
+cycles and the gains; the noise budget's four decks), with the drawn blocks' configurations beside them. A run then
+costs far more CPU than alone: the first 12 ns of the tt curve deck took 99 s of analysis alone (151 s with its
+set-up) and 314 s in the rehearsal, where eight copies of a short deck had taken 1.7 times their CPU alone (What a
+loop deck costs, above). The same cut deck on the PFD before its arming flip-flop took 302 s beside it, so the
+flip-flop costs about 4%. After the spec check, the planted filter fault reran the whole `blocks` bench, fits,
+curve, gains and noise budget, at three corners.
+
+**Fix.**
+
+- The benches' own ngspice runs take a slot each, one a core (`HYDREL_NGSPICE_SLOTS` sets another count), shared by
+  every bench and corner through file locks in `/tmp/hydrel-ngspice-slots`. A run waits for a free slot, the runs
+  take the slots in the order in which they asked, and the system drops a lock when its holder ends. The plain decks
+  that `signoff` runs itself come on top.
+- `make signoff` runs the drawn blocks' configurations first, side by side on the idle machine, and the loop's after
+  them.
+- The planted filter fault now moves the `phase_margin_fits` row of the new `fit_model` bench: the phase-domain model
+  at tt on the block fits alone, with the loop gains that they imply (the pump's conductance times the held slope
+  times the pulse width; the band's static slope with no lag) and no deck on the core. On this tree it read 57.10 deg,
+  and 24.70 deg on a copy with the fault's patch, in 13.3 CPU-minutes (`signoff sim`, schematic view with the drawn
+  sampler and pump extracted). The locked `phase_margin` row still holds the margin on the core's own gains at every
+  corner.
+
+**First rehearsal of the fix.** The clean-clone `.ci/run` of commit 90e28fe had the slots two fewer than the cores,
+taken by whichever waiting run looked first. It shared the machine with `make close` at three corners from its 7th
+to its 34th minute (an equal share of the cores, through the scheduler's session groups, for the first 11 minutes
+of the spec check) and with single bench runs from its 101st minute. Build and unit tests took 6 minutes, and the drawn blocks'
+configurations 23 (`signoff/sampler.toml` 9.7, `signoff/pump.toml` 19.6, both SIGNOFF PASS). In the spec check the
+load stayed between 7 and 9 where it had been 15 to 21, and the plain decks ran about twice as fast (`osc` 14 wall
+minutes a corner against 26). But the slots starved whole chains: the `loop` bench's fits at tt waited 15 minutes
+for their first slot and 39 minutes for a 10-second comparator deck, and its settling run started 84 minutes into
+the check; the `blocks` bench reached its model's runs at tt after 86 minutes and was stopped at its 90 at every
+corner; and once the plain decks had ended, two cores stood idle while runs waited. The `loop` bench at fast took
+135.9 CPU-minutes and 79.7 wall minutes.
+
+**Second fix.** There is now one slot a core, and the runs take them in the order in which they asked: each waiting
+run holds a lock on a numbered file, and only the oldest living waiter takes a free slot, so a bench whose decks
+follow one another waits behind the runs that asked before each deck, not behind every run that polls. No
+clean-clone `.ci/run` of this form has run to its end, so its CI time is not known.
+
+## Past 120 minutes again: the drawn blocks first, and chains sent to the back of the line
+
+**Failure.** CI stopped the tree of commit 1d2452c (one slot a core, taken in the order asked) at its 120 minutes.
+What it printed ends in the spec check: the `blocks` bench at fast had not ended after its 90 minutes.
+
+**Cause.** Two costs, each seen in the runs named here:
+
+- `make signoff` ran the drawn blocks' configurations first. In the rehearsal of commit 90e28fe they took 23
+  minutes, on four to six of the 8 cores.
+- A run that asked for a slot went to the back of the line, and so did each later deck of the same chain. The block
+  fits ran eleven decks one after the other, and the `blocks` bench's noise decks waited for the gain deck, though
+  they need only the fits.
+
+**Fix, and what each rehearsal showed.** Each rehearsal below is a clean-clone `.ci/run` with an empty HOME, beside
+`../shared`, stopped by hand once its course was clear, so none of them gives a CI time.
+
+- Commit d8b5c23. The fits run their independent decks side by side (`benches/fit.py`): the comparator and both PFD
+  decks start with the filter, and the sampler, pump, helper pump and divide-by-16 together once the bands' lock
+  point is known; `signoff sim signoff/hydrel.toml fit_model --corner tt` read 57.10 deg as before, with the fits in
+  7.9 wall minutes (schematic view with the drawn sampler and pump extracted). The `blocks` bench starts the noise
+  budget's decks as soon as its fits are written, beside the curve and the gain deck, and only the budget's sums
+  wait for the gains (`doc/noise_budget.md`, Run time); the lock state's first alignment takes the sampler fit's
+  slope. `make signoff` runs the drawn blocks' configurations beside the loop's, two benches at a time each, each
+  holding two slots (`benches/deck.py hold-slots`). In its rehearsal, stopped after 55 minutes of the spec check,
+  the `blocks` bench's fits at tt ended 54 minutes into the check and the `loop` bench's at tt had not ended.
+- Commit 966d7b9. A thread's later runs keep the place in the line of its first, and the unit tests take slots in
+  folders of their own, since they had waited on a bench running beside them. In its rehearsal, stopped after 50
+  minutes of the spec check, the `blocks` bench's chains went first by the order in which they had asked: the
+  `loop` bench's fits at tt ended 43 minutes after the bench started, and its curve at fast waited about 30 minutes
+  for its first run. At that pace its settling run at fast would start about 65 minutes into the check (an estimate
+  from the curve's start), too late to end inside the bench's 90 minutes. `signoff/sampler.toml` ended SIGNOFF PASS
+  in that run, its spec check taking 25 minutes; `signoff/pump.toml`'s spec check took 28.
+- Commit 59d9714. The `loop` and `blocks` benches may run 115 minutes, since on the order of 966d7b9 the `loop`
+  bench at fast ends last. Its rehearsal was stopped in its build, for the next change.
+- Commit 3978e2e, taken back in 9ef07fc. The `loop` bench's fits, curve, settling run and transistor cycles took the
+  slots before other benches' runs. In its rehearsal the loop's settling runs started 28 minutes into the spec check
+  at tt, but from then on the `loop` bench held five and six of the eight slots and the drawn pump's configuration
+  two more: 50 minutes into the check the `blocks` bench at tt and fast had not started its curve, and the
+  `fit_model` bench, started 15 minutes into the check, had run one deck, inside a time-out of 60 minutes. The
+  rehearsal also shared its first 12 minutes with the planted faults of the stopped
+  rehearsal of 966d7b9, whose processes had outlived it.
+
+Through all of these the machine stayed full: eight to eleven ngspice runs at once, with the ones in line waiting.
+A whole-core deck took about twice its quiet CPU time there (the `loop` bench's curve at tt, 13 CPU-minutes
+against 6.35 alone), so the order of the runs moves which bench ends last more than it moves the end.
+
+The tree's benches and scheduling are those of commit 59d9714, and no clean-clone `.ci/run` of them has run to its
+end, so their CI time is not known. On the pace of the rehearsal of 966d7b9 it is near 120 minutes on this
+machine.

@@ -14,8 +14,8 @@ ten transistor cycles at fast corrected the +14.8 ps step but overshot to -5.8 p
 because the deck's own oscillator drift at fast (-14.4 MHz/us) is then larger than the weaker loop's correction.
 
 **Fix.** The aim is now 8 x 58.9 MHz/V (`GAIN_PRODUCT` 2895, `KVCO_NOMINAL` in `benches/deck.py`). The n = 7 | 8
-boundary moves to 62.8 MHz/V and the n = 8 | 9 boundary to 55.4 MHz/V, so every corner's chord lies more than 3%
-from a boundary and GAIN picks n = 8 at all three. The logic bench passes with the new constant (0 failures,
+boundary moves to 62.8 MHz/V and the n = 8 | 9 boundary to 55.4 MHz/V, so every corner's chord over 0.6 to 1.2 V
+lies more than 3% from a boundary and the block fits pick n = 8 at all three. The logic bench passes with the new constant (0 failures,
 `signoff sim signoff/hydrel.toml logic`). The loop still has to work at both codes near a boundary. The crossings
 put other chords elsewhere, and the transistor deck's start-up drift at fast is what made n = 7 fail here, which
 stays open with the deck's start (`doc/failure_oscillator_startup_drift.md`).

@@ -68,18 +68,19 @@ row (`REPEAT_LIMIT`) the calibration ends in `cal_fail`, so a dead oscillator st
 
 The gain step uses the difference d of the two 4,096-cycle counts. One count is 195 kHz of oscillator frequency,
 so d is Kvco times 0.6 V times 5.12 us, and 58.9 MHz/V gives d = 180.94. We want n times d nearest 8 times 180.94.
-Code n + 1 beats n when (2n + 1) d <= 2,802, which turns the choice into compares against constants:
+Code n + 1 beats n when (2n + 1) d <= 2,895 (`GAIN_PRODUCT`, twice 8 times 180.94), which turns the choice into
+compares against constants:
 
 | d | n | `tpul` |
 |---|---|---|
-| above 254 | 5 | 0 |
-| 216 to 254 | 6 | 1 |
-| 187 to 215 | 7 | 2 |
-| 165 to 186 | 8 | 3 |
-| 148 to 164 | 9 | 4 |
-| 134 to 147 | 10 | 5 |
-| 122 to 133 | 11 | 6 |
-| 121 or less | 12 | 7 |
+| above 263 | 5 | 0 |
+| 223 to 263 | 6 | 1 |
+| 194 to 222 | 7 | 2 |
+| 171 to 193 | 8 | 3 |
+| 153 to 170 | 9 | 4 |
+| 138 to 152 | 10 | 5 |
+| 126 to 137 | 11 | 6 |
+| 125 or less | 12 | 7 |
 
 At tt the preset band's chord between the taps is 59.3 MHz/V on the logic bench's tt table (d near 182, schematic,
 through the plant's curve), so the code is n = 8. The constant is one for every corner, because the chip cannot know
@@ -87,8 +88,12 @@ its corner, and it sits in the middle of the loop gains that meet the bandwidth 
 Loop sizing).
 
 At CLOSE the divider reset is released on a `clk25` edge. The divider's own synchroniser then lets it run from the
-next reference edge, so `fb` starts within one 1.6 GHz period of the reference and the helper starts inside its dead
-zone. The enables follow one cycle later, when `fb` is already running.
+next reference edge, so `fb` trails every reference edge by the divider's delay plus the I phase at the release,
+0.9 to 2.4 ns over the corners. The enables follow one `clk25` cycle later, on a `clk25` edge, so `fll_on` rises
+1 to 2 ns after a reference edge, in the middle of that window. The helper's PFD therefore does not start when
+`fll_on` rises. It arms on the next falling reference edge, so the first edge that it takes is the reference edge,
+and the helper starts inside its dead zone whatever the logic's output delay
+(`doc/failure_helper_close_handover.md`).
 
 ## Lock watch
 

@@ -50,7 +50,9 @@ rising I crossings, and `fb` rises at every 16th and falls 8 later, each `div_de
 after the crossing. The plant finds each crossing inside its segment by Newton steps, so `fb` edges land at their
 true times and a counter on `fb` counts true cycles.
 
-The helper's three-state PFD compares reference and `fb` edges. With `en` low a pulse that is still high after `tdz`
+The helper's three-state PFD compares reference and `fb` edges. As in the circuit, it arms on the first falling
+reference edge that finds `fll_on` high, half a period after the rising edge on which the logic moved it, and takes no
+edge before that; `fll_on` low resets it. With `en` low a pulse that is still high after `tdz`
 passes whole, as a copy delayed by `tdz`, and raises `passed`. With `en` high the pump follows each PFD pulse, and a
 pulse that is still high after `tdz_release` raises `passed` too. The dead-zone controller updates at each comparator
 decision. `com_q` or a passed pulse sets `en`, and `en` clears after N0 decisions in a row with neither. `dzac_en`
@@ -144,8 +146,10 @@ share nothing:
 | curve | `benches/loop.py curve` | `curve/curve.txt` | the preset band's curve on the whole core, its lock point, the tank's start and the behavioural clock's fit |
 | loop gains | `benches/gain.py` | `gain/gain.txt` | the detector's charge per picosecond, the held slope, the oscillator's gain on the 10 ns scale and its lag, in the core |
 
-The fits run first, because the curve needs the preset band and the gains need the code. The `blocks` bench runs the
-three one after the other and appends the gains to the fit's file (`params.txt` in its run folder). The `loop` bench
+The fits run first, because the curve needs the preset band and the gains need the code; the fits' own decks run
+side by side where one needs nothing from another. The `blocks` bench starts the curve beside the fits, then the
+gains, and appends the gains to the fit's file (`params.txt` in its run folder); the noise budget's decks start once
+the fits are written and run beside the curve and the gains. The `loop` bench
 runs the gains beside its settling run and its ten transistor cycles, and the model comparison reads the same kind of
 file with the band's curve replaced by the core's.
 

@@ -99,7 +99,9 @@ with GAIN's pulse code, the helper's PFD is idle so that `up` and `dn` stay low,
 through its own ammeter.
 
 With `vctrl` held at the lock voltage, a short first run moves the reference edge so that the held I sample is near
-zero, and three cycles follow, each edge 5 ps later against the I clock than the one before. The first cycle nets
+zero, by the sampler fit's slope (the decks run beside the core's gain deck, so the held slope measured in the
+core is not known yet; the probes below find the zero, so the slope only places the first guess), and three
+cycles follow, each edge 5 ps later against the I clock than the one before. The first cycle nets
 more charge than the later ones while the pump's servo settles, so we read the second and third. The steady
 current (`spur_balance_ua`) is the helper's pump and the filter over the whole cycle plus the pump between its
 pulses. The secant through the two cycles' net currents gives the edge at which a cycle nets zero charge.
@@ -168,7 +170,8 @@ transient decks, and it took 12.1, 11.5 and 12.5 CPU-minutes at tt, slow and fas
 The steps now run side by side, each in a thread of its own, with up to four ngspice runs at once
 (`HYDREL_RUNS_AT_ONCE` lowers that where the machine is shared). The cycle starts beside the lock state, and the
 kick-back, the oscillator's `.noise`, the kicks and the detector's `.noise` start as soon as the cycle's voltages are
-known. Each step prints the CPU minutes of its own runs when it is done, and the lock state's and the kick-back's
+known. The decks read the block fits alone, so the `blocks` bench starts them as soon as its fits are written,
+beside the curve and the gain deck; only the sums that follow wait for the loop gains. Each step prints the CPU minutes of its own runs when it is done, and the lock state's and the kick-back's
 CPU figures count their own ngspice runs only. In two tt runs of the `blocks` bench (schematic) the estimate took
 5.9 wall minutes with two runs at once (`/tmp/citime/after`) against 10.2 one after the other (`/tmp/citime/before`),
 and every figure but the CPU minutes came out the same. The lock state is now the longest step. Its balance run and

@@ -32,9 +32,8 @@ The sampler and the pump are drawn in Magic, and every bench and both loop runs 
 (capacitance only); every other block is its schematic. "Extracted" in the last column marks a figure that rests on
 those two drawn blocks. "Model" marks a figure of the phase-domain model on parameters that the bench measured in the
 same run at that corner: the block fits, the preset band's curve on the whole core and the loop gains in the core.
-Every figure is from `signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc at tt, slow and fast. This tree
-has since added the PFD's arming flip-flop and raises the loop bench's `fll_on` 2 ns after a reference edge, not 5;
-the rows that have run on it are given after the table. Every corner runs at n = 8, the code that the block fits pick
+Every figure is from the clean-clone `.ci/run` of commit 2e38e8f at tt, slow and fast, whose circuits and benches
+this tree keeps. Every corner runs at n = 8, the code that the block fits pick
 from the preset band's chord over 0.6 to 1.2 V. The logic counts between the ladder's own taps, which follow vdd,
 and at slow it picks n = 9 (see Where the design differs from the plan), so the slow figures are at n = 8, not at
 the code that GAIN would set. Jitter is an estimate from `.noise` and the oscillator's impulse sensitivity, never
@@ -48,43 +47,39 @@ from a noiseless transient.
 | Band chosen at one temperature end still reaches 3.2 GHz at the other (margin) | 202 mV | 180 mV | 239 mV | at least 0 (own row) | `osc`, schematic |
 | Integrated jitter, 10 kHz to 10 MHz | 0.44 ps | 0.39 ps | 0.45 ps | at most 1.5 ps at slow (stretch 1.2) | `blocks`, estimate, extracted |
 | Reference spur, lock-state ripple and kick-back summed in phase | -77.2 dBc | -73.6 dBc | -79.9 dBc | at most -40 dBc (stretch -45) | `blocks`, estimate, extracted |
-| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.95 ps | 10.20 ps, missed | 2.05 ps | at most 10 ps | `blocks`, model, extracted |
-| Bandwidth over the band's `vctrl` range | 4.07 to 4.64 MHz | 4.13 to 4.97 MHz | 3.55 to 4.81 MHz | 3 to 6 MHz | `blocks`, model, extracted |
-| Phase margin, worst over the range | 54.2 deg | 52.9 deg | 51.2 deg | at least 50 deg | `blocks`, model, extracted |
-| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.74 us (1024 runs) | 2.32 us (512 runs) | 1.83 us (1024 runs) | at most 3 us | `blocks`, model, extracted |
-| Lock time with the controller disabled | 454 runs unlocked | 192 unlocked | 408 unlocked | printed only | `blocks`, model, extracted |
-| Helper rules for n = 5 to 12 (I_fll / I_sspd,max) | met (7.48) | met (6.43) | missed (8.39) | both hold (own row) | `blocks`, model, extracted |
+| Supply-induced jitter, 20 mV pk-pk, 100 kHz to 30 MHz | 3.95 ps | 10.20 ps, missed | 2.08 ps | at most 10 ps | `blocks`, model, extracted |
+| Bandwidth over the band's `vctrl` range | 4.07 to 4.64 MHz | 4.13 to 4.97 MHz | 3.49 to 4.72 MHz | 3 to 6 MHz | `blocks`, model, extracted |
+| Phase margin, worst over the range | 54.2 deg | 52.9 deg | 51.0 deg | at least 50 deg | `blocks`, model, extracted |
+| Lock time from 16 MHz, 64 phases, 8 `fb` offsets | 1.74 us (1024 runs) | 2.34 us (512 runs) | 1.80 us (1024 runs) | at most 3 us | `blocks`, model, extracted |
+| Lock time with the controller disabled | 460 runs unlocked | 192 unlocked | 408 unlocked | printed only | `blocks`, model, extracted |
+| Helper rules for n = 5 to 12 (I_fll / I_sspd,max) | met (7.48) | met (6.43) | missed (8.31) | both hold (own row) | `blocks`, model, extracted |
 | Net current on `vctrl` at zero input, at GAIN's code | 0.427 uA, missed | 0.317 uA, missed | 0.708 uA, missed | at most 0.2 uA (own row) | `balance`, extracted |
 | Output duty cycle over 20 mismatch samples | 49.64 to 50.19 % | 49.64 to 50.29 % | 49.70 to 50.18 % | 47 to 53 % | `buffer`, schematic |
-| Lock error, cycles 31 to 40 after +20 ps | 5.47 ps, missed | 4.45 ps | 6.83 ps, missed | at most 5 ps | `loop`, settling run (behavioural clock path), extracted |
+| Lock error, cycles 31 to 40 after +20 ps | 5.44 ps, missed | 4.44 ps | 6.88 ps, missed | at most 5 ps | `loop`, settling run (behavioural clock path), extracted |
 | Oscillator cycles per reference period, largest departure from 32 | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles, extracted |
 | Correction of a +10 ps step has the right sign | 1 | 1 | 1 | 1 | `loop`, ten transistor cycles, extracted |
 | Supply power of the locked loop | 27.0 mW | 24.9 mW | 30.9 mW | at most 36 mW at tt | `loop`, ten transistor cycles, extracted |
-| Model against the ten transistor cycles, with the deck's oscillator drift carried | 6.5% | 15.3% | 33.5%, missed | at most 20 % | `loop`, model and extracted |
+| Model against the ten transistor cycles, with the deck's oscillator drift carried | 6.5% | 15.4% | 26.6%, missed | at most 20 % | `loop`, model and extracted |
 | Helper wakes and corrects, `fb` 4 ns early and late | 1 | 1 | 1 | 1 (own row) | `helper`, extracted |
+| Helper stays asleep at the CLOSE hand-over, `fb` over the divide-by-16's window | 1 | 1 | 1 | 1 (own row) | `helper_close`, schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | `logic`, no corners |
 
-On this tree, the clean-clone rehearsal of commit 90e28fe (extracted sampler and pump) gave every row of `osc`,
-`buffer`, `helper` and `logic` as in the table, `helper_close_asleep` met at tt, slow and fast (no run woken, at most
-2.3e-6 pC on `vctrl`), `phase_margin_fits` 57.10 deg at tt (`fit_model`), and at fast the `loop` bench's lock error
-6.88 ps, count error 0, sign 1, 30.9 mW and model agreement 26.6%, its ten transistor cycles now started with the
-tank kicked. `balance` gave 0.427 and 0.317 uA at tt and slow and no value at fast, where its operating point failed;
-that deck now holds the PFD's arming flip-flop in reset at its start, and `signoff sim` of it at fast on this tree
-read 0.708 uA. The `blocks` bench at every corner and the
-`loop` bench at tt and slow did not end within their 90 minutes in that run, so their rows have not run on this tree
-in one run.
+In the `helper_close` runs no `passed` pulse rose and `en` stayed low, and the charge on `vctrl` over three cycles
+was at most 1.2e-6, 1.9e-6 and 2.3e-6 pC at tt, slow and fast. `phase_margin_fits`, the model on the block fits'
+gains alone, read 57.10 deg at tt (`fit_model`). At fast the ten transistor cycles start from a power-up's node
+voltages with the tank kicked (`doc/failure_fast_operating_point.md`).
 
 The lock runs leave out and count the 512 starts whose `vctrl` lies outside the measured 0.5 to 1.3 V, where nothing
 is known of the varactor: at tt those from +16 MHz (above 1.3 V), at slow those from -16 MHz (below 0.5 V). The loop gains that the model takes are measured in the core by the `gain`
 bench (`doc/failure_loop_gain.md`). With the drawn pump the detector's charge per picosecond in the core is 1.78,
-1.64 and 1.99 fC/ps at tt, slow and fast, and the oscillator follows `vctrl` with a lag of 3.02, 3.58 and 2.57 ns.
+1.64 and 2.00 fC/ps at tt, slow and fast, and the oscillator follows `vctrl` with a lag of 3.02, 3.58 and 2.59 ns.
 The loop filter and the helper's unit current were sized on the schematics' gains (`doc/failure_loop_centre.md`),
 and on the drawn blocks the bandwidth, margin and lock-time rows still hold at every corner. Four rows that the
-schematics met now miss: the lock error at tt, the helper rules at fast (I_fll / I_sspd,max 8.39 against 8), the
-supply-induced jitter at slow (10.20 ps against 10), and the model against the ten transistor cycles at fast, where
-the deck's operating point falls back to ngspice's transient op and drops the tank's kick, so the transistor
-oscillator starts at rest and drifts at -14.6 MHz/us (`doc/failure_pump_in_loop.md`,
-`doc/failure_sampler_in_loop.md`). At tt and slow the model follows the ten transistor cycles once it carries the
+schematics met now miss: the lock error at tt, the helper rules at fast (I_fll / I_sspd,max 8.31 against 8), the
+supply-induced jitter at slow (10.20 ps against 10), and the model against the ten transistor cycles at fast
+(26.6%). The fast deck now starts with the tank kicked, where ngspice's transient op had dropped the kick and the
+model read 33.5%, and what sets the rest of the difference there has not been analysed
+(`doc/failure_pump_in_loop.md`, `doc/failure_sampler_in_loop.md`). At tt and slow the model follows the ten transistor cycles once it carries the
 deck's own start-up drift, which the loop bench measures in the same deck; without it the score reads 16.3 and 14.0%.
 Those rows and the rest of the misses are in `signoff/pending` with their
 reasons. The model's own figures and the loop sizing are in `doc/model.md`. The noise budget's contributions by source are in `doc/noise_budget.md`, and the phase noise by
@@ -98,14 +93,14 @@ without `--schematic` on a tree with the sampler's layout key, and the pump's fr
 | Block | Figures |
 |---|---|
 | bias | `vvar` from two stacked diodes, 1.39 / 1.32 / 1.23 V at -40 / 27 / 125 C; oscillator tail current flat within 1% over temperature (23.0 uA at tt) |
-| osc | band 6 holds 3.2 GHz at 0.77 V with MIM capacitors standing in for the divider's load; in the whole core it does so at 1.036 V (the curve of `make close` at tt on this tree); Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
+| osc | band 6 holds 3.2 GHz at 0.77 V with MIM capacitors standing in for the divider's load; in the whole core it does so at 1.036 V (the `loop` bench's curve at tt in the clean-clone `.ci/run` of commit 2e38e8f); Kvco 55 to 62 MHz/V over 0.5 to 1.3 V, within 0.92 to 1.04 of its chord; 10.4 mW |
 | div2 | 366 mV differential peak at 3.2 GHz input (393 at 2.9, 341 at 3.5 GHz), crossing slope 4.36 mV/ps, common mode 777 mV, quadrature error -2.1 degrees, 6.6 mW |
 | div2_slope | held I sample 3.78 mV/ps of timing error with the divider driving the sampler (3.79 at slow, 4.02 at fast), from a tail current that no longer follows the load resistor (see Attempts at a regulated divider slope) |
 | sampler | schematic without its wire loads: clock delay 31.9 ps, held slope 4.46 mV/ps, kick-back 15.0 mV, pedestal -2.1 mV; extracted 41.7 ps, 4.41 mV/ps, 13.1 mV, 0.7 mV (`doc/layout_sampler.md`) |
 | pump | schematic: g_m 0.444 mS, K_pd 13.9 uA/rad at tpul = 3, zero-input current -0.093 uA, 2.20 mW; extracted: 0.470 mS, 14.7 uA/rad, -0.190 uA, 3.41 mW (`doc/layout_pump.md`) |
 | comparator | decision in 1.03 ns at 1 mV and 0.58 ns at 10 mV, 12 uW |
 | dzac | `en` rises 232 ps after `com_q`, clears after exactly N0 = 4 clean cycles, restarts on `passed` |
-| pfd | armed on the first falling reference edge after `fll_on` rises; t_DZ 2.50 ns (2.41 fast); release threshold with `en` high 2.27 ns (2.19 fast), whole pulses passed, 38 uW; at slow the plain bench's operating points stop on the varactor model's `cosh` overflow, as they did before the arming flip-flop, and the block fits of `make close` read 2.52 and 2.27 ns there |
+| pfd | armed on the first falling reference edge after `fll_on` rises; t_DZ 2.50 ns (2.41 fast); release threshold with `en` high 2.27 ns (2.19 fast), whole pulses passed, 38 uW; at slow the plain bench's operating points stop on the varactor model's `cosh` overflow, as they did before the arming flip-flop, and the block fits of the `blocks` bench read 2.52 and 2.27 ns there in the clean-clone `.ci/run` of commit 2e38e8f |
 | fll_pump | 82.1 / 131.0 / 196.0 uA up at tpul = 0 / 3 / 7; unit current 16.5 uA from (vdd - vref) over a res_high_po, so it follows the pump's g_m times the divider's swing within -1.3 to +4.1% over corners (see Helper pump current) |
 | div16 | divides by 16 at 1.64 GHz, first stage toggles to 4.5 GHz, 0.47 mW |
 | loop_filter | 4.90 kOhm, 40.5 pF, 2.90 pF, preset taps 0.603 / 0.902 / 1.201 V |
@@ -174,35 +169,35 @@ The block benches, `div2_slope`, `fit`, `loop_full`, `loop_region2` and `close` 
 them. Every model figure rests on simulations that the bench itself made at its corner from `$SIGNOFF_NETLIST`
 (`doc/model.md`, Parameters from the run). No parameter file is committed.
 
-CPU minutes a corner in `signoff run signoff/hydrel.toml --only spec` on commit 7f7acdc (the drawn sampler and pump
-extracted), where the benches ran side by side on the 8 cores beside the drawn blocks' own configurations, as each
-bench printed them. A process gets about half as much done a CPU-minute on the full machine as alone
-(`doc/failure_ci_time.md`), so these are CI's figures, not a quiet machine's. The plain decks print no CPU time, so
-their rows give the wall minutes of their single ngspice process from the run folder's files.
+CPU minutes a corner in the clean-clone `.ci/run` of commit 2e38e8f (the drawn sampler and pump extracted), where the
+benches ran side by side on the 8 cores beside the drawn blocks' own configurations, as each bench printed them. A
+process gets about half as much done a CPU-minute on the full machine as alone (`doc/failure_ci_time.md`), so these
+are CI's figures, not a quiet machine's. The plain decks print no CPU time, so their rows give the wall minutes of
+their single ngspice process from the run folder's files.
 
 | Bench | tt | slow | fast | Parts, tt |
 |---|---|---|---|---|
-| `loop` | 69.1 | 67.8 | 74.7 | settling run 21.6, ten transistor cycles 18.1, curve 8.9, the rest the fits and loop gains; 53.9, 53.8 and 54.8 wall minutes |
-| `blocks` | 50.2 | 47.9 | 53.5 | spur decks 16.5, the rest the fits, curve, loop gains, the plant's runs and the noise decks |
-| `logic` (no corners) | 4.3 | | | 259 CPU seconds |
-| `osc` | 7.8 | 7.9 | 8.7 | wall minutes |
-| `helper` | 8.8 | 5.6 | 7.4 | wall minutes |
-| `balance` | 11.9 | 10.3 | 13.1 | wall minutes |
-| `buffer` | | | | 60 mismatch runs on the free cores |
+| `loop` | 72.2 | 66.8 | 83.3 | settling run 23.5, ten transistor cycles 19.0, loop gains 12.8, curve 9.2, fits 7.7; 60.5, 64.6 and 74.1 wall minutes |
+| `blocks` | 49.7 | 49.5 | 56.8 | loop gains 12.7, spur decks 16.7, curve 9.5, fits 7.6, the rest the plant's runs and the noise decks |
+| `fit_model` | 8.1 | | | the fits and the model, at tt alone |
+| `logic` (no corners) | 4.0 | | | 240 CPU seconds |
+| `osc` | 6.6 | 6.4 | 6.8 | wall minutes |
+| `helper` | 4.9 | 5.3 | 5.5 | wall minutes |
+| `helper_close` | 7.4 | 6.2 | 9.8 | wall minutes |
+| `balance` | 8.3 | 7.1 | 9.9 | wall minutes |
+| `buffer` | | | | 60 mismatch runs, 6.8 wall minutes in all |
 
-Summed over the three corners, the benches of the spec check took about 460 CPU-minutes in that run (the plain decks
-counted at their wall minutes, the buffer's samples at about 10), against 330 on the schematics: the extracted pump's
-pulser and wiring slow every deck of the core. The spec check took 62.6 minutes of wall time in that run. Two benches
-have come since. In the clean-clone rehearsal of commit 90e28fe, `helper_close` took 14.1, 11.5 and 3.6 wall minutes
-at tt, slow and fast, and `fit_model` 16.3 CPU-minutes at tt. The planted faults rerun `helper` at every corner,
+Summed over the three corners, the benches of the spec check took about 482 CPU-minutes in that run (the plain decks
+counted at their wall minutes). `.ci/run` took 86.5 minutes, where `signoff` gave the spec check 76.4 and the
+planted faults 7.5 (3 of 3), with `signoff/sampler.toml` (its spec check 12.2 minutes) and `signoff/pump.toml`
+(15.1, and 12.5 for its planted fault) beside the spec check, both SIGNOFF PASS. The run shared the machine with
+`make close`, whose runs had the lowest scheduling priority. The planted faults rerun `helper` at every corner,
 `fit_model` at tt and `logic` once. `make signoff` runs the drawn blocks' configurations beside the loop's, two
 benches at a time each, and each holds two of the machine's slots while it runs. The benches' own ngspice runs take
 one slot each out of one a core (`benches/deck.py`), in the order in which they asked, a thread's later runs keeping
-the place of its first.
-The block fits run their independent decks side by side, and the `blocks` bench runs the noise budget's decks beside
-its curve and gain deck. The `loop` and `blocks` benches may run 115 minutes each. CI stopped the trees of commits
-34954b5 and 1d2452c at its 120 minutes; what the rehearsals of this arrangement showed is in
-`doc/failure_ci_time.md`.
+the place of its first. The block fits run their independent decks side by side, and the `blocks` bench runs the
+noise budget's decks beside its curve and gain deck. The `loop` and `blocks` benches may run 115 minutes each. What
+the earlier arrangements cost is in `doc/failure_ci_time.md`.
 
 ## The loop bench
 

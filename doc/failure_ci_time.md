@@ -143,9 +143,9 @@ and the sampler's, both SIGNOFF PASS. That is three times the 30 minutes CI aims
 
 ## Past 120 minutes: more runs at once than the machine has cores
 
-**Failure.** CI stopped the tree of commit 34954b5 at its 120 minutes, with the `blocks` bench unfinished after its
-90 at tt and slow. A clean-clone `.ci/run` of commit 1956229 (the same circuits and benches) was stopped by hand
-after 82 minutes. By then the `blocks` bench at tt had spent 46 wall minutes on the fits beside the curve (16.6 and
+**Failure.** CI stopped a tree with the PFD's arming flip-flop at its 120 minutes, with the `blocks` bench unfinished
+after its 90 at tt and slow. A clean-clone `.ci/run` of the same circuits and benches was stopped by hand after 82
+minutes. By then the `blocks` bench at tt had spent 46 wall minutes on the fits beside the curve (16.6 and
 18.8 CPU-minutes) and 35 more on the loop gains, still running; the `loop` bench at fast had not yet ended its
 settling run; and `signoff/pump.toml`, beside the loop's configuration, had failed, its bench at tt unfinished after
 its 30 minutes. Between 15 and 21 ngspice processes shared the 8 cores, with 20 of the 24 GB in use.
@@ -174,7 +174,7 @@ curve, gains and noise budget, at three corners.
   sampler and pump extracted). The locked `phase_margin` row still holds the margin on the core's own gains at every
   corner.
 
-**First rehearsal of the fix.** The clean-clone `.ci/run` of commit 90e28fe had the slots two fewer than the cores,
+**First rehearsal of the fix.** The first clean-clone `.ci/run` with slots had them two fewer than the cores,
 taken by whichever waiting run looked first. It shared the machine with `make close` at three corners from its 7th
 to its 34th minute (an equal share of the cores, through the scheduler's session groups, for the first 11 minutes
 of the spec check) and with single bench runs from its 101st minute. Build and unit tests took 6 minutes, and the drawn blocks'
@@ -193,50 +193,41 @@ clean-clone `.ci/run` of this form has run to its end, so its CI time is not kno
 
 ## Past 120 minutes again: the drawn blocks first, and chains sent to the back of the line
 
-**Failure.** CI stopped the tree of commit 1d2452c (one slot a core, taken in the order asked) at its 120 minutes.
+**Failure.** CI stopped the tree of the second fix (one slot a core, taken in the order asked) at its 120 minutes.
 What it printed ends in the spec check: the `blocks` bench at fast had not ended after its 90 minutes.
 
 **Cause.** Two costs, each seen in the runs named here:
 
-- `make signoff` ran the drawn blocks' configurations first. In the rehearsal of commit 90e28fe they took 23
+- `make signoff` ran the drawn blocks' configurations first. In the first rehearsal with slots they took 23
   minutes, on four to six of the 8 cores.
 - A run that asked for a slot went to the back of the line, and so did each later deck of the same chain. The block
   fits ran eleven decks one after the other, and the `blocks` bench's noise decks waited for the gain deck, though
   they need only the fits.
 
-**Fix, and what each rehearsal showed.** Each rehearsal below is a clean-clone `.ci/run` with an empty HOME, beside
-`../shared`, stopped by hand once its course was clear, so none of them gives a CI time.
+**Fix.**
 
-- Commit d8b5c23. The fits run their independent decks side by side (`benches/fit.py`): the comparator and both PFD
-  decks start with the filter, and the sampler, pump, helper pump and divide-by-16 together once the bands' lock
-  point is known; `signoff sim signoff/hydrel.toml fit_model --corner tt` read 57.10 deg as before, with the fits in
-  7.9 wall minutes (schematic view with the drawn sampler and pump extracted). The `blocks` bench starts the noise
-  budget's decks as soon as its fits are written, beside the curve and the gain deck, and only the budget's sums
-  wait for the gains (`doc/noise_budget.md`, Run time); the lock state's first alignment takes the sampler fit's
-  slope. `make signoff` runs the drawn blocks' configurations beside the loop's, two benches at a time each, each
-  holding two slots (`benches/deck.py hold-slots`). In its rehearsal, stopped after 55 minutes of the spec check,
-  the `blocks` bench's fits at tt ended 54 minutes into the check and the `loop` bench's at tt had not ended.
-- Commit 966d7b9. A thread's later runs keep the place in the line of its first, and the unit tests take slots in
-  folders of their own, since they had waited on a bench running beside them. In its rehearsal, stopped after 50
-  minutes of the spec check, the `blocks` bench's chains went first by the order in which they had asked: the
-  `loop` bench's fits at tt ended 43 minutes after the bench started, and its curve at fast waited about 30 minutes
-  for its first run. At that pace its settling run at fast would start about 65 minutes into the check (an estimate
-  from the curve's start), too late to end inside the bench's 90 minutes. `signoff/sampler.toml` ended SIGNOFF PASS
-  in that run, its spec check taking 25 minutes; `signoff/pump.toml`'s spec check took 28.
-- Commit 59d9714. The `loop` and `blocks` benches may run 115 minutes, since on the order of 966d7b9 the `loop`
-  bench at fast ends last. Its rehearsal was stopped in its build, for the next change.
-- Commit 3978e2e, taken back in 9ef07fc. The `loop` bench's fits, curve, settling run and transistor cycles took the
-  slots before other benches' runs. In its rehearsal the loop's settling runs started 28 minutes into the spec check
-  at tt, but from then on the `loop` bench held five and six of the eight slots and the drawn pump's configuration
-  two more: 50 minutes into the check the `blocks` bench at tt and fast had not started its curve, and the
-  `fit_model` bench, started 15 minutes into the check, had run one deck, inside a time-out of 60 minutes. The
-  rehearsal also shared its first 12 minutes with the planted faults of the stopped
-  rehearsal of 966d7b9, whose processes had outlived it.
+- The fits run their independent decks side by side (`benches/fit.py`): the comparator and both PFD decks start
+  with the filter, and the sampler, pump, helper pump and divide-by-16 together once the bands' lock point is
+  known. `signoff sim signoff/hydrel.toml fit_model --corner tt` read 57.10 deg as before, with the fits in 7.9
+  wall minutes (schematic view with the drawn sampler and pump extracted).
+- The `blocks` bench starts the noise budget's decks as soon as its fits are written, beside the curve and the gain
+  deck, and only the budget's sums wait for the gains (`doc/noise_budget.md`, Run time). The lock state's first
+  alignment takes the sampler fit's slope.
+- `make signoff` runs the drawn blocks' configurations beside the loop's, two benches at a time each, each holding
+  two slots (`benches/deck.py hold-slots`).
+- A thread's later runs keep the place in the line of its first, and the unit tests take slots in folders of their
+  own, since they had waited on a bench running beside them.
+- The `loop` and `blocks` benches may run 115 minutes.
 
-Through all of these the machine stayed full: eight to eleven ngspice runs at once, with the ones in line waiting.
-A whole-core deck took about twice its quiet CPU time there (the `loop` bench's curve at tt, 13 CPU-minutes
-against 6.35 alone), so the order of the runs moves which bench ends last more than it moves the end.
+Rehearsals stopped by hand on the way showed the order of the line at work. With every deck of a chain sent to the
+back of the line, the `blocks` bench's fits at tt ended 54 minutes into the spec check. With the `loop` bench's runs
+put ahead of every other run (taken back), the `loop` bench held five and six of the eight slots from about 30
+minutes in, and 50 minutes in the `blocks` bench at tt and fast had not started its curve.
 
-The tree's benches and scheduling are those of commit 59d9714, and no clean-clone `.ci/run` of them has run to its
-end, so their CI time is not known. On the pace of the rehearsal of 966d7b9 it is near 120 minutes on this
-machine.
+**After the fix.** The clean-clone `.ci/run` of commit 2e38e8f passed (SIGNOFF OPEN) in 86.5 minutes, beside
+`make close` at the lowest scheduling priority. `signoff` gave the spec check 76.4 minutes and the planted faults
+7.5, and the drawn blocks' configurations ended SIGNOFF PASS 10 and 25 minutes into the spec check. The
+`loop` bench set the end: its settling run and transistor cycles were written 21, 24 and 30 minutes into the spec
+check at tt, slow and fast, and waited 13 to 22 minutes in line behind the `blocks` bench's gain and noise decks
+before they started. In the last minutes of the spec check the `loop` bench at fast ran alone, with cores to spare. The
+benches of the spec check took about 482 CPU-minutes (README, CPU time).

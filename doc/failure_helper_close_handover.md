@@ -42,9 +42,9 @@ After the fix no run woke at any corner, and the charge on `vctrl` stayed under 
 
 The arming flip-flop moved the whole core's operating point at fast off the path by which ngspice had found it, and
 the loop decks there then needed a third start (`doc/failure_fast_operating_point.md`).
-It did the same to the `balance` bench at fast: in the clean-clone rehearsal of commit 90e28fe its second point
+It did the same to the `balance` bench at fast: in an earlier clean-clone rehearsal of this PFD its second point
 (`vctrl` = 0.7 V) failed source stepping, and ngspice's transient operating point then overflowed the cosh of a PFD
 ramp varactor, so the row gave no value at fast. The bench holds the PFD in its reset state through `.ic` lines,
 and now holds the arming flip-flop there too (`armed` and the flip-flop's output, clock and inverted-clock nodes);
-with them every point converged by source stepping at fast, and the bench read 0.708 uA there (`signoff sim`,
-schematic view with the drawn sampler and pump extracted), as on commit 7f7acdc.
+with them every point converged by source stepping at fast, and the bench read 0.708 uA there in the clean-clone
+`.ci/run` of commit 2e38e8f (drawn sampler and pump extracted), as on commit 7f7acdc.

@@ -596,7 +596,7 @@ def print_lock_error(found):
     if found["valid"]:
         print(f"lock_error_ps = {found['lock_error'] * 1e12:.3f}")
     else:
-        print("lock error void: com_q rose or a helper pulse passed in cycles 31 to 40", file=sys.stderr)
+        print("lock error void: com_q rose or a helper pulse passed in the last ten cycles", file=sys.stderr)
 
 
 def core_curve_params(fitted, band, points, freqs, folder):
@@ -742,7 +742,7 @@ def main_loop(env):
     print(f"bench_wall_min = {(clock.monotonic() - began) / 60:.2f}")
 
 
-def main_full(env, step, name, title, close=False):
+def main_full(env, step, name, title, close=False, cycles=CYCLES):
     params, curve = corner_start(env)
     preset, tpul = fit_choice(params)
     band, points, freqs, found, start, _ = read_curve(curve.read_text())
@@ -752,8 +752,8 @@ def main_full(env, step, name, title, close=False):
     print(f"preset_band = {band}")
     print(f"vctrl_start_v = {vstart:.4f}")
     print(f"tpul = {tpul}")
-    run = loop_run(env, "transistor", None, band, tpul, vstart, step, start, CYCLES, name, close)
-    found = loop_figures(env, run["waves"])
+    run = loop_run(env, "transistor", None, band, tpul, vstart, step, start, cycles, name, close)
+    found = loop_figures(env, run["waves"], cycles)
     found["waves"] = run["waves"]
     write_cycles(env.folder / "cycles.csv", found)
     plot_lock(env.folder / f"{name}.png", run["waves"], found,
@@ -778,14 +778,17 @@ def main_loop_full(env):
 # 80 ps later in the divider's window than the loop bench's start does, on the side where the logic's enables
 # used to come first.
 CLOSE_STEP = 100e-12
-# locked: over cycles 31 to 40, com_q low, no helper pulse, en low, 32 cycles in every period, and an error under
-# a tenth of the sampler's half-range
+# The pump comes on with the enables, and from its start the phase error takes longer than the loop bench's 40
+# cycles to settle, so the run is twice as long.
+CLOSE_CYCLES = 80
+# locked: over the last ten cycles, com_q low, no helper pulse, en low, 32 cycles in every period, and an error
+# under a tenth of the sampler's half-range
 CLOSE_LOCKED = 15e-12
 
 
 def main_close(env):
     found = main_full(env, CLOSE_STEP, "close", "CLOSE hand-over on transistors, {corner}, band {band}, on {view}",
-                      close=True)
+                      close=True, cycles=CLOSE_CYCLES)
     waves, edges, vdd = found["waves"], found["edges"], env.vdd
     enables = measure.crossings(waves["time"], waves["v(enable)"], vdd / 2, "rise")
     if len(enables) != 1:
@@ -796,16 +799,17 @@ def main_close(env):
     if len(fb_after) == 0:
         raise SystemExit("loop: no fb edge after the enables")
     osc = waves["v(xcore.xclock.osc_p)"] - waves["v(xcore.xclock.osc_n)"]
-    cycles, fb_edges = measure.cycle_counts(waves["time"], osc, waves["v(fb)"], edges[CYCLES - 10:CYCLES + 1], vdd)
+    cycles, fb_edges = measure.cycle_counts(waves["time"], osc, waves["v(fb)"], edges[CLOSE_CYCLES - 10:CLOSE_CYCLES + 1],
+                                             vdd)
     count_error = measure.count_error(cycles, fb_edges)
-    en_late = int(np.count_nonzero(found["en_high"][CYCLES - 10:CYCLES]))
+    en_late = int(np.count_nonzero(found["en_high"][CLOSE_CYCLES - 10:CLOSE_CYCLES]))
     locked = (found["valid"] and en_late == 0 and count_error == 0 and found["lock_error"] < CLOSE_LOCKED)
     print(f"close_enable_cycle = {cycle + 1}")
     print(f"close_enable_ns = {after * 1e9:.3f}")
     print(f"close_fb_ns = {(fb_after[0] - edges[cycle]) * 1e9:.3f}")
     print(f"en_cycles = {int(np.count_nonzero(found['en_high']))}")
-    print(f"close_en_cycles_31_40 = {en_late}")
-    print(f"close_count_error_31_40 = {count_error}")
+    print(f"close_en_cycles_last_ten = {en_late}")
+    print(f"close_count_error_last_ten = {count_error}")
     print(f"close_vctrl_min_v = {float(np.min(waves['v(vctrl)'])):.4f}")
     print(f"close_final_vctrl_v = {float(waves['v(vctrl)'][-1]):.4f}")
     print(f"final_error_ps = {found['sampler'][-1] * 1e12:.2f}")

@@ -211,6 +211,12 @@ divide-by-16) is its own level, `hydrel_clock`, with a transistor definition in 
 behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every loop deck instantiates `hydrel_core`
 and opens or closes the loop with the core's own controls.
 
+`make close` starts the whole core in transistors at the CLOSE hand-over, its enables from a `dfrtp_1` on `clk25` as
+the logic raises them, and runs 80 cycles at every corner. In its 40-cycle form on commit 2e38e8f the helper stayed
+asleep at every corner with the enables before `fb`, and the count held, but the phase error over cycles 31 to 40
+was still 20 to 24 ps on its way in from a 46 to 63 ps start, over the bench's 15 ps. The 80-cycle run has no
+recorded result yet (`doc/failure_helper_close_handover.md`).
+
 The bench first runs the block fits at its corner, then measures the preset band's curve on the whole core with the
 loop open, three points around the last known lock voltage, and fits the twin to the same run. The settling run has every block but the clock path in transistors and runs
 40 reference cycles from a +20 ps step. It gives `lock_error_ps`, read as the larger of the largest sampler error and

@@ -40,6 +40,26 @@ After the fix no run woke at any corner, and the charge on `vctrl` stayed under 
 (`helper_close_asleep` met at tt, slow and fast). The `pfd` bench reads t_DZ 2.50 ns and a release threshold of
 2.27 ns at tt (2.41 and 2.19 ns at fast), as before, at 38 uW against 36.
 
+## The whole core from CLOSE
+`make close` starts the whole core in transistors (sampler and pump extracted) at the hand-over. The divider is
+released on the calibration edge, and one `dfrtp_1` on the core's `clk25` raises `pump_en`, `fll_on` and `dzac_en`
+together on the first `clk25` edge after the loop's first reference edge. The loop's first sample reads a step of
++100 ps less the calibration's error, which puts `fb` later in the divider's window than the loop bench does. In
+every corner the enables rose before `fb`, the case that had woken the helper:
+
+| Corner | Step read | Enables after the reference | `fb` after the reference | `passed` pulses, cycles with `en` | Count error, last ten cycles | `vctrl`, lowest and last |
+|---|---|---|---|---|---|---|
+| tt | 54.3 ps | 0.944 ns | 1.170 ns | 0, 0 | 0 | 1.028 V, 1.038 V from 1.036 V |
+| slow | 62.6 ps | 1.277 ns | 2.051 ns | 0, 0 | 0 | 0.716 V, 0.724 V from 0.724 V |
+| fast | 46.1 ps | 0.755 ns | 0.975 ns | 0, 0 | 0 | 1.000 V, 1.012 V from 1.008 V |
+
+These are the 40-cycle runs of commit 2e38e8f. The helper stayed asleep and the loop pulled the phase in at every
+corner, but none of them met the bench's own measure of lock. The pump comes on with the enables, and the error
+held near its first value for 2 to 9 cycles after the enables before it moved. It crossed zero between cycles 20 and 25 and
+overshot, and over cycles 31 to 40 it read 21.5, 20.0 and 24.2 ps at tt, slow and fast, still shrinking, against the
+bench's 15 ps. The loop bench's step of +20 ps leaves 4.4 to 6.9 ps there. The bench now runs 80 cycles and judges
+the last ten. That run has no recorded result yet, so the whole core is not yet shown to lock from CLOSE.
+
 The arming flip-flop moved the whole core's operating point at fast off the path by which ngspice had found it, and
 the loop decks there then needed a third start (`doc/failure_fast_operating_point.md`).
 It did the same to the `balance` bench at fast: in an earlier clean-clone rehearsal of this PFD its second point

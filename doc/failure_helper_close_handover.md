@@ -58,7 +58,9 @@ corner, but none of them met the bench's own measure of lock. The pump comes on 
 held near its first value for 2 to 9 cycles after the enables before it moved. It crossed zero between cycles 20 and 25 and
 overshot, and over cycles 31 to 40 it read 21.5, 20.0 and 24.2 ps at tt, slow and fast, still shrinking, against the
 bench's 15 ps. The loop bench's step of +20 ps leaves 4.4 to 6.9 ps there. The bench now runs 80 cycles and judges
-the last ten. That run has no recorded result yet, so the whole core is not yet shown to lock from CLOSE.
+the last ten. On commit 0da4ddb it locked at tt and slow: over cycles 71 to 80 the error read 0.39 and 2.10 ps, with
+no `passed` pulse, `en` low and a count error of 0 (129.8 and 130.1 CPU-minutes for the deck). The run at fast had
+not ended when this was written, so the whole core is not yet shown to lock from CLOSE at every corner.
 
 The arming flip-flop moved the whole core's operating point at fast off the path by which ngspice had found it, and
 the loop decks there then needed a third start (`doc/failure_fast_operating_point.md`).

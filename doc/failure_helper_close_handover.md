@@ -58,9 +58,19 @@ corner, but none of them met the bench's own measure of lock. The pump comes on 
 held near its first value for 2 to 9 cycles after the enables before it moved. It crossed zero between cycles 20 and 25 and
 overshot, and over cycles 31 to 40 it read 21.5, 20.0 and 24.2 ps at tt, slow and fast, still shrinking, against the
 bench's 15 ps. The loop bench's step of +20 ps leaves 4.4 to 6.9 ps there. The bench now runs 80 cycles and judges
-the last ten. On commit 0da4ddb it locked at tt and slow: over cycles 71 to 80 the error read 0.39 and 2.10 ps, with
-no `passed` pulse, `en` low and a count error of 0 (129.8 and 130.1 CPU-minutes for the deck). The run at fast had
-not ended when this was written, so the whole core is not yet shown to lock from CLOSE at every corner.
+the last ten. On commit 0da4ddb it locked at tt and slow, and on commit e1892c5 (the same bench, later documents) at
+fast:
+
+| Corner | Error, cycles 71 to 80 | `passed` pulses, cycles with `en` | Count error, last ten cycles | `vctrl`, lowest and last | Deck CPU-minutes |
+|---|---|---|---|---|---|
+| tt | 0.39 ps | 0, 0 | 0 | 1.026 V, 1.040 V from 1.036 V | 129.8 |
+| slow | 2.10 ps | 0, 0 | 0 | 0.716 V, 0.728 V from 0.724 V | 130.1 |
+| fast | 1.97 ps | 0, 0 | 0 | 0.996 V, 1.013 V from 1.008 V | 159.7 |
+
+So the whole core, every analog block in transistors with the sampler and pump extracted, locks from the CLOSE
+hand-over at every corner with the helper asleep, by the bench's 15 ps over its last ten cycles. These are
+schematic-and-extracted transistor runs with no noise sources. The run at fast needed the third start, from a
+power-up's node voltages, as the loop decks there do; its bench took 182.4 CPU-minutes, inside the bench's 240.
 
 The arming flip-flop moved the whole core's operating point at fast off the path by which ngspice had found it, and
 the loop decks there then needed a third start (`doc/failure_fast_operating_point.md`).

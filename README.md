@@ -212,12 +212,10 @@ behavioural twin with the same ports in `spice/hydrel_clock_model.spice`. Every 
 and opens or closes the loop with the core's own controls.
 
 `make close` starts the whole core in transistors at the CLOSE hand-over, its enables from a `dfrtp_1` on `clk25` as
-the logic raises them, and runs 80 cycles at every corner. In its 40-cycle form on commit 2e38e8f the helper stayed
-asleep at every corner with the enables before `fb`, and the count held, but the phase error over cycles 31 to 40
-was still 20 to 24 ps on its way in from a 46 to 63 ps start, over the bench's 15 ps. The 80-cycle run
-locked at every corner with the helper asleep and a count error of 0: 0.39 and 2.10 ps over cycles 71 to 80 at tt
-and slow on commit 0da4ddb, and 1.97 ps at fast on commit e1892c5 (transistor runs with the sampler and pump
-extracted, no noise sources; `doc/failure_helper_close_handover.md`).
+the logic raises them, and runs 80 cycles at every corner. It locked at every corner with the helper asleep and a
+count error of 0: 0.39, 2.10 and 1.97 ps over cycles 71 to 80 at tt, slow and fast (tt and slow on commit 0da4ddb,
+fast on commit e1892c5; transistor runs with the sampler and pump extracted, no noise sources;
+`doc/failure_helper_close_handover.md`).
 
 The bench first runs the block fits at its corner, then measures the preset band's curve on the whole core with the
 loop open, three points around the last known lock voltage, and fits the twin to the same run. The settling run has every block but the clock path in transistors and runs

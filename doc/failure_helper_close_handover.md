@@ -67,10 +67,10 @@ fast:
 | slow | 2.10 ps | 0, 0 | 0 | 0.716 V, 0.728 V from 0.724 V | 130.1 |
 | fast | 1.97 ps | 0, 0 | 0 | 0.996 V, 1.013 V from 1.008 V | 159.7 |
 
-So the whole core, every analog block in transistors with the sampler and pump extracted, locks from the CLOSE
-hand-over at every corner with the helper asleep, by the bench's 15 ps over its last ten cycles. These are
-schematic-and-extracted transistor runs with no noise sources. The run at fast needed the third start, from a
-power-up's node voltages, as the loop decks there do; its bench took 182.4 CPU-minutes, inside the bench's 240.
+So the whole core, every analog block in transistors with the sampler and pump extracted and no noise sources,
+locks from the CLOSE hand-over at every corner with the helper asleep, by the bench's 15 ps over its last ten
+cycles. The run at fast needed the third start, from a power-up's node voltages, as the loop decks there do; its
+bench took 182.4 CPU-minutes, inside the bench's 240.
 
 The arming flip-flop moved the whole core's operating point at fast off the path by which ngspice had found it, and
 the loop decks there then needed a third start (`doc/failure_fast_operating_point.md`).
